@@ -1,0 +1,77 @@
+# Slice deck assembly
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = ["spice/dqs_delay.sp", "spice/dq_deskew.sp", "spice/rx_slice.sp"]
+BENCH_PARTS = ["channel/channel.sp", "benches/dram_driver.sp"]
+
+# Code fields of the slice: name, magnitude bits, signed
+FIELDS = [("tap1", 5, True), ("tap2", 5, True), ("tap3", 5, True), ("tap4", 5, True),
+          ("trim_e", 7, True), ("trim_o", 7, True), ("err", 7, True), ("rx", 5, True),
+          ("dly", 7, False), ("dsk", 6, False)]
+
+DONE = "run_complete_marker"
+
+
+def code_nets(codes):
+    """Net name and level (0 or 1) of every code bit, in the slice's port order."""
+    unknown = set(codes) - {name for name, _, _ in FIELDS}
+    if unknown:
+        raise ValueError(f"unknown code fields: {sorted(unknown)}")
+    nets = []
+    for name, width, signed in FIELDS:
+        value = int(codes.get(name, 0))
+        limit = (1 << width) - 1
+        if abs(value) > limit or (value < 0 and not signed):
+            raise ValueError(f"code {name}={value} is out of range")
+        if signed:
+            nets.append((f"{name}_sign", int(value < 0)))
+            bits = [(f"{name}_mag_{bit}", (abs(value) >> bit) & 1) for bit in range(width)]
+        else:
+            bits = [(f"{name}_{bit}", (value >> bit) & 1) for bit in range(width)]
+        nets.extend(bits)
+    return nets
+
+
+def slice_lines(codes, instance="Xslice"):
+    """Code sources and the slice instance, with the slice's ports on top-level nets of the same names."""
+    nets = code_nets(codes)
+    lines = ["* Codes"]
+    lines += [f"Vcode_{net} {net} 0 {'{vdd}' if level else '0'}" for net, level in nets]
+    ports = ["dq", "dqs_t", "dqs_c", "vref", "iref", "gate_en"] + [net for net, _ in nets]
+    ports += ["nibble_0", "nibble_1", "nibble_2", "nibble_3", "err_0", "err_1", "nib_clk", "vdd", "0"]
+    lines += ["* Slice", f"{instance} " + " ".join(ports) + " rx_slice"]
+    return lines
+
+
+STANDIN = ROOT / "benches/standin/blocks.sp"
+
+
+def includes(header, netlist, bench=True, standin=False):
+    """Models and parameters, the leaf cells, the parents above them, and the bench's channel and driver.
+
+    With standin the behavioural blocks replace every leaf and every parent but the slice itself.
+    """
+    parents = PARENTS[-1:] if standin else PARENTS
+    files = [header, STANDIN if standin else netlist] + [ROOT / name for name in parents]
+    files += [ROOT / name for name in BENCH_PARTS] if bench else []
+    return [f".include {path}" for path in files]
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode; raise unless it ran to its end with no error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source, log = folder / f"{name}.sp", folder / f"{name}.log"
+    source.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    text = log.read_text()
+    fatal = re.search(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*no such vector.*)$", text)
+    if done.returncode != 0 or fatal or DONE not in text:
+        reason = fatal.group(1) if fatal else f"exit {done.returncode}, no end marker"
+        raise RuntimeError(f"ngspice run {name} failed ({reason.strip()}); see {log}")
+    return text
