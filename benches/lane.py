@@ -70,7 +70,7 @@ def slice_deck(title, header, netlist, read, codes, probes):
 
 PROBES = ["v(dq)", "v(vref)", "v(xslice.sum_e_p)", "v(xslice.sum_e_n)", "v(xslice.sum_o_p)", "v(xslice.sum_o_n)",
           "v(xslice.ck_e)", "v(xslice.ck_o)", "v(nib_clk)", "v(nibble_0)", "v(nibble_1)", "v(nibble_2)",
-          "v(nibble_3)", "i(vdd)"]
+          "v(nibble_3)", "v(err_0)", "v(err_1)", "i(vdd)"]
 
 
 def run_slice(folder, name, title, header, netlist, read, codes):
@@ -216,6 +216,16 @@ def sampled_swings(columns, vdd, start, stop):
     return np.concatenate(instants)[order], np.concatenate(values)[order]
 
 
+def handoff_margins(columns, vdd, start, stop):
+    """Setup and hold of the nibble and error outputs against the rising edge of nib_clk."""
+    time = columns["time"]
+    clock = waves.crossings(time, columns["v(nib_clk)"], vdd / 2, "rise")
+    edges = [waves.crossings(time, columns[f"v({name})"], vdd / 2, edge)
+             for name in ("nibble_0", "nibble_1", "nibble_2", "nibble_3", "err_0", "err_1") for edge in ("rise", "fall")]
+    edges = np.concatenate(edges)
+    return waves.edge_margins(edges[(edges > start) & (edges < stop)], clock)
+
+
 def main():
     header, netlist, folder, vdd, corner = environment()
     report(f"corner {corner}, work in {folder}")
@@ -260,14 +270,15 @@ def main():
     inside = (index >= data_first) & (index < data_last)
     eye_dfe = eye.eye_height(swings[inside], sent[index[inside]])
 
-    pad_eye_window = (columns["time"] > read.data_start) & (columns["time"] < read.data_stop)
+    setup, hold = handoff_margins(columns, vdd, read.data_start, read.toggle_stop + 1e-9)
     energy_bit = energy.energy_per_bit(columns["time"], -columns["i(vdd)"], vdd, read.data_start, read.data_stop, UI)
-    del pad_eye_window
 
     print(f"prbs_errors = {errors}")
     print(f"prbs_bits = {bits}")
     print(f"eye_dfe_mv = {eye_dfe * 1e3:.2f}")
     print(f"energy_pj_per_bit = {energy_bit * 1e12:.4f}")
+    print(f"nibble_setup_ps = {setup * 1e12:.1f}")
+    print(f"nibble_hold_ps = {hold * 1e12:.1f}")
     print(f"delay_code = {codes['dly']}")
     print(f"tap1_code = {codes['tap1']}")
     print(f"trim_code = {trim}")

@@ -44,3 +44,45 @@ def sample(time, value, instants):
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise ValueError("a sampling instant lies outside the record")
     return np.interp(instants, time, value)
+
+
+def settle_time(time, value, fire, hold, band=0.1, least_step=1e-3):
+    """Time from fire until value last leaves the band around its level at fire + hold.
+
+    The band is a share of the step from the level just before fire.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not (time[0] < fire and fire + hold <= time[-1]):
+        raise ValueError("the settling window is not inside the record")
+    before = float(np.interp(fire, time, value))
+    final = float(np.interp(fire + hold, time, value))
+    step = final - before
+    if abs(step) < least_step:
+        raise ValueError(f"no step to settle: {step:g}")
+    inside = (time > fire) & (time < fire + hold)
+    outside = np.abs(value[inside] - final) > band * abs(step)
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    times, values = time[inside], value[inside]
+    if last + 1 >= times.size:
+        raise ValueError("the value never entered the band before the end of the window")
+    edge = final - np.sign(step) * band * abs(step)
+    t0, t1, v0, v1 = times[last], times[last + 1], values[last], values[last + 1]
+    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - fire)
+
+
+def edge_margins(data_edges, clock_edges):
+    """Least setup (data edge to the next clock edge) and hold (last clock edge to data edge).
+
+    Data edges before the first or after the last clock edge are left out.
+    """
+    data_edges, clock_edges = np.sort(np.asarray(data_edges, float)), np.sort(np.asarray(clock_edges, float))
+    if clock_edges.size < 2:
+        raise ValueError("fewer than two clock edges")
+    inside = data_edges[(data_edges > clock_edges[0]) & (data_edges < clock_edges[-1])]
+    if inside.size == 0:
+        raise ValueError("no data edge between clock edges")
+    following = clock_edges[np.searchsorted(clock_edges, inside, side="right")]
+    preceding = clock_edges[np.searchsorted(clock_edges, inside, side="right") - 1]
+    return float(np.min(following - inside)), float(np.min(inside - preceding))

@@ -164,3 +164,57 @@ def test_count_window_counts_only_the_data():
 def test_count_window_rejects_bad_window():
     with pytest.raises(ValueError):
         prbs.count_window([0, 1], [0, 1, 1], 0, 2, 5)
+
+
+# Settling of the tap-one loop
+
+def _exponential_step(rise, delay, tau):
+    time = np.linspace(0, 400e-12, 40001)
+    fire = 100e-12
+    shape = np.where(time > fire + delay, 1 - np.exp(-(time - fire - delay) / tau), 0.0)
+    start, stop = (-0.1, 0.1) if rise else (0.1, -0.1)
+    return time, start + (stop - start) * shape, fire
+
+
+def test_settle_time_of_known_exponentials():
+    for rise in (True, False):
+        time, value, fire = _exponential_step(rise, 30e-12, 20e-12)
+        expected = 30e-12 + 20e-12 * np.log(10)
+        assert waves.settle_time(time, value, fire, 240e-12) == pytest.approx(expected, abs=0.1e-12)
+
+
+def test_settle_time_slower_loop_reads_longer():
+    time, fast, fire = _exponential_step(True, 30e-12, 10e-12)
+    _, slow, _ = _exponential_step(True, 30e-12, 20e-12)
+    assert waves.settle_time(time, slow, fire, 240e-12) > waves.settle_time(time, fast, fire, 240e-12) + 20e-12
+
+
+def test_settle_time_refuses_no_step_and_bad_window():
+    time = np.linspace(0, 400e-12, 401)
+    with pytest.raises(ValueError):
+        waves.settle_time(time, np.zeros_like(time), 100e-12, 240e-12)
+    with pytest.raises(ValueError):
+        waves.settle_time(time, time * 1e9, 300e-12, 240e-12)
+
+
+# Nibble handoff margins
+
+def test_edge_margins_known_values():
+    clock = np.arange(0, 5) * 500e-12
+    data = np.array([260e-12, 770e-12, 1240e-12])
+    setup, hold = waves.edge_margins(data, clock)
+    assert setup == pytest.approx(230e-12)
+    assert hold == pytest.approx(240e-12)
+
+
+def test_edge_margins_any_order_and_outside_edges():
+    clock = np.arange(0, 5) * 500e-12
+    data = np.array([1240e-12, -50e-12, 260e-12, 770e-12, 3e-9])
+    assert waves.edge_margins(data, clock[::-1]) == pytest.approx((230e-12, 240e-12))
+
+
+def test_edge_margins_refuse_empty():
+    with pytest.raises(ValueError):
+        waves.edge_margins([1e-9], [0.0])
+    with pytest.raises(ValueError):
+        waves.edge_margins([5e-9], [0.0, 1e-9])

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# Eye plots of a lane run
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from readpath import burst, waves  # noqa: E402
+
+UI = burst.UI
+OUT = Path(__file__).resolve().parent
+
+
+def fold(axis, time, value, reference, start, stop, color):
+    """Overlay two-UI traces centred on each reference instant inside [start, stop]."""
+    for centre in reference[(reference > start + UI) & (reference < stop - UI)]:
+        keep = (time > centre - UI) & (time < centre + UI)
+        axis.plot((time[keep] - centre) * 1e12, value[keep] * 1e3, color=color, linewidth=0.4, alpha=0.5)
+    axis.axvline(0, color="gray", linewidth=0.6, linestyle=":")
+    axis.set_xlim(-UI * 1e12, UI * 1e12)
+    axis.set_xlabel("time from sampling edge (ps)")
+    axis.grid(True, linewidth=0.3)
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: make_plots.py LANE_RUN_FOLDER")
+    folder = Path(sys.argv[1])
+    columns = waves.load_wrdata(folder / "lane" / "waves.txt")
+    print(f"plots: read {folder / 'lane' / 'waves.txt'}", flush=True)
+    read = burst.Burst(np.zeros(144, int))
+    time = columns["time"]
+    vdd = float(np.max(columns["v(xslice.ck_e)"]))
+    edges_e = waves.crossings(time, columns["v(xslice.ck_e)"], vdd / 2, "rise")
+    edges_o = waves.crossings(time, columns["v(xslice.ck_o)"], vdd / 2, "rise")
+    start, stop = read.data_start + 0.3e-9, read.data_stop + 0.3e-9
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    pad = columns["v(dq)"] - columns["v(vref)"]
+    fold(axes[0], time, pad, np.concatenate([edges_e, edges_o]), start, stop, "tab:blue")
+    axes[0].set_ylabel("DQ pad - Vref (mV)")
+    axes[0].set_title("Eye at the DQ pad")
+    for side, color in (("e", "tab:green"), ("o", "tab:orange")):
+        swing = columns[f"v(xslice.sum_{side}_p)"] - columns[f"v(xslice.sum_{side}_n)"]
+        fold(axes[1], time, swing, edges_e if side == "e" else edges_o, start, stop, color)
+    axes[1].set_ylabel("summer output (mV differential)")
+    axes[1].set_title("Eye after the equaliser")
+    figure.tight_layout()
+    target = OUT / "lane_eyes_tt.png"
+    figure.savefig(target)
+    print(f"plots: wrote {target}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
