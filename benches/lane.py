@@ -16,6 +16,8 @@ UI = burst.UI
 DESKEW_CODE = 32
 AGGRESSOR_SEED = 0x35
 STANDIN = "--standin" in sys.argv[1:]
+STEP = 5e-12
+DATA_BITS = 128
 
 
 def report(message):
@@ -39,7 +41,7 @@ def driver_lines(name, up, down, far):
             f"Xdrv_{name} up_{name} dn_{name} {far} dram_driver"]
 
 
-def stimulus(read, aggressor):
+def stimulus(read, aggressor, gate=True):
     lines = ["* Bench DRAM drivers and channels"]
     lines += driver_lines("dq", *burst.dq_controls(read), "dq_far")
     lines += driver_lines("agg", *burst.dq_controls(aggressor), "agg_far")
@@ -49,21 +51,26 @@ def stimulus(read, aggressor):
               "Xch_t dqs_t_far dqs_t chan_single",
               "Xch_c dqs_c_far dqs_c chan_single",
               "Xpad_agg agg 0 pad_term"]
-    opening = read.start + 1.5e-9
-    closing = read.toggle_stop + 1.5e-9
-    lines += ["* Gate, reference and supplies",
-              f"Vgate gate_en 0 pwl(0 0 {opening:.4e} 0 {opening + 25e-12:.4e} {{vdd}} {closing:.4e} {{vdd}} {closing + 25e-12:.4e} 0)",
+    # The gate opens halfway into the static preamble, at most 1.5 ns in, and closes in the static postamble.
+    opening = read.start + min(1.5e-9, read.static_pre / 2)
+    closing = read.toggle_stop + min(1.5e-9, read.static_post / 2)
+    if gate:
+        gate_source = f"Vgate gate_en 0 pwl(0 0 {opening:.4e} 0 {opening + 25e-12:.4e} {{vdd}} {closing:.4e} {{vdd}} {closing + 25e-12:.4e} 0)"
+    else:
+        gate_source = "Vgate gate_en 0 0"
+    lines += ["* Gate, reference and supplies", gate_source,
               "Vvref vref_source 0 0.114", "Rvref vref_source vref 50", "Cvref vref 0 1p",
               "Iref iref 0 20u", "Vdd vdd 0 {vdd}"]
     return lines
 
 
-def slice_deck(title, header, netlist, read, codes, probes):
+def slice_deck(title, header, netlist, read, codes, probes, gate=True):
     aggressor = burst.Burst(prbs.prbs7(len(read.data), seed=AGGRESSOR_SEED), start=read.start,
                             static_pre=read.static_pre, static_post=read.static_post)
     stop = read.release + 0.2e-9
-    lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor) + slice.slice_lines(codes)
-    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + slice.slice_lines(codes)
+    # A 5 ps ceiling leaves the step to truncation-error control, which resolves every clock edge.
+    lines += [f".tran {STEP:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.txt " + " ".join(probes), f"echo {slice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -73,8 +80,11 @@ PROBES = ["v(dq)", "v(vref)", "v(xslice.sum_e_p)", "v(xslice.sum_e_n)", "v(xslic
           "v(nibble_3)", "v(err_0)", "v(err_1)", "i(vdd)"]
 
 
-def run_slice(folder, name, title, header, netlist, read, codes):
-    slice.run(slice_deck(title, header, netlist, read, codes, PROBES), folder / name, name)
+def slice_job(folder, name, title, header, netlist, read, codes, gate=True):
+    return slice_deck(title, header, netlist, read, codes, PROBES, gate), folder / name, name
+
+
+def columns_of(folder, name):
     return waves.load_wrdata(folder / name / "waves.txt")
 
 
@@ -101,9 +111,8 @@ def dac_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def dac_weights(folder, header, netlist, vdd):
+def dac_weights(text):
     """Summer output step per LSB of tap one, of the other taps and of the trim DAC."""
-    text = slice.run(dac_deck(header, netlist, vdd), folder / "dac", "dac")
     values = {}
     for name in ("base", "tap1", "tap2", "trim"):
         found = [line.split()[2] for line in text.splitlines() if line.startswith(f"dac {name} ")]
@@ -120,35 +129,35 @@ def dac_weights(folder, header, netlist, vdd):
 
 # Clock path timing
 
-def edge_after(columns, probe, start, count, level):
-    edges = waves.crossings(columns["time"], columns[probe], level, "rise")
-    edges = edges[edges > start]
-    if edges.size < count:
-        raise RuntimeError(f"{probe} rose {edges.size} times after {start:g} s, fewer than {count}")
-    return edges
+def strobe_phase(columns, read, vdd):
+    """Delay from the DQS_t driver's rising edges to the even clock, modulo one strobe period.
+
+    Only its phase against the data matters, and the insertion delay can pass a whole period. It is
+    averaged on the circle over the last eight clock edges of the run.
+    """
+    clock = waves.crossings(columns["time"], columns["v(xslice.ck_e)"], vdd / 2, "rise")
+    clock = clock[clock > read.toggle_start]
+    if clock.size < 12:
+        raise RuntimeError(f"the even clock rose {clock.size} times in the toggling strobe, fewer than 12")
+    period = 2 * UI
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (clock[-8:] - read.toggle_start) / period)))
+    return float(angle % (2 * np.pi) / (2 * np.pi) * period)
 
 
-def strobe_delay(columns, read, vdd):
-    """Delay from the DQS_t driver's rising edges to the even clock, averaged over edges 9 to 16 of the burst."""
-    edges = edge_after(columns, "v(xslice.ck_e)", read.toggle_start, 16, vdd / 2)
-    launched = read.toggle_start + 2 * UI * np.arange(16)
-    # Pair each clock edge with the latest driver edge before it, so that a delay above one period is kept whole.
-    first = int(np.searchsorted(launched, edges[0]) - 1)
-    if first < 0:
-        raise RuntimeError("the even clock rose before the first strobe edge was launched")
-    delays = edges[8:16] - read.toggle_start - 2 * UI * (np.arange(8, 16) - first)
-    return float(delays.mean())
+TIMING_CODES = [0, 43, 85, 127]
+TIMING_READ = burst.Burst(np.zeros(20, int), start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=8,
+                          toggle_cycles_post=0, static_post=0.1e-9)
 
 
-def timing_table(folder, header, netlist, vdd, codes, points):
-    read = burst.Burst(np.zeros(16, int), start=0.2e-9, static_pre=1.8e-9, static_post=0.3e-9)
-    table = []
-    for code in points:
-        report(f"strobe path at delay code {code}")
-        columns = run_slice(folder, f"timing{code}", f"* Strobe delay at code {code}", header, netlist, read,
-                            dict(codes, dly=code))
-        table.append(strobe_delay(columns, read, vdd))
-    return np.array(points), np.array(table)
+def timing_jobs(folder, header, netlist, codes):
+    return [slice_job(folder, f"timing{code}", f"* Strobe delay at code {code}", header, netlist, TIMING_READ,
+                      dict(codes, dly=code)) for code in TIMING_CODES]
+
+
+def timing_table(folder, vdd):
+    """Strobe delay against code, unwrapped on the assumption that neighbouring points differ by under a period."""
+    phases = [strobe_phase(columns_of(folder, f"timing{code}"), TIMING_READ, vdd) for code in TIMING_CODES]
+    return np.array(TIMING_CODES), np.unwrap(np.array(phases), period=2 * UI)
 
 
 def pick_delay_code(points, delays, wanted):
@@ -168,26 +177,32 @@ def differential(columns, side):
     return columns[f"v(xslice.sum_{side}_p)"] - columns[f"v(xslice.sum_{side}_n)"]
 
 
-def pulse_run(folder, header, netlist, codes):
-    data = np.zeros(48, int)
-    data[8] = 1
-    data[24:40] = 1
-    read = burst.Burst(data, start=0.2e-9, static_pre=1.8e-9, static_post=0.3e-9)
-    report("pulse response and levels at the summer outputs")
-    return read, run_slice(folder, "pulse", "* Pulse response", header, netlist, read, codes)
+PULSE_BITS = np.array([0] * 6 + [1] + [0] * 13 + [1] * 16 + [0] * 4)
+PULSE_AT, ONES_LAST = 6, 35
+PULSE_READ = burst.Burst(PULSE_BITS, start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2, toggle_cycles_post=0,
+                         static_post=0.1e-9)
+
+
+def pulse_job(folder, header, netlist, codes):
+    # The gate stays closed, so the summers see the channel alone while the clock path rests.
+    return slice_job(folder, "pulse", "* Pulse response", header, netlist, PULSE_READ, codes, gate=False)
 
 
 def pulse_cursors(read, columns, delay):
-    """Peak time after the launch, cursors at the chosen sampling phase, and both long-run levels."""
+    """Peak time after launch, cursors at the sampling phase, and both long-run levels.
+
+    The strobe is edge-aligned with the data at the DRAM and has the same channel, so an even or odd
+    clock edge lands delay (modulo one UI) after each bit is launched.
+    """
     time, swing = columns["time"], differential(columns, "e")
-    launch = read.data_start + 8 * UI
-    before = (time > launch - 1e-9) & (time < launch)
+    launch = read.data_start + PULSE_AT * UI
+    before = (time > launch - 0.5e-9) & (time < launch)
     low = float(np.median(swing[before]))
-    window = (time > launch) & (time < launch + 14 * UI)
-    peak = float(time[window][np.argmax(swing[window])] - launch)
+    window = (time > launch) & (time < launch + 12 * UI)
+    peak = waves.pulse_centre(time[window], swing[window] - low) - launch
     sample_at = launch + delay + round((peak - delay) / UI) * UI
     cursors = waves.sample(time, swing, sample_at + UI * np.arange(0, 6)) - low
-    last_one = read.data_start + 39 * UI + (sample_at - launch)
+    last_one = sample_at + (ONES_LAST - PULSE_AT) * UI
     high = float(waves.sample(time, swing, [last_one])[0])
     return peak, cursors, low, high
 
@@ -229,19 +244,24 @@ def handoff_margins(columns, vdd, start, stop):
 def main():
     header, netlist, folder, vdd, corner = environment()
     report(f"corner {corner}, work in {folder}")
-    weights = dac_weights(folder, header, netlist, vdd)
-    report("summer output per LSB: tap one {tap1:.3e} V, taps two to four {tap:.3e} V, trim {trim:.3e} V".format(**weights))
-
     codes = {"dsk": DESKEW_CODE}
-    points, delays = timing_table(folder, header, netlist, vdd, codes, [0, 64, 127])
+    jobs = [(dac_deck(header, netlist, vdd), folder / "dac", "dac"), pulse_job(folder, header, netlist, dict(codes, dly=0))]
+    jobs += timing_jobs(folder, header, netlist, codes)
+    report(f"{len(jobs)} block runs side by side: DAC weights, pulse response, strobe delay at codes "
+           + ", ".join(str(code) for code in TIMING_CODES))
+    texts = slice.run_all(jobs)
+
+    weights = dac_weights(texts[0])
+    report("summer output per LSB: tap one {tap1:.3e} V, taps two to four {tap:.3e} V, trim {trim:.3e} V".format(**weights))
+    points, delays = timing_table(folder, vdd)
     report("strobe delay " + ", ".join(f"code {c}: {d * 1e12:.1f} ps" for c, d in zip(points, delays)))
 
-    read, columns = pulse_run(folder, header, netlist, dict(codes, dly=0))
+    read, columns = PULSE_READ, columns_of(folder, "pulse")
     peak, _, _, _ = pulse_cursors(read, columns, delays[0])
     code, miss, delay = pick_delay_code(points, delays, peak)
     codes["dly"] = code
     peak, cursors, low, high = pulse_cursors(read, columns, delay)
-    report(f"pulse peak {peak * 1e12:.1f} ps after launch, delay code {code} ({miss * 1e12:+.1f} ps from it)")
+    report(f"summer peak {peak * 1e12:.1f} ps after launch, delay code {code} ({miss * 1e12:+.1f} ps from it)")
     report("cursors " + " ".join(f"{value * 1e3:.1f}" for value in cursors) + " mV, levels "
            f"{low * 1e3:.1f} and {high * 1e3:.1f} mV")
 
@@ -253,10 +273,11 @@ def main():
     codes["trim_e"] = codes["trim_o"] = trim
     report("codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
 
-    data = prbs.prbs7(144)
+    data = prbs.prbs7(DATA_BITS)
     read = burst.Burst(data)
     report(f"lane with {data.size} PRBS7 bits")
-    columns = run_slice(folder, "lane", "* Lane", header, netlist, read, codes)
+    slice.run(*slice_job(folder, "lane", "* Lane", header, netlist, read, codes))
+    columns = columns_of(folder, "lane")
 
     sent = read.dq_bits()
     data_first, data_last = 2 * read.toggle_cycles_pre, 2 * read.toggle_cycles_pre + data.size

@@ -61,17 +61,32 @@ def includes(header, netlist, bench=True, standin=False):
     return [f".include {path}" for path in files]
 
 
-def run(deck, folder, name):
-    """Run one deck in batch mode; raise unless it ran to its end with no error."""
+def _start(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    source, log = folder / f"{name}.sp", folder / f"{name}.log"
-    source.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    text = log.read_text()
+    (folder / f"{name}.sp").write_text(deck)
+    log = (folder / f"{name}.log").open("w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def _finish(process, log, folder, name):
+    code = process.wait()
+    log.close()
+    path = Path(folder) / f"{name}.log"
+    text = path.read_text()
     fatal = re.search(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*no such vector.*)$", text)
-    if done.returncode != 0 or fatal or DONE not in text:
-        reason = fatal.group(1) if fatal else f"exit {done.returncode}, no end marker"
-        raise RuntimeError(f"ngspice run {name} failed ({reason.strip()}); see {log}")
+    if code != 0 or fatal or DONE not in text:
+        reason = fatal.group(1) if fatal else f"exit {code}, no end marker"
+        raise RuntimeError(f"ngspice run {name} failed ({reason.strip()}); see {path}")
     return text
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode; raise unless it ran to its end with no error."""
+    return run_all([(deck, folder, name)])[0]
+
+
+def run_all(jobs):
+    """Run several decks side by side, one ngspice process and thread each, and check every one."""
+    started = [(*_start(deck, folder, name), folder, name) for deck, folder, name in jobs]
+    return [_finish(*job) for job in started]

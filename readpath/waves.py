@@ -86,3 +86,23 @@ def edge_margins(data_edges, clock_edges):
     following = clock_edges[np.searchsorted(clock_edges, inside, side="right")]
     preceding = clock_edges[np.searchsorted(clock_edges, inside, side="right") - 1]
     return float(np.min(following - inside)), float(np.min(inside - preceding))
+
+
+def pulse_centre(time, value, share=0.9):
+    """Middle of the span around the maximum where a positive pulse stays above share of its peak.
+
+    A compressed pulse has a flat top, whose middle is a steadier sampling point than its maximum.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 3:
+        raise ValueError("time and value must be equal, non-trivial arrays")
+    top = int(np.argmax(value))
+    if value[top] <= 0:
+        raise ValueError("the pulse has no positive peak")
+    above = value >= share * value[top]
+    first, last = top, top
+    while first > 0 and above[first - 1]:
+        first -= 1
+    while last < value.size - 1 and above[last + 1]:
+        last += 1
+    return float((time[first] + time[last]) / 2)

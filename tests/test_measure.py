@@ -218,3 +218,19 @@ def test_edge_margins_refuse_empty():
         waves.edge_margins([1e-9], [0.0])
     with pytest.raises(ValueError):
         waves.edge_margins([5e-9], [0.0, 1e-9])
+
+
+# Pulse centre
+
+def test_pulse_centre_of_a_triangle_and_a_flat_top():
+    time = np.linspace(0, 100e-12, 1001)
+    triangle = np.maximum(0, 1 - np.abs(time - 40e-12) / 20e-12)
+    assert waves.pulse_centre(time, triangle) == pytest.approx(40e-12, abs=0.2e-12)
+    flat = np.clip(3 * triangle, 0, 1)
+    assert waves.pulse_centre(time, flat) == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_pulse_centre_refuses_a_negative_pulse():
+    time = np.linspace(0, 100e-12, 101)
+    with pytest.raises(ValueError):
+        waves.pulse_centre(time, -np.exp(-((time - 50e-12) / 10e-12) ** 2))
