@@ -16,8 +16,9 @@ UI = burst.UI
 DESKEW_CODE = 32
 AGGRESSOR_SEED = 0x35
 STANDIN = "--standin" in sys.argv[1:]
-STEP = 5e-12
+STEP = 2e-12
 DATA_BITS = 128
+SINGLE_FROM = 24
 
 
 def report(message):
@@ -67,9 +68,11 @@ def stimulus(read, aggressor, gate=True):
 def slice_deck(title, header, netlist, read, codes, probes, gate=True):
     aggressor = burst.Burst(prbs.prbs7(len(read.data), seed=AGGRESSOR_SEED), start=read.start,
                             static_pre=read.static_pre, static_post=read.static_post)
-    stop = read.release + 0.2e-9
+    # Stop once the gate has closed in the static postamble. The release of the strobe that follows
+    # belongs to the gate's own bench.
+    stop = read.toggle_stop + min(1.8e-9, read.static_post)
     lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + slice.slice_lines(codes)
-    # A 5 ps ceiling leaves the step to truncation-error control, which resolves every clock edge.
+    # A 2 ps ceiling: at 5 ps the channel's 5 ps LC sections stall the solver (timestep too small).
     lines += [f".tran {STEP:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.txt " + " ".join(probes), f"echo {slice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -241,6 +244,15 @@ def handoff_margins(columns, vdd, start, stop):
     return waves.edge_margins(edges[(edges > start) & (edges < stop)], clock)
 
 
+def compare_read(columns, read, vdd):
+    """Errors and bits compared over the data of one read, at the alignment that fits best."""
+    sent = read.dq_bits()
+    first = 2 * read.toggle_cycles_pre
+    received = received_bits(columns, vdd)
+    _, _, offset = prbs.compare(received, sent, sent.size - 16)
+    return prbs.count_window(received, sent, offset, first, first + len(read.data))
+
+
 def main():
     header, netlist, folder, vdd, corner = environment()
     report(f"corner {corner}, work in {folder}")
@@ -275,17 +287,18 @@ def main():
 
     data = prbs.prbs7(DATA_BITS)
     read = burst.Burst(data)
-    report(f"lane with {data.size} PRBS7 bits")
-    slice.run(*slice_job(folder, "lane", "* Lane", header, netlist, read, codes))
+    single = burst.Burst(prbs.prbs7(SINGLE_FROM + 16)[SINGLE_FROM:])
+    report(f"lane with {data.size} PRBS7 bits, and a single 16-bit burst after idle, side by side")
+    slice.run_all([slice_job(folder, "lane", "* Lane", header, netlist, read, codes),
+                   slice_job(folder, "single", "* Single burst", header, netlist, single, codes)])
     columns = columns_of(folder, "lane")
+
+    errors, bits = compare_read(columns, read, vdd)
+    single_errors, single_bits = compare_read(columns_of(folder, "single"), single, vdd)
 
     sent = read.dq_bits()
     data_first, data_last = 2 * read.toggle_cycles_pre, 2 * read.toggle_cycles_pre + data.size
-    received = received_bits(columns, vdd)
-    _, _, offset = prbs.compare(received, sent, data.size - 16)
-    errors, bits = prbs.count_window(received, sent, offset, data_first, data_last)
-
-    instants, swings = sampled_swings(columns, vdd, read.toggle_start, read.toggle_stop + 1e-9)
+    _, swings = sampled_swings(columns, vdd, read.toggle_start, read.toggle_stop + 1e-9)
     _, _, lag = prbs.compare((swings > 0).astype(int), sent, data.size - 16)
     index = np.arange(swings.size) + lag
     inside = (index >= data_first) & (index < data_last)
@@ -298,6 +311,8 @@ def main():
     print(f"prbs_bits = {bits}")
     print(f"eye_dfe_mv = {eye_dfe * 1e3:.2f}")
     print(f"energy_pj_per_bit = {energy_bit * 1e12:.4f}")
+    print(f"single_burst_errors = {single_errors}")
+    print(f"single_burst_bits = {single_bits}")
     print(f"nibble_setup_ps = {setup * 1e12:.1f}")
     print(f"nibble_hold_ps = {hold * 1e12:.1f}")
     print(f"delay_code = {codes['dly']}")

@@ -89,4 +89,11 @@ def run(deck, folder, name):
 def run_all(jobs):
     """Run several decks side by side, one ngspice process and thread each, and check every one."""
     started = [(*_start(deck, folder, name), folder, name) for deck, folder, name in jobs]
-    return [_finish(*job) for job in started]
+    try:
+        return [_finish(*job) for job in started]
+    finally:
+        for process, log, _, _ in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
