@@ -1,0 +1,323 @@
+* Slicer and error slicer decisions
+
+* supplies
+Vdd vdd 0 {vdd}
+Vslicer vdd_slicer 0 {vdd}
+Vhigh high 0 {vdd}
+
+* vbp_err as the bias block makes it, 5 uA a fin
+Nbias vbp vbp vdd vdd pmos_lvt l=20n nfin=4
+Ibias vbp 0 20u
+
+* bench drivers
+.subckt bench_inv a y vdd vss pfin=2 nfin=2
+Np y a vdd vdd pmos_slvt l=20n nfin={pfin}
+Nn y a vss vss nmos_slvt l=20n nfin={nfin}
+.ends
+
+* slicer clock at 4 GHz, evaluating from 110 ps, 360 ps and 610 ps
+Vclock clock_source 0 pulse({vdd} 0 100p 20p 20p 105p 250p)
+Xclock_a clock_source clock_a vdd 0 bench_inv pfin=3 nfin=2
+Xclock_b clock_a clk vdd 0 bench_inv pfin=8 nfin=6
+
+* Drive the slicer from the summer's output resistance at 0.2 V common mode with
+* +2 mV, -2 mV and -2 mV. The latch's state moves the slicer's threshold by under
+* 1 mV towards a toggle, so the latch starts set and the first and last decisions
+* both repeat the held state, against that pull.
+Vinput_p input_source_p 0 pwl(0 0.201 230p 0.201 240p 0.199)
+Vinput_n input_source_n 0 pwl(0 0.199 230p 0.199 240p 0.201)
+Rinput_p input_source_p inp 2k
+Rinput_n input_source_n inn 2k
+Cinput_p inp 0 3f
+Cinput_n inn 0 3f
+Xslicer inp inn clk outp outn vdd_slicer 0 slicer
+Xlatch outp outn q qb vdd 0 sr_latch
+Cq q 0 2.3f
+Cqb qb 0 2.3f
+.ic v(q)={vdd} v(qb)=0
+
+* error slicer clock, one evaluation from 30 ps
+Verror_clock error_clock_source 0 pulse({vdd} 0 20p 20p 20p 400p 800p)
+Xerror_clock_a error_clock_source error_clock_a vdd 0 bench_inv pfin=6 nfin=4
+Xerror_clock_b error_clock_a error_clock vdd 0 bench_inv pfin=32 nfin=24
+
+* Error slicers, one for each signed code in the monotonic test, each with its own
+* input. Every search step starts from the operating point, where a latch could rest
+* at its metastable point and pull its slicer hard, so each latch starts reset.
+Verror_p_minus_127 error_source_p_minus_127 0 dc 0.2
+Verror_n_minus_127 error_source_n_minus_127 0 dc 0.2
+Rerror_p_minus_127 error_source_p_minus_127 error_inp_minus_127 2k
+Rerror_n_minus_127 error_source_n_minus_127 error_inn_minus_127 2k
+Xerror_minus_127 error_inp_minus_127 error_inn_minus_127 error_clock high high high high high high high high error_outp_minus_127 error_outn_minus_127 vbp vdd 0 err_slicer
+Xerror_latch_minus_127 error_outp_minus_127 error_outn_minus_127 error_q_minus_127 error_qb_minus_127 vdd 0 sr_latch
+.ic v(error_q_minus_127)=0 v(error_qb_minus_127)={vdd}
+Verror_p_minus_64 error_source_p_minus_64 0 dc 0.2
+Verror_n_minus_64 error_source_n_minus_64 0 dc 0.2
+Rerror_p_minus_64 error_source_p_minus_64 error_inp_minus_64 2k
+Rerror_n_minus_64 error_source_n_minus_64 error_inn_minus_64 2k
+Xerror_minus_64 error_inp_minus_64 error_inn_minus_64 error_clock high 0 0 0 0 0 0 high error_outp_minus_64 error_outn_minus_64 vbp vdd 0 err_slicer
+Xerror_latch_minus_64 error_outp_minus_64 error_outn_minus_64 error_q_minus_64 error_qb_minus_64 vdd 0 sr_latch
+.ic v(error_q_minus_64)=0 v(error_qb_minus_64)={vdd}
+Verror_p_minus_63 error_source_p_minus_63 0 dc 0.2
+Verror_n_minus_63 error_source_n_minus_63 0 dc 0.2
+Rerror_p_minus_63 error_source_p_minus_63 error_inp_minus_63 2k
+Rerror_n_minus_63 error_source_n_minus_63 error_inn_minus_63 2k
+Xerror_minus_63 error_inp_minus_63 error_inn_minus_63 error_clock high high high high high high high 0 error_outp_minus_63 error_outn_minus_63 vbp vdd 0 err_slicer
+Xerror_latch_minus_63 error_outp_minus_63 error_outn_minus_63 error_q_minus_63 error_qb_minus_63 vdd 0 sr_latch
+.ic v(error_q_minus_63)=0 v(error_qb_minus_63)={vdd}
+Verror_p_minus_0 error_source_p_minus_0 0 dc 0.2
+Verror_n_minus_0 error_source_n_minus_0 0 dc 0.2
+Rerror_p_minus_0 error_source_p_minus_0 error_inp_minus_0 2k
+Rerror_n_minus_0 error_source_n_minus_0 error_inn_minus_0 2k
+Xerror_minus_0 error_inp_minus_0 error_inn_minus_0 error_clock high 0 0 0 0 0 0 0 error_outp_minus_0 error_outn_minus_0 vbp vdd 0 err_slicer
+Xerror_latch_minus_0 error_outp_minus_0 error_outn_minus_0 error_q_minus_0 error_qb_minus_0 vdd 0 sr_latch
+.ic v(error_q_minus_0)=0 v(error_qb_minus_0)={vdd}
+Verror_p_plus_0 error_source_p_plus_0 0 dc 0.2
+Verror_n_plus_0 error_source_n_plus_0 0 dc 0.2
+Rerror_p_plus_0 error_source_p_plus_0 error_inp_plus_0 2k
+Rerror_n_plus_0 error_source_n_plus_0 error_inn_plus_0 2k
+Xerror_plus_0 error_inp_plus_0 error_inn_plus_0 error_clock 0 0 0 0 0 0 0 0 error_outp_plus_0 error_outn_plus_0 vbp vdd 0 err_slicer
+Xerror_latch_plus_0 error_outp_plus_0 error_outn_plus_0 error_q_plus_0 error_qb_plus_0 vdd 0 sr_latch
+.ic v(error_q_plus_0)=0 v(error_qb_plus_0)={vdd}
+Verror_p_plus_63 error_source_p_plus_63 0 dc 0.2
+Verror_n_plus_63 error_source_n_plus_63 0 dc 0.2
+Rerror_p_plus_63 error_source_p_plus_63 error_inp_plus_63 2k
+Rerror_n_plus_63 error_source_n_plus_63 error_inn_plus_63 2k
+Xerror_plus_63 error_inp_plus_63 error_inn_plus_63 error_clock 0 high high high high high high 0 error_outp_plus_63 error_outn_plus_63 vbp vdd 0 err_slicer
+Xerror_latch_plus_63 error_outp_plus_63 error_outn_plus_63 error_q_plus_63 error_qb_plus_63 vdd 0 sr_latch
+.ic v(error_q_plus_63)=0 v(error_qb_plus_63)={vdd}
+Verror_p_plus_64 error_source_p_plus_64 0 dc 0.2
+Verror_n_plus_64 error_source_n_plus_64 0 dc 0.2
+Rerror_p_plus_64 error_source_p_plus_64 error_inp_plus_64 2k
+Rerror_n_plus_64 error_source_n_plus_64 error_inn_plus_64 2k
+Xerror_plus_64 error_inp_plus_64 error_inn_plus_64 error_clock 0 0 0 0 0 0 0 high error_outp_plus_64 error_outn_plus_64 vbp vdd 0 err_slicer
+Xerror_latch_plus_64 error_outp_plus_64 error_outn_plus_64 error_q_plus_64 error_qb_plus_64 vdd 0 sr_latch
+.ic v(error_q_plus_64)=0 v(error_qb_plus_64)={vdd}
+Verror_p_plus_127 error_source_p_plus_127 0 dc 0.2
+Verror_n_plus_127 error_source_n_plus_127 0 dc 0.2
+Rerror_p_plus_127 error_source_p_plus_127 error_inp_plus_127 2k
+Rerror_n_plus_127 error_source_n_plus_127 error_inn_plus_127 2k
+Xerror_plus_127 error_inp_plus_127 error_inn_plus_127 error_clock 0 high high high high high high high error_outp_plus_127 error_outn_plus_127 vbp vdd 0 err_slicer
+Xerror_latch_plus_127 error_outp_plus_127 error_outn_plus_127 error_q_plus_127 error_qb_plus_127 vdd 0 sr_latch
+.ic v(error_q_plus_127)=0 v(error_qb_plus_127)={vdd}
+
+.tran 1p 760p 0 1p
+
+.control
+
+* slicer decisions and energy
+run
+let half = v(vdd)[0]/2
+meas tran decide_first trig v(clk) val=$&half fall=1 targ v(outp) val=$&half rise=1 > /dev/null
+meas tran decide_second trig v(clk) val=$&half fall=2 targ v(outn) val=$&half rise=1 > /dev/null
+meas tran decide_third trig v(clk) val=$&half fall=3 targ v(outn) val=$&half rise=2 > /dev/null
+meas tran first_fall when v(clk)=$&half fall=1 > /dev/null
+meas tran second_fall when v(clk)=$&half fall=2 > /dev/null
+meas tran third_fall when v(clk)=$&half fall=3 > /dev/null
+let sample_first = first_fall + 60p
+let sample_second = second_fall + 60p
+let sample_third = third_fall + 60p
+meas tran first_p find v(outp) at=$&sample_first > /dev/null
+meas tran first_n find v(outn) at=$&sample_first > /dev/null
+meas tran second_p find v(outp) at=$&sample_second > /dev/null
+meas tran second_n find v(outn) at=$&sample_second > /dev/null
+meas tran third_p find v(outp) at=$&sample_third > /dev/null
+meas tran third_n find v(outn) at=$&sample_third > /dev/null
+let energy_start = first_fall - 20p
+let energy_stop = energy_start + 500p
+meas tran charge integ i(Vslicer) from=$&energy_start to=$&energy_stop > /dev/null
+let decide = decide_first
+if decide_second > decide
+  let decide = decide_second
+end
+if decide_third > decide
+  let decide = decide_third
+end
+let decide_2mv_ps = decide*1e12
+let decide_2mv_ok = 0
+if first_p > half & first_n < half & second_n > half & second_p < half & third_n > half & third_p < half
+  let decide_2mv_ok = 1
+end
+let energy_fj = -charge*v(vdd)[0]/2*1e15
+set decide_text = "$&decide_2mv_ps"
+set ok_text = "$&decide_2mv_ok"
+set energy_text = "$&energy_fj"
+destroy all
+
+* Bisect every error slicer's threshold over +-600 mV in 10 steps.
+* A single evaluation from reset decides each step.
+set low_minus_127 = -0.6
+set high_minus_127 = 0.6
+set low_minus_64 = -0.6
+set high_minus_64 = 0.6
+set low_minus_63 = -0.6
+set high_minus_63 = 0.6
+set low_minus_0 = -0.6
+set high_minus_0 = 0.6
+set low_plus_0 = -0.6
+set high_plus_0 = 0.6
+set low_plus_63 = -0.6
+set high_plus_63 = 0.6
+set low_plus_64 = -0.6
+set high_plus_64 = 0.6
+set low_plus_127 = -0.6
+set high_plus_127 = 0.6
+let step = 0
+while step < 10
+  let middle = ($low_minus_127 + $high_minus_127)/2
+  alter Verror_p_minus_127 dc = 0.2 + middle/2
+  alter Verror_n_minus_127 dc = 0.2 - middle/2
+  let middle = ($low_minus_64 + $high_minus_64)/2
+  alter Verror_p_minus_64 dc = 0.2 + middle/2
+  alter Verror_n_minus_64 dc = 0.2 - middle/2
+  let middle = ($low_minus_63 + $high_minus_63)/2
+  alter Verror_p_minus_63 dc = 0.2 + middle/2
+  alter Verror_n_minus_63 dc = 0.2 - middle/2
+  let middle = ($low_minus_0 + $high_minus_0)/2
+  alter Verror_p_minus_0 dc = 0.2 + middle/2
+  alter Verror_n_minus_0 dc = 0.2 - middle/2
+  let middle = ($low_plus_0 + $high_plus_0)/2
+  alter Verror_p_plus_0 dc = 0.2 + middle/2
+  alter Verror_n_plus_0 dc = 0.2 - middle/2
+  let middle = ($low_plus_63 + $high_plus_63)/2
+  alter Verror_p_plus_63 dc = 0.2 + middle/2
+  alter Verror_n_plus_63 dc = 0.2 - middle/2
+  let middle = ($low_plus_64 + $high_plus_64)/2
+  alter Verror_p_plus_64 dc = 0.2 + middle/2
+  alter Verror_n_plus_64 dc = 0.2 - middle/2
+  let middle = ($low_plus_127 + $high_plus_127)/2
+  alter Verror_p_plus_127 dc = 0.2 + middle/2
+  alter Verror_n_plus_127 dc = 0.2 - middle/2
+  tran 1p 150p 0 1p
+  let last = length(time) - 1
+  let middle = ($low_minus_127 + $high_minus_127)/2
+  if v(error_outp_minus_127)[last] > v(error_outn_minus_127)[last]
+    set high_minus_127 = "$&middle"
+  else
+    set low_minus_127 = "$&middle"
+  end
+  let middle = ($low_minus_64 + $high_minus_64)/2
+  if v(error_outp_minus_64)[last] > v(error_outn_minus_64)[last]
+    set high_minus_64 = "$&middle"
+  else
+    set low_minus_64 = "$&middle"
+  end
+  let middle = ($low_minus_63 + $high_minus_63)/2
+  if v(error_outp_minus_63)[last] > v(error_outn_minus_63)[last]
+    set high_minus_63 = "$&middle"
+  else
+    set low_minus_63 = "$&middle"
+  end
+  let middle = ($low_minus_0 + $high_minus_0)/2
+  if v(error_outp_minus_0)[last] > v(error_outn_minus_0)[last]
+    set high_minus_0 = "$&middle"
+  else
+    set low_minus_0 = "$&middle"
+  end
+  let middle = ($low_plus_0 + $high_plus_0)/2
+  if v(error_outp_plus_0)[last] > v(error_outn_plus_0)[last]
+    set high_plus_0 = "$&middle"
+  else
+    set low_plus_0 = "$&middle"
+  end
+  let middle = ($low_plus_63 + $high_plus_63)/2
+  if v(error_outp_plus_63)[last] > v(error_outn_plus_63)[last]
+    set high_plus_63 = "$&middle"
+  else
+    set low_plus_63 = "$&middle"
+  end
+  let middle = ($low_plus_64 + $high_plus_64)/2
+  if v(error_outp_plus_64)[last] > v(error_outn_plus_64)[last]
+    set high_plus_64 = "$&middle"
+  else
+    set low_plus_64 = "$&middle"
+  end
+  let middle = ($low_plus_127 + $high_plus_127)/2
+  if v(error_outp_plus_127)[last] > v(error_outn_plus_127)[last]
+    set high_plus_127 = "$&middle"
+  else
+    set low_plus_127 = "$&middle"
+  end
+  destroy all
+  let step = step + 1
+end
+
+* thresholds in mV, failing when one stays at the edge of the search
+let found = 1
+let threshold_minus_127 = ($low_minus_127 + $high_minus_127)/2*1000
+if threshold_minus_127 < -598.0 | threshold_minus_127 > 598.0
+  let found = 0
+end
+let threshold_minus_64 = ($low_minus_64 + $high_minus_64)/2*1000
+if threshold_minus_64 < -598.0 | threshold_minus_64 > 598.0
+  let found = 0
+end
+let threshold_minus_63 = ($low_minus_63 + $high_minus_63)/2*1000
+if threshold_minus_63 < -598.0 | threshold_minus_63 > 598.0
+  let found = 0
+end
+let threshold_minus_0 = ($low_minus_0 + $high_minus_0)/2*1000
+if threshold_minus_0 < -598.0 | threshold_minus_0 > 598.0
+  let found = 0
+end
+let threshold_plus_0 = ($low_plus_0 + $high_plus_0)/2*1000
+if threshold_plus_0 < -598.0 | threshold_plus_0 > 598.0
+  let found = 0
+end
+let threshold_plus_63 = ($low_plus_63 + $high_plus_63)/2*1000
+if threshold_plus_63 < -598.0 | threshold_plus_63 > 598.0
+  let found = 0
+end
+let threshold_plus_64 = ($low_plus_64 + $high_plus_64)/2*1000
+if threshold_plus_64 < -598.0 | threshold_plus_64 > 598.0
+  let found = 0
+end
+let threshold_plus_127 = ($low_plus_127 + $high_plus_127)/2*1000
+if threshold_plus_127 < -598.0 | threshold_plus_127 > 598.0
+  let found = 0
+end
+let err_monotonic = 1
+if threshold_minus_64 < threshold_minus_127
+  let err_monotonic = 0
+end
+if threshold_minus_63 < threshold_minus_64
+  let err_monotonic = 0
+end
+if threshold_minus_0 < threshold_minus_63
+  let err_monotonic = 0
+end
+if threshold_plus_0 < threshold_minus_0
+  let err_monotonic = 0
+end
+if threshold_plus_63 < threshold_plus_0
+  let err_monotonic = 0
+end
+if threshold_plus_64 < threshold_plus_63
+  let err_monotonic = 0
+end
+if threshold_plus_127 < threshold_plus_64
+  let err_monotonic = 0
+end
+let err_range_pos_mv = threshold_plus_127
+let err_range_neg_mv = threshold_minus_127
+
+echo "decide_2mv_ps = $decide_text"
+echo "decide_2mv_ok = $ok_text"
+echo "energy_fj = $energy_text"
+if found = 1
+  echo "err_range_pos_mv = $&err_range_pos_mv"
+  echo "err_range_neg_mv = $&err_range_neg_mv"
+  echo "err_monotonic = $&err_monotonic"
+else
+  echo "error slicer threshold search failed: a threshold lies outside the search range"
+end
+echo "threshold minus_127: $&threshold_minus_127 mV"
+echo "threshold minus_64: $&threshold_minus_64 mV"
+echo "threshold minus_63: $&threshold_minus_63 mV"
+echo "threshold minus_0: $&threshold_minus_0 mV"
+echo "threshold plus_0: $&threshold_plus_0 mV"
+echo "threshold plus_63: $&threshold_plus_63 mV"
+echo "threshold plus_64: $&threshold_plus_64 mV"
+echo "threshold plus_127: $&threshold_plus_127 mV"
+.endc
+.end
