@@ -1,0 +1,306 @@
+Summer with its tap and trim DACs: common mode over every code, gain at Vref +-90 mV, time constant
+
+* Supplies and reference
+Vdd_bias vdd_bias 0 {vdd}
+Vdd_sum vdd_sum 0 {vdd}
+Iref iref 0 20u
+
+* DQ through the 40 ohm termination, Vref from the bench source
+Vdq dq_src 0 0.114
+Rdq dq_src dq 40
+Vvref vref_src 0 0.114
+Rvref vref_src vref 50
+Cvref vref 0 1p
+
+* Bias block
+Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd_bias 0 bias
+
+* Summer E
+* Each output drives slicer E and the error slicer, loaded as 2 fF a slicer input until the real slicer exists.
+Xsum dq vref outp outn vbp_sum vbn vcm_ref vdd_sum 0 summer
+Cslicer_p outp 0 {4f*cscale}
+Cslicer_n outn 0 {4f*cscale}
+Cw_outp outp 0 {cwire*cscale}
+Cw_outn outn 0 {cwire*cscale}
+
+* Differential test current for the output time constant, zero in every other analysis
+Iprobe_p 0 outp dc 0 ac 0.5
+Iprobe_n 0 outn dc 0 ac -0.5
+
+* Tap and trim DACs
+Xtap1 outp outn d1 db1 s1 m1_0 m1_1 m1_2 m1_3 m1_4 vbp_tap1 vdd_sum 0 tap_dac
+Xtap2 outp outn d2 db2 s2 m2_0 m2_1 m2_2 m2_3 m2_4 vbp_tap vdd_sum 0 tap_dac
+Xtap3 outp outn d3 db3 s3 m3_0 m3_1 m3_2 m3_3 m3_4 vbp_tap vdd_sum 0 tap_dac
+Xtap4 outp outn d4 db4 s4 m4_0 m4_1 m4_2 m4_3 m4_4 vbp_tap vdd_sum 0 tap_dac
+Xtrim outp outn s5 m5_0 m5_1 m5_2 m5_3 m5_4 m5_5 m5_6 vbp_trim vdd_sum 0 trim_dac
+
+* Code counter, one code every 30 ps
+Vcount0 count0 0 PULSE(0 {vdd} 2.7e-11 6e-12 6e-12 2.4e-11 6e-11)
+Vcount1 count1 0 PULSE(0 {vdd} 5.7e-11 6e-12 6e-12 5.4e-11 1.2e-10)
+Vcount2 count2 0 PULSE(0 {vdd} 1.17e-10 6e-12 6e-12 1.14e-10 2.4e-10)
+Vcount3 count3 0 PULSE(0 {vdd} 2.37e-10 6e-12 6e-12 2.34e-10 4.8e-10)
+Vcount4 count4 0 PULSE(0 {vdd} 4.77e-10 6e-12 6e-12 4.74e-10 9.6e-10)
+Vcount5 count5 0 PULSE(0 {vdd} 9.57e-10 6e-12 6e-12 9.54e-10 1.92e-09)
+Vcount6 count6 0 PULSE(0 {vdd} 1.917e-09 6e-12 6e-12 1.914e-09 3.84e-09)
+
+* Static settings
+* The counter drives the selected DAC, the others take the common level, and tap one can be forced bit by bit.
+Vselect1 select1 0 0
+Vselect2 select2 0 0
+Vselect3 select3 0 0
+Vselect4 select4 0 0
+Vselect5 select5 0 0
+Vothers others 0 0
+Vsign sign 0 0
+Vdecision decision 0 0
+Vforce0 force0 0 0
+Vforce1 force1 0 0
+Vforce2 force2 0 0
+Vforce3 force3 0 0
+Vforce4 force4 0 0
+
+* Code, sign and decision nets
+Bd1 d1 0 V = v(decision)
+Bdb1 db1 0 V = {vdd} - v(decision)
+Bd2 d2 0 V = v(decision)
+Bdb2 db2 0 V = {vdd} - v(decision)
+Bd3 d3 0 V = v(decision)
+Bdb3 db3 0 V = {vdd} - v(decision)
+Bd4 d4 0 V = v(decision)
+Bdb4 db4 0 V = {vdd} - v(decision)
+Bs1 s1 0 V = v(sign)
+Bs2 s2 0 V = v(sign)
+Bs3 s3 0 V = v(sign)
+Bs4 s4 0 V = v(sign)
+Bs5 s5 0 V = v(sign)
+Bm1_0 m1_0 0 V = v(select1)*v(count0) + (1 - v(select1))*v(others) + v(force0)
+Bm1_1 m1_1 0 V = v(select1)*v(count1) + (1 - v(select1))*v(others) + v(force1)
+Bm1_2 m1_2 0 V = v(select1)*v(count2) + (1 - v(select1))*v(others) + v(force2)
+Bm1_3 m1_3 0 V = v(select1)*v(count3) + (1 - v(select1))*v(others) + v(force3)
+Bm1_4 m1_4 0 V = v(select1)*v(count4) + (1 - v(select1))*v(others) + v(force4)
+Bm2_0 m2_0 0 V = v(select2)*v(count0) + (1 - v(select2))*v(others)
+Bm2_1 m2_1 0 V = v(select2)*v(count1) + (1 - v(select2))*v(others)
+Bm2_2 m2_2 0 V = v(select2)*v(count2) + (1 - v(select2))*v(others)
+Bm2_3 m2_3 0 V = v(select2)*v(count3) + (1 - v(select2))*v(others)
+Bm2_4 m2_4 0 V = v(select2)*v(count4) + (1 - v(select2))*v(others)
+Bm3_0 m3_0 0 V = v(select3)*v(count0) + (1 - v(select3))*v(others)
+Bm3_1 m3_1 0 V = v(select3)*v(count1) + (1 - v(select3))*v(others)
+Bm3_2 m3_2 0 V = v(select3)*v(count2) + (1 - v(select3))*v(others)
+Bm3_3 m3_3 0 V = v(select3)*v(count3) + (1 - v(select3))*v(others)
+Bm3_4 m3_4 0 V = v(select3)*v(count4) + (1 - v(select3))*v(others)
+Bm4_0 m4_0 0 V = v(select4)*v(count0) + (1 - v(select4))*v(others)
+Bm4_1 m4_1 0 V = v(select4)*v(count1) + (1 - v(select4))*v(others)
+Bm4_2 m4_2 0 V = v(select4)*v(count2) + (1 - v(select4))*v(others)
+Bm4_3 m4_3 0 V = v(select4)*v(count3) + (1 - v(select4))*v(others)
+Bm4_4 m4_4 0 V = v(select4)*v(count4) + (1 - v(select4))*v(others)
+Bm5_0 m5_0 0 V = v(select5)*v(count0) + (1 - v(select5))*v(others)
+Bm5_1 m5_1 0 V = v(select5)*v(count1) + (1 - v(select5))*v(others)
+Bm5_2 m5_2 0 V = v(select5)*v(count2) + (1 - v(select5))*v(others)
+Bm5_3 m5_3 0 V = v(select5)*v(count3) + (1 - v(select5))*v(others)
+Bm5_4 m5_4 0 V = v(select5)*v(count4) + (1 - v(select5))*v(others)
+Bm5_5 m5_5 0 V = v(select5)*v(count5) + (1 - v(select5))*v(others)
+Bm5_6 m5_6 0 V = v(select5)*v(count6) + (1 - v(select5))*v(others)
+
+.control
+set noaskquit
+setplot const
+
+* Operating point at DQ = Vref with every code at zero
+op
+set result_plot = $curplot
+setplot const
+let vhigh = {$result_plot}.v(vdd_sum)
+let outp_zero = {$result_plot}.v(outp)
+let outn_zero = {$result_plot}.v(outn)
+let idd = -{$result_plot}.i(vdd_sum)
+let ibias = -{$result_plot}.i(vdd_bias)
+let tail = -@n.xsum.ntail_p[ids] - @n.xsum.ntail_n[ids]
+destroy $result_plot
+echo "operating point: outp $&outp_zero V, outn $&outn_zero V"
+
+* Walk each DAC through every code for each sign, decision and level of the other DACs
+* Each code is read at the end of its slot, after the outputs have settled.
+let cm_worst = 0
+let codes = 0
+let dac = 1
+while dac <= 5
+  set dac_name = "$&dac"
+  alter vselect{$dac_name} dc = 1
+  let slots = 32
+  if dac = 5
+    let slots = 128
+  end
+  let stop = slots*3e-11
+  let others = 0
+  while others <= 1
+    let level = others*vhigh
+    alter vothers dc = $&level
+    let sign = 0
+    while sign <= 1
+      let level = sign*vhigh
+      alter vsign dc = $&level
+      let decision = 0
+      while decision <= 1
+        let level = decision*vhigh
+        alter vdecision dc = $&level
+        tran 1p $&stop 0 5p
+        set result_plot = $curplot
+        setplot const
+        let finish = {$result_plot}.time[length({$result_plot}.time) - 1]
+        let phase = {$result_plot}.time/3e-11 - floor({$result_plot}.time/3e-11)
+        let settled = phase > 0.8
+        let cm_error = vecmax(settled*abs(({$result_plot}.v(outp) + {$result_plot}.v(outn))/2 - 0.2))
+        destroy $result_plot
+        if finish < stop*0.999
+          echo "transient of DAC $dac_name stopped early at $&finish s"
+          let cm_error = 1
+        end
+        if cm_error > cm_worst
+          let cm_worst = cm_error
+        end
+        let codes = codes + slots
+        let decision = decision + 1
+      end
+      let sign = sign + 1
+    end
+    let others = others + 1
+  end
+  alter vselect{$dac_name} dc = 0
+  echo "DAC $dac_name swept, worst common-mode error so far $&cm_worst V"
+  let dac = dac + 1
+end
+echo "common-mode sweep: $&codes codes"
+alter vothers dc = 0
+alter vsign dc = 0
+alter vdecision dc = 0
+
+* Search the tap-one code that cancels DQ = Vref +-90 mV, then read gain and time constant there
+let gain_worst = 1e3
+let tau_worst = 0
+let offset = -1
+while offset <= 1
+  let dq_level = 0.114 + 0.09*offset
+  let decision = 0
+  if offset > 0
+    let decision = 1
+  end
+  let level = decision*vhigh
+  alter vdecision dc = $&level
+  alter vdq dc = $&dq_level
+  let code = 0
+  if offset <> 0
+    let bit = 4
+    while bit >= 0
+      let trial = code + 2^bit
+      let k = 0
+      while k < 5
+        set bit_name = "$&k"
+        let level = (floor(trial/2^k) - 2*floor(trial/2^(k + 1)))*vhigh
+        alter vforce{$bit_name} dc = $&level
+        let k = k + 1
+      end
+      op
+      set result_plot = $curplot
+      setplot const
+      let vod = {$result_plot}.v(outp) - {$result_plot}.v(outn)
+      destroy $result_plot
+      if vod*offset > 0
+        let code = trial
+      end
+      let bit = bit - 1
+    end
+  end
+  let best = code
+  let best_error = 1e3
+  let trial = code
+  while trial <= code + 1
+    if trial <= 31
+      let k = 0
+      while k < 5
+        set bit_name = "$&k"
+        let level = (floor(trial/2^k) - 2*floor(trial/2^(k + 1)))*vhigh
+        alter vforce{$bit_name} dc = $&level
+        let k = k + 1
+      end
+      op
+      set result_plot = $curplot
+      setplot const
+      let residual = abs({$result_plot}.v(outp) - {$result_plot}.v(outn))
+      destroy $result_plot
+      if residual < best_error
+        let best_error = residual
+        let best = trial
+      end
+    end
+    let trial = trial + 1
+  end
+  let k = 0
+  while k < 5
+    set bit_name = "$&k"
+    let level = (floor(best/2^k) - 2*floor(best/2^(k + 1)))*vhigh
+    alter vforce{$bit_name} dc = $&level
+    let k = k + 1
+  end
+  let dq_low = dq_level - 0.001
+  let dq_high = dq_level + 0.001
+  dc vdq $&dq_low $&dq_high 0.001
+  set result_plot = $curplot
+  setplot const
+  let vod = {$result_plot}.v(outp) - {$result_plot}.v(outn)
+  let points = length(vod)
+  let gain = (vod[points - 1] - vod[0])/0.002
+  destroy $result_plot
+  if points < 3
+    echo "gain sweep at $&dq_level V failed"
+    let gain = 0
+  end
+  alter vdq dc = $&dq_level
+  ac dec 40 1e8 1e12
+  set result_plot = $curplot
+  setplot const
+  let response = abs({$result_plot}.v(outp) - {$result_plot}.v(outn))
+  let response = response/response[0]
+  let frequency_axis = real({$result_plot}.frequency)
+  destroy $result_plot
+  let corner = 0
+  let index = 1
+  while index < length(response)
+    if corner = 0
+      if response[index] < 0.7071
+        let fraction = (response[index - 1] - 0.7071)/(response[index - 1] - response[index])
+        let corner = frequency_axis[index - 1]*(frequency_axis[index]/frequency_axis[index - 1])^fraction
+      end
+    end
+    let index = index + 1
+  end
+  if corner = 0
+    echo "no corner frequency found at $&dq_level V"
+    let corner = 1
+  end
+  let tau = 1/(2*pi*corner)
+  echo "DQ $&dq_level V: tap-one code $&best, residual $&best_error V, gain $&gain, time constant $&tau s"
+  if gain < gain_worst
+    let gain_worst = gain
+  end
+  if tau > tau_worst
+    let tau_worst = tau
+  end
+  let offset = offset + 1
+end
+
+* Figures
+let cm_dev_max_mv = cm_worst*1e3
+let gain_min = gain_worst
+let tau_ps = tau_worst*1e12
+let tail_ua = tail*1e6
+let idd_ua = idd*1e6
+let bias_idd_ua = ibias*1e6
+echo "cm_dev_max_mv = $&cm_dev_max_mv"
+echo "gain_min = $&gain_min"
+echo "tau_ps = $&tau_ps"
+echo "tail_ua = $&tail_ua"
+echo "idd_ua = $&idd_ua"
+echo "bias_idd_ua = $&bias_idd_ua"
+.endc
+
+.end

@@ -1,0 +1,184 @@
+Tap one: range referred to DQ in both signs, and a sweep over every code
+
+* Supplies and reference
+Vdd_bias vdd_bias 0 {vdd}
+Vdd_sum vdd_sum 0 {vdd}
+Iref iref 0 20u
+
+* DQ through the 40 ohm termination, Vref from the bench source
+Vdq dq_src 0 0.114
+Rdq dq_src dq 40
+Vvref vref_src 0 0.114
+Rvref vref_src vref 50
+Cvref vref 0 1p
+
+* Bias block
+Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd_bias 0 bias
+
+* Summer E
+* Each output drives slicer E and the error slicer, loaded as 2 fF a slicer input until the real slicer exists.
+Xsum dq vref outp outn vbp_sum vbn vcm_ref vdd_sum 0 summer
+Cslicer_p outp 0 {4f*cscale}
+Cslicer_n outn 0 {4f*cscale}
+Cw_outp outp 0 {cwire*cscale}
+Cw_outn outn 0 {cwire*cscale}
+
+* Tap one under test, taps two to four and the trim at code zero
+Xtap1 outp outn d1 db1 sign m1_0 m1_1 m1_2 m1_3 m1_4 vbp_tap1 vdd_sum 0 tap_dac
+Xtap2 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac
+Xtap3 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac
+Xtap4 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac
+Xtrim outp outn 0 0 0 0 0 0 0 0 vbp_trim vdd_sum 0 trim_dac
+
+* Decision from an inverter pair, as from the SR latch
+Vdecision decision 0 0
+Ndrive1_p db1 decision vdd_sum vdd_sum pmos_lvt l=20n nfin=4
+Ndrive1_n db1 decision 0 0 nmos_lvt l=20n nfin=4
+Ndrive2_p d1 db1 vdd_sum vdd_sum pmos_lvt l=20n nfin=4
+Ndrive2_n d1 db1 0 0 nmos_lvt l=20n nfin=4
+Cw_db1 db1 0 {cwire*cscale}
+Cw_d1 d1 0 {cwire*cscale}
+
+* Code counter, one code every 100 ps, or a held code
+Vsign sign 0 0
+Vcounting counting 0 0
+Vcount0 count0 0 PULSE(0 {vdd} 9.5e-11 1e-11 1e-11 9e-11 2e-10)
+Vhold0 hold0 0 0
+Bm1_0 m1_0 0 V = v(counting)*v(count0) + v(hold0)
+Vcount1 count1 0 PULSE(0 {vdd} 1.95e-10 1e-11 1e-11 1.9e-10 4e-10)
+Vhold1 hold1 0 0
+Bm1_1 m1_1 0 V = v(counting)*v(count1) + v(hold1)
+Vcount2 count2 0 PULSE(0 {vdd} 3.95e-10 1e-11 1e-11 3.9e-10 8e-10)
+Vhold2 hold2 0 0
+Bm1_2 m1_2 0 V = v(counting)*v(count2) + v(hold2)
+Vcount3 count3 0 PULSE(0 {vdd} 7.95e-10 1e-11 1e-11 7.9e-10 1.6e-09)
+Vhold3 hold3 0 0
+Bm1_3 m1_3 0 V = v(counting)*v(count3) + v(hold3)
+Vcount4 count4 0 PULSE(0 {vdd} 1.595e-09 1e-11 1e-11 1.59e-09 3.2e-09)
+Vhold4 hold4 0 0
+Bm1_4 m1_4 0 V = v(counting)*v(count4) + v(hold4)
+
+.control
+set noaskquit
+setplot const
+op
+set result_plot = $curplot
+setplot const
+let vhigh = {$result_plot}.v(vdd_sum)
+destroy $result_plot
+
+* Zero crossing in DQ at full code, for each sign and decision
+let k = 0
+while k < 5
+  set bit_name = "$&k"
+  alter vhold{$bit_name} dc = $&vhigh
+  let k = k + 1
+end
+let range_0 = 0
+let range_1 = 0
+let sign = 0
+while sign <= 1
+  let level = sign*vhigh
+  alter vsign dc = $&level
+  let decision = 0
+  while decision <= 1
+    let level = decision*vhigh
+    alter vdecision dc = $&level
+    dc vdq -0.12 0.35 0.005
+    set result_plot = $curplot
+    setplot const
+    let vod = {$result_plot}.v(outp) - {$result_plot}.v(outn)
+    let level = {$result_plot}.v(dq_src)
+    destroy $result_plot
+    let crossing = 1e3
+    let index = 1
+    while index < length(vod)
+      if vod[index - 1]*vod[index] <= 0
+        if crossing = 1e3
+          let crossing = level[index - 1] - vod[index - 1]*(level[index] - level[index - 1])/(vod[index] - vod[index - 1])
+        end
+      end
+      let index = index + 1
+    end
+    if crossing = 1e3
+      echo "sign $&sign, decision $&decision: no zero crossing in the DQ sweep"
+      let crossing = 0.114
+    end
+    echo "sign $&sign, decision $&decision: zero crossing at DQ of $&crossing V"
+    if decision = 0
+      let crossing_0 = crossing
+    else
+      let crossing_1 = crossing
+    end
+    let decision = decision + 1
+  end
+  if sign = 0
+    let range_0 = (crossing_1 - crossing_0)/2
+  else
+    let range_1 = (crossing_0 - crossing_1)/2
+  end
+  let sign = sign + 1
+end
+let k = 0
+while k < 5
+  set bit_name = "$&k"
+  alter vhold{$bit_name} dc = 0
+  let k = k + 1
+end
+
+* Every code in both signs at DQ = Vref, read at the end of each slot
+* Output steps are referred to DQ by the ratio of range to output at full code in the same sign.
+alter vdecision dc = 0
+alter vcounting dc = 1
+let slot_points = 100
+let monotonic = 1
+let lsb_worst = 0
+let sign = 0
+while sign <= 1
+  let level = sign*vhigh
+  alter vsign dc = $&level
+  tran 1p 3.2e-09 0 2p
+  linearize v(outp) v(outn)
+  set result_plot = $curplot
+  setplot const
+  let vod = {$result_plot}.v(outp) - {$result_plot}.v(outn)
+  let points = length(vod)
+  destroy all
+  if points < 32*slot_points
+    echo "code sweep in sign $&sign stopped early"
+    let monotonic = 0
+    let lsb_worst = 1e3
+  else
+    let scale = range_0/abs(vod[32*slot_points - 2] - vod[slot_points - 2])
+    if sign = 1
+      let scale = range_1/abs(vod[32*slot_points - 2] - vod[slot_points - 2])
+    end
+    let direction = 1 - 2*sign
+    let code = 1
+    while code <= 31
+      let step = direction*(vod[(code + 1)*slot_points - 2] - vod[code*slot_points - 2])
+      if step <= 0
+        echo "sign $&sign: code $&code does not step the right way"
+        let monotonic = 0
+      end
+      if abs(step)*scale > lsb_worst
+        let lsb_worst = abs(step)*scale
+      end
+      let code = code + 1
+    end
+  end
+  let sign = sign + 1
+end
+
+* Figures
+let range_positive_mv = range_0*1e3
+let range_negative_mv = range_1*1e3
+let tap1_monotonic = monotonic
+let tap1_lsb_max_mv = lsb_worst*1e3
+echo "range_positive_mv = $&range_positive_mv"
+echo "range_negative_mv = $&range_negative_mv"
+echo "tap1_monotonic = $&tap1_monotonic"
+echo "tap1_lsb_max_mv = $&tap1_lsb_max_mv"
+.endc
+
+.end
