@@ -16,7 +16,7 @@ UI = burst.UI
 DESKEW_CODE = 32
 AGGRESSOR_SEED = 0x35
 STANDIN = "--standin" in sys.argv[1:]
-STEP = 2e-12
+STEP = 3e-12
 DATA_BITS = 128
 SINGLE_FROM = 24
 
@@ -52,8 +52,9 @@ def stimulus(read, aggressor, gate=True):
               "Xch_t dqs_t_far dqs_t chan_single",
               "Xch_c dqs_c_far dqs_c chan_single",
               "Xpad_agg agg 0 pad_term"]
-    # The gate opens halfway into the static preamble, at most 1.5 ns in, and closes in the static postamble.
-    opening = read.start + min(1.5e-9, read.static_pre / 2)
+    # The gate opens 1.5 ns before the toggling preamble (1.5 ns into a whole static preamble) and
+    # closes 1.5 ns into the static postamble; a short block run opens it soon after its start.
+    opening = max(read.start + 0.2e-9, read.toggle_start - 1.5e-9)
     closing = read.toggle_stop + min(1.5e-9, read.static_post / 2)
     if gate:
         gate_source = f"Vgate gate_en 0 pwl(0 0 {opening:.4e} 0 {opening + 25e-12:.4e} {{vdd}} {closing:.4e} {{vdd}} {closing + 25e-12:.4e} 0)"
@@ -72,7 +73,7 @@ def slice_deck(title, header, netlist, read, codes, probes, gate=True):
     # belongs to the gate's own bench.
     stop = read.toggle_stop + min(1.8e-9, read.static_post)
     lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + slice.slice_lines(codes)
-    # A 2 ps ceiling: at 5 ps the channel's 5 ps LC sections stall the solver (timestep too small).
+    # A 3 ps ceiling: at 4 ps and above the channel's 5 ps LC sections stall the solver (timestep too small).
     lines += [f".tran {STEP:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.txt " + " ".join(probes), f"echo {slice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -147,19 +148,22 @@ def strobe_phase(columns, read, vdd):
     return float(angle % (2 * np.pi) / (2 * np.pi) * period)
 
 
-TIMING_CODES = [0, 43, 85, 127]
-TIMING_READ = burst.Burst(np.zeros(20, int), start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=8,
-                          toggle_cycles_post=0, static_post=0.1e-9)
+TIMING_CODES = [0, 64, 127]
+PULSE_BITS = np.array([0] * 6 + [1] + [0] * 13 + [1] * 16 + [0] * 4)
+PULSE_AT, ONES_LAST = 6, 35
+BLOCK_READ = burst.Burst(PULSE_BITS, start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2, toggle_cycles_post=0,
+                         static_post=0.6e-9)
 
 
 def timing_jobs(folder, header, netlist, codes):
-    return [slice_job(folder, f"timing{code}", f"* Strobe delay at code {code}", header, netlist, TIMING_READ,
+    """Strobe delay runs, one a code. Each also carries the pulse and long-run pattern on DQ with every tap at zero."""
+    return [slice_job(folder, f"timing{code}", f"* Strobe delay and pulse at code {code}", header, netlist, BLOCK_READ,
                       dict(codes, dly=code)) for code in TIMING_CODES]
 
 
 def timing_table(folder, vdd):
     """Strobe delay against code, unwrapped on the assumption that neighbouring points differ by under a period."""
-    phases = [strobe_phase(columns_of(folder, f"timing{code}"), TIMING_READ, vdd) for code in TIMING_CODES]
+    phases = [strobe_phase(columns_of(folder, f"timing{code}"), BLOCK_READ, vdd) for code in TIMING_CODES]
     return np.array(TIMING_CODES), np.unwrap(np.array(phases), period=2 * UI)
 
 
@@ -178,17 +182,6 @@ def pick_delay_code(points, delays, wanted):
 
 def differential(columns, side):
     return columns[f"v(xslice.sum_{side}_p)"] - columns[f"v(xslice.sum_{side}_n)"]
-
-
-PULSE_BITS = np.array([0] * 6 + [1] + [0] * 13 + [1] * 16 + [0] * 4)
-PULSE_AT, ONES_LAST = 6, 35
-PULSE_READ = burst.Burst(PULSE_BITS, start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2, toggle_cycles_post=0,
-                         static_post=0.1e-9)
-
-
-def pulse_job(folder, header, netlist, codes):
-    # The gate stays closed, so the summers see the channel alone while the clock path rests.
-    return slice_job(folder, "pulse", "* Pulse response", header, netlist, PULSE_READ, codes, gate=False)
 
 
 def pulse_cursors(read, columns, delay):
@@ -257,9 +250,8 @@ def main():
     header, netlist, folder, vdd, corner = environment()
     report(f"corner {corner}, work in {folder}")
     codes = {"dsk": DESKEW_CODE}
-    jobs = [(dac_deck(header, netlist, vdd), folder / "dac", "dac"), pulse_job(folder, header, netlist, dict(codes, dly=0))]
-    jobs += timing_jobs(folder, header, netlist, codes)
-    report(f"{len(jobs)} block runs side by side: DAC weights, pulse response, strobe delay at codes "
+    jobs = [(dac_deck(header, netlist, vdd), folder / "dac", "dac")] + timing_jobs(folder, header, netlist, codes)
+    report(f"{len(jobs)} block runs side by side: DAC weights, and strobe delay with the pulse response at codes "
            + ", ".join(str(code) for code in TIMING_CODES))
     texts = slice.run_all(jobs)
 
@@ -268,7 +260,7 @@ def main():
     points, delays = timing_table(folder, vdd)
     report("strobe delay " + ", ".join(f"code {c}: {d * 1e12:.1f} ps" for c, d in zip(points, delays)))
 
-    read, columns = PULSE_READ, columns_of(folder, "pulse")
+    read, columns = BLOCK_READ, columns_of(folder, f"timing{TIMING_CODES[0]}")
     peak, _, _, _ = pulse_cursors(read, columns, delays[0])
     code, miss, delay = pick_delay_code(points, delays, peak)
     codes["dly"] = code
@@ -286,7 +278,9 @@ def main():
     report("codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
 
     data = prbs.prbs7(DATA_BITS)
-    read = burst.Burst(data)
+    # The long read starts settled 1.7 ns before its toggling preamble; the single read has the whole
+    # idle and static preamble.
+    read = burst.Burst(data, start=0.0, static_pre=1.7e-9, settled=True)
     single = burst.Burst(prbs.prbs7(SINGLE_FROM + 16)[SINGLE_FROM:])
     report(f"lane with {data.size} PRBS7 bits, and a single 16-bit burst after idle, side by side")
     slice.run_all([slice_job(folder, "lane", "* Lane", header, netlist, read, codes),

@@ -10,7 +10,11 @@ EDGE = 25e-12
 
 @dataclass
 class Burst:
-    """Timeline of one read: static preamble, toggling preamble, data, toggling postamble, static postamble."""
+    """Timeline of one read: static preamble, toggling preamble, data, toggling postamble, static postamble.
+
+    A settled read starts inside its static preamble, from the operating point that the preamble holds,
+    so the run can skip the part of the preamble in which nothing moves.
+    """
 
     data: np.ndarray
     start: float = 0.5e-9
@@ -18,6 +22,7 @@ class Burst:
     toggle_cycles_pre: int = 8
     toggle_cycles_post: int = 8
     static_post: float = 3e-9
+    settled: bool = False
 
     @property
     def toggle_start(self):
@@ -66,7 +71,7 @@ def dq_controls(burst, bits_in_toggle=True):
     bits = burst.dq_bits()
     times = [0.0, burst.start] + [burst.toggle_start + UI * n for n in range(bits.size)] + [burst.toggle_stop, burst.release]
     up = [0, 0] + [int(b) for b in bits] + [0, 0]
-    down = [0, 1] + [1 - int(b) for b in bits] + [1, 0]
+    down = [int(burst.settled), 1] + [1 - int(b) for b in bits] + [1, 0]
     return _levels_to_pwl(times, up), _levels_to_pwl(times, down)
 
 
@@ -80,6 +85,7 @@ def dqs_controls(burst, leg):
     if leg == "c":
         high_t = [1 - level for level in high_t]
     times = [0.0] + times_t + [burst.release]
-    up = [0] + high_t + [0]
-    down = [0] + [1 - level for level in high_t] + [0]
+    idle = [high_t[0], 1 - high_t[0]] if burst.settled else [0, 0]
+    up = [idle[0]] + high_t + [0]
+    down = [idle[1]] + [1 - level for level in high_t] + [0]
     return _levels_to_pwl(times, up), _levels_to_pwl(times, down)
