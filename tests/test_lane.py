@@ -1,0 +1,138 @@
+# Lane bench measurement tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import lane  # noqa: E402
+from readpath import burst  # noqa: E402
+
+UI = burst.UI
+VDD = 0.7
+
+
+def square(time, edges_rise, edges_fall, edge=10e-12):
+    """A 0..VDD wave with linear edges starting at the given times."""
+    value = np.zeros_like(time)
+    for rise in edges_rise:
+        value += VDD * np.clip((time - rise) / edge, 0, 1)
+    for fall in edges_fall:
+        value -= VDD * np.clip((time - fall) / edge, 0, 1)
+    return value
+
+
+# DAC weights from the operating points
+
+def _dac_text(base, tap1, tap2, trim):
+    return "\n".join([f"dac base {base}", f"dac tap1 {base + tap1}", f"dac tap2 {base + tap2}",
+                      f"dac trim {base + trim}", "other line"])
+
+
+def test_dac_weights_known_steps():
+    weights = lane.dac_weights(_dac_text(0.1, -2 * 31 * 3e-3, -2 * 31 * 1e-3, -2 * 127 * 1.2e-3))
+    assert weights == pytest.approx({"tap1": 3e-3, "tap": 1e-3, "trim": 1.2e-3})
+
+
+def test_dac_weights_refuse_wrong_sign_and_missing_lines():
+    with pytest.raises(RuntimeError):
+        lane.dac_weights(_dac_text(0.1, +2 * 31 * 3e-3, -2 * 31 * 1e-3, -2 * 127 * 1.2e-3))
+    with pytest.raises(RuntimeError):
+        lane.dac_weights("dac base 0.1\ndac tap1 0.0\n")
+    with pytest.raises(ValueError):
+        lane.dac_weights("dac base 0.1\ndac tap1 x\ndac tap2 0\ndac trim 0\n")
+
+
+# Strobe phase modulo one strobe period
+
+def _clock_columns(read, delays):
+    time = np.linspace(0, read.toggle_start + 2 * UI * (len(delays) + 2), 200001)
+    rises = [read.toggle_start + 2 * UI * k + delay for k, delay in enumerate(delays)]
+    falls = [rise + UI for rise in rises]
+    return {"time": time, "v(xslice.ck_e)": square(time, rises, falls)}
+
+
+READ = burst.Burst(np.zeros(20, int), start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2, toggle_cycles_post=0)
+
+
+def test_strobe_phase_known_delay():
+    columns = _clock_columns(READ, [40e-12] * 16)
+    assert lane.strobe_phase(columns, READ, VDD) == pytest.approx(45e-12, abs=0.2e-12)
+
+
+def test_strobe_phase_averages_across_the_wrap():
+    columns = _clock_columns(READ, [243e-12, 253e-12] * 8)
+    phase = lane.strobe_phase(columns, READ, VDD)
+    assert min(abs(phase - 3e-12), abs(phase - 253e-12)) < 0.3e-12
+
+
+def test_strobe_phase_refuses_too_few_edges():
+    with pytest.raises(RuntimeError):
+        lane.strobe_phase(_clock_columns(READ, [40e-12] * 6), READ, VDD)
+
+
+# Delay code choice
+
+def test_pick_delay_code_modulo_one_ui():
+    code, miss, delay = lane.pick_delay_code([0, 64, 127], [100e-12, 180e-12, 260e-12], 515e-12)
+    assert code == 32 and abs(miss) < 0.7e-12 and delay == pytest.approx(140e-12)
+
+
+def test_pick_delay_code_refuses_a_falling_table():
+    with pytest.raises(ValueError):
+        lane.pick_delay_code([127, 64, 0], [260e-12, 180e-12, 100e-12], 515e-12)
+
+
+def test_sign_code_rounds_and_clips():
+    assert lane.sign_code(10.9e-3, 2.77e-3, 31) == 4
+    assert lane.sign_code(-10.9e-3, 2.77e-3, 31) == -4
+    assert lane.sign_code(1.0, 2.77e-3, 31) == 31
+
+
+# Nibble decoding
+
+def test_received_bits_in_nibble_order():
+    time = np.linspace(0, 2.5e-9, 25001)
+    rises = [0.5e-9 + 0.5e-9 * k for k in range(4)]
+    clock = square(time, rises, [rise + 0.25e-9 for rise in rises])
+    nibbles = [[1, 0, 0, 1], [0, 1, 1, 0], [1, 1, 0, 0], [0, 0, 0, 1]]
+    columns = {"time": time, "v(nib_clk)": clock}
+    for bit in range(4):
+        level = np.zeros_like(time)
+        for index, rise in enumerate(rises):
+            # Each nibble is set up at the falling edge before its rising edge.
+            level = np.where(time > rise - 0.25e-9 + 20e-12, VDD * nibbles[index][bit], level)
+        columns[f"v(nibble_{bit})"] = level
+    assert lane.received_bits(columns, VDD).tolist() == sum(nibbles, [])
+
+
+# Summer samples at both clocks
+
+def test_sampled_swings_in_time_order():
+    time = np.linspace(0, 2e-9, 20001)
+    even = square(time, [0.2e-9, 0.45e-9, 0.7e-9], [0.325e-9, 0.575e-9, 0.825e-9], edge=1e-12)
+    odd = square(time, [0.325e-9, 0.575e-9, 0.825e-9], [0.45e-9, 0.7e-9, 0.95e-9], edge=1e-12)
+    columns = {"time": time, "v(xslice.ck_e)": even, "v(xslice.ck_o)": odd,
+               "v(xslice.sum_e_p)": np.full_like(time, 0.3), "v(xslice.sum_e_n)": np.full_like(time, 0.1),
+               "v(xslice.sum_o_p)": np.full_like(time, 0.1), "v(xslice.sum_o_n)": np.full_like(time, 0.25)}
+    instants, values = lane.sampled_swings(columns, VDD, 0.1e-9, 1.0e-9)
+    assert np.all(np.diff(instants) > 0) and instants.size == 6
+    assert values.tolist() == pytest.approx([0.2, -0.15] * 3)
+
+
+# Pulse cursors at the sampling phase
+
+def test_pulse_cursors_of_a_known_pulse():
+    read = lane.BLOCK_READ
+    launch = read.data_start + lane.PULSE_AT * UI
+    time = np.linspace(0, read.release, 60001)
+    bump = 0.1 * np.exp(-((time - launch - 500e-12) / 60e-12) ** 2)
+    columns = {"time": time, "v(xslice.sum_e_p)": 0.2 + bump / 2 - 0.05, "v(xslice.sum_e_n)": 0.2 - bump / 2 + 0.05}
+    peak, cursors, low, high = lane.pulse_cursors(read, columns, 0.0)
+    assert peak == pytest.approx(500e-12, abs=1e-12)
+    assert low == pytest.approx(-0.1, abs=1e-6)
+    assert cursors[0] == pytest.approx(0.1, rel=1e-3)
+    assert cursors[1] == pytest.approx(0.1 * np.exp(-(125 / 60) ** 2), abs=2e-4)
