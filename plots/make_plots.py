@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -22,7 +23,7 @@ def fold(axis, time, value, reference, start, stop, color):
     """Overlay two-UI traces centred on each reference instant inside [start, stop]."""
     for centre in reference[(reference > start + UI) & (reference < stop - UI)]:
         keep = (time > centre - UI) & (time < centre + UI)
-        axis.plot((time[keep] - centre) * 1e12, value[keep] * 1e3, color=color, linewidth=0.4, alpha=0.5)
+        axis.plot((time[keep] - centre) * 1e12, value[keep] * 1e3, color=color, linewidth=0.4)
     axis.axvline(0, color="gray", linewidth=0.6, linestyle=":")
     axis.set_xlim(-UI * 1e12, UI * 1e12)
     axis.set_xlabel("time from sampling edge (ps)")
@@ -43,7 +44,7 @@ def main():
     edges_o = waves.crossings(time, columns["v(xslice.ck_o)"], vdd / 2, "rise")
     start, stop = read.data_start + 0.3e-9, read.data_stop + 0.3e-9
 
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=72)
     pad = columns["v(dq)"] - columns["v(vref)"]
     fold(axes[0], time, pad, np.concatenate([edges_e, edges_o]), start, stop, "tab:blue")
     axes[0].set_ylabel("DQ pad - Vref (mV)")
@@ -56,6 +57,10 @@ def main():
     figure.tight_layout()
     target = OUT / "lane_eyes_tt.png"
     figure.savefig(target)
+
+    # Store with a small palette to keep the file small
+    with Image.open(target) as picture:
+        picture.convert("RGB").quantize(colors=32).save(target, optimize=True)
     print(f"plots: wrote {target}", flush=True)
 
 

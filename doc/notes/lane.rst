@@ -14,3 +14,11 @@ With a 5 ps ceiling on the time step, two of the strobe delay runs stopped with 
 The first transistor lane at the typical corner decoded all 128 PRBS7 bits and the single burst with no error, but stopped with "timestep too small" at the release of the strobe at the end of the static postamble. The lane now ends 1.8 ns into the static postamble, after the gate has closed. The strobe's release is left to the gate's own bench, which is not built yet.
 
 That first transistor lane had about 2,050 devices and took 21 minutes at the typical corner with other runs sharing the machine, against a budget of 10 minutes. The time goes in evaluating the BSIM-CMG devices at every step, so it scales with the device count and not with activity. Static decoding in the DACs and enable buffers in the delay cells made up about half of the devices.
+
+The blocks were then trimmed by their designers to about 1,520 devices, the step ceiling was raised to 3 ps, the pulse response was taken from the strobe delay run at code 0 instead of a run of its own, and the long read starts from the settled operating point of the static preamble 1.7 ns before the toggling. The lane bench then took 19 minutes at the typical corner on an idle machine (3 minutes of block runs side by side, 16 minutes of lane), still over the 10-minute target, which stays open in ``signoff/pending``.
+
+In the first whole sign-off run the fast corner's block runs stalled the solver at the 3 ps ceiling in the first picoseconds. A stalled run is now repeated once, with every run of its group, at 2 ps.
+
+In the same run, the slow corner's strobe delay runs saw only 3 rising edges of the even clock in 22 strobe cycles, so the receiver or the gate does not follow the strobe at the slow corner. This is not fixed yet and is listed in ``signoff/pending``.
+
+At the typical corner the eye after the equaliser is centred about 15 mV below zero, although the trim was set midway between the two long-run levels. The vertical centring of the training logic is meant to remove such an offset; it is not built yet.

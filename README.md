@@ -16,7 +16,32 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole lane (
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the transistor schematics in ngspice (no layout exists, and the real-number model is not built yet). All come from the whole sign-off run that `bash .ci/run` made on a fresh clone of main on 2026-12-20 (`signoff run signoff/readpath.toml`). The lane's codes were found by its own block runs, not by the training logic.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| PRBS7 errors, whole transistor lane | 0 | 0 in 128 bits | tt | met |
+| PRBS7 errors, every corner | 0 | no run at ss or ff | ss, ff | pending |
+| Single 16-bit burst after idle | 0 errors | 0 in 16 bits | tt | met |
+| Eye after the equaliser, differential | ≥ 60 mV at ss | 121.4 mV at tt, no run at ss | tt | pending |
+| Energy, DQ bit and strobe path | ≤ 0.8 pJ/bit (stretch 0.45) | 0.266 pJ/bit | tt | met, stretch met |
+| First-tap range referred to DQ | ≥ ±90 mV | +103.2 / −103.2 mV | ss | met |
+| Tap-one loop settling | ≤ 125 ps | 53.3 ps | ss | met |
+| DQS delay line range | ≥ 125 ps | 158.9 ps | ff | met |
+| Deskew step | ≤ 4 ps | 1.58 ps | ss | met |
+| Deskew range | ≥ 40 ps | 78.8 ps | ff | met |
+| Nibble setup and hold to nib_clk | ≥ 100 ps | 240 and 259 ps | tt | met at tt, pending at ss and ff |
+| Summer common mode | within ±30 mV | 39.8 mV (16.8 at tt) | ss | pending |
+| Summer gain at Vref ± 90 mV | ≥ 2 | 0.66 (1.01 at tt) | ss | pending |
+| Summer time constant | ≤ 11 ps | 16.7 ps | ss | pending |
+| Bias current with the 20 µA reference | ≤ 60 µA | 61.5 µA | ff | pending |
+| StrongARM decision, 2 mV | ≤ 35 ps | 28.3 ps | ss | met |
+| SR latch delay | ≤ 30 ps | 24.0 ps | ss | met |
+| Flop clock to q | ≤ 45 ps | 35.1 ps | ss | met |
+| Error slicer threshold range | ≥ ±240 mV differential | +273.6 / −285.4 mV | ff | met |
+| Slicer residual offset after trim, model agreement, PRBS15 on the model, logic bench, flow | as locked | not built | | pending |
+
+The lane bench took 19 minutes at the typical corner alone on an 8-core machine (`make lane`, 3 minutes of block runs and 16 of lane), against a target of 10 minutes (see `signoff/pending`).
 
 ## Tools
 
@@ -48,7 +73,7 @@ Two commands do everything on a fresh machine once the packages in `requirements
 | Deskew | Mid-code (32) |
 | Error slicer, DQS receiver trim | Zero |
 
-It then runs the read burst through the whole transistor lane: 3 ns of static preamble (the gate opens 1.5 ns in), 8 toggling strobe cycles with DQ low, 128 bits of PRBS7, 8 toggling cycles, and 3 ns of static postamble. Beside it runs a single 16-bit burst after idle. The bits are read from `nibble_0..3` at each rising edge of `nib_clk` and compared with those sent, at the alignment that fits best.
+It then runs a read of 128 PRBS7 bits through the whole transistor lane: the static preamble from its settled operating point, 1.7 ns before the toggling starts (the gate opens 1.5 ns before it), 8 toggling strobe cycles with DQ low, the data, 8 toggling cycles, and 1.8 ns of static postamble (the gate closes 1.5 ns in). Beside it runs a single 16-bit burst after 0.5 ns of idle and the whole 3 ns static preamble. The bits are read from `nibble_0..3` at each rising edge of `nib_clk` and compared with those sent, at the alignment that fits best.
 
 | Figure | Meaning |
 |---|---|
