@@ -67,7 +67,7 @@ def stimulus(read, aggressor, gate=True):
     return lines
 
 
-def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=None):
+def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP):
     aggressor = burst.Burst(prbs.prbs7(len(read.data), seed=AGGRESSOR_SEED), start=read.start,
                             static_pre=read.static_pre, static_post=read.static_post)
     # Stop once the gate has closed in the static postamble. The release of the strobe that follows
@@ -76,7 +76,7 @@ def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=None
     lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + slice.slice_lines(codes)
     # A 3 ps ceiling: at 4 ps and above the channel's 5 ps LC sections stall the solver (timestep too
     # small), and at the fast corner even 3 ps can, so a stalled run is repeated at 2 ps.
-    lines += [f".tran {step or STEP:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran {step:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.txt " + " ".join(probes), f"echo {slice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -86,20 +86,23 @@ PROBES = ["v(dq)", "v(vref)", "v(xslice.sum_e_p)", "v(xslice.sum_e_n)", "v(xslic
           "v(nibble_3)", "v(err_0)", "v(err_1)", "i(vdd)"]
 
 
-def slice_job(folder, name, title, header, netlist, read, codes, gate=True, step=None):
+def slice_job(folder, name, title, header, netlist, read, codes, gate=True, step=STEP):
     return slice_deck(title, header, netlist, read, codes, PROBES, gate, step), folder / name, name
 
 
-def run_with_retry(make_jobs):
-    """Run the jobs; if the solver stalls on a step, run them all once more with the fallback ceiling."""
+def run_with_retry(make_jobs, step=STEP):
+    """Run the jobs; if the solver stalls on a step, run them all once more with the fallback ceiling.
+
+    Returns the texts of the runs and the ceiling that served.
+    """
     try:
-        return slice.run_all(make_jobs(None))
+        return slice.run_all(make_jobs(step)), step
     except RuntimeError as error:
-        if "timestep too small" not in str(error).lower():
+        if "timestep too small" not in str(error).lower() or step == FALLBACK_STEP:
             raise
         # Leave out the solver's message, because sign-off would read it as an error of this bench.
         report(f"the solver stalled in a run; running every one again with a {FALLBACK_STEP * 1e12:g} ps ceiling")
-        return slice.run_all(make_jobs(FALLBACK_STEP))
+        return slice.run_all(make_jobs(FALLBACK_STEP)), FALLBACK_STEP
 
 
 def columns_of(folder, name):
@@ -169,7 +172,7 @@ BLOCK_READ = burst.Burst(PULSE_BITS, start=0.1e-9, static_pre=0.6e-9, toggle_cyc
                          static_post=0.6e-9)
 
 
-def timing_jobs(folder, header, netlist, codes, step=None):
+def timing_jobs(folder, header, netlist, codes, step=STEP):
     """Strobe delay runs, one a code. Each also carries the pulse and long-run pattern on DQ with every tap at zero."""
     return [slice_job(folder, f"timing{code}", f"* Strobe delay and pulse at code {code}", header, netlist, BLOCK_READ,
                       dict(codes, dly=code), step=step) for code in TIMING_CODES]
@@ -268,8 +271,8 @@ def main():
     codes = {"dsk": DESKEW_CODE}
     report(f"{1 + len(TIMING_CODES)} block runs side by side: DAC weights, and strobe delay with the pulse response "
            "at codes " + ", ".join(str(code) for code in TIMING_CODES))
-    texts = run_with_retry(lambda step: [(dac_deck(header, netlist, vdd), folder / "dac", "dac")]
-                           + timing_jobs(folder, header, netlist, codes, step))
+    texts, step = run_with_retry(lambda step: [(dac_deck(header, netlist, vdd), folder / "dac", "dac")]
+                                 + timing_jobs(folder, header, netlist, codes, step))
 
     weights = dac_weights(texts[0])
     report("summer output per LSB: tap one {tap1:.3e} V, taps two to four {tap:.3e} V, trim {trim:.3e} V".format(**weights))
@@ -299,8 +302,10 @@ def main():
     read = burst.Burst(data, start=0.0, static_pre=1.7e-9, settled=True)
     single = burst.Burst(prbs.prbs7(SINGLE_FROM + 16)[SINGLE_FROM:])
     report(f"lane with {data.size} PRBS7 bits, and a single 16-bit burst after idle, side by side")
+    # A corner whose block runs needed the finer ceiling starts the lane with it.
     run_with_retry(lambda step: [slice_job(folder, "lane", "* Lane", header, netlist, read, codes, step=step),
-                                 slice_job(folder, "single", "* Single burst", header, netlist, single, codes, step=step)])
+                                 slice_job(folder, "single", "* Single burst", header, netlist, single, codes, step=step)],
+                   step)
     columns = columns_of(folder, "lane")
 
     errors, bits = compare_read(columns, read, vdd)

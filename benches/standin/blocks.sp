@@ -1,7 +1,6 @@
 * Behavioural stand-ins
-* Same names and ports as the transistor blocks in spice/, for closing the lane before they exist.
-* Every level is smoothed with tanh so that the solver sees no step.
 
+* Smooth every level with tanh, so that the solver sees no step
 .param stand_width=10m
 .func lift(x) {0.5*(1+tanh(x/stand_width))}
 .model stand_switch sw vt=0 vh=0 ron=10 roff=1e12

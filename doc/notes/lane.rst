@@ -17,7 +17,7 @@ That first transistor lane had about 2,050 devices and took 21 minutes at the ty
 
 The blocks were then trimmed by their designers to about 1,520 devices, the step ceiling was raised to 3 ps, the pulse response was taken from the strobe delay run at code 0 instead of a run of its own, and the long read starts from the settled operating point of the static preamble 1.7 ns before the toggling. The lane bench then took 19 minutes at the typical corner on an idle machine (3 minutes of block runs side by side, 16 minutes of lane), still over the 10-minute target, which stays open in ``signoff/pending``.
 
-In the first whole sign-off run the fast corner's block runs stalled the solver at the 3 ps ceiling in the first picoseconds. A stalled run is now repeated once, with every run of its group, at 2 ps.
+In the first whole sign-off run the fast corner's block runs stalled the solver at the 3 ps ceiling in the first picoseconds. A stalled run is now repeated once, with every run of its group, at 2 ps, and the lane of that corner starts at 2 ps. At 2 ps the fast corner's strobe delay runs finished, but the even clock never rose in them, so the strobe path fails at the fast corner as well.
 
 In the same run, the slow corner's strobe delay runs saw only 3 rising edges of the even clock in 22 strobe cycles, so the receiver or the gate does not follow the strobe at the slow corner. This is not fixed yet and is listed in ``signoff/pending``.
 
