@@ -63,7 +63,7 @@ Codes are static CMOS levels. A weight code is sign and magnitude. For a tap, si
 Performance
 -----------
 
-The figures are from the CI run of 2026-12-20, the whole sign-off run that ``.ci/run`` makes, at the corner named. Slow and fast corner figures of the whole lane are not available yet (see ``signoff/pending``).
+The figures are from the CI run of commit 63059cf on 2026-12-20, the whole sign-off run that ``.ci/run`` makes, at the corner named. Slow and fast corner figures of the whole lane are not available yet (see ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1

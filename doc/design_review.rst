@@ -16,12 +16,12 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - Tap DACs without a static sign give every code the same sign of weight, so the negative first-tap range is zero and a reflection of the other sign cannot be cancelled.
      - blocker
      - Every tap DAC swaps its outputs by a static sign in the current path. Codes are signed.
-     - Bench ``tap1``: +103.2 and −103.2 mV at ss, monotonic over every code in both signs at every corner (CI run of 2026-12-20).
+     - Bench ``tap1``: +103.2 and −103.2 mV at ss, monotonic over every code in both signs at every corner (CI run of commit 63059cf).
    * - R2
      - A static-only preamble gives runt first strobe pulses, first crossings 10 to 35 ps off, and first data bits with no edge or with stale tap history.
      - blocker
      - The read burst has 8 toggling cycles with DQ low after the static preamble and before the static postamble.
-     - Lane: a single 16-bit burst after idle decoded with no error at tt (CI run of 2026-12-20). Bench ``dqsstart`` at tt, run by hand: the first 16 edges deviate from steady state by up to 16.7 ps at ck_e and 34.5 ps at ck_o. At ck_e the deviation is under 1 ps from the ninth edge on, before the first data bit; where the 34.5 ps at ck_o lies was not traced. Pending (``dqs_start_row``, and the lane at ss).
+     - Lane: a single 16-bit burst after idle decoded with no error at tt (CI run of commit 63059cf). Bench ``dqsstart`` at tt, run by hand: the first 16 edges deviate from steady state by up to 16.7 ps at ck_e and 34.5 ps at ck_o. At ck_e the deviation is under 1 ps from the ninth edge on, before the first data bit; where the 34.5 ps at ck_o lies was not traced. Pending (``dqs_start_row``, and the lane at ss).
    * - R3
      - Word alignment before the eye is open times out or lands a bit off, so LMS correlates at the wrong lag.
      - blocker
@@ -36,7 +36,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - With a fixed summer current the output common mode moves by 45 mV with the load resistors, pushing the DQ-side device into triode at ss.
      - major
      - A common-mode loop on the n-channel sinks holds 0.2 V. All input pairs are slvt.
-     - Bench ``summer`` (CI run of 2026-12-20): common mode within 16.8 mV at tt and 12.1 mV at ff, but 39.8 mV at ss. Gain 1.01 at tt against 2. Pending (``summer_common_mode``, ``summer_gain``, ``summer_time_constant``).
+     - Bench ``summer`` (CI run of commit 63059cf): common mode within 16.8 mV at tt and 12.1 mV at ff, but 39.8 mV at ss. Gain 1.01 at tt against 2. Pending (``summer_common_mode``, ``summer_gain``, ``summer_time_constant``).
    * - R6
      - A 10 mV DQS receiver offset on the slow strobe crossings makes 6 to 8 ps of duty error and shortens one tap-one loop.
      - major
@@ -46,7 +46,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - A NOR latch of kit size takes about 50 ps at ss, which puts the tap-one loop over one UI.
      - major
      - slvt latch sized for its load, buffered to the deserialiser, summer time constant at most 11 ps.
-     - Bench ``loop``: tap one at full code in each sign settles 53.3 ps after the firing edge at ss (CI run of 2026-12-20).
+     - Bench ``loop``: tap one at full code in each sign settles 53.3 ps after the firing edge at ss (CI run of commit 63059cf).
    * - R8
      - Gate steps of 2 ns cannot sit inside a 3 ns preamble, and a late close lets an idle strobe add a ninth edge and flip the divider.
      - major
@@ -71,4 +71,4 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - The handoff of nibbles to the gearbox had no defined edge, so a clock tree delay in the gearbox larger than the deserialiser's clock to output lets some flops take the new nibble and others the old.
      - major
      - The slice changes nibbles and error bits on the falling edge of nib_clk, and the gearbox captures them on the rising edge. The flow's input delays must come from the slice's simulated corners.
-     - Lane: every nibble and error bit changes 240 ps before and 259 ps after the rising edge of nib_clk at tt (CI run of 2026-12-20), against rows of at least 100 ps. Pending (``nibble_handoff_flow``) for the flow's input delays.
+     - Lane: every nibble and error bit changes 240 ps before and 259 ps after the rising edge of nib_clk at tt (CI run of commit 63059cf), against rows of at least 100 ps. Pending (``nibble_handoff_flow``) for the flow's input delays.

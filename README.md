@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole lane (
 
 ## Results
 
-Every figure below is from the transistor schematics in ngspice (no layout exists, and the real-number model is not built yet). All come from the whole sign-off run that `bash .ci/run` made on a fresh clone of main on 2026-12-20 (`signoff run signoff/readpath.toml`). The lane's codes were found by its own block runs, not by the training logic.
+Every figure below is from the transistor schematics in ngspice (no layout exists, and the real-number model is not built yet). All come from the whole sign-off run that `bash .ci/run` made on a fresh clone of main at commit 63059cf on 2026-12-20 (`signoff run signoff/readpath.toml`, verdict SIGNOFF OPEN, 25 minutes on 8 cores). The lane's codes were found by its own block runs, not by the training logic.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
