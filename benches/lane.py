@@ -299,7 +299,7 @@ def main():
     data = prbs.prbs7(DATA_BITS)
     # The long read starts settled 1.7 ns before its toggling preamble; the single read has the whole
     # idle and static preamble.
-    read = burst.Burst(data, start=0.0, static_pre=1.7e-9, settled=True)
+    read = burst.long_read(data)
     single = burst.Burst(prbs.prbs7(SINGLE_FROM + 16)[SINGLE_FROM:])
     report(f"lane with {data.size} PRBS7 bits, and a single 16-bit burst after idle, side by side")
     # A corner whose block runs needed the finer ceiling starts the lane with it.

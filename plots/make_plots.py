@@ -36,8 +36,7 @@ def main():
     folder = Path(sys.argv[1])
     columns = waves.load_wrdata(folder / "lane" / "waves.txt")
     print(f"plots: read {folder / 'lane' / 'waves.txt'}", flush=True)
-    # Same timeline as the lane bench's long read
-    read = burst.Burst(np.zeros(128, int), start=0.0, static_pre=1.7e-9, settled=True)
+    read = burst.long_read(np.zeros(128, int))
     time = columns["time"]
     vdd = float(np.max(columns["v(xslice.ck_e)"]))
     edges_e = waves.crossings(time, columns["v(xslice.ck_e)"], vdd / 2, "rise")

@@ -51,6 +51,11 @@ class Burst:
         return np.concatenate([zeros_pre, np.asarray(self.data, int), zeros_post])
 
 
+def long_read(data):
+    """The lane's long read: settled 1.7 ns before its toggling preamble, so the gate opens 1.5 ns into it."""
+    return Burst(data, start=0.0, static_pre=1.7e-9, settled=True)
+
+
 def _levels_to_pwl(times, levels, edge=EDGE):
     """PWL points of a 0..1 control that ramps over edge at each change."""
     points = [(0.0, levels[0])]
