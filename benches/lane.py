@@ -76,13 +76,13 @@ def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP
     lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + slice.slice_lines(codes)
     # A 3 ps ceiling: at 4 ps and above the channel's 5 ps LC sections stall the solver (timestep too
     # small), and at the fast corner even 3 ps can, so a stalled run is repeated at 2 ps.
-    lines += [f".tran {step:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [".options klu", f".tran {step:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.txt " + " ".join(probes), f"echo {slice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 PROBES = ["v(dq)", "v(vref)", "v(xslice.sum_e_p)", "v(xslice.sum_e_n)", "v(xslice.sum_o_p)", "v(xslice.sum_o_n)",
-          "v(xslice.ck_e)", "v(xslice.ck_o)", "v(nib_clk)", "v(nibble_0)", "v(nibble_1)", "v(nibble_2)",
+          "v(xslice.ckb_e)", "v(xslice.ckb_o)", "v(nib_clk)", "v(nibble_0)", "v(nibble_1)", "v(nibble_2)",
           "v(nibble_3)", "v(err_0)", "v(err_1)", "i(vdd)"]
 
 
@@ -116,50 +116,64 @@ def dac_deck(header, netlist, vdd):
     lines += ["Vdd vdd 0 {vdd}", "Iref iref 0 20u", "Vdq dq 0 0.114", "Vref vref 0 0.114",
               "Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd 0 bias",
               "Xsum dq vref outp outn vbp_sum vbn vcm_ref vdd 0 summer",
-              "Vd1 d1 0 0", "Vd1b d1b 0 {vdd}", "Vs1 s1 0 0", "Vd2 d2 0 0", "Vd2b d2b 0 {vdd}", "Vts ts 0 0",
-              "Vhi hi 0 {vdd}",
-              "Xtap1 outp outn d1 d1b s1 hi hi hi hi hi vbp_tap1 vdd 0 tap_dac",
-              "Xtap2 outp outn d2 d2b s1 hi hi hi hi hi vbp_tap vdd 0 tap_dac",
-              "Xtrim outp outn ts hi hi hi hi hi hi hi vbp_trim vdd 0 trim_dac",
+              "Vd1 d1 0 0", "Vd1b d1b 0 {vdd}", "Vd2 d2 0 0", "Vd2b d2b 0 {vdd}", "Vts ts 0 0",
+              "Vm1 m1 0 0", "Vm2 m2 0 0", "Vmt mt 0 0",
+              "Xtap1 outp outn d1 d1b 0 m1 m1 m1 m1 m1 vbp_tap1 vdd 0 tap_dac",
+              "Xtap2 outp outn d2 d2b 0 m2 m2 m2 m2 m2 vbp_tap vdd 0 tap_dac",
+              "Xtrim outp outn ts mt mt mt mt mt mt mt vbp_trim vdd 0 trim_dac",
               ".control"]
-    steps = [("base", []),
-             ("tap1", [f"alter vd1 dc = {vdd:g}", "alter vd1b dc = 0"]),
-             ("tap2", ["alter vd1 dc = 0", f"alter vd1b dc = {vdd:g}", f"alter vd2 dc = {vdd:g}", "alter vd2b dc = 0"]),
-             ("trim", ["alter vd2 dc = 0", f"alter vd2b dc = {vdd:g}", f"alter vts dc = {vdd:g}"])]
+    high, low = f"dc = {vdd:g}", "dc = 0"
+    # Step each DAC at full code across zero while the other two sit at code zero, so the summer stays
+    # out of compression and every weight is the slope through the eye's centre.
+    steps = [("tap1_low", [f"alter vm1 {high}"]),
+             ("tap1_high", [f"alter vd1 {high}", f"alter vd1b {low}"]),
+             ("tap_low", [f"alter vd1 {low}", f"alter vd1b {high}", f"alter vm1 {low}", f"alter vm2 {high}"]),
+             ("tap_high", [f"alter vd2 {high}", f"alter vd2b {low}"]),
+             ("trim_low", [f"alter vd2 {low}", f"alter vd2b {high}", f"alter vm2 {low}", f"alter vmt {high}"]),
+             ("trim_high", [f"alter vts {high}"])]
     for name, changes in steps:
         lines += changes + ["op", "let swing = v(outp) - v(outn)", f'echo "dac {name} $&swing"']
     lines += [f"echo {slice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+DAC_STATES = ("tap1_low", "tap1_high", "tap_low", "tap_high", "trim_low", "trim_high")
+
+
 def dac_weights(text):
-    """Summer output step per LSB of tap one, of the other taps and of the trim DAC."""
+    """Summer output step per LSB of tap one, of the other taps and of the trim DAC.
+
+    Each DAC is stepped at full code from one sign of its output to the other, so a weight is half
+    the step over the full magnitude.
+    """
     values = {}
-    for name in ("base", "tap1", "tap2", "trim"):
+    for name in DAC_STATES:
         found = [line.split()[2] for line in text.splitlines() if line.startswith(f"dac {name} ")]
         if len(found) != 1:
             raise RuntimeError(f"DAC run printed {len(found)} values of {name}")
-        values[name] = float(found[0]) - (values["base"] if name != "base" else 0)
-    # A positive weight with a previous one steers to outn, so d toggling from 0 to 1 lowers the output.
-    tap1, tap2 = -values["tap1"] / 2 / 31, -values["tap2"] / 2 / 31
-    trim = values["trim"] / 2 / 127 * -1
-    if min(tap1, tap2) <= 0 or trim <= 0:
-        raise RuntimeError(f"DAC weights have the wrong sign: tap1 {tap1:g}, taps {tap2:g}, trim {trim:g} V/LSB")
-    return {"tap1": tap1, "tap": tap2, "trim": trim}
+        values[name] = float(found[0])
+    # A positive weight with a previous one steers to outn, so d rising from 0 to 1 lowers the output,
+    # and the trim's sign bit does the same.
+    tap1 = -(values["tap1_high"] - values["tap1_low"]) / 2 / 31
+    tap = -(values["tap_high"] - values["tap_low"]) / 2 / 31
+    trim = -(values["trim_high"] - values["trim_low"]) / 2 / 127
+    if min(tap1, tap, trim) <= 0:
+        raise RuntimeError(f"DAC weights have the wrong sign: tap1 {tap1:g}, taps {tap:g}, trim {trim:g} V/LSB")
+    return {"tap1": tap1, "tap": tap, "trim": trim}
 
 
 # Clock path timing
 
 def strobe_phase(columns, read, vdd):
-    """Delay from the DQS_t driver's rising edges to the even clock, modulo one strobe period.
+    """Delay from the DQS_t driver's rising edges to the even slicer's firing edge, modulo one strobe period.
 
     Only its phase against the data matters, and the insertion delay can pass a whole period. It is
     averaged on the circle over the last eight clock edges of the run.
     """
-    clock = waves.crossings(columns["time"], columns["v(xslice.ck_e)"], vdd / 2, "rise")
+    clock = firing_edges(columns, "e", vdd)
     clock = clock[clock > read.toggle_start]
     if clock.size < 12:
-        raise RuntimeError(f"the even clock rose {clock.size} times in the toggling strobe, fewer than 12")
+        raise RuntimeError(f"the even slicer fired {clock.size} times in the toggling strobe, fewer than 12")
     period = 2 * UI
     angle = np.angle(np.mean(np.exp(2j * np.pi * (clock[-8:] - read.toggle_start) / period)))
     return float(angle % (2 * np.pi) / (2 * np.pi) * period)
@@ -234,11 +248,16 @@ def received_bits(columns, vdd):
     return np.column_stack(nibbles).astype(int).ravel()
 
 
+def firing_edges(columns, side, vdd):
+    """Instants at which a slicer fires: the fall of its own clock ckb, which turns its tail on."""
+    return waves.crossings(columns["time"], columns[f"v(xslice.ckb_{side})"], vdd / 2, "fall")
+
+
 def sampled_swings(columns, vdd, start, stop):
-    """Summer output at every even and odd clock edge in [start, stop], in time order."""
+    """Summer output at every firing edge of the even and odd slicers in [start, stop], in time order."""
     instants, values = [], []
     for side in ("e", "o"):
-        edges = waves.crossings(columns["time"], columns[f"v(xslice.ck_{side})"], vdd / 2, "rise")
+        edges = firing_edges(columns, side, vdd)
         edges = edges[(edges > start) & (edges < stop)]
         instants.append(edges)
         values.append(waves.sample(columns["time"], differential(columns, side), edges))

@@ -38,9 +38,9 @@ def main():
     print(f"plots: read {folder / 'lane' / 'waves.txt'}", flush=True)
     read = burst.long_read(np.zeros(128, int))
     time = columns["time"]
-    vdd = float(np.max(columns["v(xslice.ck_e)"]))
-    edges_e = waves.crossings(time, columns["v(xslice.ck_e)"], vdd / 2, "rise")
-    edges_o = waves.crossings(time, columns["v(xslice.ck_o)"], vdd / 2, "rise")
+    vdd = float(np.max(columns["v(xslice.ckb_e)"]))
+    edges_e = waves.crossings(time, columns["v(xslice.ckb_e)"], vdd / 2, "fall")
+    edges_o = waves.crossings(time, columns["v(xslice.ckb_o)"], vdd / 2, "fall")
     start, stop = read.data_start + 0.3e-9, read.data_stop + 0.3e-9
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=72)

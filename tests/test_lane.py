@@ -27,23 +27,46 @@ def square(time, edges_rise, edges_fall, edge=10e-12):
 
 # DAC weights from the operating points
 
-def _dac_text(base, tap1, tap2, trim):
-    return "\n".join([f"dac base {base}", f"dac tap1 {base + tap1}", f"dac tap2 {base + tap2}",
-                      f"dac trim {base + trim}", "other line"])
+def _dac_text(tap1, tap, trim, centre=0.01):
+    """Operating points of the DAC run for known weights, each DAC stepped across zero."""
+    levels = {"tap1_low": centre + 31 * tap1, "tap1_high": centre - 31 * tap1,
+              "tap_low": centre + 31 * tap, "tap_high": centre - 31 * tap,
+              "trim_low": centre + 127 * trim, "trim_high": centre - 127 * trim}
+    return "\n".join([f"dac {name} {value}" for name, value in levels.items()] + ["other line"])
 
 
 def test_dac_weights_known_steps():
-    weights = lane.dac_weights(_dac_text(0.1, -2 * 31 * 3e-3, -2 * 31 * 1e-3, -2 * 127 * 1.2e-3))
+    weights = lane.dac_weights(_dac_text(3e-3, 1e-3, 1.2e-3))
+    assert weights == pytest.approx({"tap1": 3e-3, "tap": 1e-3, "trim": 1.2e-3})
+
+
+def test_dac_weights_ignore_the_common_offset():
+    weights = lane.dac_weights(_dac_text(3e-3, 1e-3, 1.2e-3, centre=-0.05))
     assert weights == pytest.approx({"tap1": 3e-3, "tap": 1e-3, "trim": 1.2e-3})
 
 
 def test_dac_weights_refuse_wrong_sign_and_missing_lines():
     with pytest.raises(RuntimeError):
-        lane.dac_weights(_dac_text(0.1, +2 * 31 * 3e-3, -2 * 31 * 1e-3, -2 * 127 * 1.2e-3))
+        lane.dac_weights(_dac_text(-3e-3, 1e-3, 1.2e-3))
     with pytest.raises(RuntimeError):
-        lane.dac_weights("dac base 0.1\ndac tap1 0.0\n")
+        lane.dac_weights(_dac_text(3e-3, 1e-3, -1.2e-3))
+    with pytest.raises(RuntimeError):
+        lane.dac_weights("dac tap1_low 0.1\ndac tap1_high 0.0\n")
     with pytest.raises(ValueError):
-        lane.dac_weights("dac base 0.1\ndac tap1 x\ndac tap2 0\ndac trim 0\n")
+        lane.dac_weights(_dac_text(3e-3, 1e-3, 1.2e-3).replace("dac tap_low", "dac tap_low x"))
+
+
+def test_dac_deck_idles_the_other_dacs():
+    deck = lane.dac_deck(Path("header.sp"), Path("cells.sp"), 0.7)
+    body = deck.split(".control")[1]
+    # Only one magnitude line is high at each operating point.
+    high = {"vm1": False, "vm2": False, "vmt": False}
+    for line in body.splitlines():
+        words = line.split()
+        if words[:1] == ["alter"] and words[1] in high:
+            high[words[1]] = words[-1] != "0"
+        if words[:1] == ["op"]:
+            assert sum(high.values()) == 1
 
 
 # Strobe phase modulo one strobe period
@@ -52,7 +75,7 @@ def _clock_columns(read, delays):
     time = np.linspace(0, read.toggle_start + 2 * UI * (len(delays) + 2), 200001)
     rises = [read.toggle_start + 2 * UI * k + delay for k, delay in enumerate(delays)]
     falls = [rise + UI for rise in rises]
-    return {"time": time, "v(xslice.ck_e)": square(time, rises, falls)}
+    return {"time": time, "v(xslice.ckb_e)": VDD - square(time, rises, falls)}
 
 
 READ = burst.Burst(np.zeros(20, int), start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2, toggle_cycles_post=0)
@@ -111,16 +134,20 @@ def test_received_bits_in_nibble_order():
 
 # Summer samples at both clocks
 
-def test_sampled_swings_in_time_order():
+def test_sampled_swings_at_the_slicers_firing_edges():
     time = np.linspace(0, 2e-9, 20001)
-    even = square(time, [0.2e-9, 0.45e-9, 0.7e-9], [0.325e-9, 0.575e-9, 0.825e-9], edge=1e-12)
-    odd = square(time, [0.325e-9, 0.575e-9, 0.825e-9], [0.45e-9, 0.7e-9, 0.95e-9], edge=1e-12)
-    columns = {"time": time, "v(xslice.ck_e)": even, "v(xslice.ck_o)": odd,
-               "v(xslice.sum_e_p)": np.full_like(time, 0.3), "v(xslice.sum_e_n)": np.full_like(time, 0.1),
-               "v(xslice.sum_o_p)": np.full_like(time, 0.1), "v(xslice.sum_o_n)": np.full_like(time, 0.25)}
+    # The slicers fire on the falls of ckb_e and ckb_o. The summer outputs ramp, so a sample taken at
+    # a rising edge instead reads another value.
+    fall_e, fall_o = [0.2e-9, 0.45e-9, 0.7e-9], [0.325e-9, 0.575e-9, 0.825e-9]
+    ckb_e = VDD - square(time, fall_e, [t + 62.5e-12 for t in fall_e], edge=1e-12)
+    ckb_o = VDD - square(time, fall_o, [t + 62.5e-12 for t in fall_o], edge=1e-12)
+    columns = {"time": time, "v(xslice.ckb_e)": ckb_e, "v(xslice.ckb_o)": ckb_o,
+               "v(xslice.sum_e_p)": 1e8 * time, "v(xslice.sum_e_n)": np.zeros_like(time),
+               "v(xslice.sum_o_p)": np.zeros_like(time), "v(xslice.sum_o_n)": 2e8 * time}
     instants, values = lane.sampled_swings(columns, VDD, 0.1e-9, 1.0e-9)
-    assert np.all(np.diff(instants) > 0) and instants.size == 6
-    assert values.tolist() == pytest.approx([0.2, -0.15] * 3)
+    assert instants.size == 6 and np.all(np.diff(instants) > 0)
+    expected = [0.02, -0.065, 0.045, -0.115, 0.07, -0.165]
+    assert values.tolist() == pytest.approx(expected, abs=1e-3)
 
 
 # Pulse cursors at the sampling phase

@@ -22,3 +22,9 @@ In the first whole sign-off run the fast corner's block runs stalled the solver 
 In the same run, the slow corner's strobe delay runs saw only 3 rising edges of the even clock in 22 strobe cycles, so the receiver or the gate does not follow the strobe at the slow corner. This is not fixed yet and is listed in ``signoff/pending``.
 
 At the typical corner the eye after the equaliser is centred about 15 mV below zero, although the trim was set midway between the two long-run levels. The vertical centring of the training logic is meant to remove such an offset; it is not built yet.
+
+The lane decks now run with ``.options klu``. At the typical corner the whole lane bench (block runs and lane) then took 8 minutes 8 seconds of wall time with other work on the machine (``signoff sim signoff/readpath.toml lane --corner tt``, on commit db4160d with only the solver changed), against 19 minutes with the default solver. The decoded bits were the same (0 errors in 128 PRBS7 bits and in the single burst), and the eye after the equaliser came out at 121.8 mV against 121.4 mV, so the solver change moved no figure by more than its own noise.
+
+The DAC weights were first measured as steps from a base state in which tap one, tap two and the trim all sat at full code on the same output, 0.13 to 0.32 V differential, where the summer clips. At the slow corner that read tap one as 63 mV at full scale against the 94 mV of the loop bench, so every tap code came out about 1.5 times too large. Each DAC is now stepped at full code from one sign of its output to the other while the other two sit at code zero, so the output swings either side of zero.
+
+The eye after the equaliser was first read at the rise of ``ck_e`` and ``ck_o``, but the slicers fire on the fall of ``ckb_e`` and ``ckb_o``, which come from the other branch of the clock generator. The eye, and the strobe phase that sets the delay code, are now read at the slicers' own firing edges.
