@@ -20,7 +20,7 @@ Nfb_n2 hold_b clk_in fb_n vss nmos_lvt l=20n nfin=1 $ keeper on while the strobe
 Nfb_n1 fb_n hold vss vss nmos_lvt l=20n nfin=1 $ keeper, minimum
 
 * AND of the delayed strobe and the held enable
-Nand_pa nand clk_d vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: rise matches the series n fall
+Nand_pa nand clk_d vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: rise matches the series n fall into the delay cell
 Nand_pb nand hold vdd vdd pmos_lvt l=20n nfin=2 $ enable side, static during a pulse
 Nand_na nand clk_d nand_s vss nmos_lvt l=20n nfin=4 $ 4 fins in series for 2 effective
 Nand_nb nand_s hold vss vss nmos_lvt l=20n nfin=4 $ enable side of the stack

@@ -1,0 +1,250 @@
+* DQS receiver duty trim
+.include channel/channel.sp
+.include benches/dram_driver.sp
+
+* Supplies, the receiver on its own so that its current can be read
+Vdd vdd 0 {vdd}
+Vdd_rx vdd_rx 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+
+* Strobe at 4 GHz
+* Both driver legs start half on, at the mean level of the toggling pad, and the first high phase is
+* half as long. The pads then carry no step that the channel's slow tail would drag through the
+* measured cycles.
+Vup_t up_t 0 pwl(0 0.5 200p 0.5 212.5p 1 256.25p 1 281.25p 0 381.25p 0 406.25p 1 506.25p 1 531.25p 0) r=281.25p
+Vdn_t dn_t 0 pwl(0 0.5 200p 0.5 212.5p 0 256.25p 0 281.25p 1 381.25p 1 406.25p 0 506.25p 0 531.25p 1) r=281.25p
+Vup_c up_c 0 pwl(0 0.5 200p 0.5 212.5p 0 256.25p 0 281.25p 1 381.25p 1 406.25p 0 506.25p 0 531.25p 1) r=281.25p
+Vdn_c dn_c 0 pwl(0 0.5 200p 0.5 212.5p 1 256.25p 1 281.25p 0 381.25p 0 406.25p 1 506.25p 1 531.25p 0) r=281.25p
+Xdrv_t up_t dn_t dqs_t_far dram_driver
+Xdrv_c up_c dn_c dqs_c_far dram_driver
+
+* Channel and pads
+Xch_t dqs_t_far dqs_t chan_single
+Xch_c dqs_c_far dqs_c chan_single
+Xpad_t dqs_t 0 pad_term
+Xpad_c dqs_c 0 pad_term
+
+* Bias from the bench reference
+Iref iref 0 20u
+Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd_bias 0 bias
+
+* Trim code, set by the search below
+Vsign rx_sign 0 0
+Vmag0 rx_mag_0 0 0
+Vmag1 rx_mag_1 0 0
+Vmag2 rx_mag_2 0 0
+Vmag3 rx_mag_3 0 0
+Vmag4 rx_mag_4 0 0
+Xrx dqs_t dqs_c rx_out rx_sign rx_mag_0 rx_mag_1 rx_mag_2 rx_mag_3 rx_mag_4 vbp_rx vdd_rx 0 dqs_rx
+
+* Gate held open, loaded with the first cell of the delay line at code 0
+Ven gate_src 0 {vdd}
+Ren gate_src gate_en 200
+Xgate rx_out gate_en gated vdd 0 dqs_gate
+Xcell gated cell_out 0 0 0 0 0 vdd 0 delay_cell
+
+* Wire loads
+Cw_dqs_t dqs_t 0 {cwire*cscale}
+Cw_dqs_c dqs_c 0 {cwire*cscale}
+Cw_vbp_rx vbp_rx 0 {cwire*cscale}
+Cw_rx_out rx_out 0 {cwire*cscale}
+Cw_gate_en gate_en 0 {cwire*cscale}
+Cw_gated gated 0 {cwire*cscale}
+Cw_cell_out cell_out 0 {cwire*cscale}
+
+* Start the restore latch on one side, the pads start balanced
+.ic v(xrx.ya)=0 v(xrx.yb)={vdd}
+
+.csparam level={vdd}
+.csparam offset=10m
+
+.control
+save dqs_t dqs_c rx_out gated vdd_rx#branch vdd#branch
+let half = level/2
+let bad = 0
+
+* Balanced input, trim at zero
+let code = 0
+let vt = 0
+
+* Each evaluation runs the strobe and measures the high time of eight cycles against half the period.
+* vt is the threshold offset of the inp device, code the signed trim code.
+let evaluation = 0
+let fail = 0
+let bits = vector(5)
+let duty_balanced = 0
+let gate_balanced = 0
+let rx_ua = 0
+let gate_ua = 0
+let duty_before = vector(2)
+let duty_after = vector(2)
+let code_after = vector(2)
+let step = vector(2)
+
+let offsets = vector(2)
+let offsets[0] = offset
+let offsets[1] = -offset
+let side = -1
+while side < 2
+  if side < 0
+    let vt = 0
+  else
+    let vt = offsets[side]
+  end
+  alter @n.xrx.npair_p[delvtrand] = $&vt
+  let lo = -32
+  let hi = 32
+  let flo = 0
+  let fhi = 0
+  let code = 0
+  let searching = 1
+  while searching > 0
+
+* Apply the signed code
+    if code < 0
+      alter @vsign[dc] = $&level
+    else
+      alter @vsign[dc] = 0
+    end
+    let rest = abs(code)
+    let b = 4
+    while b >= 0
+      let weight = 2^b
+      if rest >= weight
+        let bits[b] = level
+        let rest = rest - weight
+      else
+        let bits[b] = 0
+      end
+      let b = b - 1
+    end
+    let m0 = bits[0]
+    let m1 = bits[1]
+    let m2 = bits[2]
+    let m3 = bits[3]
+    let m4 = bits[4]
+    alter @vmag0[dc] = $&m0
+    alter @vmag1[dc] = $&m1
+    alter @vmag2[dc] = $&m2
+    alter @vmag3[dc] = $&m3
+    alter @vmag4[dc] = $&m4
+
+* Run and measure
+    tran 0.5p 3.7n 0 1p
+    let high = 0
+    let high_gate = 0
+    let first = 0
+    let last = 0
+    let k = 0
+    while k < 8
+      let t0 = 1.45n + k*250p
+      let tr = -1
+      let tf = -1
+      meas tran tr when v(rx_out)=$&half rise=1 td=$&t0 > /dev/null
+      if tr > 0
+        meas tran tf when v(rx_out)=$&half fall=1 td=$&tr > /dev/null
+      end
+      let gr = -1
+      let gf = -1
+      meas tran gr when v(gated)=$&half rise=1 td=$&t0 > /dev/null
+      if gr > 0
+        meas tran gf when v(gated)=$&half fall=1 td=$&gr > /dev/null
+      end
+      if tr < 0 or tf < tr or gr < 0 or gf < gr
+        let fail = fail + 1
+      end
+      if k = 0
+        let first = tr
+      end
+      let last = tr
+      let high = high + tf - tr
+      let high_gate = high_gate + gf - gr
+      let k = k + 1
+    end
+    let period = (last - first)/7
+    let duty = (high/8 - period/2)*1e12
+    let duty_gate = (high_gate/8 - period/2)*1e12
+    let evaluation = evaluation + 1
+    echo "rxtrim: offset $&vt V, code $&code, rx_out duty error $&duty ps, gated $&duty_gate ps, period $&period"
+
+* Balanced run: keep its figures and stop
+    if side < 0
+      let duty_balanced = duty
+      let gate_balanced = duty_gate
+      meas tran rx_avg avg vdd_rx#branch from=1.45n to=3.45n > /dev/null
+      meas tran gate_avg avg vdd#branch from=1.45n to=3.45n > /dev/null
+      let rx_ua = -rx_avg*1e6
+      let gate_ua = -gate_avg*1e6
+      let searching = 0
+    else
+
+* Bisect on the signed code, the duty error rises with it
+      if code = 0
+        let duty_before[side] = duty
+      end
+      if duty < 0
+        let lo = code
+        let flo = duty
+      else
+        let hi = code
+        let fhi = duty
+      end
+      if hi - lo > 1
+        let code = floor((lo + hi)/2)
+      else
+        let searching = 0
+        if lo < -31
+          let code_after[side] = hi
+          let duty_after[side] = fhi
+        end
+        if hi > 31
+          let code_after[side] = lo
+          let duty_after[side] = flo
+        end
+        if lo > -32 and hi < 32
+          let step[side] = fhi - flo
+          if abs(flo) < abs(fhi)
+            let code_after[side] = lo
+            let duty_after[side] = flo
+          else
+            let code_after[side] = hi
+            let duty_after[side] = fhi
+          end
+        end
+      end
+    end
+  end
+  let side = side + 1
+end
+
+* Report
+if fail > 0
+  echo "rxtrim: $&fail cycle measures failed in $&evaluation runs, no figures"
+else
+  let balanced_abs = abs(duty_balanced)
+  let before_pos = duty_before[0]
+  let before_neg = duty_before[1]
+  let after_pos = duty_after[0]
+  let after_neg = duty_after[1]
+  let code_pos = code_after[0]
+  let code_neg = code_after[1]
+  let step_pos = step[0]
+  let step_neg = step[1]
+  let after_abs = vecmax(abs(duty_after))
+  echo "duty_balanced_ps = $&duty_balanced"
+  echo "duty_balanced_abs_ps = $&balanced_abs"
+  echo "gate_duty_balanced_ps = $&gate_balanced"
+  echo "duty_before_pos_ps = $&before_pos"
+  echo "duty_before_neg_ps = $&before_neg"
+  echo "trim_code_pos = $&code_pos"
+  echo "trim_code_neg = $&code_neg"
+  echo "trim_step_pos_ps = $&step_pos"
+  echo "trim_step_neg_ps = $&step_neg"
+  echo "duty_after_pos_ps = $&after_pos"
+  echo "duty_after_neg_ps = $&after_neg"
+  echo "duty_after_ps = $&after_abs"
+  echo "rx_supply_ua = $&rx_ua"
+  echo "gate_supply_ua = $&gate_ua"
+end
+.endc
+.end
