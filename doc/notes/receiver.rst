@@ -1,0 +1,189 @@
+DQS receiver and preamble gate
+==============================
+
+The DQS receiver turns the small differential strobe at the pads (about 227 mV between the legs,
+common mode near 0.11 V) into a CMOS clock whose high time stays within a few picoseconds of half
+the period. The preamble gate behind it lets that clock through only while the logic asserts
+``gate_en``.
+
+Receiver
+--------
+
+The receiver is symmetric from its inputs to the restore latch, so that no stage compares a
+single-ended level with a threshold of its own.
+
+#. A p-channel slvt pair (12 fins a side) under a 24-fin ``pmos_lvt`` tail on ``vbp`` (120 uA)
+   drains into two equal n-channel slvt diodes (16 fins). The diode voltages ``da`` and ``db``
+   carry the current of each side.
+#. Each diode current is copied at half size into a ``pmos_lvt`` diode. Output ``xa`` is pulled
+   down by a copy of the ``da`` current and up by the p copy of the ``db`` current, and ``xb`` the
+   other way round. Each output swings close to the rails, and on every strobe edge the falling
+   output of one side is the mirror image of the falling output of the other side on the next
+   edge.
+#. Two inverters (2 fins) turn ``xa`` and ``xb`` into ``ya`` and ``yb``, and a cross-coupled
+   inverter pair of the same strength holds ``ya`` and ``yb`` apart. The pair flips on whichever
+   output falls first, which is the fast edge of the copy stage, so both strobe edges see the same
+   path. ``out`` is an inverter on ``ya`` (4 fins), and an equal inverter on ``yb`` keeps the two
+   sides loaded alike.
+
+The old receiver compared the output of a current mirror with a restore inverter whose threshold
+was set by a fin ratio at the typical corner. Its duty error moved with the corner. The present
+restore compares the two sides with each other, so its threshold follows the first stage at
+every corner.
+
+``out`` is high while ``inp`` is above ``inn``. At the typical corner the receiver draws 259 uA
+from ``vdd`` (0.18 mW), and the gate together with the first delay cell 59 uA (0.04 mW), against a
+budget of 0.30 mW for receiver, trim and gate. From the crossing at the pads to ``out`` the receiver takes about 42 ps at typical
+and 57 ps at the slow corner.
+
+Trim
+----
+
+The trim sinks current from one of the two diodes, which is the same as an offset at the input
+pair. A 1-fin ``pmos_lvt`` on ``vbp`` feeds 5 uA into an 8-fin ``nmos_lvt`` diode, so that every
+fin of an n-channel source on that diode carries about 0.6 uA. Bit ``k`` has a source of 2^k
+fins, then a sign switch to one of two nodes, then a magnitude switch to ``da`` or ``db``. With
+the magnitude switches next to the diodes, an unused bit loads ``da`` and ``db`` alike.
+
+========  ===============  ==================================================================
+Port      Direction        Function
+========  ===============  ==================================================================
+inp, inn  input            DQS_t and DQS_c pads
+out       output           CMOS strobe to the preamble gate, high while ``inp`` > ``inn``
+sign      input, static    0: sink from ``da``, ``out`` stays high longer; 1: sink from ``db``
+mag_0-4   input, static    trim magnitude, bit 0 the least significant, about 0.6 uA a unit
+vbp       bias             ``vbp_rx`` of the bias block, 5 uA a ``pmos_lvt`` fin
+vdd, vss  supply
+========  ===============  ==================================================================
+
+A trim step moves the high time by about 1.2 ps at typical, 2.1 ps at the slow corner and 0.9 ps
+at the fast corner. Code 16 alone moves it by 19 ps at tt, 34 ps at ss and 15 ps at ff, against
+about 10 ps for a 10 mV offset.
+
+Preamble gate
+-------------
+
+``gate_en`` goes through a static latch that is open while ``clk_in`` is low and holds while it
+is high. The latch output and a copy of ``clk_in`` two inverters later go into a NAND and an
+inverter. The latch closes as soon as ``clk_in`` rises, while the NAND sees the rising edge two
+stages later, so a change of ``gate_en`` near a rising edge cannot cut a pulse short. The NAND's
+pull-up on the strobe side has 3 fins, so that its rise matches the fall of the series n-channel
+pair when the gate drives the first delay cell.
+
+Testbenches
+-----------
+
+Both benches drive the strobe from the bench DRAM driver through ``chan_single`` into the two
+``pad_term`` pads and take ``vbp_rx`` from the bias block with its 20 uA reference. The input
+offset is applied as ``delvtrand`` on the ``inp`` device (``Npair_p``) by ``alter``. A positive
+``delvtrand`` raises that device's threshold, which has the same effect as ``inp`` 10 mV lower,
+so the figures named ``pos`` have a shorter high time before trim.
+
+``benches/rxtrim.sp`` loads the receiver with the gate (held open) and the gate with the first
+cell of the delay line at code 0. Both driver legs start half on, at the mean level of the
+toggling pads, and the first high phase is half a phase long, so that the channel's slow tail
+does not drag the measured cycles. Each evaluation runs 3.7 ns at 4 GHz and measures the high time
+of eight cycles from 1.45 ns against half their period. The bench runs once with no offset at
+code 0, then for each sign of the offset it bisects over the signed trim code (-31 to 31, starting
+at 0) and keeps the code of the two neighbours at the sign change with the smaller error. It
+prints the error at code 0 as the figure before trim. A corner takes 13 transient runs, about two
+and a half minutes on one core.
+
+================================  ============================================================
+Figure                            Meaning
+================================  ============================================================
+``duty_balanced_ps``              high time less half the period at ``rx_out``, no offset, code 0
+``duty_balanced_abs_ps``          its magnitude, held to 3 ps by ``dqs_rx_duty_balanced``
+``gate_duty_balanced_ps``         the same at the gate output
+``duty_before_pos_ps``, ``_neg``  error at code 0 with each sign of the offset
+``trim_code_pos``, ``_neg``       signed code that the search kept
+``trim_step_pos_ps``, ``_neg``    change of the error over the last code step of the search
+``duty_after_pos_ps``, ``_neg``   error at the kept code
+``duty_after_ps``                 worse magnitude of the two, held to 3 ps by ``dqs_rx_duty_after_trim``
+``rx_supply_ua``                  receiver current from ``vdd`` at code 0, no offset
+``gate_supply_ua``                gate and first delay cell current from ``vdd``
+================================  ============================================================
+
+``benches/gaterelease.sp`` sends a short read: static preamble, 8 strobe cycles, 3 ns of static
+postamble and release, when both driver legs let go and the termination pulls both pads to
+ground. The gate opens in the static preamble and closes either 0.25 ns into the postamble at the
+pads (3.2 ns) or about 50 ps before the release reaches the pads (5.9 ns). The gate output drives
+the first delay cell, whose output drives ``clk_gen`` and the ``div2`` divider on ``ck_e`` and
+``ckb_e``. The other eleven delay and deskew cells only add delay, and with them a corner took five
+minutes instead of one and a half. The bench runs both close times with both signs of the offset
+and counts rising edges of the gate output after the close, and rising edges of ``ck_e`` and every
+transition of the divider after 4.5 ns, when the burst has cleared. ``extra_edges`` is the largest
+of these counts over the four runs and is held to 0 by ``gate_release_extra_edges``. The bench
+also prints ``rx_out_late_edges``, the rising edges at the receiver output after 4.5 ns, which
+shows whether the release moved the receiver at all, and ``burst_edges_min`` and
+``burst_edges_max`` at the gate output during the read. It prints no figure if a run ends early.
+
+Results
+-------
+
+Figures printed by ``signoff sim signoff/readpath.toml BENCH --corner C`` on the schematics at
+commit 46233ba.
+
+======  ==========  ===========  ===========  ==========  ==========  ===========  ==========
+Corner  Balanced    Before pos   Before neg   Code pos    Code neg    After pos    After neg
+======  ==========  ===========  ===========  ==========  ==========  ===========  ==========
+tt      0.57 ps     -9.38 ps     10.48 ps     8           -9          0.32 ps      -0.09 ps
+ss      0.75 ps     -11.12 ps    12.49 ps     5           -6          -0.44 ps     0.12 ps
+ff      0.62 ps     -8.44 ps     9.67 ps      9           -11         -0.22 ps     -0.17 ps
+======  ==========  ===========  ===========  ==========  ==========  ===========  ==========
+
+At the gate output the balanced error is 0.09 ps at tt, 0.61 ps at ss and 0.05 ps at ff. The
+receiver draws 259 uA at tt, 244 uA at ss and 285 uA at ff.
+
+======  ===============  =====================  ===================
+Corner  ``extra_edges``  ``rx_out_late_edges``  Burst edges at gate
+======  ===============  =====================  ===================
+tt      0                1                      7 to 8
+ss      0                0                      7 to 8
+ff      0                1                      8
+======  ===============  =====================  ===================
+
+At tt and ff the release moves the receiver output once with the negative offset, and the closed
+gate holds it. At ss neither sign moved the receiver.
+
+The first strobe pulse after the static preamble peaks at only 38 mV between the pads at tt
+(37 mV at ss). With the positive offset the receiver does not answer it at tt and ss, so the read
+passes 7 edges instead of 8, and with the negative offset it passes all 8. A development deck of the
+receiver and gate alone gave the same at ss for every restore strength that was tried (2-fin inverters with a 1-fin
+or 2-fin cross pair, 3-fin inverters with a 2-fin cross pair). Whether the first pulse counts
+therefore depends on the offset, and a read can pass a number of edges that is not a multiple of
+four. No receiver can pass or block a pulse that barely crosses its threshold for every offset, so
+the gate's opening point or the count of preamble edges must allow for it.
+
+Design notes
+------------
+
+The restore inverter of the old receiver switched at a level set by a fin ratio (one ``pmos_lvt``
+fin against three ``nmos_slvt`` fins) to match the mirror at typical. At the slow corner the
+mirror level sat below that threshold and the high time was 134.5 ps of 250, at the fast corner
+120.7 ps. The new restore compares the two sides of a symmetric copy stage.
+
+With a 1-fin cross pair against 2-fin inverters, the latch followed the slow rising output of the
+copy stage on one edge and the fast falling one on the other, and a development deck gave a duty
+error of -3.7 ps at the slow corner. A cross pair as strong as the inverters flips on the fast edge of either side,
+and the error fell below 1 ps at every corner.
+
+The first trim used the old receiver's units (two ``pmos_lvt`` fins in series on ``vbp``,
+2.5 uA). On the diode loads one unit moved the high time by 4.3 ps at typical, so the residual
+after trim could reach 2.2 ps. The trim now sinks 0.6 uA units from a separate diode.
+
+The first ``rxtrim`` deck started the strobe from the static preamble levels. The channel's slow
+tail still moved the high time by 0.5 ps between 3.4 ns and 5.4 ns at the slow corner. Starting
+both legs half on with a half-length first phase settles the high time to within 0.03 ps by
+1.5 ns, and the runs became 35 % shorter.
+
+With balanced pads at the operating point, the restore latch started near its metastable point
+and the typical-corner run stopped with "timestep too small". The bench now sets ``ya`` low and
+``yb`` high with ``.ic``.
+
+With a 2-fin NAND pull-up, the gate lengthened the high time by 1.5 ps at typical and 2.6 ps at
+the slow corner. With 3 fins the gate adds -0.48 ps at tt, -0.14 ps at ss and -0.57 ps at ff.
+
+The ``rxtrim`` bench's first delay cell reports singular-matrix warnings on the internal nodes of
+its largest varactors, and the operating point of some runs needs source stepping. Every run
+finished at every corner.
