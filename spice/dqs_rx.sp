@@ -11,26 +11,28 @@ Nload_a da da vss vss nmos_slvt l=20n nfin=16 $ diode holds da near 0.25 V, pair
 Nload_b db db vss vss nmos_slvt l=20n nfin=16 $ same as the a side
 
 * Copy each side's current
-Ncopy_a pa da vss vss nmos_slvt l=20n nfin=8 $ 1:1 copy of the a current
-Ncopy_b pb db vss vss nmos_slvt l=20n nfin=8 $ 1:1 copy of the b current
-Npdio_a pa pa vdd vdd pmos_lvt l=20n nfin=8 $ p diode of the a copy
-Npdio_b pb pb vdd vdd pmos_lvt l=20n nfin=8 $ p diode of the b copy
+Ncopy_a pa da vss vss nmos_slvt l=20n nfin=8 $ half of the diode: a copy at half the current
+Ncopy_b pb db vss vss nmos_slvt l=20n nfin=8 $ same as the a side
+Npdio_a pa pa vdd vdd pmos_lvt l=20n nfin=8 $ p diode of the a copy, equal to the pull-ups
+Npdio_b pb pb vdd vdd pmos_lvt l=20n nfin=8 $ same as the a side
 
 * Compare the currents, one output for each side
-Npup_a xa pb vdd vdd pmos_lvt l=20n nfin=8 $ b current pulls xa up
-Ndn_a xa da vss vss nmos_slvt l=20n nfin=8 $ a current pulls xa down
+Npup_a xa pb vdd vdd pmos_lvt l=20n nfin=8 $ b current pulls xa up, 1:1 with its diode
+Ndn_a xa da vss vss nmos_slvt l=20n nfin=8 $ a current pulls xa down, equal to the copy
 Npup_b xb pa vdd vdd pmos_lvt l=20n nfin=8 $ a current pulls xb up
 Ndn_b xb db vss vss nmos_slvt l=20n nfin=8 $ b current pulls xb down
 
-* Restore with a cross-coupled pair
-Ninv_a_p ya xa vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins against the cross pair
+* Restore
+* The cross pair flips on whichever copy output falls first. That is the fast edge of the copy
+* stage, and it comes from the a side on one strobe edge and from the b side on the next.
+Ninv_a_p ya xa vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, as strong as the cross pair
 Ninv_a_n ya xa vss vss nmos_lvt l=20n nfin=2 $ equal to the p side
 Ninv_b_p yb xb vdd vdd pmos_lvt l=20n nfin=2 $ same as the a side
 Ninv_b_n yb xb vss vss nmos_lvt l=20n nfin=2 $ same as the a side
-Nx_ab_p yb ya vdd vdd pmos_lvt l=20n nfin=2 $ cross pair holds ya and yb apart
-Nx_ab_n yb ya vss vss nmos_lvt l=20n nfin=2 $ weak
-Nx_ba_p ya yb vdd vdd pmos_lvt l=20n nfin=2 $ weak
-Nx_ba_n ya yb vss vss nmos_lvt l=20n nfin=2 $ weak
+Nx_ab_p yb ya vdd vdd pmos_lvt l=20n nfin=2 $ a weaker pair lets the slow x edge set one strobe edge
+Nx_ab_n yb ya vss vss nmos_lvt l=20n nfin=2 $ equal to the p side
+Nx_ba_p ya yb vdd vdd pmos_lvt l=20n nfin=2 $ same as the other half
+Nx_ba_n ya yb vss vss nmos_lvt l=20n nfin=2 $ same as the other half
 Nout_p out ya vdd vdd pmos_lvt l=20n nfin=4 $ drives the gate and its wire
 Nout_n out ya vss vss nmos_lvt l=20n nfin=4 $ equal to the p side
 Ndum_p dum yb vdd vdd pmos_lvt l=20n nfin=4 $ loads yb like out loads ya
