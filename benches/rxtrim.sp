@@ -61,14 +61,12 @@ Cw_cell_out cell_out 0 {cwire*cscale}
 .control
 save dqs_t dqs_c rx_out gated vdd_rx#branch vdd#branch
 let half = level/2
-let bad = 0
 
-* Balanced input, trim at zero
+* Search state and results
+* vt is the threshold offset of the inp device and code the signed trim code. Every evaluation
+* runs the strobe and measures the high time of eight cycles against half their period.
 let code = 0
 let vt = 0
-
-* Each evaluation runs the strobe and measures the high time of eight cycles against half the period.
-* vt is the threshold offset of the inp device, code the signed trim code.
 let evaluation = 0
 let fail = 0
 let bits = vector(5)
@@ -80,10 +78,11 @@ let duty_before = vector(2)
 let duty_after = vector(2)
 let code_after = vector(2)
 let step = vector(2)
-
 let offsets = vector(2)
 let offsets[0] = offset
 let offsets[1] = -offset
+
+* Run once with no offset, then bisect for each sign of the offset
 let side = -1
 while side < 2
   if side < 0

@@ -135,20 +135,31 @@ ff      0.62 ps     -8.44 ps     9.67 ps      9           -11         -0.22 ps  
 At the gate output the balanced error is 0.09 ps at tt, 0.61 ps at ss and 0.05 ps at ff. The
 receiver draws 259 uA at tt, 244 uA at ss and 285 uA at ff.
 
-======  ===============  =====================  ===================
-Corner  ``extra_edges``  ``rx_out_late_edges``  Burst edges at gate
-======  ===============  =====================  ===================
-tt      0                1                      7 to 8
-ss      0                0                      7 to 8
-ff      0                1                      8
-======  ===============  =====================  ===================
+The crossed points were run at commit d943121 with ``--at temp=0`` at ss and ``--at temp=105`` at
+ff. At ss and 0 °C the balanced error is 0.31 ps and the errors after trim are 0.30 ps and
+0.64 ps (codes 8 and -8). At ff and 105 °C they are 1.16 ps, then -0.14 ps and -0.06 ps (codes 6
+and -8), and the receiver draws 325 uA.
+
+==============  ===============  =====================  ===================
+Corner          ``extra_edges``  ``rx_out_late_edges``  Burst edges at gate
+==============  ===============  =====================  ===================
+tt              0                1                      7 to 8
+ss              0                0                      7 to 8
+ff              0                1                      8
+ss at 0 °C      0                0                      7 to 8
+ff at 105 °C    0                1                      7 to 8
+==============  ===============  =====================  ===================
+
+The rows at 0 °C and 105 °C come from ``--at temp=0`` and ``--at temp=105`` at commit d943121.
 
 At tt and ff the release moves the receiver output once with the negative offset, and the closed
 gate holds it. At ss neither sign moved the receiver.
 
 The first strobe pulse after the static preamble peaks at only 38 mV between the pads at tt
-(37 mV at ss). With the positive offset the receiver does not answer it at tt and ss, so the read
-passes 7 edges instead of 8, and with the negative offset it passes all 8. A development deck of the
+(37 mV at ss). With the positive offset the receiver does not answer it at tt, ss and ff at
+105 °C, so the read passes 7 edges instead of 8, and with the negative offset it passes all 8.
+The equal-strength cross pair adds hysteresis, because an input inverter flips the latch only
+when its copy output is close to ground. A development deck of the
 receiver and gate alone gave the same at ss for every restore strength that was tried (2-fin inverters with a 1-fin
 or 2-fin cross pair, 3-fin inverters with a 2-fin cross pair). Whether the first pulse counts
 therefore depends on the offset, and a read can pass a number of edges that is not a multiple of
