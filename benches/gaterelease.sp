@@ -50,8 +50,7 @@ Ren gate_src gate_en 200
 Xgate rx_out gate_en gated vdd 0 dqs_gate
 
 * First delay cell at code 0, then the clock generator and the divider
-* The other eleven cells of the delay line and deskew are left out, because they would triple the run
-* time. A runt that one cell passes can only be narrowed further by them, so one cell is the stricter case.
+* The other eleven cells of the delay line and deskew are left out, because they would triple the run time.
 Xcell gated cell_out 0 0 0 0 0 vdd 0 delay_cell
 Xclock cell_out ck_e ckb_e ck_o ckb_o vdd 0 clk_gen
 Xdiv ck_e ckb_e nck nib_clk vdd 0 div2

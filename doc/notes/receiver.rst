@@ -110,8 +110,7 @@ ground. The gate opens in the static preamble and closes either 0.25 ns into the
 pads (3.2 ns) or about 50 ps before the release reaches the pads (5.9 ns). The gate output drives
 the first delay cell, whose output drives ``clk_gen`` and the ``div2`` divider on ``ck_e`` and
 ``ckb_e``. The other eleven delay and deskew cells are left out, because with them a corner took
-five minutes instead of one and a half, and because a runt that one cell passes can only be
-narrowed further by more cells. The bench runs both close times with both signs of the offset
+five minutes instead of one and a half. The bench runs both close times with both signs of the offset
 and counts rising edges of the gate output after the close, and rising edges of ``ck_e`` and every
 transition of the divider after 4.5 ns, when the burst has cleared. ``extra_edges`` is the largest
 of these counts over the four runs and is held to 0 by ``gate_release_extra_edges``. The bench
