@@ -19,10 +19,21 @@ Vdata data_source 0 pwl(0 0 400p 0 420p {vdd} 650p {vdd} 670p 0)
 Xdata_a data_source data_a vdd 0 bench_inv pfin=3 nfin=2
 Xdata_b data_a d vdd 0 bench_inv pfin=3 nfin=2
 
-* flop under test, loaded by a tap DAC
+* tap DAC bias, with its outputs held at the summer's common mode
+Iref iref 0 20u
+Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd 0 bias
+Vsummer summer 0 0.2
+Vhigh high 0 {vdd}
+
+* flop under test, loaded like fe1 in the slice
+* q drives a tap DAC and three flop inputs, whose masters are open while q moves; qb drives
+* the tap DAC alone.
 Xflop d clk q qb vdd 0 dff
-Cq q 0 2f
-Cqb qb 0 2f
+Xtap summer summer q qb 0 high high high high high vbp_tap vdd 0 tap_dac
+Xnext_1 q clock_a next_1 next_1b vdd 0 dff
+Xnext_2 q clock_a next_2 next_2b vdd 0 dff
+Xnext_3 q clock_a next_3 next_3b vdd 0 dff
+.ic v(q)=0 v(qb)={vdd} v(xflop.s1)={vdd} v(xflop.s2)=0
 
 * divider clock pair at 4 GHz
 Vdivider_a divider_source_a 0 pulse({vdd} 0 100p 20p 20p 105p 250p)
@@ -52,6 +63,20 @@ Xdivider_cold dclk dclkb cq cqb vdd 0 div2
 Ccq cq 0 1.5f
 Ccqb cqb 0 1.5f
 .ic v(xdivider_cold.m1)={vdd/2} v(xdivider_cold.m2)={vdd/2} v(xdivider_cold.s1)={vdd/2} v(xdivider_cold.s2)={vdd/2} v(xdivider_cold.dm)={vdd/2}
+
+* wire loads
+Cw_clock_a clock_a 0 {cwire*cscale}
+Cw_clk clk 0 {cwire*cscale}
+Cw_data_a data_a 0 {cwire*cscale}
+Cw_d d 0 {cwire*cscale}
+Cw_q q 0 {cwire*cscale}
+Cw_qb qb 0 {cwire*cscale}
+Cw_divider_a divider_a 0 {cwire*cscale}
+Cw_divider_b divider_b 0 {cwire*cscale}
+Cw_dclk dclk 0 {cwire*cscale}
+Cw_dclkb dclkb 0 {cwire*cscale}
+Cw_dq dq 0 {cwire*cscale}
+Cw_dqb dqb 0 {cwire*cscale}
 
 .tran 1p 6.6n 0 1p
 
@@ -92,6 +117,14 @@ if edge_error < 2e-12 & cold_error < 2e-12 & period_error < 2e-12 & delay_a > 0 
 end
 
 * The tap DAC needs both d and db, so the worst edge of q and qb counts.
+* The skew between q and qb is the time that both tap switches are half on or half off.
+let skew_rise = abs(flop_rise - flop_fall_qb)
+let skew_fall = abs(flop_fall - flop_rise_qb)
+let qb_skew = skew_rise
+if skew_fall > qb_skew
+  let qb_skew = skew_fall
+end
+let qb_skew_ps = qb_skew*1e12
 let clk_q = flop_rise
 if flop_fall > clk_q
   let clk_q = flop_fall
@@ -110,6 +143,7 @@ end
 let div_clk_q_ps = div_clk_q*1e12
 
 echo "clk_q_ps = $&clk_q_ps"
+echo "qb_skew_ps = $&qb_skew_ps"
 echo "div_ok = $&div_ok"
 echo "div_clk_q_ps = $&div_clk_q_ps"
 .endc

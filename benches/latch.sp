@@ -14,6 +14,9 @@ Vclock clock_source 0 pulse({vdd} 0 100p 20p 20p 105p 250p)
 Xclock_a clock_source clock_a vdd 0 bench_inv pfin=3 nfin=2
 Xclock_b clock_a clk vdd 0 bench_inv pfin=8 nfin=6
 
+* flop clocks in phase with the slicer clock, from their own buffer
+Xclock_c clock_a load_clk vdd 0 bench_inv pfin=3 nfin=2
+
 * Start the latch set, then reset it and set it again, so both measured decisions
 * flip it. The operating point alone could leave it metastable.
 Vinput_p input_source_p 0 pwl(0 0.21 230p 0.21 240p 0.19 480p 0.19 490p 0.21)
@@ -24,12 +27,29 @@ Cinput_p inp 0 3f
 Cinput_n inn 0 3f
 Xslicer inp inn clk s r vdd 0 slicer
 
-* latch under test, loaded by the tap-one DAC switches and a retiming flop
+* tap-one DAC bias, with its outputs held at the summer's common mode
+Iref iref 0 20u
+Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd 0 bias
+Vsummer summer 0 0.2
+Vhigh high 0 {vdd}
+
+* latch under test, loaded like latch O in the slice
+* q drives the tap-one DAC of the other summer and two flop inputs, whose masters are open
+* while the slicer evaluates; qb drives the tap-one DAC alone.
 Xlatch s r q qb vdd 0 sr_latch
-Cq q 0 2f
-Cqb qb 0 2f
-Xretime q clock_a retime_q retime_qb vdd 0 dff
+Xtap1 summer summer q qb 0 high high high high high vbp_tap1 vdd 0 tap_dac
+Xhistory q load_clk history_q history_qb vdd 0 dff
+Xnibble q load_clk nibble_q nibble_qb vdd 0 dff
 .ic v(q)={vdd} v(qb)=0
+
+* wire loads
+Cw_clock_a clock_a 0 {cwire*cscale}
+Cw_clk clk 0 {cwire*cscale}
+Cw_load_clk load_clk 0 {cwire*cscale}
+Cw_s s 0 {cwire*cscale}
+Cw_r r 0 {cwire*cscale}
+Cw_q q 0 {cwire*cscale}
+Cw_qb qb 0 {cwire*cscale}
 
 .tran 1p 760p 0 1p
 

@@ -20,6 +20,9 @@ Vclock clock_source 0 pulse({vdd} 0 100p 20p 20p 105p 250p)
 Xclock_a clock_source clock_a vdd 0 bench_inv pfin=3 nfin=2
 Xclock_b clock_a clk vdd 0 bench_inv pfin=8 nfin=6
 
+* flop clocks in phase with the slicer clock, from their own buffer
+Xclock_c clock_a load_clk vdd 0 bench_inv pfin=3 nfin=2
+
 * Drive the slicer from the summer's output resistance at 0.2 V common mode with
 * +2 mV, -2 mV and -2 mV. The latch's state moves the slicer's threshold by under
 * 1 mV towards a toggle, so the latch starts set and the first and last decisions
@@ -32,9 +35,23 @@ Cinput_p inp 0 3f
 Cinput_n inn 0 3f
 Xslicer inp inn clk outp outn vdd_slicer 0 slicer
 Xlatch outp outn q qb vdd 0 sr_latch
-Cq q 0 2.3f
-Cqb qb 0 2.3f
 .ic v(q)={vdd} v(qb)=0
+
+* latch loads as latch O in the slice
+* The tap DAC's outputs are held at the summer's common mode.
+Iref iref 0 20u
+Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd 0 bias
+Vsummer summer 0 0.2
+Xtap1 summer summer q qb 0 high high high high high vbp_tap1 vdd 0 tap_dac
+Xhistory q load_clk history_q history_qb vdd 0 dff
+Xnibble q load_clk nibble_q nibble_qb vdd 0 dff
+Cw_clock_a clock_a 0 {cwire*cscale}
+Cw_clk clk 0 {cwire*cscale}
+Cw_load_clk load_clk 0 {cwire*cscale}
+Cw_outp outp 0 {cwire*cscale}
+Cw_outn outn 0 {cwire*cscale}
+Cw_q q 0 {cwire*cscale}
+Cw_qb qb 0 {cwire*cscale}
 
 * error slicer clock, one evaluation from 30 ps
 Verror_clock error_clock_source 0 pulse({vdd} 0 20p 20p 20p 400p 800p)
