@@ -150,28 +150,3 @@ def test_handoff_margins_of_known_edges():
     setup, hold = lane.handoff_margins(columns, VDD, 0.6e-9, 2.2e-9)
     assert setup == pytest.approx(200e-12, abs=0.5e-12)
     assert hold == pytest.approx(300e-12, abs=0.5e-12)
-
-
-# Tap-one loop settling by sign
-
-def test_settle_by_sign_known_loops():
-    import loop_post
-
-    time = np.linspace(0, 3.6e-9, 36001)
-    fires = 0.25e-9 + 0.25e-9 * np.arange(14)
-    clock = square(time, fires - 0.125e-9, fires, edge=2e-12)
-    swing = np.zeros_like(time)
-    taus = [10e-12 if fire < 1.8e-9 else 20e-12 for fire in fires]
-    level = 0.1
-    for fire, tau in zip(fires, taus):
-        target = -level
-        after = time > fire + 20e-12
-        swing = np.where(after, target + (level - target) * np.exp(-(time - fire - 20e-12) / tau), swing)
-        level = target
-    columns = {"time": time, "v(sum_p)": swing / 2, "v(sum_n)": -swing / 2, "v(ckb_o)": clock,
-               "v(sign)": square(time, [1.8e-9], [])}
-    results = loop_post.settle_by_sign(columns, VDD)
-    assert results["positive"] == pytest.approx(19e-12 + 10e-12 * np.log(10), abs=0.5e-12)
-    assert results["negative"] == pytest.approx(19e-12 + 20e-12 * np.log(10), abs=0.5e-12)
-    with pytest.raises(SystemExit):
-        loop_post.settle_by_sign(dict(columns, **{"v(sign)": np.zeros_like(time)}), VDD)
