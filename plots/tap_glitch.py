@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -53,7 +54,11 @@ def main():
     for axis in axes[2]:
         axis.set_xlabel("time from the flop's clock edge (ps)")
     figure.tight_layout()
-    figure.savefig(OUT, dpi=100)
+    figure.savefig(OUT, dpi=80)
+
+    # Store with a small palette to keep the file small
+    with Image.open(OUT) as picture:
+        picture.convert("RGB").quantize(colors=32).save(OUT, optimize=True)
     print(f"tap_glitch: wrote {OUT}")
 
 
