@@ -23,17 +23,17 @@ Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd vss 
 * Even summer: tap one from the odd latch
 Xsum_e dq vref sum_e_p sum_e_n vbp_sum vbn vcm_ref vdd vss summer
 Xtap1_e sum_e_p sum_e_n lat_o_q lat_o_qb tap1_sign tap1_mag_0 tap1_mag_1 tap1_mag_2 tap1_mag_3 tap1_mag_4 vbp_tap1 vdd vss tap_dac
-Xtap2_e sum_e_p sum_e_n fe1_q fe1_qb tap2_sign tap2_mag_0 tap2_mag_1 tap2_mag_2 tap2_mag_3 tap2_mag_4 vbp_tap vdd vss tap_dac
-Xtap3_e sum_e_p sum_e_n fo3_q fo3_qb tap3_sign tap3_mag_0 tap3_mag_1 tap3_mag_2 tap3_mag_3 tap3_mag_4 vbp_tap vdd vss tap_dac
-Xtap4_e sum_e_p sum_e_n fe2_q fe2_qb tap4_sign tap4_mag_0 tap4_mag_1 tap4_mag_2 tap4_mag_3 tap4_mag_4 vbp_tap vdd vss tap_dac
+Xtap2_e sum_e_p sum_e_n fe1_q fe1_qb tap2_sign tap2_mag_0 tap2_mag_1 tap2_mag_2 tap2_mag_3 tap2_mag_4 vbp_tap vdd vss tap_dac_small
+Xtap3_e sum_e_p sum_e_n fo3_q fo3_qb tap3_sign tap3_mag_0 tap3_mag_1 tap3_mag_2 tap3_mag_3 tap3_mag_4 vbp_tap vdd vss tap_dac_small
+Xtap4_e sum_e_p sum_e_n fe2_q fe2_qb tap4_sign tap4_mag_0 tap4_mag_1 tap4_mag_2 tap4_mag_3 tap4_mag_4 vbp_tap vdd vss tap_dac_small
 Xtrim_e sum_e_p sum_e_n trim_e_sign trim_e_mag_0 trim_e_mag_1 trim_e_mag_2 trim_e_mag_3 trim_e_mag_4 trim_e_mag_5 trim_e_mag_6 vbp_trim vdd vss trim_dac
 
 * Odd summer: tap one from the even latch
 Xsum_o dq vref sum_o_p sum_o_n vbp_sum vbn vcm_ref vdd vss summer
 Xtap1_o sum_o_p sum_o_n lat_e_q lat_e_qb tap1_sign tap1_mag_0 tap1_mag_1 tap1_mag_2 tap1_mag_3 tap1_mag_4 vbp_tap1 vdd vss tap_dac
-Xtap2_o sum_o_p sum_o_n fo1_q fo1_qb tap2_sign tap2_mag_0 tap2_mag_1 tap2_mag_2 tap2_mag_3 tap2_mag_4 vbp_tap vdd vss tap_dac
-Xtap3_o sum_o_p sum_o_n fe3_q fe3_qb tap3_sign tap3_mag_0 tap3_mag_1 tap3_mag_2 tap3_mag_3 tap3_mag_4 vbp_tap vdd vss tap_dac
-Xtap4_o sum_o_p sum_o_n fo2_q fo2_qb tap4_sign tap4_mag_0 tap4_mag_1 tap4_mag_2 tap4_mag_3 tap4_mag_4 vbp_tap vdd vss tap_dac
+Xtap2_o sum_o_p sum_o_n fo1_q fo1_qb tap2_sign tap2_mag_0 tap2_mag_1 tap2_mag_2 tap2_mag_3 tap2_mag_4 vbp_tap vdd vss tap_dac_small
+Xtap3_o sum_o_p sum_o_n fe3_q fe3_qb tap3_sign tap3_mag_0 tap3_mag_1 tap3_mag_2 tap3_mag_3 tap3_mag_4 vbp_tap vdd vss tap_dac_small
+Xtap4_o sum_o_p sum_o_n fo2_q fo2_qb tap4_sign tap4_mag_0 tap4_mag_1 tap4_mag_2 tap4_mag_3 tap4_mag_4 vbp_tap vdd vss tap_dac_small
 Xtrim_o sum_o_p sum_o_n trim_o_sign trim_o_mag_0 trim_o_mag_1 trim_o_mag_2 trim_o_mag_3 trim_o_mag_4 trim_o_mag_5 trim_o_mag_6 vbp_trim vdd vss trim_dac
 
 * Slicers and latches

@@ -2,42 +2,42 @@
 
 .subckt summer dq vref outp outn vbp vbn vcm_ref vdd vss
 
-* Tail halves and degeneration
-Ntail_p src_p vbp vdd vdd pmos_lvt l=20n nfin=48 $ 133 uA at tt, under 150 uA at ff
-Ntail_n src_n vbp vdd vdd pmos_lvt l=20n nfin=48 $ 133 uA at tt, under 150 uA at ff
-Rdegen src_p src_n {300*rscale} $ linear range for the tap-one reach
+* Tail
+Ntail src vbp vdd vdd pmos_lvt l=20n nfin=98 $ about 270 uA at tt, under 300 uA at ff
 
 * Input pair
-Nin_dq outn dq src_p vdd pmos_slvt l=20n nfin=60 $ gm at 90 mV offset against output capacitance
-Nin_ref outp vref src_n vdd pmos_slvt l=20n nfin=60 $ matches Nin_dq
+* No degeneration: at DQ = Vref - 90 mV the DQ device sits at the edge of triode, and a source resistor would push it further in.
+Nin_dq outn dq src vdd pmos_slvt l=20n nfin=48 $ gm at +-90 mV against drain capacitance
+Nin_ref outp vref src vdd pmos_slvt l=20n nfin=48 $ matches Nin_dq
 
 * Loads
-Rload_p outp vss {1700*rscale} $ gain against 11 ps at ss
-Rload_n outn vss {1700*rscale} $ gain against 11 ps at ss
+Rload_p outp vss {4.5k*rscale} $ gain against 11 ps at ss
+Rload_n outn vss {4.5k*rscale} $ gain against 11 ps at ss
 
-* Fixed sinks
-Nbase_p outp vbn vss vss nmos_lvt l=20n nfin=64 $ bulk of tail and DAC current
-Nbase_n outn vbn vss vss nmos_lvt l=20n nfin=64 $ bulk of tail and DAC current
+* Floor sinks
+Nbase_p outp vbn vss vss nmos_lvt l=20n nfin=4 $ 5 uA, keeps the loop off its bottom rail
+Nbase_n outn vbn vss vss nmos_lvt l=20n nfin=4 $ 5 uA, keeps the loop off its bottom rail
 
 * Common-mode sense
-Rsense_p outp cm {50k*rscale} $ light load on the outputs
-Rsense_n outn cm {50k*rscale} $ light load on the outputs
+Rsense_p outp cm {100k*rscale} $ light load on the outputs
+Rsense_n outn cm {100k*rscale} $ light load on the outputs
 
 * Common-mode amplifier
+* Single-fin inputs run at a high Vsg, which lifts loop_src and leaves vctl room to reach the sink current of every code.
 Nloop_tail loop_src vbp vdd vdd pmos_lvt l=20n nfin=4 $ 10 uA
-Nloop_cm loop_mir cm loop_src vdd pmos_slvt l=20n nfin=4 $ headroom at 0.2 V input
-Nloop_ref vctl vcm_ref loop_src vdd pmos_slvt l=20n nfin=4 $ matches Nloop_cm
+Nloop_cm loop_mir cm loop_src vdd pmos_slvt l=20n nfin=1 $ headroom for vctl, see above
+Nloop_ref vctl vcm_ref loop_src vdd pmos_slvt l=20n nfin=1 $ matches Nloop_cm
 Nloop_dio loop_mir loop_mir vss vss nmos_lvt l=20n nfin=2 $ mirror load
 Nloop_out vctl loop_mir vss vss nmos_lvt l=20n nfin=2 $ mirror load
 
 * Controlled sinks
-Nsink_p outp vctl vss vss nmos_lvt l=20n nfin=32 $ covers the load spread over corners
-Nsink_n outn vctl vss vss nmos_lvt l=20n nfin=32 $ covers the load spread over corners
-Cloop vctl vss {2f*cscale} $ small, keeps the loop fast
+* Every tap and trim current lands here, from about 130 uA a side at code 0 to about 400 uA a side at full scale.
+Nsink_p outp vctl vss vss nmos_lvt l=20n nfin=40 $ full-scale current at ss within the loop's range
+Nsink_n outn vctl vss vss nmos_lvt l=20n nfin=40 $ full-scale current at ss within the loop's range
+Cloop vctl vss {5f*cscale} $ loop compensation
 
 * Wire loads
-Cw_src_p src_p 0 {cwire*cscale}
-Cw_src_n src_n 0 {cwire*cscale}
+Cw_src src 0 {cwire*cscale}
 Cw_cm cm 0 {cwire*cscale}
 Cw_loop_src loop_src 0 {cwire*cscale}
 Cw_loop_mir loop_mir 0 {cwire*cscale}

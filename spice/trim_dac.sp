@@ -18,56 +18,36 @@ Nmagb_5_n magb_5 mag_5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
 Nmagb_6_p magb_6 mag_6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
 Nmagb_6_n magb_6 mag_6 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
 
-* Build binary half cells
-* Each bit is two equal halves, so an idle bit puts half its current on each output.
-Nsrca_0 srca_0 vbp vdd vdd pmos_lvt l=20n nfin=1 $ 1 unit fin for bit 0
-Nidlea_0 outp mag_0 srca_0 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nsela_0 selected magb_0 srca_0 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nsrcb_0 srcb_0 vbp vdd vdd pmos_lvt l=20n nfin=1 $ 1 unit fin for bit 0
-Nidleb_0 outn mag_0 srcb_0 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nselb_0 selected magb_0 srcb_0 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nsrca_1 srca_1 vbp vdd vdd pmos_lvt l=20n nfin=2 $ 2 unit fins for bit 1
-Nidlea_1 outp mag_1 srca_1 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nsela_1 selected magb_1 srca_1 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nsrcb_1 srcb_1 vbp vdd vdd pmos_lvt l=20n nfin=2 $ 2 unit fins for bit 1
-Nidleb_1 outn mag_1 srcb_1 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nselb_1 selected magb_1 srcb_1 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nsrca_2 srca_2 vbp vdd vdd pmos_lvt l=20n nfin=4 $ 4 unit fins for bit 2
-Nidlea_2 outp mag_2 srca_2 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nsela_2 selected magb_2 srca_2 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nsrcb_2 srcb_2 vbp vdd vdd pmos_lvt l=20n nfin=4 $ 4 unit fins for bit 2
-Nidleb_2 outn mag_2 srcb_2 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nselb_2 selected magb_2 srcb_2 vdd pmos_lvt l=20n nfin=1 $ at most two units a fin, even drop over the bits
-Nsrca_3 srca_3 vbp vdd vdd pmos_lvt l=20n nfin=8 $ 8 unit fins for bit 3
-Nidlea_3 outp mag_3 srca_3 vdd pmos_lvt l=20n nfin=2 $ at most two units a fin, even drop over the bits
-Nsela_3 selected magb_3 srca_3 vdd pmos_lvt l=20n nfin=2 $ at most two units a fin, even drop over the bits
-Nsrcb_3 srcb_3 vbp vdd vdd pmos_lvt l=20n nfin=8 $ 8 unit fins for bit 3
-Nidleb_3 outn mag_3 srcb_3 vdd pmos_lvt l=20n nfin=2 $ at most two units a fin, even drop over the bits
-Nselb_3 selected magb_3 srcb_3 vdd pmos_lvt l=20n nfin=2 $ at most two units a fin, even drop over the bits
-Nsrca_4 srca_4 vbp vdd vdd pmos_lvt l=20n nfin=16 $ 16 unit fins for bit 4
-Nidlea_4 outp mag_4 srca_4 vdd pmos_lvt l=20n nfin=4 $ at most two units a fin, even drop over the bits
-Nsela_4 selected magb_4 srca_4 vdd pmos_lvt l=20n nfin=4 $ at most two units a fin, even drop over the bits
-Nsrcb_4 srcb_4 vbp vdd vdd pmos_lvt l=20n nfin=16 $ 16 unit fins for bit 4
-Nidleb_4 outn mag_4 srcb_4 vdd pmos_lvt l=20n nfin=4 $ at most two units a fin, even drop over the bits
-Nselb_4 selected magb_4 srcb_4 vdd pmos_lvt l=20n nfin=4 $ at most two units a fin, even drop over the bits
-Nsrca_5 srca_5 vbp vdd vdd pmos_lvt l=20n nfin=32 $ 32 unit fins for bit 5
-Nidlea_5 outp mag_5 srca_5 vdd pmos_lvt l=20n nfin=8 $ at most two units a fin, even drop over the bits
-Nsela_5 selected magb_5 srca_5 vdd pmos_lvt l=20n nfin=8 $ at most two units a fin, even drop over the bits
-Nsrcb_5 srcb_5 vbp vdd vdd pmos_lvt l=20n nfin=32 $ 32 unit fins for bit 5
-Nidleb_5 outn mag_5 srcb_5 vdd pmos_lvt l=20n nfin=8 $ at most two units a fin, even drop over the bits
-Nselb_5 selected magb_5 srcb_5 vdd pmos_lvt l=20n nfin=8 $ at most two units a fin, even drop over the bits
-Nsrca_6 srca_6 vbp vdd vdd pmos_lvt l=20n nfin=64 $ 64 unit fins for bit 6
-Nidlea_6 outp mag_6 srca_6 vdd pmos_lvt l=20n nfin=16 $ at most two units a fin, even drop over the bits
-Nsela_6 selected magb_6 srca_6 vdd pmos_lvt l=20n nfin=16 $ at most two units a fin, even drop over the bits
-Nsrcb_6 srcb_6 vbp vdd vdd pmos_lvt l=20n nfin=64 $ 64 unit fins for bit 6
-Nidleb_6 outn mag_6 srcb_6 vdd pmos_lvt l=20n nfin=16 $ at most two units a fin, even drop over the bits
-Nselb_6 selected magb_6 srcb_6 vdd pmos_lvt l=20n nfin=16 $ at most two units a fin, even drop over the bits
+* Binary current bits
+* An unused bit dumps its current to vss, so an idle DAC adds no current to the summer outputs.
+Nsrc_0 src_0 vbp vdd vdd pmos_lvt l=20n nfin=1 $ 1 LSB unit of 1 fin on vbp_trim
+Nsel_0 selected magb_0 src_0 vdd pmos_lvt l=20n nfin=1 $ lvt stays off when selected floats at code 0
+Ndump_0 vss mag_0 src_0 vdd pmos_lvt l=20n nfin=1 $ matches Nsel_0
+Nsrc_1 src_1 vbp vdd vdd pmos_lvt l=20n nfin=2 $ 2 LSB units of 1 fin on vbp_trim
+Nsel_1 selected magb_1 src_1 vdd pmos_lvt l=20n nfin=1 $ lvt stays off when selected floats at code 0
+Ndump_1 vss mag_1 src_1 vdd pmos_lvt l=20n nfin=1 $ matches Nsel_1
+Nsrc_2 src_2 vbp vdd vdd pmos_lvt l=20n nfin=4 $ 4 LSB units of 1 fin on vbp_trim
+Nsel_2 selected magb_2 src_2 vdd pmos_lvt l=20n nfin=2 $ lvt stays off when selected floats at code 0
+Ndump_2 vss mag_2 src_2 vdd pmos_lvt l=20n nfin=2 $ matches Nsel_2
+Nsrc_3 src_3 vbp vdd vdd pmos_lvt l=20n nfin=8 $ 8 LSB units of 1 fin on vbp_trim
+Nsel_3 selected magb_3 src_3 vdd pmos_lvt l=20n nfin=4 $ lvt stays off when selected floats at code 0
+Ndump_3 vss mag_3 src_3 vdd pmos_lvt l=20n nfin=4 $ matches Nsel_3
+Nsrc_4 src_4 vbp vdd vdd pmos_lvt l=20n nfin=16 $ 16 LSB units of 1 fin on vbp_trim
+Nsel_4 selected magb_4 src_4 vdd pmos_lvt l=20n nfin=8 $ lvt stays off when selected floats at code 0
+Ndump_4 vss mag_4 src_4 vdd pmos_lvt l=20n nfin=8 $ matches Nsel_4
+Nsrc_5 src_5 vbp vdd vdd pmos_lvt l=20n nfin=32 $ 32 LSB units of 1 fin on vbp_trim
+Nsel_5 selected magb_5 src_5 vdd pmos_lvt l=20n nfin=16 $ lvt stays off when selected floats at code 0
+Ndump_5 vss mag_5 src_5 vdd pmos_lvt l=20n nfin=16 $ matches Nsel_5
+Nsrc_6 src_6 vbp vdd vdd pmos_lvt l=20n nfin=64 $ 64 LSB units of 1 fin on vbp_trim
+Nsel_6 selected magb_6 src_6 vdd pmos_lvt l=20n nfin=32 $ lvt stays off when selected floats at code 0
+Ndump_6 vss mag_6 src_6 vdd pmos_lvt l=20n nfin=32 $ matches Nsel_6
 
 * Steer by sign
+* With sign = 0 the current goes to outp.
 Nsignb_p signb sign vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
 Nsignb_n signb sign vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
-Nsign_p outp sign selected vdd pmos_lvt l=20n nfin=16 $ carries the full code
-Nsign_n outn signb selected vdd pmos_lvt l=20n nfin=16 $ carries the full code
+Nsign_p outp sign selected vdd pmos_lvt l=20n nfin=12 $ full scale at ss, lvt isolates selected at code 0
+Nsign_n outn signb selected vdd pmos_lvt l=20n nfin=12 $ matches Nsign_p
 
 * Load internal wires
 Cw_magb_0 magb_0 0 {cwire*cscale}
@@ -77,21 +57,14 @@ Cw_magb_3 magb_3 0 {cwire*cscale}
 Cw_magb_4 magb_4 0 {cwire*cscale}
 Cw_magb_5 magb_5 0 {cwire*cscale}
 Cw_magb_6 magb_6 0 {cwire*cscale}
-Cw_srca_0 srca_0 0 {cwire*cscale}
-Cw_srcb_0 srcb_0 0 {cwire*cscale}
-Cw_srca_1 srca_1 0 {cwire*cscale}
-Cw_srcb_1 srcb_1 0 {cwire*cscale}
-Cw_srca_2 srca_2 0 {cwire*cscale}
-Cw_srcb_2 srcb_2 0 {cwire*cscale}
-Cw_srca_3 srca_3 0 {cwire*cscale}
-Cw_srcb_3 srcb_3 0 {cwire*cscale}
-Cw_srca_4 srca_4 0 {cwire*cscale}
-Cw_srcb_4 srcb_4 0 {cwire*cscale}
-Cw_srca_5 srca_5 0 {cwire*cscale}
-Cw_srcb_5 srcb_5 0 {cwire*cscale}
-Cw_srca_6 srca_6 0 {cwire*cscale}
-Cw_srcb_6 srcb_6 0 {cwire*cscale}
-Cw_selected selected 0 {cwire*cscale}
+Cw_src_0 src_0 0 {cwire*cscale}
+Cw_src_1 src_1 0 {cwire*cscale}
+Cw_src_2 src_2 0 {cwire*cscale}
+Cw_src_3 src_3 0 {cwire*cscale}
+Cw_src_4 src_4 0 {cwire*cscale}
+Cw_src_5 src_5 0 {cwire*cscale}
+Cw_src_6 src_6 0 {cwire*cscale}
 Cw_signb signb 0 {cwire*cscale}
+Cw_selected selected 0 {cwire*cscale}
 
 .ends trim_dac
