@@ -3,6 +3,7 @@ Summer with its tap and trim DACs: common mode over every code, gain at Vref +-9
 * Supplies and reference
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_sum vdd_sum 0 {vdd}
+Vdd_load vdd_load 0 {vdd}
 Iref iref 0 20u
 
 * DQ through the 40 ohm termination, Vref from the bench source
@@ -16,12 +17,35 @@ Cvref vref 0 1p
 Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd_bias 0 bias
 
 * Summer E
-* Each output drives slicer E and the error slicer, loaded as 2 fF a slicer input until the real slicer exists.
 Xsum dq vref outp outn vbp_sum vbn vcm_ref vdd_sum 0 summer
-Cslicer_p outp 0 {4f*cscale}
-Cslicer_n outn 0 {4f*cscale}
 Cw_outp outp 0 {cwire*cscale}
 Cw_outn outn 0 {cwire*cscale}
+
+* Slicer E and the error slicer, each into its SR latch
+* The strobe runs from the start, so every analysis sees the slicers' kickback. At time zero the
+* clock source is low, which holds both slicers in reset for the operating points and AC runs.
+* Slicer E samples at about 250 ps and every 250 ps after, 8 ps after a code read.
+Vclock clock_source 0 pulse(0 {vdd} 217p 20p 20p 105p 250p)
+Rclock clock_source clock_in 200
+Xclock clock_in ck_e ckb_e ck_o ckb_o vdd_load 0 clk_gen
+Xslice_e outp outn ckb_e slice_p slice_n vdd_load 0 slicer
+Xlatch_e slice_p slice_n latch_q latch_qb vdd_load 0 sr_latch
+Xerror outp outn ckb_e 0 0 0 0 0 0 0 0 error_p error_n vbp_err vdd_load 0 err_slicer
+Xlatch_x error_p error_n error_q error_qb vdd_load 0 sr_latch
+.ic v(latch_q)=0 v(latch_qb)={vdd} v(error_q)=0 v(error_qb)={vdd}
+Cw_clock_in clock_in 0 {cwire*cscale}
+Cw_ck_e ck_e 0 {cwire*cscale}
+Cw_ckb_e ckb_e 0 {cwire*cscale}
+Cw_ck_o ck_o 0 {cwire*cscale}
+Cw_ckb_o ckb_o 0 {cwire*cscale}
+Cw_slice_p slice_p 0 {cwire*cscale}
+Cw_slice_n slice_n 0 {cwire*cscale}
+Cw_error_p error_p 0 {cwire*cscale}
+Cw_error_n error_n 0 {cwire*cscale}
+Cw_latch_q latch_q 0 {cwire*cscale}
+Cw_latch_qb latch_qb 0 {cwire*cscale}
+Cw_error_q error_q 0 {cwire*cscale}
+Cw_error_qb error_qb 0 {cwire*cscale}
 
 * Differential test current for the output time constant, zero in every other analysis
 Iprobe_p 0 outp dc 0 ac 0.5
@@ -29,19 +53,19 @@ Iprobe_n 0 outn dc 0 ac -0.5
 
 * Tap and trim DACs
 Xtap1 outp outn d1 db1 s1 m1_0 m1_1 m1_2 m1_3 m1_4 vbp_tap1 vdd_sum 0 tap_dac
-Xtap2 outp outn d2 db2 s2 m2_0 m2_1 m2_2 m2_3 m2_4 vbp_tap vdd_sum 0 tap_dac
-Xtap3 outp outn d3 db3 s3 m3_0 m3_1 m3_2 m3_3 m3_4 vbp_tap vdd_sum 0 tap_dac
-Xtap4 outp outn d4 db4 s4 m4_0 m4_1 m4_2 m4_3 m4_4 vbp_tap vdd_sum 0 tap_dac
+Xtap2 outp outn d2 db2 s2 m2_0 m2_1 m2_2 m2_3 m2_4 vbp_tap vdd_sum 0 tap_dac_small
+Xtap3 outp outn d3 db3 s3 m3_0 m3_1 m3_2 m3_3 m3_4 vbp_tap vdd_sum 0 tap_dac_small
+Xtap4 outp outn d4 db4 s4 m4_0 m4_1 m4_2 m4_3 m4_4 vbp_tap vdd_sum 0 tap_dac_small
 Xtrim outp outn s5 m5_0 m5_1 m5_2 m5_3 m5_4 m5_5 m5_6 vbp_trim vdd_sum 0 trim_dac
 
-* Code counter, one code every 30 ps
-Vcount0 count0 0 PULSE(0 {vdd} 2.7e-11 6e-12 6e-12 2.4e-11 6e-11)
-Vcount1 count1 0 PULSE(0 {vdd} 5.7e-11 6e-12 6e-12 5.4e-11 1.2e-10)
-Vcount2 count2 0 PULSE(0 {vdd} 1.17e-10 6e-12 6e-12 1.14e-10 2.4e-10)
-Vcount3 count3 0 PULSE(0 {vdd} 2.37e-10 6e-12 6e-12 2.34e-10 4.8e-10)
-Vcount4 count4 0 PULSE(0 {vdd} 4.77e-10 6e-12 6e-12 4.74e-10 9.6e-10)
-Vcount5 count5 0 PULSE(0 {vdd} 9.57e-10 6e-12 6e-12 9.54e-10 1.92e-09)
-Vcount6 count6 0 PULSE(0 {vdd} 1.917e-09 6e-12 6e-12 1.914e-09 3.84e-09)
+* Code counter, four codes every strobe period
+Vcount0 count0 0 PULSE(0 {vdd} 5.95e-11 6e-12 6e-12 5.65e-11 1.25e-10)
+Vcount1 count1 0 PULSE(0 {vdd} 1.22e-10 6e-12 6e-12 1.19e-10 2.5e-10)
+Vcount2 count2 0 PULSE(0 {vdd} 2.47e-10 6e-12 6e-12 2.44e-10 5e-10)
+Vcount3 count3 0 PULSE(0 {vdd} 4.97e-10 6e-12 6e-12 4.94e-10 1e-09)
+Vcount4 count4 0 PULSE(0 {vdd} 9.97e-10 6e-12 6e-12 9.94e-10 2e-09)
+Vcount5 count5 0 PULSE(0 {vdd} 1.997e-09 6e-12 6e-12 1.994e-09 4e-09)
+Vcount6 count6 0 PULSE(0 {vdd} 3.997e-09 6e-12 6e-12 3.994e-09 8e-09)
 
 * Static settings
 * The counter drives the selected DAC, the others take the common level, and tap one can be forced bit by bit.
@@ -103,6 +127,7 @@ Bm5_6 m5_6 0 V = v(select5)*v(count6) + (1 - v(select5))*v(others)
 
 .control
 set noaskquit
+set num_threads=1
 setplot const
 
 * Operating point at DQ = Vref with every code at zero
@@ -114,23 +139,31 @@ let outp_zero = {$result_plot}.v(outp)
 let outn_zero = {$result_plot}.v(outn)
 let idd = -{$result_plot}.i(vdd_sum)
 let ibias = -{$result_plot}.i(vdd_bias)
-let tail = -@n.xsum.ntail_p[ids] - @n.xsum.ntail_n[ids]
+let tail = -@n.xsum.ntail[ids]
 destroy $result_plot
 echo "operating point: outp $&outp_zero V, outn $&outn_zero V"
 
 * Walk each DAC through every code for each sign, decision and level of the other DACs
-* Each code is read at the end of its slot, after the outputs have settled.
+* Each code is read once, 8 ps before its slot ends. Two of the four reads in a strobe period fall just
+* before slicer E samples or resets, and every read is at least 50 ps after the last kick, which is
+* printed on its own as cm_kick_peak_mv. Taps three and four are the cell of tap two on the same nets
+* and line, so tap two stands for them and they stay in the other DACs.
+* A step ceiling of 5 ps stops the transient at the first strobe edge with too small a time step, so it is 3 ps.
 let cm_worst = 0
+let kick_worst = 0
 let codes = 0
 let dac = 1
 while dac <= 5
+  if dac = 3
+    let dac = 5
+  end
   set dac_name = "$&dac"
   alter vselect{$dac_name} dc = 1
   let slots = 32
   if dac = 5
     let slots = 128
   end
-  let stop = slots*3e-11
+  let stop = slots*62.5e-12
   let others = 0
   while others <= 1
     let level = others*vhigh
@@ -143,17 +176,33 @@ while dac <= 5
       while decision <= 1
         let level = decision*vhigh
         alter vdecision dc = $&level
-        tran 1p $&stop 0 5p
+        tran 1p $&stop 0 3p
+        linearize v(outp) v(outn)
         set result_plot = $curplot
         setplot const
         let finish = {$result_plot}.time[length({$result_plot}.time) - 1]
-        let phase = {$result_plot}.time/3e-11 - floor({$result_plot}.time/3e-11)
-        let settled = phase > 0.8
-        let cm_error = vecmax(settled*abs(({$result_plot}.v(outp) + {$result_plot}.v(outn))/2 - 0.2))
-        destroy $result_plot
+        let common = ({$result_plot}.v(outp) + {$result_plot}.v(outn))/2
+        let points = length(common)
+        destroy all
+        let cm_error = 0
         if finish < stop*0.999
           echo "transient of DAC $dac_name stopped early at $&finish s"
           let cm_error = 1
+        else
+          let slot = 1
+          while slot <= slots
+            let index = floor(slot*62.5 - 8)
+            let error = abs(common[index] - 0.2)
+            if error > cm_error
+              let cm_error = error
+            end
+            let slot = slot + 1
+          end
+          let after_start = common[20,points - 1]
+          let kick = vecmax(abs(after_start - 0.2))
+          if kick > kick_worst
+            let kick_worst = kick
+          end
         end
         if cm_error > cm_worst
           let cm_worst = cm_error
@@ -290,12 +339,14 @@ end
 
 * Figures
 let cm_dev_max_mv = cm_worst*1e3
+let cm_kick_peak_mv = kick_worst*1e3
 let gain_min = gain_worst
 let tau_ps = tau_worst*1e12
 let tail_ua = tail*1e6
 let idd_ua = idd*1e6
 let bias_idd_ua = ibias*1e6
 echo "cm_dev_max_mv = $&cm_dev_max_mv"
+echo "cm_kick_peak_mv = $&cm_kick_peak_mv"
 echo "gain_min = $&gain_min"
 echo "tau_ps = $&tau_ps"
 echo "tail_ua = $&tail_ua"

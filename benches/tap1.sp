@@ -3,6 +3,7 @@ Tap one: range referred to DQ in both signs, and a sweep over every code
 * Supplies and reference
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_sum vdd_sum 0 {vdd}
+Vdd_load vdd_load 0 {vdd}
 Iref iref 0 20u
 
 * DQ through the 40 ohm termination, Vref from the bench source
@@ -16,18 +17,42 @@ Cvref vref 0 1p
 Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd_bias 0 bias
 
 * Summer E
-* Each output drives slicer E and the error slicer, loaded as 2 fF a slicer input until the real slicer exists.
 Xsum dq vref outp outn vbp_sum vbn vcm_ref vdd_sum 0 summer
-Cslicer_p outp 0 {4f*cscale}
-Cslicer_n outn 0 {4f*cscale}
 Cw_outp outp 0 {cwire*cscale}
 Cw_outn outn 0 {cwire*cscale}
 
+* Slicer E and the error slicer, each into its SR latch
+* The strobe runs from the start, so every analysis sees the slicers' kickback. At time zero the
+* clock source is low, which holds both slicers in reset for the operating points. Each code is
+* read 12 ps before the counter's next edge and about 10 ps before slicer E samples, so every
+* read sees the same kickback history and no code switching.
+Vclock clock_source 0 pulse(0 {vdd} 216p 20p 20p 105p 250p)
+Rclock clock_source clock_in 200
+Xclock clock_in ck_e ckb_e ck_o ckb_o vdd_load 0 clk_gen
+Xslice_e outp outn ckb_e slice_p slice_n vdd_load 0 slicer
+Xlatch_e slice_p slice_n latch_q latch_qb vdd_load 0 sr_latch
+Xerror outp outn ckb_e 0 0 0 0 0 0 0 0 error_p error_n vbp_err vdd_load 0 err_slicer
+Xlatch_x error_p error_n error_q error_qb vdd_load 0 sr_latch
+.ic v(latch_q)=0 v(latch_qb)={vdd} v(error_q)=0 v(error_qb)={vdd}
+Cw_clock_in clock_in 0 {cwire*cscale}
+Cw_ck_e ck_e 0 {cwire*cscale}
+Cw_ckb_e ckb_e 0 {cwire*cscale}
+Cw_ck_o ck_o 0 {cwire*cscale}
+Cw_ckb_o ckb_o 0 {cwire*cscale}
+Cw_slice_p slice_p 0 {cwire*cscale}
+Cw_slice_n slice_n 0 {cwire*cscale}
+Cw_error_p error_p 0 {cwire*cscale}
+Cw_error_n error_n 0 {cwire*cscale}
+Cw_latch_q latch_q 0 {cwire*cscale}
+Cw_latch_qb latch_qb 0 {cwire*cscale}
+Cw_error_q error_q 0 {cwire*cscale}
+Cw_error_qb error_qb 0 {cwire*cscale}
+
 * Tap one under test, taps two to four and the trim at code zero
 Xtap1 outp outn d1 db1 sign m1_0 m1_1 m1_2 m1_3 m1_4 vbp_tap1 vdd_sum 0 tap_dac
-Xtap2 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac
-Xtap3 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac
-Xtap4 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac
+Xtap2 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
+Xtap3 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
+Xtap4 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
 Xtrim outp outn 0 0 0 0 0 0 0 0 vbp_trim vdd_sum 0 trim_dac
 
 * Decision from an inverter pair, as from the SR latch
@@ -39,27 +64,28 @@ Ndrive2_n d1 db1 0 0 nmos_lvt l=20n nfin=4
 Cw_db1 db1 0 {cwire*cscale}
 Cw_d1 d1 0 {cwire*cscale}
 
-* Code counter, one code every 100 ps, or a held code
+* Code counter, one code every strobe period, or a held code
 Vsign sign 0 0
 Vcounting counting 0 0
-Vcount0 count0 0 PULSE(0 {vdd} 9.5e-11 1e-11 1e-11 9e-11 2e-10)
+Vcount0 count0 0 PULSE(0 {vdd} 2.45e-10 1e-11 1e-11 2.4e-10 5e-10)
 Vhold0 hold0 0 0
 Bm1_0 m1_0 0 V = v(counting)*v(count0) + v(hold0)
-Vcount1 count1 0 PULSE(0 {vdd} 1.95e-10 1e-11 1e-11 1.9e-10 4e-10)
+Vcount1 count1 0 PULSE(0 {vdd} 4.95e-10 1e-11 1e-11 4.9e-10 1e-09)
 Vhold1 hold1 0 0
 Bm1_1 m1_1 0 V = v(counting)*v(count1) + v(hold1)
-Vcount2 count2 0 PULSE(0 {vdd} 3.95e-10 1e-11 1e-11 3.9e-10 8e-10)
+Vcount2 count2 0 PULSE(0 {vdd} 9.95e-10 1e-11 1e-11 9.9e-10 2e-09)
 Vhold2 hold2 0 0
 Bm1_2 m1_2 0 V = v(counting)*v(count2) + v(hold2)
-Vcount3 count3 0 PULSE(0 {vdd} 7.95e-10 1e-11 1e-11 7.9e-10 1.6e-09)
+Vcount3 count3 0 PULSE(0 {vdd} 1.995e-09 1e-11 1e-11 1.99e-09 4e-09)
 Vhold3 hold3 0 0
 Bm1_3 m1_3 0 V = v(counting)*v(count3) + v(hold3)
-Vcount4 count4 0 PULSE(0 {vdd} 1.595e-09 1e-11 1e-11 1.59e-09 3.2e-09)
+Vcount4 count4 0 PULSE(0 {vdd} 3.995e-09 1e-11 1e-11 3.99e-09 8e-09)
 Vhold4 hold4 0 0
 Bm1_4 m1_4 0 V = v(counting)*v(count4) + v(hold4)
 
 .control
 set noaskquit
+set num_threads=1
 setplot const
 op
 set result_plot = $curplot
@@ -126,18 +152,18 @@ while k < 5
   let k = k + 1
 end
 
-* Every code in both signs at DQ = Vref, read at the end of each slot
+* Every code in both signs at DQ = Vref, read at the end of each strobe period
 * Output steps are referred to DQ by the ratio of range to output at full code in the same sign.
 alter vdecision dc = 0
 alter vcounting dc = 1
-let slot_points = 100
+let slot_points = 250
 let monotonic = 1
 let lsb_worst = 0
 let sign = 0
 while sign <= 1
   let level = sign*vhigh
   alter vsign dc = $&level
-  tran 1p 3.2e-09 0 2p
+  tran 1p 8e-09 0 2p
   linearize v(outp) v(outn)
   set result_plot = $curplot
   setplot const
@@ -149,14 +175,14 @@ while sign <= 1
     let monotonic = 0
     let lsb_worst = 1e3
   else
-    let scale = range_0/abs(vod[32*slot_points - 2] - vod[slot_points - 2])
+    let scale = range_0/abs(vod[32*slot_points - 12] - vod[slot_points - 12])
     if sign = 1
-      let scale = range_1/abs(vod[32*slot_points - 2] - vod[slot_points - 2])
+      let scale = range_1/abs(vod[32*slot_points - 12] - vod[slot_points - 12])
     end
     let direction = 1 - 2*sign
     let code = 1
     while code <= 31
-      let step = direction*(vod[(code + 1)*slot_points - 2] - vod[code*slot_points - 2])
+      let step = direction*(vod[(code + 1)*slot_points - 12] - vod[code*slot_points - 12])
       if step <= 0
         echo "sign $&sign: code $&code does not step the right way"
         let monotonic = 0
