@@ -33,8 +33,9 @@ Ntrim_sink vbp_trim vbn vss vss nmos_lvt l=20n nfin=3 $ 3.75 uA
 Ntrim_dio vbp_trim vbp_trim vdd vdd pmos_lvt l=20n nfin=2 $ 1.88 uA a fin, one trim LSB
 
 * Common-mode reference
-Rcm_top vdd vcm_ref {1.6meg*rscale} $ 0.2 V from 0.7 V at 0.3 uA
-Rcm_bot vcm_ref vss {640k*rscale} $ 0.2 V from 0.7 V at 0.3 uA
+* The loop settles up to about 25 mV above vcm_ref with every DAC at full scale in one sign, so the reference sits 10 mV below 0.2 V.
+Rcm_top vdd vcm_ref {1.72meg*rscale} $ 0.19 V from 0.7 V at 0.3 uA
+Rcm_bot vcm_ref vss {640k*rscale} $ 0.19 V from 0.7 V at 0.3 uA
 Ccm vcm_ref vss {50f*cscale} $ filters kickback from the loops
 
 .ends bias
