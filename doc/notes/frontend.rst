@@ -1,24 +1,58 @@
 Front-end notes
 ===============
 
-These notes cover the analog front end of each DQ slicer: the bias block, the summer, the tap DAC and the trim DAC. They give the design as it stands, the figures of the ``summer`` and ``tap1`` benches, and the failures met on the way.
+These notes cover the analog front end of each DQ slicer: the bias block, the summer, the tap DACs and the trim DAC. They give the design as it stands, the figures of the ``summer`` and ``tap1`` testbenches, and the failures met on the way.
 
 Summer
 ------
 
-The summer is a p-channel slvt pair (60 fins a side) under a split tail of two pmos_lvt halves (48 fins each, from ``vbp``). A 300 ohm resistor between the two source nodes sets the linear range that the first tap needs. Each output has a load of 1.7 kohm to ``vss``, a fixed nmos_lvt sink of 64 fins biased from ``vbn`` that carries most of the tail and DAC current, and a controlled nmos_lvt sink of 32 fins. The common-mode loop senses the output midpoint through two 50 kohm resistors and compares it with ``vcm_ref`` in a five-transistor amplifier (10 µA tail), whose output drives the controlled sinks. The DQ device drains into ``outn``, so ``outp - outn`` rises with ``dq - vref``.
+The summer is a p-channel slvt pair (48 fins a side) on one pmos_lvt tail of 98 fins from ``vbp``, about 270 µA at tt. The pair has no degeneration. Each output has a load of 4.5 kohm to ``vss``, a floor sink of 4 nmos_lvt fins on ``vbn`` (5 µA) and a controlled nmos_lvt sink of 40 fins. The common-mode loop senses the output midpoint through two 100 kohm resistors and compares it with ``vcm_ref`` in a five-transistor amplifier (10 µA tail) whose output ``vctl`` drives the controlled sinks. The DQ device drains into ``outn``, so ``outp - outn`` rises with ``dq - vref``.
 
-Every tap and trim current lands in the loads. Each DAC puts the unselected half of every bit on each output, so the total current into the outputs does not move with code and the loop only has to absorb the spread of the load resistors and the devices.
+The amplifier's inputs are single slvt fins. They run at a high source-gate voltage, which lifts their common source and lets ``vctl`` reach the sink current that full-scale codes need.
 
-Tap DAC and trim DAC
---------------------
+At DQ = Vref - 90 mV the DQ device has its gate near 24 mV and its drain near 0.19 V, which puts it at the edge of triode at ss. Its output conductance there (0.65 mS at ss in an operating point run) is larger than that of the load, and it sets the gain at that point. A source resistor would lower the DQ device's source and push it further into triode, so the pair has none.
 
-Each bit is built from two equal pmos_lvt half cells on ``vbp``, with 2^k unit fins each. An idle bit sends one half to ``outp`` and one to ``outn``. A selected bit sends both halves to a shared node. In the tap DAC the static sign picks one of two steering nodes through a 16-fin switch, and the decision pair (pmos_slvt, 10 fins) steers the current to an output. With ``sign`` = 0 and ``d`` = 1 the current goes to ``outn``. The decision switches are p-channel so that they stay saturated with the outputs near 0.2 V. The trim DAC has no decision, and its sign switch sends the selected current to ``outp`` for ``sign`` = 0. Every code switch carries two units a fin, so that each bit has the same drop.
+Tap DACs and trim DAC
+---------------------
+
+Each DAC bit is one pmos_lvt source on its ``vbp`` line, with a select switch to a shared node ``selected`` and a dump switch to ``vss``. A bit whose magnitude is 0 dumps its current, so a DAC at code 0 adds nothing to the summer outputs and the sinks carry only the current that the codes ask for. The common-mode loop absorbs the change of total current from code to code.
+
+In a tap DAC the static sign picks one of two steering nodes, and the decision pair on that node steers the current to an output. With ``sign`` = 0 and ``d`` = 1 the current goes to ``outn``. The trim DAC has no decision, and its sign switch sends the current to ``outp`` for ``sign`` = 0. Both the sign and the decision are in the current path.
+
+At code 0 the nodes behind the decision devices float near the output voltage. An slvt device with its gate at 0 V conducts there and shows the node to the output, while an lvt device stays nearly off. The select switches, the small DAC's decision devices and the trim's sign switches are lvt for that reason. Tap one needs slvt switches to pass its full current within the headroom at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Use
+     - LSB
+     - Sources
+     - Sign switches
+     - Decision pair
+   * - ``tap_dac``
+     - tap one
+     - 6.25 µA
+     - 4 fins a unit, 1.56 µA a fin
+     - slvt, 16 fins
+     - slvt, 12 fins
+   * - ``tap_dac_small``
+     - taps two to four
+     - 2.08 µA
+     - 1 fin a unit
+     - slvt, 4 fins
+     - lvt, 3 fins
+   * - ``trim_dac``
+     - trim, 7 bits
+     - 1.88 µA
+     - 1 fin a unit
+     - lvt, 12 fins
+     -
 
 Bias lines
 ----------
 
-The 20 µA reference from the testbench runs through a 4-fin pmos_lvt diode at ``iref``. A 1-fin copy feeds an nmos_lvt diode of 4 fins (1.25 µA a fin), and n-channel mirrors of it set the current in each pmos_lvt diode below.
+The 20 µA reference from the testbench runs through a 4-fin pmos_lvt diode at ``iref``. A 1-fin copy feeds the nmos_lvt diode ``vbn`` of 4 fins (1.25 µA a fin), and n-channel mirrors of it set the current in each pmos_lvt diode below. ``vbn`` also biases the summer's floor sinks.
 
 .. list-table::
    :header-rows: 1
@@ -33,19 +67,19 @@ The 20 µA reference from the testbench runs through a 4-fin pmos_lvt diode at `
      - 2.5 µA in one pmos_lvt fin (summer tail and loop tail)
      - 2.5 µA
    * - ``vbp_tap1``
-     - 3.1 µA in one pmos_lvt fin (half a tap-one LSB)
+     - 1.56 µA in one pmos_lvt fin (a quarter of a tap-one LSB)
      - 6.25 µA
    * - ``vbp_tap``
-     - 0.94 µA in one pmos_lvt fin (half an LSB of taps two to four)
-     - 3.75 µA
+     - 2.08 µA in one pmos_lvt fin (an LSB of taps two to four)
+     - 6.25 µA
    * - ``vbp_trim``
-     - 0.94 µA in one pmos_lvt fin (half a trim LSB)
+     - 1.88 µA in one pmos_lvt fin (a trim LSB)
      - 3.75 µA
    * - ``vbn``
-     - 5 µA in one nmos_lvt fin (fixed summer sinks)
+     - 1.25 µA in one nmos_lvt fin
      - 5 µA
    * - ``vcm_ref``
-     - 2/7 of ``vdd`` from a resistor divider, 0.2 V at 0.7 V
+     - 0.271 of ``vdd`` from a resistor divider, 0.19 V at 0.7 V
      - 0.3 µA
 
 Ports
@@ -60,7 +94,7 @@ Ports
      - iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd vss
    * - ``summer``
      - dq vref outp outn vbp vbn vcm_ref vdd vss
-   * - ``tap_dac``
+   * - ``tap_dac``, ``tap_dac_small``
      - outp outn d db sign mag_0 mag_1 mag_2 mag_3 mag_4 vbp vdd vss
    * - ``trim_dac``
      - outp outn sign mag_0 mag_1 mag_2 mag_3 mag_4 mag_5 mag_6 vbp vdd vss
@@ -68,18 +102,18 @@ Ports
 Testbenches
 -----------
 
-Both benches hold the bias block with its 20 µA reference, one summer, four tap DACs (tap one on ``vbp_tap1``) and one trim DAC. DQ comes from a source through 40 ohm and Vref from 114 mV through 50 ohm with 1 pF. The summer is loaded as summer E, with 4 fF on each output for the inputs of slicer E and the error slicer, until the real slicer exists.
+Both testbenches hold the bias block with its 20 µA reference, one summer, tap one on ``vbp_tap1``, three small DACs on ``vbp_tap`` and one trim DAC. DQ comes from a source through 40 ohm and Vref from 114 mV through 50 ohm with 1 pF. The summer is loaded as summer E in the slice: each output drives slicer E and the error slicer (code 0), each into its SR latch, with a wire load on every net. The slicers take ``ckb_e`` from a clock generator driven through 200 ohm by a 4 GHz source with 20 ps edges, so every transient sees their kickback. At time zero the clock source is low, and both slicers are in reset for the operating points and AC runs, as they are while the summer settles for its next sample.
 
-The ``summer`` bench walks every DAC through every code in a transient, one code each 30 ps, for both signs, both decisions and the other DACs at zero and at full scale (2048 codes). The common mode is read at the end of each slot. The tap-one code that cancels DQ = Vref ± 90 mV is found by a binary search on operating points, and the gain is the slope over ±1 mV of DQ there. The time constant comes from the -3 dB corner of the differential output impedance, read at those two points and at DQ = Vref with every code at zero.
+The ``summer`` testbench walks each DAC through every code, one code each 62.5 ps, for both signs, both decisions and the other DACs at zero and at full scale in the same sign and decision (1536 codes). Taps three and four are the cell of tap two on the same nets, so tap two is swept for them. Each code is read once, 8 ps before its slot ends. The strobe is placed so that two of the four reads in a strobe period fall just before slicer E samples or resets, and every read is at least 50 ps after the last clock edge. The largest excursion of the common mode over the whole run, kickback spikes included, is printed as ``cm_kick_peak_mv``. The tap-one code that cancels DQ = Vref ± 90 mV is found by a binary search on operating points, and the gain is the slope over ±1 mV of DQ there. The time constant comes from the -3 dB corner of the differential output impedance, read at those two points and at DQ = Vref with every code at zero.
 
-The ``tap1`` bench finds the DQ level of the zero crossing with ``d`` low and high at full code, and takes half the difference as the range. It then counts tap one through every code in each sign at DQ = Vref, one code each 100 ps, and refers each output step to DQ by the ratio of range to output at full code.
+The ``tap1`` testbench finds the DQ level of the zero crossing with ``d`` low and high at full code, and takes half the difference as the range. It then counts tap one through every code in each sign at DQ = Vref, one code each strobe period, and refers each output step to DQ by the ratio of range to output at full code. Each code is read 12 ps before the counter's next edge, about 10 ps before slicer E samples.
 
 Results
 -------
 
-The figures below were printed by ``signoff sim signoff/readpath.toml BENCH --corner CORNER`` on the schematic, with the block files as they stand.
+The figures below were printed by ``signoff sim signoff/readpath.toml BENCH --corner CORNER`` on the schematic at commit 9c91b41.
 
-.. list-table:: Bench ``summer``
+.. list-table:: Testbench ``summer``
    :header-rows: 1
 
    * - Figure
@@ -88,37 +122,44 @@ The figures below were printed by ``signoff sim signoff/readpath.toml BENCH --co
      - ff
      - Limit
    * - ``cm_dev_max_mv``
-     - 16.8
-     - 39.8
-     - 12.1
+     - 20.2
+     - 23.2
+     - 24.8
      - 30
+   * - ``cm_kick_peak_mv``
+     - 53.7
+     - 50.8
+     - 54.3
+     -
    * - ``gain_min``
-     - 1.01
-     - 0.66
-     - 1.10
+     - 2.14
+     - 1.37
+     - 2.34
      - 2
    * - ``tau_ps``
-     - 15.5
-     - 16.7
-     - 13.9
+     - 9.5
+     - 10.6
+     - 8.6
      - 11 at ss
    * - ``tail_ua``
-     - 266
-     - 258
-     - 290
+     - 269
+     - 261
+     - 294
      - 300
    * - ``idd_ua`` (summer with its five DACs)
-     - 975
-     - 940
-     - 1071
+     - 986
+     - 953
+     - 1081
      -
    * - ``bias_idd_ua`` (with the 20 µA reference)
+     - 56.9
+     - 56.0
      - 59.2
-     - 58.2
-     - 61.5
-     - 40 of its own
+     - 60
 
-.. list-table:: Bench ``tap1``
+The gain is lowest at DQ = Vref - 90 mV at every corner (2.14 at tt with tap-one code 26, 1.37 at ss with code 22, 2.34 at ff with code 29). At DQ = Vref with every code at zero it is 4.26 at tt and 2.78 at ss, and the time constant is largest there.
+
+.. list-table:: Testbench ``tap1``
    :header-rows: 1
 
    * - Figure
@@ -127,14 +168,14 @@ The figures below were printed by ``signoff sim signoff/readpath.toml BENCH --co
      - ff
      - Limit
    * - ``range_positive_mv``
-     - 107.8
-     - 103.2
-     - 110.0
+     - 101.6
+     - 105.3
+     - 96.2
      - 90 at ss
    * - ``range_negative_mv``
-     - 107.8
-     - 103.2
-     - 110.0
+     - 101.6
+     - 105.3
+     - 96.2
      - 90 at ss
    * - ``tap1_monotonic``
      - 1
@@ -142,55 +183,106 @@ The figures below were printed by ``signoff sim signoff/readpath.toml BENCH --co
      - 1
      - 1
    * - ``tap1_lsb_max_mv``
-     - 5.13
-     - 6.40
-     - 4.66
+     - 6.72
+     - 8.15
+     - 5.90
      -
 
-The weights referred to DQ at tt below come from runs outside sign-off of the same testbench, with a DAC on ``vbp_tap`` in the tap-one place and with the trim at codes 0, 1, 2, 63, 64, 126 and 127:
+The DAC weights below come from operating points at commit 9c91b41 outside sign-off, on the same cells and loads with DQ = Vref and both slicers in reset (gain 4.26 at tt there). The full scale is the DQ offset that each DAC at full code cancels, from a DC sweep of DQ at each corner.
 
 .. list-table::
    :header-rows: 1
 
    * - DAC
-     - Full scale
-     - Mean LSB
-     - Largest LSB
+     - Step at the output, code 0 to 1
+     - Referred to DQ near code 0
+     - Full scale referred to DQ (tt, ss, ff)
    * - Tap one
-     - ±107.8 mV
-     - 3.48 mV
-     - 5.13 mV
+     - 15.2 mV
+     - 3.56 mV
+     - 101.6, 105.3, 96.2 mV (``tap1`` testbench)
    * - Taps two to four
-     - ±41.6 mV
-     - 1.34 mV
-     - 1.52 mV
-   * - Trim
-     - beyond -150 mV (sign 0), +202 mV (sign 1)
-     - 1.49 mV near code zero
-     - 4.2 mV at codes 126 to 127 (sign 1)
+     - 5.21 mV
+     - 1.22 mV
+     - 24.4, 23.9, 25.1 mV
+   * - Trim (sign 0)
+     - 4.80 mV
+     - 1.13 mV
+     - 156, 177, 142 mV
 
-The pair compresses, so every DAC weight per code shrinks toward full scale in the summer output and grows when referred to DQ. The gain at DQ = Vref is 1.50 at tt and the output time constant 15.5 ps.
+The output steps shrink toward full scale because the pair and the DAC devices run out of headroom, so every weight referred to DQ grows there.
+
+Each summer with its five DACs draws 986 µA at tt (0.69 mW), so the two summers with their DACs draw about 1.38 mW against the 1.40 mW that the budget gives the summers and every DAC, the error DAC included.
+
+The ``loop`` testbench, which holds this summer, tap one and the real slicers and latches, printed ``tap1_settle_ps`` = 53.9 at ss at commit 9c91b41 (limit 125). It loads the summer with ``tap_dac`` in place of the small DACs of taps two to four.
 
 Open items
 ----------
 
-The summer misses its gain (at least 2 at DQ = Vref ± 90 mV) and its output time constant (at most 11 ps at ss) at every corner, and its common mode at ss. The output node carries about 13 fF against 4.15 fF of slicer and wire load, and the fixed sinks and the pair conduct about 0.4 mS beside the 0.59 mS of the load, so the output resistance is near 1 kohm. Gain needs more output resistance and the time constant needs less capacitance, and the two can only be met together by removing most of the device capacitance at the outputs. The largest share is the steering nodes of DACs at code zero. At ss the common mode is 10 mV low from ``vcm_ref`` alone, which is a ratio of ``vdd``, and the sweep with every other DAC at full scale in the same sign asks for more than the 0.4 V of differential swing that the outputs can take.
+The gain at DQ = Vref - 90 mV misses 2 at ss (1.37). At that point the DQ device is at the edge of triode, and its output conductance alone exceeds that of the load. In an operating point run at ss outside sign-off it came to 0.65 mS against a transconductance of 1.3 mS, which with the summer's other conductances limits the gain at ss to about 1.7 even with no load resistor, while the time constant at DQ = Vref, where the DQ device is saturated, already uses the 11 ps budget. The attempts are listed under Gain at ss.
 
-The trim steps exceed 1.5 mV near full scale, where the pair compresses. The bias block draws 41.5 µA of its own at ff, over its 40 µA. One summer with its DACs draws about 0.68 mW at tt, so two draw 1.37 mW against 1.40 mW for the summers and every DAC, the error DAC included.
+Taps two to four reach about ±25 mV referred to DQ against ±32 mV. Their decision devices are lvt and small to keep capacitance off the outputs, and at full scale they starve the current sources of headroom.
+
+The trim steps referred to DQ are largest near full scale, where the pair compresses. They were not swept code by code in this revision, so the 1.5 mV step of the block table is shown near code 0 only.
+
+The kickback of slicer E and the error slicer moves the output common mode by up to 54 mV for a few picoseconds after each clock edge (``cm_kick_peak_mv``). It settles within about 30 ps, before the next sample.
 
 Design failures
 ---------------
 
 The first tap DAC decoded sign and magnitude with NAND gates into three switches a half cell. A DC operating point of the whole summer needed gmin stepping after every code change (2 to 3 s a point), so a sweep of 2048 codes could not run as DC operating points. The DAC now has one inverter a bit and a sign switch in series, and the common-mode sweep runs as a transient with a code counter.
 
-The first decision switches were n-channel devices in triode at the outputs, 16 fins each. Every on switch adds about 0.03 fF a fin to its output, and the differential output capacitance came to about 17 fF against 4.15 fF of slicer and wire load. They were replaced by p-channel switches that stay saturated while they carry current.
+The first decision switches were n-channel devices in triode at the outputs, 16 fins each, and the differential output capacitance came to about 17 fF. They were replaced by p-channel switches.
 
-At code zero the decision switch of a tap DAC carries no current, sits in triode and shows the steering node to the output. The same holds for the steering node of the unused sign at every code. The four tap DACs at code zero add about 5 fF to each output, which is the main reason why the time constant misses its limit. A trickle of one LSB into both steering nodes was tried and removed, because on taps two to four it gave too little transconductance to hide the nodes.
+Raising the tap-one current by 40 % moved the range at tt only from 75 to 79 mV, because the pair was fully steered. A 300 ohm degeneration resistor then brought the range to 101 mV at tt, at the cost of gain. The resistor has since been removed, because with a tap DAC of enough current the undegenerated pair reaches the range and keeps more gain at DQ = Vref - 90 mV.
 
-Raising the tap-one current by 40 % moved the range at tt only from 75 to 79 mV. The pair was fully steered, so the range was set by the pair and not by the DAC. The degeneration resistor went from 100 to 300 ohm, which brought the range to 101 mV at tt at the cost of gain.
+Tap one was not monotonic at ss at codes 24 and 28 when the shared node pressed the largest half cells out of saturation. Every code switch was then sized to carry the same current a fin.
 
-Tap one was not monotonic at ss at codes 24 and 28. The shared node rose with code and pressed the largest half cells out of saturation, while their code switches carried more current a fin than those of the small bits. Every code switch now carries two units a fin and the sign switch has 16 fins.
+With the controlled sinks at 12 fins the common-mode amplifier ran out of output range at ss, and the gain fell to 0.6. The controlled sinks went to 32 fins.
 
-With the controlled sinks at 12 fins the common-mode amplifier ran out of output range at ss, the output common mode sat 35 mV above ``vcm_ref`` and the gain fell to 0.6. The controlled sinks now have 32 fins.
+At ff the summer tail reached 313 µA with 104 fins, over the 300 µA limit, because the tail runs at a larger drain voltage than the bias diode. The tail now has 98 fins (269 µA at tt).
 
-At ff the summer tail reached 313 µA with 52 fins a half, over the 300 µA limit, because the tail runs at a larger drain voltage than the bias diode. The halves are back at 48 fins.
+In the first revision every DAC put the current of its idle bits on both outputs, and taps two to four used the tap-one DAC with 10-fin switch pairs. The output node carried about 13 fF against 4.15 fF of slicer and wire load, and the fixed sinks that carried the idle current lowered the output resistance to about 1 kohm. The gain was 0.66 and the time constant 16.7 ps at ss. Idle bits now dump to ``vss``, taps two to four have their own small DAC, and the output capacitance at ss is about 5.5 fF, of which about 1.7 fF is tap one and 0.56 fF each small DAC (AC runs at 2 GHz outside sign-off, every code at zero).
+
+An operating point run at ss showed a DAC at code 0 adding 0.5 to 0.6 fF to each output although its switches carried no current. The nodes behind its decision devices float near the output voltage, and slvt devices with their gates at 0 V conduct there. The switches that face floating nodes are now lvt where the headroom allows.
+
+With larger tap-one switches (24-fin sign switches, 16-fin decision devices and select switches of half the source width) tap one reached 140 mV at ss, but the time constant at ss rose to 13.0 ps. The switches went back to 16 and 12 fins with select switches a quarter of the source width, which gives 102.5 mV at ss.
+
+The first tap-one code sweep with real slicers failed its monotonic check at code 31 at every corner. Each code was read 2 ps before the counter's next edge, while the counter's 10 ps edges were already moving, and the reads fell at different phases of the strobe. Each code is now read 12 ps before the edge, once a strobe period at a fixed phase, and the tap-one sources have 4 fins a unit for headroom at ss.
+
+With real slicers the summer's transient stopped at the first strobe edge with too small a time step (node ``iref``) at a 5 ps step ceiling. The ceiling is 3 ps.
+
+With real slicers the common mode of the summer output jumps by about +20 mV when slicer E starts to evaluate and by about -35 mV when it resets, and settles within about 30 ps (tt, code 0). A common-mode sweep read every 30 ps caught these spikes in some slots and gave 39 mV at tt and 42 mV at ss. The sweep now reads each code away from the clock edges, and the spikes are printed on their own as ``cm_kick_peak_mv``.
+
+The first common-mode reference of this revision was 0.185 V at tt, to offset the loop's error at large tap currents. It follows ``vdd`` to 0.176 V at ss, and with the kickback the sweep read 42 mV low there. At 0.2 V (2/7 of ``vdd``) the sweep read 32.4 mV high at ff, with every DAC at full scale in one sign, where the loop settles about 25 mV above ``vcm_ref``. The reference is now 0.19 V at tt, 0.18 V at ss and 0.2 V at ff.
+
+Gain at ss
+----------
+
+.. list-table:: Attempts on ``summer.gain_min`` at ss
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Gain at ss
+     - Time constant at ss
+   * - 300 ohm degeneration, 1.7 kohm loads, 64-fin fixed sinks, idle DAC current on the outputs
+     - ``summer`` testbench at db4160d
+     - 0.66
+     - 16.7 ps
+   * - No degeneration, idle bits dumped, 5 kohm loads, ``vcm_ref`` at 0.175, 0.165 and 0.155 V
+     - operating points and AC runs outside sign-off, ideal bias lines
+     - 1.40, 1.46, 1.50
+     - 7.5 to 8.4 ps (smaller DACs, ranges short)
+   * - As above with 6.2 kohm loads and ``vcm_ref`` at 0.18 V
+     - same
+     - 1.40
+     - 11.9 ps
+   * - 4.5 kohm loads, ``vcm_ref`` at 0.2 V
+     - ``summer`` testbench at 26ad626
+     - 1.28
+     - 10.9 ps
+   * - This revision, ``vcm_ref`` at 0.19 V
+     - ``summer`` testbench at 9c91b41
+     - 1.37
+     - 10.6 ps
