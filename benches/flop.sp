@@ -29,7 +29,7 @@ Vhigh high 0 {vdd}
 * q drives a tap DAC and three flop inputs, whose masters are open while q moves; qb drives
 * the tap DAC alone.
 Xflop d clk q qb vdd 0 dff
-Xtap summer summer q qb 0 high high high high high vbp_tap vdd 0 tap_dac
+Xtap summer summer q qb 0 high high high high high vbp_tap vdd 0 tap_dac_small
 Xnext_1 q clock_a next_1 next_1b vdd 0 dff
 Xnext_2 q clock_a next_2 next_2b vdd 0 dff
 Xnext_3 q clock_a next_3 next_3b vdd 0 dff

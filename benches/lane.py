@@ -119,7 +119,7 @@ def dac_deck(header, netlist, vdd):
               "Vd1 d1 0 0", "Vd1b d1b 0 {vdd}", "Vd2 d2 0 0", "Vd2b d2b 0 {vdd}", "Vts ts 0 0",
               "Vm1 m1 0 0", "Vm2 m2 0 0", "Vmt mt 0 0",
               "Xtap1 outp outn d1 d1b 0 m1 m1 m1 m1 m1 vbp_tap1 vdd 0 tap_dac",
-              "Xtap2 outp outn d2 d2b 0 m2 m2 m2 m2 m2 vbp_tap vdd 0 tap_dac",
+              "Xtap2 outp outn d2 d2b 0 m2 m2 m2 m2 m2 vbp_tap vdd 0 tap_dac_small",
               "Xtrim outp outn ts mt mt mt mt mt mt mt vbp_trim vdd 0 trim_dac",
               ".control"]
     high, low = f"dc = {vdd:g}", "dc = 0"

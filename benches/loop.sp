@@ -41,17 +41,17 @@ Xdiv ck_e ckb_e nck nib_clk vdd 0 div2
 * Even summer, tap one from latch O
 Xsum_e dq vref sum_e_p sum_e_n vbp_sum vbn vcm_ref vdd 0 summer
 Xtap1_e sum_e_p sum_e_n lat_o_q lat_o_qb sign high high high high high vbp_tap1 vdd 0 tap_dac
-Xtap2_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac
-Xtap3_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac
-Xtap4_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac
+Xtap2_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
+Xtap3_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
+Xtap4_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
 Xtrim_e sum_e_p sum_e_n 0 0 0 0 0 0 0 0 vbp_trim vdd 0 trim_dac
 
 * Odd summer, tap one from latch E
 Xsum_o dq vref sum_o_p sum_o_n vbp_sum vbn vcm_ref vdd 0 summer
 Xtap1_o sum_o_p sum_o_n lat_e_q lat_e_qb sign high high high high high vbp_tap1 vdd 0 tap_dac
-Xtap2_o sum_o_p sum_o_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac
-Xtap3_o sum_o_p sum_o_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac
-Xtap4_o sum_o_p sum_o_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac
+Xtap2_o sum_o_p sum_o_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
+Xtap3_o sum_o_p sum_o_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
+Xtap4_o sum_o_p sum_o_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
 Xtrim_o sum_o_p sum_o_n 0 0 0 0 0 0 0 0 vbp_trim vdd 0 trim_dac
 
 * Slicers, latches and the error slicer

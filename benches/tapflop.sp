@@ -53,9 +53,9 @@ Xfx2 0 ck_o fx2_q fx2_qb vdd 0 dff
 * and the trim idle at code zero.
 Xsum_e dq vref sum_e_p sum_e_n vbp_sum vbn vcm_ref vdd 0 summer
 Xtap1_e sum_e_p sum_e_n high 0 0 high high high high high vbp_tap1 vdd 0 tap_dac
-Xtap2_e sum_e_p sum_e_n fe1_q fe1_qb 0 high high high high high vbp_tap vdd 0 tap_dac
-Xtap3_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac
-Xtap4_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac
+Xtap2_e sum_e_p sum_e_n fe1_q fe1_qb 0 high high high high high vbp_tap vdd 0 tap_dac_small
+Xtap3_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
+Xtap4_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
 Xtrim_e sum_e_p sum_e_n 0 0 0 0 0 0 0 0 vbp_trim vdd 0 trim_dac
 Xsl_e sum_e_p sum_e_n ckb_e sl_e_p sl_e_n vdd 0 slicer
 Xlat_e sl_e_p sl_e_n lat_q lat_qb vdd 0 sr_latch
