@@ -13,9 +13,12 @@ from readpath import waves  # noqa: E402
 
 BAND = 0.1
 LEAST_STEP = 5e-3
+# Slicer E's tail starts to conduct while its clock is still falling towards vdd/2, so its kickback
+# reaches the summer a few picoseconds before the firing instant. Levels are read that much earlier.
+KICK_GUARD = 3e-12
 
 
-def settle_before(time, value, start, sample, final_at, band=BAND):
+def settle_before(time, value, start, sample, final_at, band=BAND, guard=KICK_GUARD):
     """Time from start until value enters the band around its level at final_at for good.
 
     The search ends at the sampling instant, because the slicer's kickback after it does
@@ -23,8 +26,9 @@ def settle_before(time, value, start, sample, final_at, band=BAND):
     final_at, so a late tap reads as late.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
-    if not (time[0] < start < sample < final_at <= time[-1]):
+    if not (time[0] < start < sample - guard < final_at - guard <= time[-1]):
         raise ValueError("start, sampling instant and final level are not in order inside the record")
+    sample, final_at = sample - guard, final_at - guard
     before = float(np.interp(start, time, value))
     final = float(np.interp(final_at, time, value))
     step = final - before

@@ -23,7 +23,7 @@ def square(time, rises, falls, edge=4e-12):
     return value
 
 
-def flop_columns(tau_rise=10e-12, tau_fall=20e-12, delay=25e-12, kick=0.0):
+def flop_columns(tau_rise=10e-12, tau_fall=20e-12, delay=25e-12, kick=0.0, kick_lead=0.0):
     """q rises at the clock edges at 0.5 and 1.5 ns and falls at 1.0 and 2.0 ns; each step is exponential."""
     time = np.arange(0, 2.4e-9, 0.5e-12)
     clocks = 0.25e-9 + PERIOD * np.arange(9)
@@ -36,7 +36,8 @@ def flop_columns(tau_rise=10e-12, tau_fall=20e-12, delay=25e-12, kick=0.0):
         after = time > start + delay
         swing = np.where(after, final + (begin - final) * np.exp(-(time - start - delay) / tau), swing)
     for fire in fires:
-        swing = swing + kick * np.exp(-np.clip(time - fire, 0, None) / 5e-12) * (time > fire)
+        begin = fire - kick_lead
+        swing = swing + kick * np.exp(-np.clip(time - begin, 0, None) / 5e-12) * (time > begin)
     q = square(time, [0.5e-9 + 20e-12, 1.5e-9 + 20e-12], [1.0e-9 + 20e-12, 2.0e-9 + 20e-12])
     rises = clocks
     return {"time": time, "v(sum_e_p)": swing / 2, "v(sum_e_n)": -swing / 2,
@@ -55,10 +56,17 @@ def test_settle_before_known_exponential_and_kick_after_sampling():
                for result in results)
 
 
+def test_kick_that_leads_the_firing_instant_is_not_read_as_the_level():
+    columns = flop_columns(kick=30e-3, kick_lead=1.5e-12)
+    results = tapflop_post.tap_steps(columns, VDD)
+    rises = [result["settle"] for result in results if result["edge"] == "rise"]
+    assert rises == pytest.approx([25e-12 + 10e-12 * np.log(10)] * 2, abs=0.5e-12)
+
+
 def test_settle_follows_a_late_tap_past_the_sampling_instant():
     time = np.arange(0, 600e-12, 0.5e-12)
     value = 0.1 * (1 - np.exp(-np.clip(time - 100e-12, 0, None) / 60e-12))
-    settle, step = tapflop_post.settle_before(time, value, 100e-12, 225e-12, 475e-12)
+    settle, step = tapflop_post.settle_before(time, value, 100e-12, 225e-12, 475e-12, guard=0.0)
     final = 1 - np.exp(-375 / 60)
     assert settle == pytest.approx(-60e-12 * np.log(1 - 0.9 * final), abs=0.2e-12)
     assert settle > 125e-12

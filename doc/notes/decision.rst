@@ -168,3 +168,5 @@ In the same deck the slicer that evaluates in the transient's operating point co
 A single DQ step from the idle margin (22 mV at the summer) just before the deciding slicer fired left about a fifth of the step unsettled one UI later at the slow corner, and with tap sign 1 the summer was still 2 mV short 750 ps after crossing the tap weight. The slicer then saw -0.1 mV instead of +2 mV and did not flip. DQ now moves to 2 mV on the present side first and takes a 5.5 mV step to 3.5 mV on the other side in the last UI, and the second event of tap sign 1 waits five strobe periods.
 
 With a step to 3 mV, slicer E at the fast corner (tap sign 1) decided +1 on -2.36 mV after a run of ones, while in the tap sign 0 run it decided -1 on -2.95 mV. Its threshold therefore moves by more than 2.4 mV towards the held decision there, although the slicer deck's -2 mV toggle passes at the fast corner. The cause was not traced. The event step now ends at 3.5 mV, so the loop deck decides between 2 and 3.5 mV rather than at exactly 2 mV. At the slow corner the step to 3 mV gave 75.96 ps at residuals of 2.04 to 3.05 mV, against 74.03 ps at 2.51 to 3.52 mV with the step to 3.5 mV.
+
+With the rebuilt summer (4.5 kohm loads, no fixed sinks) the ``tapflop`` bench at ss first read 144.6 ps for a rising q, although the summer output had settled about 30 ps after the flop's clock edge. Slicer E's kickback now starts a few picoseconds before its clock crosses vdd/2, so the level read at the firing instant already carried 5 to 15 mV of kick and the measurement followed the step to the next firing, where the kick came back. The levels are now read 3 ps before each firing instant, which gave 31.0 ps at ss on the same run.
