@@ -229,7 +229,8 @@ def pulse_cursors(read, columns, delay):
     low = float(np.median(swing[before]))
     window = (time > launch) & (time < launch + 12 * UI)
     peak = waves.pulse_centre(time[window], swing[window] - low) - launch
-    sample_at = launch + delay + round((peak - delay) / UI) * UI
+    # Read each cursor just ahead of the firing instant, because the slicers' kickback lands on it.
+    sample_at = launch + delay + round((peak - delay) / UI) * UI - waves.SLICER_KICK_LEAD
     cursors = waves.sample(time, swing, sample_at + UI * np.arange(0, 6)) - low
     last_one = sample_at + (ONES_LAST - PULSE_AT) * UI
     high = float(waves.sample(time, swing, [last_one])[0])

@@ -13,9 +13,7 @@ from readpath import waves  # noqa: E402
 
 BAND = 0.1
 LEAST_STEP = 5e-3
-# Slicer E's tail starts to conduct while its clock is still falling towards vdd/2, so its kickback
-# reaches the summer a few picoseconds before the firing instant. Levels are read that much earlier.
-KICK_GUARD = 3e-12
+KICK_GUARD = waves.SLICER_KICK_LEAD
 
 
 def settle_before(time, value, start, sample, final_at, band=BAND, guard=KICK_GUARD):

@@ -4,6 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
+# A StrongARM's tail starts to conduct while its clock is still falling towards vdd/2, so its
+# kickback reaches the summer a few picoseconds before the firing instant. Levels that stand for
+# the summer's settled output are read that much earlier.
+SLICER_KICK_LEAD = 3e-12
+
 
 def load_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
