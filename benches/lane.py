@@ -184,17 +184,25 @@ PULSE_BITS = np.array([0] * 6 + [1] + [0] * 13 + [1] * 16 + [0] * 4)
 PULSE_AT, ONES_LAST = 6, 35
 BLOCK_READ = burst.Burst(PULSE_BITS, start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2, toggle_cycles_post=0,
                          static_post=0.6e-9)
+# The strobe phase needs 12 firing edges, so the runs that serve only the delay table are short.
+STROBE_READ = burst.Burst(np.zeros(24, int), start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2,
+                          toggle_cycles_post=0, static_post=0.6e-9)
+
+
+def timing_read(code):
+    """The first strobe delay run also carries the pulse, from which the delay code is chosen."""
+    return BLOCK_READ if code == TIMING_CODES[0] else STROBE_READ
 
 
 def timing_jobs(folder, header, netlist, codes, step=STEP):
-    """Strobe delay runs, one a code. Each also carries the pulse and long-run pattern on DQ with every tap at zero."""
-    return [slice_job(folder, f"timing{code}", f"* Strobe delay and pulse at code {code}", header, netlist, BLOCK_READ,
+    """Strobe delay runs, one a code, every tap at zero."""
+    return [slice_job(folder, f"timing{code}", f"* Strobe delay at code {code}", header, netlist, timing_read(code),
                       dict(codes, dly=code), step=step) for code in TIMING_CODES]
 
 
 def timing_table(folder, vdd):
     """Strobe delay against code, unwrapped on the assumption that neighbouring points differ by under a period."""
-    phases = [strobe_phase(columns_of(folder, f"timing{code}"), BLOCK_READ, vdd) for code in TIMING_CODES]
+    phases = [strobe_phase(columns_of(folder, f"timing{code}"), timing_read(code), vdd) for code in TIMING_CODES]
     return np.array(TIMING_CODES), np.unwrap(np.array(phases), period=2 * UI)
 
 
@@ -289,7 +297,7 @@ def main():
     header, netlist, folder, vdd, corner = environment()
     report(f"corner {corner}, work in {folder}")
     codes = {"dsk": DESKEW_CODE}
-    report(f"{1 + len(TIMING_CODES)} block runs side by side: DAC weights, and strobe delay with the pulse response "
+    report(f"{1 + len(TIMING_CODES)} block runs side by side: DAC weights, and strobe delay "
            "at codes " + ", ".join(str(code) for code in TIMING_CODES))
     texts, step = run_with_retry(lambda step: [(dac_deck(header, netlist, vdd), folder / "dac", "dac")]
                                  + timing_jobs(folder, header, netlist, codes, step))
@@ -299,12 +307,18 @@ def main():
     points, delays = timing_table(folder, vdd)
     report("strobe delay " + ", ".join(f"code {c}: {d * 1e12:.1f} ps" for c, d in zip(points, delays)))
 
-    read, columns = BLOCK_READ, columns_of(folder, f"timing{TIMING_CODES[0]}")
-    peak, _, _, _ = pulse_cursors(read, columns, delays[0])
-    code, miss, delay = pick_delay_code(points, delays, peak)
+    peak, _, _, _ = pulse_cursors(BLOCK_READ, columns_of(folder, f"timing{TIMING_CODES[0]}"), delays[0])
+    code, miss, _ = pick_delay_code(points, delays, peak)
     codes["dly"] = code
-    peak, cursors, low, high = pulse_cursors(read, columns, delay)
     report(f"summer peak {peak * 1e12:.1f} ps after launch, delay code {code} ({miss * 1e12:+.1f} ps from it)")
+
+    # Read the cursors from a run at the chosen code, because the tap-one DACs switch on the other
+    # slicer's decisions even at code zero, and their glitches must fall where they will in the lane.
+    report(f"pulse response at delay code {code}")
+    _, step = run_with_retry(lambda step: [slice_job(folder, "pulse", f"* Pulse at delay code {code}", header, netlist,
+                                           BLOCK_READ, codes, step=step)], step)
+    columns = columns_of(folder, "pulse")
+    peak, cursors, low, high = pulse_cursors(BLOCK_READ, columns, strobe_phase(columns, BLOCK_READ, vdd))
     report("cursors " + " ".join(f"{value * 1e3:.1f}" for value in cursors) + " mV, levels "
            f"{low * 1e3:.1f} and {high * 1e3:.1f} mV")
 
