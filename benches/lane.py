@@ -185,7 +185,7 @@ PULSE_AT, ONES_LAST = 6, 35
 BLOCK_READ = burst.Burst(PULSE_BITS, start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2, toggle_cycles_post=0,
                          static_post=0.6e-9)
 # The strobe phase needs 12 firing edges, so the runs that serve only the delay table are short.
-STROBE_READ = burst.Burst(np.zeros(24, int), start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2,
+STROBE_READ = burst.Burst(np.zeros(32, int), start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2,
                           toggle_cycles_post=0, static_post=0.6e-9)
 
 
