@@ -2,13 +2,15 @@
 
 CONFIG := signoff/readpath.toml
 CORNER ?= tt
+CROSSED := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSED_BENCHES := tap1 summer slicer latch flop tapflop deskew dqsstart clkskew rxtrim gaterelease offset
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 
 # Put the project's Python first, so that signoff's command benches run in it too
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test lane bench plots channel signoff lock venv
+.PHONY: test lane bench plots channel signoff lock venv crossed
 
 venv: $(VENV)/ready
 
@@ -31,6 +33,9 @@ plots: lane
 
 channel: venv
 	$(PYTHON) channel/gen_channel.py
+
+crossed: venv
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed
 
 signoff: venv
 	signoff run $(CONFIG)

@@ -180,8 +180,8 @@ def strobe_phase(columns, read, vdd):
 
 
 TIMING_CODES = [0, 64, 127]
-PULSE_BITS = np.array([0] * 6 + [1] + [0] * 13 + [1] * 16 + [0] * 4)
-PULSE_AT, ONES_LAST = 6, 35
+PULSE_BITS = np.array([0] * 6 + [1] + [0] * 13 + [1] * 16 + [0] + [1] * 7 + [0] * 4)
+PULSE_AT, ONES_LAST, DIP_AT = 6, 35, 36
 BLOCK_READ = burst.Burst(PULSE_BITS, start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2, toggle_cycles_post=0,
                          static_post=0.6e-9)
 # The strobe phase needs 12 firing edges, so the runs that serve only the delay table are short.
@@ -226,7 +226,8 @@ def differential(columns, side):
 
 
 def pulse_cursors(read, columns, delay):
-    """Peak time after launch, cursors at the sampling phase, and both long-run levels.
+    """Peak time after launch, cursors at the sampling phase, both long-run levels, and the level of
+    the single zero that follows the run of ones.
 
     The strobe is edge-aligned with the data at the DRAM and has the same channel, so an even or odd
     clock edge lands delay (modulo one UI) after each bit is launched.
@@ -240,9 +241,18 @@ def pulse_cursors(read, columns, delay):
     # Read each cursor just ahead of the firing instant, because the slicers' kickback lands on it.
     sample_at = launch + delay + round((peak - delay) / UI) * UI - waves.SLICER_KICK_LEAD
     cursors = waves.sample(time, swing, sample_at + UI * np.arange(0, 6)) - low
-    last_one = sample_at + (ONES_LAST - PULSE_AT) * UI
-    high = float(waves.sample(time, swing, [last_one])[0])
-    return peak, cursors, low, high
+    high, dip = waves.sample(time, swing, sample_at + (np.array([ONES_LAST, DIP_AT]) - PULSE_AT) * UI)
+    return peak, cursors, low, float(high), float(dip)
+
+
+def eye_centre(low, main_cursor, dip):
+    """Midway between a single one after zeros and a single zero after ones, with the taps at zero.
+
+    The taps add and take away the same amount at these two bits, so this is the centre of the eye
+    that they open. The summer compresses one side more than the other, so the midpoint of the two
+    long-run levels can lie tens of millivolts away from it.
+    """
+    return (low + main_cursor + dip) / 2
 
 
 def sign_code(weight, lsb, limit):
@@ -307,7 +317,7 @@ def main():
     points, delays = timing_table(folder, vdd)
     report("strobe delay " + ", ".join(f"code {c}: {d * 1e12:.1f} ps" for c, d in zip(points, delays)))
 
-    peak, _, _, _ = pulse_cursors(BLOCK_READ, columns_of(folder, f"timing{TIMING_CODES[0]}"), delays[0])
+    peak, *_ = pulse_cursors(BLOCK_READ, columns_of(folder, f"timing{TIMING_CODES[0]}"), delays[0])
     code, miss, _ = pick_delay_code(points, delays, peak)
     codes["dly"] = code
     report(f"summer peak {peak * 1e12:.1f} ps after launch, delay code {code} ({miss * 1e12:+.1f} ps from it)")
@@ -318,15 +328,16 @@ def main():
     _, step = run_with_retry(lambda step: [slice_job(folder, "pulse", f"* Pulse at delay code {code}", header, netlist,
                                            BLOCK_READ, codes, step=step)], step)
     columns = columns_of(folder, "pulse")
-    peak, cursors, low, high = pulse_cursors(BLOCK_READ, columns, strobe_phase(columns, BLOCK_READ, vdd))
+    peak, cursors, low, high, dip = pulse_cursors(BLOCK_READ, columns, strobe_phase(columns, BLOCK_READ, vdd))
     report("cursors " + " ".join(f"{value * 1e3:.1f}" for value in cursors) + " mV, levels "
-           f"{low * 1e3:.1f} and {high * 1e3:.1f} mV")
+           f"{low * 1e3:.1f} and {high * 1e3:.1f} mV, single one {(low + cursors[0]) * 1e3:.1f} mV, "
+           f"single zero {dip * 1e3:.1f} mV")
 
     # A pulse cursor h needs a weight of h/2 against a decision of +-1.
     for tap in range(1, 5):
         lsb = weights["tap1"] if tap == 1 else weights["tap"]
         codes[f"tap{tap}"] = sign_code(cursors[tap] / 2, lsb, 31)
-    trim = -sign_code((low + high) / 2, weights["trim"], 127)
+    trim = -sign_code(eye_centre(low, cursors[0], dip), weights["trim"], 127)
     codes["trim_e"] = codes["trim_o"] = trim
     report("codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
 

@@ -153,13 +153,22 @@ def test_sampled_swings_at_the_slicers_firing_edges():
 # Pulse cursors at the sampling phase
 
 def _pulse_columns(kick=0.0):
-    """A 100 mV Gaussian pulse 500 ps after launch on a -100 mV level, with slicer kicks at every firing."""
+    """A 100 mV Gaussian pulse 500 ps after launch on a -100 mV level, then a run of ones 300 mV up
+    broken by one zero that reaches only 80 mV down, with slicer kicks at every firing."""
     read = lane.BLOCK_READ
     launch = read.data_start + lane.PULSE_AT * UI
     time = np.linspace(0, read.release, 120001)
-    swing = 0.1 * np.exp(-((time - launch - 500e-12) / 60e-12) ** 2) - 0.1
+    centre = launch + 500e-12
+    swing = 0.1 * np.exp(-((time - centre) / 60e-12) ** 2) - 0.1
+
+    def box(first, last):
+        edges = (time - centre) / UI
+        return 0.5 * (np.tanh((edges - first + 0.5) * 20) - np.tanh((edges - last - 0.5) * 20))
+
+    run = lane.ONES_LAST - lane.PULSE_AT
+    swing = swing + 0.3 * box(run - 15, run + 8) - 0.22 * box(run + 1, run + 1)
     # Each kick starts 1 ps ahead of a firing instant, as a StrongARM's tail turns on before vdd/2.
-    for fire in launch + 500e-12 + UI * np.arange(-40, 40):
+    for fire in centre + UI * np.arange(-40, 40):
         begin = fire - 1e-12
         swing = swing + kick * np.exp(-np.clip(time - begin, 0, None) / 5e-12) * (time > begin)
     return read, {"time": time, "v(xslice.sum_e_p)": 0.2 + swing / 2, "v(xslice.sum_e_n)": 0.2 - swing / 2}
@@ -167,19 +176,29 @@ def _pulse_columns(kick=0.0):
 
 def test_pulse_cursors_of_a_known_pulse():
     read, columns = _pulse_columns()
-    peak, cursors, low, high = lane.pulse_cursors(read, columns, 0.0)
+    peak, cursors, low, high, dip = lane.pulse_cursors(read, columns, 0.0)
     lead = 3e-12
     assert peak == pytest.approx(500e-12, abs=1e-12)
     assert low == pytest.approx(-0.1, abs=1e-6)
     assert cursors[0] == pytest.approx(0.1 * np.exp(-(lead / 60e-12) ** 2), rel=1e-3)
     assert cursors[1] == pytest.approx(0.1 * np.exp(-((125e-12 - lead) / 60e-12) ** 2), abs=2e-4)
+    assert high == pytest.approx(0.2, abs=1e-3)
+    assert dip == pytest.approx(-0.02, abs=1e-3)
 
 
 def test_pulse_cursors_are_read_ahead_of_the_slicers_kick():
     read, columns = _pulse_columns(kick=0.03)
-    _, cursors, _, _ = lane.pulse_cursors(read, columns, 0.0)
+    _, cursors, _, _, dip = lane.pulse_cursors(read, columns, 0.0)
     assert cursors[0] == pytest.approx(0.1, abs=2e-3)
     assert abs(cursors[3]) < 1e-3
+    assert dip == pytest.approx(-0.02, abs=2e-3)
+
+
+def test_eye_centre_between_the_single_bits_not_the_long_runs():
+    # Long runs at -100 and +200 mV put their midpoint at +50 mV, while a single one reaches
+    # 0 mV and a single zero -20 mV, so the eye is centred at -10 mV.
+    assert lane.eye_centre(-0.1, 0.1, -0.02) == pytest.approx(-0.01)
+    assert lane.eye_centre(-0.1, 0.14, -0.02) == pytest.approx(0.01)
 
 
 # Nibble handoff margins
