@@ -1,13 +1,12 @@
 * DQ deskew
 .subckt dq_deskew in out code_0 code_1 code_2 code_3 code_4 code_5 vdd vss
 
-* Four low bits, binary in one cell
-Xcell0 in tap1 code_0 code_1 code_2 code_3 vss vdd vss delay_cell
-* Bit 4, one whole cell
-Xcell1 tap1 tap2 code_4 code_4 code_4 code_4 code_4 vdd vss delay_cell
-* Bit 5, two cells
-Xcell2 tap2 tap3 code_5 code_5 code_5 code_5 code_5 vdd vss delay_cell
-Xcell3 tap3 out code_5 code_5 code_5 code_5 code_5 vdd vss delay_cell
+* Bits 0 to 4, half the weight in each cell of the pair
+Xcell0 in tap1 code_0 code_1 code_2 code_3 code_4 vdd vss delay_cell
+Xcell1 tap1 tap2 code_0 code_1 code_2 code_3 code_4 vdd vss delay_cell
+* Bit 5, one pair
+Xcell2 tap2 tap3 code_5 vdd vss delay_cell_coarse
+Xcell3 tap3 out code_5 vdd vss delay_cell_coarse
 
 * Wire loads
 Cw_tap1 tap1 0 {cwire*cscale}

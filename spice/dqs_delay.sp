@@ -1,18 +1,18 @@
 * DQS delay line
 .subckt dqs_delay in out code_0 code_1 code_2 code_3 code_4 code_5 code_6 vdd vss
 
-* Four low bits, binary in one cell
-Xcell0 in tap1 code_0 code_1 code_2 code_3 vss vdd vss delay_cell
-* Bit 4, one whole cell
-Xcell1 tap1 tap2 code_4 code_4 code_4 code_4 code_4 vdd vss delay_cell
-* Bit 5, two cells
-Xcell2 tap2 tap3 code_5 code_5 code_5 code_5 code_5 vdd vss delay_cell
-Xcell3 tap3 tap4 code_5 code_5 code_5 code_5 code_5 vdd vss delay_cell
-* Bit 6, four cells
-Xcell4 tap4 tap5 code_6 code_6 code_6 code_6 code_6 vdd vss delay_cell
-Xcell5 tap5 tap6 code_6 code_6 code_6 code_6 code_6 vdd vss delay_cell
-Xcell6 tap6 tap7 code_6 code_6 code_6 code_6 code_6 vdd vss delay_cell
-Xcell7 tap7 out code_6 code_6 code_6 code_6 code_6 vdd vss delay_cell
+* Bits 0 to 4, half the weight in each cell of the pair
+* Every cell inverts, so the two cells of a pair cancel each other's rise and fall difference.
+Xcell0 in tap1 code_0 code_1 code_2 code_3 code_4 vdd vss delay_cell
+Xcell1 tap1 tap2 code_0 code_1 code_2 code_3 code_4 vdd vss delay_cell
+* Bit 5, one pair
+Xcell2 tap2 tap3 code_5 vdd vss delay_cell_coarse
+Xcell3 tap3 tap4 code_5 vdd vss delay_cell_coarse
+* Bit 6, two pairs
+Xcell4 tap4 tap5 code_6 vdd vss delay_cell_coarse
+Xcell5 tap5 tap6 code_6 vdd vss delay_cell_coarse
+Xcell6 tap6 tap7 code_6 vdd vss delay_cell_coarse
+Xcell7 tap7 out code_6 vdd vss delay_cell_coarse
 
 * Wire loads
 Cw_tap1 tap1 0 {cwire*cscale}
