@@ -5,8 +5,8 @@
 * Supply
 Vdd vdd 0 {vdd}
 
-* Strobe edge through an inverter like the gate output
-Vclk clk_src 0 pulse({vdd} 0 5p 20p 20p 105p 250p)
+* One strobe pulse of 125 ps through an inverter like the gate output
+Vclk clk_src 0 pulse({vdd} 0 5p 20p 20p 105p 1000p)
 Rclk clk_src clk_in 200
 Ndrive_p line_in clk_in vdd vdd pmos_lvt l=20n nfin=4
 Ndrive_n line_in clk_in 0 0 nmos_lvt l=20n nfin=4
@@ -28,15 +28,19 @@ Cw_line_in line_in 0 {cwire*cscale}
 Cw_line_out line_out 0 {cwire*cscale}
 Cw_deskew_out deskew_out 0 {cwire*cscale}
 
+.options klu
 .csparam high={vdd}
 
 .control
-* Sweep every code with one rising edge each
-* The delay is taken at the output of the first deskew cell, so that any change of the line's output edge
-* with the code is counted as well.
+* Sweep every code with one rising and one falling edge each
+* The delay is taken at the output of the first deskew cell, which inverts, so that any change of the
+* line's output edge with the code is counted as well. The window of each code follows the delay
+* of the code before. A 2 ps step ceiling moves every delay by under 0.4 ps against a 1 ps ceiling
+* and halves the run.
 let half = high/2
-let delay = vector(128)
-let stop = 420e-12
+let rise = vector(128)
+let fall = vector(128)
+let stop = 600e-12
 let bad = 0
 let code = 0
 while code < 128
@@ -48,47 +52,59 @@ while code < 128
     let rest = floor(rest/2)
     let bit = bit + 1
   end
-  save line_in xdeskew.tap1
-  tran 0.5p $&stop 0 1p
+  let tries = 0
   let one = -1
-  meas tran one trig v(line_in) val=$&half rise=1 targ v(xdeskew.tap1) val=$&half rise=1 > /dev/null
-* Retry once with twice the window before a code counts as failed
-  if one < 0
-    destroy
-    let longer = 2*stop
+  let two = -1
+  while tries < 2
     save line_in xdeskew.tap1
-    tran 0.5p $&longer 0 1p
-    meas tran one trig v(line_in) val=$&half rise=1 targ v(xdeskew.tap1) val=$&half rise=1 > /dev/null
+    tran 1p $&stop 0 2p
+    let one = -1
+    let two = -1
+    meas tran one trig v(line_in) val=$&half rise=1 targ v(xdeskew.tap1) val=$&half fall=1 > /dev/null
+    meas tran two trig v(line_in) val=$&half fall=1 targ v(xdeskew.tap1) val=$&half rise=1 > /dev/null
+    destroy
+    if one > 0 and two > 0
+      let tries = 2
+    else
+* Retry once with twice the window before a code counts as failed
+      let stop = 2*stop
+      let tries = tries + 1
+    end
   end
-  if one < 0
+  if one > 0 and two > 0
+    let rise[code] = one
+    let fall[code] = two
+    let stop = one + 240e-12
+  else
     let bad = bad + 1
     echo "dqsdelay: code $&code failed"
-  else
-    let delay[code] = one
-    let stop = 1.2*one + 80e-12
   end
   if code % 16 = 0
     let shown = one*1e12
-    echo "dqsdelay: code $&code delay $&shown ps"
+    let shown_fall = two*1e12
+    echo "dqsdelay: code $&code delay $&shown ps rising, $&shown_fall ps falling"
   end
-  destroy
   let code = code + 1
 end
 
 * Figures
 if bad = 0
-  let steps = delay[1,127] - delay[0,126]
-  let range_ps = (delay[127] - delay[0])*1e12
+  let steps = rise[1,127] - rise[0,126]
+  let steps_fall = fall[1,127] - fall[0,126]
+  let range_ps = (rise[127] - rise[0])*1e12
   let step_max_ps = vecmax(steps)*1e12
   let step_min_ps = vecmin(steps)*1e12
   let monotonic = 0
-  if vecmin(steps) > 0
+  if vecmin(steps) > 0 and vecmin(steps_fall) > 0
     let monotonic = 1
   end
+  let duty_ps = vecmax(abs(rise - fall))*1e12
+  let duty_change_ps = vecmax(abs((rise - fall) - (rise[0] - fall[0])))*1e12
   echo "range_ps = $&range_ps"
   echo "step_max_ps = $&step_max_ps"
   echo "monotonic = $&monotonic"
-  echo "dqsdelay: smallest step $&step_min_ps ps"
+  echo "duty_max_ps = $&duty_ps"
+  echo "dqsdelay: smallest step $&step_min_ps ps, largest change of the rise and fall difference with the code $&duty_change_ps ps"
 else
   echo "dqsdelay: $&bad codes failed, no figures"
 end

@@ -4,9 +4,10 @@
 .include spice/dqs_delay.sp
 .include spice/dq_deskew.sp
 
-* Supplies, the bias block on its own so that the strobe current can be read
+* Supplies: the bias block on its own, and the delay line, deskew and clock generator on their own
 Vdd vdd 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
+Vdd_clock vdd_clock 0 {vdd}
 
 * Read burst strobe: 3 ns static preamble, then 28 cycles at 4 GHz
 Vup_t up_t 0 pwl(
@@ -82,15 +83,53 @@ Xgate rx_out gate_en gated vdd 0 dqs_gate
 
 * Delay line at code 64 and deskew at code 32
 Vhigh high 0 {vdd}
-Xline gated line_out 0 0 0 0 0 0 high vdd 0 dqs_delay
-Xdeskew line_out deskew_out 0 0 0 0 0 high vdd 0 dq_deskew
-Xclock deskew_out ck_e ckb_e ck_o ckb_o vdd 0 clk_gen
+Xline gated line_out 0 0 0 0 0 0 high vdd_clock 0 dqs_delay
+Xdeskew line_out deskew_out 0 0 0 0 0 high vdd_clock 0 dq_deskew
+Xclock deskew_out ck_e ckb_e ck_o ckb_o vdd_clock 0 clk_gen
 
-* Clock loads: slicers 2 fF each, dff clock pins 0.4 fF each, the divider as two pins
-Cl_ck_e ck_e 0 {(2.4f + cwire)*cscale}
-Cl_ckb_e ckb_e 0 {(4f + cwire)*cscale}
-Cl_ck_o ck_o 0 {(4.8f + cwire)*cscale}
-Cl_ckb_o ckb_o 0 {(2f + cwire)*cscale}
+* Clock loads as in the slice
+* Summer outputs, deciding alternately at the summers' 1.6 k output resistance
+Vsum_p sum_src_p 0 pulse(0.21 0.19 0 20p 20p 480p 1000p)
+Vsum_n sum_src_n 0 pulse(0.19 0.21 0 20p 20p 480p 1000p)
+Rsum_e_p sum_src_p sum_e_p {1.6k*rscale}
+Rsum_e_n sum_src_n sum_e_n {1.6k*rscale}
+Rsum_o_p sum_src_n sum_o_p {1.6k*rscale}
+Rsum_o_n sum_src_p sum_o_n {1.6k*rscale}
+
+* Slicers, error slicer and latches on ckb_e and ckb_o
+Xsl_e sum_e_p sum_e_n ckb_e sl_e_p sl_e_n vdd 0 slicer
+Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch
+Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer
+Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch
+Xerr sum_e_p sum_e_n ckb_e 0 0 0 0 0 0 0 0 er_p er_n vbp_err vdd 0 err_slicer
+Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch
+
+* History and error flops on ck_e and ck_o, as in the slice
+Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff
+Xfe2 fe1_q ck_o fe2_q fe2_qb vdd 0 dff
+Xfe3 fe1_q ck_e fe3_q fe3_qb vdd 0 dff
+Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff
+Xfo2 fo1_q ck_e fo2_q fo2_qb vdd 0 dff
+Xfo3 fo1_q ck_o fo3_q fo3_qb vdd 0 dff
+Xfx1 lat_x_q ck_o fx1_q fx1_qb vdd 0 dff
+Xfx2 fx1_q ck_o fx2_q fx2_qb vdd 0 dff
+
+* Divider on ck_e and ckb_e with the nibble flops on its output
+Xdiv ck_e ckb_e nck nib_clk vdd 0 div2
+Xnib0 fe2_q nck nibble_0 nib0_b vdd 0 dff
+Xnib1 fo3_q nck nibble_1 nib1_b vdd 0 dff
+Xnib2 fe1_q nck nibble_2 nib2_b vdd 0 dff
+Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff
+Xnibx0 fx2_q nck err_0 nibx0_b vdd 0 dff
+Xnibx1 fx1_q nck err_1 nibx1_b vdd 0 dff
+
+* Start every latch, flop and the divider in a defined state
+.ic v(lat_e_q)={vdd} v(lat_e_qb)=0 v(lat_o_q)={vdd} v(lat_o_qb)=0 v(lat_x_q)={vdd} v(lat_x_qb)=0
+.ic v(xfe1.m1)=0 v(xfe1.s1)=0 v(xfe2.m1)=0 v(xfe2.s1)=0 v(xfe3.m1)=0 v(xfe3.s1)=0
+.ic v(xfo1.m1)=0 v(xfo1.s1)=0 v(xfo2.m1)=0 v(xfo2.s1)=0 v(xfo3.m1)=0 v(xfo3.s1)=0
+.ic v(xfx1.m1)=0 v(xfx1.s1)=0 v(xfx2.m1)=0 v(xfx2.s1)=0 v(xdiv.m1)=0 v(xdiv.s1)=0
+.ic v(xnib0.m1)=0 v(xnib0.s1)=0 v(xnib1.m1)=0 v(xnib1.s1)=0 v(xnib2.m1)=0 v(xnib2.s1)=0
+.ic v(xnib3.m1)=0 v(xnib3.s1)=0 v(xnibx0.m1)=0 v(xnibx0.s1)=0 v(xnibx1.m1)=0 v(xnibx1.s1)=0
 
 * Wire loads
 Cw_dqs_t dqs_t 0 {cwire*cscale}
@@ -101,62 +140,186 @@ Cw_gate_en gate_en 0 {cwire*cscale}
 Cw_gated gated 0 {cwire*cscale}
 Cw_line_out line_out 0 {cwire*cscale}
 Cw_deskew_out deskew_out 0 {cwire*cscale}
+Cw_ck_e ck_e 0 {cwire*cscale}
+Cw_ckb_e ckb_e 0 {cwire*cscale}
+Cw_ck_o ck_o 0 {cwire*cscale}
+Cw_ckb_o ckb_o 0 {cwire*cscale}
+Cw_sum_e_p sum_e_p 0 {cwire*cscale}
+Cw_sum_e_n sum_e_n 0 {cwire*cscale}
+Cw_sum_o_p sum_o_p 0 {cwire*cscale}
+Cw_sum_o_n sum_o_n 0 {cwire*cscale}
+Cw_sl_e_p sl_e_p 0 {cwire*cscale}
+Cw_sl_e_n sl_e_n 0 {cwire*cscale}
+Cw_sl_o_p sl_o_p 0 {cwire*cscale}
+Cw_sl_o_n sl_o_n 0 {cwire*cscale}
+Cw_er_p er_p 0 {cwire*cscale}
+Cw_er_n er_n 0 {cwire*cscale}
+Cw_lat_e_q lat_e_q 0 {cwire*cscale}
+Cw_lat_e_qb lat_e_qb 0 {cwire*cscale}
+Cw_lat_o_q lat_o_q 0 {cwire*cscale}
+Cw_lat_o_qb lat_o_qb 0 {cwire*cscale}
+Cw_lat_x_q lat_x_q 0 {cwire*cscale}
+Cw_lat_x_qb lat_x_qb 0 {cwire*cscale}
+Cw_fe1_q fe1_q 0 {cwire*cscale}
+Cw_fe1_qb fe1_qb 0 {cwire*cscale}
+Cw_fe2_q fe2_q 0 {cwire*cscale}
+Cw_fe2_qb fe2_qb 0 {cwire*cscale}
+Cw_fe3_q fe3_q 0 {cwire*cscale}
+Cw_fe3_qb fe3_qb 0 {cwire*cscale}
+Cw_fo1_q fo1_q 0 {cwire*cscale}
+Cw_fo1_qb fo1_qb 0 {cwire*cscale}
+Cw_fo2_q fo2_q 0 {cwire*cscale}
+Cw_fo2_qb fo2_qb 0 {cwire*cscale}
+Cw_fo3_q fo3_q 0 {cwire*cscale}
+Cw_fo3_qb fo3_qb 0 {cwire*cscale}
+Cw_fx1_q fx1_q 0 {cwire*cscale}
+Cw_fx1_qb fx1_qb 0 {cwire*cscale}
+Cw_fx2_q fx2_q 0 {cwire*cscale}
+Cw_fx2_qb fx2_qb 0 {cwire*cscale}
+Cw_nck nck 0 {cwire*cscale}
+Cw_nib_clk nib_clk 0 {cwire*cscale}
+Cw_nibble_0 nibble_0 0 {cwire*cscale}
+Cw_nibble_1 nibble_1 0 {cwire*cscale}
+Cw_nibble_2 nibble_2 0 {cwire*cscale}
+Cw_nibble_3 nibble_3 0 {cwire*cscale}
+Cw_err_0 err_0 0 {cwire*cscale}
+Cw_err_1 err_1 0 {cwire*cscale}
+Cw_nib0_b nib0_b 0 {cwire*cscale}
+Cw_nib1_b nib1_b 0 {cwire*cscale}
+Cw_nib2_b nib2_b 0 {cwire*cscale}
+Cw_nib3_b nib3_b 0 {cwire*cscale}
+Cw_nibx0_b nibx0_b 0 {cwire*cscale}
+Cw_nibx1_b nibx1_b 0 {cwire*cscale}
 
+.options klu
 .csparam level={vdd}
 
 .control
 * Run the burst
-save dqs_t dqs_c ck_e ck_o vdd#branch
+save dqs_t dqs_c rx_out gated line_out deskew_out ck_e ck_o vdd_clock#branch
 tran 0.5p 11.5n 0 1p
 let half = level/2
+let bad = 0
+if length(time) < 10000
+  echo "dqsstart: the transient did not run to its end"
+  let bad = 1
+end
 
-* Count the rising edges at ck_e
-let above = v(ck_e) gt half
-let count = length(above)
-let rises = (above[1,count-1] - above[0,count-2]) gt 0.5
-let edges_ck_e = mean(rises)*length(rises)
+* Count the rising edges of both phases and of every stage
+let edges = vector(6)
+let k = 0
+foreach node rx_out gated line_out deskew_out ck_e ck_o
+  let above = v($node) gt half
+  let count = length(above)
+  let rises = (above[1,count-1] - above[0,count-2]) gt 0.5
+  let edges[k] = mean(rises)*length(rises)
+  let k = k + 1
+end
+let edges_ck_e = edges[4]
+let edges_ck_o = edges[5]
+echo "edges_ck_e = $&edges_ck_e"
+echo "edges_ck_o = $&edges_ck_o"
+let edges_rx = edges[0]
+let edges_gate = edges[1]
+let edges_line = edges[2]
+let edges_deskew = edges[3]
+echo "dqsstart: rising edges at rx_out, gated, line_out, deskew_out $&edges_rx $&edges_gate $&edges_line $&edges_deskew"
 
-* Edge times of both phases
+* Edge times of both phases and of the gate output
+* Strobe cycles 1 to 8 are the toggling preamble, the data starts with cycle 9, and the line
+* through cycles 17 to 24 stands for the steady state.
 let even = vector(24)
 let odd = vector(24)
-let bad = 0
+let gate_rise = vector(24)
+let gate_fall = vector(24)
 let k = 1
 while k <= 24
   let one = -1
   meas tran one when v(ck_e)=$&half rise=$&k > /dev/null
-  if one < 0
-    let bad = bad + 1
-  end
   let even[k-1] = one
   let one = -1
   meas tran one when v(ck_o)=$&half rise=$&k > /dev/null
-  if one < 0
-    let bad = bad + 1
-  end
   let odd[k-1] = one
+  let one = -1
+  meas tran one when v(gated)=$&half rise=$&k > /dev/null
+  let gate_rise[k-1] = one
+  let one = -1
+  meas tran one when v(gated)=$&half fall=$&k > /dev/null
+  let gate_fall[k-1] = one
   let k = k + 1
 end
+if vecmin(even) < 0 or vecmin(odd) < 0 or vecmin(gate_rise) < 0 or vecmin(gate_fall) < 0
+  let bad = bad + 1
+end
 
-* Deviation of edges 1 to 16 from the line through edges 17 to 24
 if bad = 0
+* Deviation of every edge from the line through edges 17 to 24
   let index = vector(24) + 1
   let period_e = (even[23] - even[16])/7
   let phase_e = mean(even[16,23] - index[16,23]*period_e)
-  let first16_dev_ck_e_ps = vecmax(abs(even[0,15] - phase_e - index[0,15]*period_e))*1e12
+  let dev_e = abs(even - phase_e - index*period_e)
   let period_o = (odd[23] - odd[16])/7
   let phase_o = mean(odd[16,23] - index[16,23]*period_o)
-  let first16_dev_ck_o_ps = vecmax(abs(odd[0,15] - phase_o - index[0,15]*period_o))*1e12
+  let dev_o = abs(odd - phase_o - index*period_o)
+  let first16_dev_ck_e_ps = vecmax(dev_e[0,15])*1e12
+  let first16_dev_ck_o_ps = vecmax(dev_o[0,15])*1e12
+  let data_dev = vector(2)
+  let data_dev[0] = vecmax(dev_e[8,15])
+  let data_dev[1] = vecmax(dev_o[8,15])
+  let data_dev_ps = vecmax(data_dev)*1e12
   echo "first16_dev_ck_e_ps = $&first16_dev_ck_e_ps"
   echo "first16_dev_ck_o_ps = $&first16_dev_ck_o_ps"
-  echo "edges_ck_e = $&edges_ck_e"
+  echo "data_dev_ps = $&data_dev_ps"
 
-* Supply of the strobe path over the steady edges
+* Spacing from ck_e to ck_o in the steady state, and what the gate output already had
+  let spacing = odd[16,23] - even[16,23]
+  let spacing_min_ps = vecmin(spacing)*1e12
+  let spacing_max_ps = vecmax(spacing)*1e12
+  let gate_high = gate_fall[16,23] - gate_rise[16,23]
+  let gate_high_ps = mean(gate_high)*1e12
+  let added_ps = (mean(spacing) - mean(gate_high))*1e12
+  echo "spacing_min_ps = $&spacing_min_ps"
+  echo "spacing_max_ps = $&spacing_max_ps"
+  echo "spacing_added_ps = $&added_ps"
+  echo "dqsstart: high time at the gate output $&gate_high_ps ps"
+
+* Insertion delay of each stage, from the last rising edges of the burst
+  let pad_last = -1
+  meas tran pad_last when v(dqs_t)=v(dqs_c) rise=last > /dev/null
+  let last = vector(5)
+  let k = 0
+  foreach node rx_out gated line_out deskew_out ck_e
+    let one = -1
+    meas tran one when v($node)=$&half rise=last > /dev/null
+    let last[k] = one
+    let k = k + 1
+  end
+  if pad_last < 0 or vecmin(last) < 0
+    echo "dqsstart: a last edge was not found, no insertion delay"
+  else
+    let rx_ps = (last[0] - pad_last)*1e12
+    let gate_ps = (last[1] - last[0])*1e12
+    let line_ps = (last[2] - last[1])*1e12
+    let deskew_ps = (last[3] - last[2])*1e12
+    let clock_ps = (last[4] - last[3])*1e12
+    let insertion_ps = (last[4] - pad_last)*1e12
+    echo "insertion_ps = $&insertion_ps"
+    echo "dqsstart: pad to rx_out $&rx_ps ps, gate $&gate_ps ps, delay line $&line_ps ps, deskew $&deskew_ps ps, clock generator $&clock_ps ps"
+  end
+
+* Supply of the delay line, deskew and clock generator over the steady edges
   let from = even[16]
   let to = even[23]
-  meas tran strobe_avg avg vdd#branch from=$&from to=$&to > /dev/null
-  let strobe_ua = -strobe_avg*1e6
+  let clock_avg = 1
+  meas tran clock_avg avg vdd_clock#branch from=$&from to=$&to > /dev/null
+  if clock_avg < 0
+    let clock_power_mw = -clock_avg*level*1e3
+    echo "clock_power_mw = $&clock_power_mw"
+  else
+    echo "dqsstart: the supply of the clock path was not measured"
+  end
   let period_ps = period_e*1e12
-  echo "dqsstart: strobe path supply $&strobe_ua uA, ck_e period $&period_ps ps"
+  echo "dqsstart: ck_e period $&period_ps ps"
 else
   echo "dqsstart: $&bad edge measures failed, no figures"
 end

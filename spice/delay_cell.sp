@@ -37,28 +37,28 @@ Nen4_tp load4_t load4_b vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins for 16 units
 Nen4_tn load4_t load4_b vss vss nmos_lvt l=20n nfin=8 $ 8 fins for 16 units
 
 * Varactors on m1 and m2
-* A unit is an n and a p varactor of 5 fins on each inner node, about half a step of the line,
+* A unit is an n and a p varactor of 4 fins on each inner node, about half a step of the line,
 * because both cells of a pair carry the same code.
-Ncap0_m1_n load0_b m1 load0_b vss nmos_lvt l=20n nfin=5 $ 5 fins, one unit
-Ncap0_m1_p load0_t m1 load0_t vdd pmos_lvt l=20n nfin=5 $ equal to the n varactor
-Ncap0_m2_n load0_b m2 load0_b vss nmos_lvt l=20n nfin=5 $ 5 fins, one unit
-Ncap0_m2_p load0_t m2 load0_t vdd pmos_lvt l=20n nfin=5 $ equal to the n varactor
-Ncap1_m1_n load1_b m1 load1_b vss nmos_lvt l=20n nfin=10 $ 10 fins, 2 units
-Ncap1_m1_p load1_t m1 load1_t vdd pmos_lvt l=20n nfin=10 $ equal to the n varactor
-Ncap1_m2_n load1_b m2 load1_b vss nmos_lvt l=20n nfin=10 $ 10 fins, 2 units
-Ncap1_m2_p load1_t m2 load1_t vdd pmos_lvt l=20n nfin=10 $ equal to the n varactor
-Ncap2_m1_n load2_b m1 load2_b vss nmos_lvt l=20n nfin=20 $ 20 fins, 4 units
-Ncap2_m1_p load2_t m1 load2_t vdd pmos_lvt l=20n nfin=20 $ equal to the n varactor
-Ncap2_m2_n load2_b m2 load2_b vss nmos_lvt l=20n nfin=20 $ 20 fins, 4 units
-Ncap2_m2_p load2_t m2 load2_t vdd pmos_lvt l=20n nfin=20 $ equal to the n varactor
-Ncap3_m1_n load3_b m1 load3_b vss nmos_lvt l=20n nfin=40 $ 40 fins, 8 units
-Ncap3_m1_p load3_t m1 load3_t vdd pmos_lvt l=20n nfin=40 $ equal to the n varactor
-Ncap3_m2_n load3_b m2 load3_b vss nmos_lvt l=20n nfin=40 $ 40 fins, 8 units
-Ncap3_m2_p load3_t m2 load3_t vdd pmos_lvt l=20n nfin=40 $ equal to the n varactor
-Ncap4_m1_n load4_b m1 load4_b vss nmos_lvt l=20n nfin=80 $ 80 fins, 16 units
-Ncap4_m1_p load4_t m1 load4_t vdd pmos_lvt l=20n nfin=80 $ equal to the n varactor
-Ncap4_m2_n load4_b m2 load4_b vss nmos_lvt l=20n nfin=80 $ 80 fins, 16 units
-Ncap4_m2_p load4_t m2 load4_t vdd pmos_lvt l=20n nfin=80 $ equal to the n varactor
+Ncap0_m1_n load0_b m1 load0_b vss nmos_lvt l=20n nfin=4 $ 4 fins, one unit
+Ncap0_m1_p load0_t m1 load0_t vdd pmos_lvt l=20n nfin=4 $ equal to the n varactor
+Ncap0_m2_n load0_b m2 load0_b vss nmos_lvt l=20n nfin=4 $ 4 fins, one unit
+Ncap0_m2_p load0_t m2 load0_t vdd pmos_lvt l=20n nfin=4 $ equal to the n varactor
+Ncap1_m1_n load1_b m1 load1_b vss nmos_lvt l=20n nfin=8 $ 8 fins, 2 units
+Ncap1_m1_p load1_t m1 load1_t vdd pmos_lvt l=20n nfin=8 $ equal to the n varactor
+Ncap1_m2_n load1_b m2 load1_b vss nmos_lvt l=20n nfin=8 $ 8 fins, 2 units
+Ncap1_m2_p load1_t m2 load1_t vdd pmos_lvt l=20n nfin=8 $ equal to the n varactor
+Ncap2_m1_n load2_b m1 load2_b vss nmos_lvt l=20n nfin=16 $ 16 fins, 4 units
+Ncap2_m1_p load2_t m1 load2_t vdd pmos_lvt l=20n nfin=16 $ equal to the n varactor
+Ncap2_m2_n load2_b m2 load2_b vss nmos_lvt l=20n nfin=16 $ 16 fins, 4 units
+Ncap2_m2_p load2_t m2 load2_t vdd pmos_lvt l=20n nfin=16 $ equal to the n varactor
+Ncap3_m1_n load3_b m1 load3_b vss nmos_lvt l=20n nfin=32 $ 32 fins, 8 units
+Ncap3_m1_p load3_t m1 load3_t vdd pmos_lvt l=20n nfin=32 $ equal to the n varactor
+Ncap3_m2_n load3_b m2 load3_b vss nmos_lvt l=20n nfin=32 $ 32 fins, 8 units
+Ncap3_m2_p load3_t m2 load3_t vdd pmos_lvt l=20n nfin=32 $ equal to the n varactor
+Ncap4_m1_n load4_b m1 load4_b vss nmos_lvt l=20n nfin=64 $ 64 fins, 16 units
+Ncap4_m1_p load4_t m1 load4_t vdd pmos_lvt l=20n nfin=64 $ equal to the n varactor
+Ncap4_m2_n load4_b m2 load4_b vss nmos_lvt l=20n nfin=64 $ 64 fins, 16 units
+Ncap4_m2_p load4_t m2 load4_t vdd pmos_lvt l=20n nfin=64 $ equal to the n varactor
 
 * Wire loads
 Cw_m1 m1 0 {cwire*cscale}

@@ -21,10 +21,10 @@ Nen_tn load_t load_b vss vss nmos_lvt l=20n nfin=16 $ 16 fins for 32 units
 * Varactors on m1 and m2
 * 32 units of the binary cell, one more than its full code, so a pair of these cells is one step
 * more than a binary pair at full code.
-Ncap_m1_n load_b m1 load_b vss nmos_lvt l=20n nfin=160 $ 160 fins, 32 units
-Ncap_m1_p load_t m1 load_t vdd pmos_lvt l=20n nfin=160 $ equal to the n varactor
-Ncap_m2_n load_b m2 load_b vss nmos_lvt l=20n nfin=160 $ 160 fins, 32 units
-Ncap_m2_p load_t m2 load_t vdd pmos_lvt l=20n nfin=160 $ equal to the n varactor
+Ncap_m1_n load_b m1 load_b vss nmos_lvt l=20n nfin=128 $ 128 fins, 32 units
+Ncap_m1_p load_t m1 load_t vdd pmos_lvt l=20n nfin=128 $ equal to the n varactor
+Ncap_m2_n load_b m2 load_b vss nmos_lvt l=20n nfin=128 $ 128 fins, 32 units
+Ncap_m2_p load_t m2 load_t vdd pmos_lvt l=20n nfin=128 $ equal to the n varactor
 
 * Wire loads
 Cw_m1 m1 0 {cwire*cscale}

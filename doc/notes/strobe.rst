@@ -20,13 +20,15 @@ Block        Ports, in order                                                    
 dqs_rx       inp inn out sign mag_0 mag_1 mag_2 mag_3 mag_4 vbp vdd vss            ``spice/dqs_rx.sp``
 dqs_gate     clk_in gate_en clk_out vdd vss                                        ``spice/dqs_gate.sp``
 delay_cell   in out load_0 load_1 load_2 load_3 load_4 vdd vss                     ``spice/delay_cell.sp``
+delay_cell_  in out load vdd vss                                                   ``spice/delay_cell_coarse.sp``
+coarse
 dqs_delay    in out code_0 ... code_6 vdd vss                                      ``spice/dqs_delay.sp``
 dq_deskew    in out code_0 ... code_5 vdd vss                                      ``spice/dq_deskew.sp``
 clk_gen      in ck_e ckb_e ck_o ckb_o vdd vss                                      ``spice/clk_gen.sp``
 ===========  ====================================================================  ==========================
 
-Only ``delay_cell`` is a listed cell. ``dqs_delay`` and ``dq_deskew`` contain nothing but
-``delay_cell`` instances and their wire loads, and a deck pulls them in with ``.include``.
+``delay_cell`` and ``delay_cell_coarse`` are listed cells. ``dqs_delay`` and ``dq_deskew``
+contain nothing but their instances and wire loads, and a deck pulls them in with ``.include``.
 
 Receiver
 --------
@@ -54,41 +56,58 @@ stages later, so a change of ``gate_en`` near the rising edge can never cut a pu
 Delay cell, delay line and deskew
 ---------------------------------
 
-The delay cell is an inverter pair. Its inner node ``mid`` carries five binary-weighted loads
-(1, 2, 4, 8 and a second 1 unit). Each load is an n and a p varactor of equal size whose sources
-and drains are switched by two local inverters, so that the channel charge never reaches the
-code lines. The n varactor alone would slow the falling edge of ``mid`` more than the rising
-one, and the pair loads both edges alike. Every load sits on ``mid``, so the output edge does
-not depend on the code, and the cells add without cross terms.
+The odd slicer is timed by the falling strobe edge, so the line and the deskew must keep their
+rising and falling delays matched at every corner and code. The delay cell is three inverters,
+``in`` to ``m1`` to ``m2`` to ``out``. The first two are equal (9 p and 8 n fins), and every
+switched load is split into two equal halves, one on ``m1`` and one on ``m2``. The two nodes
+carry the same load and move in opposite directions, so every edge is pulled through one loaded
+node by an n device and through the other by a p device, and a drift of the p to n strength
+ratio with the corner cancels inside the cell. ``out`` drives only the next cell, whose input
+load never changes, so the cell delays still add without cross terms.
 
-``dqs_delay`` is eight cells. The first takes ``code_0`` to ``code_3`` (its fifth load is tied
-off), the next one ``code_4`` on all five loads, two cells ``code_5`` and four cells ``code_6``.
-``dq_deskew`` is the first four of those cells with ``code_0`` to ``code_5``. A code step is the
-same unit in either block, about 1.2 ps at typical and 1.4 ps at the slow corner. A fully
-loaded ``mid`` has an edge of about 80 ps at typical, well inside the 125 ps half period.
+The cell inverts, and what the split leaves over (the second inverter sees the slow edge of
+``m1``, the first a sharp one) has the same sign at every corner, about 0.08 ps a unit at tt
+and 0.16 ps at ss with the fall path the slower. Two consecutive cells with the same load cancel
+it, so both blocks are built of pairs of cells with the same code:
+
+=============  ==========================  ============================  ===========
+Block          Cells                       Code                          Weight a cell
+=============  ==========================  ============================  ===========
+``dqs_delay``  0 and 1 (``delay_cell``)    ``code_0`` to ``code_4``      1 to 16 half steps
+``dqs_delay``  2 and 3 (coarse)            ``code_5``                    32 half steps
+``dqs_delay``  4 to 7 (coarse)             ``code_6``                    32 half steps
+``dq_deskew``  0 and 1 (``delay_cell``)    ``code_0`` to ``code_4``      1 to 16 half steps
+``dq_deskew``  2 and 3 (coarse)            ``code_5``                    32 half steps
+=============  ==========================  ============================  ===========
+
+A half step is an n and a p varactor of 4 fins on each inner node, and a pair of cells at the
+same code makes one step of the block. A load is switched at the sources and drains of its
+varactors by two local inverters, which grow with the weight, so the channel charge never
+reaches the code lines. The halves on ``m1`` and ``m2`` share these inverters and their channel
+charges mostly cancel there. ``delay_cell_coarse`` is the same cell with one load of 32 half
+steps, one more than a binary cell at full code, so a coarse pair is one step more than the
+binary pair at code 31. Both blocks have an even number of cells and do not invert.
 
 Clock generator
 ---------------
 
 An inverter and an always-on pass gate split ``in`` into two branches of equal delay. A second
-inverter in each branch is held in step with the other by a weak cross-coupled pair, and the four
-output inverters are sized to their loads so that their delays match. ``ck_e`` and ``ckb_o``
-follow ``in``, ``ckb_e`` and ``ck_o`` are its complement.
+inverter in each branch is held in step with the other by a weak cross-coupled pair. The output
+inverters are sized to their real loads, counted in gate fins of the cells that the slice hangs
+on each clock, so that every output and both branches run at a fanout near 3. ``ck_e`` and
+``ckb_o`` follow ``in``, ``ckb_e`` and ``ck_o`` are its complement.
+
+======  =================================================  =========  ==============
+Output  Load in the slice                                  Gate fins  Driver, p/n
+======  =================================================  =========  ==============
+ck_e    3 flops and the divider's clk                      18         3/3
+ckb_e   even slicer, error slicer and the divider's clkb   56         9/9
+ck_o    5 flops                                            20         3/3
+ckb_o   odd slicer                                         18         3/3
+======  =================================================  =========  ==============
 
 Connecting the blocks
 ---------------------
-
-Until the decision blocks are characterised, the clock loads are taken as 2 fF for each slicer
-and 0.4 fF for each dff clock pin:
-
-======  =========================================  ======
-Output  Load                                       fF
-======  =========================================  ======
-ck_e    4 dff clock pins and the divider (2 pins)  2.4
-ckb_e   even and error slicers                     4.0
-ck_o    12 dff clock pins                          4.8
-ckb_o   odd slicer                                 2.0
-======  =========================================  ======
 
 A p-input StrongARM evaluates while its clock is low, so ``ckb_e`` falls when the strobe rises
 and fires the even slicer, and ``ckb_o`` falls when the strobe falls and fires the odd slicer.
@@ -98,21 +117,44 @@ up to 31 trim units.
 Testbenches
 -----------
 
-``benches/dqsdelay.sp`` drives the delay line from a 4-fin inverter with a 20 ps edge and loads
-it with ``dq_deskew``. For every code it runs one rising edge from rest and takes the delay from
-the line input to the output of the first deskew cell, so a change of the output edge with the
-code would be counted. ``benches/deskew.sp`` does the same for ``dq_deskew`` fed by one delay
-cell at code 0 and loaded with ``clk_gen`` and the clock loads above, up to ``ck_e``. Both print
-``range_ps`` (last code less code 0), ``step_max_ps`` and ``monotonic``, and print no figure at
-all when a code fails to measure. A sweep takes one ngspice transient for each code, about 6 s a
-code for the delay line.
+============  ============================================================================================
+Bench         What it does
+============  ============================================================================================
+``dqsdelay``  Drives the line from a 4-fin inverter and loads it with ``dq_deskew``. For every code one
+              transient sends a 125 ps pulse and takes the rising and the falling delay from the line
+              input to the first deskew cell (which inverts), so a change of the line's output edge with
+              the code is counted. Prints ``range_ps``, ``step_max_ps``, ``monotonic`` (both edges) and
+              ``duty_max_ps``, the largest rise and fall difference over every code. That path has an odd
+              number of cells, so about 1 ps of it is the one unpaired deskew cell.
+``deskew``    The same for ``dq_deskew`` after one coarse cell at code 0, up to ``ck_e`` of the clock
+              generator with lumped clock loads.
+``clkskew``   ``clk_gen`` behind the deskew at code 0, loaded with the cells of the slice (both slicers,
+              error slicer, SR latches, 8 flops, divider and the 6 nibble flops). Prints the skew of
+              ``ck_e`` against ``ckb_e`` at the strobe rise (``skew_even_ps``), ``ck_o`` against ``ckb_o``
+              at the fall (``skew_odd_ps``), of the same-phase pairs ``ck_o``/``ckb_e`` and
+              ``ck_e``/``ckb_o`` at both edges, and ``skew_max_ps`` over all of them and the two
+              complementary pairs at their other edge.
+``dqsstart``  Sends the read-burst strobe (3 ns static preamble, then 28 cycles at 4 GHz) from the bench
+              DRAM driver through the channel model to the pads, the receiver, the gate (opened 1.5 ns
+              into the preamble), the line at code 64, the deskew at code 32 and the clock generator on
+              the same real loads as ``clkskew``. Prints the rising edges at ``ck_e`` and ``ck_o``
+              (``edges_ck_e``, ``edges_ck_o``, 28 expected), the steady spacing from ``ck_e`` to ``ck_o``
+              over cycles 17 to 24, what the blocks after the gate add to it (``spacing_added_ps``), the
+              deviation from the steady edge line of cycles 1 to 16 (``first16_dev_*``) and of cycles 9
+              to 16 (``data_dev_ps``), the insertion delay of every stage and the power of the line,
+              deskew and clock generator (``clock_power_mw``).
+============  ============================================================================================
 
-``benches/dqsstart.sp`` sends the read-burst strobe (3 ns of static preamble, then 28 cycles at
-4 GHz) from the bench DRAM driver through the channel model to the pads, and on through the
-receiver, the gate (opened 1.5 ns into the preamble), the delay line at code 64, the deskew at
-code 32 and the clock generator. It fits a line to rising edges 17 to 24 of ``ck_e`` and of
-``ck_o`` and prints the worst distance of edges 1 to 16 from it, and the number of ``ck_e``
-edges in the run.
+The data of a read starts with strobe cycle 9, after the 8 toggling cycles. The row on
+``data_dev_ps`` holds every edge from the first data bit on within 10 ps of the steady edge
+line, which keeps the first bits inside an eye whose timing budget leaves about 12 ps of margin.
+The toggling preamble cycles sample no data and are printed only.
+
+``dqsdelay`` and ``deskew`` use KLU and a 2 ps (``dqsdelay``) or 1 ps step ceiling. Against a
+1 ps ceiling the 2 ps ceiling moved every delay of the line by under 0.4 ps, the same at code 0
+and code 127. ``clkskew`` starts its transient from initial conditions (``uic``) with every
+latch and flop set, because its operating point failed in every stepping method (see the
+design notes), and measures after 1.6 ns of strobe.
 
 Results
 -------
