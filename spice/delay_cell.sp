@@ -5,7 +5,7 @@
 * m1 and m2 carry equal loads and switch in opposite directions, so every edge sees one n-pulled and
 * one p-pulled loaded node. The cell inverts, and the line pairs it with a twin of the same code
 * that cancels what is left of its rise and fall difference.
-Nm1_p m1 in vdd vdd pmos_lvt l=20n nfin=9 $ 9 fins keep a fully loaded m1 near a 50 ps edge
+Nm1_p m1 in vdd vdd pmos_lvt l=20n nfin=9 $ 9 fins set a line step near 1.2 ps at typical with 4-fin units
 Nm1_n m1 in vss vss nmos_lvt l=20n nfin=8 $ ratio sets equal rise and fall steps at typical
 Nm2_p m2 m1 vdd vdd pmos_lvt l=20n nfin=9 $ equal to the m1 driver, so m2 mirrors m1
 Nm2_n m2 m1 vss vss nmos_lvt l=20n nfin=8 $ equal to the m1 driver

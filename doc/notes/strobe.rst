@@ -66,9 +66,10 @@ ratio with the corner cancels inside the cell. ``out`` drives only the next cell
 load never changes, so the cell delays still add without cross terms.
 
 The cell inverts, and what the split leaves over (the second inverter sees the slow edge of
-``m1``, the first a sharp one) has the same sign at every corner, about 0.08 ps a unit at tt
-and 0.16 ps at ss with the fall path the slower. Two consecutive cells with the same load cancel
-it, so both blocks are built of pairs of cells with the same code:
+``m1``, the first a sharp one) has the same sign at every corner. In a first trial with 11-fin
+units a cell with 15 units left 1.2 ps at tt, 2.4 ps at ss and 0.8 ps at ff, the fall path always
+the slower. Two consecutive cells with the same load cancel it, so both blocks are built of pairs
+of cells with the same code:
 
 =============  ==========================  ============================  ===========
 Block          Cells                       Code                          Weight a cell
@@ -159,33 +160,63 @@ design notes), and measures after 1.6 ns of strobe.
 Results
 -------
 
-Figures printed by ``signoff sim signoff/readpath.toml BENCH --corner C`` on the schematics.
+Figures printed by ``signoff sim signoff/readpath.toml BENCH --corner C --out build/sim/strobe_BENCH_C``
+on the schematics of commit 9e2115c.
 
-=========  ======  ============  ===============  =============
-Bench      Corner  ``range_ps``  ``step_max_ps``  ``monotonic``
-=========  ======  ============  ===============  =============
-dqsdelay   ff      158.85        1.35             1
-deskew     tt      80.43         1.41             1
-deskew     ss      90.87         1.58             1
-deskew     ff      78.83         1.35             1
-=========  ======  ============  ===============  =============
+=========  ======  ============  ===============  ============  ==================  =============
+Bench      Corner  ``range_ps``  ``step_max_ps``  Least step    ``duty_max_ps``     ``monotonic``
+=========  ======  ============  ===============  ============  ==================  =============
+dqsdelay   tt      154.71        1.35             1.07          1.15                1
+dqsdelay   ss      181.87        1.53             1.27          1.71                1
+dqsdelay   ff      147.73        1.31             1.01          0.77                1
+deskew     tt      76.80         1.29             1.11          0.43                1
+deskew     ss      90.35         1.51             1.31          1.64                1
+deskew     ff      73.37         1.24             1.04          0.08                1
+=========  ======  ============  ===============  ============  ==================  =============
 
-=========  ======  =========================  =========================  ==============
-Bench      Corner  ``first16_dev_ck_e_ps``    ``first16_dev_ck_o_ps``    ``edges_ck_e``
-=========  ======  =========================  =========================  ==============
-dqsstart   tt      16.68                      34.46                      25
-=========  ======  =========================  =========================  ==============
+Over every code the rise and fall difference of the delay line moves by at most 0.05 ps at tt,
+0.17 ps at ss and 0.12 ps at ff. What is left of ``duty_max_ps`` is the one unpaired
+deskew cell of the measured path, which the second cell of its pair cancels in the slice.
+A ``dqsdelay`` corner took 2.6 to 4.1 minutes (about 17 before).
 
-The delay line has no figures at typical yet, because the sweep lost codes 124 to 127 (see the
-design notes). A run of codes 120 to 127 alone at typical gave steps of 1.3 ps, and codes 0 and
-127 of a shorter list gave 258 ps and 420 ps, a range of 162 ps. The delay line and the
-``dqsstart`` bench were not run at the slow corner.
+=======  ==============  =============  ==================  ===============  =====================
+Corner   ``skew_even``   ``skew_odd``   ``ck_o``/``ckb_e``  ``ck_e``/``ckb_o``  ``skew_max_ps``
+=======  ==============  =============  ==================  ===============  =====================
+tt       0.92            0.01           1.08                0.22             1.08
+ss       1.20            0.42           1.36                0.36             1.36
+ff       0.23            0.14           0.80                0.56             0.80
+=======  ==============  =============  ==================  ===============  =====================
 
-At typical the whole strobe path (receiver, gate, delay line at code 64, deskew at code 32 and
-clock generator with its loads) draws 1058 uA from ``vdd`` at 4 GHz (0.74 mW), and 813 uA with
-both lines at code 0. With both lines at code 0 the deviation of the first edges is 16.7 ps at
-``ck_e`` and 12.2 ps at ``ck_o``. It falls below 1 ps by the ninth edge, which follows the
-settling of the pad crossings after the static preamble.
+The clock generator before the resizing gave 3.40, 4.33 and 2.96 ps (``ck_o`` against ``ckb_e``)
+at tt, ss and ff on the same bench.
+
+==================================  =========  =========  =========
+``dqsstart``                        tt         ss         ff
+==================================  =========  =========  =========
+``edges_ck_e``, ``edges_ck_o``      28, 28     28, 28     28, 28
+``spacing_min_ps``                  126.93     137.70     122.27
+``spacing_max_ps``                  127.34     138.20     122.70
+High time at the gate output, ps    126.67     137.51     121.92
+``spacing_added_ps``                0.47       0.44       0.57
+``data_dev_ps``                     1.33       1.33       1.70
+``first16_dev_ck_e_ps``             42.36      41.41      44.74
+``first16_dev_ck_o_ps``             24.57      32.50      26.05
+Pad to ``rx_out``, ps               24.7       27.5       22.7
+Gate, ps                            19.9       27.1       15.9
+Delay line at 64, ps                304.2      394.1      251.8
+Deskew at 32, ps                    151.4      196.5      125.2
+Clock generator, ps                 17.1       22.9       13.9
+``insertion_ps`` (pad to ck_e)      517.3      668.1      429.4
+``clock_power_mw``                  0.523      0.431      0.664
+==================================  =========  =========  =========
+
+Every strobe edge of the burst reaches both clocks at every corner, and the blocks after the
+gate change the even-to-odd spacing by at most 0.6 ps. The spacing itself misses 125 ± 3 ps at
+ss (138 ps) and sits at its edge at ff (122.3 ps), because the gate output already has a high time
+of 137.5 ps at ss and 121.9 ps at ff. That is the receiver's restore threshold, which is being
+reworked in ``dqs_rx``. The first strobe pulse after the static preamble is a runt of 65 ps at
+tt, and its edge is 42 ps off the steady line. From cycle 9 on, where the data starts, every
+edge is within 1.7 ps of steady state.
 
 Design notes
 ------------
@@ -218,3 +249,64 @@ The first delay-line sweep at typical lost codes 124 to 127. The window of each 
 3 % plus 25 ps longer than the delay of the code before, and once one code missed it every later
 code did too. The window is now 20 % plus 80 ps, and a code that misses it is run once more with
 twice the window.
+
+In the chain of identical two-inverter cells every loaded node fell through the n device on a
+rising strobe edge and rose through the p device on a falling one, so the rise and fall
+difference of one cell added up over the twelve cells of the line and deskew. With the line at 64
+and the deskew at 32 the high time shrank from 124 ps to 96 ps at tt (scratch deck with a clean
+4 GHz input), the dqsstart run of commit db4160d lost the strobe at ss and halved the high time
+at ff. The cell now splits its load over two inner nodes of opposite direction, and the line is
+built of pairs of inverting cells with the same code. In the same scratch deck the high time at
+the deskew output stays within 0.4 ps of the input at ss and ff for codes 15/15, 16/16, 31/31,
+64/32 and 127/63.
+
+The split cell alone (one cell type, five loads with weights 1, 2, 4, 8 and 1, cells in the old
+bit order) still left 2.8 ps at the line output and 5.3 ps at the deskew output at ss with both
+low fields at 15, because the cell carrying bits 0 to 3 had no twin of the same load. Pairing the
+binary cells removed it.
+
+With a unit of 5 fins the fully loaded cells shrank the first pulse after the static preamble,
+65 ps wide at the gate output at tt, to 41 ps at the line output, and the deskew at 32 swallowed
+it (27 of 28 edges at ``ck_e``). With 4 fins the same pulse leaves the deskew 60 ps wide and every
+edge arrives. The range at ff is still above 125 ps.
+
+``dqsstart`` first loaded the clocks with the lumped capacitors of the old table. With the
+resized clock generator those gave a spacing 8.2 ps longer than the gate output's high time at
+tt, an artefact of the 4.8 fF on ``ck_o`` against its 3-fin driver. With the slice's own cells on
+the clocks the blocks after the gate add 0.5 ps.
+
+The first ``clkskew`` runs failed at the operating point in every stepping method (and once
+printed zero skews after an aborted transient, which signoff voids as an ngspice error). The
+latches and flops had no defined state. The bench now sets every latch, flop and the divider
+with ``.ic``, starts from these initial conditions, measures after 1.6 ns of strobe, and prints
+no figure when the transient did not reach its end.
+
+Operating points. In a deck of the line and deskew alone the operating point takes 0.7 s at tt,
+3.6 s at ss and 4.5 s at ff (scratch runs, default solver) and needs dynamic gmin stepping, as a
+plain chain of four inverters of this kit does too. At ss and ff ngspice still reports singular
+matrices at the internal drain and source nodes of some varactors (``ncap*#di``, ``#t``), where
+drain and source sit at one potential, and at enable nodes whose on device starts at zero
+drain-source voltage. No netlist connection reaches those internal nodes, and ``.option
+rshunt`` did not remove them. Moving the varactors' gates to the enable nodes and their drains
+and sources to ``m1``/``m2`` cut the warnings from four to one in the same deck, not to zero, so it
+was not kept. The long operating points of ``dqsstart`` come from the receiver: with ``dqs_rx``
+replaced by a source the same deck converges in 1.6 s, while with the receiver it fails dynamic
+and true gmin stepping and source stepping, with or without the channel and with the line and
+deskew replaced by plain buffers (15 s), and ngspice falls back to its transient operating point
+(168 s of the 3.5 minutes of a ``dqsstart`` run at tt). A start from zero initial conditions
+instead produced three spurious edges during the preamble, so the bench keeps the operating
+point.
+
+Insertion delay. A probe run of the ``dqsstart`` deck of commit db4160d at tt (scratch, every
+stage saved) gave from the last rising edges of the burst: pad to ``rx_out`` 24.7 ps, gate
+20.0 ps, delay line at 64 296.5 ps (285.1 ps on the falling edge), deskew at 32 151.3 ps (141.6
+ps), clock generator 20.5 ps, 513 ps from pad to ``ck_e``. Of the line's 296 ps only about 77 ps
+are its code (64 steps of 1.2 ps), and the rest is the cells' own delay, so a sum of about 410 ps
+undercounts the blocks themselves by about 100 ps. The gate
+passed all 28 pulses, the line 26 and the deskew 25: the first pulses after the static preamble
+(65 and 100 ps high at the gate output) shrank in every cell and vanished, so the first ``ck_e``
+edge came from the fourth strobe edge, and any figure that pairs ``ck_e`` edges with pad edges by
+their order is off by whole strobe periods (250 ps each). The 658 ps figure itself was not
+reproduced; it is neither 513 ps nor 513 ps plus a whole period. With the new cells ``dqsstart``
+prints the delay of every stage and the edge count at every stage, and at tt the 517 ps from pad
+to ``ck_e`` is 24.7 + 19.9 + 304.2 + 151.4 + 17.1 ps with 28 edges everywhere.
