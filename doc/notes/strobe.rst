@@ -57,16 +57,18 @@ Delay cell, delay line and deskew
 ---------------------------------
 
 The odd slicer is timed by the falling strobe edge, so the line and the deskew must keep their
-rising and falling delays matched at every corner and code. The delay cell is three inverters,
-``in`` to ``m1`` to ``m2`` to ``out``. The first two are equal (9 p and 8 n fins), and every
-switched load is split into two equal halves, one on ``m1`` and one on ``m2``. The two nodes
-carry the same load and move in opposite directions, so every edge is pulled through one loaded
-node by an n device and through the other by a p device, and a drift of the p to n strength
-ratio with the corner cancels inside the cell. ``out`` drives only the next cell, whose input
-load never changes, so the cell delays still add without cross terms.
+rising and falling delays matched at every corner and code. The delay cell is five inverters,
+``in`` to ``m1``, ``m2``, ``m3``, ``m4`` and ``out``. The first four are equal (9 p and 8 n fins),
+and every switched load is split into four equal quarters, one on each of ``m1`` to ``m4``. The
+four nodes carry the same load and switch in alternate directions, so every edge is pulled
+through two loaded nodes by n devices and through two by p devices, and a drift of the p to n
+strength ratio with the corner cancels inside the cell. Spreading the load over four nodes also
+keeps each node's edge short, which a narrow first strobe pulse needs (see the design notes).
+``out`` drives only the next cell, whose input load never changes, so the cell delays still add
+without cross terms.
 
-The cell inverts, and what the split leaves over (the second inverter sees the slow edge of
-``m1``, the first a sharp one) has the same sign at every corner. In a first trial with 11-fin
+The cell inverts, and what the split leaves over (the first inverter sees a sharp edge, the
+others the slow edges of loaded nodes) has the same sign at every corner. In a first trial with 11-fin
 units a cell with 15 units left 1.2 ps at tt, 2.4 ps at ss and 0.8 ps at ff, the fall path always
 the slower. Two consecutive cells with the same load cancel it, so both blocks are built of pairs
 of cells with the same code:
@@ -81,10 +83,10 @@ Block          Cells                       Code                          Weight 
 ``dq_deskew``  2 and 3 (coarse)            ``code_5``                    32 half steps
 =============  ==========================  ============================  ===========
 
-A half step is an n and a p varactor of 4 fins on each inner node, and a pair of cells at the
+A half step is an n and a p varactor of 2 fins on each inner node, and a pair of cells at the
 same code makes one step of the block. A load is switched at the sources and drains of its
 varactors by two local inverters, which grow with the weight, so the channel charge never
-reaches the code lines. The halves on ``m1`` and ``m2`` share these inverters and their channel
+reaches the code lines. The quarters on the four nodes share these inverters, and their channel
 charges mostly cancel there. ``delay_cell_coarse`` is the same cell with one load of 32 half
 steps, one more than a binary cell at full code, so a coarse pair is one step more than the
 binary pair at code 31. Both blocks have an even number of cells and do not invert.
@@ -265,10 +267,16 @@ bit order) still left 2.8 ps at the line output and 5.3 ps at the deskew output 
 low fields at 15, because the cell carrying bits 0 to 3 had no twin of the same load. Pairing the
 binary cells removed it.
 
-With a unit of 5 fins the fully loaded cells shrank the first pulse after the static preamble,
-65 ps wide at the gate output at tt, to 41 ps at the line output, and the deskew at 32 swallowed
-it (27 of 28 edges at ``ck_e``). With 4 fins the same pulse leaves the deskew 60 ps wide and every
-edge arrives. The range at ff is still above 125 ps.
+The first pulse after the static preamble is narrow (65 ps at the gate output at tt, 76 ps at
+ss), and a fully loaded node whose edge is not much shorter shrinks it further, faster the
+narrower it gets. With the load on two nodes and a unit of 5 fins a node, the line at 64 shrank
+that pulse to 41 ps at tt and the deskew at 32 swallowed it (27 of 28 edges at ``ck_e``). With
+4-fin units every edge arrived at 64/32, but at ss with both blocks at full code (127/63) the
+pulse left the line 57 ps wide, fell to 36 ps in the deskew's binary pair and vanished in its
+coarse pair. The cell now spreads its load over four nodes with 2-fin units, which halves each
+node's edge at the same delay. In a scratch run of ``dqsstart`` at ss and full code the pulse
+then left the deskew 75 ps wide, and the cost is two inverters a cell (about 85 ps more from the
+gate to ``ck_e`` at ss and full code).
 
 ``dqsstart`` first loaded the clocks with the lumped capacitors of the old table. With the
 resized clock generator those gave a spacing 8.2 ps longer than the gate output's high time at
