@@ -14,18 +14,17 @@ clocks with their complements.
 Blocks and ports
 ----------------
 
-===========  ====================================================================  ==========================
-Block        Ports, in order                                                       File
-===========  ====================================================================  ==========================
-dqs_rx       inp inn out sign mag_0 mag_1 mag_2 mag_3 mag_4 vbp vdd vss            ``spice/dqs_rx.sp``
-dqs_gate     clk_in gate_en clk_out vdd vss                                        ``spice/dqs_gate.sp``
-delay_cell   in out load_0 load_1 load_2 load_3 load_4 vdd vss                     ``spice/delay_cell.sp``
-delay_cell_  in out load vdd vss                                                   ``spice/delay_cell_coarse.sp``
-coarse
-dqs_delay    in out code_0 ... code_6 vdd vss                                      ``spice/dqs_delay.sp``
-dq_deskew    in out code_0 ... code_5 vdd vss                                      ``spice/dq_deskew.sp``
-clk_gen      in ck_e ckb_e ck_o ckb_o vdd vss                                      ``spice/clk_gen.sp``
-===========  ====================================================================  ==========================
+=================  ==========================================================  ==============================
+Block              Ports, in order                                             File
+=================  ==========================================================  ==============================
+dqs_rx             inp inn out sign mag_0 mag_1 mag_2 mag_3 mag_4 vbp vdd vss  ``spice/dqs_rx.sp``
+dqs_gate           clk_in gate_en clk_out vdd vss                              ``spice/dqs_gate.sp``
+delay_cell         in out load_0 load_1 load_2 load_3 load_4 vdd vss           ``spice/delay_cell.sp``
+delay_cell_coarse  in out load vdd vss                                         ``spice/delay_cell_coarse.sp``
+dqs_delay          in out code_0 ... code_6 vdd vss                            ``spice/dqs_delay.sp``
+dq_deskew          in out code_0 ... code_5 vdd vss                            ``spice/dq_deskew.sp``
+clk_gen            in ck_e ckb_e ck_o ckb_o vdd vss                            ``spice/clk_gen.sp``
+=================  ==========================================================  ==============================
 
 ``delay_cell`` and ``delay_cell_coarse`` are listed cells. ``dqs_delay`` and ``dq_deskew``
 contain nothing but their instances and wire loads, and a deck pulls them in with ``.include``.
@@ -163,31 +162,31 @@ Results
 -------
 
 Figures printed by ``signoff sim signoff/readpath.toml BENCH --corner C --out build/sim/strobe_BENCH_C``
-on the schematics of commit 9e2115c.
+on the schematics of commit 2f8ed90.
 
 =========  ======  ============  ===============  ============  ==================  =============
 Bench      Corner  ``range_ps``  ``step_max_ps``  Least step    ``duty_max_ps``     ``monotonic``
 =========  ======  ============  ===============  ============  ==================  =============
-dqsdelay   tt      154.71        1.35             1.07          1.15                1
-dqsdelay   ss      181.87        1.53             1.27          1.71                1
-dqsdelay   ff      147.73        1.31             1.01          0.77                1
-deskew     tt      76.80         1.29             1.11          0.43                1
-deskew     ss      90.35         1.51             1.31          1.64                1
-deskew     ff      73.37         1.24             1.04          0.08                1
+dqsdelay   tt      172.27        1.46             1.26          0.72                1
+dqsdelay   ss      203.02        1.65             1.52          0.78                1
+dqsdelay   ff      164.57        1.58             0.95          0.67                1
+deskew     tt      85.65         1.39             1.30          0.46                1
+deskew     ss      100.88        1.64             1.54          1.64                1
+deskew     ff      81.96         1.33             1.23          0.03                1
 =========  ======  ============  ===============  ============  ==================  =============
 
-Over every code the rise and fall difference of the delay line moves by at most 0.05 ps at tt,
-0.17 ps at ss and 0.12 ps at ff. What is left of ``duty_max_ps`` is the one unpaired
+Over every code the rise and fall difference of the delay line moves by at most 0.12 ps at tt,
+0.06 ps at ss and 0.20 ps at ff. What is left of ``duty_max_ps`` is the one unpaired
 deskew cell of the measured path, which the second cell of its pair cancels in the slice.
-A ``dqsdelay`` corner took 2.6 to 4.1 minutes (about 17 before).
+A ``dqsdelay`` corner took 4.5 to 5 minutes beside another run (about 17 before).
 
-=======  ==============  =============  ==================  ===============  =====================
+=======  ==============  =============  ==================  ==================  =================
 Corner   ``skew_even``   ``skew_odd``   ``ck_o``/``ckb_e``  ``ck_e``/``ckb_o``  ``skew_max_ps``
-=======  ==============  =============  ==================  ===============  =====================
-tt       0.92            0.01           1.08                0.22             1.08
-ss       1.20            0.42           1.36                0.36             1.36
-ff       0.23            0.14           0.80                0.56             0.80
-=======  ==============  =============  ==================  ===============  =====================
+=======  ==============  =============  ==================  ==================  =================
+tt       0.88            0.01           1.08                0.22                1.08
+ss       1.16            0.38           1.35                0.35                1.35
+ff       0.63            0.16           0.91                0.23                0.91
+=======  ==============  =============  ==================  ==================  =================
 
 The clock generator before the resizing gave 3.40, 4.33 and 2.96 ps (``ck_o`` against ``ckb_e``)
 at tt, ss and ff on the same bench.
@@ -196,29 +195,31 @@ at tt, ss and ff on the same bench.
 ``dqsstart``                        tt         ss         ff
 ==================================  =========  =========  =========
 ``edges_ck_e``, ``edges_ck_o``      28, 28     28, 28     28, 28
-``spacing_min_ps``                  126.93     137.70     122.27
-``spacing_max_ps``                  127.34     138.20     122.70
-High time at the gate output, ps    126.67     137.51     121.92
-``spacing_added_ps``                0.47       0.44       0.57
-``data_dev_ps``                     1.33       1.33       1.70
-``first16_dev_ck_e_ps``             42.36      41.41      44.74
-``first16_dev_ck_o_ps``             24.57      32.50      26.05
+``spacing_min_ps``                  126.92     137.46     122.24
+``spacing_max_ps``                  127.34     137.96     122.68
+High time at the gate output, ps    126.67     137.52     121.92
+``spacing_added_ps``                0.46       0.20       0.54
+``data_dev_ps``                     1.33       1.28       1.70
+``first16_dev_ck_e_ps``             42.39      41.34      44.77
+``first16_dev_ck_o_ps``             20.00      21.36      21.10
 Pad to ``rx_out``, ps               24.7       27.5       22.7
 Gate, ps                            19.9       27.1       15.9
-Delay line at 64, ps                304.2      394.1      251.8
-Deskew at 32, ps                    151.4      196.5      125.2
-Clock generator, ps                 17.1       22.9       13.9
-``insertion_ps`` (pad to ck_e)      517.3      668.1      429.4
-``clock_power_mw``                  0.523      0.431      0.664
+Delay line at 64, ps                367.4      476.8      304.6
+Deskew at 32, ps                    182.7      237.4      151.4
+Clock generator, ps                 16.6       22.2       13.5
+``insertion_ps`` (pad to ck_e)      611.4      791.1      508.1
+``clock_power_mw``                  0.603      0.498      0.765
 ==================================  =========  =========  =========
 
 Every strobe edge of the burst reaches both clocks at every corner, and the blocks after the
 gate change the even-to-odd spacing by at most 0.6 ps. The spacing itself misses 125 ± 3 ps at
-ss (138 ps) and sits at its edge at ff (122.3 ps), because the gate output already has a high time
-of 137.5 ps at ss and 121.9 ps at ff. That is the receiver's restore threshold, which is being
-reworked in ``dqs_rx``. The first strobe pulse after the static preamble is a runt of 65 ps at
-tt, and its edge is 42 ps off the steady line. From cycle 9 on, where the data starts, every
-edge is within 1.7 ps of steady state.
+ss (138 ps) and sits at its edge at ff (122.2 ps), because the gate output already has a high
+time of 137.5 ps at ss and 121.9 ps at ff. That is the receiver's restore threshold, which is
+being reworked in ``dqs_rx``. The first strobe pulse after the static preamble is a runt, and
+its edge is 41 to 45 ps off the steady line. From cycle 9 on, where the data starts, every edge
+is within 1.7 ps of steady state. Scratch copies of the ``dqsstart`` deck with the line at 127
+and the deskew at 63 gave 28 edges at both clocks at ss (942 ps from pad to ``ck_e``) and
+28 edges at ff (630 ps).
 
 Design notes
 ------------
@@ -289,15 +290,17 @@ latches and flops had no defined state. The bench now sets every latch, flop and
 with ``.ic``, starts from these initial conditions, measures after 1.6 ns of strobe, and prints
 no figure when the transient did not reach its end.
 
-Operating points. In a deck of the line and deskew alone the operating point takes 0.7 s at tt,
-3.6 s at ss and 4.5 s at ff (scratch runs, default solver) and needs dynamic gmin stepping, as a
-plain chain of four inverters of this kit does too. At ss and ff ngspice still reports singular
-matrices at the internal drain and source nodes of some varactors (``ncap*#di``, ``#t``), where
-drain and source sit at one potential, and at enable nodes whose on device starts at zero
-drain-source voltage. No netlist connection reaches those internal nodes, and ``.option
-rshunt`` did not remove them. Moving the varactors' gates to the enable nodes and their drains
-and sources to ``m1``/``m2`` cut the warnings from four to one in the same deck, not to zero, so it
-was not kept. The long operating points of ``dqsstart`` come from the receiver: with ``dqs_rx``
+Operating points. In a deck of the line and deskew alone (scratch, cells of commit 2f8ed90) the
+operating point takes 2.5 s at tt, 3.6 s at ss and 0.7 s at ff with the default solver, which at
+tt and ss fails dynamic and true gmin stepping first, and 0.2 to 0.3 s with KLU, which completes
+dynamic gmin stepping. A plain chain of four inverters of this kit needs dynamic gmin stepping
+too. ngspice still reports singular matrices at the internal drain and source nodes of some
+varactors (``ncap*#di``, ``#t``), where drain and source sit at one potential, and at enable
+nodes whose on device starts at zero drain-source voltage. No netlist connection reaches those
+internal nodes, and ``.option rshunt`` did not remove them. Moving the varactors' gates to the
+enable nodes and their drains and sources to the inner nodes cut the warnings from four to one
+in an earlier deck, not to zero, so it was not kept. ``dqsdelay`` and ``deskew`` therefore use
+KLU, and a code's operating point is a small part of its 2 s. The long operating points of ``dqsstart`` come from the receiver: with ``dqs_rx``
 replaced by a source the same deck converges in 1.6 s, while with the receiver it fails dynamic
 and true gmin stepping and source stepping, with or without the channel and with the line and
 deskew replaced by plain buffers (15 s), and ngspice falls back to its transient operating point
