@@ -300,13 +300,16 @@ nodes whose on device starts at zero drain-source voltage. No netlist connection
 internal nodes, and ``.option rshunt`` did not remove them. Moving the varactors' gates to the
 enable nodes and their drains and sources to the inner nodes cut the warnings from four to one
 in an earlier deck, not to zero, so it was not kept. ``dqsdelay`` and ``deskew`` therefore use
-KLU, and a code's operating point is a small part of its 2 s. The long operating points of ``dqsstart`` come from the receiver: with ``dqs_rx``
-replaced by a source the same deck converges in 1.6 s, while with the receiver it fails dynamic
-and true gmin stepping and source stepping, with or without the channel and with the line and
-deskew replaced by plain buffers (15 s), and ngspice falls back to its transient operating point
-(168 s of the 3.5 minutes of a ``dqsstart`` run at tt). A start from zero initial conditions
-instead produced three spurious edges during the preamble, so the bench keeps the operating
-point.
+KLU, and a code's operating point is a small part of its 2 s.
+
+The long operating points of ``dqsstart`` come from the receiver. On the deck of commit 9e2115c
+(scratch, operating point alone) the solver failed dynamic and true gmin stepping and source
+stepping and fell back to its transient operating point after 168 s. With ``dqs_rx`` replaced by
+a source the same deck converged in 1.6 s. With the receiver it failed in every method, with or
+without the channel, and with the line and deskew replaced by plain buffers (15 s). On commit
+2f8ed90 the runs at every corner reached the operating point by source stepping, and a corner
+took about 3 minutes. A start from zero initial conditions instead produced three spurious
+edges during the preamble, so the bench keeps the operating point.
 
 Insertion delay. A probe run of the ``dqsstart`` deck of commit db4160d at tt (scratch, every
 stage saved) gave from the last rising edges of the burst: pad to ``rx_out`` 24.7 ps, gate
