@@ -149,12 +149,14 @@ Bench         What it does
 
 The data of a read starts with strobe cycle 9, after the 8 toggling cycles. The row on
 ``data_dev_ps`` holds every edge from the first data bit on within 10 ps of the steady edge
-line, which keeps the first bits inside an eye whose timing budget leaves about 12 ps of margin.
+line, at which the codes were trained. That is less than the 12 ps margin of the tap-one loop
+budget and a small part of the eye width that the timing budget of the UI (3 ps duty, 3 ps delay
+step, 2 ps deskew step, 14 ps jitter, 10 ps aperture) leaves.
 The toggling preamble cycles sample no data and are printed only.
 
 ``dqsdelay`` and ``deskew`` use KLU and a 2 ps (``dqsdelay``) or 1 ps step ceiling. Against a
 1 ps ceiling the 2 ps ceiling moved every delay of the line by under 0.4 ps, the same at code 0
-and code 127. ``clkskew`` starts its transient from initial conditions (``uic``) with every
+and code 127 (on the two-node version of the cell). ``clkskew`` starts its transient from initial conditions (``uic``) with every
 latch and flop set, because its operating point failed in every stepping method (see the
 design notes), and measures after 1.6 ns of strobe.
 
@@ -258,10 +260,11 @@ rising strobe edge and rose through the p device on a falling one, so the rise a
 difference of one cell added up over the twelve cells of the line and deskew. With the line at 64
 and the deskew at 32 the high time shrank from 124 ps to 96 ps at tt (scratch deck with a clean
 4 GHz input), the dqsstart run of commit db4160d lost the strobe at ss and halved the high time
-at ff. The cell now splits its load over two inner nodes of opposite direction, and the line is
-built of pairs of inverting cells with the same code. In the same scratch deck the high time at
-the deskew output stays within 0.4 ps of the input at ss and ff for codes 15/15, 16/16, 31/31,
-64/32 and 127/63.
+at ff. The cell now splits its load over inner nodes of alternate direction, and the line is
+built of pairs of inverting cells with the same code. In the same scratch deck the two-node
+version of the cell kept the high time at the deskew output within 0.4 ps of the input at ss
+and ff for codes 15/15, 16/16, 31/31, 64/32 and 127/63, and ``dqsdelay`` now prints the rise and
+fall difference of every code at every corner.
 
 The split cell alone (one cell type, five loads with weights 1, 2, 4, 8 and 1, cells in the old
 bit order) still left 2.8 ps at the line output and 5.3 ps at the deskew output at ss with both
