@@ -14,19 +14,20 @@ clocks with their complements.
 Blocks and ports
 ----------------
 
-===========  ====================================================================  ==========================
-Block        Ports, in order                                                       File
-===========  ====================================================================  ==========================
-dqs_rx       inp inn out sign mag_0 mag_1 mag_2 mag_3 mag_4 vbp vdd vss            ``spice/dqs_rx.sp``
-dqs_gate     clk_in gate_en clk_out vdd vss                                        ``spice/dqs_gate.sp``
-delay_cell   in out load_0 load_1 load_2 load_3 load_4 vdd vss                     ``spice/delay_cell.sp``
-dqs_delay    in out code_0 ... code_6 vdd vss                                      ``spice/dqs_delay.sp``
-dq_deskew    in out code_0 ... code_5 vdd vss                                      ``spice/dq_deskew.sp``
-clk_gen      in ck_e ckb_e ck_o ckb_o vdd vss                                      ``spice/clk_gen.sp``
-===========  ====================================================================  ==========================
+=================  ==========================================================  ==============================
+Block              Ports, in order                                             File
+=================  ==========================================================  ==============================
+dqs_rx             inp inn out sign mag_0 mag_1 mag_2 mag_3 mag_4 vbp vdd vss  ``spice/dqs_rx.sp``
+dqs_gate           clk_in gate_en clk_out vdd vss                              ``spice/dqs_gate.sp``
+delay_cell         in out load_0 load_1 load_2 load_3 load_4 vdd vss           ``spice/delay_cell.sp``
+delay_cell_coarse  in out load vdd vss                                         ``spice/delay_cell_coarse.sp``
+dqs_delay          in out code_0 ... code_6 vdd vss                            ``spice/dqs_delay.sp``
+dq_deskew          in out code_0 ... code_5 vdd vss                            ``spice/dq_deskew.sp``
+clk_gen            in ck_e ckb_e ck_o ckb_o vdd vss                            ``spice/clk_gen.sp``
+=================  ==========================================================  ==============================
 
-Only ``delay_cell`` is a listed cell. ``dqs_delay`` and ``dq_deskew`` contain nothing but
-``delay_cell`` instances and their wire loads, and a deck pulls them in with ``.include``.
+``delay_cell`` and ``delay_cell_coarse`` are listed cells. ``dqs_delay`` and ``dq_deskew``
+contain nothing but their instances and wire loads, and a deck pulls them in with ``.include``.
 
 Receiver
 --------
@@ -54,41 +55,61 @@ stages later, so a change of ``gate_en`` near the rising edge can never cut a pu
 Delay cell, delay line and deskew
 ---------------------------------
 
-The delay cell is an inverter pair. Its inner node ``mid`` carries five binary-weighted loads
-(1, 2, 4, 8 and a second 1 unit). Each load is an n and a p varactor of equal size whose sources
-and drains are switched by two local inverters, so that the channel charge never reaches the
-code lines. The n varactor alone would slow the falling edge of ``mid`` more than the rising
-one, and the pair loads both edges alike. Every load sits on ``mid``, so the output edge does
-not depend on the code, and the cells add without cross terms.
+The odd slicer is timed by the falling strobe edge, so the line and the deskew must keep their
+rising and falling delays matched at every corner and code. The delay cell is five inverters,
+``in`` to ``m1``, ``m2``, ``m3``, ``m4`` and ``out``. The first four are equal (9 p and 8 n fins),
+and every switched load is split into four equal quarters, one on each of ``m1`` to ``m4``. The
+four nodes carry the same load and switch in alternate directions, so every edge is pulled
+through two loaded nodes by n devices and through two by p devices, and a drift of the p to n
+strength ratio with the corner cancels inside the cell. Spreading the load over four nodes also
+keeps each node's edge short, which a narrow first strobe pulse needs (see the design notes).
+``out`` drives only the next cell, whose input load never changes, so the cell delays still add
+without cross terms.
 
-``dqs_delay`` is eight cells. The first takes ``code_0`` to ``code_3`` (its fifth load is tied
-off), the next one ``code_4`` on all five loads, two cells ``code_5`` and four cells ``code_6``.
-``dq_deskew`` is the first four of those cells with ``code_0`` to ``code_5``. A code step is the
-same unit in either block, about 1.2 ps at typical and 1.4 ps at the slow corner. A fully
-loaded ``mid`` has an edge of about 80 ps at typical, well inside the 125 ps half period.
+The cell inverts, and what the split leaves over (the first inverter sees a sharp edge, the
+others the slow edges of loaded nodes) has the same sign at every corner. In a first trial with 11-fin
+units a cell with 15 units left 1.2 ps at tt, 2.4 ps at ss and 0.8 ps at ff, the fall path always
+the slower. Two consecutive cells with the same load cancel it, so both blocks are built of pairs
+of cells with the same code:
+
+=============  ==========================  ============================  ===========
+Block          Cells                       Code                          Weight a cell
+=============  ==========================  ============================  ===========
+``dqs_delay``  0 and 1 (``delay_cell``)    ``code_0`` to ``code_4``      1 to 16 half steps
+``dqs_delay``  2 and 3 (coarse)            ``code_5``                    32 half steps
+``dqs_delay``  4 to 7 (coarse)             ``code_6``                    32 half steps
+``dq_deskew``  0 and 1 (``delay_cell``)    ``code_0`` to ``code_4``      1 to 16 half steps
+``dq_deskew``  2 and 3 (coarse)            ``code_5``                    32 half steps
+=============  ==========================  ============================  ===========
+
+A half step is an n and a p varactor of 2 fins on each inner node, and a pair of cells at the
+same code makes one step of the block. A load is switched at the sources and drains of its
+varactors by two local inverters, which grow with the weight, so the channel charge never
+reaches the code lines. The quarters on the four nodes share these inverters, and their channel
+charges mostly cancel there. ``delay_cell_coarse`` is the same cell with one load of 32 half
+steps, one more than a binary cell at full code, so a coarse pair is one step more than the
+binary pair at code 31. Both blocks have an even number of cells and do not invert.
 
 Clock generator
 ---------------
 
 An inverter and an always-on pass gate split ``in`` into two branches of equal delay. A second
-inverter in each branch is held in step with the other by a weak cross-coupled pair, and the four
-output inverters are sized to their loads so that their delays match. ``ck_e`` and ``ckb_o``
-follow ``in``, ``ckb_e`` and ``ck_o`` are its complement.
+inverter in each branch is held in step with the other by a weak cross-coupled pair. The output
+inverters are sized to their real loads, counted in gate fins of the cells that the slice hangs
+on each clock, so that every output and both branches run at a fanout near 3. ``ck_e`` and
+``ckb_o`` follow ``in``, ``ckb_e`` and ``ck_o`` are its complement.
+
+======  =================================================  =========  ==============
+Output  Load in the slice                                  Gate fins  Driver, p/n
+======  =================================================  =========  ==============
+ck_e    3 flops and the divider's clk                      18         3/3
+ckb_e   even slicer, error slicer and the divider's clkb   56         9/9
+ck_o    5 flops                                            20         3/3
+ckb_o   odd slicer                                         18         3/3
+======  =================================================  =========  ==============
 
 Connecting the blocks
 ---------------------
-
-Until the decision blocks are characterised, the clock loads are taken as 2 fF for each slicer
-and 0.4 fF for each dff clock pin:
-
-======  =========================================  ======
-Output  Load                                       fF
-======  =========================================  ======
-ck_e    4 dff clock pins and the divider (2 pins)  2.4
-ckb_e   even and error slicers                     4.0
-ck_o    12 dff clock pins                          4.8
-ckb_o   odd slicer                                 2.0
-======  =========================================  ======
 
 A p-input StrongARM evaluates while its clock is low, so ``ckb_e`` falls when the strobe rises
 and fires the even slicer, and ``ckb_o`` falls when the strobe falls and fires the odd slicer.
@@ -98,52 +119,109 @@ up to 31 trim units.
 Testbenches
 -----------
 
-``benches/dqsdelay.sp`` drives the delay line from a 4-fin inverter with a 20 ps edge and loads
-it with ``dq_deskew``. For every code it runs one rising edge from rest and takes the delay from
-the line input to the output of the first deskew cell, so a change of the output edge with the
-code would be counted. ``benches/deskew.sp`` does the same for ``dq_deskew`` fed by one delay
-cell at code 0 and loaded with ``clk_gen`` and the clock loads above, up to ``ck_e``. Both print
-``range_ps`` (last code less code 0), ``step_max_ps`` and ``monotonic``, and print no figure at
-all when a code fails to measure. A sweep takes one ngspice transient for each code, about 6 s a
-code for the delay line.
+============  ============================================================================================
+Bench         What it does
+============  ============================================================================================
+``dqsdelay``  Drives the line from a 4-fin inverter and loads it with ``dq_deskew``. For every code one
+              transient sends a 125 ps pulse and takes the rising and the falling delay from the line
+              input to the first deskew cell (which inverts), so a change of the line's output edge with
+              the code is counted. Prints ``range_ps``, ``step_max_ps``, ``monotonic`` (both edges) and
+              ``duty_max_ps``, the largest rise and fall difference over every code. That path has an odd
+              number of cells, so about 1 ps of it is the one unpaired deskew cell.
+``deskew``    The same for ``dq_deskew`` after one coarse cell at code 0, up to ``ck_e`` of the clock
+              generator with lumped clock loads.
+``clkskew``   ``clk_gen`` behind the deskew at code 0, loaded with the cells of the slice (both slicers,
+              error slicer, SR latches, 8 flops, divider and the 6 nibble flops). Prints the skew of
+              ``ck_e`` against ``ckb_e`` at the strobe rise (``skew_even_ps``), ``ck_o`` against ``ckb_o``
+              at the fall (``skew_odd_ps``), of the same-phase pairs ``ck_o``/``ckb_e`` and
+              ``ck_e``/``ckb_o`` at both edges, and ``skew_max_ps`` over all of them and the two
+              complementary pairs at their other edge.
+``dqsstart``  Sends the read-burst strobe (3 ns static preamble, then 28 cycles at 4 GHz) from the bench
+              DRAM driver through the channel model to the pads, the receiver, the gate (opened 1.5 ns
+              into the preamble), the line at code 64, the deskew at code 32 and the clock generator on
+              the same real loads as ``clkskew``. Prints the rising edges at ``ck_e`` and ``ck_o``
+              (``edges_ck_e``, ``edges_ck_o``, 28 expected), the steady spacing from ``ck_e`` to ``ck_o``
+              over cycles 17 to 24, what the blocks after the gate add to it (``spacing_added_ps``), the
+              deviation from the steady edge line of cycles 1 to 16 (``first16_dev_*``) and of cycles 9
+              to 16 (``data_dev_ps``), the insertion delay of every stage and the power of the line,
+              deskew and clock generator (``clock_power_mw``).
+============  ============================================================================================
 
-``benches/dqsstart.sp`` sends the read-burst strobe (3 ns of static preamble, then 28 cycles at
-4 GHz) from the bench DRAM driver through the channel model to the pads, and on through the
-receiver, the gate (opened 1.5 ns into the preamble), the delay line at code 64, the deskew at
-code 32 and the clock generator. It fits a line to rising edges 17 to 24 of ``ck_e`` and of
-``ck_o`` and prints the worst distance of edges 1 to 16 from it, and the number of ``ck_e``
-edges in the run.
+The data of a read starts with strobe cycle 9, after the 8 toggling cycles. The row on
+``data_dev_ps`` holds every edge from the first data bit on within 10 ps of the steady edge
+line, at which the codes were trained. That is less than the 12 ps margin of the tap-one loop
+budget and a small part of the eye width that the timing budget of the UI (3 ps duty, 3 ps delay
+step, 2 ps deskew step, 14 ps jitter, 10 ps aperture) leaves.
+The toggling preamble cycles sample no data and are printed only.
+
+``dqsdelay`` and ``deskew`` use KLU and a 2 ps (``dqsdelay``) or 1 ps step ceiling. Against a
+1 ps ceiling the 2 ps ceiling moved every delay of the line by under 0.4 ps, the same at code 0
+and code 127 (on the two-node version of the cell). ``clkskew`` starts its transient from initial conditions (``uic``) with every
+latch and flop set, because its operating point failed in every stepping method (see the
+design notes), and measures after 1.6 ns of strobe.
 
 Results
 -------
 
-Figures printed by ``signoff sim signoff/readpath.toml BENCH --corner C`` on the schematics.
+Figures printed by ``signoff sim signoff/readpath.toml BENCH --corner C --out build/sim/strobe_BENCH_C``
+on the schematics of commit 2f8ed90.
 
-=========  ======  ============  ===============  =============
-Bench      Corner  ``range_ps``  ``step_max_ps``  ``monotonic``
-=========  ======  ============  ===============  =============
-dqsdelay   ff      158.85        1.35             1
-deskew     tt      80.43         1.41             1
-deskew     ss      90.87         1.58             1
-deskew     ff      78.83         1.35             1
-=========  ======  ============  ===============  =============
+=========  ======  ============  ===============  ============  ==================  =============
+Bench      Corner  ``range_ps``  ``step_max_ps``  Least step    ``duty_max_ps``     ``monotonic``
+=========  ======  ============  ===============  ============  ==================  =============
+dqsdelay   tt      172.27        1.46             1.26          0.72                1
+dqsdelay   ss      203.02        1.65             1.52          0.78                1
+dqsdelay   ff      164.57        1.58             0.95          0.67                1
+deskew     tt      85.65         1.39             1.30          0.46                1
+deskew     ss      100.88        1.64             1.54          1.64                1
+deskew     ff      81.96         1.33             1.23          0.03                1
+=========  ======  ============  ===============  ============  ==================  =============
 
-=========  ======  =========================  =========================  ==============
-Bench      Corner  ``first16_dev_ck_e_ps``    ``first16_dev_ck_o_ps``    ``edges_ck_e``
-=========  ======  =========================  =========================  ==============
-dqsstart   tt      16.68                      34.46                      25
-=========  ======  =========================  =========================  ==============
+Over every code the rise and fall difference of the delay line moves by at most 0.12 ps at tt,
+0.06 ps at ss and 0.20 ps at ff. What is left of ``duty_max_ps`` is the one unpaired
+deskew cell of the measured path, which the second cell of its pair cancels in the slice.
+A ``dqsdelay`` corner took 4.5 to 5 minutes beside another run (about 17 before).
 
-The delay line has no figures at typical yet, because the sweep lost codes 124 to 127 (see the
-design notes). A run of codes 120 to 127 alone at typical gave steps of 1.3 ps, and codes 0 and
-127 of a shorter list gave 258 ps and 420 ps, a range of 162 ps. The delay line and the
-``dqsstart`` bench were not run at the slow corner.
+=======  ==============  =============  ==================  ==================  =================
+Corner   ``skew_even``   ``skew_odd``   ``ck_o``/``ckb_e``  ``ck_e``/``ckb_o``  ``skew_max_ps``
+=======  ==============  =============  ==================  ==================  =================
+tt       0.88            0.01           1.08                0.22                1.08
+ss       1.16            0.38           1.35                0.35                1.35
+ff       0.63            0.16           0.91                0.23                0.91
+=======  ==============  =============  ==================  ==================  =================
 
-At typical the whole strobe path (receiver, gate, delay line at code 64, deskew at code 32 and
-clock generator with its loads) draws 1058 uA from ``vdd`` at 4 GHz (0.74 mW), and 813 uA with
-both lines at code 0. With both lines at code 0 the deviation of the first edges is 16.7 ps at
-``ck_e`` and 12.2 ps at ``ck_o``. It falls below 1 ps by the ninth edge, which follows the
-settling of the pad crossings after the static preamble.
+The clock generator before the resizing gave 3.40, 4.33 and 2.96 ps (``ck_o`` against ``ckb_e``)
+at tt, ss and ff on the same bench.
+
+==================================  =========  =========  =========
+``dqsstart``                        tt         ss         ff
+==================================  =========  =========  =========
+``edges_ck_e``, ``edges_ck_o``      28, 28     28, 28     28, 28
+``spacing_min_ps``                  126.92     137.46     122.24
+``spacing_max_ps``                  127.34     137.96     122.68
+High time at the gate output, ps    126.67     137.52     121.92
+``spacing_added_ps``                0.46       0.20       0.54
+``data_dev_ps``                     1.33       1.28       1.70
+``first16_dev_ck_e_ps``             42.39      41.34      44.77
+``first16_dev_ck_o_ps``             20.00      21.36      21.10
+Pad to ``rx_out``, ps               24.7       27.5       22.7
+Gate, ps                            19.9       27.1       15.9
+Delay line at 64, ps                367.4      476.8      304.6
+Deskew at 32, ps                    182.7      237.4      151.4
+Clock generator, ps                 16.6       22.2       13.5
+``insertion_ps`` (pad to ck_e)      611.4      791.1      508.1
+``clock_power_mw``                  0.603      0.498      0.765
+==================================  =========  =========  =========
+
+Every strobe edge of the burst reaches both clocks at every corner, and the blocks after the
+gate change the even-to-odd spacing by at most 0.6 ps. The spacing itself misses 125 ± 3 ps at
+ss (138 ps) and sits at its edge at ff (122.2 ps), because the gate output already has a high
+time of 137.5 ps at ss and 121.9 ps at ff. That is the receiver's restore threshold, which is
+being reworked in ``dqs_rx``. The first strobe pulse after the static preamble is a runt, and
+its edge is 41 to 45 ps off the steady line. From cycle 9 on, where the data starts, every edge
+is within 1.7 ps of steady state. Scratch copies of the ``dqsstart`` deck with the line at 127
+and the deskew at 63 gave 28 edges at both clocks at ss (942 ps from pad to ``ck_e``) and
+28 edges at ff (630 ps).
 
 Design notes
 ------------
@@ -176,3 +254,76 @@ The first delay-line sweep at typical lost codes 124 to 127. The window of each 
 3 % plus 25 ps longer than the delay of the code before, and once one code missed it every later
 code did too. The window is now 20 % plus 80 ps, and a code that misses it is run once more with
 twice the window.
+
+In the chain of identical two-inverter cells every loaded node fell through the n device on a
+rising strobe edge and rose through the p device on a falling one, so the rise and fall
+difference of one cell added up over the twelve cells of the line and deskew. With the line at 64
+and the deskew at 32 the high time shrank from 124 ps to 96 ps at tt (scratch deck with a clean
+4 GHz input), the dqsstart run of commit db4160d lost the strobe at ss and halved the high time
+at ff. The cell now splits its load over inner nodes of alternate direction, and the line is
+built of pairs of inverting cells with the same code. In the same scratch deck the two-node
+version of the cell kept the high time at the deskew output within 0.4 ps of the input at ss
+and ff for codes 15/15, 16/16, 31/31, 64/32 and 127/63, and ``dqsdelay`` now prints the rise and
+fall difference of every code at every corner.
+
+The split cell alone (one cell type, five loads with weights 1, 2, 4, 8 and 1, cells in the old
+bit order) still left 2.8 ps at the line output and 5.3 ps at the deskew output at ss with both
+low fields at 15, because the cell carrying bits 0 to 3 had no twin of the same load. Pairing the
+binary cells removed it.
+
+The first pulse after the static preamble is narrow (65 ps at the gate output at tt, 76 ps at
+ss), and a fully loaded node whose edge is not much shorter shrinks it further, faster the
+narrower it gets. With the load on two nodes and a unit of 5 fins a node, the line at 64 shrank
+that pulse to 41 ps at tt and the deskew at 32 swallowed it (27 of 28 edges at ``ck_e``). With
+4-fin units every edge arrived at 64/32, but at ss with both blocks at full code (127/63) the
+pulse left the line 57 ps wide, fell to 36 ps in the deskew's binary pair and vanished in its
+coarse pair. The cell now spreads its load over four nodes with 2-fin units, which halves each
+node's edge at the same delay. In a scratch run of ``dqsstart`` at ss and full code the pulse
+then left the deskew 75 ps wide, and the cost is two inverters a cell (about 85 ps more from the
+gate to ``ck_e`` at ss and full code).
+
+``dqsstart`` first loaded the clocks with the lumped capacitors of the old table. With the
+resized clock generator those gave a spacing 8.2 ps longer than the gate output's high time at
+tt, an artefact of the 4.8 fF on ``ck_o`` against its 3-fin driver. With the slice's own cells on
+the clocks the blocks after the gate add 0.5 ps.
+
+The first ``clkskew`` runs failed at the operating point in every stepping method (and once
+printed zero skews after an aborted transient, which signoff voids as an ngspice error). The
+latches and flops had no defined state. The bench now sets every latch, flop and the divider
+with ``.ic``, starts from these initial conditions, measures after 1.6 ns of strobe, and prints
+no figure when the transient did not reach its end.
+
+Operating points. In a deck of the line and deskew alone (scratch, cells of commit 2f8ed90) the
+operating point takes 2.5 s at tt, 3.6 s at ss and 0.7 s at ff with the default solver, which at
+tt and ss fails dynamic and true gmin stepping first, and 0.2 to 0.3 s with KLU, which completes
+dynamic gmin stepping. A plain chain of four inverters of this kit needs dynamic gmin stepping
+too. ngspice still reports singular matrices at the internal drain and source nodes of some
+varactors (``ncap*#di``, ``#t``), where drain and source sit at one potential, and at enable
+nodes whose on device starts at zero drain-source voltage. No netlist connection reaches those
+internal nodes, and ``.option rshunt`` did not remove them. Moving the varactors' gates to the
+enable nodes and their drains and sources to the inner nodes cut the warnings from four to one
+in an earlier deck, not to zero, so it was not kept. ``dqsdelay`` and ``deskew`` therefore use
+KLU, and a code's operating point is a small part of its 2 s.
+
+The long operating points of ``dqsstart`` come from the receiver. On the deck of commit 9e2115c
+(scratch, operating point alone) the solver failed dynamic and true gmin stepping and source
+stepping and fell back to its transient operating point after 168 s. With ``dqs_rx`` replaced by
+a source the same deck converged in 1.6 s. With the receiver it failed in every method, with or
+without the channel, and with the line and deskew replaced by plain buffers (15 s). On commit
+2f8ed90 the runs at every corner reached the operating point by source stepping, and a corner
+took about 3 minutes. A start from zero initial conditions instead produced three spurious
+edges during the preamble, so the bench keeps the operating point.
+
+Insertion delay. A probe run of the ``dqsstart`` deck of commit db4160d at tt (scratch, every
+stage saved) gave from the last rising edges of the burst: pad to ``rx_out`` 24.7 ps, gate
+20.0 ps, delay line at 64 296.5 ps (285.1 ps on the falling edge), deskew at 32 151.3 ps (141.6
+ps), clock generator 20.5 ps, 513 ps from pad to ``ck_e``. Of the line's 296 ps only about 77 ps
+are its code (64 steps of 1.2 ps), and the rest is the cells' own delay, so a sum of about 410 ps
+undercounts the blocks themselves by about 100 ps. The gate
+passed all 28 pulses, the line 26 and the deskew 25: the first pulses after the static preamble
+(65 and 100 ps high at the gate output) shrank in every cell and vanished, so the first ``ck_e``
+edge came from the fourth strobe edge, and any figure that pairs ``ck_e`` edges with pad edges by
+their order is off by whole strobe periods (250 ps each). The 658 ps figure itself was not
+reproduced; it is neither 513 ps nor 513 ps plus a whole period. With the new cells ``dqsstart``
+prints the delay of every stage and the edge count at every stage, and at tt the 517 ps from pad
+to ``ck_e`` is 24.7 + 19.9 + 304.2 + 151.4 + 17.1 ps with 28 edges everywhere.
