@@ -21,7 +21,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - A static-only preamble gives runt first strobe pulses, first crossings 10 to 35 ps off, and first data bits with no edge or with stale tap history.
      - blocker
      - The read burst has 8 toggling cycles with DQ low after the static preamble and before the static postamble.
-     - Lane: a single 16-bit burst after idle decoded with no error at tt (CI run of commit 63059cf). Bench ``dqsstart`` at tt, run by hand: the first 16 edges deviate from steady state by up to 16.7 ps at ck_e and 34.5 ps at ck_o. At ck_e the deviation is under 1 ps from the ninth edge on, before the first data bit; where the 34.5 ps at ck_o lies was not traced. Pending (``dqs_start_row``, and the lane at ss).
+     - Bench ``dqsstart`` at every corner (the DQS path from the bench driver through the channel to the clocks): every one of the 28 strobe cycles reaches ``ck_e`` and ``ck_o`` at tt and ff, the edges of the first 16 data bits lie within 1.9 ps of steady state, and the even-to-odd spacing is 125.2 to 126.0 ps (``signoff sim`` at ss and ff, commit 1da5aea). At ss the first toggling pulse is lost (27 edges), see R11. Lane: a single 16-bit burst after idle decoded with no error at tt.
    * - R3
      - Word alignment before the eye is open times out or lands a bit off, so LMS correlates at the wrong lag.
      - blocker
@@ -35,28 +35,28 @@ The plan of the read-path slice was reviewed before design work by reviewers who
    * - R5
      - With a fixed summer current the output common mode moves by 45 mV with the load resistors, pushing the DQ-side device into triode at ss.
      - major
-     - A common-mode loop on the n-channel sinks holds 0.2 V. All input pairs are slvt.
-     - Bench ``summer`` (CI run of commit 63059cf): common mode within 16.8 mV at tt and 12.1 mV at ff, but 39.8 mV at ss. Gain 1.01 at tt against 2. Pending (``summer_common_mode``, ``summer_gain``, ``summer_time_constant``).
+     - A common-mode loop on the n-channel sinks holds the output near 0.2 V. All input pairs are slvt. Idle DAC current is dumped to ``vss`` rather than onto the outputs.
+     - Bench ``summer``, loaded with slicer E and the error slicer (commit 9c91b41): common mode within 20.2, 23.2 and 24.8 mV of 0.2 V at tt, ss and ff over every tap and trim code. Gain at Vref ± 90 mV 2.14 at tt and 2.34 at ff, but 1.37 at ss, which stays pending (``summer_gain``).
    * - R6
      - A 10 mV DQS receiver offset on the slow strobe crossings makes 6 to 8 ps of duty error and shortens one tap-one loop.
      - major
-     - Offset trim in the DQS receiver, set so that the even and odd eye centres meet.
-     - Pending (``dqs_rx_trim_bench``): the receiver has its trim, but no bench runs it through the channel yet.
+     - Offset trim in the DQS receiver, set so that the even and odd eye centres meet. The receiver's restore compares its two sides with each other, so its threshold follows the first stage.
+     - Bench ``rxtrim`` (receiver, gate and first delay cell through the bench driver, channel and pads, ±10 mV of ``delvtrand`` on the input pair, bisection over the trim code, commit 46233ba): before trim −9.4/+10.5 ps at tt, −11.1/+12.5 ps at ss, −8.4/+9.7 ps at ff; after trim at most 0.44 ps. Balanced duty error 0.57, 0.75 and 0.62 ps. The lane does not print the even and odd eye centres yet (``lane_duty_centres`` in pending).
    * - R7
      - A NOR latch of kit size takes about 50 ps at ss, which puts the tap-one loop over one UI.
      - major
      - slvt latch sized for its load, buffered to the deserialiser, summer time constant at most 11 ps.
-     - Bench ``loop``: tap one at full code in each sign settles 53.3 ps after the firing edge at ss (CI run of commit 63059cf).
+     - Bench ``loop`` (commit 58a6dfe): tap one at full code, both loops and both signs, the deciding slicer driven by its own summer at 2 to 3.5 mV, on a 122 ps phase at the slicer clocks: 61.4, 74.0 and 53.2 ps at tt, ss and ff.
    * - R8
      - Gate steps of 2 ns cannot sit inside a 3 ns preamble, and a late close lets an idle strobe add a ninth edge and flip the divider.
      - major
      - 1 ns gate steps, open one step before the latest passing step, close inside the static postamble.
-     - Pending (``gate_release_bench``, ``logic``).
+     - Bench ``gaterelease`` (commit 46233ba): a read released at the end of the static postamble with ±10 mV on the receiver, the gate closed 0.25 ns into the postamble or 50 ps before the release. No edge passes the gate after it closes, nor reaches ``ck_e`` or the divider after the burst, at tt, ss and ff. The logic bench's preamble sweep is pending (``gate_release_bench``, ``logic``).
    * - R9
      - A logic bench on committed parameters goes stale after a circuit change.
      - minor
      - The logic bench makes its own parameters through the sign-off header and netlist.
-     - Pending (``logic``, ``fault_model_row``).
+     - Pending (``logic``, ``fault_circuit_model``).
    * - R10
      - The CI estimate left out the flow and the faults.
      - minor
@@ -72,3 +72,123 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - major
      - The slice changes nibbles and error bits on the falling edge of nib_clk, and the gearbox captures them on the rising edge. The flow's input delays must come from the slice's simulated corners.
      - Lane: every nibble and error bit changes 240 ps before and 259 ps after the rising edge of nib_clk at tt (CI run of commit 63059cf), against rows of at least 100 ps. Pending (``nibble_handoff_flow``) for the flow's input delays.
+   * - R11
+     - After the static preamble the first toggling strobe pulse peaks at only 37 to 38 mV at the pads and stays above 10 mV for about 56 ps. Whether the DQS receiver passes it depends on its ±10 mV offset and on the corner, so a read can pass 27 strobe cycles instead of 28, a count that is not a multiple of four.
+     - major
+     - None yet. A receiver that passes or blocks this pulse at every offset and corner, or a gate that opens after it, needs a decision in the architecture.
+     - Bench ``gaterelease`` counts 7 or 8 preamble edges at tt and ss with ±10 mV (commit 46233ba). Bench ``dqsstart`` counts 27 edges at ``ck_e`` and ``ck_o`` at ss with no offset (commit 1da5aea). Pending (``first_strobe_pulse``, ``strobe_edges_even``, ``strobe_edges_odd``).
+
+Review of the corners
+---------------------
+
+A second review ran and read the slice at commit db4160d, after the typical corner was closed, and found the faults below. Each has its own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The DQS delay line distorted the duty cycle until it swallowed the strobe. Every cell pulled its loaded node through the same device type on the same edge, so a rise and fall mismatch added up over the twelve cells of line and deskew. At ss the line output stayed high after its third edge, and at ff the high time fell from 122 ps at the gate to 63 ps at the clocks.
+     - blocker
+     - The delay cell is five inverters with four loaded nodes that switch in alternate directions, so every edge passes two nodes pulled by n devices and two pulled by p devices. The cells invert and come in pairs at the same code. Bits 5 and 6 use ``delay_cell_coarse``, one 32-unit load.
+     - Benches ``dqsdelay`` and ``deskew`` at tt, ss and ff (cells of commit 2f8ed90): rise and fall timed at every code, monotonic, duty distortion at most 0.78 ps in the line and 1.64 ps in the deskew. Bench ``dqsstart``: the blocks after the gate change the even-to-odd spacing by at most 0.45 ps (commit 1da5aea).
+   * - C2
+     - The DQS receiver was off 50 % duty with no input offset (134.5 ps high of 250 at ss, 120.7 ps at ff), because its restore inverter's threshold was a fin ratio set against the mirror level at typical.
+     - major
+     - Symmetric receiver: equal diodes, cross-copied currents and a restore latch that compares the two sides with each other.
+     - Bench ``rxtrim``, row ``dqs_rx_duty_balanced``: 0.57, 0.75 and 0.62 ps at tt, ss and ff (commit 46233ba). Bench ``dqsstart``: even-to-odd spacing 125.5 to 126.0 ps at ss and 125.2 to 125.6 ps at ff (commit 1da5aea).
+   * - C3
+     - The summer had no gain (1.01 at tt, 0.66 at ss) and a time constant of 16.7 ps at ss, because about 13 fF sat on each output: taps two to four used the tap-one DAC with its 10-fin switches, and each output had a 64-fin fixed sink.
+     - major
+     - Idle DAC bits dump to ``vss``, taps two to four use ``tap_dac_small``, no degeneration, 4.5 kohm loads, lvt switches where a node floats at code zero, and the common-mode loop drives every sink.
+     - Bench ``summer`` (commit 9c91b41): gain 2.14, 1.37 and 2.34 at tt, ss and ff, time constant 9.5, 10.6 and 8.6 ps. The gain at ss stays pending with three attempts in the front-end notes (``summer_gain``).
+   * - C4
+     - Operating points took 30 to 60 s and went through gmin stepping with singular-matrix warnings at the varactor nodes of the delay cells.
+     - minor
+     - The line and deskew benches run with KLU (operating point 0.2 to 0.3 s). The long operating point of ``dqsstart`` was traced to ``dqs_rx``. Warnings at the varactors' model-internal nodes remain, because no netlist connection reaches those nodes.
+     - Runs recorded in the strobe notes. The warnings themselves are not removed.
+   * - C5
+     - The lane took 19 minutes at tt, 16 of them the long read, so three corners would fill CI alone.
+     - major
+     - The lane decks run with KLU, the delay-table runs that do not carry the pulse are shorter, and the decoded bits and eyes were compared with the default solver's.
+     - Lane at tt: 5 minutes 43 seconds on a shared machine, 0 errors in 128 bits on the old strobe path (``signoff sim``, commit fe0d5fb). The figures at every corner are those of the whole run named in the README.
+   * - C6
+     - R2 had no row, and the 658 ps from pad to ``ck_e`` was not traced.
+     - major
+     - Rows on ``dqsstart`` at every corner: edges at ``ck_e`` and ``ck_o``, even-to-odd spacing 122 to 128 ps, spacing added after the gate within ±3 ps, first data edges within 3 ps of steady state, and the power of the clock path at tt.
+     - Bench ``dqsstart`` (commit 1da5aea). The insertion delay of the old path, traced stage by stage at tt, was 513 ps, most of it the cells' own delay, and the old line swallowed the first three pulses, so an edge pairing by order was off by whole periods. The 658 ps itself could not be reproduced.
+   * - C7
+     - The lane's DAC weights were measured in compression, with tap one, tap two and the trim at full code on one output, which made every tap code about 1.5 times too large.
+     - major
+     - Each DAC is stepped at full code from one sign of the output to the other while the others sit at code zero. The tap cursors are read from a pulse run at the chosen strobe code, ahead of the slicers' kickback, and the trim is centred between a single one and a single zero.
+     - Tests ``test_dac_weights_*``, ``test_dac_deck_idles_the_other_dacs``, ``test_pulse_cursors_*`` and ``test_eye_centre_*``. Lane at tt: tap one 4.4 mV a code at the old summer's output against 2.8 mV before (commit ba296d1).
+   * - C8
+     - Block decks loaded their blocks more lightly than the slice: 2 fF on the flop, 4 fF capacitors for the slicers on the summer, one flop on the latch.
+     - major
+     - Every block deck hangs the slice's own cells on each output: the tap DAC switches, flops and wire on the flop and latch, slicer E and the error slicer on the summer.
+     - Benches ``flop``, ``latch``, ``slicer``, ``summer`` and ``tap1`` at tt, ss and ff (commits 8da3415 and 9c91b41): at ss clock to q 26.6 ps, latch 18.9 ps, 2 mV decision 32.4 ps.
+   * - C9
+     - Taps two to four switched break-before-make, because the flop made ``qb`` from ``q``.
+     - major
+     - ``q`` and ``qb`` are each one inverter from complementary slave nodes written on the same edge.
+     - Bench ``tapflop``, row ``tap_flop_settle`` (at most 125 ps): 36.8 ps at ss with the old summer (commit 8da3415) and 31.0 ps at ss with the new summer and the lighter tap DAC (commit 9c9800e), once its levels were read ahead of the slicer's kickback (commit 631bffa, the same run read again). The old flop took 40.7 ps at ss (``plots/tap_glitch.png``).
+   * - C10
+     - The loop bench fired slicer O from an ideal ±100 mV source at 50 % duty and measured the odd-to-even loop alone.
+     - major
+     - Both loops and both signs through real summers at 2 to 3.5 mV on a 122 ps phase.
+     - Bench ``loop``: 74.0 ps at ss (commit 58a6dfe), 20.7 ps more than the old bench.
+   * - C11
+     - The eye was read on the rise of ``ck_e`` and ``ck_o``, while the slicers fire on the fall of ``ckb_e`` and ``ckb_o``, and no bench reported the clock generator's skew.
+     - major
+     - The lane reads the eye and the strobe phase at the slicers' own firing edges. The clock generator is sized for its real loads.
+     - Test ``test_sampled_swings_at_the_slicers_firing_edges``. Bench ``clkskew`` on the slice's own loads, row ``clock_skew``: 1.08, 1.35 and 0.91 ps at tt, ss and ff (cells of commit 2f8ed90); the old clock generator gave 3.40, 4.33 and 2.96 ps.
+
+Review of the strobe path change
+--------------------------------
+
+The new delay cell and clock generator change the strobe path's architecture, so the changed plan was reviewed before the circuits were built, by a reviewer who had no part in it and got only the specification and the plan. The reviewer ran single-cell decks of its own on the kit. The findings and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Resizing only the output inverters of the clock generator leaves the stage in front of ``ckb_e`` (56 gate fins against 18 to 20) driving three times the load: the reviewer's deck gave 3.7 ps of skew at tt and up to 6.0 ps at ss.
+     - major
+     - The branch inverters are resized with the outputs.
+     - Bench ``clkskew``, all four pairs on both edges: at most 1.35 ps at ss.
+   * - S2
+     - One end-to-end spacing row (125 ± 3 ps) mixes the receiver and gate with the blocks after them, so it can fail while every block meets its budget, or hide a line over its 3 ps.
+     - major
+     - Separate rows: ``strobe_duty_added`` for the blocks after the gate, ``clock_skew`` for the clock generator, and the end-to-end spacing.
+     - Bench ``dqsstart`` and ``clkskew`` rows.
+   * - S3
+     - Power averaged over the whole ``dqsstart`` run, 3 ns of it static, reads about half the toggling power.
+     - major
+     - The supply is averaged over whole steady strobe periods.
+     - Bench ``dqsstart``, row ``strobe_power``: 0.60 mW at tt against 0.70 mW.
+   * - S4
+     - At ss and full code the line delay exceeds one strobe period, so a next-crossing measurement pairs the wrong edges.
+     - minor
+     - ``dqsdelay`` and ``deskew`` time rise and fall of every code from isolated edges.
+     - Benches ``dqsdelay`` and ``deskew`` at ss.
+   * - S5
+     - A 10 ps start-up criterion is three times the 3 ps duty budget.
+     - minor
+     - The first data edges are held to 3 ps (``strobe_first_data_edges``).
+     - Bench ``dqsstart``: at most 1.85 ps.
+   * - S6
+     - The plan quoted about 150 ps of range at ff, while the reviewer computed about 140 ps.
+     - minor
+     - Figures quoted from the corner runs.
+     - Bench ``dqsdelay``: 164.6 ps at ff.
