@@ -17,6 +17,7 @@ DESKEW_CODE = 32
 AGGRESSOR_SEED = 0x35
 STANDIN = "--standin" in sys.argv[1:]
 STEP = 3e-12
+FAST_STEP = 2.5e-12
 FALLBACK_STEP = 2e-12
 DATA_BITS = 128
 SINGLE_FROM = 24
@@ -24,6 +25,17 @@ SINGLE_FROM = 24
 
 def report(message):
     print(f"lane: {message}", flush=True)
+
+
+def first_step(cscale):
+    """Step ceiling for a corner's capacitor scale.
+
+    The channel's LC sections last 5 ps at cscale 1 and less with less capacitance, and a 3 ps
+    ceiling stalled the solver on them at the fast corner.
+    """
+    if not cscale > 0:
+        raise ValueError(f"cscale must be positive, got {cscale}")
+    return STEP if cscale >= 1 else FAST_STEP
 
 
 def environment():
@@ -309,8 +321,11 @@ def main():
     codes = {"dsk": DESKEW_CODE}
     report(f"{1 + len(TIMING_CODES)} block runs side by side: DAC weights, and strobe delay "
            "at codes " + ", ".join(str(code) for code in TIMING_CODES))
+    if not os.environ.get("SIGNOFF_CSCALE"):
+        raise SystemExit("lane: SIGNOFF_CSCALE not set; run this bench through signoff")
+    step = first_step(float(os.environ["SIGNOFF_CSCALE"]))
     texts, step = run_with_retry(lambda step: [(dac_deck(header, netlist, vdd), folder / "dac", "dac")]
-                                 + timing_jobs(folder, header, netlist, codes, step))
+                                 + timing_jobs(folder, header, netlist, codes, step), step)
 
     weights = dac_weights(texts[0])
     report("summer output per LSB: tap one {tap1:.3e} V, taps two to four {tap:.3e} V, trim {trim:.3e} V".format(**weights))

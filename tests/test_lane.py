@@ -213,3 +213,15 @@ def test_handoff_margins_of_known_edges():
     setup, hold = lane.handoff_margins(columns, VDD, 0.6e-9, 2.2e-9)
     assert setup == pytest.approx(200e-12, abs=0.5e-12)
     assert hold == pytest.approx(300e-12, abs=0.5e-12)
+
+
+# Step ceiling by corner
+
+def test_first_step_is_finer_with_less_capacitance():
+    assert lane.first_step(1.0) == pytest.approx(3e-12)
+    assert lane.first_step(1.15) == pytest.approx(3e-12)
+    assert lane.first_step(0.85) == pytest.approx(2.5e-12)
+    with pytest.raises(ValueError):
+        lane.first_step(float("nan"))
+    with pytest.raises(ValueError):
+        lane.first_step(0.0)

@@ -28,3 +28,5 @@ The lane decks now run with ``.options klu``. At the typical corner the whole la
 The DAC weights were first measured as steps from a base state in which tap one, tap two and the trim all sat at full code on the same output, 0.13 to 0.32 V differential, where the summer clips. At the slow corner that read tap one as 63 mV at full scale against the 94 mV of the loop bench, so every tap code came out about 1.5 times too large. Each DAC is now stepped at full code from one sign of its output to the other while the other two sit at code zero, so the output swings either side of zero.
 
 The eye after the equaliser was first read at the rise of ``ck_e`` and ``ck_o``, but the slicers fire on the fall of ``ckb_e`` and ``ckb_o``, which come from the other branch of the clock generator. The eye, and the strobe phase that sets the delay code, are now read at the slicers' own firing edges.
+
+With the rebuilt strobe path the fast corner's block runs stalled again at the 3 ps ceiling (``timestep too small`` at a node of the DQ channel 2.9 ns in), and the rerun of every run at 2 ps brought the fast corner's lane bench to 10 minutes. The channel's LC sections last 5 ps at ``cscale`` 1 and less at the fast corner's 0.85, so the lane now starts at a 2.5 ps ceiling wherever ``cscale`` is below 1. The stalled deck ran to its end at 2.5 ps.

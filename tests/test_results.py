@@ -1,0 +1,48 @@
+# Results table tests
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+
+import results  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROWS = [{"name": "eye_dfe", "min": 60, "unit": "mV",
+         "about": "eye height after the equaliser, differential at the summer output at the sampling instant; transistors"},
+        {"name": "prbs7_errors", "max": 0, "unit": "bits",
+         "about": "PRBS7 bit errors at 8 Gb/s, whole transistor lane, every corner"},
+        {"name": "energy", "max": 0.8, "unit": "pJ/bit", "about": "not in the table"}]
+
+
+def test_table_puts_each_figure_under_its_corner():
+    text = results.table(ROWS, results.read_values(CASES / "results_values.csv"),
+                         results.read_status(CASES / "results_table.md"))
+    lines = text.splitlines()
+    assert lines[2] == "| eye_dfe | ≥ 60 mV |  | 71.25 |  | met on the schematic |"
+    assert lines[3] == "| prbs7_errors | ≤ 0 bits | 0 | 2 |  | missed on the schematic |"
+    assert lines[4] == "| energy | ≤ 0.8 pJ/bit | 0.3015 |  |  | not run |"
+
+
+def test_locked_rows_come_before_own_rows():
+    names = [row["name"] for row in results.rows_of(results.ROOT / "signoff/readpath.toml")]
+    assert names.index("prbs7_errors_tt") < names.index("nibble_setup")
+
+
+def test_garbled_inputs_fail(tmp_path):
+    bad = tmp_path / "values.csv"
+    bad.write_text("name,value\nx,1\n")
+    with pytest.raises(ValueError):
+        results.read_values(bad)
+    empty = tmp_path / "empty.csv"
+    empty.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(ValueError):
+        results.read_values(empty)
+    table = tmp_path / "table.md"
+    table.write_text("| Row | Limit |\n|---|---|\n| a | b |\n")
+    with pytest.raises(ValueError):
+        results.read_status(table)
+    with pytest.raises(FileNotFoundError):
+        results.read_values(tmp_path / "missing.csv")
