@@ -1,0 +1,180 @@
+# Offset bench procedure tests on a behavioural slice
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import offset  # noqa: E402
+from readpath import trim  # noqa: E402
+
+VDD, VDDQ, RATIO = 0.7, 0.5, 40 / 48
+SETTLE = 100e-12
+CLOCK_TO_DECISION = 25e-12
+
+
+class FakeSlice:
+    """Thresholds referred to DQ, with a trim weight per sign and an error slicer on summer E.
+
+    A decision taken less than SETTLE after a change of its inputs comes out inverted, so a
+    procedure that counts a spoiled decision finds the wrong steps.
+    """
+
+    def __init__(self, vref=0.114, weight=(1.5e-3, 1.5e-3), error_weight=4e-3, gain=1.4, offsets=None):
+        self.vref, self.weight, self.error_weight, self.gain = vref, weight, error_weight, gain
+        self.offsets = dict(offsets or {})
+        self.nets = {}
+        self.up, self.down = 1.0, 0.0
+        self.time = 0.0
+        self.changed = {"e": -1.0, "o": -1.0}
+        self.latch = {"e": 0, "o": 0, "x": 0}
+        self.evaluations = 0
+        self.spoiled = 0
+
+    def code(self, field):
+        bits = [self.nets.get(net, 0.0) > VDD / 2 for net in offset.code_bits(field)]
+        magnitude = sum(1 << bit for bit, on in enumerate(bits[1:]) if on)
+        return -magnitude if bits[0] else magnitude
+
+    @property
+    def dq(self):
+        if self.down > 0.5:
+            return 0.0
+        return VDDQ * self.up * RATIO / (self.up * RATIO + 1)
+
+    def shift(self, code):
+        return (self.weight[0] if code > 0 else self.weight[1]) * code
+
+    def threshold(self, reading):
+        chain = "o" if reading == "o" else "e"
+        field = "trim_o" if reading == "o" else "trim_e"
+        level = self.vref + self.offsets.get(f"xsum_{chain}.nin_dq", 0.0)
+        level += self.offsets.get(f"xsl_{chain}.nin_p", 0.0) / self.gain - self.shift(self.code(field))
+        if reading == "x":
+            level += (self.error_weight * self.code("err") + self.offsets.get("xerr.nin_p", 0.0)) / self.gain
+        return level
+
+    def apply(self, command):
+        match = re.fullmatch(r"alter (\S+) dc = (\S+)", command)
+        if match:
+            source, value = match.group(1), float(match.group(2))
+            if source == "vup":
+                self.up = value
+                self.changed = {"e": self.time, "o": self.time}
+            elif source == "vdn":
+                self.down = value
+                self.changed = {"e": self.time, "o": self.time}
+            else:
+                net = source[len("vset_"):]
+                self.nets[net] = value
+                self.changed["o" if net.startswith("trim_o") else "e"] = self.time
+            return
+        match = re.fullmatch(r"alter @n\.(\S+)\[delvtrand\] = (\S+)", command)
+        if not match:
+            raise ValueError(f"unexpected command {command!r}")
+        self.offsets[match.group(1)] = float(match.group(2))
+        self.changed["o" if "_o." in match.group(1) else "e"] = self.time
+
+    def run_to(self, stop, changes):
+        for command in changes:
+            self.apply(command)
+        for side, delay in (("e", 0.0), ("o", offset.PERIOD / 2)):
+            first = int(np.ceil((self.time - offset.FIRST_RISE - delay - CLOCK_TO_DECISION) / offset.PERIOD))
+            for period in range(max(first, 0), 10_000):
+                instant = offset.FIRST_RISE + period * offset.PERIOD + delay + CLOCK_TO_DECISION
+                if instant > stop:
+                    break
+                if instant <= self.time:
+                    continue
+                late = instant - self.changed[side] < SETTLE
+                self.evaluations += 1
+                self.spoiled += late
+                for reading in ("e", "x") if side == "e" else ("o",):
+                    decided = int(self.dq > self.threshold(reading))
+                    self.latch[reading] = 1 - decided if late else decided
+        self.time = stop
+        values = {"now": stop, "dq_level": self.dq,
+                  "sum_e": self.gain * (self.dq - self.threshold("e")),
+                  "sum_o": self.gain * (self.dq - self.threshold("o"))}
+        for reading, names in offset.LATCH_NAMES.items():
+            values[names[0]] = VDD * self.latch[reading]
+            values[names[1]] = VDD * (1 - self.latch[reading])
+        return values
+
+
+def expected_steps(fake, reading, field, high, low, stepped):
+    """Both steps of a linear sweep on the fake, taken one level at a time."""
+    steps = []
+    for level in (high, low) if stepped else (low, high):
+        for code in range(-127, 128):
+            saved = fake.nets.copy()
+            fake.nets.update(dict(zip(offset.code_bits(field), offset.code_levels(code, VDD))))
+            decided = int(level > fake.threshold(reading))
+            fake.nets = saved
+            if decided == stepped:
+                steps.append(code)
+                break
+    return tuple(steps)
+
+
+def procedure_on(fake):
+    return offset.Procedure(fake, VDD, VDDQ)
+
+
+def test_trim_finds_the_steps_of_a_linear_sweep_and_cancels_the_offsets():
+    offsets = {"xsum_e.nin_dq": 10e-3, "xsl_e.nin_p": -10e-3, "xsum_o.nin_dq": -10e-3, "xsl_o.nin_p": 10e-3,
+               "xerr.nin_p": 10e-3}
+    fake = FakeSlice(vref=0.121, offsets=offsets)
+    result = offset.trim_case(procedure_on(fake))
+    high, low = result["high"], result["low"]
+    assert high == pytest.approx(VDDQ * RATIO / (RATIO + 1)) and low == 0.0
+    for reading, field in (("e", "trim_e"), ("o", "trim_o")):
+        assert result["steps"][reading] == expected_steps(fake, reading, field, high, low, 1)
+        # Within one trim LSB and the search's half step
+        assert abs(result["residuals"][reading]) < 1.5 + 0.26
+    fake.nets.update(dict(zip(offset.code_bits("trim_e"), offset.code_levels(result["codes"]["e"], VDD))))
+    assert result["steps"]["x"] == expected_steps(fake, "x", "err", high, low, 0)
+    assert abs(result["residuals"]["x"]) < 4e-3 / 1.4 * 1e3 + 0.26
+    assert fake.spoiled > 0
+
+
+def test_trim_reports_the_residual_of_an_unequal_trim_weight():
+    fake = FakeSlice(weight=(1.6e-3, 1.2e-3))
+    result = offset.trim_case(procedure_on(fake))
+    high, low = result["high"], result["low"]
+    code = result["codes"]["e"]
+    expected = (fake.vref - fake.shift(code) - (high + low) / 2) * 1e3
+    assert result["residuals"]["e"] == pytest.approx(expected, abs=0.26)
+    assert abs(expected) > 5
+
+
+def test_predicted_steps_give_the_same_trim():
+    offsets = {"xsum_e.nin_dq": -7e-3, "xsl_o.nin_p": 4e-3, "xerr.nin_p": -3e-3}
+    first = offset.trim_case(procedure_on(FakeSlice(offsets=offsets)))
+    predicted = {reading: 150 for reading in ("e", "o")} | {"x": 50}
+    second = offset.trim_case(procedure_on(FakeSlice(offsets=offsets)), predicted, first["flips"])
+    assert second["steps"] == first["steps"]
+    assert second["codes"] == first["codes"]
+    for reading in ("e", "o", "x"):
+        assert second["residuals"][reading] == pytest.approx(first["residuals"][reading], abs=0.51)
+
+
+def test_offset_check_measures_the_expected_shifts():
+    procedure = procedure_on(FakeSlice())
+    result = offset.trim_case(procedure)
+    gain, shifts = offset.offset_check(procedure, result)
+    assert gain == pytest.approx(1.4, rel=1e-3)
+    assert shifts["summer"][0] == pytest.approx(10e-3, abs=0.5e-3)
+    assert shifts["slicer"][0] == pytest.approx(10e-3 / 1.4, abs=0.5e-3)
+    assert shifts["slicer"][1] == pytest.approx(10e-3 / 1.4, rel=1e-3)
+
+
+def test_code_levels_and_range():
+    assert offset.code_levels(-5, VDD) == [VDD, VDD, 0.0, VDD, 0.0, 0.0, 0.0, 0.0]
+    assert offset.code_levels(127, VDD) == [0.0] + [VDD] * 7
+    with pytest.raises(ValueError):
+        offset.code_levels(128, VDD)
