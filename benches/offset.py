@@ -12,8 +12,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -56,7 +54,6 @@ def environment():
 # Circuit under trim
 
 CODE_FIELDS = ["trim_e", "trim_o", "err"]
-LATCHES = {"e": "lat_e", "o": "lat_o", "x": "lat_x"}
 SAVED = ["v(lat_e_q)", "v(lat_e_qb)", "v(lat_o_q)", "v(lat_o_qb)", "v(lat_x_q)", "v(lat_x_qb)", "v(dq)",
          "v(sum_e_p)", "v(sum_e_n)", "v(sum_o_p)", "v(sum_o_n)"]
 
