@@ -422,6 +422,24 @@ def offset_check(procedure, result):
     return gain, shifts
 
 
+def summer_levels(procedure):
+    """Differential output of summer E at both long-run levels with its trim at code zero.
+
+    It is read at the odd stop, while the even slicer is in reset, on the second period of each level.
+    """
+    procedure.queue_code("trim_e", 0)
+    outputs = {}
+    for level in ("high", "low"):
+        procedure.queue_dq(level)
+        readings = []
+        while len(readings) < 2:
+            side, values, valid = procedure.advance()
+            if side == "o" and valid:
+                readings.append(values["sum_e"])
+        outputs[level] = readings[-1]
+    return outputs
+
+
 # Cases
 
 def run_case(folder, name, text, vdd, vddq, offsets, predicted=None, centres=None, check=False):
@@ -436,6 +454,7 @@ def run_case(folder, name, text, vdd, vddq, offsets, predicted=None, centres=Non
             result = trim_case(procedure, predicted, centres)
             if check:
                 result["check"] = offset_check(procedure, result)
+                result["summer_levels"] = summer_levels(procedure)
             result["periods"] = procedure.period
             result["seconds"] = time.time() - started
             session.close()
@@ -506,6 +525,8 @@ def main():
     print(f"summer_gain = {gain:.3f}")
     print(f"check_summer_shift_mv = {shifts['summer'][0] * 1e3:.3f}")
     print(f"check_slicer_shift_mv = {shifts['slicer'][0] * 1e3:.3f}")
+    print(f"summer_high_mv = {nominal['summer_levels']['high'] * 1e3:.2f}")
+    print(f"summer_low_mv = {nominal['summer_levels']['low'] * 1e3:.2f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
     report(f"done in {time.time() - started:.0f} s")
 

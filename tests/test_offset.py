@@ -178,3 +178,13 @@ def test_code_levels_and_range():
     assert offset.code_levels(127, VDD) == [0.0] + [VDD] * 7
     with pytest.raises(ValueError):
         offset.code_levels(128, VDD)
+
+
+def test_summer_levels_at_code_zero():
+    fake = FakeSlice(vref=0.120)
+    procedure = procedure_on(fake)
+    offset.trim_case(procedure)
+    outputs = offset.summer_levels(procedure)
+    high = VDDQ * RATIO / (RATIO + 1)
+    assert outputs["high"] == pytest.approx(1.4 * (high - 0.120))
+    assert outputs["low"] == pytest.approx(1.4 * (0.0 - 0.120))
