@@ -19,9 +19,10 @@ from readpath import trim  # noqa: E402
 
 PERIOD = 250e-12
 FIRST_RISE = 100e-12
-# Each side's decision is read, and its own inputs changed, 95 ps after its clock edge at the bench
-# source, which leaves 180 ps to settle before that side evaluates again.
-READ_AFTER = 95e-12
+# Each side's decision is read, and its own inputs changed, 140 ps after its clock edge at the bench
+# source. At the slow corner the slicer clock follows that edge by 33 ps and a small input needs
+# about 55 ps more to reach the latch output, and the side still has about 140 ps to settle.
+READ_AFTER = 140e-12
 STEP = 3e-12
 FALLBACK_STEP = 2e-12
 WORKERS = 2
@@ -245,10 +246,10 @@ LATCH_NAMES = {"e": ("e_q", "e_qb"), "o": ("o_q", "o_qb"), "x": ("x_q", "x_qb")}
 class Procedure:
     """The sequencer's trim of one mismatch case, run on a session.
 
-    The stops alternate between the even side, 95 ps after the even clock edge, and the odd side,
-    95 ps after the odd edge. The even slicer and the error slicer are read at the even stop and the
-    odd slicer at the odd stop, and a side's codes change at its own stop, 180 ps before it decides
-    again. A change of DQ or of a mismatch reaches both sides, so it spoils the other side's next
+    The stops alternate between the even side, READ_AFTER after the even clock edge of the bench
+    source, and the odd side, READ_AFTER after the odd edge. The even slicer and the error slicer
+    are read at the even stop and the odd slicer at the odd stop, and a side's codes change at its
+    own stop, about 140 ps before it decides again. A change of DQ or of a mismatch reaches both sides, so it spoils the other side's next
     decision, which is then not counted.
     """
 
