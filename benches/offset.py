@@ -30,6 +30,8 @@ WORKERS = 2
 # around the nominal level in 5 steps, both to 0.5 mV.
 NOMINAL_WINDOW = (32e-3, 7)
 CASE_WINDOW = (8e-3, 5)
+# A step is confirmed with each code held for two decisions, 500 ps
+HOLD = 2
 CHECK_TOLERANCE = {"summer": 0.2, "slicer": 0.3}
 PROBE_LIMIT = 160
 UNRESOLVED_LIMIT = 8
@@ -330,10 +332,15 @@ class Procedure:
             mine = [reading for reading in tasks if READING_SIDE[reading] == side]
             for reading in mine:
                 field, search = tasks[reading]
-                decided = self.decision(values, reading) if pending[reading] is not None and valid else None
+                if pending[reading] is None or not valid:
+                    continue
+                code, wait = pending[reading]
+                decided = self.decision(values, reading) if wait == 1 else None
                 if decided is not None:
-                    search.record(pending[reading], decided)
+                    search.record(code, decided)
                     pending[reading] = None
+                elif wait > 1:
+                    pending[reading] = (code, wait - 1)
             if not moved:
                 self.queue_dq(level)
                 moved = True
@@ -341,7 +348,7 @@ class Procedure:
                 field, search = tasks[reading]
                 if pending[reading] is None and not search.done:
                     pending[reading] = search.probe()
-                    self.queue_code(field, pending[reading])
+                    self.queue_code(field, pending[reading][0])
         return {reading: search.step for reading, (_, search) in tasks.items()}
 
     def find_flip(self, reading, search):
@@ -369,8 +376,8 @@ def trim_case(procedure, predicted=None, centres=None):
     """Offset trim of both slicers and the error slicer, then each one's decision level."""
     def searcher(reading, order, stepped):
         if order == 0 or predicted is None:
-            return trim.StepSearch(stepped=stepped)
-        return trim.GallopSearch(first[reading] + predicted[reading], stepped=stepped)
+            return trim.HeldStep(trim.StepSearch(stepped=stepped), HOLD)
+        return trim.HeldStep(trim.GallopSearch(first[reading] + predicted[reading], stepped=stepped), HOLD)
 
     # Data slicers: ones rise with the trim code, the high level steps first
     first = procedure.search_codes({"e": ("trim_e", searcher("e", 0, 1)), "o": ("trim_o", searcher("o", 0, 1))},
@@ -392,7 +399,8 @@ def trim_case(procedure, predicted=None, centres=None):
     # Decision levels, each searched around the midpoint of the two levels
     high, low = procedure.levels["high"], procedure.levels["low"]
     flips, summer = {}, []
-    for reading in ("e", "x", "o"):
+    # Slicer E first, then O, then the error slicer, whose code changed last and settles meanwhile
+    for reading in ("e", "o", "x"):
         if centres is None:
             search = trim.LevelSearch((high + low) / 2, *NOMINAL_WINDOW)
         else:

@@ -24,8 +24,10 @@ class FakeSlice:
     procedure that counts a spoiled decision finds the wrong steps.
     """
 
-    def __init__(self, vref=0.114, weight=(1.5e-3, 1.5e-3), error_weight=4e-3, gain=1.4, offsets=None):
+    def __init__(self, vref=0.114, weight=(1.5e-3, 1.5e-3), error_weight=4e-3, gain=1.4, offsets=None, tail=0.0):
         self.vref, self.weight, self.error_weight, self.gain = vref, weight, error_weight, gain
+        self.tail = tail
+        self.moves = {}
         self.offsets = dict(offsets or {})
         self.nets = {}
         self.up, self.down = 1.0, 0.0
@@ -49,11 +51,19 @@ class FakeSlice:
     def shift(self, code):
         return (self.weight[0] if code > 0 else self.weight[1]) * code
 
-    def threshold(self, reading):
+    def settled_shift(self, field, instant):
+        """Trim shift at an instant: 95 % of a change at once, the rest with the time constant tail."""
+        if field not in self.moves or self.tail == 0:
+            return self.shift(self.code(field))
+        start, changed, target = self.moves[field]
+        return target + (start - target) * np.exp(-(instant - changed) / self.tail)
+
+    def threshold(self, reading, instant=None):
         chain = "o" if reading == "o" else "e"
         field = "trim_o" if reading == "o" else "trim_e"
         level = self.vref + self.offsets.get(f"xsum_{chain}.nin_dq", 0.0)
-        level += self.offsets.get(f"xsl_{chain}.nin_p", 0.0) / self.gain - self.shift(self.code(field))
+        shift = self.shift(self.code(field)) if instant is None else self.settled_shift(field, instant)
+        level += self.offsets.get(f"xsl_{chain}.nin_p", 0.0) / self.gain - shift
         if reading == "x":
             level += (self.error_weight * self.code("err") + self.offsets.get("xerr.nin_p", 0.0)) / self.gain
         return level
@@ -70,7 +80,11 @@ class FakeSlice:
                 self.changed = {"e": self.time, "o": self.time}
             else:
                 net = source[len("vset_"):]
+                field = net.rsplit("_", 2)[0] if "_mag_" in net else net[:-len("_sign")]
+                present = self.settled_shift(field, self.time)
                 self.nets[net] = value
+                target = self.shift(self.code(field))
+                self.moves[field] = (target + 0.05 * (present - target), self.time, target)
                 self.changed["o" if net.startswith("trim_o") else "e"] = self.time
             return
         match = re.fullmatch(r"alter @n\.(\S+)\[delvtrand\] = (\S+)", command)
@@ -94,7 +108,7 @@ class FakeSlice:
                 self.evaluations += 1
                 self.spoiled += late
                 for reading in ("e", "x") if side == "e" else ("o",):
-                    decided = int(self.dq > self.threshold(reading))
+                    decided = int(self.dq > self.threshold(reading, instant))
                     self.latch[reading] = 1 - decided if late else decided
         self.time = stop
         values = {"now": stop, "dq_level": self.dq,
@@ -188,3 +202,12 @@ def test_summer_levels_at_code_zero():
     high = VDDQ * RATIO / (RATIO + 1)
     assert outputs["high"] == pytest.approx(1.4 * (high - 0.120))
     assert outputs["low"] == pytest.approx(1.4 * (0.0 - 0.120))
+
+
+def test_held_steps_survive_a_slow_trim_dac():
+    offsets = {"xsum_e.nin_dq": 6e-3, "xsl_o.nin_p": -8e-3}
+    fake = FakeSlice(offsets=offsets, tail=450e-12)
+    result = offset.trim_case(procedure_on(fake))
+    settled = FakeSlice(offsets=offsets)
+    for reading, field in (("e", "trim_e"), ("o", "trim_o")):
+        assert result["steps"][reading] == expected_steps(settled, reading, field, result["high"], result["low"], 1)

@@ -109,6 +109,33 @@ def test_search_refuses_bad_records():
         trim.StepSearch().step
 
 
+def held_run(search, decide):
+    held = trim.HeldStep(search, hold=2)
+    while not held.done:
+        code, wait = held.probe()
+        held.record(code, decide(code, wait))
+    return held
+
+
+@pytest.mark.parametrize("error", [-3, -1, 0, 2, 4])
+def test_held_step_corrects_unsettled_decisions(error):
+    def decide(code, wait):
+        return int(code >= (17 + error if wait == 1 else 17))
+
+    assert held_run(trim.StepSearch(), decide).step == 17
+    assert held_run(trim.GallopSearch(10), decide).step == 17
+
+
+def test_held_step_fails_without_a_step_and_after_too_many_moves():
+    with pytest.raises(RuntimeError):
+        held_run(trim.StepSearch(), lambda code, wait: 0)
+    drifting = trim.HeldStep(trim.StepSearch(), hold=2, limit=3)
+    with pytest.raises(RuntimeError):
+        while not drifting.done:
+            code, _ = drifting.probe()
+            drifting.record(code, int(code >= 40) if not drifting.search.done else 1)
+
+
 # Decision level
 
 def level_run(flip, centre, half_width=8e-3, steps=5, inverted=False, moves=4):
