@@ -30,8 +30,10 @@ WORKERS = 2
 # around the nominal level in 5 steps, both to 0.5 mV.
 NOMINAL_WINDOW = (32e-3, 7)
 CASE_WINDOW = (8e-3, 5)
-# A step is confirmed with each code held for two decisions, 500 ps
+# A step is confirmed with each code held for two decisions (500 ps), or six (1.5 ns) when the code
+# change moves the sign or a magnitude bit from bit 4 up
 HOLD = 2
+LONG_HOLD = 6
 CHECK_TOLERANCE = {"summer": 0.2, "slicer": 0.3}
 PROBE_LIMIT = 160
 UNRESOLVED_LIMIT = 8
@@ -264,6 +266,7 @@ class Procedure:
         self.levels = {}
         self.dq = "high"
         self.unresolved = 0
+        self.applied = {field: 0 for field in CODE_FIELDS}
 
     def advance(self):
         """Run to the next stop with the queued changes; return its side, values and whether its decision counts."""
@@ -301,9 +304,12 @@ class Procedure:
         self.dq = level
 
     def queue_code(self, field, code):
+        """Queue a code change; return the code it replaces."""
         self.touch("o" if field == "trim_o" else "e")
+        old, self.applied[field] = self.applied[field], int(code)
         self.queued += [alter_command(f"vset_{net}", level)
                         for net, level in zip(code_bits(field), code_levels(code, self.vdd))]
+        return old
 
     def queue_mismatch(self, device, value):
         self.touch("o" if device.endswith("_o") or "_o." in device else "e")
@@ -347,8 +353,12 @@ class Procedure:
             for reading in mine:
                 field, search = tasks[reading]
                 if pending[reading] is None and not search.done:
-                    pending[reading] = search.probe()
-                    self.queue_code(field, pending[reading][0])
+                    code, wait = search.probe()
+                    old = self.queue_code(field, code)
+                    # A held code that moves a high bit or the sign settles longest.
+                    if wait > 1 and trim.large_change(old, code):
+                        wait = LONG_HOLD
+                    pending[reading] = (code, wait)
         return {reading: search.step for reading, (_, search) in tasks.items()}
 
     def find_flip(self, reading, search):

@@ -191,6 +191,14 @@ class HeldStep:
         return self.result
 
 
+def large_change(old, new, bit=4):
+    """True when a code change flips the sign or any magnitude bit from `bit` up."""
+    old, new = int(old), int(new)
+    if (old < 0) != (new < 0) and old != 0 and new != 0:
+        return True
+    return ((abs(old) ^ abs(new)) >> bit) != 0
+
+
 class LevelSearch:
     """DQ level at which a trimmed slicer's decision flips, by bisection.
 

@@ -259,3 +259,12 @@ def test_sample_cases_are_seeded_and_near_their_sigma():
     assert values.shape == (8, 10)
     assert 2.5e-3 < values.std() < 7.5e-3
     assert trim.sample_cases(seeds=[99])[0][1] != first[0][1]
+
+
+def test_large_change_marks_high_bits_and_sign():
+    assert trim.large_change(-63, -64)
+    assert trim.large_change(15, 16)
+    assert trim.large_change(3, -3)
+    assert not trim.large_change(-65, -64)
+    assert not trim.large_change(0, -5)
+    assert not trim.large_change(17, 18)
