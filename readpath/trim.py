@@ -123,7 +123,7 @@ class HeldStep:
     stepped. With a monotonic decision that is the step of the linear sweep.
     """
 
-    def __init__(self, search, hold, limit=16):
+    def __init__(self, search, hold, limit=2 * CODE_LIMIT + 1):
         if hold < 1:
             raise ValueError("a held decision needs at least one evaluation")
         self.search, self.hold, self.limit = search, hold, limit

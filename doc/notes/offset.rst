@@ -140,8 +140,8 @@ Writing every deck net's wire load from a list of instance ports once put a capa
 
 The first stops were 95 ps after each source edge. At the slow corner a 2 mV decision reaches the latch output about 85 ps after the source edge, and a smaller input takes longer, so a stop at 95 ps could have read the previous decision from a latch that had not yet flipped. The stops are now at 140 ps.
 
-The first version counted the first evaluation after every code change. At the slow corner the high-level step of slicer E landed on code -64 in 12 of 17 cases, whatever the offsets. The bisection's second probe jumps from code 0 to -64. In a transient of the testbench's circuit at the slow corner with the trim stepped from 0 to -64 at the high level, summer E's output was still 5 mV from its settled value of -5.4 mV 200 ps after the step, 2 mV after 500 ps and 0.1 mV after 2 ns. The node that lags is ``selected`` of the trim DAC, which the steered current charges slowly. A decision close to the step therefore came out on the wrong side. The steps are now confirmed with held codes.
+The first version counted the first evaluation after every code change. At the slow corner the high-level step of slicer E landed on code -64 in 12 of 17 cases, whatever the offsets. The bisection's second probe jumps from code 0 to -64. In a transient of the testbench's circuit at the slow corner with the trim stepped from 0 to -64 at the high level, summer E's output was still 5 mV from its settled value of -5.4 mV 200 ps after the step, 2 mV after 500 ps and 0.1 mV after 2 ns. The node that lags is ``selected`` of the trim DAC, which the steered current charges slowly. A decision close to the step therefore came out on the wrong side. The steps are now confirmed with held codes. At the typical corner the quick search had put the nominal case's steps at -96 and 72, with 17.75 mV left on slicer E, and the confirmed steps are -83 and 75, with 7.25 mV left.
 
-With every held code at two evaluations, slicer O's high-level step still landed on -64 in every case of the slow corner with the slicer offset at 0 or -10 mV, while slicer E's moved between -59 and -60. A change between -63 and -64 moves every magnitude bit, so a code change that moves the sign or a bit from bit 4 up is now held for six evaluations. Slicer O's step stayed at -64 with the longer hold (see the open items).
+With every held code at two evaluations, slicer O's high-level step still landed on -64 in 5 of the 7 cases run at the slow corner, while slicer E's moved between -59 and -60 in the same cases. A change between -63 and -64 moves every magnitude bit, so a code change that moves the sign or a bit from bit 4 up is now held for six evaluations. Slicer O's step stayed at -64 with the longer hold (see the open items).
 
 With a 5 ps ceiling on the time step the solver stalled within the first 1.2 ns at the typical corner. A 3 ps ceiling runs, and the nominal case gave the same steps and trims at 3 ps and at 2 ps.
