@@ -87,7 +87,7 @@ Figure                         Meaning
 Results
 -------
 
-The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out build/sim/offset_CORNER`` at commit 25d6ceb, on the schematics with estimated wire loads.
+The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out build/sim/offset_CORNER`` on the schematics with estimated wire loads, at commit d1ef46c for tt and ff and 25d6ceb for ss. The two commits differ only in the longest walk that a step confirmation may take (16 codes at 25d6ceb), and no walk at the slow corner reached that limit, so the slow corner's run holds for d1ef46c as well.
 
 ==============================  ========  ========  ========  =======
 Figure                          tt        ss        ff        Limit
@@ -124,7 +124,7 @@ Quick bisection, first evaluation after each change     29ba8a0, ss             
                                                                                      trim DAC's settling
 Steps confirmed with every code held for 500 ps         e3646fa, ss, stopped after   12.0 to 18.0 mV, nominal 12.25 and
                                                         7 of 17 cases                16.25 mV
-Steps confirmed, 1.5 ns holds after large changes       25d6ceb, tt, ss and ff       see the results above
+Steps confirmed, 1.5 ns holds after large changes       25d6ceb and d1ef46c          see the results above
 ======================================================  ===========================  ====================================
 
 None of these changes the circuit, which this testbench does not own. The summer is being reworked for its gain and time constant, and the fix of this row belongs there: a summer whose output at DQ = Vref +-113 mV is symmetric to within about 4 mV referred to DQ, at every corner. A second way, not tried here, is a trim pattern whose sampled levels lie symmetric about the midpoint and closer to it.
@@ -143,5 +143,7 @@ The first stops were 95 ps after each source edge. At the slow corner a 2 mV dec
 The first version counted the first evaluation after every code change. At the slow corner the high-level step of slicer E landed on code -64 in 12 of 17 cases, whatever the offsets. The bisection's second probe jumps from code 0 to -64. In a transient of the testbench's circuit at the slow corner with the trim stepped from 0 to -64 at the high level, summer E's output was still 5 mV from its settled value of -5.4 mV 200 ps after the step, 2 mV after 500 ps and 0.1 mV after 2 ns. The node that lags is ``selected`` of the trim DAC, which the steered current charges slowly. A decision close to the step therefore came out on the wrong side. The steps are now confirmed with held codes. At the typical corner the quick search had put the nominal case's steps at -96 and 72, with 17.75 mV left on slicer E, and the confirmed steps are -83 and 75, with 7.25 mV left.
 
 With every held code at two evaluations, slicer O's high-level step still landed on -64 in 5 of the 7 cases run at the slow corner, while slicer E's moved between -59 and -60 in the same cases. A change between -63 and -64 moves every magnitude bit, so a code change that moves the sign or a bit from bit 4 up is now held for six evaluations. Slicer O's step stayed at -64 with the longer hold (see the open items).
+
+At the typical corner the case with -10 mV on the summers and -10 mV on the slicers then stopped the run. The quick bisection probed -112 and -120 about 125 ps after jumps of 16 and 8 codes near full scale, when summer E's output at -112 read -7.8 mV against -38.9 mV once settled, and the confirmation walked more than its limit of 16 codes. A walk may now cross the whole range.
 
 With a 5 ps ceiling on the time step the solver stalled within the first 1.2 ns at the typical corner. A 3 ps ceiling runs, and the nominal case gave the same steps and trims at 3 ps and at 2 ps.
