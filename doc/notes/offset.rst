@@ -113,7 +113,7 @@ Every residual of a data slicer is positive: the trimmed slicers flip between 6 
 Open items
 ----------
 
-The specification's limit of 4 mV on ``residual_mv`` is not met. The trim itself works as intended: the delvtrand check moves the decision level by the expected amount, and the trim codes follow the offsets. What is left comes from summer E's transfer at the two long-run levels. With the trim at code zero its output at the slow corner is +104.9 mV at the high level and -78.4 mV at the low level, so the two step codes are centred on an output 13 mV above the output that DQ at the midpoint gives. Referred to DQ by the gain of about 1 there, that is close to the 14 and 16 mV that the nominal case leaves. The midway rule cancels an offset only where the summer is symmetric about Vref over the whole swing of the levels, and the present summer compresses the low level (DQ device with its gate near ground) more than the high level. The error slicer sits on the same summer output and inherits the same error, to which its coarse threshold step near code zero is added.
+The specification's limit of 4 mV on ``residual_mv`` is not met. The trim itself works as intended: the delvtrand check moves the decision level by the expected amount, and the trim codes follow the offsets. What is left comes from summer E's transfer at the two long-run levels. With the trim at code zero its output at the slow corner is +104.9 mV at the high level and -78.4 mV at the low level, so the trim puts the slicer's threshold at an output of +13 mV. A summer that is linear over the swing would give -6 mV there, the output at the midpoint of the levels (which lies 6 mV below Vref at this corner). The difference of 19 mV, referred to DQ by the gain of about 1 near the midpoint, is of the same order as the 14 and 16 mV that the nominal case leaves. The midway rule cancels an offset only where the summer is symmetric about Vref over the whole swing of the levels, and the present summer compresses the low level (DQ device with its gate near ground) more than the high level. The error slicer sits on the same summer output and inherits the same error, to which its coarse threshold step near code zero is added.
 
 The row stays unmet with these attempts on record:
 
@@ -146,4 +146,4 @@ With every held code at two evaluations, slicer O's high-level step still landed
 
 At the typical corner the case with -10 mV on the summers and -10 mV on the slicers then stopped the run. The quick bisection probed -112 and -120 about 125 ps after jumps of 16 and 8 codes near full scale, when summer E's output at -112 read -7.8 mV against -38.9 mV once settled, and the confirmation walked more than its limit of 16 codes. A walk may now cross the whole range.
 
-With a 5 ps ceiling on the time step the solver stalled within the first 1.2 ns at the typical corner. A 3 ps ceiling runs, and the nominal case gave the same steps and trims at 3 ps and at 2 ps.
+With a 5 ps ceiling on the time step the solver stalled within the first 1.2 ns at the typical corner. A 3 ps ceiling runs. In runs of an early version of the nominal case outside sign-off, the 3 ps and 2 ps ceilings gave the same steps and trims of the data slicers.
