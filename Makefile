@@ -35,7 +35,7 @@ channel: venv
 	$(PYTHON) channel/gen_channel.py
 
 crossed: venv
-	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed/run
 
 signoff: venv
 	signoff run $(CONFIG)

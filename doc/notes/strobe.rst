@@ -29,28 +29,10 @@ clk_gen            in ck_e ckb_e ck_o ckb_o vdd vss                            `
 ``delay_cell`` and ``delay_cell_coarse`` are listed cells. ``dqs_delay`` and ``dq_deskew``
 contain nothing but their instances and wire loads, and a deck pulls them in with ``.include``.
 
-Receiver
---------
+Receiver and gate
+-----------------
 
-A p-slvt pair (12 fins a side) with a 24-fin ``pmos_lvt`` tail on ``vbp`` (120 uA) drives an
-n-slvt current mirror. The mirror output sits near 0.25 V when the inputs balance, and a restore
-inverter with a weak p side (1 p fin against 3 n-slvt fins) switches at that level, so a
-balanced input gives a 50 % duty cycle at ``out``. A second inverter drives the gate. ``out`` is
-high while ``inp`` is above ``inn``. At typical the receiver draws 121 uA from ``vdd`` and
-adds 23 ps from the input crossing to ``out``.
-
-The trim adds a current of up to 31 units into one side of the mirror. A unit is one
-``pmos_lvt`` fin on ``vbp`` stacked with a second one, about 2.5 uA. With ``sign`` low the
-current goes into the output side and ``out`` stays high longer (like a positive offset of
-``inp``). With ``sign`` high it goes into the diode side.
-
-Preamble gate
--------------
-
-``gate_en`` is captured by a static latch that is open while ``clk_in`` is low and holds while it
-is high. The latch output and a copy of ``clk_in`` two inverters later go into a NAND and an
-inverter. The latch closes at once when ``clk_in`` rises, while the AND sees the rising edge two
-stages later, so a change of ``gate_en`` near the rising edge can never cut a pulse short.
+The DQS receiver and the preamble gate are described, with their trim and release benches, in the receiver notes (``doc/notes/receiver.rst``).
 
 Delay cell, delay line and deskew
 ---------------------------------
