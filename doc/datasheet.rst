@@ -63,88 +63,14 @@ Codes are static CMOS levels. A weight code is sign and magnitude. For a tap, si
 Performance
 -----------
 
-The figures are from the CI run of commit 63059cf on 2026-12-20, the whole sign-off run that ``.ci/run`` makes, at the corner named. Slow and fast corner figures of the whole lane are not available yet (see ``signoff/pending``).
+The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+RUN_LINE
 
-   * - Parameter
-     - Typical
-     - Worst corner
-     - Limit
-   * - Data rate
-     - 8 Gb/s
-     -
-     -
-   * - PRBS7 bit errors, whole lane through the channel
-     - 0 in 128
-     - not run
-     - 0
-   * - Eye after the equaliser, differential at the summer output
-     - 121.4 mV
-     - not run
-     - 60 mV at ss
-   * - Energy of the DQ bit and the strobe path
-     - 0.266 pJ/bit
-     -
-     - 0.8 pJ/bit
-   * - First-tap range referred to DQ
-     - 
-     - ±103.2 mV (ss)
-     - ±90 mV
-   * - Tap-one loop, firing edge to 10 % settling
-     - 
-     - 53.3 ps (ss)
-     - 125 ps
-   * - DQS delay line range
-     - 
-     - 158.9 ps (ff)
-     - 125 ps
-   * - DQ deskew step and range
-     - 
-     - 1.58 ps (ss), 78.8 ps (ff)
-     - 4 ps, 40 ps
-   * - Nibble and error bits, setup and hold to ``nib_clk``
-     - 240 ps, 259 ps
-     - not run
-     - 100 ps each
+.. results begin
 
-Budgets of the blocks, from their own benches in the same run:
+.. results end
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 27 27
-
-   * - Block figure
-     - Worst corner
-     - Budget
-   * - StrongARM decision of 2 mV
-     - 28.3 ps (ss)
-     - 35 ps
-   * - SR latch delay with its load
-     - 24.0 ps (ss)
-     - 30 ps
-   * - Flop clock to q and qb
-     - 35.1 ps (ss)
-     - 45 ps
-   * - Error slicer threshold range, differential
-     - +273.6, −285.4 mV (ff)
-     - ±240 mV
-   * - Summer output common mode from 0.2 V
-     - 39.8 mV (ss), 16.8 mV at tt
-     - 30 mV, missed
-   * - Summer gain at Vref ± 90 mV
-     - 0.66 (ss), 1.01 at tt
-     - 2, missed
-   * - Summer time constant
-     - 16.7 ps (ss)
-     - 11 ps, missed
-   * - Summer tail current
-     - 290 µA (ff)
-     - 300 µA
-   * - Bias current with the 20 µA reference
-     - 61.5 µA (ff)
-     - 60 µA, missed
+The lane's codes come from its own block runs at each corner (see the README), not yet from the training logic. A PRBS7 read of 128 bits on transistors shows that the lane decodes at that corner, and says nothing of a low error rate.
 
 .. image:: ../plots/lane_eyes_tt.png

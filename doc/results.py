@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
-BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+MARKDOWN_MARKERS = ("<!-- results begin -->", "<!-- results end -->")
+RST_MARKERS = (".. results begin", ".. results end")
 
 
 def rows_of(config):
@@ -60,30 +61,48 @@ def read_status(path):
     return status
 
 
-def table(rows, values, status):
-    lines = ["| Row | Limit | tt | ss | ff | Status |", "|---|---|---|---|---|---|"]
+def cells_of(rows, values, status):
+    """Name, limit, the figure at each corner and the status of every row."""
     for row in rows:
         figures = values.get(row["name"], {})
-        cells = [f"{figures[corner]:.4g}" if corner in figures else "" for corner in CORNERS]
-        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {status.get(row.get('about', ''), 'not run')} |")
+        yield ([row["name"], limit_text(row)] + [f"{figures[corner]:.4g}" if corner in figures else "" for corner in CORNERS]
+               + [status.get(row.get("about", ""), "not run")])
+
+
+def table(rows, values, status):
+    lines = ["| Row | Limit | tt | ss | ff | Status |", "|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(cells) + " |" for cells in cells_of(rows, values, status)]
     return "\n".join(lines)
 
 
+def rst_table(rows, values, status):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [["Row", "Limit", "tt", "ss", "ff", "Status"]] + list(cells_of(rows, values, status)):
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    return "\n".join(lines)
+
+
+def replace_between(path, markers, text):
+    begin, end = markers
+    page = Path(path).read_text()
+    if page.count(begin) != 1 or page.count(end) != 1:
+        raise SystemExit(f"results: {path} needs one {begin} and one {end}")
+    head, rest = page.split(begin)
+    _, tail = rest.split(end)
+    Path(path).write_text(f"{head}{begin}\n\n{text}\n\n{end}{tail}")
+    print(f"results: wrote the table into {path}", flush=True)
+
+
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: results.py RUN_SPEC_FOLDER README")
-    folder, readme = Path(sys.argv[1]), Path(sys.argv[2])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: results.py RUN_SPEC_FOLDER README DATASHEET")
+    folder = Path(sys.argv[1])
     print(f"results: reading {folder}", flush=True)
-    text = table(rows_of(ROOT / "signoff/readpath.toml"), read_values(folder / "values.csv"),
-                 read_status(folder / "table.md"))
-    page = readme.read_text()
-    if page.count(BEGIN) != 1 or page.count(END) != 1:
-        raise SystemExit(f"results: {readme} needs one {BEGIN} and one {END}")
-    head, rest = page.split(BEGIN)
-    _, tail = rest.split(END)
-    readme.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
-    print(f"results: wrote the table into {readme}", flush=True)
+    rows = rows_of(ROOT / "signoff/readpath.toml")
+    values, status = read_values(folder / "values.csv"), read_status(folder / "table.md")
+    replace_between(sys.argv[2], MARKDOWN_MARKERS, table(rows, values, status))
+    replace_between(sys.argv[3], RST_MARKERS, rst_table(rows, values, status))
 
 
 if __name__ == "__main__":

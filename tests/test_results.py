@@ -46,3 +46,20 @@ def test_garbled_inputs_fail(tmp_path):
         results.read_status(table)
     with pytest.raises(FileNotFoundError):
         results.read_values(tmp_path / "missing.csv")
+
+
+def test_rst_table_leaves_empty_cells_empty():
+    text = results.rst_table(ROWS[:1], results.read_values(CASES / "results_values.csv"),
+                             results.read_status(CASES / "results_table.md"))
+    assert text.splitlines()[-6:] == ["   * - eye_dfe", "     - ≥ 60 mV", "     -", "     - 71.25", "     -",
+                                      "     - met on the schematic"]
+
+
+def test_markers_must_stand_once(tmp_path):
+    page = tmp_path / "page.md"
+    page.write_text("head\n<!-- results begin -->\nold\n<!-- results end -->\ntail\n")
+    results.replace_between(page, results.MARKDOWN_MARKERS, "new")
+    assert page.read_text() == "head\n<!-- results begin -->\n\nnew\n\n<!-- results end -->\ntail\n"
+    page.write_text("no markers\n")
+    with pytest.raises(SystemExit):
+        results.replace_between(page, results.MARKDOWN_MARKERS, "new")
