@@ -75,10 +75,10 @@ It then runs a read of 128 PRBS7 bits through the whole transistor lane: the sta
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file, and `rx_slice.sp` on top |
-| `benches/` | Block decks, the lane bench, the bench DRAM driver, and behavioural stand-ins (`benches/standin/`, used by no row) |
+| `benches/` | Block decks, the lane and offset benches, the crossed corners (`crossed.toml`), the bench DRAM driver, and behavioural stand-ins (`benches/standin/`, used by no row) |
 | `channel/` | The channel generator and its generated netlist |
-| `readpath/` | Measurement code: PRBS comparison, eye height, energy, waveforms, S-parameters |
-| `tests/` | Tests of the measurement code and the channel |
+| `readpath/` | Measurement code: PRBS comparison, eye height, energy, waveforms, S-parameters, trim search |
+| `tests/` | Tests of the measurement code and the channel, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits, and `pending` |
-| `doc/` | Design review, channel, datasheet and design notes |
-| `plots/` | Channel loss and lane eyes |
+| `doc/` | Design review, channel, datasheet, design notes, and `results.py`, which writes the results tables |
+| `plots/` | Channel loss, lane eyes and the tap step from a flop |
