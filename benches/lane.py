@@ -88,7 +88,9 @@ def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP
     lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + slice.slice_lines(codes)
     # A 3 ps ceiling: at 4 ps and above the channel's 5 ps LC sections stall the solver (timestep too
     # small), and at the fast corner even 3 ps can, so a stalled run is repeated at 2 ps.
-    lines += [".options klu", f".tran {step:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    # A 1 Tohm shunt on every node lets source stepping find the operating point under KLU where the
+    # varactors' internal nodes would leave the matrix singular.
+    lines += [".options klu rshunt=1e12", f".tran {step:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.txt " + " ".join(probes), f"echo {slice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

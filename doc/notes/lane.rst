@@ -34,3 +34,5 @@ With the rebuilt strobe path the fast corner's block runs stalled again at the 3
 On the rebuilt summer (4.5 kohm loads) the lane at the typical corner made 2 and then 3 errors in 128 bits, with tap codes of the wrong sign on taps two and four. The cursors had been read at the phase of the chosen strobe code, but from the strobe delay run at code 0, whose slicers fire at other instants. Each odd decision switches the even summer's tap-one DAC, which injects a glitch of about 30 mV into its output even at code zero, and at the chosen phase the cursor samples of that run landed on those glitches. Reading 3 ps ahead of the firing edges, which keeps clear of a slicer's own kickback, did not help, because the glitches came from the other slicer. The pulse is now run again at the chosen delay code, where the glitches fall where they will fall in the lane, and the cursors came out at 33, 10, 7 and 3 mV.
 
 With those codes the lane still made one error, although its eye after the equaliser was 138 mV: the ones reached down to +2.5 mV and the zeros up to -135 mV, so the eye was centred 66 mV below the slicers' threshold. The trim had been set midway between the two long-run levels (-216 and +294 mV), but the summer compresses its low side, and a single one after zeros reached only +48 mV while a single zero after ones fell to -84 mV. The pulse pattern now carries a single zero after its run of ones, and the trim is centred between the single one and the single zero. The same lane then decoded every bit with an eye of 158.6 mV (``signoff sim``, commit fe0d5fb).
+
+In the first whole run after the strobe path was rebuilt, the typical corner's strobe delay run at code 127 stopped with "Transient op failed, timestep too small" at both ceilings: gmin stepping and source stepping both failed under KLU, while a plain ``op`` of the same deck converged. With ``.options rshunt=1e12`` (1 Tohm from every node to ground, 0.7 pA at most) source stepping completed on the same deck, so the lane decks now carry it.
