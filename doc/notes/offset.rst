@@ -89,31 +89,31 @@ Results
 
 The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out build/sim/offset_CORNER`` on the schematics with estimated wire loads, at commit d1ef46c for tt and ff and 25d6ceb for ss. The two commits differ only in the longest walk that a step confirmation may take (16 codes at 25d6ceb), and no walk at the slow corner reached that limit, so the slow corner's run holds for d1ef46c as well.
 
-==============================  ========  ========  ========  =======
+==============================  ========  ========  ========  ========
 Figure                          tt        ss        ff        Limit
-==============================  ========  ========  ========  =======
-``residual_mv``                 TT_RES    20.5      FF_RES    4
-``residual_even_mv``            TT_EVEN   14.25     FF_EVEN
-``residual_odd_mv``             TT_ODD    20.5      FF_ODD
-``residual_error_slicer_mv``    TT_ERR    32.0      FF_ERR
-``cases``                       TT_CASES  17        FF_CASES
-``trim_code_min``               TT_TMIN   -15       FF_TMIN
-``trim_code_max``               TT_TMAX   15        FF_TMAX
-``summer_gain``                 TT_GAIN   1.036     FF_GAIN
-``check_summer_shift_mv``       TT_CSUM   9.75      FF_CSUM   10
-``check_slicer_shift_mv``       TT_CSL    9.90      FF_CSL
-``summer_high_mv``              TT_SH     104.9     FF_SH
-``summer_low_mv``               TT_SL     -78.4     FF_SL
-``cpu_s``                       TT_CPU    2592      FF_CPU
-wall time, two sessions         TT_WALL   1487 s    FF_WALL
-==============================  ========  ========  ========  =======
+==============================  ========  ========  ========  ========
+``residual_mv``                 10.5      20.5      FF_RES    4
+``residual_even_mv``            10.5      14.25     FF_EVEN
+``residual_odd_mv``             10.0      20.5      FF_ODD
+``residual_error_slicer_mv``    26.0      32.0      FF_ERR
+``cases``                       17        17        FF_CASES
+``trim_code_min``               -17       -15       FF_TMIN
+``trim_code_max``               14        15        FF_TMAX
+``summer_gain``                 1.377     1.036     FF_GAIN
+``check_summer_shift_mv``       9.75      9.75      FF_CSUM   10 +-2
+``check_slicer_shift_mv``       7.01      9.90      FF_CSL
+``summer_high_mv``              154.6     104.9     FF_SH
+``summer_low_mv``               -113.2    -78.4     FF_SL
+``cpu_s``                       2138      2592      FF_CPU
+wall time, two sessions         1218 s    1487 s    FF_WALL
+==============================  ========  ========  ========  ========
 
-Every residual of a data slicer is positive: the trimmed slicers flip between 6 and 21 mV above the midpoint of the levels at the slow corner. The nominal case alone leaves 14.25 mV on slicer E and 16.25 mV on slicer O there. The per-case lines of each run are in its ``command.log``.
+Every residual of a data slicer is positive: the trimmed slicers flip between 2 and 10.5 mV above the midpoint of the levels at the typical corner and between 6 and 21 mV at the slow corner. The nominal case alone leaves 7.25 mV on slicer E and 6.25 mV on slicer O at the typical corner, and 14.25 mV and 16.25 mV at the slow corner. The per-case lines of each run are in its ``command.log``.
 
 Open items
 ----------
 
-The specification's limit of 4 mV on ``residual_mv`` is not met. The trim itself works as intended: the delvtrand check moves the decision level by the expected amount, and the trim codes follow the offsets. What is left comes from summer E's transfer at the two long-run levels. With the trim at code zero its output at the slow corner is +104.9 mV at the high level and -78.4 mV at the low level, so the trim puts the slicer's threshold at an output of +13 mV. A summer that is linear over the swing would give -6 mV there, the output at the midpoint of the levels (which lies 6 mV below Vref at this corner). The difference of 19 mV, referred to DQ by the gain of about 1 near the midpoint, is of the same order as the 14 and 16 mV that the nominal case leaves. The midway rule cancels an offset only where the summer is symmetric about Vref over the whole swing of the levels, and the present summer compresses the low level (DQ device with its gate near ground) more than the high level. The error slicer sits on the same summer output and inherits the same error, to which its coarse threshold step near code zero is added.
+The specification's limit of 4 mV on ``residual_mv`` is not met. The trim itself works as intended: the delvtrand check moves the decision level by the expected amount, and the trim codes follow the offsets. What is left comes from summer E's transfer at the two long-run levels. With the trim at code zero its output at the slow corner is +104.9 mV at the high level and -78.4 mV at the low level, so the trim puts the slicer's threshold near an output of +13 mV. A summer that is linear over the swing would put it at -6 mV, the output at the midpoint of the levels (which lies 6 mV below Vref at this corner). At the typical corner the outputs are +154.6 and -113.2 mV. Referred to DQ by the gain near the midpoint, these differences (19 mV at the slow corner, 15 mV at the typical corner) overstate what the nominal case leaves (15 and 7 mV), because the trim's weight at the summer output also differs between the two levels, but they show the cause. The midway rule cancels an offset only where the summer is symmetric about Vref over the whole swing of the levels, and the present summer compresses the low level (DQ device with its gate near ground) more than the high level. The error slicer sits on the same summer output and inherits the same error, to which its coarse threshold step near code zero is added.
 
 The row stays unmet with these attempts on record:
 
@@ -131,7 +131,7 @@ None of these changes the circuit, which this testbench does not own. The summer
 
 At the slow corner slicer O's high-level step stays at -64 in 11 of 17 cases, over offsets that move slicer E's step from -54 to -63 in the same cases. Operating points of the testbench's circuit at the slow corner give summer E 1.4 to 1.7 mV a code, evenly, from -62 to -66, so this is not explained yet.
 
-One corner takes about 25 minutes on two sessions (43 CPU minutes at the slow corner), well beyond the few CPU minutes aimed at. About 800 BSIM-CMG devices cost about 2.3 s of CPU a clock period at the 3 ps ceiling, and a case needs 80 to 110 periods, most of them for the held confirmations.
+One corner takes 20 to 25 minutes on two sessions (36 CPU minutes at the typical corner and 43 at the slow corner), well beyond the few CPU minutes aimed at. About 800 BSIM-CMG devices cost about 2.3 s of CPU a clock period at the 3 ps ceiling, and a case needs 80 to 110 periods, most of them for the held confirmations.
 
 Design failures
 ---------------
