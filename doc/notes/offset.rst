@@ -87,20 +87,20 @@ Figure                         Meaning
 Results
 -------
 
-The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out build/sim/offset_CORNER`` on the schematics with estimated wire loads, at commit d1ef46c for tt and ff and 25d6ceb for ss. The two commits differ only in the longest walk that a step confirmation may take (16 codes at 25d6ceb), and no walk at the slow corner reached that limit, so the slow corner's run holds for d1ef46c as well.
+The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out build/sim/offset_CORNER`` on the schematics with estimated wire loads, at commit d1ef46c for tt and 25d6ceb for ss. The fast corner has no figures yet (see the open items). The two commits differ only in the longest walk that a step confirmation may take (16 codes at 25d6ceb), and no walk at the slow corner reached that limit, so the slow corner's run holds for d1ef46c as well.
 
 ==============================  ========  ========  ========  ========
 Figure                          tt        ss        ff        Limit
 ==============================  ========  ========  ========  ========
-``residual_mv``                 10.5      20.5      FF_RES    4
+``residual_mv``                 10.5      20.5      -         4
 ``residual_even_mv``            10.5      14.25     FF_EVEN
 ``residual_odd_mv``             10.0      20.5      FF_ODD
 ``residual_error_slicer_mv``    26.0      32.0      FF_ERR
-``cases``                       17        17        FF_CASES
+``cases``                       17        17        -       
 ``trim_code_min``               -17       -15       FF_TMIN
 ``trim_code_max``               14        15        FF_TMAX
 ``summer_gain``                 1.377     1.036     FF_GAIN
-``check_summer_shift_mv``       9.75      9.75      FF_CSUM   10 +-2
+``check_summer_shift_mv``       9.75      9.75      -         10 +-2
 ``check_slicer_shift_mv``       7.01      9.90      FF_CSL
 ``summer_high_mv``              154.6     104.9     FF_SH
 ``summer_low_mv``               -113.2    -78.4     FF_SL
@@ -130,6 +130,8 @@ Steps confirmed, 1.5 ns holds after large changes       25d6ceb and d1ef46c     
 None of these changes the circuit, which this testbench does not own. The summer is being reworked for its gain and time constant, and the fix of this row belongs there: a summer whose output at DQ = Vref +-113 mV is symmetric to within about 4 mV referred to DQ, at every corner. A second way, not tried here, is a trim pattern whose sampled levels lie symmetric about the midpoint and closer to it.
 
 At the slow corner slicer O's high-level step stays at -64 in 11 of 17 cases, over offsets that move slicer E's step from -54 to -63 in the same cases. Operating points of the testbench's circuit at the slow corner give summer E 1.4 to 1.7 mV a code, evenly, from -62 to -66, so this is not explained yet.
+
+The fast corner did not run to its end. At commit d1ef46c its nominal case stopped after 160 clock periods, the limit of a case then. The quick searches had ended 13 codes off for the data slicers and more than 27 codes off for the error slicer, whose threshold currents settle slowly too, and the confirmation walked one code at a time, two to six periods a code. The limit is now 400 periods (commit b9a7c8c), but a walk that long makes a corner far too slow. The confirmation should widen its bracket in doubling strides from the quick result and then bisect with held codes, as ``GallopSearch`` does, which takes a number of held probes that grows with the logarithm of the distance. That change is not made yet.
 
 One corner takes 20 to 25 minutes on two sessions (36 CPU minutes at the typical corner and 43 at the slow corner), well beyond the few CPU minutes aimed at. About 800 BSIM-CMG devices cost about 2.3 s of CPU a clock period at the 3 ps ceiling, and a case needs 80 to 110 periods, most of them for the held confirmations.
 
