@@ -93,19 +93,19 @@ The figures below were printed by ``signoff sim signoff/readpath.toml offset --c
 Figure                          tt        ss        ff        Limit
 ==============================  ========  ========  ========  ========
 ``residual_mv``                 10.5      20.5      -         4
-``residual_even_mv``            10.5      14.25     FF_EVEN
-``residual_odd_mv``             10.0      20.5      FF_ODD
-``residual_error_slicer_mv``    26.0      32.0      FF_ERR
+``residual_even_mv``            10.5      14.25     -
+``residual_odd_mv``             10.0      20.5      -
+``residual_error_slicer_mv``    26.0      32.0      -
 ``cases``                       17        17        -       
-``trim_code_min``               -17       -15       FF_TMIN
-``trim_code_max``               14        15        FF_TMAX
-``summer_gain``                 1.377     1.036     FF_GAIN
+``trim_code_min``               -17       -15       -
+``trim_code_max``               14        15        -
+``summer_gain``                 1.377     1.036     -
 ``check_summer_shift_mv``       9.75      9.75      -         10 +-2
-``check_slicer_shift_mv``       7.01      9.90      FF_CSL
-``summer_high_mv``              154.6     104.9     FF_SH
-``summer_low_mv``               -113.2    -78.4     FF_SL
-``cpu_s``                       2138      2592      FF_CPU
-wall time, two sessions         1218 s    1487 s    FF_WALL
+``check_slicer_shift_mv``       7.01      9.90      -
+``summer_high_mv``              154.6     104.9     -
+``summer_low_mv``               -113.2    -78.4     -
+``cpu_s``                       2138      2592      -
+wall time, two sessions         1218 s    1487 s    -
 ==============================  ========  ========  ========  ========
 
 Every residual of a data slicer is positive: the trimmed slicers flip between 2 and 10.5 mV above the midpoint of the levels at the typical corner and between 6 and 21 mV at the slow corner. The nominal case alone leaves 7.25 mV on slicer E and 6.25 mV on slicer O at the typical corner, and 14.25 mV and 16.25 mV at the slow corner. The per-case lines of each run are in its ``command.log``.
