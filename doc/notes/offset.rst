@@ -96,7 +96,7 @@ Figure                          tt        ss        ff        Limit
 ``residual_even_mv``            10.5      14.25     -
 ``residual_odd_mv``             10.0      20.5      -
 ``residual_error_slicer_mv``    26.0      32.0      -
-``cases``                       17        17        -       
+``cases``                       17        17        -
 ``trim_code_min``               -17       -15       -
 ``trim_code_max``               14        15        -
 ``summer_gain``                 1.377     1.036     -
