@@ -114,67 +114,41 @@ class GallopSearch(StepSearch):
 
 
 class HeldStep:
-    """A quick step search, then a check of the step with each code held for several decisions.
+    """A quick step search, then the same step searched again with every code held for several decisions.
 
     The trim DAC settles slowly after a large change of code (about 5 % of the change is left one
     clock period later at the slow corner), so the decisions of the quick search may be wrong close
-    to the step. The check holds the codes on either side of the found step until they have settled
-    and walks the step one code at a time until the code below it is unstepped and the code itself
-    stepped. With a monotonic decision that is the step of the linear sweep.
+    to the step, and near full scale far from it. The held search starts at the quick result and
+    widens its bracket in doubling strides before it bisects, so it takes a few held probes when the
+    quick result is close and grows with the logarithm of the distance otherwise. With a monotonic
+    decision it ends on the step of the linear sweep.
     """
 
-    def __init__(self, search, hold, limit=2 * CODE_LIMIT + 1):
+    def __init__(self, search, hold, limit=4 * 8):
         if hold < 1:
             raise ValueError("a held decision needs at least one evaluation")
         self.search, self.hold, self.limit = search, hold, limit
-        self.held = {}
-        self.candidate = None
-        self.result = None
+        self.held = None
 
-    def _next(self):
-        """Next code to hold, or None once the step is confirmed."""
-        search = self.search
-        if self.candidate is None:
-            self.candidate = search.above
-        while True:
-            below = self.candidate - 1
-            if below < search.low:
-                below_decision = 1 - search.stepped
-            elif below in self.held:
-                below_decision = self.held[below]
-            else:
-                return below
-            if below_decision == search.stepped:
-                self.candidate -= 1
-                continue
-            if self.candidate > search.high:
-                raise RuntimeError(f"no step within codes {search.low} to {search.high}")
-            if self.candidate not in self.held:
-                return self.candidate
-            if self.held[self.candidate] != search.stepped:
-                self.candidate += 1
-                continue
-            self.result = self.candidate
-            return None
+    def _held(self):
+        if self.held is None:
+            search = self.search
+            guess = min(search.above, search.high)
+            self.held = GallopSearch(guess, search.stepped, search.low, search.high)
+        return self.held
 
     @property
     def done(self):
-        if not self.search.done:
-            return False
-        if self.result is None:
-            self._next()
-        return self.result is not None
+        return self.search.done and self._held().done
 
     def probe(self):
         """Next code and the number of decisions to wait for; the last of them counts."""
         if not self.search.done:
             return self.search.probe(), 1
-        code = self._next()
-        if code is None:
-            raise RuntimeError("the step search has ended")
-        if len(self.held) >= self.limit:
-            raise RuntimeError(f"the step moved more than {self.limit} times while it was checked")
-        return code, self.hold
+        held = self._held()
+        if len(held.probes) >= self.limit:
+            raise RuntimeError(f"the held search took more than {self.limit} probes")
+        return held.probe(), self.hold
 
     def record(self, code, decision):
         if decision not in (0, 1):
@@ -182,13 +156,13 @@ class HeldStep:
         if not self.search.done:
             self.search.record(code, decision)
         else:
-            self.held[int(code)] = int(decision)
+            self._held().record(code, decision)
 
     @property
     def step(self):
         if not self.done:
             raise RuntimeError("the step search has not ended")
-        return self.result
+        return self.held.step
 
 
 def large_change(old, new, bit=4):

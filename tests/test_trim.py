@@ -126,14 +126,20 @@ def test_held_step_corrects_unsettled_decisions(error):
     assert held_run(trim.GallopSearch(10), decide).step == 17
 
 
-def test_held_step_fails_without_a_step_and_after_too_many_moves():
+def test_held_step_fails_without_a_step_and_after_too_many_probes():
     with pytest.raises(RuntimeError):
-        held_run(trim.StepSearch(), lambda code, wait: 0)
-    drifting = trim.HeldStep(trim.StepSearch(), hold=2, limit=3)
+        held_run(trim.StepSearch(), lambda code, wait: 0).step
+    short = trim.HeldStep(trim.StepSearch(), hold=2, limit=3)
     with pytest.raises(RuntimeError):
-        while not drifting.done:
-            code, _ = drifting.probe()
-            drifting.record(code, int(code >= 40) if not drifting.search.done else 1)
+        while not short.done:
+            code, wait = short.probe()
+            short.record(code, int(code >= (90 if wait == 1 else -90)))
+
+
+def test_held_step_finds_a_far_step_in_few_probes():
+    held = held_run(trim.StepSearch(), lambda code, wait: int(code >= (30 if wait == 1 else -10)))
+    assert held.step == -10
+    assert len(held.held.probes) <= 12
 
 
 # Decision level
