@@ -44,7 +44,7 @@ DQ is held at DC levels: the high level (driver pulling up), the low level (driv
 
 A transient per probe would need an operating point each time, so the testbench runs one ngspice session per case in pipe mode (``ngspice -p``). The session stops 140 ps after each clock edge of the bench source, reads the latches, DQ and both summer outputs, alters the codes and levels for the next probe, and resumes. At the slow corner the slicer clock follows the source edge by 33 ps, and a small input reaches the latch output about 55 ps later, so the stop is clear of a slow decision. Slicer E and the error slicer are read at the even stop and slicer O at the odd stop. A side's codes change at its own stop, about 140 ps before it decides again. A change of DQ or of a mismatch reaches both sides, so the next decision of the other side is not counted. Every reply of the session is logged in the case folder and checked for errors, the session ends with an end marker, and the testbench exits non-zero when a run fails. The time step is limited to 3 ps, and a case whose solver stalls is run again at 2 ps.
 
-No noise is simulated, so every settled evaluation at one level and code gives the same decision, and each probe counts a single evaluation (N = 1). The linear sweep is replaced by a quick search per level, which counts the first evaluation after each code change: a bisection over the 255 codes (8 probes) for the first level, and for the second level a search that starts from the nominal case's distance between the steps and widens its bracket in doubling strides. The trim DAC leaves a slow tail after a large change of code (see the design failures below), so the quick search can end a few codes off. The step is therefore confirmed with each code held for two evaluations (500 ps), or six (1.5 ns) when the change of code moves the sign or a magnitude bit from bit 4 up: the code below the step must give the unstepped decision and the step code the stepped one, and the step is walked one code at a time until both hold. The decision at one DC level is monotonic in the code, so the confirmed step is the step of the linear sweep. ``tests/test_trim.py`` checks the searches against ``trim.sweep_steps`` on step functions at random codes, and ``tests/test_offset.py`` runs the whole procedure on a behavioural slice whose trim DAC has such a tail, where the quick search alone ends on wrong steps.
+No noise is simulated, so every settled evaluation at one level and code gives the same decision, and each probe counts a single evaluation (N = 1). The linear sweep is replaced by a quick search per level, which counts the first evaluation after each code change: a bisection over the 255 codes (8 probes) for the first level, and for the second level a search that starts from the nominal case's distance between the steps and widens its bracket in doubling strides. The trim DAC leaves a slow tail after a large change of code (see the design failures below), so the quick search can end a few codes off. The step is therefore searched again with each code held for two evaluations (500 ps), or six (1.5 ns) when the change of code moves the sign or a magnitude bit from bit 4 up. This held search starts at the quick result, widens its bracket in doubling strides and then bisects, so it takes two held probes when the quick result is right. The decision at one DC level is monotonic in the code, so the held search ends on the step of the linear sweep. ``tests/test_trim.py`` checks the searches against ``trim.sweep_steps`` on step functions at random codes, and ``tests/test_offset.py`` runs the whole procedure on a behavioural slice whose trim DAC has such a tail, where the quick search alone ends on wrong steps.
 
 The decision level of each trimmed slicer is found by bisection on the DC level of DQ, for slicer E, then slicer O, then the error slicer, whose code changed last: over +-32 mV around the midpoint of the levels in 7 steps for the nominal case, and over +-8 mV around the nominal case's level in 5 steps for the other cases, both to 0.5 mV. A window in which every probe gives the same decision is moved outwards by its width. The residual is that level less the midpoint of the two levels.
 
@@ -87,7 +87,7 @@ Figure                         Meaning
 Results
 -------
 
-The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out build/sim/offset_CORNER`` on the schematics with estimated wire loads, at commit d1ef46c for tt and 25d6ceb for ss. The fast corner has no figures yet (see the open items). The two commits differ only in the longest walk that a step confirmation may take (16 codes at 25d6ceb), and no walk at the slow corner reached that limit, so the slow corner's run holds for d1ef46c as well.
+The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out build/sim/offset_CORNER`` on the schematics with estimated wire loads, at commit d1ef46c for tt and 25d6ceb for ss. These two commits confirmed each step by walking it one code at a time with held codes, and differ only in the longest walk allowed (16 codes at 25d6ceb), which no walk at the slow corner reached. The held search of the present commit ends on the same steps when the decision is monotonic, but it was not run at tt or ss. The fast corner has no figures yet (see the open items).
 
 ==============================  ========  ========  ========  ========
 Figure                          tt        ss        ff        Limit
@@ -131,7 +131,7 @@ None of these changes the circuit, which this testbench does not own. The summer
 
 At the slow corner slicer O's high-level step stays at -64 in 11 of 17 cases, over offsets that move slicer E's step from -54 to -63 in the same cases. Operating points of the testbench's circuit at the slow corner give summer E 1.4 to 1.7 mV a code, evenly, from -62 to -66, so this is not explained yet.
 
-The fast corner did not run to its end. At commit d1ef46c its nominal case stopped after 160 clock periods, the limit of a case then. The quick searches had ended 13 codes off for the data slicers and more than 27 codes off for the error slicer, whose threshold currents settle slowly too, and the confirmation walked one code at a time, two to six periods a code. The limit is now 400 periods (commit b9a7c8c), but a walk that long makes a corner far too slow. The confirmation should widen its bracket in doubling strides from the quick result and then bisect with held codes, as ``GallopSearch`` does, which takes a number of held probes that grows with the logarithm of the distance. That change is not made yet.
+The fast corner did not run to its end. At commit d1ef46c its nominal case stopped after 160 clock periods, the limit of a case then. The quick searches had ended 13 codes off for the data slicers and more than 27 codes off for the error slicer, whose threshold currents settle slowly too, and the confirmation walked one code at a time, two to six periods a code. The limit is now 400 periods (commit b9a7c8c), and the walk has been replaced by the held search from the quick result (commit 42be260), whose number of held probes grows with the logarithm of the distance. A run of the fast corner at 42be260 was started and had not ended when this note was written.
 
 One corner takes 20 to 25 minutes on two sessions (36 CPU minutes at the typical corner and 43 at the slow corner), well beyond the few CPU minutes aimed at. About 800 BSIM-CMG devices cost about 2.3 s of CPU a clock period at the 3 ps ceiling, and a case needs 80 to 110 periods, most of them for the held confirmations.
 
