@@ -131,7 +131,7 @@ None of these changes the circuit, which this testbench does not own. The summer
 
 At the slow corner slicer O's high-level step stays at -64 in 11 of 17 cases, over offsets that move slicer E's step from -54 to -63 in the same cases. Operating points of the testbench's circuit at the slow corner give summer E 1.4 to 1.7 mV a code, evenly, from -62 to -66, so this is not explained yet.
 
-The fast corner did not run to its end. At commit d1ef46c its nominal case stopped after 160 clock periods, the limit of a case then. The quick searches had ended 13 codes off for the data slicers and more than 27 codes off for the error slicer, whose threshold currents settle slowly too, and the confirmation walked one code at a time, two to six periods a code. The limit is now 400 periods (commit b9a7c8c), and the walk has been replaced by the held search from the quick result (commit 42be260), whose number of held probes grows with the logarithm of the distance. A run of the fast corner at 42be260 was started and had not ended when this note was written.
+The fast corner did not run to its end. At commit d1ef46c its nominal case stopped after 160 clock periods, the limit of a case then. The quick searches had ended 13 codes off for the data slicers and more than 27 codes off for the error slicer, whose threshold currents settle slowly too, and the confirmation walked one code at a time, two to six periods a code. The limit is now 400 periods (commit b9a7c8c), and the walk has been replaced by the held search from the quick result (commit 42be260), whose number of held probes grows with the logarithm of the distance. A run of the fast corner at 42be260 was stopped after the nominal case and 5 of the 16 mismatch cases, for lack of time. In it the delvtrand check moved the decision level by +9.75 mV (summer) and +6.13 mV (slicer, 6.88 mV expected at a gain of 1.454), the nominal case left +3.75 mV on both data slicers and +16.25 mV on the error slicer, and the worst data-slicer residual of the cases run was +7.5 mV (error slicer +24.0 mV). Its cases took 200 to 290 s each on a loaded machine.
 
 One corner takes 20 to 25 minutes on two sessions (36 CPU minutes at the typical corner and 43 at the slow corner), well beyond the few CPU minutes aimed at. About 800 BSIM-CMG devices cost about 2.3 s of CPU a clock period at the 3 ps ceiling, and a case needs 80 to 110 periods, most of them for the held confirmations.
 
