@@ -44,7 +44,7 @@ DQ is held at DC levels: the high level (driver pulling up), the low level (driv
 
 A transient per probe would need an operating point each time, so the testbench runs one ngspice session per case in pipe mode (``ngspice -p``). The session stops 140 ps after each clock edge of the bench source, reads the latches, DQ and both summer outputs, alters the codes and levels for the next probe, and resumes. At the slow corner the slicer clock follows the source edge by 33 ps, and a small input reaches the latch output about 55 ps later, so the stop is clear of a slow decision. Slicer E and the error slicer are read at the even stop and slicer O at the odd stop. A side's codes change at its own stop, about 140 ps before it decides again. A change of DQ or of a mismatch reaches both sides, so the next decision of the other side is not counted. Every reply of the session is logged in the case folder and checked for errors, the session ends with an end marker, and the testbench exits non-zero when a run fails. The time step is limited to 3 ps, and a case whose solver stalls is run again at 2 ps.
 
-No noise is simulated, so every settled evaluation at one level and code gives the same decision, and each probe counts a single evaluation (N = 1). The linear sweep is replaced by a quick search per level, which counts the first evaluation after each code change: a bisection over the 255 codes (8 probes) for the first level, and for the second level a search that starts from the nominal case's distance between the steps and widens its bracket in doubling strides. The trim DAC leaves a slow tail after a large change of code (see the design failures below), so the quick search can end a few codes off. The step is therefore confirmed with each code held for two evaluations (500 ps), or six (1.5 ns) when the change of code moves the sign or a magnitude bit from bit 4 up: the code below the step must give the unstepped decision and the step code the stepped one, and the step is walked one code at a time until both hold. The decision at one DC level is monotonic in the code, so the confirmed step is the step of the linear sweep. ``tests/test_trim.py`` checks the searches against ``trim.sweep_steps`` on step functions at random codes, and ``tests/test_offset.py`` runs the whole procedure on a behavioural slice whose trim DAC has such a tail, where the quick search alone ends on wrong steps.
+No noise is simulated, so every settled evaluation at one level and code gives the same decision, and each probe counts a single evaluation (N = 1). The linear sweep is replaced by a quick search per level, which counts the first evaluation after each code change: a bisection over the 255 codes (8 probes) for the first level, and for the second level a search that starts from the nominal case's distance between the steps and widens its bracket in doubling strides. The trim DAC leaves a slow tail after a large change of code (see the design failures below), so the quick search can end a few codes off. The step is therefore searched again with each code held for two evaluations (500 ps), or six (1.5 ns) when the change of code moves the sign or a magnitude bit from bit 4 up. This held search starts at the quick result, widens its bracket in doubling strides and then bisects, so it takes two held probes when the quick result is right. The decision at one DC level is monotonic in the code, so the held search ends on the step of the linear sweep. ``tests/test_trim.py`` checks the searches against ``trim.sweep_steps`` on step functions at random codes, and ``tests/test_offset.py`` runs the whole procedure on a behavioural slice whose trim DAC has such a tail, where the quick search alone ends on wrong steps.
 
 The decision level of each trimmed slicer is found by bisection on the DC level of DQ, for slicer E, then slicer O, then the error slicer, whose code changed last: over +-32 mV around the midpoint of the levels in 7 steps for the nominal case, and over +-8 mV around the nominal case's level in 5 steps for the other cases, both to 0.5 mV. A window in which every probe gives the same decision is moved outwards by its width. The residual is that level less the midpoint of the two levels.
 
@@ -87,33 +87,33 @@ Figure                         Meaning
 Results
 -------
 
-The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out build/sim/offset_CORNER`` on the schematics with estimated wire loads, at commit d1ef46c for tt and ff and 25d6ceb for ss. The two commits differ only in the longest walk that a step confirmation may take (16 codes at 25d6ceb), and no walk at the slow corner reached that limit, so the slow corner's run holds for d1ef46c as well.
+The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out build/sim/offset_CORNER`` on the schematics with estimated wire loads, at commit d1ef46c for tt and 25d6ceb for ss. These two commits confirmed each step by walking it one code at a time with held codes, and differ only in the longest walk allowed (16 codes at 25d6ceb), which no walk at the slow corner reached. The held search of the present commit ends on the same steps when the decision is monotonic, but it was not run at tt or ss. The fast corner has no figures yet (see the open items).
 
-==============================  ========  ========  ========  =======
+==============================  ========  ========  ========  ========
 Figure                          tt        ss        ff        Limit
-==============================  ========  ========  ========  =======
-``residual_mv``                 TT_RES    20.5      FF_RES    4
-``residual_even_mv``            TT_EVEN   14.25     FF_EVEN
-``residual_odd_mv``             TT_ODD    20.5      FF_ODD
-``residual_error_slicer_mv``    TT_ERR    32.0      FF_ERR
-``cases``                       TT_CASES  17        FF_CASES
-``trim_code_min``               TT_TMIN   -15       FF_TMIN
-``trim_code_max``               TT_TMAX   15        FF_TMAX
-``summer_gain``                 TT_GAIN   1.036     FF_GAIN
-``check_summer_shift_mv``       TT_CSUM   9.75      FF_CSUM   10
-``check_slicer_shift_mv``       TT_CSL    9.90      FF_CSL
-``summer_high_mv``              TT_SH     104.9     FF_SH
-``summer_low_mv``               TT_SL     -78.4     FF_SL
-``cpu_s``                       TT_CPU    2592      FF_CPU
-wall time, two sessions         TT_WALL   1487 s    FF_WALL
-==============================  ========  ========  ========  =======
+==============================  ========  ========  ========  ========
+``residual_mv``                 10.5      20.5      -         4
+``residual_even_mv``            10.5      14.25     -
+``residual_odd_mv``             10.0      20.5      -
+``residual_error_slicer_mv``    26.0      32.0      -
+``cases``                       17        17        -
+``trim_code_min``               -17       -15       -
+``trim_code_max``               14        15        -
+``summer_gain``                 1.377     1.036     -
+``check_summer_shift_mv``       9.75      9.75      -         10 +-2
+``check_slicer_shift_mv``       7.01      9.90      -
+``summer_high_mv``              154.6     104.9     -
+``summer_low_mv``               -113.2    -78.4     -
+``cpu_s``                       2138      2592      -
+wall time, two sessions         1218 s    1487 s    -
+==============================  ========  ========  ========  ========
 
-Every residual of a data slicer is positive: the trimmed slicers flip between 6 and 21 mV above the midpoint of the levels at the slow corner. The nominal case alone leaves 14.25 mV on slicer E and 16.25 mV on slicer O there. The per-case lines of each run are in its ``command.log``.
+Every residual of a data slicer is positive: the trimmed slicers flip between 2 and 10.5 mV above the midpoint of the levels at the typical corner and between 6 and 21 mV at the slow corner. The nominal case alone leaves 7.25 mV on slicer E and 6.25 mV on slicer O at the typical corner, and 14.25 mV and 16.25 mV at the slow corner. The per-case lines of each run are in its ``command.log``.
 
 Open items
 ----------
 
-The specification's limit of 4 mV on ``residual_mv`` is not met. The trim itself works as intended: the delvtrand check moves the decision level by the expected amount, and the trim codes follow the offsets. What is left comes from summer E's transfer at the two long-run levels. With the trim at code zero its output at the slow corner is +104.9 mV at the high level and -78.4 mV at the low level, so the trim puts the slicer's threshold at an output of +13 mV. A summer that is linear over the swing would give -6 mV there, the output at the midpoint of the levels (which lies 6 mV below Vref at this corner). The difference of 19 mV, referred to DQ by the gain of about 1 near the midpoint, is of the same order as the 14 and 16 mV that the nominal case leaves. The midway rule cancels an offset only where the summer is symmetric about Vref over the whole swing of the levels, and the present summer compresses the low level (DQ device with its gate near ground) more than the high level. The error slicer sits on the same summer output and inherits the same error, to which its coarse threshold step near code zero is added.
+The specification's limit of 4 mV on ``residual_mv`` is not met. The trim itself works as intended: the delvtrand check moves the decision level by the expected amount, and the trim codes follow the offsets. What is left comes from summer E's transfer at the two long-run levels. With the trim at code zero its output at the slow corner is +104.9 mV at the high level and -78.4 mV at the low level, so the trim puts the slicer's threshold near an output of +13 mV. A summer that is linear over the swing would put it at -6 mV, the output at the midpoint of the levels (which lies 6 mV below Vref at this corner). At the typical corner the outputs are +154.6 and -113.2 mV. Referred to DQ by the gain near the midpoint, these differences (19 mV at the slow corner, 15 mV at the typical corner) overstate what the nominal case leaves (15 and 7 mV), because the trim's weight at the summer output also differs between the two levels, but they show the cause. The midway rule cancels an offset only where the summer is symmetric about Vref over the whole swing of the levels, and the present summer compresses the low level (DQ device with its gate near ground) more than the high level. The error slicer sits on the same summer output and inherits the same error, to which its coarse threshold step near code zero is added.
 
 The row stays unmet with these attempts on record:
 
@@ -131,7 +131,9 @@ None of these changes the circuit, which this testbench does not own. The summer
 
 At the slow corner slicer O's high-level step stays at -64 in 11 of 17 cases, over offsets that move slicer E's step from -54 to -63 in the same cases. Operating points of the testbench's circuit at the slow corner give summer E 1.4 to 1.7 mV a code, evenly, from -62 to -66, so this is not explained yet.
 
-One corner takes about 25 minutes on two sessions (43 CPU minutes at the slow corner), well beyond the few CPU minutes aimed at. About 800 BSIM-CMG devices cost about 2.3 s of CPU a clock period at the 3 ps ceiling, and a case needs 80 to 110 periods, most of them for the held confirmations.
+The fast corner did not run to its end. At commit d1ef46c its nominal case stopped after 160 clock periods, the limit of a case then. The quick searches had ended 13 codes off for the data slicers and more than 27 codes off for the error slicer, whose threshold currents settle slowly too, and the confirmation walked one code at a time, two to six periods a code. The limit is now 400 periods (commit b9a7c8c), and the walk has been replaced by the held search from the quick result (commit 42be260), whose number of held probes grows with the logarithm of the distance. A run of the fast corner at 42be260 was stopped after the nominal case and 5 of the 16 mismatch cases, for lack of time. In it the delvtrand check moved the decision level by +9.75 mV (summer) and +6.13 mV (slicer, 6.88 mV expected at a gain of 1.454), the nominal case left +3.75 mV on both data slicers and +16.25 mV on the error slicer, and the worst data-slicer residual of the cases run was +7.5 mV (error slicer +24.0 mV). Its cases took 200 to 290 s each on a loaded machine.
+
+One corner takes 20 to 25 minutes on two sessions (36 CPU minutes at the typical corner and 43 at the slow corner), well beyond the few CPU minutes aimed at. About 800 BSIM-CMG devices cost about 2.3 s of CPU a clock period at the 3 ps ceiling, and a case needs 80 to 110 periods, most of them for the held confirmations.
 
 Design failures
 ---------------
