@@ -2,6 +2,11 @@
 .include channel/channel.sp
 .include benches/dram_driver.sp
 
+* Solver
+* After a reset with the receiver's offset reversed, the operating point failed at tt under the
+* default solver; KLU with a 1 Tohm shunt on every node converges.
+.options klu rshunt=1e12
+
 * Supplies
 Vdd vdd 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}

@@ -198,3 +198,5 @@ the slow corner. With 3 fins the gate adds -0.48 ps at tt, -0.14 ps at ss and -0
 The ``rxtrim`` bench's first delay cell reports singular-matrix warnings on the internal nodes of
 its largest varactors, and the operating point of some runs needs source stepping. Every run
 finished at every corner.
+
+In the first whole sign-off run after the strobe path was rebuilt, the ``gaterelease`` deck stopped at the typical corner with "Transient op failed, timestep too small" in its second transient, after a ``reset`` with the receiver's offset reversed: gmin stepping and source stepping both failed. A 1 Tohm shunt alone did not help. With ``.options klu rshunt=1e12`` all four transients of the same deck ran, with the same edge counts as before (7 or 8 at the gate in the burst, none after the close).
