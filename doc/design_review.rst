@@ -31,7 +31,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - A trim of only 46 mV cannot reach the long-run levels, so vertical centring finds no edge.
      - major
      - Trim of at least 130 mV referred to DQ at steps of at most 1.5 mV, set midway between the two level steps.
-     - Pending (``offset_bench``): the offset bench is not built.
+     - Bench ``offset`` (``benches/offset.py``): the sequencer's procedure on transistors, with ±10 mV on the summer, slicer and error-slicer pairs in all eight sign triples and eight seeded samples at σ 5 mV. On the previous summer ``residual_mv`` was 10.5 mV at tt and 20.5 mV at ss (commits d1ef46c and 25d6ceb) against 4. On the present summer the whole run of commit 9d7fa18 stopped at the bench's own ``delvtrand`` check at tt, after ss cases of 4 to 14 mV and ff cases of 3 to 4.5 mV. Pending (``offset_residual``), see R12.
    * - R5
      - With a fixed summer current the output common mode moves by 45 mV with the load resistors, pushing the DQ-side device into triode at ss.
      - major
@@ -77,6 +77,17 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - major
      - None yet. A receiver that passes or blocks this pulse at every offset and corner, or a gate that opens after it, needs a decision in the architecture.
      - Bench ``gaterelease`` counts 7 or 8 preamble edges at tt and ss with ±10 mV (commit 46233ba). Bench ``dqsstart`` counts 27 edges at ``ck_e`` and ``ck_o`` at ss with no offset (commit 1da5aea). Pending (``first_strobe_pulse``, ``strobe_edges_even``, ``strobe_edges_odd``).
+
+   * - R12
+     - The midway rule on the long-run levels assumes a summer that is symmetric about Vref over ±113 mV. Summer E gave +104.9 and −78.4 mV at code zero at ss on the previous summer, so the trimmed slicers flipped 6 to 21 mV above the midpoint of the levels. The rebuilt summer compresses its low side further.
+     - major
+     - None yet. A summer symmetric to about 4 mV referred to DQ at the long-run levels, or a trim pattern whose sampled levels lie symmetric about the midpoint and closer to it.
+     - Bench ``offset`` at every corner. Pending (``offset_residual``).
+   * - R13
+     - The trim DAC settles slowly after a large change of code: at ss, 5 mV of a 64-code step is left after 200 ps and 0.1 mV after 2 ns. A sweep that counts soon after each change finds steps up to 30 codes off near full scale.
+     - major (for the logic)
+     - The offset bench holds each code for 2 or 6 decisions before it confirms a step. The sequencer must hold each code for at least 2 ns before it counts.
+     - Bench ``offset`` (held step search). Pending (``trim_settling``) for the sequencer and the logic bench.
 
 Review of the corners
 ---------------------
