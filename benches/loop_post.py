@@ -56,8 +56,22 @@ def loop_events(columns, vdd, direction):
         events.append({"fire": fire, "decision": decision, "residual": residual,
                        "phase": float(following[0] - fire), "settle": settle})
     if sorted(event["decision"] for event in events) != [-1, 1]:
-        raise ValueError(f"{direction} loop: {len(events)} decisions flipped, not one each way")
+        raise ValueError(f"{direction} loop: {len(events)} decisions flipped, not one each way"
+                         + first_wrong_decision(time, residual_swing, latch, fires, vdd, "deciding")
+                         + first_wrong_decision(time, other_swing, other_latch, other_fires, vdd, "other"))
     return events
+
+
+def first_wrong_decision(time, swing, latch, fires, vdd, role):
+    """The first firing after which a latch disagrees with the sign of its own summer at the edge."""
+    for fire in fires:
+        if fire + FLIP_WITHIN > time[-1]:
+            break
+        residual = float(np.interp(fire, time, swing))
+        held = 1 if float(np.interp(fire + FLIP_WITHIN, time, latch)) > vdd / 2 else -1
+        if residual != 0 and np.sign(residual) != held:
+            return f"; the {role} slicer held {held:+d} on {residual * 1e3:+.2f} mV at {fire * 1e12:.1f} ps"
+    return ""
 
 
 def check_events(events, name):

@@ -79,6 +79,30 @@ def test_events_refuse_a_missed_tap_step():
         loop_post.loop_events(columns, VDD, "odd")
 
 
+def test_a_loop_with_no_flip_names_the_first_wrong_decision():
+    columns = loop_columns()
+    columns["v(lat_o_q)"] = np.full_like(columns["time"], VDD)
+    with pytest.raises(ValueError) as failure:
+        loop_post.loop_events(columns, VDD, "odd")
+    message = str(failure.value)
+    assert "0 decisions flipped" in message
+    assert "deciding slicer held +1 on -2.00 mV at 650.0 ps" in message
+    assert "other slicer held +1 on -2.00 mV at 272.0 ps" in message
+
+
+def test_the_first_wrong_decision_is_the_earliest():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    fires = np.array([100e-12, 350e-12, 600e-12])
+    swing = np.where(time < 300e-12, 3e-3, -4e-3)
+    latch = np.where(time < 500e-12, VDD, 0.0)
+    message = loop_post.first_wrong_decision(time, swing, latch, fires, VDD, "other")
+    assert message == "; the other slicer held +1 on -4.00 mV at 350.0 ps"
+    swing = np.where(time < 300e-12, -3e-3, 4e-3)
+    message = loop_post.first_wrong_decision(time, swing, latch, fires, VDD, "other")
+    assert message == "; the other slicer held +1 on -3.00 mV at 100.0 ps"
+    assert loop_post.first_wrong_decision(time, np.full_like(time, 3e-3), np.full_like(time, VDD),
+                                          fires, VDD, "other") == ""
+
 def test_check_refuses_large_residual_and_long_phase():
     loop_post.check_events(loop_post.loop_events(loop_columns(), VDD, "odd"), "odd_positive")
     with pytest.raises(ValueError):
