@@ -170,3 +170,24 @@ A single DQ step from the idle margin (22 mV at the summer) just before the deci
 With a step to 3 mV, slicer E at the fast corner (tap sign 1) decided +1 on -2.36 mV after a run of ones, while in the tap sign 0 run it decided -1 on -2.95 mV. Its threshold therefore moves by more than 2.4 mV towards the held decision there, although the slicer deck's -2 mV toggle passes at the fast corner. The cause was not traced. The event step now ends at 3.5 mV, so the loop deck decides between 2 and 3.5 mV rather than at exactly 2 mV. At the slow corner the step to 3 mV gave 75.96 ps at residuals of 2.04 to 3.05 mV, against 74.03 ps at 2.51 to 3.52 mV with the step to 3.5 mV.
 
 With the rebuilt summer (4.5 kohm loads, no fixed sinks) the ``tapflop`` bench at ss first read 144.6 ps for a rising q, although the summer output had settled about 30 ps after the flop's clock edge. Slicer E's kickback now starts a few picoseconds before its clock crosses vdd/2, so the level read at the firing instant already carried 5 to 15 mV of kick and the measurement followed the step to the next firing, where the kick came back. The levels are now read 3 ps before each firing instant, which gave 31.0 ps at ss on the same run.
+
+On the rebuilt summer the ``loop`` bench fails at ss with "odd loop: 0 decisions flipped, not one each way" (``signoff sim signoff/readpath.toml loop --corner ss`` on the files of commit 9d7fa18). The calibration is not the cause. Both summers start at +20.0 mV with both latches at one, as in the forced DC sweep, and DQ then takes them to +2.8 mV (E) and +3.1 mV (O), read 3 ps before the firing edges. Slicer E, which does not decide in the odd loop, then reset its latch on +2.8 mV at 641 ps. Within 6 ps of its clock edge the kickback of slicer E and the error slicer pulled summer E's differential output from +2.7 mV to -2.8 mV. With latch E at zero, tap one moved summer O by about 290 mV to +293 mV, where slicer O could not flip.
+
+At full tap-one code DQ sits 98 mV above or 112 mV below Vref at the pad (ss), so the summer's input pair is far from balance and the kickback is no longer common mode. It pulls the differential output towards the tap, negative when DQ is above Vref (tap sign 0 with both decisions at one) and positive when DQ is below it. It acts as an offset of the slicer whose sign follows the DQ side. The same run shows it in every loop. Slicer E, deciding in the even loop, kept zero on +3.3 mV and +3.5 mV, and with tap sign 1 both slicers kept one on -3.4 mV and -3.5 mV.
+
+To find the residual that a decision needs, copies of that run's ss deck were run with ngspice in ``build/dev`` with the present-side level and the event step both at 5, 7 and 10 mV. The table lists the residuals, read 3 ps before the firing edge, at which a slicer missed or took a decision that had to go against the kick. The outcome also depends on what came before, which was not traced.
+
+=======  ===============  ==================================  ============
+Slicer   DQ against Vref  Missed, mV                          Taken, mV
+=======  ===============  ==================================  ============
+O        above            +4.18, +4.70                        +4.29, +5.95
+O        below            -3.44                               -4.93
+E        above            +2.77, +3.55, +4.41, +4.90, +6.20   +6.16
+E        below            -3.48, -4.97                        -6.97
+=======  ===============  ==================================  ============
+
+Read at the edge, as ``benches/loop_post.py`` reads the residual, slicer E took +1 at +4.56 mV and missed it at +3.37 mV. No DQ placement can therefore meet the bench's conditions at ss, and the deck was left unchanged. With 10 mV steps every event of the four runs flipped, at residuals up to 9.72 mV, and the worst event settled in 125.3 ps (odd loop, tap sign 1) against 47.1 ps to 63.9 ps for the others. These figures lie outside the 4 mV check and are not the row. The row stays failing until summer and slicer decide 2 mV against this kickback at ss.
+
+The slow tail after DQ crosses twice the tap weight is still there. In the 5 mV copy summer O came from -22.6 mV to -5.6 mV over the next 1 ns against a target of -5 mV. It did not cause this failure.
+
+When a run has no clean flip, ``benches/loop_post.py`` now names the first firing of either slicer after which its latch disagrees with the sign of its summer at the edge. For the failing run it reports "the other slicer held -1 on +1.32 mV at 641.4 ps".
