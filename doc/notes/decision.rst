@@ -186,9 +186,9 @@ E        above            +2.77, +3.55, +4.41, +4.90, +6.20   +6.16
 E        below            -3.48, -4.97                        -6.97
 =======  ===============  ==================================  ============
 
-Read at the edge, as ``benches/loop_post.py`` reads the residual, slicer E took +1 at +4.56 mV and missed it at +3.37 mV. No DQ placement can therefore meet the bench's conditions at ss, and the deck was left unchanged. With 10 mV steps every event of the four runs flipped, at residuals up to 9.72 mV, and the worst event settled in 125.3 ps (odd loop, tap sign 1) against 47.1 ps to 63.9 ps for the others. These figures lie outside the 4 mV check and are not the row. The row stays failing until summer and slicer decide 2 mV against this kickback at ss.
+Read at the edge, as ``benches/loop_post.py`` reads the residual, slicer E took +1 at +4.56 mV and missed it at +3.37 mV and +4.45 mV. No DQ placement can therefore meet the bench's conditions at ss, and the deck was left unchanged. With 10 mV steps every event of the four runs flipped, at residuals up to 9.72 mV, and the worst event settled in 125.3 ps (odd loop, tap sign 1) against 47.1 ps to 63.9 ps for the others. These figures lie outside the 4 mV check and are not the row. The row stays failing until summer and slicer decide 2 mV against this kickback at ss.
 
-Two more copies of the ss deck, at the bench's own 2 mV and 3.5 mV levels, support this. With taps two to four of both summers at full code against tap one, DQ balanced tap one 24 mV above Vref at the pad, and with tap sign 0 every decision followed its summer. Slicer O reset on -3.35 mV and set on +3.47 mV, slicer E reset on -3.25 mV and set on +3.59 mV, and the other slicer held one on +2.2 mV to +2.4 mV. With tap sign 1 that copy could not place the second event, because with all four taps in one direction the summer never reached the levels within the DC sweep. It is not the budgeted case, so the bench keeps taps two to four at code 0. Without the error slicer and its latch, slicer O reset on +2.85 mV in the odd loop (tap sign 0), so the error slicer alone does not explain why slicer E needs more than slicer O.
+Two more copies of the ss deck, at the bench's own 2 mV and 3.5 mV levels, support this. With taps two to four of both summers at full code against tap one, DQ balanced tap one 24 mV above Vref at the pad, and with tap sign 0 every decision followed its summer. Slicer O reset on -3.35 mV and set on +3.47 mV, slicer E reset on -3.25 mV and set on +3.59 mV, and the other slicer held one on +2.1 mV to +2.3 mV. With tap sign 1 that copy could not place the second event, because with all four taps in one direction the summer never reached the levels within the DC sweep. It is not the budgeted case, so the bench keeps taps two to four at code 0. Without the error slicer and its latch, slicer O reset on +2.85 mV in the odd loop (tap sign 0), so the error slicer alone does not explain why slicer E needs more than slicer O.
 
 The slow tail after DQ crosses twice the tap weight is still there. In the 5 mV copy summer O came from -22.6 mV to -5.6 mV over the next 1 ns against a target of -5 mV. It did not cause this failure.
 
