@@ -46,7 +46,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - A NOR latch of kit size takes about 50 ps at ss, which puts the tap-one loop over one UI.
      - major
      - slvt latch sized for its load, buffered to the deserialiser, summer time constant at most 11 ps.
-     - Bench ``loop`` (commit 58a6dfe): tap one at full code, both loops and both signs, the deciding slicer driven by its own summer at 2 to 3.5 mV, on a 122 ps phase at the slicer clocks: 61.4, 74.0 and 53.2 ps at tt, ss and ff.
+     - Bench ``loop`` (commit 58a6dfe, previous summer): tap one at full code, both loops and both signs, the deciding slicer driven by its own summer at 2 to 3.5 mV, on a 122 ps phase at the slicer clocks: 61.4, 74.0 and 53.2 ps at tt, ss and ff. On the rebuilt summer the bench finds no clean decision at 2 to 3.5 mV (R14), so the row is pending (``tap1_settle``).
    * - R8
      - Gate steps of 2 ns cannot sit inside a 3 ns preamble, and a late close lets an idle strobe add a ninth edge and flip the divider.
      - major
@@ -88,6 +88,12 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - major (for the logic)
      - The offset bench holds each code for 2 or 6 decisions before it confirms a step. The sequencer must hold each code for at least 2 ns before it counts.
      - Bench ``offset`` (held step search). Pending (``trim_settling``) for the sequencer and the logic bench.
+
+   * - R14
+     - On the rebuilt summer (4.5 kohm loads), with tap one at full code the summer's input pair sits about 100 mV from balance, and the kickback of the idle slicer and the error slicer becomes differential: it pulls the summer about 5 mV towards the tap within 6 ps of the clock edge. A slicer driven at 2 to 3.5 mV by its own summer then resets against its input (slicer E on +1.32 mV at ss), and the tap-one loop cannot be measured in its budgeted case.
+     - major
+     - None yet. The summer and slicer must decide 2 mV against this kickback, for example with a lower output impedance at the slicer inputs or a kickback-cancelling slicer input stage.
+     - Bench ``loop`` at tt, ss and ff (commit 0d6ae28): every corner fails in the odd loop. Pending (``tap1_settle``).
 
 Review of the corners
 ---------------------
