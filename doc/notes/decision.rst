@@ -88,7 +88,7 @@ Every testbench feeds its clocks through two inverters from a 20 ps edge and loa
 Results
 -------
 
-The table holds the figures that the testbenches printed at each corner, on the schematics with estimated wire loads. Each comes from ``signoff sim signoff/readpath.toml BENCH --corner CORNER`` on the files of commit a15bfbb, and the ``loop`` figures on those of commit 58a6dfe. The limits are the block budgets of the tap-one loop, the error slicer's required range and one UI for a tap from a flop.
+The table holds the figures that the testbenches printed at each corner, on the schematics with estimated wire loads. Each comes from ``signoff sim signoff/readpath.toml BENCH --corner CORNER`` on the files of commit a15bfbb, and the ``loop`` figures on those of commit 58a6dfe, both with the summer that was then in place. The rebuilt summer changes the ``tapflop`` and ``loop`` figures, and the present ones are in the README's results table. The limits are the block budgets of the tap-one loop, the error slicer's required range and one UI for a tap from a flop.
 
 ========================================  =========  ======  ======  ======
 Figure                                    Limit      tt      ss      ff
@@ -117,7 +117,7 @@ Figure                                    Limit      tt      ss      ff
 ``loop.short_phase_ps``                   123        122.2   122.2   122.2
 ========================================  =========  ======  ======  ======
 
-At the typical corner the slicer kicks its 2 kohm inputs by about 18 mV in common mode and 2.3 mV differentially, and the differential kick comes after the decision. The error slicer's threshold at code 0 lies within 5 mV of zero at every corner, and the step from code 63 to 64 is 7 mV to 12 mV.
+At the typical corner the slicer kicks its 2 kohm inputs by about 18 mV in common mode and 2.3 mV differentially, and the differential kick comes after the decision. On the rebuilt summer's 4.5 kohm outputs with tap one at full code it no longer does (see the loop bench below). The error slicer's threshold at code 0 lies within 5 mV of zero at every corner, and the step from code 63 to 64 is 7 mV to 12 mV.
 
 Loads for the clock generator
 -----------------------------

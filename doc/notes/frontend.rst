@@ -214,7 +214,7 @@ The output steps shrink toward full scale because the pair and the DAC devices r
 
 Each summer with its five DACs draws 986 µA at tt (0.69 mW), so the two summers with their DACs draw about 1.38 mW against the 1.40 mW that the budget gives the summers and every DAC, the error DAC included.
 
-The ``loop`` testbench, which holds this summer, tap one and the real slicers and latches, printed ``tap1_settle_ps`` = 53.9 at ss at commit 9c91b41 (limit 125). It loads the summer with ``tap_dac`` in place of the small DACs of taps two to four.
+The earlier ``loop`` testbench, which fired slicer O from an ideal source, printed ``tap1_settle_ps`` = 53.9 at ss with this summer at commit 9c91b41 (limit 125). The present ``loop`` testbench, which drives each slicer from its own summer at 2 to 3.5 mV, finds no clean decision on this summer, because the slicers' kickback at full tap-one code is differential (see the decision notes).
 
 Open items
 ----------
