@@ -79,7 +79,13 @@ def stimulus(read, aggressor, gate=True):
     return lines
 
 
-def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP):
+# Solver settings, tried in turn on a run whose operating point or time step fails. A 1 Tohm shunt on
+# every node lets source stepping find some operating points under KLU where the varactors' internal
+# nodes leave the matrix singular, and stops it on others.
+SOLVERS = [".options klu rshunt=1e12", ".options klu"]
+
+
+def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP, solver=SOLVERS[0]):
     aggressor = burst.Burst(prbs.prbs7(len(read.data), seed=AGGRESSOR_SEED), start=read.start,
                             static_pre=read.static_pre, static_post=read.static_post)
     # Stop once the gate has closed in the static postamble. The release of the strobe that follows
@@ -88,9 +94,7 @@ def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP
     lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + slice.slice_lines(codes)
     # A 3 ps ceiling: at 4 ps and above the channel's 5 ps LC sections stall the solver (timestep too
     # small), and at the fast corner even 3 ps can, so a stalled run is repeated at 2 ps.
-    # A 1 Tohm shunt on every node lets source stepping find the operating point under KLU where the
-    # varactors' internal nodes would leave the matrix singular.
-    lines += [".options klu rshunt=1e12", f".tran {step:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [solver, f".tran {step:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.txt " + " ".join(probes), f"echo {slice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -100,23 +104,50 @@ PROBES = ["v(dq)", "v(vref)", "v(xslice.sum_e_p)", "v(xslice.sum_e_n)", "v(xslic
           "v(nibble_3)", "v(err_0)", "v(err_1)", "i(vdd)"]
 
 
-def slice_job(folder, name, title, header, netlist, read, codes, gate=True, step=STEP):
-    return slice_deck(title, header, netlist, read, codes, PROBES, gate, step), folder / name, name
+def slice_job(folder, name, title, header, netlist, read, codes, gate=True, step=STEP, solver=SOLVERS[0]):
+    return slice_deck(title, header, netlist, read, codes, PROBES, gate, step, solver), folder / name, name
 
 
-def run_with_retry(make_jobs, step=STEP):
-    """Run the jobs; if the solver stalls on a step, run them all once more with the fallback ceiling.
+def attempts(step):
+    """Ceilings and solver settings in the order they are tried."""
+    plan = [(step, solver) for solver in SOLVERS] + [(FALLBACK_STEP, solver) for solver in SOLVERS]
+    return [entry for index, entry in enumerate(plan) if entry not in plan[:index]]
 
-    Returns the texts of the runs and the ceiling that served.
+
+def run_with_retry(make_jobs, step=STEP, runner=None):
+    """Run the jobs that make_jobs(step, solver) returns, and run again each one that the solver stopped.
+
+    A run stopped by its operating point or by a stalled time step is repeated alone with the next
+    solver setting and then the finer ceiling. Any other failure stops the bench. Returns the texts of
+    the runs, in order, and the finest ceiling that served.
     """
-    try:
-        return slice.run_all(make_jobs(step)), step
-    except RuntimeError as error:
-        if "timestep too small" not in str(error).lower() or step == FALLBACK_STEP:
-            raise
-        # Leave out the solver's message, because sign-off would read it as an error of this bench.
-        report(f"the solver stalled in a run; running every one again with a {FALLBACK_STEP * 1e12:g} ps ceiling")
-        return slice.run_all(make_jobs(FALLBACK_STEP)), FALLBACK_STEP
+    runner = runner or slice.run_collect
+    plan = attempts(step)
+    results, used = [None] * len(make_jobs(*plan[0])), plan[0][0]
+    waiting = list(range(len(results)))
+    for number, (ceiling, solver) in enumerate(plan):
+        jobs = make_jobs(ceiling, solver)
+        outcomes = runner([jobs[index] for index in waiting])
+        stalled = []
+        for index, outcome in zip(waiting, outcomes):
+            if isinstance(outcome, Exception):
+                if "timestep too small" not in str(outcome).lower():
+                    raise outcome
+                stalled.append(index)
+            else:
+                results[index] = outcome
+                used = min(used, ceiling)
+        if not stalled:
+            return results, used
+        if number + 1 < len(plan):
+            # Leave out the solver's message, because sign-off would read it as an error of this bench.
+            names = ", ".join(jobs[index][2] for index in stalled)
+            following = plan[number + 1]
+            report(f"the solver stopped in {names}; running again with '{following[1]}' and a "
+                   f"{following[0] * 1e12:g} ps ceiling")
+        waiting = stalled
+    raise RuntimeError(f"the solver stopped in {', '.join(make_jobs(*plan[-1])[index][2] for index in waiting)} "
+                       "at every ceiling and setting")
 
 
 def columns_of(folder, name):
@@ -208,10 +239,10 @@ def timing_read(code):
     return BLOCK_READ if code == TIMING_CODES[0] else STROBE_READ
 
 
-def timing_jobs(folder, header, netlist, codes, step=STEP):
+def timing_jobs(folder, header, netlist, codes, step=STEP, solver=SOLVERS[0]):
     """Strobe delay runs, one a code, every tap at zero."""
     return [slice_job(folder, f"timing{code}", f"* Strobe delay at code {code}", header, netlist, timing_read(code),
-                      dict(codes, dly=code), step=step) for code in TIMING_CODES]
+                      dict(codes, dly=code), step=step, solver=solver) for code in TIMING_CODES]
 
 
 def timing_table(folder, vdd):
@@ -326,8 +357,8 @@ def main():
     if not os.environ.get("SIGNOFF_CSCALE"):
         raise SystemExit("lane: SIGNOFF_CSCALE not set; run this bench through signoff")
     step = first_step(float(os.environ["SIGNOFF_CSCALE"]))
-    texts, step = run_with_retry(lambda step: [(dac_deck(header, netlist, vdd), folder / "dac", "dac")]
-                                 + timing_jobs(folder, header, netlist, codes, step), step)
+    texts, step = run_with_retry(lambda step, solver: [(dac_deck(header, netlist, vdd), folder / "dac", "dac")]
+                                 + timing_jobs(folder, header, netlist, codes, step, solver), step)
 
     weights = dac_weights(texts[0])
     report("summer output per LSB: tap one {tap1:.3e} V, taps two to four {tap:.3e} V, trim {trim:.3e} V".format(**weights))
@@ -342,8 +373,8 @@ def main():
     # Read the cursors from a run at the chosen code, because the tap-one DACs switch on the other
     # slicer's decisions even at code zero, and their glitches must fall where they will in the lane.
     report(f"pulse response at delay code {code}")
-    _, step = run_with_retry(lambda step: [slice_job(folder, "pulse", f"* Pulse at delay code {code}", header, netlist,
-                                           BLOCK_READ, codes, step=step)], step)
+    _, step = run_with_retry(lambda step, solver: [slice_job(folder, "pulse", f"* Pulse at delay code {code}", header,
+                                                           netlist, BLOCK_READ, codes, step=step, solver=solver)], step)
     columns = columns_of(folder, "pulse")
     peak, cursors, low, high, dip = pulse_cursors(BLOCK_READ, columns, strobe_phase(columns, BLOCK_READ, vdd))
     report("cursors " + " ".join(f"{value * 1e3:.1f}" for value in cursors) + " mV, levels "
@@ -365,9 +396,10 @@ def main():
     single = burst.Burst(prbs.prbs7(SINGLE_FROM + 16)[SINGLE_FROM:])
     report(f"lane with {data.size} PRBS7 bits, and a single 16-bit burst after idle, side by side")
     # A corner whose block runs needed the finer ceiling starts the lane with it.
-    run_with_retry(lambda step: [slice_job(folder, "lane", "* Lane", header, netlist, read, codes, step=step),
-                                 slice_job(folder, "single", "* Single burst", header, netlist, single, codes, step=step)],
-                   step)
+    run_with_retry(lambda step, solver: [slice_job(folder, "lane", "* Lane", header, netlist, read, codes, step=step,
+                                                   solver=solver),
+                                         slice_job(folder, "single", "* Single burst", header, netlist, single, codes,
+                                                   step=step, solver=solver)], step)
     columns = columns_of(folder, "lane")
 
     errors, bits = compare_read(columns, read, vdd)

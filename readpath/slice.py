@@ -86,6 +86,25 @@ def run(deck, folder, name):
     return run_all([(deck, folder, name)])[0]
 
 
+def run_collect(jobs):
+    """Run several decks side by side and return, for each, its log text or the error that stopped it."""
+    started = [(*_start(deck, folder, name), folder, name) for deck, folder, name in jobs]
+    results = []
+    try:
+        for job in started:
+            try:
+                results.append(_finish(*job))
+            except RuntimeError as error:
+                results.append(error)
+        return results
+    finally:
+        for process, log, _, _ in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+
+
 def run_all(jobs):
     """Run several decks side by side, one ngspice process and thread each, and check every one."""
     started = [(*_start(deck, folder, name), folder, name) for deck, folder, name in jobs]

@@ -225,3 +225,45 @@ def test_first_step_is_finer_with_less_capacitance():
         lane.first_step(float("nan"))
     with pytest.raises(ValueError):
         lane.first_step(0.0)
+
+
+# Runs stopped by the solver
+
+def _fake_jobs(step, solver):
+    return [(f"{name} {step:g} {solver}", None, name) for name in ("lane", "single")]
+
+
+def _runner(stops, calls):
+    """Stops each named job while its deck holds one of the given settings."""
+    def run(jobs):
+        calls.append([name for _, _, name in jobs])
+        return [RuntimeError("ngspice run failed (Error: Transient op failed, timestep too small)")
+                if any(setting in deck for setting in stops.get(name, ())) else f"text of {deck}"
+                for deck, _, name in jobs]
+    return run
+
+
+def test_retry_runs_only_the_stopped_job_with_the_next_setting():
+    calls = []
+    texts, used = lane.run_with_retry(_fake_jobs, 3e-12, _runner({"single": ["rshunt"]}, calls))
+    assert calls == [["lane", "single"], ["single"]]
+    assert texts == ["text of lane 3e-12 .options klu rshunt=1e12", "text of single 3e-12 .options klu"]
+    assert used == pytest.approx(3e-12)
+
+
+def test_retry_falls_back_to_the_finer_ceiling_last():
+    calls = []
+    texts, used = lane.run_with_retry(_fake_jobs, 3e-12, _runner({"lane": ["3e-12"]}, calls))
+    assert calls == [["lane", "single"], ["lane"], ["lane"]]
+    assert texts[0] == "text of lane 2e-12 .options klu rshunt=1e12"
+    assert used == pytest.approx(2e-12)
+
+
+def test_retry_gives_up_and_passes_other_errors_on():
+    with pytest.raises(RuntimeError, match="every ceiling"):
+        lane.run_with_retry(_fake_jobs, 3e-12, _runner({"lane": ["klu"]}, []))
+
+    def broken(jobs):
+        return [RuntimeError("ngspice run failed (exit 1, no end marker)") for _ in jobs]
+    with pytest.raises(RuntimeError, match="no end marker"):
+        lane.run_with_retry(_fake_jobs, 3e-12, broken)

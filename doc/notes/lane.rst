@@ -36,3 +36,5 @@ On the rebuilt summer (4.5 kohm loads) the lane at the typical corner made 2 and
 With those codes the lane still made one error, although its eye after the equaliser was 138 mV: the ones reached down to +2.5 mV and the zeros up to -135 mV, so the eye was centred 66 mV below the slicers' threshold. The trim had been set midway between the two long-run levels (-216 and +294 mV), but the summer compresses its low side, and a single one after zeros reached only +48 mV while a single zero after ones fell to -84 mV. The pulse pattern now carries a single zero after its run of ones, and the trim is centred between the single one and the single zero. The same lane then decoded every bit with an eye of 158.6 mV (``signoff sim``, commit fe0d5fb).
 
 In the first whole run after the strobe path was rebuilt, the typical corner's strobe delay run at code 127 stopped with "Transient op failed, timestep too small" at both ceilings: gmin stepping and source stepping both failed under KLU, while a plain ``op`` of the same deck converged. With ``.options rshunt=1e12`` (1 Tohm from every node to ground, 0.7 pA at most) source stepping completed on the same deck, so the lane decks now carry it.
+
+The shunt did not suit every deck. In the next whole run the slow corner's single burst, which starts from released strobe legs, stopped at its operating point with the shunt in place, where it had converged without it. A run that the solver stops is now repeated alone, first with plain KLU and then at the 2 ps ceiling, and the runs that finished are kept.
