@@ -65,9 +65,397 @@ Performance
 
 The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason.
 
-RUN_LINE
+The figures are from the whole sign-off run that ``bash .ci/run`` made on a fresh clone of main at commit 0b1ea1b on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 45 minutes on 8 cores, of which the spec check took 44 minutes). The planted fault ``tap_sign_copy`` was caught by ``tap1_range_negative`` in the same run. The commits after it change only documents, the results script and the project's own keys and reasons in ``signoff/pending``.
 
 .. results begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Status
+   * - prbs7_errors_tt
+     - ≤ 0 bits
+     - 0
+     -
+     -
+     - met on the schematic
+   * - prbs7_bits_tt
+     - ≥ 127 bits
+     - 128
+     -
+     -
+     - met on the schematic
+   * - prbs7_errors
+     - ≤ 0 bits
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - prbs7_bits
+     - ≥ 127 bits
+     - 128
+     - 128
+     - 128
+     - met on the schematic
+   * - eye_dfe
+     - ≥ 60 mV
+     -
+     - 184.6
+     -
+     - met on the schematic
+   * - energy
+     - ≤ 0.8 pJ/bit
+     - 0.2994
+     -
+     -
+     - met on the schematic
+   * - energy_stretch
+     - ≤ 0.45 pJ/bit (stretch)
+     - 0.2994
+     -
+     -
+     - met on the schematic (stretch)
+   * - model_eye_pad
+     - ≤ 20 %
+     -
+     -
+     -
+     - not measured
+   * - model_eye_dfe
+     - ≤ 20 %
+     -
+     -
+     -
+     - not measured
+   * - model_prbs15_errors
+     - ≤ 0 bits
+     -
+     -
+     -
+     - not measured
+   * - model_prbs15_bits
+     - ≥ 32767 bits
+     -
+     -
+     -
+     - not measured
+   * - timing_margin_stretch
+     - ≥ 0.25 UI (stretch)
+     -
+     -
+     -
+     - not measured (stretch)
+   * - offset_residual
+     - ≤ 4 mV
+     -
+     -
+     -
+     - not measured
+   * - tap1_range_positive
+     - ≥ 90 mV
+     -
+     - 105.3
+     -
+     - met on the schematic
+   * - tap1_range_negative
+     - ≥ 90 mV
+     -
+     - 105.2
+     -
+     - met on the schematic
+   * - tap1_settle
+     - ≤ 125 ps
+     -
+     -
+     -
+     - not measured
+   * - dqs_delay_range
+     - ≥ 125 ps
+     -
+     -
+     - 164.6
+     - met on the schematic
+   * - deskew_step
+     - ≤ 4 ps
+     -
+     - 1.635
+     -
+     - met on the schematic
+   * - deskew_range
+     - ≥ 40 ps
+     -
+     -
+     - 81.96
+     - met on the schematic
+   * - logic_failures
+     - ≤ 0 checks
+     -
+     -
+     -
+     - not measured
+   * - logic_checks
+     - ≥ 1 checks
+     -
+     -
+     -
+     - not measured
+   * - logic_lanes
+     - ≥ 8 DQ bits
+     -
+     -
+     -
+     - not measured
+   * - logic_unreachable_flagged
+     - ≥ 1
+     -
+     -
+     -
+     - not measured
+   * - logic_reset_unknowns
+     - ≤ 0 outputs
+     -
+     -
+     -
+     - not measured
+   * - flow_route_violations
+     - ≤ 0 markers
+     -
+     -
+     -
+     - not measured
+   * - flow_setup_slack_slow
+     - ≥ 0 ns
+     -
+     -
+     -
+     - not measured
+   * - flow_hold_slack_slow
+     - ≥ 0 ns
+     -
+     -
+     -
+     - not measured
+   * - flow_setup_slack_fast
+     - ≥ 0 ns
+     -
+     -
+     -
+     - not measured
+   * - flow_hold_slack_fast
+     - ≥ 0 ns
+     -
+     -
+     -
+     - not measured
+   * - flow_derate
+     - ≥ 5 %
+     -
+     -
+     -
+     - not measured
+   * - nibble_setup
+     - ≥ 100 ps
+     - 239.5
+     - 238
+     - 241.5
+     - met on the schematic
+   * - nibble_hold
+     - ≥ 100 ps
+     - 258.6
+     - 260.4
+     - 256.9
+     - met on the schematic
+   * - summer_common_mode
+     - ≤ 30 mV
+     - 20.3
+     - 23.18
+     - 27.53
+     - met on the schematic
+   * - summer_gain
+     - ≥ 2
+     - 2.139
+     - 1.365
+     - 2.344
+     - missed on the schematic
+   * - summer_time_constant
+     - ≤ 11 ps
+     -
+     - 10.62
+     -
+     - met on the schematic
+   * - summer_tail
+     - ≤ 300 uA
+     - 269.2
+     - 260.6
+     - 293.5
+     - met on the schematic
+   * - bias_current
+     - ≤ 60 uA
+     - 56.94
+     - 56
+     - 59.2
+     - met on the schematic
+   * - tap1_monotonic
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+   * - slicer_decision
+     - ≤ 35 ps
+     -
+     - 32.15
+     -
+     - met on the schematic
+   * - slicer_decides
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+   * - error_threshold_positive
+     - ≥ 240 mV
+     - 377.9
+     - 485.7
+     - 273.6
+     - met on the schematic
+   * - error_threshold_negative
+     - ≤ -240 mV
+     - -383.8
+     - -478.7
+     - -285.4
+     - met on the schematic
+   * - latch_delay
+     - ≤ 30 ps
+     -
+     - 19.71
+     -
+     - met on the schematic
+   * - flop_clock_to_q
+     - ≤ 45 ps
+     -
+     - 24.95
+     -
+     - met on the schematic
+   * - tap_flop_settle
+     - ≤ 125 ps
+     - 23.67
+     - 32.55
+     - 19.16
+     - met on the schematic
+   * - divider_divides
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+   * - dqs_delay_monotonic
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+   * - dqs_delay_duty
+     - ≤ 3 ps
+     - 0.7246
+     - 0.7825
+     - 0.6712
+     - met on the schematic
+   * - deskew_monotonic
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+   * - deskew_duty
+     - ≤ 3 ps
+     - 0.4626
+     - 1.641
+     - 0.0265
+     - met on the schematic
+   * - strobe_edges_even
+     - ≥ 28 and ≤ 28 edges
+     - 28
+     - 27
+     - 28
+     - missed on the schematic
+   * - strobe_edges_odd
+     - ≥ 28 and ≤ 28 edges
+     - 28
+     - 27
+     - 28
+     - missed on the schematic
+   * - strobe_spacing_short
+     - ≥ 122 ps
+     - 125.2
+     - 125.5
+     - 125.2
+     - met on the schematic
+   * - strobe_spacing_long
+     - ≤ 128 ps
+     - 125.6
+     - 126
+     - 125.6
+     - met on the schematic
+   * - strobe_duty_added
+     - ≥ -3 and ≤ 3 ps
+     - 0.3451
+     - 0.1384
+     - 0.454
+     - met on the schematic
+   * - strobe_first_data_edges
+     - ≤ 3 ps
+     - 1.47
+     - 1.247
+     - 1.848
+     - met on the schematic
+   * - strobe_power
+     - ≤ 0.7 mW
+     - 0.6035
+     -
+     -
+     - met on the schematic
+   * - clock_skew
+     - ≤ 3 ps
+     - 1.068
+     - 1.342
+     - 0.9
+     - met on the schematic
+   * - single_burst_errors
+     - ≤ 0 bits
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - single_burst_bits
+     - ≥ 16 bits
+     - 16
+     - 16
+     - 16
+     - met on the schematic
+   * - dqs_rx_duty_after_trim
+     - ≤ 3 ps
+     - 0.3187
+     - 0.4387
+     - 0.2161
+     - met on the schematic
+   * - dqs_rx_duty_balanced
+     - ≤ 3 ps
+     - 0.5749
+     - 0.7534
+     - 0.6172
+     - met on the schematic
+   * - gate_release_extra_edges
+     - ≤ 0 edges
+     - 0
+     - 0
+     - 0
+     - met on the schematic
 
 .. results end
 

@@ -48,7 +48,10 @@ def read_values(path):
 
 
 def read_status(path):
-    """Status text of every row, keyed by its description, from the run's table.md."""
+    """Status texts of the rows, keyed by their description in table order, from the run's table.md.
+
+    Two rows can share a description, so each key holds the statuses of its rows in order.
+    """
     status = {}
     lines = Path(path).read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
@@ -57,16 +60,17 @@ def read_status(path):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise ValueError(f"{path}: cannot read the line {line!r}")
-        status[cells[0]] = cells[7]
+        status.setdefault(cells[0], []).append(cells[7])
     return status
 
 
 def cells_of(rows, values, status):
     """Name, limit, the figure at each corner and the status of every row."""
+    status = {about: list(texts) for about, texts in status.items()}
     for row in rows:
         figures = values.get(row["name"], {})
         yield ([row["name"], limit_text(row)] + [f"{figures[corner]:.4g}" if corner in figures else "" for corner in CORNERS]
-               + [status.get(row.get("about", ""), "not run")])
+               + [(status.get(row.get("about", "")) or ["not run"]).pop(0)])
 
 
 def table(rows, values, status):

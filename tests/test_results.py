@@ -63,3 +63,15 @@ def test_markers_must_stand_once(tmp_path):
     page.write_text("no markers\n")
     with pytest.raises(SystemExit):
         results.replace_between(page, results.MARKDOWN_MARKERS, "new")
+
+
+def test_rows_that_share_a_description_keep_their_own_status(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+                     "| bits compared | at least 127 | 128 | bits | tt | 128 | 128 | met on the schematic |\n"
+                     "| bits compared | at least 127 | 100 | bits | ss | 100 | 128 | missed on the schematic |\n")
+    rows = [{"name": "bits_tt", "min": 127, "about": "bits compared"}, {"name": "bits", "min": 127, "about": "bits compared"}]
+    lines = results.table(rows, {"bits_tt": {"tt": 128.0}, "bits": {"tt": 128.0, "ss": 100.0}},
+                          results.read_status(table)).splitlines()
+    assert lines[2].endswith("| met on the schematic |")
+    assert lines[3].endswith("| missed on the schematic |")
