@@ -81,8 +81,8 @@ The plan of the read-path slice was reviewed before design work by reviewers who
    * - R12
      - The midway rule on the long-run levels assumes a summer that is symmetric about Vref over ±113 mV. Summer E gave +104.9 and −78.4 mV at code zero at ss on the previous summer, so the trimmed slicers flipped 6 to 21 mV above the midpoint of the levels. The rebuilt summer compresses its low side further.
      - major
-     - None yet. A summer symmetric to about 4 mV referred to DQ at the long-run levels, or a trim pattern whose sampled levels lie symmetric about the midpoint and closer to it.
-     - Bench ``offset`` at every corner. Pending (``offset_residual``).
+     - None yet. A summer symmetric to about 4 mV referred to DQ at the long-run levels, or a trim pattern whose sampled levels lie symmetric about the midpoint and closer to it. An input-referred trim would remove the dependence but needs the Vref device's gate below ground, a change of the architecture.
+     - Bench ``offset`` at every corner. Bench ``trimdc`` (the summer alone, outputs held at ``vcm_ref`` as at a trim step): the midway rule leaves +2.7, +7.0 and −1.5 mV with no mismatch and up to 6.5, 9.2 and 6.7 mV with ±10 mV on the DQ device at tt, ss and ff, and removes only 62, 78 and 48 % of that offset, because the pair steers most of its tail at the levels (summer transfer notes). Pending (``offset_residual``).
    * - R13
      - The trim DAC settles slowly after a large change of code: at ss, 5 mV of a 64-code step is left after 200 ps and 0.1 mV after 2 ns. A sweep that counts soon after each change finds steps up to 30 codes off near full scale.
      - major (for the logic)
