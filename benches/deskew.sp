@@ -11,7 +11,7 @@ Ndrive_p drive clk_in vdd vdd pmos_lvt l=20n nfin=4
 Ndrive_n drive clk_in 0 0 nmos_lvt l=20n nfin=4
 Xlast drive deskew_in 0 vdd 0 delay_cell_coarse
 
-* Deskew under test, loaded with the clock generator
+* Deskew under test, loaded with the clock generator and the slice's clock loads
 Vc0 code_0 0 0
 Vc1 code_1 0 0
 Vc2 code_2 0 0
@@ -21,17 +21,59 @@ Vc5 code_5 0 0
 Xdeskew deskew_in deskew_out code_0 code_1 code_2 code_3 code_4 code_5 vdd 0 dq_deskew
 Xclock deskew_out ck_e ckb_e ck_o ckb_o vdd 0 clk_gen
 
-* Clock loads: slicers 2 fF each, dff clock pins 0.4 fF each, the divider as two pins
-Cl_ck_e ck_e 0 {(2.4f + cwire)*cscale}
-Cl_ckb_e ckb_e 0 {(4f + cwire)*cscale}
-Cl_ck_o ck_o 0 {(4.8f + cwire)*cscale}
-Cl_ckb_o ckb_o 0 {(2f + cwire)*cscale}
+* Bias for the error slicer
+Iref iref 0 20u
+Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd 0 bias
+
+* Summer outputs held at a 20 mV decision through the summers' output resistance
+Vsum_p sum_src_p 0 0.21
+Vsum_n sum_src_n 0 0.19
+Rsum_e_p sum_src_p sum_e_p {1.6k*rscale}
+Rsum_e_n sum_src_n sum_e_n {1.6k*rscale}
+Rsum_o_p sum_src_n sum_o_p {1.6k*rscale}
+Rsum_o_n sum_src_p sum_o_n {1.6k*rscale}
+
+* Slicers, error slicer and latches on ckb_e and ckb_o
+Xsl_e sum_e_p sum_e_n ckb_e sl_e_p sl_e_n vdd 0 slicer
+Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch
+Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer
+Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch
+Xerr sum_e_p sum_e_n ckb_e 0 0 0 0 0 0 0 0 er_p er_n vbp_err vdd 0 err_slicer
+Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch
+
+* History and error flops on ck_e and ck_o, as in the slice
+Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff
+Xfe2 fe1_q ck_o fe2_q fe2_qb vdd 0 dff
+Xfe3 fe1_q ck_e fe3_q fe3_qb vdd 0 dff
+Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff
+Xfo2 fo1_q ck_e fo2_q fo2_qb vdd 0 dff
+Xfo3 fo1_q ck_o fo3_q fo3_qb vdd 0 dff
+Xfx1 lat_x_q ck_o fx1_q fx1_qb vdd 0 dff
+Xfx2 fx1_q ck_o fx2_q fx2_qb vdd 0 dff
+
+* Divider on ck_e and ckb_e
+Xdiv ck_e ckb_e nck nib_clk vdd 0 div2
+
+* Start every latch, flop and the divider in a defined state
+.ic v(lat_e_q)={vdd} v(lat_e_qb)=0 v(lat_o_q)=0 v(lat_o_qb)={vdd} v(lat_x_q)={vdd} v(lat_x_qb)=0
+.ic v(xfe1.m1)=0 v(xfe1.s1)=0 v(xfe2.m1)=0 v(xfe2.s1)=0 v(xfe3.m1)=0 v(xfe3.s1)=0
+.ic v(xfo1.m1)=0 v(xfo1.s1)=0 v(xfo2.m1)=0 v(xfo2.s1)=0 v(xfo3.m1)=0 v(xfo3.s1)=0
+.ic v(xfx1.m1)=0 v(xfx1.s1)=0 v(xfx2.m1)=0 v(xfx2.s1)=0 v(xdiv.m1)=0 v(xdiv.s1)=0
 
 * Wire loads
 Cw_clk_in clk_in 0 {cwire*cscale}
 Cw_drive drive 0 {cwire*cscale}
 Cw_deskew_in deskew_in 0 {cwire*cscale}
 Cw_deskew_out deskew_out 0 {cwire*cscale}
+Cw_ck_e ck_e 0 {cwire*cscale}
+Cw_ckb_e ckb_e 0 {cwire*cscale}
+Cw_ck_o ck_o 0 {cwire*cscale}
+Cw_ckb_o ckb_o 0 {cwire*cscale}
+Cw_vbp_err vbp_err 0 {cwire*cscale}
+Cw_sum_e_p sum_e_p 0 {cwire*cscale}
+Cw_sum_e_n sum_e_n 0 {cwire*cscale}
+Cw_sum_o_p sum_o_p 0 {cwire*cscale}
+Cw_sum_o_n sum_o_n 0 {cwire*cscale}
 
 .options klu
 .csparam high={vdd}
