@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python3
 # Put the project's Python first, so that signoff's command benches run in it too
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test lane bench plots channel signoff lock venv crossed
+.PHONY: test lane bench plots channel signoff lock venv crossed lint
 
 venv: $(VENV)/ready
 
@@ -42,3 +42,6 @@ signoff: venv
 
 lock:
 	signoff lock
+
+lint:
+	for file in rtl/*.sv; do verilator --lint-only -Wall -y rtl $$file || exit 1; done

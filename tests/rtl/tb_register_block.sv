@@ -1,0 +1,234 @@
+// Register block testbench
+
+`timescale 1ps / 1ps
+
+module tb_register_block;
+
+  localparam int LANES = 8;
+
+  logic                       clk = 1'b0;
+  logic                       reset = 1'b1;
+  logic [7:0]                 address = '0;
+  logic [31:0]                write_data = '0;
+  logic                       write_enable = 1'b0;
+  logic [31:0]                read_data;
+  logic [7:0]                 update_address = '0;
+  logic [31:0]                update_data = '0;
+  logic                       update_enable = 1'b0;
+  logic                       busy = 1'b0;
+  logic                       done = 1'b0;
+  logic                       fail = 1'b0;
+  logic [3:0]                 cause = '0;
+  logic [LANES-1:0]           locked = '0;
+  logic [LANES-1:0]           overflow = '0;
+  logic [LANES-1:0][31:0]     errors = '0;
+  logic                       start;
+  logic                       clear;
+  logic                       select;
+  logic                       code_override;
+  logic [6:0]                 dqs_delay;
+  logic [5:0]                 dqs_trim;
+  logic [7:0]                 read_latency;
+  logic [7:0]                 gate_open;
+  logic [7:0]                 gate_close;
+  logic [LANES-1:0][7:0]      trim_even;
+  logic [LANES-1:0][7:0]      trim_odd;
+  logic [LANES-1:0][7:0]      error_threshold;
+  logic [LANES-1:0][3:0][5:0] taps;
+  logic [LANES-1:0][5:0]      deskew;
+  logic [LANES-1:0][3:0]      slip;
+
+  register_block #(.LANES(LANES)) dut (.*);
+
+  always #1000 clk = ~clk;
+
+  int checks = 0;
+  int failures = 0;
+
+  task automatic check(input bit condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      if (failures <= 20) $display("FAIL %s at %0t ps", what, $time);
+    end
+  endtask
+
+  always @(posedge clk) begin
+    if (!reset) begin
+      check((^{read_data, start, clear, select, code_override, dqs_delay, dqs_trim, read_latency, gate_open,
+                gate_close, trim_even, trim_odd, error_threshold, taps, deskew, slip}) !== 1'bx,
+            "output unknown after reset");
+    end
+  end
+
+  // Register map: address, implemented bits, writable
+  localparam int REGISTERS = 4 + 4 * LANES;
+
+  logic [7:0]  map_address [REGISTERS];
+  logic [31:0] map_bits [REGISTERS];
+  bit          map_writable [REGISTERS];
+  logic [31:0] model [256];
+
+  int registers_added = 0;
+
+  task automatic add(input logic [7:0] where, input logic [31:0] bits, input bit writable);
+    map_address[registers_added] = where;
+    map_bits[registers_added] = bits;
+    map_writable[registers_added] = writable;
+    registers_added++;
+  endtask
+
+  task automatic host_write(input logic [7:0] where, input logic [31:0] value);
+    @(negedge clk);
+    address = where;
+    write_data = value;
+    write_enable = 1'b1;
+    @(negedge clk) write_enable = 1'b0;
+  endtask
+
+  task automatic host_read(input logic [7:0] where, output logic [31:0] value);
+    @(negedge clk) address = where;
+    @(negedge clk) value = read_data;
+  endtask
+
+  // Codes as the register images say
+  task automatic check_outputs();
+    check(select == model[8'h00][4] && code_override == model[8'h00][5], "control outputs");
+    check(dqs_delay == model[8'h02][6:0] && dqs_trim == model[8'h02][13:8], "strobe codes");
+    check(read_latency == model[8'h03][7:0] && gate_open == model[8'h03][15:8] && gate_close == model[8'h03][23:16],
+          "read timing codes");
+    for (int lane = 0; lane < LANES; lane++) begin
+      logic [7:0] base;
+      logic [23:0] lane_taps;
+      base = 8'(8'h10 + 4 * lane);
+      check(trim_even[lane] == model[base][7:0] && trim_odd[lane] == model[base][15:8]
+            && error_threshold[lane] == model[base][23:16], $sformatf("lane %0d trims", lane));
+      lane_taps = taps[lane];
+      for (int tap = 0; tap < 4; tap++)
+        check(lane_taps[6 * tap +: 6] == model[base + 1][8 * tap +: 6], $sformatf("lane %0d tap %0d", lane, tap + 1));
+      check(deskew[lane] == model[base + 2][5:0] && slip[lane] == model[base + 2][11:8],
+            $sformatf("lane %0d deskew and slip", lane));
+    end
+  endtask
+
+  initial begin
+    logic [31:0] value;
+    logic [31:0] status;
+
+    add(8'h00, 32'h0000_0030, 1'b1);
+    add(8'h01, 32'h00FF_FFF7, 1'b0);
+    add(8'h02, 32'h0000_3F7F, 1'b1);
+    add(8'h03, 32'h00FF_FFFF, 1'b1);
+    for (int lane = 0; lane < LANES; lane++) begin
+      add(8'(8'h10 + 4 * lane), 32'h00FF_FFFF, 1'b1);
+      add(8'(8'h11 + 4 * lane), 32'h3F3F_3F3F, 1'b1);
+      add(8'(8'h12 + 4 * lane), 32'h0000_0F3F, 1'b1);
+      add(8'(8'h13 + 4 * lane), 32'hFFFF_FFFF, 1'b0);
+    end
+    for (int i = 0; i < 256; i++) model[i] = '0;
+
+    repeat (4) @(posedge clk);
+    @(negedge clk) reset = 1'b0;
+
+    // Every register reads zero after reset
+    for (int i = 0; i < REGISTERS; i++) begin
+      host_read(map_address[i], value);
+      check(value == 0, $sformatf("register %h is %h after reset", map_address[i], value));
+    end
+    $display("%0d registers read zero after reset", REGISTERS);
+
+    // Write every register with random values, then read them all back
+    for (int round = 0; round < 20; round++) begin
+      for (int i = 0; i < REGISTERS; i++) begin
+        value = $urandom;
+        host_write(map_address[i], value);
+        if (map_writable[i]) model[map_address[i]] = value & map_bits[i];
+      end
+      for (int i = 0; i < REGISTERS; i++) begin
+        if (!map_writable[i]) continue;
+        host_read(map_address[i], value);
+        check(value == model[map_address[i]],
+              $sformatf("register %h reads %h, wrote %h", map_address[i], value, model[map_address[i]]));
+      end
+      check_outputs();
+    end
+    $display("20 rounds of writes to %0d registers read back", REGISTERS);
+
+    // Unmapped addresses read zero and ignore writes
+    for (int where = 0; where < 256; where++) begin
+      bit mapped;
+      mapped = 0;
+      for (int i = 0; i < REGISTERS; i++) if (map_address[i] == 8'(where)) mapped = 1;
+      if (mapped) continue;
+      host_write(8'(where), 32'hFFFF_FFFF);
+      host_read(8'(where), value);
+      check(value == 0, $sformatf("unmapped %h reads %h", where, value));
+    end
+    check_outputs();
+    $display("unmapped addresses read zero");
+
+    // Status and counters
+    busy = 1'b1;
+    fail = 1'b1;
+    cause = 4'hA;
+    locked = 8'h5C;
+    overflow = 8'h81;
+    for (int lane = 0; lane < LANES; lane++) errors[lane] = $urandom;
+    host_read(8'h01, status);
+    check(status == 32'h0081_5CA5, $sformatf("status reads %h", status));
+    for (int lane = 0; lane < LANES; lane++) begin
+      host_read(8'(8'h13 + 4 * lane), value);
+      check(value == errors[lane], $sformatf("lane %0d error counter reads %h", lane, value));
+    end
+    $display("status and error counters read back");
+
+    // Start and clear are single-cycle pulses that read zero
+    @(negedge clk);
+    address = 8'h00;
+    write_data = 32'h0000_0013;
+    write_enable = 1'b1;
+    @(negedge clk) write_enable = 1'b0;
+    check(start && clear && select, "start and clear pulse");
+    @(negedge clk);
+    check(!start && !clear && select, "start and clear last one cycle");
+    host_read(8'h00, value);
+    check(value == 32'h0000_0010, $sformatf("control reads %h", value));
+    model[8'h00] = 32'h0000_0010;
+
+    // A training update in the same cycle as a host write wins
+    @(negedge clk);
+    address = 8'h15;
+    write_data = 32'h0102_0304;
+    write_enable = 1'b1;
+    update_address = 8'h15;
+    update_data = 32'h2A2B_2C2D;
+    update_enable = 1'b1;
+    @(negedge clk);
+    write_enable = 1'b0;
+    update_enable = 1'b0;
+    model[8'h15] = 32'h2A2B_2C2D & 32'h3F3F_3F3F;
+    host_read(8'h15, value);
+    check(value == model[8'h15], $sformatf("update wins, reads %h", value));
+
+    // Both ports write different registers in one cycle
+    @(negedge clk);
+    address = 8'h02;
+    write_data = 32'h0000_2A55;
+    write_enable = 1'b1;
+    update_address = 8'h2E;
+    update_data = 32'h0000_0A21;
+    update_enable = 1'b1;
+    @(negedge clk);
+    write_enable = 1'b0;
+    update_enable = 1'b0;
+    model[8'h02] = 32'h0000_2A55;
+    model[8'h2E] = 32'h0000_0A21;
+    check_outputs();
+    check(slip[7] == 4'hA && deskew[7] == 6'h21, "update port sets lane 7");
+    $display("training port checked");
+
+    $display("RESULT checks=%0d failures=%0d", checks, failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,197 @@
+# Logic testbenches in Icarus Verilog, lint in Verilator, synthesis in Yosys
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from readpath import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCHES = ROOT / "tests" / "rtl"
+
+SOURCES = {
+    "prbs_generator": ["prbs_pkg.sv", "prbs_generator.sv"],
+    "prbs_checker": ["prbs_pkg.sv", "prbs_checker.sv"],
+    "reset_sync": ["reset_sync.sv"],
+    "gearbox": ["reset_sync.sv", "gearbox.sv"],
+    "register_block": ["register_block.sv"],
+}
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def simulate(module, tmp_path, *plusargs):
+    """Compile and run the module's testbench, and return its output once every check passed."""
+    binary = tmp_path / f"tb_{module}.vvp"
+    sources = [str(RTL / name) for name in SOURCES[module]] + [str(BENCHES / f"tb_{module}.sv")]
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), *sources],
+                           capture_output=True, text=True)
+    assert build.returncode == 0 and binary.exists(), f"iverilog failed:\n{build.stdout}{build.stderr}"
+
+    print(f"running tb_{module} {' '.join(plusargs)}", flush=True)
+    run = subprocess.run([tool("vvp"), "-n", str(binary), *plusargs], capture_output=True, text=True, timeout=900)
+    print(run.stdout)
+    assert run.returncode == 0, f"vvp failed:\n{run.stdout}{run.stderr}"
+    result = re.search(r"^RESULT checks=(\d+) failures=(\d+)$", run.stdout, re.MULTILINE)
+    assert result, "the testbench ended without a result line"
+    checks, failures = int(result.group(1)), int(result.group(2))
+    assert failures == 0 and "FAIL" not in run.stdout, f"{failures} of {checks} checks failed"
+    assert checks > 0
+    return run.stdout
+
+
+def prbs_bits(order, count):
+    """Bits of x^order + x^(order-1) + 1 from the all-ones seed, first bit first."""
+    state = [1] * order
+    bits = []
+    for _ in range(count):
+        bit = state[-order] ^ state[-order + 1]
+        state = state[1:] + [bit]
+        bits.append(bit)
+    return np.array(bits)
+
+
+def words(bits):
+    """16-bit words with the first bit in bit 0."""
+    return [int(sum(int(bit) << i for i, bit in enumerate(bits[16 * n:16 * n + 16]))) for n in range(len(bits) // 16)]
+
+
+# Software reference
+
+def test_reference_prbs7_matches_the_lane_pattern():
+    assert np.array_equal(prbs_bits(7, 300), prbs.prbs7(300))
+
+
+def test_reference_first_words():
+    assert words(prbs_bits(7, 64)) == [0x3040, 0x4F14, 0x5734, 0x70BE]
+    assert words(prbs_bits(15, 32)) == [0x4000, 0x3000]
+
+
+def test_reference_periods():
+    for order, period in ((7, 127), (15, 32767)):
+        bits = prbs_bits(order, 2 * period)
+        assert np.array_equal(bits[:period], bits[period:])
+        windows = {tuple(bits[n:n + order]) for n in range(period)}
+        assert len(windows) == period
+
+
+# Lint and synthesis
+
+def test_every_rtl_file_is_simulated():
+    files = sorted(path.name for path in RTL.glob("*.sv"))
+    assert files, "rtl/ holds no SystemVerilog"
+    assert set(files) == {name for names in SOURCES.values() for name in names}
+    for module in SOURCES:
+        assert (BENCHES / f"tb_{module}.sv").exists(), f"no testbench for {module}"
+
+
+@pytest.mark.parametrize("name", sorted(path.name for path in RTL.glob("*.sv")))
+def test_lint(name):
+    run = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "-y", str(RTL), str(RTL / name)],
+                         capture_output=True, text=True, cwd=ROOT)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    assert "%Warning" not in run.stderr and "%Error" not in run.stderr
+
+
+@pytest.mark.parametrize("module", ["prbs_generator", "prbs_checker", "reset_sync", "gearbox", "register_block"])
+def test_synthesis_has_no_latch(module, tmp_path):
+    script = (f"read_slang {' '.join(str(RTL / name) for name in SOURCES[module])} --top {module}; "
+              f"synth -top {module}; select -assert-none t:$_DLATCH* t:$dlatch*; stat")
+    run = subprocess.run([tool("yosys"), "-q", "-l", str(tmp_path / "yosys.log"), "-p", script],
+                         capture_output=True, text=True, timeout=600)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0, (tmp_path / "yosys.log").read_text()[-3000:]
+
+
+# PRBS
+
+def test_prbs_generator(tmp_path):
+    for order in (7, 15):
+        (tmp_path / f"prbs{order}.hex").write_text("".join(f"{word:04x}\n" for word in words(prbs_bits(order, 64 * 16))))
+    output = simulate("prbs_generator", tmp_path, f"+prbs7={tmp_path / 'prbs7.hex'}",
+                      f"+prbs15={tmp_path / 'prbs15.hex'}")
+    assert "prbs7: period 127 words" in output
+    assert output.count("prbs15: period 32767 words") == 2
+
+
+def test_prbs_generator_refuses_a_wrong_reference(tmp_path):
+    good = words(prbs_bits(7, 64 * 16))
+    bad = good.copy()
+    bad[5] ^= 0x0100
+    (tmp_path / "prbs7.hex").write_text("".join(f"{word:04x}\n" for word in bad))
+    (tmp_path / "prbs15.hex").write_text("".join(f"{word:04x}\n" for word in words(prbs_bits(15, 64 * 16))))
+    with pytest.raises(AssertionError):
+        simulate("prbs_generator", tmp_path, f"+prbs7={tmp_path / 'prbs7.hex'}", f"+prbs15={tmp_path / 'prbs15.hex'}")
+
+
+def test_prbs_generator_needs_its_reference(tmp_path):
+    with pytest.raises(AssertionError):
+        simulate("prbs_generator", tmp_path)
+
+
+def test_prbs_checker(tmp_path):
+    output = simulate("prbs_checker", tmp_path)
+    assert output.count("73 injected errors counted exactly") == 3
+    assert "100 single errors: 100 counted, 6-bit counter at 63" in output
+
+
+# Gearbox
+
+STREAMS = {
+    "exact_ratio": ["+clk_half=1000", "+nib_half=250", "+nibbles=40000"],
+    "slow_writer_jitter": ["+clk_half=1000", "+nib_half=253", "+jitter=20", "+nibbles=20000"],
+    "unrelated_317": ["+clk_half=1000", "+nib_half=317", "+nibbles=20000"],
+    "unrelated_1999": ["+clk_half=1009", "+nib_half=1999", "+nibbles=4000"],
+    "restart_between_nibbles": ["+clk_half=1000", "+nib_half=9001", "+nibbles=400"],
+    "fast_writer_bursts": ["+clk_half=997", "+nib_half=240", "+burst=200", "+gap=40000", "+nibbles=20000"],
+}
+
+
+@pytest.mark.parametrize("case", STREAMS)
+def test_gearbox_stream(case, tmp_path):
+    output = simulate("gearbox", tmp_path, "+mode=stream", "+seed=7", *STREAMS[case])
+    sent, received = map(int, re.search(r"(\d+) bits sent, (\d+) received", output).groups())
+    assert sent == received > 0
+
+
+def test_gearbox_flags_overflow(tmp_path):
+    simulate("gearbox", tmp_path, "+mode=stream", "+clk_half=1000", "+nib_half=100", "+nibbles=400", "+flood=1")
+
+
+def test_gearbox_stream_check_catches_a_flood(tmp_path):
+    with pytest.raises(AssertionError):
+        simulate("gearbox", tmp_path, "+mode=stream", "+clk_half=1000", "+nib_half=100", "+nibbles=400")
+
+
+@pytest.mark.parametrize("aligned", [1, 0])
+def test_gearbox_isolated_reads(aligned, tmp_path):
+    output = simulate("gearbox", tmp_path, "+mode=reads", "+reads=48", f"+aligned={aligned}", "+seed=11")
+    latency = int(re.search(r"at most (\d+) clk cycles", output).group(1))
+    assert 0 < latency <= 16
+
+
+@pytest.mark.parametrize("offset", [0, 5, 15])
+def test_gearbox_back_to_back_reads(offset, tmp_path):
+    simulate("gearbox", tmp_path, "+mode=back_to_back", "+reads=24", f"+offset={offset}", "+seed=5")
+
+
+# Reset and registers
+
+def test_reset_sync(tmp_path):
+    simulate("reset_sync", tmp_path)
+
+
+def test_register_block(tmp_path):
+    output = simulate("register_block", tmp_path)
+    assert "20 rounds of writes to 36 registers read back" in output
