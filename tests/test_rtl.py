@@ -153,7 +153,8 @@ STREAMS = {
     "slow_writer_jitter": ["+clk_half=1000", "+nib_half=253", "+jitter=20", "+nibbles=20000"],
     "unrelated_317": ["+clk_half=1000", "+nib_half=317", "+nibbles=20000"],
     "unrelated_1999": ["+clk_half=1009", "+nib_half=1999", "+nibbles=4000"],
-    "restart_between_nibbles": ["+clk_half=1000", "+nib_half=9001", "+nibbles=400"],
+    "fast_reader": ["+clk_half=701", "+nib_half=250", "+nibbles=20000"],
+    "restart_between_nibbles": ["+clk_half=1000", "+nib_half=12001", "+nibbles=400"],
     "fast_writer_bursts": ["+clk_half=997", "+nib_half=240", "+burst=200", "+gap=40000", "+nibbles=20000"],
 }
 
@@ -161,8 +162,9 @@ STREAMS = {
 @pytest.mark.parametrize("case", STREAMS)
 def test_gearbox_stream(case, tmp_path):
     output = simulate("gearbox", tmp_path, "+mode=stream", "+seed=7", *STREAMS[case])
-    sent, received = map(int, re.search(r"(\d+) bits sent, (\d+) received", output).groups())
+    sent, received, short = map(int, re.search(r"(\d+) bits sent, (\d+) received in \d+ words, (\d+) short", output).groups())
     assert sent == received > 0
+    assert (short > 0) == (case == "restart_between_nibbles")
 
 
 def test_gearbox_flags_overflow(tmp_path):
