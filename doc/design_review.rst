@@ -65,8 +65,8 @@ The plan of the read-path slice was reviewed before design work by reviewers who
    * - P1
      - An isolated read whose last data bit starts a raw 16-bit word needs about 20 UI after it to reach the gearbox, while the toggling postamble gives 16 UI and the insertion delay 2 to 3 UI more. The end of the read stays in the gearbox until the next read.
      - major
-     - Not built yet. The gearbox and the sequencer must deliver every bit of an isolated read from any divider and word phase. A longer toggling postamble, with the gate's close moved to match, is one way.
-     - Pending (``isolated_read``).
+     - The gearbox writes each nibble into its FIFO on the ``nib_clk`` edge that captures it, so nothing waits at 2 GHz for a word to fill, and on the ``clk`` side it sends out a short word, zero-padded and marked by ``word_bits``, once no nibble has arrived for 8 cycles.
+     - ``tests/test_rtl.py`` (``test_gearbox_isolated_reads``, Icarus, zero delay): 48 isolated reads with their data at every offset from 0 to 15 within a word, in both alignments; every bit comes out, the last within 13 ``clk`` cycles of the last ``nib_clk`` edge. The capture of the last nibble by the slice's flops before the strobe stops is a transistor matter, shown by the lane's single burst after idle.
    * - P2
      - The handoff of nibbles to the gearbox had no defined edge, so a clock tree delay in the gearbox larger than the deserialiser's clock to output lets some flops take the new nibble and others the old.
      - major
