@@ -18,7 +18,7 @@ Figure                         Meaning
 Results
 -------
 
-Printed by ``signoff sim signoff/readpath.toml trimdc --corner CORNER`` on the schematic at the commit that added the testbench:
+Printed by ``signoff sim signoff/readpath.toml trimdc --corner CORNER`` on the schematic at commit e5381e3:
 
 =============================  ========  ========  ========
 Figure                         tt        ss        ff
