@@ -34,7 +34,7 @@ def simulate(module, tmp_path, *plusargs):
     """Compile and run the module's testbench, and return its output once every check passed."""
     binary = tmp_path / f"tb_{module}.vvp"
     sources = [str(RTL / name) for name in SOURCES[module]] + [str(BENCHES / f"tb_{module}.sv")]
-    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), *sources],
+    build = subprocess.run([tool("iverilog"), "-g2012", "-I", str(BENCHES), "-o", str(binary), *sources],
                            capture_output=True, text=True)
     assert build.returncode == 0 and binary.exists(), f"iverilog failed:\n{build.stdout}{build.stderr}"
 

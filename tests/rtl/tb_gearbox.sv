@@ -37,16 +37,7 @@ module tb_gearbox;
 
   always #(clk_half) clk = ~clk;
 
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      if (failures <= 20) $display("FAIL %s at %0t ps", what, $time);
-    end
-  endtask
+  `include "checks.svh"
 
   // Sent and received bits, each with its error bit and error slot
   bit sent_data[$];
@@ -270,8 +261,7 @@ module tb_gearbox;
     else if (mode == "back_to_back") run_reads(6000);
     else check(1'b0, {"unknown mode ", mode});
 
-    $display("RESULT checks=%0d failures=%0d", checks, failures);
-    $finish;
+    finish_checks();
   end
 
 endmodule

@@ -27,16 +27,7 @@ module tb_prbs_checker;
 
   always #1000 clk = ~clk;
 
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      if (failures <= 20) $display("FAIL %s at %0t ps", what, $time);
-    end
-  endtask
+  `include "checks.svh"
 
   // Count lock changes
   int lock_losses = 0;
@@ -210,8 +201,7 @@ module tb_prbs_checker;
     refuse("inverted PRBS7", INVERTED, 1'b0);
     acquire("PRBS7 again");
 
-    $display("RESULT checks=%0d failures=%0d", checks, failures);
-    $finish;
+    finish_checks();
   end
 
 endmodule

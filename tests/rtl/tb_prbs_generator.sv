@@ -18,16 +18,7 @@ module tb_prbs_generator;
 
   always #1000 clk = ~clk;
 
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      if (failures <= 20) $display("FAIL %s at %0t ps", what, $time);
-    end
-  endtask
+  `include "checks.svh"
 
   always @(posedge clk) begin
     if (!reset) check((^{word_valid, word}) !== 1'bx, "output unknown after reset");
@@ -99,8 +90,7 @@ module tb_prbs_generator;
     @(negedge clk) restart = 1'b0;
     run(1'b1, "prbs15", 32767);
 
-    $display("RESULT checks=%0d failures=%0d", checks, failures);
-    $finish;
+    finish_checks();
   end
 
 endmodule

@@ -42,16 +42,7 @@ module tb_register_block;
 
   always #1000 clk = ~clk;
 
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      if (failures <= 20) $display("FAIL %s at %0t ps", what, $time);
-    end
-  endtask
+  `include "checks.svh"
 
   always @(posedge clk) begin
     if (!reset) begin
@@ -227,8 +218,7 @@ module tb_register_block;
     check(slip[7] == 4'hA && deskew[7] == 6'h21, "update port sets lane 7");
     $display("training port checked");
 
-    $display("RESULT checks=%0d failures=%0d", checks, failures);
-    $finish;
+    finish_checks();
   end
 
 endmodule

@@ -13,16 +13,7 @@ module tb_reset_sync;
 
   always #250 if (running) clk = ~clk;
 
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL %s at %0t ps", what, $time);
-    end
-  endtask
+  `include "checks.svh"
 
   initial begin
     // Assert with the clock stopped
@@ -59,8 +50,7 @@ module tb_reset_sync;
     #1;
     check(reset_out === 1'b1, "reset held one edge after release");
 
-    $display("RESULT checks=%0d failures=%0d", checks, failures);
-    $finish;
+    finish_checks();
   end
 
 endmodule
