@@ -94,7 +94,7 @@ A row that is missed, and every part of the specification that is not built yet,
 
 ## Tools
 
-You need ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, GNU make, and `signoff`, the sign-off command installed on this machine. `signoff` judges every bench against the locked limits of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, GNU make, Icarus Verilog, Verilator and Yosys for the logic, and `signoff`, the sign-off command installed on this machine. `signoff` judges every bench against the locked limits of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ## Running
 
@@ -103,9 +103,10 @@ Two commands do everything on a fresh machine. Each make target first builds its
 | Command | What it does |
 |---|---|
 | `make lane` | Runs the whole transistor lane at the typical corner and prints its figures (`CORNER=ss` or `ff` for the others) |
-| `make test` | Runs the tests of every measurement the project writes and of the channel |
+| `make test` | Runs the tests of every measurement the project writes, of the channel, and the logic testbenches in Icarus Verilog |
+| `make lint` | Runs Verilator's lint on every file in `rtl/` |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of `benches/crossed.toml` (outside CI) |
-| `make bench BENCH=tap1 CORNER=ss` | Runs one block bench at one corner |
+| `make bench BENCH=tap1 CORNER=ss` | Runs one block bench at one corner. `BENCH=trimdc` runs the summer's transfer at the long-run levels, which no row uses, so `signoff run` skips it |
 | `make plots` | Runs the lane at the typical corner and redraws `plots/lane_eyes_tt.png` |
 | `make signoff` | Runs `signoff run signoff/readpath.toml`, every bench at every corner |
 
@@ -143,9 +144,10 @@ It then runs a read of 128 PRBS7 bits through the whole transistor lane: the sta
 |---|---|
 | `spice/` | One block a file, and `rx_slice.sp` on top |
 | `benches/` | Block decks, the lane and offset benches, the crossed corners (`crossed.toml`), the bench DRAM driver, and behavioural stand-ins (`benches/standin/`, used by no row) |
+| `rtl/` | Training logic in SystemVerilog: gearbox, PRBS generator and checker, register block (the sequencer and LMS are not built yet) |
 | `channel/` | The channel generator and its generated netlist |
 | `readpath/` | Measurement code: PRBS comparison, eye height, energy, waveforms, S-parameters, trim search |
-| `tests/` | Tests of the measurement code and the channel, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | Tests of the measurement code and the channel, the logic testbenches (`tests/rtl/`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits, and `pending` |
 | `doc/` | Design review, channel, datasheet, design notes, and `results.py`, which writes the results tables |
 | `plots/` | Channel loss, lane eyes and the tap step from a flop |
