@@ -193,6 +193,7 @@ Cw_nibx1_b nibx1_b 0 {cwire*cscale}
 
 .options klu
 .csparam level={vdd}
+.csparam offset=10m
 
 .control
 * Run the burst
@@ -215,15 +216,14 @@ foreach node rx_out gated line_out deskew_out ck_e ck_o
   let edges[k] = mean(rises)*length(rises)
   let k = k + 1
 end
-let edges_ck_e = edges[4]
-let edges_ck_o = edges[5]
-echo "edges_ck_e = $&edges_ck_e"
-echo "edges_ck_o = $&edges_ck_o"
 let edges_rx = edges[0]
 let edges_gate = edges[1]
 let edges_line = edges[2]
 let edges_deskew = edges[3]
 echo "dqsstart: rising edges at rx_out, gated, line_out, deskew_out $&edges_rx $&edges_gate $&edges_line $&edges_deskew"
+set wr_singlescale
+set wr_vecnames
+wrdata dqsstart_nominal.txt v(rx_out) v(gated) v(ck_e) v(ck_o)
 
 * Edge times of both phases and of the gate output
 * Strobe cycles 1 to 8 are the toggling preamble, the data starts with cycle 9, and the line
@@ -323,5 +323,17 @@ if bad = 0
 else
   echo "dqsstart: $&bad edge measures failed, no figures"
 end
+
+* Repeat the burst with the offset on the input pair, both signs
+* Only the edge counts of these runs are used, because the untrimmed duty error moves the spacing.
+reset
+alter @n.xrx.npair_p[delvtrand] = $&offset
+tran 0.5p 11.5n 0 1p
+wrdata dqsstart_pos.txt v(rx_out) v(gated) v(ck_e) v(ck_o)
+reset
+let reversed = -offset
+alter @n.xrx.npair_p[delvtrand] = $&reversed
+tran 0.5p 11.5n 0 1p
+wrdata dqsstart_neg.txt v(rx_out) v(gated) v(ck_e) v(ck_o)
 .endc
 .end

@@ -11,10 +11,35 @@ Vdd_bias vdd_bias 0 {vdd}
 * Both driver legs start half on, at the mean level of the toggling pad, and the first high phase is
 * half as long. The pads then carry no step that the channel's slow tail would drag through the
 * measured cycles.
-Vup_t up_t 0 pwl(0 0.5 200p 0.5 212.5p 1 256.25p 1 281.25p 0 381.25p 0 406.25p 1 506.25p 1 531.25p 0) r=281.25p
-Vdn_t dn_t 0 pwl(0 0.5 200p 0.5 212.5p 0 256.25p 0 281.25p 1 381.25p 1 406.25p 0 506.25p 0 531.25p 1) r=281.25p
-Vup_c up_c 0 pwl(0 0.5 200p 0.5 212.5p 0 256.25p 0 281.25p 1 381.25p 1 406.25p 0 506.25p 0 531.25p 1) r=281.25p
-Vdn_c dn_c 0 pwl(0 0.5 200p 0.5 212.5p 1 256.25p 1 281.25p 0 381.25p 0 406.25p 1 506.25p 1 531.25p 0) r=281.25p
+Vup_t steady_up_t 0 pwl(0 0.5 200p 0.5 212.5p 1 256.25p 1 281.25p 0 381.25p 0 406.25p 1 506.25p 1 531.25p 0) r=281.25p
+Vdn_t steady_dn_t 0 pwl(0 0.5 200p 0.5 212.5p 0 256.25p 0 281.25p 1 381.25p 1 406.25p 0 506.25p 0 531.25p 1) r=281.25p
+Vup_c steady_up_c 0 pwl(0 0.5 200p 0.5 212.5p 0 256.25p 0 281.25p 1 381.25p 1 406.25p 0 506.25p 0 531.25p 1) r=281.25p
+Vdn_c steady_dn_c 0 pwl(0 0.5 200p 0.5 212.5p 1 256.25p 1 281.25p 0 381.25p 0 406.25p 1 506.25p 1 531.25p 0) r=281.25p
+
+* Read burst: static preamble, 8 cycles, static postamble
+Vburst_up_t burst_up_t 0 pwl(
++ 0p 0 300p 0 325p 1 425p 1 450p 0 550p 0 575p 1 675p 1 700p 0 800p 0 825p 1 925p 1
++ 950p 0 1050p 0 1075p 1 1175p 1 1200p 0 1300p 0 1325p 1 1425p 1 1450p 0 1550p 0 1575p 1 1675p 1
++ 1700p 0 1800p 0 1825p 1 1925p 1 1950p 0 2050p 0 2075p 1 2175p 1 2200p 0 2300p 0)
+Vburst_dn_t burst_dn_t 0 pwl(
++ 0p 1 300p 1 325p 0 425p 0 450p 1 550p 1 575p 0 675p 0 700p 1 800p 1 825p 0 925p 0
++ 950p 1 1050p 1 1075p 0 1175p 0 1200p 1 1300p 1 1325p 0 1425p 0 1450p 1 1550p 1 1575p 0 1675p 0
++ 1700p 1 1800p 1 1825p 0 1925p 0 1950p 1 2050p 1 2075p 0 2175p 0 2200p 1 2300p 1)
+Vburst_up_c burst_up_c 0 pwl(
++ 0p 1 300p 1 325p 0 425p 0 450p 1 550p 1 575p 0 675p 0 700p 1 800p 1 825p 0 925p 0
++ 950p 1 1050p 1 1075p 0 1175p 0 1200p 1 1300p 1 1325p 0 1425p 0 1450p 1 1550p 1 1575p 0 1675p 0
++ 1700p 1 1800p 1 1825p 0 1925p 0 1950p 1 2050p 1 2075p 0 2175p 0 2200p 1 2300p 1)
+Vburst_dn_c burst_dn_c 0 pwl(
++ 0p 0 300p 0 325p 1 425p 1 450p 0 550p 0 575p 1 675p 1 700p 0 800p 0 825p 1 925p 1
++ 950p 0 1050p 0 1075p 1 1175p 1 1200p 0 1300p 0 1325p 1 1425p 1 1450p 0 1550p 0 1575p 1 1675p 1
++ 1700p 0 1800p 0 1825p 1 1925p 1 1950p 0 2050p 0 2075p 1 2175p 1 2200p 0 2300p 0)
+
+* Select the strobe, the steady one unless burst is high
+Vburst burst 0 0
+Bup_t up_t 0 V = v(burst) > 0.5 ? v(burst_up_t) : v(steady_up_t)
+Bdn_t dn_t 0 V = v(burst) > 0.5 ? v(burst_dn_t) : v(steady_dn_t)
+Bup_c up_c 0 V = v(burst) > 0.5 ? v(burst_up_c) : v(steady_up_c)
+Bdn_c dn_c 0 V = v(burst) > 0.5 ? v(burst_dn_c) : v(steady_dn_c)
 Xdrv_t up_t dn_t dqs_t_far dram_driver
 Xdrv_c up_c dn_c dqs_c_far dram_driver
 
@@ -53,6 +78,8 @@ Cw_gated gated 0 {cwire*cscale}
 Cw_cell_out cell_out 0 {cwire*cscale}
 
 * Start the restore latch on one side, the pads start balanced
+* In the read bursts the static preamble holds the latch the other way, so rx_out falls once at
+* the start. The burst figures count rising edges only, so that fall is not seen.
 .ic v(xrx.ya)=0 v(xrx.yb)={vdd}
 
 .csparam level={vdd}
@@ -67,6 +94,7 @@ let half = level/2
 * runs the strobe and measures the high time of eight cycles against half their period.
 let code = 0
 let vt = 0
+let trimmed = 0
 let evaluation = 0
 let fail = 0
 let bits = vector(5)
@@ -212,6 +240,66 @@ while side < 2
         end
       end
     end
+  end
+  let side = side + 1
+end
+
+* Read bursts at code 0 and at the kept code, both signs of the offset
+set wr_singlescale
+set wr_vecnames
+alter @vburst[dc] = $&level
+let side = 0
+while side < 2
+  let vt = offsets[side]
+  alter @n.xrx.npair_p[delvtrand] = $&vt
+  let trimmed = 0
+  while trimmed < 2
+    let code = 0
+    if trimmed > 0
+      let code = code_after[side]
+    end
+    if code < 0
+      alter @vsign[dc] = $&level
+    else
+      alter @vsign[dc] = 0
+    end
+    let rest = abs(code)
+    let b = 4
+    while b >= 0
+      let weight = 2^b
+      if rest >= weight
+        let bits[b] = level
+        let rest = rest - weight
+      else
+        let bits[b] = 0
+      end
+      let b = b - 1
+    end
+    let m0 = bits[0]
+    let m1 = bits[1]
+    let m2 = bits[2]
+    let m3 = bits[3]
+    let m4 = bits[4]
+    alter @vmag0[dc] = $&m0
+    alter @vmag1[dc] = $&m1
+    alter @vmag2[dc] = $&m2
+    alter @vmag3[dc] = $&m3
+    alter @vmag4[dc] = $&m4
+    tran 0.5p 3.2n 0 1p
+    echo "rxtrim: read burst with offset $&vt V at code $&code"
+    if side = 0 and trimmed = 0
+      wrdata rxtrim_burst_pos_code0.txt v(rx_out) v(gated)
+    end
+    if side = 1 and trimmed = 0
+      wrdata rxtrim_burst_neg_code0.txt v(rx_out) v(gated)
+    end
+    if side = 0 and trimmed = 1
+      wrdata rxtrim_burst_pos_trimmed.txt v(rx_out) v(gated)
+    end
+    if side = 1 and trimmed = 1
+      wrdata rxtrim_burst_neg_trimmed.txt v(rx_out) v(gated)
+    end
+    let trimmed = trimmed + 1
   end
   let side = side + 1
 end

@@ -6,6 +6,18 @@ Ntail tail vbp vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins of vbp: 120 uA for 4 GHz
 Npair_p da inp tail vdd pmos_slvt l=20n nfin=12 $ 12 fins: tail near 0.4 V at the pad common mode of 0.11 V
 Npair_n db inn tail vdd pmos_slvt l=20n nfin=12 $ matches the other side
 
+* Baseline pair
+* A quarter-size pair on the pads' 0.4 ns average, wired against the input pair, moves the
+* threshold toward the level of a long static phase. The first strobe pulse after the static
+* preamble then crosses it with margin, and at a steady 50 % strobe the average is zero.
+Rbase_t inp base_t {40k*rscale} $ 40 kohm and 10 fF: 0.4 ns
+Rbase_c inn base_c {40k*rscale} $ same as the t side
+Cbase_t base_t vss {10f*cscale} $ averaging capacitor
+Cbase_c base_c vss {10f*cscale} $ same as the t side
+Nbase_tail tail_base vbp vdd vdd pmos_lvt l=20n nfin=6 $ a quarter of the input tail, 30 uA
+Nbase_t db base_t tail_base vdd pmos_slvt l=20n nfin=3 $ drains to the other side's diode
+Nbase_c da base_c tail_base vdd pmos_slvt l=20n nfin=3 $ same as the t side
+
 * Diode loads, both sides alike
 Nload_a da da vss vss nmos_slvt l=20n nfin=16 $ diode holds da near 0.25 V, pair stays saturated
 Nload_b db db vss vss nmos_slvt l=20n nfin=16 $ same as the a side
@@ -85,6 +97,9 @@ Nmag_b4 db mag_4 sel_b4 vss nmos_lvt l=20n nfin=16 $ same as the a side
 
 * Wire loads
 Cw_tail tail 0 {cwire*cscale}
+Cw_tail_base tail_base 0 {cwire*cscale}
+Cw_base_t base_t 0 {cwire*cscale}
+Cw_base_c base_c 0 {cwire*cscale}
 Cw_da da 0 {cwire*cscale}
 Cw_db db 0 {cwire*cscale}
 Cw_pa pa 0 {cwire*cscale}
