@@ -15,6 +15,11 @@ single-ended level with a threshold of its own.
 #. A p-channel slvt pair (12 fins a side) under a 24-fin ``pmos_lvt`` tail on ``vbp`` (120 uA)
    drains into two equal n-channel slvt diodes (16 fins). The diode voltages ``da`` and ``db``
    carry the current of each side.
+#. A baseline pair of a quarter that size (3 fins a side under a 6-fin tail, 30 uA) sees each pad
+   through a 40 kohm and 10 fF low-pass (0.4 ns). Its drains are crossed onto the diodes, the
+   ``inp`` side into ``db`` and the ``inn`` side into ``da``, so that it subtracts about a quarter
+   of the pads' recent average from the input. The receiver's threshold follows the level of a
+   long static phase, and at a steady strobe it sits at zero (see the first strobe pulse below).
 #. Each diode current is copied at half size into a ``pmos_lvt`` diode. Output ``xa`` is pulled
    down by a copy of the ``da`` current and up by the p copy of the ``db`` current, and ``xb`` the
    other way round. Each output swings close to the rails, and on every strobe edge the falling
@@ -31,10 +36,11 @@ was set by a fin ratio at the typical corner. Its duty error moved with the corn
 restore compares the two sides with each other, so its threshold follows the first stage at
 every corner.
 
-``out`` is high while ``inp`` is above ``inn``. At the typical corner the receiver draws 259 uA
-from ``vdd`` (0.18 mW), and the gate together with the first delay cell 59 uA (0.04 mW), against a
-budget of 0.30 mW for receiver, trim and gate. From the crossing at the pads to ``out`` the receiver takes about 42 ps at typical
-and 57 ps at the slow corner.
+``out`` is high while ``inp`` is above ``inn``. At the typical corner the receiver draws 321 uA
+from ``vdd`` (0.22 mW), and the gate together with the first delay cell 57 uA (0.04 mW), against a
+budget of 0.30 mW for receiver, trim and gate. From the crossing at the pads to ``out`` the
+receiver takes about 43 ps at typical and 62 ps at the slow corner (``dqsstart``, last rising
+edge of the burst).
 
 Trim
 ----
@@ -56,9 +62,28 @@ vbp       bias             ``vbp_rx`` of the bias block, 5 uA a ``pmos_lvt`` fin
 vdd, vss  supply
 ========  ===============  ==================================================================
 
-A trim step moves the high time by about 1.2 ps at typical, 2.1 ps at the slow corner and 0.9 ps
-at the fast corner. Code 16 alone moves it by 19 ps at tt, 34 ps at ss and 15 ps at ff, against
-about 10 ps for a 10 mV offset.
+A trim step moves the high time by about 1.3 ps at typical, 2.4 ps at the slow corner and 0.9 ps
+at the fast corner, against 10 to 13 ps for a 10 mV offset.
+
+First strobe pulse
+------------------
+
+A read starts with 3 ns of static preamble, in which the pads sit at their full static level
+(about -211 mV between the legs at ss). The channel lets the first toggling edge after it rise
+only to 34 to 38 mV before the next edge turns it back, and for the first few cycles the high
+phases stay weaker than the low ones. A receiver with its threshold at zero sees the first pulse
+above a 10 mV offset for about 56 ps (design review, case R11), and whether it answers depends
+on the offset and the corner. Every strobe edge of a read must reach the divider, or its phase and the word boundary
+move from read to read.
+
+The baseline pair moves the threshold toward the level of a long static phase. The pair is a
+quarter of the input pair, so the shift is roughly a quarter of that level, an estimate that was
+not measured directly. After the preamble the gate passes the first pulse at least 83 ps wide at
+every corner, with either sign of the offset and before or after trim (table below). During a
+steady strobe the 0.4 ns average of the pads is close to zero. The ripple that remains moves the
+rising and the falling edge of a cycle the same way, so the high time does not change. In the
+static postamble the threshold moves toward the postamble's own level, away from the next edge,
+and ``gaterelease`` sees no extra edge.
 
 Preamble gate
 -------------
@@ -86,8 +111,11 @@ does not drag the measured cycles. Each evaluation runs 3.7 ns at 4 GHz and meas
 of eight cycles from 1.45 ns against half their period. The bench runs once with no offset at
 code 0, then for each sign of the offset it bisects over the signed trim code (-31 to 31, starting
 at 0) and keeps the code of the two neighbours at the sign change with the smaller error. It
-prints the error at code 0 as the figure before trim. A corner takes 13 transient runs, about two
-and a half minutes on one core.
+prints the error at code 0 as the figure before trim. It then switches the driver to a read
+burst (static preamble, 8 cycles, static postamble) and runs it with each sign of the offset,
+once at code 0 and once at the kept code. The post script ``benches/strobe_edges.py`` counts the
+rising edges at the gate output of these four runs. A corner takes 17 transient runs, about four
+and a half minutes beside another run.
 
 ================================  ============================================================
 Figure                            Meaning
@@ -102,6 +130,9 @@ Figure                            Meaning
 ``duty_after_ps``                 worse magnitude of the two, held to 3 ps by ``dqs_rx_duty_after_trim``
 ``rx_supply_ua``                  receiver current from ``vdd`` at code 0, no offset
 ``gate_supply_ua``                gate and first delay cell current from ``vdd``
+``burst_edges``                   rising edges at the gate output in the read bursts, the count
+                                  furthest from 8, held to 8 by ``dqs_rx_burst_edges``
+``first_pulse_ps``                narrowest first pulse at the gate output in the read bursts
 ================================  ============================================================
 
 ``benches/gaterelease.sp`` sends a short read: static preamble, 8 strobe cycles, 3 ns of static
@@ -116,55 +147,59 @@ transition of the divider after 4.5 ns, when the burst has cleared. ``extra_edge
 of these counts over the four runs and is held to 0 by ``gate_release_extra_edges``. The bench
 also prints ``rx_out_late_edges``, the rising edges at the receiver output after 4.5 ns, which
 shows whether the release moved the receiver at all, and ``burst_edges_min`` and
-``burst_edges_max`` at the gate output during the read. It prints no figure if a run ends early.
+``burst_edges_max`` at the gate output during the read, which ``gate_burst_edges_least`` and
+``gate_burst_edges_most`` hold to 8. It prints no figure if a run ends early.
 
 Results
 -------
 
-Figures printed by ``signoff sim signoff/readpath.toml BENCH --corner C`` on the schematics at
-commit 46233ba.
+Figures printed by ``signoff sim signoff/readpath.toml BENCH --corner C`` on the schematics of
+commit 1569695.
 
 ======  ==========  ===========  ===========  ==========  ==========  ===========  ==========
 Corner  Balanced    Before pos   Before neg   Code pos    Code neg    After pos    After neg
 ======  ==========  ===========  ===========  ==========  ==========  ===========  ==========
-tt      0.57 ps     -9.38 ps     10.48 ps     8           -9          0.32 ps      -0.09 ps
-ss      0.75 ps     -11.12 ps    12.49 ps     5           -6          -0.44 ps     0.12 ps
-ff      0.62 ps     -8.44 ps     9.67 ps      9           -11         -0.22 ps     -0.17 ps
+tt      0.40 ps     -9.87 ps     10.56 ps     8           -8          0.55 ps      0.52 ps
+ss      0.34 ps     -12.86 ps    13.27 ps     5           -6          -0.27 ps     -1.11 ps
+ff      0.50 ps     -8.66 ps     9.62 ps      9           -10         -0.10 ps     0.38 ps
 ======  ==========  ===========  ===========  ==========  ==========  ===========  ==========
 
-At the gate output the balanced error is 0.09 ps at tt, 0.61 ps at ss and 0.05 ps at ff. The
-receiver draws 259 uA at tt, 244 uA at ss and 285 uA at ff.
+At the gate output the balanced error is -0.09 ps at tt, 0.21 ps at ss and -0.08 ps at ff. The
+receiver draws 321 uA at tt (0.22 mW), 301 uA at ss and 354 uA at ff, and the gate with the first
+delay cell 57 uA at tt (0.04 mW), which leaves 0.03 mW of the 0.30 mW budget. The last trim step
+of the search is 1.2 to 1.3 ps at tt, 2.3 to 2.5 ps at ss and 0.9 to 1.0 ps at ff, so the error
+after trim at ss can reach about 1.2 ps.
 
-The crossed points were run at commit d943121 with ``--at temp=0`` at ss and ``--at temp=105`` at
-ff. At ss and 0 °C the balanced error is 0.31 ps and the errors after trim are 0.30 ps and
-0.64 ps (codes 8 and -8). At ff and 105 °C they are 1.16 ps, then -0.14 ps and -0.06 ps (codes 6
-and -8), and the receiver draws 325 uA.
+The read bursts of ``rxtrim`` gave 8 rising edges at the gate output in every run. The first
+pulse at the gate output was this wide:
+
+======  ==============  ==============  ====================  ====================
+Corner  +10 mV, code 0  -10 mV, code 0  +10 mV, kept code     -10 mV, kept code
+======  ==============  ==============  ====================  ====================
+tt      90.3 ps         111.4 ps        101.8 ps              100.6 ps
+ss      92.4 ps         119.3 ps        106.3 ps              104.0 ps
+ff      83.6 ps         103.3 ps        93.4 ps               93.1 ps
+======  ==============  ==============  ====================  ====================
 
 ==============  ===============  =====================  ===================
 Corner          ``extra_edges``  ``rx_out_late_edges``  Burst edges at gate
 ==============  ===============  =====================  ===================
-tt              0                1                      7 to 8
-ss              0                0                      7 to 8
+tt              0                0                      8
+ss              0                0                      8
 ff              0                1                      8
-ss at 0 °C      0                0                      7 to 8
-ff at 105 °C    0                1                      7 to 8
 ==============  ===============  =====================  ===================
 
-The rows at 0 °C and 105 °C come from ``--at temp=0`` and ``--at temp=105`` at commit d943121.
+At ff the release moves the receiver output once with the negative offset, and the closed gate
+holds it.
 
-At tt and ff the release moves the receiver output once with the negative offset, and the closed
-gate holds it. At ss neither sign moved the receiver.
+The crossed points were run on the same commit with ``--at temp=0`` at ss and ``--at temp=105``
+at ff. At ss and 0 °C the balanced error is 0.07 ps and the errors after trim are 0.58 ps and
+-0.06 ps (codes 8 and -8). At ff and 105 °C they are 0.96 ps, then 0.03 ps and 0.60 ps (codes 6
+and -7), and the receiver draws 401 uA. Both points gave 8 edges at the gate in every read burst
+of ``rxtrim`` and ``gaterelease``, with the first pulse at least 91.9 ps wide at ss and 0 °C and
+86.1 ps at ff and 105 °C, and ``gaterelease`` saw no extra edge and no late edge at
+``rx_out``.
 
-The first strobe pulse after the static preamble peaks at only 38 mV between the pads at tt
-(37 mV at ss). With the positive offset the receiver does not answer it at tt, ss and ff at
-105 °C, so the read passes 7 edges instead of 8, and with the negative offset it passes all 8.
-The equal-strength cross pair adds hysteresis, because an input inverter flips the latch only
-when its copy output is close to ground. A development deck of the
-receiver and gate alone gave the same at ss for every restore strength that was tried (2-fin inverters with a 1-fin
-or 2-fin cross pair, 3-fin inverters with a 2-fin cross pair). Whether the first pulse counts
-therefore depends on the offset, and a read can pass a number of edges that is not a multiple of
-four. No receiver can pass or block a pulse that barely crosses its threshold for every offset, so
-the gate's opening point or the count of preamble edges must allow for it.
 
 Design notes
 ------------
@@ -200,3 +235,26 @@ its largest varactors, and the operating point of some runs needs source steppin
 finished at every corner.
 
 In the first whole sign-off run after the strobe path was rebuilt, the ``gaterelease`` deck stopped at the typical corner with "Transient op failed, timestep too small" in its second transient, after a ``reset`` with the receiver's offset reversed: gmin stepping and source stepping both failed. A 1 Tohm shunt alone did not help. With ``.options klu rshunt=1e12`` all four transients of the same deck ran, with the same edge counts as before (7 or 8 at the gate in the burst, none after the close).
+
+The first strobe pulse after the static preamble was lost by the receiver without the baseline
+pair. It peaks at 34 to 38 mV between the pads, and at commit 46233ba the receiver did not answer
+it with the positive offset at tt, ss and ff at 105 °C (7 of 8 preamble edges in ``gaterelease``),
+nor at ss with no offset (27 of 28 edges in ``dqsstart``). A scratch deck of the receiver, the
+gate held open and the first delay cell, behind the bench driver and channel, with a 0.3 ns
+static preamble after the operating point and 14 cycles, showed why at ss with +10 mV: ``da``
+and ``db`` moved only 10 mV apart during the pulse, ``xb`` fell no lower than 0.25 V, and the
+restore latch did not flip. The equal-strength cross pair needs a copy output close to ground,
+and a development deck had already shown the same for every restore strength that was tried
+(2-fin inverters with a 1-fin or 2-fin cross pair, 3-fin inverters with a 2-fin cross pair).
+
+More gain in the first stage was tried in the same scratch deck at ss. Cross-coupled n-channel
+slvt devices on the diodes, 8 fins against the 16-fin diodes, passed the pulse with no offset
+but lost it with +10 mV. With 12 fins the pulse passed with +10 mV but left the receiver only
+36 ps wide, and with +20 mV it was lost. A pulse that narrow is not safe in the delay line, which
+has swallowed narrow first pulses before (strobe notes). The baseline pair, tried next in the
+same deck, passed the first pulse 92 ps wide at the gate with +10 mV and 119 ps with -10 mV. It
+was kept. In that deck the high times at the gate output with no offset at ss were 106, 130,
+134, 133, 130, 129, 127, 127 and 126 ps for the first nine cycles, 0.8 ps above the 125.3 ps of
+the fourteenth. The old receiver with -10 mV, the only case in which it passed every cycle, gave
+60, 104, 119, 127, 130, 133, 134, 135 and 136 ps, 1.3 ps short of the thirteenth, its last
+whole cycle.

@@ -95,8 +95,8 @@ Connecting the blocks
 
 A p-input StrongARM evaluates while its clock is low, so ``ckb_e`` falls when the strobe rises
 and fires the even slicer, and ``ckb_o`` falls when the strobe falls and fires the odd slicer.
-The receiver draws its tail and trim from ``vbp`` (``vbp_rx`` of the bias block), 24 fins plus
-up to 31 trim units.
+The receiver draws its input and baseline tails and its trim unit from ``vbp`` (``vbp_rx`` of
+the bias block), 24, 6 and 1 fins.
 
 Testbenches
 -----------
@@ -121,8 +121,12 @@ Bench         What it does
 ``dqsstart``  Sends the read-burst strobe (3 ns static preamble, then 28 cycles at 4 GHz) from the bench
               DRAM driver through the channel model to the pads, the receiver, the gate (opened 1.5 ns
               into the preamble), the line at code 64, the deskew at code 32 and the clock generator on
-              the same real loads as ``clkskew``. Prints the rising edges at ``ck_e`` and ``ck_o``
-              (``edges_ck_e``, ``edges_ck_o``, 28 expected), the steady spacing from ``ck_e`` to ``ck_o``
+              the same real loads as ``clkskew``. The burst runs three times, with no offset and with
+              ±10 mV of ``delvtrand`` on the receiver's ``inp`` device in each sign, and the post script
+              ``benches/strobe_edges.py`` counts the rising edges at ``ck_e`` and ``ck_o`` of every run
+              (``edges_ck_e``, ``edges_ck_o``, the count furthest from 28) and prints the narrowest first
+              pulse at the gate output (``first_pulse_ps``). From the run with no offset the deck prints
+              the steady spacing from ``ck_e`` to ``ck_o``
               over cycles 17 to 24, what the blocks after the gate add to it (``spacing_added_ps``), the
               deviation from the steady edge line of cycles 1 to 16 (``first16_dev_*``) and of cycles 9
               to 16 (``data_dev_ps``), the insertion delay of every stage and the power of the line,
@@ -175,35 +179,51 @@ ff       0.63            0.16           0.91                0.23                
 The clock generator before the resizing gave 3.40, 4.33 and 2.96 ps (``ck_o`` against ``ckb_e``)
 at tt, ss and ff on the same bench.
 
+The ``dqsstart`` figures come from the same command on the schematics of commit 1569695 (the ss
+run was started just before that commit, from the same deck, cells and post script). Each edge
+count is the one furthest from 28 over the runs with no offset and ±10 mV, and the other figures
+come from the run with no offset. A corner takes about 17 minutes for its three bursts beside
+other runs.
+
 ==================================  =========  =========  =========
 ``dqsstart``                        tt         ss         ff
 ==================================  =========  =========  =========
 ``edges_ck_e``, ``edges_ck_o``      28, 28     28, 28     28, 28
-``spacing_min_ps``                  126.92     137.46     122.24
-``spacing_max_ps``                  127.34     137.96     122.68
-High time at the gate output, ps    126.67     137.52     121.92
-``spacing_added_ps``                0.46       0.20       0.54
-``data_dev_ps``                     1.33       1.28       1.70
-``first16_dev_ck_e_ps``             42.39      41.34      44.77
-``first16_dev_ck_o_ps``             20.00      21.36      21.10
-Pad to ``rx_out``, ps               24.7       27.5       22.7
-Gate, ps                            19.9       27.1       15.9
+``first_pulse_ps``                  90.25      92.31      83.53
+``spacing_min_ps``                  125.05     125.12     125.15
+``spacing_max_ps``                  125.44     125.59     125.54
+High time at the gate output, ps    124.89     125.21     124.87
+``spacing_added_ps``                0.36       0.14       0.48
+``data_dev_ps``                     0.96       0.65       1.23
+``first16_dev_ck_e_ps``             19.41      17.44      23.27
+``first16_dev_ck_o_ps``             5.22       5.10       8.40
+Pad to ``rx_out``, ps               43.1       62.3       34.7
+Gate, ps                            20.3       27.4       16.2
 Delay line at 64, ps                367.4      476.8      304.6
 Deskew at 32, ps                    182.7      237.4      151.4
 Clock generator, ps                 16.6       22.2       13.5
-``insertion_ps`` (pad to ck_e)      611.4      791.1      508.1
-``clock_power_mw``                  0.603      0.498      0.765
+``insertion_ps`` (pad to ck_e)      630.1      826.1      520.4
+``clock_power_mw``                  0.604      0.498      0.765
 ==================================  =========  =========  =========
 
-Every strobe edge of the burst reaches both clocks at every corner, and the blocks after the
-gate change the even-to-odd spacing by at most 0.6 ps. The spacing itself misses 125 ± 3 ps at
-ss (138 ps) and sits at its edge at ff (122.2 ps), because the gate output already has a high
-time of 137.5 ps at ss and 121.9 ps at ff. That is the receiver's restore threshold, which is
-being reworked in ``dqs_rx``. The first strobe pulse after the static preamble is a runt, and
-its edge is 41 to 45 ps off the steady line. From cycle 9 on, where the data starts, every edge
-is within 1.7 ps of steady state. Scratch copies of the ``dqsstart`` deck with the line at 127
-and the deskew at 63 gave 28 edges at both clocks at ss (942 ps from pad to ``ck_e``) and
-28 edges at ff (630 ps).
+Every strobe edge of the burst reaches both clocks at every corner, with no offset and with
+±10 mV on the receiver pair in both signs. The first pulse after the static preamble leaves the
+gate at least 83 ps wide, and its edge is 17 to 23 ps off the steady line. The blocks after the
+gate change the even-to-odd spacing by at most 0.5 ps, and from cycle 9 on, where the data
+starts, every edge is within 1.3 ps of steady state. ``strobe_power`` holds the typical corner
+alone, and the 0.765 mW at ff is printed only.
+
+The crossed points of the same commit (``--at temp=0`` at ss, ``--at temp=105`` at ff) gave 28
+edges at both clocks in all three runs. At ss and 0 °C the spacing is 124.57 to 125.00 ps,
+``data_dev_ps`` 0.57 ps and the narrowest first pulse 91.9 ps. At ff and 105 °C they are 125.68
+to 126.11 ps, 1.36 ps and 86.1 ps.
+
+In the runs of commit 2f8ed90, before the receiver's restore and baseline pair were rebuilt, the
+gate output had a high time of 137.5 ps at ss and 121.9 ps at ff, the first pulse was a runt
+whose edge was 41 to 45 ps off the steady line, and the ss run of commit 1da5aea lost it
+(27 edges). Scratch copies of the ``dqsstart`` deck of commit 2f8ed90 with the line at 127 and the
+deskew at 63 gave 28 edges at both clocks at ss (942 ps from pad to ``ck_e``) and 28 edges at ff
+(630 ps). They were not repeated with the present receiver.
 
 Design notes
 ------------
