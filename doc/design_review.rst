@@ -21,7 +21,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - A static-only preamble gives runt first strobe pulses, first crossings 10 to 35 ps off, and first data bits with no edge or with stale tap history.
      - blocker
      - The read burst has 8 toggling cycles with DQ low after the static preamble and before the static postamble.
-     - Bench ``dqsstart`` at every corner (the DQS path from the bench driver through the channel to the clocks): every one of the 28 strobe cycles reaches ``ck_e`` and ``ck_o`` at tt and ff, the edges of the first 16 data bits lie within 1.9 ps of steady state, and the even-to-odd spacing is 125.2 to 126.0 ps (``signoff sim`` at ss and ff, commit 1da5aea). At ss the first toggling pulse is lost (27 edges), see R11. Lane: a single 16-bit burst after idle decoded with no error at tt.
+     - Bench ``dqsstart`` at every corner (the DQS path from the bench driver through the channel to the clocks): every one of the 28 strobe cycles reaches ``ck_e`` and ``ck_o`` at tt and ff, the edges of the first 16 data bits lie within 1.9 ps of steady state, and the even-to-odd spacing is 125.2 to 126.0 ps (``signoff sim`` at ss and ff, commit 1da5aea). At ss the first toggling pulse was lost (27 edges) until the receiver change of R11, after which every corner counts 28 with ±10 mV on the receiver in both signs (commit 1569695). Lane: a single 16-bit burst after idle decoded with no error at tt.
    * - R3
      - Word alignment before the eye is open times out or lands a bit off, so LMS correlates at the wrong lag.
      - blocker
@@ -75,8 +75,8 @@ The plan of the read-path slice was reviewed before design work by reviewers who
    * - R11
      - After the static preamble the first toggling strobe pulse peaks at only 37 to 38 mV at the pads and stays above 10 mV for about 56 ps. Whether the DQS receiver passes it depends on its ±10 mV offset and on the corner, so a read can pass 27 strobe cycles instead of 28, a count that is not a multiple of four.
      - major
-     - None yet. A receiver that passes or blocks this pulse at every offset and corner, or a gate that opens after it, needs a decision in the architecture.
-     - Bench ``gaterelease`` counts 7 or 8 preamble edges at tt and ss with ±10 mV (commit 46233ba). Bench ``dqsstart`` counts 27 edges at ``ck_e`` and ``ck_o`` at ss with no offset (commit 1da5aea). Pending (``first_strobe_pulse``, ``strobe_edges_even``, ``strobe_edges_odd``).
+     - The DQS receiver has a baseline pair, a quarter of its input pair, on a 0.4 ns average of each pad, with its drains crossed onto the input pair's diodes. It moves the threshold towards the level of a long static phase, so the first toggling pulse after the static preamble crosses it with margin. At a steady strobe the average is zero and the duty cycle is unchanged. This changes the receiver's architecture, and its review is in the receiver review below.
+     - Bench ``dqsstart`` with no offset and ±10 mV on the receiver pair in both signs: 28 edges at ``ck_e`` and ``ck_o`` at tt, ss and ff, and at ss 0 °C and ff 105 °C, the first pulse at least 83.5 ps wide at the gate (``signoff sim``, commit 1569695). Bench ``rxtrim``, read bursts at code 0 and at the kept code: 8 preamble edges at the gate, first pulse at least 83.6 ps. Bench ``gaterelease``: 8 edges in every read and none after the close. Before the change ``dqsstart`` counted 27 edges at ss (commit 1da5aea).
 
    * - R12
      - The midway rule on the long-run levels assumes a summer that is symmetric about Vref over ±113 mV. Summer E gave +104.9 and −78.4 mV at code zero at ss on the previous summer, so the trimmed slicers flipped 6 to 21 mV above the midpoint of the levels. The rebuilt summer compresses its low side further.
