@@ -326,13 +326,17 @@ end
 
 * Repeat the burst with the offset on the input pair, both signs
 * Only the edge counts of these runs are used, because the untrimmed duty error moves the spacing.
+* The baseline pair's c device drains into the same diode as npair_p, so the same delvtrand on it
+* adds to the input pair's offset, the worst of its two signs.
 reset
 alter @n.xrx.npair_p[delvtrand] = $&offset
+alter @n.xrx.nbase_c[delvtrand] = $&offset
 tran 0.5p 11.5n 0 1p
 wrdata dqsstart_pos.txt v(rx_out) v(gated) v(ck_e) v(ck_o)
 reset
 let reversed = -offset
 alter @n.xrx.npair_p[delvtrand] = $&reversed
+alter @n.xrx.nbase_c[delvtrand] = $&reversed
 tran 0.5p 11.5n 0 1p
 wrdata dqsstart_neg.txt v(rx_out) v(gated) v(ck_e) v(ck_o)
 .endc

@@ -209,3 +209,35 @@ The new delay cell and clock generator change the strobe path's architecture, so
      - minor
      - Figures quoted from the corner runs.
      - Bench ``dqsdelay``: 164.6 ps at ff.
+
+Review of the receiver change
+-----------------------------
+
+The baseline pair of R11 changes the DQS receiver's architecture, so the changed plan was reviewed by a reviewer who had no part in it and got only the specification and the plan. The reviewer ran decks of its own on the kit: the input stage alone (both pairs, the low-pass and the diodes, with the output taken as the sign of the diode-current difference) behind a two-pole fit of the channel's first pulse, at ss and ff, 0 and 105 °C, passives at 0.85 and 1.15, and ±10 mV on each pair in all four sign combinations. The findings and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - After the strobe is released at the end of the static postamble, the baseline settles and the receiver crosses zero 0.18 to 0.36 ns later in 22 of the reviewer's 32 runs, up to three times within 1.2 ns (ss, 0 °C, passives at 0.85, both pairs at −10 mV). A gate closed on the last 1 ns step inside the postamble can race these edges.
+     - minor
+     - The sequencer must close the gate on the step that lands 1 to 2 ns into the static postamble, never the last one.
+     - Bench ``gaterelease`` (gate closed 1 ns into the postamble): no edge after the close at tt, ss and ff with ±10 mV on the input pair (commit 1569695). The rule itself belongs to the logic bench's gate sweep, pending (``gate_release_bench``).
+   * - V2
+     - The changed plan spoke of 27 instead of 28 strobe cycles without the burst's length, and 16 + 8N cycles cannot make 28.
+     - minor
+     - The ``dqsstart`` burst carries 24 data bits, so its strobe has 8 + 12 + 8 = 28 cycles. The strobe notes say so.
+     - Bench ``dqsstart``, rows ``strobe_edges_even`` and ``strobe_edges_odd`` (exactly 28).
+   * - V3
+     - No bench puts the specification's 10 mV on the baseline pair, which is an input pair too, and the plan named no bench for the first pulse.
+     - major
+     - ``dqsstart`` runs the burst with no offset and with ±10 mV on the input pair, and the baseline pair's device on the same diode carries the same offset, which adds to it. ``rxtrim`` counts the read bursts' edges at code zero and at the kept code.
+     - Bench ``dqsstart`` at ss with both pairs offset (``signoff sim``, see the receiver notes). The trim's reach with the baseline pair's offset was not run on the project's bench. The reviewer's deck gives −19.5 and +44.7 mV of reach at ff 0 °C against a worst total of 12.6 mV.
+
+The reviewer found these cases to hold: the threshold moves by exactly a quarter of a small static difference, the first pulse is 83 to 117 ps wide with +10 mV of offset at ss and ff at both temperatures, no toggle in either static phase before the release, back-to-back reads after 0.25, 0.6 and 1.2 ns of idle pass every edge, the duty deviation in the toggling preamble falls from 5.0 to 2.8 ps or less, the baseline tail keeps 0.22 V at ss, and the receiver draws 321 µA at tt within the 0.30 mW budget.

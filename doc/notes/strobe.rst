@@ -118,11 +118,13 @@ Bench         What it does
               at the fall (``skew_odd_ps``), of the same-phase pairs ``ck_o``/``ckb_e`` and
               ``ck_e``/``ckb_o`` at both edges, and ``skew_max_ps`` over all of them and the two
               complementary pairs at their other edge.
-``dqsstart``  Sends the read-burst strobe (3 ns static preamble, then 28 cycles at 4 GHz) from the bench
+``dqsstart``  Sends the read-burst strobe (3 ns static preamble, then 28 cycles at 4 GHz: 8 toggling, 12 for
+              24 data bits, 8 toggling) from the bench
               DRAM driver through the channel model to the pads, the receiver, the gate (opened 1.5 ns
               into the preamble), the line at code 64, the deskew at code 32 and the clock generator on
               the same real loads as ``clkskew``. The burst runs three times, with no offset and with
-              ±10 mV of ``delvtrand`` on the receiver's ``inp`` device in each sign, and the post script
+              ±10 mV of ``delvtrand`` on the receiver's ``inp`` device in each sign, with the same offset on the
+              baseline pair's ``Nbase_c``, which drains into the same diode and so adds to it, and the post script
               ``benches/strobe_edges.py`` counts the rising edges at ``ck_e`` and ``ck_o`` of every run
               (``edges_ck_e``, ``edges_ck_o``, the count furthest from 28) and prints the narrowest first
               pulse at the gate output (``first_pulse_ps``). From the run with no offset the deck prints
