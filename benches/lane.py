@@ -3,6 +3,7 @@
 
 import os
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from readpath import burst, energy, eye, prbs, slice, waves  # noqa: E402
+from readpath import burst, centre, energy, eye, prbs, slice, waves  # noqa: E402
 
 UI = burst.UI
 DESKEW_CODE = 32
@@ -20,7 +21,9 @@ STEP = 3e-12
 FAST_STEP = 2.5e-12
 FALLBACK_STEP = 2e-12
 DATA_BITS = 128
+READ_BITS = (48, 48, 32)
 SINGLE_FROM = 24
+GATE_CLOSE = 1e-9
 
 
 def report(message):
@@ -66,9 +69,9 @@ def stimulus(read, aggressor, gate=True):
               "Xch_c dqs_c_far dqs_c chan_single",
               "Xpad_agg agg 0 pad_term"]
     # The gate opens 1.5 ns before the toggling preamble (1.5 ns into a whole static preamble) and
-    # closes 1.5 ns into the static postamble; a short block run opens it soon after its start.
+    # closes 1 ns into the static postamble. A short run or a settled read opens it 0.2 ns after its start.
     opening = max(read.start + 0.2e-9, read.toggle_start - 1.5e-9)
-    closing = read.toggle_stop + min(1.5e-9, read.static_post / 2)
+    closing = gate_closing(read)
     if gate:
         gate_source = f"Vgate gate_en 0 pwl(0 0 {opening:.4e} 0 {opening + 25e-12:.4e} {{vdd}} {closing:.4e} {{vdd}} {closing + 25e-12:.4e} 0)"
     else:
@@ -79,18 +82,32 @@ def stimulus(read, aggressor, gate=True):
     return lines
 
 
+def gate_closing(read):
+    return read.toggle_stop + min(GATE_CLOSE, read.static_post / 2)
+
+
+def stop_time(read):
+    """End of a run: 0.3 ns after the gate has closed in the static postamble.
+
+    The release of the strobe that follows belongs to the gate's own bench.
+    """
+    return min(gate_closing(read) + 0.3e-9, read.toggle_stop + read.static_post)
+
+
 # Solver settings, tried in turn on a run whose operating point or time step fails. A 1 Tohm shunt on
 # every node lets source stepping find some operating points under KLU where the varactors' internal
 # nodes leave the matrix singular, and stops it on others.
 SOLVERS = [".options klu rshunt=1e12", ".options klu"]
 
 
-def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP, solver=SOLVERS[0]):
-    aggressor = burst.Burst(prbs.prbs7(len(read.data), seed=AGGRESSOR_SEED), start=read.start,
-                            static_pre=read.static_pre, static_post=read.static_post)
-    # Stop once the gate has closed in the static postamble. The release of the strobe that follows
-    # belongs to the gate's own bench.
-    stop = read.toggle_stop + min(1.8e-9, read.static_post)
+def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP, solver=SOLVERS[0], aggressor=None):
+    if aggressor is None:
+        aggressor = prbs.prbs7(len(read.data), seed=AGGRESSOR_SEED)
+    if len(aggressor) != len(read.data):
+        raise ValueError(f"the aggressor carries {len(aggressor)} bits against {len(read.data)} on DQ")
+    aggressor = burst.Burst(np.asarray(aggressor, int), start=read.start, static_pre=read.static_pre,
+                            static_post=read.static_post)
+    stop = stop_time(read)
     lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + slice.slice_lines(codes)
     # A 3 ps ceiling: at 4 ps and above the channel's 5 ps LC sections stall the solver (timestep too
     # small), and at the fast corner even 3 ps can, so a stalled run is repeated at 2 ps.
@@ -104,8 +121,9 @@ PROBES = ["v(dq)", "v(vref)", "v(xslice.sum_e_p)", "v(xslice.sum_e_n)", "v(xslic
           "v(nibble_3)", "v(err_0)", "v(err_1)", "i(vdd)"]
 
 
-def slice_job(folder, name, title, header, netlist, read, codes, gate=True, step=STEP, solver=SOLVERS[0]):
-    return slice_deck(title, header, netlist, read, codes, PROBES, gate, step, solver), folder / name, name
+def slice_job(folder, name, title, header, netlist, read, codes, gate=True, step=STEP, solver=SOLVERS[0],
+              aggressor=None):
+    return slice_deck(title, header, netlist, read, codes, PROBES, gate, step, solver, aggressor), folder / name, name
 
 
 def attempts(step):
@@ -115,39 +133,52 @@ def attempts(step):
 
 
 def run_with_retry(make_jobs, step=STEP, runner=None):
-    """Run the jobs that make_jobs(step, solver) returns, and run again each one that the solver stopped.
+    """Run the jobs that make_jobs(step, solver) returns side by side, and run again each one that the solver stopped.
 
-    A run stopped by its operating point or by a stalled time step is repeated alone with the next
-    solver setting and then the finer ceiling. Any other failure stops the bench. Returns the texts of
-    the runs, in order, and the finest ceiling that served.
+    A run stopped by its operating point or by a stalled time step is started again at once, alone,
+    with the next solver setting and then the finer ceiling, while the others run on. Any other
+    failure stops the bench once the runs already started have ended. Returns the texts of the runs,
+    in order, and the finest ceiling that served.
     """
     runner = runner or slice.run_collect
     plan = attempts(step)
-    results, used = [None] * len(make_jobs(*plan[0])), plan[0][0]
-    waiting = list(range(len(results)))
-    for number, (ceiling, solver) in enumerate(plan):
-        jobs = make_jobs(ceiling, solver)
-        outcomes = runner([jobs[index] for index in waiting])
-        stalled = []
-        for index, outcome in zip(waiting, outcomes):
-            if isinstance(outcome, Exception):
-                if "timestep too small" not in str(outcome).lower():
-                    raise outcome
-                stalled.append(index)
-            else:
-                results[index] = outcome
-                used = min(used, ceiling)
-        if not stalled:
-            return results, used
-        if number + 1 < len(plan):
-            # Leave out the solver's message, because sign-off would read it as an error of this bench.
-            names = ", ".join(jobs[index][2] for index in stalled)
-            following = plan[number + 1]
-            report(f"the solver stopped in {names}; running again with '{following[1]}' and a "
-                   f"{following[0] * 1e12:g} ps ceiling")
-        waiting = stalled
-    raise RuntimeError(f"the solver stopped in {', '.join(make_jobs(*plan[-1])[index][2] for index in waiting)} "
-                       "at every ceiling and setting")
+    count = len(make_jobs(*plan[0]))
+    results, ceilings, failures = [None] * count, [None] * count, [None] * count
+    stop = threading.Event()
+
+    # Run one job through the plan
+    def chain(index):
+        for number, (ceiling, solver) in enumerate(plan):
+            if stop.is_set():
+                return
+            job = make_jobs(ceiling, solver)[index]
+            outcome = runner([job])[0]
+            if not isinstance(outcome, Exception):
+                results[index], ceilings[index] = outcome, ceiling
+                return
+            if "timestep too small" not in str(outcome).lower():
+                failures[index] = outcome
+                stop.set()
+                return
+            if number + 1 < len(plan):
+                # Leave out the solver's message, because sign-off would read it as an error of this bench.
+                following = plan[number + 1]
+                report(f"the solver stopped in {job[2]}; running it again with '{following[1]}' and a "
+                       f"{following[0] * 1e12:g} ps ceiling")
+        failures[index] = RuntimeError(f"the solver stopped in {job[2]} at every ceiling and setting")
+        stop.set()
+
+    threads = [threading.Thread(target=chain, args=(index,)) for index in range(count)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for failure in failures:
+        if failure is not None:
+            raise failure
+    if any(result is None for result in results):
+        raise RuntimeError("a run neither ended nor failed")
+    return results, min(ceilings)
 
 
 def columns_of(folder, name):
@@ -318,15 +349,31 @@ def firing_edges(columns, side, vdd):
 
 
 def sampled_swings(columns, vdd, start, stop):
-    """Summer output at every firing edge of the even and odd slicers in [start, stop], in time order."""
-    instants, values = [], []
+    """Summer output at every firing edge of the even and odd slicers in [start, stop], in time order,
+    with the slicer ('e' or 'o') that fired."""
+    instants, values, sides = [], [], []
     for side in ("e", "o"):
         edges = firing_edges(columns, side, vdd)
         edges = edges[(edges > start) & (edges < stop)]
         instants.append(edges)
         values.append(waves.sample(columns["time"], differential(columns, side), edges))
+        sides.append(np.full(edges.size, side))
     order = np.argsort(np.concatenate(instants))
-    return np.concatenate(instants)[order], np.concatenate(values)[order]
+    return np.concatenate(instants)[order], np.concatenate(values)[order], np.concatenate(sides)[order]
+
+
+def decided_bits(columns, read, vdd):
+    """Firing edges of each slicer over the data of one read, with the bit sent at each.
+
+    The edges are matched to the bits sent at the alignment that fits the summer's signs best.
+    """
+    sent = read.dq_bits()
+    first = 2 * read.toggle_cycles_pre
+    instants, swings, sides = sampled_swings(columns, vdd, read.toggle_start, read.toggle_stop + 1e-9)
+    _, _, lag = prbs.compare((swings > 0).astype(int), sent, len(read.data))
+    index = np.arange(instants.size) + lag
+    inside = (index >= first) & (index < first + len(read.data))
+    return {side: (instants[inside & (sides == side)], sent[index[inside & (sides == side)]]) for side in ("e", "o")}
 
 
 def handoff_margins(columns, vdd, start, stop):
@@ -389,32 +436,59 @@ def main():
     codes["trim_e"] = codes["trim_o"] = trim
     report("codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
 
-    data = prbs.prbs7(DATA_BITS)
-    # The long read starts settled 1.7 ns before its toggling preamble; the single read has the whole
-    # idle and static preamble.
-    read = burst.long_read(data)
+    # Split the PRBS into reads run side by side, each settled 0.5 ns before its toggling preamble.
+    # The single burst has the whole idle and static preamble.
+    data, aggressor = prbs.prbs7(DATA_BITS), prbs.prbs7(DATA_BITS, seed=AGGRESSOR_SEED)
+    reads = burst.split_reads(data, READ_BITS)
+    shares = burst.split_reads(aggressor, READ_BITS)
     single = burst.Burst(prbs.prbs7(SINGLE_FROM + 16)[SINGLE_FROM:])
-    report(f"lane with {data.size} PRBS7 bits, and a single 16-bit burst after idle, side by side")
-    # A corner whose block runs needed the finer ceiling starts the lane with it.
-    run_with_retry(lambda step, solver: [slice_job(folder, "lane", "* Lane", header, netlist, read, codes, step=step,
-                                                   solver=solver),
-                                         slice_job(folder, "single", "* Single burst", header, netlist, single, codes,
-                                                   step=step, solver=solver)], step)
-    columns = columns_of(folder, "lane")
+    names = [f"read{number}" for number in range(len(reads))]
+    report(f"{data.size} PRBS7 bits in {len(reads)} reads of " + ", ".join(str(size) for size in READ_BITS)
+           + " bits, and a single 16-bit burst after idle, side by side")
 
-    errors, bits = compare_read(columns, read, vdd)
+    # Start the reads at the finest ceiling that the block runs needed
+    def read_jobs(step, solver):
+        jobs = [slice_job(folder, name, f"* Read {number + 1} of {len(reads)}", header, netlist, read, codes,
+                          step=step, solver=solver, aggressor=share.data)
+                for number, (name, read, share) in enumerate(zip(names, reads, shares))]
+        return jobs + [slice_job(folder, "single", "* Single burst", header, netlist, single, codes, step=step,
+                                 solver=solver)]
+
+    run_with_retry(read_jobs, step)
+    records = [columns_of(folder, name) for name in names]
+
+    # Count errors over every read
+    counts = np.array([compare_read(columns, read, vdd) for columns, read in zip(records, reads)])
+    errors, bits = (int(value) for value in counts.sum(axis=0))
     single_errors, single_bits = compare_read(columns_of(folder, "single"), single, vdd)
 
-    sent = read.dq_bits()
-    data_first, data_last = 2 * read.toggle_cycles_pre, 2 * read.toggle_cycles_pre + data.size
-    _, swings = sampled_swings(columns, vdd, read.toggle_start, read.toggle_stop + 1e-9)
-    _, _, lag = prbs.compare((swings > 0).astype(int), sent, data.size - 16)
-    index = np.arange(swings.size) + lag
-    inside = (index >= data_first) & (index < data_last)
-    eye_dfe = eye.eye_height(swings[inside], sent[index[inside]])
+    # Collect each slicer's decisions
+    decided = [decided_bits(columns, read, vdd) for columns, read in zip(records, reads)]
+    swings, sent = [], []
+    for columns, sides in zip(records, decided):
+        for side, (edges, values) in sides.items():
+            swings.append(waves.sample(columns["time"], differential(columns, side), edges))
+            sent.append(values)
+    eye_dfe = eye.eye_height(np.concatenate(swings), np.concatenate(sent))
 
-    setup, hold = handoff_margins(columns, vdd, read.data_start, read.toggle_stop + 1e-9)
-    energy_bit = energy.energy_per_bit(columns["time"], -columns["i(vdd)"], vdd, read.data_start, read.data_stop, UI)
+    # Find each phase's window around its own edges
+    offsets = np.arange(-UI, UI + centre.STEP / 2, centre.STEP)
+    windows = {}
+    for side in ("e", "o"):
+        margin = np.min([centre.window_margin(columns["time"], differential(columns, side), *sides[side], offsets)
+                         for columns, sides in zip(records, decided)], axis=0)
+        windows[side] = centre.open_window(offsets, margin)
+    report("eye windows from the firing edges: even {:.1f} to {:+.1f} ps, odd {:.1f} to {:+.1f} ps".format(
+        *(value * 1e12 for value in windows["e"] + windows["o"])))
+    duty_diff = centre.centre_difference(windows["e"], windows["o"])
+
+    # Take the handoff and energy over every read
+    margins = np.array([handoff_margins(columns, vdd, read.data_start, read.toggle_stop + 1e-9)
+                        for columns, read in zip(records, reads)])
+    setup, hold = margins.min(axis=0)
+    energies = [energy.energy_per_bit(columns["time"], -columns["i(vdd)"], vdd, read.data_start, read.data_stop, UI)
+                for columns, read in zip(records, reads)]
+    energy_bit = float(np.average(energies, weights=READ_BITS))
 
     print(f"prbs_errors = {errors}")
     print(f"prbs_bits = {bits}")
@@ -427,6 +501,7 @@ def main():
     print(f"delay_code = {codes['dly']}")
     print(f"tap1_code = {codes['tap1']}")
     print(f"trim_code = {trim}")
+    print(f"duty_centre_diff_ps = {duty_diff * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -51,9 +51,18 @@ class Burst:
         return np.concatenate([zeros_pre, np.asarray(self.data, int), zeros_post])
 
 
-def long_read(data):
-    """The lane's long read: settled 1.7 ns before its toggling preamble, so the gate opens 1.5 ns into it."""
-    return Burst(data, start=0.0, static_pre=1.7e-9, settled=True)
+def settled_read(data):
+    """A read of the lane that starts settled 0.5 ns before its toggling preamble."""
+    return Burst(data, start=0.0, static_pre=0.5e-9, settled=True)
+
+
+def split_reads(data, sizes):
+    """Reads that carry data in turn, sizes[n] bits in read n, each with its own preambles and postambles."""
+    data = np.asarray(data, int)
+    if data.ndim != 1 or any(size <= 0 or size % 16 for size in sizes) or sum(sizes) != data.size:
+        raise ValueError(f"read sizes {list(sizes)} must be whole 16-bit bursts that add up to {data.size} bits")
+    bounds = np.cumsum([0] + list(sizes))
+    return [settled_read(data[first:last]) for first, last in zip(bounds[:-1], bounds[1:])]
 
 
 def _levels_to_pwl(times, levels, edge=EDGE):

@@ -1,6 +1,7 @@
 # Lane bench measurement tests
 
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -144,8 +145,9 @@ def test_sampled_swings_at_the_slicers_firing_edges():
     columns = {"time": time, "v(xslice.ckb_e)": ckb_e, "v(xslice.ckb_o)": ckb_o,
                "v(xslice.sum_e_p)": 1e8 * time, "v(xslice.sum_e_n)": np.zeros_like(time),
                "v(xslice.sum_o_p)": np.zeros_like(time), "v(xslice.sum_o_n)": 2e8 * time}
-    instants, values = lane.sampled_swings(columns, VDD, 0.1e-9, 1.0e-9)
+    instants, values, sides = lane.sampled_swings(columns, VDD, 0.1e-9, 1.0e-9)
     assert instants.size == 6 and np.all(np.diff(instants) > 0)
+    assert sides.tolist() == ["e", "o"] * 3
     expected = [0.02, -0.065, 0.045, -0.115, 0.07, -0.165]
     assert values.tolist() == pytest.approx(expected, abs=1e-3)
 
@@ -246,7 +248,7 @@ def _runner(stops, calls):
 def test_retry_runs_only_the_stopped_job_with_the_next_setting():
     calls = []
     texts, used = lane.run_with_retry(_fake_jobs, 3e-12, _runner({"single": ["rshunt"]}, calls))
-    assert calls == [["lane", "single"], ["single"]]
+    assert sorted(calls) == [["lane"], ["single"], ["single"]]
     assert texts == ["text of lane 3e-12 .options klu rshunt=1e12", "text of single 3e-12 .options klu"]
     assert used == pytest.approx(3e-12)
 
@@ -254,9 +256,25 @@ def test_retry_runs_only_the_stopped_job_with_the_next_setting():
 def test_retry_falls_back_to_the_finer_ceiling_last():
     calls = []
     texts, used = lane.run_with_retry(_fake_jobs, 3e-12, _runner({"lane": ["3e-12"]}, calls))
-    assert calls == [["lane", "single"], ["lane"], ["lane"]]
+    assert sorted(calls) == [["lane"], ["lane"], ["lane"], ["single"]]
     assert texts[0] == "text of lane 2e-12 .options klu rshunt=1e12"
     assert used == pytest.approx(2e-12)
+
+
+def test_retry_starts_while_the_others_still_run():
+    print("the stopped run starts again before the long one ends")
+    retried = threading.Event()
+    stops = _runner({"single": ["rshunt"]}, [])
+
+    def run(jobs):
+        deck, _, name = jobs[0]
+        if name == "single" and "rshunt" not in deck:
+            retried.set()
+        if name == "lane" and not retried.wait(timeout=5):
+            return [RuntimeError("ngspice run lane failed (exit 1, no end marker)")]
+        return stops(jobs)
+    texts, _ = lane.run_with_retry(_fake_jobs, 3e-12, run)
+    assert texts[1] == "text of single 3e-12 .options klu"
 
 
 def test_retry_gives_up_and_passes_other_errors_on():
@@ -267,3 +285,70 @@ def test_retry_gives_up_and_passes_other_errors_on():
         return [RuntimeError("ngspice run failed (exit 1, no end marker)") for _ in jobs]
     with pytest.raises(RuntimeError, match="no end marker"):
         lane.run_with_retry(_fake_jobs, 3e-12, broken)
+
+
+# Reads of the lane
+
+def test_split_reads_carry_the_prbs_in_turn():
+    print("128 bits in reads of 48, 48 and 32")
+    data = np.arange(128) % 2
+    reads = burst.split_reads(data, (48, 48, 32))
+    assert [len(read.data) for read in reads] == [48, 48, 32]
+    assert np.concatenate([read.data for read in reads]).tolist() == data.tolist()
+    assert all(read.settled and read.toggle_cycles_pre == 8 and read.toggle_cycles_post == 8 for read in reads)
+    assert reads[0].toggle_start == pytest.approx(0.5e-9)
+
+
+def test_split_reads_refuse_part_bursts_and_wrong_totals():
+    data = np.zeros(128, int)
+    with pytest.raises(ValueError):
+        burst.split_reads(data, (40, 40, 48))
+    with pytest.raises(ValueError):
+        burst.split_reads(data, (64, 48))
+    with pytest.raises(ValueError):
+        burst.split_reads(data, (128, 0))
+
+
+def test_runs_stop_after_the_gate_closes():
+    print("a read stops 0.3 ns after its gate closes 1 ns into the static postamble")
+    read = burst.settled_read(np.zeros(32, int))
+    assert lane.gate_closing(read) == pytest.approx(read.toggle_stop + 1e-9)
+    assert lane.stop_time(read) == pytest.approx(read.toggle_stop + 1.3e-9)
+    # The block runs' 0.6 ns postamble keeps its gate closing halfway in and its end.
+    assert lane.gate_closing(lane.BLOCK_READ) == pytest.approx(lane.BLOCK_READ.toggle_stop + 0.3e-9)
+    assert lane.stop_time(lane.BLOCK_READ) == pytest.approx(lane.BLOCK_READ.toggle_stop + 0.6e-9)
+
+
+def test_read_deck_carries_its_own_aggressor():
+    read = burst.settled_read(np.ones(16, int))
+    deck = lane.slice_deck("* read", Path("h.sp"), Path("c.sp"), read, {}, ["v(dq)"], aggressor=np.zeros(16, int))
+    assert ".tran 3e-12 {:.4e}".format(lane.stop_time(read)) in deck
+    with pytest.raises(ValueError):
+        lane.slice_deck("* read", Path("h.sp"), Path("c.sp"), read, {}, ["v(dq)"], aggressor=np.zeros(15, int))
+
+
+def _read_columns(read, latency=1.3e-9):
+    """Slicer clocks and summer outputs that follow each bit sent latency after its launch."""
+    time = np.arange(0, lane.stop_time(read), 0.5e-12)
+    sent = read.dq_bits()
+    launches = read.toggle_start + UI * np.arange(sent.size)
+    falls = launches + latency
+    fall_e, fall_o = falls[0::2], falls[1::2]
+    columns = {"time": time,
+               "v(xslice.ckb_e)": VDD - square(time, fall_e, fall_e + 125e-12, edge=5e-12),
+               "v(xslice.ckb_o)": VDD - square(time, fall_o, fall_o + 125e-12, edge=5e-12)}
+    level = 0.1 * (2 * sent[np.clip(((time - latency - read.toggle_start) // UI).astype(int), 0, sent.size - 1)] - 1)
+    for side in ("e", "o"):
+        columns[f"v(xslice.sum_{side}_p)"] = 0.2 + level / 2
+        columns[f"v(xslice.sum_{side}_n)"] = 0.2 - level / 2
+    return columns
+
+
+def test_decided_bits_pair_each_edge_with_its_bit():
+    print("each slicer decides every other bit of the data")
+    data = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0])
+    read = burst.settled_read(data)
+    decided = lane.decided_bits(_read_columns(read), read, VDD)
+    assert decided["e"][1].tolist() == data[0::2].tolist()
+    assert decided["o"][1].tolist() == data[1::2].tolist()
+    assert np.all(decided["o"][0] - decided["e"][0] == pytest.approx(UI, abs=0.1e-12))
