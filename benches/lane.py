@@ -24,6 +24,7 @@ DATA_BITS = 128
 READ_BITS = (48, 48, 32)
 SINGLE_FROM = 24
 GATE_CLOSE = 1e-9
+TAIL = 0.6e-9
 
 
 def report(message):
@@ -87,11 +88,12 @@ def gate_closing(read):
 
 
 def stop_time(read):
-    """End of a run: 0.3 ns after the gate has closed in the static postamble.
+    """End of a run: 0.6 ns into the static postamble, or its end.
 
-    The release of the strobe that follows belongs to the gate's own bench.
+    No figure reads later. Every data bit has reached the nibbles by then, and the release of the strobe
+    that follows belongs to the gate's own bench. A read's gate closes after the run has ended.
     """
-    return min(gate_closing(read) + 0.3e-9, read.toggle_stop + read.static_post)
+    return read.toggle_stop + min(TAIL, read.static_post)
 
 
 # Solver settings, tried in turn on a run whose operating point or time step fails. A 1 Tohm shunt on

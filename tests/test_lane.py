@@ -309,11 +309,11 @@ def test_split_reads_refuse_part_bursts_and_wrong_totals():
         burst.split_reads(data, (128, 0))
 
 
-def test_runs_stop_after_the_gate_closes():
-    print("a read stops 0.3 ns after its gate closes 1 ns into the static postamble")
+def test_runs_stop_early_in_the_static_postamble():
+    print("a read stops 0.6 ns into the static postamble, before its gate closes 1 ns in")
     read = burst.settled_read(np.zeros(32, int))
     assert lane.gate_closing(read) == pytest.approx(read.toggle_stop + 1e-9)
-    assert lane.stop_time(read) == pytest.approx(read.toggle_stop + 1.3e-9)
+    assert lane.stop_time(read) == pytest.approx(read.toggle_stop + 0.6e-9)
     # The block runs' 0.6 ns postamble keeps its gate closing halfway in and its end.
     assert lane.gate_closing(lane.BLOCK_READ) == pytest.approx(lane.BLOCK_READ.toggle_stop + 0.3e-9)
     assert lane.stop_time(lane.BLOCK_READ) == pytest.approx(lane.BLOCK_READ.toggle_stop + 0.6e-9)
