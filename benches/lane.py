@@ -18,7 +18,7 @@ DESKEW_CODE = 32
 AGGRESSOR_SEED = 0x35
 STANDIN = "--standin" in sys.argv[1:]
 STEP = 3e-12
-FAST_STEP = 2.5e-12
+FAST_STEP = 2e-12
 FALLBACK_STEP = 2e-12
 DATA_BITS = 128
 READ_BITS = (48, 48, 32)
@@ -34,8 +34,9 @@ def report(message):
 def first_step(cscale):
     """Step ceiling for a corner's capacitor scale.
 
-    The channel's LC sections last 5 ps at cscale 1 and less with less capacitance, and a 3 ps
-    ceiling stalled the solver on them at the fast corner.
+    The channel's LC sections last 5 ps at cscale 1 and less with less capacitance. At the fast
+    corner a 3 ps ceiling stalled the solver on them, and so did 2.5 ps on the strobe delay run that
+    carries the pulse, under both solver settings, after which every later run took 2 ps anyway.
     """
     if not cscale > 0:
         raise ValueError(f"cscale must be positive, got {cscale}")

@@ -222,7 +222,7 @@ def test_handoff_margins_of_known_edges():
 def test_first_step_is_finer_with_less_capacitance():
     assert lane.first_step(1.0) == pytest.approx(3e-12)
     assert lane.first_step(1.15) == pytest.approx(3e-12)
-    assert lane.first_step(0.85) == pytest.approx(2.5e-12)
+    assert lane.first_step(0.85) == pytest.approx(2e-12)
     with pytest.raises(ValueError):
         lane.first_step(float("nan"))
     with pytest.raises(ValueError):
