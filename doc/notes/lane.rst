@@ -38,3 +38,173 @@ With those codes the lane still made one error, although its eye after the equal
 In the first whole run after the strobe path was rebuilt, the typical corner's strobe delay run at code 127 stopped with "Transient op failed, timestep too small" at both ceilings: gmin stepping and source stepping both failed under KLU, while a plain ``op`` of the same deck converged. With ``.options rshunt=1e12`` (1 Tohm from every node to ground, 0.7 pA at most) source stepping completed on the same deck, so the lane decks now carry it.
 
 The shunt did not suit every deck. In the next whole run the slow corner's single burst, which starts from released strobe legs, stopped at its operating point with the shunt in place, where it had converged without it. A run that the solver stops is now repeated alone, first with plain KLU and then at the 2 ps ceiling, and the runs that finished are kept.
+
+Run time
+--------
+
+On commit 76cec60 the lane bench took 12 min 18 s of wall time and 18 min 50 s of CPU time at tt, alone on an idle machine, against 10 minutes a corner. The block runs took 2 min 20 s, the pulse run 2 min 6 s and the 128-bit read 7 min 45 s, beside a single burst that ended after 2 min 55 s. A transistor lane costs about the same CPU time for every nanosecond that it simulates, static or not, because the step ceiling holds it at 340 to 390 time points a nanosecond. The long read therefore set the wall time on its own.
+
+The 128 PRBS7 bits now go through the lane in three reads of 48, 48 and 32 bits (three, three and two 16-bit bursts back to back), which run side by side with the single burst. Each read has the architecture's form, with its own static preamble, 8 toggling cycles with DQ low before and after the data, and static postamble. The PRBS continues from one read to the next, and so does the aggressor's. The figures are taken over the data of every read:
+
+- errors and bits are summed,
+- the eye after the equaliser and the nibble margins are the worst over the reads,
+- the energy is the mean over their data, weighted by bits.
+
+Note that the second and third reads start their data after 16 UI of zeros, a case that the long read met only once. Three reads were chosen because the bench keeps to four ngspice runs at once and the single burst is the fourth. Two reads of 64 bits would cost about the CPU time of the long read, but each would last 2 ns longer than a read of 48 bits, which leaves too little margin at the slow and fast corners.
+
+Each read also starts and ends nearer its data. It starts from the settled operating point of the static preamble 0.5 ns before the toggling (1.7 ns before), and its gate opens 0.2 ns into the run. Every lane run now stops 0.6 ns into its static postamble (1.8 ns before), where the block runs already stopped, so a read of 48 bits lasts 11.1 ns. A read's gate closes 1 ns into the static postamble, after its run has ended. No figure reads the time removed. The figures of the reads and of the single burst at tt and ss came out the same when their records (commit 5c8f3fb, which stopped 1.3 ns in) were cut 0.3 ns into the static postamble, because every data bit has reached the nibbles before the toggling ends. The single burst keeps its idle and its whole static preamble.
+
+The block runs and the pulse run are unchanged, so the codes come out as before. A first try cut the strobe delay run at code 0 to 32 bits. Its strobe phase moved by 0.3 ps, and the delay code at tt went from 120 to 27, which reaches the same phase one UI earlier (both within 0.2 ps of the pulse's peak). The energy then fell from 0.2994 to 0.2815 pJ/bit, because fewer cells of the delay line switch at code 27, and the eye after the equaliser came out at 230.9 mV with no error. Note that at tt the choice between these two codes rests on a fraction of a picosecond, so any change to the strobe delay runs can move it.
+
+A run that the solver stops is now started again at once, alone, with the next setting, while the other runs of its group go on. Before, it waited for the whole group. The slow corner's single burst stops at its operating point within seconds under the 1 Tohm shunt, and it used to run again only after the long read had ended. The solver settings and their order are unchanged.
+
+At the fast corner the strobe delay run at code 0, which carries the pulse, stalled the solver at the 2.5 ps ceiling under both settings and ran to its end only at 2 ps (commit 1df66e3). The two failed tries cost 2.5 minutes, and every later run of the corner then took 2 ps anyway, because the lane starts at the finest ceiling that its block runs needed. The fast corner now starts every run at 2 ps. That ceiling is finer than before for the other two strobe delay runs, and it is the one that the pulse run and the reads used before.
+
+The figures below are from ``signoff sim signoff/readpath.toml lane --corner C --out DIR`` on commit 5574bb9, one corner after another. Three other helpers' runs shared the 8 cores (load average 5 to 7), so the wall and CPU times are above those of an idle machine. The time points of the deterministic runs compare better: at tt the bench now computes 26,035 against 23,408 on commit 76cec60, 11 % more, while the critical path simulates 26.7 ns against 39.1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 76cec60
+     - tt
+     - ss, 0b1ea1b
+     - ss
+     - ff, 0b1ea1b
+     - ff
+   * - ``prbs_errors`` of ``prbs_bits``
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+   * - ``eye_dfe_mv``
+     - 221.99
+     - 222.21
+     - 184.6
+     - 185.76
+     - 241
+     - 240.02
+   * - ``energy_pj_per_bit``
+     - 0.2994
+     - 0.2989
+     - not kept
+     - 0.2582
+     - not kept
+     - 0.3259
+   * - ``single_burst_errors`` of ``single_burst_bits``
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+   * - ``nibble_setup_ps``
+     - 239.5
+     - 239.4
+     - 238
+     - 237.6
+     - 241.5
+     - 241.2
+   * - ``nibble_hold_ps``
+     - 258.6
+     - 258.0
+     - 260.4
+     - 260.0
+     - 256.9
+     - 256.7
+   * - ``delay_code``, ``tap1_code``, ``trim_code``
+     - 120, 2, 9
+     - 120, 2, 9
+     - not kept
+     - 70, 3, 14
+     - not kept
+     - 11, 2, 2
+   * - ``duty_centre_diff_ps``
+     - 4.5
+     - 2.8
+     - not printed
+     - -1.7
+     - not printed
+     - 1.3
+   * - Wall time
+     - 12 min 18 s, idle
+     - 8 min 26 s
+     - 22 min, in CI
+     - 8 min 29 s
+     - 16 min, in CI
+     - 11 min 48 s
+   * - CPU time
+     - 18 min 50 s, idle
+     - 21 min 18 s
+     - not kept
+     - 20 min 51 s
+     - not kept
+     - 29 min 38 s
+
+The columns for commit 0b1ea1b come from its whole sign-off run, in which every bench ran side by side, and the figure of 4.5 ps for commit 76cec60 was measured afterwards with ``readpath/centre.py`` on the records of its tt run. The wall time splits as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Block runs
+     - Pulse run
+     - Reads
+     - Single burst
+   * - tt
+     - 2 min 30 s
+     - 2 min 1 s
+     - 3 min 53 s
+     - 2 min 56 s
+   * - ss
+     - 2 min 20 s
+     - 2 min 35 s
+     - 3 min 32 s
+     - 3 min 5 s
+   * - ff
+     - 3 min 7 s
+     - 3 min 24 s
+     - 5 min 16 s
+     - 4 min 5 s
+
+The slow corner's single burst stopped at its operating point under the shunt and ran again with plain KLU, and it still ended before the reads. The fast corner is still over 10 minutes, because its 2 ps ceiling costs about 1.4 times the time points of the typical corner in every run. It stays open until a cheaper way through the channel's short LC sections is found.
+
+Even and odd eye centres
+------------------------
+
+Design review R6 asks the lane to print how far apart the horizontal centres of the even and odd eyes lie. The bench prints it as ``duty_centre_diff_ps``, measured by ``readpath/centre.py``:
+
+1. For each phase, the differential summer output at its own slicer's input is read at offsets from -1 UI to +1 UI, in 0.25 ps steps, from every firing edge of that slicer (the fall of ``ckb_e`` or ``ckb_o``) over the data bits of every read.
+2. At each offset the least margin over every bit is kept, counted positive where the bit is on the right side.
+3. The window is the span around the firing edge (offset 0) in which that margin stays positive, with both ends interpolated. The measurement fails if the eye is closed at the edge or open over the whole span.
+4. The figure is the centre of the even window less that of the odd window.
+
+The equaliser is on throughout, so tap one of the other slicer changes about one UI before and one UI after each edge, and that bounds the window as well as the data does. A positive figure means that the even eye's centre lies later after its own clock edge than the odd eye's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Even window (ps)
+     - Odd window (ps)
+     - ``duty_centre_diff_ps``
+   * - tt, one read of 128 bits, commit 76cec60
+     - -50.0 to +40.8
+     - -56.5 to +38.2
+     - 4.5
+   * - tt
+     - -50.1 to +40.8
+     - -53.1 to +38.2
+     - 2.8
+   * - ss
+     - -59.2 to +39.9
+     - -56.1 to +40.1
+     - -1.7
+   * - ff
+     - -48.2 to +45.2
+     - -43.2 to +37.5
+     - 1.3
+
+The rows without a commit are the runs of commit 5574bb9 named above. Every corner keeps the two centres within 3 ps of each other, with the DQS receiver's trim at zero and no offset on its pair. At tt the three reads moved the odd window's left end from -56.5 to -53.1 ps against the single long read, while the eye after the equaliser stayed within 0.3 mV.

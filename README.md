@@ -127,7 +127,7 @@ The trim is centred on the single bits rather than on the two long-run levels, b
 
 The decks run with `.options klu` and a step ceiling of 3 ps, or 2.5 ps where `cscale` is below 1, because the channel's LC sections then last under 5 ps. A run that stalls the solver is repeated with the others of its group at 2 ps.
 
-It then runs a read of 128 PRBS7 bits through the whole transistor lane: the static preamble from its settled operating point, 1.7 ns before the toggling starts (the gate opens 1.5 ns before it), 8 toggling strobe cycles with DQ low, the data, 8 toggling cycles, and 1.8 ns of static postamble (the gate closes 1.5 ns in). Beside it runs a single 16-bit burst after 0.5 ns of idle and the whole 3 ns static preamble. The bits are read from `nibble_0..3` at each rising edge of `nib_clk` and compared with those sent, at the alignment that fits best.
+It then runs 128 PRBS7 bits through the whole transistor lane in three reads of 48, 48 and 32 bits (three, three and two 16-bit bursts back to back), side by side. The PRBS continues from one read to the next, and so does the aggressor's. Each read has its own preambles and postambles: the static preamble from its settled operating point, 0.5 ns before the toggling starts (the gate opens 0.3 ns before it), 8 toggling strobe cycles with DQ low, the data, 8 toggling cycles, and the static postamble. Each run ends 0.6 ns into the static postamble, before the gate closes 1 ns in, because no figure reads later. Beside them runs a single 16-bit burst after 0.5 ns of idle and the whole 3 ns static preamble, which ends the same way. The bits are read from `nibble_0..3` at each rising edge of `nib_clk` and compared with those sent, at the alignment that fits best in each read. Errors and bits are summed over the three reads, the eye and the nibble margins are the worst of them, and the energy is the mean over their data. The lane also prints `duty_centre_diff_ps`, the centre of the even eye less that of the odd eye, each taken from its own slicer's firing edge over the window in which the summer output keeps every data bit on the right side with the equaliser on.
 
 | Figure | Meaning |
 |---|---|
