@@ -41,7 +41,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - A 10 mV DQS receiver offset on the slow strobe crossings makes 6 to 8 ps of duty error and shortens one tap-one loop.
      - major
      - Offset trim in the DQS receiver, set so that the even and odd eye centres meet. The receiver's restore compares its two sides with each other, so its threshold follows the first stage.
-     - Bench ``rxtrim`` (receiver, gate and first delay cell through the bench driver, channel and pads, ±10 mV of ``delvtrand`` on the input pair, bisection over the trim code, commit 46233ba): before trim −9.4/+10.5 ps at tt, −11.1/+12.5 ps at ss, −8.4/+9.7 ps at ff; after trim at most 0.44 ps. Balanced duty error 0.57, 0.75 and 0.62 ps. The lane does not print the even and odd eye centres yet (``lane_duty_centres`` in pending).
+     - Bench ``rxtrim`` (receiver, gate and first delay cell through the bench driver, channel and pads, ±10 mV of ``delvtrand`` on the input pair, bisection over the trim code, commit 46233ba): before trim −9.4/+10.5 ps at tt, −11.1/+12.5 ps at ss, −8.4/+9.7 ps at ff; after trim at most 0.44 ps. Balanced duty error 0.57, 0.75 and 0.62 ps. With the baseline pair (R11) the receiver notes give the figures of commit 1569695: before trim up to −12.9/+13.3 ps at ss, after trim at most 1.11 ps. The lane prints the difference of the even and odd eye centres (``duty_centre_diff_ps``, receiver trim at zero): 2.8, −1.7 and 1.3 ps at tt, ss and ff (``signoff sim``, commit 5574bb9, before the baseline pair).
    * - R7
      - A NOR latch of kit size takes about 50 ps at ss, which puts the tap-one loop over one UI.
      - major

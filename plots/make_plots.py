@@ -34,23 +34,27 @@ def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: make_plots.py LANE_RUN_FOLDER")
     folder = Path(sys.argv[1])
-    columns = waves.load_wrdata(folder / "lane" / "waves.txt")
-    print(f"plots: read {folder / 'lane' / 'waves.txt'}", flush=True)
-    read = burst.long_read(np.zeros(128, int))
-    time = columns["time"]
-    vdd = float(np.max(columns["v(xslice.ckb_e)"]))
-    edges_e = waves.crossings(time, columns["v(xslice.ckb_e)"], vdd / 2, "fall")
-    edges_o = waves.crossings(time, columns["v(xslice.ckb_o)"], vdd / 2, "fall")
-    start, stop = read.data_start + 0.3e-9, read.data_stop + 0.3e-9
-
+    # Fold the data of every read of the lane, each on its own slicer edges
+    sizes = burst.LANE_READS
+    reads = burst.split_reads(np.zeros(sum(sizes), int), sizes)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=72)
-    pad = columns["v(dq)"] - columns["v(vref)"]
-    fold(axes[0], time, pad, np.concatenate([edges_e, edges_o]), start, stop, "tab:blue")
+    for number, read in enumerate(reads):
+        path = folder / f"read{number}" / "waves.txt"
+        columns = waves.load_wrdata(path)
+        print(f"plots: read {path}", flush=True)
+        time = columns["time"]
+        vdd = float(np.max(columns["v(xslice.ckb_e)"]))
+        edges_e = waves.crossings(time, columns["v(xslice.ckb_e)"], vdd / 2, "fall")
+        edges_o = waves.crossings(time, columns["v(xslice.ckb_o)"], vdd / 2, "fall")
+        start, stop = read.data_start + 0.3e-9, read.data_stop + 0.3e-9
+        pad = columns["v(dq)"] - columns["v(vref)"]
+        fold(axes[0], time, pad, np.concatenate([edges_e, edges_o]), start, stop, "tab:blue")
+        for side, color in (("e", "tab:green"), ("o", "tab:orange")):
+            swing = columns[f"v(xslice.sum_{side}_p)"] - columns[f"v(xslice.sum_{side}_n)"]
+            fold(axes[1], time, swing, edges_e if side == "e" else edges_o, start, stop, color)
+
     axes[0].set_ylabel("DQ pad - Vref (mV)")
     axes[0].set_title("Eye at the DQ pad")
-    for side, color in (("e", "tab:green"), ("o", "tab:orange")):
-        swing = columns[f"v(xslice.sum_{side}_p)"] - columns[f"v(xslice.sum_{side}_n)"]
-        fold(axes[1], time, swing, edges_e if side == "e" else edges_o, start, stop, color)
     axes[1].set_ylabel("summer output (mV differential)")
     axes[1].set_title("Eye after the equaliser")
     figure.tight_layout()

@@ -51,6 +51,10 @@ class Burst:
         return np.concatenate([zeros_pre, np.asarray(self.data, int), zeros_post])
 
 
+# Bits of each read of the lane's PRBS run
+LANE_READS = (48, 48, 32)
+
+
 def settled_read(data):
     """A read of the lane that starts settled 0.5 ns before its toggling preamble."""
     return Burst(data, start=0.0, static_pre=0.5e-9, settled=True)

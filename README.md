@@ -126,7 +126,7 @@ Two commands do everything on a fresh machine. Each make target first builds its
 
 The trim is centred on the single bits rather than on the two long-run levels, because the summer compresses its low side more than its high side, and at the typical corner the long-run midpoint lay about 57 mV above the centre of the eye. The training logic will centre each slicer on its own eye.
 
-The decks run with `.options klu` and a step ceiling of 3 ps, or 2.5 ps where `cscale` is below 1, because the channel's LC sections then last under 5 ps. A run that stalls the solver is repeated with the others of its group at 2 ps.
+The decks run with `.options klu` and a step ceiling of 3 ps, or 2 ps where `cscale` is below 1, because the channel's LC sections then last under 5 ps. A run that stalls the solver is started again at once, alone, with plain KLU (the first setting adds a 1 Tohm shunt on every node), then with both settings at 2 ps, while the others run on.
 
 It then runs 128 PRBS7 bits through the whole transistor lane in three reads of 48, 48 and 32 bits (three, three and two 16-bit bursts back to back), side by side. The PRBS continues from one read to the next, and so does the aggressor's. Each read has its own preambles and postambles: the static preamble from its settled operating point, 0.5 ns before the toggling starts (the gate opens 0.3 ns before it), 8 toggling strobe cycles with DQ low, the data, 8 toggling cycles, and the static postamble. Each run ends 0.6 ns into the static postamble, before the gate closes 1 ns in, because no figure reads later. Beside them runs a single 16-bit burst after 0.5 ns of idle and the whole 3 ns static preamble, which ends the same way. The bits are read from `nibble_0..3` at each rising edge of `nib_clk` and compared with those sent, at the alignment that fits best in each read. Errors and bits are summed over the three reads, the eye and the nibble margins are the worst of them, and the energy is the mean over their data. The lane also prints `duty_centre_diff_ps`, the centre of the even eye less that of the odd eye, each taken from its own slicer's firing edge over the window in which the summer output keeps every data bit on the right side with the equaliser on.
 
@@ -137,6 +137,7 @@ It then runs 128 PRBS7 bits through the whole transistor lane in three reads of 
 | `energy_pj_per_bit` | Mean VDD power of the slice over the data, times one UI (the termination draws nothing from VDD) |
 | `single_burst_errors`, `single_burst_bits` | The same comparison for a single 16-bit burst after idle |
 | `nibble_setup_ps`, `nibble_hold_ps` | Least time between a change of any nibble or error output and the rising edge of `nib_clk`, before and after |
+| `duty_centre_diff_ps` | Centre of the even eye less that of the odd eye, each from its own slicer's firing edge (printed, no row) |
 
 ## Layout of the tree
 
