@@ -238,6 +238,6 @@ The baseline pair of R11 changes the DQS receiver's architecture, so the changed
      - No bench puts the specification's 10 mV on the baseline pair, which is an input pair too, and the plan named no bench for the first pulse.
      - major
      - ``dqsstart`` runs the burst with no offset and with ±10 mV on the input pair, and the baseline pair's device on the same diode carries the same offset, which adds to it. ``rxtrim`` counts the read bursts' edges at code zero and at the kept code.
-     - Bench ``dqsstart`` at ss with both pairs offset (``signoff sim``, see the receiver notes). The trim's reach with the baseline pair's offset was not run on the project's bench. The reviewer's deck gives −19.5 and +44.7 mV of reach at ff 0 °C against a worst total of 12.6 mV.
+     - Bench ``dqsstart`` at ss with both pairs offset: 28 edges at ``ck_e`` and ``ck_o``, first pulse at least 88.3 ps at the gate (``signoff sim``, commit 6a1bee6). The trim's reach with the baseline pair's offset was not run on the project's bench. The reviewer's deck gives −19.5 and +44.7 mV of reach at ff 0 °C against a worst total of 12.6 mV.
 
 The reviewer found these cases to hold: the threshold moves by exactly a quarter of a small static difference, the first pulse is 83 to 117 ps wide with +10 mV of offset at ss and ff at both temperatures, no toggle in either static phase before the release, back-to-back reads after 0.25, 0.6 and 1.2 ns of idle pass every edge, the duty deviation in the toggling preamble falls from 5.0 to 2.8 ps or less, the baseline tail keeps 0.22 V at ss, and the receiver draws 321 µA at tt within the 0.30 mW budget.

@@ -85,6 +85,13 @@ rising and the falling edge of a cycle the same way, so the high time does not c
 static postamble the threshold moves toward the postamble's own level, away from the next edge,
 and ``gaterelease`` sees no extra edge.
 
+The baseline pair is an input pair too, so it carries the specification's 10 mV as well. Its
+``Nbase_c`` drains into the same diode as ``Npair_p``, so the same ``delvtrand`` on both adds up,
+which is the worse of its two signs. With ±10 mV on both devices ``dqsstart`` still counted 28
+edges at ``ck_e`` and ``ck_o`` at ss, with the first pulse at least 88.3 ps wide at the gate
+(``signoff sim signoff/readpath.toml dqsstart --corner ss``, commit 6a1bee6). The ``rxtrim``
+bench puts its offset on the input pair alone.
+
 Preamble gate
 -------------
 
