@@ -30,10 +30,8 @@ WORKERS = 2
 # around the nominal level in 5 steps, both to 0.5 mV.
 NOMINAL_WINDOW = (32e-3, 7)
 CASE_WINDOW = (8e-3, 5)
-# A step is confirmed with each code held for two decisions (500 ps), or six (1.5 ns) when the code
-# change moves the sign or a magnitude bit from bit 4 up
+# A step is confirmed with each code held for two decisions (500 ps)
 HOLD = 2
-LONG_HOLD = 6
 CHECK_TOLERANCE = {"summer": 0.2, "slicer": 0.3}
 PROBE_LIMIT = 400
 UNRESOLVED_LIMIT = 8
@@ -347,6 +345,7 @@ class Procedure:
                     pending[reading] = None
                 elif wait > 1:
                     pending[reading] = (code, wait - 1)
+            fresh = not moved
             if not moved:
                 self.queue_dq(level)
                 moved = True
@@ -354,10 +353,12 @@ class Procedure:
                 field, search = tasks[reading]
                 if pending[reading] is None and not search.done:
                     code, wait = search.probe()
-                    old = self.queue_code(field, code)
-                    # A held code that moves a high bit or the sign settles longest.
-                    if wait > 1 and trim.large_change(old, code):
-                        wait = LONG_HOLD
+                    # A code already in place has settled for a period, so its next decision counts,
+                    # unless DQ moves at this stop.
+                    if code == self.applied[field]:
+                        wait = 1 if not fresh else wait
+                    else:
+                        self.queue_code(field, code)
                     pending[reading] = (code, wait)
         return {reading: search.step for reading, (_, search) in tasks.items()}
 
@@ -369,7 +370,8 @@ class Procedure:
         while not search.done:
             at, values, valid = self.advance()
             if at != side:
-                if reading != "o":
+                # Only readings at a probed level count, not the one left from the previous search.
+                if reading != "o" and pending is not None:
                     summer.append((values["dq_level"], values["sum_e"]))
                 continue
             decided = self.decision(values, reading) if pending is not None and valid else None
@@ -382,12 +384,19 @@ class Procedure:
         return search.flip, summer
 
 
-def trim_case(procedure, predicted=None, centres=None):
-    """Offset trim of both slicers and the error slicer, then each one's decision level."""
+def trim_case(procedure, guesses=None, centres=None):
+    """Offset trim of both slicers and the error slicer, then each one's decision level.
+
+    Without guesses every step is found by a quick bisection and then searched again with held codes.
+    With guesses (each slicer's first step and the distance to its second) the held search alone runs,
+    from the guess.
+    """
     def searcher(reading, order, stepped):
-        if order == 0 or predicted is None:
+        if guesses is None:
             return trim.HeldStep(trim.StepSearch(stepped=stepped), HOLD)
-        return trim.HeldStep(trim.GallopSearch(first[reading] + predicted[reading], stepped=stepped), HOLD)
+        guess, distance = guesses[reading]
+        start = guess if order == 0 else first[reading] + distance
+        return trim.HeldStep(None, HOLD, guess=start, stepped=stepped)
 
     # Data slicers: ones rise with the trim code, the high level steps first
     first = procedure.search_codes({"e": ("trim_e", searcher("e", 0, 1)), "o": ("trim_o", searcher("o", 0, 1))},
@@ -461,7 +470,7 @@ def summer_levels(procedure):
 
 # Cases
 
-def run_case(folder, name, text, vdd, vddq, offsets, predicted=None, centres=None, check=False):
+def run_case(folder, name, text, vdd, vddq, offsets, guesses=None, centres=None, check=False):
     """One mismatch case in its own session, repeated once at the finer step if the solver stalls."""
     for step in (STEP, FALLBACK_STEP):
         session = Session(folder, name if step == STEP else f"{name}_fine", text, vdd, step)
@@ -470,7 +479,7 @@ def run_case(folder, name, text, vdd, vddq, offsets, predicted=None, centres=Non
             for device, value in offsets.items():
                 procedure.queue_mismatch(device, value)
             started = time.time()
-            result = trim_case(procedure, predicted, centres)
+            result = trim_case(procedure, guesses, centres)
             if check:
                 result["check"] = offset_check(procedure, result)
                 result["summer_levels"] = summer_levels(procedure)
@@ -513,15 +522,17 @@ def main():
         if abs(shift - expected) > CHECK_TOLERANCE[name] * abs(expected):
             raise SystemExit(f"offset: the {name} offset moved the decision level by {shift * 1e3:+.2f} mV, "
                              f"not about {expected * 1e3:+.2f} mV")
-    predicted = {reading: nominal["steps"][reading][1] - nominal["steps"][reading][0] for reading in ("e", "o", "x")}
 
     # Mismatch cases, two sessions side by side
     cases = trim.sign_cases() + trim.sample_cases()
     report(f"{len(cases)} mismatch cases, {WORKERS} sessions side by side")
     results = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_case, folder / name.replace(" ", "_"), name.replace(" ", "_"), text, vdd,
-                                     vddq, offsets, predicted, nominal["flips"]) for name, offsets in cases}
+        futures = {}
+        for name, offsets in cases:
+            guesses = trim.step_guesses(nominal["steps"], nominal["high"], nominal["low"], gain, offsets)
+            futures[name] = pool.submit(run_case, folder / name.replace(" ", "_"), name.replace(" ", "_"), text, vdd,
+                                        vddq, offsets, guesses, nominal["flips"])
         for name, future in futures.items():
             results[name] = future.result()
             report(describe(name, results[name]))

@@ -116,19 +116,20 @@ class GallopSearch(StepSearch):
 class HeldStep:
     """A quick step search, then the same step searched again with every code held for several decisions.
 
-    The trim DAC settles slowly after a large change of code (about 5 % of the change is left one
-    clock period later at the slow corner), so the decisions of the quick search may be wrong close
-    to the step, and near full scale far from it. The held search starts at the quick result and
-    widens its bracket in doubling strides before it bisects, so it takes a few held probes when the
-    quick result is close and grows with the logarithm of the distance otherwise. With a monotonic
-    decision it ends on the step of the linear sweep.
+    The first decision after a change of code can be wrong close to the step, because the summer
+    output is still settling, mostly after a large change. The held search starts at the quick result
+    and widens its bracket in doubling strides before it bisects, so it takes two held probes when the
+    quick result is right and grows with the logarithm of the distance otherwise. With a monotonic
+    decision it ends on the step of the linear sweep. Without a quick search it starts at a guess.
     """
 
-    def __init__(self, search, hold, limit=4 * 8):
+    def __init__(self, search, hold, limit=4 * 8, guess=None, stepped=1):
         if hold < 1:
             raise ValueError("a held decision needs at least one evaluation")
+        if search is None and guess is None:
+            raise ValueError("a held search needs a quick search or a guess")
         self.search, self.hold, self.limit = search, hold, limit
-        self.held = None
+        self.held = None if search is not None else GallopSearch(guess, stepped)
 
     def _held(self):
         if self.held is None:
@@ -138,12 +139,16 @@ class HeldStep:
         return self.held
 
     @property
+    def quick_done(self):
+        return self.search is None or self.search.done
+
+    @property
     def done(self):
-        return self.search.done and self._held().done
+        return self.quick_done and self._held().done
 
     def probe(self):
         """Next code and the number of decisions to wait for; the last of them counts."""
-        if not self.search.done:
+        if not self.quick_done:
             return self.search.probe(), 1
         held = self._held()
         if len(held.probes) >= self.limit:
@@ -153,7 +158,7 @@ class HeldStep:
     def record(self, code, decision):
         if decision not in (0, 1):
             raise ValueError(f"a decision is 0 or 1, not {decision!r}")
-        if not self.search.done:
+        if not self.quick_done:
             self.search.record(code, decision)
         else:
             self._held().record(code, decision)
@@ -165,12 +170,30 @@ class HeldStep:
         return self.held.step
 
 
-def large_change(old, new, bit=4):
-    """True when a code change flips the sign or any magnitude bit from `bit` up."""
-    old, new = int(old), int(new)
-    if (old < 0) != (new < 0) and old != 0 and new != 0:
-        return True
-    return ((abs(old) ^ abs(new)) >> bit) != 0
+def step_guesses(steps, high, low, gain, offsets):
+    """First step code that a mismatch case should give for each slicer, and the distance to its second.
+
+    steps holds the nominal case's step codes of slicers E and O and of the error slicer. A summer
+    pair offset moves a data slicer's decision level by its own size, and a slicer pair offset by its
+    size over the summer gain, and both steps move by that shift times the codes per volt between the
+    nominal steps. The error slicer sits on summer E's output, where the trim of slicer E leaves slicer
+    E's own offset, so its steps move against the difference of the two slicer offsets.
+    """
+    if not high > low or gain <= 0:
+        raise ValueError("the guesses need the high level above the low level and a positive gain")
+
+    def pair(device, other):
+        return offsets.get(device, 0.0) - offsets.get(other, 0.0)
+
+    guesses = {}
+    for side in ("e", "o"):
+        first, second = steps[side]
+        shift = pair(f"xsum_{side}.nin_dq", f"xsum_{side}.nin_ref") + pair(f"xsl_{side}.nin_p", f"xsl_{side}.nin_n") / gain
+        guesses[side] = (int(first + round(shift * (second - first) / (high - low))), second - first)
+    first, second = steps["x"]
+    shift = pair("xerr.nin_p", "xerr.nin_n") - pair("xsl_e.nin_p", "xsl_e.nin_n")
+    guesses["x"] = (int(first - round(shift * (second - first) / ((high - low) * gain))), second - first)
+    return guesses
 
 
 class LevelSearch:

@@ -2,45 +2,72 @@
 
 .subckt trim_dac outp outn sign mag_0 mag_1 mag_2 mag_3 mag_4 mag_5 mag_6 vbp vdd vss
 
-* Invert magnitude bits
+* Switch drive
+* magb turns the select switch on and magd turns the dump switch off one inverter later, so a bit
+* being selected never leaves its source without a path.
 Nmagb_0_p magb_0 mag_0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
-Nmagb_0_n magb_0 mag_0 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nmagb_0_n magb_0 mag_0 vss vss nmos_lvt l=20n nfin=1 $ matches Nmagb_0_p
+Nmagd_0_p magd_0 magb_0 vdd vdd pmos_lvt l=20n nfin=1 $ matches Nmagb_0_p
+Nmagd_0_n magd_0 magb_0 vss vss nmos_lvt l=20n nfin=1 $ matches Nmagb_0_p
 Nmagb_1_p magb_1 mag_1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
-Nmagb_1_n magb_1 mag_1 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nmagb_1_n magb_1 mag_1 vss vss nmos_lvt l=20n nfin=1 $ matches Nmagb_1_p
+Nmagd_1_p magd_1 magb_1 vdd vdd pmos_lvt l=20n nfin=1 $ matches Nmagb_1_p
+Nmagd_1_n magd_1 magb_1 vss vss nmos_lvt l=20n nfin=1 $ matches Nmagb_1_p
 Nmagb_2_p magb_2 mag_2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
-Nmagb_2_n magb_2 mag_2 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nmagb_2_n magb_2 mag_2 vss vss nmos_lvt l=20n nfin=1 $ matches Nmagb_2_p
+Nmagd_2_p magd_2 magb_2 vdd vdd pmos_lvt l=20n nfin=1 $ matches Nmagb_2_p
+Nmagd_2_n magd_2 magb_2 vss vss nmos_lvt l=20n nfin=1 $ matches Nmagb_2_p
 Nmagb_3_p magb_3 mag_3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
-Nmagb_3_n magb_3 mag_3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
-Nmagb_4_p magb_4 mag_4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
-Nmagb_4_n magb_4 mag_4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
-Nmagb_5_p magb_5 mag_5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
-Nmagb_5_n magb_5 mag_5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
-Nmagb_6_p magb_6 mag_6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
-Nmagb_6_n magb_6 mag_6 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nmagb_3_n magb_3 mag_3 vss vss nmos_lvt l=20n nfin=1 $ matches Nmagb_3_p
+Nmagd_3_p magd_3 magb_3 vdd vdd pmos_lvt l=20n nfin=1 $ matches Nmagb_3_p
+Nmagd_3_n magd_3 magb_3 vss vss nmos_lvt l=20n nfin=1 $ matches Nmagb_3_p
+Nmagb_4_p magb_4 mag_4 vdd vdd pmos_lvt l=20n nfin=2 $ drives the select switch gate in step with the dump
+Nmagb_4_n magb_4 mag_4 vss vss nmos_lvt l=20n nfin=2 $ matches Nmagb_4_p
+Nmagd_4_p magd_4 magb_4 vdd vdd pmos_lvt l=20n nfin=2 $ matches Nmagb_4_p
+Nmagd_4_n magd_4 magb_4 vss vss nmos_lvt l=20n nfin=2 $ matches Nmagb_4_p
+Nmagb_5_p magb_5 mag_5 vdd vdd pmos_lvt l=20n nfin=2 $ drives the select switch gate in step with the dump
+Nmagb_5_n magb_5 mag_5 vss vss nmos_lvt l=20n nfin=2 $ matches Nmagb_5_p
+Nmagd_5_p magd_5 magb_5 vdd vdd pmos_lvt l=20n nfin=2 $ matches Nmagb_5_p
+Nmagd_5_n magd_5 magb_5 vss vss nmos_lvt l=20n nfin=2 $ matches Nmagb_5_p
+Nmagb_6_p magb_6 mag_6 vdd vdd pmos_lvt l=20n nfin=4 $ drives the select switch gate in step with the dump
+Nmagb_6_n magb_6 mag_6 vss vss nmos_lvt l=20n nfin=4 $ matches Nmagb_6_p
+Nmagd_6_p magd_6 magb_6 vdd vdd pmos_lvt l=20n nfin=4 $ matches Nmagb_6_p
+Nmagd_6_n magd_6 magb_6 vss vss nmos_lvt l=20n nfin=4 $ matches Nmagb_6_p
+
+* Local bias line
+* The sources take their gates from a local diode of 9 uA instead of vbp_trim, which both trim DACs
+* share and which a 3.75 uA diode holds. A code change kicks the gate line through the sources'
+* drain capacitance, and on vbp_trim that kick took about 300 ps to recover and reached the other DAC.
+Nbias_copy bias_n vbp vdd vdd pmos_lvt l=20n nfin=1 $ one trim LSB
+Nbias_n bias_n bias_n vss vss nmos_lvt l=20n nfin=2 $ 1:4.5 mirror
+Nbias_sink vbp_local bias_n vss vss nmos_lvt l=20n nfin=9 $ 1:4.5 mirror
+Nbias_dio vbp_local vbp_local vdd vdd pmos_lvt l=20n nfin=5 $ LSB 2 to 4 % above the bias line at tt and ss, 10 % at ff
 
 * Binary current bits
-* An unused bit dumps its current to vss, so an idle DAC adds no current to the summer outputs.
-Nsrc_0 src_0 vbp vdd vdd pmos_lvt l=20n nfin=1 $ 1 LSB unit of 1 fin on vbp_trim
+* An unused bit dumps its current to vss, so an idle DAC adds no current to the summer outputs. The
+* dump switches are a fifth to a third of the select switches, so that a dumped source sits near the
+* level that it takes when selected and a code change moves the source drains little.
+Nsrc_0 src_0 vbp_local vdd vdd pmos_lvt l=20n nfin=1 $ 1 LSB unit of 1 fin
 Nsel_0 selected magb_0 src_0 vdd pmos_lvt l=20n nfin=1 $ lvt stays off when selected floats at code 0
-Ndump_0 vss mag_0 src_0 vdd pmos_lvt l=20n nfin=1 $ matches Nsel_0
-Nsrc_1 src_1 vbp vdd vdd pmos_lvt l=20n nfin=2 $ 2 LSB units of 1 fin on vbp_trim
+Ndump_0 vss magd_0 src_0 vdd pmos_lvt l=20n nfin=1 $ minimum
+Nsrc_1 src_1 vbp_local vdd vdd pmos_lvt l=20n nfin=2 $ 2 LSB units of 1 fin
 Nsel_1 selected magb_1 src_1 vdd pmos_lvt l=20n nfin=1 $ lvt stays off when selected floats at code 0
-Ndump_1 vss mag_1 src_1 vdd pmos_lvt l=20n nfin=1 $ matches Nsel_1
-Nsrc_2 src_2 vbp vdd vdd pmos_lvt l=20n nfin=4 $ 4 LSB units of 1 fin on vbp_trim
+Ndump_1 vss magd_1 src_1 vdd pmos_lvt l=20n nfin=1 $ minimum
+Nsrc_2 src_2 vbp_local vdd vdd pmos_lvt l=20n nfin=4 $ 4 LSB units of 1 fin
 Nsel_2 selected magb_2 src_2 vdd pmos_lvt l=20n nfin=2 $ lvt stays off when selected floats at code 0
-Ndump_2 vss mag_2 src_2 vdd pmos_lvt l=20n nfin=2 $ matches Nsel_2
-Nsrc_3 src_3 vbp vdd vdd pmos_lvt l=20n nfin=8 $ 8 LSB units of 1 fin on vbp_trim
+Ndump_2 vss magd_2 src_2 vdd pmos_lvt l=20n nfin=1 $ minimum
+Nsrc_3 src_3 vbp_local vdd vdd pmos_lvt l=20n nfin=8 $ 8 LSB units of 1 fin
 Nsel_3 selected magb_3 src_3 vdd pmos_lvt l=20n nfin=4 $ lvt stays off when selected floats at code 0
-Ndump_3 vss mag_3 src_3 vdd pmos_lvt l=20n nfin=4 $ matches Nsel_3
-Nsrc_4 src_4 vbp vdd vdd pmos_lvt l=20n nfin=16 $ 16 LSB units of 1 fin on vbp_trim
+Ndump_3 vss magd_3 src_3 vdd pmos_lvt l=20n nfin=1 $ minimum
+Nsrc_4 src_4 vbp_local vdd vdd pmos_lvt l=20n nfin=16 $ 16 LSB units of 1 fin
 Nsel_4 selected magb_4 src_4 vdd pmos_lvt l=20n nfin=8 $ lvt stays off when selected floats at code 0
-Ndump_4 vss mag_4 src_4 vdd pmos_lvt l=20n nfin=8 $ matches Nsel_4
-Nsrc_5 src_5 vbp vdd vdd pmos_lvt l=20n nfin=32 $ 32 LSB units of 1 fin on vbp_trim
+Ndump_4 vss magd_4 src_4 vdd pmos_lvt l=20n nfin=3 $ about 12 uA a fin
+Nsrc_5 src_5 vbp_local vdd vdd pmos_lvt l=20n nfin=32 $ 32 LSB units of 1 fin
 Nsel_5 selected magb_5 src_5 vdd pmos_lvt l=20n nfin=16 $ lvt stays off when selected floats at code 0
-Ndump_5 vss mag_5 src_5 vdd pmos_lvt l=20n nfin=16 $ matches Nsel_5
-Nsrc_6 src_6 vbp vdd vdd pmos_lvt l=20n nfin=64 $ 64 LSB units of 1 fin on vbp_trim
+Ndump_5 vss magd_5 src_5 vdd pmos_lvt l=20n nfin=5 $ about 12 uA a fin
+Nsrc_6 src_6 vbp_local vdd vdd pmos_lvt l=20n nfin=64 $ 64 LSB units of 1 fin
 Nsel_6 selected magb_6 src_6 vdd pmos_lvt l=20n nfin=32 $ lvt stays off when selected floats at code 0
-Ndump_6 vss mag_6 src_6 vdd pmos_lvt l=20n nfin=32 $ matches Nsel_6
+Ndump_6 vss magd_6 src_6 vdd pmos_lvt l=20n nfin=10 $ about 12 uA a fin
 
 * Steer by sign
 * With sign = 0 the current goes to outp.
@@ -57,6 +84,13 @@ Cw_magb_3 magb_3 0 {cwire*cscale}
 Cw_magb_4 magb_4 0 {cwire*cscale}
 Cw_magb_5 magb_5 0 {cwire*cscale}
 Cw_magb_6 magb_6 0 {cwire*cscale}
+Cw_magd_0 magd_0 0 {cwire*cscale}
+Cw_magd_1 magd_1 0 {cwire*cscale}
+Cw_magd_2 magd_2 0 {cwire*cscale}
+Cw_magd_3 magd_3 0 {cwire*cscale}
+Cw_magd_4 magd_4 0 {cwire*cscale}
+Cw_magd_5 magd_5 0 {cwire*cscale}
+Cw_magd_6 magd_6 0 {cwire*cscale}
 Cw_src_0 src_0 0 {cwire*cscale}
 Cw_src_1 src_1 0 {cwire*cscale}
 Cw_src_2 src_2 0 {cwire*cscale}
@@ -66,5 +100,7 @@ Cw_src_5 src_5 0 {cwire*cscale}
 Cw_src_6 src_6 0 {cwire*cscale}
 Cw_signb signb 0 {cwire*cscale}
 Cw_selected selected 0 {cwire*cscale}
+Cw_bias_n bias_n 0 {cwire*cscale}
+Cw_vbp_local vbp_local 0 {cwire*cscale}
 
 .ends trim_dac

@@ -24,9 +24,10 @@ class FakeSlice:
     procedure that counts a spoiled decision finds the wrong steps.
     """
 
-    def __init__(self, vref=0.114, weight=(1.5e-3, 1.5e-3), error_weight=4e-3, gain=1.4, offsets=None, tail=0.0):
+    def __init__(self, vref=0.114, weight=(1.5e-3, 1.5e-3), error_weight=4e-3, gain=1.4, offsets=None, tail=0.0,
+                 swing=None):
         self.vref, self.weight, self.error_weight, self.gain = vref, weight, error_weight, gain
-        self.tail = tail
+        self.tail, self.swing = tail, swing
         self.moves = {}
         self.offsets = dict(offsets or {})
         self.nets = {}
@@ -67,6 +68,12 @@ class FakeSlice:
         if reading == "x":
             level += (self.error_weight * self.code("err") + self.offsets.get("xerr.nin_p", 0.0)) / self.gain
         return level
+
+    def output(self, difference):
+        """Summer output, linear or compressing towards its swing."""
+        if self.swing is None:
+            return self.gain * difference
+        return self.swing * np.tanh(self.gain * difference / self.swing)
 
     def apply(self, command):
         match = re.fullmatch(r"alter (\S+) dc = (\S+)", command)
@@ -112,8 +119,8 @@ class FakeSlice:
                     self.latch[reading] = 1 - decided if late else decided
         self.time = stop
         values = {"now": stop, "dq_level": self.dq,
-                  "sum_e": self.gain * (self.dq - self.threshold("e")),
-                  "sum_o": self.gain * (self.dq - self.threshold("o"))}
+                  "sum_e": self.output(self.dq - self.threshold("e")),
+                  "sum_o": self.output(self.dq - self.threshold("o"))}
         for reading, names in offset.LATCH_NAMES.items():
             values[names[0]] = VDD * self.latch[reading]
             values[names[1]] = VDD * (1 - self.latch[reading])
@@ -166,11 +173,12 @@ def test_trim_reports_the_residual_of_an_unequal_trim_weight():
     assert abs(expected) > 5
 
 
-def test_predicted_steps_give_the_same_trim():
+@pytest.mark.parametrize("miss", [0, 3, -20])
+def test_guessed_steps_give_the_same_trim(miss):
     offsets = {"xsum_e.nin_dq": -7e-3, "xsl_o.nin_p": 4e-3, "xerr.nin_p": -3e-3}
     first = offset.trim_case(procedure_on(FakeSlice(offsets=offsets)))
-    predicted = {reading: 150 for reading in ("e", "o")} | {"x": 50}
-    second = offset.trim_case(procedure_on(FakeSlice(offsets=offsets)), predicted, first["flips"])
+    guesses = {reading: (steps[0] + miss, 150) for reading, steps in first["steps"].items()}
+    second = offset.trim_case(procedure_on(FakeSlice(offsets=offsets)), guesses, first["flips"])
     assert second["steps"] == first["steps"]
     assert second["codes"] == first["codes"]
     for reading in ("e", "o", "x"):
@@ -185,6 +193,14 @@ def test_offset_check_measures_the_expected_shifts():
     assert shifts["summer"][0] == pytest.approx(10e-3, abs=0.5e-3)
     assert shifts["slicer"][0] == pytest.approx(10e-3 / 1.4, abs=0.5e-3)
     assert shifts["slicer"][1] == pytest.approx(10e-3 / 1.4, rel=1e-3)
+
+
+def test_summer_gain_ignores_the_level_left_from_the_previous_search():
+    procedure = procedure_on(FakeSlice(swing=0.1))
+    result = offset.trim_case(procedure)
+    assert all(abs(dq - result["flips"]["e"]) < 40e-3 for dq, _ in result["summer"])
+    gain, _ = offset.offset_check(procedure, result)
+    assert gain == pytest.approx(1.4, rel=0.05)
 
 
 def test_code_levels_and_range():

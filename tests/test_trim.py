@@ -136,6 +136,26 @@ def test_held_step_fails_without_a_step_and_after_too_many_probes():
             short.record(code, int(code >= (90 if wait == 1 else -90)))
 
 
+def test_held_step_from_a_guess_alone_holds_every_probe():
+    for guess in (17, 16, 30, -90):
+        held = trim.HeldStep(None, hold=2, guess=guess)
+        waits = []
+        while not held.done:
+            code, wait = held.probe()
+            waits.append(wait)
+            held.record(code, int(code >= (17 if wait > 1 else 40)))
+        assert held.step == 17
+        assert set(waits) == {2}
+    assert len(trim.HeldStep(None, hold=2, guess=17).held.probes) == 0
+    falling = trim.HeldStep(None, hold=2, guess=0, stepped=0)
+    while not falling.done:
+        code, wait = falling.probe()
+        falling.record(code, int(code < -5))
+    assert falling.step == -5
+    with pytest.raises(ValueError):
+        trim.HeldStep(None, hold=2)
+
+
 def test_held_step_finds_a_far_step_in_few_probes():
     held = held_run(trim.StepSearch(), lambda code, wait: int(code >= (30 if wait == 1 else -10)))
     assert held.step == -10
@@ -267,10 +287,35 @@ def test_sample_cases_are_seeded_and_near_their_sigma():
     assert trim.sample_cases(seeds=[99])[0][1] != first[0][1]
 
 
-def test_large_change_marks_high_bits_and_sign():
-    assert trim.large_change(-63, -64)
-    assert trim.large_change(15, 16)
-    assert trim.large_change(3, -3)
-    assert not trim.large_change(-65, -64)
-    assert not trim.large_change(0, -5)
-    assert not trim.large_change(17, 18)
+# Guesses for the mismatch cases
+
+NOMINAL = {"e": (-104, 95), "o": (-104, 96), "x": (-37, 55)}
+
+
+def test_step_guesses_without_offsets_are_the_nominal_steps():
+    guesses = trim.step_guesses(NOMINAL, 0.2273, 0.0, 2.8, {})
+    assert guesses == {"e": (-104, 199), "o": (-104, 200), "x": (-37, 92)}
+
+
+def test_step_guesses_follow_the_offsets_in_size_and_sign():
+    per_volt = 199 / 0.2273
+    up = trim.step_guesses(NOMINAL, 0.2273, 0.0, 2.8, {"xsum_e.nin_dq": 10e-3})
+    assert up["e"][0] == -104 + round(10e-3 * per_volt)
+    assert up["o"] == (-104, 200)
+    down = trim.step_guesses(NOMINAL, 0.2273, 0.0, 2.8, {"xsum_e.nin_ref": 10e-3})
+    assert down["e"][0] == -104 - round(10e-3 * per_volt)
+    slicer = trim.step_guesses(NOMINAL, 0.2273, 0.0, 2.8, {"xsl_o.nin_p": 10e-3})
+    assert slicer["o"][0] == -104 + round(10e-3 / 2.8 * 200 / 0.2273)
+    # A higher error code raises its threshold, so an offset that raises it lowers the steps.
+    error = trim.step_guesses(NOMINAL, 0.2273, 0.0, 2.8, {"xerr.nin_p": 10e-3})
+    assert error["x"][0] == -37 - round(10e-3 * 92 / (0.2273 * 2.8))
+    assert trim.step_guesses(NOMINAL, 0.2273, 0.0, 2.8, {"xerr.nin_p": 10e-3, "xsl_e.nin_p": 10e-3})["x"][0] == -37
+
+
+def test_step_guesses_refuse_swapped_levels_or_a_bad_gain():
+    with pytest.raises(ValueError):
+        trim.step_guesses(NOMINAL, 0.0, 0.2273, 2.8, {})
+    with pytest.raises(ValueError):
+        trim.step_guesses(NOMINAL, 0.2273, 0.0, 0.0, {})
+    with pytest.raises(KeyError):
+        trim.step_guesses({"e": (-104, 95)}, 0.2273, 0.0, 2.8, {})
