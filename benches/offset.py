@@ -30,8 +30,10 @@ WORKERS = 2
 # around the nominal level in 5 steps, both to 0.5 mV.
 NOMINAL_WINDOW = (32e-3, 7)
 CASE_WINDOW = (8e-3, 5)
-# A step is confirmed with each code held for two decisions (500 ps)
+# A step is confirmed with each code held for two decisions (500 ps), or three after a change of more
+# than 32 codes, which leaves the summer output up to a third of an LSB off at the second decision at ss
 HOLD = 2
+LARGE_CHANGE = 32
 CHECK_TOLERANCE = {"summer": 0.2, "slicer": 0.3}
 PROBE_LIMIT = 400
 UNRESOLVED_LIMIT = 8
@@ -358,6 +360,8 @@ class Procedure:
                     if code == self.applied[field]:
                         wait = 1 if not fresh else wait
                     else:
+                        if wait > 1 and abs(code - self.applied[field]) > LARGE_CHANGE:
+                            wait += 1
                         self.queue_code(field, code)
                     pending[reading] = (code, wait)
         return {reading: search.step for reading, (_, search) in tasks.items()}

@@ -177,7 +177,11 @@ while dac <= 1
     meas tran early_value find vod at=$&early
     meas tran late_value find vod at=$&late
     let start = times[step]
-    echo "ideal $&dac: step at $&start s, $&early_value V after 250 ps, $&late_value V after 1.75 ns"
+    if dac = 0
+      echo "trim DAC, step at $&start s: $&early_value V after 250 ps, $&late_value V after 1.75 ns"
+    else
+      echo "ideal DAC, step at $&start s: $&early_value V after 250 ps, $&late_value V after 1.75 ns"
+    end
     if dac = 0
       let const.trim_errors[step] = early_value - late_value
       if step = 2
@@ -214,6 +218,7 @@ let chosen[1] = trim_errors[1]
 let chosen[2] = trim_errors[3]
 let chosen[3] = trim_errors[5]
 let settle_worst_lsb = vecmax(abs(chosen))/abs(lsb)
+let settle_carry_lsb = abs(trim_errors[3])/abs(lsb)
 let ideal_0_to_m64_mv = ideal_errors[0]*1e3
 let ideal_m64_to_0_mv = ideal_errors[1]*1e3
 let ideal_m63_to_m64_mv = ideal_errors[3]*1e3
@@ -228,6 +233,7 @@ echo "settle_m64_to_0_mv = $&settle_m64_to_0_mv"
 echo "settle_m63_to_m64_mv = $&settle_m63_to_m64_mv"
 echo "settle_p127_to_m127_mv = $&settle_p127_to_m127_mv"
 echo "settle_worst_lsb = $&settle_worst_lsb"
+echo "settle_carry_lsb = $&settle_carry_lsb"
 echo "ideal_0_to_m64_mv = $&ideal_0_to_m64_mv"
 echo "ideal_m64_to_0_mv = $&ideal_m64_to_0_mv"
 echo "ideal_m63_to_m64_mv = $&ideal_m63_to_m64_mv"

@@ -35,13 +35,18 @@ Nmagd_6_p magd_6 magb_6 vdd vdd pmos_lvt l=20n nfin=4 $ matches Nmagb_6_p
 Nmagd_6_n magd_6 magb_6 vss vss nmos_lvt l=20n nfin=4 $ matches Nmagb_6_p
 
 * Local bias line
-* The sources take their gates from a local diode of 9 uA instead of vbp_trim, which both trim DACs
-* share and which a 3.75 uA diode holds. A code change kicks the gate line through the sources'
+* The sources take their gates from a local diode of about 9 uA instead of vbp_trim, which both trim
+* DACs share and which a 3.75 uA diode holds. A code change kicks the gate line through the sources'
 * drain capacitance, and on vbp_trim that kick took about 300 ps to recover and reached the other DAC.
-Nbias_copy bias_n vbp vdd vdd pmos_lvt l=20n nfin=1 $ one trim LSB
-Nbias_n bias_n bias_n vss vss nmos_lvt l=20n nfin=2 $ 1:4.5 mirror
-Nbias_sink vbp_local bias_n vss vss nmos_lvt l=20n nfin=9 $ 1:4.5 mirror
-Nbias_dio vbp_local vbp_local vdd vdd pmos_lvt l=20n nfin=5 $ LSB 2 to 4 % above the bias line at tt and ss, 10 % at ff
+* The mirror devices are stacked in pairs, which keeps the LSB within 2 % of the vbp_trim copy at
+* every corner, where single devices gave 2 to 10 % more.
+Nbias_copy bias_c vbp vdd vdd pmos_lvt l=20n nfin=2 $ with Nbias_copy2, one trim LSB
+Nbias_copy2 bias_n vbp bias_c vdd pmos_lvt l=20n nfin=2 $ stacked copy
+Nbias_n bias_n bias_n bias_m vss nmos_lvt l=20n nfin=2 $ stacked diode
+Nbias_n2 bias_m bias_n vss vss nmos_lvt l=20n nfin=2 $ stacked diode
+Nbias_sink vbp_local bias_n bias_s vss nmos_lvt l=20n nfin=10 $ 1:5 mirror
+Nbias_sink2 bias_s bias_n vss vss nmos_lvt l=20n nfin=10 $ 1:5 mirror
+Nbias_dio vbp_local vbp_local vdd vdd pmos_lvt l=20n nfin=5 $ 1.88 uA a fin, as the vbp_trim diode
 
 * Binary current bits
 * An unused bit dumps its current to vss, so an idle DAC adds no current to the summer outputs. The
@@ -100,7 +105,10 @@ Cw_src_5 src_5 0 {cwire*cscale}
 Cw_src_6 src_6 0 {cwire*cscale}
 Cw_signb signb 0 {cwire*cscale}
 Cw_selected selected 0 {cwire*cscale}
+Cw_bias_c bias_c 0 {cwire*cscale}
 Cw_bias_n bias_n 0 {cwire*cscale}
+Cw_bias_m bias_m 0 {cwire*cscale}
+Cw_bias_s bias_s 0 {cwire*cscale}
 Cw_vbp_local vbp_local 0 {cwire*cscale}
 
 .ends trim_dac

@@ -220,10 +220,16 @@ def test_summer_levels_at_code_zero():
     assert outputs["low"] == pytest.approx(1.4 * (0.0 - 0.120))
 
 
-def test_held_steps_survive_a_slow_trim_dac():
-    offsets = {"xsum_e.nin_dq": 6e-3, "xsl_o.nin_p": -8e-3}
-    fake = FakeSlice(offsets=offsets, tail=450e-12)
-    result = offset.trim_case(procedure_on(fake))
+@pytest.mark.parametrize("guessed", [False, True])
+def test_held_steps_survive_a_slow_trim_dac(guessed):
+    offsets = {"xsum_e.nin_dq": 6.3e-3, "xsl_o.nin_p": -8e-3}
     settled = FakeSlice(offsets=offsets)
+    reference = offset.trim_case(procedure_on(settled))
+    guesses = None
+    if guessed:
+        guesses = {reading: (steps[0] + 1, steps[1] - steps[0]) for reading, steps in reference["steps"].items()}
+    fake = FakeSlice(offsets=offsets, tail=150e-12)
+    result = offset.trim_case(procedure_on(fake), guesses, reference["flips"] if guessed else None)
     for reading, field in (("e", "trim_e"), ("o", "trim_o")):
         assert result["steps"][reading] == expected_steps(settled, reading, field, result["high"], result["low"], 1)
+    assert fake.spoiled > 0
