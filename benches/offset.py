@@ -447,10 +447,13 @@ def offset_check(procedure, result):
     shifts = {}
     for name, device in (("summer", "xsum_e.nin_dq"), ("slicer", "xsl_e.nin_p")):
         expected = trim.FIXED_OFFSET * (1 if name == "summer" else 1 / gain)
+        # Measure the level without the offset again by the same search, because the decision near the
+        # level depends a little on the decisions before it (0.5 mV at ff), and the shift is a difference.
+        base, _ = procedure.find_flip("e", trim.LevelSearch(result["flips"]["e"], *CASE_WINDOW))
         procedure.queue_mismatch(device, trim.FIXED_OFFSET)
-        flip, _ = procedure.find_flip("e", trim.LevelSearch(result["flips"]["e"] + expected, *CASE_WINDOW))
+        flip, _ = procedure.find_flip("e", trim.LevelSearch(base + expected, *CASE_WINDOW))
         procedure.queue_mismatch(device, 0.0)
-        shifts[name] = (flip - result["flips"]["e"], expected)
+        shifts[name] = (flip - base, expected)
     return gain, shifts
 
 
