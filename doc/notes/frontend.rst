@@ -1,7 +1,7 @@
 Front-end notes
 ===============
 
-These notes cover the analog front end of each DQ slicer: the bias block, the summer, the tap DACs and the trim DAC. They give the design as it stands, the figures of the ``summer`` and ``tap1`` testbenches, and the failures met on the way.
+These notes cover the analog front end of each DQ slicer: the bias block, the summer, the tap DACs and the trim DAC. They give the design as it stands, the figures of the ``summer``, ``tap1`` and ``trimstep`` testbenches, and the failures met on the way.
 
 Summer
 ------
@@ -48,6 +48,19 @@ At code 0 the nodes behind the decision devices float near the output voltage. A
      - 1 fin a unit
      - lvt, 12 fins
      -
+
+Trim DAC settling
+-----------------
+
+The trim DAC changes code during training, and the next decision of its slicer can follow a change by as little as 140 ps, so a step must settle within one or two clock periods. Three details of the cell serve this.
+
+The current sources take their gates from a local line ``vbp_local`` and not from ``vbp_trim``. Both trim DACs share ``vbp_trim``, which the bias block holds with a 2-fin diode at 3.75 µA. A code change moves the drains of the sources, and their drain capacitance kicks the gate line. On ``vbp_trim`` the kick recovered over about 300 ps at ss and reached the other DAC as well. The local line is a 5-fin pmos_lvt diode at 1.88 µA a fin (about 9 µA), fed from a stacked 2-fin copy of ``vbp_trim`` through a stacked 1:5 nmos_lvt mirror. The stacking keeps the LSB within 2 % of a source on ``vbp_trim`` at every corner, where single devices gave 2 to 10 % more.
+
+Each bit drives its select switch from ``magb`` and its dump switch from ``magd``, a second inverter behind ``magb``. A bit being selected therefore closes its select switch before its dump switch opens. A bit being released opens its select switch one inverter delay before its dump switch closes, and the local line takes that kick. With the dump switch driven from ``mag`` directly, the source of bit 6 rose to 0.62 V for about 20 ps after a change, and ``vbp_trim`` moved by 30 mV. The inverters of bits 4 to 6 have 2 and 4 fins.
+
+The dump switches are smaller than the select switches (10, 5 and 3 fins for bits 6, 5 and 4, one fin below), so that a dumped source sits near the level it takes when selected. At ss the source of bit 6 sits at 0.49 V dumped and 0.52 V selected at code -64, where a 32-fin dump switch left it at 0.35 V.
+
+The local line costs about 11 µA a DAC from ``vdd``, about 22 µA for the two trim DACs (15 µW at tt). A DAC at code 0 still puts no current on the summer outputs.
 
 Bias lines
 ----------
@@ -102,9 +115,11 @@ Ports
 Testbenches
 -----------
 
-Both testbenches hold the bias block with its 20 µA reference, one summer, tap one on ``vbp_tap1``, three small DACs on ``vbp_tap`` and one trim DAC. DQ comes from a source through 40 ohm and Vref from 114 mV through 50 ohm with 1 pF. The summer is loaded as summer E in the slice: each output drives slicer E and the error slicer (code 0), each into its SR latch, with a wire load on every net. The slicers take ``ckb_e`` from a clock generator driven through 200 ohm by a 4 GHz source with 20 ps edges, so every transient sees their kickback. At time zero the clock source is low, and both slicers are in reset for the operating points and AC runs, as they are while the summer settles for its next sample.
+The testbenches hold the bias block with its 20 µA reference, one summer, tap one on ``vbp_tap1``, three small DACs on ``vbp_tap`` and one trim DAC. DQ comes from a source through 40 ohm and Vref from 114 mV through 50 ohm with 1 pF. The summer is loaded as summer E in the slice: each output drives slicer E and the error slicer (code 0), each into its SR latch, with a wire load on every net. The slicers take ``ckb_e`` from a clock generator driven through 200 ohm by a 4 GHz source with 20 ps edges, so every transient sees their kickback. At time zero the clock source is low, and both slicers are in reset for the operating points and AC runs, as they are while the summer settles for its next sample.
 
 The ``summer`` testbench walks each DAC through every code, one code each 62.5 ps, for both signs, both decisions and the other DACs at zero and at full scale in the same sign and decision (1536 codes). Taps three and four are the cell of tap two on the same nets, so tap two is swept for them. Each code is read once, 8 ps before its slot ends. The strobe is placed so that two of the four reads in a strobe period fall just before slicer E samples or resets, and every read is at least 50 ps after the last clock edge. The largest excursion of the common mode over the whole run, kickback spikes included, is printed as ``cm_kick_peak_mv``. The tap-one code that cancels DQ = Vref ± 90 mV is found by a binary search on operating points, and the gain is the slope over ±1 mV of DQ there. The time constant comes from the -3 dB corner of the differential output impedance, read at those two points and at DQ = Vref with every code at zero.
+
+The ``trimstep`` testbench holds the same circuit with the trim DAC under test. It finds the DQ level of the zero crossing of summer E from DC sweeps of DQ in 1 mV steps at codes 0, ±1, ±63, ±64, ±126 and ±127, and takes the range and the steps referred to DQ from them. It then holds DQ at the high level of the trim pattern (``vddq`` × 40/88) and steps the code through 0, -64, 0, -63, -64, +127 and -127, one code each 2 ns, each code landing 150 ps after a clock source edge as at a stop of the ``offset`` testbench. The settling error of each step is summer E's output 250 ps after the step less its value 1.5 ns later, at the same phase of the strobe. The LSB at the output is the settled step from -63 to -64. The same run is repeated with an ideal DAC of 1.88 µA a code (behavioural current sources) in place of the trim DAC, which shows the summer's own response.
 
 The ``tap1`` testbench finds the DQ level of the zero crossing with ``d`` low and high at full code, and takes half the difference as the range. It then counts tap one through every code in each sign at DQ = Vref, one code each strobe period, and refers each output step to DQ by the ratio of range to output at full code. Each code is read 12 ps before the counter's next edge, about 10 ps before slicer E samples.
 
@@ -188,6 +203,136 @@ The gain is lowest at DQ = Vref - 90 mV at every corner (2.14 at tt with tap-one
      - 5.90
      -
 
+With the trim DAC of commit 6067d17 the ``summer`` testbench at ss printed ``cm_dev_max_mv`` 23.2, ``gain_min`` 1.365, ``tau_ps`` 10.68, ``tail_ua`` 260.6, ``idd_ua`` 937.0 and ``bias_idd_ua`` 56.0, and the ``tap1`` testbench at ss printed 105.25 mV in both signs, ``tap1_monotonic`` 1 and ``tap1_lsb_max_mv`` 8.14. Each row stands as it did at commit 9c91b41. The typical and fast corners of these two testbenches were not run again.
+
+The trim DAC figures below were printed by ``signoff sim signoff/readpath.toml trimstep --corner CORNER`` at commit 6067d17. The columns marked "before" come from the same deck run outside sign-off on the trim DAC of commit 76cec60, with everything else unchanged. Settling errors are signed, in mV at summer E's output, and the LSB is the settled output step from -63 to -64 at the high level.
+
+.. list-table:: Testbench ``trimstep``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt before
+     - ss before
+     - ff before
+     - Limit
+   * - ``range_positive_mv``
+     - 152.4
+     - 177.3
+     - 142.2
+     - 155.9
+     - 177.5
+     - 141.8
+     - 130
+   * - ``range_negative_mv``
+     - 135.5
+     - 135.2
+     - 134.6
+     - 138.3
+     - 135.3
+     - 134.2
+     - 130
+   * - ``step_max_mv``
+     - 1.78
+     - 1.56
+     - 1.99
+     - 1.86
+     - 1.57
+     - 1.98
+     -
+   * - ``lsb_out_mv``
+     - 3.15
+     - 2.70
+     - 3.01
+     - 3.23
+     - 2.70
+     - 3.00
+     -
+   * - ``settle_0_to_m64_mv``
+     - 1.80
+     - 2.28
+     - 1.85
+     - 4.99
+     - 6.03
+     - 3.94
+     -
+   * - ``settle_m64_to_0_mv``
+     - -0.86
+     - -4.42
+     - 0.25
+     - -0.74
+     - -4.18
+     - 0.31
+     -
+   * - ``settle_m63_to_m64_mv``
+     - -0.15
+     - -0.16
+     - -0.07
+     - -1.78
+     - -1.12
+     - -1.42
+     -
+   * - ``settle_p127_to_m127_mv``
+     - 3.73
+     - 3.38
+     - 4.51
+     - -1.17
+     - 2.30
+     - -5.43
+     -
+   * - ``settle_carry_lsb``
+     - 0.048
+     - 0.058
+     - 0.022
+     - 0.55
+     - 0.42
+     - 0.47
+     - 0.25
+   * - ``settle_worst_lsb``
+     - 1.18
+     - 1.64
+     - 1.50
+     - 1.55
+     - 2.23
+     - 1.81
+     -
+   * - ``ideal_0_to_m64_mv``
+     - 1.32
+     - 2.33
+     - 1.07
+     -
+     -
+     -
+     -
+   * - ``ideal_m64_to_0_mv``
+     - -0.27
+     - -3.49
+     - 0.41
+     -
+     -
+     -
+     -
+   * - ``ideal_m63_to_m64_mv``
+     - 0.02
+     - 0.03
+     - 0.02
+     -
+     -
+     -
+     -
+   * - ``ideal_p127_to_m127_mv``
+     - 6.08
+     - 6.93
+     - 6.64
+     -
+     -
+     -
+     -
+
+The step from -63 to -64, which moves every bit but changes the current by one LSB, now settles within a twentieth of an LSB in 250 ps at every corner, against about half an LSB before. After a change of 64 codes or more summer E is still 1 to 1.6 LSBs off at 250 ps. The ideal DAC leaves errors of the same size or larger, so what is left is the summer's own response to the change of the DAC's total current (its common-mode loop settles with a time constant of about 100 ps at ss), and not the trim DAC. The smallest steps referred to DQ are 0.99, 0.68 and 0.92 mV at tt, ss and ff, so no measured pair of codes is out of order.
+
 The DAC weights below come from operating points at commit 9c91b41 outside sign-off, on the same cells and loads with DQ = Vref and both slicers in reset (gain 4.26 at tt there). The full scale is the DQ offset that each DAC at full code cancels, from a DC sweep of DQ at each corner.
 
 .. list-table::
@@ -223,7 +368,9 @@ The gain at DQ = Vref - 90 mV misses 2 at ss (1.37). At that point the DQ device
 
 Taps two to four reach about ±25 mV referred to DQ against ±32 mV. Their decision devices are lvt and small to keep capacitance off the outputs, and at full scale they starve the current sources of headroom.
 
-The trim steps referred to DQ are largest near full scale, where the pair compresses. They were not swept code by code in this revision, so the 1.5 mV step of the block table is shown near code 0 only.
+The trim steps referred to DQ exceed the 1.5 mV of the block table at two places. Near code 0 at ss the step is 1.56 mV, because the summer's transconductance at DQ = Vref is lower there, and near full scale at tt and ff it is 1.78 and 1.99 mV, where the pair compresses. The trim DAC of commit 76cec60 gave the same (1.57, 1.86 and 1.98 mV). A smaller LSB would take the negative range at ss (135.2 mV) below 130 mV, so the two rows cannot both be met with this summer. ``step_max_mv`` is taken over the pairs of codes listed under Testbenches, not over every code.
+
+The trim does not settle to a quarter of an LSB within 250 ps after changes of 64 codes or more (``settle_worst_lsb`` 1.18 to 1.64). The remaining error is summer E's common-mode response to the change of the DAC's total current, which an ideal DAC shows too. The DAC could only avoid it by keeping its total current constant, that is by putting the current of its idle bits on both outputs, which would load the summer outputs at code 0 as in the first revision (see the design failures). The ``offset`` testbench therefore holds each code for two decisions, and for three after a change of more than 32 codes.
 
 The kickback of slicer E and the error slicer moves the output common mode by up to 54 mV for a few picoseconds after each clock edge (``cm_kick_peak_mv``). It settles within about 30 ps, before the next sample.
 
@@ -255,6 +402,8 @@ With real slicers the summer's transient stopped at the first strobe edge with t
 With real slicers the common mode of the summer output jumps by about +20 mV when slicer E starts to evaluate and by about -35 mV when it resets, and settles within about 30 ps (tt, code 0). A common-mode sweep read every 30 ps caught these spikes in some slots and gave 39 mV at tt and 42 mV at ss. The sweep now reads each code away from the clock edges, and the spikes are printed on their own as ``cm_kick_peak_mv``.
 
 The first common-mode reference of this revision was 0.185 V at tt, to offset the loop's error at large tap currents. It follows ``vdd`` to 0.176 V at ss, and with the kickback the sweep read 42 mV low there. At 0.2 V (2/7 of ``vdd``) the sweep read 32.4 mV high at ff, with every DAC at full scale in one sign, where the loop settles about 25 mV above ``vcm_ref``. The reference is now 0.19 V at tt, 0.18 V at ss and 0.2 V at ff.
+
+The trim DAC of commit 76cec60 left summer E 5 mV from its settled value 200 ps after a step from code 0 to -64 at ss, and the offset testbench had to hold each code for up to 1.5 ns. In a transient of the ``trimstep`` circuit the dump switch of bit 6 opened one inverter delay before its select switch closed, which drove the source to 0.62 V, and the source drains kicked ``vbp_trim`` by 20 to 47 mV, which then recovered over about 300 ps. With ``vbp_trim`` replaced by an ideal source the error at 250 ps fell from 6.0 to 2.0 mV. The dump switches now open after the select switches close, dumped sources sit near their selected level, and each trim DAC has its own stronger bias diode. A first local mirror of single devices gave an LSB 2 to 10 % above the previous one and a full-scale step of 5.6 mV referred to DQ at ff, so its devices are now stacked.
 
 Gain at ss
 ----------

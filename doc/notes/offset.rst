@@ -44,7 +44,9 @@ DQ is held at DC levels: the high level (driver pulling up), the low level (driv
 
 A transient per probe would need an operating point each time, so the testbench runs one ngspice session per case in pipe mode (``ngspice -p``). The session stops 140 ps after each clock edge of the bench source, reads the latches, DQ and both summer outputs, alters the codes and levels for the next probe, and resumes. At the slow corner the slicer clock follows the source edge by 33 ps, and a small input reaches the latch output about 55 ps later, so the stop is clear of a slow decision. Slicer E and the error slicer are read at the even stop and slicer O at the odd stop. A side's codes change at its own stop, about 140 ps before it decides again. A change of DQ or of a mismatch reaches both sides, so the next decision of the other side is not counted. Every reply of the session is logged in the case folder and checked for errors, the session ends with an end marker, and the testbench exits non-zero when a run fails. The time step is limited to 3 ps, and a case whose solver stalls is run again at 2 ps.
 
-No noise is simulated, so every settled evaluation at one level and code gives the same decision, and each probe counts a single evaluation (N = 1). The linear sweep is replaced by a quick search per level, which counts the first evaluation after each code change: a bisection over the 255 codes (8 probes) for the first level, and for the second level a search that starts from the nominal case's distance between the steps and widens its bracket in doubling strides. The trim DAC leaves a slow tail after a large change of code (see the design failures below), so the quick search can end a few codes off. The step is therefore searched again with each code held for two evaluations (500 ps), or six (1.5 ns) when the change of code moves the sign or a magnitude bit from bit 4 up. This held search starts at the quick result, widens its bracket in doubling strides and then bisects, so it takes two held probes when the quick result is right. The decision at one DC level is monotonic in the code, so the held search ends on the step of the linear sweep. ``tests/test_trim.py`` checks the searches against ``trim.sweep_steps`` on step functions at random codes, and ``tests/test_offset.py`` runs the whole procedure on a behavioural slice whose trim DAC has such a tail, where the quick search alone ends on wrong steps.
+No noise is simulated, so every settled evaluation at one level and code gives the same decision, and each probe counts a single evaluation (N = 1). The linear sweep is replaced by step searches that end on the same step. A code is held for two evaluations before its decision counts (500 ps), because the first evaluation comes about 140 ps after the change, before summer E has settled (see the ``trimstep`` testbench in the front-end notes). After a change of more than 32 codes it is held for three. A probe of the code already in place counts the next evaluation, unless DQ moves at the same stop.
+
+The nominal case has nothing to start from. For each level a quick bisection over the 255 codes counts the first evaluation after each change (8 probes), and the step is then searched again with held codes from the quick result. The held search widens its bracket in doubling strides and then bisects, so it takes two held probes when the quick result is right. For the mismatch cases the held search alone runs, from a guess (``trim.step_guesses``). The guess is the nominal step moved by the case's offsets referred to DQ (a summer pair offset by its own size, a slicer pair offset over the summer gain) times the codes per volt between the nominal steps, and for the second level the case's first step plus the nominal distance between the steps. The error slicer's guess moves against the difference of its own offset and that of slicer E. A wrong guess costs held probes, never the result. The decision at one DC level is monotonic in the code, so every search ends on the step of the linear sweep. ``tests/test_trim.py`` checks the searches against ``trim.sweep_steps`` on step functions at random codes, and ``tests/test_offset.py`` runs the whole procedure on a behavioural slice, with and without guesses, also with a trim DAC that leaves a slow tail after each change.
 
 The decision level of each trimmed slicer is found by bisection on the DC level of DQ, for slicer E, then slicer O, then the error slicer, whose code changed last: over +-32 mV around the midpoint of the levels in 7 steps for the nominal case, and over +-8 mV around the nominal case's level in 5 steps for the other cases, both to 0.5 mV. A window in which every probe gives the same decision is moved outwards by its width. The residual is that level less the midpoint of the two levels.
 
@@ -63,7 +65,7 @@ seed 11 to 18    every input device of those five pairs drawn from a normal dist
                  (``numpy.random.default_rng(seed)``)
 ===============  =====================================================================================
 
-The nominal case also checks the mismatch. It moves the level at which trimmed slicer E flips with +10 mV on the summer's DQ device, which should raise it by 10 mV, and then with +10 mV on the slicer's ``inp`` device, which should raise it by 10 mV over the summer's gain. The gain is the slope of summer E's output against DQ, read at the odd stops during the search of slicer E. The testbench stops with an error when the summer shift is off by more than 20 % or the slicer shift by more than 30 %.
+The nominal case also checks the mismatch. It moves the level at which trimmed slicer E flips with +10 mV on the summer's DQ device, which should raise it by 10 mV, and then with +10 mV on the slicer's ``inp`` device, which should raise it by 10 mV over the summer's gain. The gain is the slope of summer E's output against DQ, read at the odd stops during the search of slicer E, at the levels that the search probed. Before each check the level without the offset is measured again by the same search, and the shift is the difference of the two. The testbench stops with an error when the summer shift is off by more than 20 % or the slicer shift by more than 30 %.
 
 Figures
 -------
@@ -87,33 +89,36 @@ Figure                         Meaning
 Results
 -------
 
-The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out build/sim/offset_CORNER`` on the schematics with estimated wire loads, at commit d1ef46c for tt and 25d6ceb for ss. These two commits confirmed each step by walking it one code at a time with held codes, and differ only in the longest walk allowed (16 codes at 25d6ceb), which no walk at the slow corner reached. The held search of the present commit ends on the same steps when the decision is monotonic, but it was not run at tt or ss. The fast corner has no figures yet (see the open items).
+The figures below were printed by ``signoff sim signoff/readpath.toml offset --corner CORNER --out DIR`` on the schematics with estimated wire loads, one corner at a time on a machine shared with other runs, at commit 6067d17 for tt and ss and at commit 59b1def for ff. The two commits differ only in the delvtrand checks of the nominal case (see the design failures), which set no step, trim or residual. The last columns repeat the figures of commits d1ef46c (tt) and 25d6ceb (ss), which ran on the front end before commit ffdd419 reworked the summer and the tap DACs, so only their times compare directly.
 
-==============================  ========  ========  ========  ========
-Figure                          tt        ss        ff        Limit
-==============================  ========  ========  ========  ========
-``residual_mv``                 10.5      20.5      -         4
-``residual_even_mv``            10.5      14.25     -
-``residual_odd_mv``             10.0      20.5      -
-``residual_error_slicer_mv``    26.0      32.0      -
-``cases``                       17        17        -
-``trim_code_min``               -17       -15       -
-``trim_code_max``               14        15        -
-``summer_gain``                 1.377     1.036     -
-``check_summer_shift_mv``       9.75      9.75      -         10 +-2
-``check_slicer_shift_mv``       7.01      9.90      -
-``summer_high_mv``              154.6     104.9     -
-``summer_low_mv``               -113.2    -78.4     -
-``cpu_s``                       2138      2592      -
-wall time, two sessions         1218 s    1487 s    -
-==============================  ========  ========  ========  ========
+==============================  ========  ========  ========  ==========  ==========  ========
+Figure                          tt        ss        ff        tt before   ss before   Limit
+==============================  ========  ========  ========  ==========  ==========  ========
+``residual_mv``                 9.50      20.52     -         10.5        20.5        4
+``residual_even_mv``            9.50      20.52     -         10.5        14.25
+``residual_odd_mv``             9.00      20.01     -         10.0        20.5
+``residual_error_slicer_mv``    25.00     33.00     -         26.0        32.0
+``cases``                       17        17        -         17          17
+``trim_code_min``               -17       -20       -         -17         -15
+``trim_code_max``               19        22        -         14          15
+``summer_gain``                 3.926     2.259     4.501     1.377       1.036
+``check_summer_shift_mv``       10.25     9.75      9.75      9.75        9.75        10 +-2
+``check_slicer_shift_mv``       2.80      3.68      1.97      7.01        9.90
+``summer_high_mv``              313.5     240.4     -         154.6       104.9
+``summer_low_mv``               -216.7    -167.3    -         -113.2      -78.4
+``cpu_s``                       1841      2030      -         2138        2592
+wall time, two sessions         1146 s    1105 s    1160 s    1218 s      1487 s
+clock periods simulated         901       1048      -         -           -
+==============================  ========  ========  ========  ==========  ==========  ========
 
-Every residual of a data slicer is positive: the trimmed slicers flip between 2 and 10.5 mV above the midpoint of the levels at the typical corner and between 6 and 21 mV at the slow corner. The nominal case alone leaves 7.25 mV on slicer E and 6.25 mV on slicer O at the typical corner, and 14.25 mV and 16.25 mV at the slow corner. The per-case lines of each run are in its ``command.log``.
+At tt and ss every residual of a data slicer is positive. The trimmed slicers flip between 2.0 and 9.5 mV above the midpoint of the levels at the typical corner and between 0.9 and 20.5 mV at the slow corner. The nominal case leaves 6.25 mV on slicer E and 5.75 mV on slicer O at the typical corner, and 12.25 mV on both at the slow corner. A mismatch case took 44 to 60 clock periods at tt and 47 to 77 at ss, against 80 to 110 before, and the nominal case with its checks about 115. The per-case lines of each run are in its ``command.log``.
+
+The fast corner stopped in its eleventh mismatch case (seed 13), after 1160 s, because one data slicer had no step of the trim sweep inside -127 to 127 (see the open items). Its figures above come from the lines of the nominal case, and no figure line was printed. Over the nominal case and the ten cases that ran (the eight sign cases, seeds 11 and 12) the data slicers flip between -5.0 and +7.0 mV from the midpoint of the levels and the error slicer within 18.5 mV, with trim codes from -16 to 4. The nominal case leaves -0.25 mV on slicer E and +1.25 mV on slicer O. The sign cases with -10 mV on the summers put the high-level step of both data slicers at -127 or -124, the end of the trim range. A mismatch case took 48 to 69 periods at ff.
 
 Open items
 ----------
 
-The specification's limit of 4 mV on ``residual_mv`` is not met. The trim itself works as intended: the delvtrand check moves the decision level by the expected amount, and the trim codes follow the offsets. What is left comes from summer E's transfer at the two long-run levels. With the trim at code zero its output at the slow corner is +104.9 mV at the high level and -78.4 mV at the low level, so the trim puts the slicer's threshold near an output of +13 mV. A summer that is linear over the swing would put it at -6 mV, the output at the midpoint of the levels (which lies 6 mV below Vref at this corner). At the typical corner the outputs are +154.6 and -113.2 mV. Referred to DQ by the gain near the midpoint, these differences (19 mV at the slow corner, 15 mV at the typical corner) overstate what the nominal case leaves (15 and 7 mV), because the trim's weight at the summer output also differs between the two levels, but they show the cause. The midway rule cancels an offset only where the summer is symmetric about Vref over the whole swing of the levels, and the present summer compresses the low level (DQ device with its gate near ground) more than the high level. The error slicer sits on the same summer output and inherits the same error, to which its coarse threshold step near code zero is added.
+The specification's limit of 4 mV on ``residual_mv`` is not met. The trim itself works as intended: the delvtrand check moves the decision level by the expected amount, and the trim codes follow the offsets. What is left comes from summer E's transfer at the two long-run levels. With the trim at code zero its output is +313.5 mV at the high level and -216.7 mV at the low level at the typical corner, and +240.4 and -167.3 mV at the slow corner, so the summer compresses the low level (DQ device with its gate near ground) more than the high level. The midway rule cancels an offset only where the summer is symmetric about Vref over the whole swing of the levels. The error slicer sits on the same summer output and inherits the same error, to which its coarse threshold step near code zero is added.
 
 The row stays unmet with these attempts on record:
 
@@ -125,15 +130,16 @@ Quick bisection, first evaluation after each change     29ba8a0, ss             
 Steps confirmed with every code held for 500 ps         e3646fa, ss, stopped after   12.0 to 18.0 mV, nominal 12.25 and
                                                         7 of 17 cases                16.25 mV
 Steps confirmed, 1.5 ns holds after large changes       25d6ceb and d1ef46c          see the results above
+Trim DAC settled, held searches from guessed steps      6067d17, tt, ss and ff       see the results above
 ======================================================  ===========================  ====================================
 
 None of these changes the circuit, which this testbench does not own. The summer is being reworked for its gain and time constant, and the fix of this row belongs there: a summer whose output at DQ = Vref +-113 mV is symmetric to within about 4 mV referred to DQ, at every corner. A second way, not tried here, is a trim pattern whose sampled levels lie symmetric about the midpoint and closer to it.
 
-At the slow corner slicer O's high-level step stays at -64 in 11 of 17 cases, over offsets that move slicer E's step from -54 to -63 in the same cases. Operating points of the testbench's circuit at the slow corner give summer E 1.4 to 1.7 mV a code, evenly, from -62 to -66, so this is not explained yet.
+At the fast corner the trim range is too short for the offsets of the cases. In the sign cases with -10 mV on the summers the high-level step lies at -127 or -124, and for seed 13 one data slicer had no step inside -127 to 127, which stopped the run (at tt the same case needs codes -86 and 125 for slicer E). The trim DAC cancels 142 mV above and 135 mV below Vref at ff (``trimstep``), while the levels lie about 119 mV from the midpoint at ff and the case offsets add up to about 15 mV referred to DQ. The range row of 130 mV referred to DQ is met, but it does not cover the long-run levels with these offsets at ff.
 
-The fast corner did not run to its end. At commit d1ef46c its nominal case stopped after 160 clock periods, the limit of a case then. The quick searches had ended 13 codes off for the data slicers and more than 27 codes off for the error slicer, whose threshold currents settle slowly too, and the confirmation walked one code at a time, two to six periods a code. The limit is now 400 periods (commit b9a7c8c), and the walk has been replaced by the held search from the quick result (commit 42be260), whose number of held probes grows with the logarithm of the distance. A run of the fast corner at 42be260 was stopped after the nominal case and 5 of the 16 mismatch cases, for lack of time. In it the delvtrand check moved the decision level by +9.75 mV (summer) and +6.13 mV (slicer, 6.88 mV expected at a gain of 1.454), the nominal case left +3.75 mV on both data slicers and +16.25 mV on the error slicer, and the worst data-slicer residual of the cases run was +7.5 mV (error slicer +24.0 mV). Its cases took 200 to 290 s each on a loaded machine.
+Slicer O's high-level step no longer stays at -64 at the slow corner. It lies between -68 and -100 over the cases, in step with slicer E's.
 
-One corner takes 20 to 25 minutes on two sessions (36 CPU minutes at the typical corner and 43 at the slow corner), well beyond the few CPU minutes aimed at. About 800 BSIM-CMG devices cost about 2.3 s of CPU a clock period at the 3 ps ceiling, and a case needs 80 to 110 periods, most of them for the held confirmations.
+One corner takes about 19 minutes on two sessions and 31 to 34 CPU minutes (1841 s at tt, 2030 s at ss, -      s at ff), against about 10 CPU minutes aimed at for CI. The time goes into simulated clock periods, about 2 s of CPU each at the 3 ps ceiling for about 800 BSIM-CMG devices on a loaded machine. A mismatch case needs about 50 periods, for example about 13 for the data slicers' two steps, about 20 for the error slicer's, whose steps the guesses miss by a few codes, and about 16 for the three decision levels. Every held probe costs two periods, because the first decision after a change comes about 140 ps after it, before summer E has settled. Removing the 1.5 ns holds and starting each case's searches at guessed steps took 14 % off at tt and 22 % at ss. A way not tried here is to run each case as two sessions, one for each summer with its slicers and loads, so that neither half is simulated while only the other searches (the error slicer's steps and each decision level). From the period counts above that would take off roughly another third.
 
 Design failures
 ---------------
@@ -142,10 +148,14 @@ Writing every deck net's wire load from a list of instance ports once put a capa
 
 The first stops were 95 ps after each source edge. At the slow corner a 2 mV decision reaches the latch output about 85 ps after the source edge, and a smaller input takes longer, so a stop at 95 ps could have read the previous decision from a latch that had not yet flipped. The stops are now at 140 ps.
 
-The first version counted the first evaluation after every code change. At the slow corner the high-level step of slicer E landed on code -64 in 12 of 17 cases, whatever the offsets. The bisection's second probe jumps from code 0 to -64. In a transient of the testbench's circuit at the slow corner with the trim stepped from 0 to -64 at the high level, summer E's output was still 5 mV from its settled value of -5.4 mV 200 ps after the step, 2 mV after 500 ps and 0.1 mV after 2 ns. The node that lags is ``selected`` of the trim DAC, which the steered current charges slowly. A decision close to the step therefore came out on the wrong side. The steps are now confirmed with held codes. At the typical corner the quick search had put the nominal case's steps at -96 and 72, with 17.75 mV left on slicer E, and the confirmed steps are -83 and 75, with 7.25 mV left.
+The first version counted the first evaluation after every code change. At the slow corner the high-level step of slicer E landed on code -64 in 12 of 17 cases, whatever the offsets. The bisection's second probe jumps from code 0 to -64. In a transient of the testbench's circuit at the slow corner with the trim stepped from 0 to -64 at the high level, summer E's output was still 5 mV from its settled value of -5.4 mV 200 ps after the step, 2 mV after 500 ps and 0.1 mV after 2 ns. A decision close to the step therefore came out on the wrong side. The ``trimstep`` testbench later traced most of the tail to the trim DAC's gate line ``vbp_trim``, which the sources' drains kick at each change, and to a dump switch that opened before its select switch closed. Both were fixed in the trim DAC (see the front-end notes). What is left after a large change is summer E's common-mode loop answering the change of the DAC's total current, which an ideal DAC shows as well. The steps are now confirmed with held codes. At the typical corner the quick search had put the nominal case's steps at -96 and 72, with 17.75 mV left on slicer E, and the confirmed steps are -83 and 75, with 7.25 mV left.
 
 With every held code at two evaluations, slicer O's high-level step still landed on -64 in 5 of the 7 cases run at the slow corner, while slicer E's moved between -59 and -60 in the same cases. A change between -63 and -64 moves every magnitude bit, so a code change that moves the sign or a bit from bit 4 up is now held for six evaluations. Slicer O's step stayed at -64 with the longer hold (see the open items).
 
 At the typical corner the case with -10 mV on the summers and -10 mV on the slicers then stopped the run. The quick bisection probed -112 and -120 about 125 ps after jumps of 16 and 8 codes near full scale, when summer E's output at -112 read -7.8 mV against -38.9 mV once settled, and the confirmation walked more than its limit of 16 codes. A walk may now cross the whole range.
 
-With a 5 ps ceiling on the time step the solver stalled within the first 1.2 ns at the typical corner. A 3 ps ceiling runs. In runs of an early version of the nominal case outside sign-off, the 3 ps and 2 ps ceilings gave the same steps and trims of the data slicers.
+With a 5 ps ceiling on the time step the solver stalled within the first 1.2 ns at the typical corner. A 3 ps ceiling runs. In runs of an early version of the nominal case outside sign-off, the 3 ps and 2 ps ceilings gave the same steps and trims of the data slicers. A 5 ps ceiling was tried again on the first 7.5 ns of the nominal deck outside sign-off. It took 17 to 19 % less CPU at tt and ss, but at ff the solver stalled at 158 ps ("timestep too small" at ``iref``), so the ceiling stays at 3 ps. ``.options klu`` gave the same steps, trims and residuals in the nominal case at tt for 5 % less CPU and was not taken up.
+
+At commit 6067d17 the fast corner stopped after its nominal case, with the slicer check at +3.97 mV against +2.22 mV expected. The shift was the difference of the level from the nominal search, which had moved its window once, and the level with the offset from a search of the case window. In the nominal search at ff slicer E's decisions as read near its level were not monotonic in DQ over 0.5 mV, and one of them reached the latch only after its stop, 140 ps after the clock edge. Each check now measures the level without the offset again just before, by the same search, so that both levels come from the same window. A stop that waits for an unresolved latch was not added.
+
+The summer gain was read at every odd stop of slicer E's level search, the first included, which still sat at the level of the previous search (the high level). At the typical corner that reading pulled the slope from about 3.9 to 2.8, and the check of the slicer pair expected 3.56 mV where the local gain gave 2.5 mV. Only the probed levels count now. The gains in the results of commits d1ef46c and 25d6ceb were read the same way.
