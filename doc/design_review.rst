@@ -86,8 +86,8 @@ The plan of the read-path slice was reviewed before design work by reviewers who
    * - R13
      - The trim DAC settles slowly after a large change of code: at ss, 5 mV of a 64-code step is left after 200 ps and 0.1 mV after 2 ns. A sweep that counts soon after each change finds steps up to 30 codes off near full scale.
      - major (for the logic)
-     - The offset bench holds each code for 2 or 6 decisions before it confirms a step. The sequencer must hold each code for at least 2 ns before it counts.
-     - Bench ``offset`` (held step search). Pending (``trim_settling``) for the sequencer and the logic bench.
+     - Each trim DAC has its own bias line from a stacked mirror, its dump switches open only after the select switches close, and the dump switches are smaller, so neither the bias line nor a dumped source is kicked by a change. What is left after a large change is the summer's common-mode response to the change of total current, which an ideal DAC shows too. The offset bench counts the second decision after a change, the third after more than 32 codes, and the sequencer must do the same.
+     - Bench ``trimstep`` (commit 6067d17): the carry from −63 to −64 within 0.06 LSB 250 ps after it at every corner (row ``trim_carry_settle``), 0 to −64 within 1.80, 2.28 and 1.85 mV at tt, ss and ff against 4.99, 6.03 and 3.94 mV on the old DAC. Pending (``trim_settling``) for the sequencer and the logic bench.
 
    * - R14
      - On the rebuilt summer (4.5 kohm loads), with tap one at full code the summer's input pair sits about 100 mV from balance, and the kickback of the idle slicer and the error slicer becomes differential: it pulls the summer about 5 mV towards the tap within 6 ps of the clock edge. A slicer driven at 2 to 3.5 mV by its own summer then resets against its input (slicer E on +1.32 mV at ss), and the tap-one loop cannot be measured in its budgeted case.

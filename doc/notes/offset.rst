@@ -133,13 +133,13 @@ Steps confirmed, 1.5 ns holds after large changes       25d6ceb and d1ef46c     
 Trim DAC settled, held searches from guessed steps      6067d17, tt, ss and ff       see the results above
 ======================================================  ===========================  ====================================
 
-None of these changes the circuit, which this testbench does not own. The summer is being reworked for its gain and time constant, and the fix of this row belongs there: a summer whose output at DQ = Vref +-113 mV is symmetric to within about 4 mV referred to DQ, at every corner. A second way, not tried here, is a trim pattern whose sampled levels lie symmetric about the midpoint and closer to it.
+None of the procedure's attempts changes the summer. The ``trimdc`` testbench (summer transfer notes) holds the summer's outputs balanced, as at a trim step, and shows that the summer alone leaves up to 6.5, 9.2 and 6.7 mV at tt, ss and ff with +-10 mV on its DQ device, because the pair steers most of its tail at the long-run levels and the midway rule removes only 48 to 78 % of a summer input offset. The fix of this row therefore needs a summer that stays linear to within about 4 mV referred to DQ over +-125 mV at every corner, or a trim that acts before the pair. A third way, not tried here, is a trim pattern whose sampled levels lie symmetric about the midpoint and closer to it.
 
 At the fast corner the trim range is too short for the offsets of the cases. In the sign cases with -10 mV on the summers the high-level step lies at -127 or -124, and for seed 13 one data slicer had no step inside -127 to 127, which stopped the run (at tt the same case needs codes -86 and 125 for slicer E). The trim DAC cancels 142 mV above and 135 mV below Vref at ff (``trimstep``), while the levels lie about 119 mV from the midpoint at ff and the case offsets add up to about 15 mV referred to DQ. The range row of 130 mV referred to DQ is met, but it does not cover the long-run levels with these offsets at ff.
 
 Slicer O's high-level step no longer stays at -64 at the slow corner. It lies between -68 and -100 over the cases, in step with slicer E's.
 
-One corner takes about 19 minutes on two sessions and 31 to 34 CPU minutes (1841 s at tt, 2030 s at ss, -      s at ff), against about 10 CPU minutes aimed at for CI. The time goes into simulated clock periods, about 2 s of CPU each at the 3 ps ceiling for about 800 BSIM-CMG devices on a loaded machine. A mismatch case needs about 50 periods, for example about 13 for the data slicers' two steps, about 20 for the error slicer's, whose steps the guesses miss by a few codes, and about 16 for the three decision levels. Every held probe costs two periods, because the first decision after a change comes about 140 ps after it, before summer E has settled. Removing the 1.5 ns holds and starting each case's searches at guessed steps took 14 % off at tt and 22 % at ss. A way not tried here is to run each case as two sessions, one for each summer with its slicers and loads, so that neither half is simulated while only the other searches (the error slicer's steps and each decision level). From the period counts above that would take off roughly another third.
+One corner takes about 19 minutes on two sessions and 31 to 34 CPU minutes (1841 s at tt and 2030 s at ss), against about 10 CPU minutes aimed at for CI. The time goes into simulated clock periods, about 2 s of CPU each at the 3 ps ceiling for about 800 BSIM-CMG devices on a loaded machine. A mismatch case needs about 50 periods, for example about 13 for the data slicers' two steps, about 20 for the error slicer's, whose steps the guesses miss by a few codes, and about 16 for the three decision levels. Every held probe costs two periods, because the first decision after a change comes about 140 ps after it, before summer E has settled. Removing the 1.5 ns holds and starting each case's searches at guessed steps took 14 % off at tt and 22 % at ss. A way not tried here is to run each case as two sessions, one for each summer with its slicers and loads, so that neither half is simulated while only the other searches (the error slicer's steps and each decision level). From the period counts above that would take off roughly another third.
 
 Design failures
 ---------------
