@@ -103,8 +103,15 @@ Ndump_p pool_p ckb vss vdd pmos_lvt l=20n nfin=4 $ matches Ndump_n
 Neval_n xn clk pool_n vdd pmos_slvt l=20n nfin=4 $ 4 fins: full scale, isolates pool_n from xn
 Neval_p xp clk pool_p vdd pmos_slvt l=20n nfin=4 $ matches Neval_n
 
+* kickback cancellation, as in the slicer
+Ninv_p rtail tail vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: falls within the tail's rise
+Ninv_n rtail tail vss vss nmos_slvt l=20n nfin=3 $ matches Ninv_p
+Ccancel_p inp rtail {0.12f*cscale} $ against the turn-on charge of Nin_p
+Ccancel_n inn rtail {0.12f*cscale} $ matches Ccancel_p
+
 * wire loads
 Cw_tail tail 0 {cwire*cscale}
+Cw_rtail rtail 0 {cwire*cscale}
 Cw_xp xp 0 {cwire*cscale}
 Cw_xn xn 0 {cwire*cscale}
 Cw_signb signb 0 {cwire*cscale}

@@ -20,8 +20,18 @@ Nrx_n xn clk vss vss nmos_slvt l=20n nfin=2 $ matches Nrx_p
 Nro_p outp clk vss vss nmos_slvt l=20n nfin=2 $ 2 fins: clears outp and the latch input
 Nro_n outn clk vss vss nmos_slvt l=20n nfin=2 $ matches Nro_p
 
+* kickback cancellation
+* The input pair pulls both inputs up as the tail rises. An inverter on the tail pulls them
+* back down through the two capacitors at the same moment, at every corner, because it
+* follows the tail rather than the clock.
+Ninv_p rtail tail vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: falls within the tail's rise
+Ninv_n rtail tail vss vss nmos_slvt l=20n nfin=3 $ matches Ninv_p
+Ccancel_p inp rtail {0.12f*cscale} $ against the turn-on charge of Nin_p
+Ccancel_n inn rtail {0.12f*cscale} $ matches Ccancel_p
+
 * wire loads
 Cw_tail tail 0 {cwire*cscale}
+Cw_rtail rtail 0 {cwire*cscale}
 Cw_xp xp 0 {cwire*cscale}
 Cw_xn xn 0 {cwire*cscale}
 .ends
