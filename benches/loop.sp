@@ -238,17 +238,60 @@ while sign_index <= 1
     let change_5 = change_4 + 500e-12
     let stop = change_5 + 50e-12
     alterparam clock_width = $&width
+    alterparam dq_t1 = $&change_1
+    alterparam dq_t2 = $&change_2
+    alterparam dq_t3 = $&change_3
+    alterparam dq_t4 = $&change_4
+    alterparam dq_t5 = $&change_5
+
+    * Deciding slicer's firing edges ahead of each event
+    set deciding = o
+    let first_fire = 130e-12 + width + delay_odd
+    if $one = 10
+      set deciding = e
+      let first_fire = 110e-12 + delay_even
+    end
+    let fire_1 = first_fire + floor((change_2 - first_fire)/250e-12)*250e-12
+    let fire_2 = first_fire + floor((change_4 - first_fire)/250e-12)*250e-12
+
+    * Summer slope at each present-side level, from the +2 and -2 mV points of its curve
+    let slope_1 = 0.2*idle/(levels[$one + 1] - levels[$one + 2])
+    let slope_2 = 0.2*idle/(levels[after + 1] - levels[after + 2])
+
+    * At the firing edges a summer can sit 2 mV or more from its DC curve, so a first run
+    * up to the second event reads the deciding summer at both present-side levels, and
+    * DQ is moved to put it back on 2 mV.
     alterparam dq_0 = $&level_0
     alterparam dq_1 = $&level_1
     alterparam dq_2 = $&level_2
     alterparam dq_3 = $&level_3
     alterparam dq_4 = $&level_4
     alterparam dq_5 = $&level_0
-    alterparam dq_t1 = $&change_1
-    alterparam dq_t2 = $&change_2
-    alterparam dq_t3 = $&change_3
-    alterparam dq_t4 = $&change_4
-    alterparam dq_t5 = $&change_5
+    reset
+    let probe_stop = fire_2 + 2e-12
+    tran 1p $&probe_stop 0 1p
+    meas tran present_1p find v(sum_{$deciding}_p) at=$&fire_1 > /dev/null
+    meas tran present_1n find v(sum_{$deciding}_n) at=$&fire_1 > /dev/null
+    meas tran present_2p find v(sum_{$deciding}_p) at=$&fire_2 > /dev/null
+    meas tran present_2n find v(sum_{$deciding}_n) at=$&fire_2 > /dev/null
+    set result_plot = $curplot
+    setplot const
+    let present_1 = {$result_plot}.present_1p - {$result_plot}.present_1n
+    let present_2 = {$result_plot}.present_2p - {$result_plot}.present_2n
+    destroy $result_plot
+    let shift_1 = (present_1 - 0.1*idle)/slope_1
+    let shift_2 = (present_2 + 0.1*idle)/slope_2
+    echo "sign $sign_name, $direction loop: deciding summer at $&present_1 V and $&present_2 V on the first run"
+    let level_1 = level_1 - shift_1
+    let level_2 = level_2 - shift_1
+    let level_3 = level_3 - shift_2
+    let level_4 = level_4 - shift_2
+
+    * Measured run
+    alterparam dq_1 = $&level_1
+    alterparam dq_2 = $&level_2
+    alterparam dq_3 = $&level_3
+    alterparam dq_4 = $&level_4
     reset
     tran 1p $&stop 0 1p
     echo "sign $sign_name, $direction loop: DQ source $&level_0 $&level_1 $&level_2 $&level_3 $&level_4 V, width $&width s"

@@ -161,26 +161,26 @@ set ok_text = "$&decide_2mv_ok"
 set energy_text = "$&energy_fj"
 destroy all
 
-* Bisect every error slicer's threshold over +-600 mV in 10 steps.
+* Bisect every error slicer's threshold over +-800 mV in 11 steps.
 * A single evaluation from reset decides each step.
-set low_minus_127 = -0.6
-set high_minus_127 = 0.6
-set low_minus_64 = -0.6
-set high_minus_64 = 0.6
-set low_minus_63 = -0.6
-set high_minus_63 = 0.6
-set low_minus_0 = -0.6
-set high_minus_0 = 0.6
-set low_plus_0 = -0.6
-set high_plus_0 = 0.6
-set low_plus_63 = -0.6
-set high_plus_63 = 0.6
-set low_plus_64 = -0.6
-set high_plus_64 = 0.6
-set low_plus_127 = -0.6
-set high_plus_127 = 0.6
+set low_minus_127 = -0.8
+set high_minus_127 = 0.8
+set low_minus_64 = -0.8
+set high_minus_64 = 0.8
+set low_minus_63 = -0.8
+set high_minus_63 = 0.8
+set low_minus_0 = -0.8
+set high_minus_0 = 0.8
+set low_plus_0 = -0.8
+set high_plus_0 = 0.8
+set low_plus_63 = -0.8
+set high_plus_63 = 0.8
+set low_plus_64 = -0.8
+set high_plus_64 = 0.8
+set low_plus_127 = -0.8
+set high_plus_127 = 0.8
 let step = 0
-while step < 10
+while step < 11
   let middle = ($low_minus_127 + $high_minus_127)/2
   alter Verror_p_minus_127 dc = 0.2 + middle/2
   alter Verror_n_minus_127 dc = 0.2 - middle/2
@@ -262,35 +262,35 @@ end
 * thresholds in mV, failing when one stays at the edge of the search
 let found = 1
 let threshold_minus_127 = ($low_minus_127 + $high_minus_127)/2*1000
-if threshold_minus_127 < -598.0 | threshold_minus_127 > 598.0
+if threshold_minus_127 < -798.0 | threshold_minus_127 > 798.0
   let found = 0
 end
 let threshold_minus_64 = ($low_minus_64 + $high_minus_64)/2*1000
-if threshold_minus_64 < -598.0 | threshold_minus_64 > 598.0
+if threshold_minus_64 < -798.0 | threshold_minus_64 > 798.0
   let found = 0
 end
 let threshold_minus_63 = ($low_minus_63 + $high_minus_63)/2*1000
-if threshold_minus_63 < -598.0 | threshold_minus_63 > 598.0
+if threshold_minus_63 < -798.0 | threshold_minus_63 > 798.0
   let found = 0
 end
 let threshold_minus_0 = ($low_minus_0 + $high_minus_0)/2*1000
-if threshold_minus_0 < -598.0 | threshold_minus_0 > 598.0
+if threshold_minus_0 < -798.0 | threshold_minus_0 > 798.0
   let found = 0
 end
 let threshold_plus_0 = ($low_plus_0 + $high_plus_0)/2*1000
-if threshold_plus_0 < -598.0 | threshold_plus_0 > 598.0
+if threshold_plus_0 < -798.0 | threshold_plus_0 > 798.0
   let found = 0
 end
 let threshold_plus_63 = ($low_plus_63 + $high_plus_63)/2*1000
-if threshold_plus_63 < -598.0 | threshold_plus_63 > 598.0
+if threshold_plus_63 < -798.0 | threshold_plus_63 > 798.0
   let found = 0
 end
 let threshold_plus_64 = ($low_plus_64 + $high_plus_64)/2*1000
-if threshold_plus_64 < -598.0 | threshold_plus_64 > 598.0
+if threshold_plus_64 < -798.0 | threshold_plus_64 > 798.0
   let found = 0
 end
 let threshold_plus_127 = ($low_plus_127 + $high_plus_127)/2*1000
-if threshold_plus_127 < -598.0 | threshold_plus_127 > 598.0
+if threshold_plus_127 < -798.0 | threshold_plus_127 > 798.0
   let found = 0
 end
 let err_monotonic = 1
