@@ -12,6 +12,8 @@ The summer outputs sit near 0.2 V, so the slicer is a StrongARM turned upside do
 
 The input pair has 6 fins a side. A larger pair decides faster, but it loads the summer outputs and kicks them harder.
 
+When the tail switch closes, the input pair turns on and its drains rise, which pulls both inputs up. On the summer's outputs with tap one at full code, part of this common-mode kick turns differential (see the design notes). An slvt inverter of 3 fins on the tail drives ``rtail``, which falls while the tail rises, and two 0.12 fF capacitors from ``rtail`` to ``inp`` and ``inn`` draw the charge back in the same picoseconds. The inverter follows the tail rather than the clock, so it keeps its timing at every corner, and it adds no device to the clock pin. In reset the tail sits at 0.2 V to 0.3 V, where both devices of the inverter conduct, and the slicer's energy a decision rises from 1.76 fJ to 3.89 fJ at the typical corner.
+
 ========  =========  =======================================================
 Port      Direction  Function
 ========  =========  =======================================================
@@ -34,11 +36,13 @@ The ports are ``s``, ``r``, ``q``, ``qb``, ``vdd`` and ``vss``, in that order.
 Error slicer
 ------------
 
-The error slicer repeats the slicer core with a 12-fin tail switch, a 4-fin input pair and the same clocking. Its threshold is a current into its own integrating nodes, so the summer outputs never carry it. Bit ``k`` of the magnitude is a stack of three ``pmos_lvt`` devices in series with 2^k fins each, gated by ``vbp``. The 1-fin stack (the LSB unit) carries about 1.5 uA when ``vbp`` sets 5 uA a fin, and full scale is 127 units, about 185 uA.
+The error slicer repeats the slicer core with a 12-fin tail switch, a 4-fin input pair, the same clocking and the same kickback cancellation. Its threshold is a current into its own integrating nodes, so the summer outputs never carry it. Bit ``k`` of the magnitude is a stack of three ``pmos_lvt`` devices in series with 2^k fins each, gated by ``vbp``. The 1-fin stack (the LSB unit) carries about 1.5 uA when ``vbp`` sets 5 uA a fin, and full scale is 127 units, about 185 uA.
 
 Each stack feeds two sign switches, and each sign switch feeds a code switch into one of two pools. ``pool_n`` feeds ``xn`` and ``pool_p`` feeds ``xp``, each through a p-channel switch that is on while ``clk`` is low. While ``clk`` is high, a dump switch on each pool sinks the current to ground. The pool then stays near the voltage it has in evaluation, so it releases little charge into the integrating node when evaluation starts. The current flows into a pool while ``clk`` is high and until the integrating node reaches ``vdd`` in evaluation, so at the typical corner the error slicer draws 58 uW at full scale against 11 uW at code 0.
 
 Sign 0 steers the current into ``xn``, which raises the threshold, so ``outp`` goes high only when ``inp - inn`` exceeds +T. Sign 1 steers it into ``xp`` for a threshold of -T. Every sign and code switch is scaled with its bit (1 to 64 fins), so each bit is an exact multiple of the LSB unit in current and in capacitance. At code 0 all code switches are off and both pools see the same devices whatever the sign.
+
+The cancellation inverter loads the tail, so the pair starts its integration later against the threshold current, and each code moves the threshold further than it did without it. Full scale reaches about 780 mV at the slow corner, against 486 mV before.
 
 ======================  =========  =====================================================
 Port                    Direction  Function
@@ -75,7 +79,7 @@ Testbenches
 
 Every testbench feeds its clocks through two inverters from a 20 ps edge and loads each block with the cells that the slice hangs on the same net. In the slicer, latch and flop decks a tap DAC that is a load runs at full code from the bias block with its outputs held at the summer's 0.2 V common mode, and every flop input that is a load has its master open while the net under test moves, which is its heavier state.
 
-``benches/slicer.sp`` drives the slicer from 2 kohm and 3 fF on each input at 0.2 V common mode. The slicer drives an SR latch that carries latch O's loads (the tap-one DAC, two flop inputs and wire). It decides +2 mV and then -2 mV and reports the slower decision, from the clock's falling edge at 50 % to the output at 50 %. The energy is the slicer's own supply charge over two clock periods, times ``vdd``, halved. The error-slicer part bisects the threshold of eight error slicers at the signed codes -127, -64, -63, -0, +0, +63, +64 and +127, each from its own 2 kohm source, in ten steps of one evaluation each over +-600 mV. ``err_monotonic`` is 1 when these thresholds never fall along that order. A threshold left at the edge of the search fails the run.
+``benches/slicer.sp`` drives the slicer from 2 kohm and 3 fF on each input at 0.2 V common mode. The slicer drives an SR latch that carries latch O's loads (the tap-one DAC, two flop inputs and wire). It decides +2 mV and then -2 mV and reports the slower decision, from the clock's falling edge at 50 % to the output at 50 %. The energy is the slicer's own supply charge over two clock periods, times ``vdd``, halved. The error-slicer part bisects the threshold of eight error slicers at the signed codes -127, -64, -63, -0, +0, +63, +64 and +127, each from its own 2 kohm source, in 11 steps of one evaluation each over +-800 mV. ``err_monotonic`` is 1 when these thresholds never fall along that order. A threshold left at the edge of the search fails the run.
 
 ``benches/latch.sp`` drives the latch from a real slicer that sets, resets and sets it again, with latch O's loads on ``q`` and ``qb``. Each delay runs from ``s`` or ``r`` at 50 % to the later of ``q`` and ``qb`` at 50 %, and the figure is the worse of set and reset.
 
@@ -83,41 +87,43 @@ Every testbench feeds its clocks through two inverters from a 20 ps edge and loa
 
 ``benches/tapflop.sp`` shows a tap step from a real flop. Flop ``fe1`` runs from the clock generator's odd clock with its slice loads and drives tap two of summer E at full code. Summer E carries all of its DACs, slicer E and the error slicer with their latches, and DQ sits at Vref behind 40 ohm and the pad. ``benches/tapflop_post.py`` measures each step of the summer output from the flop's clock edge until the output stays within 10 % of its final step, up to slicer E's next firing one UI later. The final level is taken at the firing after that, because slicer E kicks its inputs after each decision, which no later decision sees. ``settle_ps`` is the worst step over both directions of ``q``. The limit is one UI (125 ps), the time from the flop's edge to the sampling instant that the tap must reach. The architecture splits it into 45 ps of clock to output and 35 ps of DAC and summer settling.
 
-``benches/loop.sp`` closes the tap-one loop of the slice in both directions. Both summers carry all of their DACs, both slicers drive their latches, each latch drives the other summer's tap-one DAC at full code and its flops (``fe1``, or ``fo1`` and ``nib3``), and the clock generator runs from a strobe through two inverters. The deck first measures the clock path and sets the strobe's width so that the deciding slicer's clock edge leads the other slicer's by 122 ps (one UI less the 3 ps duty budget). It then sweeps DQ in DC with both latches forced to each state and finds the DQ levels at which each summer sits at +20, +2, -2, +3.5 and -3.5 mV. Each of four transients (odd and even loop, tap sign 0 and 1) starts with both decisions at one and 20 mV of margin. DQ then takes the deciding summer to 2 mV on its present side and, just after the other slicer has fired, to 3.5 mV on the other side, so that the deciding slicer fires at 2 to 3.5 mV and flips its latch. A second pair of moves flips it back. With tap sign 1 each flip also flips the other slicer, so DQ crosses twice the tap weight before the second event. ``benches/loop_post.py`` takes each event from the firing edge to the other summer's output within 10 % of its final tap-one step (the level 240 ps after the edge). It fails the run unless the deciding slicer saw at most 4 mV and followed its sign, the other slicer fired at most 123 ps later, and the other slicer's decision matched the summer's final level. ``tap1_settle_ps`` is the worst event over both loops and both signs, and ``residual_max_mv`` and ``short_phase_ps`` give the largest residual and phase seen.
+``benches/loop.sp`` closes the tap-one loop of the slice in both directions. Both summers carry all of their DACs, both slicers drive their latches, each latch drives the other summer's tap-one DAC at full code and its flops (``fe1``, or ``fo1`` and ``nib3``), and the clock generator runs from a strobe through two inverters. The deck first measures the clock path and sets the strobe's width so that the deciding slicer's clock edge leads the other slicer's by 122 ps (one UI less the 3 ps duty budget). It then sweeps DQ in DC with both latches forced to each state and finds the DQ levels at which each summer sits at +20, +2, -2, +3.5 and -3.5 mV. Each of four transients (odd and even loop, tap sign 0 and 1) starts with both decisions at one and 20 mV of margin. DQ then takes the deciding summer to 2 mV on its present side and, just after the other slicer has fired, to 3.5 mV on the other side, so that the deciding slicer fires at 2 to 3.5 mV and flips its latch. A second pair of moves flips it back. With tap sign 1 each flip also flips the other slicer, so DQ crosses twice the tap weight before the second event. Each transient runs twice. The first run stops at the second event and reads the deciding summer at its last firing edge before each event. The second run, which is measured, moves each present-side level and its event step by the distance of that reading from 2 mV, through the slope of the DC curve. ``benches/loop_post.py`` takes each event from the firing edge to the other summer's output within 10 % of its final tap-one step (the level 240 ps after the edge). It fails the run unless the deciding slicer saw at most 4 mV and followed its sign, the other slicer fired at most 123 ps later, and the other slicer's decision matched the summer's final level. ``tap1_settle_ps`` is the worst event over both loops and both signs, and ``residual_max_mv`` and ``short_phase_ps`` give the largest residual and phase seen.
 
 Results
 -------
 
-The table holds the figures that the testbenches printed at each corner, on the schematics with estimated wire loads. Each comes from ``signoff sim signoff/readpath.toml BENCH --corner CORNER`` on the files of commit a15bfbb, and the ``loop`` figures on those of commit 58a6dfe, both with the summer that was then in place. The rebuilt summer changes the ``tapflop`` and ``loop`` figures, and the present ones are in the README's results table. The limits are the block budgets of the tap-one loop, the error slicer's required range and one UI for a tap from a flop.
+The table holds the figures that the testbenches printed at each corner, on the schematics with estimated wire loads. Each comes from ``signoff sim signoff/readpath.toml BENCH --corner CORNER``. The ``slicer``, ``tapflop`` and ``loop`` figures are on the files of commit bb165a0, with the rebuilt summer and the kickback cancellation, and the ``latch`` and ``flop`` figures on those of commit a15bfbb. The latch bench at ss gives 19.7 ps on commit bb165a0. The limits are the block budgets of the tap-one loop, the error slicer's required range and one UI for a tap from a flop.
 
 ========================================  =========  ======  ======  ======
 Figure                                    Limit      tt      ss      ff
 ========================================  =========  ======  ======  ======
-``slicer.decide_2mv_ps``                  35 at ss   22.5    32.4    18.3
+``slicer.decide_2mv_ps``                  35 at ss   22.9    32.8    18.6
 ``slicer.decide_2mv_ok``                  1          1       1       1
-``slicer.energy_fj``                                 1.76    1.62    2.16
-``slicer.err_range_pos_mv``               240        378     486     274
-``slicer.err_range_neg_mv``               -240       -384    -479    -285
+``slicer.energy_fj``                                 3.89    2.87    5.34
+``slicer.err_range_pos_mv``               240        607     782     373
+``slicer.err_range_neg_mv``               -240       -634    -770    -400
 ``slicer.err_monotonic``                  1          1       1       1
 ``latch.latch_delay_ps``                  30 at ss   13.9    18.9    11.1
 ``flop.clk_q_ps``                         45 at ss   20.0    26.6    16.3
 ``flop.qb_skew_ps``                                  4.7     6.2     3.9
 ``flop.div_ok``                           1          1       1       1
 ``flop.div_clk_q_ps``                                11.4    14.9    9.7
-``tapflop.settle_rise_ps``                           30.2    36.8    25.6
-``tapflop.settle_fall_ps``                           26.4    34.9    22.0
-``tapflop.settle_ps``                     125        30.2    36.8    25.6
-``tapflop.overshoot_pct``                            7.8     3.6     17.4
-``loop.tap1_settle_odd_positive_ps``                 60.5    73.0    52.3
-``loop.tap1_settle_odd_negative_ps``                 53.8    69.9    47.1
-``loop.tap1_settle_even_positive_ps``                61.4    74.0    53.2
-``loop.tap1_settle_even_negative_ps``                54.8    70.8    48.4
-``loop.tap1_settle_ps``                   125 at ss  61.4    74.0    53.2
-``loop.residual_max_mv``                  4          3.43    3.52    3.51
-``loop.short_phase_ps``                   123        122.2   122.2   122.2
+``tapflop.settle_rise_ps``                           22.8    33.3    19.7
+``tapflop.settle_fall_ps``                           23.8    32.6    19.1
+``tapflop.settle_ps``                     125        23.8    33.3    19.7
+``tapflop.overshoot_pct``                            23.1    11.6    32.9
+``loop.tap1_settle_odd_positive_ps``                 50.2    67.9    fails
+``loop.tap1_settle_odd_negative_ps``                 42.2    55.9    fails
+``loop.tap1_settle_even_positive_ps``                49.0    66.1    fails
+``loop.tap1_settle_even_negative_ps``                41.7    54.6    fails
+``loop.tap1_settle_ps``                   125 at ss  50.2    67.9    fails
+``loop.residual_max_mv``                  4          3.40    3.35    fails
+``loop.short_phase_ps``                   123        122.1   122.1   fails
 ========================================  =========  ======  ======  ======
 
-At the typical corner the slicer kicks its 2 kohm inputs by about 18 mV in common mode and 2.3 mV differentially, and the differential kick comes after the decision. On the rebuilt summer's 4.5 kohm outputs with tap one at full code it no longer does (see the loop bench below). The error slicer's threshold at code 0 lies within 5 mV of zero at every corner, and the step from code 63 to 64 is 7 mV to 12 mV.
+At ff the loop bench stops in the even loop with tap sign 1, where slicer E keeps zero on +3.11 mV (see the design notes). Its other three transients flip cleanly and settle in 31.7 ps to 42.7 ps.
+
+Before the kickback cancellation, the slicer kicked its 2 kohm inputs by about 18 mV in common mode and 2.3 mV differentially at the typical corner, and the differential kick came after the decision. The error slicer's threshold at code 0 lies within 5 mV of zero at every corner, and the step from code 63 to 64 is 8.6 mV to 15.6 mV.
 
 Loads for the clock generator
 -----------------------------
@@ -193,3 +199,26 @@ Two more copies of the ss deck, at the bench's own 2 mV and 3.5 mV levels, suppo
 The slow tail after DQ crosses twice the tap weight is still there. In the 5 mV copy summer O came from -22.6 mV to -5.6 mV over the next 1 ns against a target of -5 mV. It did not cause this failure.
 
 When a run has no clean flip, ``benches/loop_post.py`` now names the first firing of either slicer after which its latch disagrees with the sign of its summer at the edge. For the failing run it reports "the other slicer held -1 on +1.32 mV at 641.4 ps". On the files of commit 0d6ae28, ``signoff sim signoff/readpath.toml loop --corner CORNER`` fails the same way at every corner, with slicer E resetting its latch in the odd loop on +1.32 mV at ss, +2.39 mV at tt and +2.31 mV at ff, read at the edge.
+
+The kick came from the slicers themselves. A scratch deck, not in the repository, held summer E with all of its DACs, tap one at full code from a fixed decision, and slicer E and the error slicer with their latches on the clock generator. DQ ramped slowly across the summer's balance point and back, over +-5 mV or +-6 mV at the summer in 8 to 16 strobe periods each way, so that every firing decided against the held state somewhere on the ramp. On the files of commit 9cd7e83 at ss, the differential output moved by 4.2 mV to 5.3 mV towards the tap within 6 ps of each firing edge, on a common-mode kick of 19 mV. Without the error slicer the kick was 3.3 mV on 14 mV. The slicer decided against its input on up to 3.3 mV with DQ above Vref and 3.6 mV with DQ below it, read at the edge.
+
+Several ways of drawing the kick back were tried in the slicer and the error slicer. The table gives the largest residual, read at the edge, on which the slicer decided against its input in that deck. A blank was not run.
+
+==========================================================  ==========  ==========  ==========  ==========  ==========  ==========
+Cancellation (slicer, error slicer)                         ss above    ss below    tt above    tt below    ff above    ff below
+==========================================================  ==========  ==========  ==========  ==========  ==========  ==========
+None                                                        3.27        3.57
+0.4 fF from ``clk``, slicer only, without the error slicer  0.32
+Pull-down on ``clk``, 6 fins, 0.2 fF and 0.15 fF            0.82        1.92        0.83        2.46        0.60        3.71
+Pull-down on ``clk``, 12 fins, 0.25 fF and 0.25 fF          0.25        0.12        0.20        1.23                    2.94
+Inverter on the tail, 3 fins, 0.15 fF and 0.15 fF           2.14        1.22        0.62        1.03                    0.18
+Inverter on the tail, 3 fins, 0.12 fF and 0.12 fF           1.03        1.30        0.65        0.16        0.63        1.36
+==========================================================  ==========  ==========  ==========  ==========  ==========  ==========
+
+Capacitors straight from ``clk`` cancel early, because the clock falls before the tail rises. At ss the summer then read 5.7 mV off at the firing edge itself, which the loop bench would take as the residual, so they were dropped. A p-channel pull-down on ``clk`` that discharges a precharged node (``dtail``) tracks the tail switch at ss but lags it at ff, where the tail rises within 3 ps. A wider pull-down loads the clock and still left 2.9 mV at ff. The inverter on the tail follows the tail at every corner and was kept with 0.12 fF, the value that balanced ss against ff. A 1-fin always-on p-channel device that keeps the tail up in reset lowered the kick by only a quarter. Cross-coupled neutralisation capacitors from each integrating node to the opposite input were not tried, because this kick is common mode and they double the common-mode coupling.
+
+In the error slicer the 3-fin inverter raised the full-scale threshold at ss to about 780 mV, against 486 mV before, so the slicer bench now searches +-800 mV. A 1-fin inverter gave 551 mV and the pull-down 453 mV, but in the scratch deck they left 2.43 mV and 2.92 mV at ff with DQ below Vref, against 1.36 mV.
+
+On the files of commit b58dd10 the loop bench then passed at ss (70.6 ps). At every corner, though, the second event of tap sign 1 landed at +1.05 mV to +1.58 mV instead of +3.5 mV, and at tt and ff the deciding slicer missed it. After DQ has crossed twice the tap weight, the deciding summer settled 1.5 mV to 2.4 mV below its DC curve, and in a copy of the ss deck with the 6-fin pull-down and nine strobe periods of wait instead of five it still sat at -3.5 mV against -2 mV. The cause was not traced. The deck now reads the deciding summer in a first run and moves DQ to put it on 2 mV. On the files of commit bb165a0 every event then decides on 3.1 mV to 3.4 mV at tt and ss, and the loop settles in 50.2 ps at tt and 67.9 ps at ss.
+
+At ff the even loop with tap sign 1 still fails, as slicer E keeps zero on +3.11 mV and takes the flip one firing later on +3.42 mV. Summer E takes a second kick in the loop that the scratch deck did not have. The other slicer resets on the same strobe edge, and latch O's ``q`` and ``qb`` move by 5 mV to 13 mV while the flops that hang on ``q`` are clocked. Through the tap-one DAC this moves summer E by 2.2 mV to 3 mV within 6 ps at ff, against 0.2 mV with an ideal source on the DAC's decision inputs. The dip of ``q`` starts before the slicer's output falls, and a weaker output reset (one lvt fin, or two in series) took only a fifth to two fifths of the kick away in the scratch deck. The source was not traced further, and it lies in the latch, the flops or the DAC rather than in the slicer.
