@@ -11,8 +11,8 @@ Nin_dq outn dq src vdd pmos_slvt l=20n nfin=48 $ gm at +-90 mV against drain cap
 Nin_ref outp vref src vdd pmos_slvt l=20n nfin=48 $ matches Nin_dq
 
 * Loads
-Rload_p outp vss {4.5k*rscale} $ gain against 11 ps at ss
-Rload_n outn vss {4.5k*rscale} $ gain against 11 ps at ss
+Rload_p outp vss {3.9k*rscale} $ gain against 11 ps at ss, with the slicers' kick cancellation
+Rload_n outn vss {3.9k*rscale} $ gain against 11 ps at ss, with the slicers' kick cancellation
 
 * Floor sinks
 Nbase_p outp vbn vss vss nmos_lvt l=20n nfin=4 $ 5 uA, keeps the loop off its bottom rail
