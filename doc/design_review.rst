@@ -92,8 +92,8 @@ The plan of the read-path slice was reviewed before design work by reviewers who
    * - R14
      - On the rebuilt summer (4.5 kohm loads), with tap one at full code the summer's input pair sits about 100 mV from balance, and the kickback of the idle slicer and the error slicer becomes differential: it pulls the summer about 5 mV towards the tap within 6 ps of the clock edge. A slicer driven at 2 to 3.5 mV by its own summer then resets against its input (slicer E on +1.32 mV at ss), and the tap-one loop cannot be measured in its budgeted case.
      - major
-     - None yet. The summer and slicer must decide 2 mV against this kickback, for example with a lower output impedance at the slicer inputs or a kickback-cancelling slicer input stage.
-     - Bench ``loop`` at tt, ss and ff (commit 0d6ae28): every corner fails in the odd loop. Pending (``tap1_settle``).
+     - An inverter on each StrongARM's tail drives 0.12 fF onto each input and takes back the charge that the input pair puts on the summer as it turns on. It follows the tail rather than the clock, so it keeps its timing at every corner. The extra load on the summer outputs is paid for by 3.9 kohm loads instead of 4.5 kohm. The loop bench places its events from a first run of the deciding summer, so that each decision is made on 2 to 3.5 mV as budgeted.
+     - Bench ``loop`` at ss (commit aa0164e): 66.75 ps, every event decided on at most 3.34 mV, phase 122.1 ps. At tt 50.2 ps and at ff a failure in the even loop with tap sign 1, where latch O and its flops kick summer E by 2 to 3 mV through the tap-one DAC (decision notes, commit bb165a0 with 4.5 kohm loads). The row is set at ss.
 
 Review of the corners
 ---------------------

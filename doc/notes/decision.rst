@@ -223,4 +223,6 @@ On the files of commit b58dd10 the loop bench then passed at ss (70.6 ps). At ev
 
 At ff the even loop with tap sign 1 still fails, as slicer E keeps zero on +3.11 mV and takes the flip one firing later on +3.42 mV. Summer E takes a second kick in the loop that the scratch deck did not have. The other slicer resets on the same strobe edge, and latch O's ``q`` and ``qb`` move by 5 mV to 13 mV while the flops that hang on ``q`` are clocked. Through the tap-one DAC this moves summer E by 2.2 mV to 3 mV within 6 ps at ff, against 0.2 mV with an ideal source on the DAC's decision inputs. The dip of ``q`` starts before the slicer's output falls, and a weaker output reset (one lvt fin, or two in series) took only a fifth to two fifths of the kick away in the scratch deck. The source was not traced further, and it lies in the latch, the flops or the DAC rather than in the slicer.
 
-The cancellation capacitors load each summer output with two more capacitors of 0.12 fF, and the summer's time constant at ss, which its testbench reads with both slicers in reset, rises past its limit. ``signoff sim signoff/readpath.toml summer --corner ss`` on the files of commit bb165a0 gives ``tau_ps`` = 11.31 (limit 11) against 10.62 on main, and ``cm_dev_max_mv`` = 24.7 against 23.2. At tt and ff every summer row stays met, with ``cm_dev_max_mv`` at 20.4 and 24.1. In a copy of that deck's AC part, capacitors of 0.08 fF and 0.06 fF gave 11.08 ps and 10.97 ps, and the inverters alone gave 10.62 ps. At 0.06 fF the cancellation is half of what the loop needed at ss, so the tap-one loop and the summer's time constant cannot both be met by the slicer alone, and these slicers must not replace the present ones until the summer has that margin.
+The cancellation capacitors load each summer output with two more capacitors of 0.12 fF, and the summer's time constant at ss, which its testbench reads with both slicers in reset, rises past its limit. ``signoff sim signoff/readpath.toml summer --corner ss`` on the files of commit bb165a0 gives ``tau_ps`` = 11.31 (limit 11) against 10.62 on main, and ``cm_dev_max_mv`` = 24.7 against 23.2. At tt and ff every summer row stays met, with ``cm_dev_max_mv`` at 20.4 and 24.1. In a copy of that deck's AC part, capacitors of 0.08 fF and 0.06 fF gave 11.08 ps and 10.97 ps, and the inverters alone gave 10.62 ps. At 0.06 fF the cancellation is half of what the loop needed at ss, so the tap-one loop and the summer's time constant cannot both be met by the slicer alone.
+
+The summer's loads were therefore lowered from 4.5 kohm to 3.9 kohm, which trades gain for bandwidth. The time constant is set mostly by the DQ device's output conductance near triode, so 4.3 kohm still gave 11.14 ps at ss (a run of the same files with that one value changed). With 3.9 kohm and the cancelling slicers, ``signoff sim`` on the files of commit aa0164e gave ``tau_ps`` 9.32, 10.63 and 8.28 ps at tt, ss and ff, ``gain_min`` 2.05, 1.33 and 2.24 (the slow corner was already short of 2), ``cm_dev_max_mv`` at most 23.4, and the loop at ss settled in 66.75 ps with every event decided on at most 3.34 mV.

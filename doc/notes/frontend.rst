@@ -6,7 +6,7 @@ These notes cover the analog front end of each DQ slicer: the bias block, the su
 Summer
 ------
 
-The summer is a p-channel slvt pair (48 fins a side) on one pmos_lvt tail of 98 fins from ``vbp``, about 270 µA at tt. The pair has no degeneration. Each output has a load of 4.5 kohm to ``vss``, a floor sink of 4 nmos_lvt fins on ``vbn`` (5 µA) and a controlled nmos_lvt sink of 40 fins. The common-mode loop senses the output midpoint through two 100 kohm resistors and compares it with ``vcm_ref`` in a five-transistor amplifier (10 µA tail) whose output ``vctl`` drives the controlled sinks. The DQ device drains into ``outn``, so ``outp - outn`` rises with ``dq - vref``.
+The summer is a p-channel slvt pair (48 fins a side) on one pmos_lvt tail of 98 fins from ``vbp``, about 270 µA at tt. The pair has no degeneration. Each output has a load of 3.9 kohm to ``vss``, a floor sink of 4 nmos_lvt fins on ``vbn`` (5 µA) and a controlled nmos_lvt sink of 40 fins. The common-mode loop senses the output midpoint through two 100 kohm resistors and compares it with ``vcm_ref`` in a five-transistor amplifier (10 µA tail) whose output ``vctl`` drives the controlled sinks. The DQ device drains into ``outn``, so ``outp - outn`` rises with ``dq - vref``.
 
 The amplifier's inputs are single slvt fins. They run at a high source-gate voltage, which lifts their common source and lets ``vctl`` reach the sink current that full-scale codes need.
 
@@ -431,7 +431,11 @@ Gain at ss
      - ``summer`` testbench at 26ad626
      - 1.28
      - 10.9 ps
-   * - This revision, ``vcm_ref`` at 0.19 V
+   * - 4.5 kohm loads, ``vcm_ref`` at 0.19 V
      - ``summer`` testbench at 9c91b41
      - 1.37
+     - 10.6 ps
+   * - This revision, 3.9 kohm loads for the slicers' kick cancellation (decision notes)
+     - ``summer`` testbench at aa0164e
+     - 1.33
      - 10.6 ps
