@@ -65,7 +65,7 @@ Performance
 
 The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason.
 
-The figures are from the whole sign-off run that ``bash .ci/run`` made on a fresh clone of main at commit 0b1ea1b on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 45 minutes on 8 cores, of which the spec check took 44 minutes). The planted fault ``tap_sign_copy`` was caught by ``tap1_range_negative`` in the same run. The commits after it change only documents, the results script and the project's own keys and reasons in ``signoff/pending``.
+The figures are from the whole sign-off run that ``bash .ci/run`` made on a fresh clone of main at commit f4dccf9 on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 47 minutes on 8 cores, of which the spec check took 44 minutes, after 221 tests passed). The planted fault ``tap_sign_copy`` was caught by ``tap1_range_negative`` in the same run. In that run the offset bench gave ``residual_mv`` 9.0 mV at tt and 19.6 mV at ss and stopped at ff, so its row shows no figure (see ``signoff/pending``). The commits after it change only documents, the lane's eye plot (redrawn from that run's typical-corner records) and the reasons in ``signoff/pending``.
 
 .. results begin
 
@@ -105,18 +105,18 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
    * - eye_dfe
      - ≥ 60 mV
      -
-     - 184.6
+     - 186.8
      -
      - met on the schematic
    * - energy
      - ≤ 0.8 pJ/bit
-     - 0.2994
+     - 0.2874
      -
      -
      - met on the schematic
    * - energy_stretch
      - ≤ 0.45 pJ/bit (stretch)
-     - 0.2994
+     - 0.2874
      -
      -
      - met on the schematic (stretch)
@@ -159,21 +159,21 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
    * - tap1_range_positive
      - ≥ 90 mV
      -
-     - 105.3
+     - 105.1
      -
      - met on the schematic
    * - tap1_range_negative
      - ≥ 90 mV
      -
-     - 105.2
+     - 105.1
      -
      - met on the schematic
    * - tap1_settle
      - ≤ 125 ps
      -
+     - 66.75
      -
-     -
-     - not measured
+     - met on the schematic
    * - dqs_delay_range
      - ≥ 125 ps
      -
@@ -183,14 +183,14 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
    * - deskew_step
      - ≤ 4 ps
      -
-     - 1.635
+     - 1.642
      -
      - met on the schematic
    * - deskew_range
      - ≥ 40 ps
      -
      -
-     - 81.96
+     - 81.97
      - met on the schematic
    * - logic_failures
      - ≤ 0 checks
@@ -260,32 +260,32 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - not measured
    * - nibble_setup
      - ≥ 100 ps
-     - 239.5
-     - 238
-     - 241.5
+     - 239.9
+     - 237.8
+     - 241.3
      - met on the schematic
    * - nibble_hold
      - ≥ 100 ps
-     - 258.6
-     - 260.4
-     - 256.9
+     - 258.1
+     - 260.2
+     - 257.1
      - met on the schematic
    * - summer_common_mode
      - ≤ 30 mV
-     - 20.3
-     - 23.18
-     - 27.53
+     - 19.26
+     - 23.19
+     - 23.36
      - met on the schematic
    * - summer_gain
      - ≥ 2
-     - 2.139
-     - 1.365
-     - 2.344
+     - 2.055
+     - 1.332
+     - 2.237
      - missed on the schematic
    * - summer_time_constant
      - ≤ 11 ps
      -
-     - 10.62
+     - 10.63
      -
      - met on the schematic
    * - summer_tail
@@ -309,7 +309,7 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
    * - slicer_decision
      - ≤ 35 ps
      -
-     - 32.15
+     - 32.83
      -
      - met on the schematic
    * - slicer_decides
@@ -320,20 +320,20 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - error_threshold_positive
      - ≥ 240 mV
-     - 377.9
-     - 485.7
-     - 273.6
+     - 607.4
+     - 781.6
+     - 373
      - met on the schematic
    * - error_threshold_negative
      - ≤ -240 mV
-     - -383.8
-     - -478.7
-     - -285.4
+     - -634
+     - -769.9
+     - -399.6
      - met on the schematic
    * - latch_delay
      - ≤ 30 ps
      -
-     - 19.71
+     - 19.7
      -
      - met on the schematic
    * - flop_clock_to_q
@@ -344,9 +344,9 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - tap_flop_settle
      - ≤ 125 ps
-     - 23.67
-     - 32.55
-     - 19.16
+     - 23.92
+     - 33.27
+     - 19.95
      - met on the schematic
    * - divider_divides
      - ≥ 1
@@ -374,45 +374,45 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - deskew_duty
      - ≤ 3 ps
-     - 0.4626
-     - 1.641
-     - 0.0265
+     - 0.0364
+     - 0.0766
+     - 0.0327
      - met on the schematic
    * - strobe_edges_even
      - ≥ 28 and ≤ 28 edges
      - 28
-     - 27
      - 28
-     - missed on the schematic
+     - 28
+     - met on the schematic
    * - strobe_edges_odd
      - ≥ 28 and ≤ 28 edges
      - 28
-     - 27
      - 28
-     - missed on the schematic
+     - 28
+     - met on the schematic
    * - strobe_spacing_short
      - ≥ 122 ps
-     - 125.2
-     - 125.5
-     - 125.2
+     - 125.1
+     - 125.1
+     - 125.1
      - met on the schematic
    * - strobe_spacing_long
      - ≤ 128 ps
+     - 125.4
      - 125.6
-     - 126
-     - 125.6
+     - 125.5
      - met on the schematic
    * - strobe_duty_added
      - ≥ -3 and ≤ 3 ps
-     - 0.3451
-     - 0.1384
-     - 0.454
+     - 0.3606
+     - 0.1426
+     - 0.4758
      - met on the schematic
    * - strobe_first_data_edges
      - ≤ 3 ps
-     - 1.47
-     - 1.247
-     - 1.848
+     - 0.9543
+     - 0.6461
+     - 1.232
      - met on the schematic
    * - strobe_power
      - ≤ 0.7 mW
@@ -422,9 +422,9 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - clock_skew
      - ≤ 3 ps
-     - 1.068
-     - 1.342
-     - 0.9
+     - 1.117
+     - 1.428
+     - 0.95
      - met on the schematic
    * - single_burst_errors
      - ≤ 0 bits
@@ -440,21 +440,57 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - dqs_rx_duty_after_trim
      - ≤ 3 ps
-     - 0.3187
-     - 0.4387
-     - 0.2161
+     - 0.5527
+     - 1.114
+     - 0.3772
      - met on the schematic
    * - dqs_rx_duty_balanced
      - ≤ 3 ps
-     - 0.5749
-     - 0.7534
-     - 0.6172
+     - 0.3988
+     - 0.3419
+     - 0.5026
      - met on the schematic
    * - gate_release_extra_edges
      - ≤ 0 edges
      - 0
      - 0
      - 0
+     - met on the schematic
+   * - gate_burst_edges_least
+     - ≥ 8 edges
+     - 8
+     - 8
+     - 8
+     - met on the schematic
+   * - gate_burst_edges_most
+     - ≤ 8 edges
+     - 8
+     - 8
+     - 8
+     - met on the schematic
+   * - dqs_rx_burst_edges
+     - ≥ 8 and ≤ 8 edges
+     - 8
+     - 8
+     - 8
+     - met on the schematic
+   * - trim_range_positive
+     - ≥ 130 mV
+     - 152.1
+     - 176.4
+     - 142
+     - met on the schematic
+   * - trim_range_negative
+     - ≥ 130 mV
+     - 135.5
+     - 135.1
+     - 134.6
+     - met on the schematic
+   * - trim_carry_settle
+     - ≤ 0.25
+     - 0.04243
+     - 0.05998
+     - 0.01822
      - met on the schematic
 
 .. results end

@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole lane (
 
 Every figure below is from the transistor schematics in ngspice. No layout exists, and the real-number model is not built yet. The table is written by `doc/results.py` from the whole sign-off run named above it, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
 
-The figures are from the whole sign-off run that `bash .ci/run` made on a fresh clone of main at commit 0b1ea1b on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (`signoff run signoff/readpath.toml`, verdict SIGNOFF OPEN, exit 0, 45 minutes on 8 cores, of which the spec check took 44 minutes). The planted fault `tap_sign_copy` was caught by `tap1_range_negative` in the same run. The commits after it change only documents, the results script and the project's own keys and reasons in `signoff/pending`.
+The figures are from the whole sign-off run that `bash .ci/run` made on a fresh clone of main at commit f4dccf9 on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (`signoff run signoff/readpath.toml`, verdict SIGNOFF OPEN, exit 0, 47 minutes on 8 cores, of which the spec check took 44 minutes, after 221 tests passed). The planted fault `tap_sign_copy` was caught by `tap1_range_negative` in the same run. In that run the offset bench gave `residual_mv` 9.0 mV at tt and 19.6 mV at ss and stopped at ff, so its row shows no figure (see `signoff/pending`). The commits after it change only documents, the lane's eye plot (redrawn from that run's typical-corner records) and the reasons in `signoff/pending`.
 
 <!-- results begin -->
 
@@ -28,21 +28,21 @@ The figures are from the whole sign-off run that `bash .ci/run` made on a fresh 
 | prbs7_bits_tt | ≥ 127 bits | 128 |  |  | met on the schematic |
 | prbs7_errors | ≤ 0 bits | 0 | 0 | 0 | met on the schematic |
 | prbs7_bits | ≥ 127 bits | 128 | 128 | 128 | met on the schematic |
-| eye_dfe | ≥ 60 mV |  | 184.6 |  | met on the schematic |
-| energy | ≤ 0.8 pJ/bit | 0.2994 |  |  | met on the schematic |
-| energy_stretch | ≤ 0.45 pJ/bit (stretch) | 0.2994 |  |  | met on the schematic (stretch) |
+| eye_dfe | ≥ 60 mV |  | 186.8 |  | met on the schematic |
+| energy | ≤ 0.8 pJ/bit | 0.2874 |  |  | met on the schematic |
+| energy_stretch | ≤ 0.45 pJ/bit (stretch) | 0.2874 |  |  | met on the schematic (stretch) |
 | model_eye_pad | ≤ 20 % |  |  |  | not measured |
 | model_eye_dfe | ≤ 20 % |  |  |  | not measured |
 | model_prbs15_errors | ≤ 0 bits |  |  |  | not measured |
 | model_prbs15_bits | ≥ 32767 bits |  |  |  | not measured |
 | timing_margin_stretch | ≥ 0.25 UI (stretch) |  |  |  | not measured (stretch) |
 | offset_residual | ≤ 4 mV |  |  |  | not measured |
-| tap1_range_positive | ≥ 90 mV |  | 105.3 |  | met on the schematic |
-| tap1_range_negative | ≥ 90 mV |  | 105.2 |  | met on the schematic |
-| tap1_settle | ≤ 125 ps |  |  |  | not measured |
+| tap1_range_positive | ≥ 90 mV |  | 105.1 |  | met on the schematic |
+| tap1_range_negative | ≥ 90 mV |  | 105.1 |  | met on the schematic |
+| tap1_settle | ≤ 125 ps |  | 66.75 |  | met on the schematic |
 | dqs_delay_range | ≥ 125 ps |  |  | 164.6 | met on the schematic |
-| deskew_step | ≤ 4 ps |  | 1.635 |  | met on the schematic |
-| deskew_range | ≥ 40 ps |  |  | 81.96 | met on the schematic |
+| deskew_step | ≤ 4 ps |  | 1.642 |  | met on the schematic |
+| deskew_range | ≥ 40 ps |  |  | 81.97 | met on the schematic |
 | logic_failures | ≤ 0 checks |  |  |  | not measured |
 | logic_checks | ≥ 1 checks |  |  |  | not measured |
 | logic_lanes | ≥ 8 DQ bits |  |  |  | not measured |
@@ -54,39 +54,45 @@ The figures are from the whole sign-off run that `bash .ci/run` made on a fresh 
 | flow_setup_slack_fast | ≥ 0 ns |  |  |  | not measured |
 | flow_hold_slack_fast | ≥ 0 ns |  |  |  | not measured |
 | flow_derate | ≥ 5 % |  |  |  | not measured |
-| nibble_setup | ≥ 100 ps | 239.5 | 238 | 241.5 | met on the schematic |
-| nibble_hold | ≥ 100 ps | 258.6 | 260.4 | 256.9 | met on the schematic |
-| summer_common_mode | ≤ 30 mV | 20.3 | 23.18 | 27.53 | met on the schematic |
-| summer_gain | ≥ 2 | 2.139 | 1.365 | 2.344 | missed on the schematic |
-| summer_time_constant | ≤ 11 ps |  | 10.62 |  | met on the schematic |
+| nibble_setup | ≥ 100 ps | 239.9 | 237.8 | 241.3 | met on the schematic |
+| nibble_hold | ≥ 100 ps | 258.1 | 260.2 | 257.1 | met on the schematic |
+| summer_common_mode | ≤ 30 mV | 19.26 | 23.19 | 23.36 | met on the schematic |
+| summer_gain | ≥ 2 | 2.055 | 1.332 | 2.237 | missed on the schematic |
+| summer_time_constant | ≤ 11 ps |  | 10.63 |  | met on the schematic |
 | summer_tail | ≤ 300 uA | 269.2 | 260.6 | 293.5 | met on the schematic |
 | bias_current | ≤ 60 uA | 56.94 | 56 | 59.2 | met on the schematic |
 | tap1_monotonic | ≥ 1 | 1 | 1 | 1 | met on the schematic |
-| slicer_decision | ≤ 35 ps |  | 32.15 |  | met on the schematic |
+| slicer_decision | ≤ 35 ps |  | 32.83 |  | met on the schematic |
 | slicer_decides | ≥ 1 | 1 | 1 | 1 | met on the schematic |
-| error_threshold_positive | ≥ 240 mV | 377.9 | 485.7 | 273.6 | met on the schematic |
-| error_threshold_negative | ≤ -240 mV | -383.8 | -478.7 | -285.4 | met on the schematic |
-| latch_delay | ≤ 30 ps |  | 19.71 |  | met on the schematic |
+| error_threshold_positive | ≥ 240 mV | 607.4 | 781.6 | 373 | met on the schematic |
+| error_threshold_negative | ≤ -240 mV | -634 | -769.9 | -399.6 | met on the schematic |
+| latch_delay | ≤ 30 ps |  | 19.7 |  | met on the schematic |
 | flop_clock_to_q | ≤ 45 ps |  | 24.95 |  | met on the schematic |
-| tap_flop_settle | ≤ 125 ps | 23.67 | 32.55 | 19.16 | met on the schematic |
+| tap_flop_settle | ≤ 125 ps | 23.92 | 33.27 | 19.95 | met on the schematic |
 | divider_divides | ≥ 1 | 1 | 1 | 1 | met on the schematic |
 | dqs_delay_monotonic | ≥ 1 | 1 | 1 | 1 | met on the schematic |
 | dqs_delay_duty | ≤ 3 ps | 0.7246 | 0.7825 | 0.6712 | met on the schematic |
 | deskew_monotonic | ≥ 1 | 1 | 1 | 1 | met on the schematic |
-| deskew_duty | ≤ 3 ps | 0.4626 | 1.641 | 0.0265 | met on the schematic |
-| strobe_edges_even | ≥ 28 and ≤ 28 edges | 28 | 27 | 28 | missed on the schematic |
-| strobe_edges_odd | ≥ 28 and ≤ 28 edges | 28 | 27 | 28 | missed on the schematic |
-| strobe_spacing_short | ≥ 122 ps | 125.2 | 125.5 | 125.2 | met on the schematic |
-| strobe_spacing_long | ≤ 128 ps | 125.6 | 126 | 125.6 | met on the schematic |
-| strobe_duty_added | ≥ -3 and ≤ 3 ps | 0.3451 | 0.1384 | 0.454 | met on the schematic |
-| strobe_first_data_edges | ≤ 3 ps | 1.47 | 1.247 | 1.848 | met on the schematic |
+| deskew_duty | ≤ 3 ps | 0.0364 | 0.0766 | 0.0327 | met on the schematic |
+| strobe_edges_even | ≥ 28 and ≤ 28 edges | 28 | 28 | 28 | met on the schematic |
+| strobe_edges_odd | ≥ 28 and ≤ 28 edges | 28 | 28 | 28 | met on the schematic |
+| strobe_spacing_short | ≥ 122 ps | 125.1 | 125.1 | 125.1 | met on the schematic |
+| strobe_spacing_long | ≤ 128 ps | 125.4 | 125.6 | 125.5 | met on the schematic |
+| strobe_duty_added | ≥ -3 and ≤ 3 ps | 0.3606 | 0.1426 | 0.4758 | met on the schematic |
+| strobe_first_data_edges | ≤ 3 ps | 0.9543 | 0.6461 | 1.232 | met on the schematic |
 | strobe_power | ≤ 0.7 mW | 0.6035 |  |  | met on the schematic |
-| clock_skew | ≤ 3 ps | 1.068 | 1.342 | 0.9 | met on the schematic |
+| clock_skew | ≤ 3 ps | 1.117 | 1.428 | 0.95 | met on the schematic |
 | single_burst_errors | ≤ 0 bits | 0 | 0 | 0 | met on the schematic |
 | single_burst_bits | ≥ 16 bits | 16 | 16 | 16 | met on the schematic |
-| dqs_rx_duty_after_trim | ≤ 3 ps | 0.3187 | 0.4387 | 0.2161 | met on the schematic |
-| dqs_rx_duty_balanced | ≤ 3 ps | 0.5749 | 0.7534 | 0.6172 | met on the schematic |
+| dqs_rx_duty_after_trim | ≤ 3 ps | 0.5527 | 1.114 | 0.3772 | met on the schematic |
+| dqs_rx_duty_balanced | ≤ 3 ps | 0.3988 | 0.3419 | 0.5026 | met on the schematic |
 | gate_release_extra_edges | ≤ 0 edges | 0 | 0 | 0 | met on the schematic |
+| gate_burst_edges_least | ≥ 8 edges | 8 | 8 | 8 | met on the schematic |
+| gate_burst_edges_most | ≤ 8 edges | 8 | 8 | 8 | met on the schematic |
+| dqs_rx_burst_edges | ≥ 8 and ≤ 8 edges | 8 | 8 | 8 | met on the schematic |
+| trim_range_positive | ≥ 130 mV | 152.1 | 176.4 | 142 | met on the schematic |
+| trim_range_negative | ≥ 130 mV | 135.5 | 135.1 | 134.6 | met on the schematic |
+| trim_carry_settle | ≤ 0.25 | 0.04243 | 0.05998 | 0.01822 | met on the schematic |
 
 <!-- results end -->
 
