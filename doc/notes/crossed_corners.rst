@@ -54,3 +54,5 @@ At the fast corner with high passives the ``summer`` bench stopped with "timeste
 At the slow corner with low passives the first strobe pulse after the static preamble does not reach the clocks, as at the locked slow corner (design review R11).
 
 No block was mended for these cases yet.
+
+After the receiver's baseline pair (design review R11), ``dqsstart`` and ``rxtrim`` were run again at two crossings with ``signoff sim signoff/readpath.toml BENCH --corner ss --at temp=0`` and ``--corner ff --at temp=105`` on commit 1569695. Both counted 28 edges at ``ck_e`` and ``ck_o`` with no offset and with ±10 mV on the receiver's input pair, the first pulse was at least 91.9 and 86.1 ps wide at the gate, and the duty error after trim was 0.58 and 0.60 ps. The crossing with low passives was not run again, and the summer and tap-one cases above were not run on the present summer (3.9 kohm loads) and slicers.
