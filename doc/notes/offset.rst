@@ -131,9 +131,13 @@ Steps confirmed with every code held for 500 ps         e3646fa, ss, stopped aft
                                                         7 of 17 cases                16.25 mV
 Steps confirmed, 1.5 ns holds after large changes       25d6ceb and d1ef46c          see the results above
 Trim DAC settled, held searches from guessed steps      6067d17, tt, ss and ff       see the results above
+Pair with source degeneration, cascoded tails           826089c, DC, tt, ss and ff   4.5 to 10.1 mV nominal, 84 to 89 %
+                                                                                     of a pair offset removed
 ======================================================  ===========================  ====================================
 
 None of the procedure's attempts changes the summer. The ``trimdc`` testbench (summer transfer notes) holds the summer's outputs balanced, as at a trim step, and shows that the summer alone leaves up to 6.5, 9.2 and 6.7 mV at tt, ss and ff with +-10 mV on its DQ device, because the pair steers most of its tail at the long-run levels and the midway rule removes only 48 to 78 % of a summer input offset. The fix of this row therefore needs a summer that stays linear to within about 4 mV referred to DQ over +-125 mV at every corner, or a trim that acts before the pair. A third way, not tried here, is a trim pattern whose sampled levels lie symmetric about the midpoint and closer to it.
+
+The last attempt changed the pair alone, in DC sweeps of the ``trimdc`` kind run outside sign-off on the netlists of commit 826089c (bias block, Vref from a source, both outputs held at ``vcm_ref``, +-10 mV of ``delvtrand`` on the DQ device). The decks of this exploration are not kept. The pair was split into two tails of 49 fins with a resistor between the sources. At 1 kohm the midway rule removed 86, 87 and 85 % of a pair offset at tt, ss and ff (against 62, 78 and 48 % with no resistor), but the case with no offset moved from +2.7, +7.0 and -1.5 mV to +5.4, +8.9 and +4.5 mV, and at 2 kohm to +6.2, +9.9 and +5.4 mV. The transfer is not odd about Vref because the DQ device's drain-source voltage follows DQ. At the low level its source sits near 0.35 V against outputs held at 0.2 V, so it conducts less than the Vref device does at the high level (-100 against +110 uA of output current at tt with 1 kohm). A cascode on each tail with its gate held by a source (0.2 to 0.35 V) kept the tail current within 1 % over the swing instead of 6 %, and changed the residuals by less than 1.2 mV. Holding the outputs 15 % below ``vcm_ref`` (0.17 V, the edge of the common-mode row) took about 2 mV off. The residual of this summer is therefore set by the headroom of the pseudo-differential p-channel pair between a DQ gate near ground and outputs near 0.2 V, which no sizing inside the architecture's common-mode range removes. The row stays pending with this record.
 
 At the fast corner the trim range is too short for the offsets of the cases. In the sign cases with -10 mV on the summers the high-level step lies at -127 or -124, and for seed 13 one data slicer had no step inside -127 to 127, which stopped the run (at tt the same case needs codes -86 and 125 for slicer E). The trim DAC cancels 142 mV above and 135 mV below Vref at ff (``trimstep``), while the levels lie about 119 mV from the midpoint at ff and the case offsets add up to about 15 mV referred to DQ. The range row of 130 mV referred to DQ is met, but it does not cover the long-run levels with these offsets at ff.
 
