@@ -1,0 +1,128 @@
+// Channel and pad
+
+`timescale 1ps/1fs
+
+module channel_model (
+  input  logic tick,
+  input  logic dq,
+  input  logic aggressor,
+  input  real  skew_ps,
+  input  real  reach,
+  output real  pad
+);
+
+  import model_params::*;
+
+  localparam longint RING = 1024;
+  localparam int LAST = RESPONSE_SAMPLES - 1;
+
+  real rise [RESPONSE_SAMPLES];
+  real fall [RESPONSE_SAMPLES];
+  real built_reach;
+  real ring [RING];
+  real base;
+  longint next_sample;
+  logic dq_last;
+  logic aggressor_last;
+
+  initial begin
+    load();
+    built_reach = -1.0;
+    base = 0.0;
+    next_sample = 0;
+    dq_last = 1'b0;
+    aggressor_last = 1'b0;
+    pad = level_low;
+    for (int slot = 0; slot < int'(RING); slot++) ring[slot] = 0.0;
+  end
+
+  // Scale the post-cursors of one step response by the reach
+  function automatic void stretch(input real step [RESPONSE_SAMPLES], input real start, input real factor,
+                                  output real result [RESPONSE_SAMPLES]);
+    /* verilator no_inline_task */
+    real pulse [RESPONSE_SAMPLES];
+    int peak;
+    for (int i = 0; i < RESPONSE_SAMPLES; i++)
+      pulse[i] = step[i] - start - (i >= SAMPLES_PER_UI ? step[i - SAMPLES_PER_UI] - start : 0.0);
+    peak = 0;
+    for (int i = 1; i < RESPONSE_SAMPLES; i++)
+      if ((pulse[i] < 0.0 ? -pulse[i] : pulse[i]) > (pulse[peak] < 0.0 ? -pulse[peak] : pulse[peak])) peak = i;
+    for (int i = peak + SAMPLES_PER_UI / 2 + 1; i < RESPONSE_SAMPLES; i++) pulse[i] = pulse[i] * factor;
+    for (int i = 0; i < RESPONSE_SAMPLES; i++)
+      result[i] = pulse[i] + (i >= SAMPLES_PER_UI ? result[i - SAMPLES_PER_UI] : 0.0);
+  endfunction
+
+  function automatic void build(real factor);
+    if (is_nan(factor) || factor < 1.0 || factor > 16.0)
+      $fatal(1, "%m: channel_reach %f is outside 1 to 16", factor);
+    stretch(step_rise, level_low, factor, rise);
+    stretch(step_fall, level_high, factor, fall);
+    built_reach = factor;
+  endfunction
+
+  // Add one edge to the samples that follow it
+  // An edge counts from the first sample after it, so an edge exactly on a sample leaves that sample alone.
+  function automatic void add_edge(real edge_time, bit from_dq, bit rising);
+    real position;
+    real x;
+    real value;
+    real final_value;
+    longint first;
+    longint last;
+    int i;
+    if (is_nan(edge_time)) $fatal(1, "%m: dq_skew_ps is NaN");
+    position = edge_time / SAMPLE_PS;
+    first = longint'($floor(position)) + 1;
+    last = longint'($floor(position + LAST));
+    final_value = from_dq ? (rising ? rise[LAST] : fall[LAST]) : (rising ? xtalk_rise[LAST] : xtalk_fall[LAST]);
+    if (last - next_sample >= RING) $fatal(1, "%m: an edge lies %f ps ahead, beyond the sample ring", edge_time - $realtime);
+    for (longint j = next_sample; j < first; j++) ring[int'(j % RING)] -= final_value;
+    for (longint j = first > next_sample ? first : next_sample; j <= last; j++) begin
+      x = real'(j) - position;
+      i = int'($floor(x));
+      if (i >= LAST) begin
+        i = LAST - 1;
+        x = LAST;
+      end
+      if (from_dq && rising) value = rise[i] + (x - i) * (rise[i + 1] - rise[i]);
+      else if (from_dq) value = fall[i] + (x - i) * (fall[i + 1] - fall[i]);
+      else if (rising) value = xtalk_rise[i] + (x - i) * (xtalk_rise[i + 1] - xtalk_rise[i]);
+      else value = xtalk_fall[i] + (x - i) * (xtalk_fall[i + 1] - xtalk_fall[i]);
+      ring[int'(j % RING)] += value - final_value;
+    end
+    base += final_value;
+  endfunction
+
+  // Take the edges of both drivers
+  always @(posedge dq or negedge dq) begin
+    if ($realtime > 0.0 && $isunknown(dq)) $fatal(1, "%m: dq is unknown at %t", $realtime);
+    if (dq != dq_last) begin
+      if (built_reach < 0.0) build(reach);
+      add_edge($realtime + skew_ps, 1'b1, dq);
+    end
+    dq_last = dq;
+  end
+
+  always @(posedge aggressor or negedge aggressor) begin
+    if ($realtime > 0.0 && $isunknown(aggressor)) $fatal(1, "%m: aggressor is unknown at %t", $realtime);
+    if (aggressor != aggressor_last) add_edge($realtime + skew_ps, 1'b0, aggressor);
+    aggressor_last = aggressor;
+  end
+
+  // Produce one pad sample
+  always @(posedge tick) begin
+    longint index;
+    index = longint'($realtime / SAMPLE_PS);
+    if (next_sample != 0 && index != next_sample)
+      $fatal(1, "%m: sample %0d follows sample %0d, the clock is not %0d samples a UI", index, next_sample - 1,
+             SAMPLES_PER_UI);
+    if (reach != built_reach) build(reach);
+    if ($isunknown({dq, aggressor})) $fatal(1, "%m: a driver input is unknown at %t", $realtime);
+    if (is_nan(skew_ps) || skew_ps < -UI_PS || skew_ps > 4.0 * UI_PS)
+      $fatal(1, "%m: dq_skew_ps %f is outside -1 to 4 UI", skew_ps);
+    pad = level_low + base + ring[int'(index % RING)];
+    ring[int'(index % RING)] = 0.0;
+    next_sample = index + 1;
+  end
+
+endmodule
