@@ -116,7 +116,7 @@ module channel_model (
     if (next_sample != 0 && index != next_sample)
       $fatal(1, "%m: sample %0d follows sample %0d, the clock is not %0d samples a UI", index, next_sample - 1,
              SAMPLES_PER_UI);
-    if (reach != built_reach) build(reach);
+    if (reach != built_reach || is_nan(reach)) build(reach);
     if ($isunknown({dq, aggressor})) $fatal(1, "%m: a driver input is unknown at %t", $realtime);
     if (is_nan(skew_ps) || skew_ps < -UI_PS || skew_ps > 4.0 * UI_PS)
       $fatal(1, "%m: dq_skew_ps %f is outside -1 to 4 UI", skew_ps);

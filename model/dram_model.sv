@@ -41,6 +41,8 @@ module dram_model #(
   int  release_token;
   real release_due;
   real last_stop;
+  real accepted_stop;
+  int  accepted_cycles;
 
   initial begin
     dq = '0;
@@ -53,6 +55,7 @@ module dram_model #(
     release_token = 0;
     release_due = 0.0;
     last_stop = 0.0;
+    accepted_stop = 0.0;
     seed();
   end
 
@@ -99,9 +102,14 @@ module dram_model #(
       if ($isunknown({read_pattern, read_words}))
         $fatal(1, "%m: read_pattern or read_words is unknown at %t", $realtime);
       if (read_words == 8'd0) $fatal(1, "%m: a read of 0 words at %t", $realtime);
-      if (latency_ps != latency_ps || latency_ps < STATIC_PS || latency_ps > 1.0e6)
+      if (model_params::is_nan(latency_ps) || latency_ps < STATIC_PS || latency_ps > 1.0e6)
         $fatal(1, "%m: latency_ps %f is outside 3000 ps to 1 us", latency_ps);
       if (count == QUEUE) $fatal(1, "%m: more than %0d reads waiting", QUEUE);
+      if ($realtime + latency_ps < accepted_stop)
+        $fatal(1, "%m: a read starts its strobe at %f ps, before the last read ends at %f ps",
+               $realtime + latency_ps, accepted_stop);
+      accepted_cycles = 2 * TOGGLE_CYCLES + 8 * int'(read_words);
+      accepted_stop = $realtime + latency_ps + 2.0 * accepted_cycles * UI_PS;
       queued_start[(head + count) % QUEUE] = $realtime + latency_ps;
       queued_words[(head + count) % QUEUE] = int'(read_words);
       queued_pattern[(head + count) % QUEUE] = read_pattern;

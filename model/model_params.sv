@@ -43,12 +43,15 @@ package model_params;
   string source;
 
   // Codes and reals
+  // Test the bits, because a comparison of a value with itself can be folded away
   function automatic bit is_nan(real value);
-    return value != value;
+    logic [63:0] bits;
+    bits = $realtobits(value);
+    return bits[62:52] == 11'h7ff && bits[51:0] != 52'd0;
   endfunction
 
   function automatic bit is_finite(real value);
-    return value == value && value < 1.0e30 && value > -1.0e30;
+    return !is_nan(value) && value < 1.0e30 && value > -1.0e30;
   endfunction
 
   function automatic int sign_magnitude(logic [7:0] code, int width);

@@ -21,7 +21,7 @@ SOURCES = ["model_params.sv", "sample_clock.sv", "channel_model.sv", "summer_mod
 UI = 125.0
 SAMPLES = 768
 SAMPLE = UI / 32
-LINT_TOP = {"lane_model": SOURCES[:-1], "dram_model": ["dram_model.sv"]}
+
 
 
 def tool(name):
@@ -129,10 +129,10 @@ def unit_file(tmp_path):
 
 # Lint
 
-@pytest.mark.parametrize("top", sorted(LINT_TOP))
-def test_lint_clean(top):
-    sources = [str(MODEL / "waivers.vlt")] + [str(MODEL / name) for name in LINT_TOP[top]]
-    result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--timing", "--top-module", top, *sources],
+def test_lint_clean():
+    sources = [str(MODEL / "waivers.vlt")] + [str(MODEL / name) for name in SOURCES]
+    print("linting the model with -Wall", flush=True)
+    result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--timing", *sources],
                             capture_output=True, text=True)
     assert result.returncode == 0 and "%Warning" not in result.stderr, result.stderr
 
@@ -282,11 +282,11 @@ def test_missing_parameter_file_stops(simulator, tmp_path):
 
 
 @pytest.mark.parametrize("test, message", [
-    ("channel_reach_nan", "channel_reach nan is outside 1 to 16"),
+    ("channel_reach_nan", "channel_reach -?nan is outside 1 to 16"),
     ("summer_offset_nan", "an input is NaN"),
     ("slicer_offset_nan", "an input is NaN"),
-    ("strobe_offset_nan", "dqs_offset_mv nan is outside"),
-    ("dram_latency_nan", "latency_ps nan is outside"),
+    ("strobe_offset_nan", "dqs_offset_mv -?nan is outside"),
+    ("dram_latency_nan", "latency_ps -?nan is outside"),
 ])
 def test_nan_input_stops(simulator, unit_file, test, message):
     stops(simulator, test, unit_file, message)
