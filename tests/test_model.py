@@ -229,6 +229,22 @@ def test_lane_returns_prbs7(simulator):
         print(f"read {read_index} lane {lane}: {errors} errors in {bits} bits")
         assert bits == sizes[read_index] and errors == 0, f"read {read_index} lane {lane}: {errors} errors in {bits} bits"
 
+    # The error bits follow the even data at threshold 0, and stay at 0 or 1 at the two ends of the range.
+    # The first two nibbles of a read still hold the last read's history, so they are left out.
+    data = dict(((int(r), int(l)), t) for r, l, t in re.findall(r"^RECEIVED read=(\d+) lane=(\d+) bits=([01]*)$",
+                                                                  output, re.MULTILINE))
+    found = re.findall(r"^ERRORS read=(\d+) lane=(\d+) threshold=(-?\d+) bits=([01-]*)$", output, re.MULTILINE)
+    assert len(found) == 3 * 8
+    for read_index, lane, threshold, text in found:
+        key = (int(read_index), int(lane))
+        decided = [char for position, char in enumerate(text) if position % 2 == 0][4:]
+        even_data = [char for position, char in enumerate(data[key]) if position % 2 == 0][4:]
+        assert len(decided) == len(even_data)
+        if int(threshold) == 0:
+            assert decided == even_data, f"read {read_index} lane {lane}: error bits differ from the even data"
+        else:
+            assert set(decided) == {"0" if int(threshold) > 0 else "1"}, f"read {read_index} lane {lane} at {threshold}"
+
 
 def test_speed(simulator):
     """Sample-lane evaluations per CPU second of eight lanes on PRBS15."""
@@ -302,3 +318,23 @@ def test_out_of_range_request_stops(simulator, unit_file, test, message):
 
 def test_wrong_sample_rate_stops(simulator, unit_file):
     stops(simulator, "channel_rate", unit_file, "the clock is not 32 samples a UI")
+
+
+def test_sample_clock_at_wrong_rate_stops(tmp_path, unit_file):
+    """A sample clock built for 16 samples a UI against tables of 32."""
+    sources = [str(MODEL / "waivers.vlt"), str(MODEL / "model_params.sv"), str(MODEL / "sample_clock.sv"),
+               str(BENCHES / "rate_top.sv")]
+    print("building the sample clock at 16 samples a UI", flush=True)
+    build = subprocess.run([tool("verilator"), "--binary", "--timing", "-j", "2", "--top-module", "rate_top",
+                            "--Mdir", str(tmp_path / "rate"), "-o", "rate_top", *sources], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr[-3000:]
+    stops(tmp_path / "rate" / "rate_top", "rate", unit_file, "16 samples a UI, but the parameter tables hold 32")
+
+
+# Verilator is two-state, so an X or Z never reaches the unknown-input checks of the model, and these
+# cases stop nothing. They run on every test run and stay listed until a four-state simulator runs them.
+@pytest.mark.xfail(strict=True, reason="Verilator is two-state: an X or Z driven by the testbench arrives as 0 or 1")
+@pytest.mark.parametrize("test", ["summer_decision_unknown", "slicer_clock_unknown", "strobe_code_unknown",
+                                  "dram_request_unknown"])
+def test_unknown_input_stops(simulator, unit_file, test):
+    stops(simulator, test, unit_file, "unknown")

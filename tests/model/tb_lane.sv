@@ -46,6 +46,7 @@ module tb_lane (
   logic [LANES-1:0] ck_e;
   logic [LANES-1:0] ck_o;
   string received [LANES];
+  string received_errors [LANES];
   real eye_low;
   real eye_high;
   int active;
@@ -91,9 +92,12 @@ module tb_lane (
 
     // Take each nibble on the rising edge of nib_clk, earliest bit first
     always @(posedge nib_clk[lane])
-      if (active > 0)
+      if (active > 0) begin
         for (int position = 0; position < 4; position++)
           received[lane] = {received[lane], nibble[lane][position] ? "1" : "0"};
+        received_errors[lane] = {received_errors[lane], error[lane][0] ? "1" : "0", "-",
+                                 error[lane][1] ? "1" : "0", "-"};
+      end
   end
 
   initial begin
@@ -120,6 +124,7 @@ module tb_lane (
     eye_low = -1.0;
     eye_high = 1.0;
     for (int lane = 0; lane < LANES; lane++) received[lane] = "";
+    for (int lane = 0; lane < LANES; lane++) received_errors[lane] = "";
   end
 
   initial forever begin
@@ -200,18 +205,25 @@ module tb_lane (
     #(2000.0 + 1500.0);
   endtask
 
-  // PRBS7 through the lanes, read by read
+  // PRBS7 through the lanes, read by read, with the error threshold at 0, +127 and -127
   task automatic run_prbs();
+    logic [7:0] thresholds [3] = '{8'd0, 8'd127, 8'hff};
     load();
     set_codes();
     @(negedge clk);
     reset = 1'b0;
     for (int read_index = 0; read_index < 3; read_index++) begin
       for (int lane = 0; lane < LANES; lane++) received[lane] = "";
+      for (int lane = 0; lane < LANES; lane++) received_errors[lane] = "";
+      error_threshold = thresholds[read_index];
       active = 1;
       gated_read(2'd0, read_index == 2 ? 2 : 4);
       active = 0;
-      for (int lane = 0; lane < LANES; lane++) $display("RECEIVED read=%0d lane=%0d bits=%s", read_index, lane, received[lane]);
+      for (int lane = 0; lane < LANES; lane++) begin
+        $display("RECEIVED read=%0d lane=%0d bits=%s", read_index, lane, received[lane]);
+        $display("ERRORS read=%0d lane=%0d threshold=%0d bits=%s", read_index, lane, sign_magnitude(error_threshold, 8),
+                 received_errors[lane]);
+      end
     end
     $display("EYE lane=0 inner_mv=%.2f ones_mv=%.2f zeros_mv=%.2f", (eye_high - eye_low) * 1.0e3, eye_high * 1.0e3,
              eye_low * 1.0e3);
