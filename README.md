@@ -109,7 +109,7 @@ Two commands do everything on a fresh machine. Each make target first builds its
 | Command | What it does |
 |---|---|
 | `make lane` | Runs the whole transistor lane at the typical corner and prints its figures (`CORNER=ss` or `ff` for the others) |
-| `make test` | Runs the tests of every measurement the project writes, of the channel, and the logic testbenches in Icarus Verilog |
+| `make test` | Runs the tests of every measurement the project writes, of the channel, the logic testbenches in Icarus Verilog, and the model's testbenches in Verilator |
 | `make lint` | Runs Verilator's lint on every file in `rtl/` |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of `benches/crossed.toml` (outside CI) |
 | `make bench BENCH=tap1 CORNER=ss` | Runs one block bench at one corner. `BENCH=trimdc` runs the summer's transfer at the long-run levels, which no row uses, so `signoff run` skips it |
@@ -152,9 +152,10 @@ It then runs 128 PRBS7 bits through the whole transistor lane in three reads of 
 | `spice/` | One block a file, and `rx_slice.sp` on top |
 | `benches/` | Block decks, the lane and offset benches, the crossed corners (`crossed.toml`), the bench DRAM driver, and behavioural stand-ins (`benches/standin/`, used by no row) |
 | `rtl/` | Training logic in SystemVerilog: gearbox, PRBS generator and checker, register block (the sequencer and LMS are not built yet) |
+| `model/` | Real-number model of one DQ bit and the bench DRAM in SystemVerilog, for Verilator (see `doc/model.rst`) |
 | `channel/` | The channel generator and its generated netlist |
 | `readpath/` | Measurement code: PRBS comparison, eye height, energy, waveforms, S-parameters, trim search |
-| `tests/` | Tests of the measurement code and the channel, the logic testbenches (`tests/rtl/`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | Tests of the measurement code and the channel, the logic testbenches (`tests/rtl/`), the model testbenches (`tests/model/`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits, and `pending` |
 | `doc/` | Design review, channel, datasheet, design notes, and `results.py`, which writes the results tables |
 | `plots/` | Channel loss, lane eyes and the tap step from a flop |
