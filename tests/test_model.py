@@ -246,6 +246,17 @@ def test_lane_returns_prbs7(simulator):
             assert set(decided) == {"0" if int(threshold) > 0 else "1"}, f"read {read_index} lane {lane} at {threshold}"
 
 
+def test_lane_beyond_reach_makes_errors(simulator):
+    """Post-cursors four times those of the measured channel, with the codes of the measured one."""
+    output = passes(simulator, "lane_reach", TYPICAL)
+    sizes = [64, 64, 32]
+    sequence = prbs.prbs7(sum(sizes))
+    results = received_errors(output, np.split(sequence, np.cumsum(sizes)[:-1]))
+    total = sum(errors for _, _, errors, _ in results)
+    print(f"beyond reach: {total} errors in {sum(bits for _, _, _, bits in results)} bits")
+    assert total > 0, "a channel beyond tap one's reach decoded every bit"
+
+
 def test_speed(simulator):
     """Sample-lane evaluations per CPU second of eight lanes on PRBS15."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -210,6 +210,7 @@ module tb_lane (
     logic [7:0] thresholds [3] = '{8'd0, 8'd127, 8'hff};
     load();
     set_codes();
+    if (test == "lane_reach") channel_reach = 4.0;
     @(negedge clk);
     reset = 1'b0;
     for (int read_index = 0; read_index < 3; read_index++) begin
@@ -265,7 +266,7 @@ module tb_lane (
     void'($value$plusargs("test=%s", test));
     #1;
     case (test)
-      "lane_prbs7": run_prbs();
+      "lane_prbs7", "lane_reach": run_prbs();
       "lane_speed": run_speed();
       default: ;
     endcase

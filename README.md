@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole lane (
 
 ## Results
 
-Every figure below is from the transistor schematics in ngspice. No layout exists, and the real-number model is not built yet. The table is written by `doc/results.py` from the whole sign-off run named above it, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
+Every figure below is from the transistor schematics in ngspice. No layout exists, and no figure comes from the real-number model yet. The table is written by `doc/results.py` from the whole sign-off run named above it, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
 
 The figures are from the whole sign-off run that `bash .ci/run` made on a fresh clone of main at commit f4dccf9 on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (`signoff run signoff/readpath.toml`, verdict SIGNOFF OPEN, exit 0, 47 minutes on 8 cores, of which the spec check took 44 minutes, after 221 tests passed). The planted fault `tap_sign_copy` was caught by `tap1_range_negative` in the same run. In that run the offset bench gave `residual_mv` 9.0 mV at tt and 19.6 mV at ss and stopped at ff, so its row shows no figure (see `signoff/pending`). The commits after it change only documents, the lane's eye plot (redrawn from that run's typical-corner records) and the reasons in `signoff/pending`.
 
