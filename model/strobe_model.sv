@@ -44,6 +44,8 @@ module strobe_model (
     @(dqs_t or dqs_c);
     if ($realtime > 0.0 && $isunknown({dqs_t, dqs_c})) $fatal(1, "%m: DQS is unknown at %t", $realtime);
     if ($realtime > 0.0 && dqs_t && dqs_c) $fatal(1, "%m: both DQS legs are driven high at %t", $realtime);
+    if (is_nan(offset_mv) || offset_mv > 50.0 || offset_mv < -50.0)
+      $fatal(1, "%m: dqs_offset_mv %f is outside +-50 mV", offset_mv);
     level = dqs_t && !dqs_c;
     if (level != crossing_next) begin
       crossing_next = level;
@@ -89,10 +91,6 @@ module strobe_model (
 
   always @(dqs_trim)
     if ($realtime > 0.0 && $isunknown(dqs_trim)) $fatal(1, "%m: dqs_trim is unknown at %t", $realtime);
-
-  always @(offset_mv)
-    if ($realtime > 0.0 && (is_nan(offset_mv) || offset_mv > 50.0 || offset_mv < -50.0))
-      $fatal(1, "%m: dqs_offset_mv %f is outside +-50 mV", offset_mv);
 
   // Delay line of the byte, then deskew of this bit
   delay_model #(.TABLE("dqs_delay"), .WIDTH(7)) line (
