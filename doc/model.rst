@@ -222,7 +222,7 @@ Run the tests with
 
    build/venv/bin/python3 -m pytest tests/test_model.py
 
-``make test`` runs them with the rest of the project. The tests lint the model with ``verilator --lint-only -Wall`` (every waiver sits in ``model/waivers.vlt`` with its reason), build ``tests/model/tb_model.sv`` once with ``verilator --binary --timing -j 2``, and run it once a case with ``+test=NAME``. A case fails on any failed check, a missing result line or a non-zero exit, and a case that must stop fails unless the simulation ends with the expected message. The unit cases write their own parameter files with distinct weights and delays, so a swapped table or weight shows. On commit b4332d6 the 43 cases took 49 s of wall time on 2 cores, including about 25 s for the build.
+``make test`` runs them with the rest of the project. The tests lint the model with ``verilator --lint-only -Wall`` (every waiver sits in ``model/waivers.vlt`` with its reason), build ``tests/model/tb_model.sv`` once with ``verilator --binary --timing -j 2``, and run it once a case with ``+test=NAME``. A case fails on any failed check, a missing result line or a non-zero exit, and a case that must stop fails unless the simulation ends with the expected message. The unit cases write their own parameter files with distinct weights and delays, so a swapped table or weight shows. On commit 6264090 the 44 cases took 54 s of wall time with at most 2 cores, including about 25 s for the build, and 40 passed with the 4 unknown-input cases failing as expected.
 
 =============================  =====================================================================================
 Case                           Known answer
@@ -245,6 +245,7 @@ Case                           Known answer
 ``dram_patterns``              Timeline of each read, PRBS7 continued over two reads, PRBS15, long runs and zeros on lanes 0 and 7, and the aggressor's PRBS7
 ``dram_back_to_back``          A read whose preamble falls in the last postamble keeps the strobe driven
 ``lane_prbs7``                 Three reads of 64, 64 and 32 PRBS7 bits through eight lanes at ``model_params_tt.txt`` come back with no error, and the error bits follow the even data at threshold 0 and stay at 0 and 1 at +127 and −127
+``lane_reach``                 The same reads with ``channel_reach`` at 4 and the codes of the measured channel make errors
 ``lane_speed``                 Eight lanes on PRBS15, for the speed figure
 Parameter file faults          Nine faulty files, a missing file and a missing plusarg each stop with their own message
 NaN and range                  NaN on reach, a summer offset, a slicer offset, the DQS offset and the latency, a read of 0 words and overlapping reads each stop
