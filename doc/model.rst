@@ -31,9 +31,9 @@ Summer
 
 ``summer_model`` is one pole behind a compressing input pair. With *x* = DQ − Vref + offset,
 
-   u = L · tanh(G · x / L),   τ · dy/dt = u + w − y
+   u = C · tanh(G · x / C),   τ · dy/dt = u + w − y
 
-where *G* is ``summer_gain``, *L* is ``summer_limit`` and τ is ``summer_tau_ps``. The small-signal gain is *G*, and far from Vref the output approaches ±\ *L*. The DAC term *w* is
+where *G* is ``summer_gain`` and τ is ``summer_tau_ps``. The small-signal gain is *G*. ``summer_limit`` is measured as half the difference of the outputs at the two long-run levels, where the transistor pair is not yet fully limited, so the ceiling *C* is fitted at time zero to give exactly that half difference at ``level_low`` and ``level_high``. Far from Vref the output approaches ±\ *C*. When *G* times half the swing does not exceed ``summer_limit``, the pair shows no compression at the levels, and the model is linear up to ±\ ``summer_limit`` and flat beyond it. The DAC term *w* is
 
    w = trim · ``trim_lsb`` − Σ\ :sub:`k` (2·d\ :sub:`k` − 1) · tap\ :sub:`k` · lsb\ :sub:`k`
 
@@ -235,7 +235,8 @@ Case                           Known answer
 ``summer_step``                A 1 mV step gives the gain within 0.2 %, the time constant within 0.5 % at every sample of the decay, the 63 % point within 0.5 ps, and the common mode
 ``summer_taps``                Each tap at ±10 after a one and after a zero, and the trim at ±20, give their signed weights
 ``summer_dac_timing``          A tap step 1.5 ps into a sample settles from that instant
-``summer_limit``               ±0.5 V at the input gives ±``summer_limit``, and ±5 mV of offset acts as ±5 mV of DQ
+``summer_limit``               The long-run levels give a half swing of ``summer_limit`` within 0.1 µV, the high level is compressed, 0.5 V either side of Vref gives more and is odd about Vref, and ±5 mV of offset acts as ±5 mV of DQ
+``summer_linear_limit``        With no compression at the levels the output is linear there and held at ±``summer_limit`` 0.5 V away
 ``slicer_offset``              Offsets of +3 mV and −3 mV move the threshold to −3 mV and +3 mV, with an undecided band of ±``slicer_sensitivity``
 ``slicer_error_threshold``     Codes +20, −20 and 0 put the threshold at the code times ``error_lsb``, and 2 mV of offset moves it by −2 mV
 ``slicer_aperture``            The mean over the aperture of a ramp, the decision against the point value, and the latch at ``slicer_delay_ps``
@@ -253,7 +254,7 @@ Sample rate                    A channel clocked at half the rate, and a sample 
 Unknown inputs                 X on a summer decision, a slicer clock, a delay code and ``read_request``. Expected to fail in Verilator, see above
 =============================  =====================================================================================
 
-In ``lane_prbs7`` the testbench sets the codes from the parameters as a designer would: the delay code that puts the middle of the aperture on the peak of the summer's pulse response, modulo one UI, each tap at half of its post-cursor over its LSB, and the trim against the offset of Vref from the midpoint of the levels. At the typical figures this gave delay code 117, taps 5, 7, 4 and 3 and trim 0, and an inner eye of 176.5 mV at the summer outputs of lane 0.
+In ``lane_prbs7`` the testbench sets the codes from the parameters as a designer would: the delay code that puts the middle of the aperture on the peak of the summer's pulse response, modulo one UI, each tap at half of its post-cursor over its LSB, and the trim against the offset of Vref from the midpoint of the levels. At the typical figures this gave delay code 117, taps 5, 7, 4 and 3 and trim 0, and an inner eye of 204.2 mV at the summer outputs of lane 0 (ones down to 91.9 mV, zeros up to −112.3 mV).
 
 Speed
 -----
@@ -263,7 +264,7 @@ Eight lanes over 200,000 UI of PRBS15 (back-to-back reads of 255 words, 6,476,03
 Limits of the model
 -------------------
 
-- The compression is symmetric, while the transistor summer compresses its low side more than its high side.
+- The compression is odd about Vref, while the transistor summer compresses its low side more than its high side. The fit matches the half swing at the long-run levels, not each level.
 - The model has no noise, jitter, kickback or tap-DAC glitch. The slicer decides from the mean over its aperture, with a hard band of ±``slicer_sensitivity`` in which the latch holds.
 - All flops and the divider share one clock-to-q delay, and the clock generator adds no skew.
 - The gate acts at the pad crossings, and a released strobe reads as low.

@@ -20,6 +20,8 @@ module summer_model (
 
   real decay;
   real ramp_weight;
+  real ceiling;
+  bit linear;
   real output_diff;
   real input_last;
   real weight;
@@ -32,6 +34,7 @@ module summer_model (
     load();
     decay = $exp(-SAMPLE_PS / summer_tau_ps);
     ramp_weight = 1.0 - summer_tau_ps * (1.0 - decay) / SAMPLE_PS;
+    fit_ceiling();
     changes = 0;
     last_index = -1;
     output_diff = 0.0;
@@ -41,9 +44,38 @@ module summer_model (
     outn = summer_cm;
   end
 
-  // Input pair, compressed smoothly to the limit
+  // Half the difference of the outputs at the two long-run levels, for a given ceiling
+  function automatic real long_run_swing(real scale);
+    return scale / 2.0 * ($tanh(summer_gain * (level_high - model_params::vref) / scale)
+                          - $tanh(summer_gain * (level_low - model_params::vref) / scale));
+  endfunction
+
+  // Fit the ceiling of the compression to the long-run levels
+  // summer_limit is measured at the two long-run levels, where the pair is not fully limited, so
+  // the ceiling is set to give exactly that swing there. A summer that shows no compression at the
+  // levels is taken as linear up to summer_limit.
+  function automatic void fit_ceiling();
+    real lower;
+    real upper;
+    linear = summer_gain * (level_high - level_low) / 2.0 <= summer_limit * (1.0 + 1.0e-9);
+    ceiling = summer_limit;
+    if (linear) return;
+    lower = summer_limit;
+    upper = 2.0 * summer_limit;
+    for (int step = 0; step < 200 && long_run_swing(upper) < summer_limit; step++) upper = 2.0 * upper;
+    for (int step = 0; step < 200; step++) begin
+      ceiling = (lower + upper) / 2.0;
+      if (long_run_swing(ceiling) < summer_limit) lower = ceiling;
+      else upper = ceiling;
+    end
+  endfunction
+
+  // Input pair, compressed smoothly
   function automatic real pair(real difference);
-    return summer_limit * $tanh(summer_gain * difference / summer_limit);
+    real linear_output;
+    linear_output = summer_gain * difference;
+    if (!linear) return ceiling * $tanh(linear_output / ceiling);
+    return linear_output > summer_limit ? summer_limit : linear_output < -summer_limit ? -summer_limit : linear_output;
   endfunction
 
   // Tap and trim currents at the output

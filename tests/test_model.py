@@ -60,7 +60,7 @@ def unit_parameters(ideal=False, symmetric=False):
         "xtalk_rise": table(-5e-3 * np.exp(-0.5 * ((times - 400) / 30) ** 2)),
         "xtalk_fall": table(4e-3 * np.exp(-0.5 * ((times - 380) / 25) ** 2)),
         "dqs_pad_rise_ps": 440.5, "dqs_pad_fall_ps": 452.25,
-        "summer_gain": 2.0, "summer_limit": 0.25, "summer_tau_ps": 9.0, "summer_cm": 0.2,
+        "summer_gain": 2.0, "summer_limit": 0.18, "summer_tau_ps": 9.0, "summer_cm": 0.2,
         "tap1_lsb": 0.007, "tap_lsb": 0.002, "trim_lsb": 0.0011, "error_lsb": 0.005,
         "slicer_sensitivity": 0.002, "slicer_aperture_ps": 10.0, "slicer_delay_ps": 30.0, "flop_delay_ps": 20.0,
         "strobe_insertion_ps": 500.0, "strobe_duty_ps": 0.7, "dqs_trim_ps": 1.3, "dqs_offset_ps": -1.1,
@@ -158,6 +158,13 @@ def test_channel_reach_and_skew(simulator, tmp_path):
 @pytest.mark.parametrize("test", ["summer_step", "summer_taps", "summer_dac_timing", "summer_limit"])
 def test_summer(simulator, unit_file, test):
     passes(simulator, test, unit_file)
+
+
+def test_summer_without_compression(simulator, tmp_path):
+    """A limit above gain times half the swing leaves the summer linear up to the limit."""
+    values = unit_parameters()
+    values["summer_limit"] = 0.3
+    passes(simulator, "summer_linear_limit", write_parameters(tmp_path / "linear.txt", values))
 
 
 @pytest.mark.parametrize("test", ["slicer_offset", "slicer_error_threshold", "slicer_aperture"])

@@ -144,22 +144,59 @@ module tb_summer (
     end
   endtask
 
-  // Compression to the limit, and the input offset
+  // Output settled on one input, read after it is recorded
+  task automatic settle(input real level, output real result);
+    int index;
+    dq = level;
+    #(60 * summer_tau_ps);
+    index = int'($floor($realtime / SAMPLE_PS)) - 1;
+    result = difference[index];
+  endtask
+
+  // Compression fitted to the long-run levels, odd about Vref, and the input offset
   task automatic run_limit();
+    real high_output;
+    real low_output;
+    real far_high;
+    real far_low;
+    real shifted;
     wait_sample(STEP_AT);
-    dq = vref + 0.5;
-    set_and_read("DQ 0.5 V above Vref", summer_limit * $tanh(summer_gain * 0.5 / summer_limit));
-    check(difference[int'($floor($realtime / SAMPLE_PS)) - 1] > 0.99 * summer_limit, "high side reaches the limit");
-    dq = vref - 0.5;
-    set_and_read("DQ 0.5 V below Vref", -summer_limit * $tanh(summer_gain * 0.5 / summer_limit));
-    check(difference[int'($floor($realtime / SAMPLE_PS)) - 1] < -0.99 * summer_limit, "low side reaches the limit");
-    dq = vref + summer_limit / summer_gain;
-    set_and_read("DQ at limit over gain", summer_limit * 0.761594156);
-    dq = vref;
+    settle(level_high, high_output);
+    settle(level_low, low_output);
+    $display("tb_summer: long-run outputs %.4f and %.4f mV, half swing %.4f mV against %.4f mV",
+             high_output * 1.0e3, low_output * 1.0e3, (high_output - low_output) / 2.0e-3, summer_limit * 1.0e3);
+    check(near((high_output - low_output) / 2.0, summer_limit, 1.0e-7), "half swing at the long-run levels");
+    check(high_output < 0.95 * summer_gain * (level_high - vref), "the high level is compressed");
+    settle(vref + 0.5, far_high);
+    settle(vref - 0.5, far_low);
+    $display("tb_summer: 0.5 V either side of Vref gives %.4f and %.4f mV", far_high * 1.0e3, far_low * 1.0e3);
+    check(far_high > high_output && far_high > summer_limit, "output keeps rising beyond the long-run level");
+    check(near(far_high, -far_low, 1.0e-9), "compression is odd about Vref");
+
+    // An input offset acts as the same shift of DQ
     offset = 0.005;
-    set_and_read("offset of +5 mV", summer_limit * $tanh(summer_gain * 0.005 / summer_limit));
+    settle(vref, shifted);
+    offset = 0.0;
+    settle(vref + 0.005, far_high);
+    check(near(shifted, far_high, 1.0e-9) && shifted > 0.0, "offset of +5 mV acts as DQ 5 mV higher");
     offset = -0.005;
-    set_and_read("offset of -5 mV", -summer_limit * $tanh(summer_gain * 0.005 / summer_limit));
+    settle(vref, shifted);
+    offset = 0.0;
+    settle(vref - 0.005, far_low);
+    check(near(shifted, far_low, 1.0e-9) && shifted < 0.0, "offset of -5 mV acts as DQ 5 mV lower");
+  endtask
+
+  // A summer with no compression at the long-run levels is linear up to its limit
+  task automatic run_linear_limit();
+    real output_value;
+    wait_sample(STEP_AT);
+    check(summer_gain * (level_high - level_low) / 2.0 < summer_limit, "the parameters show no compression");
+    settle(level_high, output_value);
+    check(near(output_value, summer_gain * (level_high - vref), 1.0e-7), "linear at the high level");
+    settle(vref + 0.5, output_value);
+    check(near(output_value, summer_limit, 1.0e-7), "held at the limit far above Vref");
+    settle(vref - 0.5, output_value);
+    check(near(output_value, -summer_limit, 1.0e-7), "held at the limit far below Vref");
   endtask
 
   initial begin
@@ -170,6 +207,7 @@ module tb_summer (
       "summer_taps": run_taps();
       "summer_dac_timing": run_dac_timing();
       "summer_limit": run_limit();
+      "summer_linear_limit": run_linear_limit();
       "summer_offset_nan": wait_sample(STEP_AT);
       "summer_decision_unknown": begin
         wait_sample(STEP_AT);
