@@ -222,7 +222,7 @@ Run the tests with
 
    build/venv/bin/python3 -m pytest tests/test_model.py
 
-``make test`` runs them with the rest of the project. The tests lint the model with ``verilator --lint-only -Wall`` (every waiver sits in ``model/waivers.vlt`` with its reason), build ``tests/model/tb_model.sv`` once with ``verilator --binary --timing -j 2``, and run it once a case with ``+test=NAME``. A case fails on any failed check, a missing result line or a non-zero exit, and a case that must stop fails unless the simulation ends with the expected message. The unit cases write their own parameter files with distinct weights and delays, so a swapped table or weight shows. On commit 6264090 the 44 cases took 54 s of wall time with at most 2 cores, including about 25 s for the build, and 40 passed with the 4 unknown-input cases failing as expected.
+``make test`` runs them with the rest of the project. The tests lint the model with ``verilator --lint-only -Wall`` (every waiver sits in ``model/waivers.vlt`` with its reason), build ``tests/model/tb_model.sv`` once with ``verilator --binary --timing -j 2``, and run it once a case with ``+test=NAME``. A case fails on any failed check, a missing result line or a non-zero exit, and a case that must stop fails unless the simulation ends with the expected message. The unit cases write their own parameter files with distinct weights and delays, so a swapped table or weight shows. On commit 16050a3 the 45 cases took 58 s of wall time with at most 2 cores, including about 25 s for the build, and 41 passed with the 4 unknown-input cases failing as expected.
 
 =============================  =====================================================================================
 Case                           Known answer
@@ -259,7 +259,7 @@ In ``lane_prbs7`` the testbench sets the codes from the parameters as a designer
 Speed
 -----
 
-Eight lanes over 200,000 UI of PRBS15 (back-to-back reads of 255 words, 6,476,032 samples of 3.9 ps) took 104.4 s of CPU time on one core, which is 496,000 sample-lane evaluations a CPU second. The figure is from ``/usr/bin/time -v tb_model +test=lane_speed +params=tests/cases/model_params_tt.txt +ui=200000`` on the testbench built from commit b4332d6, with other work on the machine. ``test_speed`` runs the same case over 8,192 UI on every test run and prints the rate. The model was not profiled.
+Eight lanes over 200,000 UI of PRBS15 (back-to-back reads of 255 words, 6,476,032 samples of 3.9 ps) took 97.3 s of CPU time on one core, which is 532,000 sample-lane evaluations a CPU second. The figure is from ``/usr/bin/time -v tb_model +test=lane_speed +params=tests/cases/model_params_tt.txt +ui=200000`` on the testbench built from commit 16050a3, with other work on the machine (load average about 4.5 on 8 cores). ``test_speed`` runs the same case over 8,192 UI on every test run and prints the rate. The model was not profiled.
 
 Limits of the model
 -------------------
