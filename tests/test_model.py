@@ -4,6 +4,7 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -74,6 +75,14 @@ def write_parameters(path, values, extra_lines=()):
     lines += [f"{name} {value}" for name, value in values.items()]
     path.write_text("\n".join(lines + list(extra_lines)) + "\n")
     return path
+
+
+def test_typical_parameters_match_their_generator(tmp_path):
+    """The committed typical file is exactly what its generator writes."""
+    output = tmp_path / "model_params_tt.txt"
+    result = subprocess.run([sys.executable, str(TYPICAL.with_suffix(".py")), str(output)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == TYPICAL.read_text(), "tests/cases/model_params_tt.txt differs from its generator's output"
 
 
 # Build and run

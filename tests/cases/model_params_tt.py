@@ -95,6 +95,7 @@ def table_line(name, values):
 
 
 def main():
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
     rise = step_rise()
     fall = LEVEL_HIGH - (rise - LEVEL_LOW)
     times = np.arange(SAMPLES) * SAMPLE
@@ -121,8 +122,8 @@ def main():
     lines.append("# Crosstalk peak of the Channel results, opposite in sign to the aggressor's edge")
     lines.append(table_line("xtalk_rise", crosstalk))
     lines.append(table_line("xtalk_fall", -crosstalk))
-    OUTPUT.write_text("\n".join(lines) + "\n")
-    print(f"model_params_tt: wrote {OUTPUT.name}, pad crossing {rise_crossing:.2f} ps rising, "
+    output.write_text("\n".join(lines) + "\n")
+    print(f"model_params_tt: wrote {output}, pad crossing {rise_crossing:.2f} ps rising, "
           f"{fall_crossing:.2f} ps falling", flush=True)
 
 
