@@ -222,7 +222,7 @@ Run the tests with
 
    build/venv/bin/python3 -m pytest tests/test_model.py
 
-``make test`` runs them with the rest of the project. The tests lint the model with ``verilator --lint-only -Wall`` (every waiver sits in ``model/waivers.vlt`` with its reason), build ``tests/model/tb_model.sv`` once with ``verilator --binary --timing -j 2``, and run it once a case with ``+test=NAME``. A case fails on any failed check, a missing result line or a non-zero exit, and a case that must stop fails unless the simulation ends with the expected message. The unit cases write their own parameter files with distinct weights and delays, so a swapped table or weight shows. On commit 1dc1a8c the 46 cases took 57 s of wall time with at most 2 cores, including about 25 s for the build, and 42 passed with the 4 unknown-input cases failing as expected. One more case checks that ``tests/cases/model_params_tt.txt`` is exactly what its generator writes.
+``make test`` runs them with the rest of the project. The tests lint the model with ``verilator --lint-only -Wall`` (every waiver sits in ``model/waivers.vlt`` with its reason), build ``tests/model/tb_model.sv`` once with ``verilator --binary --timing -j 2``, and run it once a case with ``+test=NAME``. A case fails on any failed check, a missing result line or a non-zero exit, and a case that must stop fails unless the simulation ends with the expected message. The unit cases write their own parameter files with distinct weights and delays, so a swapped table or weight shows. On commit 1dc1a8c the 46 cases took 57 s of wall time with at most 2 cores, including about 25 s for the build, and 42 passed with the 4 unknown-input cases failing as expected. One of them checks that ``tests/cases/model_params_tt.txt`` is exactly what its generator writes.
 
 =============================  =====================================================================================
 Case                           Known answer
