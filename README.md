@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole lane (
 
 ## Results
 
-Every figure below is from the transistor schematics in ngspice. No layout exists, and the real-number model is not built yet. The table is written by `doc/results.py` from the whole sign-off run named above it, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
+Every figure below is from the transistor schematics in ngspice. No layout exists, and no figure comes from the real-number model yet. The table is written by `doc/results.py` from the whole sign-off run named above it, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
 
 The figures are from the whole sign-off run that `bash .ci/run` made on a fresh clone of main at commit f4dccf9 on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (`signoff run signoff/readpath.toml`, verdict SIGNOFF OPEN, exit 0, 47 minutes on 8 cores, of which the spec check took 44 minutes, after 221 tests passed). The planted fault `tap_sign_copy` was caught by `tap1_range_negative` in the same run. In that run the offset bench gave `residual_mv` 9.0 mV at tt and 19.6 mV at ss and stopped at ff, so its row shows no figure (see `signoff/pending`). The commits after it change only documents, the lane's eye plot (redrawn from that run's typical-corner records) and the reasons in `signoff/pending`.
 
@@ -109,7 +109,7 @@ Two commands do everything on a fresh machine. Each make target first builds its
 | Command | What it does |
 |---|---|
 | `make lane` | Runs the whole transistor lane at the typical corner and prints its figures (`CORNER=ss` or `ff` for the others) |
-| `make test` | Runs the tests of every measurement the project writes, of the channel, and the logic testbenches in Icarus Verilog |
+| `make test` | Runs the tests of every measurement the project writes, of the channel, the logic testbenches in Icarus Verilog, and the model's testbenches in Verilator |
 | `make lint` | Runs Verilator's lint on every file in `rtl/` |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of `benches/crossed.toml` (outside CI) |
 | `make bench BENCH=tap1 CORNER=ss` | Runs one block bench at one corner. `BENCH=trimdc` runs the summer's transfer at the long-run levels, which no row uses, so `signoff run` skips it |
@@ -152,9 +152,10 @@ It then runs 128 PRBS7 bits through the whole transistor lane in three reads of 
 | `spice/` | One block a file, and `rx_slice.sp` on top |
 | `benches/` | Block decks, the lane and offset benches, the crossed corners (`crossed.toml`), the bench DRAM driver, and behavioural stand-ins (`benches/standin/`, used by no row) |
 | `rtl/` | Training logic in SystemVerilog: gearbox, PRBS generator and checker, register block (the sequencer and LMS are not built yet) |
+| `model/` | Real-number model of one DQ bit and the bench DRAM in SystemVerilog, for Verilator (see `doc/model.rst`) |
 | `channel/` | The channel generator and its generated netlist |
 | `readpath/` | Measurement code: PRBS comparison, eye height, energy, waveforms, S-parameters, trim search |
-| `tests/` | Tests of the measurement code and the channel, the logic testbenches (`tests/rtl/`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | Tests of the measurement code and the channel, the logic testbenches (`tests/rtl/`), the model testbenches (`tests/model/`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits, and `pending` |
 | `doc/` | Design review, channel, datasheet, design notes, and `results.py`, which writes the results tables |
 | `plots/` | Channel loss, lane eyes and the tap step from a flop |
