@@ -16,19 +16,19 @@ STEP_STOP = 3.0e-9
 # Error-slicer threshold search
 ERROR_CODES = (-64, 64)
 ERROR_SPAN = 0.8
-ERROR_STEPS = 11
+ERROR_STEPS = 9
 
 # Slicer sensitivity and aperture searches
 SOURCE_RESISTANCE = "2k"
 SOURCE_CAPACITANCE = "3f"
 DECISION_LIMIT = 65e-12
 SENSITIVITY_SPAN = 4e-3
-SENSITIVITY_STEPS = 10
+SENSITIVITY_STEPS = 9
 APERTURE_STEP = 20e-3
 APERTURE_SHARES = (0.25, 0.75)
-APERTURE_FROM = 240e-12
-APERTURE_TO = 340e-12
-APERTURE_STEPS = 10
+APERTURE_FROM = 280e-12
+APERTURE_TO = 360e-12
+APERTURE_STEPS = 9
 DELAY_INPUT = 20e-3
 PRESET_END = 215e-12
 SLICER_STOP = 400e-12
@@ -41,7 +41,7 @@ RX_TRIM_CODES = (8, -8)
 RX_OFFSET = 10e-3
 
 # Clock path run
-CLOCK_STOP = 1.3e-9
+CLOCK_STOP = 1.0e-9
 
 # Delay cell windows: fine code, coarse load
 CELL_WINDOW = 500e-12
@@ -167,7 +167,10 @@ def summer_lines(side, dq, clock, nets):
 
 
 def summer_deck(header, netlist):
-    """Both summers on one DQ and Vref, as in the slice, every code at zero and the slicers held in reset."""
+    """Summer E with its DACs at code zero, its slicer and the error slicer held in reset.
+
+    Summer O has the same transfer and lighter loads, so summer E stands for both.
+    """
     bias_lines, nets = bias()
     lines = ["* Summer gain, transfer, time constant and common mode"] + slice.includes(header, netlist, bench=False)
     lines += ["Vdd vdd 0 {vdd}", "Vlow low 0 0", "Vhigh high 0 {vdd}"] + bias_lines
@@ -178,22 +181,19 @@ def summer_deck(header, netlist):
               "Vclock clock_source 0 0", "Rclock clock_source clock_in 200",
               "Xclock clock_in ck_e ckb_e ck_o ckb_o vdd 0 clk_gen"]
     nodes = ["dq", "vref", "clock_in", "ck_e", "ckb_e", "ck_o", "ckb_o"]
-    for side, clock in (("e", "ckb_e"), ("o", "ckb_o")):
-        side_lines, side_nodes = summer_lines(side, "dq", clock, nets)
-        lines += [f"* Summer {side.upper()}"] + side_lines
-        nodes += side_nodes
+    side_lines, side_nodes = summer_lines("e", "dq", "ckb_e", nets)
+    lines += ["* Summer E"] + side_lines
+    nodes += side_nodes
     lines += wires(nodes)
-    lines += [".nodeset v(lat_e_q)=0 v(lat_e_qb)={vdd} v(lat_o_q)=0 v(lat_o_qb)={vdd} v(lat_x_q)=0 v(lat_x_qb)={vdd}"]
+    lines += [".nodeset v(lat_e_q)=0 v(lat_e_qb)={vdd} v(lat_x_q)=0 v(lat_x_qb)={vdd}"]
     analyses = ["op",
                 'echo "value vref $&v(vref)"',
-                "let common_e = (v(e_p) + v(e_n))/2", "let common_o = (v(o_p) + v(o_n))/2",
-                'echo "value cm_e $&common_e"', 'echo "value cm_o $&common_o"',
-                "dc vdq 0 0.26 0.005", "wrdata summer_transfer.txt v(e_p) v(e_n) v(o_p) v(o_n)",
+                "let common_e = (v(e_p) + v(e_n))/2", 'echo "value cm_e $&common_e"',
+                "dc vdq 0 0.26 0.005", "wrdata summer_transfer.txt v(e_p) v(e_n)",
                 f"dc vdq {VREF - 0.004:.4f} {VREF + 0.004:.4f} 0.001",
-                "wrdata summer_gain.txt v(e_p) v(e_n) v(o_p) v(o_n)",
+                "wrdata summer_gain.txt v(e_p) v(e_n)",
                 "ac dec 20 1e8 1e12",
-                "let swing_e = mag(v(e_p) - v(e_n))", "let swing_o = mag(v(o_p) - v(o_n))",
-                "wrdata summer_ac.txt swing_e swing_o"]
+                "let swing_e = mag(v(e_p) - v(e_n))", "wrdata summer_ac.txt swing_e"]
     return "\n".join(lines + ending(analyses)) + "\n"
 
 
@@ -246,7 +246,7 @@ def error_deck(header, netlist):
         control += [f"  let middle_{name} = (low_{name} + high_{name})/2",
                     f"  let level = {SUMMER_CM} + middle_{name}/2", f"  alter vp_{name} dc = $&level",
                     f"  let level = {SUMMER_CM} - middle_{name}/2", f"  alter vn_{name} dc = $&level"]
-    control += ["  tran 1p 150p 0 1p", "  let last = length(time) - 1"]
+    control += ["  tran 1p 150p 0 2p", "  let last = length(time) - 1"]
     # A decision for outp means the input lay above the threshold.
     for code in ERROR_CODES:
         name = error_name(code)
@@ -335,7 +335,7 @@ def slicer_deck(header, netlist):
         name = share_name(share)
         control += [f"  let middle_{name} = (low_{name} + high_{name})/2",
                     f"  let level = middle_{name}*1e9", f"  alter vat_{name} dc = $&level"]
-    control += [f"  tran 0.5p {SLICER_STOP:g} 0 1p", "  let half = v(vdd)[0]/2", "  let last = length(time) - 1"]
+    control += [f"  tran 1p {SLICER_STOP:g} 0 2p", "  let half = v(vdd)[0]/2", "  let last = length(time) - 1"]
     for sign in (1, -1):
         name = sensitivity_name(sign)
         control += [f"  if step < {SENSITIVITY_STEPS}",
@@ -576,7 +576,7 @@ def cells_deck(header, netlist):
               "Xbehind coarse_out behind_out 0 vdd 0 delay_cell_coarse"]
     lines += wires(["clock_in", "drive", "fine_in", "fine_mid", "fine_out", "coarse_mid", "coarse_out", "behind_out"])
     lines += [".options klu"]
-    analyses = [f"tran 1p {cells_stop():.4e} 0 1p", "wrdata cells.txt v(fine_in) v(fine_out) v(coarse_out)"]
+    analyses = [f"tran 1p {cells_stop():.4e} 0 2p", "wrdata cells.txt v(fine_in) v(fine_out) v(coarse_out)"]
     return "\n".join(lines + ending(analyses)) + "\n"
 
 

@@ -1,6 +1,7 @@
 # Model parameters from block runs
 
 import os
+import re
 import subprocess
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +16,7 @@ SAMPLES_PER_UI = 32
 STEP_SAMPLES = 24 * SAMPLES_PER_UI
 SAMPLE = UI / SAMPLES_PER_UI
 WORKERS = 3
+FULL_TABLE_ERROR = 0.5
 
 # Name, table length (None for a scalar) and the physical range that a measured value must lie in
 PARAMETERS = [
@@ -239,20 +241,15 @@ def larger(first, second):
 
 
 def summer_figures(text, transfer, gain, response, level_low, level_high):
-    """Reference, common mode, gain, limit and time constant of the summer run.
-
-    The gain and limit are summer E's, whose transfer the odd summer repeats. The time constant is
-    the slower summer's, which is summer E with the error slicer on its outputs.
-    """
-    found = log_values(text, "value", 3)
+    """Reference, common mode, gain, limit and time constant of summer E."""
+    found = log_values(text, "value", 2)
     vref, common = needed(found, ["vref", "cm_e"], "summer run")
     swing = gain["v(e_p)"] - gain["v(e_n)"]
     values = {"vref": vref, "summer_cm": common,
               "summer_gain": gain_at(gain["v-sweep"], swing, decks.VREF),
               "summer_limit": summer_limit(transfer["v-sweep"], transfer["v(e_p)"] - transfer["v(e_n)"],
                                            level_low, level_high)}
-    taus = [time_constant(response["frequency"], response[name]) for name in ("swing_e", "swing_o")]
-    values["summer_tau_ps"] = larger(*taus) * 1e12
+    values["summer_tau_ps"] = time_constant(response["frequency"], response["swing_e"]) * 1e12
     return values
 
 
@@ -369,7 +366,7 @@ def strobe_front(columns, start, stop, vdd):
     return figures
 
 
-def strobe_tail(columns, vdd, index=1):
+def strobe_tail(columns, vdd, index=0):
     """Gate output to the slicer clocks: the index-th rise of gated to the index-th fall of ckb_e, and
     the index-th fall of gated to the index-th fall of ckb_o."""
     time = columns["time"]
@@ -590,6 +587,47 @@ def measure(folder, texts, vdd):
     return values, details
 
 
+# Full tables
+
+FULL_BENCHES = {"dqs_delay_table": ("benches/dqsdelay.sp", 16, 128), "deskew_table": ("benches/deskew.sp", 8, 64)}
+
+
+def full_deck(header, netlist, bench, every):
+    """A block bench of the project that prints its delay at every code rather than every few."""
+    lines = (slice.ROOT / bench).read_text().splitlines()
+    body = "\n".join(lines[1:]).replace(".include spice/", f".include {slice.ROOT}/spice/")
+    if f"if code % {every} = 0" not in body:
+        raise ParameterError(f"{bench} no longer prints its delays every {every} codes")
+    body = body.replace(f"if code % {every} = 0", "if code % 1 = 0")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body]) + "\n"
+
+
+def full_table(text, count):
+    """Mean of the rising and falling delays over code 0, from 'code N delay R ps rising, F ps falling' lines."""
+    found = {}
+    for match in re.finditer(r"code (\d+) delay (\S+) ps rising, (\S+) ps falling", text):
+        found[int(match.group(1))] = (float(match.group(2)) + float(match.group(3))) / 2
+    if sorted(found) != list(range(count)):
+        raise ParameterError(f"the full run printed {len(found)} of {count} codes")
+    table = np.array([found[code] for code in range(count)])
+    return table - table[0]
+
+
+def check_tables(header, netlist, folder, vdd, values):
+    """Run the delay line and deskew benches at every code and compare the tables with the structural ones."""
+    jobs = [(name, full_deck(header, netlist, bench, every), folder) for name, (bench, every, _) in FULL_BENCHES.items()]
+    report("full tables: the dqsdelay and deskew benches at every code")
+    results = run_all(jobs)
+    worst = {}
+    for name, (_, _, count) in FULL_BENCHES.items():
+        error = values[name] - full_table(results[name][0], count)
+        code = int(np.argmax(np.abs(error)))
+        worst[name] = abs(error[code])
+        report(f"{name}: largest error {error[code]:+.3f} ps at code {code} of {count}")
+        print(f"{name}_full_error_ps = {worst[name]:.3f}")
+    return worst
+
+
 def main():
     header, netlist, folder, vdd, corner = environment()
     started = clock.time()
@@ -620,6 +658,12 @@ def main():
     for name, _, _ in PARAMETERS:
         print("\n".join(summary(name, values[name])))
     print(f"cpu_seconds = {cpu:.1f}")
+
+    # The full tables run only on request, because they take several CPU minutes.
+    if os.environ.get("PARAMS_FULL_TABLES"):
+        worst = check_tables(header, netlist, folder / "full", vdd, values)
+        if max(worst.values()) >= FULL_TABLE_ERROR:
+            raise SystemExit(f"params: a structural table is {max(worst.values()):.3f} ps off the full run")
 
 
 if __name__ == "__main__":

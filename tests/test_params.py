@@ -169,11 +169,9 @@ def test_larger_in_both_orders():
     assert params.larger(5.0, 3.0) == 5.0
 
 
-def _summer_columns(tau_e, tau_o):
+def _summer_columns(tau):
     frequency = np.logspace(8, 12, 81)
-    response = {"frequency": frequency}
-    for name, tau in (("swing_e", tau_e), ("swing_o", tau_o)):
-        response[name] = 2000 / np.sqrt(1 + (2 * np.pi * frequency * tau) ** 2)
+    response = {"frequency": frequency, "swing_e": 2000 / np.sqrt(1 + (2 * np.pi * frequency * tau) ** 2)}
     dq = np.linspace(0.110, 0.118, 9)
     gain = {"v-sweep": dq, "v(e_p)": 0.2 + (dq - 0.114), "v(e_n)": 0.2 - (dq - 0.114)}
     dq = np.linspace(0, 0.26, 53)
@@ -182,15 +180,15 @@ def _summer_columns(tau_e, tau_o):
     return transfer, gain, response
 
 
-def test_summer_figures_take_the_slower_summer_in_both_orders():
-    text = "value vref 0.1139\nvalue cm_e 0.189\nvalue cm_o 0.188\n"
-    for tau_e, tau_o in ((9e-12, 6e-12), (6e-12, 9e-12)):
-        values = params.summer_figures(text, *_summer_columns(tau_e, tau_o), 0.0, 0.22)
-        assert values["summer_tau_ps"] == pytest.approx(9.0, rel=0.01)
+def test_summer_figures_of_known_runs():
+    text = "value vref 0.1139\nvalue cm_e 0.189\n"
+    values = params.summer_figures(text, *_summer_columns(9e-12), 0.0, 0.22)
+    assert values["summer_tau_ps"] == pytest.approx(9.0, rel=0.01)
     assert values["summer_gain"] == pytest.approx(2.0)
+    assert values["summer_limit"] == pytest.approx(0.1 * (np.tanh(1.06) + np.tanh(1.14)), rel=1e-3)
     assert values["vref"] == 0.1139 and values["summer_cm"] == 0.189
     with pytest.raises(ParameterError):
-        params.summer_figures("value vref 0.1139\nvalue cm_o 0.188\n", *_summer_columns(9e-12, 6e-12), 0.0, 0.22)
+        params.summer_figures("value vref 0.1139\n", *_summer_columns(9e-12), 0.0, 0.22)
 
 
 # Error slicer
@@ -311,10 +309,12 @@ def test_strobe_tail_pairs_edges_by_count():
     # ckb_e falls 437 ps after each rise of gated, more than one period later, and ckb_o 438.5 ps after each fall.
     ckb_e = VDD - square(time, rises + 437e-12, rises + 437e-12 + 125e-12, 0, VDD)
     ckb_o = VDD - square(time, falls + 438.5e-12, falls + 438.5e-12 + 125e-12, 0, VDD)
-    tail = params.strobe_tail({"time": time, "v(gated)": gated, "v(ckb_e)": ckb_e, "v(ckb_o)": ckb_o}, VDD)
+    tail = params.strobe_tail({"time": time, "v(gated)": gated, "v(ckb_e)": ckb_e, "v(ckb_o)": ckb_o}, VDD, index=1)
     assert tail["rise"] == pytest.approx(437e-12, abs=0.05e-12)
     assert tail["fall"] == pytest.approx(438.5e-12, abs=0.05e-12)
-    with pytest.raises(ParameterError, match="fewer than 2"):
+    first = params.strobe_tail({"time": time, "v(gated)": gated, "v(ckb_e)": ckb_e, "v(ckb_o)": ckb_o}, VDD)
+    assert first["rise"] == pytest.approx(437e-12, abs=0.05e-12)
+    with pytest.raises(ParameterError, match="fewer than 1"):
         params.strobe_tail({"time": time, "v(gated)": gated, "v(ckb_e)": np.full_like(time, VDD), "v(ckb_o)": ckb_o}, VDD)
 
 
@@ -365,3 +365,21 @@ def test_cell_delays_refuse_a_window_without_its_edge():
     columns["v(fine_in)"][columns["time"] > decks.window_starts()[3]] = 0
     with pytest.raises(ParameterError, match="0 rise edges"):
         params.cell_delays(columns, VDD)
+
+
+def test_full_table_reads_every_code_over_code_zero():
+    text = "".join(f"dqsdelay: code {code} delay {280 + 1.3 * code} ps rising, {281 + 1.3 * code} ps falling\n"
+                    for code in range(128))
+    table = params.full_table(text, 128)
+    assert table[0] == 0 and table[127] == pytest.approx(1.3 * 127)
+    with pytest.raises(ParameterError, match="127 of 128"):
+        params.full_table(text.replace("code 5 delay", "code 5 failed"), 128)
+
+
+def test_full_deck_prints_every_code(tmp_path):
+    deck = params.full_deck(tmp_path / "header.sp", tmp_path / "cells.sp", "benches/dqsdelay.sp", 16)
+    assert deck.startswith("* DQS delay line over every code\n.include ")
+    assert "if code % 1 = 0" in deck and "code % 16" not in deck
+    assert f".include {params.slice.ROOT}/spice/dqs_delay.sp" in deck
+    with pytest.raises(ParameterError, match="every 8 codes"):
+        params.full_deck(tmp_path / "header.sp", tmp_path / "cells.sp", "benches/dqsdelay.sp", 8)
