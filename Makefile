@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python3
 # Put the project's Python first, so that signoff's command benches run in it too
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test lane bench plots channel signoff lock venv crossed lint
+.PHONY: test lane bench params-tables plots channel signoff lock venv crossed lint
 
 venv: $(VENV)/ready
 
@@ -27,6 +27,10 @@ lane: venv
 
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Model parameters, with both delay tables checked against a run at every code
+params-tables: venv
+	PARAMS_FULL_TABLES=1 signoff sim $(CONFIG) params --corner $(CORNER) --out build/params_tables_$(CORNER)
 
 plots: lane
 	$(PYTHON) plots/make_plots.py build/signoff/readpath.sim.lane/spec/lane/$(CORNER)
