@@ -56,6 +56,14 @@ class ParameterError(RuntimeError):
     """A parameter that the runs could not measure or that lies outside its physical range."""
 
 
+class RunError(RuntimeError):
+    """A block run that did not reach its end."""
+
+    def __init__(self, name, message):
+        super().__init__(message)
+        self.name = name
+
+
 def report(message):
     print(f"params: {message}", flush=True)
 
@@ -509,7 +517,7 @@ def run_all(jobs):
         try:
             text, seconds = run_deck(deck, folder / name, name)
         except Exception as error:
-            failures.append(error)
+            failures.append(RunError(name, f"the {name} run failed: {error}"))
             return
         results[name] = (text, seconds)
         report(f"{name}: {seconds:.1f} s CPU, {clock.time() - started:.1f} s wall")
@@ -546,32 +554,60 @@ def jobs_for(header, netlist, folder, vdd):
             ("dac", dacs.dac_deck(header, netlist, vdd), folder)]
 
 
+# Parameters that each run serves
+RUN_PARAMETERS = {
+    "channel_rise": ["level_low", "step_rise", "xtalk_rise"],
+    "channel_fall": ["level_high", "step_fall", "xtalk_fall"],
+    "summer": ["vref", "summer_gain", "summer_limit", "summer_tau_ps", "summer_cm"],
+    "dac": ["tap1_lsb", "tap_lsb", "trim_lsb"],
+    "error": ["error_lsb"],
+    "slicer": ["slicer_sensitivity", "slicer_aperture_ps"],
+    "timing": ["slicer_delay_ps", "flop_delay_ps"],
+    "rx_trim": ["dqs_pad_rise_ps", "dqs_pad_fall_ps", "strobe_insertion_ps", "strobe_duty_ps", "dqs_trim_ps"],
+    "rx_plus": ["dqs_offset_ps"],
+    "rx_minus": ["dqs_offset_ps"],
+    "clock": ["strobe_insertion_ps", "strobe_duty_ps"],
+    "cells": ["dqs_delay_table", "deskew_table"],
+}
+
+
+def naming(names, action):
+    """Run one measurement and name its parameters in any error that stops it."""
+    try:
+        return action()
+    except (ParameterError, ValueError, KeyError, IndexError, OSError) as error:
+        raise ParameterError(f"{', '.join(names)}: {error}") from None
+
+
 def measure(folder, texts, vdd):
     """Every parameter from the finished runs."""
     def columns(name, file):
         return waves.load_wrdata(folder / name / file)
 
-    values = step_responses(columns("channel_rise", "channel_rise.txt"), columns("channel_fall", "channel_fall.txt"))
-    values.update(summer_figures(texts["summer"], columns("summer", "summer_transfer.txt"),
-                                 columns("summer", "summer_gain.txt"), columns("summer", "summer_ac.txt"),
-                                 values["level_low"], values["level_high"]))
-    weights = dacs.dac_weights(texts["dac"])
+    # Channel and summer
+    channel = ["level_low", "level_high", "step_rise", "step_fall", "xtalk_rise", "xtalk_fall"]
+    values = naming(channel, lambda: step_responses(columns("channel_rise", "channel_rise.txt"),
+                                                    columns("channel_fall", "channel_fall.txt")))
+    values.update(naming(RUN_PARAMETERS["summer"], lambda: summer_figures(
+        texts["summer"], columns("summer", "summer_transfer.txt"), columns("summer", "summer_gain.txt"),
+        columns("summer", "summer_ac.txt"), values["level_low"], values["level_high"])))
+
+    # DACs, slicers and flops
+    weights = naming(RUN_PARAMETERS["dac"], lambda: dacs.dac_weights(texts["dac"]))
     values.update({"tap1_lsb": weights["tap1"], "tap_lsb": weights["tap"], "trim_lsb": weights["trim"]})
-    values["error_lsb"] = error_lsb(texts["error"])
-    values.update(slicer_figures(texts["slicer"]))
-    values.update(timing_figures(texts["timing"]))
+    values["error_lsb"] = naming(["error_lsb"], lambda: error_lsb(texts["error"]))
+    values.update(naming(RUN_PARAMETERS["slicer"], lambda: slicer_figures(texts["slicer"])))
+    values.update(naming(RUN_PARAMETERS["timing"], lambda: timing_figures(texts["timing"])))
 
     # Strobe path
     settle = decks.RX_SETTLE
-    trim = columns("rx_trim", "rx.txt")
-    front = strobe_front(trim, settle - decks.RX_HOLD, settle, vdd)
-    trimmed = []
-    for index, code in enumerate(decks.RX_TRIM_CODES):
-        begin = settle + decks.RX_HOLD * index
-        trimmed.append(strobe_front(trim, begin, begin + decks.RX_HOLD, vdd)["duty"])
-    offsets = [strobe_front(columns(name, "rx.txt"), settle - decks.RX_HOLD, settle, vdd)["duty"]
-               for name in ("rx_plus", "rx_minus")]
-    tail = strobe_tail(columns("clock", "clock.txt"), vdd)
+    trim = naming(RUN_PARAMETERS["rx_trim"], lambda: columns("rx_trim", "rx.txt"))
+    front = naming(RUN_PARAMETERS["rx_trim"], lambda: strobe_front(trim, settle - decks.RX_HOLD, settle, vdd))
+    trimmed = [naming(["dqs_trim_ps"], lambda begin=begin: strobe_front(trim, begin, begin + decks.RX_HOLD, vdd)["duty"])
+               for begin in settle + decks.RX_HOLD * np.arange(len(decks.RX_TRIM_CODES))]
+    offsets = [naming(["dqs_offset_ps"], lambda name=name: strobe_front(
+        columns(name, "rx.txt"), settle - decks.RX_HOLD, settle, vdd)["duty"]) for name in ("rx_plus", "rx_minus")]
+    tail = naming(RUN_PARAMETERS["clock"], lambda: strobe_tail(columns("clock", "clock.txt"), vdd))
     values["dqs_pad_rise_ps"] = front["pad_rise"] * 1e12
     values["dqs_pad_fall_ps"] = front["pad_fall"] * 1e12
     values["strobe_insertion_ps"] = (front["front_rise"] + tail["rise"]) * 1e12
@@ -580,7 +616,9 @@ def measure(folder, texts, vdd):
     values["dqs_trim_ps"] = slope(trimmed[0], trimmed[1], high - low, "dqs_trim_ps") * 1e12
     values["dqs_offset_ps"] = slope(offsets[0], offsets[1], 2 * decks.RX_OFFSET * 1e3, "dqs_offset_ps") * 1e12
 
-    line, deskew, fine, coarse, check = delay_tables(columns("cells", "cells.txt"), vdd)
+    # Delay tables
+    line, deskew, fine, coarse, check = naming(RUN_PARAMETERS["cells"],
+                                               lambda: delay_tables(columns("cells", "cells.txt"), vdd))
     values["dqs_delay_table"], values["deskew_table"] = line, deskew
     details = {"fine_weights_ps": fine * 1e12, "coarse_pair_ps": coarse * 1e12, "fine_31_error_ps": check * 1e12,
                "front": front, "tail": tail, "trimmed_duty": trimmed, "offset_duty": offsets}
@@ -634,7 +672,11 @@ def main():
     report(f"corner {corner}, runs in {folder}")
     jobs = jobs_for(header, netlist, folder, vdd)
     report(f"{len(jobs)} block runs, {WORKERS} at a time: " + ", ".join(name for name, _, _ in jobs))
-    results = run_all(jobs)
+    try:
+        results = run_all(jobs)
+    except RunError as error:
+        raise SystemExit(f"params: {', '.join(RUN_PARAMETERS.get(error.name, []))} not measured, "
+                         f"because {error}") from None
     texts = {name: text for name, (text, _) in results.items()}
     cpu = sum(seconds for _, seconds in results.values())
 
@@ -642,7 +684,7 @@ def main():
         values, details = measure(folder, texts, vdd)
         text = format_params(values, f"Model parameters at corner {corner}, written by readpath/params.py from its "
                                      f"block runs in {folder}")
-    except (ParameterError, FileNotFoundError, ValueError, KeyError) as error:
+    except ParameterError as error:
         raise SystemExit(f"params: {error}") from None
     path = folder / "model_params.txt"
     path.write_text(text)

@@ -383,3 +383,18 @@ def test_full_deck_prints_every_code(tmp_path):
     assert f".include {params.slice.ROOT}/spice/dqs_delay.sp" in deck
     with pytest.raises(ParameterError, match="every 8 codes"):
         params.full_deck(tmp_path / "header.sp", tmp_path / "cells.sp", "benches/dqsdelay.sp", 8)
+
+
+def test_measure_names_the_parameters_of_a_missing_waveform(tmp_path):
+    with pytest.raises(ParameterError, match="level_low.*no waveform file"):
+        params.measure(tmp_path, {}, VDD)
+
+
+def test_a_failed_run_names_its_parameters(tmp_path, monkeypatch):
+    def stopped(deck, folder, name):
+        raise RuntimeError("ngspice run error failed (timestep too small)")
+
+    monkeypatch.setattr(params, "run_deck", stopped)
+    with pytest.raises(params.RunError, match="error run failed") as caught:
+        params.run_all([("error", "* deck\n", tmp_path)])
+    assert params.RUN_PARAMETERS[caught.value.name] == ["error_lsb"]

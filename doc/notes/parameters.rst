@@ -158,4 +158,63 @@ FULLTABLES
 Results
 -------
 
-RESULTS
+The figures below come from ``signoff sim signoff/readpath.toml params --corner tt --out
+build/params_tt`` on commit 60ad7ad, with other work sharing the machine. The runs took 192.3 s
+of ngspice CPU time and the command 69.6 s of wall time, against budgets of 6 minutes and
+3 minutes.
+
+=======================  ===================  ==============================================
+Parameter                Typical corner       Note
+=======================  ===================  ==============================================
+``vref``                 0.114 V
+``level_low``            0.0 V (1.5 nV)
+``level_high``           0.2214 V
+``step_rise``            0.0 to 0.2204 V      Largest change between samples 6.6 mV
+``step_fall``            0.2214 to 0.0014 V   Largest change between samples -6.7 mV
+``xtalk_rise``           -6.40 to +0.61 mV    Ends at -0.04 mV
+``xtalk_fall``           -0.62 to +6.45 mV    Ends at +0.05 mV
+``dqs_pad_rise_ps``      183.02
+``dqs_pad_fall_ps``      182.93
+``summer_gain``          4.006
+``summer_limit``         0.2565 V
+``summer_tau_ps``        9.33
+``summer_cm``            0.1886 V
+``tap1_lsb``             7.302 mV
+``tap_lsb``              2.899 mV
+``trim_lsb``             1.980 mV
+``error_lsb``            7.178 mV             Thresholds -467 and +452 mV at codes -64 and +64
+``slicer_sensitivity``   0.371 mV             The other direction ended at the bottom of its search
+``slicer_aperture_ps``   15.31
+``slicer_delay_ps``      28.89                Latch output falling 22.5 ps
+``flop_delay_ps``        17.22
+``strobe_insertion_ps``  500.70               63.4 ps to the gate output, 437.3 ps after it
+``strobe_duty_ps``       0.81
+``dqs_trim_ps``          1.269                +10.11 ps at code +8, -10.19 ps at code -8
+``dqs_offset_ps``        -1.022               -10.33 ps at +10 mV, +10.11 ps at -10 mV
+``dqs_delay_table``      0 to 171.16 ps       Largest step 1.371 ps
+``deskew_table``         0 to 84.92 ps        Largest step 1.371 ps
+=======================  ===================  ==============================================
+
+The binary bits of the pair added 1.371, 2.710, 5.384, 10.775 and 21.562 ps and a coarse pair
+43.120 ps. At binary code 31 the pair was 0.015 ps faster than the sum of its bits.
+
+The same command on the previous commit, which also measured summer O and took the second strobe
+edges of the ``clock`` run, gave 9.55 ps for ``summer_tau_ps`` and 0.94 ps for
+``strobe_duty_ps``. The other figures agreed to the printed digits.
+
+=============  ==========
+Run            CPU, s
+=============  ==========
+slicer         53.9
+error          28.6
+clock          27.6
+rx_trim        16.4
+timing         15.3
+cells          12.3
+rx_minus       8.0
+rx_plus        7.7
+summer         7.1
+channel_fall   6.9
+channel_rise   6.6
+dac            2.0
+=============  ==========

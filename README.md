@@ -113,6 +113,8 @@ Two commands do everything on a fresh machine. Each make target first builds its
 | `make lint` | Runs Verilator's lint on every file in `rtl/` |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of `benches/crossed.toml` (outside CI) |
 | `make bench BENCH=tap1 CORNER=ss` | Runs one block bench at one corner. `BENCH=trimdc` runs the summer's transfer at the long-run levels, which no row uses, so `signoff run` skips it |
+| `make bench BENCH=params CORNER=tt` | Runs the block decks of the real-number model at one corner and writes its `model_params.txt` into the bench's run folder (`doc/notes/parameters.rst`). No row uses it, so `signoff run` skips it |
+| `make params-tables` | The same, then the delay line and deskew benches at every code, which check the structural delay tables (several CPU minutes) |
 | `make plots` | Runs the lane at the typical corner and redraws `plots/lane_eyes_tt.png` |
 | `make signoff` | Runs `signoff run signoff/readpath.toml`, every bench at every corner |
 
@@ -153,7 +155,7 @@ It then runs 128 PRBS7 bits through the whole transistor lane in three reads of 
 | `benches/` | Block decks, the lane and offset benches, the crossed corners (`crossed.toml`), the bench DRAM driver, and behavioural stand-ins (`benches/standin/`, used by no row) |
 | `rtl/` | Training logic in SystemVerilog: gearbox, PRBS generator and checker, register block (the sequencer and LMS are not built yet) |
 | `channel/` | The channel generator and its generated netlist |
-| `readpath/` | Measurement code: PRBS comparison, eye height, energy, waveforms, S-parameters, trim search |
+| `readpath/` | Measurement code: PRBS comparison, eye height, energy, waveforms, S-parameters, trim search, and the model parameters (`params.py` with its decks in `param_decks.py`) |
 | `tests/` | Tests of the measurement code and the channel, the logic testbenches (`tests/rtl/`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits, and `pending` |
 | `doc/` | Design review, channel, datasheet, design notes, and `results.py`, which writes the results tables |
