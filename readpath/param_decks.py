@@ -46,6 +46,8 @@ CLOCK_STOP = 1.0e-9
 # Delay cell windows: fine code, coarse load
 CELL_WINDOW = 500e-12
 CELL_START = 100e-12
+# A code changes after the falling edge has left both pairs at the slow corner, and settles before the next pulse.
+CELL_CHANGE = 440e-12
 CELL_WINDOWS = [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (31, 0), (0, 1)]
 
 
@@ -538,12 +540,12 @@ def clock_deck(header, netlist):
 
 
 def cell_levels(windows, bit):
-    """PWL points of one code net over the windows; each change falls 400 ps into the window before."""
+    """PWL points of one code net over the windows; each change falls CELL_CHANGE into the window before."""
     points = [(0.0, "{vdd}" if bit(windows[0]) else 0)]
     for index in range(1, len(windows)):
         before, after = bit(windows[index - 1]), bit(windows[index])
         if before != after:
-            time = CELL_START + (index - 1) * CELL_WINDOW + 400e-12
+            time = CELL_START + (index - 1) * CELL_WINDOW + CELL_CHANGE
             points += [(time, "{vdd}" if before else 0), (time + 10e-12, "{vdd}" if after else 0)]
     return pwl(points)
 

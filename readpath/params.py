@@ -666,28 +666,21 @@ def check_tables(header, netlist, folder, vdd, values):
     return worst
 
 
-def main():
-    header, netlist, folder, vdd, corner = environment()
+def build(header, netlist, folder, vdd, corner):
+    """Run every block deck in folder, write folder/model_params.txt and return the parameters, the
+    file's path and the CPU seconds of ngspice. Raises ParameterError or RunError naming what failed."""
     started = clock.time()
     report(f"corner {corner}, runs in {folder}")
     jobs = jobs_for(header, netlist, folder, vdd)
     report(f"{len(jobs)} block runs, {WORKERS} at a time: " + ", ".join(name for name, _, _ in jobs))
-    try:
-        results = run_all(jobs)
-    except RunError as error:
-        raise SystemExit(f"params: {', '.join(RUN_PARAMETERS.get(error.name, []))} not measured, "
-                         f"because {error}") from None
+    results = run_all(jobs)
     texts = {name: text for name, (text, _) in results.items()}
     cpu = sum(seconds for _, seconds in results.values())
 
-    try:
-        values, details = measure(folder, texts, vdd)
-        text = format_params(values, f"Model parameters at corner {corner}, written by readpath/params.py from its "
-                                     f"block runs in {folder}")
-    except ParameterError as error:
-        raise SystemExit(f"params: {error}") from None
+    values, details = measure(folder, texts, vdd)
     path = folder / "model_params.txt"
-    path.write_text(text)
+    path.write_text(format_params(values, f"Model parameters at corner {corner}, written by readpath/params.py "
+                                          f"from its block runs in {folder}"))
     parse_params(path.read_text())
 
     report("binary pair bits " + ", ".join(f"{value:.3f}" for value in details["fine_weights_ps"])
@@ -697,13 +690,28 @@ def main():
            f"{decks.RX_TRIM_CODES[1]}: {details['trimmed_duty'][1] * 1e12:.2f} ps; with +-{decks.RX_OFFSET * 1e3:g} mV: "
            + ", ".join(f"{value * 1e12:.2f}" for value in details["offset_duty"]) + " ps")
     report(f"wrote {path}, {cpu:.1f} s CPU in ngspice, {clock.time() - started:.1f} s wall")
+    return values, path, cpu
+
+
+def main():
+    header, netlist, folder, vdd, corner = environment()
+    try:
+        values, _, cpu = build(header, netlist, folder, vdd, corner)
+    except RunError as error:
+        raise SystemExit(f"params: {', '.join(RUN_PARAMETERS.get(error.name, []))} not measured, "
+                         f"because {error}") from None
+    except ParameterError as error:
+        raise SystemExit(f"params: {error}") from None
     for name, _, _ in PARAMETERS:
         print("\n".join(summary(name, values[name])))
     print(f"cpu_seconds = {cpu:.1f}")
 
     # The full tables run only on request, because they take several CPU minutes.
     if os.environ.get("PARAMS_FULL_TABLES"):
-        worst = check_tables(header, netlist, folder / "full", vdd, values)
+        try:
+            worst = check_tables(header, netlist, folder / "full", vdd, values)
+        except (RunError, ParameterError) as error:
+            raise SystemExit(f"params: dqs_delay_table, deskew_table not checked, because {error}") from None
         if max(worst.values()) >= FULL_TABLE_ERROR:
             raise SystemExit(f"params: a structural table is {max(worst.values()):.3f} ps off the full run")
 

@@ -12,8 +12,10 @@ Running it
 ----------
 
 The script is the command bench ``params`` of ``signoff/readpath.toml``, with every leaf block of
-the slice in its ``cell`` list and no row of its own. The model, lane and logic benches can import
-``readpath.params`` and call ``main()`` or the measurement functions.
+the slice in its ``cell`` list and no row of its own, so ``signoff run`` skips it. The model, lane
+and logic benches can import ``readpath.params`` and call ``build(header, netlist, folder, vdd,
+corner)``, which returns the parameters and the path of the file it wrote, or ``parse_params`` on a
+file.
 
 .. code-block:: text
 
