@@ -637,6 +637,11 @@ def full_deck(header, netlist, bench, every):
     if f"if code % {every} = 0" not in body:
         raise ParameterError(f"{bench} no longer prints its delays every {every} codes")
     body = body.replace(f"if code % {every} = 0", "if code % 1 = 0")
+    # Mark the end of the control block, which the run check looks for.
+    ending = body.rfind(".endc")
+    if ending < 0:
+        raise ParameterError(f"{bench} has no control block")
+    body = body[:ending] + f"echo {slice.DONE}\n" + body[ending:]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body]) + "\n"
 
 

@@ -381,6 +381,7 @@ def test_full_deck_prints_every_code(tmp_path):
     assert deck.startswith("* DQS delay line over every code\n.include ")
     assert "if code % 1 = 0" in deck and "code % 16" not in deck
     assert f".include {params.slice.ROOT}/spice/dqs_delay.sp" in deck
+    assert deck.index(params.slice.DONE) < deck.rindex(".endc")
     with pytest.raises(ParameterError, match="every 8 codes"):
         params.full_deck(tmp_path / "header.sp", tmp_path / "cells.sp", "benches/dqsdelay.sp", 8)
 
