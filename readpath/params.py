@@ -501,6 +501,7 @@ def run_deck(deck, folder, name):
         except RuntimeError as error:
             if attempt or ".options klu" not in deck:
                 raise
+            (folder / f"{name}.log").replace(folder / f"{name}.klu.log")
             report(f"{name} stopped under KLU ({str(error).split('(')[-1].split(')')[0]}); running it again without KLU")
     raise RuntimeError("unreachable")
 
