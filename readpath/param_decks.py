@@ -187,7 +187,7 @@ def summer_deck(header, netlist):
     lines += ["* Summer E"] + side_lines
     nodes += side_nodes
     lines += wires(nodes)
-    lines += [".nodeset v(lat_e_q)=0 v(lat_e_qb)={vdd} v(lat_x_q)=0 v(lat_x_qb)={vdd}"]
+    lines += [".nodeset v(lat_e_q)=0 v(lat_e_qb)={vdd} v(lat_x_q)=0 v(lat_x_qb)={vdd}", ".options klu"]
     analyses = ["op",
                 'echo "value vref $&v(vref)"',
                 "let common_e = (v(e_p) + v(e_n))/2", 'echo "value cm_e $&common_e"',
@@ -237,7 +237,7 @@ def error_deck(header, netlist):
                   f".ic v(q_{name})=0 v(qb_{name})={{vdd}}"]
         nodes += [f"inp_{name}", f"inn_{name}", f"outp_{name}", f"outn_{name}", f"q_{name}", f"qb_{name}",
                   f"even_{name}_p", f"even_{name}_n"]
-    lines += wires(nodes)
+    lines += wires(nodes) + [".options klu"]
     control = []
     for code in ERROR_CODES:
         name = error_name(code)
@@ -294,7 +294,7 @@ def slicer_common(title, header, netlist):
     lines = [title] + slice.includes(header, netlist, bench=False) + bench_inverter()
     lines += ["Vdd vdd 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"] + bias_lines
     lines += ["* Tap DAC outputs held at the summer's common mode", f"Vsummer summer 0 {SUMMER_CM}",
-              f"Vclock clock_source 0 {CLOCK_SOURCE}"]
+              f"Vclock clock_source 0 {CLOCK_SOURCE}", ".options klu"]
     return lines
 
 

@@ -29,8 +29,9 @@ all ngspice runs.
 The script stops with a non-zero exit and a message that names the parameter when a run fails,
 when a crossing or a log line is missing or cannot be read, when a search ends at the edge of its
 range, when a delay table is not monotonic, or when a value lies outside the physical range given
-for it in ``PARAMETERS``. A run that the solver stops under KLU is run once more with the default
-solver.
+for it in ``PARAMETERS``. Every deck runs under KLU, and a run that the solver stops under KLU is
+run once more with the default solver. On the summer, error, slicer and timing decks KLU gave the
+same figures to the printed digits as the default solver and saved up to 45 % of the CPU time.
 
 Parameters
 ----------
@@ -99,7 +100,7 @@ the input offset act on the receiver alone, so their slopes are read at the gate
 The slicer's aperture is read from two searches. A step of 20 mV from -s x 20 mV is moved in time
 until the slicer decides it as often one way as the other. For a box window that ends at T and is
 A wide, the step balances at T - s x A, so A is the spread of the two balance times over the spread
-of s (1/4 and 3/4). The source's RC adds the same delay to both and drops out.
+of s (1/4 and 3/4). The source's RC delays both steps alike, so it largely drops out.
 
 Runs
 ----
@@ -133,6 +134,13 @@ a slicer on ``ckb_o``. The error slicer's threshold moves with the clock edge, s
 has a chain of its own that also carries slicer E, as in the slice. In the ``slicer`` run two
 slicers share each chain. The history and nibble flops of each latch hang on ``ck_o`` and ``ck_e``.
 
+Scratch versions of the error deck at the typical corner showed how strongly the clock edge
+matters. With five error slicers on one bench inverter (20 and 15 fins) the thresholds at codes
+-64 and +64 were -308 and +299 mV, and with two slicers on the same inverter about -609 and
++583 mV. The slicer bench (``benches/slicer.sp``) clocks eight error slicers from one bench
+inverter, so its ``err_range_pos_mv`` and ``err_range_neg_mv`` are not comparable with
+``error_lsb``.
+
 Note that the first evaluation of a slicer from its operating point is pulled several millivolts
 toward the latch's held state, which a slicer in steady operation is not. Every slicer search
 therefore sets its latch with one evaluation of 20 mV against the coming input and measures the
@@ -161,8 +169,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/readpath.toml params --corner tt --out
-build/params_tt`` on commit 60ad7ad, with other work sharing the machine. The runs took 192.3 s
-of ngspice CPU time and the command 69.6 s of wall time, against budgets of 6 minutes and
+build/params_tt`` on commit be4ab19, with other work sharing the machine. The runs took 189.6 s
+of ngspice CPU time and the command 66.0 s of wall time, against budgets of 6 minutes and
 3 minutes.
 
 =======================  ===================  ==============================================
@@ -198,25 +206,26 @@ Parameter                Typical corner       Note
 =======================  ===================  ==============================================
 
 The binary bits of the pair added 1.371, 2.710, 5.384, 10.775 and 21.562 ps and a coarse pair
-43.120 ps. At binary code 31 the pair was 0.015 ps faster than the sum of its bits.
+43.120 ps. At binary code 31 the pair was 0.014 ps faster than the sum of its bits.
 
-The same command on the previous commit, which also measured summer O and took the second strobe
-edges of the ``clock`` run, gave 9.55 ps for ``summer_tau_ps`` and 0.94 ps for
-``strobe_duty_ps``. The other figures agreed to the printed digits.
+The same command on commit 2abe532, which also measured summer O, took the second strobe edges of
+the ``clock`` run and searched in finer steps, gave 9.55 ps for ``summer_tau_ps``, 0.94 ps for
+``strobe_duty_ps``, 7.03 mV for ``error_lsb``, 0.377 mV for ``slicer_sensitivity`` and 15.23 ps
+for ``slicer_aperture_ps``. The other figures agreed to the printed digits.
 
 =============  ==========
 Run            CPU, s
 =============  ==========
-slicer         53.9
-error          28.6
-clock          27.6
-rx_trim        16.4
-timing         15.3
-cells          12.3
-rx_minus       8.0
-rx_plus        7.7
-summer         7.1
-channel_fall   6.9
-channel_rise   6.6
-dac            2.0
+slicer         57.0
+error          31.7
+clock          27.8
+rx_trim        15.9
+cells          11.5
+timing         9.5
+rx_plus        8.5
+summer         8.0
+rx_minus       7.3
+channel_rise   5.8
+channel_fall   5.1
+dac            1.4
 =============  ==========
