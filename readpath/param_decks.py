@@ -191,7 +191,7 @@ def summer_deck(header, netlist):
     analyses = ["op",
                 'echo "value vref $&v(vref)"',
                 "let common_e = (v(e_p) + v(e_n))/2", 'echo "value cm_e $&common_e"',
-                "dc vdq 0 0.26 0.005", "wrdata summer_transfer.txt v(e_p) v(e_n)",
+                "dc vdq -0.02 0.26 0.005", "wrdata summer_transfer.txt v(e_p) v(e_n)",
                 f"dc vdq {VREF - 0.004:.4f} {VREF + 0.004:.4f} 0.001",
                 "wrdata summer_gain.txt v(e_p) v(e_n)",
                 "ac dec 20 1e8 1e12",

@@ -114,7 +114,7 @@ Run             Devices   Analysis                                              
 channel_rise    78        One 3.01 ns transient, two copies of the DQ channel with both      1 ps
                           summers on each victim pad
 channel_fall    78        The same with falling edges                                        1 ps
-summer          352       Operating point, DC sweeps of DQ (53 and 9 points), AC from 100    --
+summer          352       Operating point, DC sweeps of DQ (57 and 9 points), AC from 100    --
                           MHz to 1 THz at 20 points a decade
 dac             153       Seven operating points                                             --
 error           379       Nine transients of 150 ps (bisection over +-800 mV)                2 ps
