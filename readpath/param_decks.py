@@ -578,7 +578,9 @@ def cells_deck(header, netlist):
               "Xbehind coarse_out behind_out 0 vdd 0 delay_cell_coarse"]
     lines += wires(["clock_in", "drive", "fine_in", "fine_mid", "fine_out", "coarse_mid", "coarse_out", "behind_out"])
     lines += [".options klu"]
-    analyses = [f"tran 1p {cells_stop():.4e} 0 2p", "wrdata cells.txt v(fine_in) v(fine_out) v(coarse_out)"]
+    # Against the delay line bench at every code, a 2 ps ceiling read every bit about 0.6 % short and
+    # a 1 ps ceiling 0.3 %, which left the tables 1.1 and 0.6 ps off at full code.
+    analyses = [f"tran 0.5p {cells_stop():.4e} 0 0.5p", "wrdata cells.txt v(fine_in) v(fine_out) v(coarse_out)"]
     return "\n".join(lines + ending(analyses)) + "\n"
 
 

@@ -125,7 +125,7 @@ rx_trim         162       One transient of 4 ns, trim code 0, +8 and -8         
 rx_plus         162       One transient of 2 ns                                              1 ps
 rx_minus        162       One transient of 2 ns                                              1 ps
 clock           1087      One transient of 1 ns                                              2 ps
-cells           230       One transient of 4.1 ns, eight code windows                        2 ps
+cells           230       One transient of 4.1 ns, eight code windows                        0.5 ps
 ==============  ========  =================================================================  ============
 
 Each slicer and error slicer is fired by ``ckb_e`` of a real clock chain: an inverter, the last
