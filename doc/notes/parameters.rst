@@ -169,8 +169,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/readpath.toml params --corner tt --out
-build/params_tt`` on commit be4ab19, with other work sharing the machine. The runs took 189.6 s
-of ngspice CPU time and the command 66.0 s of wall time, against budgets of 6 minutes and
+build/params_tt`` on commit 854e2b4, with other work sharing the machine. The runs took 162.8 s
+of ngspice CPU time and the command 57.4 s of wall time, against budgets of 6 minutes and
 3 minutes.
 
 =======================  ===================  ==============================================
@@ -186,7 +186,7 @@ Parameter                Typical corner       Note
 ``dqs_pad_rise_ps``      183.02
 ``dqs_pad_fall_ps``      182.93
 ``summer_gain``          4.006
-``summer_limit``         0.2565 V
+``summer_limit``         0.2566 V
 ``summer_tau_ps``        9.33
 ``summer_cm``            0.1886 V
 ``tap1_lsb``             7.302 mV
@@ -201,31 +201,32 @@ Parameter                Typical corner       Note
 ``strobe_duty_ps``       0.81
 ``dqs_trim_ps``          1.269                +10.11 ps at code +8, -10.19 ps at code -8
 ``dqs_offset_ps``        -1.022               -10.33 ps at +10 mV, +10.11 ps at -10 mV
-``dqs_delay_table``      0 to 171.16 ps       Largest step 1.371 ps
-``deskew_table``         0 to 84.92 ps        Largest step 1.371 ps
+``dqs_delay_table``      0 to 171.85 ps       Largest step 1.382 ps
+``deskew_table``         0 to 85.32 ps        Largest step 1.382 ps
 =======================  ===================  ==============================================
 
-The binary bits of the pair added 1.371, 2.710, 5.384, 10.775 and 21.562 ps and a coarse pair
-43.120 ps. At binary code 31 the pair was 0.014 ps faster than the sum of its bits.
+The binary bits of the pair added 1.382, 2.729, 5.437, 10.849 and 21.658 ps and a coarse pair
+43.266 ps. At binary code 31 the pair was 0.099 ps faster than the sum of its bits.
 
 The same command on commit 2abe532, which also measured summer O, took the second strobe edges of
-the ``clock`` run and searched in finer steps, gave 9.55 ps for ``summer_tau_ps``, 0.94 ps for
-``strobe_duty_ps``, 7.03 mV for ``error_lsb``, 0.377 mV for ``slicer_sensitivity`` and 15.23 ps
-for ``slicer_aperture_ps``. The other figures agreed to the printed digits.
+the ``clock`` run, searched in finer steps without KLU and ran the delay cells at a 2 ps ceiling,
+gave 9.55 ps for ``summer_tau_ps``, 0.94 ps for ``strobe_duty_ps``, 7.03 mV for ``error_lsb``,
+0.377 mV for ``slicer_sensitivity``, 15.23 ps for ``slicer_aperture_ps`` and 171.68 and 85.22 ps
+at the ends of the tables. The other figures agreed within 0.02 %.
 
 =============  ==========
 Run            CPU, s
 =============  ==========
-slicer         57.0
-error          31.7
-clock          27.8
-rx_trim        15.9
-cells          11.5
-timing         9.5
-rx_plus        8.5
-summer         8.0
-rx_minus       7.3
-channel_rise   5.8
-channel_fall   5.1
-dac            1.4
+slicer         35.4
+cells          35.4
+clock          23.3
+rx_trim        15.5
+error          13.6
+timing         11.1
+rx_plus        6.4
+rx_minus       5.9
+channel_rise   5.4
+channel_fall   4.7
+summer         4.5
+dac            1.5
 =============  ==========
