@@ -118,7 +118,7 @@ summer          352       Operating point, DC sweeps of DQ (57 and 9 points), AC
                           MHz to 1 THz at 20 points a decade
 dac             153       Seven operating points                                             --
 error           379       Nine transients of 150 ps (bisection over +-800 mV)                2 ps
-slicer          625       Nine transients of 400 ps (two bisections of sensitivity and two   2 ps
+slicer          625       Nine transients of 440 ps (two bisections of sensitivity and two   2 ps
                           of the aperture step time, side by side)
 timing          443       One transient of 800 ps                                            1 ps
 rx_trim         162       One transient of 4 ns, trim code 0, +8 and -8                      1 ps
@@ -163,7 +163,14 @@ sum. The window at code 31 is a check of that sum and is printed.
 line printed at every code, and stops when a structural table is 0.5 ps or more from them. Those
 two runs take several CPU minutes, so they are not part of ``params``.
 
-FULLTABLES
+``make params-tables`` on commit 854e2b4 at the typical corner left the delay line's table
+0.464 ps short at code 120, and the deskew's 0.352 ps short at code 60, both their largest errors.
+The two benches took 548.8 and 578.9 s of CPU time side by side. The error grows with the delay,
+because a coarse pair in the line or the deskew is 0.1 to 0.2 ps slower than in the ``cells``
+run. Note that the ``dqsdelay`` bench itself runs at a 2 ps ceiling. On commit be4ab19, with the
+``cells`` run at a 2 ps ceiling, the same check left the tables 1.115 and 0.739 ps short and
+failed, and scratch copies of the ``cells`` deck at 1 ps and 0.5 ps gave 0.611 and 0.464 ps for
+the line against those same bench runs.
 
 Results
 -------
