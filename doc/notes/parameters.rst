@@ -153,7 +153,7 @@ Delay tables
 The tables are built from the structure of the line rather than from a run at every code. The
 delay line is a pair of binary cells (bits 0 to 4), a pair of coarse cells (bit 5) and two more
 coarse pairs (bit 6). The deskew is the same binary pair and one coarse pair. Each cell's output
-inverter drives a fixed input, so the cells add without cross terms. The ``cells`` run sends one
+inverter drives a fixed input, so the cells add with only small cross terms. The ``cells`` run sends one
 strobe pulse through a binary pair and a coarse pair in each of eight windows, with the binary
 code at 0, 1, 2, 4, 8, 16 and 31 and the coarse load off, and then the coarse load on. The weight
 of each binary bit and the step of a coarse pair come from these windows, and every code is their
@@ -163,7 +163,9 @@ sum. The window at code 31 is a check of that sum and is printed.
 line printed at every code, and stops when a structural table is 0.5 ps or more from them. Those
 two runs take several CPU minutes, so they are not part of ``params``.
 
-``make params-tables`` on commit 854e2b4 at the typical corner left the delay line's table
+``PARAMS_FULL_TABLES=1 signoff sim signoff/readpath.toml params --corner tt --out
+build/params_tables_tt``, which is what ``make params-tables`` runs, on commit 854e2b4 left the
+delay line's table
 0.464 ps short at code 120, and the deskew's 0.352 ps short at code 60, both their largest errors.
 The two benches took 548.8 and 578.9 s of CPU time side by side. The error grows with the delay,
 because a coarse pair in the line or the deskew is 0.1 to 0.2 ps slower than in the ``cells``
@@ -175,65 +177,81 @@ the line against those same bench runs.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/readpath.toml params --corner tt --out
-build/params_tt`` on commit 854e2b4, with other work sharing the machine. The runs took 162.8 s
-of ngspice CPU time and the command 57.4 s of wall time, against budgets of 6 minutes and
-3 minutes.
+The figures below come from ``signoff sim signoff/readpath.toml params --corner C --out
+build/params_C`` on commit 959ff37, one corner at a time, with other work sharing the machine.
+The budget is 6 minutes of CPU time and 3 minutes of wall time a corner.
 
-=======================  ===================  ==============================================
-Parameter                Typical corner       Note
-=======================  ===================  ==============================================
-``vref``                 0.114 V
-``level_low``            0.0 V (1.5 nV)
-``level_high``           0.2214 V
-``step_rise``            0.0 to 0.2204 V      Largest change between samples 6.6 mV
-``step_fall``            0.2214 to 0.0014 V   Largest change between samples -6.7 mV
-``xtalk_rise``           -6.40 to +0.61 mV    Ends at -0.04 mV
-``xtalk_fall``           -0.62 to +6.45 mV    Ends at +0.05 mV
-``dqs_pad_rise_ps``      183.02
-``dqs_pad_fall_ps``      182.93
-``summer_gain``          4.006
-``summer_limit``         0.2566 V
-``summer_tau_ps``        9.33
-``summer_cm``            0.1886 V
-``tap1_lsb``             7.302 mV
-``tap_lsb``              2.899 mV
-``trim_lsb``             1.980 mV
-``error_lsb``            7.178 mV             Thresholds -467 and +452 mV at codes -64 and +64
-``slicer_sensitivity``   0.371 mV             The other direction ended at the bottom of its search
-``slicer_aperture_ps``   15.31
-``slicer_delay_ps``      28.89                Latch output falling 22.5 ps
-``flop_delay_ps``        17.22
-``strobe_insertion_ps``  500.70               63.4 ps to the gate output, 437.3 ps after it
-``strobe_duty_ps``       0.81
-``dqs_trim_ps``          1.269                +10.11 ps at code +8, -10.19 ps at code -8
-``dqs_offset_ps``        -1.022               -10.33 ps at +10 mV, +10.11 ps at -10 mV
-``dqs_delay_table``      0 to 171.85 ps       Largest step 1.382 ps
-``deskew_table``         0 to 85.32 ps        Largest step 1.382 ps
-=======================  ===================  ==============================================
+=======================  ============  ============  ============
+Parameter                tt            ss            ff
+=======================  ============  ============  ============
+``vref``, V              0.114         0.114         0.114
+``level_low``, V         0.0           0.0           0.0
+``level_high``, V        0.2214        0.2110        0.2314
+``step_rise``, end, V    0.2204        0.2104        0.2297
+``step_fall``, end, V    0.0014        0.0009        0.0023
+``xtalk_rise``, mV       -6.40, +0.61  -5.97, +0.75  -6.78, +0.42
+``xtalk_fall``, mV       -0.62, +6.45  -0.76, +6.04  -0.43, +6.76
+``dqs_pad_rise_ps``      183.02        185.08        181.08
+``dqs_pad_fall_ps``      182.93        184.94        181.06
+``summer_gain``          4.006         2.662         4.439
+``summer_limit``, V      0.2566        0.1950        0.2778
+``summer_tau_ps``        9.33          10.64         8.28
+``summer_cm``, V         0.1886        0.1799        0.1980
+``tap1_lsb``, mV         7.302         5.566         7.767
+``tap_lsb``, mV          2.899         1.921         3.297
+``trim_lsb``, mV         1.980         1.601         2.087
+``error_lsb``, mV        7.178         9.912         4.907
+``slicer_sensitivity``   0.371 mV      0.715 mV      0.262 mV
+``slicer_aperture_ps``   15.31         17.19         14.69
+``slicer_delay_ps``      28.89         39.78         23.38
+``flop_delay_ps``        17.22         23.04         14.04
+``strobe_insertion_ps``  500.70        672.73        397.44
+``strobe_duty_ps``       0.81          1.49          0.53
+``dqs_trim_ps``          1.269         2.415         0.933
+``dqs_offset_ps``        -1.022        -1.309        -0.915
+``dqs_delay_table``, ps  171.85        202.15        164.67
+``deskew_table``, ps     85.32         100.36        81.76
+Largest table step, ps   1.382         1.627         1.324
+ngspice CPU, s           178.5         174.2         179.6
+Wall time, s             61.8          62.2          64.0
+=======================  ============  ============  ============
 
-The binary bits of the pair added 1.382, 2.729, 5.437, 10.849 and 21.658 ps and a coarse pair
-43.266 ps. At binary code 31 the pair was 0.099 ps faster than the sum of its bits.
+The crosstalk rows give the least and largest change, and the table rows the entry at the
+highest code. ``level_low`` was under 3 nV at every corner. The error slicer's thresholds at codes
+-64 and +64 were -467 and +452 mV at tt, -636 and +633 mV at ss and -323 and +305 mV at ff. In
+each ``slicer`` run the search for the latch leaving its high state set the sensitivity, and the
+other direction ended at the bottom of its search.
 
-The same command on commit 2abe532, which also measured summer O, took the second strobe edges of
-the ``clock`` run, searched in finer steps without KLU and ran the delay cells at a 2 ps ceiling,
-gave 9.55 ps for ``summer_tau_ps``, 0.94 ps for ``strobe_duty_ps``, 7.03 mV for ``error_lsb``,
-0.377 mV for ``slicer_sensitivity``, 15.23 ps for ``slicer_aperture_ps`` and 171.68 and 85.22 ps
-at the ends of the tables. The other figures agreed within 0.02 %.
+At tt the strobe insertion is 63.4 ps from the pads to the gate output and 437.3 ps after it. The
+duty difference at the gate output was +10.11 ps at trim code +8 and -10.19 ps at -8, and -10.33 ps
+at +10 mV of offset and +10.11 ps at -10 mV. The binary bits of the pair added 1.382, 2.729,
+5.437, 10.849 and 21.658 ps and a coarse pair 43.266 ps. At binary code 31 the pair was 0.099 ps
+faster than the sum of its bits.
 
-=============  ==========
-Run            CPU, s
-=============  ==========
-slicer         35.4
-cells          35.4
-clock          23.3
-rx_trim        15.5
-error          13.6
-timing         11.1
-rx_plus        6.4
-rx_minus       5.9
-channel_rise   5.4
-channel_fall   4.7
-summer         4.5
-dac            1.5
-=============  ==========
+The typical-corner figures agree with the block benches of the strobe notes where they measure
+the same thing: the ``dqsdelay`` and ``deskew`` ranges there are 172.27 and 85.65 ps on rising
+edges, and the ``dqsstart`` insertion at codes 64 and 32 less those codes' table entries gives
+about 500 ps.
+
+Commit 2abe532, which also measured summer O, took the second strobe edges of the ``clock`` run,
+searched in finer steps without KLU and ran the delay cells at a 2 ps ceiling, gave 9.55 ps for
+``summer_tau_ps``, 0.94 ps for ``strobe_duty_ps``, 7.03 mV for ``error_lsb``, 0.377 mV for
+``slicer_sensitivity``, 15.23 ps for ``slicer_aperture_ps`` and 171.68 and 85.22 ps at the ends of
+the tables at tt. The other figures agreed within 0.02 %.
+
+=============  ======  ======  ======
+Run, CPU s     tt      ss      ff
+=============  ======  ======  ======
+slicer         45.4    48.8    46.6
+cells          33.8    39.6    35.5
+clock          21.6    17.5    23.6
+rx_trim        16.3    17.6    14.3
+error          13.3    16.3    17.0
+rx_minus       9.8     6.0     7.6
+timing         9.7     7.0     10.1
+rx_plus        8.5     6.4     7.1
+summer         7.2     2.9     6.0
+channel_fall   5.6     5.7     4.8
+channel_rise   5.4     5.0     4.4
+dac            2.1     1.5     2.4
+=============  ======  ======  ======
