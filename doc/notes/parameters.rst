@@ -38,8 +38,9 @@ Parameters
 
 Every deck has the blocks of the slice on their real loads and is fed through real source
 impedances. DQ and DQS are driven by the bench DRAM driver with 25 ps edges through the channel
-model into ``pad_term``. Every net of a deck carries ``{cwire*cscale}``, and every latch, flop and
-divider starts from ``.ic``.
+model into ``pad_term``. Every net of a deck carries ``{cwire*cscale}``, except in the lane's DAC
+deck, which runs operating points only. Every latch, flop and divider starts from ``.ic``, or from
+``.nodeset`` where a deck has no transient.
 
 =======================  ========  ==============================================================================
 Parameter                Run       Definition
@@ -89,7 +90,8 @@ Parameter                Run       Definition
 =======================  ========  ==============================================================================
 
 A positive ``dqs_offset_mv`` of the model is a positive ``delvtrand`` on ``Npair_p`` of
-``dqs_rx``, so ``dqs_offset_ps`` is negative when that offset shortens the high phase.
+``dqs_rx``. Such an offset shortens the high phase at the gate output, so ``dqs_offset_ps`` comes
+out negative.
 
 The strobe path is measured in two parts that meet at the gate output. ``rx_trim`` carries the
 pads, the receiver, the gate and the first delay cell as its load. ``clock`` carries the gate,
