@@ -22,7 +22,7 @@ Channel and pad
 
 to the pad, where *s* is ``step_rise`` less ``level_low`` for a rising edge and ``step_fall`` less ``level_high`` for a falling one. An aggressor edge adds ``xtalk_rise`` or ``xtalk_fall`` in the same way. The table is interpolated linearly between its samples, so an edge between two samples gives the same shape a fraction of a sample later. Past the 24 UI of the table an edge leaves its final value, and the pad rests at ``level_low`` plus the sum of those final values. An edge counts from the first sample after it, so an edge exactly on a sample leaves that sample alone.
 
-``skew_ps`` delays both the victim's and the aggressor's edges of this lane. ``reach`` (1 for the measured channel) multiplies every post-cursor of each step response by its value: the step is differenced into a pulse, every sample more than half a UI after the pulse's peak is scaled, and the pulse is summed back into a step. Use a reach of 2 or more for a channel beyond the reach of tap one.
+``skew_ps`` delays both the victim's and the aggressor's edges of this lane. ``reach`` (1 for the measured channel) multiplies every post-cursor of each step response by its value: the step is differenced into a pulse, every sample more than half a UI after the pulse's peak is scaled, and the pulse is summed back into a step. The step is then scaled back to its own swing, so the long-run levels stay where they are and the main cursor shrinks, as in a lossier channel. Use a reach of 2 or more for a channel beyond the reach of tap one.
 
 Note that a released DQ driver reads as ``level_low``, which is 0 V with the termination to ground.
 
@@ -231,7 +231,7 @@ Case                           Known answer
 ``channel_step``               One rising edge on a sample gives ``step_rise`` at every later sample within 1e-12 V
 ``channel_pulse``              A rise and a fall one UI apart give the superposition of the two tables
 ``channel_crosstalk``          Aggressor edges give ``xtalk_rise`` and ``xtalk_fall``
-``channel_reach``              Reach 2 doubles post-cursors one to four and leaves the main and pre-cursor alone, and 8 samples of skew shift the pulse by 8 samples
+``channel_reach``              Reach 2 doubles post-cursors one to four against the main cursor, keeps the pre-cursor against it and the swing of a step, and 8 samples of skew shift the pulse by 8 samples
 ``summer_step``                A 1 mV step gives the gain within 0.2 %, the time constant within 0.5 % at every sample of the decay, the 63 % point within 0.5 ps, and the common mode
 ``summer_taps``                Each tap at ±10 after a one and after a zero, and the trim at ±20, give their signed weights
 ``summer_dac_timing``          A tap step 1.5 ps into a sample settles from that instant

@@ -37,10 +37,12 @@ module channel_model (
   end
 
   // Scale the post-cursors of one step response by the reach
+  // The whole response is then scaled back to its own swing, as a lossier channel keeps its DC levels.
   function automatic void stretch(input real step [RESPONSE_SAMPLES], input real start, input real factor,
                                   output real result [RESPONSE_SAMPLES]);
     /* verilator no_inline_task */
     real pulse [RESPONSE_SAMPLES];
+    real swing;
     int peak;
     for (int i = 0; i < RESPONSE_SAMPLES; i++)
       pulse[i] = step[i] - start - (i >= SAMPLES_PER_UI ? step[i - SAMPLES_PER_UI] - start : 0.0);
@@ -50,6 +52,9 @@ module channel_model (
     for (int i = peak + SAMPLES_PER_UI / 2 + 1; i < RESPONSE_SAMPLES; i++) pulse[i] = pulse[i] * factor;
     for (int i = 0; i < RESPONSE_SAMPLES; i++)
       result[i] = pulse[i] + (i >= SAMPLES_PER_UI ? result[i - SAMPLES_PER_UI] : 0.0);
+    swing = result[RESPONSE_SAMPLES - 1];
+    if (swing == 0.0) $fatal(1, "%m: a step response with no swing");
+    for (int i = 0; i < RESPONSE_SAMPLES; i++) result[i] = result[i] * (step[RESPONSE_SAMPLES - 1] - start) / swing;
   endfunction
 
   function automatic void build(real factor);

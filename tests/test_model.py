@@ -159,7 +159,7 @@ def test_channel(simulator, unit_file, test):
 
 
 def test_channel_reach_and_skew(simulator, tmp_path):
-    """With a falling edge that mirrors the rising one, reach 2 doubles every post-cursor of the pulse."""
+    """With a falling edge that mirrors the rising one, reach 2 doubles every post-cursor against the main cursor."""
     path = write_parameters(tmp_path / "symmetric.txt", unit_parameters(symmetric=True))
     passes(simulator, "channel_reach", path)
 

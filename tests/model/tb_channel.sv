@@ -143,10 +143,11 @@ module tb_channel (
             $sformatf("falling aggressor, sample %0d", index));
   endtask
 
-  // Reach scales the post-cursors alone, and skew shifts the whole response
+  // Reach scales the post-cursors against the main cursor and keeps the swing, and skew shifts the whole response
   task automatic run_reach_and_skew();
     int peak;
     real main_cursor;
+    real stretched_main;
     real stretched_cursor;
     drive_at(EDGE_AT, 1'b1, 1'b1);
     drive_at(EDGE_AT + SAMPLES_PER_UI, 1'b1, 1'b0);
@@ -156,15 +157,24 @@ module tb_channel (
       if (record[index] > record[peak]) peak = index;
     main_cursor = record[peak] - level_low;
     $display("tb_channel: pulse peak %0d samples after the edge, %.2f mV", peak - EDGE_AT, main_cursor * 1.0e3);
-    check(near(record_stretched[peak], record[peak], 1.0e-12), "main cursor unchanged by reach");
-    check(near(record_stretched[peak - SAMPLES_PER_UI], record[peak - SAMPLES_PER_UI], 1.0e-12),
-          "pre-cursor unchanged by reach");
+    stretched_main = record_stretched[peak] - level_low;
+    check(stretched_main < 0.95 * main_cursor, $sformatf("main cursor %.3f mV at reach 2 against %.3f mV at reach 1",
+                                                         stretched_main * 1.0e3, main_cursor * 1.0e3));
+    check(near((record_stretched[peak - SAMPLES_PER_UI] - level_low) / stretched_main,
+               (record[peak - SAMPLES_PER_UI] - level_low) / main_cursor, 1.0e-9), "pre-cursor kept against the main cursor");
     for (int cursor = 1; cursor <= 4; cursor++) begin
       stretched_cursor = record_stretched[peak + cursor * SAMPLES_PER_UI] - level_low;
-      check(near(stretched_cursor, 2.0 * (record[peak + cursor * SAMPLES_PER_UI] - level_low), 1.0e-12),
+      check(near(stretched_cursor / stretched_main,
+                 2.0 * (record[peak + cursor * SAMPLES_PER_UI] - level_low) / main_cursor, 1.0e-9),
             $sformatf("post-cursor %0d is %.3f mV at reach 2 against %.3f mV at reach 1", cursor,
                       stretched_cursor * 1.0e3, (record[peak + cursor * SAMPLES_PER_UI] - level_low) * 1.0e3));
     end
+
+    // A step settles at the same level whatever the reach
+    drive_at(int'($realtime / SAMPLE_PS) + 8, 1'b1, 1'b1);
+    #((RESPONSE_SAMPLES + 64) * SAMPLE_PS);
+    check(near(pad_stretched, pad, 1.0e-9) && pad > level_low + 0.5 * (level_high - level_low),
+          $sformatf("step settles at %.3f mV at reach 2 against %.3f mV at reach 1", pad_stretched * 1.0e3, pad * 1.0e3));
     for (int index = EDGE_AT; index < EDGE_AT + RESPONSE_SAMPLES; index++)
       check(near(record_skewed[index + 8], record[index], 1.0e-12), $sformatf("skewed sample %0d", index));
   endtask
