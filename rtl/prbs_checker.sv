@@ -12,10 +12,12 @@ module prbs_checker
   input  logic                   reset,
   input  logic                   select,
   input  logic                   clear,
+  input  logic                   restart,
   input  logic                   word_valid,
   input  logic [15:0]            word,
   output logic                   locked,
-  output logic [COUNT_WIDTH-1:0] errors
+  output logic [COUNT_WIDTH-1:0] errors,
+  output logic [15:0]            expected_word
 );
 
   localparam int RUN_WIDTH = $clog2((LOCK_WORDS > UNLOCK_WORDS ? LOCK_WORDS : UNLOCK_WORDS) + 1);
@@ -37,6 +39,7 @@ module prbs_checker
   assign word_errors = ones(mismatch);
   assign clean = (predict_word(received, word, select) == word) && live_state(word[15:1], select);
   assign total = {1'b0, errors} + {{(COUNT_WIDTH - 4){1'b0}}, word_errors};
+  assign expected_word = expected;
 
   always_ff @(posedge clk) begin
     if (reset) begin
@@ -75,7 +78,7 @@ module prbs_checker
         end
       end
 
-      if (select != select_last) begin
+      if (select != select_last || restart) begin
         clean_words <= '0;
         locked <= 1'b0;
       end

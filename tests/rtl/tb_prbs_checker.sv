@@ -10,19 +10,27 @@ module tb_prbs_checker;
   logic        reset = 1'b1;
   logic        select = 1'b0;
   logic        clear = 1'b0;
+  logic        restart = 1'b0;
   logic        word_valid = 1'b0;
   logic [15:0] word = '0;
   logic        locked;
   logic [31:0] errors;
+  logic [15:0] expected_word;
   logic        small_locked;
   logic [5:0]  small_errors;
+  logic [15:0] small_expected;
+  logic [15:0] flipped_now = '0;
+  bit          watch_expected = 1;
+  int          expected_matches = 0;
+  int          expected_words = 0;
 
   prbs_checker dut (.*);
 
   prbs_checker #(.COUNT_WIDTH(6)) short_checker (
-    .clk, .reset, .select, .clear, .word_valid, .word,
+    .clk, .reset, .select, .clear, .restart, .word_valid, .word,
     .locked(small_locked),
-    .errors(small_errors)
+    .errors(small_errors),
+    .expected_word(small_expected)
   );
 
   always #1000 clk = ~clk;
@@ -36,7 +44,11 @@ module tb_prbs_checker;
 
   always @(posedge clk) begin
     if (!reset) begin
-      check((^{locked, errors, small_locked, small_errors}) !== 1'bx, "output unknown after reset");
+      check((^{locked, errors, expected_word, small_locked, small_errors}) !== 1'bx, "output unknown after reset");
+      if (locked && word_valid && watch_expected) begin
+        expected_matches += (expected_word == (word ^ flipped_now));
+        expected_words++;
+      end
       if (locked_last && !locked) lock_losses++;
       if (!locked_last && locked) lock_gains++;
       locked_last <= locked;
@@ -70,7 +82,10 @@ module tb_prbs_checker;
         word_valid = 1'b0;
         @(negedge clk);
       end
-      for (int i = 0; i < 16; i++) word[i] = source_bit();
+      for (int i = 0; i < 16; i++) begin
+        flipped_now[i] = bit_index >= flip_from && bit_index < flip_from + flip_count;
+        word[i] = source_bit();
+      end
       word_valid = 1'b1;
     end
     @(negedge clk) word_valid = 1'b0;
@@ -157,8 +172,11 @@ module tb_prbs_checker;
 
     // Slip three bits, lose lock and relock
     lock_losses = 0;
+    // Skip the expected-word check while the checker holds the old phase
+    watch_expected = 0;
     for (int i = 0; i < 3; i++) void'(source_bit());
     feed(24);
+    watch_expected = 1;
     check(lock_losses == 1 && locked, "PRBS7 slip drops lock and relocks");
     $display("PRBS7: slip of 3 bits, %0d loss of lock, locked again %0d", lock_losses, locked);
     clear_counts();
@@ -194,12 +212,28 @@ module tb_prbs_checker;
     count_errors("PRBS15");
 
     // Patterns that must not lock
+    watch_expected = 0;
     for (int i = 0; i < 15; i++) void'(source_bit());
     refuse("PRBS7 into the PRBS15 checker", NORMAL, 1'b0);
     @(negedge clk) select = 1'b0;
     refuse("all zeros", ZEROS, 1'b0);
     refuse("inverted PRBS7", INVERTED, 1'b0);
+    watch_expected = 1;
     acquire("PRBS7 again");
+
+    // Restart drops lock at once and the checker locks again
+    lock_losses = 0;
+    @(negedge clk) restart = 1'b1;
+    @(negedge clk) restart = 1'b0;
+    @(negedge clk);
+    check(!locked && lock_losses == 1, "restart drops lock");
+    acquire("PRBS7 after restart");
+    $display("restart: %0d loss of lock, locked again %0d", lock_losses, locked);
+
+    // The expected word is the sent word without its injected errors
+    check(expected_words > 1000 && expected_matches == expected_words,
+          $sformatf("expected word right on %0d of %0d locked words", expected_matches, expected_words));
+    $display("expected word: %0d of %0d locked words match the source", expected_matches, expected_words);
 
     finish_checks();
   end
