@@ -22,15 +22,25 @@ module register_block #(
   input  logic                        done,
   input  logic                        fail,
   input  logic [3:0]                  cause,
+  input  logic                        timeout,
+  input  logic                        reading,
   input  logic [LANES-1:0]            locked,
   input  logic [LANES-1:0]            overflow,
   input  logic [LANES-1:0][31:0]      errors,
+  input  logic [LANES-1:0][31:0]      checked_words,
+  input  logic [31:0]                 reads_issued,
 
   // Control
   output logic                        start,
   output logic                        clear,
+  output logic                        read_start,
   output logic                        select,
   output logic                        code_override,
+
+  // Host reads
+  output logic [7:0]                  host_words,
+  output logic [1:0]                  host_pattern,
+  output logic [15:0]                 host_count,
 
   // Byte codes
   output logic [6:0]                  dqs_delay,
@@ -45,13 +55,17 @@ module register_block #(
   output logic [LANES-1:0][7:0]       error_threshold,
   output logic [LANES-1:0][3:0][5:0]  taps,
   output logic [LANES-1:0][5:0]       deskew,
-  output logic [LANES-1:0][3:0]       slip
+  output logic [LANES-1:0][3:0]       slip,
+  output logic [LANES-1:0]            first_word
 );
 
   localparam logic [7:0] CONTROL = 8'h00;
   localparam logic [7:0] STATUS = 8'h01;
   localparam logic [7:0] STROBE = 8'h02;
   localparam logic [7:0] READ_TIMING = 8'h03;
+  localparam logic [7:0] READ_COMMAND = 8'h04;
+  localparam logic [7:0] READ_COUNT = 8'h05;
+  localparam logic [7:0] WORDS_BASE = 8'h30;
   localparam logic [7:0] LANE_BASE = 8'h10;
   localparam logic [7:0] LANE_END = LANE_BASE + 8'(4 * LANES);
 
@@ -66,13 +80,15 @@ module register_block #(
   localparam logic [31:0] READ_TIMING_BITS = 32'h00FF_FFFF;
   localparam logic [31:0] LANE_TRIM_BITS = 32'h00FF_FFFF;
   localparam logic [31:0] LANE_TAPS_BITS = 32'h3F3F_3F3F;
-  localparam logic [31:0] LANE_TIMING_BITS = 32'h0000_0F3F;
+  localparam logic [31:0] LANE_TIMING_BITS = 32'h0000_1F3F;
+  localparam logic [31:0] READ_COMMAND_BITS = 32'hFFFF_03FF;
 
   localparam int LANE_BITS = LANES > 1 ? $clog2(LANES) : 1;
 
   logic [31:0]            control_register;
   logic [31:0]            strobe_register;
   logic [31:0]            read_timing_register;
+  logic [31:0]            read_command_register;
   logic [LANES-1:0][31:0] lane_trim_register;
   logic [LANES-1:0][31:0] lane_taps_register;
   logic [LANES-1:0][31:0] lane_timing_register;
@@ -85,14 +101,20 @@ module register_block #(
     return LANE_BITS'((where - LANE_BASE) >> 2);
   endfunction
 
+  function automatic logic in_counters(input logic [7:0] where);
+    return where >= WORDS_BASE && where < WORDS_BASE + 8'(LANES);
+  endfunction
+
   // Store one register
   task automatic store(input logic [7:0] where, input logic [31:0] value);
     if (where == CONTROL) begin
       start <= value[0];
       clear <= value[1];
+      read_start <= value[2];
       control_register <= value & CONTROL_BITS;
     end else if (where == STROBE) strobe_register <= value & STROBE_BITS;
     else if (where == READ_TIMING) read_timing_register <= value & READ_TIMING_BITS;
+    else if (where == READ_COMMAND) read_command_register <= value & READ_COMMAND_BITS;
     else if (in_lanes(where)) begin
       case (where[1:0])
         LANE_TRIM: lane_trim_register[lane_of(where)] <= value & LANE_TRIM_BITS;
@@ -106,9 +128,12 @@ module register_block #(
   // Read one register
   function automatic logic [31:0] image(input logic [7:0] where);
     if (where == CONTROL) return control_register;
-    if (where == STATUS) return {8'b0, 8'(overflow), 8'(locked), cause, 1'b0, fail, done, busy};
+    if (where == STATUS) return {7'b0, reading, 8'(overflow), 8'(locked), cause, timeout, fail, done, busy};
     if (where == STROBE) return strobe_register;
     if (where == READ_TIMING) return read_timing_register;
+    if (where == READ_COMMAND) return read_command_register;
+    if (where == READ_COUNT) return reads_issued;
+    if (in_counters(where)) return checked_words[LANE_BITS'(where - WORDS_BASE)];
     if (!in_lanes(where)) return '0;
     case (where[1:0])
       LANE_TRIM: return lane_trim_register[lane_of(where)];
@@ -123,9 +148,11 @@ module register_block #(
     if (reset) begin
       start <= 1'b0;
       clear <= 1'b0;
+      read_start <= 1'b0;
       control_register <= '0;
       strobe_register <= '0;
       read_timing_register <= '0;
+      read_command_register <= '0;
       lane_trim_register <= '0;
       lane_taps_register <= '0;
       lane_timing_register <= '0;
@@ -133,6 +160,7 @@ module register_block #(
     end else begin
       start <= 1'b0;
       clear <= 1'b0;
+      read_start <= 1'b0;
       if (write_enable) store(address, write_data);
       if (update_enable) store(update_address, update_data);
       read_data <= image(address);
@@ -147,6 +175,9 @@ module register_block #(
   assign read_latency = read_timing_register[7:0];
   assign gate_open = read_timing_register[15:8];
   assign gate_close = read_timing_register[23:16];
+  assign host_words = read_command_register[7:0];
+  assign host_pattern = read_command_register[9:8];
+  assign host_count = read_command_register[31:16];
 
   for (genvar lane = 0; lane < LANES; lane++) begin : lane_codes
     assign trim_even[lane] = lane_trim_register[lane][7:0];
@@ -157,6 +188,7 @@ module register_block #(
     end
     assign deskew[lane] = lane_timing_register[lane][5:0];
     assign slip[lane] = lane_timing_register[lane][11:8];
+    assign first_word[lane] = lane_timing_register[lane][12];
   end
 
 endmodule

@@ -19,13 +19,21 @@ module tb_register_block;
   logic                       done = 1'b0;
   logic                       fail = 1'b0;
   logic [3:0]                 cause = '0;
+  logic                       timeout = 1'b0;
+  logic                       reading = 1'b0;
   logic [LANES-1:0]           locked = '0;
   logic [LANES-1:0]           overflow = '0;
   logic [LANES-1:0][31:0]     errors = '0;
+  logic [LANES-1:0][31:0]     checked_words = '0;
+  logic [31:0]                reads_issued = '0;
   logic                       start;
   logic                       clear;
+  logic                       read_start;
   logic                       select;
   logic                       code_override;
+  logic [7:0]                 host_words;
+  logic [1:0]                 host_pattern;
+  logic [15:0]                host_count;
   logic [6:0]                 dqs_delay;
   logic [5:0]                 dqs_trim;
   logic [7:0]                 read_latency;
@@ -37,6 +45,7 @@ module tb_register_block;
   logic [LANES-1:0][3:0][5:0] taps;
   logic [LANES-1:0][5:0]      deskew;
   logic [LANES-1:0][3:0]      slip;
+  logic [LANES-1:0]           first_word;
 
   register_block #(.LANES(LANES)) dut (.*);
 
@@ -46,14 +55,15 @@ module tb_register_block;
 
   always @(posedge clk) begin
     if (!reset) begin
-      check((^{read_data, start, clear, select, code_override, dqs_delay, dqs_trim, read_latency, gate_open,
-                gate_close, trim_even, trim_odd, error_threshold, taps, deskew, slip}) !== 1'bx,
+      check((^{read_data, start, clear, read_start, select, code_override, host_words, host_pattern, host_count,
+                dqs_delay, dqs_trim, read_latency, gate_open, gate_close, trim_even, trim_odd, error_threshold, taps,
+                deskew, slip, first_word}) !== 1'bx,
             "output unknown after reset");
     end
   end
 
   // Register map: address, implemented bits, writable
-  localparam int REGISTERS = 4 + 4 * LANES;
+  localparam int REGISTERS = 6 + 5 * LANES;
 
   logic [7:0]  map_address [REGISTERS];
   logic [31:0] map_bits [REGISTERS];
@@ -88,6 +98,8 @@ module tb_register_block;
     check(dqs_delay == model[8'h02][6:0] && dqs_trim == model[8'h02][13:8], "strobe codes");
     check(read_latency == model[8'h03][7:0] && gate_open == model[8'h03][15:8] && gate_close == model[8'h03][23:16],
           "read timing codes");
+    check(host_words == model[8'h04][7:0] && host_pattern == model[8'h04][9:8] && host_count == model[8'h04][31:16],
+          "read command");
     for (int lane = 0; lane < LANES; lane++) begin
       logic [7:0] base;
       logic [23:0] lane_taps;
@@ -97,8 +109,8 @@ module tb_register_block;
       lane_taps = taps[lane];
       for (int tap = 0; tap < 4; tap++)
         check(lane_taps[6 * tap +: 6] == model[base + 1][8 * tap +: 6], $sformatf("lane %0d tap %0d", lane, tap + 1));
-      check(deskew[lane] == model[base + 2][5:0] && slip[lane] == model[base + 2][11:8],
-            $sformatf("lane %0d deskew and slip", lane));
+      check(deskew[lane] == model[base + 2][5:0] && slip[lane] == model[base + 2][11:8]
+            && first_word[lane] == model[base + 2][12], $sformatf("lane %0d deskew, slip and first word", lane));
     end
   endtask
 
@@ -107,14 +119,17 @@ module tb_register_block;
     logic [31:0] status;
 
     add(8'h00, 32'h0000_0030, 1'b1);
-    add(8'h01, 32'h00FF_FFF7, 1'b0);
+    add(8'h01, 32'h01FF_FFFF, 1'b0);
     add(8'h02, 32'h0000_3F7F, 1'b1);
     add(8'h03, 32'h00FF_FFFF, 1'b1);
+    add(8'h04, 32'hFFFF_03FF, 1'b1);
+    add(8'h05, 32'hFFFF_FFFF, 1'b0);
     for (int lane = 0; lane < LANES; lane++) begin
       add(8'(8'h10 + 4 * lane), 32'h00FF_FFFF, 1'b1);
       add(8'(8'h11 + 4 * lane), 32'h3F3F_3F3F, 1'b1);
-      add(8'(8'h12 + 4 * lane), 32'h0000_0F3F, 1'b1);
+      add(8'(8'h12 + 4 * lane), 32'h0000_1F3F, 1'b1);
       add(8'(8'h13 + 4 * lane), 32'hFFFF_FFFF, 1'b0);
+      add(8'(8'h30 + lane), 32'hFFFF_FFFF, 1'b0);
     end
     for (int i = 0; i < 256; i++) model[i] = '0;
 
@@ -162,14 +177,22 @@ module tb_register_block;
     busy = 1'b1;
     fail = 1'b1;
     cause = 4'hA;
+    timeout = 1'b1;
+    reading = 1'b1;
     locked = 8'h5C;
     overflow = 8'h81;
+    reads_issued = 32'hC0DE_0123;
     for (int lane = 0; lane < LANES; lane++) errors[lane] = $urandom;
+    for (int lane = 0; lane < LANES; lane++) checked_words[lane] = $urandom;
     host_read(8'h01, status);
-    check(status == 32'h0081_5CA5, $sformatf("status reads %h", status));
+    check(status == 32'h0181_5CAD, $sformatf("status reads %h", status));
+    host_read(8'h05, value);
+    check(value == reads_issued, $sformatf("read count reads %h", value));
     for (int lane = 0; lane < LANES; lane++) begin
       host_read(8'(8'h13 + 4 * lane), value);
       check(value == errors[lane], $sformatf("lane %0d error counter reads %h", lane, value));
+      host_read(8'(8'h30 + lane), value);
+      check(value == checked_words[lane], $sformatf("lane %0d word counter reads %h", lane, value));
     end
     $display("status and error counters read back");
 
@@ -179,9 +202,16 @@ module tb_register_block;
     write_data = 32'h0000_0013;
     write_enable = 1'b1;
     @(negedge clk) write_enable = 1'b0;
-    check(start && clear && select, "start and clear pulse");
+    check(start && clear && !read_start && select, "start and clear pulse");
     @(negedge clk);
     check(!start && !clear && select, "start and clear last one cycle");
+    @(negedge clk);
+    write_data = 32'h0000_0014;
+    write_enable = 1'b1;
+    @(negedge clk) write_enable = 1'b0;
+    check(read_start && !start && !clear, "read pulses");
+    @(negedge clk);
+    check(!read_start, "read lasts one cycle");
     host_read(8'h00, value);
     check(value == 32'h0000_0010, $sformatf("control reads %h", value));
     model[8'h00] = 32'h0000_0010;

@@ -1,0 +1,1106 @@
+// Read-training sequencer
+
+module read_training
+  import training_pkg::*;
+#(
+  parameter int LANES = 8,
+  parameter int QUIET_CYCLES = 16,
+  parameter int GATE_WORDS = 4,
+  parameter int GATE_STEPS = 32,
+  parameter int TRIM_WORDS = 8,
+  parameter int PRBS_WORDS = 16,
+  parameter int COARSE_STEP = 4,
+  parameter int LMS_WORDS = 32,
+  parameter int LMS_READS = 96,
+  parameter int ALIGN_TRIES = 3,
+  parameter int FINE_STEP = 1,
+  parameter int DUTY_PROBE = 16,
+  parameter int DESKEW_PROBE = 16,
+  parameter int VERTICAL_STEP = 2,
+  parameter int FINAL_WORDS = 64,
+  parameter int FINAL_READS = 4,
+  parameter int READ_CYCLES = 1024,
+  parameter int TIMEOUT_GATE = (GATE_STEPS + 2) * READ_CYCLES,
+  parameter int TIMEOUT_TRIM = 256 * READ_CYCLES,
+  parameter int TIMEOUT_ERROR_ZERO = 256 * READ_CYCLES,
+  parameter int TIMEOUT_COARSE = (128 / COARSE_STEP + 1) * READ_CYCLES,
+  parameter int TIMEOUT_LMS = (LMS_READS + 1) * READ_CYCLES,
+  parameter int TIMEOUT_ALIGN = 3 * ALIGN_TRIES * READ_CYCLES,
+  parameter int TIMEOUT_FINE = (4 * (128 / FINE_STEP) + 4) * READ_CYCLES,
+  parameter int TIMEOUT_VERTICAL = (2 * (256 / VERTICAL_STEP) + 2) * READ_CYCLES,
+  parameter int TIMEOUT_FINAL = (FINAL_READS + 1) * READ_CYCLES
+) (
+  input  logic                        clk,
+  input  logic                        reset,
+
+  // Control from the registers
+  input  logic                        start,
+  input  logic                        code_override,
+  input  logic                        read_start,
+  input  logic [7:0]                  host_words,
+  input  logic [1:0]                  host_pattern,
+  input  logic [15:0]                 host_count,
+  input  logic                        host_select,
+  input  logic                        host_clear,
+  input  logic [7:0]                  read_latency,
+  input  logic [LANES-1:0]            first_word,
+
+  // Bench DRAM and gate timer
+  output logic                        read_request,
+  output logic [1:0]                  read_pattern,
+  output logic [7:0]                  read_words,
+  input  logic                        gate_idle,
+  input  logic                        gate_full,
+
+  // Words from the gearboxes
+  input  logic [LANES-1:0]            word_valid,
+  input  logic [LANES-1:0][15:0]      word_data,
+  input  logic [LANES-1:0][15:0]      word_error,
+  input  logic [LANES-1:0][15:0]      word_error_mask,
+  input  logic [LANES-1:0][4:0]       word_bits,
+
+  // Codes while training, sign and magnitude
+  output logic                        drive,
+  output logic [6:0]                  dqs_delay,
+  output logic [5:0]                  dqs_trim,
+  output logic [7:0]                  gate_open,
+  output logic [7:0]                  gate_close,
+  output logic [LANES-1:0][7:0]       trim_even,
+  output logic [LANES-1:0][7:0]       trim_odd,
+  output logic [LANES-1:0][7:0]       error_threshold,
+  output logic [LANES-1:0][3:0][5:0]  taps,
+  output logic [LANES-1:0][5:0]       deskew,
+  output logic [LANES-1:0][3:0]       slip,
+
+  // Register updates
+  output logic [7:0]                  update_address,
+  output logic [31:0]                 update_data,
+  output logic                        update_enable,
+
+  // Status and counters
+  output logic                        busy,
+  output logic                        done,
+  output logic                        fail,
+  output logic [3:0]                  cause,
+  output logic                        timeout,
+  output logic                        reading,
+  output logic [31:0]                 reads_issued,
+  output logic [LANES-1:0]            locked,
+  output logic [LANES-1:0][31:0]      errors,
+  output logic [LANES-1:0][31:0]      checked_words
+);
+
+  localparam logic [7:0] STROBE = 8'h02;
+  localparam logic [7:0] READ_TIMING = 8'h03;
+  localparam logic [7:0] LANE_BASE = 8'h10;
+  localparam int STORE_WRITES = 2 + 3 * LANES;
+  localparam int MIN_JUDGED = PRBS_WORDS - 8;
+  localparam int FINAL_CHECKED = FINAL_READS * FINAL_WORDS - 8;
+
+  typedef enum logic [5:0] {
+    IDLE,
+    READ_ISSUE,
+    READ_WAIT,
+    GATE_WARM,
+    GATE_NEXT,
+    GATE_EVAL,
+    TRIM_NEXT,
+    TRIM_EVAL,
+    ZERO_NEXT,
+    ZERO_EVAL,
+    COARSE_NEXT,
+    COARSE_EVAL,
+    COARSE_END,
+    LMS_NEXT,
+    LMS_EVAL,
+    ALIGN_NEXT,
+    ALIGN_EVAL,
+    ALIGN_CONFIRM,
+    ALIGN_CHECK,
+    FINE_NEXT,
+    FINE_EVAL,
+    FINE_SWEEP_END,
+    FINE_DUTY,
+    FINE_DESKEW,
+    VERTICAL_NEXT,
+    VERTICAL_EVAL,
+    VERTICAL_END,
+    FINAL_NEXT,
+    FINAL_EVAL,
+    STORE,
+    FINISH,
+    HOST_NEXT
+  } state_t;
+
+  typedef logic signed [8:0] code_t;
+
+  state_t state;
+  state_t resume;
+  logic [3:0] step;
+  logic [23:0] step_timer;
+  logic [23:0] step_limit;
+
+  // Working codes, two's complement
+  logic [6:0]               dqs_code;
+  logic signed [5:0]        dqs_trim_code;
+  logic [7:0]               open_code;
+  logic [7:0]               close_code;
+  code_t [LANES-1:0]        trim_even_code;
+  code_t [LANES-1:0]        trim_odd_code;
+  logic [LANES-1:0][5:0]    deskew_code;
+  logic [LANES-1:0][3:0]    slip_code;
+  logic [LANES-1:0]         first_word_code;
+  logic                     raw;
+
+  // Read in flight
+  logic [1:0]  pattern;
+  logic [7:0]  words;
+  logic        restart_each;
+  logic        clear_each;
+  logic        capture;
+  logic [1:0]  settle;
+  logic [7:0]  wait_cycles;
+  logic [7:0]  quiet;
+  logic [15:0] expected_first;
+  logic        expected_valid;
+
+  // Sweep state
+  code_t        code;
+  logic [8:0]   count;
+  logic [1:0]   pass_index;
+  logic [LANES-1:0][1:0] found_first;
+  logic [LANES-1:0][1:0] found_second;
+  code_t [LANES-1:0][1:0] step_first;
+  code_t [LANES-1:0][1:0] step_second;
+  logic [11:0]  best_score;
+  code_t        best_code;
+  logic         aligned_once;
+  logic [2:0]   tries;
+  logic [LANES-1:0][4:0] first_position;
+  logic signed [15:0] duty_sum [2];
+  logic [LANES-1:0][9:0] centre;
+  logic signed [23:0] best_cost;
+  logic signed [5:0]  best_trim;
+  logic [LANES-1:0][23:0] deskew_cost;
+  logic signed [15:0] deskew_sum;
+  logic         failed;
+  logic         gate_found;
+  logic         training;
+  logic [15:0]  host_left;
+  logic [8:0]   host_spacing;
+  logic [5:0]   store_index;
+
+  // Lane monitors
+  logic                        monitor_clear;
+  logic                        monitor_restart;
+  logic                        lms_enable;
+  logic                        lms_load;
+  logic [LANES-1:0][3:0][5:0]  lms_load_taps;
+  logic [LANES-1:0][7:0]       lms_load_threshold;
+  logic                        lms_update;
+  logic [2:0]                  lms_step;
+  logic [LANES-1:0][3:0][5:0]  lms_taps;
+  logic [LANES-1:0][7:0]       lms_threshold;
+  logic [LANES-1:0]            tap1_saturated;
+  logic [LANES-1:0][15:0]      bits;
+  logic [LANES-1:0][15:0]      ones_even;
+  logic [LANES-1:0][15:0]      ones_odd;
+  logic [LANES-1:0][15:0]      error_ones;
+  logic [LANES-1:0][15:0]      first_one;
+  logic [LANES-1:0]            first_one_valid;
+  logic [LANES-1:0][15:0]      judged_words;
+  logic [LANES-1:0][15:0]      errors_even;
+  logic [LANES-1:0][15:0]      errors_odd;
+  logic [LANES-1:0][15:0]      first_fed_word;
+  logic [LANES-1:0]            first_fed_valid;
+  logic [LANES-1:0]            lost_lock;
+  logic [LANES-1:0][8:0]       feed_first;
+  logic [LANES-1:0][8:0]       feed_last;
+  logic [8:0]                  period;
+  logic                        checker_select;
+  logic                        clear_errors;
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+    lane_monitor monitor (
+      .clk,
+      .reset,
+      .word_valid(word_valid[lane]),
+      .word_data(word_data[lane]),
+      .word_error(word_error[lane]),
+      .word_error_mask(word_error_mask[lane]),
+      .word_bits(word_bits[lane]),
+      .clear(monitor_clear),
+      .restart(monitor_restart),
+      .settle,
+      .feed_first(feed_first[lane]),
+      .feed_last(feed_last[lane]),
+      .period,
+      .select(checker_select),
+      .clear_errors,
+      .lms_enable,
+      .lms_load,
+      .lms_load_taps(lms_load_taps[lane]),
+      .lms_load_threshold(lms_load_threshold[lane]),
+      .lms_update,
+      .lms_step,
+      .taps(lms_taps[lane]),
+      .threshold(lms_threshold[lane]),
+      .tap1_saturated(tap1_saturated[lane]),
+      .bits(bits[lane]),
+      .ones_even(ones_even[lane]),
+      .ones_odd(ones_odd[lane]),
+      .error_ones(error_ones[lane]),
+      .first_one(first_one[lane]),
+      .first_one_valid(first_one_valid[lane]),
+      .judged_words(judged_words[lane]),
+      .errors_even(errors_even[lane]),
+      .errors_odd(errors_odd[lane]),
+      .first_fed_word(first_fed_word[lane]),
+      .first_fed_valid(first_fed_valid[lane]),
+      .lost_lock(lost_lock[lane]),
+      .locked(locked[lane]),
+      .errors(errors[lane]),
+      .checked_words(checked_words[lane])
+    );
+  end
+
+  // Feed windows: whole data words inside any read in raw order, or the aligned data words
+  always_comb begin
+    for (int lane = 0; lane < LANES; lane++) begin
+      if (busy && raw) begin
+        feed_first[lane] = 9'd2;
+        feed_last[lane] = {1'b0, words} - 9'd1;
+      end else begin
+        feed_first[lane] = {8'b0, busy ? first_word_code[lane] : first_word[lane]};
+        feed_last[lane] = feed_first[lane] + {1'b0, words} - 9'd1;
+      end
+    end
+    period = {1'b0, words} + 9'd2;
+    checker_select = busy ? 1'b0 : host_select;
+  end
+
+  // Expected first data word of a PRBS7 read
+  // The bench DRAM continues its PRBS7 from read to read, so the generator steps once for every word requested.
+  logic [8:0]  generator_steps;
+  logic        generator_valid;
+  logic [15:0] generator_word;
+  logic        capture_pending;
+
+  prbs_generator reference_generator (
+    .clk,
+    .reset,
+    .select(1'b0),
+    .restart(1'b0),
+    .enable(generator_steps != '0),
+    .word_valid(generator_valid),
+    .word(generator_word)
+  );
+
+  // Per-lane judgements of the last read
+  logic [LANES-1:0]       pass_even;
+  logic [LANES-1:0]       pass_odd;
+  logic [LANES-1:0]       bits_whole;
+  logic [11:0]            score;
+  logic [15:0]            high_marks;
+  logic [15:0]            both_marks;
+
+  always_comb begin
+    score = '0;
+    for (int lane = 0; lane < LANES; lane++) begin
+      pass_even[lane] = judged_words[lane] >= 16'(MIN_JUDGED) && errors_even[lane] == '0;
+      pass_odd[lane] = judged_words[lane] >= 16'(MIN_JUDGED) && errors_odd[lane] == '0;
+      bits_whole[lane] = bits[lane] == 16'(16 * (GATE_WORDS + 2));
+      if (judged_words[lane] < 16'(MIN_JUDGED)) score = score + 12'd256;
+      else if (errors_even[lane] + errors_odd[lane] > 16'd255) score = score + 12'd255;
+      else score = score + 12'(errors_even[lane] + errors_odd[lane]);
+    end
+
+    // Twice the marks of the level sweep
+    // Each phase decides 4N ones and 4N + 16 zeros of a read of N words, and settle of the zeros are left out.
+    high_marks = 16'(4 * TRIM_WORDS);
+    both_marks = 16'(12 * TRIM_WORDS + 16) - 16'(settle);
+  end
+
+  // Windows of the sweeps
+  logic                        tracker_clear;
+  logic                        tracker_sample;
+  logic [LANES-1:0][1:0]       window_found;
+  code_t [LANES-1:0][1:0]      window_low;
+  code_t [LANES-1:0][1:0]      window_high;
+  logic                        byte_found;
+  code_t                       byte_low;
+  code_t                       byte_high;
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : windows
+    for (genvar phase = 0; phase < 2; phase++) begin : phases
+      window_tracker tracker (
+        .clk,
+        .reset,
+        .clear(tracker_clear),
+        .sample(tracker_sample),
+        .code,
+        .pass(phase == 0 ? pass_even[lane] : pass_odd[lane]),
+        .found(window_found[lane][phase]),
+        .low(window_low[lane][phase]),
+        .high(window_high[lane][phase])
+      );
+    end
+  end
+
+  assign tracker_sample = state == COARSE_EVAL || state == FINE_EVAL || state == VERTICAL_EVAL;
+
+  window_tracker byte_tracker (
+    .clk,
+    .reset,
+    .clear(tracker_clear),
+    .sample(tracker_sample),
+    .code,
+    .pass(&{pass_even, pass_odd}),
+    .found(byte_found),
+    .low(byte_low),
+    .high(byte_high)
+  );
+
+  // Time-out of each step
+  always_comb begin
+    case (step)
+      CAUSE_GATE: step_limit = 24'(TIMEOUT_GATE);
+      CAUSE_TRIM: step_limit = 24'(TIMEOUT_TRIM);
+      CAUSE_ERROR_ZERO: step_limit = 24'(TIMEOUT_ERROR_ZERO);
+      CAUSE_COARSE: step_limit = 24'(TIMEOUT_COARSE);
+      CAUSE_LMS: step_limit = 24'(TIMEOUT_LMS);
+      CAUSE_ALIGN: step_limit = 24'(TIMEOUT_ALIGN);
+      CAUSE_FINE: step_limit = 24'(TIMEOUT_FINE);
+      CAUSE_VERTICAL: step_limit = 24'(TIMEOUT_VERTICAL);
+      CAUSE_FINAL: step_limit = 24'(TIMEOUT_FINAL);
+      default: step_limit = '1;
+    endcase
+  end
+
+  // Midway rule of the level sweep
+  function automatic code_t midway(input code_t first, input code_t second);
+    logic signed [9:0] sum;
+    sum = 10'(first) + 10'(second) - 10'sd1;
+    return code_t'(sum >>> 1);
+  endfunction
+
+  function automatic code_t centre_of(input code_t low, input code_t high);
+    logic signed [9:0] sum;
+    sum = 10'(low) + 10'(high);
+    return code_t'(sum >>> 1);
+  endfunction
+
+  function automatic logic signed [23:0] magnitude(input logic signed [23:0] value);
+    return value < 0 ? -value : value;
+  endfunction
+
+  // Start a read and come back to a state once every lane has gone quiet
+  task automatic issue(input logic [1:0] kind, input logic [7:0] length, input state_t back);
+    pattern <= kind;
+    words <= length;
+    resume <= back;
+    state <= READ_ISSUE;
+  endtask
+
+  // End training with a cause
+  task automatic stop(input logic [3:0] why, input logic timed_out);
+    failed <= why != CAUSE_NONE;
+    cause <= why;
+    timeout <= timed_out;
+    store_index <= '0;
+    state <= STORE;
+  endtask
+
+  task automatic enter(input logic [3:0] next);
+    step <= next;
+    step_timer <= '0;
+  endtask
+
+  always_ff @(posedge clk) begin
+    if (reset) begin
+      state <= IDLE;
+      resume <= IDLE;
+      step <= CAUSE_NONE;
+      step_timer <= '0;
+      dqs_code <= '0;
+      dqs_trim_code <= '0;
+      open_code <= '0;
+      close_code <= '0;
+      trim_even_code <= '0;
+      trim_odd_code <= '0;
+      deskew_code <= '0;
+      slip_code <= '0;
+      first_word_code <= '0;
+      raw <= 1'b1;
+      pattern <= PATTERN_ZEROS;
+      words <= 8'(GATE_WORDS);
+      restart_each <= 1'b1;
+      clear_each <= 1'b1;
+      capture <= 1'b0;
+      settle <= '0;
+      wait_cycles <= '0;
+      quiet <= '0;
+      expected_first <= '0;
+      expected_valid <= 1'b0;
+      capture_pending <= 1'b0;
+      generator_steps <= '0;
+      code <= '0;
+      count <= '0;
+      pass_index <= '0;
+      found_first <= '0;
+      found_second <= '0;
+      step_first <= '0;
+      step_second <= '0;
+      best_score <= '1;
+      best_code <= '0;
+      aligned_once <= 1'b0;
+      tries <= '0;
+      first_position <= '0;
+      duty_sum[0] <= '0;
+      duty_sum[1] <= '0;
+      centre <= '0;
+      best_cost <= '0;
+      best_trim <= '0;
+      deskew_cost <= '0;
+      deskew_sum <= '0;
+      failed <= 1'b0;
+      gate_found <= 1'b0;
+      training <= 1'b0;
+      host_left <= '0;
+      host_spacing <= '0;
+      store_index <= '0;
+      busy <= 1'b0;
+      done <= 1'b0;
+      fail <= 1'b0;
+      cause <= CAUSE_NONE;
+      timeout <= 1'b0;
+      reading <= 1'b0;
+      reads_issued <= '0;
+      read_request <= 1'b0;
+      read_pattern <= '0;
+      read_words <= '0;
+      update_address <= '0;
+      update_data <= '0;
+      update_enable <= 1'b0;
+      monitor_clear <= 1'b0;
+      monitor_restart <= 1'b0;
+      lms_enable <= 1'b0;
+      lms_load <= 1'b0;
+      lms_load_taps <= '0;
+      lms_load_threshold <= '0;
+      lms_update <= 1'b0;
+      lms_step <= 3'd1;
+      clear_errors <= 1'b0;
+      tracker_clear <= 1'b0;
+    end else begin
+      read_request <= 1'b0;
+      update_enable <= 1'b0;
+      monitor_clear <= 1'b0;
+      monitor_restart <= 1'b0;
+      lms_load <= 1'b0;
+      lms_update <= 1'b0;
+      clear_errors <= host_clear && !busy;
+      tracker_clear <= 1'b0;
+
+      // Step the reference generator
+      if (generator_steps != '0) generator_steps <= generator_steps - 1'b1;
+      if (capture_pending && generator_valid) begin
+        expected_first <= generator_word;
+        expected_valid <= 1'b1;
+        capture_pending <= 1'b0;
+      end
+
+      case (state)
+        IDLE: begin
+          if (start) begin
+            busy <= 1'b1;
+            done <= 1'b0;
+            fail <= 1'b0;
+            cause <= CAUSE_NONE;
+            timeout <= 1'b0;
+            if (code_override) state <= FINISH;
+            else begin
+              training <= 1'b1;
+              // Gate from zero codes
+              enter(CAUSE_GATE);
+              dqs_code <= '0;
+              dqs_trim_code <= '0;
+              trim_even_code <= '0;
+              trim_odd_code <= '0;
+              deskew_code <= '0;
+              slip_code <= '0;
+              first_word_code <= '0;
+              raw <= 1'b1;
+              restart_each <= 1'b1;
+              clear_each <= 1'b1;
+              capture <= 1'b0;
+              settle <= '0;
+              aligned_once <= 1'b0;
+              lms_load <= 1'b1;
+              lms_load_taps <= '0;
+              lms_load_threshold <= '0;
+              open_code <= '0;
+              close_code <= 8'(GATE_STEPS + 3);
+              state <= GATE_WARM;
+            end
+          end else if (read_start && host_count != '0) begin
+            reading <= 1'b1;
+            host_left <= host_count;
+            host_spacing <= '1;
+            pattern <= host_pattern;
+            words <= host_words;
+            state <= HOST_NEXT;
+          end
+        end
+
+        // Read engine
+        READ_ISSUE: begin
+          read_request <= 1'b1;
+          read_pattern <= pattern;
+          read_words <= words;
+          reads_issued <= reads_issued + 1'b1;
+          monitor_clear <= clear_each;
+          monitor_restart <= restart_each;
+          if (pattern == PATTERN_PRBS7) begin
+            generator_steps <= generator_steps + {1'b0, words};
+            capture_pending <= capture;
+            expected_valid <= 1'b0;
+          end
+          wait_cycles <= '0;
+          quiet <= '0;
+          state <= READ_WAIT;
+        end
+
+        READ_WAIT: begin
+          if (wait_cycles != 8'hFF) wait_cycles <= wait_cycles + 1'b1;
+          if (|word_valid) quiet <= '0;
+          else if (quiet != 8'hFF) quiet <= quiet + 1'b1;
+          if (wait_cycles >= 8'd2 && gate_idle && quiet >= 8'(QUIET_CYCLES)) state <= resume;
+        end
+
+        // Gate: find the latest open step that passes the whole burst
+        GATE_WARM: begin
+          code <= '0;
+          gate_found <= 1'b0;
+          issue(PATTERN_ZEROS, 8'(GATE_WORDS), GATE_NEXT);
+        end
+
+        GATE_NEXT: begin
+          open_code <= 8'(code);
+          close_code <= 8'(code + 9'sd3);
+          issue(PATTERN_ZEROS, 8'(GATE_WORDS), GATE_EVAL);
+        end
+
+        GATE_EVAL: begin
+          logic whole;
+          logic seen;
+          code_t latest;
+          whole = &bits_whole;
+          seen = gate_found || whole;
+          latest = whole ? code : best_code;
+          if (whole) begin
+            gate_found <= 1'b1;
+            best_code <= code;
+          end
+          if ((gate_found && !whole) || code == code_t'(GATE_STEPS - 1)) begin
+            if (!seen || latest == '0) stop(CAUSE_GATE, 1'b0);
+            else begin
+              // Open one step earlier, and close inside the static postamble
+              open_code <= 8'(latest - 9'sd1);
+              close_code <= 8'(latest + 9'sd2);
+              enter(CAUSE_TRIM);
+              code <= -9'sd127;
+              found_first <= '0;
+              found_second <= '0;
+              state <= TRIM_NEXT;
+            end
+          end else begin
+            code <= code + 9'sd1;
+            state <= GATE_NEXT;
+          end
+        end
+
+        // Offset trim of the data slicers by the level sweep
+        TRIM_NEXT: begin
+          for (int lane = 0; lane < LANES; lane++) begin
+            trim_even_code[lane] <= code;
+            trim_odd_code[lane] <= code;
+          end
+          settle <= code == -9'sd127 ? 2'd2 : 2'd1;
+          issue(PATTERN_RUNS, 8'(TRIM_WORDS), TRIM_EVAL);
+        end
+
+        TRIM_EVAL: begin
+          logic all_found;
+          logic [LANES-1:0][1:0] first_now;
+          logic [LANES-1:0][1:0] second_now;
+          code_t [LANES-1:0][1:0] first_code;
+          code_t [LANES-1:0][1:0] second_code;
+          all_found = 1'b1;
+          for (int lane = 0; lane < LANES; lane++) begin
+            for (int phase = 0; phase < 2; phase++) begin
+              logic [15:0] twice;
+              twice = (phase == 0 ? ones_even[lane] : ones_odd[lane]) << 1;
+              first_now[lane][phase] = !found_first[lane][phase] && twice >= high_marks;
+              second_now[lane][phase] = !found_second[lane][phase] && twice >= both_marks;
+              first_code[lane][phase] = first_now[lane][phase] ? code : step_first[lane][phase];
+              second_code[lane][phase] = second_now[lane][phase] ? code : step_second[lane][phase];
+              all_found &= found_first[lane][phase] || first_now[lane][phase];
+              all_found &= found_second[lane][phase] || second_now[lane][phase];
+            end
+          end
+          found_first <= found_first | first_now;
+          found_second <= found_second | second_now;
+          step_first <= first_code;
+          step_second <= second_code;
+          if (all_found) begin
+            for (int lane = 0; lane < LANES; lane++) begin
+              trim_even_code[lane] <= midway(first_code[lane][0], second_code[lane][0]);
+              trim_odd_code[lane] <= midway(first_code[lane][1], second_code[lane][1]);
+            end
+            enter(CAUSE_ERROR_ZERO);
+            code <= -9'sd127;
+            found_first <= '0;
+            found_second <= '0;
+            state <= ZERO_NEXT;
+          end else if (code == 9'sd127) stop(CAUSE_TRIM, 1'b0);
+          else begin
+            code <= code + 9'sd1;
+            state <= TRIM_NEXT;
+          end
+        end
+
+        // Zero of the error slicer by its own sweep, whose count falls with the code
+        ZERO_NEXT: begin
+          lms_load <= 1'b1;
+          lms_load_taps <= '0;
+          for (int lane = 0; lane < LANES; lane++) lms_load_threshold[lane] <= 8'(code);
+          settle <= code == -9'sd127 ? 2'd2 : 2'd1;
+          issue(PATTERN_RUNS, 8'(TRIM_WORDS), ZERO_EVAL);
+        end
+
+        ZERO_EVAL: begin
+          logic all_found;
+          logic [LANES-1:0] first_now;
+          logic [LANES-1:0] second_now;
+          code_t [LANES-1:0] first_code;
+          code_t [LANES-1:0] second_code;
+          all_found = 1'b1;
+          for (int lane = 0; lane < LANES; lane++) begin
+            logic [15:0] twice;
+            twice = error_ones[lane] << 1;
+            first_now[lane] = !found_first[lane][0] && twice <= both_marks;
+            second_now[lane] = !found_second[lane][0] && twice <= high_marks;
+            first_code[lane] = first_now[lane] ? code : step_first[lane][0];
+            second_code[lane] = second_now[lane] ? code : step_second[lane][0];
+            all_found &= found_first[lane][0] || first_now[lane];
+            all_found &= found_second[lane][0] || second_now[lane];
+            if (first_now[lane]) begin
+              found_first[lane][0] <= 1'b1;
+              step_first[lane][0] <= code;
+            end
+            if (second_now[lane]) begin
+              found_second[lane][0] <= 1'b1;
+              step_second[lane][0] <= code;
+            end
+          end
+          if (all_found) begin
+            lms_load <= 1'b1;
+            lms_load_taps <= '0;
+            for (int lane = 0; lane < LANES; lane++)
+              lms_load_threshold[lane] <= 8'(midway(first_code[lane], second_code[lane]));
+            enter(CAUSE_COARSE);
+            settle <= '0;
+            code <= '0;
+            best_score <= '1;
+            best_code <= '0;
+            tracker_clear <= 1'b1;
+            state <= COARSE_NEXT;
+          end else if (code == 9'sd127) stop(CAUSE_ERROR_ZERO, 1'b0);
+          else begin
+            code <= code + 9'sd1;
+            state <= ZERO_NEXT;
+          end
+        end
+
+        // Coarse strobe, scored by the self-locking checker
+        COARSE_NEXT: begin
+          dqs_code <= 7'(code);
+          issue(PATTERN_PRBS7, 8'(PRBS_WORDS), COARSE_EVAL);
+        end
+
+        COARSE_EVAL: begin
+          if (score < best_score) begin
+            best_score <= score;
+            best_code <= code;
+          end
+          if (code + 9'(COARSE_STEP) > 9'sd127) state <= COARSE_END;
+          else begin
+            code <= code + 9'(COARSE_STEP);
+            state <= COARSE_NEXT;
+          end
+        end
+
+        // Centre of the widest clean window, or the code with the fewest errors
+        COARSE_END: begin
+          if (byte_found) dqs_code <= 7'(centre_of(byte_low, byte_high));
+          else dqs_code <= 7'(best_code);
+          if (!byte_found && best_score >= 12'(256 * LANES)) stop(CAUSE_COARSE, 1'b0);
+          else begin
+            enter(CAUSE_LMS);
+            count <= '0;
+            state <= LMS_NEXT;
+          end
+        end
+
+        // Sign-sign LMS on the taps and the error threshold
+        LMS_NEXT: begin
+          lms_enable <= 1'b1;
+          issue(PATTERN_PRBS7, 8'(LMS_WORDS), LMS_EVAL);
+        end
+
+        LMS_EVAL: begin
+          lms_update <= 1'b1;
+          lms_step <= count < 9'(LMS_READS / 4) ? 3'd4 : count < 9'(LMS_READS / 2) ? 3'd2 : 3'd1;
+          if (count == 9'(LMS_READS - 1)) begin
+            lms_enable <= 1'b0;
+            if (|tap1_saturated) stop(CAUSE_TAP_SATURATED, 1'b0);
+            else begin
+              enter(CAUSE_ALIGN);
+              tries <= '0;
+              state <= ALIGN_NEXT;
+              pass_index <= '0;
+            end
+          end else begin
+            count <= count + 1'b1;
+            state <= LMS_NEXT;
+          end
+        end
+
+        // Word alignment from the first one of a long-run read
+        // Runs of 32 bits start on a data word, so the first one lies at the data start modulo 32 whichever run comes first.
+        ALIGN_NEXT: begin
+          raw <= 1'b1;
+          issue(PATTERN_RUNS, 8'd4, ALIGN_EVAL);
+        end
+
+        ALIGN_EVAL: begin
+          logic agree;
+          agree = &first_one_valid;
+          for (int lane = 0; lane < LANES; lane++) begin
+            first_position[lane] <= first_one[lane][4:0];
+            if (first_position[lane] != first_one[lane][4:0]) agree = 1'b0;
+          end
+          if (pass_index == 2'd0 || !agree) begin
+            pass_index <= 2'd1;
+            if (pass_index != 2'd0) tries <= tries + 1'b1;
+            if (pass_index != 2'd0 && tries == 3'(ALIGN_TRIES - 1)) stop(CAUSE_ALIGN, 1'b0);
+            else state <= ALIGN_NEXT;
+          end else begin
+            for (int lane = 0; lane < LANES; lane++) begin
+              slip_code[lane] <= first_position[lane][3:0];
+              first_word_code[lane] <= first_position[lane][4];
+            end
+            state <= ALIGN_CONFIRM;
+          end
+        end
+
+        ALIGN_CONFIRM: begin
+          raw <= 1'b0;
+          capture <= 1'b1;
+          issue(PATTERN_PRBS7, 8'(PRBS_WORDS), ALIGN_CHECK);
+        end
+
+        ALIGN_CHECK: begin
+          logic match;
+          match = expected_valid;
+          for (int lane = 0; lane < LANES; lane++)
+            if (!first_fed_valid[lane] || first_fed_word[lane] != expected_first) match = 1'b0;
+          capture <= 1'b0;
+          raw <= 1'b1;
+          pass_index <= '0;
+          if (!match) begin
+            tries <= tries + 1'b1;
+            if (tries == 3'(ALIGN_TRIES - 1)) stop(CAUSE_ALIGN, 1'b0);
+            else state <= ALIGN_NEXT;
+          end else if (!aligned_once) begin
+            aligned_once <= 1'b1;
+            enter(CAUSE_FINE);
+            pass_index <= '0;
+            dqs_trim_code <= '0;
+            code <= '0;
+            tracker_clear <= 1'b1;
+            state <= FINE_NEXT;
+          end else begin
+            enter(CAUSE_VERTICAL);
+            pass_index <= '0;
+            code <= -9'sd127;
+            tracker_clear <= 1'b1;
+            state <= VERTICAL_NEXT;
+          end
+        end
+
+        // Fine strobe: sweeps at trim 0, at the duty probe, then at the found trim with and without the deskew probe
+        FINE_NEXT: begin
+          dqs_code <= 7'(code);
+          for (int lane = 0; lane < LANES; lane++) deskew_code[lane] <= pass_index == 2'd3 ? 6'(DESKEW_PROBE) : '0;
+          if (pass_index == 2'd1) dqs_trim_code <= 6'(DUTY_PROBE);
+          if (pass_index == 2'd2) dqs_trim_code <= best_trim;
+          issue(PATTERN_PRBS7, 8'(PRBS_WORDS), FINE_EVAL);
+        end
+
+        FINE_EVAL: begin
+          if (code + 9'(FINE_STEP) > 9'sd127) state <= FINE_SWEEP_END;
+          else begin
+            code <= code + 9'(FINE_STEP);
+            state <= FINE_NEXT;
+          end
+        end
+
+        FINE_SWEEP_END: begin
+          logic signed [15:0] sum;
+          logic signed [15:0] probe_sum;
+          sum = '0;
+          probe_sum = '0;
+          for (int lane = 0; lane < LANES; lane++) begin
+            sum = sum + 16'(window_low[lane][0]) + 16'(window_high[lane][0])
+                - 16'(window_low[lane][1]) - 16'(window_high[lane][1]);
+            probe_sum = probe_sum + 16'(centre[lane]) - 16'(window_low[lane][0]) - 16'(window_high[lane][0])
+                      - 16'(window_low[lane][1]) - 16'(window_high[lane][1]);
+          end
+          code <= '0;
+          tracker_clear <= 1'b1;
+          if (!(&window_found)) stop(CAUSE_FINE, 1'b0);
+          else begin
+            case (pass_index)
+              2'd0: begin
+                duty_sum[0] <= sum;
+                pass_index <= 2'd1;
+                state <= FINE_NEXT;
+              end
+              2'd1: begin
+                duty_sum[1] <= sum;
+                best_trim <= -6'sd31;
+                best_cost <= '1;
+                count <= '0;
+                state <= FINE_DUTY;
+              end
+              2'd2: begin
+                for (int lane = 0; lane < LANES; lane++)
+                  centre[lane] <= 10'(window_low[lane][0]) + 10'(window_high[lane][0])
+                                + 10'(window_low[lane][1]) + 10'(window_high[lane][1]);
+                pass_index <= 2'd3;
+                state <= FINE_NEXT;
+              end
+              default: begin
+                deskew_sum <= probe_sum;
+                for (int lane = 0; lane < LANES; lane++) deskew_cost[lane] <= '1;
+                count <= '0;
+                if (probe_sum <= 0) stop(CAUSE_FINE, 1'b0);
+                else state <= FINE_DESKEW;
+              end
+            endcase
+          end
+        end
+
+        // Duty trim where the even and odd centres meet, from the two sweeps
+        FINE_DUTY: begin
+          logic signed [5:0] trim;
+          logic signed [23:0] cost;
+          trim = 6'(count) - 6'sd31;
+          cost = magnitude(24'(DUTY_PROBE) * 24'(duty_sum[0]) + 24'(trim) * (24'(duty_sum[1]) - 24'(duty_sum[0])));
+          if (count == '0 || cost < best_cost || (cost == best_cost && magnitude(24'(trim)) < magnitude(24'(best_trim)))) begin
+            best_cost <= cost;
+            best_trim <= trim;
+          end
+          if (count == 9'd62) begin
+            pass_index <= 2'd2;
+            code <= '0;
+            state <= FINE_NEXT;
+          end else count <= count + 1'b1;
+        end
+
+        // Deskew codes that bring every lane to the earliest centre
+        FINE_DESKEW: begin
+          logic [9:0] lowest;
+          lowest = '1;
+          for (int lane = 0; lane < LANES; lane++) if (centre[lane] < lowest) lowest = centre[lane];
+          for (int lane = 0; lane < LANES; lane++) begin
+            logic signed [23:0] cost;
+            cost = magnitude(24'(count) * 24'(deskew_sum) - 24'(DESKEW_PROBE * LANES) * 24'(centre[lane] - lowest));
+            if (count == '0 || cost < deskew_cost[lane]) begin
+              deskew_cost[lane] <= cost;
+              deskew_code[lane] <= 6'(count);
+            end
+          end
+          if (count == 9'd63) begin
+            dqs_code <= 7'((lowest + 10'd2) >> 2);
+            enter(CAUSE_ALIGN);
+            tries <= '0;
+            pass_index <= '0;
+            state <= ALIGN_NEXT;
+          end else count <= count + 1'b1;
+        end
+
+        // Vertical centring of each data slicer with its trim, even then odd
+        VERTICAL_NEXT: begin
+          for (int lane = 0; lane < LANES; lane++) begin
+            if (pass_index == 2'd0) trim_even_code[lane] <= code;
+            else trim_odd_code[lane] <= code;
+          end
+          issue(PATTERN_PRBS7, 8'(PRBS_WORDS), VERTICAL_EVAL);
+        end
+
+        VERTICAL_EVAL: begin
+          if (code + 9'(VERTICAL_STEP) > 9'sd127) state <= VERTICAL_END;
+          else begin
+            code <= code + 9'(VERTICAL_STEP);
+            state <= VERTICAL_NEXT;
+          end
+        end
+
+        VERTICAL_END: begin
+          logic phase;
+          logic all_found;
+          phase = pass_index[0];
+          tracker_clear <= 1'b1;
+          code <= -9'sd127;
+          for (int lane = 0; lane < LANES; lane++) begin
+            if (!phase) trim_even_code[lane] <= centre_of(window_low[lane][0], window_high[lane][0]);
+            else trim_odd_code[lane] <= centre_of(window_low[lane][1], window_high[lane][1]);
+          end
+          all_found = 1'b1;
+          for (int lane = 0; lane < LANES; lane++) all_found &= window_found[lane][phase];
+          if (!all_found) stop(CAUSE_VERTICAL, 1'b0);
+          else if (!phase) begin
+            pass_index <= 2'd1;
+            state <= VERTICAL_NEXT;
+          end else begin
+            enter(CAUSE_FINAL);
+            raw <= 1'b0;
+            restart_each <= 1'b1;
+            clear_each <= 1'b1;
+            clear_errors <= 1'b1;
+            count <= '0;
+            state <= FINAL_NEXT;
+          end
+        end
+
+        // Final error count on aligned words across reads
+        FINAL_NEXT: begin
+          issue(PATTERN_PRBS7, 8'(FINAL_WORDS), FINAL_EVAL);
+        end
+
+        FINAL_EVAL: begin
+          restart_each <= 1'b0;
+          clear_each <= 1'b0;
+          if (count == 9'(FINAL_READS - 1)) begin
+            logic clean;
+            clean = 1'b1;
+            for (int lane = 0; lane < LANES; lane++) begin
+              if (judged_words[lane] < 16'(FINAL_CHECKED) || errors_even[lane] != '0 || errors_odd[lane] != '0
+                  || lost_lock[lane]) clean = 1'b0;
+            end
+            restart_each <= 1'b1;
+            clear_each <= 1'b1;
+            raw <= 1'b1;
+            if (clean) stop(CAUSE_NONE, 1'b0);
+            else stop(CAUSE_FINAL, 1'b0);
+          end else begin
+            count <= count + 1'b1;
+            state <= FINAL_NEXT;
+          end
+        end
+
+        // Store the codes in the registers, then report
+        STORE: begin
+          logic [1:0] kind;
+          int lane;
+          lane = (int'(store_index) - 2) / 3;
+          kind = 2'((int'(store_index) - 2) % 3);
+          update_enable <= 1'b1;
+          if (store_index == 6'd0) begin
+            update_address <= STROBE;
+            update_data <= {18'b0, sign_magnitude6(dqs_trim_code), 1'b0, dqs_code};
+          end else if (store_index == 6'd1) begin
+            update_address <= READ_TIMING;
+            update_data <= {8'b0, close_code, open_code, read_latency};
+          end else begin
+            update_address <= LANE_BASE + 8'(4 * lane) + 8'(kind);
+            case (kind)
+              2'd0: update_data <= {8'b0, trim_error(lane), sign_magnitude8(8'(trim_odd_code[lane])),
+                                    sign_magnitude8(8'(trim_even_code[lane]))};
+              2'd1: update_data <= {2'b0, tap_code(lane, 3), 2'b0, tap_code(lane, 2), 2'b0, tap_code(lane, 1),
+                                    2'b0, tap_code(lane, 0)};
+              default: update_data <= {19'b0, first_word_code[lane], slip_code[lane], 2'b0, deskew_code[lane]};
+            endcase
+          end
+          if (store_index == 6'(STORE_WRITES - 1)) state <= FINISH;
+          else store_index <= store_index + 1'b1;
+        end
+
+        FINISH: begin
+          busy <= 1'b0;
+          training <= 1'b0;
+          done <= !failed;
+          fail <= failed;
+          failed <= 1'b0;
+          state <= IDLE;
+        end
+
+        // Host reads on aligned words, spaced by the length of a read
+        HOST_NEXT: begin
+          if (host_spacing != '1) host_spacing <= host_spacing + 1'b1;
+          if (host_left == '0) begin
+            if (gate_idle) begin
+              reading <= 1'b0;
+              state <= IDLE;
+            end
+          end else if (host_spacing >= {1'b0, words} + 9'd5 && !gate_full) begin
+            read_request <= 1'b1;
+            read_pattern <= pattern;
+            read_words <= words;
+            reads_issued <= reads_issued + 1'b1;
+            if (pattern == PATTERN_PRBS7) generator_steps <= generator_steps + {1'b0, words};
+            host_left <= host_left - 1'b1;
+            host_spacing <= '0;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+
+      // Time-out, which overrides the step
+      if (training && state != STORE && state != FINISH) begin
+        step_timer <= step_timer + 1'b1;
+        if (step_timer >= step_limit) stop(step, 1'b1);
+      end
+    end
+  end
+
+  // Codes to the slice and the registers
+  function automatic logic [5:0] tap_code(input int lane, input int tap);
+    return sign_magnitude6(lms_taps[lane][tap]);
+  endfunction
+
+  function automatic logic [7:0] trim_error(input int lane);
+    return sign_magnitude8(lms_threshold[lane]);
+  endfunction
+
+  always_comb begin
+    drive = training;
+    dqs_delay = dqs_code;
+    dqs_trim = sign_magnitude6(dqs_trim_code);
+    gate_open = open_code;
+    gate_close = close_code;
+    for (int lane = 0; lane < LANES; lane++) begin
+      trim_even[lane] = sign_magnitude8(8'(trim_even_code[lane]));
+      trim_odd[lane] = sign_magnitude8(8'(trim_odd_code[lane]));
+      error_threshold[lane] = trim_error(lane);
+      for (int tap = 0; tap < 4; tap++) taps[lane][tap] = tap_code(lane, tap);
+      deskew[lane] = deskew_code[lane];
+      slip[lane] = raw ? 4'd0 : slip_code[lane];
+    end
+  end
+
+endmodule
