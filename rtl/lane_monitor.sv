@@ -44,6 +44,9 @@ module lane_monitor
   output logic [15:0]     first_one,
   output logic            first_one_valid,
   output logic [15:0]     judged_words,
+  output logic [15:0]     word_errors,
+  output logic [15:0]     judged_even,
+  output logic [15:0]     judged_odd,
   output logic [15:0]     errors_even,
   output logic [15:0]     errors_odd,
   output logic [15:0]     first_fed_word,
@@ -73,6 +76,22 @@ module lane_monitor
   logic [15:0]          mismatch;
   logic [3:0]           lowest_one;
 
+  // Bits of one phase, which form the same sequence as the data, so each phase has its own checker
+  logic [31:0] even_buffer;
+  logic [31:0] odd_buffer;
+  logic [5:0]  even_fill;
+  logic [5:0]  odd_fill;
+  logic [31:0] even_next;
+  logic [31:0] odd_next;
+  logic [5:0]  even_fill_next;
+  logic [5:0]  odd_fill_next;
+  logic        even_valid;
+  logic        odd_valid;
+  logic        even_locked;
+  logic        odd_locked;
+  logic [15:0] even_expected;
+  logic [15:0] odd_expected;
+
   assign valid_bits = word_bits >= 5'd16 ? 16'hFFFF : 16'((17'd1 << word_bits) - 17'd1);
   assign fed = word_valid && word_bits == 5'd16 && index >= feed_first && index <= feed_last;
   assign judged = fed && locked;
@@ -99,6 +118,25 @@ module lane_monitor
 
     lowest_one = '0;
     for (int i = 15; i >= 0; i--) if (word_data[i] && valid_bits[i]) lowest_one = 4'(i);
+
+    // Gather the decisions of each slicer in order
+    even_next = even_buffer;
+    odd_next = odd_buffer;
+    even_fill_next = even_fill;
+    odd_fill_next = odd_fill;
+    if (fed) begin
+      for (int i = 0; i < 16; i++) begin
+        if (word_error_mask[i]) begin
+          even_next[even_fill_next[4:0]] = word_data[i];
+          even_fill_next = even_fill_next + 1'b1;
+        end else begin
+          odd_next[odd_fill_next[4:0]] = word_data[i];
+          odd_fill_next = odd_fill_next + 1'b1;
+        end
+      end
+    end
+    even_valid = even_fill_next >= 6'd16;
+    odd_valid = odd_fill_next >= 6'd16;
   end
 
   prbs_checker sequence_checker (
@@ -114,6 +152,48 @@ module lane_monitor
     .expected_word
   );
 
+  /* verilator lint_off PINCONNECTEMPTY */
+  prbs_checker #(.LOCK_WORDS(2)) even_checker (
+    .clk,
+    .reset,
+    .select,
+    .clear(1'b0),
+    .restart,
+    .word_valid(even_valid),
+    .word(even_next[15:0]),
+    .locked(even_locked),
+    .errors(),
+    .expected_word(even_expected)
+  );
+
+  prbs_checker #(.LOCK_WORDS(2)) odd_checker (
+    .clk,
+    .reset,
+    .select,
+    .clear(1'b0),
+    .restart,
+    .word_valid(odd_valid),
+    .word(odd_next[15:0]),
+    .locked(odd_locked),
+    .errors(),
+    .expected_word(odd_expected)
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  always_ff @(posedge clk) begin
+    if (reset || restart) begin
+      even_buffer <= '0;
+      odd_buffer <= '0;
+      even_fill <= '0;
+      odd_fill <= '0;
+    end else begin
+      even_buffer <= even_valid ? even_next >> 16 : even_next;
+      odd_buffer <= odd_valid ? odd_next >> 16 : odd_next;
+      even_fill <= even_valid ? even_fill_next - 6'd16 : even_fill_next;
+      odd_fill <= odd_valid ? odd_fill_next - 6'd16 : odd_fill_next;
+    end
+  end
+
   lms equaliser (
     .clk,
     .reset,
@@ -123,14 +203,17 @@ module lane_monitor
     .taps,
     .threshold,
     .clear,
-    .word_valid(judged && lms_enable),
-    .word_reference(expected_word),
+    .word_valid(fed && lms_enable),
+    .word_reference(locked ? expected_word : word_data),
     .word_error,
     .word_error_mask,
     .update(lms_update),
     .step(lms_step),
     .tap1_saturated
   );
+
+  // The LMS takes the checker's reference once it has locked, and the decisions themselves before that
+  // Without taps the eye of a long channel can be too closed for the checker to lock at all.
 
   // Word index in the stream, which restarts after a gap or a short word
   always_ff @(posedge clk) begin
@@ -155,6 +238,9 @@ module lane_monitor
       first_one <= '0;
       first_one_valid <= 1'b0;
       judged_words <= '0;
+      word_errors <= '0;
+      judged_even <= '0;
+      judged_odd <= '0;
       errors_even <= '0;
       errors_odd <= '0;
       first_fed_word <= '0;
@@ -183,10 +269,21 @@ module lane_monitor
 
       if (judged) begin
         judged_words <= judged_words + 1'b1;
-        errors_even <= errors_even + 16'(ones(mismatch & word_error_mask));
-        errors_odd <= errors_odd + 16'(ones(mismatch & ~word_error_mask));
+        word_errors <= word_errors + 16'(ones(mismatch));
         had_lock <= 1'b1;
       end else if (fed && had_lock) lost_lock <= 1'b1;
+    end
+
+    // Each phase judged on its own checker
+    if (!(reset || clear)) begin
+      if (even_valid && even_locked) begin
+        judged_even <= judged_even + 1'b1;
+        errors_even <= errors_even + 16'(ones(even_next[15:0] ^ even_expected));
+      end
+      if (odd_valid && odd_locked) begin
+        judged_odd <= judged_odd + 1'b1;
+        errors_odd <= errors_odd + 16'(ones(odd_next[15:0] ^ odd_expected));
+      end
     end
   end
 

@@ -15,7 +15,7 @@ module read_training
   parameter int ALIGN_TRIES = 3,
   parameter int FINE_STEP = 1,
   parameter int DUTY_PROBE = 16,
-  parameter int DESKEW_PROBE = 16,
+  parameter int DESKEW_PROBE = 8,
   parameter int VERTICAL_STEP = 2,
   parameter int FINAL_WORDS = 64,
   parameter int FINAL_READS = 4,
@@ -94,7 +94,7 @@ module read_training
   localparam logic [7:0] READ_TIMING = 8'h03;
   localparam logic [7:0] LANE_BASE = 8'h10;
   localparam int STORE_WRITES = 2 + 3 * LANES;
-  localparam int MIN_JUDGED = PRBS_WORDS - 8;
+  localparam int MIN_JUDGED = (PRBS_WORDS - 2) / 2 - 4;
   localparam int FINAL_CHECKED = FINAL_READS * FINAL_WORDS - 8;
 
   typedef enum logic [5:0] {
@@ -168,10 +168,10 @@ module read_training
   code_t        code;
   logic [8:0]   count;
   logic [1:0]   pass_index;
-  logic [LANES-1:0][1:0] found_first;
-  logic [LANES-1:0][1:0] found_second;
-  code_t [LANES-1:0][1:0] step_first;
-  code_t [LANES-1:0][1:0] step_second;
+  logic [2*LANES-1:0] found_first;
+  logic [2*LANES-1:0] found_second;
+  code_t step_first [2*LANES];
+  code_t step_second [2*LANES];
   logic [11:0]  best_score;
   code_t        best_code;
   logic         aligned_once;
@@ -184,6 +184,13 @@ module read_training
   logic [LANES-1:0][23:0] deskew_cost;
   logic signed [15:0] deskew_sum;
   logic         failed;
+  logic         tap1_off;
+  logic [LANES-1:0][31:0] taps_image;
+  code_t        anchor_code;
+  code_t [LANES-1:0] anchor_even;
+  code_t [LANES-1:0] anchor_odd;
+  code_t [LANES-1:0] high_even_held;
+  code_t [LANES-1:0] high_odd_held;
   logic         gate_found;
   logic         training;
   logic [15:0]  host_left;
@@ -209,6 +216,9 @@ module read_training
   logic [LANES-1:0][15:0]      first_one;
   logic [LANES-1:0]            first_one_valid;
   logic [LANES-1:0][15:0]      judged_words;
+  logic [LANES-1:0][15:0]      word_errors;
+  logic [LANES-1:0][15:0]      judged_even;
+  logic [LANES-1:0][15:0]      judged_odd;
   logic [LANES-1:0][15:0]      errors_even;
   logic [LANES-1:0][15:0]      errors_odd;
   logic [LANES-1:0][15:0]      first_fed_word;
@@ -253,6 +263,9 @@ module read_training
       .first_one(first_one[lane]),
       .first_one_valid(first_one_valid[lane]),
       .judged_words(judged_words[lane]),
+      .word_errors(word_errors[lane]),
+      .judged_even(judged_even[lane]),
+      .judged_odd(judged_odd[lane]),
       .errors_even(errors_even[lane]),
       .errors_odd(errors_odd[lane]),
       .first_fed_word(first_fed_word[lane]),
@@ -307,10 +320,10 @@ module read_training
   always_comb begin
     score = '0;
     for (int lane = 0; lane < LANES; lane++) begin
-      pass_even[lane] = judged_words[lane] >= 16'(MIN_JUDGED) && errors_even[lane] == '0;
-      pass_odd[lane] = judged_words[lane] >= 16'(MIN_JUDGED) && errors_odd[lane] == '0;
+      pass_even[lane] = judged_even[lane] >= 16'(MIN_JUDGED) && errors_even[lane] == '0;
+      pass_odd[lane] = judged_odd[lane] >= 16'(MIN_JUDGED) && errors_odd[lane] == '0;
       bits_whole[lane] = bits[lane] == 16'(16 * (GATE_WORDS + 2));
-      if (judged_words[lane] < 16'(MIN_JUDGED)) score = score + 12'd256;
+      if (judged_even[lane] < 16'(MIN_JUDGED) || judged_odd[lane] < 16'(MIN_JUDGED)) score = score + 12'd256;
       else if (errors_even[lane] + errors_odd[lane] > 16'd255) score = score + 12'd255;
       else score = score + 12'(errors_even[lane] + errors_odd[lane]);
     end
@@ -324,42 +337,99 @@ module read_training
   // Windows of the sweeps
   logic                        tracker_clear;
   logic                        tracker_sample;
-  logic [LANES-1:0][1:0]       window_found;
-  code_t [LANES-1:0][1:0]      window_low;
-  code_t [LANES-1:0][1:0]      window_high;
+  logic                        tracker_first;
+  logic                        tracker_last;
+  logic                        prefer_complete;
+  logic [LANES-1:0]            window_found_even;
+  logic [LANES-1:0]            window_found_odd;
+  logic [LANES-1:0]            window_complete_even;
+  logic [LANES-1:0]            window_complete_odd;
+  code_t [LANES-1:0]           window_low_even;
+  code_t [LANES-1:0]           window_low_odd;
+  code_t [LANES-1:0]           window_high_even;
+  code_t [LANES-1:0]           window_high_odd;
   logic                        byte_found;
   code_t                       byte_low;
   code_t                       byte_high;
 
   for (genvar lane = 0; lane < LANES; lane++) begin : windows
-    for (genvar phase = 0; phase < 2; phase++) begin : phases
-      window_tracker tracker (
-        .clk,
-        .reset,
-        .clear(tracker_clear),
-        .sample(tracker_sample),
-        .code,
-        .pass(phase == 0 ? pass_even[lane] : pass_odd[lane]),
-        .found(window_found[lane][phase]),
-        .low(window_low[lane][phase]),
-        .high(window_high[lane][phase])
-      );
-    end
+    window_tracker even_tracker (
+      .clk,
+      .reset,
+      .clear(tracker_clear),
+      .sample(tracker_sample),
+      .first(tracker_first),
+      .last(tracker_last),
+      .code,
+      .pass(pass_even[lane]),
+      .use_anchor(1'b1),
+      .anchor(anchor_even[lane]),
+      .prefer_complete,
+      .found(window_found_even[lane]),
+      .complete(window_complete_even[lane]),
+      .low(window_low_even[lane]),
+      .high(window_high_even[lane])
+    );
+
+    window_tracker odd_tracker (
+      .clk,
+      .reset,
+      .clear(tracker_clear),
+      .sample(tracker_sample),
+      .first(tracker_first),
+      .last(tracker_last),
+      .code,
+      .pass(pass_odd[lane]),
+      .use_anchor(1'b1),
+      .anchor(anchor_odd[lane]),
+      .prefer_complete,
+      .found(window_found_odd[lane]),
+      .complete(window_complete_odd[lane]),
+      .low(window_low_odd[lane]),
+      .high(window_high_odd[lane])
+    );
+  end
+
+  // Sweep ends as the trackers see them
+  always_comb begin
+    case (state)
+      COARSE_EVAL: begin
+        tracker_first = code == '0;
+        tracker_last = code + 9'(COARSE_STEP) > 9'sd127;
+      end
+      FINE_EVAL: begin
+        tracker_first = code == '0;
+        tracker_last = code + 9'(FINE_STEP) > 9'sd127;
+      end
+      default: begin
+        tracker_first = code == -9'sd127;
+        tracker_last = code + 9'(VERTICAL_STEP) > 9'sd127;
+      end
+    endcase
   end
 
   assign tracker_sample = state == COARSE_EVAL || state == FINE_EVAL || state == VERTICAL_EVAL;
 
+  // The coarse centre may come from a clipped window, since the fine sweeps find the edges again
+  /* verilator lint_off PINCONNECTEMPTY */
   window_tracker byte_tracker (
     .clk,
     .reset,
     .clear(tracker_clear),
     .sample(tracker_sample),
+    .first(tracker_first),
+    .last(tracker_last),
     .code,
     .pass(&{pass_even, pass_odd}),
+    .use_anchor(1'b0),
+    .anchor('0),
+    .prefer_complete(1'b1),
     .found(byte_found),
+    .complete(),
     .low(byte_low),
     .high(byte_high)
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 
   // Time-out of each step
   always_comb begin
@@ -449,8 +519,10 @@ module read_training
       pass_index <= '0;
       found_first <= '0;
       found_second <= '0;
-      step_first <= '0;
-      step_second <= '0;
+      for (int index = 0; index < 2 * LANES; index++) begin
+        step_first[index] <= '0;
+        step_second[index] <= '0;
+      end
       best_score <= '1;
       best_code <= '0;
       aligned_once <= 1'b0;
@@ -464,6 +536,13 @@ module read_training
       deskew_cost <= '0;
       deskew_sum <= '0;
       failed <= 1'b0;
+      tap1_off <= 1'b0;
+      anchor_code <= '0;
+      anchor_even <= '0;
+      anchor_odd <= '0;
+      high_even_held <= '0;
+      high_odd_held <= '0;
+      prefer_complete <= 1'b1;
       gate_found <= 1'b0;
       training <= 1'b0;
       host_left <= '0;
@@ -509,6 +588,8 @@ module read_training
         expected_valid <= 1'b1;
         capture_pending <= 1'b0;
       end
+
+      step_timer <= step_timer + 1'b1;
 
       case (state)
         IDLE: begin
@@ -573,7 +654,8 @@ module read_training
 
         READ_WAIT: begin
           if (wait_cycles != 8'hFF) wait_cycles <= wait_cycles + 1'b1;
-          if (|word_valid) quiet <= '0;
+          // Count quiet cycles only once the gate has closed, since the gearboxes deliver after it
+          if (|word_valid || !gate_idle) quiet <= '0;
           else if (quiet != 8'hFF) quiet <= quiet + 1'b1;
           if (wait_cycles >= 8'd2 && gate_idle && quiet >= 8'(QUIET_CYCLES)) state <= resume;
         end
@@ -632,31 +714,31 @@ module read_training
 
         TRIM_EVAL: begin
           logic all_found;
-          logic [LANES-1:0][1:0] first_now;
-          logic [LANES-1:0][1:0] second_now;
-          code_t [LANES-1:0][1:0] first_code;
-          code_t [LANES-1:0][1:0] second_code;
+          logic [2*LANES-1:0] first_now;
+          logic [2*LANES-1:0] second_now;
+          code_t first_code [2*LANES];
+          code_t second_code [2*LANES];
           all_found = 1'b1;
-          for (int lane = 0; lane < LANES; lane++) begin
-            for (int phase = 0; phase < 2; phase++) begin
-              logic [15:0] twice;
-              twice = (phase == 0 ? ones_even[lane] : ones_odd[lane]) << 1;
-              first_now[lane][phase] = !found_first[lane][phase] && twice >= high_marks;
-              second_now[lane][phase] = !found_second[lane][phase] && twice >= both_marks;
-              first_code[lane][phase] = first_now[lane][phase] ? code : step_first[lane][phase];
-              second_code[lane][phase] = second_now[lane][phase] ? code : step_second[lane][phase];
-              all_found &= found_first[lane][phase] || first_now[lane][phase];
-              all_found &= found_second[lane][phase] || second_now[lane][phase];
-            end
+          for (int index = 0; index < 2 * LANES; index++) begin
+            logic [15:0] twice;
+            twice = (index % 2 == 0 ? ones_even[index / 2] : ones_odd[index / 2]) << 1;
+            first_now[index] = !found_first[index] && twice >= high_marks;
+            second_now[index] = !found_second[index] && twice >= both_marks;
+            first_code[index] = first_now[index] ? code : step_first[index];
+            second_code[index] = second_now[index] ? code : step_second[index];
+            all_found &= found_first[index] || first_now[index];
+            all_found &= found_second[index] || second_now[index];
+            step_first[index] <= first_code[index];
+            step_second[index] <= second_code[index];
           end
           found_first <= found_first | first_now;
           found_second <= found_second | second_now;
-          step_first <= first_code;
-          step_second <= second_code;
-          if (all_found) begin
+          // A count already past a mark at the first code has its step below the range
+          if (code == -9'sd127 && (|first_now || |second_now)) stop(CAUSE_TRIM, 1'b0);
+          else if (all_found) begin
             for (int lane = 0; lane < LANES; lane++) begin
-              trim_even_code[lane] <= midway(first_code[lane][0], second_code[lane][0]);
-              trim_odd_code[lane] <= midway(first_code[lane][1], second_code[lane][1]);
+              trim_even_code[lane] <= midway(first_code[2 * lane], second_code[2 * lane]);
+              trim_odd_code[lane] <= midway(first_code[2 * lane + 1], second_code[2 * lane + 1]);
             end
             enter(CAUSE_ERROR_ZERO);
             code <= -9'sd127;
@@ -683,28 +765,29 @@ module read_training
           logic all_found;
           logic [LANES-1:0] first_now;
           logic [LANES-1:0] second_now;
-          code_t [LANES-1:0] first_code;
-          code_t [LANES-1:0] second_code;
+          code_t first_code [LANES];
+          code_t second_code [LANES];
           all_found = 1'b1;
           for (int lane = 0; lane < LANES; lane++) begin
             logic [15:0] twice;
             twice = error_ones[lane] << 1;
-            first_now[lane] = !found_first[lane][0] && twice <= both_marks;
-            second_now[lane] = !found_second[lane][0] && twice <= high_marks;
-            first_code[lane] = first_now[lane] ? code : step_first[lane][0];
-            second_code[lane] = second_now[lane] ? code : step_second[lane][0];
-            all_found &= found_first[lane][0] || first_now[lane];
-            all_found &= found_second[lane][0] || second_now[lane];
+            first_now[lane] = !found_first[2 * lane] && twice <= both_marks;
+            second_now[lane] = !found_second[2 * lane] && twice <= high_marks;
+            first_code[lane] = first_now[lane] ? code : step_first[2 * lane];
+            second_code[lane] = second_now[lane] ? code : step_second[2 * lane];
+            all_found &= found_first[2 * lane] || first_now[lane];
+            all_found &= found_second[2 * lane] || second_now[lane];
             if (first_now[lane]) begin
-              found_first[lane][0] <= 1'b1;
-              step_first[lane][0] <= code;
+              found_first[2 * lane] <= 1'b1;
+              step_first[2 * lane] <= code;
             end
             if (second_now[lane]) begin
-              found_second[lane][0] <= 1'b1;
-              step_second[lane][0] <= code;
+              found_second[2 * lane] <= 1'b1;
+              step_second[2 * lane] <= code;
             end
           end
-          if (all_found) begin
+          if (code == -9'sd127 && (|first_now || |second_now)) stop(CAUSE_ERROR_ZERO, 1'b0);
+          else if (all_found) begin
             lms_load <= 1'b1;
             lms_load_taps <= '0;
             for (int lane = 0; lane < LANES; lane++)
@@ -742,15 +825,17 @@ module read_training
         end
 
         // Centre of the widest clean window, or the code with the fewest errors
+        // With no lock at any code the line is set to its middle, and the LMS starts on the decisions alone.
         COARSE_END: begin
+          if (byte_found) anchor_code <= centre_of(byte_low, byte_high);
+          else if (best_score >= 12'(256 * LANES)) anchor_code <= 9'sd64;
+          else anchor_code <= best_code;
           if (byte_found) dqs_code <= 7'(centre_of(byte_low, byte_high));
+          else if (best_score >= 12'(256 * LANES)) dqs_code <= 7'd64;
           else dqs_code <= 7'(best_code);
-          if (!byte_found && best_score >= 12'(256 * LANES)) stop(CAUSE_COARSE, 1'b0);
-          else begin
-            enter(CAUSE_LMS);
-            count <= '0;
-            state <= LMS_NEXT;
-          end
+          enter(CAUSE_LMS);
+          count <= '0;
+          state <= LMS_NEXT;
         end
 
         // Sign-sign LMS on the taps and the error threshold
@@ -788,8 +873,10 @@ module read_training
           logic agree;
           agree = &first_one_valid;
           for (int lane = 0; lane < LANES; lane++) begin
-            first_position[lane] <= first_one[lane][4:0];
-            if (first_position[lane] != first_one[lane][4:0]) agree = 1'b0;
+            logic [4:0] position;
+            position = 5'(first_one[lane]);
+            first_position[lane] <= position[4:0];
+            if (first_position[lane] != position[4:0]) agree = 1'b0;
           end
           if (pass_index == 2'd0 || !agree) begin
             pass_index <= 2'd1;
@@ -798,8 +885,10 @@ module read_training
             else state <= ALIGN_NEXT;
           end else begin
             for (int lane = 0; lane < LANES; lane++) begin
-              slip_code[lane] <= first_position[lane][3:0];
-              first_word_code[lane] <= first_position[lane][4];
+              logic [4:0] held;
+              held = first_position[lane];
+              slip_code[lane] <= held[3:0];
+              first_word_code[lane] <= held[4];
             end
             state <= ALIGN_CONFIRM;
           end
@@ -828,11 +917,17 @@ module read_training
             enter(CAUSE_FINE);
             pass_index <= '0;
             dqs_trim_code <= '0;
+            anchor_even <= {LANES{anchor_code}};
+            anchor_odd <= {LANES{anchor_code}};
+            prefer_complete <= 1'b1;
             code <= '0;
             tracker_clear <= 1'b1;
             state <= FINE_NEXT;
           end else begin
             enter(CAUSE_VERTICAL);
+            anchor_even <= trim_even_code;
+            anchor_odd <= trim_odd_code;
+            prefer_complete <= 1'b1;
             pass_index <= '0;
             code <= -9'sd127;
             tracker_clear <= 1'b1;
@@ -841,8 +936,10 @@ module read_training
         end
 
         // Fine strobe: sweeps at trim 0, at the duty probe, then at the found trim with and without the deskew probe
+        // The duty sweeps run without tap one, whose feedback would carry the errors of one phase into the other
         FINE_NEXT: begin
           dqs_code <= 7'(code);
+          tap1_off <= pass_index < 2'd2;
           for (int lane = 0; lane < LANES; lane++) deskew_code[lane] <= pass_index == 2'd3 ? 6'(DESKEW_PROBE) : '0;
           if (pass_index == 2'd1) dqs_trim_code <= 6'(DUTY_PROBE);
           if (pass_index == 2'd2) dqs_trim_code <= best_trim;
@@ -857,50 +954,74 @@ module read_training
           end
         end
 
+        // Centres need both edges of a window, while the probes only move the upper edges
         FINE_SWEEP_END: begin
           logic signed [15:0] sum;
-          logic signed [15:0] probe_sum;
+          logic signed [15:0] moved;
+          logic               whole;
+          logic               seen;
           sum = '0;
-          probe_sum = '0;
+          moved = '0;
           for (int lane = 0; lane < LANES; lane++) begin
-            sum = sum + 16'(window_low[lane][0]) + 16'(window_high[lane][0])
-                - 16'(window_low[lane][1]) - 16'(window_high[lane][1]);
-            probe_sum = probe_sum + 16'(centre[lane]) - 16'(window_low[lane][0]) - 16'(window_high[lane][0])
-                      - 16'(window_low[lane][1]) - 16'(window_high[lane][1]);
+            sum = sum + 16'(window_low_even[lane]) + 16'(window_high_even[lane])
+                - 16'(window_low_odd[lane]) - 16'(window_high_odd[lane]);
+            moved = moved + 16'(high_even_held[lane]) - 16'(window_high_even[lane])
+                  + 16'(high_odd_held[lane]) - 16'(window_high_odd[lane]);
           end
+          whole = &{window_complete_even, window_complete_odd};
+          seen = &{window_found_even, window_found_odd};
           code <= '0;
           tracker_clear <= 1'b1;
-          if (!(&window_found)) stop(CAUSE_FINE, 1'b0);
-          else begin
-            case (pass_index)
-              2'd0: begin
-                duty_sum[0] <= sum;
-                pass_index <= 2'd1;
-                state <= FINE_NEXT;
-              end
-              2'd1: begin
-                duty_sum[1] <= sum;
-                best_trim <= -6'sd31;
-                best_cost <= '1;
-                count <= '0;
-                state <= FINE_DUTY;
-              end
-              2'd2: begin
-                for (int lane = 0; lane < LANES; lane++)
-                  centre[lane] <= 10'(window_low[lane][0]) + 10'(window_high[lane][0])
-                                + 10'(window_low[lane][1]) + 10'(window_high[lane][1]);
-                pass_index <= 2'd3;
-                state <= FINE_NEXT;
-              end
-              default: begin
-                deskew_sum <= probe_sum;
-                for (int lane = 0; lane < LANES; lane++) deskew_cost[lane] <= '1;
-                count <= '0;
-                if (probe_sum <= 0) stop(CAUSE_FINE, 1'b0);
-                else state <= FINE_DESKEW;
-              end
-            endcase
+          high_even_held <= window_high_even;
+          high_odd_held <= window_high_odd;
+          for (int lane = 0; lane < LANES; lane++) begin
+            anchor_even[lane] <= centre_of(window_low_even[lane], window_high_even[lane]);
+            anchor_odd[lane] <= centre_of(window_low_odd[lane], window_high_odd[lane]);
           end
+          case (pass_index)
+            2'd0: begin
+              duty_sum[0] <= sum;
+              prefer_complete <= 1'b0;
+              pass_index <= 2'd1;
+              state <= FINE_NEXT;
+              if (!whole) stop(CAUSE_FINE, 1'b0);
+            end
+            2'd1: begin
+              // The probe moves both edges alike, so the upper edges give the change of the even and odd difference
+              logic signed [15:0] shifted;
+              shifted = '0;
+              for (int lane = 0; lane < LANES; lane++)
+                shifted = shifted + 16'(window_high_even[lane]) - 16'(high_even_held[lane])
+                        - 16'(window_high_odd[lane]) + 16'(high_odd_held[lane]);
+              duty_sum[1] <= duty_sum[0] + (shifted <<< 1);
+              anchor_even <= anchor_even;
+              anchor_odd <= anchor_odd;
+              high_even_held <= high_even_held;
+              high_odd_held <= high_odd_held;
+              prefer_complete <= 1'b1;
+              best_trim <= -6'sd31;
+              best_cost <= '1;
+              count <= '0;
+              state <= FINE_DUTY;
+              if (!seen) stop(CAUSE_FINE, 1'b0);
+            end
+            2'd2: begin
+              for (int lane = 0; lane < LANES; lane++)
+                centre[lane] <= 10'(window_low_even[lane]) + 10'(window_high_even[lane])
+                              + 10'(window_low_odd[lane]) + 10'(window_high_odd[lane]);
+              prefer_complete <= 1'b0;
+              pass_index <= 2'd3;
+              state <= FINE_NEXT;
+              if (!whole) stop(CAUSE_FINE, 1'b0);
+            end
+            default: begin
+              deskew_sum <= moved <<< 1;
+              for (int lane = 0; lane < LANES; lane++) deskew_cost[lane] <= '1;
+              count <= '0;
+              if (!seen || moved <= 0) stop(CAUSE_FINE, 1'b0);
+              else state <= FINE_DESKEW;
+            end
+          endcase
         end
 
         // Duty trim where the even and odd centres meet, from the two sweeps
@@ -966,11 +1087,12 @@ module read_training
           tracker_clear <= 1'b1;
           code <= -9'sd127;
           for (int lane = 0; lane < LANES; lane++) begin
-            if (!phase) trim_even_code[lane] <= centre_of(window_low[lane][0], window_high[lane][0]);
-            else trim_odd_code[lane] <= centre_of(window_low[lane][1], window_high[lane][1]);
+            if (!phase) trim_even_code[lane] <= centre_of(window_low_even[lane], window_high_even[lane]);
+            else trim_odd_code[lane] <= centre_of(window_low_odd[lane], window_high_odd[lane]);
           end
           all_found = 1'b1;
-          for (int lane = 0; lane < LANES; lane++) all_found &= window_found[lane][phase];
+          for (int lane = 0; lane < LANES; lane++)
+            all_found &= phase ? window_complete_odd[lane] : window_complete_even[lane];
           if (!all_found) stop(CAUSE_VERTICAL, 1'b0);
           else if (!phase) begin
             pass_index <= 2'd1;
@@ -998,8 +1120,7 @@ module read_training
             logic clean;
             clean = 1'b1;
             for (int lane = 0; lane < LANES; lane++) begin
-              if (judged_words[lane] < 16'(FINAL_CHECKED) || errors_even[lane] != '0 || errors_odd[lane] != '0
-                  || lost_lock[lane]) clean = 1'b0;
+              if (judged_words[lane] < 16'(FINAL_CHECKED) || word_errors[lane] != '0 || lost_lock[lane]) clean = 1'b0;
             end
             restart_each <= 1'b1;
             clear_each <= 1'b1;
@@ -1028,10 +1149,8 @@ module read_training
           end else begin
             update_address <= LANE_BASE + 8'(4 * lane) + 8'(kind);
             case (kind)
-              2'd0: update_data <= {8'b0, trim_error(lane), sign_magnitude8(8'(trim_odd_code[lane])),
-                                    sign_magnitude8(8'(trim_even_code[lane]))};
-              2'd1: update_data <= {2'b0, tap_code(lane, 3), 2'b0, tap_code(lane, 2), 2'b0, tap_code(lane, 1),
-                                    2'b0, tap_code(lane, 0)};
+              2'd0: update_data <= {8'b0, error_threshold[lane], trim_odd[lane], trim_even[lane]};
+              2'd1: update_data <= taps_image[lane];
               default: update_data <= {19'b0, first_word_code[lane], slip_code[lane], 2'b0, deskew_code[lane]};
             endcase
           end
@@ -1071,36 +1190,28 @@ module read_training
       endcase
 
       // Time-out, which overrides the step
-      if (training && state != STORE && state != FINISH) begin
-        step_timer <= step_timer + 1'b1;
-        if (step_timer >= step_limit) stop(step, 1'b1);
-      end
+      if (training && state != STORE && state != FINISH && step_timer >= step_limit) stop(step, 1'b1);
     end
   end
 
   // Codes to the slice and the registers
-  function automatic logic [5:0] tap_code(input int lane, input int tap);
-    return sign_magnitude6(lms_taps[lane][tap]);
-  endfunction
 
-  function automatic logic [7:0] trim_error(input int lane);
-    return sign_magnitude8(lms_threshold[lane]);
-  endfunction
-
-  always_comb begin
-    drive = training;
-    dqs_delay = dqs_code;
-    dqs_trim = sign_magnitude6(dqs_trim_code);
-    gate_open = open_code;
-    gate_close = close_code;
-    for (int lane = 0; lane < LANES; lane++) begin
-      trim_even[lane] = sign_magnitude8(8'(trim_even_code[lane]));
-      trim_odd[lane] = sign_magnitude8(8'(trim_odd_code[lane]));
-      error_threshold[lane] = trim_error(lane);
-      for (int tap = 0; tap < 4; tap++) taps[lane][tap] = tap_code(lane, tap);
-      deskew[lane] = deskew_code[lane];
-      slip[lane] = raw ? 4'd0 : slip_code[lane];
+  for (genvar lane = 0; lane < LANES; lane++) begin : codes
+    for (genvar tap = 0; tap < 4; tap++) begin : tap_codes
+      assign taps[lane][tap] = tap == 0 && tap1_off ? 6'd0 : sign_magnitude6(lms_taps[lane][tap]);
+      assign taps_image[lane][8 * tap +: 8] = {2'b0, taps[lane][tap]};
     end
+    assign error_threshold[lane] = sign_magnitude8(lms_threshold[lane]);
+    assign trim_even[lane] = sign_magnitude8(8'(trim_even_code[lane]));
+    assign trim_odd[lane] = sign_magnitude8(8'(trim_odd_code[lane]));
+    assign deskew[lane] = deskew_code[lane];
+    assign slip[lane] = raw ? 4'd0 : slip_code[lane];
   end
+
+  assign drive = training;
+  assign dqs_delay = dqs_code;
+  assign dqs_trim = sign_magnitude6(dqs_trim_code);
+  assign gate_open = open_code;
+  assign gate_close = close_code;
 
 endmodule
