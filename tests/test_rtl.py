@@ -20,7 +20,22 @@ SOURCES = {
     "reset_sync": ["reset_sync.sv"],
     "gearbox": ["reset_sync.sv", "gearbox.sv"],
     "register_block": ["register_block.sv"],
+    "gate_timer": ["gate_timer.sv"],
+    "lms": ["lms.sv"],
+    "window_tracker": ["window_tracker.sv"],
+    "read_training": ["prbs_pkg.sv", "training_pkg.sv", "prbs_checker.sv", "prbs_generator.sv", "lms.sv",
+                      "window_tracker.sv", "lane_monitor.sv", "gate_timer.sv", "read_training.sv"],
+    "byte_training": ["prbs_pkg.sv", "training_pkg.sv", "reset_sync.sv", "gearbox.sv", "prbs_checker.sv",
+                      "prbs_generator.sv", "lms.sv", "window_tracker.sv", "lane_monitor.sv", "gate_timer.sv",
+                      "register_block.sv", "read_training.sv", "byte_training.sv"],
 }
+
+# Testbench of each module, where its name differs
+BENCH_NAMES = {"byte_training": "tb_byte_training_reset"}
+
+
+def bench(module):
+    return BENCHES / f"{BENCH_NAMES.get(module, f'tb_{module}')}.sv"
 
 
 def tool(name):
@@ -33,12 +48,12 @@ def tool(name):
 def simulate(module, tmp_path, *plusargs):
     """Compile and run the module's testbench, and return its output once every check passed."""
     binary = tmp_path / f"tb_{module}.vvp"
-    sources = [str(RTL / name) for name in SOURCES[module]] + [str(BENCHES / f"tb_{module}.sv")]
+    sources = [str(RTL / name) for name in SOURCES[module]] + [str(bench(module))]
     build = subprocess.run([tool("iverilog"), "-g2012", "-I", str(BENCHES), "-o", str(binary), *sources],
                            capture_output=True, text=True)
     assert build.returncode == 0 and binary.exists(), f"iverilog failed:\n{build.stdout}{build.stderr}"
 
-    print(f"running tb_{module} {' '.join(plusargs)}", flush=True)
+    print(f"running {bench(module).stem} {' '.join(plusargs)}", flush=True)
     run = subprocess.run([tool("vvp"), "-n", str(binary), *plusargs], capture_output=True, text=True, timeout=900)
     print(run.stdout)
     assert run.returncode == 0, f"vvp failed:\n{run.stdout}{run.stderr}"
@@ -92,7 +107,7 @@ def test_every_rtl_file_is_simulated():
     assert files, "rtl/ holds no SystemVerilog"
     assert set(files) == {name for names in SOURCES.values() for name in names}
     for module in SOURCES:
-        assert (BENCHES / f"tb_{module}.sv").exists(), f"no testbench for {module}"
+        assert bench(module).exists(), f"no testbench for {module}"
 
 
 @pytest.mark.parametrize("name", sorted(path.name for path in RTL.glob("*.sv")))
@@ -104,12 +119,13 @@ def test_lint(name):
     assert "%Warning" not in run.stderr and "%Error" not in run.stderr
 
 
-@pytest.mark.parametrize("module", ["prbs_generator", "prbs_checker", "reset_sync", "gearbox", "register_block"])
+@pytest.mark.parametrize("module", ["prbs_generator", "prbs_checker", "reset_sync", "gearbox", "register_block",
+                                    "gate_timer", "lms", "window_tracker", "byte_training"])
 def test_synthesis_has_no_latch(module, tmp_path):
     script = (f"read_slang {' '.join(str(RTL / name) for name in SOURCES[module])} --top {module}; "
               f"synth -top {module}; select -assert-none t:$_DLATCH* t:$dlatch*; stat")
     run = subprocess.run([tool("yosys"), "-q", "-l", str(tmp_path / "yosys.log"), "-p", script],
-                         capture_output=True, text=True, timeout=600)
+                         capture_output=True, text=True, timeout=1800)
     print(run.stdout + run.stderr)
     assert run.returncode == 0, (tmp_path / "yosys.log").read_text()[-3000:]
 
@@ -196,4 +212,74 @@ def test_reset_sync(tmp_path):
 
 def test_register_block(tmp_path):
     output = simulate("register_block", tmp_path)
-    assert "20 rounds of writes to 36 registers read back" in output
+    assert "20 rounds of writes to 46 registers read back" in output
+
+
+def test_prbs_checker_restart_and_expected_word(tmp_path):
+    output = simulate("prbs_checker", tmp_path)
+    assert "restart: 1 loss of lock, locked again 1" in output
+    assert re.search(r"expected word: (\d+) of \1 locked words match the source", output)
+
+
+# Gate timer, LMS and sequencer
+
+def test_gate_timer(tmp_path):
+    output = simulate("gate_timer", tmp_path)
+    assert "preamble sweep: 50 placements, each passing 16 + 8N rising edges" in output
+    assert "back-to-back: 64 rising edges in 1 gate pulse" in output
+
+
+def test_lms(tmp_path):
+    output = simulate("lms", tmp_path)
+    assert "first tap beyond reach: taps 31" in output
+    assert "negative first tap beyond reach: taps -31" in output
+
+
+def test_window_tracker(tmp_path):
+    simulate("window_tracker", tmp_path)
+
+
+# Cause codes: 0 done, 1 gate, 2 trim, 4 coarse strobe, 6 tap one saturated, 7 word alignment, 10 final count
+TRAINING = {
+    "good": ["+expect_cause=0"],
+    "mirrored": ["+skew_order=-1", "+offset_sign=-1", "+latency_ps=11510", "+expect_cause=0"],
+    "beyond_tap_one": ["+cursor0=110", "+cursor1=100", "+cursor2=-40", "+cursor3=-30", "+cursor4=-20",
+                       "+trim_lsb=1.5", "+error_lsb=1.5", "+expect_cause=6"],
+    "no_strobe": ["+latency_ps=40010", "+expect_cause=1"],
+    "trim_out_of_range": ["+trim_shift=40", "+expect_cause=2"],
+    "babbling_lane": ["+babble=1", "+expect_cause=4"],
+    "wrong_sequence": ["+wrong_seed=1", "+expect_cause=7"],
+    "errors_in_final_count": ["+late_errors=1", "+expect_cause=10"],
+    "override": ["+override=1", "+expect_cause=0"],
+}
+
+
+@pytest.mark.parametrize("case", TRAINING)
+def test_read_training(case, tmp_path):
+    output = simulate("read_training", tmp_path, f"+case={case}", *TRAINING[case])
+    expected = int(TRAINING[case][-1].split("=")[1])
+    assert re.search(rf"ended after \d+ cycles and \d+ reads: done {int(expected == 0)}, fail {int(expected != 0)}, "
+                     rf"cause {expected}, ", output)
+
+
+def test_read_training_needs_its_expected_cause(tmp_path):
+    with pytest.raises(AssertionError):
+        simulate("read_training", tmp_path, "+case=no_strobe", "+latency_ps=40010")
+
+
+def test_read_training_refuses_a_wrong_cause(tmp_path):
+    with pytest.raises(AssertionError):
+        simulate("read_training", tmp_path, "+case=no_strobe", "+latency_ps=40010", "+expect_cause=0")
+
+
+# Byte top
+
+def test_byte_training_reset(tmp_path):
+    output = simulate("byte_training", tmp_path)
+    assert "reset: no unknown or floating output in 20 cycles" in output
+    assert "no slice: fail with cause 1" in output
+
+
+def test_byte_training_reset_test_sees_an_unknown(tmp_path):
+    with pytest.raises(AssertionError):
+        simulate("byte_training", tmp_path, "+poison")

@@ -539,8 +539,14 @@ module tb_read_training;
     void'($value$plusargs("override=%d", override));
     void'($value$plusargs("trim_shift=%f", trim_shift));
     void'($value$plusargs("insertion=%f", insertion));
+    void'($value$plusargs("trim_lsb=%f", trim_lsb));
+    void'($value$plusargs("error_lsb=%f", error_lsb));
+    for (int tap = 0; tap < 5; tap++) begin
+      real value;
+      if ($value$plusargs($sformatf("cursor%0d=%%f", tap), value)) cursor[tap] = value;
+    end
     if (!$value$plusargs("expect_cause=%d", expect_cause)) begin
-      $display("FAIL the case gives no expected cause");
+      check(0, "the case gives an expected cause");
       finish_checks();
     end
 
@@ -556,6 +562,7 @@ module tb_read_training;
     end
     summer_offset[3] += trim_shift;
     if (wrong_seed) prbs_state = 15'h0055;
+    $display("cursors %0.1f %0.1f %0.1f %0.1f %0.1f mV", cursor[0], cursor[1], cursor[2], cursor[3], cursor[4]);
     $display("case %s: reach %0.2f, first strobe edge %0.0f ps after the request, insertion %0.1f ps, skew order %0d, offset sign %0.0f",
              name, reach, latency_ps, insertion, skew_order, offset_sign);
 
@@ -584,11 +591,16 @@ module tb_read_training;
     $display("ended after %0d cycles and %0d reads: done %0d, fail %0d, cause %0d, time-out %0d", cycles,
              reads_issued, done, fail, cause, timeout);
 
+    $display("codes of lane 0: taps %0d %0d %0d %0d, trims %0d %0d, error threshold %0d, delay %0d, deskew %0d",
+             signed_code({2'b0, stored[8'h11][5:0]}, 6), signed_code({2'b0, stored[8'h11][13:8]}, 6),
+             signed_code({2'b0, stored[8'h11][21:16]}, 6), signed_code({2'b0, stored[8'h11][29:24]}, 6),
+             signed_code(stored[8'h10][7:0], 8), signed_code(stored[8'h10][15:8], 8),
+             signed_code(stored[8'h10][23:16], 8), stored[8'h02][6:0], stored[8'h12][5:0]);
     check(cause == 4'(expect_cause), $sformatf("cause %0d, expected %0d", cause, expect_cause));
     check(done == (expect_cause == 0) && fail == (expect_cause != 0), "done or fail as expected");
     check(timeout == (babble != 0), $sformatf("time-out flag %0d", timeout));
     if (override) check(reads_issued == 0 && !drive, "override issues no read");
-    if (expect_cause == 0) begin
+    if (expect_cause == 0 && !override) begin
       judge_trained();
       for (int lane = 0; lane < LANES; lane++)
         check(checked_words[lane] >= 56 && errors[lane] == 0,
