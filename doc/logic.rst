@@ -1,7 +1,7 @@
 Training logic
 ==============
 
-The training logic of the byte is SystemVerilog in ``rtl/`` and runs on the 500 MHz controller clock ``clk``. Every DQ bit delivers 16-bit words, and bit 0 of every word is the earliest bit on the wire. The gearbox is the only part that sees the 2 GHz nibble clock. The parts built so far are the gearbox, the PRBS generator and checker, the register block and a reset synchroniser. The read-training sequencer, the sign-sign LMS and the real-number model are not built yet, and they will use these parts through the ports described here.
+The training logic of the byte is SystemVerilog in ``rtl/`` and runs on the 500 MHz controller clock ``clk``. Every DQ bit delivers 16-bit words, and bit 0 of every word is the earliest bit on the wire. The gearbox is the only part that sees the 2 GHz nibble clock. The top is ``byte_training``, which holds the register block, the read-training sequencer, the gate timer and one gearbox for each DQ bit. The sequencer holds a lane monitor for each bit, with that bit's PRBS checkers and sign-sign LMS, and one PRBS generator. The closed-loop testbench around the real-number model is not built yet, so every result below comes from the unit testbenches in ``tests/rtl/``.
 
 Every module is synthesisable, has no latch and no initial block, and is clean under ``verilator --lint-only -Wall`` (``make lint``). Every weight code is sign and magnitude with the sign in the top bit of its field, as in the slice.
 
@@ -11,6 +11,247 @@ Reset
 ``reset`` is active high and synchronous to ``clk``. If your reset comes from outside the clock domain, pass it through ``reset_sync`` first. ``reset_sync`` asserts its output at once and releases it on the second rising edge of its own clock.
 
 The gearbox resets its ``nib_clk`` side from a flop of ``reset`` through its own ``reset_sync``. The slice only runs ``nib_clk`` during a read, so the write side leaves reset on the second ``nib_clk`` edge of the first read after reset, and the first two nibbles of that read are lost. They fall in the toggling preamble, which carries zeros.
+
+Byte top
+--------
+
+``byte_training`` connects the slice of eight DQ bits, the bench DRAM and a host. The host programs the read latency and starts training through the register block. While the sequencer trains, the slice takes every code from the sequencer. When training ends, with done or with fail, the sequencer writes every code into the registers through the update port and then drops ``busy``, so the slice sees no change of code at the hand-over. From then on the slice takes its codes from the registers, where you can read them and change them.
+
+When ``code_override`` is set, a start ends at once with ``done`` and the sequencer issues no read, so the codes that you wrote stay in force. Use it to load the codes of an earlier training.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 16 50
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``clk``, ``reset``
+     - in
+     - 1
+     - Controller clock and its synchronous reset, active high
+   * - ``address``, ``write_data``, ``write_enable``, ``read_data``
+     - in, out
+     - 8, 32, 1, 32
+     - Host port of the register block
+   * - ``read_request``
+     - out
+     - 1
+     - A read of the bench DRAM, high for one cycle
+   * - ``read_pattern``
+     - out
+     - 2
+     - 0 PRBS7, 1 PRBS15, 2 runs of 32 ones and 32 zeros, 3 zeros
+   * - ``read_words``
+     - out
+     - 8
+     - Data words of the read, 1 to 255
+   * - ``dqs_delay``
+     - out
+     - 7
+     - DQS delay line code
+   * - ``dqs_trim``
+     - out
+     - 6
+     - DQS receiver duty trim, sign and magnitude
+   * - ``gate_en``
+     - out
+     - 1
+     - Preamble gate, on a 1 ns grid
+   * - ``trim_even``, ``trim_odd``, ``error_threshold``
+     - out
+     - 8 per bit
+     - Trim of each summer and threshold of the error slicer, sign and magnitude
+   * - ``taps``
+     - out
+     - 4 x 6 per bit
+     - Taps one to four, shared by both summers, sign and magnitude
+   * - ``deskew``
+     - out
+     - 6 per bit
+     - Deskew of each bit's sampling clock
+   * - ``nib_clk``, ``nibble``, ``error``
+     - in
+     - 1, 4, 2 per bit
+     - Slice outputs, as at the gearbox
+   * - ``busy``, ``done``, ``fail``, ``cause``
+     - out
+     - 1, 1, 1, 4
+     - Training status. ``done`` and ``fail`` hold until the next start
+
+Host reads
+~~~~~~~~~~
+
+Once training has ended you can run reads of your own. Write ``READ_COMMAND`` and then set ``read`` in ``CONTROL``. The sequencer issues ``count`` reads of ``words`` data words with the pattern that you chose, ``words`` + 5 cycles apart and never more than eight at a time inside the gate timer. The checkers take the aligned data words of every read (``slip`` and ``first_word`` of each bit) and run on across reads, because the bench DRAM continues its PRBS from read to read. Set ``select`` to the polynomial of the reads and pulse ``clear`` before the first one. ``LANE_ERRORS`` and ``LANE_WORDS`` then give the wrong bits and the checked words of each bit, and ``reading`` in ``STATUS`` is set until the last gate has closed.
+
+Read training
+-------------
+
+A start runs the steps below in this order, because the eye is closed until the taps are on. Each step counts its own cycles and ends training with its own cause code when it runs out of time, and the ``timeout`` bit of ``STATUS`` then tells a time-out from a failed decision. The time-outs allow ``READ_CYCLES`` (1024) cycles for each read of the step, which covers the longest read latency and gate steps that the registers can hold. Training ends with ``done`` and cause 0, or with ``fail`` and the cause of the step that failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 34 10 8
+
+   * - Step
+     - Name
+     - Reads
+     - Result
+     - Time-out (cycles)
+     - Cause
+   * - 1
+     - Gate
+     - One read of zeros with the gate wide open, then one read of 4 words for each open step from 0 up to 31
+     - Opens one step before the latest step at which every bit delivers the whole burst, and closes three steps after that
+     - 34816
+     - 1
+   * - 2
+     - Level trim of the data slicers
+     - Long runs, 8 words, one read for each trim code from -127 up
+     - ``trim_even`` and ``trim_odd`` of every bit by the midway rule
+     - 262144
+     - 2
+   * - 3
+     - Zero of the error slicer
+     - Long runs, 8 words, one read for each threshold code from -127 up
+     - The starting ``error_threshold`` of every bit by the same rule
+     - 262144
+     - 3
+   * - 4
+     - Coarse strobe
+     - PRBS7, 16 words, ``dqs_delay`` from 0 to 127 in steps of 4
+     - ``dqs_delay`` at the centre of the widest window in which both phases of every bit are clean
+     - 33792
+     - 4
+   * - 5
+     - LMS
+     - PRBS7, 32 words, 96 reads
+     - Taps and ``error_threshold`` of every bit. Tap one at full scale on any bit fails with cause 6
+     - 99328
+     - 5, 6
+   * - 6
+     - Word alignment
+     - Long runs, 4 words, twice or more, then PRBS7, 16 words
+     - ``slip`` and ``first_word`` of every bit, confirmed against the generator
+     - 9216
+     - 7
+   * - 7
+     - Fine strobe, duty trim and deskew
+     - PRBS7, 16 words, four sweeps of ``dqs_delay`` from 0 to 127
+     - ``dqs_trim``, ``dqs_delay`` and ``deskew`` of every bit
+     - 528384
+     - 8
+   * - 8
+     - Word alignment again
+     - As step 6
+     - As step 6, for the new strobe timing
+     - 9216
+     - 7
+   * - 9
+     - Vertical centring
+     - PRBS7, 16 words, trim from -127 to 127 in steps of 2, even then odd
+     - ``trim_even`` and ``trim_odd`` at the centre of each slicer's eye
+     - 264192
+     - 9
+   * - 10
+     - Final count
+     - PRBS7, 64 words, 4 reads on aligned words
+     - Done when every bit's checker stayed locked and found no error in at least 248 words
+     - 5120
+     - 10
+
+Reads
+~~~~~
+
+The sequencer issues one read at a time and changes codes only between reads. A read has ended once the gate has closed and no bit has delivered a word for 16 cycles, which is longer than the gearbox takes to flush. The first decision after a change of code therefore comes at least the read latency and the 3 ns static preamble after it.
+
+Before word alignment, and in every sweep, the sequencer reads raw words. ``slip`` is zero and the checkers take words 2 to N - 1 of a read of N data words, which lie inside the data for any data start within the first 32 bits of the stream, and every checker is restarted at each read. In steps 6, 8 and 10 it reads aligned words, as the host reads do.
+
+Each slicer's decisions alone form the same PRBS as the data, shifted, because taking every second bit of a maximal-length sequence gives the sequence again. Each lane monitor therefore has a checker for the even decisions and one for the odd decisions besides the checker on whole words. A phase passes a read when its checker has locked and then judged at least (N - 2)/2 - 4 words of 16 decisions (3 for N = 16) with no error. A phase that is wrong cannot spoil the judgement of the other phase through its checker, only through the taps.
+
+Gate
+~~~~
+
+The gate times are counted from the rising ``clk`` edge that requests the read plus ``read_latency`` cycles. The gate opens ``gate_open`` ns after that point and closes ``gate_close`` ns after the nominal end of the toggling strobe, which is 4 + 2N ns after that point for a read of N words. Set ``read_latency`` to at least 1.
+
+The sweep keeps ``gate_close`` three steps above ``gate_open``. A step passes when every bit delivers exactly 16(N + 2) bits, the toggling preamble, the data and the toggling postamble. The latest passing step opens the gate within 1 ns before the first strobe edge, so one step earlier opens it 1 to 2 ns before that edge, inside the 3 ns static preamble. The close then falls 1 to 2 ns after the last edge, inside the static postamble. A read therefore passes 16 + 8N rising strobe edges, a multiple of four, and the divider keeps its phase from read to read (design review R8). A sweep in which no step passes, or in which the first step already passes, fails with cause 1, because the gate cannot then open one step earlier. The warm-up read takes the first two nibbles that the gearboxes lose after reset.
+
+Level trim
+~~~~~~~~~~
+
+The level sweep is the procedure of the offset notes (section Procedure), run on all bits and both phases at once. A read of N data words of long runs holds 4N ones and 4N + 16 zeros in each phase, because the toggling preamble and postamble carry zeros. The first step is the first code at which the count of ones reaches half the ones, and the second step the first code at which it reaches all the ones and half the zeros. This is N/2 and 3N/2 of the notes when both levels hold N decisions. The trim is floor((first + second - 1)/2).
+
+Every read of the sweep leaves the first decision of each phase out of the count, and the first read after the jump from code 0 to -127 leaves out the first two, as the trim DAC's settling asks (signoff/pending, ``trim_settling``). The marks take the left-out zeros into account. A count already past a mark at code -127 means a step below the range, and a step not reached by code 127 means a step above it. Both fail with cause 2.
+
+The error slicer's zero follows with the data trims in place and every tap at zero. Its count of ones falls with the code, so its first step is the first code at which the count falls to all the ones and half the zeros, and its second step the first code at which it falls to half the ones. The LMS starts from the code midway between them.
+
+Coarse strobe
+~~~~~~~~~~~~~
+
+``dqs_delay`` is swept with the taps at zero. The sequencer takes the centre of the widest window of codes in which both phases of every bit pass, and prefers a window that does not touch either end of the sweep. When no code passes on every bit, it takes the code with the fewest errors, counting a phase that did not lock as 256 errors. When no checker locks at any code, it takes code 64. Training then goes on, so that a channel that only opens with the taps still reaches the LMS.
+
+LMS
+~~~
+
+The LMS of each bit votes on every error decision whose reference bit is one, because the error slicer has a single threshold and only bits sent as one say where the main cursor lies. An error decision above the threshold votes the threshold up and votes each tap j up when the reference bit j places earlier is one, and down when it is zero. After each read every code moves by the step in the direction of its votes and stays within +-31 (taps) and +-127 (threshold). The step is 4 for the first quarter of the reads, 2 for the second and 1 after that. Both summers take the same taps.
+
+The reference comes from the whole-word checker once it has locked, and from the decisions themselves before that. Without taps the eye of a long channel can be too closed for the checker to lock, and the decisions let the taps open it. When tap one of any bit ends at +-31 the channel is beyond its reach, and training fails with cause 6.
+
+A channel whose first post-cursor is larger than its main cursor can train on the later cursor instead. In the sequencer testbench a channel with cursors of 40, 100, -25, -10 and -5 mV locked its checkers on the decisions one UI late, trained tap one to -12 and passed the final count, because the bits were received whole one UI later. No step flags this case.
+
+Word alignment
+~~~~~~~~~~~~~~
+
+A read of four words of long runs is taken with ``slip`` at zero. Runs of 32 bits start on a data word, so the first one in the stream lies at the data start modulo 32, whichever run comes first. The data start q is that position modulo 32, ``slip`` is q modulo 16 and ``first_word`` is q/16. Two reads in a row must agree, up to three tries.
+
+The alignment is then checked on one PRBS7 read. The first aligned word of every bit must equal the generator's word for the first data word of that read. The generator steps one word for every PRBS7 word requested since reset, because the bench DRAM continues its PRBS7 from read to read from the all-ones seed. The bench DRAM must therefore leave reset with the logic, and no PRBS7 read may reach it except through the sequencer. A mismatch starts the alignment again, and the third mismatch fails with cause 7.
+
+Fine strobe, duty trim and deskew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step sweeps ``dqs_delay`` four times. In every sweep each phase of each bit keeps the passing window nearest its anchor, which is the coarse centre in the first sweep and the centre that the phase found in an earlier sweep after that. The first and third sweeps need windows that touch neither end of the sweep, because a centre needs both edges. The second and fourth sweeps only use the upper edges, which their probes move away from the upper end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Sweep
+     - Settings
+     - Result
+   * - 1
+     - ``dqs_trim`` 0, tap one at 0
+     - S0, the sum over bits of (low + high) of the even window less that of the odd window
+   * - 2
+     - ``dqs_trim`` +16, tap one at 0
+     - S1 = S0 + 2 x the sum over bits of the change of (even high - odd high)
+   * - 3
+     - ``dqs_trim`` t, taps on
+     - The centre of each bit, from both edges of both phases
+   * - 4
+     - As sweep 3 with ``deskew`` 8 on every bit
+     - D, the sum over bits of the fall of both upper edges, which calibrates the deskew against the delay line
+
+The first two sweeps run with tap one at zero, because tap one carries the errors of one phase into the other. With it on, both phases of a bit fail together at the edge of the earlier one, and the even and odd windows come out equal. The duty trim t is the code from -31 to 31 that minimises |16 S0 + t (S1 - S0)|, the smallest magnitude winning a tie. ``dqs_delay`` is then set to the centre of the bit whose centre is lowest, and each bit's ``deskew`` is the code from 0 to 63 whose delay, scaled by D, best covers the distance of its centre from that lowest one. The deskew only adds delay, which is why the lowest centre sets the delay line. Word alignment runs again afterwards whatever the size of the move, which covers the rule of design review R3 for moves of more than half a UI.
+
+Every phase of every bit needs a whole window inside the delay line's range in sweeps 1 and 3. An eye cut by either end of the line ends training with cause 8, so a DQ-to-DQS phase that puts an eye across an end of the line does not train.
+
+Vertical centring and final count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each slicer's trim is swept with the taps on while the other slicer keeps its trim. Its trim is set to the centre of the passing window nearest the level trim, which must touch neither end of the range (cause 9).
+
+The final count reads aligned words and runs the whole-word checker on across its four reads. Training ends with ``done`` when every bit's checker stayed locked and judged at least 248 words with no error, and with cause 10 otherwise. The error counters then hold the final count, and ``LANE_WORDS`` the words checked.
+
+Gate timer
+----------
+
+``gate_timer`` places one gate pulse for each read request. It keeps up to eight reads in flight, each with its open and close times in ns on a 16-bit count. At every rising edge it works out the gate for both halves of the coming cycle, so ``gate_en`` changes on both edges of ``clk``. The output is the XOR of a flop on the rising edge and a flop on the falling edge, so only one input of the XOR moves at each edge and the output has no glitch. Windows of back-to-back reads that overlap merge into one pulse. ``idle`` is high when no read is in flight and the gate is shut, and ``full`` when eight reads are in flight.
+
+LMS and lane monitor
+--------------------
+
+``lms`` holds the taps and the error threshold of one bit in two's complement, with ``load`` for the starting codes, ``clear`` for the votes, ``word_valid`` for a word to vote on and ``update`` with ``step`` for a move. ``tap1_saturated`` is high while tap one is at +-31. ``lane_monitor`` holds the LMS and the three checkers of one bit and counts the figures of a read (bits, ones of each phase, ones of the error slicer, the first one, judged words and errors of each checker), which its ``clear`` input zeroes at the start of each read. ``window_tracker`` keeps the passing window of a sweep, nearest an anchor or widest, and tells whether it touches an end of the sweep.
 
 Gearbox
 -------
@@ -138,6 +379,10 @@ The error counter counts only while the checker is locked, saturates at its maxi
      - in
      - 1
      - Checker only. Clear the error counter
+   * - ``restart``
+     - in
+     - 1
+     - Checker only. Drop lock and hunt again
    * - ``word_valid``, ``word``
      - out (generator), in (checker)
      - 1, 16
@@ -150,6 +395,10 @@ The error counter counts only while the checker is locked, saturates at its maxi
      - out
      - ``COUNT_WIDTH``
      - Checker only. Wrong bits while locked, saturating
+   * - ``expected_word``
+     - out
+     - 16
+     - Checker only. The word that the checker expects in this cycle, its reference once locked
 
 The checker's parameters are ``COUNT_WIDTH`` (32), ``LOCK_WORDS`` (4), ``UNLOCK_WORDS`` (4) and ``UNLOCK_BITS`` (4). With these values a burst of errors shorter than 40 bits never drops lock, and a slip of the received stream drops it within a few words.
 
@@ -181,6 +430,11 @@ A second write port (``update_address``, ``update_data``, ``update_enable``) has
      - ``clear`` of the error counters, a one-cycle pulse. Reads as zero
    * -
      -
+     - 2
+     - write 1
+     - ``read``, starts the host reads of ``READ_COMMAND``, a one-cycle pulse. Reads as zero
+   * -
+     -
      - 4
      - read/write
      - ``select``, 0 for PRBS7 and 1 for PRBS15
@@ -196,6 +450,11 @@ A second write port (``update_address``, ``update_data``, ``update_enable``) has
      - ``busy``, ``done``, ``fail``
    * -
      -
+     - 3
+     - read only
+     - ``timeout``, the failed step ran out of time
+   * -
+     -
      - 7:4
      - read only
      - ``cause`` of a fail
@@ -209,6 +468,11 @@ A second write port (``update_address``, ``update_data``, ``update_enable``) has
      - 23:16
      - read only
      - ``overflow`` of the gearbox of each bit
+   * -
+     -
+     - 24
+     - read only
+     - ``reading``, host reads are running
    * - 0x02
      - STROBE
      - 6:0
@@ -234,6 +498,26 @@ A second write port (``update_address``, ``update_data``, ``update_enable``) has
      - 23:16
      - read/write
      - ``gate_close`` in 1 ns steps
+   * - 0x04
+     - READ_COMMAND
+     - 7:0
+     - read/write
+     - ``words`` of each host read
+   * -
+     -
+     - 9:8
+     - read/write
+     - ``pattern`` of the host reads
+   * -
+     -
+     - 31:16
+     - read/write
+     - ``count`` of host reads
+   * - 0x05
+     - READ_COUNT
+     - 31:0
+     - read only
+     - Reads issued since reset
    * - 0x10 + 4n
      - LANE_TRIM
      - 7:0
@@ -264,13 +548,23 @@ A second write port (``update_address``, ``update_data``, ``update_enable``) has
      - 11:8
      - read/write
      - ``slip`` of the gearbox of bit n
+   * -
+     -
+     - 12
+     - read/write
+     - ``first_word``, the data of a read starts one word after the first aligned word
    * - 0x13 + 4n
      - LANE_ERRORS
      - 31:0
      - read only
      - Error counter of the checker of bit n
+   * - 0x30 + n
+     - LANE_WORDS
+     - 31:0
+     - read only
+     - Words checked by the checker of bit n since the last clear
 
-Bit n runs from 0 to 7, so the lane registers fill addresses 0x10 to 0x2F. The status and counter inputs come from the sequencer, the checkers and the gearboxes. The reference points of ``read_latency``, ``gate_open`` and ``gate_close`` belong to the sequencer and are not fixed yet.
+Bit n runs from 0 to 7, so the lane registers fill addresses 0x10 to 0x2F and 0x30 to 0x37. The status and counter inputs come from the sequencer, the checkers and the gearboxes. The reference points of ``read_latency``, ``gate_open`` and ``gate_close`` are given under Read training.
 
 Verification
 ------------
