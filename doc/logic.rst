@@ -198,7 +198,7 @@ The LMS of each bit votes on every error decision whose reference bit is one, be
 
 The reference comes from the whole-word checker once it has locked, and from the decisions themselves before that. Without taps the eye of a long channel can be too closed for the checker to lock, and the decisions let the taps open it. When tap one of any bit ends at +-31 the channel is beyond its reach, and training fails with cause 6.
 
-A channel whose first post-cursor is larger than its main cursor can train on the later cursor instead. In the sequencer testbench a channel with cursors of 40, 100, -25, -10 and -5 mV locked its checkers on the decisions one UI late, trained tap one to -12 and passed the final count, because the bits were received whole one UI later. No step flags this case.
+A channel whose first post-cursor is larger than its main cursor can train on the later cursor instead. In the sequencer testbench a channel with cursors of 40, 100, -25, -10 and -5 mV locked its checkers on the decisions one UI late, trained tap one of bit 0 to -12 and passed the final count, because the bits were received whole one UI later (``vvp`` of ``tb_read_training`` with ``+case=later_cursor`` and those cursors, commit e64472f). No step flags this case, and ``test_read_training_flags_a_later_main_cursor`` keeps it as an expected failure.
 
 Word alignment
 ~~~~~~~~~~~~~~
@@ -569,7 +569,7 @@ Bit n runs from 0 to 7, so the lane registers fill addresses 0x10 to 0x2F and 0x
 Verification
 ------------
 
-Each module has a self-checking testbench in ``tests/rtl/``, compiled with ``iverilog -g2012`` and run by ``tests/test_rtl.py``. A test fails on any mismatch, on any unknown or floating output after reset, on a compile error and on a missing tool. The same file lints every file in ``rtl/`` with Verilator and synthesises every module with Yosys (``read_slang``), failing on any latch. The figures below come from ``make test`` at commit a002d13, with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
+Each module has a self-checking testbench in ``tests/rtl/``, compiled with ``iverilog -g2012`` and run by ``tests/test_rtl.py``. A test fails on any mismatch, on any unknown or floating output after reset, on a compile error and on a missing tool. The same file lints every file in ``rtl/`` with Verilator and synthesises every module with Yosys (``read_slang``), failing on any latch. The figures of the gearbox, the PRBS generator and the first checker cases below come from ``make test`` at commit a002d13, with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69. The others come from ``python3 -m pytest tests/test_rtl.py`` at commit 27522b5 on one core, where all 63 tests passed in 922 s, 496 s of them in the synthesis of ``byte_training``. The sequencer figures were printed again by ``vvp`` of ``tb_read_training`` with each case's arguments at commit e64472f, which changes only this guide.
 
 .. list-table::
    :header-rows: 1
@@ -585,6 +585,8 @@ Each module has a self-checking testbench in ``tests/rtl/``, compiled with ``ive
      - One error, bursts of 12 and 40 bits and 20 single errors counted exactly (73 in all) on PRBS7, on PRBS7 after a relock, and on PRBS15
    * - Checker lock
      - Locks after 5 words. A slip of 3 bits and an 80-bit burst each drop lock once, and it relocks. All zeros, inverted PRBS7 and PRBS7 into the PRBS15 checker never lock in 300 words
+   * - Checker restart and reference
+     - A restart drops lock at once and the checker locks again. On every locked word outside a slip the expected word equals the sent word without its injected errors
    * - Counter saturation
      - 100 single errors read 100 on the 32-bit counter and 63 on a 6-bit one
    * - FIFO streams
@@ -594,6 +596,75 @@ Each module has a self-checking testbench in ``tests/rtl/``, compiled with ``ive
    * - Back-to-back reads
      - 24 reads 6 ns apart at offsets 0, 5 and 15. Every bit comes out and every data word stays aligned
    * - Registers
-     - 36 registers read zero after reset and read back after 20 rounds of random writes. Unlisted addresses read zero, the status and counters read their inputs, start and clear last one cycle, and the update port wins a collision
+     - 46 registers read zero after reset and read back after 20 rounds of random writes. Unlisted addresses read zero, the status and counters read their inputs, start, clear and read last one cycle, and the update port wins a collision
+   * - Gate timer grid
+     - Gate edges fall exactly on the programmed 1 ns steps for odd and even steps, read latencies of 1 to 255 cycles and reads of 1 to 255 words
+   * - Gate placement (R8)
+     - For reads of 1 and 8 words with the first strobe edge from 7.01 to 13.01 ns after the request in 0.25 ns steps (50 placements), the testbench's search of the latest passing step and the close three steps later pass 16 + 8N rising edges, open the gate 1 to 2 ns before the first edge and close it 1 to 2 ns after the burst. An idle strobe edge 0.5 ns after release never passes
+   * - Gate timer queue
+     - Two back-to-back reads pass 64 rising edges in one gate pulse. Eight reads in flight set ``full``
+   * - LMS
+     - On known channels in both signs of every tap the taps end within 1 code and the threshold within 2 codes of the cursors. Tap one saturates at +31 and -31 on a first post-cursor beyond reach. Random values on error bits that do not vote change nothing, and clear and load drop the votes
+   * - Window tracker
+     - The widest window wins in both orders and a tie keeps the earlier one. Complete windows win over clipped ones only when asked, and the window nearest the anchor wins in both orders
+   * - Byte reset
+     - No output of ``byte_training`` is unknown or floating on either clock edge after reset with every input driven. Host codes reach the slice, an override ends with done in 3 cycles, and a start with no slice ends with fail and cause 1 after 1354 cycles. An unknown forced onto ``gate_en`` for one cycle fails the test
 
-The simulations are zero-delay, so they show the protocol of the clock crossing but not metastability. Neither the timing at 2 GHz nor the input delays of the nibble and error bits (P2) have been checked in the flow yet.
+The sequencer testbench holds a word-level stand-in of eight slices and their gearboxes, the real gate timer and a bench DRAM with PRBS7 from the all-ones seed. It is a test fixture, not the model. Its settings are listed below, and the sequencer runs with ``GATE_STEPS`` 8, ``TRIM_WORDS`` 4, ``COARSE_STEP`` 4, ``LMS_WORDS`` 16, ``LMS_READS`` 48, ``FINE_STEP`` 4, ``VERTICAL_STEP`` 4, ``FINAL_WORDS`` 32, ``FINAL_READS`` 2 and ``READ_CYCLES`` 128 to keep the runs short.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Stand-in
+     - Setting
+   * - Channel
+     - Main cursor and four post-cursors of 70, 35, -12, 8 and -4 mV at DQ
+   * - Weights, referred to DQ
+     - Trim 1 mV, tap one 3 mV, taps two to four 0.8 mV and error threshold 1 mV a code, summer gain 2
+   * - Offsets of bit n
+     - Summer 2n - 8 mV, slicers and error slicer +-10 mV in a pattern of signs across the bits
+   * - Timing
+     - DQ skew 6n - 21 ps, strobe insertion 237.5 ps, delay line 1.25 ps and deskew 1.5 ps a code, duty error 7 ps at ``dqs_trim`` 0 and 0.5 ps a code. The eye is 60 ps wide in the middle of the UI, and outside it a bit that differs from its neighbour on that side decides at random
+   * - Reads
+     - ``read_latency`` 4 cycles, first strobe edge 9.01 ns after the request. The first two nibbles after reset are lost
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Case
+     - Change
+     - Result
+   * - good
+     - None
+     - Done after 39811 cycles and 827 reads. The gate opens at step 0 and closes at 3. Every level trim lies within 1 code and every error zero within 2 codes of its offsets. Bit 0 trains taps 12, -15, 9 and -5 (12, -15, 10 and -5 expected). ``dqs_trim`` is -15 against -14 expected, every sample lies within 3.5 ps of its eye centre and the even and odd samples of a bit lie 0.5 ps apart. The final count finds no error
+   * - mirrored
+     - Skew and every offset negated, first edge at 11.51 ns
+     - Done after 41465 cycles. The gate opens at step 2 and closes at 5, with the same strobe figures
+   * - beyond_tap_one
+     - Cursors 110, 100, -40, -30 and -20 mV, trim and error LSB 1.5 mV
+     - Fail with cause 6 after 519 reads, tap one at 31. No checker locked in the coarse sweep, so the LMS ran on the decisions at code 64
+   * - no_strobe
+     - First edge at 40.01 ns, past the gate sweep
+     - Fail with cause 1
+   * - trim_out_of_range
+     - 40 mV more on bit 3's summer
+     - Fail with cause 2 at the first code
+   * - babbling_lane
+     - Bit 5 delivers a word every cycle from the coarse step on
+     - Fail with cause 4 and the time-out bit
+   * - wrong_sequence
+     - The bench DRAM's PRBS7 starts from 0x55
+     - Fail with cause 7
+   * - errors_in_final_count
+     - One bit of bit 2 flipped in each read of the final count
+     - Fail with cause 10
+   * - override
+     - ``code_override`` set
+     - Done with no read
+   * - later_cursor (expected failure)
+     - Cursors 40, 100, -25, -10 and -5 mV, expected cause 6
+     - Done, trained one UI late (see LMS)
+
+The simulations are zero-delay, so they show the protocol of the clock crossing but not metastability. Neither the timing at 2 GHz nor the input delays of the nibble and error bits (P2) have been checked in the flow yet. The sequencer has been run only on the stand-in above, with eyes that lie whole inside the delay line, and not yet on the real-number model.

@@ -262,6 +262,14 @@ def test_read_training(case, tmp_path):
                      rf"cause {expected}, ", output)
 
 
+# Listed miss: with a first post-cursor larger than the main cursor the checkers lock on the decisions one UI late,
+# the taps train around the later cursor and the final count passes, so no step flags the channel.
+@pytest.mark.xfail(strict=True, reason="a first post-cursor above the main cursor trains one UI late and is not flagged")
+def test_read_training_flags_a_later_main_cursor(tmp_path):
+    simulate("read_training", tmp_path, "+case=later_cursor", "+cursor0=40", "+cursor1=100", "+cursor2=-25",
+             "+cursor3=-10", "+cursor4=-5", "+expect_cause=6")
+
+
 def test_read_training_needs_its_expected_cause(tmp_path):
     with pytest.raises(AssertionError):
         simulate("read_training", tmp_path, "+case=no_strobe", "+latency_ps=40010")

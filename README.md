@@ -151,7 +151,7 @@ It then runs 128 PRBS7 bits through the whole transistor lane in three reads of 
 |---|---|
 | `spice/` | One block a file, and `rx_slice.sp` on top |
 | `benches/` | Block decks, the lane and offset benches, the crossed corners (`crossed.toml`), the bench DRAM driver, and behavioural stand-ins (`benches/standin/`, used by no row) |
-| `rtl/` | Training logic in SystemVerilog: gearbox, PRBS generator and checker, register block (the sequencer and LMS are not built yet) |
+| `rtl/` | Training logic in SystemVerilog: the byte top `byte_training` with the register block, read-training sequencer, sign-sign LMS, gate timer, gearboxes and PRBS generator and checkers (the closed-loop bench on the model is not built yet) |
 | `channel/` | The channel generator and its generated netlist |
 | `readpath/` | Measurement code: PRBS comparison, eye height, energy, waveforms, S-parameters, trim search |
 | `tests/` | Tests of the measurement code and the channel, the logic testbenches (`tests/rtl/`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
