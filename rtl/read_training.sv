@@ -329,7 +329,7 @@ module read_training
     end
 
     // Twice the marks of the level sweep
-    // Each phase decides 4N ones and 4N + 16 zeros of a read of N words, and settle of the zeros are left out.
+    // Each phase decides 4N ones and 4N + 16 zeros in a read of N words, less the zeros left out after a change.
     high_marks = 16'(4 * TRIM_WORDS);
     both_marks = 16'(12 * TRIM_WORDS + 16) - 16'(settle);
   end
@@ -475,6 +475,7 @@ module read_training
   // End training with a cause
   task automatic stop(input logic [3:0] why, input logic timed_out);
     failed <= why != CAUSE_NONE;
+    tap1_off <= 1'b0;
     cause <= why;
     timeout <= timed_out;
     store_index <= '0;
@@ -935,8 +936,8 @@ module read_training
           end
         end
 
-        // Fine strobe: sweeps at trim 0, at the duty probe, then at the found trim with and without the deskew probe
-        // The duty sweeps run without tap one, whose feedback would carry the errors of one phase into the other
+        // Sweep the strobe at trim 0, at the duty probe, then at the found trim with and without the deskew probe
+        // The duty sweeps run without tap one, whose feedback would carry the errors of one phase into the other.
         FINE_NEXT: begin
           dqs_code <= 7'(code);
           tap1_off <= pass_index < 2'd2;

@@ -243,6 +243,7 @@ def test_window_tracker(tmp_path):
 TRAINING = {
     "good": ["+expect_cause=0"],
     "mirrored": ["+skew_order=-1", "+offset_sign=-1", "+latency_ps=11510", "+expect_cause=0"],
+    "phase_1": ["+insertion=253.125", "+expect_cause=0"],
     "beyond_tap_one": ["+cursor0=110", "+cursor1=100", "+cursor2=-40", "+cursor3=-30", "+cursor4=-20",
                        "+trim_lsb=1.5", "+error_lsb=1.5", "+expect_cause=6"],
     "no_strobe": ["+latency_ps=40010", "+expect_cause=1"],
@@ -268,6 +269,15 @@ def test_read_training(case, tmp_path):
 def test_read_training_flags_a_later_main_cursor(tmp_path):
     simulate("read_training", tmp_path, "+case=later_cursor", "+cursor0=40", "+cursor1=100", "+cursor2=-25",
              "+cursor3=-10", "+cursor4=-5", "+expect_cause=6")
+
+
+# Listed miss: at these DQ-to-DQS phases an eye of some bit crosses an end of the delay line in the fine sweeps,
+# so training ends with cause 8 (design review R3 asks for every phase across one UI).
+@pytest.mark.xfail(strict=True, reason="an eye across an end of the delay line ends the fine step with cause 8")
+@pytest.mark.parametrize("phase", [2, 5])
+def test_read_training_at_every_phase(phase, tmp_path):
+    simulate("read_training", tmp_path, f"+case=phase_{phase}", f"+insertion={237.5 + phase * 125 / 8}",
+             "+expect_cause=0")
 
 
 def test_read_training_needs_its_expected_cause(tmp_path):
