@@ -182,7 +182,7 @@ Level trim
 
 The level sweep is the procedure of the offset notes (section Procedure), run on all bits and both phases at once. A read of N data words of long runs holds 4N ones and 4N + 16 zeros in each phase, because the toggling preamble and postamble carry zeros. The first step is the first code at which the count of ones reaches half the ones, and the second step the first code at which it reaches all the ones and half the zeros. This is N/2 and 3N/2 of the notes when both levels hold N decisions. The trim is floor((first + second - 1)/2).
 
-Every read of the sweep leaves the first decision of each phase out of the count, and the first read after the jump from code 0 to -127 leaves out the first two, as the trim DAC's settling asks (signoff/pending, ``trim_settling``). The marks take the left-out zeros into account. A count already past a mark at code -127 means a step below the range, and a step not reached by code 127 means a step above it. Both fail with cause 2.
+Every read of the sweep leaves the first decision of each phase out of the count, and the first read after the jump from code 0 to -127 leaves out the first two, as the trim DAC's settling asks (pending item ``trim_settling``). The marks take the left-out zeros into account. A count already past a mark at code -127 means a step below the range, and a step not reached by code 127 means a step above it. Both fail with cause 2.
 
 The error slicer's zero follows with the data trims in place and every tap at zero. Its count of ones falls with the code, so its first step is the first code at which the count falls to all the ones and half the zeros, and its second step the first code at which it falls to half the ones. The LMS starts from the code midway between them.
 
