@@ -569,7 +569,7 @@ Bit n runs from 0 to 7, so the lane registers fill addresses 0x10 to 0x2F and 0x
 Verification
 ------------
 
-Each module has a self-checking testbench in ``tests/rtl/``, compiled with ``iverilog -g2012`` and run by ``tests/test_rtl.py``. A test fails on any mismatch, on any unknown or floating output after reset, on a compile error and on a missing tool. The same file lints every file in ``rtl/`` with Verilator and synthesises every module with Yosys (``read_slang``), failing on any latch. The figures of the gearbox, the PRBS generator and the first checker cases below come from ``make test`` at commit a002d13, with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69. The others come from ``python3 -m pytest tests/test_rtl.py`` at commit 27522b5 on one core, where all 63 tests passed in 922 s, 496 s of them in the synthesis of ``byte_training``. The sequencer figures were printed again by ``vvp`` of ``tb_read_training`` with each case's arguments at commit e64472f, which changes only this guide.
+Each module has a self-checking testbench in ``tests/rtl/``, compiled with ``iverilog -g2012`` and run by ``tests/test_rtl.py``. A test fails on any mismatch, on any unknown or floating output after reset, on a compile error and on a missing tool. The same file lints every file in ``rtl/`` with Verilator and synthesises every module with Yosys (``read_slang``), failing on any latch. The figures of the gearbox, the PRBS generator and the first checker cases below come from ``make test`` at commit a002d13, with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69. The others come from ``python3 -m pytest tests/test_rtl.py`` on one core. At commit a0fa747 64 tests passed and the 3 expected failures failed, in 1157 s, 441 s of them in the synthesis of ``byte_training``. The sequencer figures were printed by ``vvp`` of ``tb_read_training`` with each case's arguments at commit e64472f, and those of the phases at commit a0fa747, which only adds the restoring of tap one after a failed step.
 
 .. list-table::
    :header-rows: 1
