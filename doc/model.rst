@@ -20,7 +20,7 @@ Channel and pad
 
    v(t) += s(t − t\ :sub:`e`) − s(∞)
 
-to the pad, where *s* is ``step_rise`` less ``level_low`` for a rising edge and ``step_fall`` less ``level_high`` for a falling one. An aggressor edge adds ``xtalk_rise`` or ``xtalk_fall`` in the same way. The table is interpolated linearly between its samples, so an edge between two samples gives the same shape a fraction of a sample later. Past the 24 UI of the table an edge leaves its final value, and the pad rests at ``level_low`` plus the sum of those final values. An edge counts from the first sample after it, so an edge exactly on a sample leaves that sample alone.
+to the pad, where *s* is ``step_rise`` less ``level_low`` for a rising edge and ``step_fall`` less ``level_high`` for a falling one. An aggressor edge adds ``xtalk_rise`` or ``xtalk_fall`` in the same way. The table is interpolated linearly between its samples, so an edge between two samples gives the same shape a fraction of a sample later. Past the 24 UI of the table a DQ edge has settled on the steady levels, so a rising edge leaves ``level_high`` - ``level_low`` and a falling edge the opposite, and an aggressor edge leaves nothing. The measured tables end up to 1.4 mV short of the levels at 24 UI, and over thousands of edges their last samples would add up to a drift of the pad, so the rest of the tail arrives as a step at the end of the table instead. An edge counts from the first sample after it, so an edge exactly on a sample leaves that sample alone.
 
 ``skew_ps`` delays both the victim's and the aggressor's edges of this lane. ``reach`` (1 for the measured channel) multiplies every post-cursor of each step response by its value: the step is differenced into a pulse, every sample more than half a UI after the pulse's peak is scaled, and the pulse is summed back into a step. The step is then scaled back to its own swing, so the long-run levels stay where they are and the main cursor shrinks, as in a lossier channel. Use a reach of 2 or more for a channel beyond the reach of tap one.
 
@@ -33,7 +33,7 @@ Summer
 
    u = C · tanh(G · x / C),   τ · dy/dt = u + w − y
 
-where *G* is ``summer_gain`` and τ is ``summer_tau_ps``. The small-signal gain is *G*. ``summer_limit`` is measured as half the difference of the outputs at the two long-run levels, where the transistor pair is not yet fully limited, so the ceiling *C* is fitted at time zero to give exactly that half difference at ``level_low`` and ``level_high``. Far from Vref the output approaches ±\ *C*. When *G* times half the swing does not exceed ``summer_limit``, the pair shows no compression at the levels, and the model is linear up to ±\ ``summer_limit`` and flat beyond it. The DAC term *w* is
+where *G* is ``summer_gain`` and τ is ``summer_tau_ps``. The small-signal gain is *G*. ``summer_limit`` is the summer's output at the long-run levels as the trim sees it: half the distance between the trim codes that balance the outputs at ``level_low`` and at ``level_high``, times ``trim_lsb``. The ceiling *C* is fitted at time zero to give exactly that half difference at the two levels, so the model's trim sweep steps at the codes of the transistor summer. Far from Vref the output approaches ±\ *C*. When *G* times half the swing does not exceed ``summer_limit``, the pair shows no compression at the levels, and the model is linear up to ±\ ``summer_limit`` and flat beyond it. The DAC term *w* is
 
    w = trim · ``trim_lsb`` − Σ\ :sub:`k` (2·d\ :sub:`k` − 1) · tap\ :sub:`k` · lsb\ :sub:`k`
 
@@ -177,7 +177,7 @@ Name                       Unit        Meaning
 ``dqs_pad_rise_ps``        ps          DQS_t rising edge at the driver to the zero crossing at the pads
 ``dqs_pad_fall_ps``        ps          The same for a falling edge
 ``summer_gain``            V/V         Small-signal gain at DQ = Vref
-``summer_limit``           V           Largest differential output far from Vref
+``summer_limit``           V           Output at the long-run levels, in trim codes times ``trim_lsb``
 ``summer_tau_ps``          ps          Output time constant with the real loads
 ``summer_cm``              V           Output common mode
 ``tap1_lsb``               V           Differential output per LSB of tap one

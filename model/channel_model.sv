@@ -79,7 +79,9 @@ module channel_model (
     position = edge_time / SAMPLE_PS;
     first = longint'($floor(position)) + 1;
     last = longint'($floor(position + LAST));
-    final_value = from_dq ? (rising ? rise[LAST] : fall[LAST]) : (rising ? xtalk_rise[LAST] : xtalk_fall[LAST]);
+    // Settle every edge on the steady levels, so that a table that ends a little short of them cannot
+    // add up to a drift over thousands of edges; the rest of the tail then arrives as a step at its end.
+    final_value = from_dq ? (rising ? level_high - level_low : level_low - level_high) : 0.0;
     if (last - next_sample >= RING) $fatal(1, "%m: an edge lies %f ps ahead, beyond the sample ring", edge_time - $realtime);
     for (longint j = next_sample; j < first; j++) ring[int'(j % RING)] -= final_value;
     for (longint j = first > next_sample ? first : next_sample; j <= last; j++) begin

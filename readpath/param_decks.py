@@ -9,6 +9,9 @@ EDGE = 25e-12
 STROBE_PERIOD = 2 * UI
 SUMMER_CM = 0.2
 VREF = 0.114
+# Trim codes and DQ sweep of the transfer runs that place the trim's steps at the long-run levels
+TRIM_CODES = (-127, -112, -96, -80, -64, 64, 80, 96, 112, 127)
+TRIM_SWEEP = (-0.05, 0.3, 0.0025)
 
 # Channel step responses
 STEP_STOP = 3.0e-9
@@ -148,15 +151,18 @@ def channel_deck(header, netlist, edge):
 
 # Summer
 
-def summer_lines(side, dq, clock, nets):
-    """Summer with its tap and trim DACs at code zero, its slicer and, on the even side, the error slicer."""
+def summer_lines(side, dq, clock, nets, trim=None):
+    """Summer with its tap and trim DACs at code zero, its slicer and, on the even side, the error slicer.
+
+    trim names the sign and magnitude nets of the trim DAC when they are driven by the deck.
+    """
     out_p, out_n = f"{side}_p", f"{side}_n"
     low8 = " ".join(["low"] * 8)
     lines = [f"Xsum_{side} {dq} vref {out_p} {out_n} {nets['vbp_sum']} {nets['vbn']} {nets['vcm_ref']} vdd 0 summer",
              f"Xtap1_{side} {out_p} {out_n} low high low low low low low low {nets['vbp_tap1']} vdd 0 tap_dac"]
     lines += [f"Xtap{tap}_{side} {out_p} {out_n} low high low low low low low low {nets['vbp_tap']} vdd 0 tap_dac_small"
               for tap in (2, 3, 4)]
-    lines += [f"Xtrim_{side} {out_p} {out_n} {low8} {nets['vbp_trim']} vdd 0 trim_dac",
+    lines += [f"Xtrim_{side} {out_p} {out_n} {' '.join(trim) if trim else low8} {nets['vbp_trim']} vdd 0 trim_dac",
               f"Xsl_{side} {out_p} {out_n} {clock} sl_{side}_p sl_{side}_n vdd 0 slicer",
               f"Xlat_{side} sl_{side}_p sl_{side}_n lat_{side}_q lat_{side}_qb vdd 0 sr_latch",
               f"Iprobe_{side}_p 0 {out_p} dc 0 ac 0.5", f"Iprobe_{side}_n 0 {out_n} dc 0 ac -0.5"]
@@ -168,10 +174,16 @@ def summer_lines(side, dq, clock, nets):
     return lines, nodes
 
 
-def summer_deck(header, netlist):
+def trim_levels(code, vdd):
+    """Levels of the trim DAC's sign and magnitude nets for a signed code."""
+    return [vdd if code < 0 else 0.0] + [vdd if (abs(code) >> bit) & 1 else 0.0 for bit in range(7)]
+
+
+def summer_deck(header, netlist, vdd):
     """Summer E with its DACs at code zero, its slicer and the error slicer held in reset.
 
-    Summer O has the same transfer and lighter loads, so summer E stands for both.
+    Summer O has the same transfer and lighter loads, so summer E stands for both. The trim code is
+    driven from the deck, so that the transfer can be swept again at the codes of TRIM_CODES.
     """
     bias_lines, nets = bias()
     lines = ["* Summer gain, transfer, time constant and common mode"] + slice.includes(header, netlist, bench=False)
@@ -183,8 +195,10 @@ def summer_deck(header, netlist):
               "Vclock clock_source 0 0", "Rclock clock_source clock_in 200",
               "Xclock clock_in ck_e ckb_e ck_o ckb_o vdd 0 clk_gen"]
     nodes = ["dq", "vref", "clock_in", "ck_e", "ckb_e", "ck_o", "ckb_o"]
-    side_lines, side_nodes = summer_lines("e", "dq", "ckb_e", nets)
-    lines += ["* Summer E"] + side_lines
+    trim = ["trim_sign"] + [f"trim_mag_{bit}" for bit in range(7)]
+    side_lines, side_nodes = summer_lines("e", "dq", "ckb_e", nets, trim)
+    lines += ["* Summer E, with its trim code from static sources"] + side_lines
+    lines += [f"Vset_{net} {net} 0 0" for net in trim]
     nodes += side_nodes
     lines += wires(nodes)
     lines += [".nodeset v(lat_e_q)=0 v(lat_e_qb)={vdd} v(lat_x_q)=0 v(lat_x_qb)={vdd}", ".options klu"]
@@ -196,6 +210,11 @@ def summer_deck(header, netlist):
                 "wrdata summer_gain.txt v(e_p) v(e_n)",
                 "ac dec 20 1e8 1e12",
                 "let swing_e = mag(v(e_p) - v(e_n))", "wrdata summer_ac.txt swing_e"]
+    # Sweep the transfer again at large trim codes, where its zero crossings reach the long-run levels
+    for index, code in enumerate(TRIM_CODES):
+        analyses += [f"alter vset_{net} dc = {level:g}" for net, level in zip(trim, trim_levels(code, vdd))]
+        analyses += [f"dc vdq {TRIM_SWEEP[0]:g} {TRIM_SWEEP[1]:g} {TRIM_SWEEP[2]:g}",
+                     f"wrdata summer_trim_{index}.txt v(e_p) v(e_n)"]
     return "\n".join(lines + ending(analyses)) + "\n"
 
 

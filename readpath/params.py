@@ -229,6 +229,47 @@ def summer_limit(dq, swing, level_low, level_high):
     return float((np.interp(level_high, dq, swing) - np.interp(level_low, dq, swing)) / 2)
 
 
+def zero_crossing(dq, swing):
+    """DQ at which the differential output of one transfer run passes zero; it must pass exactly once."""
+    dq, swing = np.asarray(dq, float), np.asarray(swing, float)
+    if dq.size < 3 or np.any(np.diff(dq) <= 0):
+        raise ParameterError("a trim transfer sweep is not rising")
+    crossings = np.nonzero(np.diff(swing >= 0))[0]
+    if crossings.size != 1:
+        raise ParameterError(f"a trim transfer passes zero {crossings.size} times between {dq[0]:g} and {dq[-1]:g} V")
+    index = crossings[0]
+    return float(dq[index] - swing[index] * (dq[index + 1] - dq[index]) / (swing[index + 1] - swing[index]))
+
+
+def trim_limit(codes, sweeps, level_low, level_high, trim_lsb):
+    """summer_limit as the trim sees it: half the distance between the trim codes whose zero crossings lie at
+    the two long-run levels, in volts of differential output at trim_lsb a code.
+
+    At such a code the outputs balance at the level, which is where the sequencer's sweep steps. The outputs
+    with every DAC at zero stop short of it where the DQ device leaves saturation.
+    """
+    codes = np.asarray(codes, float)
+    if len(sweeps) != codes.size or np.any(np.diff(codes) <= 0):
+        raise ParameterError("the trim codes must rise, with one sweep each")
+    # A code whose trim outruns the summer's whole swing never crosses zero, and is left out
+    kept = [index for index, (dq, swing) in enumerate(sweeps)
+            if not (np.all(np.asarray(swing) > 0) or np.all(np.asarray(swing) < 0))]
+    if len(kept) < 4:
+        raise ParameterError(f"only {len(kept)} trim codes cross zero within the sweep")
+    codes = codes[kept]
+    crossings = np.array([zero_crossing(*sweeps[index]) for index in kept])
+    if np.any(np.diff(crossings) >= 0):
+        raise ParameterError("the zero crossing does not fall as the trim code rises")
+    order = np.argsort(crossings)
+    for level, name in ((level_low, "low"), (level_high, "high")):
+        if not crossings.min() <= level <= crossings.max():
+            raise ParameterError(f"the {name} level {level:g} V lies outside the crossings of the trim codes, "
+                                 f"{crossings.min():g} to {crossings.max():g} V")
+    low = np.interp(level_low, crossings[order], codes[order])
+    high = np.interp(level_high, crossings[order], codes[order])
+    return float((low - high) / 2 * trim_lsb)
+
+
 def time_constant(frequency, magnitude):
     """One-pole time constant from the -3 dB frequency of a response, interpolated on log axes."""
     frequency, magnitude = np.asarray(frequency, float), np.asarray(magnitude, float)
@@ -253,10 +294,10 @@ def summer_figures(text, transfer, gain, response, level_low, level_high):
     found = log_values(text, "value", 2)
     vref, common = needed(found, ["vref", "cm_e"], "summer run")
     swing = gain["v(e_p)"] - gain["v(e_n)"]
+    # The open-output transfer must reach both levels; the limit itself comes from the trim runs
+    summer_limit(transfer["v-sweep"], transfer["v(e_p)"] - transfer["v(e_n)"], level_low, level_high)
     values = {"vref": vref, "summer_cm": common,
-              "summer_gain": gain_at(gain["v-sweep"], swing, decks.VREF),
-              "summer_limit": summer_limit(transfer["v-sweep"], transfer["v(e_p)"] - transfer["v(e_n)"],
-                                           level_low, level_high)}
+              "summer_gain": gain_at(gain["v-sweep"], swing, decks.VREF)}
     values["summer_tau_ps"] = time_constant(response["frequency"], response["swing_e"]) * 1e12
     return values
 
@@ -548,7 +589,7 @@ def jobs_for(header, netlist, folder, vdd):
             ("rx_trim", decks.rx_deck(header, netlist, 0.0, decks.RX_TRIM_CODES), folder),
             ("rx_plus", decks.rx_deck(header, netlist, decks.RX_OFFSET), folder),
             ("rx_minus", decks.rx_deck(header, netlist, -decks.RX_OFFSET), folder),
-            ("summer", decks.summer_deck(header, netlist), folder),
+            ("summer", decks.summer_deck(header, netlist, vdd), folder),
             ("timing", decks.timing_deck(header, netlist), folder),
             ("channel_rise", decks.channel_deck(header, netlist, "rise"), folder),
             ("channel_fall", decks.channel_deck(header, netlist, "fall"), folder),
@@ -596,6 +637,11 @@ def measure(folder, texts, vdd):
     # DACs, slicers and flops
     weights = naming(RUN_PARAMETERS["dac"], lambda: dacs.dac_weights(texts["dac"]))
     values.update({"tap1_lsb": weights["tap1"], "tap_lsb": weights["tap"], "trim_lsb": weights["trim"]})
+    values["summer_limit"] = naming(["summer_limit"], lambda: trim_limit(
+        decks.TRIM_CODES, [(table["v-sweep"], table["v(e_p)"] - table["v(e_n)"])
+                           for table in (columns("summer", f"summer_trim_{index}.txt")
+                                         for index in range(len(decks.TRIM_CODES)))],
+        values["level_low"], values["level_high"], values["trim_lsb"]))
     values["error_lsb"] = naming(["error_lsb"], lambda: error_lsb(texts["error"]))
     values.update(naming(RUN_PARAMETERS["slicer"], lambda: slicer_figures(texts["slicer"])))
     values.update(naming(RUN_PARAMETERS["timing"], lambda: timing_figures(texts["timing"])))

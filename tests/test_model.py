@@ -153,7 +153,7 @@ def test_channel_ideal_step_gives_bits(simulator, tmp_path):
     passes(simulator, "channel_bits", path)
 
 
-@pytest.mark.parametrize("test", ["channel_step", "channel_pulse", "channel_crosstalk"])
+@pytest.mark.parametrize("test", ["channel_step", "channel_pulse", "channel_crosstalk", "channel_drift"])
 def test_channel(simulator, unit_file, test):
     passes(simulator, test, unit_file)
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from readpath import param_decks as decks
+from readpath import param_decks as decks
 from readpath import params
 from readpath.params import ParameterError
 
@@ -185,7 +186,7 @@ def test_summer_figures_of_known_runs():
     values = params.summer_figures(text, *_summer_columns(9e-12), 0.0, 0.22)
     assert values["summer_tau_ps"] == pytest.approx(9.0, rel=0.01)
     assert values["summer_gain"] == pytest.approx(2.0)
-    assert values["summer_limit"] == pytest.approx(0.1 * (np.tanh(1.06) + np.tanh(1.14)), rel=1e-3)
+    assert "summer_limit" not in values
     assert values["vref"] == 0.1139 and values["summer_cm"] == 0.189
     with pytest.raises(ParameterError):
         params.summer_figures("value vref 0.1139\n", *_summer_columns(9e-12), 0.0, 0.22)
@@ -399,3 +400,66 @@ def test_a_failed_run_names_its_parameters(tmp_path, monkeypatch):
     with pytest.raises(params.RunError, match="error run failed") as caught:
         params.run_all([("error", "* deck\n", tmp_path)])
     assert params.RUN_PARAMETERS[caught.value.name] == ["error_lsb"]
+
+
+# Summer limit from the trim codes
+
+def trim_sweeps(codes, lsb, pair):
+    """Transfer runs of a summer whose output is pair(dq) plus the trim, one for each code."""
+    dq = np.arange(-0.05, 0.3 + 1e-9, 0.0025)
+    return [(dq, pair(dq) + code * lsb) for code in codes]
+
+
+def compressed_pair(dq):
+    return 0.35 * np.tanh((dq - 0.114) / 0.08)
+
+
+def test_trim_limit_puts_the_steps_at_the_levels():
+    sweeps = trim_sweeps(decks.TRIM_CODES, 2.5e-3, compressed_pair)
+    limit = params.trim_limit(decks.TRIM_CODES, sweeps, 0.0, 0.22, 2.5e-3)
+    # The code whose crossing lies at a level cancels the pair's output there
+    expected = (compressed_pair(0.22) - compressed_pair(0.0)) / 2
+    assert limit == pytest.approx(expected, rel=0.01)
+    assert params.trim_limit(decks.TRIM_CODES, sweeps, 0.0, 0.22, 5e-3) == pytest.approx(2 * limit)
+
+
+def test_trim_limit_of_an_offset_pair_in_both_orders_of_the_levels():
+    def shifted(dq):
+        return compressed_pair(dq) + 0.005
+    sweeps = trim_sweeps(decks.TRIM_CODES, 2.5e-3, shifted)
+    limit = params.trim_limit(decks.TRIM_CODES, sweeps, 0.0, 0.22, 2.5e-3)
+    assert limit == pytest.approx((shifted(0.22) - shifted(0.0)) / 2, rel=0.01)
+    # Codes in falling order, or the levels swapped, must fail or change sign
+    with pytest.raises(ParameterError, match="must rise"):
+        params.trim_limit(decks.TRIM_CODES[::-1], sweeps, 0.0, 0.22, 2.5e-3)
+    assert params.trim_limit(decks.TRIM_CODES, sweeps, 0.22, 0.0, 2.5e-3) == pytest.approx(-limit)
+
+
+def test_trim_limit_fails_when_a_level_lies_beyond_the_codes():
+    def steep(dq):
+        return 0.35 * np.tanh((dq - 0.114) / 0.03)
+    sweeps = trim_sweeps(decks.TRIM_CODES, 2.5e-3, steep)
+    with pytest.raises(ParameterError, match="outside the crossings"):
+        params.trim_limit(decks.TRIM_CODES, sweeps, 0.0, 0.22, 2.5e-3)
+
+
+def test_zero_crossing_needs_exactly_one():
+    dq = np.linspace(0, 0.2, 41)
+    assert params.zero_crossing(dq, dq - 0.1) == pytest.approx(0.1)
+    assert params.zero_crossing(dq, 0.1 - dq) == pytest.approx(0.1)
+    with pytest.raises(ParameterError, match="0 times"):
+        params.zero_crossing(dq, dq + 1)
+    with pytest.raises(ParameterError, match="2 times"):
+        params.zero_crossing(dq, (dq - 0.05) * (dq - 0.15))
+    with pytest.raises(ParameterError, match="not rising"):
+        params.zero_crossing(dq[::-1], dq - 0.1)
+
+
+def test_trim_limit_leaves_out_codes_beyond_the_swing():
+    # At 4 mV a code, codes of 96 and more outrun the pair's 0.35 V and never cross zero
+    sweeps = trim_sweeps(decks.TRIM_CODES, 4e-3, compressed_pair)
+    limit = params.trim_limit(decks.TRIM_CODES, sweeps, 0.0, 0.22, 4e-3)
+    # Codes 16 apart interpolate the curved transfer to within a few per cent
+    assert limit == pytest.approx((compressed_pair(0.22) - compressed_pair(0.0)) / 2, rel=0.03)
+    with pytest.raises(ParameterError, match="cross zero"):
+        params.trim_limit(decks.TRIM_CODES, trim_sweeps(decks.TRIM_CODES, 20e-3, compressed_pair), 0.0, 0.22, 20e-3)

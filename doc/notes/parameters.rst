@@ -59,8 +59,8 @@ Parameter                Run       Definition
 ``dqs_pad_fall_ps``      rx_trim   The same for the falling edge
 ``summer_gain``          summer    Slope of summer E's differential output against DQ, straight-line fit over
                                    Vref +-4 mV, every code at zero
-``summer_limit``         summer    Half the difference of summer E's differential outputs at ``level_high`` and
-                                   ``level_low``, every DAC at zero
+``summer_limit``         summer    Half the distance between the trim codes whose zero crossings of summer E's
+                                   transfer lie at ``level_low`` and ``level_high``, times ``trim_lsb``
 ``summer_tau_ps``        summer    1/(2 pi f), where f is the -3 dB frequency of summer E's output against a
                                    differential test current, at DQ = Vref
 ``summer_cm``            summer    Mean of summer E's outputs at DQ = Vref
@@ -196,7 +196,7 @@ Parameter                tt            ss            ff
 ``dqs_pad_rise_ps``      183.02        185.08        181.08
 ``dqs_pad_fall_ps``      182.93        184.94        181.06
 ``summer_gain``          4.006         2.662         4.439
-``summer_limit``, V      0.2566        0.1950        0.2778
+``summer_limit``, V      0.2038        0.1253        0.2364
 ``summer_tau_ps``        9.33          10.64         8.28
 ``summer_cm``, V         0.1886        0.1799        0.1980
 ``tap1_lsb``, mV         7.302         5.566         7.767
@@ -219,7 +219,11 @@ Wall time, s             61.8          62.2          64.0
 =======================  ============  ============  ============
 
 The crosstalk rows give the least and largest change, and the table rows the entry at the
-highest code. ``level_low`` was under 3 nV at every corner. The error slicer's thresholds at codes
+highest code. The ``summer_limit`` row comes from later runs of the same command with the limit
+read from the trim runs (see the model notes), one corner at a time: 0.2038, 0.1253 and 0.2364 V,
+or 103, 78 and 113 trim codes, against level steps of -109 and +102, -83 and +78, and -121 and
++110 in the nominal case of the ``offset`` bench in the whole run of commit f4dccf9. Before,
+half the open outputs' difference gave 0.2566, 0.1950 and 0.2778 V. ``level_low`` was under 3 nV at every corner. The error slicer's thresholds at codes
 -64 and +64 were -467 and +452 mV at tt, -636 and +633 mV at ss and -323 and +305 mV at ff. In
 each ``slicer`` run the search for the latch leaving its high state set the sensitivity, and the
 other direction ended at the bottom of its search.

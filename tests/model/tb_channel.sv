@@ -107,8 +107,9 @@ module tb_channel (
       check(near(record[EDGE_AT + index], step_rise[index], 1.0e-12),
             $sformatf("sample %0d after the edge is %.9f V against %.9f V", index, record[EDGE_AT + index],
                       step_rise[index]));
+    // Past the table the edge has settled on the high level
     for (int index = RESPONSE_SAMPLES; index < RESPONSE_SAMPLES + 60; index++)
-      check(near(record[EDGE_AT + index], step_rise[RESPONSE_SAMPLES - 1], 1.0e-12), "settled after the table");
+      check(near(record[EDGE_AT + index], level_high, 1.0e-12), "settled after the table");
   endtask
 
   // A rise then a fall one UI later give the pulse
@@ -118,10 +119,10 @@ module tb_channel (
     drive_at(EDGE_AT + SAMPLES_PER_UI, 1'b1, 1'b0);
     #((EDGE_AT + RESPONSE_SAMPLES + 96) * SAMPLE_PS - $realtime);
     for (int index = 1; index < RESPONSE_SAMPLES + 64; index++) begin
-      expected = step_rise[index < RESPONSE_SAMPLES ? index : RESPONSE_SAMPLES - 1];
+      expected = index < RESPONSE_SAMPLES ? step_rise[index] : level_high;
       if (index > SAMPLES_PER_UI) begin
         if (index - SAMPLES_PER_UI < RESPONSE_SAMPLES) expected += step_fall[index - SAMPLES_PER_UI] - level_high;
-        else expected += step_fall[RESPONSE_SAMPLES - 1] - level_high;
+        else expected += level_low - level_high;
       end
       check(near(record[EDGE_AT + index], expected, 1.0e-12),
             $sformatf("pulse sample %0d is %.9f V against %.9f V", index, record[EDGE_AT + index], expected));
@@ -179,6 +180,23 @@ module tb_channel (
       check(near(record_skewed[index + 8], record[index], 1.0e-12), $sformatf("skewed sample %0d", index));
   endtask
 
+  // Many edges leave no drift, although the tables end a little short of the steady levels
+  task automatic run_drift();
+    int last_edge;
+    for (int pair = 0; pair < 300; pair++) begin
+      drive_at(EDGE_AT + 2 * pair * SAMPLES_PER_UI, 1'b1, 1'b1);
+      drive_at(EDGE_AT + (2 * pair + 1) * SAMPLES_PER_UI, 1'b1, 1'b0);
+    end
+    last_edge = EDGE_AT + 599 * SAMPLES_PER_UI;
+    #((last_edge + RESPONSE_SAMPLES + 64) * SAMPLE_PS - $realtime);
+    check(near(pad, level_low, 1.0e-9), $sformatf("pad settles at %.6f mV after 600 edges, low level %.6f mV",
+                                                  pad * 1.0e3, level_low * 1.0e3));
+    drive_at(int'($realtime / SAMPLE_PS) + 8, 1'b1, 1'b1);
+    #((RESPONSE_SAMPLES + 64) * SAMPLE_PS);
+    check(near(pad, level_high, 1.0e-9), $sformatf("pad settles at %.6f mV after a rise, high level %.6f mV",
+                                                   pad * 1.0e3, level_high * 1.0e3));
+  endtask
+
   initial begin
     void'($value$plusargs("test=%s", test));
     #1;
@@ -188,6 +206,7 @@ module tb_channel (
       "channel_pulse": run_pulse();
       "channel_crosstalk": run_crosstalk();
       "channel_reach": run_reach_and_skew();
+      "channel_drift": run_drift();
       "channel_reach_nan", "channel_rate": begin
         drive_at(EDGE_AT, 1'b1, 1'b1);
         #(RESPONSE_SAMPLES * SAMPLE_PS);
