@@ -20,7 +20,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 test: venv
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -n auto tests
 
 lane: venv
 	signoff sim $(CONFIG) lane --corner $(CORNER)

@@ -17,7 +17,7 @@ Byte top
 
 ``byte_training`` connects the slice of eight DQ bits, the bench DRAM and a host. The host programs the read latency and starts training through the register block. While the sequencer trains, the slice takes every code from the sequencer. When training ends, with done or with fail, the sequencer writes every code into the registers through the update port and then drops ``busy``, so the slice sees no change of code at the hand-over. From then on the slice takes its codes from the registers, where you can read them and change them.
 
-When ``code_override`` is set, a start ends at once with ``done`` and the sequencer issues no read, so the codes that you wrote stay in force. Use it to load the codes of an earlier training.
+When ``code_override`` is set, a start ends at once with ``done`` and the sequencer issues no read, so the codes that you wrote stay in force. Use it to load the codes of an earlier training. When ``gate_only`` is set, a start runs the gate step and then word alignment, with the slice on the codes in the registers, and stores the new gate, slip and first word with the codes of the last training. Use it when the read latency of the DRAM has moved, for example with temperature, since a moved burst also moves the word boundary. The gearboxes' slips are held at zero during its gate step, because that step counts whole bursts from their first bit. A gate-only run that fails leaves every register as it was.
 
 .. list-table::
    :header-rows: 1
@@ -443,6 +443,11 @@ A second write port (``update_address``, ``update_data``, ``update_enable``) has
      - 5
      - read/write
      - ``code_override``, the sequencer keeps the codes as written
+   * -
+     -
+     - 6
+     - read/write
+     - ``gate_only``, a start retrains the gate and the word alignment alone
    * - 0x01
      - STATUS
      - 0, 1, 2

@@ -45,6 +45,7 @@ module byte_training #(
   logic                       read_start;
   logic                       select;
   logic                       code_override;
+  logic                       gate_only;
   logic [7:0]                 host_words;
   logic [1:0]                 host_pattern;
   logic [15:0]                host_count;
@@ -63,6 +64,7 @@ module byte_training #(
 
   // Training side
   logic                       drive;
+  logic                       drive_gate;
   logic [6:0]                 training_dqs_delay;
   logic [5:0]                 training_dqs_trim;
   logic [7:0]                 training_gate_open;
@@ -120,6 +122,7 @@ module byte_training #(
     .read_start,
     .select,
     .code_override,
+    .gate_only,
     .host_words,
     .host_pattern,
     .host_count,
@@ -142,6 +145,7 @@ module byte_training #(
     .reset,
     .start,
     .code_override,
+    .gate_only,
     .read_start,
     .host_words,
     .host_pattern,
@@ -161,6 +165,7 @@ module byte_training #(
     .word_error_mask,
     .word_bits,
     .drive,
+    .drive_gate,
     .dqs_delay(training_dqs_delay),
     .dqs_trim(training_dqs_trim),
     .gate_open(training_gate_open),
@@ -194,7 +199,7 @@ module byte_training #(
   assign error_threshold = drive ? training_error_threshold : register_error_threshold;
   assign taps = drive ? training_taps : register_taps;
   assign deskew = drive ? training_deskew : register_deskew;
-  assign slip = drive ? training_slip : register_slip;
+  assign slip = drive_gate ? training_slip : register_slip;
 
   gate_timer gate (
     .clk,
@@ -202,8 +207,8 @@ module byte_training #(
     .read_request,
     .read_words,
     .read_latency,
-    .gate_open(drive ? training_gate_open : register_gate_open),
-    .gate_close(drive ? training_gate_close : register_gate_close),
+    .gate_open(drive_gate ? training_gate_open : register_gate_open),
+    .gate_close(drive_gate ? training_gate_close : register_gate_close),
     .gate_en,
     .idle(gate_idle),
     .full(gate_full)

@@ -36,6 +36,7 @@ module read_training
   // Control from the registers
   input  logic                        start,
   input  logic                        code_override,
+  input  logic                        gate_only,
   input  logic                        read_start,
   input  logic [7:0]                  host_words,
   input  logic [1:0]                  host_pattern,
@@ -61,6 +62,7 @@ module read_training
 
   // Codes while training, sign and magnitude
   output logic                        drive,
+  output logic                        drive_gate,
   output logic [6:0]                  dqs_delay,
   output logic [5:0]                  dqs_trim,
   output logic [7:0]                  gate_open,
@@ -137,6 +139,7 @@ module read_training
   state_t state;
   state_t resume;
   logic [3:0] step;
+  logic       gate_training;
   logic [23:0] step_timer;
   logic [23:0] step_limit;
 
@@ -479,7 +482,9 @@ module read_training
     cause <= why;
     timeout <= timed_out;
     store_index <= '0;
-    state <= STORE;
+    // A gate-only run leaves every register as it was
+    if (gate_training) state <= FINISH;
+    else state <= STORE;
   endtask
 
   task automatic enter(input logic [3:0] next);
@@ -546,6 +551,7 @@ module read_training
       prefer_complete <= 1'b1;
       gate_found <= 1'b0;
       training <= 1'b0;
+      gate_training <= 1'b0;
       host_left <= '0;
       host_spacing <= '0;
       store_index <= '0;
@@ -601,7 +607,16 @@ module read_training
             cause <= CAUSE_NONE;
             timeout <= 1'b0;
             if (code_override) state <= FINISH;
-            else begin
+            else if (gate_only) begin
+              // Retrain the gate alone, with the slice on the codes in the registers
+              // The gearboxes count whole bursts from bit 0, so their slips are held at zero meanwhile.
+              gate_training <= 1'b1;
+              enter(CAUSE_GATE);
+              slip_code <= '0;
+              first_word_code <= '0;
+              raw <= 1'b1;
+              state <= GATE_WARM;
+            end else begin
               training <= 1'b1;
               // Gate from zero codes
               enter(CAUSE_GATE);
@@ -691,11 +706,19 @@ module read_training
               // Open one step earlier, and close inside the static postamble
               open_code <= 8'(latest - 9'sd1);
               close_code <= 8'(latest + 9'sd2);
-              enter(CAUSE_TRIM);
-              code <= -9'sd127;
-              found_first <= '0;
-              found_second <= '0;
-              state <= TRIM_NEXT;
+              if (gate_training) begin
+                // A moved burst also moves the word boundary, so the gate is followed by word alignment
+                enter(CAUSE_ALIGN);
+                tries <= '0;
+                pass_index <= '0;
+                state <= ALIGN_NEXT;
+              end else begin
+                enter(CAUSE_TRIM);
+                code <= -9'sd127;
+                found_first <= '0;
+                found_second <= '0;
+                state <= TRIM_NEXT;
+              end
             end
           end else begin
             code <= code + 9'sd1;
@@ -913,6 +936,10 @@ module read_training
             tries <= tries + 1'b1;
             if (tries == 3'(ALIGN_TRIES - 1)) stop(CAUSE_ALIGN, 1'b0);
             else state <= ALIGN_NEXT;
+          end else if (gate_training) begin
+            // Store the new gate and word boundary with the codes of the last training
+            store_index <= '0;
+            state <= STORE;
           end else if (!aligned_once) begin
             aligned_once <= 1'b1;
             enter(CAUSE_FINE);
@@ -1162,6 +1189,7 @@ module read_training
         FINISH: begin
           busy <= 1'b0;
           training <= 1'b0;
+          gate_training <= 1'b0;
           done <= !failed;
           fail <= failed;
           failed <= 1'b0;
@@ -1191,7 +1219,8 @@ module read_training
       endcase
 
       // Time-out, which overrides the step
-      if (training && state != STORE && state != FINISH && step_timer >= step_limit) stop(step, 1'b1);
+      if ((training || gate_training) && state != STORE && state != FINISH && step_timer >= step_limit)
+        stop(step, 1'b1);
     end
   end
 
@@ -1210,6 +1239,7 @@ module read_training
   end
 
   assign drive = training;
+  assign drive_gate = training || gate_training;
   assign dqs_delay = dqs_code;
   assign dqs_trim = sign_magnitude6(dqs_trim_code);
   assign gate_open = open_code;

@@ -36,6 +36,7 @@ module register_block #(
   output logic                        read_start,
   output logic                        select,
   output logic                        code_override,
+  output logic                        gate_only,
 
   // Host reads
   output logic [7:0]                  host_words,
@@ -75,7 +76,7 @@ module register_block #(
   localparam logic [1:0] LANE_ERRORS = 2'd3;
 
   // Implemented bits
-  localparam logic [31:0] CONTROL_BITS = 32'h0000_0030;
+  localparam logic [31:0] CONTROL_BITS = 32'h0000_0070;
   localparam logic [31:0] STROBE_BITS = 32'h0000_3F7F;
   localparam logic [31:0] READ_TIMING_BITS = 32'h00FF_FFFF;
   localparam logic [31:0] LANE_TRIM_BITS = 32'h00FF_FFFF;
@@ -170,6 +171,7 @@ module register_block #(
   // Drive the codes
   assign select = control_register[4];
   assign code_override = control_register[5];
+  assign gate_only = control_register[6];
   assign dqs_delay = strobe_register[6:0];
   assign dqs_trim = strobe_register[13:8];
   assign read_latency = read_timing_register[7:0];

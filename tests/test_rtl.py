@@ -119,15 +119,29 @@ def test_lint(name):
     assert "%Warning" not in run.stderr and "%Error" not in run.stderr
 
 
+def coarse_synthesis(files, module, folder):
+    """Yosys up to the coarse netlist; fails on a latch cell or on a combinational loop."""
+    # The slang frontend turns an incomplete assignment in always_comb into a loop through a mux rather
+    # than a latch cell, so the check also fails on every loop. The fine mapping and ABC add nothing to
+    # either check and take most of the time on the byte top.
+    script = (f"read_slang {' '.join(str(name) for name in files)} --top {module}; "
+              f"synth -top {module} -run :fine; check -assert; select -assert-none t:$_DLATCH* t:$dlatch*; stat")
+    return subprocess.run([tool("yosys"), "-q", "-l", str(folder / "yosys.log"), "-p", script],
+                          capture_output=True, text=True, timeout=1800)
+
+
 @pytest.mark.parametrize("module", ["prbs_generator", "prbs_checker", "reset_sync", "gearbox", "register_block",
                                     "gate_timer", "lms", "window_tracker", "byte_training"])
 def test_synthesis_has_no_latch(module, tmp_path):
-    script = (f"read_slang {' '.join(str(RTL / name) for name in SOURCES[module])} --top {module}; "
-              f"synth -top {module}; select -assert-none t:$_DLATCH* t:$dlatch*; stat")
-    run = subprocess.run([tool("yosys"), "-q", "-l", str(tmp_path / "yosys.log"), "-p", script],
-                         capture_output=True, text=True, timeout=1800)
+    run = coarse_synthesis([RTL / name for name in SOURCES[module]], module, tmp_path)
     print(run.stdout + run.stderr)
     assert run.returncode == 0, (tmp_path / "yosys.log").read_text()[-3000:]
+
+
+def test_latch_check_catches_a_latch(tmp_path):
+    run = coarse_synthesis([ROOT / "tests" / "cases" / "latch_example.sv"], "latch_example", tmp_path)
+    assert run.returncode != 0, "the latch check passed a module with a latch"
+    assert "logic loop" in (tmp_path / "yosys.log").read_text()
 
 
 # PRBS
@@ -296,6 +310,8 @@ def test_byte_training_reset(tmp_path):
     output = simulate("byte_training", tmp_path)
     assert "reset: no unknown or floating output in 20 cycles" in output
     assert "no slice: fail with cause 1" in output
+    result = re.search(r"^reset unknown_outputs=(\d+) outputs=(\d+)$", output, re.MULTILINE)
+    assert result and int(result.group(1)) == 0 and int(result.group(2)) > 100, "no count of unknown outputs"
 
 
 def test_byte_training_reset_test_sees_an_unknown(tmp_path):

@@ -43,19 +43,24 @@ module tb_byte_training_reset;
                   error_threshold, taps, deskew, busy, done, fail, cause});
   endfunction
 
+  localparam int OUTPUT_BITS = $bits({read_data, read_request, read_pattern, read_words, dqs_delay, dqs_trim, gate_en,
+                                      trim_even, trim_odd, error_threshold, taps, deskew, busy, done, fail, cause});
+
   int unknown_cycles = 0;
+  int unknown_bits = 0;
   bit watching = 0;
 
+  // Count the edges with any unknown output, and the most unknown output bits at one edge
   always @(posedge clk or negedge clk) begin
     if (watching) begin
       logic [1023:0] bits;
+      int count;
       bits = outputs();
-      for (int i = 0; i < 1024; i++) begin
-        if (bits[i] === 1'bx || bits[i] === 1'bz) begin
-          unknown_cycles++;
-          break;
-        end
-      end
+      count = 0;
+      for (int i = 0; i < OUTPUT_BITS; i++)
+        if (bits[i] === 1'bx || bits[i] === 1'bz) count++;
+      if (count > 0) unknown_cycles++;
+      if (count > unknown_bits) unknown_bits = count;
     end
   end
 
@@ -127,6 +132,7 @@ module tb_byte_training_reset;
 
     check(unknown_cycles == 0, $sformatf("%0d clock edges with an unknown or floating output", unknown_cycles));
     $display("unknown outputs: %0d", unknown_cycles);
+    $display("reset unknown_outputs=%0d outputs=%0d", unknown_bits, OUTPUT_BITS);
     finish_checks();
   end
 

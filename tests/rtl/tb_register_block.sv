@@ -31,6 +31,7 @@ module tb_register_block;
   logic                       read_start;
   logic                       select;
   logic                       code_override;
+  logic                       gate_only;
   logic [7:0]                 host_words;
   logic [1:0]                 host_pattern;
   logic [15:0]                host_count;
@@ -55,7 +56,7 @@ module tb_register_block;
 
   always @(posedge clk) begin
     if (!reset) begin
-      check((^{read_data, start, clear, read_start, select, code_override, host_words, host_pattern, host_count,
+      check((^{read_data, start, clear, read_start, select, code_override, gate_only, host_words, host_pattern, host_count,
                 dqs_delay, dqs_trim, read_latency, gate_open, gate_close, trim_even, trim_odd, error_threshold, taps,
                 deskew, slip, first_word}) !== 1'bx,
             "output unknown after reset");
@@ -94,7 +95,8 @@ module tb_register_block;
 
   // Codes as the register images say
   task automatic check_outputs();
-    check(select == model[8'h00][4] && code_override == model[8'h00][5], "control outputs");
+    check(select == model[8'h00][4] && code_override == model[8'h00][5] && gate_only == model[8'h00][6],
+          "control outputs");
     check(dqs_delay == model[8'h02][6:0] && dqs_trim == model[8'h02][13:8], "strobe codes");
     check(read_latency == model[8'h03][7:0] && gate_open == model[8'h03][15:8] && gate_close == model[8'h03][23:16],
           "read timing codes");
@@ -118,7 +120,7 @@ module tb_register_block;
     logic [31:0] value;
     logic [31:0] status;
 
-    add(8'h00, 32'h0000_0030, 1'b1);
+    add(8'h00, 32'h0000_0070, 1'b1);
     add(8'h01, 32'h01FF_FFFF, 1'b0);
     add(8'h02, 32'h0000_3F7F, 1'b1);
     add(8'h03, 32'h00FF_FFFF, 1'b1);

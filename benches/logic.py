@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+# Training logic around the model
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+TESTBENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
+RESET_TESTBENCH = ROOT / "tests" / "rtl" / "tb_byte_training_reset.sv"
+LANES = 8
+BUILD_JOBS = 2
+# Each case has its own limit in clk cycles inside the testbench; this only stops a simulator that hangs.
+CASE_LIMIT_S = 1800
+CASES = ["train", "unreachable", "preamble"]
+RESULT_FIELDS = ("checks", "failures", "lanes", "unreachable_flagged")
+
+CHECK = re.compile(r"^check (?P<case>\w+) (?P<name>[\w.\[\]]+) (?P<verdict>pass|fail)(?: (?P<detail>.*))?$")
+END = re.compile(r"^end (?P<case>\w+) lanes=(?P<lanes>\d+) unreachable_flagged=(?P<flagged>\d+)$")
+RESET = re.compile(r"^reset unknown_outputs=(?P<unknown>\d+) outputs=(?P<outputs>\d+)$")
+TRACE = re.compile(r"^trace (?P<case>\w+) (?P<lane>\d+) (?P<cycle>\d+) (?P<step>\w+) (?P<codes>-?\d+(?: -?\d+)*)$")
+TRACE_CODES = ("tap1", "tap2", "tap3", "tap4", "trim_even", "trim_odd", "error_threshold")
+
+
+def report(message):
+    print(f"logic: {message}", flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"logic: {', '.join(missing)} not set; run this bench through signoff")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise SystemExit(f"logic: {name} is not on PATH")
+    return path
+
+
+def sources(*folders):
+    files = []
+    for folder in folders:
+        found = sorted((ROOT / folder).glob("*.sv"))
+        if not found:
+            raise SystemExit(f"logic: no SystemVerilog sources in {folder}/")
+        # Packages first, so that every module sees them
+        files += sorted(found, key=lambda path: (not re.search(r"(?m)^package ", path.read_text()), path.name))
+    return [str(path) for path in files]
+
+
+# Case output
+
+def parse_case(case, text):
+    """Checks, lanes and the unreachable flag that one case printed; a case that did not end fails here."""
+    checks = []
+    ended = None
+    for line in text.splitlines():
+        line = line.strip()
+        match = CHECK.match(line)
+        if match:
+            if match["case"] != case:
+                raise ValueError(f"case {case} printed a check of case {match['case']}: {line}")
+            checks.append((match["name"], match["verdict"] == "pass", match["detail"] or ""))
+            continue
+        match = END.match(line)
+        if match:
+            if match["case"] != case or ended is not None:
+                raise ValueError(f"unexpected end line in case {case}: {line}")
+            ended = {"lanes": int(match["lanes"]), "unreachable_flagged": int(match["flagged"])}
+        elif line.startswith(("check ", "end ")):
+            raise ValueError(f"case {case} printed an unreadable line: {line}")
+    if ended is None:
+        raise ValueError(f"case {case} ended without its end line")
+    if not checks:
+        raise ValueError(f"case {case} made no check")
+    return {"checks": checks, **ended}
+
+
+def parse_trace(text, case, lane):
+    """Codes of one lane at every change that the testbench traced, as (cycle, step, codes)."""
+    points = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("trace "):
+            continue
+        match = TRACE.match(line)
+        if not match:
+            raise ValueError(f"unreadable trace line: {line}")
+        codes = [int(value) for value in match["codes"].split()]
+        if len(codes) != len(TRACE_CODES):
+            raise ValueError(f"trace line with {len(codes)} codes, not {len(TRACE_CODES)}: {line}")
+        if match["case"] == case and int(match["lane"]) == lane:
+            cycle = int(match["cycle"])
+            if points and cycle < points[-1][0]:
+                raise ValueError(f"trace goes back in time at cycle {cycle}")
+            points.append((cycle, match["step"], dict(zip(TRACE_CODES, codes))))
+    if not points:
+        raise ValueError(f"no trace of lane {lane} in case {case}")
+    return points
+
+
+def parse_reset(text):
+    matches = [RESET.match(line.strip()) for line in text.splitlines()]
+    matches = [match for match in matches if match]
+    if len(matches) != 1:
+        raise ValueError(f"the reset test printed {len(matches)} result lines, not one")
+    unknown, outputs = int(matches[0]["unknown"]), int(matches[0]["outputs"])
+    if outputs == 0 or unknown > outputs:
+        raise ValueError(f"the reset test result is not plausible: {unknown} unknown of {outputs} outputs")
+    return unknown
+
+
+def combine(results):
+    """Figures of the bench from the parsed cases."""
+    missing = [case for case in CASES if case not in results]
+    if missing:
+        raise ValueError(f"no result of case {', '.join(missing)}")
+    checks = sum(len(result["checks"]) for result in results.values())
+    failures = sum(1 for result in results.values() for _, passed, _ in result["checks"] if not passed)
+    return {"checks": checks, "failures": failures, "lanes": results["train"]["lanes"],
+            "unreachable_flagged": results["unreachable"]["unreachable_flagged"]}
+
+
+# Runs
+
+def run_parameters(folder):
+    """The model's parameters from block runs at this corner, in a folder of their own."""
+    folder.mkdir(parents=True, exist_ok=True)
+    report("block runs for the model's parameters")
+    environ = dict(os.environ, SIGNOFF_DIR=str(folder))
+    with (folder / "params.log").open("w") as log:
+        run = subprocess.run([sys.executable, "-m", "readpath.params"], cwd=ROOT, env=environ, stdout=log,
+                             stderr=subprocess.STDOUT, text=True)
+    text = (folder / "params.log").read_text()
+    print(text, end="", flush=True)
+    path = folder / "model_params.txt"
+    if run.returncode != 0 or not path.exists():
+        raise SystemExit(f"logic: the parameter runs failed (exit {run.returncode}); see {folder / 'params.log'}")
+    return path
+
+
+def build(folder):
+    report("building the testbench in Verilator")
+    obj = folder / "obj"
+    command = [tool("verilator"), "--binary", "--timing", "-j", str(BUILD_JOBS), "-Wno-fatal", "--top-module",
+               "tb_logic", "-Mdir", str(obj), "-I" + str(ROOT / "rtl"), "-I" + str(ROOT / "model"),
+               str(ROOT / "model" / "waivers.vlt"), *sources("rtl", "model"), str(TESTBENCH)]
+    with (folder / "build.log").open("w") as log:
+        run = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
+    binary = obj / "Vtb_logic"
+    if run.returncode != 0 or not binary.exists():
+        raise SystemExit(f"logic: the Verilator build failed; see {folder / 'build.log'}")
+    return binary
+
+
+def run_case(binary, folder, case, params):
+    started = time.time()
+    log = folder / f"{case}.log"
+    with log.open("w") as output:
+        try:
+            run = subprocess.run([str(binary), f"+case={case}", f"+params={params}"], cwd=folder, stdout=output,
+                                 stderr=subprocess.STDOUT, text=True, timeout=CASE_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            raise SystemExit(f"logic: case {case} did not end; see {log}") from None
+    text = log.read_text()
+    if run.returncode != 0:
+        raise SystemExit(f"logic: case {case} stopped with exit {run.returncode}; see {log}")
+    try:
+        result = parse_case(case, text)
+    except ValueError as error:
+        raise SystemExit(f"logic: {error}; see {log}") from None
+    failed = [name for name, passed, _ in result["checks"] if not passed]
+    report(f"case {case}: {len(result['checks'])} checks, {len(failed)} failed"
+           + (f" ({', '.join(failed[:8])})" if failed else "") + f", {time.time() - started:.0f} s")
+    return result
+
+
+def reset_test(folder):
+    report("reset test in Icarus")
+    binary = folder / "reset.vvp"
+    build_run = subprocess.run([tool("iverilog"), "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-o", str(binary),
+                                *sources("rtl"), str(RESET_TESTBENCH)], capture_output=True, text=True)
+    (folder / "reset_build.log").write_text(build_run.stdout + build_run.stderr)
+    if build_run.returncode != 0 or not binary.exists():
+        raise SystemExit(f"logic: the reset test did not build; see {folder / 'reset_build.log'}")
+    run = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True, timeout=CASE_LIMIT_S)
+    (folder / "reset.log").write_text(run.stdout + run.stderr)
+    try:
+        return parse_reset(run.stdout)
+    except ValueError as error:
+        raise SystemExit(f"logic: {error}; see {folder / 'reset.log'}") from None
+
+
+def main():
+    folder = environment()
+    started = time.time()
+    params = run_parameters(folder / "params")
+    binary = build(folder)
+    # The cases are independent runs of one build
+    report(f"cases {', '.join(CASES)} side by side")
+    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+        runs = {case: pool.submit(run_case, binary, folder, case, params) for case in CASES}
+        results = {case: run.result() for case, run in runs.items()}
+    unknown = reset_test(folder)
+    figures = combine(results)
+    for name in RESULT_FIELDS:
+        print(f"{name} = {figures[name]}")
+    print(f"reset_unknown_outputs = {unknown}")
+    report(f"done in {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,481 @@
+// Training logic around the model
+
+`timescale 1ps/1fs
+
+module tb_logic;
+
+  import model_params::*;
+  import training_pkg::*;
+
+  localparam int LANES = 8;
+  localparam real CLOCK_PS = 2000.0;
+  localparam int READ_LATENCY = 4;
+  // First toggling strobe edge after the request edge: the read latency, the gate timer's two
+  // pipeline nanoseconds, the 3 ns static preamble and 0.7 ns of flight
+  localparam real LATENCY_PS = READ_LATENCY * CLOCK_PS + 2000.0 + 3000.0 + 700.0;
+  localparam real MISMATCH = 0.010;
+  localparam int TRAINING_LIMIT = 400_000;
+  localparam int CHECK_WORDS = 64;
+  localparam int UNREACHABLE_LANE = 5;
+  localparam real UNREACHABLE_REACH = 12.0;
+
+  // Registers
+  localparam logic [7:0] CONTROL = 8'h00;
+  localparam logic [7:0] STATUS = 8'h01;
+  localparam logic [7:0] READ_TIMING = 8'h03;
+  localparam logic [7:0] READ_COMMAND = 8'h04;
+  localparam logic [7:0] LANE_BASE = 8'h10;
+  localparam logic [31:0] START = 32'h1;
+  localparam logic [31:0] CLEAR = 32'h2;
+  localparam logic [31:0] READ_START = 32'h4;
+  localparam logic [31:0] GATE_ONLY = 32'h40;
+
+  logic clk;
+  logic reset;
+  logic tick;
+  logic [7:0] address;
+  logic [31:0] write_data;
+  logic write_enable;
+  logic [31:0] read_data;
+  logic read_request;
+  logic [1:0] read_pattern;
+  logic [7:0] read_words;
+  logic [6:0] dqs_delay;
+  logic [5:0] dqs_trim;
+  logic logic_gate_en;
+  logic gate_en;
+  logic [LANES-1:0][7:0] trim_even;
+  logic [LANES-1:0][7:0] trim_odd;
+  logic [LANES-1:0][7:0] error_threshold;
+  logic [LANES-1:0][3:0][5:0] taps;
+  logic [LANES-1:0][5:0] deskew;
+  logic [LANES-1:0] nib_clk;
+  logic [LANES-1:0][3:0] nibble;
+  logic [LANES-1:0][1:0] error;
+  logic busy;
+  logic done;
+  logic fail;
+  logic [3:0] cause;
+
+  real latency_ps;
+  logic [LANES-1:0] dq;
+  logic aggressor;
+  logic dqs_t;
+  logic dqs_c;
+  real summer_offset_even [LANES];
+  real summer_offset_odd [LANES];
+  real slicer_offset_even [LANES];
+  real slicer_offset_odd [LANES];
+  real error_offset [LANES];
+  real dq_skew_ps [LANES];
+  real channel_reach [LANES];
+  real dqs_offset_mv;
+  real pad [LANES];
+  real sampled_even [LANES];
+  real sampled_odd [LANES];
+  real sampled_error [LANES];
+  logic [LANES-1:0] ck_e;
+  logic [LANES-1:0] ck_o;
+
+  // The testbench takes the gate over only to move the divider's phase
+  logic gate_forced;
+  logic gate_force_level;
+  assign gate_en = gate_forced ? gate_force_level : logic_gate_en;
+
+  string test_case;
+  string params_path;
+  int checks;
+  int failures;
+  longint cycle;
+
+  sample_clock samples (.tick);
+
+  byte_training #(.LANES(LANES)) dut (
+    .clk, .reset, .address, .write_data, .write_enable, .read_data,
+    .read_request, .read_pattern, .read_words,
+    .dqs_delay, .dqs_trim, .gate_en(logic_gate_en),
+    .trim_even, .trim_odd, .error_threshold, .taps, .deskew,
+    .nib_clk, .nibble, .error,
+    .busy, .done, .fail, .cause
+  );
+
+  dram_model #(.LANES(LANES)) dram (
+    .clk, .reset, .read_request, .read_pattern, .read_words, .latency_ps,
+    .dq, .aggressor, .dqs_t, .dqs_c
+  );
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+    lane_model slice (
+      .sample_clk(tick),
+      .dq(dq[lane]),
+      .aggressor,
+      .dqs_t,
+      .dqs_c,
+      .gate_en,
+      .dqs_delay,
+      .dqs_trim,
+      .trim_even(trim_even[lane]),
+      .trim_odd(trim_odd[lane]),
+      .error_threshold(error_threshold[lane]),
+      .taps(taps[lane]),
+      .deskew(deskew[lane]),
+      .summer_offset_even(summer_offset_even[lane]),
+      .summer_offset_odd(summer_offset_odd[lane]),
+      .slicer_offset_even(slicer_offset_even[lane]),
+      .slicer_offset_odd(slicer_offset_odd[lane]),
+      .error_offset(error_offset[lane]),
+      .dq_skew_ps(dq_skew_ps[lane]),
+      .channel_reach(channel_reach[lane]),
+      .dqs_offset_mv,
+      .nib_clk(nib_clk[lane]),
+      .nibble(nibble[lane]),
+      .error(error[lane]),
+      .pad(pad[lane]),
+      .sampled_even(sampled_even[lane]),
+      .sampled_odd(sampled_odd[lane]),
+      .sampled_error(sampled_error[lane]),
+      .ck_e(ck_e[lane]),
+      .ck_o(ck_o[lane])
+    );
+  end
+
+  // Clock
+  initial begin
+    clk = 1'b0;
+    cycle = 0;
+    forever begin
+      #(CLOCK_PS / 2.0);
+      clk = !clk;
+      if (clk) cycle++;
+    end
+  end
+
+  // Results
+  task automatic check(input string name, input bit passed, input string detail = "");
+    checks++;
+    if (!passed) failures++;
+    $display("check %s %s %s %s", test_case, name, passed ? "pass" : "fail", detail);
+  endtask
+
+  function automatic string step_name(input logic [3:0] code);
+    case (code)
+      CAUSE_NONE: return "none";
+      CAUSE_GATE: return "gate";
+      CAUSE_TRIM: return "trim";
+      CAUSE_ERROR_ZERO: return "error_zero";
+      CAUSE_COARSE: return "coarse";
+      CAUSE_LMS: return "lms";
+      CAUSE_TAP_SATURATED: return "tap_saturated";
+      CAUSE_ALIGN: return "align";
+      CAUSE_FINE: return "fine";
+      CAUSE_VERTICAL: return "vertical";
+      CAUSE_FINAL: return "final";
+      default: return $sformatf("code%0d", code);
+    endcase
+  endfunction
+
+  function automatic int signed_code(input logic [7:0] code, input int width);
+    int magnitude;
+    magnitude = int'(code & ((8'd1 << (width - 1)) - 8'd1));
+    return code[width - 1] ? -magnitude : magnitude;
+  endfunction
+
+  // Trace of lane 0's codes at every change
+  logic [47:0] traced;
+  always @(posedge clk) if (!reset) begin
+    automatic logic [47:0] now = {taps[0], trim_even[0], trim_odd[0], error_threshold[0]};
+    if (now !== traced) begin
+      traced = now;
+      $display("trace %s 0 %0d %s %0d %0d %0d %0d %0d %0d %0d", test_case, cycle,
+               step_name(dut.sequencer.step),
+               signed_code(8'(taps[0][0]), 6), signed_code(8'(taps[0][1]), 6), signed_code(8'(taps[0][2]), 6),
+               signed_code(8'(taps[0][3]), 6), signed_code(trim_even[0], 8), signed_code(trim_odd[0], 8),
+               signed_code(error_threshold[0], 8));
+    end
+  end
+
+  // Order of the training steps
+  cause_t steps_seen [$];
+  always @(posedge clk) if (!reset && busy) begin
+    if (steps_seen.size() == 0 || steps_seen[$] != cause_t'(dut.sequencer.step))
+      steps_seen.push_back(cause_t'(dut.sequencer.step));
+  end
+
+  // Host port
+  task automatic write_register(input logic [7:0] where, input logic [31:0] value);
+    @(negedge clk);
+    address = where;
+    write_data = value;
+    write_enable = 1'b1;
+    @(negedge clk);
+    write_enable = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [7:0] where, output logic [31:0] value);
+    @(negedge clk);
+    address = where;
+    @(negedge clk);
+    @(negedge clk);
+    value = read_data;
+  endtask
+
+  // Bench set-up
+  task automatic set_lanes(input real reach_of_unreachable);
+    for (int lane = 0; lane < LANES; lane++) begin
+      summer_offset_even[lane] = MISMATCH;
+      slicer_offset_even[lane] = MISMATCH;
+      error_offset[lane] = MISMATCH;
+      summer_offset_odd[lane] = -MISMATCH;
+      slicer_offset_odd[lane] = -MISMATCH;
+      // Spread the lanes over 28 ps of DQ flight time
+      dq_skew_ps[lane] = 4.0 * lane;
+      channel_reach[lane] = 1.0;
+    end
+    channel_reach[UNREACHABLE_LANE] = reach_of_unreachable;
+  endtask
+
+  task automatic restart(input real latency, input real receiver_offset);
+    reset = 1'b1;
+    gate_forced = 1'b0;
+    gate_force_level = 1'b0;
+    latency_ps = latency;
+    dqs_offset_mv = receiver_offset;
+    steps_seen.delete();
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    reset = 1'b0;
+    write_register(READ_TIMING, 32'(READ_LATENCY));
+  endtask
+
+  // Run the whole training; return 1 when it ended in time
+  task automatic train(output bit ended);
+    longint started;
+    write_register(CONTROL, START);
+    started = cycle;
+    while (!busy && cycle - started < 16) @(posedge clk);
+    while (!(done || fail) && cycle - started < TRAINING_LIMIT) @(posedge clk);
+    ended = done || fail;
+    $display("training %s: %s, cause %s, %0d cycles", test_case, done ? "done" : fail ? "fail" : "running",
+             step_name(cause), cycle - started);
+  endtask
+
+  // Host reads of PRBS7 through the checkers; per lane, whether it stayed locked with no error
+  // Back-to-back reads come from one command, which spaces them by their length; single reads wait for each other.
+  task automatic wait_reads();
+    logic [31:0] status;
+    longint started;
+    started = cycle;
+    do begin
+      repeat (16) @(posedge clk);
+      read_register(STATUS, status);
+    end while ((status[0] || status[24]) && cycle - started < TRAINING_LIMIT);
+  endtask
+
+  task automatic prbs_reads(input int reads, input int words, input bit back_to_back, output logic [LANES-1:0] good);
+    logic [31:0] status;
+    logic [31:0] count;
+    write_register(CONTROL, CLEAR);
+    if (back_to_back) begin
+      write_register(READ_COMMAND, {16'(reads), 6'b0, 2'(PATTERN_PRBS7), 8'(words)});
+      write_register(CONTROL, READ_START);
+      wait_reads();
+    end else begin
+      write_register(READ_COMMAND, {16'd1, 6'b0, 2'(PATTERN_PRBS7), 8'(words)});
+      for (int read = 0; read < reads; read++) begin
+        write_register(CONTROL, READ_START);
+        wait_reads();
+      end
+    end
+    read_register(STATUS, status);
+    for (int lane = 0; lane < LANES; lane++) begin
+      read_register(LANE_BASE + 8'(4 * lane + 3), count);
+      good[lane] = status[8 + lane] && count == 0;
+      $display("reads %s lane %0d: %0d %s reads of %0d words, locked %0d, %0d errors", test_case, lane, reads,
+               back_to_back ? "back-to-back" : "single", words, status[8 + lane], count);
+    end
+  endtask
+
+  // Gate alone, after the DRAM's latency has moved; every other code stays
+  task automatic retrain_gate(output bit ended);
+    longint started;
+    write_register(CONTROL, START | GATE_ONLY);
+    started = cycle;
+    // Done and fail of the last run stay up until the sequencer takes the start
+    while (!busy && cycle - started < 16) @(posedge clk);
+    while (!(done || fail) && cycle - started < TRAINING_LIMIT) @(posedge clk);
+    ended = done || fail;
+    $display("gate %s: %s, cause %s, %0d cycles", test_case, done ? "done" : fail ? "fail" : "running",
+             step_name(cause), cycle - started);
+  endtask
+
+  // Preamble start in 0.25 ns steps on the trained codes, single and back-to-back reads at each
+  task automatic preamble_sweep(input string sign);
+    bit ended;
+    logic [LANES-1:0] good;
+    for (int shift = 0; shift < 4; shift++) begin
+      if (shift > 0) begin
+        latency_ps = LATENCY_PS + 250.0 * shift;
+        retrain_gate(ended);
+        check($sformatf("preamble%0d_%s_gate", shift, sign), ended && done && !fail,
+              $sformatf("preamble +%0d ps, receiver offset %.0f mV, cause %s", 250 * shift, dqs_offset_mv,
+                        step_name(cause)));
+      end
+      prbs_reads(4, 4, 1'b0, good);
+      check($sformatf("preamble%0d_%s_single", shift, sign), &good, $sformatf("lanes %b", good));
+      prbs_reads(4, 4, 1'b1, good);
+      check($sformatf("preamble%0d_%s_back_to_back", shift, sign), &good, $sformatf("lanes %b", good));
+    end
+    latency_ps = LATENCY_PS;
+  endtask
+
+  // Bits that each lane's gearbox delivers, for the isolated reads
+  string stream [LANES];
+  for (genvar lane = 0; lane < LANES; lane++) begin : streams
+    always @(posedge clk) if (!reset && dut.lanes[lane].deserialiser.word_valid)
+      for (int position = 0; position < 16; position++)
+        if (position < int'(dut.lanes[lane].deserialiser.word_bits))
+          stream[lane] = {stream[lane], dut.lanes[lane].deserialiser.word_data[position] ? "1" : "0"};
+  end
+
+  function automatic bit one_run_of_ones(input string bits, input int count);
+    int ones;
+    int first;
+    int last;
+    ones = 0;
+    first = -1;
+    last = -1;
+    for (int position = 0; position < bits.len(); position++)
+      if (bits[position] == "1") begin
+        ones++;
+        if (first < 0) first = position;
+        last = position;
+      end
+    return ones == count && last - first + 1 == count;
+  endfunction
+
+  // One read of a single 16-bit word of ones; the gearbox must deliver every one of them before the next read
+  task automatic isolated_read(input bit flip_divider, output logic [LANES-1:0] good);
+    real requested;
+    real first_edge;
+    write_register(READ_COMMAND, {16'd1, 6'b0, 2'(PATTERN_RUNS), 8'd1});
+    for (int lane = 0; lane < LANES; lane++) stream[lane] = "";
+    if (flip_divider) begin
+      gate_force_level = 1'b0;
+      gate_forced = 1'b1;
+    end
+    write_register(CONTROL, READ_START);
+    @(posedge read_request);
+    @(posedge clk);
+    requested = $realtime;
+    if (flip_divider) begin
+      // Open inside the first strobe pulse, so the gate passes one rising edge fewer than a whole read
+      first_edge = requested + latency_ps + dqs_pad_rise_ps;
+      #(first_edge + 50.0 - $realtime);
+      gate_force_level = 1'b1;
+      #(first_edge + (16 + 16 + 16) * UI_PS + 1000.0 - $realtime);
+      gate_force_level = 1'b0;
+      gate_forced = 1'b0;
+    end
+    // The gearbox flushes its tail 8 cycles after the last nibble
+    #(latency_ps + 5000.0 + 40.0 * CLOCK_PS);
+    for (int lane = 0; lane < LANES; lane++) good[lane] = one_run_of_ones(stream[lane], 16);
+  endtask
+
+  // Cases
+  task automatic case_train();
+    bit ended;
+    logic [LANES-1:0] good;
+    int trained;
+    int alignment_at;
+    int lms_at;
+    set_lanes(1.0);
+    restart(LATENCY_PS, 10.0);
+    train(ended);
+    check("ended", ended, "training ends within its limit");
+    check("done", done && !fail, $sformatf("cause %s", step_name(cause)));
+
+    // Word alignment only once the taps are on
+    alignment_at = -1;
+    lms_at = -1;
+    foreach (steps_seen[index]) begin
+      if (steps_seen[index] == CAUSE_ALIGN && alignment_at < 0) alignment_at = index;
+      if (steps_seen[index] == CAUSE_LMS && lms_at < 0) lms_at = index;
+    end
+    check("alignment_after_lms", lms_at >= 0 && alignment_at > lms_at,
+          $sformatf("LMS at step %0d, alignment at step %0d", lms_at, alignment_at));
+
+    prbs_reads(8, CHECK_WORDS, 1'b0, good);
+    trained = 0;
+    for (int lane = 0; lane < LANES; lane++) begin
+      check($sformatf("lane%0d_prbs7", lane), good[lane], $sformatf("%0d words", 8 * CHECK_WORDS));
+      if (good[lane] && done) trained++;
+    end
+    preamble_sweep("plus");
+
+    // Isolated reads at every word phase, with the divider in both phases
+    for (int phase = 0; phase < 2; phase++) begin
+      if (phase == 1) isolated_read(1'b1, good);
+      for (int slip = 0; slip < 16; slip++) begin
+        for (int lane = 0; lane < LANES; lane++) begin
+          logic [31:0] timing;
+          read_register(LANE_BASE + 8'(4 * lane + 2), timing);
+          write_register(LANE_BASE + 8'(4 * lane + 2), {timing[31:12], 4'(slip), timing[7:0]});
+        end
+        isolated_read(1'b0, good);
+        check($sformatf("isolated_phase%0d_slip%0d", phase, slip), &good,
+              $sformatf("lanes %b deliver all 16 bits", good));
+      end
+    end
+    $display("end %s lanes=%0d unreachable_flagged=0", test_case, trained);
+  endtask
+
+  task automatic case_unreachable();
+    bit ended;
+    bit flagged;
+    real reach;
+    if (!$value$plusargs("reach=%f", reach)) reach = UNREACHABLE_REACH;
+    set_lanes(reach);
+    restart(LATENCY_PS, 10.0);
+    train(ended);
+    flagged = ended && fail && !done;
+    check("ended", ended, "training ends within its limit");
+    check("flagged", flagged, $sformatf("cause %s", step_name(cause)));
+    $display("end %s lanes=0 unreachable_flagged=%0d", test_case, flagged);
+  endtask
+
+  // The other sign of the receiver offset: whole training, then the preamble sweep
+  task automatic case_preamble();
+    bit ended;
+    set_lanes(1.0);
+    restart(LATENCY_PS, -10.0);
+    train(ended);
+    check("done", ended && done && !fail, $sformatf("receiver offset -10 mV, cause %s", step_name(cause)));
+    preamble_sweep("minus");
+    $display("end %s lanes=0 unreachable_flagged=0", test_case);
+  endtask
+
+  initial begin
+    reset = 1'b1;
+    address = '0;
+    write_data = '0;
+    write_enable = 1'b0;
+    gate_forced = 1'b0;
+    gate_force_level = 1'b0;
+    latency_ps = LATENCY_PS;
+    dqs_offset_mv = 0.0;
+    checks = 0;
+    failures = 0;
+    traced = '0;
+    set_lanes(1.0);
+    if (!$value$plusargs("case=%s", test_case)) $fatal(1, "tb_logic: no +case");
+    case (test_case)
+      "train": case_train();
+      "unreachable": case_unreachable();
+      "preamble": case_preamble();
+      default: $fatal(1, "tb_logic: unknown case %s", test_case);
+    endcase
+    $display("tb_logic: case %s, %0d checks, %0d failed", test_case, checks, failures);
+    $finish;
+  end
+
+endmodule
