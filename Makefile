@@ -25,6 +25,9 @@ test: venv
 lane: venv
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
+logic: venv
+	signoff sim $(CONFIG) logic
+
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 

@@ -60,6 +60,47 @@ Pins
 
 Codes are static CMOS levels. A weight code is sign and magnitude. For a tap, sign 0 subtracts the weight after a decided one.
 
+Training logic
+--------------
+
+The byte's training logic (``rtl/byte_training.sv``) runs on the 500 MHz ``clk`` with a 16-bit word a cycle from each of eight DQ bits. A host sets the read latency and pulses ``start``, and the sequencer trains every code of the byte in the order below and ends with ``done``, or with ``fail`` and the cause of the step that failed. Every step has a time-out of its own. The full tables, with reads and time-outs, are in the logic guide (``doc/logic.rst``).
+
+======  ==================================  ===========================================================  =====
+Step    Name                                Result                                                       Cause
+======  ==================================  ===========================================================  =====
+1       Gate                                Opens one 1 ns step before the latest step that passes the   1
+                                            whole burst, closes three steps later
+2       Level trim                          ``trim_even``, ``trim_odd`` midway between the level steps   2
+3       Zero of the error slicer            Starting ``error_threshold``                                 3
+4       Coarse strobe                       ``dqs_delay`` at the centre of the clean window              4
+5       Sign-sign LMS                       Taps one to four and ``error_threshold``                     5, 6
+6       Word alignment                      ``slip`` and ``first_word`` of every bit                     7
+7       Fine strobe, duty trim, deskew      ``dqs_trim``, ``dqs_delay``, ``deskew``                      8
+8       Word alignment again                As step 6                                                    7
+9       Vertical centring                   ``trim_even``, ``trim_odd`` at each slicer's eye centre      9
+10      Final count                         Every checker locked with no error                           10
+======  ==================================  ===========================================================  =====
+
+Cause 6 is tap one at full scale on any bit. With ``gate_only`` set, a start runs steps 1 and 6 alone on the codes in the registers, for a read latency that has moved.
+
+=======  ==============  =========================================================================
+Address  Register        Fields
+=======  ==============  =========================================================================
+0x00     CONTROL         ``start`` (0), ``clear`` (1), ``read`` (2), ``select`` (4), ``code_override`` (5),
+                         ``gate_only`` (6)
+0x01     STATUS          ``busy``, ``done``, ``fail`` (2:0), ``timeout`` (3), ``cause`` (7:4), ``locked`` (15:8),
+                         ``overflow`` (23:16), ``reading`` (24)
+0x02     STROBE          ``dqs_delay`` (6:0), ``dqs_trim`` (13:8)
+0x03     READ_TIMING     ``read_latency`` (7:0), gate open step (15:8), gate close step (23:16)
+0x04     READ_COMMAND    words (7:0), pattern (9:8), count (31:16)
+0x05     READ_COUNT      reads issued
+0x10+4n  LANE_TRIM       ``trim_even`` (7:0), ``trim_odd`` (15:8), ``error_threshold`` (23:16) of bit n
+0x11+4n  LANE_TAPS       taps one to four (5:0, 13:8, 21:16, 29:24) of bit n
+0x12+4n  LANE_TIMING     ``deskew`` (5:0), ``slip`` (11:8), ``first_word`` (12) of bit n
+0x13+4n  LANE_ERRORS     wrong bits counted by bit n's checker
+0x30+n   LANE_WORDS      words checked on bit n
+=======  ==============  =========================================================================
+
 Performance
 -----------
 

@@ -26,7 +26,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - Word alignment before the eye is open times out or lands a bit off, so LMS correlates at the wrong lag.
      - blocker
      - Training order: gate, trim, coarse strobe, LMS, alignment, fine centring, vertical centring, final count.
-     - Pending (``logic``): the logic bench is not built.
+     - Bench ``logic`` (``benches/logic.py``): eight lanes of the model around ``byte_training`` on parameters from its own block runs at tt, with +10 mV on the even path's pairs and -10 mV on the odd path's. The sequence of steps that the sequencer entered has word alignment after LMS (check ``alignment_after_lms``), and every lane then carries 8 reads of 64 PRBS7 words with its checker locked and no error. The eight DQ-to-DQS phases across one UI are run only on the word-level stand-in of ``tests/rtl/tb_read_training.sv``, where the fine step trains at 3 of them (pending ``fine_centring_phase``).
    * - R4
      - A trim of only 46 mV cannot reach the long-run levels, so vertical centring finds no edge.
      - major
@@ -51,12 +51,12 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - Gate steps of 2 ns cannot sit inside a 3 ns preamble, and a late close lets an idle strobe add a ninth edge and flip the divider.
      - major
      - 1 ns gate steps, open one step before the latest passing step, close inside the static postamble.
-     - Bench ``gaterelease`` (commit 46233ba): a read released at the end of the static postamble with ±10 mV on the receiver, the gate closed 0.25 ns into the postamble or 50 ps before the release. No edge passes the gate after it closes, nor reaches ``ck_e`` or the divider after the burst, at tt, ss and ff. The logic bench's preamble sweep is pending (``gate_release_bench``, ``logic``).
+     - Bench ``gaterelease`` (commit 46233ba): a read released at the end of the static postamble with ±10 mV on the receiver, the gate closed 0.25 ns into the postamble or 50 ps before the release. No edge passes the gate after it closes, nor reaches ``ck_e`` or the divider after the burst, at tt, ss and ff. Bench ``logic``: with the receiver at +10 mV (case ``train``) and at -10 mV (case ``preamble``), each after a whole training, the burst is moved 0.25, 0.5 and 0.75 ns later and the gate and word alignment are trained again (``gate_only``). At every placement four single reads and four back-to-back reads of 4 PRBS7 words keep every checker locked with no error.
    * - R9
      - A logic bench on committed parameters goes stale after a circuit change.
      - minor
      - The logic bench makes its own parameters through the sign-off header and netlist.
-     - Pending (``logic``, ``fault_circuit_model``).
+     - Bench ``logic`` runs ``readpath.params`` through the sign-off header and netlist of its own run, prints every parameter, and trains on them. No parameter file is committed for it (the typical file in ``tests/cases/`` serves the model's unit tests only). The planted halving of the tap-one current is not run (``fault_circuit_model``).
    * - R10
      - The CI estimate left out the flow and the faults.
      - minor
@@ -66,7 +66,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - An isolated read whose last data bit starts a raw 16-bit word needs about 20 UI after it to reach the gearbox, while the toggling postamble gives 16 UI and the insertion delay 2 to 3 UI more. The end of the read stays in the gearbox until the next read.
      - major
      - The gearbox writes each nibble into its FIFO on the ``nib_clk`` edge that captures it, so nothing waits at 2 GHz for a word to fill, and on the ``clk`` side it sends out a short word, zero-padded and marked by ``word_bits``, once no nibble has arrived for 8 cycles.
-     - ``tests/test_rtl.py`` (``test_gearbox_isolated_reads``, Icarus, zero delay): 48 isolated reads with their data at every offset from 0 to 15 within a word, in both alignments; every bit comes out, the last within 13 ``clk`` cycles of the last ``nib_clk`` edge. The capture of the last nibble by the slice's flops before the strobe stops is a transistor matter, shown by the lane's single burst after idle.
+     - ``tests/test_rtl.py`` (``test_gearbox_isolated_reads``, Icarus, zero delay): 48 isolated reads with their data at every offset from 0 to 15 within a word, in both alignments; every bit comes out, the last within 13 ``clk`` cycles of the last ``nib_clk`` edge. The capture of the last nibble by the slice's flops before the strobe stops is a transistor matter, shown by the lane's single burst after idle. Bench ``logic`` (case ``train``): after training on the model, one isolated read of a 16-bit word of ones at each of the 16 slips, with the divider in each of its two phases (a read with one strobe edge held back by the gate moves it), delivers all 16 ones on every lane.
    * - P2
      - The handoff of nibbles to the gearbox had no defined edge, so a clock tree delay in the gearbox larger than the deserialiser's clock to output lets some flops take the new nibble and others the old.
      - major

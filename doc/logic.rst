@@ -1,7 +1,7 @@
 Training logic
 ==============
 
-The training logic of the byte is SystemVerilog in ``rtl/`` and runs on the 500 MHz controller clock ``clk``. Every DQ bit delivers 16-bit words, and bit 0 of every word is the earliest bit on the wire. The gearbox is the only part that sees the 2 GHz nibble clock. The top is ``byte_training``, which holds the register block, the read-training sequencer, the gate timer and one gearbox for each DQ bit. The sequencer holds a lane monitor for each bit, with that bit's PRBS checkers and sign-sign LMS, and one PRBS generator. The closed-loop testbench around the real-number model is not built yet, so every result below comes from the unit testbenches in ``tests/rtl/``.
+The training logic of the byte is SystemVerilog in ``rtl/`` and runs on the 500 MHz controller clock ``clk``. Every DQ bit delivers 16-bit words, and bit 0 of every word is the earliest bit on the wire. The gearbox is the only part that sees the 2 GHz nibble clock. The top is ``byte_training``, which holds the register block, the read-training sequencer, the gate timer and one gearbox for each DQ bit. The sequencer holds a lane monitor for each bit, with that bit's PRBS checkers and sign-sign LMS, and one PRBS generator. The logic is verified by the unit testbenches in ``tests/rtl/`` and by the closed-loop testbench ``logic``, which trains eight lanes of the real-number model (see the last section).
 
 Every module is synthesisable, has no latch and no initial block, and is clean under ``verilator --lint-only -Wall`` (``make lint``). Every weight code is sign and magnitude with the sign in the top bit of its field, as in the slice.
 
@@ -678,4 +678,28 @@ The sequencer testbench holds a word-level stand-in of eight slices and their ge
      - Cursors 40, 100, -25, -10 and -5 mV, expected cause 6
      - Done, trained one UI late (see LMS)
 
-The simulations are zero-delay, so they show the protocol of the clock crossing but not metastability. Neither the timing at 2 GHz nor the input delays of the nibble and error bits (P2) have been checked in the flow yet. The sequencer has been run only on the stand-in above and not yet on the real-number model.
+The simulations are zero-delay, so they show the protocol of the clock crossing but not metastability. Neither the timing at 2 GHz nor the input delays of the nibble and error bits (P2) have been checked in the flow yet. The closed-loop testbench below runs the sequencer on the real-number model.
+
+Closed-loop testbench
+---------------------
+
+The command bench ``logic`` of ``signoff/readpath.toml`` (``benches/logic.py``, ``make logic``) makes the model's parameters from its own block runs at the typical corner (``readpath.params`` through the sign-off header and netlist of its run), builds ``benches/logic/tb_logic.sv`` with ``byte_training``, the bench DRAM and eight ``lane_model`` instances in Verilator, and runs three cases side by side. Every lane carries the specification's mismatch, +10 mV on the even path's summer, slicer and error-slicer pairs and -10 mV on the odd path's, and the lanes' DQ flight times are spread over 28 ps. The Icarus reset test of ``byte_training`` (``tests/rtl/tb_byte_training_reset.sv``) runs last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Case
+     - Checks
+   * - ``train``
+     - DQS receiver at +10 mV. A whole training ends in ``done`` within 400,000 cycles, word alignment comes after LMS (design review R3), and each lane carries 8 reads of 64 PRBS7 words with its checker locked and no error. The burst is then moved 0.25, 0.5 and 0.75 ns later and a ``gate_only`` start retrains the gate and the word boundary, and at each placement four single and four back-to-back reads of 4 PRBS7 words keep every checker locked with no error (R8). Last, an isolated read of one word of ones at each of the 16 slips, with the divider in each of its phases, must deliver all 16 ones on every lane (P1)
+   * - ``preamble``
+     - DQS receiver at -10 mV: a whole training and the same preamble sweep
+   * - ``unreachable``
+     - Lane 5 with its post-cursors scaled 12 times against its main cursor (``channel_reach``). Training must end in ``fail`` within its time-outs
+   * - reset
+     - No output of ``byte_training`` is unknown or floating after reset in Icarus
+
+The bench prints ``checks`` and ``failures`` over every case, ``lanes`` (the lanes of case ``train`` that trained and carried PRBS7), ``unreachable_flagged`` and ``reset_unknown_outputs`` (the most output bits that were unknown at one clock edge after reset). A case that crashes, stops on a model assertion or ends without its last line stops the bench with an error. The testbench also traces lane 0's codes at every change, which ``plots/training_trace.py`` draws. ``plots/training_trace.png`` was drawn from ``signoff sim signoff/readpath.toml logic`` on the tree of commit 1ef1885 with the changes that followed it to the sequencer and the testbench, which printed ``checks`` 68, ``failures`` 0, ``lanes`` 8, ``unreachable_flagged`` 1 and ``reset_unknown_outputs`` 0 in 422 s. Training took 63,464 cycles of ``clk`` (127 us), and the trims came out at -6 and +7 codes on lane 0 against the mismatch of the two paths.
+
+The planted fault ``lms_lag`` (``tests/faults/lms_lag.patch``) makes the LMS correlate each tap with the bit one place nearer than its own. Training then ends with tap one at full scale (cause 6), and the row ``logic_failures`` catches it.
