@@ -700,6 +700,6 @@ The command bench ``logic`` of ``signoff/readpath.toml`` (``benches/logic.py``, 
    * - reset
      - No output of ``byte_training`` is unknown or floating after reset in Icarus
 
-The bench prints ``checks`` and ``failures`` over every case, ``lanes`` (the lanes of case ``train`` that trained and carried PRBS7), ``unreachable_flagged`` and ``reset_unknown_outputs`` (the most output bits that were unknown at one clock edge after reset). A case that crashes, stops on a model assertion or ends without its last line stops the bench with an error. The testbench also traces lane 0's codes at every change, which ``plots/training_trace.py`` draws. ``plots/training_trace.png`` was drawn from ``signoff sim signoff/readpath.toml logic`` on the tree of commit 1ef1885 with the changes that followed it to the sequencer and the testbench, which printed ``checks`` 68, ``failures`` 0, ``lanes`` 8, ``unreachable_flagged`` 1 and ``reset_unknown_outputs`` 0 in 422 s. Training took 63,464 cycles of ``clk`` (127 us), and the trims came out at -6 and +7 codes on lane 0 against the mismatch of the two paths.
+The bench prints ``checks`` and ``failures`` over every case, ``lanes`` (the lanes of case ``train`` that trained and carried PRBS7), ``unreachable_flagged`` and ``reset_unknown_outputs`` (the most output bits that were unknown at one clock edge after reset). A case that crashes, stops on a model assertion or ends without its last line stops the bench with an error. The testbench also traces lane 0's codes at every change, which ``plots/training_trace.py`` draws. ``plots/training_trace.png`` was drawn from ``signoff sim signoff/readpath.toml logic`` on commit 1ef1885, which printed ``checks`` 68, ``failures`` 0, ``lanes`` 8, ``unreachable_flagged`` 1 and ``reset_unknown_outputs`` 0 in 422 s. Training took 63,464 cycles of ``clk`` (127 us), and the trims came out at -6 and +7 codes on lane 0 against the mismatch of the two paths.
 
 The planted fault ``lms_lag`` (``tests/faults/lms_lag.patch``) makes the LMS correlate each tap with the bit one place nearer than its own. Training then ends with tap one at full scale (cause 6), and the row ``logic_failures`` catches it.
