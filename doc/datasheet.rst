@@ -3,7 +3,7 @@ Datasheet
 
 itastrobedfe is the read path of one DQ bit and its DQS strobe for an LPDDR5-style controller PHY at 8 Gb/s, on ASAP7 at 0.7 V ±5 % over 0 to 105 °C. DQ is terminated by 40 ohm to ground and compared with a bench Vref by two summers, one for each of the even and odd StrongARM slicers, which fire on the rising and falling edges of the 4 GHz forwarded strobe. Each summer subtracts four decision-feedback taps. Tap one comes straight from the other slicer's SR latch, and taps two to four come from history flops clocked one UI ahead of the summer that reads them. The slice hands 4-bit nibbles and two error bits to the gearbox at 2 GHz.
 
-Every figure on this page is from the transistor schematics in ngspice (no layout exists). Each table names the run that made it.
+Every figure on this page is from the transistor schematics in ngspice (no layout exists), except the logic rows, which come from the training logic on the real-number model. Each table names the run that made it.
 
 Pins
 ----
@@ -104,9 +104,9 @@ Address  Register        Fields
 Performance
 -----------
 
-The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason.
+The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice, except the logic rows, which come from the logic bench on the real-number model. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason.
 
-The figures are from the whole sign-off run that ``bash .ci/run`` made on a fresh clone of main at commit f4dccf9 on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 47 minutes on 8 cores, of which the spec check took 44 minutes, after 221 tests passed). The planted fault ``tap_sign_copy`` was caught by ``tap1_range_negative`` in the same run. In that run the offset bench gave ``residual_mv`` 9.0 mV at tt and 19.6 mV at ss and stopped at ff, so its row shows no figure (see ``signoff/pending``). The commits after it change only documents, the lane's eye plot (redrawn from that run's typical-corner records) and the reasons in ``signoff/pending``.
+The figures are from the whole sign-off run that ``bash .ci/run`` made on a fresh clone of main at commit 3689ede on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 52 minutes on 8 cores, of which the spec check took 43 minutes and the faults 4 minutes, after 350 tests passed and 7 listed misses failed as expected). The planted faults ``tap_sign_copy`` and ``lms_lag`` were caught by ``tap1_range_negative`` and ``logic_failures`` in the same run. In that run the offset bench gave ``residual_mv`` 9.0 mV at tt and 19.6 mV at ss and stopped at ff with the trim out of range, so its row shows no figure (see ``signoff/pending``). The commits after it change only documents and the reasons in ``signoff/pending``.
 
 .. results begin
 
@@ -235,34 +235,34 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - logic_failures
      - ≤ 0 checks
+     - 0
      -
      -
-     -
-     - not measured
+     - met on the schematic
    * - logic_checks
      - ≥ 1 checks
+     - 68
      -
      -
-     -
-     - not measured
+     - met on the schematic
    * - logic_lanes
      - ≥ 8 DQ bits
+     - 8
      -
      -
-     -
-     - not measured
+     - met on the schematic
    * - logic_unreachable_flagged
      - ≥ 1
+     - 1
      -
      -
-     -
-     - not measured
+     - met on the schematic
    * - logic_reset_unknowns
      - ≤ 0 outputs
+     - 0
      -
      -
-     -
-     - not measured
+     - met on the schematic
    * - flow_route_violations
      - ≤ 0 markers
      -

@@ -16,9 +16,9 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole lane (
 
 ## Results
 
-Every figure below is from the transistor schematics in ngspice. No layout exists, and no figure comes from the real-number model yet. The table is written by `doc/results.py` from the whole sign-off run named above it, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
+Every figure below is from the transistor schematics in ngspice, except the five logic rows, which come from the logic bench: the training logic closed around eight lanes of the real-number model, on parameters from transistor block runs at tt (sign-off's own table calls every row schematic). No layout exists. The table is written by `doc/results.py` from the whole sign-off run named above it, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
 
-The figures are from the whole sign-off run that `bash .ci/run` made on a fresh clone of main at commit f4dccf9 on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (`signoff run signoff/readpath.toml`, verdict SIGNOFF OPEN, exit 0, 47 minutes on 8 cores, of which the spec check took 44 minutes, after 221 tests passed). The planted fault `tap_sign_copy` was caught by `tap1_range_negative` in the same run. In that run the offset bench gave `residual_mv` 9.0 mV at tt and 19.6 mV at ss and stopped at ff, so its row shows no figure (see `signoff/pending`). The commits after it change only documents, the lane's eye plot (redrawn from that run's typical-corner records) and the reasons in `signoff/pending`.
+The figures are from the whole sign-off run that `bash .ci/run` made on a fresh clone of main at commit 3689ede on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (`signoff run signoff/readpath.toml`, verdict SIGNOFF OPEN, exit 0, 52 minutes on 8 cores, of which the spec check took 43 minutes and the faults 4 minutes, after 350 tests passed and 7 listed misses failed as expected). The planted faults `tap_sign_copy` and `lms_lag` were caught by `tap1_range_negative` and `logic_failures` in the same run. In that run the offset bench gave `residual_mv` 9.0 mV at tt and 19.6 mV at ss and stopped at ff with the trim out of range, so its row shows no figure (see `signoff/pending`). The commits after it change only documents and the reasons in `signoff/pending`.
 
 <!-- results begin -->
 
@@ -43,11 +43,11 @@ The figures are from the whole sign-off run that `bash .ci/run` made on a fresh 
 | dqs_delay_range | ≥ 125 ps |  |  | 164.6 | met on the schematic |
 | deskew_step | ≤ 4 ps |  | 1.642 |  | met on the schematic |
 | deskew_range | ≥ 40 ps |  |  | 81.97 | met on the schematic |
-| logic_failures | ≤ 0 checks |  |  |  | not measured |
-| logic_checks | ≥ 1 checks |  |  |  | not measured |
-| logic_lanes | ≥ 8 DQ bits |  |  |  | not measured |
-| logic_unreachable_flagged | ≥ 1 |  |  |  | not measured |
-| logic_reset_unknowns | ≤ 0 outputs |  |  |  | not measured |
+| logic_failures | ≤ 0 checks | 0 |  |  | met on the schematic |
+| logic_checks | ≥ 1 checks | 68 |  |  | met on the schematic |
+| logic_lanes | ≥ 8 DQ bits | 8 |  |  | met on the schematic |
+| logic_unreachable_flagged | ≥ 1 | 1 |  |  | met on the schematic |
+| logic_reset_unknowns | ≤ 0 outputs | 0 |  |  | met on the schematic |
 | flow_route_violations | ≤ 0 markers |  |  |  | not measured |
 | flow_setup_slack_slow | ≥ 0 ns |  |  |  | not measured |
 | flow_hold_slack_slow | ≥ 0 ns |  |  |  | not measured |
