@@ -1,0 +1,116 @@
+# CPU time of a sign-off run, by bench and corner
+
+import argparse
+import json
+import os
+import sys
+import time
+from collections import defaultdict
+from pathlib import Path
+
+
+def parse_stat(text):
+    """User plus system clock ticks and the start tick of one /proc/PID/stat line."""
+    close = text.rfind(")")
+    if close < 0:
+        raise ValueError("stat line has no command field")
+    fields = text[close + 2:].split()
+    if len(fields) < 20:
+        raise ValueError(f"stat line has {len(fields)} fields after the command, expected at least 20")
+    return int(fields[11]) + int(fields[12]), int(fields[19])
+
+
+def run_key(cwd, root):
+    """Bench and corner of a working folder under a run root, or None outside it.
+
+    Signoff runs a bench at a corner in ROOT/spec/BENCH/CORNER, and a command bench's own runs
+    sit in folders below that one.
+    """
+    try:
+        parts = Path(cwd).resolve().relative_to(Path(root).resolve()).parts
+    except ValueError:
+        return None
+    if len(parts) >= 3 and parts[0] == "spec":
+        return f"{parts[1]}/{parts[2]}"
+    return "/".join(parts[:2]) if parts else "."
+
+
+def sample(proc, root, table, tick):
+    """Add every process working under root to table, keyed by (pid, start tick)."""
+    for entry in Path(proc).iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            cwd = os.readlink(entry / "cwd")
+            ticks, start = parse_stat((entry / "stat").read_text())
+        except (FileNotFoundError, ProcessLookupError, PermissionError):
+            continue
+        key = run_key(cwd, root)
+        if key is None:
+            continue
+        table[f"{entry.name}:{start}"] = [key, ticks / tick]
+
+
+def totals(table):
+    """CPU seconds by bench and corner, from a table of sampled processes."""
+    sums = defaultdict(float)
+    for key, seconds in table.values():
+        if seconds < 0:
+            raise ValueError(f"negative CPU time for {key}")
+        sums[key] += seconds
+    return dict(sums)
+
+
+def bench_totals(sums):
+    """CPU seconds by bench, summed over its corners."""
+    benches = defaultdict(float)
+    for key, seconds in sums.items():
+        benches[key.split("/")[0]] += seconds
+    return dict(benches)
+
+
+def report_lines(sums):
+    lines = []
+    for bench, seconds in sorted(bench_totals(sums).items(), key=lambda item: -item[1]):
+        corners = ", ".join(f"{key.split('/', 1)[1]} {value / 60:.1f}" for key, value in sorted(sums.items())
+                            if key.split("/")[0] == bench and "/" in key)
+        lines.append(f"{bench:<14} {seconds / 60:7.1f} CPU min" + (f"  ({corners})" if corners else ""))
+    lines.append(f"{'total':<14} {sum(sums.values()) / 60:7.1f} CPU min")
+    return lines
+
+
+def watch(root, out, interval, proc="/proc"):
+    """Sample until the file out + '.stop' appears, writing the table after every sample."""
+    tick = os.sysconf("SC_CLK_TCK")
+    table = {}
+    stop = Path(str(out) + ".stop")
+    while True:
+        sample(proc, root, table, tick)
+        Path(out).write_text(json.dumps(table))
+        if stop.exists():
+            return table
+        time.sleep(interval)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="CPU time of the processes working under a sign-off run folder")
+    commands = parser.add_subparsers(dest="command", required=True)
+    watching = commands.add_parser("watch")
+    watching.add_argument("root")
+    watching.add_argument("out")
+    watching.add_argument("--interval", type=float, default=1.0)
+    summing = commands.add_parser("report")
+    summing.add_argument("table")
+    args = parser.parse_args(argv)
+    if args.command == "watch":
+        watch(args.root, args.out, args.interval)
+        return 0
+    table = json.loads(Path(args.table).read_text())
+    if not table:
+        raise SystemExit("cputime: the table holds no process")
+    print("\n".join(report_lines(totals(table))))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
