@@ -35,8 +35,13 @@ def run_key(cwd, root):
     return "/".join(parts[:2]) if parts else "."
 
 
-def sample(proc, root, table, tick):
-    """Add every process working under root to table, keyed by (pid, start tick)."""
+def sample(proc, root, table, tick, now=None):
+    """Add every process working under root to table, keyed by (pid, start tick).
+
+    Each entry holds the key, the CPU seconds, and the first and last times at which the process
+    was seen, so that a bench's wall time can be read as well.
+    """
+    now = time.time() if now is None else now
     for entry in Path(proc).iterdir():
         if not entry.name.isdigit():
             continue
@@ -48,17 +53,30 @@ def sample(proc, root, table, tick):
         key = run_key(cwd, root)
         if key is None:
             continue
-        table[f"{entry.name}:{start}"] = [key, ticks / tick]
+        name = f"{entry.name}:{start}"
+        first = table[name][2] if name in table else now
+        table[name] = [key, ticks / tick, first, now]
 
 
 def totals(table):
     """CPU seconds by bench and corner, from a table of sampled processes."""
     sums = defaultdict(float)
-    for key, seconds in table.values():
+    for key, seconds, *_ in table.values():
         if seconds < 0:
             raise ValueError(f"negative CPU time for {key}")
         sums[key] += seconds
     return dict(sums)
+
+
+def wall_times(table):
+    """Seconds from the first to the last sighting of any process of each bench and corner."""
+    spans = {}
+    for key, _, first, last in table.values():
+        if last < first:
+            raise ValueError(f"{key} was last seen before it was first seen")
+        low, high = spans.get(key, (first, last))
+        spans[key] = (min(low, first), max(high, last))
+    return {key: high - low for key, (low, high) in spans.items()}
 
 
 def bench_totals(sums):
@@ -69,12 +87,16 @@ def bench_totals(sums):
     return dict(benches)
 
 
-def report_lines(sums):
+def report_lines(sums, walls=None):
     lines = []
     for bench, seconds in sorted(bench_totals(sums).items(), key=lambda item: -item[1]):
         corners = ", ".join(f"{key.split('/', 1)[1]} {value / 60:.1f}" for key, value in sorted(sums.items())
                             if key.split("/")[0] == bench and "/" in key)
-        lines.append(f"{bench:<14} {seconds / 60:7.1f} CPU min" + (f"  ({corners})" if corners else ""))
+        line = f"{bench:<14} {seconds / 60:7.1f} CPU min" + (f"  ({corners})" if corners else "")
+        if walls:
+            longest = max(value for key, value in walls.items() if key.split("/")[0] == bench)
+            line += f", longest corner {longest / 60:.1f} min of wall time"
+        lines.append(line)
     lines.append(f"{'total':<14} {sum(sums.values()) / 60:7.1f} CPU min")
     return lines
 
@@ -108,7 +130,7 @@ def main(argv=None):
     table = json.loads(Path(args.table).read_text())
     if not table:
         raise SystemExit("cputime: the table holds no process")
-    print("\n".join(report_lines(totals(table))))
+    print("\n".join(report_lines(totals(table), wall_times(table))))
     return 0
 
 

@@ -61,20 +61,29 @@ def test_sample_keeps_the_latest_reading_and_sums_by_corner(tmp_path):
     fake_process(proc, 12, root / "spec" / "tap1" / "tt", 50, 50, 1)
     fake_process(proc, 13, tmp_path, 5000, 0, 1)
     table = {}
-    cputime.sample(proc, root, table, 100)
+    cputime.sample(proc, root, table, 100, now=1000.0)
 
     # The same process read later with more time replaces its reading
     (proc / "10" / "stat").write_text(stat_line(10, "ngspice", 200, 40, 1))
-    cputime.sample(proc, root, table, 100)
+    cputime.sample(proc, root, table, 100, now=1090.0)
     sums = cputime.totals(table)
     assert sums == {"lane/tt": 2.4, "lane/ss": 3.0, "tap1/tt": 1.0}
     assert cputime.bench_totals(sums) == {"lane": 5.4, "tap1": 1.0}
+    assert cputime.wall_times(table) == {"lane/tt": 90.0, "lane/ss": 90.0, "tap1/tt": 90.0}
+
+
+def test_wall_time_spans_every_process_of_a_corner():
+    for table in ({"1:1": ["lane/tt", 5.0, 100.0, 160.0], "2:1": ["lane/tt", 5.0, 130.0, 400.0]},
+                  {"2:1": ["lane/tt", 5.0, 130.0, 400.0], "1:1": ["lane/tt", 5.0, 100.0, 160.0]}):
+        assert cputime.wall_times(table) == {"lane/tt": 300.0}
+    with pytest.raises(ValueError):
+        cputime.wall_times({"1:1": ["lane/tt", 5.0, 200.0, 100.0]})
 
 
 def test_report_orders_benches_by_time_both_ways():
     for sums in ({"a/tt": 60.0, "b/tt": 600.0}, {"b/tt": 600.0, "a/tt": 60.0}):
-        lines = cputime.report_lines(sums)
-        assert lines[0].startswith("b ") and "10.0 CPU min" in lines[0]
+        lines = cputime.report_lines(sums, {"a/tt": 120.0, "b/tt": 300.0})
+        assert lines[0].startswith("b ") and "10.0 CPU min" in lines[0] and "5.0 min of wall time" in lines[0]
         assert lines[1].startswith("a ") and "1.0 CPU min" in lines[1]
         assert lines[-1].split()[-3] == "11.0"
 
@@ -93,4 +102,4 @@ def test_report_of_a_missing_table_fails(tmp_path):
 
 def test_negative_time_fails():
     with pytest.raises(ValueError):
-        cputime.totals({"1:1": ["lane/tt", -1.0]})
+        cputime.totals({"1:1": ["lane/tt", -1.0, 0.0, 1.0]})
