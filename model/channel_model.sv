@@ -13,11 +13,14 @@ module channel_model (
 
   import model_params::*;
 
+  // The ring is a power of two long, so a sample index is masked into it rather than divided
   localparam longint RING = 1024;
   localparam int LAST = RESPONSE_SAMPLES - 1;
 
   real rise [RESPONSE_SAMPLES];
   real fall [RESPONSE_SAMPLES];
+  // Every response by its edge, indexed {from DQ, rising}, so that the edge loop has no branch
+  real shapes [4][RESPONSE_SAMPLES];
   real built_reach;
   real ring [RING];
   real base;
@@ -62,6 +65,10 @@ module channel_model (
       $fatal(1, "%m: channel_reach %f is outside 1 to 16", factor);
     stretch(step_rise, level_low, factor, rise);
     stretch(step_fall, level_high, factor, fall);
+    shapes[0] = xtalk_fall;
+    shapes[1] = xtalk_rise;
+    shapes[2] = fall;
+    shapes[3] = rise;
     built_reach = factor;
   endfunction
 
@@ -74,6 +81,8 @@ module channel_model (
     real final_value;
     longint first;
     longint last;
+    longint start;
+    int kind;
     int i;
     if (is_nan(edge_time)) $fatal(1, "%m: dq_skew_ps is NaN");
     position = edge_time / SAMPLE_PS;
@@ -82,20 +91,26 @@ module channel_model (
     // Settle every edge on the steady levels, so that a table that ends a little short of them cannot
     // add up to a drift over thousands of edges; the rest of the tail then arrives as a step at its end.
     final_value = from_dq ? (rising ? level_high - level_low : level_low - level_high) : 0.0;
-    if (last - next_sample >= RING) $fatal(1, "%m: an edge lies %f ps ahead, beyond the sample ring", edge_time - $realtime);
-    for (longint j = next_sample; j < first; j++) ring[int'(j % RING)] -= final_value;
-    for (longint j = first > next_sample ? first : next_sample; j <= last; j++) begin
+    kind = int'({from_dq, rising});
+
+    // The samples skipped by a paused clock are never produced, so the edge starts at the next one that is
+    start = next_sample;
+    if (paused && sample_at_or_after($realtime) > start) start = sample_at_or_after($realtime);
+    wake($realtime);
+    need_samples(last);
+
+    if (last - start >= RING) $fatal(1, "%m: an edge lies %f ps ahead, beyond the sample ring", edge_time - $realtime);
+    for (longint j = start; j < first; j++) ring[int'(j & (RING - 1))] -= final_value;
+    for (longint j = first > start ? first : start; j <= last; j++) begin
+      // Every sample here lies after the edge, so truncation gives the floor
       x = real'(j) - position;
-      i = int'($floor(x));
+      i = $rtoi(x);
       if (i >= LAST) begin
         i = LAST - 1;
         x = LAST;
       end
-      if (from_dq && rising) value = rise[i] + (x - i) * (rise[i + 1] - rise[i]);
-      else if (from_dq) value = fall[i] + (x - i) * (fall[i + 1] - fall[i]);
-      else if (rising) value = xtalk_rise[i] + (x - i) * (xtalk_rise[i + 1] - xtalk_rise[i]);
-      else value = xtalk_fall[i] + (x - i) * (xtalk_fall[i + 1] - xtalk_fall[i]);
-      ring[int'(j % RING)] += value - final_value;
+      value = shapes[kind][i] + (x - i) * (shapes[kind][i + 1] - shapes[kind][i]);
+      ring[int'(j & (RING - 1))] += value - final_value;
     end
     base += final_value;
   endfunction
@@ -112,23 +127,29 @@ module channel_model (
 
   always @(posedge aggressor or negedge aggressor) begin
     if ($realtime > 0.0 && $isunknown(aggressor)) $fatal(1, "%m: aggressor is unknown at %t", $realtime);
-    if (aggressor != aggressor_last) add_edge($realtime + skew_ps, 1'b0, aggressor);
+    if (aggressor != aggressor_last) begin
+      if (built_reach < 0.0) build(reach);
+      add_edge($realtime + skew_ps, 1'b0, aggressor);
+    end
     aggressor_last = aggressor;
   end
 
   // Produce one pad sample
   always @(posedge tick) begin
     longint index;
-    index = longint'($realtime / SAMPLE_PS);
-    if (next_sample != 0 && index != next_sample)
+    index = sample_index;
+    if (next_sample != 0 && !follows(index, next_sample - 1))
       $fatal(1, "%m: sample %0d follows sample %0d, the clock is not %0d samples a UI", index, next_sample - 1,
              SAMPLES_PER_UI);
+    // A pause takes the reach as fixed, since an edge during it would use the tables of the old one
+    if (index == resumed_at && reach != built_reach && built_reach >= 0.0)
+      $fatal(1, "%m: channel_reach changed while the sample clock was paused");
     if (reach != built_reach || is_nan(reach)) build(reach);
     if ($isunknown({dq, aggressor})) $fatal(1, "%m: a driver input is unknown at %t", $realtime);
     if (is_nan(skew_ps) || skew_ps < -UI_PS || skew_ps > 4.0 * UI_PS)
       $fatal(1, "%m: dq_skew_ps %f is outside -1 to 4 UI", skew_ps);
-    pad = level_low + base + ring[int'(index % RING)];
-    ring[int'(index % RING)] = 0.0;
+    pad = level_low + base + ring[int'(index & (RING - 1))];
+    ring[int'(index & (RING - 1))] = 0.0;
     next_sample = index + 1;
   end
 

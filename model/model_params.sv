@@ -42,6 +42,36 @@ package model_params;
   bit loaded;
   string source;
 
+  // Pauses of the sample clock
+  // While every lane is idle, the sample clock may stop. A block that still needs samples raises
+  // busy_until, and anything that needs samples again after a pause calls wake.
+  bit pause_enabled;
+  bit paused;
+  longint sample_index;
+  longint samples_produced;
+  longint busy_until;
+  longint resumed_at = -1;
+  longint wakes;
+
+  // First sample at or after a time, the first one that a paused clock will still produce
+  function automatic longint sample_at_or_after(real time_ps);
+    return longint'($ceil(time_ps / SAMPLE_PS));
+  endfunction
+
+  function automatic void need_samples(longint last_index);
+    if (last_index > busy_until) busy_until = last_index;
+  endfunction
+
+  function automatic void wake(real time_ps);
+    need_samples(sample_at_or_after(time_ps) + 1);
+    wakes++;
+  endfunction
+
+  // A block may skip from its last sample to the first one after a pause, but never otherwise
+  function automatic bit follows(longint index, longint last_index);
+    return index == last_index + 1 || (index == resumed_at && index > last_index);
+  endfunction
+
   // Codes and reals
   // Test the bits, because a comparison of a value with itself can be folded away
   function automatic bit is_nan(real value);

@@ -16,6 +16,7 @@ module slicer_model #(
 
   import model_params::*;
 
+  // A power of two, so a sample index is masked into the history rather than divided
   localparam longint HISTORY = 16;
 
   real history [int'(HISTORY)];
@@ -42,8 +43,8 @@ module slicer_model #(
     index = longint'($floor(position));
     if (index < oldest || index + 1 > newest)
       $fatal(1, "%m: %f ps lies outside the %0d samples kept", time_ps, HISTORY);
-    return history[int'(index % HISTORY)] + (position - index)
-           * (history[int'((index + 1) % HISTORY)] - history[int'(index % HISTORY)]);
+    return history[int'(index & (HISTORY - 1))] + (position - index)
+           * (history[int'((index + 1) & (HISTORY - 1))] - history[int'(index & (HISTORY - 1))]);
   endfunction
 
   // Mean input over the aperture that ends at the clock edge
@@ -72,6 +73,7 @@ module slicer_model #(
       if (pending) $fatal(1, "%m: clock edge at %t before the last decision was taken", $realtime);
       pending = 1'b1;
       fire_time = $realtime;
+      wake($realtime);
     end
   end
 
@@ -79,18 +81,24 @@ module slicer_model #(
   // A decision needs the input beyond the edge, so it is taken up to two samples late and
   // the latch output is scheduled at its own time from the edge.
   always @(posedge tick) begin
-    automatic longint index = longint'($realtime / SAMPLE_PS) - 1;
+    automatic longint index = sample_index - 1;
     automatic real mean;
     automatic real settle;
     automatic logic decision;
-    if (newest >= 0 && index != newest + 1)
-      $fatal(1, "%m: sample %0d follows sample %0d, the clock is not %0d samples a UI", index, newest,
-             SAMPLES_PER_UI);
     if (is_nan(inp) || is_nan(inn) || is_nan(offset))
       $fatal(1, "%m: an input is NaN at %t (inp %f, inn %f, offset %f)", $realtime, inp, inn, offset);
     if (offset > OFFSET_LIMIT || offset < -OFFSET_LIMIT)
       $fatal(1, "%m: slicer offset %f V is outside +-%0.1f V", offset, OFFSET_LIMIT);
-    history[int'(index % HISTORY)] = inp - inn;
+
+    // Fill the samples of a pause with the last one, since the summer stood still throughout
+    if (newest >= 0 && index != newest + 1) begin
+      if (!follows(index + 1, newest + 1))
+        $fatal(1, "%m: sample %0d follows sample %0d, the clock is not %0d samples a UI", index, newest,
+               SAMPLES_PER_UI);
+      for (longint skipped = index - HISTORY > newest + 1 ? index - HISTORY : newest + 1; skipped < index; skipped++)
+        history[int'(skipped & (HISTORY - 1))] = history[int'(newest & (HISTORY - 1))];
+    end
+    history[int'(index & (HISTORY - 1))] = inp - inn;
     newest = index;
     if (oldest < 0) oldest = index;
     if (newest - oldest >= HISTORY) oldest = newest - HISTORY + 1;
@@ -110,6 +118,7 @@ module slicer_model #(
         join_none
       end
     end
+    if (pending) need_samples(index + 2);
   end
 
 endmodule

@@ -38,10 +38,9 @@ module strobe_model (
 
   // Cross zero at the pads after the channel
   // A released strobe (both legs low) reads as low, like the static postamble before it.
-  initial forever begin
+  always @(dqs_t or dqs_c) begin
     automatic logic level;
     automatic real due;
-    @(dqs_t or dqs_c);
     if ($realtime > 0.0 && $isunknown({dqs_t, dqs_c})) $fatal(1, "%m: DQS is unknown at %t", $realtime);
     if ($realtime > 0.0 && dqs_t && dqs_c) $fatal(1, "%m: both DQS legs are driven high at %t", $realtime);
     if (is_nan(offset_mv) || offset_mv > 50.0 || offset_mv < -50.0)

@@ -24,6 +24,9 @@ module summer_model (
   bit linear;
   real output_diff;
   real input_last;
+  real difference_last;
+  real offset_last;
+  real vref_last;
   real weight;
   real change_time [PENDING];
   real change_weight [PENDING];
@@ -89,14 +92,14 @@ module summer_model (
   endfunction
 
   // Note each change of the DACs with its time
-  initial forever begin
-    @(decisions or taps or trim);
+  always @(decisions or taps or trim) begin
     if ($realtime > 0.0 && $isunknown({decisions, taps, trim}))
       $fatal(1, "%m: a decision or code is unknown at %t", $realtime);
     if (changes == PENDING) $fatal(1, "%m: more than %0d DAC changes within one sample", PENDING);
     change_time[changes] = $realtime;
     change_weight[changes] = dac_sum();
     changes++;
+    wake($realtime);
   end
 
   // Step the output pole over one sample
@@ -106,17 +109,30 @@ module summer_model (
     real sample_time;
     real input_now;
     real settled_part;
+    real output_last;
+    bit steady;
     int kept;
-    index = longint'(($realtime - SAMPLE_PS / 2.0) / SAMPLE_PS);
+    index = sample_index;
     sample_time = index * SAMPLE_PS;
-    if (last_index >= 0 && index != last_index + 1)
+    if (last_index >= 0 && !follows(index, last_index))
       $fatal(1, "%m: sample %0d follows sample %0d, the clock is not %0d samples a UI", index, last_index,
              SAMPLES_PER_UI);
     if (is_nan(dq) || is_nan(vref) || is_nan(offset))
       $fatal(1, "%m: an input is NaN at %t (dq %f, vref %f, offset %f)", $realtime, dq, vref, offset);
     if (offset > 0.2 || offset < -0.2) $fatal(1, "%m: summer offset %f V is outside +-0.2 V", offset);
+    // A pause takes the real inputs as fixed, so a change of them can only be made while samples run
+    if (index == resumed_at && last_index >= 0 && (offset != offset_last || vref != vref_last))
+      $fatal(1, "%m: the offset or Vref changed while the sample clock was paused");
+    offset_last = offset;
+    vref_last = vref;
     if ($isunknown({decisions, taps, trim})) $fatal(1, "%m: a decision or code is unknown at %t", $realtime);
-    input_now = pair(dq - vref + offset);
+    // The pad stands still through idle strobe cycles, so the compression is reused there
+    if (last_index < 0 || dq - vref + offset != difference_last) begin
+      difference_last = dq - vref + offset;
+      input_now = pair(difference_last);
+    end else input_now = input_last;
+    output_last = output_diff;
+    steady = last_index >= 0 && changes == 0 && input_now == input_last;
 
     if (last_index < 0) begin
       changes = 0;
@@ -139,6 +155,9 @@ module summer_model (
       end
       changes = kept;
     end
+
+    // Keep the samples coming until the output stands still, so that a pause skips nothing that moves
+    if (!(steady && output_diff == output_last)) need_samples(index + 1);
 
     input_last = input_now;
     last_index = index;

@@ -273,6 +273,27 @@ def test_lane_beyond_reach_makes_errors(simulator):
     assert total > 0, "a channel beyond tap one's reach decoded every bit"
 
 
+LANE_LINES = ("RECEIVED", "ERRORS", "EYE", "SAMPLED")
+
+
+@pytest.mark.parametrize("test", ["lane_prbs7", "lane_reach"])
+def test_pause_keeps_every_bit(simulator, test):
+    """A sample clock that pauses while the lanes are idle gives the same bits, eye and sampled values."""
+    results = {}
+    for name, extra in (("running", ()), ("paused", ("+pause_idle",))):
+        output = passes(simulator, test, TYPICAL, *extra)
+        results[name] = [line for line in output.splitlines() if line.startswith(LANE_LINES)]
+        ticks = re.search(r"^TICKS samples=(\d+) of (\d+)$", output, re.MULTILINE)
+        assert ticks, f"{test} printed no sample count"
+        results[name + "_ticks"] = (int(ticks.group(1)), int(ticks.group(2)))
+    assert len(results["running"]) == 3 * 8 * 2 + 2
+    assert results["paused"] == results["running"]
+    produced, instants = results["paused_ticks"]
+    assert results["running_ticks"][0] == results["running_ticks"][1]
+    assert produced < 0.6 * instants, f"the paused clock produced {produced} of {instants} samples"
+    print(f"{test}: the paused clock produced {produced} of {instants} samples")
+
+
 def test_speed(simulator):
     """Sample-lane evaluations per CPU second of eight lanes on PRBS15."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -343,8 +364,9 @@ def test_out_of_range_request_stops(simulator, unit_file, test, message):
     stops(simulator, test, unit_file, message)
 
 
-def test_wrong_sample_rate_stops(simulator, unit_file):
-    stops(simulator, "channel_rate", unit_file, "the clock is not 32 samples a UI")
+@pytest.mark.parametrize("extra", [(), ("+pause_idle",)])
+def test_wrong_sample_rate_stops(simulator, unit_file, extra):
+    stops(simulator, "channel_rate", unit_file, "the clock is not 32 samples a UI", *extra)
 
 
 def test_sample_clock_at_wrong_rate_stops(tmp_path, unit_file):

@@ -49,6 +49,8 @@ module tb_lane (
   string received_errors [LANES];
   real eye_low;
   real eye_high;
+  real sampled_sum;
+  int sampled_count;
   int active;
   string test;
 
@@ -123,6 +125,8 @@ module tb_lane (
     active = 0;
     eye_low = -1.0;
     eye_high = 1.0;
+    sampled_sum = 0.0;
+    sampled_count = 0;
     for (int lane = 0; lane < LANES; lane++) received[lane] = "";
     for (int lane = 0; lane < LANES; lane++) received_errors[lane] = "";
   end
@@ -136,6 +140,8 @@ module tb_lane (
   initial forever begin
     @(sampled_even[0] or sampled_odd[0]);
     if (active == 0) continue;
+    sampled_sum += sampled_even[0] + 3.0 * sampled_odd[0];
+    sampled_count++;
     if (sampled_even[0] > 0.0 && sampled_even[0] < eye_high) eye_high = sampled_even[0];
     if (sampled_even[0] < 0.0 && sampled_even[0] > eye_low) eye_low = sampled_even[0];
     if (sampled_odd[0] > 0.0 && sampled_odd[0] < eye_high) eye_high = sampled_odd[0];
@@ -228,6 +234,8 @@ module tb_lane (
     end
     $display("EYE lane=0 inner_mv=%.2f ones_mv=%.2f zeros_mv=%.2f", (eye_high - eye_low) * 1.0e3, eye_high * 1.0e3,
              eye_low * 1.0e3);
+    $display("SAMPLED lane=0 changes=%0d weighted_sum=%.17g", sampled_count, sampled_sum);
+    $display("TICKS samples=%0d of %0d", samples_produced, sample_index);
     check(eye_high > 0.0 && eye_low < 0.0, "samples of both signs");
   endtask
 
