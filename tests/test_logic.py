@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import logic  # noqa: E402
+import lms  # noqa: E402
 
 
 def case_text(case, verdicts, lanes=8, flagged=0, end=True):
@@ -117,3 +118,120 @@ def test_trace_keeps_one_lane_of_one_case_in_order():
 def test_bad_or_missing_trace_fails(text):
     with pytest.raises(ValueError):
         logic.parse_trace(text, "train", 0)
+
+
+# One-lane LMS bench
+
+EXPECTED = [5.0, -7.5, 4.0, 2.5, 27.0]
+
+
+def lms_text(channel="measured", final=(5, -7, 4, 3, 26), late=None, verify=((25, 0, 0),) * 4, end=True):
+    """A converging trace: steps of 4 from zero, then a dither of one code about the final codes."""
+    lines = ["tb_lms_loop: start", f"expect {channel} " + " ".join(f"{value:.3f}" for value in EXPECTED)]
+    for read in range(lms.LMS_READS + 1):
+        if read == 0:
+            codes = [0] * 5
+        elif read < 8:
+            codes = [round(code * read / 8) for code in final]
+        else:
+            codes = [code + (read % 2 if index < 4 else 0) for index, code in enumerate(final)]
+        if late is not None and read == late[0]:
+            codes = list(late[1])
+        lines.append(f"codes {channel} {read} {lms.LMS_WORDS * read} " + " ".join(str(code) for code in codes))
+    for read, (judged, errors, lost) in enumerate(verify):
+        lines.append(f"verify {channel} {read} judged={judged} errors={errors} lost_lock={lost}")
+    if end:
+        lines.append(f"end {channel}")
+    return "\n".join(lines) + "\n"
+
+
+def lms_checks(text, channel="measured"):
+    return {name: (passed, detail) for name, passed, detail in lms.judge(channel, lms.parse(text, channel))}
+
+
+def test_lms_reads_trace_and_expectation():
+    run = lms.parse(lms_text(), "measured")
+    assert run["expected"] == EXPECTED
+    assert len(run["trace"]) == lms.LMS_READS + 1
+    assert run["trace"][0][2] == [0] * 5 and run["trace"][-1][1] == lms.LMS_READS * lms.LMS_WORDS
+    assert run["verify"] == [(25, 0, False)] * 4
+
+
+def test_lms_converged_trace_passes_every_check():
+    checks = lms_checks(lms_text())
+    assert all(passed for passed, _ in checks.values()), checks
+    assert "measured_tap2_sign" in checks and "measured_settled" in checks
+
+
+def test_lms_wrong_sign_fails_value_and_sign():
+    checks = lms_checks(lms_text(final=(5, 7, 4, 3, 26)))
+    assert not checks["measured_tap2_value"][0] and not checks["measured_tap2_sign"][0]
+    assert checks["measured_tap1_value"][0]
+
+
+def test_lms_factor_of_two_fails():
+    checks = lms_checks(lms_text(final=(10, -7, 4, 3, 26)))
+    assert not checks["measured_tap1_value"][0]
+    checks = lms_checks(lms_text(final=(5, -7, 4, 3, 13)))
+    assert not checks["measured_threshold_value"][0]
+
+
+def test_lms_sign_needs_a_clear_expectation():
+    """Tap four is expected at 2.5 codes, so a zero there fails its sign; a tap expected near zero has none."""
+    checks = lms_checks(lms_text(final=(5, -7, 4, 0, 26)))
+    assert not checks["measured_tap4_sign"][0]
+
+
+def test_lms_saturated_tap_fails():
+    checks = lms_checks(lms_text(final=(31, -7, 4, 3, 26)))
+    assert not checks["measured_inside_range"][0]
+    checks = lms_checks(lms_text(final=(5, -7, 4, 3, -127)))
+    assert not checks["measured_inside_range"][0]
+
+
+@pytest.mark.parametrize("late_read, settles", [(40, True), (80, False)])
+def test_lms_settling_takes_the_last_excursion(late_read, settles):
+    """An excursion of 3 codes before the limit leaves the trace settled, one after it does not."""
+    checks = lms_checks(lms_text(late=(late_read, (5, -4, 4, 3, 26))))
+    assert checks["measured_settled"][0] is settles
+    assert checks["measured_settled"][1] == f"settled after {lms.LMS_WORDS * (late_read + 1)} words"
+
+
+def test_lms_settled_word_count_is_exact():
+    assert lms.settled_at([(0, 0, [0] * 5), (1, 32, [9, 0, 0, 0, 0]), (2, 64, [5, 0, 0, 0, 0]),
+                           (3, 96, [6, 0, 0, 0, 0])]) == 64
+    assert lms.settled_at([(0, 0, [0] * 5), (1, 32, [5, 0, 0, 0, 0]), (2, 64, [9, 0, 0, 0, 0]),
+                           (3, 96, [6, 0, 0, 0, 0])]) == 96
+
+
+@pytest.mark.parametrize("verify", [((25, 1, 0),) * 4, ((25, 0, 1),) * 4, ((3, 0, 0),) * 4])
+def test_lms_bad_verify_read_fails(verify):
+    checks = lms_checks(lms_text(verify=verify))
+    assert not checks["measured_verify0"][0]
+
+
+def test_lms_figures_count_checks_and_failures():
+    runs = {"measured": lms.parse(lms_text(), "measured"),
+            "reflected": lms.parse(lms_text("reflected", final=(5, 7, 4, 3, 26)), "reflected")}
+    checks, figures = lms.figures(runs)
+    assert figures == {"checks": len(checks), "failures": 2}
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("end measured\n", ""),
+    lambda text: text.replace("codes measured 5 160", "codes measured 5 x"),
+    lambda text: text.replace("codes measured 7 224 ", "codes measured 8 224 "),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("codes measured 96 ")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("expect ")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("verify measured 3 ")),
+    lambda text: text.replace("verify measured 1 judged=25", "verify reflected 1 judged=25"),
+    lambda text: text + "codes measured 97 3104 0 0 0 0 0\n",
+])
+def test_lms_garbled_or_missing_output_fails(change):
+    with pytest.raises(ValueError):
+        lms.parse(change(lms_text()), "measured")
+
+
+def test_lms_empty_output_fails():
+    with pytest.raises(ValueError):
+        lms.parse("", "measured")
