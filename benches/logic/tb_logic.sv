@@ -329,9 +329,11 @@ module tb_logic;
   endtask
 
   // Bits that each lane's gearbox delivers, for the isolated reads
+  // Only the isolated reads collect them, since a string that grows over a whole training costs more than the lanes.
   string stream [LANES];
+  bit collecting;
   for (genvar lane = 0; lane < LANES; lane++) begin : streams
-    always @(posedge clk) if (!reset && dut.lanes[lane].deserialiser.word_valid)
+    always @(posedge clk) if (collecting && !reset && dut.lanes[lane].deserialiser.word_valid)
       for (int position = 0; position < 16; position++)
         if (position < int'(dut.lanes[lane].deserialiser.word_bits))
           stream[lane] = {stream[lane], dut.lanes[lane].deserialiser.word_data[position] ? "1" : "0"};
@@ -359,6 +361,7 @@ module tb_logic;
     real first_edge;
     write_register(READ_COMMAND, {16'd1, 6'b0, 2'(PATTERN_RUNS), 8'd1});
     for (int lane = 0; lane < LANES; lane++) stream[lane] = "";
+    collecting = 1'b1;
     if (flip_divider) begin
       gate_force_level = 1'b0;
       gate_forced = 1'b1;
@@ -378,6 +381,7 @@ module tb_logic;
     end
     // The gearbox flushes its tail 8 cycles after the last nibble
     #(latency_ps + 5000.0 + 40.0 * CLOCK_PS);
+    collecting = 1'b0;
     for (int lane = 0; lane < LANES; lane++) good[lane] = one_run_of_ones(stream[lane], 16);
   endtask
 
@@ -466,6 +470,7 @@ module tb_logic;
     checks = 0;
     failures = 0;
     traced = '0;
+    collecting = 1'b0;
     set_lanes(1.0);
     if (!$value$plusargs("case=%s", test_case)) $fatal(1, "tb_logic: no +case");
     case (test_case)
@@ -474,7 +479,8 @@ module tb_logic;
       "preamble": case_preamble();
       default: $fatal(1, "tb_logic: unknown case %s", test_case);
     endcase
-    $display("tb_logic: case %s, %0d checks, %0d failed", test_case, checks, failures);
+    $display("tb_logic: case %s, %0d checks, %0d failed, %0d of %0d samples produced", test_case, checks, failures,
+             samples_produced, sample_index);
     $finish;
   end
 
