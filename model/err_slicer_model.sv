@@ -26,7 +26,8 @@ module err_slicer_model (
     level = sign_magnitude(threshold, 8) * error_lsb;
   end
 
-  always @(posedge tick) begin
+  // Check the code and the offset at each firing edge, where they are used
+  always @(posedge clk) begin
     if ($isunknown(threshold)) $fatal(1, "%m: threshold code is unknown at %t", $realtime);
     if (offset > 0.2 || offset < -0.2) $fatal(1, "%m: error slicer offset %f V is outside +-0.2 V", offset);
   end
