@@ -18,6 +18,7 @@ RTL = ["prbs_pkg.sv", "training_pkg.sv", "prbs_checker.sv", "lms.sv", "lane_moni
 # own tests and takes no block runs. The eight-lane logic bench makes its own parameters at the typical corner.
 PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 BUILD_JOBS = 2
+BUILD_OPTIONS = ["-MAKEFLAGS", "OPT_FAST=-O1 OPT_GLOBAL=-O1", "--unroll-count", "4", "--x-initial", "fast"]
 RUN_LIMIT_S = 300
 
 CHANNELS = ("measured", "reflected")
@@ -165,8 +166,8 @@ def build(folder):
     models = sorted((ROOT / "model").glob("*.sv"), key=lambda path: (path.name != "model_params.sv", path.name))
     sources = [str(ROOT / "model" / "waivers.vlt")] + [str(ROOT / "rtl" / name) for name in RTL]
     sources += [str(path) for path in models]
-    command = [tool("verilator"), "--binary", "--timing", "-j", str(BUILD_JOBS), "-Wno-fatal", "--top-module",
-               "tb_lms_loop", "-Mdir", str(folder / "obj"), *sources, str(TESTBENCH)]
+    command = [tool("verilator"), "--binary", "--timing", "-j", str(BUILD_JOBS), *BUILD_OPTIONS, "-Wno-fatal",
+               "--top-module", "tb_lms_loop", "-Mdir", str(folder / "obj"), *sources, str(TESTBENCH)]
     with (folder / "build.log").open("w") as log:
         run = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
     binary = folder / "obj" / "Vtb_lms_loop"

@@ -17,8 +17,9 @@ TESTBENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
 RESET_TESTBENCH = ROOT / "tests" / "rtl" / "tb_byte_training_reset.sv"
 LANES = 8
 BUILD_JOBS = 2
-# -O1 runs the model about 15 % faster than Verilator's default -Os for about the same build time
-BUILD_OPTIMISATION = "OPT_FAST=-O1 OPT_GLOBAL=-O1"
+# -O1 runs the model about 15 % faster than Verilator's default -Os. Loops of more than four passes stay loops,
+# which shrinks the lane monitors' code by a third and the build with it. Variables start at zero either way.
+BUILD_OPTIONS = ["-MAKEFLAGS", "OPT_FAST=-O1 OPT_GLOBAL=-O1", "--unroll-count", "4", "--x-initial", "fast"]
 # Each case has its own limit in clk cycles inside the testbench; this only stops a simulator that hangs.
 CASE_LIMIT_S = 1800
 CASES = ["train", "unreachable", "preamble"]
@@ -155,9 +156,8 @@ def run_parameters(folder):
 def build(folder):
     report("building the testbench in Verilator")
     obj = folder / "obj"
-    command = [tool("verilator"), "--binary", "--timing", "-j", str(BUILD_JOBS), "-MAKEFLAGS", BUILD_OPTIMISATION,
-               "-Wno-fatal", "--top-module", "tb_logic", "-Mdir", str(obj), "-I" + str(ROOT / "rtl"),
-               "-I" + str(ROOT / "model"),
+    command = [tool("verilator"), "--binary", "--timing", "-j", str(BUILD_JOBS), *BUILD_OPTIONS, "-Wno-fatal",
+               "--top-module", "tb_logic", "-Mdir", str(obj), "-I" + str(ROOT / "rtl"), "-I" + str(ROOT / "model"),
                str(ROOT / "model" / "waivers.vlt"), *sources("rtl", "model"), str(TESTBENCH)]
     with (folder / "build.log").open("w") as log:
         run = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
