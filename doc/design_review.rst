@@ -56,7 +56,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - A logic bench on committed parameters goes stale after a circuit change.
      - minor
      - The logic bench makes its own parameters through the sign-off header and netlist.
-     - Bench ``logic`` runs ``readpath.params`` through the sign-off header and netlist of its own run, prints every parameter, and trains on them. No parameter file is committed for it (the typical file in ``tests/cases/`` serves the model's unit tests only). The planted halving of the tap-one current is not run (``fault_circuit_model``).
+     - Bench ``logic`` runs ``readpath.params`` through the sign-off header and netlist of its own run, prints every parameter, and trains on them. No parameter file is committed for it (the typical file in ``tests/cases/`` serves the model's unit tests and the one-lane LMS bench ``lms``, which checks the logic and not the circuit). The planted halving of the tap-one current is not run (``fault_circuit_model``).
    * - R10
      - The CI estimate left out the flow and the faults.
      - minor

@@ -1,7 +1,7 @@
 Training logic
 ==============
 
-The training logic of the byte is SystemVerilog in ``rtl/`` and runs on the 500 MHz controller clock ``clk``. Every DQ bit delivers 16-bit words, and bit 0 of every word is the earliest bit on the wire. The gearbox is the only part that sees the 2 GHz nibble clock. The top is ``byte_training``, which holds the register block, the read-training sequencer, the gate timer and one gearbox for each DQ bit. The sequencer holds a lane monitor for each bit, with that bit's PRBS checkers and sign-sign LMS, and one PRBS generator. The logic is verified by the unit testbenches in ``tests/rtl/`` and by the closed-loop testbench ``logic``, which trains eight lanes of the real-number model (see the last section).
+The training logic of the byte is SystemVerilog in ``rtl/`` and runs on the 500 MHz controller clock ``clk``. Every DQ bit delivers 16-bit words, and bit 0 of every word is the earliest bit on the wire. The gearbox is the only part that sees the 2 GHz nibble clock. The top is ``byte_training``, which holds the register block, the read-training sequencer, the gate timer and one gearbox for each DQ bit. The sequencer holds a lane monitor for each bit, with that bit's PRBS checkers and sign-sign LMS, and one PRBS generator. The logic is verified by the unit testbenches in ``tests/rtl/``, by the closed-loop testbench ``logic``, which trains eight lanes of the real-number model, and by the one-lane LMS bench ``lms`` (see the last two sections).
 
 Every module is synthesisable, has no latch and no initial block, and is clean under ``verilator --lint-only -Wall`` (``make lint``). Every weight code is sign and magnitude with the sign in the top bit of its field, as in the slice.
 
@@ -702,4 +702,103 @@ The command bench ``logic`` of ``signoff/readpath.toml`` (``benches/logic.py``, 
 
 The bench prints ``checks`` and ``failures`` over every case, ``lanes`` (the lanes of case ``train`` that trained and carried PRBS7), ``unreachable_flagged`` and ``reset_unknown_outputs`` (the most output bits that were unknown at one clock edge after reset). A case that crashes, stops on a model assertion or ends without its last line stops the bench with an error. The testbench also traces lane 0's codes at every change, which ``plots/training_trace.py`` draws. ``plots/training_trace.png`` was drawn from ``signoff sim signoff/readpath.toml logic`` on commit 1ef1885, which printed ``checks`` 68, ``failures`` 0, ``lanes`` 8, ``unreachable_flagged`` 1 and ``reset_unknown_outputs`` 0 in 422 s. Training took 63,464 cycles of ``clk`` (127 us), and the trims came out at -6 and +7 codes on lane 0 against the mismatch of the two paths.
 
-The planted fault ``lms_lag`` (``tests/faults/lms_lag.patch``) makes the LMS correlate each tap with the bit one place nearer than its own. Training then ends with tap one at full scale (cause 6), and the row ``logic_failures`` catches it.
+In the runs named below case ``unreachable`` ended with ``fail`` and cause 7 (word alignment) after 24,821 cycles, with tap one of lane 5 inside its range.
+
+Run time
+~~~~~~~~
+
+The cases run with ``+pause_idle``, so the model's sample clock stops while every lane stands still (model guide, section Time base). No sample is computed between reads or through the static preamble and postamble, and through the toggling preamble only the two samples that each slicer edge needs are. The case logs, traces and figures are the same as with a clock that never stops. Case ``train`` computed 11.6 million of its 35.8 million sample instants, case ``preamble`` 11.3 of 33.8 million and case ``unreachable`` 4.0 of 12.7 million. The testbench is built at ``-O1`` with ``--unroll-count 4`` and ``--x-initial fast`` (variables start at zero, as Verilator's default gave), and the string of delivered bits that the isolated reads use is filled only during those reads (see the logic notes).
+
+The table gives the CPU time of two runs of ``/usr/bin/time -v signoff sim signoff/readpath.toml logic``, each held to two cores with ``taskset`` on a machine shared with other work (load average 8 to 12 on 8 cores). The first is of commit 2d4aa43 and the second of commit 5842b7d. Both printed the same figures and the same parameters, and every line of the three case logs other than the simulators' timing lines is the same in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Commit 2d4aa43
+     - Commit 5842b7d
+   * - Block runs for the parameters (ngspice, as printed by ``readpath.params``)
+     - 283 s
+     - 211 s
+   * - Verilator build, wall time on 2 threads
+     - 65 s
+     - 42 s
+   * - Case ``train``
+     - 600 s
+     - 109 s
+   * - Case ``preamble``
+     - 562 s
+     - 109 s
+   * - Case ``unreachable``
+     - 157 s
+     - 35 s
+   * - Whole bench, user and system time
+     - 1701 s (28.4 min)
+     - 539 s (9.0 min)
+   * - Whole bench, wall time
+     - 22.7 min
+     - 5.3 min
+
+The plan's ceiling for the logic bench is 10 CPU minutes, parameter runs included. The block runs take the largest part and vary most with the load on the machine: an earlier run of commit 25cf3ce, under a load average of 10 to 12, spent 283 s on them and 759 s (12.6 min) in all, of which 380 s went to the three cases before the build options and the error slicer's checks were changed. The block runs belong to ``readpath.params`` and were not changed here.
+
+One-lane LMS bench
+------------------
+
+The command bench ``lms`` (``benches/lms.py``) checks the sign-sign LMS on its own. Its testbench (``benches/lms/tb_lms_loop.sv``) connects one ``lane_model``, the bench DRAM, a ``gearbox`` and a ``lane_monitor``, which holds the LMS and the PRBS checkers, and plays the sequencer's LMS step: 96 PRBS7 reads of 32 words, a step of 4 codes for the first 24 reads, 2 for the next 24 and 1 after that, with the monitor cleared and restarted at each read and its raw words 2 to 31 fed to the LMS. The delay code, trim and deskew are set from the parameters as a designer would set them, and every tap and the error threshold start at zero with no mismatch on the lane. Four PRBS7 reads with the LMS stopped follow on the trained codes.
+
+The bench runs on the committed typical parameters of the model tests (``tests/cases/model_params_tt.txt``) and makes no block runs, because it checks the logic and not the circuit, and the block runs alone take three to five CPU minutes, more than the two minutes that a fault bench may take. The eight-lane logic bench keeps making its own parameters. Two channels run side by side from one build:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Channel
+     - Pulse cursors at the pad
+   * - ``measured``
+     - The parameter file's channel: pre-cursor 6.4 mV, main cursor 131.0 mV, post-cursors 32.9, 15.2, 8.1 and 5.2 mV
+   * - ``reflected``
+     - The same with a copy of the one-UI pulse, scaled by -0.25 and delayed by two UI, added to both step responses: post-cursors 31.3, -15.9, 32.6 and 9.6 mV, with the long-run levels unchanged
+
+The expected code of tap k is half the summer's pulse response k UI after its peak over the tap's LSB, and that of the threshold is half the peak over ``error_lsb``, as the testbench prints them. The bench judges each channel as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Check
+     - Fails when
+   * - ``start_at_zero``
+     - A code is not zero before the first update
+   * - ``tap1_value`` to ``tap4_value``
+     - The last code lies further from the expected code than 2 codes or 30 % of it, whichever is more
+   * - ``tap1_sign`` to ``tap4_sign``
+     - For a tap expected at 1.5 codes or more, the last code is zero or of the other sign
+   * - ``threshold_value``
+     - The last threshold lies further from the expected code than 4 codes or 15 % of it. The summer compresses near the ones, so the LMS ends a little below the linear estimate
+   * - ``inside_range``
+     - A tap ends at 31 or -31, or the threshold at 127 or -127
+   * - ``settled``
+     - A tap moves more than 2 codes, or the threshold more than 3, from its last value after 2048 words (64 reads), which allows the dither of the last step
+   * - ``verify0`` to ``verify3``
+     - A read on the trained codes judges fewer than 20 words, finds an error or loses lock
+
+The bench prints ``checks`` and ``failures``, which the rows ``lms_checks`` (at least 24) and ``lms_failures`` (at most 0) judge. A build that fails, a channel that stops, runs out of its 300 s or leaves a line unreadable, a trace without all 97 code lines and a missing verify read stop the bench with an error. ``tests/test_logic.py`` tests the reading and the judging on traces with known answers. Run it with ``signoff sim signoff/readpath.toml lms``.
+
+``signoff sim signoff/readpath.toml lms`` on commit 5842b7d passed all 32 checks in 37.5 CPU seconds and 28 s of wall time, build included, held to two cores:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Channel
+     - Expected taps one to four, threshold
+     - Last codes, words to settle
+   * - ``measured``
+     - 5.03, 7.45, 3.98, 2.54, 27.14
+     - 6, 8, 3, 2, 26, settled after 896 words
+   * - ``reflected``
+     - 4.74, -7.45, 15.74, 4.75, 27.14
+     - 4, -6, 15, 4, 26, settled after 800 words
+
+The planted fault ``lms_lag`` (``tests/faults/lms_lag.patch``) makes the LMS correlate each tap with the bit one place nearer than its own, and the row ``lms_failures`` catches it. With the patch applied to a copy of commit 5842b7d the bench failed 23 of its 32 checks: the measured channel trained taps 24, -24, 8 and 0, the reflected one -19, 15, 31 and 12 with the threshold at 35, and no verify read locked.

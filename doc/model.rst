@@ -13,6 +13,8 @@ Time base
 
 Every file uses ``timescale 1ps/1fs``. ``sample_clock`` makes the sample clock of the lanes. It rises at each sample instant and falls half a sample later, and it schedules every edge from its own index, so the rounding to femtoseconds never accumulates. The channel produces the pad sample of instant *n* on the rising edge, the summers step to instant *n* on the falling edge, and the slicers read the summer outputs on the next rising edge. One sample clock serves any number of lanes.
 
+With the plusarg ``+pause_idle`` the sample clock stops while every lane stands still, and the results are the same bit for bit. A lane stands still once the last edge has left the channel's tables, the summers' outputs no longer change from one sample to the next with no DAC change pending, and no slicer waits for a decision. Any of the following wakes the clock, which then resumes at the first sample instant at or after the event: a DQ or aggressor edge, a change of a decision or code at a summer, and a slicer clock edge. The slicers fill the samples of the pause with the last value of their summer, which stood still throughout. The pad, the summer outputs and the slicers' histories are therefore exactly what a clock that never stops gives, and only the samples in which nothing moves are left out. A summer offset, Vref and ``channel_reach`` are taken as fixed during a pause, so change them only while samples run, for example at time zero. A change during a pause stops the simulation at the next sample.
+
 Channel and pad
 ~~~~~~~~~~~~~~~
 
@@ -196,7 +198,7 @@ Name                       Unit        Meaning
 ``deskew_table``           64 × ps     Delay added at each code, 0 at code 0
 =========================  ==========  ======================================================================
 
-``tests/cases/model_params_tt.txt`` holds typical-corner figures for the model's own tests. Its scalars are typed from the datasheet and the block notes, and its response tables are built from the channel's pulse cursors by ``tests/cases/model_params_tt.py``, which writes the file. It is no corner's parameter set, and no testbench of the logic uses it.
+``tests/cases/model_params_tt.txt`` holds typical-corner figures for the model's own tests. Its scalars are typed from the datasheet and the block notes, and its response tables are built from the channel's pulse cursors by ``tests/cases/model_params_tt.py``, which writes the file. It is no corner's parameter set. Besides the model's own tests only the one-lane LMS bench uses it, because that bench checks the logic and not the circuit (logic guide, section LMS bench).
 
 Assertions
 ----------
@@ -209,6 +211,7 @@ Every block stops the simulation with ``$fatal`` and a message that names the in
 - a read of 0 words, or a read whose strobe would start before the last read has ended,
 - a sample clock whose rate is not 32 samples a UI, in ``sample_clock`` and in every block that counts samples,
 - a slicer clock edge before the last decision has been taken,
+- a summer offset, Vref or ``channel_reach`` that changed while the sample clock was paused,
 - an unknown (X or Z) digital input or code.
 
 Note that Verilator is two-state, so an X or Z driven by a testbench arrives as 0 or 1 and the unknown-input checks never fire in it. They are written for a four-state simulator, and the tests that drive X and Z are listed as expected failures (see below).
@@ -247,10 +250,11 @@ Case                           Known answer
 ``dram_back_to_back``          A read whose preamble falls in the last postamble keeps the strobe driven
 ``lane_prbs7``                 Three reads of 64, 64 and 32 PRBS7 bits through eight lanes at ``model_params_tt.txt`` come back with no error, and the error bits follow the even data at threshold 0 and stay at 0 and 1 at +127 and −127
 ``lane_reach``                 The same reads with ``channel_reach`` at 4 and the codes of the measured channel make errors
+Paused lane                    ``lane_prbs7`` and ``lane_reach`` with ``+pause_idle`` give the same received bits, error bits, eye and sum of sampled values to 17 digits as without it, from fewer than 60 % of the sample instants
 ``lane_speed``                 Eight lanes on PRBS15, for the speed figure
 Parameter file faults          Nine faulty files, a missing file and a missing plusarg each stop with their own message
 NaN and range                  NaN on reach, a summer offset, a slicer offset, the DQS offset and the latency, a read of 0 words and overlapping reads each stop
-Sample rate                    A channel clocked at half the rate, and a sample clock built for 16 samples a UI, each stop
+Sample rate                    A channel clocked at half the rate, with and without ``+pause_idle``, and a sample clock built for 16 samples a UI, each stop
 Unknown inputs                 X on a summer decision, a slicer clock, a delay code and ``read_request``. Expected to fail in Verilator, see above
 =============================  =====================================================================================
 

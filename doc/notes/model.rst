@@ -17,3 +17,9 @@ Reach
 -----
 
 ``channel_reach`` first multiplied the post-cursors alone, which also moved the long-run levels. At a reach of 4 the levels already lay beyond the trim's range, so a channel beyond the equaliser's reach stopped in the trim step rather than in the steps that judge the eye. The step response is now scaled back to its own swing after the post-cursors are scaled, as a lossier channel keeps its levels.
+
+Resuming the sample clock
+-------------------------
+
+The first pausing sample clock resumed with ``#0`` when the event that woke it fell exactly on a sample instant, as a code change on a ``clk`` edge does. Verilator then raised ``tick`` without the channel of the model tests seeing a rising edge, because that channel is clocked by a signal assigned from ``tick``, and its next sample stopped on the assertion on the order of samples (``lane_prbs7`` with ``+pause_idle``). The clock now skips the delay when it is zero and raises ``tick`` at once. ``test_pause_keeps_every_bit`` covers it.
+
