@@ -709,38 +709,50 @@ Run time
 
 The cases run with ``+pause_idle``, so the model's sample clock stops while every lane stands still (model guide, section Time base). No sample is computed between reads or through the static preamble and postamble, and through the toggling preamble only the two samples that each slicer edge needs are. The case logs, traces and figures are the same as with a clock that never stops. Case ``train`` computed 11.6 million of its 35.8 million sample instants, case ``preamble`` 11.3 of 33.8 million and case ``unreachable`` 4.0 of 12.7 million. The testbench is built at ``-O1`` with ``--unroll-count 4`` and ``--x-initial fast`` (variables start at zero, as Verilator's default gave), and the string of delivered bits that the isolated reads use is filled only during those reads (see the logic notes).
 
-The table gives the CPU time of two runs of ``/usr/bin/time -v signoff sim signoff/readpath.toml logic``, each held to two cores with ``taskset`` on a machine shared with other work (load average 8 to 12 on 8 cores). The first is of commit 2d4aa43 and the second of commit 5842b7d. Both printed the same figures and the same parameters, and every line of the three case logs other than the simulators' timing lines is the same in both.
+The table gives the CPU time of runs of ``/usr/bin/time -v signoff sim signoff/readpath.toml logic``, each held to two cores with ``taskset`` on a machine shared with other work, whose load average is given. The first run is of commit 2d4aa43, the second of commit 5842b7d and the third of commit f39cb9c, which changes only documents. All three printed the same figures and parameters, and every line of the three case logs other than the simulators' timing lines is the same in all three.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Part
      - Commit 2d4aa43
      - Commit 5842b7d
+     - Commit f39cb9c
+   * - Load average on 8 cores
+     - 6 to 19
+     - 9 to 10
+     - 8 to 11
    * - Block runs for the parameters (ngspice, as printed by ``readpath.params``)
      - 283 s
      - 211 s
+     - 271 s
    * - Verilator build, wall time on 2 threads
      - 65 s
      - 42 s
+     - 46 s
    * - Case ``train``
      - 600 s
      - 109 s
+     - 159 s
    * - Case ``preamble``
      - 562 s
      - 109 s
+     - 153 s
    * - Case ``unreachable``
      - 157 s
      - 35 s
+     - 54 s
    * - Whole bench, user and system time
      - 1701 s (28.4 min)
      - 539 s (9.0 min)
+     - 721 s (12.0 min)
    * - Whole bench, wall time
      - 22.7 min
      - 5.3 min
+     - 7.1 min
 
-The plan's ceiling for the logic bench is 10 CPU minutes, parameter runs included. The block runs take the largest part and vary most with the load on the machine: an earlier run of commit 25cf3ce, under a load average of 10 to 12, spent 283 s on them and 759 s (12.6 min) in all, of which 380 s went to the three cases before the build options and the error slicer's checks were changed. The block runs belong to ``readpath.params`` and were not changed here.
+The plan's ceiling for the logic bench is 10 CPU minutes, parameter runs included. The second run met it and the third, on the same code under a little more load, did not. The same work took up to 46 % more CPU time from one run to the next, so a figure from a shared machine is a range rather than a single number. The block runs belong to ``readpath.params`` and were not changed here. Against the first run the cases take a fifth to a quarter of their former CPU time and the bench as a whole a third to two fifths.
 
 One-lane LMS bench
 ------------------
