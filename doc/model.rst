@@ -263,7 +263,7 @@ In ``lane_prbs7`` the testbench sets the codes from the parameters as a designer
 Speed
 -----
 
-Eight lanes over 200,000 UI of PRBS15 (back-to-back reads of 255 words, 6,476,032 samples of 3.9 ps) took 97.3 s of CPU time on one core, which is 532,000 sample-lane evaluations a CPU second. The figure is from ``/usr/bin/time -v tb_model +test=lane_speed +params=tests/cases/model_params_tt.txt +ui=200000`` on the testbench built from commit 16050a3, with other work on the machine (load average about 4.5 on 8 cores). ``test_speed`` runs the same case over 8,192 UI on every test run and prints the rate. The idle blocks of the unit cases in the same testbench run on the same sample clock and are counted in the figure. A sampled profile (``perf record`` of the same case over 20,000 UI) put about 27 % of the time in Verilator's scheduling of events and processes, and about 15 % in turning times into sample indices, which every sampled block does at each sample.
+Eight lanes over 200,000 UI of PRBS15 (back-to-back reads of 255 words, 6,476,032 samples of 3.9 ps) took 97.3 s of CPU time on one core, which is 532,000 sample-lane evaluations a CPU second. The figure is from ``/usr/bin/time -v tb_model +test=lane_speed +params=tests/cases/model_params_tt.txt +ui=200000`` on the testbench built from commit 16050a3, with other work on the machine (load average about 4.5 on 8 cores). ``test_speed`` runs the same case over 8,192 UI on every test run and prints the rate. The idle blocks of the unit cases in the same testbench run on the same sample clock and are counted in the figure. A sampled profile (``perf record`` of the same case over 20,000 UI) put about 27 % of the time in Verilator's scheduling of events and processes, and about 15 % in turning times into sample indices, which every sampled block does at each sample. Every block now takes its index from the sample clock, and the speed figure above was not measured again since. The pause with ``+pause_idle`` leaves out idle samples only, so it gives nothing on this case, whose reads follow each other with no gap.
 
 Limits of the model
 -------------------
