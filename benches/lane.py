@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from readpath import burst, centre, dacs, energy, eye, prbs, slice, waves  # noqa: E402
+from readpath import bias_lines, burst, centre, dacs, energy, eye, prbs, slice, waves  # noqa: E402
 from readpath.dacs import DAC_STATES, dac_weights  # noqa: E402,F401
 
 UI = burst.UI
@@ -23,9 +23,10 @@ FAST_STEP = 2e-12
 FALLBACK_STEP = 2e-12
 DATA_BITS = 128
 READ_BITS = burst.LANE_READS
-SINGLE_FROM = 24
+SINGLE_BITS = 16
+IDLE = 0.05e-9
 GATE_CLOSE = 1e-9
-TAIL = 0.6e-9
+TAIL = 0.1e-9
 
 
 def report(message):
@@ -90,10 +91,11 @@ def gate_closing(read):
 
 
 def stop_time(read):
-    """End of a run: 0.6 ns into the static postamble, or its end.
+    """End of a run: 0.1 ns into the static postamble, or its end.
 
-    No figure reads later. Every data bit has reached the nibbles by then, and the release of the strobe
-    that follows belongs to the gate's own bench. A read's gate closes after the run has ended.
+    No figure reads later. The last data bit reaches the nibbles about 0.7 ns before the toggling
+    postamble ends, and the release of the strobe that follows belongs to the gate's own bench.
+    A read's gate closes after the run has ended.
     """
     return read.toggle_stop + min(TAIL, read.static_post)
 
@@ -104,15 +106,47 @@ def stop_time(read):
 SOLVERS = [".options klu rshunt=1e12", ".options klu"]
 
 
-def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP, solver=SOLVERS[0], aggressor=None):
+def stepped_code(lines, field, steps, edge=burst.EDGE):
+    """Replace the static sources of an unsigned code field with ones that step through codes.
+
+    steps holds (time, code) pairs, the first at time zero. Every bit changes with the given edge.
+    """
+    if not steps or steps[0][0] != 0 or any(later <= earlier for (earlier, _), (later, _) in zip(steps, steps[1:])):
+        raise ValueError("code steps must start at time zero and rise in time")
+    width = next((size for name, size, signed in slice.FIELDS if name == field and not signed), None)
+    if width is None:
+        raise ValueError(f"{field!r} is not an unsigned code field")
+    if any(not 0 <= code < 1 << width for _, code in steps):
+        raise ValueError(f"a code of {field} is out of range")
+    prefix = f"Vcode_{field}_"
+    kept = [line for line in lines if not line.startswith(prefix)]
+    if len(lines) - len(kept) != width:
+        raise ValueError(f"the deck holds {len(lines) - len(kept)} sources of {field}, not {width}")
+    stepped = []
+    for bit in range(width):
+        levels = [(code >> bit) & 1 for _, code in steps]
+        points = [(0.0, levels[0])]
+        for (time, _), level in zip(steps[1:], levels[1:]):
+            if level != points[-1][1]:
+                points += [(time, points[-1][1]), (time + edge, level)]
+        text = " ".join(f"{time:.4e} {'{vdd}' if level else '0'}" for time, level in points)
+        stepped.append(f"{prefix}{bit} {field}_{bit} 0 pwl({text})")
+    return kept + stepped
+
+
+def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP, solver=SOLVERS[0], aggressor=None,
+               stop=None, delay_steps=None):
     if aggressor is None:
         aggressor = prbs.prbs7(len(read.data), seed=AGGRESSOR_SEED)
     if len(aggressor) != len(read.data):
         raise ValueError(f"the aggressor carries {len(aggressor)} bits against {len(read.data)} on DQ")
     aggressor = burst.Burst(np.asarray(aggressor, int), start=read.start, static_pre=read.static_pre,
-                            static_post=read.static_post)
-    stop = stop_time(read)
-    lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + slice.slice_lines(codes)
+                            static_post=read.static_post, settled=read.settled)
+    stop = stop_time(read) if stop is None else stop
+    code_lines = slice.slice_lines(codes)
+    if delay_steps is not None:
+        code_lines = stepped_code(code_lines, "dly", delay_steps)
+    lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + code_lines
     # A 3 ps ceiling: at 4 ps and above the channel's 5 ps LC sections stall the solver (timestep too
     # small), and at the fast corner even 3 ps can, so a stalled run is repeated at 2 ps.
     lines += [solver, f".tran {step:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -122,12 +156,13 @@ def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP
 
 PROBES = ["v(dq)", "v(vref)", "v(xslice.sum_e_p)", "v(xslice.sum_e_n)", "v(xslice.sum_o_p)", "v(xslice.sum_o_n)",
           "v(xslice.ckb_e)", "v(xslice.ckb_o)", "v(nib_clk)", "v(nibble_0)", "v(nibble_1)", "v(nibble_2)",
-          "v(nibble_3)", "v(err_0)", "v(err_1)", "i(vdd)"]
+          "v(nibble_3)", "v(err_0)", "v(err_1)", "i(vdd)"] + [bias_lines.probe(line) for line in bias_lines.LINES]
 
 
 def slice_job(folder, name, title, header, netlist, read, codes, gate=True, step=STEP, solver=SOLVERS[0],
-              aggressor=None):
-    return slice_deck(title, header, netlist, read, codes, PROBES, gate, step, solver, aggressor), folder / name, name
+              aggressor=None, stop=None, delay_steps=None):
+    deck = slice_deck(title, header, netlist, read, codes, PROBES, gate, step, solver, aggressor, stop, delay_steps)
+    return deck, folder / name, name
 
 
 def attempts(step):
@@ -197,45 +232,57 @@ def dac_deck(header, netlist, vdd):
 
 # Clock path timing
 
-def strobe_phase(columns, read, vdd):
+def strobe_phase(columns, read, vdd, window, least=4):
     """Delay from the DQS_t driver's rising edges to the even slicer's firing edge, modulo one strobe period.
 
     Only its phase against the data matters, and the insertion delay can pass a whole period. It is
-    averaged on the circle over the last eight clock edges of the run.
+    averaged on the circle over the firing edges inside window, given in s after the toggling starts.
     """
-    clock = firing_edges(columns, "e", vdd)
-    clock = clock[clock > read.toggle_start]
-    if clock.size < 12:
-        raise RuntimeError(f"the even slicer fired {clock.size} times in the toggling strobe, fewer than 12")
+    clock = firing_edges(columns, "e", vdd) - read.toggle_start
+    clock = clock[(clock > window[0]) & (clock < window[1])]
+    if clock.size < least:
+        raise RuntimeError(f"the even slicer fired {clock.size} times from {window[0] * 1e9:.2f} to "
+                           f"{window[1] * 1e9:.2f} ns into the toggling strobe, fewer than {least}")
     period = 2 * UI
-    angle = np.angle(np.mean(np.exp(2j * np.pi * (clock[-8:] - read.toggle_start) / period)))
+    angle = np.angle(np.mean(np.exp(2j * np.pi * clock / period)))
     return float(angle % (2 * np.pi) / (2 * np.pi) * period)
 
 
+# The strobe delay run steps the delay line through its codes. Each code is read over four strobe
+# periods once the edges that passed the line before the step have left the slicers, and the first
+# after the strobe has settled from its static preamble.
 TIMING_CODES = [0, 64, 127]
-PULSE_BITS = np.array([0] * 6 + [1] + [0] * 13 + [1] * 16 + [0] + [1] * 7 + [0] * 4)
-PULSE_AT, ONES_LAST, DIP_AT = 6, 35, 36
-BLOCK_READ = burst.Burst(PULSE_BITS, start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2, toggle_cycles_post=0,
-                         static_post=0.6e-9)
-# The strobe phase needs 12 firing edges, so the runs that serve only the delay table are short.
-STROBE_READ = burst.Burst(np.zeros(32, int), start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2,
-                          toggle_cycles_post=0, static_post=0.6e-9)
+TIMING_SWITCH = [0.0, 3.5e-9, 5.25e-9]
+TIMING_WINDOWS = [(2.0e-9, 3.5e-9), (4.25e-9, 5.25e-9), (6.0e-9, 7.0e-9)]
+TIMING_END = 7.05e-9
+
+# The first code also carries a single pulse on DQ, whose peak sets the delay code.
+PULSE_AT = 4
+TIMING_BITS = np.array([0] * PULSE_AT + [1] + [0] * 51)
+TIMING_READ = burst.Burst(TIMING_BITS, start=0.0, static_pre=0.3e-9, toggle_cycles_pre=2, toggle_cycles_post=0,
+                          static_post=0.6e-9, settled=True)
+
+# The pulse run at the chosen code adds a run of ones and a single zero after it, for the trim.
+ONES_LAST, DIP_AT = 29, 30
+PULSE_BITS = np.array([0] * PULSE_AT + [1] + [0] * 9 + [1] * 16 + [0] + [1] * 7)
+PULSE_READ = burst.Burst(PULSE_BITS, start=0.0, static_pre=0.3e-9, toggle_cycles_pre=2, toggle_cycles_post=0,
+                         static_post=0.6e-9, settled=True)
+PULSE_WINDOW = (2.0e-9, float("inf"))
+# The single zero is sampled about one pulse peak (0.5 to 0.6 ns) after its launch.
+PULSE_END = PULSE_READ.data_start + DIP_AT * UI + 0.8e-9
 
 
-def timing_read(code):
-    """The first strobe delay run also carries the pulse, from which the delay code is chosen."""
-    return BLOCK_READ if code == TIMING_CODES[0] else STROBE_READ
+def timing_job(folder, header, netlist, codes, step=STEP, solver=SOLVERS[0]):
+    """Strobe delay run through every timing code, every tap at zero."""
+    steps = [(TIMING_READ.toggle_start + time if time else 0.0, code) for time, code in zip(TIMING_SWITCH, TIMING_CODES)]
+    return slice_job(folder, "timing", "* Strobe delay at codes " + ", ".join(map(str, TIMING_CODES)), header, netlist,
+                     TIMING_READ, dict(codes, dly=TIMING_CODES[0]), step=step, solver=solver,
+                     stop=TIMING_READ.toggle_start + TIMING_END, delay_steps=steps)
 
 
-def timing_jobs(folder, header, netlist, codes, step=STEP, solver=SOLVERS[0]):
-    """Strobe delay runs, one a code, every tap at zero."""
-    return [slice_job(folder, f"timing{code}", f"* Strobe delay at code {code}", header, netlist, timing_read(code),
-                      dict(codes, dly=code), step=step, solver=solver) for code in TIMING_CODES]
-
-
-def timing_table(folder, vdd):
+def timing_table(columns, vdd):
     """Strobe delay against code, unwrapped on the assumption that neighbouring points differ by under a period."""
-    phases = [strobe_phase(columns_of(folder, f"timing{code}"), timing_read(code), vdd) for code in TIMING_CODES]
+    phases = [strobe_phase(columns, TIMING_READ, vdd, window) for window in TIMING_WINDOWS]
     return np.array(TIMING_CODES), np.unwrap(np.array(phases), period=2 * UI)
 
 
@@ -258,6 +305,21 @@ def differential(columns, side):
     return columns[f"v(xslice.sum_{side}_p)"] - columns[f"v(xslice.sum_{side}_n)"]
 
 
+def pulse_peak(read, columns):
+    """Level before the pulse, and the pulse's peak time after its launch.
+
+    The peak is searched over 8 UI, ahead of the run of ones that follows the pulse.
+    """
+    time, swing = columns["time"], differential(columns, "e")
+    launch = read.data_start + PULSE_AT * UI
+    before = (time > launch - 0.5e-9) & (time < launch)
+    if np.count_nonzero(before) < 2:
+        raise RuntimeError("the record holds no level ahead of the pulse")
+    low = float(np.median(swing[before]))
+    window = (time > launch) & (time < launch + 8 * UI)
+    return low, waves.pulse_centre(time[window], swing[window] - low) - launch
+
+
 def pulse_cursors(read, columns, delay):
     """Peak time after launch, cursors at the sampling phase, both long-run levels, and the level of
     the single zero that follows the run of ones.
@@ -267,10 +329,7 @@ def pulse_cursors(read, columns, delay):
     """
     time, swing = columns["time"], differential(columns, "e")
     launch = read.data_start + PULSE_AT * UI
-    before = (time > launch - 0.5e-9) & (time < launch)
-    low = float(np.median(swing[before]))
-    window = (time > launch) & (time < launch + 12 * UI)
-    peak = waves.pulse_centre(time[window], swing[window] - low) - launch
+    low, peak = pulse_peak(read, columns)
     # Read each cursor just ahead of the firing instant, because the slicers' kickback lands on it.
     sample_at = launch + delay + round((peak - delay) / UI) * UI - waves.SLICER_KICK_LEAD
     cursors = waves.sample(time, swing, sample_at + UI * np.arange(0, 6)) - low
@@ -352,24 +411,35 @@ def compare_read(columns, read, vdd):
     return prbs.count_window(received, sent, offset, first, first + len(read.data))
 
 
+def bias_windows(read):
+    """Reference and measured windows of the bias lines in one read.
+
+    The reference is the last 1 ns of the toggling preamble, by which time the strobe has toggled at
+    the pads for a while. The measured window runs to the end of the toggling postamble, so that it
+    covers the data's arrival through the channel.
+    """
+    return (read.data_start - UI * read.toggle_cycles_pre, read.data_start), (read.data_start, read.toggle_stop)
+
+
 def main():
     header, netlist, folder, vdd, corner = environment()
     report(f"corner {corner}, work in {folder}")
     codes = {"dsk": DESKEW_CODE}
-    report(f"{1 + len(TIMING_CODES)} block runs side by side: DAC weights, and strobe delay "
-           "at codes " + ", ".join(str(code) for code in TIMING_CODES))
+    report("block runs side by side: DAC weights, and the strobe delay stepped through codes "
+           + ", ".join(str(code) for code in TIMING_CODES) + " with a pulse at the first")
     if not os.environ.get("SIGNOFF_CSCALE"):
         raise SystemExit("lane: SIGNOFF_CSCALE not set; run this bench through signoff")
     step = first_step(float(os.environ["SIGNOFF_CSCALE"]))
-    texts, step = run_with_retry(lambda step, solver: [(dac_deck(header, netlist, vdd), folder / "dac", "dac")]
-                                 + timing_jobs(folder, header, netlist, codes, step, solver), step)
+    texts, step = run_with_retry(lambda step, solver: [(dac_deck(header, netlist, vdd), folder / "dac", "dac"),
+                                                       timing_job(folder, header, netlist, codes, step, solver)], step)
 
     weights = dac_weights(texts[0])
     report("summer output per LSB: tap one {tap1:.3e} V, taps two to four {tap:.3e} V, trim {trim:.3e} V".format(**weights))
-    points, delays = timing_table(folder, vdd)
+    columns = columns_of(folder, "timing")
+    points, delays = timing_table(columns, vdd)
     report("strobe delay " + ", ".join(f"code {c}: {d * 1e12:.1f} ps" for c, d in zip(points, delays)))
 
-    peak, *_ = pulse_cursors(BLOCK_READ, columns_of(folder, f"timing{TIMING_CODES[0]}"), delays[0])
+    _, peak = pulse_peak(TIMING_READ, columns)
     code, miss, _ = pick_delay_code(points, delays, peak)
     codes["dly"] = code
     report(f"summer peak {peak * 1e12:.1f} ps after launch, delay code {code} ({miss * 1e12:+.1f} ps from it)")
@@ -378,9 +448,11 @@ def main():
     # slicer's decisions even at code zero, and their glitches must fall where they will in the lane.
     report(f"pulse response at delay code {code}")
     _, step = run_with_retry(lambda step, solver: [slice_job(folder, "pulse", f"* Pulse at delay code {code}", header,
-                                                           netlist, BLOCK_READ, codes, step=step, solver=solver)], step)
+                                                           netlist, PULSE_READ, codes, step=step, solver=solver,
+                                                           stop=PULSE_END)], step)
     columns = columns_of(folder, "pulse")
-    peak, cursors, low, high, dip = pulse_cursors(BLOCK_READ, columns, strobe_phase(columns, BLOCK_READ, vdd))
+    phase = strobe_phase(columns, PULSE_READ, vdd, PULSE_WINDOW)
+    peak, cursors, low, high, dip = pulse_cursors(PULSE_READ, columns, phase)
     report("cursors " + " ".join(f"{value * 1e3:.1f}" for value in cursors) + " mV, levels "
            f"{low * 1e3:.1f} and {high * 1e3:.1f} mV, single one {(low + cursors[0]) * 1e3:.1f} mV, "
            f"single zero {dip * 1e3:.1f} mV")
@@ -393,23 +465,22 @@ def main():
     codes["trim_e"] = codes["trim_o"] = trim
     report("codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
 
-    # Split the PRBS into reads run side by side, each settled 0.5 ns before its toggling preamble.
-    # The single burst has the whole idle and static preamble.
+    # Split the PRBS into settled reads and a last burst after idle and the whole static preamble
     data, aggressor = prbs.prbs7(DATA_BITS), prbs.prbs7(DATA_BITS, seed=AGGRESSOR_SEED)
-    reads = burst.split_reads(data, READ_BITS)
-    shares = burst.split_reads(aggressor, READ_BITS)
-    single = burst.Burst(prbs.prbs7(SINGLE_FROM + 16)[SINGLE_FROM:])
-    names = [f"read{number}" for number in range(len(reads))]
-    report(f"{data.size} PRBS7 bits in {len(reads)} reads of " + ", ".join(str(size) for size in READ_BITS)
-           + " bits, and a single 16-bit burst after idle, side by side")
+    settled = sum(READ_BITS)
+    if DATA_BITS - settled != SINGLE_BITS:
+        raise ValueError(f"reads of {READ_BITS} bits leave {DATA_BITS - settled} for the single burst, not {SINGLE_BITS}")
+    reads = burst.split_reads(data[:settled], READ_BITS) + [burst.Burst(data[settled:], start=IDLE)]
+    shares = [read.data for read in burst.split_reads(aggressor[:settled], READ_BITS)] + [aggressor[settled:]]
+    names = [f"read{number}" for number in range(len(READ_BITS))] + ["single"]
+    sizes = [len(read.data) for read in reads]
+    report(f"{data.size} PRBS7 bits in reads of " + ", ".join(str(size) for size in READ_BITS)
+           + f" bits and a single {SINGLE_BITS}-bit burst after idle, side by side")
 
     # Start the reads at the finest ceiling that the block runs needed
     def read_jobs(step, solver):
-        jobs = [slice_job(folder, name, f"* Read {number + 1} of {len(reads)}", header, netlist, read, codes,
-                          step=step, solver=solver, aggressor=share.data)
-                for number, (name, read, share) in enumerate(zip(names, reads, shares))]
-        return jobs + [slice_job(folder, "single", "* Single burst", header, netlist, single, codes, step=step,
-                                 solver=solver)]
+        return [slice_job(folder, name, f"* Read {name}", header, netlist, read, codes, step=step, solver=solver,
+                          aggressor=share) for name, read, share in zip(names, reads, shares)]
 
     run_with_retry(read_jobs, step)
     records = [columns_of(folder, name) for name in names]
@@ -417,7 +488,7 @@ def main():
     # Count errors over every read
     counts = np.array([compare_read(columns, read, vdd) for columns, read in zip(records, reads)])
     errors, bits = (int(value) for value in counts.sum(axis=0))
-    single_errors, single_bits = compare_read(columns_of(folder, "single"), single, vdd)
+    single_errors, single_bits = (int(value) for value in counts[-1])
 
     # Collect each slicer's decisions
     decided = [decided_bits(columns, read, vdd) for columns, read in zip(records, reads)]
@@ -439,13 +510,14 @@ def main():
         *(value * 1e12 for value in windows["e"] + windows["o"])))
     duty_diff = centre.centre_difference(windows["e"], windows["o"])
 
-    # Take the handoff and energy over every read
+    # Take the handoff, energy and bias lines over every read
     margins = np.array([handoff_margins(columns, vdd, read.data_start, read.toggle_stop + 1e-9)
                         for columns, read in zip(records, reads)])
     setup, hold = margins.min(axis=0)
     energies = [energy.energy_per_bit(columns["time"], -columns["i(vdd)"], vdd, read.data_start, read.data_stop, UI)
                 for columns, read in zip(records, reads)]
-    energy_bit = float(np.average(energies, weights=READ_BITS))
+    energy_bit = float(np.average(energies, weights=sizes))
+    excursions = bias_lines.excursions(records, [bias_windows(read) for read in reads])
 
     print(f"prbs_errors = {errors}")
     print(f"prbs_bits = {bits}")
@@ -459,6 +531,8 @@ def main():
     print(f"tap1_code = {codes['tap1']}")
     print(f"trim_code = {trim}")
     print(f"duty_centre_diff_ps = {duty_diff * 1e12:.1f}")
+    for line, value in excursions.items():
+        print(f"bias_excursion_mv_{line} = {value * 1e3:.2f}")
 
 
 if __name__ == "__main__":

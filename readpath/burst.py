@@ -51,13 +51,13 @@ class Burst:
         return np.concatenate([zeros_pre, np.asarray(self.data, int), zeros_post])
 
 
-# Bits of each read of the lane's PRBS run
-LANE_READS = (48, 48, 32)
+# Bits of each settled read of the lane's PRBS run, ahead of the single burst after idle
+LANE_READS = (64, 48)
 
 
 def settled_read(data):
-    """A read of the lane that starts settled 0.5 ns before its toggling preamble."""
-    return Burst(data, start=0.0, static_pre=0.5e-9, settled=True)
+    """A read of the lane that starts settled 0.3 ns before its toggling preamble."""
+    return Burst(data, start=0.0, static_pre=0.3e-9, settled=True)
 
 
 def split_reads(data, sizes):

@@ -82,20 +82,75 @@ def _clock_columns(read, delays):
 READ = burst.Burst(np.zeros(20, int), start=0.1e-9, static_pre=0.6e-9, toggle_cycles_pre=2, toggle_cycles_post=0)
 
 
+EVERY_EDGE = (0.0, float("inf"))
+
+
 def test_strobe_phase_known_delay():
     columns = _clock_columns(READ, [40e-12] * 16)
-    assert lane.strobe_phase(columns, READ, VDD) == pytest.approx(45e-12, abs=0.2e-12)
+    assert lane.strobe_phase(columns, READ, VDD, EVERY_EDGE) == pytest.approx(45e-12, abs=0.2e-12)
 
 
 def test_strobe_phase_averages_across_the_wrap():
     columns = _clock_columns(READ, [243e-12, 253e-12] * 8)
-    phase = lane.strobe_phase(columns, READ, VDD)
+    phase = lane.strobe_phase(columns, READ, VDD, EVERY_EDGE)
     assert min(abs(phase - 3e-12), abs(phase - 253e-12)) < 0.3e-12
+
+
+def test_strobe_phase_reads_only_its_window():
+    print("a delay that steps from 40 to 126 ps after eight periods is read on each side of the step")
+    columns = _clock_columns(READ, [40e-12] * 8 + [126e-12] * 8)
+    early = lane.strobe_phase(columns, READ, VDD, (0.0, 8 * 2 * UI))
+    late = lane.strobe_phase(columns, READ, VDD, (8 * 2 * UI + 0.2e-9, float("inf")))
+    assert early == pytest.approx(45e-12, abs=0.2e-12)
+    assert late == pytest.approx(131e-12, abs=0.2e-12)
 
 
 def test_strobe_phase_refuses_too_few_edges():
     with pytest.raises(RuntimeError):
-        lane.strobe_phase(_clock_columns(READ, [40e-12] * 6), READ, VDD)
+        lane.strobe_phase(_clock_columns(READ, [40e-12] * 3), READ, VDD, EVERY_EDGE)
+    with pytest.raises(RuntimeError):
+        lane.strobe_phase(_clock_columns(READ, [40e-12] * 16), READ, VDD, (0.0, 3 * 2 * UI))
+
+
+# Delay code stepped through one run
+
+def _code_sources(deck, field):
+    return {line.split()[0]: line for line in deck.splitlines() if line.startswith(f"Vcode_{field}_")}
+
+
+def test_timing_run_steps_the_delay_code():
+    print("the delay line steps 0, 64, 127 at the switch times, and the other codes stay static")
+    deck = lane.timing_job(Path("/nonexistent"), Path("h.sp"), Path("c.sp"), {"dsk": 32})[0]
+    sources = _code_sources(deck, "dly")
+    assert len(sources) == 7
+    first, second = (lane.TIMING_READ.toggle_start + time for time in lane.TIMING_SWITCH[1:])
+    assert sources["Vcode_dly_6"].endswith(f"pwl(0.0000e+00 0 {first:.4e} 0 {first + 25e-12:.4e} {{vdd}})")
+    for bit in range(6):
+        assert sources[f"Vcode_dly_{bit}"].endswith(f"pwl(0.0000e+00 0 {second:.4e} 0 {second + 25e-12:.4e} {{vdd}})")
+    assert "Vcode_dsk_5 dsk_5 0 {vdd}" in deck and "Vcode_dsk_0 dsk_0 0 0" in deck
+    assert f".tran 3e-12 {lane.TIMING_READ.toggle_start + lane.TIMING_END:.4e}" in deck
+
+
+def test_stepped_code_refuses_bad_steps():
+    lines = [f"Vcode_dly_{bit} dly_{bit} 0 0" for bit in range(7)]
+    with pytest.raises(ValueError):
+        lane.stepped_code(lines, "dly", [(1e-9, 0), (2e-9, 64)])
+    with pytest.raises(ValueError):
+        lane.stepped_code(lines, "dly", [(0.0, 0), (2e-9, 128)])
+    with pytest.raises(ValueError):
+        lane.stepped_code(lines, "dly", [(0.0, 0), (2e-9, 64), (1e-9, 127)])
+    with pytest.raises(ValueError):
+        lane.stepped_code(lines, "tap1", [(0.0, 0), (2e-9, 3)])
+    with pytest.raises(ValueError):
+        lane.stepped_code(lines[:6], "dly", [(0.0, 0), (2e-9, 64)])
+
+
+def test_timing_windows_follow_the_switches():
+    print("each code is read after its own switch and before the next")
+    ends = lane.TIMING_SWITCH[1:] + [lane.TIMING_END]
+    for (start, stop), switch, end in zip(lane.TIMING_WINDOWS, lane.TIMING_SWITCH, ends):
+        assert switch < start < stop <= end
+        assert stop - start >= 4 * 2 * UI - 1e-15
 
 
 # Delay code choice
@@ -157,7 +212,7 @@ def test_sampled_swings_at_the_slicers_firing_edges():
 def _pulse_columns(kick=0.0):
     """A 100 mV Gaussian pulse 500 ps after launch on a -100 mV level, then a run of ones 300 mV up
     broken by one zero that reaches only 80 mV down, with slicer kicks at every firing."""
-    read = lane.BLOCK_READ
+    read = lane.PULSE_READ
     launch = read.data_start + lane.PULSE_AT * UI
     time = np.linspace(0, read.release, 120001)
     centre = launch + 500e-12
@@ -296,7 +351,7 @@ def test_split_reads_carry_the_prbs_in_turn():
     assert [len(read.data) for read in reads] == [48, 48, 32]
     assert np.concatenate([read.data for read in reads]).tolist() == data.tolist()
     assert all(read.settled and read.toggle_cycles_pre == 8 and read.toggle_cycles_post == 8 for read in reads)
-    assert reads[0].toggle_start == pytest.approx(0.5e-9)
+    assert reads[0].toggle_start == pytest.approx(0.3e-9)
 
 
 def test_split_reads_refuse_part_bursts_and_wrong_totals():
@@ -310,21 +365,34 @@ def test_split_reads_refuse_part_bursts_and_wrong_totals():
 
 
 def test_runs_stop_early_in_the_static_postamble():
-    print("a read stops 0.6 ns into the static postamble, before its gate closes 1 ns in")
+    print("a read stops 0.1 ns into the static postamble, before its gate closes 1 ns in")
     read = burst.settled_read(np.zeros(32, int))
     assert lane.gate_closing(read) == pytest.approx(read.toggle_stop + 1e-9)
-    assert lane.stop_time(read) == pytest.approx(read.toggle_stop + 0.6e-9)
-    # The block runs' 0.6 ns postamble keeps its gate closing halfway in and its end.
-    assert lane.gate_closing(lane.BLOCK_READ) == pytest.approx(lane.BLOCK_READ.toggle_stop + 0.3e-9)
-    assert lane.stop_time(lane.BLOCK_READ) == pytest.approx(lane.BLOCK_READ.toggle_stop + 0.6e-9)
+    assert lane.stop_time(read) == pytest.approx(read.toggle_stop + 0.1e-9)
+    # The pulse run stops after its single zero has been sampled, and well before its gate closes.
+    assert lane.gate_closing(lane.PULSE_READ) == pytest.approx(lane.PULSE_READ.toggle_stop + 0.3e-9)
+    dip = lane.PULSE_READ.data_start + lane.DIP_AT * UI
+    assert dip + 0.6e-9 < lane.PULSE_END < lane.PULSE_READ.data_stop
 
 
 def test_read_deck_carries_its_own_aggressor():
     read = burst.settled_read(np.ones(16, int))
     deck = lane.slice_deck("* read", Path("h.sp"), Path("c.sp"), read, {}, ["v(dq)"], aggressor=np.zeros(16, int))
     assert ".tran 3e-12 {:.4e}".format(lane.stop_time(read)) in deck
+    # A silent aggressor holds its pull-down from the settled start until its release.
+    assert "Vup_agg up_agg 0 pwl(0.000000e+00 0)" in deck
+    assert any(line.startswith("Vdn_agg dn_agg 0 pwl(0.000000e+00 1 ") for line in deck.splitlines())
     with pytest.raises(ValueError):
         lane.slice_deck("* read", Path("h.sp"), Path("c.sp"), read, {}, ["v(dq)"], aggressor=np.zeros(15, int))
+
+
+def test_bias_windows_of_a_read():
+    print("reference over the last 1 ns of the toggling preamble, measured to the end of the toggling postamble")
+    read = burst.settled_read(np.zeros(48, int))
+    reference, window = lane.bias_windows(read)
+    assert reference == pytest.approx((read.data_start - 1e-9, read.data_start))
+    assert window == pytest.approx((read.data_start, read.toggle_stop))
+    assert read.toggle_start < reference[0]
 
 
 def _read_columns(read, latency=1.3e-9):
