@@ -36,9 +36,8 @@ def report(message):
 def first_step(cscale):
     """Step ceiling for a corner's capacitor scale.
 
-    The channel's LC sections last 5 ps at cscale 1 and less with less capacitance. At the fast
-    corner a 3 ps ceiling stalled the solver on them, and so did 2.5 ps on the strobe delay run that
-    carries the pulse, under both solver settings, after which every later run took 2 ps anyway.
+    At the fast corner a 3 ps ceiling stalled the solver, and so did 2.5 ps on the strobe delay run
+    that carries the pulse, under both solver settings, after which every later run took 2 ps anyway.
     """
     if not cscale > 0:
         raise ValueError(f"cscale must be positive, got {cscale}")
@@ -147,8 +146,8 @@ def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP
     if delay_steps is not None:
         code_lines = stepped_code(code_lines, "dly", delay_steps)
     lines = [title] + slice.includes(header, netlist, standin=STANDIN) + stimulus(read, aggressor, gate) + code_lines
-    # A 3 ps ceiling: at 4 ps and above the channel's 5 ps LC sections stall the solver (timestep too
-    # small), and at the fast corner even 3 ps can, so a stalled run is repeated at 2 ps.
+    # A 3 ps ceiling, because at 4 ps and above the solver stalls (timestep too small, named at a node
+    # of the DQ channel), and at the fast corner even 3 ps can, so a stalled run is repeated at 2 ps.
     lines += [solver, f".tran {step:g} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.txt " + " ".join(probes), f"echo {slice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

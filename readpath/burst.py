@@ -52,7 +52,7 @@ class Burst:
 
 
 # Bits of each settled read of the lane's PRBS run, ahead of the single burst after idle
-LANE_READS = (64, 48)
+LANE_READS = (112,)
 
 
 def settled_read(data):

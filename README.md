@@ -123,7 +123,7 @@ Two commands do everything on a fresh machine. Each make target first builds its
 
 ## The lane bench
 
-`benches/lane.py` is a command bench. It reads the corner's models and parameters from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, so every figure comes from the netlist that `signoff` hands it. It first makes its block runs side by side at the corner: the DAC weights at the summer output, each DAC stepped at full code across zero with the others at code zero, and the strobe path's delay at three codes of the DQS delay line, the first of which also carries a pulse and a long-run pattern on DQ. It then runs the pulse again at the chosen delay code and sets the other codes from it. Until the training logic exists, the codes come from these block runs and not from the logic:
+`benches/lane.py` is a command bench. It reads the corner's models and parameters from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, so every figure comes from the netlist that `signoff` hands it. It first makes two block runs side by side at the corner: the DAC weights at the summer output, each DAC stepped at full code across zero with the others at code zero, and one strobe delay run that steps the DQS delay line through codes 0, 64 and 127 and reads the strobe's phase at each, with a single pulse on DQ at code 0. It then runs a pulse, a run of 16 ones and a single zero at the chosen delay code and sets the other codes from that run. Until the training logic exists, the codes come from these block runs and not from the logic:
 
 | Code | Found from |
 |---|---|
@@ -135,18 +135,19 @@ Two commands do everything on a fresh machine. Each make target first builds its
 
 The trim is centred on the single bits rather than on the two long-run levels, because the summer compresses its low side more than its high side, and at the typical corner the long-run midpoint lay about 57 mV above the centre of the eye. The training logic will centre each slicer on its own eye.
 
-The decks run with `.options klu` and a step ceiling of 3 ps, or 2 ps where `cscale` is below 1, because the channel's LC sections then last under 5 ps. A run that stalls the solver is started again at once, alone, with plain KLU (the first setting adds a 1 Tohm shunt on every node), then with both settings at 2 ps, while the others run on.
+The decks run with `.options klu` and a step ceiling of 3 ps, or 2 ps where `cscale` is below 1, because the fast corner stalls the solver at 3 ps. A run that stalls the solver is started again at once, alone, with plain KLU (the first setting adds a 1 Tohm shunt on every node), then with both settings at 2 ps, while the others run on. Every run starts from the operating point of its static preamble, except the single burst, which starts from idle.
 
-It then runs 128 PRBS7 bits through the whole transistor lane in three reads of 48, 48 and 32 bits (three, three and two 16-bit bursts back to back), side by side. The PRBS continues from one read to the next, and so does the aggressor's. Each read has its own preambles and postambles: the static preamble from its settled operating point, 0.5 ns before the toggling starts (the gate opens 0.3 ns before it), 8 toggling strobe cycles with DQ low, the data, 8 toggling cycles, and the static postamble. Each run ends 0.6 ns into the static postamble, before the gate closes 1 ns in, because no figure reads later. Beside them runs a single 16-bit burst after 0.5 ns of idle and the whole 3 ns static preamble, which ends the same way. The bits are read from `nibble_0..3` at each rising edge of `nib_clk` and compared with those sent, at the alignment that fits best in each read. Errors and bits are summed over the three reads, the eye and the nibble margins are the worst of them, and the energy is the mean over their data. The lane also prints `duty_centre_diff_ps`, the centre of the even eye less that of the odd eye, each taken from its own slicer's firing edge over the window in which the summer output keeps every data bit on the right side with the equaliser on.
+It then runs 128 PRBS7 bits through the whole transistor lane in two runs side by side. The first 112 bits go in one read of seven 16-bit bursts back to back, which starts 0.3 ns before its toggling preamble. The last 16 bits go in the single burst, which starts after 0.05 ns of idle and has the whole 3 ns static preamble. The PRBS continues from the read to the single burst, and so does the aggressor's. Each has the architecture's burst form: static preamble, 8 toggling strobe cycles with DQ low, the data, 8 toggling cycles, and the static postamble. Each run ends 0.1 ns into the static postamble, because the last data bit reaches the nibbles about 0.7 ns before the toggling ends and no figure reads later. The bits are read from `nibble_0..3` at each rising edge of `nib_clk` and compared with those sent, at the alignment that fits best in each run. Errors and bits are summed over both runs, and the single burst's are printed on their own as well. The eye, the nibble margins and the bias line excursions are the worst over both runs, and the energy is the mean over their data. The lane also prints `duty_centre_diff_ps`, the centre of the even eye less that of the odd eye, each taken from its own slicer's firing edge over the window in which the summer output keeps every data bit on the right side with the equaliser on.
 
 | Figure | Meaning |
 |---|---|
 | `prbs_errors`, `prbs_bits` | Bit errors and bits compared over the 128 PRBS7 bits |
 | `eye_dfe_mv` | Inner eye of the summer outputs (differential) at every firing edge of the even and odd slicers (the fall of `ckb_e` and `ckb_o`) over the data bits |
 | `energy_pj_per_bit` | Mean VDD power of the slice over the data, times one UI (the termination draws nothing from VDD) |
-| `single_burst_errors`, `single_burst_bits` | The same comparison for a single 16-bit burst after idle |
+| `single_burst_errors`, `single_burst_bits` | The same comparison for the single 16-bit burst after idle alone |
 | `nibble_setup_ps`, `nibble_hold_ps` | Least time between a change of any nibble or error output and the rising edge of `nib_clk`, before and after |
 | `duty_centre_diff_ps` | Centre of the even eye less that of the odd eye, each from its own slicer's firing edge (printed, no row) |
+| `bias_excursion_mv_LINE` | Largest distance of each bias line of the slice (`vbp_sum`, `vbp_tap1`, `vbp_tap`, `vbp_trim`, `vbp_err`, `vbp_rx`, `vbn`, `vcm_ref`) from its mean over the last 1 ns of the toggling preamble, from the first data bit to the end of the toggling postamble (printed, no row) |
 
 ## Layout of the tree
 
