@@ -247,9 +247,9 @@ def strobe_phase(columns, read, vdd, window, least=4):
     return float(angle % (2 * np.pi) / (2 * np.pi) * period)
 
 
-# The strobe delay run steps the delay line through its codes. Each code is read over four strobe
-# periods once the edges that passed the line before the step have left the slicers, and the first
-# after the strobe has settled from its static preamble.
+# The strobe delay run steps the delay line through its codes. Each code is read once the edges that
+# passed the line before its step have left the slicers, and the first once the strobe has settled
+# from its static preamble.
 TIMING_CODES = [0, 64, 127]
 TIMING_SWITCH = [0.0, 3.5e-9, 5.25e-9]
 TIMING_WINDOWS = [(2.0e-9, 3.5e-9), (4.25e-9, 5.25e-9), (6.0e-9, 7.0e-9)]

@@ -39,8 +39,225 @@ In the first whole run after the strobe path was rebuilt, the typical corner's s
 
 The shunt did not suit every deck. In the next whole run the slow corner's single burst, which starts from released strobe legs, stopped at its operating point with the shunt in place, where it had converged without it. A run that the solver stops is now repeated alone, first with plain KLU and then at the 2 ps ceiling, and the runs that finished are kept.
 
+Every vertex of a PWL source is a breakpoint, after which the simulator restarts its step at a tenth of the ceiling, and the strobe drivers alone put 16 of them into every nanosecond of toggling. Driving the controls of the bench DRAM drivers from behavioural ``pwl()`` functions of time instead, which set no breakpoint, took 10 % fewer time points on the first 3 ns of the strobe delay run at tt. The whole strobe delay run then stopped with "timestep too small" 1.77 to 1.81 ns in, at nodes of the DQ channel, under both solver settings and at both ceilings, where the same deck with PWL sources ran to its end. The drivers therefore keep their PWL sources.
+
+Ceilings above 3 ps were tried on the first 3 ns of the old strobe delay run at code 64 at tt. At 6 ps the solver stopped 26 ps in with the trapezoidal rule, under the shunt and without it, and 56 ps in with Gear's rule, and at 4 ps it stopped 2.5 ns in. At ff, 3 ps stopped the same deck 1.18 ns in (1.54 ns with Gear's rule), and the new strobe delay and pulse runs 0.79 ns in, while the DQ channel sat still at its low level and only the strobe toggled. At 2.5 ps the new strobe delay run stopped 2.52 ns in. Raising ``abstol`` to 1 nA or ``vntol`` to 10 uV did not move the stop at 1.18 ns, and every stop named a node of the DQ channel while the step fell from the ceiling to 1e-24 s. The driver, channel and pads alone ran to their end at ceilings of 6, 12 and 25 ps (230 to 260 time points a nanosecond), so the stop comes from the slice and not from the channel's LC sections. Note also that the channel model's capacitors are fixed and not scaled by ``cscale``, so its sections are no shorter at the fast corner. The ceilings are unchanged.
+
+With plain ``.options klu`` (no shunt) the operating point of the old strobe delay run at code 64 at tt went the same way as under the shunt: dynamic gmin stepping failed, true gmin stepping failed, and source stepping completed, in 11.9 CPU s against 11.3 s. The singular-matrix notes named switched loads of the delay line and the deskew (``load_t``, ``load0_b`` and the varactors' internal nodes), a flop's internal node, a select node of a tap DAC and ``lat_e_q``. In the runs on commit 4b25cf7, every operating point went through dynamic gmin stepping. That of the single burst, which starts from idle with both strobe legs released, failed it at every corner and went on through true gmin stepping, which failed, to source stepping.
+
 Run time
 --------
+
+A transistor lane costs about the same CPU time for every time point, and the step ceiling holds it at 366 to 386 time points a nanosecond at 3 ps and about 545 at the fast corner's 2 ps, static or not. The cost therefore follows the simulated time, and the bench is laid out to simulate as little as its figures need.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it simulates
+     - Length
+   * - ``dac``
+     - Operating points of the summer and its DACs, each DAC at full code in both signs
+     - no transient
+   * - ``timing``
+     - From the static preamble, 2 toggling cycles, then the delay line at code 0 with a single one on DQ, stepped to code 64 at 3.5 ns and to code 127 at 5.25 ns after the toggling starts
+     - 7.35 ns
+   * - ``pulse``
+     - At the chosen delay code: 2 toggling cycles, a single one, 9 zeros, 16 ones and a single zero, stopped 0.8 ns after the single zero is launched
+     - 5.35 ns
+   * - ``read0``
+     - 112 PRBS7 bits in one read of seven bursts, from 0.3 ns before the toggling preamble to 0.1 ns into the static postamble
+     - 18.4 ns
+   * - ``single``
+     - The last 16 bits in one burst, from 0.05 ns of idle through the whole 3 ns static preamble to 0.1 ns into the static postamble
+     - 9.15 ns
+
+``dac`` and ``timing`` run side by side, then ``pulse``, then ``read0`` and ``single`` side by side, so the bench uses two cores at most. The strobe's phase at each timing code is the circular mean over the even slicer's firing edges in a window of its own: 2.0 to 3.5 ns after the toggling starts for code 0, then 4.25 to 5.25 ns and 6.0 to 7.0 ns. In the runs below the phase at code 64 was settled from the first edge after the step, while the step to 127, which switches the cells at the start of the line, left one edge in between about 0.6 ns after it. The table came out within 0.4 ps of the three runs that it replaces (tt: 230.7, 316.6 and 401.4 ps against 230.3, 316.6 and 401.5 ps). The pulse run's own phase is read from 2.0 ns after the toggling starts to its end.
+
+The figures below are from ``signoff sim signoff/readpath.toml lane --corner C --out DIR``. The runs before the change are on commit 2d4aa43 at tt, and on the whole run of commit 3689ede at ss and ff (the results table in the README). The runs after it are on commit 4b25cf7, with tt and ss side by side and ff after them. Other work shared the 8 cores throughout (load average 7 to 19), so each time point took 72 to 81 ms of CPU time against about 48 ms on an idle machine (commit 76cec60, 18 min 50 s for 23,408 time points). Time points do not depend on the load and compare better.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt before: ns, points, CPU s
+     - tt after: ns, points, CPU s
+   * - ``dac``
+     - operating points, 3.5 s (the same deck alone)
+     - the same
+   * - Strobe delay
+     - three runs, 19.4 ns, 7,416 points, 487 s
+     - one run, 7.35 ns, 2,839 points, 206 s
+   * - Pulse
+     - 7.8 ns, 2,984 points, 234 s, and 10 s for a first try that the solver stopped at its operating point under the shunt
+     - 5.35 ns, 2,059 points, 142 s
+   * - PRBS reads
+     - 48, 48 and 32 bits, 31.3 ns, 11,938 points, 918 s
+     - 112 bits, 18.4 ns, 7,087 points, 543 s
+   * - Single burst
+     - 10.1 ns, 3,697 points, 266 s
+     - 9.15 ns, 3,385 points, 205 s
+   * - Bench
+     - 68.6 ns, 26,035 points, 1,929 s (32.2 min), 22 min 5 s of wall time at load 13 to 19
+     - 40.25 ns, 15,370 points, 1,103 s (18.4 min), 18 min 0 s of wall time at load 7 to 11
+
+At 48 ms a time point the bench would take about 12.3 CPU minutes at tt alone (20.8 before). An intermediate layout on commit b6f2f16, with the PRBS in reads of 64 and 48 bits beside the single burst, took 17,055 points (1,350 CPU s and 15 min 20 s of wall time at load 7 to 11). It runs the reads on three cores and ends about 6 ns of simulated time sooner, but each extra read costs 4.4 ns of preambles and postambles. The single read of 112 bits was kept, because the CPU ceiling binds and the wall time is set by that read alone (about 6 minutes at tt on an idle machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - ``prbs_errors`` of ``prbs_bits``
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+   * - ``eye_dfe_mv``
+     - 219.86
+     - 215.56
+     - 186.8
+     - 187.38
+     - not kept
+     - 220.53
+   * - ``energy_pj_per_bit``
+     - 0.2874
+     - 0.2872
+     - not kept
+     - 0.2619
+     - not kept
+     - 0.3346
+   * - ``single_burst_errors`` of ``single_burst_bits``
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+   * - ``nibble_setup_ps``
+     - 239.9
+     - 239.8
+     - 237.8
+     - 237.8
+     - 241.3
+     - 241.6
+   * - ``nibble_hold_ps``
+     - 258.1
+     - 258.4
+     - 260.2
+     - 260.2
+     - 257.1
+     - 257.3
+   * - ``delay_code``, ``tap1_code``, ``trim_code``
+     - 26, 2, 9
+     - 25, 2, 8
+     - not kept
+     - 67, 3, 13
+     - not kept
+     - 12, 2, 0
+   * - ``duty_centre_diff_ps``
+     - -2.1
+     - -2.2
+     - not kept
+     - 2.5
+     - not kept
+     - 2.0
+   * - Time points
+     - 26,035
+     - 15,370
+     - not kept
+     - 15,354
+     - not kept
+     - 21,801
+   * - CPU time
+     - 32 min 9 s
+     - 18 min 23 s
+     - 21 to 30 min a corner
+     - 18 min 21 s
+     - 21 to 30 min a corner
+     - 25 min 36 s
+   * - Wall time
+     - 22 min 5 s
+     - 18 min 0 s
+     - about 15 min
+     - 17 min 44 s
+     - about 21 min
+     - 23 min 29 s
+   * - CPU time at 48 ms a point
+     - 20.8 min
+     - 12.3 min
+     -
+     - 12.3 min
+     -
+     - 17.4 min
+
+The ss and ff columns before the change come from the whole sign-off run of commit 3689ede, in which every bench ran side by side, and that run kept only the rows' figures at their own corners. The eye and the nibble margins now include the single burst's bits, which the reads did not before. Every row of the lane is met at every corner after the change.
+
+The lane now prints the largest excursion of every bias line of the slice over its data, in mV from the line's mean over the last 1 ns of the toggling preamble, measured by ``readpath/bias_lines.py`` with a time-weighted mean. The window runs from the first data bit to the end of the toggling postamble, so it covers the data's arrival through the channel. No row holds these figures. ``vbp_sum`` moves the most, because it is a one-fin diode that drives every summer tail (design review T6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - tt (mV)
+     - ss (mV)
+     - ff (mV)
+   * - ``vbp_sum``
+     - 8.48
+     - 8.09
+     - 8.09
+   * - ``vbp_tap1``
+     - 0.40
+     - 0.38
+     - 0.44
+   * - ``vbp_tap``
+     - 0.42
+     - 0.42
+     - 0.47
+   * - ``vbp_trim``
+     - 1.85
+     - 1.49
+     - 2.11
+   * - ``vbp_err``
+     - 4.02
+     - 3.65
+     - 4.43
+   * - ``vbp_rx``
+     - 1.55
+     - 1.15
+     - 1.53
+   * - ``vbn``
+     - 1.83
+     - 1.50
+     - 2.10
+   * - ``vcm_ref``
+     - 0.03
+     - 0.02
+     - 0.04
+
+These are the runs of commit 4b25cf7 above, on the bias block of that commit.
+
+The changes that made the difference:
+
+- The three strobe delay runs became one run that steps the code, with four firing edges a code after the strobe has settled.
+- The pulse run starts from the operating point of its static preamble 0.3 ns before the toggling (it started released, 0.7 ns before), carries 4 zeros ahead of the pulse (6) and 9 after it (13), and stops once the single zero has been sampled, where it ran on for 2 ns more before.
+- The last 16 PRBS bits are the single burst, so the PRBS needs one settled read of 112 bits instead of three of 48, 48 and 32, and the separate single burst of other bits is gone.
+- Every run ends 0.1 ns into its static postamble (0.6 ns before). The last data bit left the nibbles 1.29 ns after the end of the data and was captured 1.53 ns after it, against the 2 ns of the toggling postamble.
+- The settled read starts 0.3 ns before its toggling preamble (0.5 ns), and the single burst's idle lasts 0.05 ns (0.5 ns). Its operating point is the idle state, so the idle added nothing.
+
+At tt the delay code moved from 26 to 25 and the trim from 9 to 8. The single zero after the run of ones came out at -75.8 mV against -81.5 mV, because the run of ones now follows 9 zeros instead of 13 and the channel settles its DC level slowly.
+
+The step ceilings, the solver settings and the circuit are unchanged. The fast corner still needs 2 ps and so costs about 1.45 times the time points of the other corners, which leaves it above the ceiling (see the notes on the step ceiling above).
+
+Earlier layouts
+~~~~~~~~~~~~~~~
 
 On commit 76cec60 the lane bench took 12 min 18 s of wall time and 18 min 50 s of CPU time at tt, alone on an idle machine, against 10 minutes a corner. The block runs took 2 min 20 s, the pulse run 2 min 6 s and the 128-bit read 7 min 45 s, beside a single burst that ended after 2 min 55 s. A transistor lane costs about the same CPU time for every nanosecond that it simulates, static or not, because the step ceiling holds it at 340 to 390 time points a nanosecond. The long read therefore set the wall time on its own.
 
@@ -206,5 +423,17 @@ The equaliser is on throughout, so tap one of the other slicer changes about one
      - -48.2 to +45.2
      - -43.2 to +37.5
      - 1.3
+   * - tt, read of 112 bits and single burst, commit 4b25cf7
+     - -53.3 to +39.8
+     - -52.0 to +42.9
+     - -2.2
+   * - ss, commit 4b25cf7
+     - -58.2 to +40.9
+     - -61.5 to +39.2
+     - 2.5
+   * - ff, commit 4b25cf7
+     - -52.2 to +45.3
+     - -44.7 to +33.7
+     - 2.0
 
-The rows without a commit are the runs of commit 5574bb9 named above. Every corner keeps the two centres within 3 ps of each other, with the DQS receiver's trim at zero and no offset on its pair. At tt the three reads moved the odd window's left end from -56.5 to -53.1 ps against the single long read, while the eye after the equaliser stayed within 0.3 mV.
+The rows without a commit are the runs of commit 5574bb9 named in the earlier layouts. Every corner keeps the two centres within 3 ps of each other, with the DQS receiver's trim at zero and no offset on its pair. At tt the three reads moved the odd window's left end from -56.5 to -53.1 ps against the single long read, while the eye after the equaliser stayed within 0.3 mV.
