@@ -29,7 +29,7 @@ The DAC weights were first measured as steps from a base state in which tap one,
 
 The eye after the equaliser was first read at the rise of ``ck_e`` and ``ck_o``, but the slicers fire on the fall of ``ckb_e`` and ``ckb_o``, which come from the other branch of the clock generator. The eye, and the strobe phase that sets the delay code, are now read at the slicers' own firing edges.
 
-With the rebuilt strobe path the fast corner's block runs stalled again at the 3 ps ceiling (``timestep too small`` at a node of the DQ channel 2.9 ns in), and the rerun of every run at 2 ps brought the fast corner's lane bench to 10 minutes. The channel's LC sections last 5 ps at ``cscale`` 1 and less at the fast corner's 0.85, so the lane now starts at a 2.5 ps ceiling wherever ``cscale`` is below 1. The stalled deck ran to its end at 2.5 ps.
+With the rebuilt strobe path the fast corner's block runs stalled again at the 3 ps ceiling (``timestep too small`` at a node of the DQ channel 2.9 ns in), and the rerun of every run at 2 ps brought the fast corner's lane bench to 10 minutes. The lane then started at a 2.5 ps ceiling wherever ``cscale`` is below 1, on the reading that the channel's LC sections grow shorter with ``cscale``, which does not hold, because the channel model's capacitors are not scaled. The stalled deck ran to its end at 2.5 ps.
 
 On the rebuilt summer (4.5 kohm loads) the lane at the typical corner made 2 and then 3 errors in 128 bits, with tap codes of the wrong sign on taps two and four. The cursors had been read at the phase of the chosen strobe code, but from the strobe delay run at code 0, whose slicers fire at other instants. Each odd decision switches the even summer's tap-one DAC, which injects a glitch of about 30 mV into its output even at code zero, and at the chosen phase the cursor samples of that run landed on those glitches. Reading 3 ps ahead of the firing edges, which keeps clear of a slicer's own kickback, did not help, because the glitches came from the other slicer. The pulse is now run again at the chosen delay code, where the glitches fall where they will fall in the lane, and the cursors came out at 33, 10, 7 and 3 mV.
 
@@ -193,9 +193,9 @@ At 48 ms a time point the bench would take about 12.3 CPU minutes at tt alone (2
    * - CPU time at 48 ms a point
      - 20.8 min
      - 12.3 min
-     -
+     - not kept
      - 12.3 min
-     -
+     - not kept
      - 17.4 min
 
 The ss and ff columns before the change come from the whole sign-off run of commit 3689ede, in which every bench ran side by side, and that run kept only the rows' figures at their own corners. The eye and the nibble margins now include the single burst's bits, which the reads did not before. Every row of the lane is met at every corner after the change.
@@ -246,18 +246,20 @@ These are the runs of commit 4b25cf7 above, on the bias block of that commit.
 
 The changes that made the difference:
 
-- The three strobe delay runs became one run that steps the code, with four firing edges a code after the strobe has settled.
+- The three strobe delay runs became one run that steps the code, with four to six firing edges a code after the strobe has settled.
 - The pulse run starts from the operating point of its static preamble 0.3 ns before the toggling (it started released, 0.7 ns before), carries 4 zeros ahead of the pulse (6) and 9 after it (13), and stops once the single zero has been sampled, where it ran on for 2 ns more before.
 - The last 16 PRBS bits are the single burst, so the PRBS needs one settled read of 112 bits instead of three of 48, 48 and 32, and the separate single burst of other bits is gone.
 - Every run ends 0.1 ns into its static postamble (0.6 ns before). The last data bit left the nibbles 1.29 ns after the end of the data and was captured 1.53 ns after it, against the 2 ns of the toggling postamble.
 - The settled read starts 0.3 ns before its toggling preamble (0.5 ns), and the single burst's idle lasts 0.05 ns (0.5 ns). Its operating point is the idle state, so the idle added nothing.
 
-At tt the delay code moved from 26 to 25 and the trim from 9 to 8. The single zero after the run of ones came out at -75.8 mV against -81.5 mV, because the run of ones now follows 9 zeros instead of 13 and the channel settles its DC level slowly.
+At tt the delay code moved from 26 to 25 and the trim from 9 to 8. The run of ones now follows 9 zeros instead of 13, and the single zero after it came out at -75.8 mV against -81.5 mV.
 
-The step ceilings, the solver settings and the circuit are unchanged. The fast corner still needs 2 ps and so costs about 1.45 times the time points of the other corners, which leaves it above the ceiling (see the notes on the step ceiling above).
+The step ceilings, the solver settings and the circuit are unchanged. The fast corner still needs 2 ps and so costs about 1.42 times the time points of the other corners, about 17.4 CPU minutes alone against the 12 aimed at (see the notes on the step ceiling above). The three corners together come to about 42 CPU minutes alone, inside the plan's 45.
 
 Earlier layouts
 ~~~~~~~~~~~~~~~
+
+The notes below describe the layouts before commit b6f2f16, in the order in which they were made, and "now" in them means the layout of their time.
 
 On commit 76cec60 the lane bench took 12 min 18 s of wall time and 18 min 50 s of CPU time at tt, alone on an idle machine, against 10 minutes a corner. The block runs took 2 min 20 s, the pulse run 2 min 6 s and the 128-bit read 7 min 45 s, beside a single burst that ended after 2 min 55 s. A transistor lane costs about the same CPU time for every nanosecond that it simulates, static or not, because the step ceiling holds it at 340 to 390 time points a nanosecond. The long read therefore set the wall time on its own.
 
