@@ -41,7 +41,9 @@ The shunt did not suit every deck. In the next whole run the slow corner's singl
 
 Every vertex of a PWL source is a breakpoint, after which the simulator restarts its step at a tenth of the ceiling, and the strobe drivers alone put 16 of them into every nanosecond of toggling. Driving the controls of the bench DRAM drivers from behavioural ``pwl()`` functions of time instead, which set no breakpoint, took 10 % fewer time points on the first 3 ns of the strobe delay run at tt. The whole strobe delay run then stopped with "timestep too small" 1.77 to 1.81 ns in, at nodes of the DQ channel, under both solver settings and at both ceilings, where the same deck with PWL sources ran to its end. The drivers therefore keep their PWL sources.
 
-Ceilings above 3 ps were tried on the first 3 ns of the old strobe delay run at code 64 at tt. At 6 ps the solver stopped 26 ps in with the trapezoidal rule, under the shunt and without it, and 56 ps in with Gear's rule, and at 4 ps it stopped 2.5 ns in. At ff, 3 ps stopped the same deck 1.18 ns in (1.54 ns with Gear's rule), while the DQ channel sat still at its low level and only the strobe toggled. On commit 4b25cf7 at ff and 3 ps, the strobe delay run, the pulse run and the 112-bit read all stopped at the same instant, 0.49 ns after their toggling starts, which is about when the first strobe edge reaches the pads, and the single burst stopped 0.72 ns after its toggling starts. At 2.5 ps the strobe delay run stopped 2.52 ns in. Stricter pivoting under KLU (``pivrel`` 0.1 against 0.001) carried that strobe delay run to its end at 3 ps, but stopped the pulse run 1.96 ns in, the read 1.02 ns in and the single burst at the same instant as before, and ``pivrel`` 0.5 stopped the strobe delay run where the default did. The default solver without KLU ran the strobe delay run past that instant to 1.3 ns, where the test ended, at 1.5 times the CPU time. The stops therefore look like a numerical weakness of the matrix that the slice gives KLU rather than a limit of the circuit's time constants, and they move with any change to the deck. Raising ``abstol`` to 1 nA or ``vntol`` to 10 uV did not move the stop at 1.18 ns, and every stop named a node of the DQ channel while the step fell from the ceiling to 1e-24 s. The driver, channel and pads alone ran to their end at ceilings of 6, 12 and 25 ps (230 to 260 time points a nanosecond), so the stop comes from the slice and not from the channel's LC sections. Note also that the channel model's capacitors are fixed and not scaled by ``cscale``, so its sections are no shorter at the fast corner. The ceilings are unchanged.
+Ceilings above 3 ps were tried on the first 3 ns of the old strobe delay run at code 64 at tt. At 6 ps the solver stopped 26 ps in with the trapezoidal rule, under the shunt and without it, and 56 ps in with Gear's rule, and at 4 ps it stopped 2.5 ns in. Every stop named a node of the DQ channel while the step fell from the ceiling to 1e-24 s. The driver, channel and pads alone ran to their end at ceilings of 6, 12 and 25 ps (230 to 260 time points a nanosecond), so the stops come from the slice and not from the channel's LC sections. Note also that the channel model's capacitors are fixed and not scaled by ``cscale``, so its sections are no shorter at the fast corner.
+
+At ff, 3 ps stopped the same deck 1.18 ns in (1.54 ns with Gear's rule), while the DQ channel sat still at its low level and only the strobe toggled, and raising ``abstol`` to 1 nA or ``vntol`` to 10 uV did not move the stop. On commit 4b25cf7 at ff and 3 ps, the strobe delay run, the pulse run and the 112-bit read all stopped at the same instant, 0.49 ns after their toggling starts, which is about when the first strobe edge reaches the pads, and the single burst stopped 0.72 ns after its toggling starts. At 2.5 ps the strobe delay run stopped 2.52 ns in. Stricter pivoting under KLU (``pivrel`` 0.1 against 0.001) carried that strobe delay run to its end at 3 ps, but stopped the pulse run 1.96 ns in, the read 1.02 ns in and the single burst at the same instant as before, and ``pivrel`` 0.5 stopped the strobe delay run where the default did. The default solver without KLU ran the strobe delay run past that instant to 1.3 ns, where the test ended, at 1.5 times the CPU time. The stops therefore look like a numerical weakness of the matrix that the slice gives KLU rather than a limit of the circuit's time constants, and they move with any change to the deck. The ceilings are unchanged.
 
 With plain ``.options klu`` (no shunt) the operating point of the old strobe delay run at code 64 at tt went the same way as under the shunt: dynamic gmin stepping failed, true gmin stepping failed, and source stepping completed, in 11.9 CPU s against 11.3 s. The singular-matrix notes named switched loads of the delay line and the deskew (``load_t``, ``load0_b`` and the varactors' internal nodes), a flop's internal node, a select node of a tap DAC and ``lat_e_q``. In the runs on commit 4b25cf7, every operating point went through dynamic gmin stepping. That of the single burst, which starts from idle with both strobe legs released, failed it at every corner and went on through true gmin stepping, which failed, to source stepping. The whole bench was also run at tt and ff with plain KLU as its only setting, on a copy of commit 4b25cf7 in which only the list of solver settings was changed. Every run ended at the first ceiling with the operating points reached as under the shunt (dynamic gmin stepping everywhere, source stepping for the single burst), and every row's figure came out as under the shunt to the printed digits, except the eye at ff (220.54 against 220.53 mV). Of the bias lines, ``vbp_sum`` at ff moved the most (8.28 against 8.09 mV). The bench took 1,083 CPU s at tt and 1,553 s at ff, at load 9 to 10.
 
