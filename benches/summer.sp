@@ -1,14 +1,24 @@
-Summer with its tap and trim DACs: common mode over every code, gain at Vref +-90 mV, time constant
+Summer with its tap and trim DACs: common mode over every code, gain at Vref +-90 mV, time constant, tail under a DQ step
+.include benches/dram_driver.sp
 
 * Supplies and reference
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_sum vdd_sum 0 {vdd}
+Vdd_tail vdd_tail 0 {vdd}
 Vdd_load vdd_load 0 {vdd}
 Iref iref 0 20u
 
-* DQ through the 40 ohm termination, Vref from the bench source
-Vdq dq_src 0 0.114
-Rdq dq_src dq 40
+* DQ from the bench DRAM driver through the pad and termination
+* Outside the step run the pull-up leg alone holds the pad at the level of vdq, and the step run
+* switches both legs to the pattern: low, high from 0.1 ns, low again from 1.1 ns, with 25 ps edges.
+Vdq dq_set 0 0.114
+Vstepping stepping 0 0
+Vup_step up_step 0 dc 0 pwl(0 0 100p 0 125p 1 1100p 1 1125p 0)
+Vdn_step dn_step 0 dc 1 pwl(0 1 100p 1 125p 0 1100p 0 1125p 1)
+Bup up 0 V = (1 - v(stepping))*48*v(dq_set)/(40*({vddq} - v(dq_set))) + v(stepping)*v(up_step)
+Bdn dn 0 V = v(stepping)*v(dn_step)
+Xdriver up dn dq dram_driver
+Xpad dq 0 pad_term
 Vvref vref_src 0 0.114
 Rvref vref_src vref 50
 Cvref vref 0 1p
@@ -16,15 +26,20 @@ Cvref vref 0 1p
 * Bias block
 Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd_bias 0 bias
 
-* Summer E
-Xsum dq vref outp outn vbp_sum vbn vcm_ref vdd_sum 0 summer
+* Summer E, alone on vdd_tail, whose current is its tail and loop tail
+Xsum dq vref outp outn vbp_sum vbn vcm_ref vdd_tail 0 summer
 Cw_outp outp 0 {cwire*cscale}
 Cw_outn outn 0 {cwire*cscale}
 
+* Summer O shares DQ and vbp_sum, so a DQ edge kicks the line with both tails as in the slice
+Xsum_o dq vref outp_o outn_o vbp_sum vbn vcm_ref vdd_load 0 summer
+Cw_outp_o outp_o 0 {cwire*cscale}
+Cw_outn_o outn_o 0 {cwire*cscale}
+
 * Slicer E and the error slicer, each into its SR latch
-* The strobe runs from the start, so every analysis sees the slicers' kickback. At time zero the
-* clock source is low, which holds both slicers in reset for the operating points and AC runs.
-* Slicer E samples at about 250 ps and every 250 ps after, 8 ps after a code read.
+* At time zero the clock source is low, which holds both slicers in reset for the operating points,
+* the DC sweeps and the AC runs. In the strobe runs slicer E samples at about 250 ps and every 250 ps
+* after, 8 ps after a code read.
 Vclock clock_source 0 pulse(0 {vdd} 217p 20p 20p 105p 250p)
 Rclock clock_source clock_in 200
 Xclock clock_in ck_e ckb_e ck_o ckb_o vdd_load 0 clk_gen
@@ -137,20 +152,21 @@ setplot const
 let vhigh = {$result_plot}.v(vdd_sum)
 let outp_zero = {$result_plot}.v(outp)
 let outn_zero = {$result_plot}.v(outn)
-let idd = -{$result_plot}.i(vdd_sum)
+let idd = -{$result_plot}.i(vdd_sum) - {$result_plot}.i(vdd_tail)
 let ibias = -{$result_plot}.i(vdd_bias)
 let tail = -@n.xsum.ntail[ids]
 destroy $result_plot
 echo "operating point: outp $&outp_zero V, outn $&outn_zero V"
 
 * Walk each DAC through every code for each sign, decision and level of the other DACs
-* Each code is read once, 8 ps before its slot ends. Two of the four reads in a strobe period fall just
-* before slicer E samples or resets, and every read is at least 50 ps after the last kick, which is
-* printed on its own as cm_kick_peak_mv. Taps three and four are the cell of tap two on the same nets
-* and line, so tap two stands for them and they stay in the other DACs.
-* A step ceiling of 5 ps stops the transient at the first strobe edge with too small a time step, so it is 3 ps.
+* The strobe is stopped, so the slicers rest in reset, and each code is read once, 8 ps before its
+* 62.5 ps slot ends. The strobe runs below hold the kicks. Taps three and four are the cell of tap two
+* on the same nets and line, so tap two stands for them and they stay in the other DACs.
+* At DQ = Vref the circuit is its own mirror image with outp and outn swapped, so a setting that
+* sends every current to the other output repeats one already walked and is left out. A tap sends its
+* current to outp for sign 0 and decision 0 or for sign 1 and decision 1, and the trim DAC for sign 0.
+alter @vclock[pulse] = [ 0 0 217p 20p 20p 105p 250p ]
 let cm_worst = 0
-let kick_worst = 0
 let codes = 0
 let dac = 1
 while dac <= 5
@@ -176,38 +192,46 @@ while dac <= 5
       while decision <= 1
         let level = decision*vhigh
         alter vdecision dc = $&level
-        tran 1p $&stop 0 3p
-        linearize v(outp) v(outn)
-        set result_plot = $curplot
-        setplot const
-        let finish = {$result_plot}.time[length({$result_plot}.time) - 1]
-        let common = ({$result_plot}.v(outp) + {$result_plot}.v(outn))/2
-        let points = length(common)
-        destroy all
-        let cm_error = 0
-        if finish < stop*0.999
-          echo "transient of DAC $dac_name stopped early at $&finish s"
-          let cm_error = 1
+        let tap_side = sign + decision - 2*sign*decision
+        let mirror = 0
+        if others = 0
+          let mirror = sign
+          if dac < 5
+            let mirror = tap_side
+          end
+          if (dac = 5) & (decision > 0)
+            let mirror = 1
+          end
         else
-          let slot = 1
-          while slot <= slots
-            let index = floor(slot*62.5 - 8)
-            let error = abs(common[index] - 0.2)
-            if error > cm_error
-              let cm_error = error
+          let mirror = tap_side
+        end
+        if mirror = 0
+          tran 1p $&stop 0 10p
+          linearize v(outp) v(outn)
+          set result_plot = $curplot
+          setplot const
+          let finish = {$result_plot}.time[length({$result_plot}.time) - 1]
+          let common = ({$result_plot}.v(outp) + {$result_plot}.v(outn))/2
+          destroy $result_plot
+          let cm_error = 0
+          if finish < stop*0.999
+            echo "transient of DAC $dac_name stopped early at $&finish s"
+            let cm_error = 1
+          else
+            let slot = 1
+            while slot <= slots
+              let error = abs(common[floor(slot*62.5 - 8)] - 0.2)
+              if error > cm_error
+                let cm_error = error
+              end
+              let slot = slot + 1
             end
-            let slot = slot + 1
           end
-          let after_start = common[20,points - 1]
-          let kick = vecmax(abs(after_start - 0.2))
-          if kick > kick_worst
-            let kick_worst = kick
+          if cm_error > cm_worst
+            let cm_worst = cm_error
           end
+          let codes = codes + slots
         end
-        if cm_error > cm_worst
-          let cm_worst = cm_error
-        end
-        let codes = codes + slots
         let decision = decision + 1
       end
       let sign = sign + 1
@@ -219,9 +243,124 @@ while dac <= 5
   let dac = dac + 1
 end
 echo "common-mode sweep: $&codes codes"
+alter @vclock[pulse] = [ 0 $&vhigh 217p 20p 20p 105p 250p ]
+
+* Run the strobe with every code at zero, then with every DAC at full scale in each sign and decision
+* The common mode is read as in the walk, 8 ps before the end of each 62.5 ps slot, so two of the four
+* reads in a strobe period fall just before slicer E samples or resets and every read is at least
+* 50 ps after the last kick. The largest excursion of the common
+* mode after the first strobe edge, kicks included, is printed on its own as cm_kick_peak_mv.
+* A step ceiling of 5 ps stops the transient at the first strobe edge with too small a time step, so it is 3 ps.
+let kick_worst = 0
+let state = 0
+while state <= 4
+  let others = 0
+  let sign = 0
+  let decision = 0
+  if state > 0
+    let others = 1
+    let sign = floor((state - 1)/2)
+    let decision = state - 1 - 2*sign
+  end
+  let level = others*vhigh
+  alter vothers dc = $&level
+  let level = sign*vhigh
+  alter vsign dc = $&level
+  let level = decision*vhigh
+  alter vdecision dc = $&level
+  tran 1p 1n 0 3p
+  linearize v(outp) v(outn)
+  set result_plot = $curplot
+  setplot const
+  let finish = {$result_plot}.time[length({$result_plot}.time) - 1]
+  let common = ({$result_plot}.v(outp) + {$result_plot}.v(outn))/2
+  destroy $result_plot
+  let cm_error = 0
+  if finish < 0.999e-9
+    echo "strobe run $&state stopped early at $&finish s"
+    let cm_error = 1
+  else
+    let slot = 5
+    while slot <= 16
+      let error = abs(common[floor(slot*62.5 - 8)] - 0.2)
+      if error > cm_error
+        let cm_error = error
+      end
+      let slot = slot + 1
+    end
+    let kick = vecmax(abs(common[20,length(common) - 1] - 0.2))
+    if kick > kick_worst
+      let kick_worst = kick
+    end
+  end
+  echo "strobe run $&state: others $&others, sign $&sign, decision $&decision, common-mode error $&cm_error V"
+  if cm_error > cm_worst
+    let cm_worst = cm_error
+  end
+  let state = state + 1
+end
 alter vothers dc = 0
 alter vsign dc = 0
 alter vdecision dc = 0
+
+* Step DQ between the driver's levels with the strobe stopped and read summer E's supply current
+* The settled values come from operating points at each level. Within one UI of an edge the current
+* may lie anywhere between its two settled values, because the tail's drain follows DQ; outside that
+* band, and after that UI, its distance from the settled value of the new level is the excursion.
+* The slicers stay in reset, so the figure holds the DQ edges alone.
+alter @vclock[pulse] = [ 0 0 217p 20p 20p 105p 250p ]
+alter vstepping dc = 1
+alter vup_step dc = 1
+alter vdn_step dc = 0
+op
+set result_plot = $curplot
+setplot const
+let supply_high = -{$result_plot}.i(vdd_tail)
+let level_high = {$result_plot}.v(dq)
+destroy $result_plot
+alter vup_step dc = 0
+alter vdn_step dc = 1
+op
+set result_plot = $curplot
+setplot const
+let supply_low = -{$result_plot}.i(vdd_tail)
+let level_low = {$result_plot}.v(dq)
+destroy $result_plot
+tran 1p 2.1n 0 3p
+set result_plot = $curplot
+setplot const
+let finish = {$result_plot}.time[length({$result_plot}.time) - 1]
+let step_time = {$result_plot}.time
+let supply = -{$result_plot}.i(vdd_tail)
+let line = {$result_plot}.v(vbp_sum)
+destroy $result_plot
+let step_worst = 100
+if finish < 2.099e-9
+  echo "DQ step run stopped early at $&finish s"
+else
+  let band_low = supply_high
+  let band_high = supply_low
+  if supply_low < supply_high
+    let band_low = supply_low
+    let band_high = supply_high
+  end
+  let outside = (band_low - supply + abs(band_low - supply))/2 + (supply - band_high + abs(supply - band_high))/2
+  let rise_near = step_time ge 100e-12 and step_time lt 225e-12
+  let rise_late = step_time ge 225e-12 and step_time lt 1100e-12
+  let fall_near = step_time ge 1100e-12 and step_time lt 1225e-12
+  let fall_late = step_time ge 1225e-12
+  let rise_excursion = vecmax(rise_near*outside + rise_late*abs(supply - supply_high))/supply_high
+  let fall_excursion = vecmax(fall_near*outside + fall_late*abs(supply - supply_low))/supply_low
+  let line_excursion = vecmax(abs(line - line[0]))
+  let step_worst = 100*rise_excursion
+  if fall_excursion > rise_excursion
+    let step_worst = 100*fall_excursion
+  end
+  echo "DQ step from $&level_low V to $&level_high V: summer E supply $&supply_low A low, $&supply_high A high"
+  echo "largest excursion $&rise_excursion after the rising edge, $&fall_excursion after the falling edge, vbp_sum $&line_excursion V"
+end
+alter vstepping dc = 0
+alter @vclock[pulse] = [ 0 $&vhigh 217p 20p 20p 105p 250p ]
 
 * Search the tap-one code that cancels DQ = Vref +-90 mV, then read gain and time constant there
 let gain_worst = 1e3
@@ -345,6 +484,7 @@ let tau_ps = tau_worst*1e12
 let tail_ua = tail*1e6
 let idd_ua = idd*1e6
 let bias_idd_ua = ibias*1e6
+let tail_step_pct = step_worst
 echo "cm_dev_max_mv = $&cm_dev_max_mv"
 echo "cm_kick_peak_mv = $&cm_kick_peak_mv"
 echo "gain_min = $&gain_min"
@@ -352,6 +492,7 @@ echo "tau_ps = $&tau_ps"
 echo "tail_ua = $&tail_ua"
 echo "idd_ua = $&idd_ua"
 echo "bias_idd_ua = $&bias_idd_ua"
+echo "tail_step_pct = $&tail_step_pct"
 .endc
 
 .end

@@ -1,8 +1,9 @@
-Tap one: range referred to DQ in both signs, and a sweep over every code
+Tap one: range referred to DQ in both signs, a sweep over every code, and its current as the decision toggles
 
 * Supplies and reference
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_sum vdd_sum 0 {vdd}
+Vdd_tap1 vdd_tap1 0 {vdd}
 Vdd_load vdd_load 0 {vdd}
 Iref iref 0 20u
 
@@ -23,9 +24,8 @@ Cw_outn outn 0 {cwire*cscale}
 
 * Slicer E and the error slicer, each into its SR latch
 * The strobe runs from the start, so every analysis sees the slicers' kickback. At time zero the
-* clock source is low, which holds both slicers in reset for the operating points. Each code is
-* read 12 ps before the counter's next edge and about 10 ps before slicer E samples, so every
-* read sees the same kickback history and no code switching.
+* clock source is low, which holds both slicers in reset for the operating points and DC sweeps.
+* The code sweep and the toggle run stop the strobe and leave the slicers in reset.
 Vclock clock_source 0 pulse(0 {vdd} 216p 20p 20p 105p 250p)
 Rclock clock_source clock_in 200
 Xclock clock_in ck_e ckb_e ck_o ckb_o vdd_load 0 clk_gen
@@ -48,21 +48,45 @@ Cw_latch_qb latch_qb 0 {cwire*cscale}
 Cw_error_q error_q 0 {cwire*cscale}
 Cw_error_qb error_qb 0 {cwire*cscale}
 
-* Tap one under test, taps two to four and the trim at code zero
-Xtap1 outp outn d1 db1 sign m1_0 m1_1 m1_2 m1_3 m1_4 vbp_tap1 vdd_sum 0 tap_dac
+* Tap one under test on its own supply, taps two to four and the trim at code zero
+Xtap1 outp outn d1 db1 sign m1_0 m1_1 m1_2 m1_3 m1_4 vbp_tap1 vdd_tap1 0 tap_dac
 Xtap2 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
 Xtap3 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
 Xtap4 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
 Xtrim outp outn 0 0 0 0 0 0 0 0 vbp_trim vdd_sum 0 trim_dac
 
-* Decision from an inverter pair, as from the SR latch
+* Decision from an SR latch, as latch O drives tap one of summer E in the slice
+* Its set and reset come through inverter pairs with real edges. Outside the toggle run the level of
+* vdecision holds one of them high, and in the toggle run each gets a 60 ps pulse, as from slicer O,
+* which sets the decision at 0.1 and 1.1 ns and resets it at 0.6 and 1.6 ns. The latch also drives
+* the history flop and the nibble flop, whose clocks are held low here.
 Vdecision decision 0 0
-Ndrive1_p db1 decision vdd_sum vdd_sum pmos_lvt l=20n nfin=4
-Ndrive1_n db1 decision 0 0 nmos_lvt l=20n nfin=4
-Ndrive2_p d1 db1 vdd_sum vdd_sum pmos_lvt l=20n nfin=4
-Ndrive2_n d1 db1 0 0 nmos_lvt l=20n nfin=4
+Vtoggling toggling 0 0
+Vset_pulse set_pulse 0 pwl(0 0 100p 0 120p {vdd} 160p {vdd} 180p 0 1100p 0 1120p {vdd} 1160p {vdd} 1180p 0)
+Vreset_pulse reset_pulse 0 pwl(0 0 600p 0 620p {vdd} 660p {vdd} 680p 0 1600p 0 1620p {vdd} 1660p {vdd} 1680p 0)
+Bset set_source 0 V = (1 - v(toggling))*v(decision) + v(toggling)*v(set_pulse)
+Breset reset_source 0 V = (1 - v(toggling))*({vdd} - v(decision)) + v(toggling)*v(reset_pulse)
+Nset1_p set_b set_source vdd_load vdd_load pmos_lvt l=20n nfin=2
+Nset1_n set_b set_source 0 0 nmos_lvt l=20n nfin=2
+Nset2_p set set_b vdd_load vdd_load pmos_lvt l=20n nfin=4
+Nset2_n set set_b 0 0 nmos_lvt l=20n nfin=4
+Nreset1_p reset_b reset_source vdd_load vdd_load pmos_lvt l=20n nfin=2
+Nreset1_n reset_b reset_source 0 0 nmos_lvt l=20n nfin=2
+Nreset2_p reset reset_b vdd_load vdd_load pmos_lvt l=20n nfin=4
+Nreset2_n reset reset_b 0 0 nmos_lvt l=20n nfin=4
+Xdecision set reset d1 db1 vdd_load 0 sr_latch
+Xhistory d1 0 history_q history_qb vdd_load 0 dff
+Xnibble d1 0 nibble_q nibble_qb vdd_load 0 dff
+Cw_set_b set_b 0 {cwire*cscale}
+Cw_set set 0 {cwire*cscale}
+Cw_reset_b reset_b 0 {cwire*cscale}
+Cw_reset reset 0 {cwire*cscale}
 Cw_db1 db1 0 {cwire*cscale}
 Cw_d1 d1 0 {cwire*cscale}
+Cw_history_q history_q 0 {cwire*cscale}
+Cw_history_qb history_qb 0 {cwire*cscale}
+Cw_nibble_q nibble_q 0 {cwire*cscale}
+Cw_nibble_qb nibble_qb 0 {cwire*cscale}
 
 * Code counter, one code every strobe period, or a held code
 Vsign sign 0 0
@@ -152,37 +176,44 @@ while k < 5
   let k = k + 1
 end
 
-* Every code in both signs at DQ = Vref, read at the end of each strobe period
-* Output steps are referred to DQ by the ratio of range to output at full code in the same sign.
+* Every code in both signs at DQ = Vref, read 12 ps before the counter's next edge
+* Each code is held for one strobe period, but the strobe is stopped, so every read sees the slicers
+* in reset. Output steps are referred to DQ by the ratio of range to output at full code in the same sign.
+alter @vclock[pulse] = [ 0 0 216p 20p 20p 105p 250p ]
 alter vdecision dc = 0
 alter vcounting dc = 1
-let slot_points = 250
 let monotonic = 1
 let lsb_worst = 0
 let sign = 0
 while sign <= 1
   let level = sign*vhigh
   alter vsign dc = $&level
-  tran 1p 8e-09 0 2p
+  tran 1p 8n 0 10p
   linearize v(outp) v(outn)
   set result_plot = $curplot
   setplot const
   let vod = {$result_plot}.v(outp) - {$result_plot}.v(outn)
   let points = length(vod)
   destroy all
-  if points < 32*slot_points
+  if points < 8000
     echo "code sweep in sign $&sign stopped early"
     let monotonic = 0
     let lsb_worst = 1e3
   else
-    let scale = range_0/abs(vod[32*slot_points - 12] - vod[slot_points - 12])
+    let reads = vector(32)
+    let code = 0
+    while code <= 31
+      let reads[code] = vod[(code + 1)*250 - 12]
+      let code = code + 1
+    end
+    let scale = range_0/abs(reads[31] - reads[0])
     if sign = 1
-      let scale = range_1/abs(vod[32*slot_points - 12] - vod[slot_points - 12])
+      let scale = range_1/abs(reads[31] - reads[0])
     end
     let direction = 1 - 2*sign
     let code = 1
     while code <= 31
-      let step = direction*(vod[(code + 1)*slot_points - 12] - vod[code*slot_points - 12])
+      let step = direction*(reads[code] - reads[code - 1])
       if step <= 0
         echo "sign $&sign: code $&code does not step the right way"
         let monotonic = 0
@@ -195,16 +226,67 @@ while sign <= 1
   end
   let sign = sign + 1
 end
+alter vcounting dc = 0
+alter vsign dc = 0
+
+* Toggle the decision at full code and read the current of tap one's sources
+* The settled value comes from an operating point in each state. The strobe stays stopped, so the
+* figure holds the decision edges alone. The supply pin is not read, because it also carries the
+* charge of the switched nodes' junctions to the n-well.
+let k = 0
+while k < 5
+  set bit_name = "$&k"
+  alter vhold{$bit_name} dc = $&vhigh
+  let k = k + 1
+end
+save all @n.xtap1.nsrc_0[ids] @n.xtap1.nsrc_1[ids] @n.xtap1.nsrc_2[ids] @n.xtap1.nsrc_3[ids] @n.xtap1.nsrc_4[ids]
+alter vdecision dc = $&vhigh
+op
+set result_plot = $curplot
+setplot const
+let dac_set = -({$result_plot}.@n.xtap1.nsrc_0[ids] + {$result_plot}.@n.xtap1.nsrc_1[ids] + {$result_plot}.@n.xtap1.nsrc_2[ids] + {$result_plot}.@n.xtap1.nsrc_3[ids] + {$result_plot}.@n.xtap1.nsrc_4[ids])
+destroy $result_plot
+alter vdecision dc = 0
+op
+set result_plot = $curplot
+setplot const
+let dac_reset = -({$result_plot}.@n.xtap1.nsrc_0[ids] + {$result_plot}.@n.xtap1.nsrc_1[ids] + {$result_plot}.@n.xtap1.nsrc_2[ids] + {$result_plot}.@n.xtap1.nsrc_3[ids] + {$result_plot}.@n.xtap1.nsrc_4[ids])
+destroy $result_plot
+alter vtoggling dc = 1
+tran 1p 2.1n 0 3p
+set result_plot = $curplot
+setplot const
+let finish = {$result_plot}.time[length({$result_plot}.time) - 1]
+let toggle_time = {$result_plot}.time
+let dac = -({$result_plot}.@n.xtap1.nsrc_0[ids] + {$result_plot}.@n.xtap1.nsrc_1[ids] + {$result_plot}.@n.xtap1.nsrc_2[ids] + {$result_plot}.@n.xtap1.nsrc_3[ids] + {$result_plot}.@n.xtap1.nsrc_4[ids])
+let line = {$result_plot}.v(vbp_tap1)
+let decision_level = {$result_plot}.v(d1)
+destroy $result_plot
+let toggle_worst = 100
+if finish < 2.099e-9
+  echo "toggle run stopped early at $&finish s"
+else
+  let set_state = decision_level gt vhigh/2
+  let settled = set_state*dac_set + (1 - set_state)*dac_reset
+  let after_first = toggle_time ge 100e-12
+  let toggle_worst = 100*vecmax(after_first*abs(dac - settled)/settled)
+  let line_excursion = vecmax(abs(line - line[0]))
+  echo "tap one at full code: $&dac_set A set, $&dac_reset A reset, vbp_tap1 moves $&line_excursion V"
+end
+alter vtoggling dc = 0
+alter @vclock[pulse] = [ 0 $&vhigh 216p 20p 20p 105p 250p ]
 
 * Figures
 let range_positive_mv = range_0*1e3
 let range_negative_mv = range_1*1e3
 let tap1_monotonic = monotonic
 let tap1_lsb_max_mv = lsb_worst*1e3
+let dac_toggle_pct = toggle_worst
 echo "range_positive_mv = $&range_positive_mv"
 echo "range_negative_mv = $&range_negative_mv"
 echo "tap1_monotonic = $&tap1_monotonic"
 echo "tap1_lsb_max_mv = $&tap1_lsb_max_mv"
+echo "dac_toggle_pct = $&dac_toggle_pct"
 .endc
 
 .end

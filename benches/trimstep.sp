@@ -62,17 +62,17 @@ Bcode code 0 V = (1 - 2*v(sign_set))*(1*v(m0_set) + 2*v(m1_set) + 4*v(m2_set) + 
 Bideal_p 0 outp I = v(ideal)*1.88e-6*max(v(code), 0)
 Bideal_n 0 outn I = v(ideal)*1.88e-6*max(-v(code), 0)
 
-* Codes 0, -64, 0, -63, -64, +127 and -127, one each 2 ns from 1 ns, with 10 ps edges
+* Codes 0, -64, 0, -63, -64, +127 and -127, one each 1.25 ns from 1 ns, with 10 ps edges
 * Each code lands 150 ps after a clock source edge, as at a stop of the offset testbench. The DC
 * values are the codes of the DC sweeps.
-Vsign_set sign_set 0 dc 0 pwl(0 0 1n 0 1.01n 1 3n 1 3.01n 0 5n 0 5.01n 1 9n 1 9.01n 0 11n 0 11.01n 1)
-Vm0_set m0_set 0 dc 0 pwl(0 0 5n 0 5.01n 1 7n 1 7.01n 0 9n 0 9.01n 1)
-Vm1_set m1_set 0 dc 0 pwl(0 0 5n 0 5.01n 1 7n 1 7.01n 0 9n 0 9.01n 1)
-Vm2_set m2_set 0 dc 0 pwl(0 0 5n 0 5.01n 1 7n 1 7.01n 0 9n 0 9.01n 1)
-Vm3_set m3_set 0 dc 0 pwl(0 0 5n 0 5.01n 1 7n 1 7.01n 0 9n 0 9.01n 1)
-Vm4_set m4_set 0 dc 0 pwl(0 0 5n 0 5.01n 1 7n 1 7.01n 0 9n 0 9.01n 1)
-Vm5_set m5_set 0 dc 0 pwl(0 0 5n 0 5.01n 1 7n 1 7.01n 0 9n 0 9.01n 1)
-Vm6_set m6_set 0 dc 0 pwl(0 0 1n 0 1.01n 1 3n 1 3.01n 0 7n 0 7.01n 1)
+Vsign_set sign_set 0 dc 0 pwl(0 0 1n 0 1.01n 1 2.25n 1 2.26n 0 3.5n 0 3.51n 1 6n 1 6.01n 0 7.25n 0 7.26n 1)
+Vm0_set m0_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm1_set m1_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm2_set m2_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm3_set m3_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm4_set m4_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm5_set m5_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm6_set m6_set 0 dc 0 pwl(0 0 1n 0 1.01n 1 2.25n 1 2.26n 0 4.75n 0 4.76n 1)
 Bsign sign 0 V = {vdd}*v(sign_set)*(1 - v(ideal))
 Bmag_0 mag_0 0 V = {vdd}*v(m0_set)*(1 - v(ideal))
 Bmag_1 mag_1 0 V = {vdd}*v(m1_set)*(1 - v(ideal))
@@ -88,6 +88,8 @@ set num_threads=1
 set bits = ( 0 1 2 3 4 5 6 )
 
 * Zero crossing in DQ at codes near zero, around the carry into bit 6 and at full scale
+* Each sweep covers 90 mV around the crossing that 1.2 mV a code predicts, on the 1 mV grid from
+* -0.12 V, and the whole range from -0.12 to 0.36 V when that window holds no crossing.
 let codes = vector(11)
 let codes[1] = 1
 let codes[2] = -1
@@ -113,21 +115,40 @@ while index < length(codes)
     let level = floor(magnitude/2^$bit) - 2*floor(magnitude/2^($bit + 1))
     alter vm{$bit}_set dc = $&level
   end
-  dc vdq -0.12 0.36 0.001
-  set result_plot = $curplot
-  setplot const
-  let vod = {$result_plot}.v(outp) - {$result_plot}.v(outn)
-  let sweep = {$result_plot}.v(dq)
-  destroy $result_plot
+  let centre = 0.114 - 1.2e-3*code
+  let low = -0.12 + 0.001*floor((centre - 0.045 + 0.12)/0.001)
+  let high = low + 0.09
+  if low < -0.12
+    let low = -0.12
+  end
+  if high > 0.36
+    let high = 0.36
+  end
+  let attempt = 0
   let crossing = 1e3
-  let point = 1
-  while point < length(vod)
-    if vod[point - 1]*vod[point] <= 0
-      if crossing = 1e3
-        let crossing = sweep[point - 1] - vod[point - 1]*(sweep[point] - sweep[point - 1])/(vod[point] - vod[point - 1])
+  while attempt < 2
+    dc vdq $&low $&high 0.001
+    set result_plot = $curplot
+    setplot const
+    let vod = {$result_plot}.v(outp) - {$result_plot}.v(outn)
+    let sweep = {$result_plot}.v(dq)
+    destroy $result_plot
+    let point = 1
+    while point < length(vod)
+      if vod[point - 1]*vod[point] <= 0
+        if crossing = 1e3
+          let crossing = sweep[point - 1] - vod[point - 1]*(sweep[point] - sweep[point - 1])/(vod[point] - vod[point - 1])
+        end
       end
+      let point = point + 1
     end
-    let point = point + 1
+    let attempt = attempt + 1
+    if crossing = 1e3
+      let low = -0.12
+      let high = 0.36
+    else
+      let attempt = 2
+    end
   end
   if crossing = 1e3
     echo "code $&code: no zero crossing in the DQ sweep"
@@ -154,11 +175,11 @@ let step_max_mv = vecmax(abs(steps))*1e3
 let step_min_mv = vecmin(steps)*1e3
 
 * Code steps at the high level of the trim pattern, with the trim DAC and then the ideal DAC
-* Each error is read 250 ps after its step and compared with the value 1.5 ns later, at the same
-* phase of the strobe, so the slicers' kickback drops out.
+* Each error is read 250 ps after its step and compared with the value 750 ps later, 250 ps before
+* the next step, at the same phase of the strobe, so the slicers' kickback drops out.
 alter vlevel dc = 1
 let times = vector(6)
-compose times values 1n 3n 5n 7n 9n 11n
+compose times values 1n 2.25n 3.5n 4.75n 6n 7.25n
 let trim_errors = vector(6)
 let ideal_errors = vector(6)
 let lsb = 0
@@ -166,21 +187,21 @@ let stopped = 0
 let dac = 0
 while dac <= 1
   alter videal dc = $&dac
-  tran 1p 13n 0 3p
+  tran 1p 8.5n 0 3p
   set result_plot = $curplot
   let vod = v(outp) - v(outn)
-  let const.stopped = const.stopped + (time[length(time) - 1] < 12.99e-9)
+  let const.stopped = const.stopped + (time[length(time) - 1] < 8.49e-9)
   let step = 0
   while step < 6
     let early = times[step] + 250p
-    let late = early + 1.5n
+    let late = early + 750p
     meas tran early_value find vod at=$&early
     meas tran late_value find vod at=$&late
     let start = times[step]
     if dac = 0
-      echo "trim DAC, step at $&start s: $&early_value V after 250 ps, $&late_value V after 1.75 ns"
+      echo "trim DAC, step at $&start s: $&early_value V after 250 ps, $&late_value V after 1 ns"
     else
-      echo "ideal DAC, step at $&start s: $&early_value V after 250 ps, $&late_value V after 1.75 ns"
+      echo "ideal DAC, step at $&start s: $&early_value V after 250 ps, $&late_value V after 1 ns"
     end
     if dac = 0
       let const.trim_errors[step] = early_value - late_value
