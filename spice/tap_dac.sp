@@ -16,21 +16,31 @@ Nmagb_4_n magb_4 mag_4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
 
 * Binary current bits
 * An unused bit dumps its current to vss, so an idle DAC adds no current to the summer outputs.
+* At full code the sources run about 90 mV from vdd, where their current follows their drains. While
+* the latch swaps d and db both decision devices conduct for a gate delay and the shared node drops,
+* which raised the DAC current by 5 to 10 %. A capacitor on each source drain holds it through that
+* overlap. The dump switches are a quarter of the select switches or less, so a dumped source sits
+* near its selected level and a code change moves little charge on those capacitors.
 Nsrc_0 src_0 vbp vdd vdd pmos_lvt l=20n nfin=4 $ 1 LSB unit of 4 fins, low Vdsat for headroom at ss
 Nsel_0 selected magb_0 src_0 vdd pmos_lvt l=20n nfin=1 $ lvt stays off when selected floats at code 0
-Ndump_0 vss mag_0 src_0 vdd pmos_lvt l=20n nfin=1 $ matches Nsel_0
+Ndump_0 vss mag_0 src_0 vdd pmos_lvt l=20n nfin=1 $ minimum
+Csrc_0 src_0 vdd {4f*cscale} $ 4 fF an LSB unit, holds the drain through a decision
 Nsrc_1 src_1 vbp vdd vdd pmos_lvt l=20n nfin=8 $ 2 LSB units of 4 fins, low Vdsat for headroom at ss
 Nsel_1 selected magb_1 src_1 vdd pmos_lvt l=20n nfin=2 $ lvt stays off when selected floats at code 0
-Ndump_1 vss mag_1 src_1 vdd pmos_lvt l=20n nfin=2 $ matches Nsel_1
+Ndump_1 vss mag_1 src_1 vdd pmos_lvt l=20n nfin=1 $ minimum
+Csrc_1 src_1 vdd {8f*cscale} $ 4 fF an LSB unit, holds the drain through a decision
 Nsrc_2 src_2 vbp vdd vdd pmos_lvt l=20n nfin=16 $ 4 LSB units of 4 fins, low Vdsat for headroom at ss
 Nsel_2 selected magb_2 src_2 vdd pmos_lvt l=20n nfin=4 $ lvt stays off when selected floats at code 0
-Ndump_2 vss mag_2 src_2 vdd pmos_lvt l=20n nfin=4 $ matches Nsel_2
+Ndump_2 vss mag_2 src_2 vdd pmos_lvt l=20n nfin=1 $ minimum
+Csrc_2 src_2 vdd {16f*cscale} $ 4 fF an LSB unit, holds the drain through a decision
 Nsrc_3 src_3 vbp vdd vdd pmos_lvt l=20n nfin=32 $ 8 LSB units of 4 fins, low Vdsat for headroom at ss
 Nsel_3 selected magb_3 src_3 vdd pmos_lvt l=20n nfin=8 $ lvt stays off when selected floats at code 0
-Ndump_3 vss mag_3 src_3 vdd pmos_lvt l=20n nfin=8 $ matches Nsel_3
+Ndump_3 vss mag_3 src_3 vdd pmos_lvt l=20n nfin=2 $ a quarter of Nsel_3
+Csrc_3 src_3 vdd {32f*cscale} $ 4 fF an LSB unit, holds the drain through a decision
 Nsrc_4 src_4 vbp vdd vdd pmos_lvt l=20n nfin=64 $ 16 LSB units of 4 fins, low Vdsat for headroom at ss
 Nsel_4 selected magb_4 src_4 vdd pmos_lvt l=20n nfin=16 $ lvt stays off when selected floats at code 0
-Ndump_4 vss mag_4 src_4 vdd pmos_lvt l=20n nfin=16 $ matches Nsel_4
+Ndump_4 vss mag_4 src_4 vdd pmos_lvt l=20n nfin=4 $ a quarter of Nsel_4
+Csrc_4 src_4 vdd {64f*cscale} $ 4 fF an LSB unit, holds the drain through a decision
 
 * Steer by sign
 Nsignb_p signb sign vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum

@@ -47,6 +47,7 @@ Nbias_n2 bias_m bias_n vss vss nmos_lvt l=20n nfin=2 $ stacked diode
 Nbias_sink vbp_local bias_n bias_s vss nmos_lvt l=20n nfin=10 $ 1:5 mirror
 Nbias_sink2 bias_s bias_n vss vss nmos_lvt l=20n nfin=10 $ 1:5 mirror
 Nbias_dio vbp_local vbp_local vdd vdd pmos_lvt l=20n nfin=5 $ 1.88 uA a fin, as the vbp_trim diode
+Cdec_local vbp_local vdd {0.5p*cscale} $ against the kick of the source drains at a code change or a DQ edge
 
 * Binary current bits
 * An unused bit dumps its current to vss, so an idle DAC adds no current to the summer outputs. The
