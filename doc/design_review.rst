@@ -241,3 +241,23 @@ The baseline pair of R11 changes the DQS receiver's architecture, so the changed
      - Bench ``dqsstart`` at ss with both pairs offset: 28 edges at ``ck_e`` and ``ck_o``, first pulse at least 88.3 ps at the gate (``signoff sim``, commit 6a1bee6). The trim's reach with the baseline pair's offset was not run on the project's bench. The reviewer's deck gives −19.5 and +44.7 mV of reach at ff 0 °C against a worst total of 12.6 mV.
 
 The reviewer found these cases to hold: the threshold moves by exactly a quarter of a small static difference, the first pulse is 83 to 117 ps wide with +10 mV of offset at ss and ff at both temperatures, no toggle in either static phase before the release, back-to-back reads after 0.25, 0.6 and 1.2 ns of idle pass every edge, the duty deviation in the toggling preamble falls from 5.0 to 2.8 ps or less, the baseline tail keeps 0.22 V at ss, and the receiver draws 321 µA at tt within the 0.30 mW budget.
+
+Review of the slice at commit 2d4aa43
+-------------------------------------
+
+The slice was read block by block and bench by bench after its third landing, with small decks of the summers and the bias block run outside sign-off, and the plan was then changed. The findings that this part of the project covers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T6
+     - ``vbp_sum`` is a 1-fin diode at 2.5 µA driving 204 fins of gate. A DQ step kicks it by 14 to 16 mV through the tails' drains and moves summer E's tail by up to 29 % for about a nanosecond, which the one-pole model cannot follow, and no block testbench stepped DQ.
+     - major
+     - Every data-path bias line has a capacitor to its rail, the trim DACs' local lines too, and each tap-one source drain holds its level through the latch's overlap at a decision.
+     - Rows ``summer_tail_step`` and ``tap1_dac_toggle`` (at most 2 %). ``tail_step_pct`` 24.2, 15.2 and 29.4 % at tt, ss and ff before (testbenches of commit 87fc9dc on the cells of commit 2d4aa43) and 0.78, 0.34 and 1.16 % after (commit 7c99e20). ``dac_toggle_pct`` 10.1, 13.4 and 8.2 % before and 0.78, 1.66 and 0.34 % after (``signoff sim``). The lane does not yet print the lines' excursions.

@@ -15,7 +15,7 @@ At DQ = Vref - 90 mV the DQ device has its gate near 24 mV and its drain near 0.
 Tap DACs and trim DAC
 ---------------------
 
-Each DAC bit is one pmos_lvt source on its ``vbp`` line, with a select switch to a shared node ``selected`` and a dump switch to ``vss``. A bit whose magnitude is 0 dumps its current, so a DAC at code 0 adds nothing to the summer outputs and the sinks carry only the current that the codes ask for. The common-mode loop absorbs the change of total current from code to code.
+Each DAC bit is one pmos_lvt source on its ``vbp`` line, with a select switch to a shared node ``selected`` and a dump switch to ``vss``. In tap one the dump switches are a quarter of the select switches or smaller, and each source drain has a capacitor to ``vdd`` that holds it while a decision swaps the outputs (Bias line decoupling, section Tap-one sources). A bit whose magnitude is 0 dumps its current, so a DAC at code 0 adds nothing to the summer outputs and the sinks carry only the current that the codes ask for. The common-mode loop absorbs the change of total current from code to code.
 
 In a tap DAC the static sign picks one of two steering nodes, and the decision pair on that node steers the current to an output. With ``sign`` = 0 and ``d`` = 1 the current goes to ``outn``. The trim DAC has no decision, and its sign switch sends the current to ``outp`` for ``sign`` = 0. Both the sign and the decision are in the current path.
 
@@ -54,7 +54,7 @@ Trim DAC settling
 
 The trim DAC changes code during training, and the next decision of its slicer can follow a change by as little as 140 ps, so a step must settle within one or two clock periods. Three details of the cell serve this.
 
-The current sources take their gates from a local line ``vbp_local`` and not from ``vbp_trim``. Both trim DACs share ``vbp_trim``, which the bias block holds with a 2-fin diode at 3.75 µA. A code change moves the drains of the sources, and their drain capacitance kicks the gate line. On ``vbp_trim`` the kick recovered over about 300 ps at ss and reached the other DAC as well. The local line is a 5-fin pmos_lvt diode at 1.88 µA a fin (about 9 µA), fed from a stacked 2-fin copy of ``vbp_trim`` through a stacked 1:5 nmos_lvt mirror. The stacking keeps the LSB within 2 % of a source on ``vbp_trim`` at every corner, where single devices gave 2 to 10 % more.
+The current sources take their gates from a local line ``vbp_local`` and not from ``vbp_trim``. Both trim DACs share ``vbp_trim``, which the bias block holds with a 2-fin diode at 3.75 µA. A code change moves the drains of the sources, and their drain capacitance kicks the gate line. On ``vbp_trim`` the kick recovered over about 300 ps at ss and reached the other DAC as well. The local line is a 5-fin pmos_lvt diode at 1.88 µA a fin (about 9 µA), fed from a stacked 2-fin copy of ``vbp_trim`` through a stacked 1:5 nmos_lvt mirror. The stacking keeps the LSB within 2 % of a source on ``vbp_trim`` at every corner, where single devices gave 2 to 10 % more. The local line has its own 0.5 pF to ``vdd``.
 
 Each bit drives its select switch from ``magb`` and its dump switch from ``magd``, a second inverter behind ``magb``. A bit being selected therefore closes its select switch before its dump switch opens. A bit being released opens its select switch one inverter delay before its dump switch closes, and the local line takes that kick. With the dump switch driven from ``mag`` directly, the source of bit 6 rose to 0.62 V for about 20 ps after a change, and ``vbp_trim`` moved by 30 mV. The inverters of bits 4 to 6 have 2 and 4 fins.
 
@@ -65,7 +65,7 @@ The local line costs about 11 µA a DAC from ``vdd``, about 22 µA for the two t
 Bias lines
 ----------
 
-The 20 µA reference from the testbench runs through a 4-fin pmos_lvt diode at ``iref``. A 1-fin copy feeds the nmos_lvt diode ``vbn`` of 4 fins (1.25 µA a fin), and n-channel mirrors of it set the current in each pmos_lvt diode below. ``vbn`` also biases the summer's floor sinks.
+The 20 µA reference from the testbench runs through a 4-fin pmos_lvt diode at ``iref``. A 1-fin copy feeds the nmos_lvt diode ``vbn`` of 4 fins (1.25 µA a fin), and n-channel mirrors of it set the current in each pmos_lvt diode below. ``vbn`` also biases the summer's floor sinks. Every line but ``vbp_rx`` has a capacitor to its rail, which Bias line decoupling describes with the figures it was sized by.
 
 .. list-table::
    :header-rows: 1
@@ -115,13 +115,13 @@ Ports
 Testbenches
 -----------
 
-The testbenches hold the bias block with its 20 µA reference, one summer, tap one on ``vbp_tap1``, three small DACs on ``vbp_tap`` and one trim DAC. DQ comes from a source through 40 ohm and Vref from 114 mV through 50 ohm with 1 pF. The summer is loaded as summer E in the slice: each output drives slicer E and the error slicer (code 0), each into its SR latch, with a wire load on every net. The slicers take ``ckb_e`` from a clock generator driven through 200 ohm by a 4 GHz source with 20 ps edges, so every transient sees their kickback. At time zero the clock source is low, and both slicers are in reset for the operating points and AC runs, as they are while the summer settles for its next sample.
+The testbenches hold the bias block with its 20 µA reference, one summer, tap one on ``vbp_tap1``, three small DACs on ``vbp_tap`` and one trim DAC. Vref comes from 114 mV through 50 ohm with 1 pF. The summer is loaded as summer E in the slice: each output drives slicer E and the error slicer (code 0), each into its SR latch, with a wire load on every net. The slicers take ``ckb_e`` from a clock generator driven through 200 ohm by a 4 GHz source with 20 ps edges. At time zero the clock source is low, and both slicers are in reset for the operating points, the DC sweeps and the AC runs, as they are while the summer settles for its next sample. A run that the notes call strobe-stopped keeps the clock source low throughout.
 
-The ``summer`` testbench walks each DAC through every code, one code each 62.5 ps, for both signs, both decisions and the other DACs at zero and at full scale in the same sign and decision (1536 codes). Taps three and four are the cell of tap two on the same nets, so tap two is swept for them. Each code is read once, 8 ps before its slot ends. The strobe is placed so that two of the four reads in a strobe period fall just before slicer E samples or resets, and every read is at least 50 ps after the last clock edge. The largest excursion of the common mode over the whole run, kickback spikes included, is printed as ``cm_kick_peak_mv``. The tap-one code that cancels DQ = Vref ± 90 mV is found by a binary search on operating points, and the gain is the slope over ±1 mV of DQ there. The time constant comes from the -3 dB corner of the differential output impedance, read at those two points and at DQ = Vref with every code at zero.
+The ``summer`` testbench takes DQ from the bench DRAM driver through the pad and termination. Outside the step run the driver's pull-up leg alone holds the pad at the requested level. Summer O shares DQ and ``vbp_sum`` with summer E, so a DQ edge kicks the line with both tails as in the slice. The testbench walks each DAC through every code, one code each 62.5 ps with the strobe stopped, for both signs, both decisions and the other DACs at zero and at full scale in the same sign and decision. At DQ = Vref the circuit is its own mirror image with the outputs swapped, so a setting that sends every current to the other output repeats one already walked and is left out (640 codes). Taps three and four are the cell of tap two on the same nets, so tap two is swept for them. Each code is read once, 8 ps before its slot ends. Five runs of 1 ns with the strobe running, one with every code at zero and one with every DAC at full scale for each sign and decision, read the common mode at the same phases, two of the four reads in a strobe period falling just before slicer E samples or resets. The largest excursion of the common mode in these runs, kickback spikes included, is printed as ``cm_kick_peak_mv``. The tap-one code that cancels DQ = Vref ± 90 mV is found by a binary search on operating points, and the gain is the slope over ±1 mV of DQ there. The time constant comes from the -3 dB corner of the differential output impedance, read at those two points and at DQ = Vref with every code at zero. The DQ step run is described in Bias line decoupling, section Testbenches.
 
-The ``trimstep`` testbench holds the same circuit with the trim DAC under test. It finds the DQ level of the zero crossing of summer E from DC sweeps of DQ in 1 mV steps at codes 0, ±1, ±63, ±64, ±126 and ±127, and takes the range and the steps referred to DQ from them. It then holds DQ at the high level of the trim pattern (``vddq`` × 40/88) and steps the code through 0, -64, 0, -63, -64, +127 and -127, one code each 2 ns, each code landing 150 ps after a clock source edge as at a stop of the ``offset`` testbench. The settling error of each step is summer E's output 250 ps after the step less its value 1.5 ns later, at the same phase of the strobe. The LSB at the output is the settled step from -63 to -64. The same run is repeated with an ideal DAC of 1.88 µA a code (behavioural current sources) in place of the trim DAC, which shows the summer's own response.
+The ``trimstep`` testbench holds the same circuit with the trim DAC under test and DQ from a source through 40 ohm. It finds the DQ level of the zero crossing of summer E from DC sweeps of DQ in 1 mV steps at codes 0, ±1, ±63, ±64, ±126 and ±127, each over 90 mV around the crossing that 1.2 mV a code predicts, and over the whole range from -0.12 to 0.36 V when that window holds none. It takes the range and the steps referred to DQ from them. It then holds DQ at the high level of the trim pattern (``vddq`` × 40/88) and steps the code through 0, -64, 0, -63, -64, +127 and -127, one code each 1.25 ns, each code landing 150 ps after a clock source edge as at a stop of the ``offset`` testbench. The settling error of each step is summer E's output 250 ps after the step less its value 750 ps later, 250 ps before the next step and at the same phase of the strobe. The LSB at the output is the settled step from -63 to -64. The same run is repeated with an ideal DAC of 1.88 µA a code (behavioural current sources) in place of the trim DAC, which shows the summer's own response.
 
-The ``tap1`` testbench finds the DQ level of the zero crossing with ``d`` low and high at full code, and takes half the difference as the range. It then counts tap one through every code in each sign at DQ = Vref, one code each strobe period, and refers each output step to DQ by the ratio of range to output at full code. Each code is read 12 ps before the counter's next edge, about 10 ps before slicer E samples.
+The ``tap1`` testbench takes DQ from a source through 40 ohm and drives the decision from an SR latch, as latch O drives tap one of summer E, with the history and nibble flops on its q output. The latch's set and reset come through inverter pairs, and outside the toggle run one of them is held high. The testbench finds the DQ level of the zero crossing with ``d`` low and high at full code, and takes half the difference as the range. It then counts tap one through every code in each sign at DQ = Vref, one code each 250 ps with the strobe stopped, and refers each output step to DQ by the ratio of range to output at full code. Each code is read 12 ps before the counter's next edge. The toggle run is described in Bias line decoupling, section Testbenches.
 
 Results
 -------
@@ -360,6 +360,145 @@ The output steps shrink toward full scale because the pair and the DAC devices r
 Each summer with its five DACs draws 986 µA at tt (0.69 mW), so the two summers with their DACs draw about 1.38 mW against the 1.40 mW that the budget gives the summers and every DAC, the error DAC included.
 
 The earlier ``loop`` testbench, which fired slicer O from an ideal source, printed ``tap1_settle_ps`` = 53.9 at ss with this summer at commit 9c91b41 (limit 125). The present ``loop`` testbench, which drives each slicer from its own summer at 2 to 3.5 mV, finds no clean decision on this summer, because the slicers' kickback at full tap-one code is differential (see the decision notes).
+
+Figures of commit 7c99e20
+-------------------------
+
+The testbenches were changed at commit 87fc9dc (DQ from the bench driver, codes walked with the strobe stopped, tap one's decision from a latch, the trim steps every 1.25 ns) and the bias lines and tap one at commit 7c99e20. The figures below were printed by ``signoff sim signoff/readpath.toml BENCH --corner CORNER`` at commit 7c99e20, and the columns marked "before" by the testbenches of commit 87fc9dc on the cells of commit 2d4aa43.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt before
+     - ss before
+     - ff before
+     - Limit
+   * - ``summer.cm_dev_max_mv``
+     - 22.6
+     - 26.5
+     - 22.2
+     - 18.8
+     - 22.2
+     - 22.2
+     - 30
+   * - ``summer.cm_kick_peak_mv``
+     - 50.9
+     - 47.5
+     - 52.0
+     - 50.5
+     - 47.1
+     - 51.5
+     -
+   * - ``summer.gain_min``
+     - 2.05
+     - 1.33
+     - 2.24
+     - 2.05
+     - 1.33
+     - 2.24
+     - 2
+   * - ``summer.tau_ps``
+     - 9.30
+     - 10.61
+     - 8.35
+     - 9.31
+     - 10.62
+     - 8.26
+     - 11 at ss
+   * - ``summer.tail_ua``
+     - 269
+     - 261
+     - 294
+     - 269
+     - 261
+     - 294
+     - 300
+   * - ``summer.idd_ua``
+     - 946
+     - 878
+     - 1049
+     - 976
+     - 937
+     - 1076
+     -
+   * - ``summer.bias_idd_ua``
+     - 56.9
+     - 56.0
+     - 59.2
+     - 56.9
+     - 56.0
+     - 59.2
+     - 60
+   * - ``tap1.range_positive_mv``
+     - 101.6
+     - 105.1
+     - 96.1
+     - 101.6
+     - 105.1
+     - 96.1
+     - 90 at ss
+   * - ``tap1.tap1_monotonic``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``tap1.tap1_lsb_max_mv``
+     - 7.36
+     - 9.83
+     - 5.55
+     - 6.41
+     - 7.90
+     - 5.54
+     -
+   * - ``trimstep.range_positive_mv``
+     - 152.1
+     - 176.4
+     - 142.0
+     -
+     -
+     -
+     - 130
+   * - ``trimstep.range_negative_mv``
+     - 135.5
+     - 135.1
+     - 134.6
+     -
+     -
+     -
+     - 130
+   * - ``trimstep.step_max_mv``
+     - 1.77
+     - 1.56
+     - 1.99
+     -
+     -
+     -
+     -
+   * - ``trimstep.settle_carry_lsb``
+     - 0.0045
+     - 0.0048
+     - 0.0055
+     -
+     -
+     -
+     - 0.25
+   * - ``trimstep.settle_worst_lsb``
+     - 0.42
+     - 1.64
+     - 0.12
+     -
+     -
+     -
+     -
+
+Against the old testbench (commit 9c91b41, strobe running through every code) the common mode at ss and ff reads about 1 mV lower before the change of cells, because only the five strobe runs now read the kick's residue. The change of tap one then raised it by up to 4 mV. When a bit is newly selected its source-drain capacitor shares charge with ``selected``, and the walk, which reads 55 ps after each code, sees that at codes 4, 8 and 16. ``tap1_lsb_max_mv`` grew for the same reason at the carries, 238 ps after the code change. ``idd_ua`` fell by 3 %, because the smaller dump switches of tap one pass less current while a bit is dumped. The trim steps settle within 0.42, 1.64 and 0.12 LSB at tt, ss and ff, against 1.18, 1.64 and 1.50 at commit 6067d17. The new schedule alone gives the old errors on the old cells (0.042 LSB for the carry and 1.10 LSB at worst at tt, a run outside sign-off), so the gain at tt and ff comes from the held bias lines. The ideal DAC's errors fell with them.
 
 Open items
 ----------
