@@ -109,7 +109,7 @@ Before the change the rising step took summer E's tail 17, 12 and 20 % below its
 
 The largest excursion after the change is the fall at ff, 1.16 %, where the tail's drain undershoots its settled level as DQ falls. The line itself moves by 0.24 mV there.
 
-The summer's other figures, tap one's range and the trim DAC's figures are listed with the front-end notes (Front-end notes, section Figures of commit 7c99e20).
+The ``loop`` testbench at ss, in which slicer O's latch drives tap one of summer E at full code, gives ``tap1_settle_ps`` 63.4 ps at commit 7c99e20 (limit 125), against 66.75 ps in the whole run of commit 3689ede, so the source-drain capacitors do not slow the tap-one loop. The summer's other figures, tap one's range and the trim DAC's figures are listed with the front-end notes (Front-end notes, section Figures of commit 7c99e20).
 
 CPU time
 --------
