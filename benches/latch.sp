@@ -36,11 +36,14 @@ Vhigh high 0 {vdd}
 * latch under test, loaded like latch O in the slice
 * q drives the tap-one DAC of the other summer and two flop inputs, whose masters are open
 * while the slicer evaluates; qb drives the tap-one DAC alone.
-Xlatch s r q qb vdd 0 sr_latch
-Xtap1 summer summer q qb 0 high high high high high vbp_tap1 vdd 0 tap_dac
-Xhistory q load_clk history_q history_qb vdd 0 dff
-Xnibble q load_clk nibble_q nibble_qb vdd 0 dff
+Xlatch s r q qb vdd 0 sr_latch state=1
+Xtap1 summer summer q qb 0 high high high high high vbp_tap1 vdd 0 tap_dac magnitude=31
+Xhistory q load_clk history_q history_qb vdd 0 dff clock=1 data=1 state=0
+Xnibble q load_clk nibble_q nibble_qb vdd 0 dff clock=1 data=1 state=0
 .ic v(q)={vdd} v(qb)=0
+
+* start state of the bench inverters, with the clock source high
+.nodeset v(clock_a)=0 v(clk)={vdd} v(load_clk)={vdd}
 
 * wire loads
 Cw_clock_a clock_a 0 {cwire*cscale}

@@ -34,7 +34,7 @@ Rinput_n input_source_n inn 2k
 Cinput_p inp 0 3f
 Cinput_n inn 0 3f
 Xslicer inp inn clk outp outn vdd_slicer 0 slicer
-Xlatch outp outn q qb vdd 0 sr_latch
+Xlatch outp outn q qb vdd 0 sr_latch state=1
 .ic v(q)={vdd} v(qb)=0
 
 * latch loads as latch O in the slice
@@ -42,9 +42,9 @@ Xlatch outp outn q qb vdd 0 sr_latch
 Iref iref 0 20u
 Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd 0 bias
 Vsummer summer 0 0.2
-Xtap1 summer summer q qb 0 high high high high high vbp_tap1 vdd 0 tap_dac
-Xhistory q load_clk history_q history_qb vdd 0 dff
-Xnibble q load_clk nibble_q nibble_qb vdd 0 dff
+Xtap1 summer summer q qb 0 high high high high high vbp_tap1 vdd 0 tap_dac magnitude=31
+Xhistory q load_clk history_q history_qb vdd 0 dff clock=1 data=1
+Xnibble q load_clk nibble_q nibble_qb vdd 0 dff clock=1 data=1
 Cw_clock_a clock_a 0 {cwire*cscale}
 Cw_clk clk 0 {cwire*cscale}
 Cw_load_clk load_clk 0 {cwire*cscale}
@@ -52,11 +52,13 @@ Cw_outp outp 0 {cwire*cscale}
 Cw_outn outn 0 {cwire*cscale}
 Cw_q q 0 {cwire*cscale}
 Cw_qb qb 0 {cwire*cscale}
+.nodeset v(vbp)={vdd-0.37} v(clock_a)=0 v(clk)={vdd} v(load_clk)={vdd}
 
 * error slicer clock, one evaluation from 30 ps
 Verror_clock error_clock_source 0 pulse({vdd} 0 20p 20p 20p 400p 800p)
 Xerror_clock_a error_clock_source error_clock_a vdd 0 bench_inv pfin=6 nfin=4
 Xerror_clock_b error_clock_a error_clock vdd 0 bench_inv pfin=32 nfin=24
+.nodeset v(error_clock_a)=0 v(error_clock)={vdd}
 
 * Error slicers, one for each signed code in the monotonic test, each with its own
 * input. Every search step starts from the operating point, where a latch could rest
@@ -65,28 +67,28 @@ Verror_p_minus_127 error_source_p_minus_127 0 dc 0.2
 Verror_n_minus_127 error_source_n_minus_127 0 dc 0.2
 Rerror_p_minus_127 error_source_p_minus_127 error_inp_minus_127 2k
 Rerror_n_minus_127 error_source_n_minus_127 error_inn_minus_127 2k
-Xerror_minus_127 error_inp_minus_127 error_inn_minus_127 error_clock high high high high high high high high error_outp_minus_127 error_outn_minus_127 vbp vdd 0 err_slicer
+Xerror_minus_127 error_inp_minus_127 error_inn_minus_127 error_clock high high high high high high high high error_outp_minus_127 error_outn_minus_127 vbp vdd 0 err_slicer negative=1 magnitude=127
 Xerror_latch_minus_127 error_outp_minus_127 error_outn_minus_127 error_q_minus_127 error_qb_minus_127 vdd 0 sr_latch
 .ic v(error_q_minus_127)=0 v(error_qb_minus_127)={vdd}
 Verror_p_minus_64 error_source_p_minus_64 0 dc 0.2
 Verror_n_minus_64 error_source_n_minus_64 0 dc 0.2
 Rerror_p_minus_64 error_source_p_minus_64 error_inp_minus_64 2k
 Rerror_n_minus_64 error_source_n_minus_64 error_inn_minus_64 2k
-Xerror_minus_64 error_inp_minus_64 error_inn_minus_64 error_clock high 0 0 0 0 0 0 high error_outp_minus_64 error_outn_minus_64 vbp vdd 0 err_slicer
+Xerror_minus_64 error_inp_minus_64 error_inn_minus_64 error_clock high 0 0 0 0 0 0 high error_outp_minus_64 error_outn_minus_64 vbp vdd 0 err_slicer negative=1 magnitude=64
 Xerror_latch_minus_64 error_outp_minus_64 error_outn_minus_64 error_q_minus_64 error_qb_minus_64 vdd 0 sr_latch
 .ic v(error_q_minus_64)=0 v(error_qb_minus_64)={vdd}
 Verror_p_minus_63 error_source_p_minus_63 0 dc 0.2
 Verror_n_minus_63 error_source_n_minus_63 0 dc 0.2
 Rerror_p_minus_63 error_source_p_minus_63 error_inp_minus_63 2k
 Rerror_n_minus_63 error_source_n_minus_63 error_inn_minus_63 2k
-Xerror_minus_63 error_inp_minus_63 error_inn_minus_63 error_clock high high high high high high high 0 error_outp_minus_63 error_outn_minus_63 vbp vdd 0 err_slicer
+Xerror_minus_63 error_inp_minus_63 error_inn_minus_63 error_clock high high high high high high high 0 error_outp_minus_63 error_outn_minus_63 vbp vdd 0 err_slicer negative=1 magnitude=63
 Xerror_latch_minus_63 error_outp_minus_63 error_outn_minus_63 error_q_minus_63 error_qb_minus_63 vdd 0 sr_latch
 .ic v(error_q_minus_63)=0 v(error_qb_minus_63)={vdd}
 Verror_p_minus_0 error_source_p_minus_0 0 dc 0.2
 Verror_n_minus_0 error_source_n_minus_0 0 dc 0.2
 Rerror_p_minus_0 error_source_p_minus_0 error_inp_minus_0 2k
 Rerror_n_minus_0 error_source_n_minus_0 error_inn_minus_0 2k
-Xerror_minus_0 error_inp_minus_0 error_inn_minus_0 error_clock high 0 0 0 0 0 0 0 error_outp_minus_0 error_outn_minus_0 vbp vdd 0 err_slicer
+Xerror_minus_0 error_inp_minus_0 error_inn_minus_0 error_clock high 0 0 0 0 0 0 0 error_outp_minus_0 error_outn_minus_0 vbp vdd 0 err_slicer negative=1
 Xerror_latch_minus_0 error_outp_minus_0 error_outn_minus_0 error_q_minus_0 error_qb_minus_0 vdd 0 sr_latch
 .ic v(error_q_minus_0)=0 v(error_qb_minus_0)={vdd}
 Verror_p_plus_0 error_source_p_plus_0 0 dc 0.2
@@ -100,21 +102,21 @@ Verror_p_plus_63 error_source_p_plus_63 0 dc 0.2
 Verror_n_plus_63 error_source_n_plus_63 0 dc 0.2
 Rerror_p_plus_63 error_source_p_plus_63 error_inp_plus_63 2k
 Rerror_n_plus_63 error_source_n_plus_63 error_inn_plus_63 2k
-Xerror_plus_63 error_inp_plus_63 error_inn_plus_63 error_clock 0 high high high high high high 0 error_outp_plus_63 error_outn_plus_63 vbp vdd 0 err_slicer
+Xerror_plus_63 error_inp_plus_63 error_inn_plus_63 error_clock 0 high high high high high high 0 error_outp_plus_63 error_outn_plus_63 vbp vdd 0 err_slicer magnitude=63
 Xerror_latch_plus_63 error_outp_plus_63 error_outn_plus_63 error_q_plus_63 error_qb_plus_63 vdd 0 sr_latch
 .ic v(error_q_plus_63)=0 v(error_qb_plus_63)={vdd}
 Verror_p_plus_64 error_source_p_plus_64 0 dc 0.2
 Verror_n_plus_64 error_source_n_plus_64 0 dc 0.2
 Rerror_p_plus_64 error_source_p_plus_64 error_inp_plus_64 2k
 Rerror_n_plus_64 error_source_n_plus_64 error_inn_plus_64 2k
-Xerror_plus_64 error_inp_plus_64 error_inn_plus_64 error_clock 0 0 0 0 0 0 0 high error_outp_plus_64 error_outn_plus_64 vbp vdd 0 err_slicer
+Xerror_plus_64 error_inp_plus_64 error_inn_plus_64 error_clock 0 0 0 0 0 0 0 high error_outp_plus_64 error_outn_plus_64 vbp vdd 0 err_slicer magnitude=64
 Xerror_latch_plus_64 error_outp_plus_64 error_outn_plus_64 error_q_plus_64 error_qb_plus_64 vdd 0 sr_latch
 .ic v(error_q_plus_64)=0 v(error_qb_plus_64)={vdd}
 Verror_p_plus_127 error_source_p_plus_127 0 dc 0.2
 Verror_n_plus_127 error_source_n_plus_127 0 dc 0.2
 Rerror_p_plus_127 error_source_p_plus_127 error_inp_plus_127 2k
 Rerror_n_plus_127 error_source_n_plus_127 error_inn_plus_127 2k
-Xerror_plus_127 error_inp_plus_127 error_inn_plus_127 error_clock 0 high high high high high high high error_outp_plus_127 error_outn_plus_127 vbp vdd 0 err_slicer
+Xerror_plus_127 error_inp_plus_127 error_inn_plus_127 error_clock 0 high high high high high high high error_outp_plus_127 error_outn_plus_127 vbp vdd 0 err_slicer magnitude=127
 Xerror_latch_plus_127 error_outp_plus_127 error_outn_plus_127 error_q_plus_127 error_qb_plus_127 vdd 0 sr_latch
 .ic v(error_q_plus_127)=0 v(error_qb_plus_127)={vdd}
 

@@ -63,6 +63,7 @@ Ndrive2_p d1 db1 vdd_sum vdd_sum pmos_lvt l=20n nfin=4
 Ndrive2_n d1 db1 0 0 nmos_lvt l=20n nfin=4
 Cw_db1 db1 0 {cwire*cscale}
 Cw_d1 d1 0 {cwire*cscale}
+.nodeset v(db1)={vdd} v(d1)=0
 
 * Code counter, one code every strobe period, or a held code
 Vsign sign 0 0

@@ -38,4 +38,8 @@ Rcm_top vdd vcm_ref {1.72meg*rscale} $ 0.19 V from 0.7 V at 0.3 uA
 Rcm_bot vcm_ref vss {640k*rscale} $ 0.19 V from 0.7 V at 0.3 uA
 Ccm vcm_ref vss {50f*cscale} $ filters kickback from the loops
 
+* Start state
+* Guesses at the operating point, so that it converges in the direct Newton iteration.
+.nodeset v(iref)={vdd-0.36} v(vbn)=0.265 v(vbp_rx)={vdd-0.37} v(vbp_err)={vdd-0.37} v(vbp_sum)={vdd-0.315}
+.nodeset v(vbp_tap1)={vdd-0.29} v(vbp_tap)={vdd-0.305} v(vbp_trim)={vdd-0.3} v(vcm_ref)={0.27*vdd}
 .ends bias

@@ -1,5 +1,5 @@
 * Clock generator
-.subckt clk_gen in ck_e ckb_e ck_o ckb_o vdd vss
+.subckt clk_gen in ck_e ckb_e ck_o ckb_o vdd vss start=0
 
 * Split into true and complement
 Nsplit_p in_b in vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: drives the 8-fin true driver
@@ -37,4 +37,8 @@ Cw_in_b in_b 0 {cwire*cscale}
 Cw_in_t in_t 0 {cwire*cscale}
 Cw_true true 0 {cwire*cscale}
 Cw_comp comp 0 {cwire*cscale}
+
+* Start state, from the level of in at time zero
+.nodeset v(in_b)={vdd*(1-start)} v(in_t)={vdd*start} v(true)={vdd*start} v(comp)={vdd*(1-start)}
+.nodeset v(ck_e)={vdd*start} v(ckb_e)={vdd*(1-start)} v(ck_o)={vdd*(1-start)} v(ckb_o)={vdd*start}
 .ends clk_gen

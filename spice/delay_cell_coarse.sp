@@ -1,5 +1,5 @@
 * Delay cell, one coarse load
-.subckt delay_cell_coarse in out load vdd vss
+.subckt delay_cell_coarse in out load vdd vss start=0 code=0
 
 * Inverter chain
 * m1 to m4 carry equal loads and switch in alternate directions, so every edge is pulled through two
@@ -43,4 +43,9 @@ Cw_m3 m3 0 {cwire*cscale}
 Cw_m4 m4 0 {cwire*cscale}
 Cw_load_b load_b 0 {cwire*cscale}
 Cw_load_t load_t 0 {cwire*cscale}
+
+* Start state
+* As in the binary cell, start is the level of in and code the level of load at time zero.
+.nodeset v(m1)={vdd*(1-start)} v(m2)={vdd*start} v(m3)={vdd*(1-start)} v(m4)={vdd*start} v(out)={vdd*(1-start)}
+.nodeset v(load_b)={vdd*(1-code)} v(load_t)={vdd*code}
 .ends delay_cell_coarse

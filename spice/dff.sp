@@ -1,5 +1,5 @@
 * Master-slave flop
-.subckt dff d clk q qb vdd vss
+.subckt dff d clk q qb vdd vss clock=0 data=0 state=0
 
 * local clocks
 Nckb_p ckb clk vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: drives six transmission gates and ckt
@@ -52,4 +52,13 @@ Cw_s1 s1 0 {cwire*cscale}
 Cw_s2 s2 0 {cwire*cscale}
 Cw_ka ka 0 {cwire*cscale}
 Cw_kb kb 0 {cwire*cscale}
+
+* start state
+* clock and data are the levels of clk and d at time zero, and state the level of q. The master
+* holds d while clk is low and the slave's level while it is high.
+.param master={clock*state + (1-clock)*data}
+.nodeset v(ckb)={vdd*(1-clock)} v(ckt)={vdd*clock}
+.nodeset v(m1)={vdd*master} v(m2)={vdd*(1-master)} v(m3)={vdd*master} v(mk)={vdd*master}
+.nodeset v(s1)={vdd*(1-state)} v(s2)={vdd*state} v(ka)={vdd*(1-state)} v(kb)={vdd*state}
+.nodeset v(q)={vdd*state} v(qb)={vdd*(1-state)}
 .ends

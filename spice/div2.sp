@@ -1,5 +1,5 @@
 * Clock divider by two
-.subckt div2 clk clkb q qb vdd vss
+.subckt div2 clk clkb q qb vdd vss clock=0 state=0
 
 * master, open while clk is low
 Nmi_n dm clkb m1 vss nmos_slvt l=20n nfin=2 $ 2 fins: writes m1 within the low phase
@@ -34,4 +34,12 @@ Cw_m2 m2 0 {cwire*cscale}
 Cw_mk mk 0 {cwire*cscale}
 Cw_s1 s1 0 {cwire*cscale}
 Cw_s2 s2 0 {cwire*cscale}
+
+* start state
+* clock is the level of clk at time zero and state the level of q. The master holds the next state
+* while clk is low and the slave's level while it is high.
+.param master={clock*state + (1-clock)*(1-state)}
+.nodeset v(m1)={vdd*master} v(m2)={vdd*(1-master)} v(mk)={vdd*master}
+.nodeset v(s1)={vdd*(1-state)} v(s2)={vdd*state} v(dm)={vdd*(1-state)}
+.nodeset v(q)={vdd*state} v(qb)={vdd*(1-state)}
 .ends

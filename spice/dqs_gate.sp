@@ -1,5 +1,5 @@
 * DQS preamble gate
-.subckt dqs_gate clk_in gate_en clk_out vdd vss
+.subckt dqs_gate clk_in gate_en clk_out vdd vss start=0 enable=0
 
 * Strobe phases
 Nclkb_p clk_b clk_in vdd vdd pmos_lvt l=20n nfin=1 $ latch clock only, minimum
@@ -38,4 +38,10 @@ Cw_fb_s fb_s 0 {cwire*cscale}
 Cw_fb_n fb_n 0 {cwire*cscale}
 Cw_nand nand 0 {cwire*cscale}
 Cw_nand_s nand_s 0 {cwire*cscale}
+
+* Start state
+* start and enable are the levels of clk_in and gate_en at time zero. The latch is taken to hold
+* gate_en.
+.nodeset v(clk_b)={vdd*(1-start)} v(clk_d)={vdd*start} v(hold_b)={vdd*(1-enable)} v(hold)={vdd*enable}
+.nodeset v(nand)={vdd*(1-start*enable)} v(clk_out)={vdd*start*enable}
 .ends dqs_gate

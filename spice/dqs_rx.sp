@@ -1,5 +1,5 @@
 * DQS receiver
-.subckt dqs_rx inp inn out sign mag_0 mag_1 mag_2 mag_3 mag_4 vbp vdd vss
+.subckt dqs_rx inp inn out sign mag_0 mag_1 mag_2 mag_3 mag_4 vbp vdd vss start=0
 
 * Input pair
 Ntail tail vbp vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins of vbp: 120 uA for 4 GHz at the slow crossings
@@ -126,4 +126,10 @@ Cw_sel_b3 sel_b3 0 {cwire*cscale}
 Cw_src4 src4 0 {cwire*cscale}
 Cw_sel_a4 sel_a4 0 {cwire*cscale}
 Cw_sel_b4 sel_b4 0 {cwire*cscale}
+
+* Start state
+* start is the level of out at time zero, high when inp is above inn. With the inputs equal (both
+* pads released) the restore has a metastable operating point, and start picks its state.
+.nodeset v(xa)={vdd*start} v(xb)={vdd*(1-start)} v(ya)={vdd*(1-start)} v(yb)={vdd*start}
+.nodeset v(out)={vdd*start} v(dum)={vdd*(1-start)}
 .ends dqs_rx

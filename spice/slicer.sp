@@ -1,5 +1,5 @@
 * StrongARM slicer
-.subckt slicer inp inn clk outp outn vdd vss
+.subckt slicer inp inn clk outp outn vdd vss start=1 decision=0
 
 * tail switch
 Ntail tail clk vdd vdd pmos_slvt l=20n nfin=10 $ 10 fins: tail stays near vdd under both input devices
@@ -34,4 +34,9 @@ Cw_tail tail 0 {cwire*cscale}
 Cw_rtail rtail 0 {cwire*cscale}
 Cw_xp xp 0 {cwire*cscale}
 Cw_xn xn 0 {cwire*cscale}
+
+* start state
+* start is the level of clk at time zero, and decision the output that a low clk has evaluated.
+.nodeset v(outp)={vdd*(1-start)*decision} v(outn)={vdd*(1-start)*(1-decision)}
+.nodeset v(xp)={vdd*(1-start)} v(xn)={vdd*(1-start)} v(rtail)={vdd*start} v(tail)={0.2*start + vdd*(1-start)}
 .ends

@@ -1,5 +1,5 @@
 * SR latch
-.subckt sr_latch s r q qb vdd vss
+.subckt sr_latch s r q qb vdd vss state=0
 
 * set side (qb = s nor q)
 Nps qbs s vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins: stacked pull-up into 3 fF
@@ -16,4 +16,9 @@ Nnqb q qb vss vss nmos_slvt l=20n nfin=3 $ matches Nnq
 * wire loads
 Cw_qbs qbs 0 {cwire*cscale}
 Cw_qr qr 0 {cwire*cscale}
+
+* start state
+* With s and r low the latch has a metastable operating point as well as its two states, so state
+* gives the level of q at time zero.
+.nodeset v(q)={vdd*state} v(qb)={vdd*(1-state)} v(qbs)={vdd} v(qr)={vdd}
 .ends

@@ -43,4 +43,7 @@ Cw_loop_src loop_src 0 {cwire*cscale}
 Cw_loop_mir loop_mir 0 {cwire*cscale}
 Cw_vctl vctl 0 {cwire*cscale}
 
+* Start state
+* Guesses at the operating point with the outputs balanced near 0.19 V.
+.nodeset v(outp)=0.19 v(outn)=0.19 v(cm)=0.19 v(src)=0.375 v(loop_src)=0.5 v(loop_mir)=0.295 v(vctl)=0.29
 .ends summer
