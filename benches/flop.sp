@@ -13,11 +13,13 @@ Nn y a vss vss nmos_slvt l=20n nfin={nfin}
 Vclock clock_source 0 pulse({vdd} 0 100p 20p 20p 105p 250p)
 Xclock_a clock_source clock_a vdd 0 bench_inv pfin=3 nfin=2
 Xclock_b clock_a clk vdd 0 bench_inv pfin=6 nfin=4
+.nodeset v(clock_a)=0 v(clk)={vdd}
 
 * Change d in the middle of the low phase, so q rises at the second clock edge and falls at the third.
 Vdata data_source 0 pwl(0 0 400p 0 420p {vdd} 650p {vdd} 670p 0)
 Xdata_a data_source data_a vdd 0 bench_inv pfin=3 nfin=2
 Xdata_b data_a d vdd 0 bench_inv pfin=3 nfin=2
+.nodeset v(data_a)={vdd} v(d)=0
 
 * tap DAC bias, with its outputs held at the summer's common mode
 Iref iref 0 20u
@@ -28,8 +30,8 @@ Vhigh high 0 {vdd}
 * flop under test, loaded like fe1 in the slice
 * q drives a tap DAC and three flop inputs, whose masters are open while q moves; qb drives
 * the tap DAC alone.
-Xflop d clk q qb vdd 0 dff
-Xtap summer summer q qb 0 high high high high high vbp_tap vdd 0 tap_dac_small
+Xflop d clk q qb vdd 0 dff clock=1
+Xtap summer summer q qb 0 high high high high high vbp_tap vdd 0 tap_dac_small magnitude=31
 Xnext_1 q clock_a next_1 next_1b vdd 0 dff
 Xnext_2 q clock_a next_2 next_2b vdd 0 dff
 Xnext_3 q clock_a next_3 next_3b vdd 0 dff
@@ -42,24 +44,25 @@ Xdivider_a1 divider_source_a divider_a vdd 0 bench_inv pfin=3 nfin=2
 Xdivider_a2 divider_a dclk vdd 0 bench_inv pfin=6 nfin=4
 Xdivider_b1 divider_source_b divider_b vdd 0 bench_inv pfin=3 nfin=2
 Xdivider_b2 divider_b dclkb vdd 0 bench_inv pfin=6 nfin=4
+.nodeset v(divider_a)=0 v(dclk)={vdd} v(divider_b)={vdd} v(dclkb)=0
 
 * divider under test, six flop clocks on each output
-Xdivider dclk dclkb dq dqb vdd 0 div2
+Xdivider dclk dclkb dq dqb vdd 0 div2 clock=1
 Xload_q1 d dq load_q1 load_q1b vdd 0 dff
 Xload_q2 d dq load_q2 load_q2b vdd 0 dff
 Xload_q3 d dq load_q3 load_q3b vdd 0 dff
 Xload_q4 d dq load_q4 load_q4b vdd 0 dff
 Xload_q5 d dq load_q5 load_q5b vdd 0 dff
 Xload_q6 d dq load_q6 load_q6b vdd 0 dff
-Xload_qb1 d dqb load_qb1 load_qb1b vdd 0 dff
-Xload_qb2 d dqb load_qb2 load_qb2b vdd 0 dff
-Xload_qb3 d dqb load_qb3 load_qb3b vdd 0 dff
-Xload_qb4 d dqb load_qb4 load_qb4b vdd 0 dff
-Xload_qb5 d dqb load_qb5 load_qb5b vdd 0 dff
-Xload_qb6 d dqb load_qb6 load_qb6b vdd 0 dff
+Xload_qb1 d dqb load_qb1 load_qb1b vdd 0 dff clock=1
+Xload_qb2 d dqb load_qb2 load_qb2b vdd 0 dff clock=1
+Xload_qb3 d dqb load_qb3 load_qb3b vdd 0 dff clock=1
+Xload_qb4 d dqb load_qb4 load_qb4b vdd 0 dff clock=1
+Xload_qb5 d dqb load_qb5 load_qb5b vdd 0 dff clock=1
+Xload_qb6 d dqb load_qb6 load_qb6b vdd 0 dff clock=1
 
 * Start a second divider from a metastable state to show that it divides from any power-up state.
-Xdivider_cold dclk dclkb cq cqb vdd 0 div2
+Xdivider_cold dclk dclkb cq cqb vdd 0 div2 clock=1 state=0.5
 Ccq cq 0 1.5f
 Ccqb cqb 0 1.5f
 .ic v(xdivider_cold.m1)={vdd/2} v(xdivider_cold.m2)={vdd/2} v(xdivider_cold.s1)={vdd/2} v(xdivider_cold.s2)={vdd/2} v(xdivider_cold.dm)={vdd/2}

@@ -35,12 +35,14 @@ Nn y a vss vss nmos_slvt l=20n nfin={nfin}
 Vclock clock_source 0 pulse(0 {vdd} 100p 20p 20p {clock_width} 250p)
 Xclock_a clock_source clock_a vdd 0 bench_inv pfin=3 nfin=2
 Xclock_b clock_a clock_in vdd 0 bench_inv pfin=6 nfin=4
+.nodeset v(clock_a)={vdd} v(clock_in)=0
 Xclock clock_in ck_e ckb_e ck_o ckb_o vdd 0 clk_gen
 Xdiv ck_e ckb_e nck nib_clk vdd 0 div2
 
 * Even summer, tap one from latch O
 Xsum_e dq vref sum_e_p sum_e_n vbp_sum vbn vcm_ref vdd 0 summer
 Xtap1_e sum_e_p sum_e_n lat_o_q lat_o_qb sign high high high high high vbp_tap1 vdd 0 tap_dac
++ negative={sign_level > 0 ? 1 : 0} magnitude=31
 Xtap2_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
 Xtap3_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
 Xtap4_e sum_e_p sum_e_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
@@ -49,6 +51,7 @@ Xtrim_e sum_e_p sum_e_n 0 0 0 0 0 0 0 0 vbp_trim vdd 0 trim_dac
 * Odd summer, tap one from latch E
 Xsum_o dq vref sum_o_p sum_o_n vbp_sum vbn vcm_ref vdd 0 summer
 Xtap1_o sum_o_p sum_o_n lat_e_q lat_e_qb sign high high high high high vbp_tap1 vdd 0 tap_dac
++ negative={sign_level > 0 ? 1 : 0} magnitude=31
 Xtap2_o sum_o_p sum_o_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
 Xtap3_o sum_o_p sum_o_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
 Xtap4_o sum_o_p sum_o_n 0 high 0 0 0 0 0 0 vbp_tap vdd 0 tap_dac_small
@@ -56,16 +59,16 @@ Xtrim_o sum_o_p sum_o_n 0 0 0 0 0 0 0 0 vbp_trim vdd 0 trim_dac
 
 * Slicers, latches and the error slicer
 Xsl_e sum_e_p sum_e_n ckb_e sl_e_p sl_e_n vdd 0 slicer
-Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch
-Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer
-Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch
+Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch state=1
+Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer start=0 decision=1
+Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch state=1
 Xerr sum_e_p sum_e_n ckb_e 0 0 0 0 0 0 0 0 er_p er_n vbp_err vdd 0 err_slicer
-Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch
+Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch state=1
 
 * Latch loads as in the slice
-Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff
-Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff
-Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff
+Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff clock=1 data=1 state=1
+Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff data=1
+Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff data=1
 
 * Calibration forces both latches through these resistors, and every transient opens them
 * to 1 Tohm again by a reset. A latch in an operating point otherwise lands in either state.

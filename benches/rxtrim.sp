@@ -35,6 +35,7 @@ Vburst_dn_c burst_dn_c 0 pwl(
 + 1700p 0 1800p 0 1825p 1 1925p 1 1950p 0 2050p 0 2075p 1 2175p 1 2200p 0 2300p 0)
 
 * Select the strobe, the steady one unless burst is high
+.param burst_start=0.5
 Vburst burst 0 0
 Bup_t up_t 0 V = v(burst) > 0.5 ? v(burst_up_t) : v(steady_up_t)
 Bdn_t dn_t 0 V = v(burst) > 0.5 ? v(burst_dn_t) : v(steady_dn_t)
@@ -60,13 +61,13 @@ Vmag1 rx_mag_1 0 0
 Vmag2 rx_mag_2 0 0
 Vmag3 rx_mag_3 0 0
 Vmag4 rx_mag_4 0 0
-Xrx dqs_t dqs_c rx_out rx_sign rx_mag_0 rx_mag_1 rx_mag_2 rx_mag_3 rx_mag_4 vbp_rx vdd_rx 0 dqs_rx
+Xrx dqs_t dqs_c rx_out rx_sign rx_mag_0 rx_mag_1 rx_mag_2 rx_mag_3 rx_mag_4 vbp_rx vdd_rx 0 dqs_rx start={burst_start} state=1
 
 * Gate held open, loaded with the first cell of the delay line at code 0
 Ven gate_src 0 {vdd}
 Ren gate_src gate_en 200
-Xgate rx_out gate_en gated vdd 0 dqs_gate
-Xcell gated cell_out 0 0 0 0 0 vdd 0 delay_cell
+Xgate rx_out gate_en gated vdd 0 dqs_gate start=1 enable=1
+Xcell gated cell_out 0 0 0 0 0 vdd 0 delay_cell start=1
 
 * Wire loads
 Cw_dqs_t dqs_t 0 {cwire*cscale}

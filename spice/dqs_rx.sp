@@ -1,5 +1,5 @@
 * DQS receiver
-.subckt dqs_rx inp inn out sign mag_0 mag_1 mag_2 mag_3 mag_4 vbp vdd vss start=0
+.subckt dqs_rx inp inn out sign mag_0 mag_1 mag_2 mag_3 mag_4 vbp vdd vss start=0 state=0 negative=0
 
 * Input pair
 Ntail tail vbp vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins of vbp: 120 uA for 4 GHz at the slow crossings
@@ -128,8 +128,11 @@ Cw_sel_a4 sel_a4 0 {cwire*cscale}
 Cw_sel_b4 sel_b4 0 {cwire*cscale}
 
 * Start state
-* start is the level of out at time zero, high when inp is above inn. With the inputs equal (both
-* pads released) the restore has a metastable operating point, and start picks its state.
-.nodeset v(xa)={vdd*start} v(xb)={vdd*(1-start)} v(ya)={vdd*(1-start)} v(yb)={vdd*start}
-.nodeset v(out)={vdd*start} v(dum)={vdd*(1-start)}
+* start is the input at time zero, 1 with inp above inn, 0 below and 0.5 with both equal, and
+* state the level of out. The restore holds its state against the input, and with the inputs equal
+* it has a metastable operating point as well. negative is the sign of the trim code.
+.nodeset v(tail)=0.425 v(tail_base)=0.42 v(unit)=0.245 v(sign_b)={vdd*(1-negative)}
+.nodeset v(da)={0.3-0.066*start} v(db)={0.236+0.066*start} v(pa)={0.309+0.073*start} v(pb)={0.381-0.073*start}
+.nodeset v(xa)={0.04+0.6*start} v(xb)={0.64-0.6*start}
+.nodeset v(ya)={vdd*(1-state)} v(yb)={vdd*state} v(out)={vdd*state} v(dum)={vdd*(1-state)}
 .ends dqs_rx
