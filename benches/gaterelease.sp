@@ -3,9 +3,7 @@
 .include benches/dram_driver.sp
 
 * Solver
-* After a reset with the receiver's offset reversed, the operating point failed at tt under the
-* default solver; KLU with a 1 Tohm shunt on every node converges.
-.options klu rshunt=1e12
+.options klu
 
 * Supplies
 Vdd vdd 0 {vdd}
@@ -57,8 +55,8 @@ Xgate rx_out gate_en gated vdd 0 dqs_gate
 * First delay cell at code 0, then the clock generator and the divider
 * The other eleven cells of the delay line and deskew are left out, because they would triple the run time.
 Xcell gated cell_out 0 0 0 0 0 vdd 0 delay_cell
-Xclock cell_out ck_e ckb_e ck_o ckb_o vdd 0 clk_gen
-Xdiv ck_e ckb_e nck nib_clk vdd 0 div2
+Xclock cell_out ck_e ckb_e ck_o ckb_o vdd 0 clk_gen start=1
+Xdiv ck_e ckb_e nck nib_clk vdd 0 div2 clock=1
 
 * Clock loads besides the divider: slicers 2 fF each, dff clock pins 0.4 fF each
 Cl_ck_e ck_e 0 {(1.6f + cwire)*cscale}
@@ -78,7 +76,9 @@ Cw_gated gated 0 {cwire*cscale}
 Cw_cell_out cell_out 0 {cwire*cscale}
 
 * Start the divider in a defined state
-.ic v(xdiv.s1)=0 v(xdiv.m1)=0
+* The static preamble holds the gate output low and ck_e high, so the divider's master holds its
+* state.
+.ic v(xdiv.m1)=0
 
 .csparam level={vdd}
 .csparam offset=10m

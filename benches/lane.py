@@ -98,10 +98,9 @@ def stop_time(read):
     return read.toggle_stop + min(TAIL, read.static_post)
 
 
-# Solver settings, tried in turn on a run whose operating point or time step fails. A 1 Tohm shunt on
-# every node lets source stepping find some operating points under KLU where the varactors' internal
-# nodes leave the matrix singular, and stops it on others.
-SOLVERS = [".options klu rshunt=1e12", ".options klu"]
+# Solver settings, tried in turn on a run whose time step fails. The cells' start-state nodesets
+# bring every operating point through the direct Newton iteration, so no shunt is needed.
+SOLVERS = [".options klu"]
 
 
 def slice_deck(title, header, netlist, read, codes, probes, gate=True, step=STEP, solver=SOLVERS[0], aggressor=None):

@@ -245,36 +245,33 @@ def _runner(stops, calls):
     return run
 
 
-def test_retry_runs_only_the_stopped_job_with_the_next_setting():
+def test_retry_runs_only_the_stopped_job_at_the_finer_ceiling():
     calls = []
-    texts, used = lane.run_with_retry(_fake_jobs, 3e-12, _runner({"single": ["rshunt"]}, calls))
+    texts, used = lane.run_with_retry(_fake_jobs, 3e-12, _runner({"single": ["3e-12"]}, calls))
     assert sorted(calls) == [["lane"], ["single"], ["single"]]
-    assert texts == ["text of lane 3e-12 .options klu rshunt=1e12", "text of single 3e-12 .options klu"]
-    assert used == pytest.approx(3e-12)
-
-
-def test_retry_falls_back_to_the_finer_ceiling_last():
-    calls = []
-    texts, used = lane.run_with_retry(_fake_jobs, 3e-12, _runner({"lane": ["3e-12"]}, calls))
-    assert sorted(calls) == [["lane"], ["lane"], ["lane"], ["single"]]
-    assert texts[0] == "text of lane 2e-12 .options klu rshunt=1e12"
+    assert texts == ["text of lane 3e-12 .options klu", "text of single 2e-12 .options klu"]
     assert used == pytest.approx(2e-12)
+
+
+def test_retry_plan_holds_no_shunt():
+    assert lane.attempts(3e-12) == [(3e-12, ".options klu"), (2e-12, ".options klu")]
+    assert not any("rshunt" in solver for _, solver in lane.attempts(3e-12))
 
 
 def test_retry_starts_while_the_others_still_run():
     print("the stopped run starts again before the long one ends")
     retried = threading.Event()
-    stops = _runner({"single": ["rshunt"]}, [])
+    stops = _runner({"single": ["3e-12"]}, [])
 
     def run(jobs):
         deck, _, name = jobs[0]
-        if name == "single" and "rshunt" not in deck:
+        if name == "single" and "3e-12" not in deck:
             retried.set()
         if name == "lane" and not retried.wait(timeout=5):
             return [RuntimeError("ngspice run lane failed (exit 1, no end marker)")]
         return stops(jobs)
     texts, _ = lane.run_with_retry(_fake_jobs, 3e-12, run)
-    assert texts[1] == "text of single 3e-12 .options klu"
+    assert texts[1] == "text of single 2e-12 .options klu"
 
 
 def test_retry_gives_up_and_passes_other_errors_on():
