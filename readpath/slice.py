@@ -43,7 +43,9 @@ def slice_lines(codes, instance="Xslice"):
     lines += [f"Vcode_{net} {net} 0 {'{vdd}' if level else '0'}" for net, level in nets]
     ports = ["dq", "dqs_t", "dqs_c", "vref", "iref", "gate_en"] + [net for net, _ in nets]
     ports += ["nibble_0", "nibble_1", "nibble_2", "nibble_3", "err_0", "err_1", "nib_clk", "vdd", "0"]
-    lines += ["* Slice", f"{instance} " + " ".join(ports) + " rx_slice"]
+    # Hand the codes to the slice as well, which starts its cells' operating point from them
+    start = [f"{name}={int(codes.get(name, 0))}" for name, _, _ in FIELDS]
+    lines += ["* Slice", f"{instance} " + " ".join(ports) + " rx_slice " + " ".join(start)]
     return lines
 
 
