@@ -11,8 +11,8 @@ Vclk clk_src 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
 Rclk clk_src clk_in 200
 Ndrive_p drive clk_in vdd vdd pmos_lvt l=20n nfin=4
 Ndrive_n drive clk_in 0 0 nmos_lvt l=20n nfin=4
-Xdeskew drive deskew_out 0 0 0 0 0 0 vdd 0 dq_deskew
-Xclock deskew_out ck_e ckb_e ck_o ckb_o vdd 0 clk_gen
+Xdeskew drive deskew_out 0 0 0 0 0 0 vdd 0 dq_deskew start=1
+Xclock deskew_out ck_e ckb_e ck_o ckb_o vdd 0 clk_gen start=1
 
 * Summer outputs, deciding alternately at the summers' 1.6 k output resistance
 Vsum_p sum_src_p 0 pulse(0.21 0.19 0 20p 20p 480p 1000p)
@@ -23,39 +23,41 @@ Rsum_o_p sum_src_n sum_o_p {1.6k*rscale}
 Rsum_o_n sum_src_p sum_o_n {1.6k*rscale}
 
 * Slicers, error slicer and latches on ckb_e and ckb_o
-Xsl_e sum_e_p sum_e_n ckb_e sl_e_p sl_e_n vdd 0 slicer
-Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch
+Xsl_e sum_e_p sum_e_n ckb_e sl_e_p sl_e_n vdd 0 slicer start=0 decision=1
+Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch state=1
 Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer
-Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch
-Xerr sum_e_p sum_e_n ckb_e 0 0 0 0 0 0 0 0 er_p er_n vbp_err vdd 0 err_slicer
-Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch
+Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch state=1
+Xerr sum_e_p sum_e_n ckb_e 0 0 0 0 0 0 0 0 er_p er_n vbp_err vdd 0 err_slicer start=0 decision=1
+Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch state=1
 
 * History and error flops on ck_e and ck_o, as in the slice
-Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff
-Xfe2 fe1_q ck_o fe2_q fe2_qb vdd 0 dff
-Xfe3 fe1_q ck_e fe3_q fe3_qb vdd 0 dff
-Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff
-Xfo2 fo1_q ck_e fo2_q fo2_qb vdd 0 dff
-Xfo3 fo1_q ck_o fo3_q fo3_qb vdd 0 dff
-Xfx1 lat_x_q ck_o fx1_q fx1_qb vdd 0 dff
-Xfx2 fx1_q ck_o fx2_q fx2_qb vdd 0 dff
+Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff data=1 state=1
+Xfe2 fe1_q ck_o fe2_q fe2_qb vdd 0 dff data=1 state=1
+Xfe3 fe1_q ck_e fe3_q fe3_qb vdd 0 dff clock=1 data=1
+Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff clock=1 data=1
+Xfo2 fo1_q ck_e fo2_q fo2_qb vdd 0 dff clock=1
+Xfo3 fo1_q ck_o fo3_q fo3_qb vdd 0 dff state=1
+Xfx1 lat_x_q ck_o fx1_q fx1_qb vdd 0 dff data=1 state=1
+Xfx2 fx1_q ck_o fx2_q fx2_qb vdd 0 dff data=1 state=1
 
 * Divider on ck_e and ckb_e with the nibble flops on its output
-Xdiv ck_e ckb_e nck nib_clk vdd 0 div2
-Xnib0 fe2_q nck nibble_0 nib0_b vdd 0 dff
-Xnib1 fo3_q nck nibble_1 nib1_b vdd 0 dff
-Xnib2 fe1_q nck nibble_2 nib2_b vdd 0 dff
-Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff
-Xnibx0 fx2_q nck err_0 nibx0_b vdd 0 dff
-Xnibx1 fx1_q nck err_1 nibx1_b vdd 0 dff
+Xdiv ck_e ckb_e nck nib_clk vdd 0 div2 clock=1
+Xnib0 fe2_q nck nibble_0 nib0_b vdd 0 dff data=1 state=1
+Xnib1 fo3_q nck nibble_1 nib1_b vdd 0 dff data=1 state=1
+Xnib2 fe1_q nck nibble_2 nib2_b vdd 0 dff data=1 state=1
+Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff data=1 state=1
+Xnibx0 fx2_q nck err_0 nibx0_b vdd 0 dff data=1 state=1
+Xnibx1 fx1_q nck err_1 nibx1_b vdd 0 dff data=1 state=1
 
 * Start every latch, flop and the divider in a defined state
+* The strobe source is low at time zero, so ck_e is high and ck_o low, and slicer E and the error
+* slicer evaluate a one. A flop whose clock is high is set in its master, one whose clock is low
+* in its slave, so that no start state fights a gate.
+.nodeset v(clk_in)=0 v(drive)={vdd}
 .ic v(lat_e_q)={vdd} v(lat_e_qb)=0 v(lat_o_q)={vdd} v(lat_o_qb)=0 v(lat_x_q)={vdd} v(lat_x_qb)=0
-.ic v(xfe1.m1)=0 v(xfe1.s1)=0 v(xfe2.m1)=0 v(xfe2.s1)=0 v(xfe3.m1)=0 v(xfe3.s1)=0
-.ic v(xfo1.m1)=0 v(xfo1.s1)=0 v(xfo2.m1)=0 v(xfo2.s1)=0 v(xfo3.m1)=0 v(xfo3.s1)=0
-.ic v(xfx1.m1)=0 v(xfx1.s1)=0 v(xfx2.m1)=0 v(xfx2.s1)=0 v(xdiv.m1)=0 v(xdiv.s1)=0
-.ic v(xnib0.m1)=0 v(xnib0.s1)=0 v(xnib1.m1)=0 v(xnib1.s1)=0 v(xnib2.m1)=0 v(xnib2.s1)=0
-.ic v(xnib3.m1)=0 v(xnib3.s1)=0 v(xnibx0.m1)=0 v(xnibx0.s1)=0 v(xnibx1.m1)=0 v(xnibx1.s1)=0
+.ic v(xfe1.s1)=0 v(xfe2.s1)=0 v(xfo3.s1)=0 v(xfx1.s1)=0 v(xfx2.s1)=0
+.ic v(xfe3.m1)=0 v(xfo1.m1)=0 v(xfo2.m1)=0 v(xdiv.m1)=0
+.ic v(xnib0.s1)=0 v(xnib1.s1)=0 v(xnib2.s1)=0 v(xnib3.s1)=0 v(xnibx0.s1)=0 v(xnibx1.s1)=0
 
 * Wire loads
 Cw_vbp_sum vbp_sum 0 {cwire*cscale}
@@ -123,10 +125,9 @@ Cw_nibx1_b nibx1_b 0 {cwire*cscale}
 .csparam level={vdd}
 
 .control
-* Start from the initial conditions, because the operating point of so many latches is fragile
-* and the strobe runs for 1.6 ns before the first measured edge.
+* The strobe runs for 1.6 ns before the first measured edge.
 save deskew_out ck_e ckb_e ck_o ckb_o
-tran 0.5p 2400p 0 1p uic
+tran 0.5p 2400p 0 1p
 let half = level/2
 let bad = 0
 if length(time) < 1000

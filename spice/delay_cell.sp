@@ -108,7 +108,8 @@ Cw_load4_t load4_t 0 {cwire*cscale}
 * in and code the load code at time zero.
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
-.nodeset v(m1)={vdd*(1-start)} v(m2)={vdd*start} v(m3)={vdd*(1-start)} v(m4)={vdd*start} v(out)={vdd*(1-start)}
+.nodeset v(m1)={vdd*(1-start)} v(m2)={vdd*start} v(m3)={vdd*(1-start)} v(m4)={vdd*start}
+.nodeset v(out)={vdd*(1-start)}
 .nodeset v(load0_b)={vdd*(1-bit0)} v(load0_t)={vdd*bit0} v(load1_b)={vdd*(1-bit1)} v(load1_t)={vdd*bit1}
 .nodeset v(load2_b)={vdd*(1-bit2)} v(load2_t)={vdd*bit2} v(load3_b)={vdd*(1-bit3)} v(load3_t)={vdd*bit3}
 .nodeset v(load4_b)={vdd*(1-bit4)} v(load4_t)={vdd*bit4}

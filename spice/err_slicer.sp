@@ -167,11 +167,18 @@ Cw_s6_c s6_c 0 {cwire*cscale}
 * negative and magnitude the threshold code. In reset the dump switches hold an idle pool near 0.1 V, but not
 * the pool that the threshold current flows into.
 .param on={magnitude>0 ? 1 : 0}
-.param bit0={floor(magnitude/1)-2*floor(magnitude/2)} bit1={floor(magnitude/2)-2*floor(magnitude/4)} bit2={floor(magnitude/4)-2*floor(magnitude/8)} bit3={floor(magnitude/8)-2*floor(magnitude/16)} bit4={floor(magnitude/16)-2*floor(magnitude/32)} bit5={floor(magnitude/32)-2*floor(magnitude/64)} bit6={floor(magnitude/64)-2*floor(magnitude/128)}
+.param bit0={floor(magnitude/1)-2*floor(magnitude/2)} bit1={floor(magnitude/2)-2*floor(magnitude/4)}
+.param bit2={floor(magnitude/4)-2*floor(magnitude/8)} bit3={floor(magnitude/8)-2*floor(magnitude/16)}
+.param bit4={floor(magnitude/16)-2*floor(magnitude/32)} bit5={floor(magnitude/32)-2*floor(magnitude/64)}
+.param bit6={floor(magnitude/64)-2*floor(magnitude/128)}
 .nodeset v(outp)={vdd*(1-start)*decision} v(outn)={vdd*(1-start)*(1-decision)}
-.nodeset v(xp)={vdd*(1-start)} v(xn)={vdd*(1-start)} v(rtail)={vdd*start} v(tail)={0.2*start + vdd*(1-start)}
-.nodeset v(ckb)={vdd*(1-start)} v(signb)={vdd*(1-negative)} v(magb_0)={vdd*(1-bit0)} v(magb_1)={vdd*(1-bit1)} v(magb_2)={vdd*(1-bit2)} v(magb_3)={vdd*(1-bit3)} v(magb_4)={vdd*(1-bit4)} v(magb_5)={vdd*(1-bit5)} v(magb_6)={vdd*(1-bit6)}
-.nodeset v(pool_n)={vdd*(1-start) + start*(0.1+0.5*on*(1-negative))} v(pool_p)={vdd*(1-start) + start*(0.1+0.5*on*negative)}
+.nodeset v(xp)={vdd*(1-start)} v(xn)={vdd*(1-start)} v(rtail)={vdd*start}
+.nodeset v(tail)={0.2*start+vdd*(1-start)}
+.nodeset v(ckb)={vdd*(1-start)} v(signb)={vdd*(1-negative)} v(magb_0)={vdd*(1-bit0)} v(magb_1)={vdd*(1-bit1)}
+.nodeset v(magb_2)={vdd*(1-bit2)} v(magb_3)={vdd*(1-bit3)} v(magb_4)={vdd*(1-bit4)} v(magb_5)={vdd*(1-bit5)}
+.nodeset v(magb_6)={vdd*(1-bit6)}
+.nodeset v(pool_n)={vdd*(1-start)+start*(0.1+0.5*on*(1-negative))}
+.nodeset v(pool_p)={vdd*(1-start)+start*(0.1+0.5*on*negative)}
 .nodeset v(s0_a)={vdd-0.02*bit0} v(s0_b)={vdd-0.04*bit0} v(s0_c)={vdd-0.07*bit0}
 .nodeset v(s1_a)={vdd-0.02*bit1} v(s1_b)={vdd-0.04*bit1} v(s1_c)={vdd-0.07*bit1}
 .nodeset v(s2_a)={vdd-0.02*bit2} v(s2_b)={vdd-0.04*bit2} v(s2_c)={vdd-0.07*bit2}
@@ -179,6 +186,15 @@ Cw_s6_c s6_c 0 {cwire*cscale}
 .nodeset v(s4_a)={vdd-0.02*bit4} v(s4_b)={vdd-0.04*bit4} v(s4_c)={vdd-0.07*bit4}
 .nodeset v(s5_a)={vdd-0.02*bit5} v(s5_b)={vdd-0.04*bit5} v(s5_c)={vdd-0.07*bit5}
 .nodeset v(s6_a)={vdd-0.02*bit6} v(s6_b)={vdd-0.04*bit6} v(s6_c)={vdd-0.07*bit6}
-.nodeset v(un0)={vdd-bit0*(0.07+(vdd-0.17)*negative)} v(un1)={vdd-bit1*(0.07+(vdd-0.17)*negative)} v(un2)={vdd-bit2*(0.07+(vdd-0.17)*negative)} v(un3)={vdd-bit3*(0.07+(vdd-0.17)*negative)} v(un4)={vdd-bit4*(0.07+(vdd-0.17)*negative)} v(un5)={vdd-bit5*(0.07+(vdd-0.17)*negative)} v(un6)={vdd-bit6*(0.07+(vdd-0.17)*negative)}
-.nodeset v(up0)={vdd-0.03-bit0*(vdd-0.13-(vdd-0.2)*negative)} v(up1)={vdd-0.03-bit1*(vdd-0.13-(vdd-0.2)*negative)} v(up2)={vdd-0.03-bit2*(vdd-0.13-(vdd-0.2)*negative)} v(up3)={vdd-0.03-bit3*(vdd-0.13-(vdd-0.2)*negative)} v(up4)={vdd-0.03-bit4*(vdd-0.13-(vdd-0.2)*negative)} v(up5)={vdd-0.03-bit5*(vdd-0.13-(vdd-0.2)*negative)} v(up6)={vdd-0.03-bit6*(vdd-0.13-(vdd-0.2)*negative)}
+.nodeset v(un0)={vdd-bit0*(0.07+(vdd-0.17)*negative)} v(un1)={vdd-bit1*(0.07+(vdd-0.17)*negative)}
+.nodeset v(un2)={vdd-bit2*(0.07+(vdd-0.17)*negative)} v(un3)={vdd-bit3*(0.07+(vdd-0.17)*negative)}
+.nodeset v(un4)={vdd-bit4*(0.07+(vdd-0.17)*negative)} v(un5)={vdd-bit5*(0.07+(vdd-0.17)*negative)}
+.nodeset v(un6)={vdd-bit6*(0.07+(vdd-0.17)*negative)}
+.nodeset v(up0)={vdd-0.03-bit0*(vdd-0.13-(vdd-0.2)*negative)}
+.nodeset v(up1)={vdd-0.03-bit1*(vdd-0.13-(vdd-0.2)*negative)}
+.nodeset v(up2)={vdd-0.03-bit2*(vdd-0.13-(vdd-0.2)*negative)}
+.nodeset v(up3)={vdd-0.03-bit3*(vdd-0.13-(vdd-0.2)*negative)}
+.nodeset v(up4)={vdd-0.03-bit4*(vdd-0.13-(vdd-0.2)*negative)}
+.nodeset v(up5)={vdd-0.03-bit5*(vdd-0.13-(vdd-0.2)*negative)}
+.nodeset v(up6)={vdd-0.03-bit6*(vdd-0.13-(vdd-0.2)*negative)}
 .ends

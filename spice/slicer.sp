@@ -38,5 +38,5 @@ Cw_xn xn 0 {cwire*cscale}
 * start state
 * start is the level of clk at time zero, and decision the output that a low clk has evaluated.
 .nodeset v(outp)={vdd*(1-start)*decision} v(outn)={vdd*(1-start)*(1-decision)}
-.nodeset v(xp)={vdd*(1-start)} v(xn)={vdd*(1-start)} v(rtail)={vdd*start} v(tail)={0.2*start + vdd*(1-start)}
+.nodeset v(xp)={vdd*(1-start)} v(xn)={vdd*(1-start)} v(rtail)={vdd*start} v(tail)={0.2*start+vdd*(1-start)}
 .ends

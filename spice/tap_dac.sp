@@ -62,11 +62,16 @@ Cw_steer_0 steer_0 0 {cwire*cscale}
 Cw_steer_1 steer_1 0 {cwire*cscale}
 
 * Start state
-* negative and magnitude are the code's sign and magnitude at time zero. A selected source sits near 0.6 V and a dumped one lower.
+* negative and magnitude are the code's sign and magnitude at time zero. A selected source sits
+* near 0.6 V and a dumped one lower.
 .param on={magnitude>0 ? 1 : 0}
-.param bit0={floor(magnitude/1)-2*floor(magnitude/2)} bit1={floor(magnitude/2)-2*floor(magnitude/4)} bit2={floor(magnitude/4)-2*floor(magnitude/8)} bit3={floor(magnitude/8)-2*floor(magnitude/16)} bit4={floor(magnitude/16)-2*floor(magnitude/32)}
-.nodeset v(magb_0)={vdd*(1-bit0)} v(magb_1)={vdd*(1-bit1)} v(magb_2)={vdd*(1-bit2)} v(magb_3)={vdd*(1-bit3)} v(magb_4)={vdd*(1-bit4)} v(signb)={vdd*(1-negative)}
+.param bit0={floor(magnitude/1)-2*floor(magnitude/2)} bit1={floor(magnitude/2)-2*floor(magnitude/4)}
+.param bit2={floor(magnitude/4)-2*floor(magnitude/8)} bit3={floor(magnitude/8)-2*floor(magnitude/16)}
+.param bit4={floor(magnitude/16)-2*floor(magnitude/32)}
+.nodeset v(magb_0)={vdd*(1-bit0)} v(magb_1)={vdd*(1-bit1)} v(magb_2)={vdd*(1-bit2)} v(magb_3)={vdd*(1-bit3)}
+.nodeset v(magb_4)={vdd*(1-bit4)} v(signb)={vdd*(1-negative)}
 .nodeset v(selected)={0.19+0.36*on} v(steer_0)={0.19+0.26*on*(1-negative)} v(steer_1)={0.19+0.26*on*negative}
-.nodeset v(src_0)={0.39+0.21*bit0} v(src_1)={0.39+0.21*bit1} v(src_2)={0.39+0.21*bit2} v(src_3)={0.39+0.21*bit3} v(src_4)={0.39+0.21*bit4}
+.nodeset v(src_0)={0.39+0.21*bit0} v(src_1)={0.39+0.21*bit1} v(src_2)={0.39+0.21*bit2}
+.nodeset v(src_3)={0.39+0.21*bit3} v(src_4)={0.39+0.21*bit4}
 
 .ends tap_dac

@@ -112,12 +112,20 @@ Cw_bias_s bias_s 0 {cwire*cscale}
 Cw_vbp_local vbp_local 0 {cwire*cscale}
 
 * Start state
-* negative and magnitude are the code's sign and magnitude at time zero. A selected source sits near 0.57 V and a dumped one lower.
+* negative and magnitude are the code's sign and magnitude at time zero. A selected source sits
+* near 0.57 V and a dumped one lower.
 .param on={magnitude>0 ? 1 : 0}
-.param bit0={floor(magnitude/1)-2*floor(magnitude/2)} bit1={floor(magnitude/2)-2*floor(magnitude/4)} bit2={floor(magnitude/4)-2*floor(magnitude/8)} bit3={floor(magnitude/8)-2*floor(magnitude/16)} bit4={floor(magnitude/16)-2*floor(magnitude/32)} bit5={floor(magnitude/32)-2*floor(magnitude/64)} bit6={floor(magnitude/64)-2*floor(magnitude/128)}
-.nodeset v(magb_0)={vdd*(1-bit0)} v(magb_1)={vdd*(1-bit1)} v(magb_2)={vdd*(1-bit2)} v(magb_3)={vdd*(1-bit3)} v(magb_4)={vdd*(1-bit4)} v(magb_5)={vdd*(1-bit5)} v(magb_6)={vdd*(1-bit6)}
-.nodeset v(magd_0)={vdd*bit0} v(magd_1)={vdd*bit1} v(magd_2)={vdd*bit2} v(magd_3)={vdd*bit3} v(magd_4)={vdd*bit4} v(magd_5)={vdd*bit5} v(magd_6)={vdd*bit6}
-.nodeset v(signb)={vdd*(1-negative)} v(selected)={0.2+0.34*on} v(src_0)={0.4+0.17*bit0} v(src_1)={0.4+0.17*bit1} v(src_2)={0.4+0.17*bit2} v(src_3)={0.4+0.17*bit3} v(src_4)={0.4+0.17*bit4} v(src_5)={0.4+0.17*bit5} v(src_6)={0.4+0.17*bit6}
+.param bit0={floor(magnitude/1)-2*floor(magnitude/2)} bit1={floor(magnitude/2)-2*floor(magnitude/4)}
+.param bit2={floor(magnitude/4)-2*floor(magnitude/8)} bit3={floor(magnitude/8)-2*floor(magnitude/16)}
+.param bit4={floor(magnitude/16)-2*floor(magnitude/32)} bit5={floor(magnitude/32)-2*floor(magnitude/64)}
+.param bit6={floor(magnitude/64)-2*floor(magnitude/128)}
+.nodeset v(magb_0)={vdd*(1-bit0)} v(magb_1)={vdd*(1-bit1)} v(magb_2)={vdd*(1-bit2)} v(magb_3)={vdd*(1-bit3)}
+.nodeset v(magb_4)={vdd*(1-bit4)} v(magb_5)={vdd*(1-bit5)} v(magb_6)={vdd*(1-bit6)}
+.nodeset v(magd_0)={vdd*bit0} v(magd_1)={vdd*bit1} v(magd_2)={vdd*bit2} v(magd_3)={vdd*bit3}
+.nodeset v(magd_4)={vdd*bit4} v(magd_5)={vdd*bit5} v(magd_6)={vdd*bit6}
+.nodeset v(signb)={vdd*(1-negative)} v(selected)={0.2+0.34*on} v(src_0)={0.4+0.17*bit0}
+.nodeset v(src_1)={0.4+0.17*bit1} v(src_2)={0.4+0.17*bit2} v(src_3)={0.4+0.17*bit3} v(src_4)={0.4+0.17*bit4}
+.nodeset v(src_5)={0.4+0.17*bit5} v(src_6)={0.4+0.17*bit6}
 .nodeset v(bias_c)={vdd-0.04} v(bias_m)=0.03 v(bias_n)=0.29 v(bias_s)=0.032 v(vbp_local)={vdd-0.3}
 
 .ends trim_dac
