@@ -5,14 +5,16 @@
 Vdd vdd 0 {vdd}
 
 * Schedule
-* One transient steps through every code, one strobe pulse a code. Bits 0 to 4 load only the first
-* pair of cells, so the code steps once a pulse has left that pair, while the pulse before it is
-* still further on. Bit 5 loads the coarse pair, so it steps only after the first 32 codes and a
-* gap of four periods in which the deskew and the clock generator drain.
-.param period=450p settle=50p block={36*period}
+* One transient steps through every code with a 4 GHz strobe, two pulses a code. The first is timed,
+* and the second only returns the divider to the phase that the first met, because the divider's
+* clock load moves the rising delay by about 0.4 ps between its phases. Bits 0 to 4 load only the
+* first pair of cells, so the code steps once the timed pulse has left that pair. Bit 5 loads the
+* coarse pair, so it steps only after the first 32 codes and a gap of four periods in which the
+* deskew and the clock generator drain.
+.param period=500p settle=50p block={36*period}
 
 * Strobe pulses of 125 ps through the last cell of the delay line, none in the gap
-Vtrain train 0 pulse({vdd} 0 {settle} 20p 20p 105p {period})
+Vtrain train 0 pulse({vdd} 0 {settle} 20p 20p 105p {period/2})
 Vgap gap 0 pulse(1 0 {32*period+10p} 1p 1p {4*period-22p} {block})
 Bclk clk_src 0 V = {vdd} - ({vdd} - v(train))*v(gap)
 Rclk clk_src clk_in 200
@@ -108,9 +110,9 @@ save deskew_in xdeskew.tap2 ck_e
 tran 0.5p $&stop 0 1p
 let finish = time[length(time) - 1]
 
-* Pair the n-th pulse at the deskew input with the n-th at ck_e
-* Each pulse must have left the first pair of cells before the next code, and reached ck_e before
-* the next block.
+* Pair each timed pulse at the deskew input with the same pulse at ck_e
+* Each timed pulse must have left the first pair of cells before the next code, and reached ck_e
+* before the next block.
 let half = high/2
 let rise = vector(codes)
 let fall = vector(codes)
@@ -122,7 +124,7 @@ if finish < stop*0.9999
   let code = codes
 end
 while code < codes
-  let pulse = code + 1
+  let pulse = 2*code + 1
   let next = floor(code/32)*block + (code - 32*floor(code/32) + 1)*period
   let drained = floor(code/32 + 1)*block
   let one = -1
@@ -140,18 +142,20 @@ while code < codes
     let bad = bad + 1
     echo "deskew: code $&code failed"
   end
-  let shown = one*1e12
-  let shown_fall = two*1e12
-  echo "deskew: code $&code delay $&shown ps rising, $&shown_fall ps falling"
+  if code % 8 = 0
+    let shown = one*1e12
+    let shown_fall = two*1e12
+    echo "deskew: code $&code delay $&shown ps rising, $&shown_fall ps falling"
+  end
   let code = code + 1
 end
 
-* One pulse a code and no other edge
+* Two pulses a code and no other edge
 let above = v(ck_e) gt half
 let points = length(above)
 let falls = mean((above[0,points - 2] - above[1,points - 1]) gt 0.5)*(points - 1)
-if abs(falls - codes) > 0.5
-  echo "deskew: $&falls falling edges at ck_e for $&codes pulses"
+if abs(falls - 2*codes) > 0.5
+  echo "deskew: $&falls falling edges at ck_e for $&codes codes"
   let bad = bad + 1
 end
 

@@ -95,9 +95,11 @@ while code < codes
     let bad = bad + 1
     echo "dqsdelay: code $&code failed"
   end
-  let shown = one*1e12
-  let shown_fall = two*1e12
-  echo "dqsdelay: code $&code delay $&shown ps rising, $&shown_fall ps falling"
+  if code % 16 = 0
+    let shown = one*1e12
+    let shown_fall = two*1e12
+    echo "dqsdelay: code $&code delay $&shown ps rising, $&shown_fall ps falling"
+  end
   let code = code + 1
 end
 

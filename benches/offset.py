@@ -75,6 +75,11 @@ def code_levels(code, vdd):
     return [vdd if code < 0 else 0.0] + [vdd if (abs(code) >> bit) & 1 else 0.0 for bit in range(7)]
 
 
+def start_code(code):
+    """Start-state parameters of a DAC cell for a signed code."""
+    return f" negative={int(int(code) < 0)} magnitude={abs(int(code))}"
+
+
 def deck(header, netlist, vdd, codes):
     lines = ["* Offset trim: both slicers and the error slicer with their summers",
              f".include {header}", f".include {netlist}", f".include {ROOT / 'benches/dram_driver.sp'}",
@@ -108,20 +113,21 @@ def deck(header, netlist, vdd, codes):
             bias, cell = ("vbp_tap1", "tap_dac") if tap == 1 else ("vbp_tap", "tap_dac_small")
             lines.append(f"Xtap{tap}_{side} sum_{side}_p sum_{side}_n {pair} low low low low low low {bias} vdd 0 {cell}")
         lines.append(f"Xtrim_{side} sum_{side}_p sum_{side}_n " + " ".join(code_bits(f"trim_{side}"))
-                     + " vbp_trim vdd 0 trim_dac")
+                     + " vbp_trim vdd 0 trim_dac" + start_code(codes.get(f"trim_{side}", 0)))
     lines += ["* Slicers, error slicer and latches",
               "Xsl_e sum_e_p sum_e_n ckb_e sl_e_p sl_e_n vdd 0 slicer",
               "Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch",
-              "Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer",
-              "Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch",
-              "Xerr sum_e_p sum_e_n ckb_e " + " ".join(code_bits("err")) + " er_p er_n vbp_err vdd 0 err_slicer",
+              "Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer start=0 decision=1",
+              "Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch state=1",
+              "Xerr sum_e_p sum_e_n ckb_e " + " ".join(code_bits("err")) + " er_p er_n vbp_err vdd 0 err_slicer"
+              + start_code(codes.get("err", 0)),
               "Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch",
               "* First retiming flops, as in the slice",
-              "Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff",
-              "Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff",
-              "Xfx1 lat_x_q ck_o fx1_q fx1_qb vdd 0 dff",
+              "Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff clock=1",
+              "Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff data=1",
+              "Xfx1 lat_x_q ck_o fx1_q fx1_qb vdd 0 dff clock=1",
               "* The odd latch also feeds a nibble flop; its clock is held low, so the master stays open and loads it most.",
-              "Xnib3 lat_o_q low nibble_3 nib3_b vdd 0 dff",
+              "Xnib3 lat_o_q low nibble_3 nib3_b vdd 0 dff data=1",
               "* Codes from the sequencer's registers, each with an edge of its own"]
     for field in CODE_FIELDS:
         for net, level in zip(code_bits(field), code_levels(codes.get(field, 0), vdd)):
@@ -133,8 +139,10 @@ def deck(header, netlist, vdd, codes):
             "nib3_b"]
     lines.append("* Wire loads")
     lines += [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
-    # The odd slicer evaluates at the operating point, so only the even latches get a start state.
+    # The odd slicer evaluates DQ high at the operating point and sets its latch, so only the even
+    # latches get an initial condition. The nodesets set the rest, with the strobe source low.
     lines += ["* Start states", ".ic v(lat_e_q)=0 v(lat_e_qb)={vdd} v(lat_x_q)=0 v(lat_x_qb)={vdd}",
+              ".nodeset v(clock_a)={vdd} v(clock_in)=0",
               ".save " + " ".join(SAVED), ".end"]
     return "\n".join(lines) + "\n"
 

@@ -93,11 +93,12 @@ def clock_chain(name, error_load=True):
              f"Rclock_{name} clock_source clock_in_{name} 200",
              f"Ndrive_{name}_p drive_{name} clock_in_{name} vdd vdd pmos_lvt l=20n nfin=4",
              f"Ndrive_{name}_n drive_{name} clock_in_{name} 0 0 nmos_lvt l=20n nfin=4",
-             f"Xlast_{name} drive_{name} last_{name} 0 vdd 0 delay_cell_coarse",
+             f"Xlast_{name} drive_{name} last_{name} 0 vdd 0 delay_cell_coarse start=1",
              f"Xck_{name} last_{name} " + " ".join(clocks) + " vdd 0 clk_gen",
-             f"Xdiv_{name} ck_e_{name} ckb_e_{name} nck_{name} nib_clk_{name} vdd 0 div2",
+             f"Xdiv_{name} ck_e_{name} ckb_e_{name} nck_{name} nib_clk_{name} vdd 0 div2 state=1",
              f".ic v(xdiv_{name}.m1)=0 v(xdiv_{name}.s1)=0",
-             f"Xodd_{name} summer summer ckb_o_{name} odd_{name}_p odd_{name}_n vdd 0 slicer"]
+             f".nodeset v(clock_in_{name})=0 v(drive_{name})={{vdd}}",
+             f"Xodd_{name} summer summer ckb_o_{name} odd_{name}_p odd_{name}_n vdd 0 slicer start=0"]
     nodes = [f"clock_in_{name}", f"drive_{name}", f"last_{name}", f"nck_{name}", f"nib_clk_{name}",
              f"odd_{name}_p", f"odd_{name}_n"] + clocks
     if error_load:
@@ -251,7 +252,8 @@ def error_deck(header, netlist):
                   f"Rp_{name} source_p_{name} inp_{name} {SOURCE_RESISTANCE}",
                   f"Rn_{name} source_n_{name} inn_{name} {SOURCE_RESISTANCE}",
                   f"Xerr_{name} inp_{name} inn_{name} ckb_e_{name} " + " ".join(code_bits(code, 7))
-                  + f" outp_{name} outn_{name} {nets['vbp_err']} vdd 0 err_slicer",
+                  + f" outp_{name} outn_{name} {nets['vbp_err']} vdd 0 err_slicer"
+                  + f" negative={int(code < 0)} magnitude={abs(code)}",
                   f"Xlat_{name} outp_{name} outn_{name} q_{name} qb_{name} vdd 0 sr_latch",
                   f".ic v(q_{name})=0 v(qb_{name})={{vdd}}"]
         nodes += [f"inp_{name}", f"inn_{name}", f"outp_{name}", f"outn_{name}", f"q_{name}", f"qb_{name}",
@@ -289,6 +291,7 @@ def slicer_instance(name, input_expression, start_high, chain, preset=None):
     that level until PRESET_END, so the latch is set by a whole evaluation before the one measured.
     """
     q, qb = ("{vdd}", "0") if start_high else ("0", "{vdd}")
+    state = int(start_high)
     if preset is not None:
         input_expression = f"time < {PRESET_END:g} ? {preset:g} : {input_expression}"
     lines = [f"* Slicer {name}",
@@ -298,12 +301,13 @@ def slicer_instance(name, input_expression, start_high, chain, preset=None):
              f"Rin_{name}_n source_{name}_n inn_{name} {SOURCE_RESISTANCE}",
              f"Cin_{name}_p inp_{name} 0 {SOURCE_CAPACITANCE}", f"Cin_{name}_n inn_{name} 0 {SOURCE_CAPACITANCE}",
              f"Xsl_{name} inp_{name} inn_{name} ckb_e_{chain} out_{name}_p out_{name}_n vdd 0 slicer",
-             f"Xlat_{name} out_{name}_p out_{name}_n q_{name} qb_{name} vdd 0 sr_latch",
-             f"Xtap_{name} summer summer q_{name} qb_{name} 0 high high high high high vbp_tap1 vdd 0 tap_dac",
-             f"Xhistory_{name} q_{name} ck_o_{chain} history_{name} history_{name}_b vdd 0 dff",
-             f"Xnibble_{name} q_{name} ck_e_{chain} nibble_{name} nibble_{name}_b vdd 0 dff",
+             f"Xlat_{name} out_{name}_p out_{name}_n q_{name} qb_{name} vdd 0 sr_latch state={state}",
+             f"Xtap_{name} summer summer q_{name} qb_{name} 0 high high high high high vbp_tap1 vdd 0 tap_dac magnitude=31",
+             f"Xhistory_{name} q_{name} ck_o_{chain} history_{name} history_{name}_b vdd 0 dff clock=1 data={state}",
+             f"Xnibble_{name} q_{name} ck_e_{chain} nibble_{name} nibble_{name}_b vdd 0 dff data={state} state=1",
              f".ic v(q_{name})={q} v(qb_{name})={qb}",
-             f".ic v(xhistory_{name}.m1)=0 v(xhistory_{name}.s1)=0 v(xnibble_{name}.m1)=0 v(xnibble_{name}.s1)=0"]
+             # ck_o is high at time zero, so the history flop is set in its master and the nibble flop in its slave
+             f".ic v(xhistory_{name}.m1)=0 v(xnibble_{name}.s1)=0"]
     nodes = [f"inp_{name}", f"inn_{name}", f"out_{name}_p", f"out_{name}_n", f"q_{name}", f"qb_{name}", f"history_{name}", f"nibble_{name}"]
     return lines + wires(nodes)
 
@@ -409,13 +413,14 @@ def timing_deck(header, netlist):
               "Vdata data_source 0 pwl(0 0 300p 0 320p {vdd} 550p {vdd} 570p 0)",
               "Xdata_a data_source data_a vdd 0 bench_inv pfin=3 nfin=2",
               "Xdata_b data_a d vdd 0 bench_inv pfin=3 nfin=2",
-              "Xflop d ck_o_timing q qb vdd 0 dff",
-              "Xflop_tap summer summer q qb 0 high high high high high vbp_tap vdd 0 tap_dac_small",
-              "Xnext_1 q ck_o_timing next_1 next_1b vdd 0 dff",
-              "Xnext_2 q ck_e_timing next_2 next_2b vdd 0 dff",
-              "Xnext_3 q nck_timing next_3 next_3b vdd 0 dff",
+              "Xflop d ck_o_timing q qb vdd 0 dff clock=1",
+              "Xflop_tap summer summer q qb 0 high high high high high vbp_tap vdd 0 tap_dac_small magnitude=31",
+              "Xnext_1 q ck_o_timing next_1 next_1b vdd 0 dff clock=1",
+              "Xnext_2 q ck_e_timing next_2 next_2b vdd 0 dff state=1",
+              "Xnext_3 q nck_timing next_3 next_3b vdd 0 dff clock=1",
+              ".nodeset v(data_a)={vdd} v(d)=0",
               ".ic v(q)=0 v(qb)={vdd} v(xflop.s1)={vdd} v(xflop.s2)=0",
-              ".ic v(xnext_1.m1)=0 v(xnext_1.s1)=0 v(xnext_2.m1)=0 v(xnext_2.s1)=0 v(xnext_3.m1)=0 v(xnext_3.s1)=0"]
+              ".ic v(xnext_1.m1)=0 v(xnext_2.s1)=0 v(xnext_3.m1)=0"]
     lines += wires(["data_a", "d", "q", "qb", "next_1", "next_1b", "next_2", "next_2b", "next_3", "next_3b"])
     control = ["tran 0.5p 800p 0 1p", "let half = v(vdd)[0]/2"]
     names = {"slicer_fire_2": "v(ckb_e_timing)=$&half fall=2", "slicer_fire_3": "v(ckb_e_timing)=$&half fall=3",
@@ -487,10 +492,10 @@ def rx_deck(header, netlist, offset=0.0, trim_steps=()):
     names = ["rx_sign"] + [f"rx_mag_{bit}" for bit in range(5)]
     for name, points in zip(names, trims):
         lines.append(f"V{name} {name} 0 " + pwl([(time, "{vdd}" if level else 0) for time, level in points]))
-    lines += [f"Xrx dqs_t dqs_c rx_out {' '.join(names)} {nets['vbp_rx']} vdd 0 dqs_rx",
+    lines += [f"Xrx dqs_t dqs_c rx_out {' '.join(names)} {nets['vbp_rx']} vdd 0 dqs_rx start=0.5 state=1",
               "Ven gate_source 0 {vdd}", "Ren gate_source gate_en 200",
-              "Xgate rx_out gate_en gated vdd 0 dqs_gate",
-              "Xcell gated cell_out 0 0 0 0 0 vdd 0 delay_cell",
+              "Xgate rx_out gate_en gated vdd 0 dqs_gate start=1 enable=1",
+              "Xcell gated cell_out 0 0 0 0 0 vdd 0 delay_cell start=1",
               ".ic v(xrx.ya)=0 v(xrx.yb)={vdd}"]
     lines += wires(["dqs_t", "dqs_c", "rx_out", "gate_en", "gated", "cell_out"])
     analyses = [f"alter @n.xrx.npair_p[delvtrand] = {offset:g}" if offset else "",
@@ -506,24 +511,27 @@ def clock_loads():
              "Rsum_e_p sum_source_p sum_e_p {1.6k*rscale}", "Rsum_e_n sum_source_n sum_e_n {1.6k*rscale}",
              "Rsum_o_p sum_source_n sum_o_p {1.6k*rscale}", "Rsum_o_n sum_source_p sum_o_n {1.6k*rscale}",
              "Xsl_e sum_e_p sum_e_n ckb_e sl_e_p sl_e_n vdd 0 slicer",
-             "Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch",
-             "Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer",
+             "Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch state=1",
+             "Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer start=0",
              "Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch",
              "Xerr sum_e_p sum_e_n ckb_e 0 0 0 0 0 0 0 0 er_p er_n vbp_err vdd 0 err_slicer",
-             "Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch",
-             "Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff", "Xfe2 fe1_q ck_o fe2_q fe2_qb vdd 0 dff",
-             "Xfe3 fe1_q ck_e fe3_q fe3_qb vdd 0 dff", "Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff",
-             "Xfo2 fo1_q ck_e fo2_q fo2_qb vdd 0 dff", "Xfo3 fo1_q ck_o fo3_q fo3_qb vdd 0 dff",
-             "Xfx1 lat_x_q ck_o fx1_q fx1_qb vdd 0 dff", "Xfx2 fx1_q ck_o fx2_q fx2_qb vdd 0 dff",
-             "Xdiv ck_e ckb_e nck nib_clk vdd 0 div2",
-             "Xnib0 fe2_q nck nibble_0 nib0_b vdd 0 dff", "Xnib1 fo3_q nck nibble_1 nib1_b vdd 0 dff",
-             "Xnib2 fe1_q nck nibble_2 nib2_b vdd 0 dff", "Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff",
-             "Xnibx0 fx2_q nck err_0 nibx0_b vdd 0 dff", "Xnibx1 fx1_q nck err_1 nibx1_b vdd 0 dff",
+             "Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch state=1",
+             "Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff clock=1 data=1", "Xfe2 fe1_q ck_o fe2_q fe2_qb vdd 0 dff clock=1",
+             "Xfe3 fe1_q ck_e fe3_q fe3_qb vdd 0 dff state=1", "Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff state=1",
+             "Xfo2 fo1_q ck_e fo2_q fo2_qb vdd 0 dff data=1 state=1", "Xfo3 fo1_q ck_o fo3_q fo3_qb vdd 0 dff clock=1 data=1",
+             "Xfx1 lat_x_q ck_o fx1_q fx1_qb vdd 0 dff clock=1 data=1", "Xfx2 fx1_q ck_o fx2_q fx2_qb vdd 0 dff clock=1",
+             "Xdiv ck_e ckb_e nck nib_clk vdd 0 div2 state=1",
+             "Xnib0 fe2_q nck nibble_0 nib0_b vdd 0 dff clock=1", "Xnib1 fo3_q nck nibble_1 nib1_b vdd 0 dff clock=1",
+             "Xnib2 fe1_q nck nibble_2 nib2_b vdd 0 dff clock=1", "Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff clock=1",
+             "Xnibx0 fx2_q nck err_0 nibx0_b vdd 0 dff clock=1", "Xnibx1 fx1_q nck err_1 nibx1_b vdd 0 dff clock=1",
              "* Start every latch, flop and the divider in a defined state",
-             ".ic v(lat_e_q)={vdd} v(lat_e_qb)=0 v(lat_o_q)={vdd} v(lat_o_qb)=0 v(lat_x_q)={vdd} v(lat_x_qb)=0"]
-    flops = ["fe1", "fe2", "fe3", "fo1", "fo2", "fo3", "fx1", "fx2", "div", "nib0", "nib1", "nib2", "nib3",
-             "nibx0", "nibx1"]
-    lines += [".ic " + " ".join(f"v(x{flop}.m1)=0 v(x{flop}.s1)=0" for flop in flops)]
+             "* At time zero ck_e is low and ck_o high, and slicer O evaluates a zero. A flop whose clock is",
+             "* high is set in its master, one whose clock is low in its slave.",
+             ".ic v(lat_e_q)={vdd} v(lat_e_qb)=0 v(lat_o_q)=0 v(lat_o_qb)={vdd} v(lat_x_q)={vdd} v(lat_x_qb)=0"]
+    masters = ["fe1", "fe2", "fo3", "fx1", "fx2", "div", "nib0", "nib1", "nib2", "nib3", "nibx0", "nibx1"]
+    slaves = ["fe3", "fo1", "fo2", "div"]
+    lines += [".ic " + " ".join(f"v(x{flop}.m1)=0" for flop in masters),
+              ".ic " + " ".join(f"v(x{flop}.s1)=0" for flop in slaves)]
     nodes = ["sum_e_p", "sum_e_n", "sum_o_p", "sum_o_n", "sl_e_p", "sl_e_n", "sl_o_p", "sl_o_n", "er_p", "er_n",
              "lat_e_q", "lat_e_qb", "lat_o_q", "lat_o_qb", "lat_x_q", "lat_x_qb", "nck", "nib_clk"]
     nodes += [f"{flop}_{end}" for flop in ["fe1", "fe2", "fe3", "fo1", "fo2", "fo3", "fx1", "fx2"] for end in ("q", "qb")]
@@ -546,7 +554,8 @@ def clock_deck(header, netlist):
               "Ndrive_p rx_out clock_in vdd vdd pmos_lvt l=20n nfin=4",
               "Ndrive_n rx_out clock_in 0 0 nmos_lvt l=20n nfin=4",
               "Ven gate_source 0 {vdd}", "Ren gate_source gate_en 200",
-              "Xgate rx_out gate_en gated vdd 0 dqs_gate",
+              "Xgate rx_out gate_en gated vdd 0 dqs_gate enable=1",
+              ".nodeset v(clock_in)={vdd} v(rx_out)=0",
               "Xdly gated dly_out 0 0 0 0 0 0 0 vdd 0 dqs_delay",
               "Xdsk dly_out dsk_out 0 0 0 0 0 0 vdd 0 dq_deskew",
               "Xck dsk_out ck_e ckb_e ck_o ckb_o vdd 0 clk_gen"]
@@ -585,15 +594,17 @@ def cells_deck(header, netlist):
               "Rclock clock_source clock_in 200",
               "Ndrive_p drive clock_in vdd vdd pmos_lvt l=20n nfin=4",
               "Ndrive_n drive clock_in 0 0 nmos_lvt l=20n nfin=4",
-              "Xahead drive fine_in 0 vdd 0 delay_cell_coarse"]
+              "Xahead drive fine_in 0 vdd 0 delay_cell_coarse start=1",
+              ".nodeset v(clock_in)=0 v(drive)={vdd}"]
     for bit in range(5):
         lines.append(f"Vfine{bit} fine_{bit} 0 " + cell_levels(CELL_WINDOWS, lambda window, bit=bit: (window[0] >> bit) & 1))
     lines.append("Vcoarse coarse 0 " + cell_levels(CELL_WINDOWS, lambda window: window[1]))
     fine = " ".join(f"fine_{bit}" for bit in range(5))
-    lines += [f"Xfine_a fine_in fine_mid {fine} vdd 0 delay_cell",
-              f"Xfine_b fine_mid fine_out {fine} vdd 0 delay_cell",
-              "Xcoarse_a fine_out coarse_mid coarse vdd 0 delay_cell_coarse",
-              "Xcoarse_b coarse_mid coarse_out coarse vdd 0 delay_cell_coarse",
+    first_fine, first_coarse = CELL_WINDOWS[0]
+    lines += [f"Xfine_a fine_in fine_mid {fine} vdd 0 delay_cell code={first_fine}",
+              f"Xfine_b fine_mid fine_out {fine} vdd 0 delay_cell start=1 code={first_fine}",
+              f"Xcoarse_a fine_out coarse_mid coarse vdd 0 delay_cell_coarse code={first_coarse}",
+              f"Xcoarse_b coarse_mid coarse_out coarse vdd 0 delay_cell_coarse start=1 code={first_coarse}",
               "Xbehind coarse_out behind_out 0 vdd 0 delay_cell_coarse"]
     lines += wires(["clock_in", "drive", "fine_in", "fine_mid", "fine_out", "coarse_mid", "coarse_out", "behind_out"])
     lines += [".options klu"]

@@ -41,7 +41,9 @@ Cw_nand_s nand_s 0 {cwire*cscale}
 
 * Start state
 * start and enable are the levels of clk_in and gate_en at time zero. The latch is taken to hold
-* gate_en.
+* gate_en. A stack node between two off devices is set where its leakage leaves it.
 .nodeset v(clk_b)={vdd*(1-start)} v(clk_d)={vdd*start} v(hold_b)={vdd*(1-enable)} v(hold)={vdd*enable}
 .nodeset v(nand)={vdd*(1-start*enable)} v(clk_out)={vdd*start*enable}
+.nodeset v(in_s)={vdd*(1-enable)} v(in_n)={vdd*(1-enable)} v(fb_s)={vdd*(1-enable)}
+.nodeset v(fb_n)={vdd*(1-enable)*start} v(nand_s)={vdd*(1-enable)*start}
 .ends dqs_gate
