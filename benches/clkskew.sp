@@ -41,23 +41,24 @@ Xfx1 lat_x_q ck_o fx1_q fx1_qb vdd 0 dff data=1 state=1
 Xfx2 fx1_q ck_o fx2_q fx2_qb vdd 0 dff data=1 state=1
 
 * Divider on ck_e and ckb_e with the nibble flops on its output
-Xdiv ck_e ckb_e nck nib_clk vdd 0 div2 clock=1
-Xnib0 fe2_q nck nibble_0 nib0_b vdd 0 dff data=1 state=1
-Xnib1 fo3_q nck nibble_1 nib1_b vdd 0 dff data=1 state=1
-Xnib2 fe1_q nck nibble_2 nib2_b vdd 0 dff data=1 state=1
-Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff data=1 state=1
-Xnibx0 fx2_q nck err_0 nibx0_b vdd 0 dff data=1 state=1
-Xnibx1 fx1_q nck err_1 nibx1_b vdd 0 dff data=1 state=1
+Xdiv ck_e ckb_e nck nib_clk vdd 0 div2 clock=1 state=1
+Xnib0 fe2_q nck nibble_0 nib0_b vdd 0 dff clock=1 data=1
+Xnib1 fo3_q nck nibble_1 nib1_b vdd 0 dff clock=1 data=1
+Xnib2 fe1_q nck nibble_2 nib2_b vdd 0 dff clock=1 data=1
+Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff clock=1 data=1
+Xnibx0 fx2_q nck err_0 nibx0_b vdd 0 dff clock=1 data=1
+Xnibx1 fx1_q nck err_1 nibx1_b vdd 0 dff clock=1 data=1
 
 * Start every latch, flop and the divider in a defined state
 * The strobe source is low at time zero, so ck_e is high and ck_o low, and slicer E and the error
 * slicer evaluate a one. A flop whose clock is high is set in its master, one whose clock is low
-* in its slave, so that no start state fights a gate.
+* in its slave, so that no start state fights a gate. The divider starts in the phase that gives the
+* measured edges the same divider state as the start from initial conditions did.
 .nodeset v(clk_in)=0 v(drive)={vdd}
 .ic v(lat_e_q)={vdd} v(lat_e_qb)=0 v(lat_o_q)={vdd} v(lat_o_qb)=0 v(lat_x_q)={vdd} v(lat_x_qb)=0
 .ic v(xfe1.s1)=0 v(xfe2.s1)=0 v(xfo3.s1)=0 v(xfx1.s1)=0 v(xfx2.s1)=0
-.ic v(xfe3.m1)=0 v(xfo1.m1)=0 v(xfo2.m1)=0 v(xdiv.m1)=0
-.ic v(xnib0.s1)=0 v(xnib1.s1)=0 v(xnib2.s1)=0 v(xnib3.s1)=0 v(xnibx0.s1)=0 v(xnibx1.s1)=0
+.ic v(xfe3.m1)=0 v(xfo1.m1)=0 v(xfo2.m1)=0 v(xdiv.m1)={vdd}
+.ic v(xnib0.m1)=0 v(xnib1.m1)=0 v(xnib2.m1)=0 v(xnib3.m1)=0 v(xnibx0.m1)=0 v(xnibx1.m1)=0
 
 * Wire loads
 Cw_vbp_sum vbp_sum 0 {cwire*cscale}

@@ -104,14 +104,15 @@ Testbenches
 ============  ============================================================================================
 Bench         What it does
 ============  ============================================================================================
-``dqsdelay``  Drives the line from a 4-fin inverter and loads it with ``dq_deskew``. For every code one
-              transient sends a 125 ps pulse and takes the rising and the falling delay from the line
-              input to the first deskew cell (which inverts), so a change of the line's output edge with
-              the code is counted. Prints ``range_ps``, ``step_max_ps``, ``monotonic`` (both edges) and
-              ``duty_max_ps``, the largest rise and fall difference over every code. That path has an odd
-              number of cells, so about 1 ps of it is the one unpaired deskew cell.
+``dqsdelay``  Drives the line from a 4-fin inverter and loads it with ``dq_deskew`` at code 32. One
+              transient steps through every code and sends one 125 ps pulse a code, and the rising and
+              the falling delay are taken from the line input to the first deskew cell (which inverts),
+              so a change of the line's output edge with the code is counted. Prints ``range_ps``,
+              ``step_max_ps``, ``monotonic`` (both edges) and ``duty_max_ps``, the largest rise and fall
+              difference over every code. That path has an odd number of cells, so about 1 ps of it is
+              the one unpaired deskew cell.
 ``deskew``    The same for ``dq_deskew`` after one coarse cell at code 0, up to ``ck_e`` of the clock
-              generator with lumped clock loads.
+              generator with the slice's clock loads, two pulses a code.
 ``clkskew``   ``clk_gen`` behind the deskew at code 0, loaded with the cells of the slice (both slicers,
               error slicer, SR latches, 8 flops, divider and the 6 nibble flops). Prints the skew of
               ``ck_e`` against ``ckb_e`` at the strobe rise (``skew_even_ps``), ``ck_o`` against ``ckb_o``
@@ -144,9 +145,31 @@ The toggling preamble cycles sample no data and are printed only.
 
 ``dqsdelay`` and ``deskew`` use KLU and a 2 ps (``dqsdelay``) or 1 ps step ceiling. Against a
 1 ps ceiling the 2 ps ceiling moved every delay of the line by under 0.4 ps, the same at code 0
-and code 127 (on the two-node version of the cell). ``clkskew`` starts its transient from initial conditions (``uic``) with every
-latch and flop set, because its operating point failed in every stepping method (see the
-design notes), and measures after 1.6 ns of strobe.
+and code 127 (on the two-node version of the cell). ``clkskew`` sets every latch and flop, starts
+from its operating point and measures after 1.6 ns of strobe.
+
+Code schedule
+-------------
+
+Both delay benches time every code in one transient, so that each computes one operating point.
+The code lines are driven as static levels with 20 ps edges, and the strobe source sends pulses of
+125 ps. Bits 0 to 4 load only the first pair of cells (``delay_cell``), so the code steps as soon
+as the timed pulse has left that pair, while earlier pulses are still further down the line. The
+bench checks each code against this and fails the code otherwise. Bit 5 and bit 6 load the coarse
+cells, so they step only at the end of a block of 32 codes, after a gap of four periods without
+pulses in which the line drains.
+
+=============  ===========  ================  ======================================
+Bench          Period       Pulses a code     Transient
+=============  ===========  ================  ======================================
+``dqsdelay``   375 ps       1                 4 blocks of 36 periods, 54 ns, 2 ps step
+``deskew``     500 ps       2, 250 ps apart   2 blocks of 36 periods, 36 ns, 1 ps step
+=============  ===========  ================  ======================================
+
+The second pulse of a deskew code only returns the divider to the phase that the first met. The
+divider's clock pins load ``ck_e`` a little differently in its two states, and with one pulse a
+code every other code was timed 0.35 to 0.37 ps faster on the rising edge than with the divider
+held in one state. The delay line bench has no divider and needs no second pulse.
 
 Results
 -------
@@ -293,9 +316,13 @@ the clocks the blocks after the gate add 0.5 ps.
 
 The first ``clkskew`` runs failed at the operating point in every stepping method (and once
 printed zero skews after an aborted transient, which signoff voids as an ngspice error). The
-latches and flops had no defined state. The bench now sets every latch, flop and the divider
-with ``.ic``, starts from these initial conditions, measures after 1.6 ns of strobe, and prints
-no figure when the transient did not reach its end.
+latches and flops had no defined state. The bench then set every latch, flop and the divider
+with ``.ic`` and started from these initial conditions (``uic``). Half of those initial conditions
+set a flop's master and slave against each other through an open transmission gate. With the
+cells' start states and one initial condition a flop, on the side that its clock holds, the bench
+now starts from an operating point again, which converges in the direct iteration at every
+corner, measures after 1.6 ns of strobe, and prints no figure when the transient did not reach its
+end.
 
 Operating points. In a deck of the line and deskew alone (scratch, cells of commit 2f8ed90) the
 operating point takes 2.5 s at tt, 3.6 s at ss and 0.7 s at ff with the default solver, which at
@@ -306,8 +333,11 @@ varactors (``ncap*#di``, ``#t``), where drain and source sit at one potential, a
 nodes whose on device starts at zero drain-source voltage. No netlist connection reaches those
 internal nodes, and ``.option rshunt`` did not remove them. Moving the varactors' gates to the
 enable nodes and their drains and sources to the inner nodes cut the warnings from four to one
-in an earlier deck, not to zero, so it was not kept. ``dqsdelay`` and ``deskew`` therefore use
-KLU, and a code's operating point is a small part of its 2 s.
+in an earlier deck, not to zero, so it was not kept. The cause is the model's missing voltage
+limiting (see the operating-point notes): every cell now carries start-state nodesets, with which
+the direct iteration converges at once, and the two benches compute one operating point each.
+Each code's transient, not its operating point, takes most of a run. At tt the old bench spent
+about 6.4 CPU seconds a code and the new one about 3.9.
 
 The long operating points of ``dqsstart`` come from the receiver. On the deck of commit 9e2115c
 (scratch, operating point alone) the solver failed dynamic and true gmin stepping and source
@@ -316,7 +346,9 @@ a source the same deck converged in 1.6 s. With the receiver it failed in every 
 without the channel, and with the line and deskew replaced by plain buffers (15 s). On commit
 2f8ed90 the runs at every corner reached the operating point by source stepping, and a corner
 took about 3 minutes. A start from zero initial conditions instead produced three spurious
-edges during the preamble, so the bench keeps the operating point.
+edges during the preamble, so the bench keeps the operating point. With the receiver's start
+state (``start=0`` for the static preamble) the operating point converges in the direct
+iteration at every corner and with both offsets.
 
 Insertion delay. A probe run of the ``dqsstart`` deck of commit db4160d at tt (scratch, every
 stage saved) gave from the last rising edges of the burst: pad to ``rx_out`` 24.7 ps, gate

@@ -1,0 +1,89 @@
+Operating points
+================
+
+Every deck of the slice must reach its operating point in ngspice's direct Newton iteration, with
+no gmin stepping, no source stepping and no shunt on every node. The kit's BSIM-CMG model, compiled
+through OSDI, has no voltage limiting. From the all-zero start a chain of three or more inverters
+leaves the direct iteration with a singular matrix at an inverter output or at a device's internal
+``#t`` or ``#di`` node, and ngspice then falls back to gmin stepping. A lone inverter or a pair
+converges. ``itl1``, ``pivtol``, ``pivrel``, ``gmin``, KLU and a grounded fifth device terminal do
+not help, and every new analysis starts from zero again, so a deck that runs one operating point a
+code pays for the stepping at every code.
+
+The cells therefore carry ``.nodeset`` lines with the level of every internal logic node, and a
+guess near the operating point for the analog nodes (bias lines, DAC sources, summer loop, receiver
+front end). The direct iteration then converges at once. A nodeset is an initial guess only and
+changes no figure, but a nodeset that is wrong for the actual input level or latch state sends the
+iteration back into gmin stepping. The start levels are therefore subcircuit parameters, which the
+parent cell or the deck sets to its state at time zero.
+
+Start parameters
+----------------
+
+=================  ======================================  ==================================================
+Cell               Parameters (default)                    Meaning
+=================  ======================================  ==================================================
+delay_cell         ``start`` (0), ``code`` (0)             Level of ``in``, load code 0 to 31
+delay_cell_coarse  ``start`` (0), ``code`` (0)             Level of ``in``, level of ``load``
+dqs_delay          ``start`` (0), ``code`` (0)             Level of ``in``, line code 0 to 127
+dq_deskew          ``start`` (0), ``code`` (0)             Level of ``in``, deskew code 0 to 63
+clk_gen            ``start`` (0)                           Level of ``in``
+dqs_gate           ``start`` (0), ``enable`` (0)           Levels of ``clk_in`` and ``gate_en``
+dqs_rx             ``start`` (0), ``state`` (0),           Input (1 with ``inp`` above ``inn``, 0.5 with
+                   ``negative`` (0)                        the pads equal), level of ``out``, trim sign
+slicer             ``start`` (1), ``decision`` (0)         Level of ``clk`` (1 is reset), output that a low
+                                                           clock has evaluated (1 is ``outp``)
+err_slicer         as the slicer, ``negative`` (0),        As the slicer, and the threshold code
+                   ``magnitude`` (0)
+sr_latch           ``state`` (0)                           Level of ``q``, with ``s`` and ``r`` low
+dff                ``clock`` (0), ``data`` (0),            Levels of ``clk``, ``d`` and ``q``
+                   ``state`` (0)
+div2               ``clock`` (0), ``state`` (0)            Levels of ``clk`` and ``q``
+tap_dac            ``negative`` (0), ``magnitude`` (0)     Sign and magnitude of the code (also
+                                                           ``tap_dac_small``)
+trim_dac           ``negative`` (0), ``magnitude`` (0)     Sign and magnitude of the code
+rx_slice           ``tap1`` to ``tap4``, ``trim_e``,       Signed codes of the slice, passed on to its
+                   ``trim_o``, ``err``, ``rx``, ``dly``,   cells
+                   ``dsk`` (all 0)
+=================  ======================================  ==================================================
+
+``bias`` and ``summer`` take no parameter. Their guesses follow ``vdd`` and hold at every corner
+and code that the decks use.
+
+Setting the parameters
+----------------------
+
+Follow the strobe from its source at time zero. Each delay cell inverts, so ``dqs_delay`` and
+``dq_deskew`` alternate ``start`` from cell to cell and derive each cell's load from their own
+``code``. A high ``in`` of ``clk_gen`` gives ``ck_e`` and ``ckb_o`` high, so slicer O evaluates
+while the strobe path is low and slicer E while it is high. An evaluating slicer needs
+``start=0`` and the decision that its inputs give, and its latch the state that follows.
+
+A latch, flop or divider that has no defined input is started by ``.ic`` and by its ``state``
+parameter, and both must agree. A flop whose clock is high at time zero passes its master to its
+slave, so set it through ``m1`` (``q`` equals ``m1``). A flop whose clock is low holds its slave,
+so set it through ``s1`` (``q`` is the complement of ``s1``). An initial condition on both, as the
+decks had before, fights a transmission gate at the operating point.
+
+Bench inverters and sources outside the cells get their own ``.nodeset`` lines in the deck. The
+lane hands its codes to ``rx_slice`` through ``readpath/slice.py``, and the parameter decks,
+the offset bench and the summer transfer bench set their states in their own generators.
+
+An analysis that follows an ``alter`` of a code still starts from the nodesets of the code at time
+zero. Where a deck steps a code between analyses with ``alter``, the direct iteration may fail at
+some codes, and the log check below lists it.
+
+Checking a run
+--------------
+
+``benches/oplog.py`` reads every ``.log`` file under a sign-off run folder (the ``run.log`` of each
+deck and the logs of the command benches) and lists each one that shows "gmin stepping", "source
+stepping" or "singular matrix":
+
+.. code-block:: text
+
+   signoff sim signoff/readpath.toml dqsdelay --corner tt,ss,ff --out build/conv
+   python3 benches/oplog.py build/conv
+
+It exits with 0 when no log shows a note, 1 when one does, and 2 when the folder holds no log or a
+log is empty or not text.
