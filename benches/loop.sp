@@ -37,7 +37,7 @@ Xclock_a clock_source clock_a vdd 0 bench_inv pfin=3 nfin=2
 Xclock_b clock_a clock_in vdd 0 bench_inv pfin=6 nfin=4
 .nodeset v(clock_a)={vdd} v(clock_in)=0
 Xclock clock_in ck_e ckb_e ck_o ckb_o vdd 0 clk_gen
-Xdiv ck_e ckb_e nck nib_clk vdd 0 div2
+Xdiv ck_e ckb_e nck nib_clk vdd 0 div2 state=1
 
 * Even summer, tap one from latch O
 Xsum_e dq vref sum_e_p sum_e_n vbp_sum vbn vcm_ref vdd 0 summer
@@ -66,9 +66,9 @@ Xerr sum_e_p sum_e_n ckb_e 0 0 0 0 0 0 0 0 er_p er_n vbp_err vdd 0 err_slicer
 Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch state=1
 
 * Latch loads as in the slice
-Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff clock=1 data=1 state=1
+Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff clock=1 data=1
 Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff data=1
-Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff data=1
+Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff clock=1 data=1
 
 * Calibration forces both latches through these resistors, and every transient opens them
 * to 1 Tohm again by a reset. A latch in an operating point otherwise lands in either state.

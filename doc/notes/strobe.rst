@@ -193,6 +193,29 @@ Over every code the rise and fall difference of the delay line moves by at most 
 deskew cell of the measured path, which the second cell of its pair cancels in the slice.
 A ``dqsdelay`` corner took 4.5 to 5 minutes beside another run (about 17 before).
 
+The table above predates the code schedule of one transient. Against the benches of commit
+2d4aa43, which ran one transient and one operating point a code, the decks and cells of commit
+699634b give at tt:
+
+=========  ==============  ============  ===============  ==================  =============  ===========
+Bench      Commit          ``range_ps``  ``step_max_ps``  ``duty_max_ps``     ``monotonic``  CPU seconds
+=========  ==============  ============  ===============  ==================  =============  ===========
+dqsdelay   2d4aa43         172.267       1.4613           0.7246              1              813
+dqsdelay   699634b         172.268       1.4725           0.7371              1              493
+deskew     2d4aa43         85.651        1.3936           0.0364              1              851
+deskew     699634b         85.654        1.3983           0.0388              1              781
+=========  ==============  ============  ===============  ==================  =============  ===========
+
+Both runs of each bench printed the delay of every code (a copy of the deck of commit 2d4aa43 with
+its echo opened to every code, and the decks of commit 699634b before their echo was narrowed
+again to every 16th and 8th code). Over the 128 codes of the line the new delays lie 0.106 ps
+below to 0.008 ps above the old ones on the rising edge and 0.128 ps below to 0.033 ps above on
+the falling edge. Over the 64 codes of the deskew they lie within 0.017 ps on both edges. The
+CPU seconds are ngspice's user time on an 8-core machine shared with other runs. Every old code
+went through dynamic gmin stepping, and neither new run shows a stepping note. The two benches
+together still take about 21 CPU minutes a corner, because a run costs about 19 ms a time point
+and both keep the step ceilings that their figures were checked at.
+
 =======  ==============  =============  ==================  ==================  =================
 Corner   ``skew_even``   ``skew_odd``   ``ck_o``/``ckb_e``  ``ck_e``/``ckb_o``  ``skew_max_ps``
 =======  ==============  =============  ==================  ==================  =================
