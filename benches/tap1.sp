@@ -87,6 +87,7 @@ Cw_history_q history_q 0 {cwire*cscale}
 Cw_history_qb history_qb 0 {cwire*cscale}
 Cw_nibble_q nibble_q 0 {cwire*cscale}
 Cw_nibble_qb nibble_qb 0 {cwire*cscale}
+.nodeset v(set_b)={vdd} v(set)=0 v(reset_b)=0 v(reset)={vdd} v(db1)={vdd} v(d1)=0
 
 * Code counter, one code every strobe period, or a held code
 Vsign sign 0 0
