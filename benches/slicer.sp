@@ -15,20 +15,21 @@ Np y a vdd vdd pmos_slvt l=20n nfin={pfin}
 Nn y a vss vss nmos_slvt l=20n nfin={nfin}
 .ends
 
-* slicer clock at 4 GHz, evaluating from 110 ps, 360 ps and 610 ps
-Vclock clock_source 0 pulse({vdd} 0 100p 20p 20p 105p 250p)
+* Strobe through the last deskew cell into the clock generator
+* ckb_e falls about 55 ps after the source at tt, so the slicer evaluates from about
+* 115 ps, 365 ps and 615 ps.
+Vclock clock_source 0 pulse({vdd} 0 60p 20p 20p 105p 250p)
 Xclock_a clock_source clock_a vdd 0 bench_inv pfin=3 nfin=2
-Xclock_b clock_a clk vdd 0 bench_inv pfin=8 nfin=6
-
-* flop clocks in phase with the slicer clock, from their own buffer
-Xclock_c clock_a load_clk vdd 0 bench_inv pfin=3 nfin=2
+Xclock_b clock_a clock_b vdd 0 bench_inv pfin=6 nfin=4
+Xdeskew clock_b deskew_out 0 vdd 0 delay_cell_coarse
+Xclock deskew_out ck_e clk ck_o ckb_o vdd 0 clk_gen
 
 * Drive the slicer from the summer's output resistance at 0.2 V common mode with
-* +2 mV, -2 mV and -2 mV. The latch's state moves the slicer's threshold by under
-* 1 mV towards a toggle, so the latch starts set and the first and last decisions
-* both repeat the held state, against that pull.
-Vinput_p input_source_p 0 pwl(0 0.201 230p 0.201 240p 0.199)
-Vinput_n input_source_n 0 pwl(0 0.199 230p 0.199 240p 0.201)
+* +2 mV, -2 mV and -2 mV, changing in the reset phase. The latch's state moves the
+* slicer's threshold by under 1 mV towards a toggle, so the latch starts set and the
+* first and last decisions both repeat the held state, against that pull.
+Vinput_p input_source_p 0 pwl(0 0.201 280p 0.201 290p 0.199)
+Vinput_n input_source_n 0 pwl(0 0.199 280p 0.199 290p 0.201)
 Rinput_p input_source_p inp 2k
 Rinput_n input_source_n inn 2k
 Cinput_p inp 0 3f
@@ -37,21 +38,77 @@ Xslicer inp inn clk outp outn vdd_slicer 0 slicer
 Xlatch outp outn q qb vdd 0 sr_latch
 .ic v(q)={vdd} v(qb)=0
 
-* latch loads as latch O in the slice
-* The tap DAC's outputs are held at the summer's common mode.
+* Error slicer of the slice on the same summer outputs and ckb_e, at code 0
 Iref iref 0 20u
 Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd 0 bias
+Xerr inp inn clk 0 0 0 0 0 0 0 0 er_p er_n vbp_err vdd 0 err_slicer
+Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch
+.ic v(lat_x_q)={vdd} v(lat_x_qb)=0
+
+* Odd slicer on ckb_o, from its own summer outputs
+* It evaluates while the operating point is found, so its outputs start set.
+Rodd_p input_source_n odd_inp 2k
+Rodd_n input_source_p odd_inn 2k
+Codd_p odd_inp 0 3f
+Codd_n odd_inn 0 3f
+Xodd odd_inp odd_inn ckb_o odd_outp odd_outn vdd 0 slicer
+Xlat_o odd_outp odd_outn lat_o_q lat_o_qb vdd 0 sr_latch
+.ic v(odd_outp)={vdd} v(odd_outn)=0 v(lat_o_q)={vdd} v(lat_o_qb)=0
+
+* Latch loads as latch O in the slice
+* The tap DAC's outputs are held at the summer's common mode. The history flop runs on ck_e
+* and the nibble flop on the divider's output, as fo1 and nib3.
 Vsummer summer 0 0.2
 Xtap1 summer summer q qb 0 high high high high high vbp_tap1 vdd 0 tap_dac
-Xhistory q load_clk history_q history_qb vdd 0 dff
-Xnibble q load_clk nibble_q nibble_qb vdd 0 dff
+Xhistory q ck_e history_q history_qb vdd 0 dff
+Xnibble q nck nibble_q nibble_qb vdd 0 dff
+
+* Other flop clock pins of the slice on ck_e and ck_o
+Xfe3 0 ck_e fe3_q fe3_qb vdd 0 dff
+Xfo2 0 ck_e fo2_q fo2_qb vdd 0 dff
+Xfe1 0 ck_o fe1_q fe1_qb vdd 0 dff
+Xfe2 0 ck_o fe2_q fe2_qb vdd 0 dff
+Xfo3 0 ck_o fo3_q fo3_qb vdd 0 dff
+Xfx1 0 ck_o fx1_q fx1_qb vdd 0 dff
+Xfx2 0 ck_o fx2_q fx2_qb vdd 0 dff
+
+* Divider on ck_e and ckb_e with the other nibble flops on its output
+Xdiv ck_e clk nck nib_clk vdd 0 div2
+Xnib0 0 nck nibble_0 nib0_b vdd 0 dff
+Xnib1 0 nck nibble_1 nib1_b vdd 0 dff
+Xnib2 0 nck nibble_2 nib2_b vdd 0 dff
+Xnibx0 0 nck err_0 nibx0_b vdd 0 dff
+Xnibx1 0 nck err_1 nibx1_b vdd 0 dff
+
+* Start every flop and the divider in a defined state
+.ic v(xhistory.m1)=0 v(xhistory.s1)=0 v(xnibble.m1)=0 v(xnibble.s1)=0 v(xdiv.m1)=0 v(xdiv.s1)=0
+.ic v(xfe3.m1)=0 v(xfe3.s1)=0 v(xfo2.m1)=0 v(xfo2.s1)=0 v(xfe1.m1)=0 v(xfe1.s1)=0
+.ic v(xfe2.m1)=0 v(xfe2.s1)=0 v(xfo3.m1)=0 v(xfo3.s1)=0 v(xfx1.m1)=0 v(xfx1.s1)=0
+.ic v(xfx2.m1)=0 v(xfx2.s1)=0 v(xnib0.m1)=0 v(xnib0.s1)=0 v(xnib1.m1)=0 v(xnib1.s1)=0
+.ic v(xnib2.m1)=0 v(xnib2.s1)=0 v(xnibx0.m1)=0 v(xnibx0.s1)=0 v(xnibx1.m1)=0 v(xnibx1.s1)=0
+
+* Wire loads
 Cw_clock_a clock_a 0 {cwire*cscale}
+Cw_clock_b clock_b 0 {cwire*cscale}
+Cw_deskew_out deskew_out 0 {cwire*cscale}
+Cw_ck_e ck_e 0 {cwire*cscale}
 Cw_clk clk 0 {cwire*cscale}
-Cw_load_clk load_clk 0 {cwire*cscale}
+Cw_ck_o ck_o 0 {cwire*cscale}
+Cw_ckb_o ckb_o 0 {cwire*cscale}
+Cw_nck nck 0 {cwire*cscale}
+Cw_nib_clk nib_clk 0 {cwire*cscale}
 Cw_outp outp 0 {cwire*cscale}
 Cw_outn outn 0 {cwire*cscale}
 Cw_q q 0 {cwire*cscale}
 Cw_qb qb 0 {cwire*cscale}
+Cw_er_p er_p 0 {cwire*cscale}
+Cw_er_n er_n 0 {cwire*cscale}
+Cw_lat_x_q lat_x_q 0 {cwire*cscale}
+Cw_lat_x_qb lat_x_qb 0 {cwire*cscale}
+Cw_odd_outp odd_outp 0 {cwire*cscale}
+Cw_odd_outn odd_outn 0 {cwire*cscale}
+Cw_lat_o_q lat_o_q 0 {cwire*cscale}
+Cw_lat_o_qb lat_o_qb 0 {cwire*cscale}
 
 * error slicer clock, one evaluation from 30 ps
 Verror_clock error_clock_source 0 pulse({vdd} 0 20p 20p 20p 400p 800p)
