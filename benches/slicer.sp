@@ -175,6 +175,9 @@ Xerror_plus_127 error_inp_plus_127 error_inn_plus_127 error_clock 0 high high hi
 Xerror_latch_plus_127 error_outp_plus_127 error_outn_plus_127 error_q_plus_127 error_qb_plus_127 vdd 0 sr_latch
 .ic v(error_q_plus_127)=0 v(error_qb_plus_127)={vdd}
 
+* KLU, because the matrix of the clock loads and nine slicers makes the default solver the larger cost
+.options klu
+
 .tran 1p 760p 0 1p
 
 .control
@@ -216,10 +219,12 @@ let energy_fj = -charge*v(vdd)[0]/2*1e15
 set decide_text = "$&decide_2mv_ps"
 set ok_text = "$&decide_2mv_ok"
 set energy_text = "$&energy_fj"
-destroy all
 
 * Bisect every error slicer's threshold over +-800 mV in 11 steps.
-* A single evaluation from reset decides each step.
+* A single evaluation from reset decides each step, read at 150 ps. The run above is the first
+* step, since every error slicer evaluated 0 mV in it from the same start. The later steps run
+* with a 2 ps ceiling and end 1 ps past a whole number of steps, where ngspice cannot fall a
+* rounding error short of the end.
 set low_minus_127 = -0.8
 set high_minus_127 = 0.8
 set low_minus_64 = -0.8
@@ -236,78 +241,100 @@ set low_plus_64 = -0.8
 set high_plus_64 = 0.8
 set low_plus_127 = -0.8
 set high_plus_127 = 0.8
+set decision_plot = $curplot
+setplot const
 let step = 0
+setplot $decision_plot
 while step < 11
+  if step > 0
+    let middle = ($low_minus_127 + $high_minus_127)/2
+    alter Verror_p_minus_127 dc = 0.2 + middle/2
+    alter Verror_n_minus_127 dc = 0.2 - middle/2
+    let middle = ($low_minus_64 + $high_minus_64)/2
+    alter Verror_p_minus_64 dc = 0.2 + middle/2
+    alter Verror_n_minus_64 dc = 0.2 - middle/2
+    let middle = ($low_minus_63 + $high_minus_63)/2
+    alter Verror_p_minus_63 dc = 0.2 + middle/2
+    alter Verror_n_minus_63 dc = 0.2 - middle/2
+    let middle = ($low_minus_0 + $high_minus_0)/2
+    alter Verror_p_minus_0 dc = 0.2 + middle/2
+    alter Verror_n_minus_0 dc = 0.2 - middle/2
+    let middle = ($low_plus_0 + $high_plus_0)/2
+    alter Verror_p_plus_0 dc = 0.2 + middle/2
+    alter Verror_n_plus_0 dc = 0.2 - middle/2
+    let middle = ($low_plus_63 + $high_plus_63)/2
+    alter Verror_p_plus_63 dc = 0.2 + middle/2
+    alter Verror_n_plus_63 dc = 0.2 - middle/2
+    let middle = ($low_plus_64 + $high_plus_64)/2
+    alter Verror_p_plus_64 dc = 0.2 + middle/2
+    alter Verror_n_plus_64 dc = 0.2 - middle/2
+    let middle = ($low_plus_127 + $high_plus_127)/2
+    alter Verror_p_plus_127 dc = 0.2 + middle/2
+    alter Verror_n_plus_127 dc = 0.2 - middle/2
+    tran 1p 151p 0 2p
+  end
+
+  * Decisions at 150 ps
+  meas tran p_minus_127 find v(error_outp_minus_127) at=150p > /dev/null
+  meas tran n_minus_127 find v(error_outn_minus_127) at=150p > /dev/null
+  meas tran p_minus_64 find v(error_outp_minus_64) at=150p > /dev/null
+  meas tran n_minus_64 find v(error_outn_minus_64) at=150p > /dev/null
+  meas tran p_minus_63 find v(error_outp_minus_63) at=150p > /dev/null
+  meas tran n_minus_63 find v(error_outn_minus_63) at=150p > /dev/null
+  meas tran p_minus_0 find v(error_outp_minus_0) at=150p > /dev/null
+  meas tran n_minus_0 find v(error_outn_minus_0) at=150p > /dev/null
+  meas tran p_plus_0 find v(error_outp_plus_0) at=150p > /dev/null
+  meas tran n_plus_0 find v(error_outn_plus_0) at=150p > /dev/null
+  meas tran p_plus_63 find v(error_outp_plus_63) at=150p > /dev/null
+  meas tran n_plus_63 find v(error_outn_plus_63) at=150p > /dev/null
+  meas tran p_plus_64 find v(error_outp_plus_64) at=150p > /dev/null
+  meas tran n_plus_64 find v(error_outn_plus_64) at=150p > /dev/null
+  meas tran p_plus_127 find v(error_outp_plus_127) at=150p > /dev/null
+  meas tran n_plus_127 find v(error_outn_plus_127) at=150p > /dev/null
   let middle = ($low_minus_127 + $high_minus_127)/2
-  alter Verror_p_minus_127 dc = 0.2 + middle/2
-  alter Verror_n_minus_127 dc = 0.2 - middle/2
-  let middle = ($low_minus_64 + $high_minus_64)/2
-  alter Verror_p_minus_64 dc = 0.2 + middle/2
-  alter Verror_n_minus_64 dc = 0.2 - middle/2
-  let middle = ($low_minus_63 + $high_minus_63)/2
-  alter Verror_p_minus_63 dc = 0.2 + middle/2
-  alter Verror_n_minus_63 dc = 0.2 - middle/2
-  let middle = ($low_minus_0 + $high_minus_0)/2
-  alter Verror_p_minus_0 dc = 0.2 + middle/2
-  alter Verror_n_minus_0 dc = 0.2 - middle/2
-  let middle = ($low_plus_0 + $high_plus_0)/2
-  alter Verror_p_plus_0 dc = 0.2 + middle/2
-  alter Verror_n_plus_0 dc = 0.2 - middle/2
-  let middle = ($low_plus_63 + $high_plus_63)/2
-  alter Verror_p_plus_63 dc = 0.2 + middle/2
-  alter Verror_n_plus_63 dc = 0.2 - middle/2
-  let middle = ($low_plus_64 + $high_plus_64)/2
-  alter Verror_p_plus_64 dc = 0.2 + middle/2
-  alter Verror_n_plus_64 dc = 0.2 - middle/2
-  let middle = ($low_plus_127 + $high_plus_127)/2
-  alter Verror_p_plus_127 dc = 0.2 + middle/2
-  alter Verror_n_plus_127 dc = 0.2 - middle/2
-  tran 1p 150p 0 1p
-  let last = length(time) - 1
-  let middle = ($low_minus_127 + $high_minus_127)/2
-  if v(error_outp_minus_127)[last] > v(error_outn_minus_127)[last]
+  if p_minus_127 > n_minus_127
     set high_minus_127 = "$&middle"
   else
     set low_minus_127 = "$&middle"
   end
   let middle = ($low_minus_64 + $high_minus_64)/2
-  if v(error_outp_minus_64)[last] > v(error_outn_minus_64)[last]
+  if p_minus_64 > n_minus_64
     set high_minus_64 = "$&middle"
   else
     set low_minus_64 = "$&middle"
   end
   let middle = ($low_minus_63 + $high_minus_63)/2
-  if v(error_outp_minus_63)[last] > v(error_outn_minus_63)[last]
+  if p_minus_63 > n_minus_63
     set high_minus_63 = "$&middle"
   else
     set low_minus_63 = "$&middle"
   end
   let middle = ($low_minus_0 + $high_minus_0)/2
-  if v(error_outp_minus_0)[last] > v(error_outn_minus_0)[last]
+  if p_minus_0 > n_minus_0
     set high_minus_0 = "$&middle"
   else
     set low_minus_0 = "$&middle"
   end
   let middle = ($low_plus_0 + $high_plus_0)/2
-  if v(error_outp_plus_0)[last] > v(error_outn_plus_0)[last]
+  if p_plus_0 > n_plus_0
     set high_plus_0 = "$&middle"
   else
     set low_plus_0 = "$&middle"
   end
   let middle = ($low_plus_63 + $high_plus_63)/2
-  if v(error_outp_plus_63)[last] > v(error_outn_plus_63)[last]
+  if p_plus_63 > n_plus_63
     set high_plus_63 = "$&middle"
   else
     set low_plus_63 = "$&middle"
   end
   let middle = ($low_plus_64 + $high_plus_64)/2
-  if v(error_outp_plus_64)[last] > v(error_outn_plus_64)[last]
+  if p_plus_64 > n_plus_64
     set high_plus_64 = "$&middle"
   else
     set low_plus_64 = "$&middle"
   end
   let middle = ($low_plus_127 + $high_plus_127)/2
-  if v(error_outp_plus_127)[last] > v(error_outn_plus_127)[last]
+  if p_plus_127 > n_plus_127
     set high_plus_127 = "$&middle"
   else
     set low_plus_127 = "$&middle"
