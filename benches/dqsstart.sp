@@ -9,55 +9,57 @@ Vdd vdd 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_clock vdd_clock 0 {vdd}
 
-* Read burst strobe: 3 ns static preamble, then 28 cycles at 4 GHz
+* Read burst strobe: static preamble, then 28 cycles at 4 GHz
+* The operating point is the settled static preamble, so only its last nanosecond is run. The
+* receiver's baseline average (0.4 ns) and the channel start where 3 ns of preamble leave them.
 Vup_t up_t 0 pwl(
-+ 0p 0 3000p 0 3025p 1 3125p 1 3150p 0 3250p 0 3275p 1 3375p 1 3400p 0 3500p 0 3525p 1
-+ 3625p 1 3650p 0 3750p 0 3775p 1 3875p 1 3900p 0 4000p 0 4025p 1 4125p 1 4150p 0 4250p 0
-+ 4275p 1 4375p 1 4400p 0 4500p 0 4525p 1 4625p 1 4650p 0 4750p 0 4775p 1 4875p 1 4900p 0
-+ 5000p 0 5025p 1 5125p 1 5150p 0 5250p 0 5275p 1 5375p 1 5400p 0 5500p 0 5525p 1 5625p 1
-+ 5650p 0 5750p 0 5775p 1 5875p 1 5900p 0 6000p 0 6025p 1 6125p 1 6150p 0 6250p 0 6275p 1
-+ 6375p 1 6400p 0 6500p 0 6525p 1 6625p 1 6650p 0 6750p 0 6775p 1 6875p 1 6900p 0 7000p 0
-+ 7025p 1 7125p 1 7150p 0 7250p 0 7275p 1 7375p 1 7400p 0 7500p 0 7525p 1 7625p 1 7650p 0
-+ 7750p 0 7775p 1 7875p 1 7900p 0 8000p 0 8025p 1 8125p 1 8150p 0 8250p 0 8275p 1 8375p 1
-+ 8400p 0 8500p 0 8525p 1 8625p 1 8650p 0 8750p 0 8775p 1 8875p 1 8900p 0 9000p 0 9025p 1
-+ 9125p 1 9150p 0 9250p 0 9275p 1 9375p 1 9400p 0 9500p 0 9525p 1 9625p 1 9650p 0 9750p 0
-+ 9775p 1 9875p 1 9900p 0)
++ 0p 0 1000p 0 1025p 1 1125p 1 1150p 0 1250p 0 1275p 1 1375p 1 1400p 0 1500p 0 1525p 1
++ 1625p 1 1650p 0 1750p 0 1775p 1 1875p 1 1900p 0 2000p 0 2025p 1 2125p 1 2150p 0 2250p 0
++ 2275p 1 2375p 1 2400p 0 2500p 0 2525p 1 2625p 1 2650p 0 2750p 0 2775p 1 2875p 1 2900p 0
++ 3000p 0 3025p 1 3125p 1 3150p 0 3250p 0 3275p 1 3375p 1 3400p 0 3500p 0 3525p 1 3625p 1
++ 3650p 0 3750p 0 3775p 1 3875p 1 3900p 0 4000p 0 4025p 1 4125p 1 4150p 0 4250p 0 4275p 1
++ 4375p 1 4400p 0 4500p 0 4525p 1 4625p 1 4650p 0 4750p 0 4775p 1 4875p 1 4900p 0 5000p 0
++ 5025p 1 5125p 1 5150p 0 5250p 0 5275p 1 5375p 1 5400p 0 5500p 0 5525p 1 5625p 1 5650p 0
++ 5750p 0 5775p 1 5875p 1 5900p 0 6000p 0 6025p 1 6125p 1 6150p 0 6250p 0 6275p 1 6375p 1
++ 6400p 0 6500p 0 6525p 1 6625p 1 6650p 0 6750p 0 6775p 1 6875p 1 6900p 0 7000p 0 7025p 1
++ 7125p 1 7150p 0 7250p 0 7275p 1 7375p 1 7400p 0 7500p 0 7525p 1 7625p 1 7650p 0 7750p 0
++ 7775p 1 7875p 1 7900p 0)
 Vdn_t dn_t 0 pwl(
-+ 0p 1 3000p 1 3025p 0 3125p 0 3150p 1 3250p 1 3275p 0 3375p 0 3400p 1 3500p 1 3525p 0
-+ 3625p 0 3650p 1 3750p 1 3775p 0 3875p 0 3900p 1 4000p 1 4025p 0 4125p 0 4150p 1 4250p 1
-+ 4275p 0 4375p 0 4400p 1 4500p 1 4525p 0 4625p 0 4650p 1 4750p 1 4775p 0 4875p 0 4900p 1
-+ 5000p 1 5025p 0 5125p 0 5150p 1 5250p 1 5275p 0 5375p 0 5400p 1 5500p 1 5525p 0 5625p 0
-+ 5650p 1 5750p 1 5775p 0 5875p 0 5900p 1 6000p 1 6025p 0 6125p 0 6150p 1 6250p 1 6275p 0
-+ 6375p 0 6400p 1 6500p 1 6525p 0 6625p 0 6650p 1 6750p 1 6775p 0 6875p 0 6900p 1 7000p 1
-+ 7025p 0 7125p 0 7150p 1 7250p 1 7275p 0 7375p 0 7400p 1 7500p 1 7525p 0 7625p 0 7650p 1
-+ 7750p 1 7775p 0 7875p 0 7900p 1 8000p 1 8025p 0 8125p 0 8150p 1 8250p 1 8275p 0 8375p 0
-+ 8400p 1 8500p 1 8525p 0 8625p 0 8650p 1 8750p 1 8775p 0 8875p 0 8900p 1 9000p 1 9025p 0
-+ 9125p 0 9150p 1 9250p 1 9275p 0 9375p 0 9400p 1 9500p 1 9525p 0 9625p 0 9650p 1 9750p 1
-+ 9775p 0 9875p 0 9900p 1)
++ 0p 1 1000p 1 1025p 0 1125p 0 1150p 1 1250p 1 1275p 0 1375p 0 1400p 1 1500p 1 1525p 0
++ 1625p 0 1650p 1 1750p 1 1775p 0 1875p 0 1900p 1 2000p 1 2025p 0 2125p 0 2150p 1 2250p 1
++ 2275p 0 2375p 0 2400p 1 2500p 1 2525p 0 2625p 0 2650p 1 2750p 1 2775p 0 2875p 0 2900p 1
++ 3000p 1 3025p 0 3125p 0 3150p 1 3250p 1 3275p 0 3375p 0 3400p 1 3500p 1 3525p 0 3625p 0
++ 3650p 1 3750p 1 3775p 0 3875p 0 3900p 1 4000p 1 4025p 0 4125p 0 4150p 1 4250p 1 4275p 0
++ 4375p 0 4400p 1 4500p 1 4525p 0 4625p 0 4650p 1 4750p 1 4775p 0 4875p 0 4900p 1 5000p 1
++ 5025p 0 5125p 0 5150p 1 5250p 1 5275p 0 5375p 0 5400p 1 5500p 1 5525p 0 5625p 0 5650p 1
++ 5750p 1 5775p 0 5875p 0 5900p 1 6000p 1 6025p 0 6125p 0 6150p 1 6250p 1 6275p 0 6375p 0
++ 6400p 1 6500p 1 6525p 0 6625p 0 6650p 1 6750p 1 6775p 0 6875p 0 6900p 1 7000p 1 7025p 0
++ 7125p 0 7150p 1 7250p 1 7275p 0 7375p 0 7400p 1 7500p 1 7525p 0 7625p 0 7650p 1 7750p 1
++ 7775p 0 7875p 0 7900p 1)
 Vup_c up_c 0 pwl(
-+ 0p 1 3000p 1 3025p 0 3125p 0 3150p 1 3250p 1 3275p 0 3375p 0 3400p 1 3500p 1 3525p 0
-+ 3625p 0 3650p 1 3750p 1 3775p 0 3875p 0 3900p 1 4000p 1 4025p 0 4125p 0 4150p 1 4250p 1
-+ 4275p 0 4375p 0 4400p 1 4500p 1 4525p 0 4625p 0 4650p 1 4750p 1 4775p 0 4875p 0 4900p 1
-+ 5000p 1 5025p 0 5125p 0 5150p 1 5250p 1 5275p 0 5375p 0 5400p 1 5500p 1 5525p 0 5625p 0
-+ 5650p 1 5750p 1 5775p 0 5875p 0 5900p 1 6000p 1 6025p 0 6125p 0 6150p 1 6250p 1 6275p 0
-+ 6375p 0 6400p 1 6500p 1 6525p 0 6625p 0 6650p 1 6750p 1 6775p 0 6875p 0 6900p 1 7000p 1
-+ 7025p 0 7125p 0 7150p 1 7250p 1 7275p 0 7375p 0 7400p 1 7500p 1 7525p 0 7625p 0 7650p 1
-+ 7750p 1 7775p 0 7875p 0 7900p 1 8000p 1 8025p 0 8125p 0 8150p 1 8250p 1 8275p 0 8375p 0
-+ 8400p 1 8500p 1 8525p 0 8625p 0 8650p 1 8750p 1 8775p 0 8875p 0 8900p 1 9000p 1 9025p 0
-+ 9125p 0 9150p 1 9250p 1 9275p 0 9375p 0 9400p 1 9500p 1 9525p 0 9625p 0 9650p 1 9750p 1
-+ 9775p 0 9875p 0 9900p 1)
++ 0p 1 1000p 1 1025p 0 1125p 0 1150p 1 1250p 1 1275p 0 1375p 0 1400p 1 1500p 1 1525p 0
++ 1625p 0 1650p 1 1750p 1 1775p 0 1875p 0 1900p 1 2000p 1 2025p 0 2125p 0 2150p 1 2250p 1
++ 2275p 0 2375p 0 2400p 1 2500p 1 2525p 0 2625p 0 2650p 1 2750p 1 2775p 0 2875p 0 2900p 1
++ 3000p 1 3025p 0 3125p 0 3150p 1 3250p 1 3275p 0 3375p 0 3400p 1 3500p 1 3525p 0 3625p 0
++ 3650p 1 3750p 1 3775p 0 3875p 0 3900p 1 4000p 1 4025p 0 4125p 0 4150p 1 4250p 1 4275p 0
++ 4375p 0 4400p 1 4500p 1 4525p 0 4625p 0 4650p 1 4750p 1 4775p 0 4875p 0 4900p 1 5000p 1
++ 5025p 0 5125p 0 5150p 1 5250p 1 5275p 0 5375p 0 5400p 1 5500p 1 5525p 0 5625p 0 5650p 1
++ 5750p 1 5775p 0 5875p 0 5900p 1 6000p 1 6025p 0 6125p 0 6150p 1 6250p 1 6275p 0 6375p 0
++ 6400p 1 6500p 1 6525p 0 6625p 0 6650p 1 6750p 1 6775p 0 6875p 0 6900p 1 7000p 1 7025p 0
++ 7125p 0 7150p 1 7250p 1 7275p 0 7375p 0 7400p 1 7500p 1 7525p 0 7625p 0 7650p 1 7750p 1
++ 7775p 0 7875p 0 7900p 1)
 Vdn_c dn_c 0 pwl(
-+ 0p 0 3000p 0 3025p 1 3125p 1 3150p 0 3250p 0 3275p 1 3375p 1 3400p 0 3500p 0 3525p 1
-+ 3625p 1 3650p 0 3750p 0 3775p 1 3875p 1 3900p 0 4000p 0 4025p 1 4125p 1 4150p 0 4250p 0
-+ 4275p 1 4375p 1 4400p 0 4500p 0 4525p 1 4625p 1 4650p 0 4750p 0 4775p 1 4875p 1 4900p 0
-+ 5000p 0 5025p 1 5125p 1 5150p 0 5250p 0 5275p 1 5375p 1 5400p 0 5500p 0 5525p 1 5625p 1
-+ 5650p 0 5750p 0 5775p 1 5875p 1 5900p 0 6000p 0 6025p 1 6125p 1 6150p 0 6250p 0 6275p 1
-+ 6375p 1 6400p 0 6500p 0 6525p 1 6625p 1 6650p 0 6750p 0 6775p 1 6875p 1 6900p 0 7000p 0
-+ 7025p 1 7125p 1 7150p 0 7250p 0 7275p 1 7375p 1 7400p 0 7500p 0 7525p 1 7625p 1 7650p 0
-+ 7750p 0 7775p 1 7875p 1 7900p 0 8000p 0 8025p 1 8125p 1 8150p 0 8250p 0 8275p 1 8375p 1
-+ 8400p 0 8500p 0 8525p 1 8625p 1 8650p 0 8750p 0 8775p 1 8875p 1 8900p 0 9000p 0 9025p 1
-+ 9125p 1 9150p 0 9250p 0 9275p 1 9375p 1 9400p 0 9500p 0 9525p 1 9625p 1 9650p 0 9750p 0
-+ 9775p 1 9875p 1 9900p 0)
++ 0p 0 1000p 0 1025p 1 1125p 1 1150p 0 1250p 0 1275p 1 1375p 1 1400p 0 1500p 0 1525p 1
++ 1625p 1 1650p 0 1750p 0 1775p 1 1875p 1 1900p 0 2000p 0 2025p 1 2125p 1 2150p 0 2250p 0
++ 2275p 1 2375p 1 2400p 0 2500p 0 2525p 1 2625p 1 2650p 0 2750p 0 2775p 1 2875p 1 2900p 0
++ 3000p 0 3025p 1 3125p 1 3150p 0 3250p 0 3275p 1 3375p 1 3400p 0 3500p 0 3525p 1 3625p 1
++ 3650p 0 3750p 0 3775p 1 3875p 1 3900p 0 4000p 0 4025p 1 4125p 1 4150p 0 4250p 0 4275p 1
++ 4375p 1 4400p 0 4500p 0 4525p 1 4625p 1 4650p 0 4750p 0 4775p 1 4875p 1 4900p 0 5000p 0
++ 5025p 1 5125p 1 5150p 0 5250p 0 5275p 1 5375p 1 5400p 0 5500p 0 5525p 1 5625p 1 5650p 0
++ 5750p 0 5775p 1 5875p 1 5900p 0 6000p 0 6025p 1 6125p 1 6150p 0 6250p 0 6275p 1 6375p 1
++ 6400p 0 6500p 0 6525p 1 6625p 1 6650p 0 6750p 0 6775p 1 6875p 1 6900p 0 7000p 0 7025p 1
++ 7125p 1 7150p 0 7250p 0 7275p 1 7375p 1 7400p 0 7500p 0 7525p 1 7625p 1 7650p 0 7750p 0
++ 7775p 1 7875p 1 7900p 0)
 Xdrv_t up_t dn_t dqs_t_far dram_driver
 Xdrv_c up_c dn_c dqs_c_far dram_driver
 
@@ -76,8 +78,8 @@ Vsign rx_sign 0 0
 Vmag rx_mag 0 0
 Xrx dqs_t dqs_c rx_out rx_sign rx_mag rx_mag rx_mag rx_mag rx_mag vbp_rx vdd 0 dqs_rx
 
-* Gate opened 1.5 ns into the static preamble
-Ven gate_src 0 pwl(0 0 1500p 0 1525p {vdd})
+* Gate opened 0.5 ns before the first strobe edge
+Ven gate_src 0 pwl(0 0 500p 0 525p {vdd})
 Ren gate_src gate_en 200
 Xgate rx_out gate_en gated vdd 0 dqs_gate
 
@@ -197,11 +199,14 @@ Cw_nibx1_b nibx1_b 0 {cwire*cscale}
 
 .control
 * Run the burst
+* Every run ends 1 ps past a whole number of 2 ps steps, where ngspice cannot fall a rounding
+* error short of the end.
 save dqs_t dqs_c rx_out gated line_out deskew_out ck_e ck_o vdd_clock#branch
-tran 0.5p 11.5n 0 1p
+tran 0.5p 9.501n 0 2p
 let half = level/2
 let bad = 0
-if length(time) < 10000
+let points = length(time)
+if time[points - 1] < 9.49n
   echo "dqsstart: the transient did not run to its end"
   let bad = 1
 end
@@ -331,13 +336,13 @@ end
 reset
 alter @n.xrx.npair_p[delvtrand] = $&offset
 alter @n.xrx.nbase_c[delvtrand] = $&offset
-tran 0.5p 11.5n 0 1p
+tran 0.5p 9.501n 0 2p
 wrdata dqsstart_pos.txt v(rx_out) v(gated) v(ck_e) v(ck_o)
 reset
 let reversed = -offset
 alter @n.xrx.npair_p[delvtrand] = $&reversed
 alter @n.xrx.nbase_c[delvtrand] = $&reversed
-tran 0.5p 11.5n 0 1p
+tran 0.5p 9.501n 0 2p
 wrdata dqsstart_neg.txt v(rx_out) v(gated) v(ck_e) v(ck_o)
 .endc
 .end

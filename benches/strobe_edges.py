@@ -18,7 +18,7 @@ BENCHES = {
         "cases": ("nominal", "pos", "neg"),
         "nodes": ("rx_out", "gated", "ck_e", "ck_o"),
         "expected": 28,
-        "end": 11.5e-9,
+        "end": 9.5e-9,
         "pulse_node": "gated",
         "figures": {"ck_e": "edges_ck_e", "ck_o": "edges_ck_o"},
     },
