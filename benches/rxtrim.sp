@@ -82,6 +82,7 @@ Cw_cell_out cell_out 0 {cwire*cscale}
 * the start. The burst figures count rising edges only, so that fall is not seen.
 .ic v(xrx.ya)=0 v(xrx.yb)={vdd}
 
+.options klu
 .csparam level={vdd}
 .csparam offset=10m
 
@@ -110,7 +111,10 @@ let offsets = vector(2)
 let offsets[0] = offset
 let offsets[1] = -offset
 
-* Run once with no offset, then bisect for each sign of the offset
+* Duty change of one trim code at typical, for the first guess of each search
+let nominal_step = 1.3
+
+* Run once with no offset, then search the trim for each sign of the offset
 let side = -1
 while side < 2
   if side < 0
@@ -124,6 +128,9 @@ while side < 2
   let flo = 0
   let fhi = 0
   let code = 0
+  let tried = 0
+  let last_code = 0
+  let last_duty = 0
   let searching = 1
   while searching > 0
 
@@ -157,7 +164,9 @@ while side < 2
     alter @vmag4[dc] = $&m4
 
 * Run and measure
-    tran 0.5p 3.7n 0 1p
+* Each run ends 1 ps past a whole number of 2 ps steps, where ngspice cannot fall a rounding
+* error short of the end.
+    tran 0.5p 3.701n 0 2p
     let high = 0
     let high_gate = 0
     let first = 0
@@ -205,7 +214,7 @@ while side < 2
       let searching = 0
     else
 
-* Bisect on the signed code, the duty error rises with it
+* Narrow the bracket on the signed code, the duty error rises with it
       if code = 0
         let duty_before[side] = duty
       end
@@ -216,8 +225,33 @@ while side < 2
         let hi = code
         let fhi = duty
       end
+      let tried = tried + 1
       if hi - lo > 1
-        let code = floor((lo + hi)/2)
+
+* Next code where the line through the last two tries crosses zero, or the line through
+* the bracket's ends once both are known, halving instead after three tries
+        let slope = nominal_step
+        if tried > 1
+          if (duty - last_duty)/(code - last_code) > 0
+            let slope = (duty - last_duty)/(code - last_code)
+          end
+        end
+        let guess = code - duty/slope
+        if lo > -32 and hi < 32
+          let guess = lo - flo*(hi - lo)/(fhi - flo)
+          if tried > 3
+            let guess = (lo + hi)/2
+          end
+        end
+        let last_code = code
+        let last_duty = duty
+        let code = floor(guess)
+        if code <= lo
+          let code = lo + 1
+        end
+        if code >= hi
+          let code = hi - 1
+        end
       else
         let searching = 0
         if lo < -31
@@ -285,7 +319,7 @@ while side < 2
     alter @vmag2[dc] = $&m2
     alter @vmag3[dc] = $&m3
     alter @vmag4[dc] = $&m4
-    tran 0.5p 3.2n 0 1p
+    tran 0.5p 3.201n 0 2p
     echo "rxtrim: read burst with offset $&vt V at code $&code"
     if side = 0 and trimmed = 0
       wrdata rxtrim_burst_pos_code0.txt v(rx_out) v(gated)
