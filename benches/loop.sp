@@ -236,7 +236,6 @@ while sign_index <= 1
     let change_3 = change_2 + 500e-12
     let change_4 = change_3 + wait
     let change_5 = change_4 + 500e-12
-    let stop = change_5 + 50e-12
     alterparam clock_width = $&width
     alterparam dq_t1 = $&change_1
     alterparam dq_t2 = $&change_2
@@ -254,6 +253,9 @@ while sign_index <= 1
     let fire_1 = first_fire + floor((change_2 - first_fire)/250e-12)*250e-12
     let fire_2 = first_fire + floor((change_4 - first_fire)/250e-12)*250e-12
 
+    * Stop once the second event has settled for 240 ps and the other slicer has taken it
+    let stop = fire_2 + 520e-12
+
     * Summer slope at each present-side level, from the +2 and -2 mV points of its curve
     let slope_1 = 0.2*idle/(levels[$one + 1] - levels[$one + 2])
     let slope_2 = 0.2*idle/(levels[after + 1] - levels[after + 2])
@@ -269,7 +271,7 @@ while sign_index <= 1
     alterparam dq_5 = $&level_0
     reset
     let probe_stop = fire_2 + 2e-12
-    tran 1p $&probe_stop 0 1p
+    tran 1p $&probe_stop 0 2p
     meas tran present_1p find v(sum_{$deciding}_p) at=$&fire_1 > /dev/null
     meas tran present_1n find v(sum_{$deciding}_n) at=$&fire_1 > /dev/null
     meas tran present_2p find v(sum_{$deciding}_p) at=$&fire_2 > /dev/null
@@ -293,7 +295,7 @@ while sign_index <= 1
     alterparam dq_3 = $&level_3
     alterparam dq_4 = $&level_4
     reset
-    tran 1p $&stop 0 1p
+    tran 1p $&stop 0 2p
     echo "sign $sign_name, $direction loop: DQ source $&level_0 $&level_1 $&level_2 $&level_3 $&level_4 V, width $&width s"
     wrdata loop_{$direction}_{$sign_name}.txt v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n) v(ckb_e) v(ckb_o) v(lat_e_q) v(lat_o_q)
     destroy all
