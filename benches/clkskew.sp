@@ -120,16 +120,19 @@ Cw_nib3_b nib3_b 0 {cwire*cscale}
 Cw_nibx0_b nibx0_b 0 {cwire*cscale}
 Cw_nibx1_b nibx1_b 0 {cwire*cscale}
 
+.options klu
 .csparam level={vdd}
 
 .control
 * Start from the initial conditions, because the operating point of so many latches is fragile
-* and the strobe runs for 1.6 ns before the first measured edge.
+* and the strobe runs for 1.6 ns before the first measured edge. The run ends 1 ps past a whole
+* number of 2 ps steps, where ngspice cannot fall a rounding error short of the end.
 save deskew_out ck_e ckb_e ck_o ckb_o
-tran 0.5p 2400p 0 1p uic
+tran 0.5p 2401p 0 2p uic
 let half = level/2
 let bad = 0
-if length(time) < 1000
+let points = length(time)
+if time[points - 1] < 2.39n
   echo "clkskew: the transient did not run to its end"
   let bad = 1
 end

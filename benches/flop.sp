@@ -78,7 +78,10 @@ Cw_dclkb dclkb 0 {cwire*cscale}
 Cw_dq dq 0 {cwire*cscale}
 Cw_dqb dqb 0 {cwire*cscale}
 
-.tran 1p 6.6n 0 1p
+* KLU and a 2 ps step ceiling, ending 1 ps past a whole number of steps, where ngspice cannot
+* fall a rounding error short of the end
+.options klu
+.tran 1p 6.601n 0 2p
 
 .control
 run

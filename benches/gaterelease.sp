@@ -107,7 +107,10 @@ while c < 2
     alterparam tclose = $&tc
     reset
     alter @n.xrx.npair_p[delvtrand] = $&vt
-    tran 0.5p 7.5n 0 1p
+
+* End 1 ps past a whole number of 2 ps steps. Ending at 7.5 ns, the last step fell short of the
+* end by a rounding error and ngspice stopped with timestep too small.
+    tran 0.5p 7.501n 0 2p
 
 * Count edges: at the gate after it closed, and at the even clock and the divider after the burst
     let tail = 4.5n

@@ -83,7 +83,10 @@ Cw_sl_e_n sl_e_n 0 {cwire*cscale}
 Cw_er_p er_p 0 {cwire*cscale}
 Cw_er_n er_n 0 {cwire*cscale}
 
-.tran 1p 2.4n 0 1p
+* KLU and a 2 ps step ceiling, ending 1 ps past a whole number of steps, where ngspice cannot
+* fall a rounding error short of the end
+.options klu
+.tran 1p 2.401n 0 2p
 
 .control
 set wr_singlescale
