@@ -221,27 +221,28 @@ set decide_text = "$&decide_2mv_ps"
 set ok_text = "$&decide_2mv_ok"
 set energy_text = "$&energy_fj"
 
-* Bisect every error slicer's threshold over +-800 mV in 11 steps.
+* Bisect every error slicer's threshold over +-900 mV in 11 steps.
+* The decoupled error line puts the full-code threshold near 800 mV at ss, so the search reaches past it.
 * A single evaluation from reset decides each step, read at 150 ps. The run above is the first
 * step, since every error slicer evaluated 0 mV in it from the same start. The later steps run
 * with a 2 ps ceiling and end 1 ps past a whole number of steps, where ngspice cannot fall a
 * rounding error short of the end.
-set low_minus_127 = -0.8
-set high_minus_127 = 0.8
-set low_minus_64 = -0.8
-set high_minus_64 = 0.8
-set low_minus_63 = -0.8
-set high_minus_63 = 0.8
-set low_minus_0 = -0.8
-set high_minus_0 = 0.8
-set low_plus_0 = -0.8
-set high_plus_0 = 0.8
-set low_plus_63 = -0.8
-set high_plus_63 = 0.8
-set low_plus_64 = -0.8
-set high_plus_64 = 0.8
-set low_plus_127 = -0.8
-set high_plus_127 = 0.8
+set low_minus_127 = -0.9
+set high_minus_127 = 0.9
+set low_minus_64 = -0.9
+set high_minus_64 = 0.9
+set low_minus_63 = -0.9
+set high_minus_63 = 0.9
+set low_minus_0 = -0.9
+set high_minus_0 = 0.9
+set low_plus_0 = -0.9
+set high_plus_0 = 0.9
+set low_plus_63 = -0.9
+set high_plus_63 = 0.9
+set low_plus_64 = -0.9
+set high_plus_64 = 0.9
+set low_plus_127 = -0.9
+set high_plus_127 = 0.9
 set decision_plot = $curplot
 setplot const
 let step = 0
@@ -347,35 +348,35 @@ end
 * thresholds in mV, failing when one stays at the edge of the search
 let found = 1
 let threshold_minus_127 = ($low_minus_127 + $high_minus_127)/2*1000
-if threshold_minus_127 < -798.0 | threshold_minus_127 > 798.0
+if threshold_minus_127 < -898.0 | threshold_minus_127 > 898.0
   let found = 0
 end
 let threshold_minus_64 = ($low_minus_64 + $high_minus_64)/2*1000
-if threshold_minus_64 < -798.0 | threshold_minus_64 > 798.0
+if threshold_minus_64 < -898.0 | threshold_minus_64 > 898.0
   let found = 0
 end
 let threshold_minus_63 = ($low_minus_63 + $high_minus_63)/2*1000
-if threshold_minus_63 < -798.0 | threshold_minus_63 > 798.0
+if threshold_minus_63 < -898.0 | threshold_minus_63 > 898.0
   let found = 0
 end
 let threshold_minus_0 = ($low_minus_0 + $high_minus_0)/2*1000
-if threshold_minus_0 < -798.0 | threshold_minus_0 > 798.0
+if threshold_minus_0 < -898.0 | threshold_minus_0 > 898.0
   let found = 0
 end
 let threshold_plus_0 = ($low_plus_0 + $high_plus_0)/2*1000
-if threshold_plus_0 < -798.0 | threshold_plus_0 > 798.0
+if threshold_plus_0 < -898.0 | threshold_plus_0 > 898.0
   let found = 0
 end
 let threshold_plus_63 = ($low_plus_63 + $high_plus_63)/2*1000
-if threshold_plus_63 < -798.0 | threshold_plus_63 > 798.0
+if threshold_plus_63 < -898.0 | threshold_plus_63 > 898.0
   let found = 0
 end
 let threshold_plus_64 = ($low_plus_64 + $high_plus_64)/2*1000
-if threshold_plus_64 < -798.0 | threshold_plus_64 > 798.0
+if threshold_plus_64 < -898.0 | threshold_plus_64 > 898.0
   let found = 0
 end
 let threshold_plus_127 = ($low_plus_127 + $high_plus_127)/2*1000
-if threshold_plus_127 < -798.0 | threshold_plus_127 > 798.0
+if threshold_plus_127 < -898.0 | threshold_plus_127 > 898.0
   let found = 0
 end
 let err_monotonic = 1
