@@ -222,9 +222,8 @@ set energy_text = "$&energy_fj"
 
 * Bisect every error slicer's threshold over +-800 mV in 11 steps.
 * A single evaluation from reset decides each step, read at 150 ps. The run above is the first
-* step, since every error slicer evaluated 0 mV in it from the same start. The later steps run
-* with a 2 ps ceiling and end 1 ps past a whole number of steps, where ngspice cannot fall a
-* rounding error short of the end.
+* step, since every error slicer evaluated 0 mV in it from the same start. Keep the 1 ps ceiling,
+* because at 2 ps the thresholds at full code moved by 5 to 9 % and left the search range at ss.
 set low_minus_127 = -0.8
 set high_minus_127 = 0.8
 set low_minus_64 = -0.8
@@ -271,7 +270,7 @@ while step < 11
     let middle = ($low_plus_127 + $high_plus_127)/2
     alter Verror_p_plus_127 dc = 0.2 + middle/2
     alter Verror_n_plus_127 dc = 0.2 - middle/2
-    tran 1p 151p 0 2p
+    tran 1p 150p 0 1p
   end
 
   * Decisions at 150 ps
