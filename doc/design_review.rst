@@ -241,3 +241,23 @@ The baseline pair of R11 changes the DQS receiver's architecture, so the changed
      - Bench ``dqsstart`` at ss with both pairs offset: 28 edges at ``ck_e`` and ``ck_o``, first pulse at least 88.3 ps at the gate (``signoff sim``, commit 6a1bee6). The trim's reach with the baseline pair's offset was not run on the project's bench. The reviewer's deck gives −19.5 and +44.7 mV of reach at ff 0 °C against a worst total of 12.6 mV.
 
 The reviewer found these cases to hold: the threshold moves by exactly a quarter of a small static difference, the first pulse is 83 to 117 ps wide with +10 mV of offset at ss and ff at both temperatures, no toggle in either static phase before the release, back-to-back reads after 0.25, 0.6 and 1.2 ns of idle pass every edge, the duty deviation in the toggling preamble falls from 5.0 to 2.8 ps or less, the baseline tail keeps 0.22 V at ss, and the receiver draws 321 µA at tt within the 0.30 mW budget.
+
+Review of the slice at commit 2d4aa43
+-------------------------------------
+
+The slice was read block by block and bench by bench at commit 2d4aa43, after its third landing, and a whole sign-off run on a fresh clone was read as well. The findings are kept here with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T7
+     - The slicer bench drove one slicer from a sharp inverter (fan-out about 1.3), while the slice's ``ckb_e`` drives 56 gate fins from the 9-fin inverter of ``clk_gen`` (fan-out about 3.1), against 2.2 ps of margin on ``slicer_decision``.
+     - minor
+     - The slicer bench takes ``ckb_e`` from ``clk_gen`` behind the last deskew cell, with the slice's loads on every clock output and the error slicer on the slicer's own inputs. ``ckb_e`` falls in 7.1 ps at ss (80 to 20 %), against 7.2 ps in ``clkskew`` and 5.0 ps before.
+     - Bench ``slicer`` at ss: ``decide_2mv_ps`` 32.63 ps against 32.83 ps on the old bench (``signoff sim``, commits d77ed16 and 2d4aa43), so no size changed (Decision blocks, Design notes).

@@ -77,9 +77,9 @@ The ports are ``clk``, ``clkb``, ``q``, ``qb``, ``vdd`` and ``vss``, in that ord
 Testbenches
 -----------
 
-Every testbench feeds its clocks through two inverters from a 20 ps edge and loads each block with the cells that the slice hangs on the same net. In the slicer, latch and flop decks a tap DAC that is a load runs at full code from the bias block with its outputs held at the summer's 0.2 V common mode, and every flop input that is a load has its master open while the net under test moves, which is its heavier state.
+The latch and flop testbenches feed their clocks through two inverters from a 20 ps edge, the tap-flop and loop testbenches through two inverters and the clock generator, and the slicer testbench through the last deskew cell and the clock generator. Every testbench loads each block with the cells that the slice hangs on the same net. In the slicer, latch and flop decks a tap DAC that is a load runs at full code from the bias block with its outputs held at the summer's 0.2 V common mode, and every flop input that is a load has its master open while the net under test moves, which is its heavier state.
 
-``benches/slicer.sp`` drives the slicer from 2 kohm and 3 fF on each input at 0.2 V common mode. The slicer drives an SR latch that carries latch O's loads (the tap-one DAC, two flop inputs and wire). It decides +2 mV and then -2 mV and reports the slower decision, from the clock's falling edge at 50 % to the output at 50 %. The energy is the slicer's own supply charge over two clock periods, times ``vdd``, halved. The error-slicer part bisects the threshold of eight error slicers at the signed codes -127, -64, -63, -0, +0, +63, +64 and +127, each from its own 2 kohm source, in 11 steps of one evaluation each over +-800 mV. ``err_monotonic`` is 1 when these thresholds never fall along that order. A threshold left at the edge of the search fails the run.
+``benches/slicer.sp`` clocks slicer E as the slice does. A 20 ps edge passes two bench inverters and a ``delay_cell_coarse`` at code 0, which is the last cell of the deskew and so the stage that drives ``clk_gen`` in the slice, and the slicer takes ``ckb_e``. Every output of ``clk_gen`` carries what the slice hangs on it: ``ckb_e`` the slicer, the error slicer at code 0 on the same inputs and the divider, ``ck_e`` three flops and the divider, ``ck_o`` five flops, and ``ckb_o`` slicer O with its latch. The divider's output carries the six nibble flops. The slicer is driven from 2 kohm and 3 fF on each input at 0.2 V common mode, and the inputs change in the reset phase. The slicer drives an SR latch that carries latch O's loads (the tap-one DAC, the history flop on ``ck_e``, the nibble flop on the divider's output, and wire). It decides +2 mV and then -2 mV and reports the slower decision, from the falling edge of ``ckb_e`` at 50 % to the output at 50 %. The energy is the slicer's own supply charge over two clock periods, times ``vdd``, halved. The error-slicer part bisects the threshold of eight error slicers at the signed codes -127, -64, -63, -0, +0, +63, +64 and +127, each from its own 2 kohm source and on its own sharp clock, in 11 steps of one evaluation each over +-800 mV. The first step, at 0 mV, is read from the decision run, in which every error slicer has already evaluated 0 mV from the same start. ``err_monotonic`` is 1 when these thresholds never fall along that order. A threshold left at the edge of the search fails the run.
 
 ``benches/latch.sp`` drives the latch from a real slicer that sets, resets and sets it again, with latch O's loads on ``q`` and ``qb``. Each delay runs from ``s`` or ``r`` at 50 % to the later of ``q`` and ``qb`` at 50 %, and the figure is the worse of set and reset.
 
@@ -87,43 +87,64 @@ Every testbench feeds its clocks through two inverters from a 20 ps edge and loa
 
 ``benches/tapflop.sp`` shows a tap step from a real flop. Flop ``fe1`` runs from the clock generator's odd clock with its slice loads and drives tap two of summer E at full code. Summer E carries all of its DACs, slicer E and the error slicer with their latches, and DQ sits at Vref behind 40 ohm and the pad. ``benches/tapflop_post.py`` measures each step of the summer output from the flop's clock edge until the output stays within 10 % of its final step, up to slicer E's next firing one UI later. The final level is taken at the firing after that, because slicer E kicks its inputs after each decision, which no later decision sees. ``settle_ps`` is the worst step over both directions of ``q``. The limit is one UI (125 ps), the time from the flop's edge to the sampling instant that the tap must reach. The architecture splits it into 45 ps of clock to output and 35 ps of DAC and summer settling.
 
-``benches/loop.sp`` closes the tap-one loop of the slice in both directions. Both summers carry all of their DACs, both slicers drive their latches, each latch drives the other summer's tap-one DAC at full code and its flops (``fe1``, or ``fo1`` and ``nib3``), and the clock generator runs from a strobe through two inverters. The deck first measures the clock path and sets the strobe's width so that the deciding slicer's clock edge leads the other slicer's by 122 ps (one UI less the 3 ps duty budget). It then sweeps DQ in DC with both latches forced to each state and finds the DQ levels at which each summer sits at +20, +2, -2, +3.5 and -3.5 mV. Each of four transients (odd and even loop, tap sign 0 and 1) starts with both decisions at one and 20 mV of margin. DQ then takes the deciding summer to 2 mV on its present side and, just after the other slicer has fired, to 3.5 mV on the other side, so that the deciding slicer fires at 2 to 3.5 mV and flips its latch. A second pair of moves flips it back. With tap sign 1 each flip also flips the other slicer, so DQ crosses twice the tap weight before the second event. Each transient runs twice. The first run stops at the second event and reads the deciding summer at its last firing edge before each event. The second run, which is measured, moves each present-side level and its event step by the distance of that reading from 2 mV, through the slope of the DC curve. ``benches/loop_post.py`` takes each event from the firing edge to the other summer's output within 10 % of its final tap-one step (the level 240 ps after the edge). It fails the run unless the deciding slicer saw at most 4 mV and followed its sign, the other slicer fired at most 123 ps later, and the other slicer's decision matched the summer's final level. ``tap1_settle_ps`` is the worst event over both loops and both signs, and ``residual_max_mv`` and ``short_phase_ps`` give the largest residual and phase seen.
+``benches/loop.sp`` closes the tap-one loop of the slice in both directions. Both summers carry all of their DACs, both slicers drive their latches, each latch drives the other summer's tap-one DAC at full code and its flops (``fe1``, or ``fo1`` and ``nib3``), and the clock generator runs from a strobe through two inverters. The deck first measures the clock path and sets the strobe's width so that the deciding slicer's clock edge leads the other slicer's by 122 ps (one UI less the 3 ps duty budget). It then sweeps DQ in DC with both latches forced to each state and finds the DQ levels at which each summer sits at +20, +2, -2, +3.5 and -3.5 mV. Each of four transients (odd and even loop, tap sign 0 and 1) starts with both decisions at one and 20 mV of margin. DQ then takes the deciding summer to 2 mV on its present side and, just after the other slicer has fired, to 3.5 mV on the other side, so that the deciding slicer fires at 2 to 3.5 mV and flips its latch. A second pair of moves flips it back. With tap sign 1 each flip also flips the other slicer, so DQ crosses twice the tap weight before the second event. Each transient runs twice. The first run stops at the second event and reads the deciding summer at its last firing edge before each event. The second run, which is measured, moves each present-side level and its event step by the distance of that reading from 2 mV, through the slope of the DC curve, and stops 520 ps after the last firing edge before the second event, once that event has settled for 240 ps and the other slicer has taken it. ``benches/loop_post.py`` takes each event from the firing edge to the other summer's output within 10 % of its final tap-one step (the level 240 ps after the edge). It fails the run unless the deciding slicer saw at most 4 mV and followed its sign, the other slicer fired at most 123 ps later, and the other slicer's decision matched the summer's final level. ``tap1_settle_ps`` is the worst event over both loops and both signs, and ``residual_max_mv`` and ``short_phase_ps`` give the largest residual and phase seen.
 
 Results
 -------
 
-The table holds the figures that the testbenches printed at each corner, on the schematics with estimated wire loads. Each comes from ``signoff sim signoff/readpath.toml BENCH --corner CORNER``. The ``slicer``, ``tapflop`` and ``loop`` figures are on the files of commit bb165a0, with the rebuilt summer and the kickback cancellation, and the ``latch`` and ``flop`` figures on those of commit a15bfbb. The latch bench at ss gives 19.7 ps on commit bb165a0. The limits are the block budgets of the tap-one loop, the error slicer's required range and one UI for a tap from a flop.
+The table holds the figures that the testbenches printed at each corner, on the schematics with estimated wire loads. Each comes from ``signoff sim signoff/readpath.toml BENCH --corner CORNER``, on the files of commit b98a567, and for the ``slicer`` on those of commit d77ed16. The ``flop``, ``tapflop`` and ``loop`` decks run at a 2 ps step ceiling (see Run time below). The limits are the block budgets of the tap-one loop, the error slicer's required range and one UI for a tap from a flop.
 
 ========================================  =========  ======  ======  ======
 Figure                                    Limit      tt      ss      ff
 ========================================  =========  ======  ======  ======
-``slicer.decide_2mv_ps``                  35 at ss   22.9    32.8    18.6
+``slicer.decide_2mv_ps``                  35 at ss   23.0    32.6    19.5
 ``slicer.decide_2mv_ok``                  1          1       1       1
-``slicer.energy_fj``                                 3.89    2.87    5.34
+``slicer.energy_fj``                                 4.01    3.00    5.51
 ``slicer.err_range_pos_mv``               240        607     782     373
 ``slicer.err_range_neg_mv``               -240       -634    -770    -400
 ``slicer.err_monotonic``                  1          1       1       1
-``latch.latch_delay_ps``                  30 at ss   13.9    18.9    11.1
-``flop.clk_q_ps``                         45 at ss   20.0    26.6    16.3
-``flop.qb_skew_ps``                                  4.7     6.2     3.9
+``latch.latch_delay_ps``                  30 at ss   14.4    19.7    11.4
+``flop.clk_q_ps``                         45 at ss   19.1    25.1    15.6
+``flop.qb_skew_ps``                                  4.9     6.3     4.1
 ``flop.div_ok``                           1          1       1       1
 ``flop.div_clk_q_ps``                                11.4    14.9    9.7
-``tapflop.settle_rise_ps``                           22.8    33.3    19.7
-``tapflop.settle_fall_ps``                           23.8    32.6    19.1
-``tapflop.settle_ps``                     125        23.8    33.3    19.7
-``tapflop.overshoot_pct``                            23.1    11.6    32.9
-``loop.tap1_settle_odd_positive_ps``                 50.2    67.9    fails
-``loop.tap1_settle_odd_negative_ps``                 42.2    55.9    fails
-``loop.tap1_settle_even_positive_ps``                49.0    66.1    fails
-``loop.tap1_settle_even_negative_ps``                41.7    54.6    fails
-``loop.tap1_settle_ps``                   125 at ss  50.2    67.9    fails
-``loop.residual_max_mv``                  4          3.40    3.35    fails
-``loop.short_phase_ps``                   123        122.1   122.1   fails
+``tapflop.settle_rise_ps``                           23.0    33.2    19.9
+``tapflop.settle_fall_ps``                           24.1    32.7    19.4
+``tapflop.settle_ps``                     125        24.1    33.2    19.9
+``tapflop.overshoot_pct``                            21.8    12.6    29.1
+``loop.tap1_settle_odd_positive_ps``                 49.6    66.8    fails
+``loop.tap1_settle_odd_negative_ps``                 42.7    56.2    fails
+``loop.tap1_settle_even_positive_ps``                48.3    65.1    fails
+``loop.tap1_settle_even_negative_ps``                41.2    54.8    fails
+``loop.tap1_settle_ps``                   125 at ss  49.6    66.8    fails
+``loop.residual_max_mv``                  4          3.34    3.37    fails
+``loop.short_phase_ps``                   123        122.1   122.2   fails
 ========================================  =========  ======  ======  ======
 
-At ff the loop bench stops in the even loop with tap sign 1, where slicer E keeps zero on +3.11 mV (see the design notes). Its other three transients flip cleanly and settle in 31.7 ps to 42.7 ps.
+On the slice's clock the slicer decides 2 mV in 32.6 ps at ss, against 32.8 ps on the old bench's sharp clock (commit 2d4aa43), and in 19.5 ps at ff against 18.6 ps (see the design notes). Against the 1 ps ceiling of commit 2d4aa43 the 2 ps ceiling moved the flop's clock to output by 0.12 ps to 0.21 ps, the tap step's settling by 0.15 ps or less, and the loop's events by 0.57 ps or less (its row by 0.06 ps at ss), with residuals within 0.2 mV. The tap step's overshoot, read at the sampled peak, moved by up to 2.4 points at ff.
+
+At ff the loop bench stops in the odd loop with tap sign 1. Slicer O keeps zero on +2.78 mV at the second event and flips one firing later on +360 mV, after which the run ends before the other slicer fires. The run of commit 2d4aa43, at a 1 ps ceiling, took that event on +2.99 mV, and all of its events at ff settled within 44.6 ps. The row is set at ss, where every event flips on 3.1 mV to 3.4 mV (see the design notes).
 
 Before the kickback cancellation, the slicer kicked its 2 kohm inputs by about 18 mV in common mode and 2.3 mV differentially at the typical corner, and the differential kick came after the decision. The error slicer's threshold at code 0 lies within 5 mV of zero at every corner, and the step from code 63 to 64 is 8.6 mV to 15.6 mV.
+
+Run time
+--------
+
+The table gives the CPU time (user and system, ngspice included) of ``signoff sim signoff/readpath.toml BENCH --corner C`` for each bench alone, on commit 2d4aa43 before the changes below and after them on commit b98a567, for the ``slicer`` on commit d77ed16. Each run had one other run of the same kind beside it on the shared 8-core machine, which other work loaded as well. A repeat of the ``loop`` run of commit 2d4aa43 at tt at another time took 674 s against 624 s.
+
+=============  ======  ======  ======  ======  ======  ======
+Bench          Before                  After
+-------------  ----------------------  ----------------------
+CPU seconds    tt      ss      ff      tt      ss      ff
+=============  ======  ======  ======  ======  ======  ======
+``loop``       624     582     669     292     345     416
+``slicer``     194     195     198     206     203     212
+``latch``      5       4       5       3       3       3
+``flop``       124     111     124     53      43      40
+``tapflop``    57      56      65      24      24      24
+=============  ======  ======  ======  ======  ======  ======
+
+The ``loop`` deck spends nearly all of its time in eight transients of 2 to 3.4 ns at the step ceiling, about 2.9 Newton iterations a time point, each of which evaluates every transistor of both summers, all their DACs, three slicers, the clock generator and the flops. A 2 ps ceiling halves the time points, and each measured run now stops once its second event has been read, about 170 ps earlier. KLU saved nothing in this deck, because the model evaluations, not the matrix, take the time. Its operating points and DC sweeps, which all go through gmin stepping, take about a fifth. The ``slicer`` deck now carries the clock generator, the slice's clock loads and the error slicer beside its eight threshold slicers, 1,400 transistors against 850. Without further changes it took 434 s at tt (commit 432b91c). KLU took that to 181 s with the same figures, and the first threshold step now comes from the decision run. About a third of each threshold step is its operating point. The ``flop`` and ``tapflop`` decks run with KLU and a 2 ps ceiling, and ``latch`` is unchanged.
 
 Loads for the clock generator
 -----------------------------
@@ -226,3 +247,10 @@ At ff the even loop with tap sign 1 still fails, as slicer E keeps zero on +3.11
 The cancellation capacitors load each summer output with two more capacitors of 0.12 fF, and the summer's time constant at ss, which its testbench reads with both slicers in reset, rises past its limit. ``signoff sim signoff/readpath.toml summer --corner ss`` on the files of commit bb165a0 gives ``tau_ps`` = 11.31 (limit 11) against 10.62 on main, and ``cm_dev_max_mv`` = 24.7 against 23.2. At tt and ff every summer row stays met, with ``cm_dev_max_mv`` at 20.4 and 24.1. In a copy of that deck's AC part, capacitors of 0.08 fF and 0.06 fF gave 11.08 ps and 10.97 ps, and the inverters alone gave 10.62 ps. At 0.06 fF the cancellation is half of what the loop needed at ss, so the tap-one loop and the summer's time constant cannot both be met by the slicer alone.
 
 The summer's loads were therefore lowered from 4.5 kohm to 3.9 kohm, which trades gain for bandwidth. The time constant is set mostly by the DQ device's output conductance near triode, so 4.3 kohm still gave 11.14 ps at ss (a run of the same files with that one value changed). With 3.9 kohm and the cancelling slicers, ``signoff sim`` on the files of commit aa0164e gave ``tau_ps`` 9.32, 10.63 and 8.28 ps at tt, ss and ff, ``gain_min`` 2.05, 1.33 and 2.24 (the slow corner was already short of 2), ``cm_dev_max_mv`` at most 23.4, and the loop at ss settled in 66.75 ps with every event decided on at most 3.34 mV.
+
+The slicer bench first clocked the slicer from a bench inverter of 8 and 6 slvt fins that drove nothing else, a fan-out of about 1.3, while in the slice ``ckb_e`` drives 56 gate fins from the 9-fin inverter of ``clk_gen``, a fan-out of about 3.1 (design review T7). The bench now takes ``ckb_e`` from ``clk_gen`` behind the last deskew cell, with the slice's loads on every clock output. ``ckb_e`` then falls from 80 % to 20 % in 5.5 ps at tt and 7.1 ps at ss, against 3.9 ps and 5.0 ps from the bench inverter and 5.6 ps and 7.2 ps in the ``clkskew`` bench, whose clock generator runs behind the whole deskew with the same loads (scratch copies of the runs of commits d77ed16, 2d4aa43 and b98a567 at each corner). ``slicer_decision`` at ss went from 32.83 ps (commit 2d4aa43) to 32.63 ps (commit d77ed16), so no size changed. The decision moved by +0.17 ps at tt and +0.88 ps at ff, and the slicer's energy a decision rose by 3 % to 4 %. Why the slower edge slows the decision at tt and ff and not at ss was not traced.
+
+With a 2 ps step ceiling on its threshold steps (commit c0d2234), the slicer bench moved the error slicer's thresholds at full code from 607 mV to 641 mV and from -634 mV to -671 mV at tt, and at ss the threshold at +127 reached the edge of the +-800 mV search, so the bench printed no threshold. The threshold is a race between the code's current and the input pair in the first picoseconds of the evaluation, and the coarser step integrates it differently. The threshold steps keep the 1 ps ceiling (commit d77ed16), which gives the thresholds of commit 2d4aa43 exactly at every corner. The flop, tap-flop and loop decks, whose figures are edge times, moved by at most 0.57 ps at the same change.
+
+At ff the ``loop`` run of commit b98a567 stops in the odd loop with tap sign 1. Its first run placed the second event 0.21 mV lower than the run of commit 2d4aa43 did, and slicer O kept zero on +2.78 mV, where that run had taken +2.99 mV. It flipped one firing later, when summer O had moved to +360 mV, and the run ended before the other slicer fired. This is the kick at ff that the pending item ``loop_fast_corner`` describes, now met by the odd loop. The row is set at ss, where every event decided on 3.11 mV to 3.37 mV at both ceilings, so the 2 ps ceiling stays.
+

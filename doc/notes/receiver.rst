@@ -116,13 +116,18 @@ cell of the delay line at code 0. Both driver legs start half on, at the mean le
 toggling pads, and the first high phase is half a phase long, so that the channel's slow tail
 does not drag the measured cycles. Each evaluation runs 3.7 ns at 4 GHz and measures the high time
 of eight cycles from 1.45 ns against half their period. The bench runs once with no offset at
-code 0, then for each sign of the offset it bisects over the signed trim code (-31 to 31, starting
-at 0) and keeps the code of the two neighbours at the sign change with the smaller error. It
-prints the error at code 0 as the figure before trim. It then switches the driver to a read
-burst (static preamble, 8 cycles, static postamble) and runs it with each sign of the offset,
-once at code 0 and once at the kept code. The post script ``benches/strobe_edges.py`` counts the
-rising edges at the gate output of these four runs. A corner takes 17 transient runs, about four
-and a half minutes beside another run.
+code 0, then for each sign of the offset it searches the signed trim code (-31 to 31) from code 0
+and keeps the code of the two neighbours at the sign change with the smaller error. Every try
+narrows a bracket around the sign change. The next code is where the line through the last two
+tries crosses zero (after the first try, a line of 1.3 ps a code, the step at typical), and once
+both ends of the bracket are known, where the line through them crosses zero. After three tries
+the search halves the bracket instead. The duty error rises steadily with the code, so the search
+keeps the same code as a bisection would, in three or four tries against six. It prints the error
+at code 0 as the figure before trim. It then switches the driver to a read burst (static
+preamble, 8 cycles, static postamble) and runs it with each sign of the offset, once at code 0
+and once at the kept code. The post script ``benches/strobe_edges.py`` counts the rising edges at
+the gate output of these four runs. A corner takes 11 to 14 transient runs, against 17 with the
+bisection.
 
 ================================  ============================================================
 Figure                            Meaning
@@ -161,21 +166,22 @@ Results
 -------
 
 Figures printed by ``signoff sim signoff/readpath.toml BENCH --corner C`` on the schematics of
-commit 1569695.
+commit b98a567, with a 2 ps step ceiling.
 
 ======  ==========  ===========  ===========  ==========  ==========  ===========  ==========
 Corner  Balanced    Before pos   Before neg   Code pos    Code neg    After pos    After neg
 ======  ==========  ===========  ===========  ==========  ==========  ===========  ==========
-tt      0.40 ps     -9.87 ps     10.56 ps     8           -8          0.55 ps      0.52 ps
-ss      0.34 ps     -12.86 ps    13.27 ps     5           -6          -0.27 ps     -1.11 ps
-ff      0.50 ps     -8.66 ps     9.62 ps      9           -10         -0.10 ps     0.38 ps
+tt      0.31 ps     -9.88 ps     10.54 ps     8           -8          0.60 ps      0.52 ps
+ss      0.31 ps     -12.92 ps    13.25 ps     5           -6          -0.32 ps     -1.18 ps
+ff      0.45 ps     -8.66 ps     9.57 ps      9           -10         -0.06 ps     0.44 ps
 ======  ==========  ===========  ===========  ==========  ==========  ===========  ==========
 
-At the gate output the balanced error is -0.09 ps at tt, 0.21 ps at ss and -0.08 ps at ff. The
+At the gate output the balanced error is -0.06 ps at tt, 0.15 ps at ss and -0.08 ps at ff. The
 receiver draws 321 uA at tt (0.22 mW), 301 uA at ss and 354 uA at ff, and the gate with the first
-delay cell 57 uA at tt (0.04 mW), which leaves 0.03 mW of the 0.30 mW budget. The last trim step
-of the search is 1.2 to 1.3 ps at tt, 2.3 to 2.5 ps at ss and 0.9 to 1.0 ps at ff, so the error
-after trim at ss can reach about 1.2 ps.
+delay cell 58 uA at tt (0.04 mW), which leaves 0.03 mW of the 0.30 mW budget. The last trim step
+of the search is 1.3 ps at tt, 2.4 to 2.5 ps at ss and 0.9 ps at ff, so the error after trim at
+ss can reach about 1.2 ps. Against the 1 ps ceiling of commit 2d4aa43 every corner kept the same
+codes, and every duty error moved by 0.09 ps or less.
 
 The read bursts of ``rxtrim`` gave 8 rising edges at the gate output in every run. The first
 pulse at the gate output was this wide:
@@ -183,9 +189,9 @@ pulse at the gate output was this wide:
 ======  ==============  ==============  ====================  ====================
 Corner  +10 mV, code 0  -10 mV, code 0  +10 mV, kept code     -10 mV, kept code
 ======  ==============  ==============  ====================  ====================
-tt      90.3 ps         111.4 ps        101.8 ps              100.6 ps
-ss      92.4 ps         119.3 ps        106.3 ps              104.0 ps
-ff      83.6 ps         103.3 ps        93.4 ps               93.1 ps
+tt      90.4 ps         111.5 ps        101.8 ps              100.7 ps
+ss      92.3 ps         119.2 ps        106.3 ps              104.0 ps
+ff      83.7 ps         103.6 ps        93.6 ps               93.2 ps
 ======  ==============  ==============  ====================  ====================
 
 ==============  ===============  =====================  ===================
@@ -197,15 +203,40 @@ ff              0                1                      8
 ==============  ===============  =====================  ===================
 
 At ff the release moves the receiver output once with the negative offset, and the closed gate
-holds it.
+holds it. ``gaterelease`` printed the same counts with the 1 ps ceiling of commit 2d4aa43.
 
-The crossed points were run on the same commit with ``--at temp=0`` at ss and ``--at temp=105``
+The crossed points were run on commit 1569695 with ``--at temp=0`` at ss and ``--at temp=105``
 at ff. At ss and 0 °C the balanced error is 0.07 ps and the errors after trim are 0.58 ps and
 -0.06 ps (codes 8 and -8). At ff and 105 °C they are 0.96 ps, then 0.03 ps and 0.60 ps (codes 6
 and -7), and the receiver draws 401 uA. Both points gave 8 edges at the gate in every read burst
 of ``rxtrim`` and ``gaterelease``, with the first pulse at least 91.9 ps wide at ss and 0 °C and
 86.1 ps at ff and 105 °C, and ``gaterelease`` saw no extra edge and no late edge at
 ``rx_out``.
+
+
+Run time
+--------
+
+The table gives the CPU time (user and system, ngspice included) of ``signoff sim
+signoff/readpath.toml BENCH --corner C`` for each bench alone, on commit 2d4aa43 before the
+changes below and on commit b98a567 after them. Each run had one other run of the same kind
+beside it on the shared 8-core machine, which other work loaded as well, and a repeat of one run
+at another load differed by up to 15 %.
+
+===============  ======  ======  ======  ======  ======  ======
+Bench            Before                  After
+---------------  ----------------------  ----------------------
+CPU seconds      tt      ss      ff      tt      ss      ff
+===============  ======  ======  ======  ======  ======  ======
+``rxtrim``       324     326     279     129     170     183
+``gaterelease``  157     154     177     57      64      66
+===============  ======  ======  ======  ======  ======  ======
+
+``rxtrim`` runs with KLU and a 2 ps step ceiling, and its search needs 7 to 10 evaluations of
+3.7 ns instead of 13. KLU alone took one evaluation from 20.1 to 16.7 CPU seconds, and with it no
+operating point of the deck falls back to source stepping (2 to 6 a corner before). Every
+operating point still goes through gmin stepping, as before. ``gaterelease`` runs with a 2 ps
+step ceiling, which alone took it from 157 to 57 seconds at tt with the same counts.
 
 
 Design notes
@@ -265,3 +296,10 @@ was kept. In that deck the high times at the gate output with no offset at ss we
 the fourteenth. The old receiver with -10 mV, the only case in which it passed every cycle, gave
 60, 104, 119, 127, 130, 133, 134, 135 and 136 ps, 1.3 ps short of the thirteenth, its last
 whole cycle.
+
+At a 2 ps step ceiling every run of ``gaterelease`` stopped at 7.5 ns, its end, with "Timestep
+too small" (a last step of 2.5e-24 s, trouble with node ``vmag#branch``), after it had printed its
+counts, and sign-off voids such a run. The last step fell short of the end by a rounding error.
+In a scratch copy of the typical-corner run, an end at 7.52 ns failed the same way, while an end
+at 7.501 ns or a 1.9 ps ceiling ran clean. Every deck with a 2 ps ceiling therefore ends 1 ps past
+a whole number of steps.

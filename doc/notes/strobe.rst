@@ -118,11 +118,13 @@ Bench         What it does
               at the fall (``skew_odd_ps``), of the same-phase pairs ``ck_o``/``ckb_e`` and
               ``ck_e``/``ckb_o`` at both edges, and ``skew_max_ps`` over all of them and the two
               complementary pairs at their other edge.
-``dqsstart``  Sends the read-burst strobe (3 ns static preamble, then 28 cycles at 4 GHz: 8 toggling, 12 for
+``dqsstart``  Sends the read-burst strobe (static preamble, then 28 cycles at 4 GHz: 8 toggling, 12 for
               24 data bits, 8 toggling) from the bench
-              DRAM driver through the channel model to the pads, the receiver, the gate (opened 1.5 ns
-              into the preamble), the line at code 64, the deskew at code 32 and the clock generator on
-              the same real loads as ``clkskew``. The burst runs three times, with no offset and with
+              DRAM driver through the channel model to the pads, the receiver, the gate (opened 0.5 ns
+              before the toggling leaves the driver), the line at code 64, the deskew at code 32 and the
+              clock generator on the same real loads as ``clkskew``. The operating point is the settled
+              static preamble, so each run starts 1 ns before the toggling, where the receiver's 0.4 ns
+              baseline average and the channel stand as a 3 ns preamble leaves them. The burst runs three times, with no offset and with
               ±10 mV of ``delvtrand`` on the receiver's ``inp`` device in each sign, with the same offset on the
               baseline pair's ``Nbase_c``, which drains into the same diode and so adds to it, and the post script
               ``benches/strobe_edges.py`` counts the rising edges at ``ck_e`` and ``ck_o`` of every run
@@ -144,9 +146,11 @@ The toggling preamble cycles sample no data and are printed only.
 
 ``dqsdelay`` and ``deskew`` use KLU and a 2 ps (``dqsdelay``) or 1 ps step ceiling. Against a
 1 ps ceiling the 2 ps ceiling moved every delay of the line by under 0.4 ps, the same at code 0
-and code 127 (on the two-node version of the cell). ``clkskew`` starts its transient from initial conditions (``uic``) with every
-latch and flop set, because its operating point failed in every stepping method (see the
-design notes), and measures after 1.6 ns of strobe.
+and code 127 (on the two-node version of the cell). ``clkskew`` and ``dqsstart`` use KLU and a
+2 ps ceiling too, which moved their figures by at most 0.26 ps against the 1 ps ceiling of commit
+2d4aa43 (see Run time below). ``clkskew`` starts its transient from initial conditions (``uic``)
+with every latch and flop set, because its operating point failed in every stepping method (see
+the design notes), and measures after 1.6 ns of strobe.
 
 Results
 -------
@@ -170,52 +174,56 @@ Over every code the rise and fall difference of the delay line moves by at most 
 deskew cell of the measured path, which the second cell of its pair cancels in the slice.
 A ``dqsdelay`` corner took 4.5 to 5 minutes beside another run (about 17 before).
 
+The ``clkskew`` figures come from the same command on the schematics of commit b98a567.
+
 =======  ==============  =============  ==================  ==================  =================
 Corner   ``skew_even``   ``skew_odd``   ``ck_o``/``ckb_e``  ``ck_e``/``ckb_o``  ``skew_max_ps``
 =======  ==============  =============  ==================  ==================  =================
-tt       0.88            0.01           1.08                0.22                1.08
-ss       1.16            0.38           1.35                0.35                1.35
-ff       0.63            0.16           0.91                0.23                0.91
+tt       0.91            0.07           1.08                0.20                1.08
+ss       1.23            0.27           1.43                0.27                1.43
+ff       0.68            0.22           0.96                0.23                0.96
 =======  ==============  =============  ==================  ==================  =================
 
 The clock generator before the resizing gave 3.40, 4.33 and 2.96 ps (``ck_o`` against ``ckb_e``)
 at tt, ss and ff on the same bench.
 
-The ``dqsstart`` figures come from the same command on the schematics of commit 1569695 (the ss
-run was started just before that commit, from the same deck, cells and post script). Each edge
-count is the one furthest from 28 over the runs with no offset and ±10 mV, and the other figures
-come from the run with no offset. A corner takes about 17 minutes for its three bursts beside
-other runs.
+The ``dqsstart`` figures come from the same command on the schematics of commit b98a567. Each
+edge count is the one furthest from 28 over the runs with no offset and ±10 mV, and the other
+figures come from the run with no offset.
 
 ==================================  =========  =========  =========
 ``dqsstart``                        tt         ss         ff
 ==================================  =========  =========  =========
 ``edges_ck_e``, ``edges_ck_o``      28, 28     28, 28     28, 28
-``first_pulse_ps``                  90.25      92.31      83.53
-``spacing_min_ps``                  125.05     125.12     125.15
-``spacing_max_ps``                  125.44     125.59     125.54
-High time at the gate output, ps    124.89     125.21     124.87
-``spacing_added_ps``                0.36       0.14       0.48
-``data_dev_ps``                     0.96       0.65       1.23
-``first16_dev_ck_e_ps``             19.41      17.44      23.27
-``first16_dev_ck_o_ps``             5.22       5.10       8.40
-Pad to ``rx_out``, ps               43.1       62.3       34.7
-Gate, ps                            20.3       27.4       16.2
-Delay line at 64, ps                367.4      476.8      304.6
-Deskew at 32, ps                    182.7      237.4      151.4
-Clock generator, ps                 16.6       22.2       13.5
-``insertion_ps`` (pad to ck_e)      630.1      826.1      520.4
-``clock_power_mw``                  0.604      0.498      0.765
+``first_pulse_ps``                  88.03      88.22      82.09
+``spacing_min_ps``                  125.17     125.09     125.18
+``spacing_max_ps``                  125.59     125.60     125.58
+High time at the gate output, ps    124.91     125.18     124.86
+``spacing_added_ps``                0.47       0.17       0.52
+``data_dev_ps``                     1.07       0.69       1.14
+``first16_dev_ck_e_ps``             19.66      17.52      23.14
+``first16_dev_ck_o_ps``             5.09       5.10       8.53
+Pad to ``rx_out``, ps               43.0       62.2       34.6
+Gate, ps                            20.5       27.6       16.5
+Delay line at 64, ps                368.3      477.5      305.7
+Deskew at 32, ps                    183.2      237.7      152.0
+Clock generator, ps                 16.8       22.3       13.7
+``insertion_ps`` (pad to ck_e)      631.7      827.3      522.5
+``clock_power_mw``                  0.604      0.498      0.767
 ==================================  =========  =========  =========
 
 Every strobe edge of the burst reaches both clocks at every corner, with no offset and with
 ±10 mV on the receiver pair in both signs. The first pulse after the static preamble leaves the
-gate at least 83 ps wide, and its edge is 17 to 23 ps off the steady line. The blocks after the
-gate change the even-to-odd spacing by at most 0.5 ps, and from cycle 9 on, where the data
-starts, every edge is within 1.3 ps of steady state. ``strobe_power`` holds the typical corner
-alone, and the 0.765 mW at ff is printed only.
+gate at least 82 ps wide, and its edge is 17 to 23 ps off the steady line. The blocks after the
+gate change the even-to-odd spacing by at most 0.6 ps, and from cycle 9 on, where the data
+starts, every edge is within 1.2 ps of steady state. ``strobe_power`` holds the typical corner
+alone, and the 0.767 mW at ff is printed only. Against the run of commit 2d4aa43, which ran the
+whole 3 ns preamble at a 1 ps ceiling, every figure moved by 0.26 ps or less. A scratch run of
+the burst with no offset at tt, with the whole preamble and a 2 ps ceiling, gave the same edge
+figures as the shortened preamble to within 0.001 ps (taken from its waveform file, because the
+deck's end check of that time counted points), so all of the change comes from the step ceiling.
 
-The crossed points of the same commit (``--at temp=0`` at ss, ``--at temp=105`` at ff) gave 28
+The crossed points of commit 1569695 (``--at temp=0`` at ss, ``--at temp=105`` at ff) gave 28
 edges at both clocks in all three runs. At ss and 0 °C the spacing is 124.57 to 125.00 ps,
 ``data_dev_ps`` 0.57 ps and the narrowest first pulse 91.9 ps. At ff and 105 °C they are 125.68
 to 126.11 ps, 1.36 ps and 86.1 ps.
@@ -226,6 +234,32 @@ whose edge was 41 to 45 ps off the steady line, and the ss run of commit 1da5aea
 (27 edges). Scratch copies of the ``dqsstart`` deck of commit 2f8ed90 with the line at 127 and the
 deskew at 63 gave 28 edges at both clocks at ss (942 ps from pad to ``ck_e``) and 28 edges at ff
 (630 ps). They were not repeated with the present receiver.
+
+Run time
+--------
+
+The table gives the CPU time (user and system, ngspice included) of ``signoff sim
+signoff/readpath.toml BENCH --corner C`` for each bench alone, on commit 2d4aa43 before the
+changes below and on commit b98a567 after them. Each run had one other run beside it on the
+shared 8-core machine, which other work loaded as well, and a repeat of one run at another load
+differed by up to 15 %.
+
+============  ======  ======  ======  ======  ======  ======
+Bench         Before                  After
+------------  ----------------------  ----------------------
+CPU seconds   tt      ss      ff      tt      ss      ff
+============  ======  ======  ======  ======  ======  ======
+``dqsstart``  1407    1370    1426    593     724     728
+``clkskew``   77      66      74      30      28      32
+============  ======  ======  ======  ======  ======  ======
+
+``dqsstart`` ran 11.5 ns three times at a 1 ps ceiling, 11,941 time points a run, of which the
+first 3 ns were the static preamble that the operating point had already settled. It now runs
+9.5 ns at a 2 ps ceiling. A ceiling of 3 ps saved only another tenth of the run in a scratch copy
+at tt, because the edges then set the step. Each run's operating point takes about 6 CPU seconds
+with gmin stepping, about 3 % of a run, and the rest goes into the models of about 1,150
+transistors at every iteration. ``clkskew`` runs with KLU (8 % less at tt in a scratch copy) and
+a 2 ps ceiling.
 
 Design notes
 ------------
