@@ -81,11 +81,11 @@ Xnibx0 0 nck err_0 nibx0_b vdd 0 dff
 Xnibx1 0 nck err_1 nibx1_b vdd 0 dff
 
 * Start every flop and the divider in a defined state
-.ic v(xhistory.m1)=0 v(xhistory.s1)=0 v(xnibble.m1)=0 v(xnibble.s1)=0 v(xdiv.m1)=0 v(xdiv.s1)=0
-.ic v(xfe3.m1)=0 v(xfe3.s1)=0 v(xfo2.m1)=0 v(xfo2.s1)=0 v(xfe1.m1)=0 v(xfe1.s1)=0
-.ic v(xfe2.m1)=0 v(xfe2.s1)=0 v(xfo3.m1)=0 v(xfo3.s1)=0 v(xfx1.m1)=0 v(xfx1.s1)=0
-.ic v(xfx2.m1)=0 v(xfx2.s1)=0 v(xnib0.m1)=0 v(xnib0.s1)=0 v(xnib1.m1)=0 v(xnib1.s1)=0
-.ic v(xnib2.m1)=0 v(xnib2.s1)=0 v(xnibx0.m1)=0 v(xnibx0.s1)=0 v(xnibx1.m1)=0 v(xnibx1.s1)=0
+* At time zero ck_e is low, ck_o high and the divider's output high. A flop whose clock is high
+* is set in its master, one whose clock is low in its slave, so that no start state fights a gate.
+.ic v(xhistory.s1)=0 v(xfe3.s1)=0 v(xfo2.s1)=0 v(xdiv.m1)=0 v(xdiv.s1)=0
+.ic v(xfe1.m1)=0 v(xfe2.m1)=0 v(xfo3.m1)=0 v(xfx1.m1)=0 v(xfx2.m1)=0
+.ic v(xnibble.m1)=0 v(xnib0.m1)=0 v(xnib1.m1)=0 v(xnib2.m1)=0 v(xnibx0.m1)=0 v(xnibx1.m1)=0
 
 * Wire loads
 Cw_clock_a clock_a 0 {cwire*cscale}
