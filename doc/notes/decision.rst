@@ -92,7 +92,7 @@ The latch and flop testbenches feed their clocks through two inverters from a 20
 Results
 -------
 
-The table holds the figures that the testbenches printed at each corner, on the schematics with estimated wire loads. Each comes from ``signoff sim signoff/readpath.toml BENCH --corner CORNER``, on the files of commit b98a567, and for the ``slicer`` on those of commit d77ed16. The ``flop``, ``tapflop`` and ``loop`` decks run at a 2 ps step ceiling (see Run time below). The limits are the block budgets of the tap-one loop, the error slicer's required range and one UI for a tap from a flop.
+The table holds the figures that the testbenches printed at each corner, on the schematics with estimated wire loads. Each comes from ``signoff sim signoff/readpath.toml BENCH --corner CORNER``, on the files of commit b98a567, and for the ``slicer`` on those of commit d77ed16. The ``slicer`` deck of commit 6d8652c, whose flops start in the states that their clocks hold at time zero, printed the same figures at every corner. The ``flop``, ``tapflop`` and ``loop`` decks run at a 2 ps step ceiling (see Run time below). The limits are the block budgets of the tap-one loop, the error slicer's required range and one UI for a tap from a flop.
 
 ========================================  =========  ======  ======  ======
 Figure                                    Limit      tt      ss      ff
