@@ -245,7 +245,7 @@ The reviewer found these cases to hold: the threshold moves by exactly a quarter
 Review of the slice at commit 2d4aa43
 -------------------------------------
 
-The slice was read block by block and bench by bench after its third landing, with small decks of the summers and the bias block run outside sign-off, and the plan was then changed. The findings that this part of the project covers:
+The slice was read block by block and bench by bench at commit 2d4aa43, after its third landing, with small decks of the summers and the bias block run outside sign-off, and a whole sign-off run on a fresh clone was read as well. The plan was then changed. The findings are kept here with the run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +261,8 @@ The slice was read block by block and bench by bench after its third landing, wi
      - major
      - Every data-path bias line has a capacitor to its rail, the trim DACs' local lines too, and each tap-one source drain holds its level through the latch's overlap at a decision.
      - Rows ``summer_tail_step`` and ``tap1_dac_toggle`` (at most 2 %). ``tail_step_pct`` 24.2, 15.2 and 29.4 % at tt, ss and ff before (testbenches of commit 87fc9dc on the cells of commit 2d4aa43) and 0.78, 0.34 and 1.16 % after (commit 7c99e20). ``dac_toggle_pct`` 10.1, 13.4 and 8.2 % before and 0.78, 1.66 and 0.34 % after (``signoff sim``). The lane does not yet print the lines' excursions.
+   * - T7
+     - The slicer bench drove one slicer from a sharp inverter (fan-out about 1.3), while the slice's ``ckb_e`` drives 56 gate fins from the 9-fin inverter of ``clk_gen`` (fan-out about 3.1), against 2.2 ps of margin on ``slicer_decision``.
+     - minor
+     - The slicer bench takes ``ckb_e`` from ``clk_gen`` behind the last deskew cell, with the slice's loads on every clock output and the error slicer on the slicer's own inputs. ``ckb_e`` falls in 7.1 ps at ss (80 to 20 %), against 7.2 ps in ``clkskew`` and 5.0 ps before.
+     - Bench ``slicer`` at ss: ``decide_2mv_ps`` 32.63 ps against 32.83 ps on the old bench (``signoff sim``, commits d77ed16 and 2d4aa43), so no size changed (Decision blocks, Design notes).
