@@ -21,8 +21,9 @@ Nn y a vss vss nmos_slvt l=20n nfin={nfin}
 Vclock clock_source 0 pulse({vdd} 0 60p 20p 20p 105p 250p)
 Xclock_a clock_source clock_a vdd 0 bench_inv pfin=3 nfin=2
 Xclock_b clock_a clock_b vdd 0 bench_inv pfin=6 nfin=4
-Xdeskew clock_b deskew_out 0 vdd 0 delay_cell_coarse
+Xdeskew clock_b deskew_out 0 vdd 0 delay_cell_coarse start=1
 Xclock deskew_out ck_e clk ck_o ckb_o vdd 0 clk_gen
+.nodeset v(clock_a)=0 v(clock_b)={vdd} v(vbp)={vdd-0.37}
 
 * Drive the slicer from the summer's output resistance at 0.2 V common mode with
 * +2 mV, -2 mV and -2 mV, changing in the reset phase. The latch's state moves the
@@ -42,7 +43,7 @@ Xlatch outp outn q qb vdd 0 sr_latch state=1
 Iref iref 0 20u
 Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd 0 bias
 Xerr inp inn clk 0 0 0 0 0 0 0 0 er_p er_n vbp_err vdd 0 err_slicer
-Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch
+Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch state=1
 .ic v(lat_x_q)={vdd} v(lat_x_qb)=0
 
 * Odd slicer on ckb_o, from its own summer outputs
@@ -51,8 +52,8 @@ Rodd_p input_source_n odd_inp 2k
 Rodd_n input_source_p odd_inn 2k
 Codd_p odd_inp 0 3f
 Codd_n odd_inn 0 3f
-Xodd odd_inp odd_inn ckb_o odd_outp odd_outn vdd 0 slicer
-Xlat_o odd_outp odd_outn lat_o_q lat_o_qb vdd 0 sr_latch
+Xodd odd_inp odd_inn ckb_o odd_outp odd_outn vdd 0 slicer start=0 decision=1
+Xlat_o odd_outp odd_outn lat_o_q lat_o_qb vdd 0 sr_latch state=1
 .ic v(odd_outp)={vdd} v(odd_outn)=0 v(lat_o_q)={vdd} v(lat_o_qb)=0
 
 * Latch loads as latch O in the slice
@@ -60,25 +61,25 @@ Xlat_o odd_outp odd_outn lat_o_q lat_o_qb vdd 0 sr_latch
 * and the nibble flop on the divider's output, as fo1 and nib3.
 Vsummer summer 0 0.2
 Xtap1 summer summer q qb 0 high high high high high vbp_tap1 vdd 0 tap_dac magnitude=31
-Xhistory q ck_e history_q history_qb vdd 0 dff
-Xnibble q nck nibble_q nibble_qb vdd 0 dff
+Xhistory q ck_e history_q history_qb vdd 0 dff data=1 state=1
+Xnibble q nck nibble_q nibble_qb vdd 0 dff clock=1 data=1
 
 * Other flop clock pins of the slice on ck_e and ck_o
-Xfe3 0 ck_e fe3_q fe3_qb vdd 0 dff
-Xfo2 0 ck_e fo2_q fo2_qb vdd 0 dff
-Xfe1 0 ck_o fe1_q fe1_qb vdd 0 dff
-Xfe2 0 ck_o fe2_q fe2_qb vdd 0 dff
-Xfo3 0 ck_o fo3_q fo3_qb vdd 0 dff
-Xfx1 0 ck_o fx1_q fx1_qb vdd 0 dff
-Xfx2 0 ck_o fx2_q fx2_qb vdd 0 dff
+Xfe3 0 ck_e fe3_q fe3_qb vdd 0 dff state=1
+Xfo2 0 ck_e fo2_q fo2_qb vdd 0 dff state=1
+Xfe1 0 ck_o fe1_q fe1_qb vdd 0 dff clock=1
+Xfe2 0 ck_o fe2_q fe2_qb vdd 0 dff clock=1
+Xfo3 0 ck_o fo3_q fo3_qb vdd 0 dff clock=1
+Xfx1 0 ck_o fx1_q fx1_qb vdd 0 dff clock=1
+Xfx2 0 ck_o fx2_q fx2_qb vdd 0 dff clock=1
 
 * Divider on ck_e and ckb_e with the other nibble flops on its output
-Xdiv ck_e clk nck nib_clk vdd 0 div2
-Xnib0 0 nck nibble_0 nib0_b vdd 0 dff
-Xnib1 0 nck nibble_1 nib1_b vdd 0 dff
-Xnib2 0 nck nibble_2 nib2_b vdd 0 dff
-Xnibx0 0 nck err_0 nibx0_b vdd 0 dff
-Xnibx1 0 nck err_1 nibx1_b vdd 0 dff
+Xdiv ck_e clk nck nib_clk vdd 0 div2 state=1
+Xnib0 0 nck nibble_0 nib0_b vdd 0 dff clock=1
+Xnib1 0 nck nibble_1 nib1_b vdd 0 dff clock=1
+Xnib2 0 nck nibble_2 nib2_b vdd 0 dff clock=1
+Xnibx0 0 nck err_0 nibx0_b vdd 0 dff clock=1
+Xnibx1 0 nck err_1 nibx1_b vdd 0 dff clock=1
 
 * Start every flop and the divider in a defined state
 * At time zero ck_e is low, ck_o high and the divider's output high. A flop whose clock is high
