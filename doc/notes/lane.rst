@@ -37,7 +37,7 @@ With those codes the lane still made one error, although its eye after the equal
 
 In the first whole run after the strobe path was rebuilt, the typical corner's strobe delay run at code 127 stopped with "Transient op failed, timestep too small" at both ceilings: gmin stepping and source stepping both failed under KLU, while a plain ``op`` of the same deck converged. With ``.options rshunt=1e12`` (1 Tohm from every node to ground, 0.7 pA at most) source stepping completed on the same deck, so the lane decks now carry it.
 
-The shunt did not suit every deck. In the next whole run the slow corner's single burst, which starts from released strobe legs, stopped at its operating point with the shunt in place, where it had converged without it. A run that the solver stops is now repeated alone, first with plain KLU and then at the 2 ps ceiling, and the runs that finished are kept.
+The shunt did not suit every deck. In the next whole run the slow corner's single burst, which starts from released strobe legs, stopped at its operating point with the shunt in place, where it had converged without it. A run that the solver stops is now repeated alone, first with plain KLU and then at the 2 ps ceiling, and the runs that finished are kept. The shunt has since been removed. The cells carry start-state nodesets that the slice's codes set (see the operating-point notes), the lane's first operating points converge in the direct Newton iteration, and a stopped run is repeated alone at the 2 ps ceiling only.
 
 Every vertex of a PWL source is a breakpoint, after which the simulator restarts its step at a tenth of the ceiling, and the strobe drivers alone put 16 of them into every nanosecond of toggling. Driving the controls of the bench DRAM drivers from behavioural ``pwl()`` functions of time instead, which set no breakpoint, took 10 % fewer time points on the first 3 ns of the strobe delay run at tt. The whole strobe delay run then stopped with "timestep too small" 1.77 to 1.81 ns in, at nodes of the DQ channel, under both solver settings and at both ceilings, where the same deck with PWL sources ran to its end. The drivers therefore keep their PWL sources.
 

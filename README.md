@@ -135,7 +135,7 @@ Two commands do everything on a fresh machine. Each make target first builds its
 
 The trim is centred on the single bits rather than on the two long-run levels, because the summer compresses its low side more than its high side, and at the typical corner the long-run midpoint lay about 57 mV above the centre of the eye. The training logic will centre each slicer on its own eye.
 
-The decks run with `.options klu` and a step ceiling of 3 ps, or 2 ps where `cscale` is below 1, because the fast corner stalls the solver at 3 ps. A run that stalls the solver is started again at once, alone, with plain KLU (the first setting adds a 1 Tohm shunt on every node), then with both settings at 2 ps, while the others run on. Every run starts from the operating point of its static preamble, except the single burst, which starts from idle.
+The decks run with `.options klu` and a step ceiling of 3 ps, or 2 ps where `cscale` is below 1, because the fast corner stalls the solver at 3 ps. A run that stalls the solver is started again at once, alone, at 2 ps, while the others run on. The cells carry start-state nodesets (`doc/notes/convergence.rst`), and the slice's codes set them, so no shunt is needed. Every run starts from the operating point of its static preamble, except the single burst, which starts from idle.
 
 It then runs 128 PRBS7 bits through the whole transistor lane in two runs side by side. The first 112 bits go in one read of seven 16-bit bursts back to back, which starts 0.3 ns before its toggling preamble. The last 16 bits go in the single burst, which starts after 0.05 ns of idle and has the whole 3 ns static preamble. The PRBS continues from the read to the single burst, and so does the aggressor's. Each has the architecture's burst form: static preamble, 8 toggling strobe cycles with DQ low, the data, 8 toggling cycles, and the static postamble. Each run ends 0.1 ns into the static postamble, because the last data bit reaches the nibbles about 0.7 ns before the toggling ends and no figure reads later. The bits are read from `nibble_0..3` at each rising edge of `nib_clk` and compared with those sent, at the alignment that fits best in each run. Errors and bits are summed over both runs, and the single burst's are printed on their own as well. The eye, the nibble margins and the bias line excursions are the worst over both runs, and the energy is the mean over their data. The lane also prints `duty_centre_diff_ps`, the centre of the even eye less that of the odd eye, each taken from its own slicer's firing edge over the window in which the summer output keeps every data bit on the right side with the equaliser on.
 
