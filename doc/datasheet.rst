@@ -106,7 +106,7 @@ Performance
 
 The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice, except the logic rows, which come from the logic bench on the real-number model. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason.
 
-The figures are from the whole sign-off run that ``bash .ci/run`` made on a fresh clone of main at commit 3689ede on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 52 minutes on 8 cores, of which the spec check took 43 minutes and the faults 4 minutes, after 350 tests passed and 7 listed misses failed as expected). The planted faults ``tap_sign_copy`` and ``lms_lag`` were caught by ``tap1_range_negative`` and ``logic_failures`` in the same run. In that run the offset bench gave ``residual_mv`` 9.0 mV at tt and 19.6 mV at ss and stopped at ff with the trim out of range, so its row shows no figure (see ``signoff/pending``). The commits after it change only documents and the reasons in ``signoff/pending``.
+The figures are from the whole run that ``bash .ci/run`` made on a fresh clone of main at commit eb3142f on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 52.6 minutes of sign-off and 61 minutes of ``.ci/run`` on 8 cores, after 405 tests passed and 7 listed misses failed as expected). The planted faults ``tap_sign_copy`` and ``lms_lag`` were caught by ``tap1_range_negative`` and ``lms_failures``. The offset bench gave ``residual_mv`` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure.
 
 .. results begin
 
@@ -146,18 +146,18 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
    * - eye_dfe
      - ≥ 60 mV
      -
-     - 186.8
+     - 178.7
      -
      - met on the schematic
    * - energy
      - ≤ 0.8 pJ/bit
-     - 0.2874
+     - 0.2998
      -
      -
      - met on the schematic
    * - energy_stretch
      - ≤ 0.45 pJ/bit (stretch)
-     - 0.2874
+     - 0.2998
      -
      -
      - met on the schematic (stretch)
@@ -206,13 +206,13 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
    * - tap1_range_negative
      - ≥ 90 mV
      -
-     - 105.1
+     - 105
      -
      - met on the schematic
    * - tap1_settle
      - ≤ 125 ps
      -
-     - 66.75
+     - 63.47
      -
      - met on the schematic
    * - dqs_delay_range
@@ -224,7 +224,7 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
    * - deskew_step
      - ≤ 4 ps
      -
-     - 1.642
+     - 1.645
      -
      - met on the schematic
    * - deskew_range
@@ -301,21 +301,21 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - not measured
    * - nibble_setup
      - ≥ 100 ps
-     - 239.9
-     - 237.8
-     - 241.3
+     - 240.2
+     - 238
+     - 241.4
      - met on the schematic
    * - nibble_hold
      - ≥ 100 ps
      - 258.1
-     - 260.2
-     - 257.1
+     - 260.6
+     - 257
      - met on the schematic
    * - summer_common_mode
      - ≤ 30 mV
-     - 19.26
-     - 23.19
-     - 23.36
+     - 22.63
+     - 26.54
+     - 22.18
      - met on the schematic
    * - summer_gain
      - ≥ 2
@@ -326,7 +326,7 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
    * - summer_time_constant
      - ≤ 11 ps
      -
-     - 10.63
+     - 10.61
      -
      - met on the schematic
    * - summer_tail
@@ -341,6 +341,18 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - 56
      - 59.2
      - met on the schematic
+   * - summer_tail_step
+     - ≤ 2 %
+     - 0.7828
+     - 0.3413
+     - 1.158
+     - met on the schematic
+   * - tap1_dac_toggle
+     - ≤ 2 %
+     - 0.7841
+     - 1.661
+     - 0.3373
+     - met on the schematic
    * - tap1_monotonic
      - ≥ 1
      - 1
@@ -350,7 +362,7 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
    * - slicer_decision
      - ≤ 35 ps
      -
-     - 32.83
+     - 32.63
      -
      - met on the schematic
    * - slicer_decides
@@ -361,33 +373,33 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - error_threshold_positive
      - ≥ 240 mV
-     - 607.4
-     - 781.6
-     - 373
+     - 607.8
+     - 781.8
+     - 373.1
      - met on the schematic
    * - error_threshold_negative
      - ≤ -240 mV
-     - -634
-     - -769.9
-     - -399.6
+     - -634.1
+     - -770.4
+     - -399.5
      - met on the schematic
    * - latch_delay
      - ≤ 30 ps
      -
-     - 19.7
+     - 19.71
      -
      - met on the schematic
    * - flop_clock_to_q
      - ≤ 45 ps
      -
-     - 24.95
+     - 25.07
      -
      - met on the schematic
    * - tap_flop_settle
      - ≤ 125 ps
-     - 23.92
-     - 33.27
-     - 19.95
+     - 24.37
+     - 35.59
+     - 22.97
      - met on the schematic
    * - divider_divides
      - ≥ 1
@@ -403,9 +415,9 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - dqs_delay_duty
      - ≤ 3 ps
-     - 0.7246
-     - 0.7825
-     - 0.6712
+     - 0.7371
+     - 0.8325
+     - 0.5893
      - met on the schematic
    * - deskew_monotonic
      - ≥ 1
@@ -415,9 +427,9 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - deskew_duty
      - ≤ 3 ps
-     - 0.0364
-     - 0.0766
-     - 0.0327
+     - 0.0388
+     - 0.0933
+     - 0.028
      - met on the schematic
    * - strobe_edges_even
      - ≥ 28 and ≤ 28 edges
@@ -433,39 +445,39 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - strobe_spacing_short
      - ≥ 122 ps
+     - 125.2
      - 125.1
-     - 125.1
-     - 125.1
+     - 125.2
      - met on the schematic
    * - strobe_spacing_long
      - ≤ 128 ps
-     - 125.4
      - 125.6
-     - 125.5
+     - 125.6
+     - 125.6
      - met on the schematic
    * - strobe_duty_added
      - ≥ -3 and ≤ 3 ps
-     - 0.3606
-     - 0.1426
-     - 0.4758
+     - 0.4716
+     - 0.172
+     - 0.5231
      - met on the schematic
    * - strobe_first_data_edges
      - ≤ 3 ps
-     - 0.9543
-     - 0.6461
-     - 1.232
+     - 1.066
+     - 0.6866
+     - 1.137
      - met on the schematic
    * - strobe_power
      - ≤ 0.7 mW
-     - 0.6035
+     - 0.6043
      -
      -
      - met on the schematic
    * - clock_skew
      - ≤ 3 ps
-     - 1.117
-     - 1.428
-     - 0.95
+     - 1.084
+     - 1.425
+     - 0.961
      - met on the schematic
    * - single_burst_errors
      - ≤ 0 bits
@@ -481,15 +493,15 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - dqs_rx_duty_after_trim
      - ≤ 3 ps
-     - 0.5527
-     - 1.114
-     - 0.3772
+     - 0.5994
+     - 1.184
+     - 0.445
      - met on the schematic
    * - dqs_rx_duty_balanced
      - ≤ 3 ps
-     - 0.3988
-     - 0.3419
-     - 0.5026
+     - 0.3113
+     - 0.3071
+     - 0.4471
      - met on the schematic
    * - gate_release_extra_edges
      - ≤ 0 edges
@@ -529,10 +541,22 @@ The figures are from the whole sign-off run that ``bash .ci/run`` made on a fres
      - met on the schematic
    * - trim_carry_settle
      - ≤ 0.25
-     - 0.04243
-     - 0.05998
-     - 0.01822
+     - 0.00452
+     - 0.004781
+     - 0.005495
      - met on the schematic
+   * - lms_failures
+     - ≤ 0 checks
+     - 0
+     -
+     -
+     - met
+   * - lms_checks
+     - ≥ 24 checks
+     - 32
+     -
+     -
+     - met
 
 .. results end
 

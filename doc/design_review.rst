@@ -260,9 +260,24 @@ The slice was read block by block and bench by bench at commit 2d4aa43, after it
      - ``vbp_sum`` is a 1-fin diode at 2.5 µA driving 204 fins of gate. A DQ step kicks it by 14 to 16 mV through the tails' drains and moves summer E's tail by up to 29 % for about a nanosecond, which the one-pole model cannot follow, and no block testbench stepped DQ.
      - major
      - Every data-path bias line has a capacitor to its rail, the trim DACs' local lines too, and each tap-one source drain holds its level through the latch's overlap at a decision.
-     - Rows ``summer_tail_step`` and ``tap1_dac_toggle`` (at most 2 %). ``tail_step_pct`` 24.2, 15.2 and 29.4 % at tt, ss and ff before (testbenches of commit 87fc9dc on the cells of commit 2d4aa43) and 0.78, 0.34 and 1.16 % after (commit 7c99e20). ``dac_toggle_pct`` 10.1, 13.4 and 8.2 % before and 0.78, 1.66 and 0.34 % after (``signoff sim``). The lane does not yet print the lines' excursions.
+     - Rows ``summer_tail_step`` and ``tap1_dac_toggle`` (at most 2 %). ``tail_step_pct`` 24.2, 15.2 and 29.4 % at tt, ss and ff before (testbenches of commit 87fc9dc on the cells of commit 2d4aa43) and 0.78, 0.34 and 1.16 % after (commit 7c99e20). ``dac_toggle_pct`` 10.1, 13.4 and 8.2 % before and 0.78, 1.66 and 0.34 % after (``signoff sim``). In the whole run of commit eb3142f the lane printed a largest excursion of ``vbp_sum`` over its data of 0.17, 0.14 and 0.20 mV at tt, ss and ff, against 8.5, 8.1 and 8.1 mV on the old cells (commit 4b25cf7), and at most 0.15 mV on every other line.
    * - T7
      - The slicer bench drove one slicer from a sharp inverter (fan-out about 1.3), while the slice's ``ckb_e`` drives 56 gate fins from the 9-fin inverter of ``clk_gen`` (fan-out about 3.1), against 2.2 ps of margin on ``slicer_decision``.
      - minor
      - The slicer bench takes ``ckb_e`` from ``clk_gen`` behind the last deskew cell, with the slice's loads on every clock output and the error slicer on the slicer's own inputs. ``ckb_e`` falls in 7.1 ps at ss (80 to 20 %), against 7.2 ps in ``clkskew`` and 5.0 ps before.
      - Bench ``slicer`` at ss: ``decide_2mv_ps`` 32.63 ps against 32.83 ps on the old bench (``signoff sim``, commits d77ed16 and 2d4aa43), so no size changed (Decision blocks, Design notes).
+   * - T9
+     - CI took 52 minutes and about 350 CPU minutes against the 30-minute aim, and a second whole run on another machine took 81 minutes of sign-off, close to CI's hard limit of 120 with the model bench and the flow still to come. The offset bench alone took 3012 and 3364 CPU seconds at tt and ss.
+     - major
+     - Ceilings for every bench (plan, Budgets), each bench's time limit at least twice its wall time in a whole run, and a CPU table by bench and corner that ``.ci/run`` prints after sign-off (``readpath/cputime.py``). The lane steps the strobe delay through its codes in one run and carries 112 bits in one read beside the single burst. The logic bench's model pauses its sample clock while every lane is idle. The strobe, loop and flop decks end their runs sooner at a 2 ps ceiling, and the receiver trim search takes fewer tries.
+     - Whole run of commit eb3142f (CPU table in the README): 61 minutes of .ci/run and 353 CPU minutes; offset bench 142.8, lane 60.1 (17.7, 17.6 and 24.8 a corner against 15), every block deck together 136.3 against 50, logic bench 12.0 against 10, the LMS bench 0.4. Pending (``ci_runtime``, ``lane_runtime``, ``block_decks_runtime``, ``logic_runtime``, ``offset_runtime``).
+   * - T10
+     - The ``dqsdelay`` bench ran an operating point for each of its 128 codes, every one through dynamic gmin stepping, and at ff ran past its 20-minute limit in a loaded whole run, which left three rows with no value.
+     - blocker
+     - Every cell carries start-state nodesets, with subcircuit parameters for the levels, codes and latch states at time zero that each deck sets (operating-point notes). The delay line and deskew benches time every code in one transient. No deck or lane run uses a shunt on every node.
+     - ``benches/oplog.py`` reads every log of a sign-off run, and ``.ci/run`` prints it. Every block deck's first operating point converged directly at tt, ss and ff in ``signoff sim`` runs of commit afae803. In the whole run of commit eb3142f: 34 of 153 logs still show a note, after an ``alter`` of a code or level in ``summer``, ``tap1``, ``trimstep``, ``loop`` and ``rxtrim``, in the slicer deck's threshold steps, and in the lane's and parameter script's DAC weight decks and 12 of the offset cases; ``dqsdelay``, ``deskew``, ``dqsstart``, ``gaterelease``, ``clkskew``, ``flop``, ``tapflop`` and ``latch`` show none. Pending (``op_stepping``).
+   * - D5
+     - The first ceilings summed to about 230 CPU minutes before the model bench and the faults, and the pair with the error slicer needs 32 probes a case.
+     - major
+     - Ceilings summing to about 190 CPU minutes, and the logic fault on a one-lane LMS bench (``benches/lms.py``, rows ``lms_failures`` and ``lms_checks``), so that the fault phase no longer reruns the eight-lane logic bench. The offset bench's rewrite as DC probes belongs to its own change.
+     - Whole run of commit eb3142f: the fault ``lms_lag`` was caught by ``lms_failures`` (fault check passed, 54 s, 0.4 CPU minutes for ``lms_lag`` against about 19 when it reran the eight-lane bench). The CPU table is in the README.

@@ -16,9 +16,9 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole lane (
 
 ## Results
 
-Every figure below is from the transistor schematics in ngspice, except the five logic rows, which come from the logic bench: the training logic closed around eight lanes of the real-number model, on parameters from transistor block runs at tt (sign-off's own table calls every row schematic). No layout exists. The table is written by `doc/results.py` from the whole sign-off run named above it, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
+Every figure below is from the transistor schematics in ngspice, except the logic rows (`logic_*`, `lms_*`), which come from benches of the training logic closed around the real-number model: eight lanes on parameters from transistor block runs at tt, and one lane on the committed typical test parameters (sign-off's own table calls every row schematic). No layout exists. The table is written by `doc/results.py` from the whole sign-off run named below, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
 
-The figures are from the whole sign-off run that `bash .ci/run` made on a fresh clone of main at commit 3689ede on 2026-12-20, with a read-only copy of the shared folder beside it and HOME unset (`signoff run signoff/readpath.toml`, verdict SIGNOFF OPEN, exit 0, 52 minutes on 8 cores, of which the spec check took 43 minutes and the faults 4 minutes, after 350 tests passed and 7 listed misses failed as expected). The planted faults `tap_sign_copy` and `lms_lag` were caught by `tap1_range_negative` and `logic_failures` in the same run. In that run the offset bench gave `residual_mv` 9.0 mV at tt and 19.6 mV at ss and stopped at ff with the trim out of range, so its row shows no figure (see `signoff/pending`). The commits after it change only documents and the reasons in `signoff/pending`.
+The figures are from the whole run that `bash .ci/run` made on a fresh clone of main at commit eb3142f on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true: 405 tests passed and 7 listed misses failed as expected in 7.9 minutes, then `signoff run signoff/readpath.toml` ended SIGNOFF OPEN, exit 0, in 52.6 minutes (spec check 3099 s, faults 54 s), 61 minutes of `.ci/run` in all on 8 cores. The planted faults `tap_sign_copy` and `lms_lag` were caught by `tap1_range_negative` and `lms_failures`. The offset bench gave `residual_mv` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure (see `signoff/pending`). The commits after it change documents, the reasons in `signoff/pending`, the start states (nodesets and `.ic` lines) of the slicer bench's flops and clocks, which changed none of its figures at tt in a `signoff sim` run, and the time limits of the lane and offset benches.
 
 <!-- results begin -->
 
@@ -28,9 +28,9 @@ The figures are from the whole sign-off run that `bash .ci/run` made on a fresh 
 | prbs7_bits_tt | ≥ 127 bits | 128 |  |  | met on the schematic |
 | prbs7_errors | ≤ 0 bits | 0 | 0 | 0 | met on the schematic |
 | prbs7_bits | ≥ 127 bits | 128 | 128 | 128 | met on the schematic |
-| eye_dfe | ≥ 60 mV |  | 186.8 |  | met on the schematic |
-| energy | ≤ 0.8 pJ/bit | 0.2874 |  |  | met on the schematic |
-| energy_stretch | ≤ 0.45 pJ/bit (stretch) | 0.2874 |  |  | met on the schematic (stretch) |
+| eye_dfe | ≥ 60 mV |  | 178.7 |  | met on the schematic |
+| energy | ≤ 0.8 pJ/bit | 0.2998 |  |  | met on the schematic |
+| energy_stretch | ≤ 0.45 pJ/bit (stretch) | 0.2998 |  |  | met on the schematic (stretch) |
 | model_eye_pad | ≤ 20 % |  |  |  | not measured |
 | model_eye_dfe | ≤ 20 % |  |  |  | not measured |
 | model_prbs15_errors | ≤ 0 bits |  |  |  | not measured |
@@ -38,10 +38,10 @@ The figures are from the whole sign-off run that `bash .ci/run` made on a fresh 
 | timing_margin_stretch | ≥ 0.25 UI (stretch) |  |  |  | not measured (stretch) |
 | offset_residual | ≤ 4 mV |  |  |  | not measured |
 | tap1_range_positive | ≥ 90 mV |  | 105.1 |  | met on the schematic |
-| tap1_range_negative | ≥ 90 mV |  | 105.1 |  | met on the schematic |
-| tap1_settle | ≤ 125 ps |  | 66.75 |  | met on the schematic |
+| tap1_range_negative | ≥ 90 mV |  | 105 |  | met on the schematic |
+| tap1_settle | ≤ 125 ps |  | 63.47 |  | met on the schematic |
 | dqs_delay_range | ≥ 125 ps |  |  | 164.6 | met on the schematic |
-| deskew_step | ≤ 4 ps |  | 1.642 |  | met on the schematic |
+| deskew_step | ≤ 4 ps |  | 1.645 |  | met on the schematic |
 | deskew_range | ≥ 40 ps |  |  | 81.97 | met on the schematic |
 | logic_failures | ≤ 0 checks | 0 |  |  | met on the schematic |
 | logic_checks | ≥ 1 checks | 68 |  |  | met on the schematic |
@@ -54,47 +54,76 @@ The figures are from the whole sign-off run that `bash .ci/run` made on a fresh 
 | flow_setup_slack_fast | ≥ 0 ns |  |  |  | not measured |
 | flow_hold_slack_fast | ≥ 0 ns |  |  |  | not measured |
 | flow_derate | ≥ 5 % |  |  |  | not measured |
-| nibble_setup | ≥ 100 ps | 239.9 | 237.8 | 241.3 | met on the schematic |
-| nibble_hold | ≥ 100 ps | 258.1 | 260.2 | 257.1 | met on the schematic |
-| summer_common_mode | ≤ 30 mV | 19.26 | 23.19 | 23.36 | met on the schematic |
+| nibble_setup | ≥ 100 ps | 240.2 | 238 | 241.4 | met on the schematic |
+| nibble_hold | ≥ 100 ps | 258.1 | 260.6 | 257 | met on the schematic |
+| summer_common_mode | ≤ 30 mV | 22.63 | 26.54 | 22.18 | met on the schematic |
 | summer_gain | ≥ 2 | 2.055 | 1.332 | 2.237 | missed on the schematic |
-| summer_time_constant | ≤ 11 ps |  | 10.63 |  | met on the schematic |
+| summer_time_constant | ≤ 11 ps |  | 10.61 |  | met on the schematic |
 | summer_tail | ≤ 300 uA | 269.2 | 260.6 | 293.5 | met on the schematic |
 | bias_current | ≤ 60 uA | 56.94 | 56 | 59.2 | met on the schematic |
+| summer_tail_step | ≤ 2 % | 0.7828 | 0.3413 | 1.158 | met on the schematic |
+| tap1_dac_toggle | ≤ 2 % | 0.7841 | 1.661 | 0.3373 | met on the schematic |
 | tap1_monotonic | ≥ 1 | 1 | 1 | 1 | met on the schematic |
-| slicer_decision | ≤ 35 ps |  | 32.83 |  | met on the schematic |
+| slicer_decision | ≤ 35 ps |  | 32.63 |  | met on the schematic |
 | slicer_decides | ≥ 1 | 1 | 1 | 1 | met on the schematic |
-| error_threshold_positive | ≥ 240 mV | 607.4 | 781.6 | 373 | met on the schematic |
-| error_threshold_negative | ≤ -240 mV | -634 | -769.9 | -399.6 | met on the schematic |
-| latch_delay | ≤ 30 ps |  | 19.7 |  | met on the schematic |
-| flop_clock_to_q | ≤ 45 ps |  | 24.95 |  | met on the schematic |
-| tap_flop_settle | ≤ 125 ps | 23.92 | 33.27 | 19.95 | met on the schematic |
+| error_threshold_positive | ≥ 240 mV | 607.8 | 781.8 | 373.1 | met on the schematic |
+| error_threshold_negative | ≤ -240 mV | -634.1 | -770.4 | -399.5 | met on the schematic |
+| latch_delay | ≤ 30 ps |  | 19.71 |  | met on the schematic |
+| flop_clock_to_q | ≤ 45 ps |  | 25.07 |  | met on the schematic |
+| tap_flop_settle | ≤ 125 ps | 24.37 | 35.59 | 22.97 | met on the schematic |
 | divider_divides | ≥ 1 | 1 | 1 | 1 | met on the schematic |
 | dqs_delay_monotonic | ≥ 1 | 1 | 1 | 1 | met on the schematic |
-| dqs_delay_duty | ≤ 3 ps | 0.7246 | 0.7825 | 0.6712 | met on the schematic |
+| dqs_delay_duty | ≤ 3 ps | 0.7371 | 0.8325 | 0.5893 | met on the schematic |
 | deskew_monotonic | ≥ 1 | 1 | 1 | 1 | met on the schematic |
-| deskew_duty | ≤ 3 ps | 0.0364 | 0.0766 | 0.0327 | met on the schematic |
+| deskew_duty | ≤ 3 ps | 0.0388 | 0.0933 | 0.028 | met on the schematic |
 | strobe_edges_even | ≥ 28 and ≤ 28 edges | 28 | 28 | 28 | met on the schematic |
 | strobe_edges_odd | ≥ 28 and ≤ 28 edges | 28 | 28 | 28 | met on the schematic |
-| strobe_spacing_short | ≥ 122 ps | 125.1 | 125.1 | 125.1 | met on the schematic |
-| strobe_spacing_long | ≤ 128 ps | 125.4 | 125.6 | 125.5 | met on the schematic |
-| strobe_duty_added | ≥ -3 and ≤ 3 ps | 0.3606 | 0.1426 | 0.4758 | met on the schematic |
-| strobe_first_data_edges | ≤ 3 ps | 0.9543 | 0.6461 | 1.232 | met on the schematic |
-| strobe_power | ≤ 0.7 mW | 0.6035 |  |  | met on the schematic |
-| clock_skew | ≤ 3 ps | 1.117 | 1.428 | 0.95 | met on the schematic |
+| strobe_spacing_short | ≥ 122 ps | 125.2 | 125.1 | 125.2 | met on the schematic |
+| strobe_spacing_long | ≤ 128 ps | 125.6 | 125.6 | 125.6 | met on the schematic |
+| strobe_duty_added | ≥ -3 and ≤ 3 ps | 0.4716 | 0.172 | 0.5231 | met on the schematic |
+| strobe_first_data_edges | ≤ 3 ps | 1.066 | 0.6866 | 1.137 | met on the schematic |
+| strobe_power | ≤ 0.7 mW | 0.6043 |  |  | met on the schematic |
+| clock_skew | ≤ 3 ps | 1.084 | 1.425 | 0.961 | met on the schematic |
 | single_burst_errors | ≤ 0 bits | 0 | 0 | 0 | met on the schematic |
 | single_burst_bits | ≥ 16 bits | 16 | 16 | 16 | met on the schematic |
-| dqs_rx_duty_after_trim | ≤ 3 ps | 0.5527 | 1.114 | 0.3772 | met on the schematic |
-| dqs_rx_duty_balanced | ≤ 3 ps | 0.3988 | 0.3419 | 0.5026 | met on the schematic |
+| dqs_rx_duty_after_trim | ≤ 3 ps | 0.5994 | 1.184 | 0.445 | met on the schematic |
+| dqs_rx_duty_balanced | ≤ 3 ps | 0.3113 | 0.3071 | 0.4471 | met on the schematic |
 | gate_release_extra_edges | ≤ 0 edges | 0 | 0 | 0 | met on the schematic |
 | gate_burst_edges_least | ≥ 8 edges | 8 | 8 | 8 | met on the schematic |
 | gate_burst_edges_most | ≤ 8 edges | 8 | 8 | 8 | met on the schematic |
 | dqs_rx_burst_edges | ≥ 8 and ≤ 8 edges | 8 | 8 | 8 | met on the schematic |
 | trim_range_positive | ≥ 130 mV | 152.1 | 176.4 | 142 | met on the schematic |
 | trim_range_negative | ≥ 130 mV | 135.5 | 135.1 | 134.6 | met on the schematic |
-| trim_carry_settle | ≤ 0.25 | 0.04243 | 0.05998 | 0.01822 | met on the schematic |
+| trim_carry_settle | ≤ 0.25 | 0.00452 | 0.004781 | 0.005495 | met on the schematic |
+| lms_failures | ≤ 0 checks | 0 |  |  | met |
+| lms_checks | ≥ 24 checks | 32 |  |  | met |
 
 <!-- results end -->
+
+## Run time
+
+The CPU time of every bench in that run, from the table that `.ci/run` prints after sign-off (`readpath/cputime.py`, which samples every process working under the run folder once a second, so a process shorter than a second is missed). The wall time is from the first to the last sighting of a bench's processes at its longest corner. The two planted faults took 1.2 CPU minutes. The time limits of the lane and the offset bench were raised after that run to 70 and 90 minutes, twice their wall time in it. The ceilings are the plan's, summed over the three corners; every block deck together took 136.3 CPU minutes against 50. The benches over their ceilings stand in `signoff/pending`.
+
+| Bench | tt | ss | ff | CPU min, all corners | Longest corner, wall min | Time limit, min | Ceiling, CPU min |
+|---|---|---|---|---|---|---|---|
+| offset | 45.6 | 50.9 | 46.2 | 142.8 | 44.1 | 60 | 15 |
+| lane | 17.7 | 17.6 | 24.8 | 60.1 | 33.6 | 60 | 45 |
+| deskew | 10.4 | 13.2 | 13.7 | 37.3 | 22.3 | 60 | 50 with every block deck |
+| dqsstart | 9.6 | 9.2 | 9.7 | 28.6 | 10.0 | 60 | 50 with every block deck |
+| dqsdelay | 6.3 | 6.1 | 8.5 | 20.9 | 14.8 | 60 | 50 with every block deck |
+| summer | 4.7 | 3.6 | 4.0 | 12.2 | 7.7 | 40 | 50 with every block deck |
+| logic | 12.0 |  |  | 12.0 | 8.2 | 60 | 10 |
+| slicer | 2.6 | 2.6 | 3.5 | 8.8 | 5.1 | 30 | 50 with every block deck |
+| loop |  | 6.6 |  | 6.6 | 10.6 | 60 | 50 with every block deck |
+| rxtrim | 1.3 | 1.5 | 1.7 | 4.5 | 1.7 | 40 | 50 with every block deck |
+| trimstep | 1.5 | 1.4 | 1.5 | 4.4 | 1.5 | 40 | 50 with every block deck |
+| tap1 | 1.2 | 1.4 | 1.3 | 3.9 | 2.3 | 30 | 50 with every block deck |
+| gaterelease | 1.0 | 1.0 | 1.0 | 3.0 | 1.0 | 40 | 50 with every block deck |
+| flop | 1.0 | 1.0 | 1.0 | 2.9 | 1.5 | 30 | 50 with every block deck |
+| clkskew | 0.7 | 0.7 | 0.6 | 1.9 | 0.7 | 30 | 50 with every block deck |
+| tapflop | 0.4 | 0.5 | 0.4 | 1.3 | 0.7 | 30 | 50 with every block deck |
+| lms | 0.4 |  |  | 0.4 | 0.3 | 10 | 1 to 2 |
+| latch |  | 0.0 |  | 0.0 | 0.1 | 30 | 50 with every block deck |
 
 A row that is missed, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
 
