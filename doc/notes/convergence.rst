@@ -12,10 +12,11 @@ code pays for the stepping at every code.
 
 The cells therefore carry ``.nodeset`` lines with the level of every internal logic node, and a
 guess near the operating point for the analog nodes (bias lines, DAC sources, summer loop, receiver
-front end). The direct iteration then converges at once. A nodeset is an initial guess only and
-changes no figure, but a nodeset that is wrong for the actual input level or latch state sends the
-iteration back into gmin stepping. The start levels are therefore subcircuit parameters, which the
-parent cell or the deck sets to its state at time zero.
+front end). The direct iteration then converges at once. A nodeset is an initial guess, but a
+nodeset that is wrong for the actual input level or latch state sends the iteration back into
+gmin stepping, and where a latch, flop or divider has two states the nodeset picks one. The start
+levels are therefore subcircuit parameters, which the parent cell or the deck sets to its state at
+time zero.
 
 Start parameters
 ----------------
@@ -66,12 +67,14 @@ so set it through ``s1`` (``q`` is the complement of ``s1``). An initial conditi
 decks had before, fights a transmission gate at the operating point.
 
 Bench inverters and sources outside the cells get their own ``.nodeset`` lines in the deck. The
-lane hands its codes to ``rx_slice`` through ``readpath/slice.py``, and the parameter decks,
-the offset bench and the summer transfer bench set their states in their own generators.
+lane hands its codes to ``rx_slice`` through ``readpath/slice.py``, and the parameter decks and
+the offset bench set their states in their own generators.
 
-An analysis that follows an ``alter`` of a code still starts from the nodesets of the code at time
-zero. Where a deck steps a code between analyses with ``alter``, the direct iteration may fail at
-some codes, and the log check below lists it.
+An analysis that follows an ``alter`` of a code or an input still starts from the nodesets of the
+state at time zero, and the direct iteration can fail there. ``alterparam`` with ``reset``
+re-evaluates the parameters, so a deck that steps its codes through parameters keeps its nodesets
+right. The strobe-path notes (section Operating points of the block decks) list the decks that
+still step and why.
 
 Checking a run
 --------------
@@ -87,3 +90,23 @@ stepping" or "singular matrix":
 
 It exits with 0 when no log shows a note, 1 when one does, and 2 when the folder holds no log or a
 log is empty or not text.
+
+Design notes
+------------
+
+A flop's state decides the load that its clock pins put on the clock, and a divider's state
+alternates with every clock edge. In the clock skew deck the start from an operating point first
+put the divider in the other phase than the old start from initial conditions, and the skew of
+``ck_e`` against ``ckb_e`` came out 0.922 ps before and 0.457 ps after. In the loop deck the
+settling times moved by up to 0.19 ps for the same reason. Both decks now start their dividers and
+flops in the states that the old runs reached, and give the old figures. The deskew bench, whose
+pulses alternate the divider, sends two pulses a code for the same reason (see the strobe-path
+notes, section Code schedule).
+
+Most decks set every flop with ``.ic`` on both ``m1`` and ``s1`` at zero. At time zero one of the
+two is connected to the other through an open transmission gate, so the operating point held two
+nodes against each other. The decks now set one node, on the side that the clock holds.
+
+A bench that counts a missing event with a ``.meas`` that is expected to fail has every run voided
+by sign-off, because the measure fails. The delay benches count their edges with vector operations
+instead.
