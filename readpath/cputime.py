@@ -5,6 +5,7 @@ import json
 import os
 import sys
 import time
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -101,6 +102,70 @@ def report_lines(sums, walls=None):
     return lines
 
 
+# CPU ceilings of the architecture's budgets (CPU paragraph), CPU minutes summed over the corners
+CEILINGS = {"offset": "15", "lane": "45", "model": "15", "logic": "10", "lms": "1 to 2", "flow": "60"}
+BLOCK_CEILING = "50 with every block deck"
+COMMAND_BENCHES = ("offset", "lane", "model", "logic", "lms", "flow", "params")
+DEFAULT_MINUTES = 30
+CORNERS = ("tt", "ss", "ff")
+RUNTIME_MARKERS = ("<!-- run time begin -->", "<!-- run time end -->")
+
+
+def bench_limits(config):
+    """Time limit in minutes of every bench of a sign-off configuration."""
+    data = tomllib.loads(Path(config).read_text())
+    benches = data.get("bench")
+    if not benches:
+        raise ValueError(f"{config} names no bench")
+    return {bench["name"]: bench.get("minutes", DEFAULT_MINUTES) for bench in benches}
+
+
+def runtime_rows(sums, walls, limits):
+    """Markdown rows of CPU minutes by corner, total, longest wall time, limit and ceiling."""
+    rows = []
+    for bench, seconds in sorted(bench_totals(sums).items(), key=lambda item: -item[1]):
+        cells = []
+        for corner in CORNERS:
+            value = sums.get(f"{bench}/{corner}")
+            cells.append("" if value is None else f"{value / 60:.1f}")
+        longest = max(value for key, value in walls.items() if key.split("/")[0] == bench)
+        ceiling = CEILINGS.get(bench, "" if bench in COMMAND_BENCHES else BLOCK_CEILING)
+        rows.append(f"| {bench} | " + " | ".join(cells) + f" | {seconds / 60:.1f} | {longest / 60:.1f} | "
+                    f"{limits[bench]} | {ceiling} |")
+    return rows
+
+
+def runtime_table(table, limits):
+    """The README's run-time table from a table of sampled processes.
+
+    Work under the run folder that belongs to no bench of the configuration (the planted faults'
+    copies) is summed in a row of its own, named by its folders.
+    """
+    kept = {name: entry for name, entry in table.items() if entry[0].split("/")[0] in limits}
+    if not kept:
+        raise ValueError("the table holds no process of a bench of the configuration")
+    others = {name: entry for name, entry in table.items() if name not in kept}
+    sums = totals(kept)
+    header = ["| Bench | tt | ss | ff | CPU min, all corners | Longest corner, wall min | Time limit, min | "
+              "Ceiling, CPU min |", "|---|---|---|---|---|---|---|---|"]
+    footer = [f"| every bench | | | | {sum(sums.values()) / 60:.1f} | | | |"]
+    if others:
+        folders = ", ".join(sorted({entry[0] for entry in others.values()}))
+        footer.append(f"| other work ({folders}) | | | | {sum(totals(others).values()) / 60:.1f} | | | |")
+    return "\n".join(header + runtime_rows(sums, wall_times(kept), limits) + footer)
+
+
+def replace_between(path, markers, text):
+    """Put text between the two marker lines of a file, which must each appear once."""
+    begin, end = markers
+    content = Path(path).read_text()
+    if content.count(begin) != 1 or content.count(end) != 1 or content.index(begin) > content.index(end):
+        raise ValueError(f"{path} must hold {begin} once, then {end} once")
+    head, rest = content.split(begin)
+    tail = rest.split(end)[1]
+    Path(path).write_text(f"{head}{begin}\n{text}\n{end}{tail}")
+
+
 def watch(root, out, interval, proc="/proc"):
     """Sample until the file out + '.stop' appears, writing the table after every sample."""
     tick = os.sysconf("SC_CLK_TCK")
@@ -123,6 +188,10 @@ def main(argv=None):
     watching.add_argument("--interval", type=float, default=1.0)
     summing = commands.add_parser("report")
     summing.add_argument("table")
+    writing = commands.add_parser("readme", help="write the run-time table of a README from a CPU table")
+    writing.add_argument("table")
+    writing.add_argument("config")
+    writing.add_argument("readme")
     args = parser.parse_args(argv)
     if args.command == "watch":
         watch(args.root, args.out, args.interval)
@@ -130,6 +199,10 @@ def main(argv=None):
     table = json.loads(Path(args.table).read_text())
     if not table:
         raise SystemExit("cputime: the table holds no process")
+    if args.command == "readme":
+        replace_between(args.readme, RUNTIME_MARKERS, runtime_table(table, bench_limits(args.config)))
+        print(f"cputime: run-time table of {args.readme} written from {args.table}")
+        return 0
     print("\n".join(report_lines(totals(table), wall_times(table))))
     return 0
 

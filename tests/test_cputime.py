@@ -103,3 +103,45 @@ def test_report_of_a_missing_table_fails(tmp_path):
 def test_negative_time_fails():
     with pytest.raises(ValueError):
         cputime.totals({"1:1": ["lane/tt", -1.0, 0.0, 1.0]})
+
+
+# README run-time table
+
+def config_file(tmp_path):
+    path = tmp_path / "bench.toml"
+    path.write_text('[[bench]]\nname = "lane"\ncommand = "x"\nminutes = 70\n\n'
+                    '[[bench]]\nname = "tap1"\ndeck = "benches/tap1.sp"\n')
+    return path
+
+
+def test_limits_read_from_the_configuration(tmp_path):
+    assert cputime.bench_limits(config_file(tmp_path)) == {"lane": 70, "tap1": 30}
+    empty = tmp_path / "empty.toml"
+    empty.write_text('name = "x"\n')
+    with pytest.raises(ValueError):
+        cputime.bench_limits(empty)
+
+
+def test_runtime_table_rows_by_corner_and_order():
+    table = {"1:1": ["tap1/tt", 120.0, 0.0, 60.0], "2:1": ["lane/ss", 600.0, 0.0, 300.0],
+             "3:1": ["lane/tt", 300.0, 10.0, 130.0], "4:1": ["faults/tap_sign_copy", 30.0, 0.0, 20.0]}
+    lines = cputime.runtime_table(table, {"lane": 70, "tap1": 30}).splitlines()
+    assert lines[2] == "| lane | 5.0 | 10.0 |  | 15.0 | 5.0 | 70 | 45 |"
+    assert lines[3] == "| tap1 | 2.0 |  |  | 2.0 | 1.0 | 30 | 50 with every block deck |"
+    assert lines[4] == "| every bench | | | | 17.0 | | | |"
+    assert lines[5] == "| other work (faults/tap_sign_copy) | | | | 0.5 | | | |"
+
+
+def test_runtime_table_without_benches_fails():
+    with pytest.raises(ValueError):
+        cputime.runtime_table({"1:1": ["faults/x", 1.0, 0.0, 1.0]}, {"lane": 70})
+
+
+def test_readme_markers_replaced_once(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("head\n<!-- run time begin -->\nold\n<!-- run time end -->\ntail\n")
+    cputime.replace_between(readme, cputime.RUNTIME_MARKERS, "new")
+    assert readme.read_text() == "head\n<!-- run time begin -->\nnew\n<!-- run time end -->\ntail\n"
+    readme.write_text("head\nno markers\n")
+    with pytest.raises(ValueError):
+        cputime.replace_between(readme, cputime.RUNTIME_MARKERS, "new")

@@ -104,6 +104,7 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 
 The CPU time of every bench in that run, from the table that `.ci/run` prints after sign-off (`readpath/cputime.py`, which samples every process working under the run folder once a second, so a process shorter than a second is missed). The wall time is from the first to the last sighting of a bench's processes at its longest corner. The two planted faults took 1.2 CPU minutes. The time limits of the lane and the offset bench were raised after that run to 70 and 90 minutes, twice their wall time in it. The ceilings are the plan's, summed over the three corners; every block deck together took 136.3 CPU minutes against 50. The benches over their ceilings stand in `signoff/pending`.
 
+<!-- run time begin -->
 | Bench | tt | ss | ff | CPU min, all corners | Longest corner, wall min | Time limit, min | Ceiling, CPU min |
 |---|---|---|---|---|---|---|---|
 | offset | 45.6 | 50.9 | 46.2 | 142.8 | 44.1 | 60 | 15 |
@@ -124,6 +125,7 @@ The CPU time of every bench in that run, from the table that `.ci/run` prints af
 | tapflop | 0.4 | 0.5 | 0.4 | 1.3 | 0.7 | 30 | 50 with every block deck |
 | lms | 0.4 |  |  | 0.4 | 0.3 | 10 | 1 to 2 |
 | latch |  | 0.0 |  | 0.0 | 0.1 | 30 | 50 with every block deck |
+<!-- run time end -->
 
 A row that is missed, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
 
