@@ -232,7 +232,7 @@ The step sweeps ``dqs_delay`` four times. In every sweep each phase of each bit 
      - As sweep 3 with ``deskew`` 8 on every bit
      - D, the sum over bits of the fall of both upper edges, which calibrates the deskew against the delay line
 
-The first two sweeps run with tap one at zero, because tap one carries the errors of one phase into the other. With it on, both phases of a bit fail together at the edge of the earlier one, and the even and odd windows come out equal. The duty trim t is the code from -31 to 31 that minimises |16 S0 + t (S1 - S0)|, the smallest magnitude winning a tie. ``dqs_delay`` is then set to the centre of the bit whose centre is lowest, and each bit's ``deskew`` is the code from 0 to 63 whose delay, scaled by D, best covers the distance of its centre from that lowest one. The deskew only adds delay, which is why the lowest centre sets the delay line. Word alignment runs again afterwards whatever the size of the move, which covers the rule of design review R3 for moves of more than half a UI.
+The first two sweeps run with tap one at zero, because tap one carries the errors of one phase into the other. With it on, both phases of a bit fail together at the edge of the earlier one, and the even and odd windows come out equal. The duty trim t is the code from -31 to 31 that minimises ``|16 S0 + t (S1 - S0)|``, the smallest magnitude winning a tie. ``dqs_delay`` is then set to the centre of the bit whose centre is lowest, and each bit's ``deskew`` is the code from 0 to 63 whose delay, scaled by D, best covers the distance of its centre from that lowest one. The deskew only adds delay, which is why the lowest centre sets the delay line. Word alignment runs again afterwards whatever the size of the move, which covers the rule of design review R3 for moves of more than half a UI.
 
 Every phase of every bit needs a whole window inside the delay line's range in sweeps 1 and 3. An eye cut by either end of the line ends training with cause 8, so a DQ-to-DQS phase that puts an eye of any bit across an end of the line does not train. On the stand-in of the sequencer testbench, eight phases one eighth of a UI apart (strobe insertion 237.5 ps plus k times 15.625 ps) trained at k = 0, 1 and 7 and ended with cause 8 at k = 2 to 6 (``vvp`` of ``tb_read_training`` with ``+insertion``, commit a0fa747). The stand-in's line spans 159 ps, 1.27 UI, and its bits spread over 42 ps of skew with 60 ps eyes, so for most phases some bit has no whole eye in the line. Design review R3 asks for every phase, so this stands as an open fault of the fine step. Using the deskew's own range to bring a cut eye inside the line, with the deskew calibration that sweep 4 already makes, is the fix that suggests itself and has not been tried.
 

@@ -19,28 +19,28 @@ Results
 
 Figures that miss the limit of their row are marked with an asterisk.
 
-=============================== ========== ========== ========== ========== ==========
-Figure                          Limit      ss_cold    ff_hot_low ss_rc_low  ff_rc_high
-=============================== ========== ========== ========== ========== ==========
-tap1 range, mV                  ≥ 90       87.3 *     118.9      104.8      96.3
-summer gain                     ≥ 2        2.49       1.30 *     1.29 *     no run *
-summer common mode, mV          ≤ 30       21.4       22.2       21.6       no run *
-summer time constant, ps        ≤ 11       8.5        9.3        8.6        no run *
-bias current, µA                ≤ 60       54.1       59.3       56.1       no run *
-slicer 2 mV decision, ps        ≤ 35       25.7       25.2       31.4       18.7
-error threshold, mV             ±240       +534/−546  +343/−345  +469/−462  +279/−291
-latch delay, ps                 ≤ 30       17.5       14.3       19.0       11.8
-flop clock to q, ps             ≤ 45       22.7       18.0       23.3       16.3
-tap step from a flop, ps        ≤ 125      28.2       23.2       30.0       20.9
-deskew step, ps                 ≤ 4        1.43       1.54       1.63       1.34
-deskew range, ps                ≥ 40       88.7       94.7       100.7      82.1
-strobe edges at ck_e, ck_o      28         28         28         27 *       28
-even-to-odd spacing, ps         122 to 128 124.8-125.2 125.5-126.1 125.5-126.1 125.2-125.6
-first data edges, ps            ≤ 3        1.31       2.06       1.75       1.15
-clock skew, ps                  ≤ 3        1.34       0.97       1.18       0.99
-receiver duty after trim, ps    ≤ 3        0.64       0.73       0.45       0.20
-extra edges after release       0          0          0          0          0
-=============================== ========== ========== ========== ========== ==========
+=============================== ============ ============ ============ ============ ============
+Figure                          Limit        ss_cold      ff_hot_low   ss_rc_low    ff_rc_high
+=============================== ============ ============ ============ ============ ============
+tap1 range, mV                  ≥ 90         87.3 *       118.9        104.8        96.3
+summer gain                     ≥ 2          2.49         1.30 *       1.29 *       no run *
+summer common mode, mV          ≤ 30         21.4         22.2         21.6         no run *
+summer time constant, ps        ≤ 11         8.5          9.3          8.6          no run *
+bias current, µA                ≤ 60         54.1         59.3         56.1         no run *
+slicer 2 mV decision, ps        ≤ 35         25.7         25.2         31.4         18.7
+error threshold, mV             ±240         +534/−546    +343/−345    +469/−462    +279/−291
+latch delay, ps                 ≤ 30         17.5         14.3         19.0         11.8
+flop clock to q, ps             ≤ 45         22.7         18.0         23.3         16.3
+tap step from a flop, ps        ≤ 125        28.2         23.2         30.0         20.9
+deskew step, ps                 ≤ 4          1.43         1.54         1.63         1.34
+deskew range, ps                ≥ 40         88.7         94.7         100.7        82.1
+strobe edges at ck_e, ck_o      28           28           28           27 *         28
+even-to-odd spacing, ps         122 to 128   124.8-125.2  125.5-126.1  125.5-126.1  125.2-125.6
+first data edges, ps            ≤ 3          1.31         2.06         1.75         1.15
+clock skew, ps                  ≤ 3          1.34         0.97         1.18         0.99
+receiver duty after trim, ps    ≤ 3          0.64         0.73         0.45         0.20
+extra edges after release       0            0            0            0            0
+=============================== ============ ============ ============ ============ ============
 
 What failed
 -----------

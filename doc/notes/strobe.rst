@@ -163,7 +163,6 @@ bench checks each code against this and fails the code otherwise. Bit 5 and bit 
 cells, so they step only at the end of a block of 32 codes, after a gap of four periods without
 pulses in which the line drains.
 
-=============  ===========  ================  ===============================
 Results
 -------
 
@@ -190,7 +189,7 @@ The table above predates the code schedule of one transient. Against the benches
 2d4aa43, which ran one transient and one operating point a code, the decks and cells of commit
 699634b give at tt:
 
-=========  ==============  ============  ===============  ==================  =============  ====
+=========  ==============  ============  ===============  ==================  =============  ===========
 Bench      Commit          ``range_ps``  ``step_max_ps``  ``duty_max_ps``     ``monotonic``  CPU seconds
 =========  ==============  ============  ===============  ==================  =============  ===========
 dqsdelay   2d4aa43         172.267       1.4613           0.7246              1              813
