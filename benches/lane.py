@@ -224,8 +224,8 @@ def columns_of(folder, name):
 
 # DAC weights
 
-def dac_deck(header, netlist, vdd):
-    return dacs.dac_deck(header, netlist, vdd, standin=STANDIN)
+def dac_deck(header, netlist):
+    return dacs.dac_deck(header, netlist, standin=STANDIN)
 
 
 # Clock path timing
@@ -428,7 +428,7 @@ def main():
     if not os.environ.get("SIGNOFF_CSCALE"):
         raise SystemExit("lane: SIGNOFF_CSCALE not set; run this bench through signoff")
     step = first_step(float(os.environ["SIGNOFF_CSCALE"]))
-    texts, step = run_with_retry(lambda step, solver: [(dac_deck(header, netlist, vdd), folder / "dac", "dac"),
+    texts, step = run_with_retry(lambda step, solver: [(dac_deck(header, netlist), folder / "dac", "dac"),
                                                        timing_job(folder, header, netlist, codes, step, solver)], step)
 
     weights = dac_weights(texts[0])

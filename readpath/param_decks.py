@@ -155,7 +155,8 @@ def channel_deck(header, netlist, edge):
 def summer_lines(side, dq, clock, nets, trim=None):
     """Summer with its tap and trim DACs at code zero, its slicer and, on the even side, the error slicer.
 
-    trim names the sign and magnitude nets of the trim DAC when they are driven by the deck.
+    trim names the sign and magnitude nets of the trim DAC when they are driven by the deck, whose
+    parameters trim_negative and trim_magnitude then give the DAC its start state as well.
     """
     out_p, out_n = f"{side}_p", f"{side}_n"
     low8 = " ".join(["low"] * 8)
@@ -163,7 +164,8 @@ def summer_lines(side, dq, clock, nets, trim=None):
              f"Xtap1_{side} {out_p} {out_n} low high low low low low low low {nets['vbp_tap1']} vdd 0 tap_dac"]
     lines += [f"Xtap{tap}_{side} {out_p} {out_n} low high low low low low low low {nets['vbp_tap']} vdd 0 tap_dac_small"
               for tap in (2, 3, 4)]
-    lines += [f"Xtrim_{side} {out_p} {out_n} {' '.join(trim) if trim else low8} {nets['vbp_trim']} vdd 0 trim_dac",
+    start = " negative={trim_negative} magnitude={trim_magnitude}" if trim else ""
+    lines += [f"Xtrim_{side} {out_p} {out_n} {' '.join(trim) if trim else low8} {nets['vbp_trim']} vdd 0 trim_dac{start}",
               f"Xsl_{side} {out_p} {out_n} {clock} sl_{side}_p sl_{side}_n vdd 0 slicer",
               f"Xlat_{side} sl_{side}_p sl_{side}_n lat_{side}_q lat_{side}_qb vdd 0 sr_latch",
               f"Iprobe_{side}_p 0 {out_p} dc 0 ac 0.5", f"Iprobe_{side}_n 0 {out_n} dc 0 ac -0.5"]
@@ -175,12 +177,12 @@ def summer_lines(side, dq, clock, nets, trim=None):
     return lines, nodes
 
 
-def trim_levels(code, vdd):
-    """Levels of the trim DAC's sign and magnitude nets for a signed code."""
-    return [vdd if code < 0 else 0.0] + [vdd if (abs(code) >> bit) & 1 else 0.0 for bit in range(7)]
+def bit_level(magnitude, bit):
+    """Deck expression of one magnitude bit's level, from a parameter that holds the magnitude."""
+    return f"{{vdd*(floor({magnitude}/{1 << bit})-2*floor({magnitude}/{2 << bit}))}}"
 
 
-def summer_deck(header, netlist, vdd):
+def summer_deck(header, netlist):
     """Summer E with its DACs at code zero, its slicer and the error slicer held in reset.
 
     Summer O has the same transfer and lighter loads, so summer E stands for both. The trim code is
@@ -199,7 +201,8 @@ def summer_deck(header, netlist, vdd):
     trim = ["trim_sign"] + [f"trim_mag_{bit}" for bit in range(7)]
     side_lines, side_nodes = summer_lines("e", "dq", "ckb_e", nets, trim)
     lines += ["* Summer E, with its trim code from static sources"] + side_lines
-    lines += [f"Vset_{net} {net} 0 0" for net in trim]
+    lines += [".param trim_negative=0 trim_magnitude=0", "Vset_trim_sign trim_sign 0 {vdd*trim_negative}"]
+    lines += [f"Vset_{net} {net} 0 {bit_level('trim_magnitude', bit)}" for bit, net in enumerate(trim[1:])]
     nodes += side_nodes
     lines += wires(nodes)
     lines += [".nodeset v(lat_e_q)=0 v(lat_e_qb)={vdd} v(lat_x_q)=0 v(lat_x_qb)={vdd}", ".options klu"]
@@ -211,9 +214,11 @@ def summer_deck(header, netlist, vdd):
                 "wrdata summer_gain.txt v(e_p) v(e_n)",
                 "ac dec 20 1e8 1e12",
                 "let swing_e = mag(v(e_p) - v(e_n))", "wrdata summer_ac.txt swing_e"]
-    # Sweep the transfer again at large trim codes, where its zero crossings reach the long-run levels
+    # Sweep the transfer again at large trim codes, where its zero crossings reach the long-run levels.
+    # The code is changed through the parameters, which also set the trim DAC's start state, because
+    # a sweep after an alter of the sources starts from the nodesets of code zero and steps gmin.
     for index, code in enumerate(TRIM_CODES):
-        analyses += [f"alter vset_{net} dc = {level:g}" for net, level in zip(trim, trim_levels(code, vdd))]
+        analyses += [f"alterparam trim_negative = {int(code < 0)}", f"alterparam trim_magnitude = {abs(code)}", "reset"]
         analyses += [f"dc vdq {TRIM_SWEEP[0]:g} {TRIM_SWEEP[1]:g} {TRIM_SWEEP[2]:g}",
                      f"wrdata summer_trim_{index}.txt v(e_p) v(e_n)"]
     return "\n".join(lines + ending(analyses)) + "\n"

@@ -589,11 +589,11 @@ def jobs_for(header, netlist, folder, vdd):
             ("rx_trim", decks.rx_deck(header, netlist, 0.0, decks.RX_TRIM_CODES), folder),
             ("rx_plus", decks.rx_deck(header, netlist, decks.RX_OFFSET), folder),
             ("rx_minus", decks.rx_deck(header, netlist, -decks.RX_OFFSET), folder),
-            ("summer", decks.summer_deck(header, netlist, vdd), folder),
+            ("summer", decks.summer_deck(header, netlist), folder),
             ("timing", decks.timing_deck(header, netlist), folder),
             ("channel_rise", decks.channel_deck(header, netlist, "rise"), folder),
             ("channel_fall", decks.channel_deck(header, netlist, "fall"), folder),
-            ("dac", dacs.dac_deck(header, netlist, vdd), folder)]
+            ("dac", dacs.dac_deck(header, netlist), folder)]
 
 
 # Parameters that each run serves

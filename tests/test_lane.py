@@ -58,16 +58,17 @@ def test_dac_weights_refuse_wrong_sign_and_missing_lines():
 
 
 def test_dac_deck_idles_the_other_dacs():
-    deck = lane.dac_deck(Path("header.sp"), Path("cells.sp"), 0.7)
-    body = deck.split(".control")[1]
-    # Only one magnitude line is high at each operating point.
-    high = {"vm1": False, "vm2": False, "vmt": False}
+    deck = lane.dac_deck(Path("header.sp"), Path("cells.sp"))
+    netlist, body = deck.split(".control")
+    first = next(line for line in netlist.splitlines() if line.startswith(".param "))
+    state = dict(word.split("=") for word in first.split()[1:])
+    # Only one DAC is at full code at each operating point.
     for line in body.splitlines():
         words = line.split()
-        if words[:1] == ["alter"] and words[1] in high:
-            high[words[1]] = words[-1] != "0"
+        if words[:1] == ["alterparam"]:
+            state[words[1]] = words[3]
         if words[:1] == ["op"]:
-            assert sum(high.values()) == 1
+            assert sum(state[f"{dac}_full"] == "1" for dac in ("tap1", "tap", "trim")) == 1
 
 
 # Strobe phase modulo one strobe period
