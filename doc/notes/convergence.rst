@@ -76,6 +76,12 @@ re-evaluates the parameters, so a deck that steps its codes through parameters k
 right. The strobe-path notes (section Operating points of the block decks) list the decks that
 still step and why.
 
+Note that ``reset`` also drops every earlier ``alter``, so everything that differs between the
+analyses must then be a parameter. The direct iteration stops once its updates fall within
+``reltol``, and in scratch runs at tt and ff at the default of 1e-3 the DAC weight deck's
+operating points ended up to 73 uV from the solution. A figure read as the difference of two operating points needs a tighter
+tolerance, so that deck sets ``reltol`` to 1e-5.
+
 Checking a run
 --------------
 

@@ -118,7 +118,7 @@ channel_rise    78        One 3.01 ns transient, two copies of the DQ channel wi
 channel_fall    78        The same with falling edges                                        1 ps
 summer          352       Operating point, DC sweeps of DQ (57 and 9 points), AC from 100    --
                           MHz to 1 THz at 20 points a decade
-dac             153       Seven operating points                                             --
+dac             153       Six operating points                                               --
 error           379       Nine transients of 150 ps (bisection over +-800 mV)                2 ps
 slicer          625       Nine transients of 440 ps (two bisections of sensitivity and two   2 ps
                           of the aperture step time, side by side)
@@ -148,6 +148,22 @@ toward the latch's held state, which a slicer in steady operation is not. Every 
 therefore sets its latch with one evaluation of 20 mV against the coming input and measures the
 second evaluation. The error-slicer search evaluates once from reset, because its thresholds are
 hundreds of millivolts.
+
+The ``dac`` and ``summer`` runs change DAC codes between analyses. Each code is a deck parameter
+that sets both the code's sources and the DAC's ``negative`` and ``magnitude``, and it is changed
+with ``alterparam`` and ``reset``, so every analysis starts from the nodesets of its own code.
+``dac`` also sets ``reltol`` to 1e-5 (see the operating-point notes). The other runs need no such
+step, because the slicer searches hold their inputs at the preset level at time zero, the error
+search alters its inputs while the slicer rests in reset, and the receiver runs alter
+``delvtrand`` before their only analysis. In ``signoff sim`` runs of ``params`` at tt, ss and ff
+on commit fb7e275, ``benches/oplog.py`` found no stepping or singular matrix in any log. The
+same runs on commit a6c90d7, whose decks and cells are those of eb3142f, stepped gmin at all six
+operating points of ``dac`` and at all ten trim sweeps of ``summer``, with source stepping as well
+at tt and ff. ``summer`` now takes 14 to 15 CPU seconds
+against 27 to 41, and ``dac`` 0.3 against 3 to 5. Only ``trim_lsb`` and ``summer_limit`` moved, at
+tt from 1.98006 to 1.97976 mV and from 0.203880 to 0.203849 V, because gmin stepping had left the
+old operating point at trim code +127 77 uV from the solution, and at ff and ss in their sixth
+digit or beyond.
 
 Delay tables
 ------------
