@@ -35,8 +35,8 @@ Vburst_dn_c burst_dn_c 0 pwl(
 + 1700p 0 1800p 0 1825p 1 1925p 1 1950p 0 2050p 0 2075p 1 2175p 1 2200p 0 2300p 0)
 
 * Select the strobe, the steady one unless burst is high
-.param burst_start=0.5
-Vburst burst 0 0
+.param read_burst=0
+Vburst burst 0 {vdd*read_burst}
 Bup_t up_t 0 V = v(burst) > 0.5 ? v(burst_up_t) : v(steady_up_t)
 Bdn_t dn_t 0 V = v(burst) > 0.5 ? v(burst_dn_t) : v(steady_dn_t)
 Bup_c up_c 0 V = v(burst) > 0.5 ? v(burst_up_c) : v(steady_up_c)
@@ -55,13 +55,22 @@ Iref iref 0 20u
 Xbias iref vbp_sum vbp_tap1 vbp_tap vbp_trim vbp_err vbp_rx vbn vcm_ref vdd_bias 0 bias
 
 * Trim code, set by the search below
-Vsign rx_sign 0 0
-Vmag0 rx_mag_0 0 0
-Vmag1 rx_mag_1 0 0
-Vmag2 rx_mag_2 0 0
-Vmag3 rx_mag_3 0 0
-Vmag4 rx_mag_4 0 0
-Xrx dqs_t dqs_c rx_out rx_sign rx_mag_0 rx_mag_1 rx_mag_2 rx_mag_3 rx_mag_4 vbp_rx vdd_rx 0 dqs_rx start={burst_start} state=1
+* The code's sign and magnitude are parameters, so that the receiver's start state follows them
+* when the search changes the code with alterparam and reset.
+.param trim_negative=0 trim_magnitude=0
+.param trim_bit0={floor(trim_magnitude/1)-2*floor(trim_magnitude/2)}
+.param trim_bit1={floor(trim_magnitude/2)-2*floor(trim_magnitude/4)}
+.param trim_bit2={floor(trim_magnitude/4)-2*floor(trim_magnitude/8)}
+.param trim_bit3={floor(trim_magnitude/8)-2*floor(trim_magnitude/16)}
+.param trim_bit4={floor(trim_magnitude/16)-2*floor(trim_magnitude/32)}
+Vsign rx_sign 0 {vdd*trim_negative}
+Vmag0 rx_mag_0 0 {vdd*trim_bit0}
+Vmag1 rx_mag_1 0 {vdd*trim_bit1}
+Vmag2 rx_mag_2 0 {vdd*trim_bit2}
+Vmag3 rx_mag_3 0 {vdd*trim_bit3}
+Vmag4 rx_mag_4 0 {vdd*trim_bit4}
+Xrx dqs_t dqs_c rx_out rx_sign rx_mag_0 rx_mag_1 rx_mag_2 rx_mag_3 rx_mag_4 vbp_rx vdd_rx 0 dqs_rx
++ start={0.5-0.5*read_burst} state=1 negative={trim_negative}
 
 * Gate held open, loaded with the first cell of the delay line at code 0
 Ven gate_src 0 {vdd}
@@ -78,7 +87,7 @@ Cw_gate_en gate_en 0 {cwire*cscale}
 Cw_gated gated 0 {cwire*cscale}
 Cw_cell_out cell_out 0 {cwire*cscale}
 
-* Start the restore latch on one side, the pads start balanced
+* Start the restore latch on one side, the pads start balanced, or t low in a read burst
 * In the read bursts the static preamble holds the latch the other way, so rx_out falls once at
 * the start. The burst figures count rising edges only, so that fall is not seen.
 .ic v(xrx.ya)=0 v(xrx.yb)={vdd}
@@ -99,7 +108,6 @@ let vt = 0
 let trimmed = 0
 let evaluation = 0
 let fail = 0
-let bits = vector(5)
 let duty_balanced = 0
 let gate_balanced = 0
 let rx_ua = 0
@@ -123,7 +131,6 @@ while side < 2
   else
     let vt = offsets[side]
   end
-  alter @n.xrx.npair_p[delvtrand] = $&vt
   let lo = -32
   let hi = 32
   let flo = 0
@@ -135,34 +142,17 @@ while side < 2
   let searching = 1
   while searching > 0
 
-* Apply the signed code
+* Apply the signed code and the offset
+* reset drops every alter, so the offset is set again after it.
+    let negative = 0
     if code < 0
-      alter @vsign[dc] = $&level
-    else
-      alter @vsign[dc] = 0
+      let negative = 1
     end
-    let rest = abs(code)
-    let b = 4
-    while b >= 0
-      let weight = 2^b
-      if rest >= weight
-        let bits[b] = level
-        let rest = rest - weight
-      else
-        let bits[b] = 0
-      end
-      let b = b - 1
-    end
-    let m0 = bits[0]
-    let m1 = bits[1]
-    let m2 = bits[2]
-    let m3 = bits[3]
-    let m4 = bits[4]
-    alter @vmag0[dc] = $&m0
-    alter @vmag1[dc] = $&m1
-    alter @vmag2[dc] = $&m2
-    alter @vmag3[dc] = $&m3
-    alter @vmag4[dc] = $&m4
+    let magnitude = abs(code)
+    alterparam trim_negative = $&negative
+    alterparam trim_magnitude = $&magnitude
+    reset
+    alter @n.xrx.npair_p[delvtrand] = $&vt
 
 * Run and measure
 * Each run ends 1 ps past a whole number of 2 ps steps, where ngspice cannot fall a rounding
@@ -282,44 +272,25 @@ end
 * Read bursts at code 0 and at the kept code, both signs of the offset
 set wr_singlescale
 set wr_vecnames
-alter @vburst[dc] = $&level
+alterparam read_burst = 1
 let side = 0
 while side < 2
   let vt = offsets[side]
-  alter @n.xrx.npair_p[delvtrand] = $&vt
   let trimmed = 0
   while trimmed < 2
     let code = 0
     if trimmed > 0
       let code = code_after[side]
     end
+    let negative = 0
     if code < 0
-      alter @vsign[dc] = $&level
-    else
-      alter @vsign[dc] = 0
+      let negative = 1
     end
-    let rest = abs(code)
-    let b = 4
-    while b >= 0
-      let weight = 2^b
-      if rest >= weight
-        let bits[b] = level
-        let rest = rest - weight
-      else
-        let bits[b] = 0
-      end
-      let b = b - 1
-    end
-    let m0 = bits[0]
-    let m1 = bits[1]
-    let m2 = bits[2]
-    let m3 = bits[3]
-    let m4 = bits[4]
-    alter @vmag0[dc] = $&m0
-    alter @vmag1[dc] = $&m1
-    alter @vmag2[dc] = $&m2
-    alter @vmag3[dc] = $&m3
-    alter @vmag4[dc] = $&m4
+    let magnitude = abs(code)
+    alterparam trim_negative = $&negative
+    alterparam trim_magnitude = $&magnitude
+    reset
+    alter @n.xrx.npair_p[delvtrand] = $&vt
     tran 0.5p 3.201n 0 2p
     echo "rxtrim: read burst with offset $&vt V at code $&code"
     if side = 0 and trimmed = 0
