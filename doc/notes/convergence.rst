@@ -73,7 +73,9 @@ the offset bench set their states in their own generators.
 An analysis that follows an ``alter`` of a code or an input still starts from the nodesets of the
 state at time zero, and the direct iteration can fail there. ``alterparam`` with ``reset``
 re-evaluates the parameters, so a deck that steps its codes through parameters keeps its nodesets
-right. The strobe-path notes (section Operating points of the block decks) list the decks that
+right. An instance parameter that no deck parameter reaches, such as the receiver's ``delvtrand``
+offset, is set with ``alter`` after each ``reset``, because ``reset`` drops every earlier
+``alter``. The strobe-path notes (section Operating points of the block decks) list the decks that
 still step and why.
 
 Checking a run

@@ -129,6 +129,12 @@ and once at the kept code. The post script ``benches/strobe_edges.py`` counts th
 the gate output of these four runs. A corner takes 11 to 14 transient runs, against 17 with the
 bisection.
 
+The trim code's sign and magnitude and the choice of the read burst are deck parameters. Before
+every run the deck sets them with ``alterparam`` and re-reads the netlist with ``reset``, so the
+sources of the code and the receiver's ``negative`` and ``start`` follow them, and every operating
+point converges in the direct Newton iteration. The offset is altered again after each ``reset``,
+because ``reset`` drops every ``alter``.
+
 ================================  ============================================================
 Figure                            Meaning
 ================================  ============================================================
@@ -235,8 +241,14 @@ CPU seconds      tt      ss      ff      tt      ss      ff
 ``rxtrim`` runs with KLU and a 2 ps step ceiling, and its search needs 7 to 10 evaluations of
 3.7 ns instead of 13. KLU alone took one evaluation from 20.1 to 16.7 CPU seconds, and with it no
 operating point of the deck falls back to source stepping (2 to 6 a corner before). Every
-operating point still goes through gmin stepping, as before. ``gaterelease`` runs with a 2 ps
-step ceiling, which alone took it from 157 to 57 seconds at tt with the same counts.
+operating point still went through gmin stepping, as before, until the code became a deck
+parameter (commit baaa0d2). ``gaterelease`` runs with a 2 ps step ceiling, which alone took it
+from 157 to 57 seconds at tt with the same counts.
+
+In a scratch copy of the ``rxtrim`` deck at ss, ten operating points at code -11 took 7.8 CPU
+seconds through gmin stepping and 0.9 s with the code set as a parameter, ``reset`` included. The
+deck's 11 to 14 transients take nearly all of its time, so that saving is within the spread of
+whole runs on the shared machine.
 
 
 Design notes
@@ -268,9 +280,11 @@ and the typical-corner run stopped with "timestep too small". The bench now sets
 With a 2-fin NAND pull-up, the gate lengthened the high time by 1.5 ps at typical and 2.6 ps at
 the slow corner. With 3 fins the gate adds -0.48 ps at tt, -0.14 ps at ss and -0.57 ps at ff.
 
-The ``rxtrim`` bench's first delay cell reports singular-matrix warnings on the internal nodes of
-its largest varactors, and the operating point of some runs needs source stepping. Every run
-finished at every corner.
+The ``rxtrim`` bench reported singular-matrix warnings on the first delay cell's ``m2`` node and
+varactors and on the receiver's restore inverters. In the runs of commit a6c90d7 every one came
+from an operating point at a negative code, where the receiver's nodesets still gave the sign of
+code 0, and went on into gmin stepping. With the code as a deck parameter (commit baaa0d2) no run
+reports one at tt, ss or ff.
 
 In the first whole sign-off run after the strobe path was rebuilt, the ``gaterelease`` deck stopped at the typical corner with "Transient op failed, timestep too small" in its second transient, after a ``reset`` with the receiver's offset reversed: gmin stepping and source stepping both failed. A 1 Tohm shunt alone did not help. With ``.options klu rshunt=1e12`` all four transients of the same deck ran, with the same edge counts as before (7 or 8 at the gate in the burst, none after the close).
 

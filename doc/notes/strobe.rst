@@ -326,7 +326,7 @@ Deck             2d4aa43     tt   ss      ff      What still steps
 ``trimstep``     13          9    10      10      DC sweeps at trim codes other than zero
 ``loop``         13          10   10      10      DC sweeps from DQ at -0.3 V with both latches forced,
                                                   and transients whose DQ starts at another level
-``rxtrim``       17 (2)      6    6 (2)   6 (2)   searches at negative trim codes
+``rxtrim``       17 (2)      0    0       0
 ===============  ==========  ===  ======  ======  ======================================================
 
 Each deck's first operating point converges directly at every corner. Every deck that still steps
@@ -345,6 +345,14 @@ benches above and four that moved in their last digits, because the operating po
 reached by another path: ``trimstep`` gives ``range_positive_mv`` 152.053 against 152.055,
 ``range_negative_mv`` 135.474 against 135.472 and ``step_min_mv`` 0.986455 against 0.986457, and
 ``rxtrim`` gives ``duty_before_pos_ps`` -9.8705 against -9.8712.
+
+The ``slicer`` and ``rxtrim`` rows come from later runs at each corner. The ``slicer`` deck, which
+now clocks the slicer through ``clk_gen`` with the slice's loads, stepped 11 times at tt on commit
+eb3142f, once in every analysis. Since its flops, divider and clocks were given their start states
+(commit 03013d3), the deck of commit a6c90d7 reaches every operating point directly, and at tt,
+where both decks were run, it prints the same figures. The ``rxtrim`` deck of commit baaa0d2 sets
+the trim code and the read burst as deck parameters through ``alterparam`` and ``reset`` (receiver
+notes, section Testbenches), and it prints the figures of the deck before it at every corner.
 
 =============  ======  ======  ========================================================
 CPU seconds    ss      ff      Largest shares
