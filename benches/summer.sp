@@ -1,6 +1,13 @@
 Summer with its tap and trim DACs: common mode over every code, gain at Vref +-90 mV, time constant, tail under a DQ step
 .include benches/dram_driver.sp
 
+* Settings, changed by the control section with alterparam and reset
+* dac selects the DAC that the counter drives (1 to 4 for the taps, 5 for the trim, 0 for none),
+* others puts the rest at full code, force is tap one's code outside the walk, strobe stops the
+* clock at 0, and stepping with step_level sets the DQ step run and its settled levels.
+.param dac=0 others=0 sign=0 decision=0 force=0 strobe=1
+.param dq_level=0.114 stepping=0 step_level=0
+
 * Supplies and reference
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_sum vdd_sum 0 {vdd}
@@ -11,10 +18,10 @@ Iref iref 0 20u
 * DQ from the bench DRAM driver through the pad and termination
 * Outside the step run the pull-up leg alone holds the pad at the level of vdq, and the step run
 * switches both legs to the pattern: low, high from 0.1 ns, low again from 1.1 ns, with 25 ps edges.
-Vdq dq_set 0 0.114
-Vstepping stepping 0 0
-Vup_step up_step 0 dc 0 pwl(0 0 100p 0 125p 1 1100p 1 1125p 0)
-Vdn_step dn_step 0 dc 1 pwl(0 1 100p 1 125p 0 1100p 0 1125p 1)
+Vdq dq_set 0 {dq_level}
+Vstepping stepping 0 {stepping}
+Vup_step up_step 0 dc {step_level} pwl(0 0 100p 0 125p 1 1100p 1 1125p 0)
+Vdn_step dn_step 0 dc {1 - step_level} pwl(0 1 100p 1 125p 0 1100p 0 1125p 1)
 Bup up 0 V = (1 - v(stepping))*48*v(dq_set)/(40*({vddq} - v(dq_set))) + v(stepping)*v(up_step)
 Bdn dn 0 V = v(stepping)*v(dn_step)
 Xdriver up dn dq dram_driver
@@ -40,7 +47,7 @@ Cw_outn_o outn_o 0 {cwire*cscale}
 * At time zero the clock source is low, which holds both slicers in reset for the operating points,
 * the DC sweeps and the AC runs. In the strobe runs slicer E samples at about 250 ps and every 250 ps
 * after, 8 ps after a code read.
-Vclock clock_source 0 pulse(0 {vdd} 217p 20p 20p 105p 250p)
+Vclock clock_source 0 pulse(0 {vdd*strobe} 217p 20p 20p 105p 250p)
 Rclock clock_source clock_in 200
 Xclock clock_in ck_e ckb_e ck_o ckb_o vdd_load 0 clk_gen
 Xslice_e outp outn ckb_e slice_p slice_n vdd_load 0 slicer
@@ -67,11 +74,27 @@ Iprobe_p 0 outp dc 0 ac 0.5
 Iprobe_n 0 outn dc 0 ac -0.5
 
 * Tap and trim DACs
+* Each starts at the code that it holds at time zero, where the counter is at zero.
+.param code1={(dac == 1 ? 0 : 31*others) + force} code2={dac == 2 ? 0 : 31*others}
+.param code3={dac == 3 ? 0 : 31*others} code4={dac == 4 ? 0 : 31*others} code5={dac == 5 ? 0 : 127*others}
 Xtap1 outp outn d1 db1 s1 m1_0 m1_1 m1_2 m1_3 m1_4 vbp_tap1 vdd_sum 0 tap_dac
++ negative={sign} magnitude={code1}
 Xtap2 outp outn d2 db2 s2 m2_0 m2_1 m2_2 m2_3 m2_4 vbp_tap vdd_sum 0 tap_dac_small
++ negative={sign} magnitude={code2}
 Xtap3 outp outn d3 db3 s3 m3_0 m3_1 m3_2 m3_3 m3_4 vbp_tap vdd_sum 0 tap_dac_small
++ negative={sign} magnitude={code3}
 Xtap4 outp outn d4 db4 s4 m4_0 m4_1 m4_2 m4_3 m4_4 vbp_tap vdd_sum 0 tap_dac_small
++ negative={sign} magnitude={code4}
 Xtrim outp outn s5 m5_0 m5_1 m5_2 m5_3 m5_4 m5_5 m5_6 vbp_trim vdd_sum 0 trim_dac
++ negative={sign} magnitude={code5}
+
+* Start summer E's loop from the DAC current at time zero
+* Summer E's sinks carry the DAC current as well as the tail, so its loop's control voltage rises
+* with the DACs' total (load, uA). From the cell's guess, which is for code zero, the direct iteration
+* failed with every other DAC at full code, so the guess follows a fit to operating points at tt,
+* which holds within 15 mV at ss and ff. It must come after Xsum to take the place of the cell's own.
+.param load={6.25*code1 + 2.08*(code2 + code3 + code4) + 1.88*code5}
+.nodeset v(xsum.vctl)={0.295 + 0.167e-3*load}
 
 * Code counter, four codes every strobe period
 Vcount0 count0 0 PULSE(0 {vdd} 5.95e-11 6e-12 6e-12 5.65e-11 1.25e-10)
@@ -83,20 +106,20 @@ Vcount5 count5 0 PULSE(0 {vdd} 1.997e-09 6e-12 6e-12 1.994e-09 4e-09)
 Vcount6 count6 0 PULSE(0 {vdd} 3.997e-09 6e-12 6e-12 3.994e-09 8e-09)
 
 * Static settings
-* The counter drives the selected DAC, the others take the common level, and tap one can be forced bit by bit.
-Vselect1 select1 0 0
-Vselect2 select2 0 0
-Vselect3 select3 0 0
-Vselect4 select4 0 0
-Vselect5 select5 0 0
-Vothers others 0 0
-Vsign sign 0 0
-Vdecision decision 0 0
-Vforce0 force0 0 0
-Vforce1 force1 0 0
-Vforce2 force2 0 0
-Vforce3 force3 0 0
-Vforce4 force4 0 0
+* The counter drives the selected DAC, the others take the common level, and force adds to tap one's code.
+Vselect1 select1 0 {dac == 1 ? 1 : 0}
+Vselect2 select2 0 {dac == 2 ? 1 : 0}
+Vselect3 select3 0 {dac == 3 ? 1 : 0}
+Vselect4 select4 0 {dac == 4 ? 1 : 0}
+Vselect5 select5 0 {dac == 5 ? 1 : 0}
+Vothers others 0 {vdd*others}
+Vsign sign 0 {vdd*sign}
+Vdecision decision 0 {vdd*decision}
+Vforce0 force0 0 {vdd*(floor(force/1) - 2*floor(force/2))}
+Vforce1 force1 0 {vdd*(floor(force/2) - 2*floor(force/4))}
+Vforce2 force2 0 {vdd*(floor(force/4) - 2*floor(force/8))}
+Vforce3 force3 0 {vdd*(floor(force/8) - 2*floor(force/16))}
+Vforce4 force4 0 {vdd*(floor(force/16) - 2*floor(force/32))}
 
 * Code, sign and decision nets
 Bd1 d1 0 V = v(decision)
@@ -149,7 +172,6 @@ setplot const
 op
 set result_plot = $curplot
 setplot const
-let vhigh = {$result_plot}.v(vdd_sum)
 let outp_zero = {$result_plot}.v(outp)
 let outn_zero = {$result_plot}.v(outn)
 let idd = -{$result_plot}.i(vdd_sum) - {$result_plot}.i(vdd_tail)
@@ -165,7 +187,9 @@ echo "operating point: outp $&outp_zero V, outn $&outn_zero V"
 * At DQ = Vref the circuit is its own mirror image with outp and outn swapped, so a setting that
 * sends every current to the other output repeats one already walked and is left out. A tap sends its
 * current to outp for sign 0 and decision 0 or for sign 1 and decision 1, and the trim DAC for sign 0.
-alter @vclock[pulse] = [ 0 0 217p 20p 20p 105p 250p ]
+* Every setting goes in through alterparam and reset, so that the DACs' start states follow it and
+* each transient's operating point converges without stepping.
+alterparam strobe = 0
 let cm_worst = 0
 let codes = 0
 let dac = 1
@@ -174,7 +198,7 @@ while dac <= 5
     let dac = 5
   end
   set dac_name = "$&dac"
-  alter vselect{$dac_name} dc = 1
+  alterparam dac = $&dac
   let slots = 32
   if dac = 5
     let slots = 128
@@ -182,16 +206,13 @@ while dac <= 5
   let stop = slots*62.5e-12
   let others = 0
   while others <= 1
-    let level = others*vhigh
-    alter vothers dc = $&level
+    alterparam others = $&others
     let sign = 0
     while sign <= 1
-      let level = sign*vhigh
-      alter vsign dc = $&level
+      alterparam sign = $&sign
       let decision = 0
       while decision <= 1
-        let level = decision*vhigh
-        alter vdecision dc = $&level
+        alterparam decision = $&decision
         let tap_side = sign + decision - 2*sign*decision
         let mirror = 0
         if others = 0
@@ -206,6 +227,7 @@ while dac <= 5
           let mirror = tap_side
         end
         if mirror = 0
+          reset
           tran 1p $&stop 0 10p
           linearize v(outp) v(outn)
           set result_plot = $curplot
@@ -238,12 +260,12 @@ while dac <= 5
     end
     let others = others + 1
   end
-  alter vselect{$dac_name} dc = 0
   echo "DAC $dac_name swept, worst common-mode error so far $&cm_worst V"
   let dac = dac + 1
 end
 echo "common-mode sweep: $&codes codes"
-alter @vclock[pulse] = [ 0 $&vhigh 217p 20p 20p 105p 250p ]
+alterparam dac = 0
+alterparam strobe = 1
 
 * Run the strobe with every code at zero, then with every DAC at full scale in each sign and decision
 * The common mode is read as in the walk, 8 ps before the end of each 62.5 ps slot, so two of the four
@@ -262,12 +284,10 @@ while state <= 4
     let sign = floor((state - 1)/2)
     let decision = state - 1 - 2*sign
   end
-  let level = others*vhigh
-  alter vothers dc = $&level
-  let level = sign*vhigh
-  alter vsign dc = $&level
-  let level = decision*vhigh
-  alter vdecision dc = $&level
+  alterparam others = $&others
+  alterparam sign = $&sign
+  alterparam decision = $&decision
+  reset
   tran 1p 1n 0 3p
   linearize v(outp) v(outn)
   set result_plot = $curplot
@@ -299,27 +319,27 @@ while state <= 4
   end
   let state = state + 1
 end
-alter vothers dc = 0
-alter vsign dc = 0
-alter vdecision dc = 0
+alterparam others = 0
+alterparam sign = 0
+alterparam decision = 0
 
 * Step DQ between the driver's levels with the strobe stopped and read summer E's supply current
 * The settled values come from operating points at each level. Within one UI of an edge the current
 * may lie anywhere between its two settled values, because the tail's drain follows DQ; outside that
 * band, and after that UI, its distance from the settled value of the new level is the excursion.
 * The slicers stay in reset, so the figure holds the DQ edges alone.
-alter @vclock[pulse] = [ 0 0 217p 20p 20p 105p 250p ]
-alter vstepping dc = 1
-alter vup_step dc = 1
-alter vdn_step dc = 0
+alterparam strobe = 0
+alterparam stepping = 1
+alterparam step_level = 1
+reset
 op
 set result_plot = $curplot
 setplot const
 let supply_high = -{$result_plot}.i(vdd_tail)
 let level_high = {$result_plot}.v(dq)
 destroy $result_plot
-alter vup_step dc = 0
-alter vdn_step dc = 1
+alterparam step_level = 0
+reset
 op
 set result_plot = $curplot
 setplot const
@@ -359,8 +379,8 @@ else
   echo "DQ step from $&level_low V to $&level_high V: summer E supply $&supply_low A low, $&supply_high A high"
   echo "largest excursion $&rise_excursion after the rising edge, $&fall_excursion after the falling edge, vbp_sum $&line_excursion V"
 end
-alter vstepping dc = 0
-alter @vclock[pulse] = [ 0 $&vhigh 217p 20p 20p 105p 250p ]
+alterparam stepping = 0
+alterparam strobe = 1
 
 * Search the tap-one code that cancels DQ = Vref +-90 mV, then read gain and time constant there
 let gain_worst = 1e3
@@ -372,21 +392,15 @@ while offset <= 1
   if offset > 0
     let decision = 1
   end
-  let level = decision*vhigh
-  alter vdecision dc = $&level
-  alter vdq dc = $&dq_level
+  alterparam decision = $&decision
+  alterparam dq_level = $&dq_level
   let code = 0
   if offset <> 0
     let bit = 4
     while bit >= 0
       let trial = code + 2^bit
-      let k = 0
-      while k < 5
-        set bit_name = "$&k"
-        let level = (floor(trial/2^k) - 2*floor(trial/2^(k + 1)))*vhigh
-        alter vforce{$bit_name} dc = $&level
-        let k = k + 1
-      end
+      alterparam force = $&trial
+      reset
       op
       set result_plot = $curplot
       setplot const
@@ -403,13 +417,8 @@ while offset <= 1
   let trial = code
   while trial <= code + 1
     if trial <= 31
-      let k = 0
-      while k < 5
-        set bit_name = "$&k"
-        let level = (floor(trial/2^k) - 2*floor(trial/2^(k + 1)))*vhigh
-        alter vforce{$bit_name} dc = $&level
-        let k = k + 1
-      end
+      alterparam force = $&trial
+      reset
       op
       set result_plot = $curplot
       setplot const
@@ -422,13 +431,8 @@ while offset <= 1
     end
     let trial = trial + 1
   end
-  let k = 0
-  while k < 5
-    set bit_name = "$&k"
-    let level = (floor(best/2^k) - 2*floor(best/2^(k + 1)))*vhigh
-    alter vforce{$bit_name} dc = $&level
-    let k = k + 1
-  end
+  alterparam force = $&best
+  reset
   let dq_low = dq_level - 0.001
   let dq_high = dq_level + 0.001
   dc vdq $&dq_low $&dq_high 0.001
@@ -442,7 +446,6 @@ while offset <= 1
     echo "gain sweep at $&dq_level V failed"
     let gain = 0
   end
-  alter vdq dc = $&dq_level
   ac dec 40 1e8 1e12
   set result_plot = $curplot
   setplot const

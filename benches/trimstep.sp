@@ -1,5 +1,10 @@
 Trim DAC: summer E after steps of the trim code, range and steps referred to DQ
 
+* Settings, changed by the control section with alterparam and reset
+* code_negative and code_magnitude are the trim code of the DC sweeps, pattern puts DQ at the high
+* level of the trim pattern, and ideal hands the code to the ideal DAC.
+.param code_negative=0 code_magnitude=0 pattern=0 ideal=0
+
 * Supplies and reference
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_sum vdd_sum 0 {vdd}
@@ -9,7 +14,7 @@ Iref iref 0 20u
 * DQ through the 40 ohm termination, Vref from the bench source
 * DQ is at its swept level, or at the high level of the trim pattern while vlevel is 1.
 Vdq dq_set 0 dc 0.114
-Vlevel level 0 0
+Vlevel level 0 {pattern}
 Bdq dq_src 0 V = v(dq_set)*(1 - v(level)) + v(level)*{vddq*40/88}
 Rdq dq_src dq 40
 Vvref vref_src 0 0.114
@@ -55,24 +60,33 @@ Xtap2 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
 Xtap3 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
 Xtap4 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
 Xtrim outp outn sign mag_0 mag_1 mag_2 mag_3 mag_4 mag_5 mag_6 vbp_trim vdd_sum 0 trim_dac
++ negative={code_negative*(1 - ideal)} magnitude={code_magnitude*(1 - ideal)}
 
 * Ideal DAC of one bias LSB a code, for the summer's own response; off unless selected
-Videal ideal 0 0
+Videal ideal 0 {ideal}
 Bcode code 0 V = (1 - 2*v(sign_set))*(1*v(m0_set) + 2*v(m1_set) + 4*v(m2_set) + 8*v(m3_set) + 16*v(m4_set) + 32*v(m5_set) + 64*v(m6_set))
 Bideal_p 0 outp I = v(ideal)*1.88e-6*max(v(code), 0)
 Bideal_n 0 outn I = v(ideal)*1.88e-6*max(-v(code), 0)
 
 * Codes 0, -64, 0, -63, -64, +127 and -127, one each 1.25 ns from 1 ns, with 10 ps edges
 * Each code lands 150 ps after a clock source edge, as at a stop of the offset testbench. The DC
-* values are the codes of the DC sweeps.
-Vsign_set sign_set 0 dc 0 pwl(0 0 1n 0 1.01n 1 2.25n 1 2.26n 0 3.5n 0 3.51n 1 6n 1 6.01n 0 7.25n 0 7.26n 1)
-Vm0_set m0_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
-Vm1_set m1_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
-Vm2_set m2_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
-Vm3_set m3_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
-Vm4_set m4_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
-Vm5_set m5_set 0 dc 0 pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
-Vm6_set m6_set 0 dc 0 pwl(0 0 1n 0 1.01n 1 2.25n 1 2.26n 0 4.75n 0 4.76n 1)
+* values are the codes of the DC sweeps, and the trim DAC starts every run at the code of its DC
+* values, which is zero in the transients.
+Vsign_set sign_set 0 dc {code_negative} pwl(0 0 1n 0 1.01n 1 2.25n 1 2.26n 0 3.5n 0 3.51n 1 6n 1 6.01n 0 7.25n 0 7.26n 1)
+Vm0_set m0_set 0 dc {floor(code_magnitude/1) - 2*floor(code_magnitude/2)}
++ pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm1_set m1_set 0 dc {floor(code_magnitude/2) - 2*floor(code_magnitude/4)}
++ pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm2_set m2_set 0 dc {floor(code_magnitude/4) - 2*floor(code_magnitude/8)}
++ pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm3_set m3_set 0 dc {floor(code_magnitude/8) - 2*floor(code_magnitude/16)}
++ pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm4_set m4_set 0 dc {floor(code_magnitude/16) - 2*floor(code_magnitude/32)}
++ pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm5_set m5_set 0 dc {floor(code_magnitude/32) - 2*floor(code_magnitude/64)}
++ pwl(0 0 3.5n 0 3.51n 1 4.75n 1 4.76n 0 6n 0 6.01n 1)
+Vm6_set m6_set 0 dc {floor(code_magnitude/64) - 2*floor(code_magnitude/128)}
++ pwl(0 0 1n 0 1.01n 1 2.25n 1 2.26n 0 4.75n 0 4.76n 1)
 Bsign sign 0 V = {vdd}*v(sign_set)*(1 - v(ideal))
 Bmag_0 mag_0 0 V = {vdd}*v(m0_set)*(1 - v(ideal))
 Bmag_1 mag_1 0 V = {vdd}*v(m1_set)*(1 - v(ideal))
@@ -85,7 +99,6 @@ Bmag_6 mag_6 0 V = {vdd}*v(m6_set)*(1 - v(ideal))
 .control
 set noaskquit
 set num_threads=1
-set bits = ( 0 1 2 3 4 5 6 )
 
 * Zero crossing in DQ at codes near zero, around the carry into bit 6 and at full scale
 * Each sweep covers 90 mV around the crossing that 1.2 mV a code predicts, on the 1 mV grid from
@@ -106,15 +119,12 @@ let index = 0
 while index < length(codes)
   let code = codes[index]
   let magnitude = abs(code)
-  let level = 0
+  let negative = 0
   if code < 0
-    let level = 1
+    let negative = 1
   end
-  alter vsign_set dc = $&level
-  foreach bit $bits
-    let level = floor(magnitude/2^$bit) - 2*floor(magnitude/2^($bit + 1))
-    alter vm{$bit}_set dc = $&level
-  end
+  alterparam code_negative = $&negative
+  alterparam code_magnitude = $&magnitude
   let centre = 0.114 - 1.2e-3*code
   let low = -0.12 + 0.001*floor((centre - 0.045 + 0.12)/0.001)
   let high = low + 0.09
@@ -127,6 +137,7 @@ while index < length(codes)
   let attempt = 0
   let crossing = 1e3
   while attempt < 2
+    reset
     dc vdq $&low $&high 0.001
     set result_plot = $curplot
     setplot const
@@ -157,10 +168,8 @@ while index < length(codes)
   let crossings[index] = crossing
   let index = index + 1
 end
-alter vsign_set dc = 0
-foreach bit $bits
-  alter vm{$bit}_set dc = 0
-end
+alterparam code_negative = 0
+alterparam code_magnitude = 0
 * A positive code cancels a DQ below Vref, so the crossing falls as the code rises.
 let range_positive_mv = (crossings[0] - crossings[8])*1e3
 let range_negative_mv = (crossings[10] - crossings[0])*1e3
@@ -177,7 +186,7 @@ let step_min_mv = vecmin(steps)*1e3
 * Code steps at the high level of the trim pattern, with the trim DAC and then the ideal DAC
 * Each error is read 250 ps after its step and compared with the value 750 ps later, 250 ps before
 * the next step, at the same phase of the strobe, so the slicers' kickback drops out.
-alter vlevel dc = 1
+alterparam pattern = 1
 let times = vector(6)
 compose times values 1n 2.25n 3.5n 4.75n 6n 7.25n
 let trim_errors = vector(6)
@@ -186,7 +195,8 @@ let lsb = 0
 let stopped = 0
 let dac = 0
 while dac <= 1
-  alter videal dc = $&dac
+  alterparam ideal = $&dac
+  reset
   tran 1p 8.5n 0 3p
   set result_plot = $curplot
   let vod = v(outp) - v(outn)
