@@ -74,7 +74,9 @@ An analysis that follows an ``alter`` of a code or an input still starts from th
 state at time zero, and the direct iteration can fail there. ``alterparam`` with ``reset``
 re-evaluates the parameters, so a deck that steps its codes through parameters keeps its nodesets
 right. The strobe-path notes (section Operating points of the block decks) list the decks that
-still step and why.
+still step and why. A deck's own ``.nodeset`` on a node inside a cell replaces the cell's guess
+only if it comes after the instance line, which the ``summer`` testbench uses to start summer E's
+loop from the DAC current.
 
 Checking a run
 --------------

@@ -121,6 +121,8 @@ The ``summer`` testbench takes DQ from the bench DRAM driver through the pad and
 
 The ``trimstep`` testbench holds the same circuit with the trim DAC under test and DQ from a source through 40 ohm. It finds the DQ level of the zero crossing of summer E from DC sweeps of DQ in 1 mV steps at codes 0, ±1, ±63, ±64, ±126 and ±127, each over 90 mV around the crossing that 1.2 mV a code predicts, and over the whole range from -0.12 to 0.36 V when that window holds none. It takes the range and the steps referred to DQ from them. It then holds DQ at the high level of the trim pattern (``vddq`` × 40/88) and steps the code through 0, -64, 0, -63, -64, +127 and -127, one code each 1.25 ns, each code landing 150 ps after a clock source edge as at a stop of the ``offset`` testbench. The settling error of each step is summer E's output 250 ps after the step less its value 750 ps later, 250 ps before the next step and at the same phase of the strobe. The LSB at the output is the settled step from -63 to -64. The same run is repeated with an ideal DAC of 1.88 µA a code (behavioural current sources) in place of the trim DAC, which shows the summer's own response.
 
+Both testbenches set every code, sign, decision, DQ level and the strobe through deck parameters, which the control section changes with ``alterparam`` and ``reset`` before each analysis. The same parameters give each DAC its start state (``negative`` and ``magnitude``) at time zero, where the walk's counter is at code zero. Summer E's sinks carry the DAC current as well as the tail, so with every other DAC at full code its loop's control voltage lies up to 0.11 V above the cell's guess, and the direct iteration failed from there. The ``summer`` testbench therefore guesses it from the DACs' total current. At commit a857c33 neither testbench steps at tt, ss or ff, where the old decks went through gmin stepping 31 times a corner (``summer``) and 10 times (``trimstep``). Every printed figure is unchanged except ``gain_min`` (2.05473 to 2.05493 at tt, 2.23733 to 2.2385 at ff), ``trimstep``'s ``step_max_mv`` and ``step_min_mv`` (less than 0.1 µV) and some of its crossings (up to 7 µV at ff). The Newton iteration stops within ngspice's default tolerances, where two solutions at the same DQ differed by 16 µV at summer E's output at ff, and ``gain_min`` is a difference of two of them 2 mV of DQ apart. With reltol 3e-5 and vntol 0.01 µV the new deck gives 2.062, 1.336 and 2.246 at tt, ss and ff, so the gain is resolved to about 0.01 either way. In runs of the same session the ``summer`` testbench took 215, 184 and 184 CPU seconds at tt, ss and ff against 319, 249 and 349, and the DC sweeps of ``trimstep`` 10, 9 and 11 s against 34, 27 and 33 s.
+
 The ``tap1`` testbench takes DQ from a source through 40 ohm and drives the decision from an SR latch, as latch O drives tap one of summer E, with the history and nibble flops on its q output. The latch's set and reset come through inverter pairs, and outside the toggle run one of them is held high. The testbench finds the DQ level of the zero crossing with ``d`` low and high at full code, and takes half the difference as the range. It then counts tap one through every code in each sign at DQ = Vref, one code each 250 ps with the strobe stopped, and refers each output step to DQ by the ratio of range to output at full code. Each code is read 12 ps before the counter's next edge. The toggle run is described in Bias line decoupling, section Testbenches.
 
 Results

@@ -321,9 +321,10 @@ Deck             2d4aa43     tt   ss      ff      What still steps
 ``deskew``       64          0    0       0
 ``tap1``         7           5    5       5       analyses after the deck alters tap one's code, sign or
                                                   decision
-``summer``       47          37   37      37      analyses after the deck alters a DAC's code, sign or
-                                                  decision
-``trimstep``     13          9    10      10      DC sweeps at trim codes other than zero
+``summer``       47          0    0       0       none at commit a857c33, which sets codes, levels and
+                                                  strobe through parameters (Front-end notes,
+                                                  section Testbenches)
+``trimstep``     13          0    0       0       none at commit a857c33, as ``summer``
 ``loop``         13          10   10      10      DC sweeps from DQ at -0.3 V with both latches forced,
                                                   and transients whose DQ starts at another level
 ``rxtrim``       17 (2)      6    6 (2)   6 (2)   searches at negative trim codes
