@@ -75,8 +75,10 @@ state at time zero, and the direct iteration can fail there. ``alterparam`` with
 re-evaluates the parameters, so a deck that steps its codes through parameters keeps its nodesets
 right. An instance parameter that no deck parameter reaches, such as the receiver's ``delvtrand``
 offset, is set with ``alter`` after each ``reset``, because ``reset`` drops every earlier
-``alter``. The strobe-path notes (section Operating points of the block decks) list the decks that
-still step and why.
+``alter``. A deck's own ``.nodeset`` on a node inside a cell replaces the cell's guess only if it
+comes after the instance line, which the ``summer`` testbench uses to start summer E's loop from
+the DAC current. The strobe-path notes (section Operating points of the block decks) list the
+decks that still step and why.
 
 Note that ``reset`` also drops every earlier ``alter``, so everything that differs between the
 analyses must then be a parameter. The direct iteration stops once its updates fall within
