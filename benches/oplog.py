@@ -11,6 +11,8 @@ NOTES = {
     "singular": "singular matrix",
 }
 
+STEPPING = ("gmin", "true_gmin", "source")
+
 
 def report(message):
     print(f"oplog: {message}", flush=True)
@@ -62,7 +64,13 @@ def main(argv):
     for path, counts in flagged:
         report(f"{path}: {describe(counts)}")
     report(f"{len(results)} logs read, {len(flagged)} with stepping or singular-matrix notes")
-    return 1 if flagged else 0
+
+    # Tell stepping apart from singular-matrix warnings alone
+    stepped = [path for path, counts in flagged if any(counts[kind] for kind in STEPPING)]
+    if stepped:
+        report(f"{len(stepped)} logs with gmin or source stepping")
+        return 1
+    return 3 if flagged else 0
 
 
 if __name__ == "__main__":

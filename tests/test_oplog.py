@@ -37,7 +37,19 @@ def test_main_lists_each_flagged_log_and_fails(capsys):
     lines = capsys.readouterr().out.splitlines()
     flagged = [line for line in lines if ".log:" in line]
     assert [line.split(":")[1].strip() for line in flagged] == ["spec/lane/ff/reads/read_1.log", "spec/rxtrim/ss/run.log"]
-    assert lines[-1] == "oplog: 5 logs read, 2 with stepping or singular-matrix notes"
+    assert lines[-2] == "oplog: 5 logs read, 2 with stepping or singular-matrix notes"
+    assert lines[-1] == "oplog: 2 logs with gmin or source stepping"
+
+
+def test_singular_warnings_alone_are_told_apart(tmp_path, capsys):
+    shutil.copytree(CASES / "spec" / "latch", tmp_path / "spec" / "latch")
+    folder = tmp_path / "spec" / "tap1" / "ff"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Warning: singular matrix:  check node n.x1.a#t\nNo. of Data Rows : 12\n")
+    assert oplog.main([str(tmp_path)]) == 3
+    (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n")
+    assert oplog.main([str(tmp_path)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "oplog: 1 logs with gmin or source stepping"
 
 
 def test_a_clean_run_passes(tmp_path):
