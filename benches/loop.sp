@@ -9,7 +9,9 @@ Rvref vref_source vref 50
 Cvref vref 0 1p
 
 * Schedule, set by the control section
-.param sign_level=0 clock_width=105p
+* decision is the level of both tap-one latches at time zero, and forcing holds them there through
+* the calibration resistors.
+.param sign_level=0 clock_width=105p decision=1 forcing=0
 .param dq_0=0.228 dq_1=0.228 dq_2=0.228 dq_3=0.228 dq_4=0.228 dq_5=0.228
 .param dq_t1=1n dq_t2=1.5n dq_t3=2n dq_t4=2.5n dq_t5=3n
 
@@ -59,33 +61,36 @@ Xtrim_o sum_o_p sum_o_n 0 0 0 0 0 0 0 0 vbp_trim vdd 0 trim_dac
 
 * Slicers, latches and the error slicer
 Xsl_e sum_e_p sum_e_n ckb_e sl_e_p sl_e_n vdd 0 slicer
-Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch state=1
-Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer start=0 decision=1
-Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch state=1
+Xlat_e sl_e_p sl_e_n lat_e_q lat_e_qb vdd 0 sr_latch state={decision}
+Xsl_o sum_o_p sum_o_n ckb_o sl_o_p sl_o_n vdd 0 slicer start=0 decision={decision}
+Xlat_o sl_o_p sl_o_n lat_o_q lat_o_qb vdd 0 sr_latch state={decision}
 Xerr sum_e_p sum_e_n ckb_e 0 0 0 0 0 0 0 0 er_p er_n vbp_err vdd 0 err_slicer
 Xlat_x er_p er_n lat_x_q lat_x_qb vdd 0 sr_latch state=1
 
 * Latch loads as in the slice
-Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff clock=1 data=1
-Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff data=1
-Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff clock=1 data=1
+Xfe1 lat_e_q ck_o fe1_q fe1_qb vdd 0 dff clock=1 data={decision}
+Xfo1 lat_o_q ck_e fo1_q fo1_qb vdd 0 dff data={decision}
+Xnib3 lat_o_q nck nibble_3 nib3_b vdd 0 dff clock=1 data={decision}
 
 * Calibration forces both latches through these resistors, and every transient opens them
-* to 1 Tohm again by a reset. A latch in an operating point otherwise lands in either state.
-Vforce_e force_e 0 0
-Vforce_eb force_eb 0 0
-Vforce_o force_o 0 0
-Vforce_ob force_ob 0 0
-Rforce_e lat_e_q force_e 1e12
-Rforce_eb lat_e_qb force_eb 1e12
-Rforce_o lat_o_q force_o 1e12
-Rforce_ob lat_o_qb force_ob 1e12
+* to 1 Tohm. A latch in an operating point otherwise lands in either state.
+Vforce_e force_e 0 {vdd*forcing*decision}
+Vforce_eb force_eb 0 {vdd*forcing*(1-decision)}
+Vforce_o force_o 0 {vdd*forcing*decision}
+Vforce_ob force_ob 0 {vdd*forcing*(1-decision)}
+Rforce_e lat_e_q force_e {forcing > 0 ? 50 : 1e12}
+Rforce_eb lat_e_qb force_eb {forcing > 0 ? 50 : 1e12}
+Rforce_o lat_o_q force_o {forcing > 0 ? 50 : 1e12}
+Rforce_ob lat_o_qb force_ob {forcing > 0 ? 50 : 1e12}
 
 * Start every decision at one
-* The slicer that evaluates in the operating point is a static latch there and can rest
-* either way, so its outputs start set too.
+* Slicer O evaluates in the operating point, where it is a static latch that can rest either
+* way, so its outputs start set too. Slicer E and the error slicer are in reset at time zero.
+* Their outputs get no initial condition, because holding outp high against the reset devices
+* lifts the tail, and with the summers near balance that flips the kickback inverter against
+* the cells' nodesets.
 .ic v(lat_e_q)={vdd} v(lat_e_qb)=0 v(lat_o_q)={vdd} v(lat_o_qb)=0 v(lat_x_q)={vdd} v(lat_x_qb)=0
-.ic v(sl_e_p)={vdd} v(sl_e_n)=0 v(sl_o_p)={vdd} v(sl_o_n)=0 v(er_p)={vdd} v(er_n)=0
+.ic v(sl_o_p)={vdd} v(sl_o_n)=0
 
 * Wire loads
 Cw_dq dq 0 {cwire*cscale}
@@ -146,16 +151,11 @@ let found_all = 1
 while sign_index <= 1
   let level = sign_index*vhigh
   alterparam sign_level = $&level
-  reset
 
   * Summer outputs against the DQ source, with both tap-one decisions forced to one and then
   * to zero
-  alter rforce_e = 50
-  alter rforce_eb = 50
-  alter rforce_o = 50
-  alter rforce_ob = 50
-  alter vforce_e dc = $&vhigh
-  alter vforce_o dc = $&vhigh
+  alterparam forcing = 1
+  reset
   dc vdq -0.3 0.6 10m
   set result_plot = $curplot
   setplot const
@@ -165,10 +165,8 @@ while sign_index <= 1
   let even_one = {$result_plot}.v(sum_e_p) - {$result_plot}.v(sum_e_n)
   let forced_one = {$result_plot}.v(lat_e_q)[0]
   destroy $result_plot
-  alter vforce_e dc = 0
-  alter vforce_o dc = 0
-  alter vforce_eb dc = $&vhigh
-  alter vforce_ob dc = $&vhigh
+  alterparam decision = 0
+  reset
   dc vdq -0.3 0.6 10m
   set result_plot = $curplot
   setplot const
@@ -176,6 +174,8 @@ while sign_index <= 1
   let even_zero = {$result_plot}.v(sum_e_p) - {$result_plot}.v(sum_e_n)
   let forced_zero = {$result_plot}.v(lat_e_q)[0]
   destroy $result_plot
+  alterparam decision = 1
+  alterparam forcing = 0
   let tap_odd = vecmax(odd_zero - odd_one)
   let tap_even = vecmax(even_zero - even_one)
   echo "sign $&sign_index: latch E forced to $&forced_one V and $&forced_zero V moves summer O by $&tap_odd V and summer E by $&tap_even V"

@@ -1,5 +1,11 @@
 Tap one: range referred to DQ in both signs, a sweep over every code, and its current as the decision toggles
 
+* State of each analysis, set by the control section
+* negative is tap one's sign and full_code holds its magnitude at 31. sweep runs the code counter
+* from code 0, decided sets the decision, toggle pulses the decision latch instead, and strobe stops
+* the strobe at 0.
+.param negative=0 full_code=0 sweep=0 decided=0 toggle=0 strobe=1
+
 * Supplies and reference
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_sum vdd_sum 0 {vdd}
@@ -23,10 +29,9 @@ Cw_outp outp 0 {cwire*cscale}
 Cw_outn outn 0 {cwire*cscale}
 
 * Slicer E and the error slicer, each into its SR latch
-* The strobe runs from the start, so every analysis sees the slicers' kickback. At time zero the
-* clock source is low, which holds both slicers in reset for the operating points and DC sweeps.
-* The code sweep and the toggle run stop the strobe and leave the slicers in reset.
-Vclock clock_source 0 pulse(0 {vdd} 216p 20p 20p 105p 250p)
+* At time zero the clock source is low, which holds both slicers in reset for the operating points
+* and DC sweeps. The code sweep and the toggle run stop the strobe and leave the slicers in reset.
+Vclock clock_source 0 pulse(0 {vdd*strobe} 216p 20p 20p 105p 250p)
 Rclock clock_source clock_in 200
 Xclock clock_in ck_e ckb_e ck_o ckb_o vdd_load 0 clk_gen
 Xslice_e outp outn ckb_e slice_p slice_n vdd_load 0 slicer
@@ -50,6 +55,7 @@ Cw_error_qb error_qb 0 {cwire*cscale}
 
 * Tap one under test on its own supply, taps two to four and the trim at code zero
 Xtap1 outp outn d1 db1 sign m1_0 m1_1 m1_2 m1_3 m1_4 vbp_tap1 vdd_tap1 0 tap_dac
++ negative={negative} magnitude={31*full_code}
 Xtap2 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
 Xtap3 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
 Xtap4 outp outn 0 vdd_sum 0 0 0 0 0 0 vbp_tap vdd_sum 0 tap_dac_small
@@ -60,8 +66,8 @@ Xtrim outp outn 0 0 0 0 0 0 0 0 vbp_trim vdd_sum 0 trim_dac
 * vdecision holds one of them high, and in the toggle run each gets a 60 ps pulse, as from slicer O,
 * which sets the decision at 0.1 and 1.1 ns and resets it at 0.6 and 1.6 ns. The latch also drives
 * the history flop and the nibble flop, whose clocks are held low here.
-Vdecision decision 0 0
-Vtoggling toggling 0 0
+Vdecision decision 0 {vdd*decided}
+Vtoggling toggling 0 {toggle}
 Vset_pulse set_pulse 0 pwl(0 0 100p 0 120p {vdd} 160p {vdd} 180p 0 1100p 0 1120p {vdd} 1160p {vdd} 1180p 0)
 Vreset_pulse reset_pulse 0 pwl(0 0 600p 0 620p {vdd} 660p {vdd} 680p 0 1600p 0 1620p {vdd} 1660p {vdd} 1680p 0)
 Bset set_source 0 V = (1 - v(toggling))*v(decision) + v(toggling)*v(set_pulse)
@@ -74,9 +80,9 @@ Nreset1_p reset_b reset_source vdd_load vdd_load pmos_lvt l=20n nfin=2
 Nreset1_n reset_b reset_source 0 0 nmos_lvt l=20n nfin=2
 Nreset2_p reset reset_b vdd_load vdd_load pmos_lvt l=20n nfin=4
 Nreset2_n reset reset_b 0 0 nmos_lvt l=20n nfin=4
-Xdecision set reset d1 db1 vdd_load 0 sr_latch
-Xhistory d1 0 history_q history_qb vdd_load 0 dff
-Xnibble d1 0 nibble_q nibble_qb vdd_load 0 dff
+Xdecision set reset d1 db1 vdd_load 0 sr_latch state={decided}
+Xhistory d1 0 history_q history_qb vdd_load 0 dff data={decided}
+Xnibble d1 0 nibble_q nibble_qb vdd_load 0 dff data={decided}
 Cw_set_b set_b 0 {cwire*cscale}
 Cw_set set 0 {cwire*cscale}
 Cw_reset_b reset_b 0 {cwire*cscale}
@@ -87,25 +93,29 @@ Cw_history_q history_q 0 {cwire*cscale}
 Cw_history_qb history_qb 0 {cwire*cscale}
 Cw_nibble_q nibble_q 0 {cwire*cscale}
 Cw_nibble_qb nibble_qb 0 {cwire*cscale}
-.nodeset v(set_b)={vdd} v(set)=0 v(reset_b)=0 v(reset)={vdd} v(db1)={vdd} v(d1)=0
+
+* Start the set and reset drivers at time zero, both low in the toggle run
+.param set_level={(1-toggle)*decided} reset_level={(1-toggle)*(1-decided)}
+.nodeset v(set_b)={vdd*(1-set_level)} v(set)={vdd*set_level} v(reset_b)={vdd*(1-reset_level)}
+.nodeset v(reset)={vdd*reset_level} v(db1)={vdd*(1-decided)} v(d1)={vdd*decided}
 
 * Code counter, one code every strobe period, or a held code
-Vsign sign 0 0
-Vcounting counting 0 0
+Vsign sign 0 {vdd*negative}
+Vcounting counting 0 {sweep}
 Vcount0 count0 0 PULSE(0 {vdd} 2.45e-10 1e-11 1e-11 2.4e-10 5e-10)
-Vhold0 hold0 0 0
+Vhold0 hold0 0 {vdd*full_code}
 Bm1_0 m1_0 0 V = v(counting)*v(count0) + v(hold0)
 Vcount1 count1 0 PULSE(0 {vdd} 4.95e-10 1e-11 1e-11 4.9e-10 1e-09)
-Vhold1 hold1 0 0
+Vhold1 hold1 0 {vdd*full_code}
 Bm1_1 m1_1 0 V = v(counting)*v(count1) + v(hold1)
 Vcount2 count2 0 PULSE(0 {vdd} 9.95e-10 1e-11 1e-11 9.9e-10 2e-09)
-Vhold2 hold2 0 0
+Vhold2 hold2 0 {vdd*full_code}
 Bm1_2 m1_2 0 V = v(counting)*v(count2) + v(hold2)
 Vcount3 count3 0 PULSE(0 {vdd} 1.995e-09 1e-11 1e-11 1.99e-09 4e-09)
-Vhold3 hold3 0 0
+Vhold3 hold3 0 {vdd*full_code}
 Bm1_3 m1_3 0 V = v(counting)*v(count3) + v(hold3)
 Vcount4 count4 0 PULSE(0 {vdd} 3.995e-09 1e-11 1e-11 3.99e-09 8e-09)
-Vhold4 hold4 0 0
+Vhold4 hold4 0 {vdd*full_code}
 Bm1_4 m1_4 0 V = v(counting)*v(count4) + v(hold4)
 
 .control
@@ -119,22 +129,18 @@ let vhigh = {$result_plot}.v(vdd_sum)
 destroy $result_plot
 
 * Zero crossing in DQ at full code, for each sign and decision
-let k = 0
-while k < 5
-  set bit_name = "$&k"
-  alter vhold{$bit_name} dc = $&vhigh
-  let k = k + 1
-end
+* Every analysis below sets its state through the parameters and a reset, so that the cells'
+* nodesets match it.
+alterparam full_code = 1
 let range_0 = 0
 let range_1 = 0
 let sign = 0
 while sign <= 1
-  let level = sign*vhigh
-  alter vsign dc = $&level
+  alterparam negative = $&sign
   let decision = 0
   while decision <= 1
-    let level = decision*vhigh
-    alter vdecision dc = $&level
+    alterparam decided = $&decision
+    reset
     dc vdq -0.12 0.35 0.005
     set result_plot = $curplot
     setplot const
@@ -170,25 +176,20 @@ while sign <= 1
   end
   let sign = sign + 1
 end
-let k = 0
-while k < 5
-  set bit_name = "$&k"
-  alter vhold{$bit_name} dc = 0
-  let k = k + 1
-end
 
 * Every code in both signs at DQ = Vref, read 12 ps before the counter's next edge
 * Each code is held for one strobe period, but the strobe is stopped, so every read sees the slicers
 * in reset. Output steps are referred to DQ by the ratio of range to output at full code in the same sign.
-alter @vclock[pulse] = [ 0 0 216p 20p 20p 105p 250p ]
-alter vdecision dc = 0
-alter vcounting dc = 1
+alterparam full_code = 0
+alterparam decided = 0
+alterparam sweep = 1
+alterparam strobe = 0
 let monotonic = 1
 let lsb_worst = 0
 let sign = 0
 while sign <= 1
-  let level = sign*vhigh
-  alter vsign dc = $&level
+  alterparam negative = $&sign
+  reset
   tran 1p 8n 0 10p
   linearize v(outp) v(outn)
   set result_plot = $curplot
@@ -227,33 +228,34 @@ while sign <= 1
   end
   let sign = sign + 1
 end
-alter vcounting dc = 0
-alter vsign dc = 0
+alterparam sweep = 0
+alterparam negative = 0
 
 * Toggle the decision at full code and read the current of tap one's sources
 * The settled value comes from an operating point in each state. The strobe stays stopped, so the
 * figure holds the decision edges alone. The supply pin is not read, because it also carries the
 * charge of the switched nodes' junctions to the n-well.
-let k = 0
-while k < 5
-  set bit_name = "$&k"
-  alter vhold{$bit_name} dc = $&vhigh
-  let k = k + 1
-end
+* A reset also clears the save list, so each analysis saves the sources again.
+alterparam full_code = 1
+alterparam decided = 1
+reset
 save all @n.xtap1.nsrc_0[ids] @n.xtap1.nsrc_1[ids] @n.xtap1.nsrc_2[ids] @n.xtap1.nsrc_3[ids] @n.xtap1.nsrc_4[ids]
-alter vdecision dc = $&vhigh
 op
 set result_plot = $curplot
 setplot const
 let dac_set = -({$result_plot}.@n.xtap1.nsrc_0[ids] + {$result_plot}.@n.xtap1.nsrc_1[ids] + {$result_plot}.@n.xtap1.nsrc_2[ids] + {$result_plot}.@n.xtap1.nsrc_3[ids] + {$result_plot}.@n.xtap1.nsrc_4[ids])
 destroy $result_plot
-alter vdecision dc = 0
+alterparam decided = 0
+reset
+save all @n.xtap1.nsrc_0[ids] @n.xtap1.nsrc_1[ids] @n.xtap1.nsrc_2[ids] @n.xtap1.nsrc_3[ids] @n.xtap1.nsrc_4[ids]
 op
 set result_plot = $curplot
 setplot const
 let dac_reset = -({$result_plot}.@n.xtap1.nsrc_0[ids] + {$result_plot}.@n.xtap1.nsrc_1[ids] + {$result_plot}.@n.xtap1.nsrc_2[ids] + {$result_plot}.@n.xtap1.nsrc_3[ids] + {$result_plot}.@n.xtap1.nsrc_4[ids])
 destroy $result_plot
-alter vtoggling dc = 1
+alterparam toggle = 1
+reset
+save all @n.xtap1.nsrc_0[ids] @n.xtap1.nsrc_1[ids] @n.xtap1.nsrc_2[ids] @n.xtap1.nsrc_3[ids] @n.xtap1.nsrc_4[ids]
 tran 1p 2.1n 0 3p
 set result_plot = $curplot
 setplot const
@@ -274,8 +276,6 @@ else
   let line_excursion = vecmax(abs(line - line[0]))
   echo "tap one at full code: $&dac_set A set, $&dac_reset A reset, vbp_tap1 moves $&line_excursion V"
 end
-alter vtoggling dc = 0
-alter @vclock[pulse] = [ 0 $&vhigh 216p 20p 20p 105p 250p ]
 
 * Figures
 let range_positive_mv = range_0*1e3
