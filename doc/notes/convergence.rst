@@ -73,8 +73,10 @@ the offset bench set their states in their own generators.
 An analysis that follows an ``alter`` of a code or an input still starts from the nodesets of the
 state at time zero, and the direct iteration can fail there. ``alterparam`` with ``reset``
 re-evaluates the parameters, so a deck that steps its codes through parameters keeps its nodesets
-right. The strobe-path notes (section Operating points of the block decks) list the decks that
-still step and why.
+right. Note that ``reset`` also clears the vectors chosen with ``save``, so save them again after
+it, and that an ``.ic`` on the outputs of a slicer in reset holds them against its reset devices
+and lifts its tail away from the cell's nodesets. The strobe-path notes (section Operating points
+of the block decks) list the decks that still step and why.
 
 Checking a run
 --------------

@@ -144,7 +144,7 @@ CPU seconds    tt      ss      ff      tt      ss      ff
 ``tapflop``    57      56      65      24      24      24
 =============  ======  ======  ======  ======  ======  ======
 
-The ``loop`` deck spends nearly all of its time in eight transients of 2 to 3.4 ns at the step ceiling, about 2.9 Newton iterations a time point, each of which evaluates every transistor of both summers, all their DACs, three slicers, the clock generator and the flops. A 2 ps ceiling halves the time points, and each measured run now stops once its second event has been read, about 170 ps earlier. KLU saved nothing in this deck, because the model evaluations, not the matrix, take the time. Its operating points and DC sweeps, which all go through gmin stepping, take about a fifth. The ``slicer`` deck now carries the clock generator, the slice's clock loads and the error slicer beside its eight threshold slicers, 1,400 transistors against 850. Without further changes it took 434 s at tt (commit 432b91c). KLU took that to 181 s with the same figures, and the first threshold step now comes from the decision run. About a third of each threshold step is its operating point. The ``flop`` and ``tapflop`` decks run with KLU and a 2 ps ceiling, and ``latch`` is unchanged.
+The ``loop`` deck spends nearly all of its time in eight transients of 2 to 3.4 ns at the step ceiling, about 2.9 Newton iterations a time point, each of which evaluates every transistor of both summers, all their DACs, three slicers, the clock generator and the flops. A 2 ps ceiling halves the time points, and each measured run now stops once its second event has been read, about 170 ps earlier. KLU saved nothing in this deck, because the model evaluations, not the matrix, take the time. Its operating points and DC sweeps took about a fifth while they went through gmin stepping. Since commit 3e917a5 they converge directly, and the deck took 302 CPU s at tt against 454 s at commit a6c90d7. The ``slicer`` deck now carries the clock generator, the slice's clock loads and the error slicer beside its eight threshold slicers, 1,400 transistors against 850. Without further changes it took 434 s at tt (commit 432b91c). KLU took that to 181 s with the same figures, and the first threshold step now comes from the decision run. About a third of each threshold step is its operating point. The ``flop`` and ``tapflop`` decks run with KLU and a 2 ps ceiling, and ``latch`` is unchanged.
 
 Loads for the clock generator
 -----------------------------

@@ -205,6 +205,8 @@ The gain is lowest at DQ = Vref - 90 mV at every corner (2.14 at tt with tap-one
 
 With the trim DAC of commit 6067d17 the ``summer`` testbench at ss printed ``cm_dev_max_mv`` 23.2, ``gain_min`` 1.365, ``tau_ps`` 10.68, ``tail_ua`` 260.6, ``idd_ua`` 937.0 and ``bias_idd_ua`` 56.0, and the ``tap1`` testbench at ss printed 105.25 mV in both signs, ``tap1_monotonic`` 1 and ``tap1_lsb_max_mv`` 8.14. Each row stands as it did at commit 9c91b41. The typical and fast corners of these two testbenches were not run again.
 
+At commit 3e917a5 the ``tap1`` testbench sets tap one's code, sign and decision through parameters, so every analysis converges without gmin stepping. ``signoff sim`` runs of that testbench and of the one of commit a6c90d7 gave the same figures at tt and ff except ``dac_toggle_pct`` (0.784124 against 0.784125 at tt, 0.337191 against 0.337295 at ff). At ss the new testbench gave 105.120 and 105.118 mV against 105.052 and 105.050 mV, ``tap1_lsb_max_mv`` 9.835 against 9.829 and ``dac_toggle_pct`` 1.66054 against 1.66071. The old operating points, reached by gmin stepping, left the history and nibble flops at their metastable point in the code sweep of sign 1 and in the toggle run at every corner. In the first DC sweep at ss (sign 0, decision 0) latch E and the error latch sat there as well, with ``q`` at 0.36 V, and the summer outputs differed by up to 0.16 mV. Both zero crossings near DQ = 0 V moved by 0.14 mV. The testbench now starts these cells in the states of its nodesets. The path from them to the summer outputs was not traced.
+
 The trim DAC figures below were printed by ``signoff sim signoff/readpath.toml trimstep --corner CORNER`` at commit 6067d17. The columns marked "before" come from the same deck run outside sign-off on the trim DAC of commit 76cec60, with everything else unchanged. Settling errors are signed, in mV at summer E's output, and the LSB is the settled output step from -63 to -64 at the high level.
 
 .. list-table:: Testbench ``trimstep``

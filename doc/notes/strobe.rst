@@ -319,13 +319,13 @@ Deck             2d4aa43     tt   ss      ff      What still steps
 ``dqsstart``     2           0    0       0
 ``dqsdelay``     128         0    0       0
 ``deskew``       64          0    0       0
-``tap1``         7           5    5       5       analyses after the deck alters tap one's code, sign or
-                                                  decision
+``tap1``         7           0    0       0       none at commit 3e917a5 (8 a corner at commit
+                                                  a6c90d7)
 ``summer``       47          37   37      37      analyses after the deck alters a DAC's code, sign or
                                                   decision
 ``trimstep``     13          9    10      10      DC sweeps at trim codes other than zero
-``loop``         13          10   10      10      DC sweeps from DQ at -0.3 V with both latches forced,
-                                                  and transients whose DQ starts at another level
+``loop``         13          0    0       0       none at commit 3e917a5 (10 a corner at commit
+                                                  a6c90d7, with source stepping once at tt)
 ``rxtrim``       17 (2)      6    6 (2)   6 (2)   searches at negative trim codes
 ===============  ==========  ===  ======  ======  ======================================================
 
