@@ -266,15 +266,23 @@ let line = {$result_plot}.v(vbp_tap1)
 let decision_level = {$result_plot}.v(d1)
 destroy $result_plot
 let toggle_worst = 100
+
+* Refuse source currents that the run did not save
+* ngspice reads a device vector that is missing from the plot from the circuit as one value, which
+* would give an excursion near zero.
 if finish < 2.099e-9
   echo "toggle run stopped early at $&finish s"
 else
-  let set_state = decision_level gt vhigh/2
-  let settled = set_state*dac_set + (1 - set_state)*dac_reset
-  let after_first = toggle_time ge 100e-12
-  let toggle_worst = 100*vecmax(after_first*abs(dac - settled)/settled)
-  let line_excursion = vecmax(abs(line - line[0]))
-  echo "tap one at full code: $&dac_set A set, $&dac_reset A reset, vbp_tap1 moves $&line_excursion V"
+  if length(dac) < length(toggle_time)
+    echo "toggle run saved no source currents"
+  else
+    let set_state = decision_level gt vhigh/2
+    let settled = set_state*dac_set + (1 - set_state)*dac_reset
+    let after_first = toggle_time ge 100e-12
+    let toggle_worst = 100*vecmax(after_first*abs(dac - settled)/settled)
+    let line_excursion = vecmax(abs(line - line[0]))
+    echo "tap one at full code: $&dac_set A set, $&dac_reset A reset, vbp_tap1 moves $&line_excursion V"
+  end
 end
 
 * Figures
