@@ -75,10 +75,13 @@ state at time zero, and the direct iteration can fail there. ``alterparam`` with
 re-evaluates the parameters, so a deck that steps its codes through parameters keeps its nodesets
 right. An instance parameter that no deck parameter reaches, such as the receiver's ``delvtrand``
 offset, is set with ``alter`` after each ``reset``, because ``reset`` drops every earlier
-``alter``. A deck's own ``.nodeset`` on a node inside a cell replaces the cell's guess only if it
-comes after the instance line, which the ``summer`` testbench uses to start summer E's loop from
-the DAC current. The strobe-path notes (section Operating points of the block decks) list the
-decks that still step and why.
+``alter``. ``reset`` also clears the vectors chosen with ``save``, so save them again after it.
+An ``.ic`` on the outputs of a slicer in reset holds them against its reset devices and lifts its
+tail away from the cell's nodesets, so leave such outputs to the nodesets. A deck's own
+``.nodeset`` on a node inside a cell replaces the cell's guess only if it comes after the instance
+line, which the ``summer`` testbench uses to start summer E's loop from the DAC current. The
+strobe-path notes (section Operating points of the block decks) list the decks that still step
+and why.
 
 Note that ``reset`` also drops every earlier ``alter``, so everything that differs between the
 analyses must then be a parameter. The direct iteration stops once its updates fall within

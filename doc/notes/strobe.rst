@@ -318,14 +318,14 @@ Deck             2d4aa43     tt   ss      ff      What still steps
 ``dqsstart``     2           0    0       0
 ``dqsdelay``     128         0    0       0
 ``deskew``       64          0    0       0
-``tap1``         7           5    5       5       analyses after the deck alters tap one's code, sign or
-                                                  decision
+``tap1``         7           0    0       0       none at commit 3e917a5 (8 a corner at commit
+                                                  a6c90d7)
 ``summer``       47          0    0       0       none at commit a857c33, which sets codes, levels and
                                                   strobe through parameters (Front-end notes,
                                                   section Testbenches)
 ``trimstep``     13          0    0       0       none at commit a857c33, as ``summer``
-``loop``         13          10   10      10      DC sweeps from DQ at -0.3 V with both latches forced,
-                                                  and transients whose DQ starts at another level
+``loop``         13          0    0       0       none at commit 3e917a5 (10 a corner at commit
+                                                  a6c90d7, with source stepping once at tt)
 ``rxtrim``       17 (2)      0    0       0
 ===============  ==========  ===  ======  ======  ======================================================
 
