@@ -511,6 +511,23 @@ def run_case(folder, name, text, vdd, vddq, offsets, guesses=None, centres=None,
             session.kill()
 
 
+def chosen_cases(cases, names):
+    """The cases named in a comma-separated list of case folders, or every case without a list.
+
+    A run of a few cases prints its figures over those cases and the nominal one, and runs one session
+    at a time. It serves work on the bench and is never part of sign-off.
+    """
+    if names is None:
+        return cases
+    wanted = [name.strip() for name in names.split(",") if name.strip()]
+    folders = {name.replace(" ", "_"): (name, offsets) for name, offsets in cases}
+    unknown = [name for name in wanted if name not in folders]
+    if unknown:
+        raise SystemExit(f"offset: no case {', '.join(unknown)}; the cases are {', '.join(folders)}")
+    report(f"OFFSET_CASES chooses {len(wanted)} of {len(cases)} mismatch cases")
+    return [folders[name] for name in wanted]
+
+
 def describe(name, result):
     steps, codes, residuals = result["steps"], result["codes"], result["residuals"]
     return (f"{name}: even steps {steps['e'][0]} and {steps['e'][1]}, trim {codes['e']}, residual "
@@ -539,10 +556,12 @@ def main():
                              f"not about {expected * 1e3:+.2f} mV")
 
     # Mismatch cases, two sessions side by side
-    cases = trim.sign_cases() + trim.sample_cases()
-    report(f"{len(cases)} mismatch cases, {WORKERS} sessions side by side")
+    chosen = os.environ.get("OFFSET_CASES")
+    cases = chosen_cases(trim.sign_cases() + trim.sample_cases(), chosen)
+    workers = WORKERS if chosen is None else 1
+    report(f"{len(cases)} mismatch cases, {workers} sessions side by side")
     results = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {}
         for name, offsets in cases:
             guesses = trim.step_guesses(nominal["steps"], nominal["high"], nominal["low"], gain, offsets)

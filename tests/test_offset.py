@@ -233,3 +233,17 @@ def test_held_steps_survive_a_slow_trim_dac(guessed):
     for reading, field in (("e", "trim_e"), ("o", "trim_o")):
         assert result["steps"][reading] == expected_steps(settled, reading, field, result["high"], result["low"], 1)
     assert fake.spoiled > 0
+
+
+def test_chosen_cases_keep_the_named_cases_in_their_order():
+    cases = trim.sign_cases() + trim.sample_cases()
+    assert offset.chosen_cases(cases, None) == cases
+    chosen = offset.chosen_cases(cases, "seed_12, signs_-++")
+    assert [name for name, _ in chosen] == ["seed 12", "signs -++"]
+    assert chosen[1][1]["xsum_e.nin_dq"] == -trim.FIXED_OFFSET
+    assert offset.chosen_cases(cases, "") == []
+
+
+def test_chosen_cases_refuse_an_unknown_name():
+    with pytest.raises(SystemExit, match="seed_99"):
+        offset.chosen_cases(trim.sign_cases(), "signs_+++,seed_99")
