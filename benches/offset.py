@@ -80,6 +80,28 @@ def start_code(code):
     return f" negative={int(int(code) < 0)} magnitude={abs(int(code))}"
 
 
+# Levels of the tap decisions at time zero, as the start states of the latches and flops set them
+START_DECISIONS = {"lat_e_q": 0, "lat_o_q": 1, "fe1_q": 0, "fo1_q": 0}
+# Half the differential output of a summer at the high level of DQ: 0.12, 0.15 and 0.17 V at ss, tt and ff
+SUMMER_SWING = 0.145
+
+
+def summer_starts(taps, codes):
+    """Nodesets of the summer outputs and of the DAC steering nodes at the high level of DQ."""
+    high, low = f"{{0.27*vdd+{SUMMER_SWING:g}}}", f"{{0.27*vdd-{SUMMER_SWING:g}}}"
+    starts = []
+    for side, decisions in taps.items():
+        starts.append([f"v(sum_{side}_p)={high}", f"v(sum_{side}_n)={low}"])
+        for tap, pair in enumerate(decisions, start=1):
+            # A high decision turns the p-channel switch from steer_0 to outn on
+            near, far = (low, high) if START_DECISIONS[pair.split()[0]] else (high, low)
+            starts.append([f"v(xtap{tap}_{side}.selected)={near}", f"v(xtap{tap}_{side}.steer_0)={near}",
+                           f"v(xtap{tap}_{side}.steer_1)={far}"])
+        negative = int(codes.get(f"trim_{side}", 0)) < 0
+        starts.append([f"v(xtrim_{side}.selected)={low if negative else high}"])
+    return [".nodeset " + " ".join(group) for group in starts]
+
+
 def deck(header, netlist, vdd, codes):
     lines = ["* Offset trim: both slicers and the error slicer with their summers",
              f".include {header}", f".include {netlist}", f".include {ROOT / 'benches/dram_driver.sp'}",
@@ -142,8 +164,13 @@ def deck(header, netlist, vdd, codes):
     # The odd slicer evaluates DQ high at the operating point and sets its latch, so only the even
     # latches get an initial condition. The nodesets set the rest, with the strobe source low.
     lines += ["* Start states", ".ic v(lat_e_q)=0 v(lat_e_qb)={vdd} v(lat_x_q)=0 v(lat_x_qb)={vdd}",
-              ".nodeset v(clock_a)={vdd} v(clock_in)=0",
-              ".save " + " ".join(SAVED), ".end"]
+              ".nodeset v(clock_a)={vdd} v(clock_in)=0"]
+    # The run starts at the high level of DQ, where the summer outputs lie about 0.3 V apart, far from
+    # the balanced guesses of their cells, and the direct iteration then fails for many offset cases.
+    # At code zero the DAC steering nodes carry no current and sit at the output that their switches
+    # select, so they are started there too.
+    lines += summer_starts(taps, codes)
+    lines += [".save " + " ".join(SAVED), ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -559,7 +586,8 @@ def main():
     chosen = os.environ.get("OFFSET_CASES")
     cases = chosen_cases(trim.sign_cases() + trim.sample_cases(), chosen)
     workers = WORKERS if chosen is None else 1
-    report(f"{len(cases)} mismatch cases, {workers} sessions side by side")
+    sessions = f"{workers} sessions side by side" if workers > 1 else "one session at a time"
+    report(f"{len(cases)} mismatch cases, {sessions}")
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {}

@@ -247,3 +247,35 @@ def test_chosen_cases_keep_the_named_cases_in_their_order():
 def test_chosen_cases_refuse_an_unknown_name():
     with pytest.raises(SystemExit, match="seed_99"):
         offset.chosen_cases(trim.sign_cases(), "signs_+++,seed_99")
+
+
+def starts_of(lines):
+    starts = {}
+    for line in lines:
+        assert line.startswith(".nodeset ")
+        for card in line.split()[1:]:
+            node, value = re.fullmatch(r"v\((\S+)\)=\{0\.27\*vdd([+-])0\.145\}", card).groups()
+            starts[node] = value
+    return starts
+
+
+def test_summer_starts_follow_the_high_level_and_the_tap_decisions():
+    text = offset.deck(Path("header.spice"), Path("cells.spice"), VDD, {})
+    starts = starts_of(line for line in text.splitlines() if line.startswith(".nodeset v(sum_")
+                       or line.startswith(".nodeset v(xt"))
+    assert starts["sum_e_p"] == "+" and starts["sum_e_n"] == "-"
+    assert starts["sum_o_p"] == "+" and starts["sum_o_n"] == "-"
+    # Tap one of the even summer takes the odd latch, which starts high
+    assert starts["xtap1_e.steer_0"] == "-" and starts["xtap1_e.steer_1"] == "+"
+    assert starts["xtap1_e.selected"] == "-"
+    assert starts["xtap1_o.steer_0"] == "+" and starts["xtap2_e.steer_1"] == "-"
+    assert starts["xtrim_e.selected"] == "+"
+    assert len(starts) == 2 * (2 + 4 * 3 + 1)
+
+
+def test_summer_starts_put_a_negative_trim_on_the_other_output():
+    taps = {"e": ["lat_o_q lat_o_qb"]}
+    starts = starts_of(offset.summer_starts(taps, {"trim_e": -3}))
+    assert starts["xtrim_e.selected"] == "-"
+    with pytest.raises(KeyError):
+        offset.summer_starts({"e": ["unknown_q unknown_qb"]}, {})
