@@ -295,6 +295,13 @@ with gmin stepping, about 3 % of a run, and the rest goes into the models of abo
 transistors at every iteration. ``clkskew`` runs with KLU (8 % less at tt in a scratch copy) and
 a 2 ps ceiling.
 
+The deskew bench keeps its 1 ps ceiling. In scratch copies of commit f9aa888 run through
+``signoff sim`` with only the ceiling changed, 2 ps took 541 CPU seconds at tt against 929 at
+1 ps (20,045 time points against 38,181), but moved the figures by more than the bench should
+resolve. ``range_ps`` came out 85.47 against 85.65 at tt, ``step_max_ps`` 1.503 against 1.33 at
+ff, and ``duty_max_ps`` 0.12 and 0.15 at tt and ff against 0.04 and 0.03. At 4 ps the run stopped
+21.5 ns in with "timestep too small" at the driver of the deskew input.
+
 Operating points of the block decks
 -----------------------------------
 
