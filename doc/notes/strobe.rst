@@ -298,9 +298,11 @@ a 2 ps ceiling.
 The deskew bench keeps its 1 ps ceiling. In scratch copies of commit f9aa888 run through
 ``signoff sim`` with only the ceiling changed, 2 ps took 541 CPU seconds at tt against 929 at
 1 ps (20,045 time points against 38,181), but moved the figures by more than the bench should
-resolve. ``range_ps`` came out 85.47 against 85.65 at tt, ``step_max_ps`` 1.503 against 1.33 at
-ff, and ``duty_max_ps`` 0.12 and 0.15 at tt and ff against 0.04 and 0.03. At 4 ps the run stopped
-21.5 ns in with "timestep too small" at the driver of the deskew input.
+resolve. At tt, against the 1 ps copy, ``range_ps`` came out 85.47 against 85.65 and
+``duty_max_ps`` 0.119 against 0.039. At ss and ff, against the whole run of commit eb3142f,
+``step_max_ps`` came out 1.679 against 1.645 at ss and ``duty_max_ps`` 0.168 and 0.149 against
+0.093 and 0.028. At 4 ps the run at tt stopped 21.5 ns in with "timestep too small" at the
+driver of the deskew input.
 
 Operating points of the block decks
 -----------------------------------
