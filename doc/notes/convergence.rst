@@ -76,6 +76,14 @@ re-evaluates the parameters, so a deck that steps its codes through parameters k
 right. The strobe-path notes (section Operating points of the block decks) list the decks that
 still step and why.
 
+The summer's guesses are balanced outputs. A deck that starts a summer with its input far from
+Vref, as the offset testbench does at the high level of DQ, must give the summer outputs its own
+nodesets, and also the steering nodes of the tap and trim DACs at code zero. Those nodes carry no
+current and sit at the summer output that their switches select, which only the deck knows. A
+hierarchical nodeset in the deck, such as ``v(xtap1_e.steer_0)``, overrides the cell's own guess.
+Without them the direct iteration of the offset testbench converged only while its offsets happened
+to help it (see the offset notes).
+
 Checking a run
 --------------
 

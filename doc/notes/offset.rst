@@ -44,11 +44,21 @@ DQ is held at DC levels: the high level (driver pulling up), the low level (driv
 
 A transient per probe would need an operating point each time, so the testbench runs one ngspice session per case in pipe mode (``ngspice -p``). The session stops 140 ps after each clock edge of the bench source, reads the latches, DQ and both summer outputs, alters the codes and levels for the next probe, and resumes. At the slow corner the slicer clock follows the source edge by 33 ps, and a small input reaches the latch output about 55 ps later, so the stop is clear of a slow decision. Slicer E and the error slicer are read at the even stop and slicer O at the odd stop. A side's codes change at its own stop, about 140 ps before it decides again. A change of DQ or of a mismatch reaches both sides, so the next decision of the other side is not counted. Every reply of the session is logged in the case folder and checked for errors, the session ends with an end marker, and the testbench exits non-zero when a run fails. The time step is limited to 3 ps, and a case whose solver stalls is run again at 2 ps.
 
+The session starts from one operating point, with DQ at the high level, every code at zero, the strobe source low and the case's mismatch already altered, and never computes another. The cells' start parameters give that state: slicer O evaluates (``start=0``, ``decision=1``) and sets its latch (``state=1``), slicer E and the error slicer are in reset, and the master of each flop holds the level of its input. The summer's own guesses are balanced outputs, but at the high level its outputs lie 0.23, 0.30 and 0.34 V apart at ss, tt and ff. The testbench therefore starts both summers' outputs 0.145 V above and below ``0.27*vdd``, and starts the steering nodes of the tap and trim DACs at the summer output that their switches select. These nodes carry no current at code zero. The switch of a tap DAC follows its tap's decision at time zero, which is high for tap one of summer E (from latch O) and low for every other tap.
+
 No noise is simulated, so every settled evaluation at one level and code gives the same decision, and each probe counts a single evaluation (N = 1). The linear sweep is replaced by step searches that end on the same step. A code is held for two evaluations before its decision counts (500 ps), because the first evaluation comes about 140 ps after the change, before summer E has settled (see the ``trimstep`` testbench in the front-end notes). After a change of more than 32 codes it is held for three. A probe of the code already in place counts the next evaluation, unless DQ moves at the same stop.
 
 The nominal case has nothing to start from. For each level a quick bisection over the 255 codes counts the first evaluation after each change (8 probes), and the step is then searched again with held codes from the quick result. The held search widens its bracket in doubling strides and then bisects, so it takes two held probes when the quick result is right. For the mismatch cases the held search alone runs, from a guess (``trim.step_guesses``). The guess is the nominal step moved by the case's offsets referred to DQ (a summer pair offset by its own size, a slicer pair offset over the summer gain) times the codes per volt between the nominal steps, and for the second level the case's first step plus the nominal distance between the steps. The error slicer's guess moves against the difference of its own offset and that of slicer E. A wrong guess costs held probes, never the result. The decision at one DC level is monotonic in the code, so every search ends on the step of the linear sweep. ``tests/test_trim.py`` checks the searches against ``trim.sweep_steps`` on step functions at random codes, and ``tests/test_offset.py`` runs the whole procedure on a behavioural slice, with and without guesses, also with a trim DAC that leaves a slow tail after each change.
 
 The decision level of each trimmed slicer is found by bisection on the DC level of DQ, for slicer E, then slicer O, then the error slicer, whose code changed last: over +-32 mV around the midpoint of the levels in 7 steps for the nominal case, and over +-8 mV around the nominal case's level in 5 steps for the other cases, both to 0.5 mV. A window in which every probe gives the same decision is moved outwards by its width. The residual is that level less the midpoint of the two levels.
+
+To work on a few cases, name their folders in ``OFFSET_CASES``:
+
+.. code-block:: text
+
+   OFFSET_CASES=signs_-++,seed_12 signoff sim signoff/readpath.toml offset --corner tt --out DIR
+
+The nominal case still runs first, because it gives the other cases their guesses and search windows, and the chosen cases then run one session at a time. The figures cover only the nominal case and the chosen ones, so such a run never stands for the testbench's results.
 
 Mismatch
 --------
@@ -163,3 +173,7 @@ With a 5 ps ceiling on the time step the solver stalled within the first 1.2 ns 
 At commit 6067d17 the fast corner stopped after its nominal case, with the slicer check at +3.97 mV against +2.22 mV expected. The shift was the difference of the level from the nominal search, which had moved its window once, and the level with the offset from a search of the case window. In the nominal search at ff slicer E's decisions as read near its level were not monotonic in DQ over 0.5 mV, and one of them reached the latch only after its stop, 140 ps after the clock edge. Each check now measures the level without the offset again just before, by the same search, so that both levels come from the same window. A stop that waits for an unresolved latch was not added.
 
 The summer gain was read at every odd stop of slicer E's level search, the first included, which still sat at the level of the previous search (the high level). At the typical corner that reading pulled the slope from about 3.9 to 2.8, and the check of the slicer pair expected 3.56 mV where the local gain gave 2.5 mV. Only the probed levels count now. The gains in the results of commits d1ef46c and 25d6ceb were read the same way.
+
+In the whole run of commit eb3142f, 12 of the 51 case logs showed dynamic gmin stepping at the operating point, one of them followed by source stepping. Sessions run to their first stop outside sign-off, for every case on the netlist and headers of the ``signoff sim`` runs, also showed 12, one with source stepping: at tt the four sign cases with -10 mV on the summers and seeds 11, 12, 15 and 16 (seed 12 with source stepping), at ff the same four sign cases, and at ss none. In each of them summer E's DQ device is weaker than its reference device, and -3 mV on the DQ device alone was enough at tt. The cells' start parameters were right in every case, and the mismatch, altered before the transient, was already part of the first operating point. The direct iteration started from guesses of the summer outputs and the DAC steering nodes that lay about 0.15 V from the solution, and it converged only where the offsets happened to help. Nodesets on the summer outputs alone, or on the steering nodes alone, left signs -++ stepping at tt. At tt the stepped operating point of signs -++ left the slaves of flops ``fo1`` and ``nib3`` at 0.33 V on both sides, and the source-stepped one of seed 12 left latch O low. With the nodesets described under Testbench (commit fda37b7), the same screening converged directly in all 17 cases at every corner, and it still did at tt in six of the cases that had stepped there with the summer outputs started 0.10 or 0.19 V around ``0.27*vdd``.
+
+``signoff sim`` runs with ``OFFSET_CASES``, before (commit 5d19df8) and after (commit fda37b7), ran the nominal case with the eight cases that had stepped at tt, at tt and ss, and with the four sign cases at ff. Every case gave the same steps, trims, residuals and period count before and after, and every printed figure was the same. ``benches/oplog.py`` listed 8 logs at tt and 4 at ff before and none after. In seed 12 at tt summer E's output read 1.2 mV apart at the second stop and less than 0.03 mV apart from the third stop on, while the first decision that counts is read at the fifth. The CPU time of these runs followed the load of the shared machine (1825 and 1259 s at tt, 1583 and 1842 s at ss, 1046 and 791 s at ff), so they show no saving that can be told from it.
