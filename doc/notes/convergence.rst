@@ -89,6 +89,14 @@ analyses must then be a parameter. The direct iteration stops once its updates f
 operating points ended up to 73 uV from the solution. A figure read as the difference of two operating points needs a tighter
 tolerance, so that deck sets ``reltol`` to 1e-5.
 
+The summer's guesses are balanced outputs. A deck that starts a summer with its input far from
+Vref, as the offset testbench does at the high level of DQ, must give the summer outputs its own
+nodesets, and also the steering nodes of the tap and trim DACs at code zero. Those nodes carry no
+current and sit at the summer output that their switches select, which only the deck knows. A
+hierarchical nodeset in the deck, such as ``v(xtap1_e.steer_0)``, overrides the cell's own guess.
+Without them the direct iteration of the offset testbench converged only while its offsets happened
+to help it (see the offset notes).
+
 Checking a run
 --------------
 
