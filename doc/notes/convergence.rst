@@ -80,11 +80,10 @@ An ``.ic`` on the outputs of a slicer in reset holds them against its reset devi
 tail away from the cell's nodesets, so leave such outputs to the nodesets. A deck's own
 ``.nodeset`` on a node inside a cell replaces the cell's guess only if it comes after the instance
 line, which the ``summer`` testbench uses to start summer E's loop from the DAC current. The
-strobe-path notes (section Operating points of the block decks) list the decks that still step
-and why.
+strobe-path notes (section Operating points of the block decks) give each deck's
+count before and after.
 
-Note that ``reset`` also drops every earlier ``alter``, so everything that differs between the
-analyses must then be a parameter. The direct iteration stops once its updates fall within
+Everything that differs between the analyses must therefore be a parameter. The direct iteration stops once its updates fall within
 ``reltol``, and in scratch runs at tt and ff at the default of 1e-3 the DAC weight deck's
 operating points ended up to 73 uV from the solution. A figure read as the difference of two operating points needs a tighter
 tolerance, so that deck sets ``reltol`` to 1e-5.
