@@ -206,7 +206,7 @@ The figures are from the whole run that ``bash .ci/run`` made on a fresh clone o
    * - tap1_range_negative
      - ≥ 90 mV
      -
-     - 105
+     - 105.1
      -
      - met on the schematic
    * - tap1_settle
@@ -321,7 +321,7 @@ The figures are from the whole run that ``bash .ci/run`` made on a fresh clone o
      - ≥ 2
      - 2.055
      - 1.332
-     - 2.237
+     - 2.239
      - missed on the schematic
    * - summer_time_constant
      - ≤ 11 ps
@@ -351,7 +351,7 @@ The figures are from the whole run that ``bash .ci/run`` made on a fresh clone o
      - ≤ 2 %
      - 0.7841
      - 1.661
-     - 0.3373
+     - 0.3372
      - met on the schematic
    * - tap1_monotonic
      - ≥ 1

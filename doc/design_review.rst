@@ -270,12 +270,12 @@ The slice was read block by block and bench by bench at commit 2d4aa43, after it
      - CI took 52 minutes and about 350 CPU minutes against the 30-minute aim, and a second whole run on another machine took 81 minutes of sign-off, close to CI's hard limit of 120 with the model bench and the flow still to come. The offset bench alone took 3012 and 3364 CPU seconds at tt and ss.
      - major
      - Ceilings for every bench (plan, Budgets), each bench's time limit at least twice its wall time in a whole run, and a CPU table by bench and corner that ``.ci/run`` prints after sign-off (``readpath/cputime.py``). The lane steps the strobe delay through its codes in one run and carries 112 bits in one read beside the single burst. The logic bench's model pauses its sample clock while every lane is idle. The strobe, loop and flop decks end their runs sooner at a 2 ps ceiling, and the receiver trim search takes fewer tries.
-     - Whole run of commit eb3142f (CPU table in the README): 61 minutes of .ci/run and 353 CPU minutes; offset bench 142.8, lane 60.1 (17.7, 17.6 and 24.8 a corner against 15), every block deck together 136.3 against 50, logic bench 12.0 against 10, the LMS bench 0.4. Pending (``ci_runtime``, ``lane_runtime``, ``block_decks_runtime``, ``logic_runtime``, ``offset_runtime``).
+     - Whole run of commit 0886a31 (CPU table in the README): 65 minutes of .ci/run and 378 CPU minutes; offset bench 151.3, lane 63.9 (19.1, 19.0 and 25.9 a corner against 15), every block deck together 152.2 against 50, logic bench 9.2 against 10, the LMS bench 0.5. Pending (``ci_runtime``, ``lane_runtime``, ``block_decks_runtime``, ``offset_runtime``).
    * - T10
      - The ``dqsdelay`` bench ran an operating point for each of its 128 codes, every one through dynamic gmin stepping, and at ff ran past its 20-minute limit in a loaded whole run, which left three rows with no value.
      - blocker
      - Every cell carries start-state nodesets, with subcircuit parameters for the levels, codes and latch states at time zero that each deck sets (operating-point notes). The delay line and deskew benches time every code in one transient. No deck or lane run uses a shunt on every node.
-     - ``benches/oplog.py`` reads every log of a sign-off run, and ``.ci/run`` prints it. Every block deck's first operating point converged directly at tt, ss and ff in ``signoff sim`` runs of commit afae803. In the whole run of commit eb3142f: 34 of 153 logs still show a note, after an ``alter`` of a code or level in ``summer``, ``tap1``, ``trimstep``, ``loop`` and ``rxtrim``, in the slicer deck's threshold steps, and in the lane's and parameter script's DAC weight decks and 12 of the offset cases; ``dqsdelay``, ``deskew``, ``dqsstart``, ``gaterelease``, ``clkskew``, ``flop``, ``tapflop`` and ``latch`` show none. Pending (``op_stepping``).
+     - ``benches/oplog.py`` reads every log of a sign-off run, and ``.ci/run`` fails on any log with gmin or source stepping. In the whole run of commit eb3142f 34 of 153 logs still showed notes, in analyses after an ``alter`` of a code, level or sign. Those decks and generators now set each such setting as a deck parameter that also sets the cells' start parameters, and change it with ``alterparam`` and ``reset``. The offset bench starts its summer outputs and DAC steering nodes at the high level of DQ (operating-point and offset notes). In the whole run of commit 0886a31 none of the 144 logs of the spec check showed gmin stepping, source stepping or a singular matrix, and against the run of commit eb3142f the README's results table, at four digits, changed only in ``tap1_range_negative`` at ss (105 to 105.1 mV), ``summer_gain`` at ff (2.237 to 2.239) and ``tap1_dac_toggle`` at ff (0.3373 to 0.3372 %).
    * - D5
      - The first ceilings summed to about 230 CPU minutes before the model bench and the faults, and the pair with the error slicer needs 32 probes a case.
      - major

@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole lane (
 
 Every figure below is from the transistor schematics in ngspice, except the logic rows (`logic_*`, `lms_*`), which come from benches of the training logic closed around the real-number model: eight lanes on parameters from transistor block runs at tt, and one lane on the committed typical test parameters (sign-off's own table calls every row schematic). No layout exists. The table is written by `doc/results.py` from the whole sign-off run named below, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
 
-The figures are from the whole run that `bash .ci/run` made on a fresh clone of main at commit eb3142f on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true: 405 tests passed and 7 listed misses failed as expected in 7.9 minutes, then `signoff run signoff/readpath.toml` ended SIGNOFF OPEN, exit 0, in 52.6 minutes (spec check 3099 s, faults 54 s), 61 minutes of `.ci/run` in all on 8 cores. The planted faults `tap_sign_copy` and `lms_lag` were caught by `tap1_range_negative` and `lms_failures`. The offset bench gave `residual_mv` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure (see `signoff/pending`). The commits after it change documents, the reasons in `signoff/pending`, the start states (nodesets and `.ic` lines) of the slicer bench's flops and clocks, which changed none of its figures at tt in a `signoff sim` run, and the time limits of the lane and offset benches.
+The figures are from the whole run that `bash .ci/run` made on a fresh clone of main at commit 0886a31 on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true: 416 tests passed and 7 listed misses failed as expected in 9.2 minutes, then `signoff run signoff/readpath.toml` ended SIGNOFF OPEN, exit 0, in 54.5 minutes (spec check 3219 s, faults 50 s), 65 minutes of `.ci/run` in all on 8 cores. The planted faults `tap_sign_copy` and `lms_lag` were caught by `tap1_range_negative` and `lms_failures`. `benches/oplog.py` read the 144 logs of the run and found no gmin stepping, source stepping or singular matrix in any. The offset bench gave `residual_mv` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure (see `signoff/pending`). The commits after it change documents and the reasons in `signoff/pending` only.
 
 <!-- results begin -->
 
@@ -38,7 +38,7 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 | timing_margin_stretch | ≥ 0.25 UI (stretch) |  |  |  | not measured (stretch) |
 | offset_residual | ≤ 4 mV |  |  |  | not measured |
 | tap1_range_positive | ≥ 90 mV |  | 105.1 |  | met on the schematic |
-| tap1_range_negative | ≥ 90 mV |  | 105 |  | met on the schematic |
+| tap1_range_negative | ≥ 90 mV |  | 105.1 |  | met on the schematic |
 | tap1_settle | ≤ 125 ps |  | 63.47 |  | met on the schematic |
 | dqs_delay_range | ≥ 125 ps |  |  | 164.6 | met on the schematic |
 | deskew_step | ≤ 4 ps |  | 1.645 |  | met on the schematic |
@@ -57,12 +57,12 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 | nibble_setup | ≥ 100 ps | 240.2 | 238 | 241.4 | met on the schematic |
 | nibble_hold | ≥ 100 ps | 258.1 | 260.6 | 257 | met on the schematic |
 | summer_common_mode | ≤ 30 mV | 22.63 | 26.54 | 22.18 | met on the schematic |
-| summer_gain | ≥ 2 | 2.055 | 1.332 | 2.237 | missed on the schematic |
+| summer_gain | ≥ 2 | 2.055 | 1.332 | 2.239 | missed on the schematic |
 | summer_time_constant | ≤ 11 ps |  | 10.61 |  | met on the schematic |
 | summer_tail | ≤ 300 uA | 269.2 | 260.6 | 293.5 | met on the schematic |
 | bias_current | ≤ 60 uA | 56.94 | 56 | 59.2 | met on the schematic |
 | summer_tail_step | ≤ 2 % | 0.7828 | 0.3413 | 1.158 | met on the schematic |
-| tap1_dac_toggle | ≤ 2 % | 0.7841 | 1.661 | 0.3373 | met on the schematic |
+| tap1_dac_toggle | ≤ 2 % | 0.7841 | 1.661 | 0.3372 | met on the schematic |
 | tap1_monotonic | ≥ 1 | 1 | 1 | 1 | met on the schematic |
 | slicer_decision | ≤ 35 ps |  | 32.63 |  | met on the schematic |
 | slicer_decides | ≥ 1 | 1 | 1 | 1 | met on the schematic |
@@ -102,29 +102,31 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 
 ## Run time
 
-The CPU time of every bench in that run, from the table that `.ci/run` prints after sign-off (`readpath/cputime.py`, which samples every process working under the run folder once a second, so a process shorter than a second is missed). The wall time is from the first to the last sighting of a bench's processes at its longest corner. The two planted faults took 1.2 CPU minutes. The time limits of the lane and the offset bench were raised after that run to 70 and 90 minutes, twice their wall time in it. The ceilings are the plan's, summed over the three corners; every block deck together took 136.3 CPU minutes against 50. The benches over their ceilings stand in `signoff/pending`.
+The CPU time of every bench in that run, from the table that `.ci/run` prints after sign-off (`readpath/cputime.py`, which samples every process working under the run folder once a second, so a process shorter than a second is missed). The wall time is from the first to the last sighting of a bench's processes at its longest corner. The table is written by `python3 -m readpath.cputime readme build/cputime_readpath.json signoff/readpath.toml README.md` from the CPU table that the run left. The ceilings are the plan's, summed over the three corners. Every block deck together took 152.2 CPU minutes against 50. The delay, deskew and strobe decks, unchanged since the run of commit eb3142f, took 11 to 31 % more CPU than in it, with one other ngspice run beside CI on the machine for most of this run. The benches over their ceilings stand in `signoff/pending`.
 
 <!-- run time begin -->
 | Bench | tt | ss | ff | CPU min, all corners | Longest corner, wall min | Time limit, min | Ceiling, CPU min |
 |---|---|---|---|---|---|---|---|
-| offset | 45.6 | 50.9 | 46.2 | 142.8 | 44.1 | 60 | 15 |
-| lane | 17.7 | 17.6 | 24.8 | 60.1 | 33.6 | 60 | 45 |
-| deskew | 10.4 | 13.2 | 13.7 | 37.3 | 22.3 | 60 | 50 with every block deck |
-| dqsstart | 9.6 | 9.2 | 9.7 | 28.6 | 10.0 | 60 | 50 with every block deck |
-| dqsdelay | 6.3 | 6.1 | 8.5 | 20.9 | 14.8 | 60 | 50 with every block deck |
-| summer | 4.7 | 3.6 | 4.0 | 12.2 | 7.7 | 40 | 50 with every block deck |
-| logic | 12.0 |  |  | 12.0 | 8.2 | 60 | 10 |
-| slicer | 2.6 | 2.6 | 3.5 | 8.8 | 5.1 | 30 | 50 with every block deck |
-| loop |  | 6.6 |  | 6.6 | 10.6 | 60 | 50 with every block deck |
-| rxtrim | 1.3 | 1.5 | 1.7 | 4.5 | 1.7 | 40 | 50 with every block deck |
-| trimstep | 1.5 | 1.4 | 1.5 | 4.4 | 1.5 | 40 | 50 with every block deck |
-| tap1 | 1.2 | 1.4 | 1.3 | 3.9 | 2.3 | 30 | 50 with every block deck |
-| gaterelease | 1.0 | 1.0 | 1.0 | 3.0 | 1.0 | 40 | 50 with every block deck |
-| flop | 1.0 | 1.0 | 1.0 | 2.9 | 1.5 | 30 | 50 with every block deck |
-| clkskew | 0.7 | 0.7 | 0.6 | 1.9 | 0.7 | 30 | 50 with every block deck |
-| tapflop | 0.4 | 0.5 | 0.4 | 1.3 | 0.7 | 30 | 50 with every block deck |
-| lms | 0.4 |  |  | 0.4 | 0.3 | 10 | 1 to 2 |
-| latch |  | 0.0 |  | 0.0 | 0.1 | 30 | 50 with every block deck |
+| offset | 47.0 | 55.5 | 48.8 | 151.3 | 45.4 | 90 | 15 |
+| lane | 19.1 | 19.0 | 25.9 | 63.9 | 32.0 | 70 | 45 |
+| deskew | 14.3 | 12.9 | 14.1 | 41.3 | 21.8 | 60 | 50 with every block deck |
+| dqsstart | 12.4 | 11.7 | 12.3 | 36.4 | 13.8 | 60 | 50 with every block deck |
+| dqsdelay | 9.2 | 8.2 | 9.9 | 27.4 | 15.3 | 60 | 50 with every block deck |
+| summer | 2.8 | 3.3 | 3.2 | 9.3 | 4.6 | 40 | 50 with every block deck |
+| logic | 9.2 |  |  | 9.2 | 6.3 | 60 | 10 |
+| rxtrim | 2.0 | 2.2 | 2.5 | 6.7 | 2.5 | 40 | 50 with every block deck |
+| slicer | 2.1 | 2.1 | 2.3 | 6.5 | 3.2 | 30 | 50 with every block deck |
+| loop |  | 5.9 |  | 5.9 | 7.2 | 60 | 50 with every block deck |
+| gaterelease | 1.5 | 1.5 | 1.6 | 4.6 | 1.6 | 40 | 50 with every block deck |
+| trimstep | 1.4 | 1.4 | 1.3 | 4.1 | 1.4 | 40 | 50 with every block deck |
+| flop | 1.2 | 1.1 | 1.1 | 3.4 | 1.8 | 30 | 50 with every block deck |
+| tap1 | 0.9 | 1.0 | 0.9 | 2.9 | 1.3 | 30 | 50 with every block deck |
+| clkskew | 0.7 | 0.7 | 0.7 | 2.2 | 0.9 | 30 | 50 with every block deck |
+| tapflop | 0.5 | 0.5 | 0.5 | 1.5 | 0.8 | 30 | 50 with every block deck |
+| lms | 0.5 |  |  | 0.5 | 0.4 | 10 | 1 to 2 |
+| latch |  | 0.0 |  | 0.0 | 0.0 | 30 | 50 with every block deck |
+| every bench | | | | 376.9 | | | |
+| other work (faults/lms_lag, faults/tap_sign_copy) | | | | 1.3 | | | |
 <!-- run time end -->
 
 A row that is missed, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
