@@ -238,31 +238,31 @@ The figures are from the whole run that ``bash .ci/run`` made on a fresh clone o
      - 0
      -
      -
-     - met on the schematic
+     - met on the RTL and model
    * - logic_checks
      - ≥ 1 checks
      - 68
      -
      -
-     - met on the schematic
+     - met on the RTL and model
    * - logic_lanes
      - ≥ 8 DQ bits
      - 8
      -
      -
-     - met on the schematic
+     - met on the RTL and model
    * - logic_unreachable_flagged
      - ≥ 1
      - 1
      -
      -
-     - met on the schematic
+     - met on the RTL and model
    * - logic_reset_unknowns
      - ≤ 0 outputs
      - 0
      -
      -
-     - met on the schematic
+     - met on the RTL and model
    * - flow_route_violations
      - ≤ 0 markers
      -
@@ -550,13 +550,13 @@ The figures are from the whole run that ``bash .ci/run`` made on a fresh clone o
      - 0
      -
      -
-     - met
+     - met on the RTL and model
    * - lms_checks
      - ≥ 24 checks
      - 32
      -
      -
-     - met
+     - met on the RTL and model
 
 .. results end
 

@@ -11,6 +11,9 @@ CORNERS = ("tt", "ss", "ff")
 MARKDOWN_MARKERS = ("<!-- results begin -->", "<!-- results end -->")
 RST_MARKERS = (".. results begin", ".. results end")
 
+# Benches that close the training logic around the real-number model, not the transistors
+MODEL_BENCHES = ("logic", "lms")
+
 
 def rows_of(config):
     """Every [[spec]] row of a configuration and the files it includes, in their order."""
@@ -64,13 +67,25 @@ def read_status(path):
     return status
 
 
+def source_of(row, text):
+    """Status text that names the RTL and the model as the source of a model bench's row.
+
+    Sign-off calls every bench with cells a schematic run, and says nothing for a row without cells.
+    """
+    if row.get("figure", "").split(".")[0] not in MODEL_BENCHES:
+        return text
+    if text.startswith(("met", "missed")):
+        return text.split(" on the schematic")[0] + " on the RTL and model"
+    return text
+
+
 def cells_of(rows, values, status):
     """Name, limit, the figure at each corner and the status of every row."""
     status = {about: list(texts) for about, texts in status.items()}
     for row in rows:
         figures = values.get(row["name"], {})
         yield ([row["name"], limit_text(row)] + [f"{figures[corner]:.4g}" if corner in figures else "" for corner in CORNERS]
-               + [(status.get(row.get("about", "")) or ["not run"]).pop(0)])
+               + [source_of(row, (status.get(row.get("about", "")) or ["not run"]).pop(0))])
 
 
 def table(rows, values, status):

@@ -75,3 +75,16 @@ def test_rows_that_share_a_description_keep_their_own_status(tmp_path):
                           results.read_status(table)).splitlines()
     assert lines[2].endswith("| met on the schematic |")
     assert lines[3].endswith("| missed on the schematic |")
+
+
+# Rows of the model benches
+
+def test_model_bench_rows_name_the_model():
+    logic = {"name": "logic_failures", "figure": "logic.failures"}
+    lane = {"name": "prbs7_errors", "figure": "lane.prbs_errors"}
+    assert results.source_of(logic, "met on the schematic") == "met on the RTL and model"
+    assert results.source_of({"figure": "lms.failures"}, "met") == "met on the RTL and model"
+    assert results.source_of(logic, "missed on the schematic") == "missed on the RTL and model"
+    assert results.source_of(logic, "not measured") == "not measured"
+    assert results.source_of(lane, "met on the schematic") == "met on the schematic"
+    assert results.source_of({}, "met on the schematic") == "met on the schematic"

@@ -43,11 +43,11 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 | dqs_delay_range | ≥ 125 ps |  |  | 164.6 | met on the schematic |
 | deskew_step | ≤ 4 ps |  | 1.645 |  | met on the schematic |
 | deskew_range | ≥ 40 ps |  |  | 81.97 | met on the schematic |
-| logic_failures | ≤ 0 checks | 0 |  |  | met on the schematic |
-| logic_checks | ≥ 1 checks | 68 |  |  | met on the schematic |
-| logic_lanes | ≥ 8 DQ bits | 8 |  |  | met on the schematic |
-| logic_unreachable_flagged | ≥ 1 | 1 |  |  | met on the schematic |
-| logic_reset_unknowns | ≤ 0 outputs | 0 |  |  | met on the schematic |
+| logic_failures | ≤ 0 checks | 0 |  |  | met on the RTL and model |
+| logic_checks | ≥ 1 checks | 68 |  |  | met on the RTL and model |
+| logic_lanes | ≥ 8 DQ bits | 8 |  |  | met on the RTL and model |
+| logic_unreachable_flagged | ≥ 1 | 1 |  |  | met on the RTL and model |
+| logic_reset_unknowns | ≤ 0 outputs | 0 |  |  | met on the RTL and model |
 | flow_route_violations | ≤ 0 markers |  |  |  | not measured |
 | flow_setup_slack_slow | ≥ 0 ns |  |  |  | not measured |
 | flow_hold_slack_slow | ≥ 0 ns |  |  |  | not measured |
@@ -95,8 +95,8 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 | trim_range_positive | ≥ 130 mV | 152.1 | 176.4 | 142 | met on the schematic |
 | trim_range_negative | ≥ 130 mV | 135.5 | 135.1 | 134.6 | met on the schematic |
 | trim_carry_settle | ≤ 0.25 | 0.00452 | 0.004781 | 0.005495 | met on the schematic |
-| lms_failures | ≤ 0 checks | 0 |  |  | met |
-| lms_checks | ≥ 24 checks | 32 |  |  | met |
+| lms_failures | ≤ 0 checks | 0 |  |  | met on the RTL and model |
+| lms_checks | ≥ 24 checks | 32 |  |  | met on the RTL and model |
 
 <!-- results end -->
 
