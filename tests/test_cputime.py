@@ -145,3 +145,10 @@ def test_readme_markers_replaced_once(tmp_path):
     readme.write_text("head\nno markers\n")
     with pytest.raises(ValueError):
         cputime.replace_between(readme, cputime.RUNTIME_MARKERS, "new")
+
+
+def test_runtime_table_longest_corner_in_either_order():
+    entries = [("1:1", ["lane/tt", 60.0, 0.0, 120.0]), ("2:1", ["lane/ss", 60.0, 0.0, 300.0])]
+    for ordered in (entries, entries[::-1]):
+        lines = cputime.runtime_table(dict(ordered), {"lane": 70}).splitlines()
+        assert lines[2] == "| lane | 1.0 | 1.0 |  | 2.0 | 5.0 | 70 | 45 |"
