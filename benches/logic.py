@@ -22,7 +22,20 @@ BUILD_JOBS = 2
 BUILD_OPTIONS = ["-MAKEFLAGS", "OPT_FAST=-O1 OPT_GLOBAL=-O1", "--unroll-count", "4", "--x-initial", "fast"]
 # Each case has its own limit in clk cycles inside the testbench; this only stops a simulator that hangs.
 CASE_LIMIT_S = 1800
-CASES = ["train", "unreachable", "preamble"]
+PHASES = 8
+# Each case: the testbench's case, its arguments and the delay tables it trains on. The train case is
+# phase 0 at the typical tables, so the phase cases there start at 1.
+CASE_RUNS = {
+    "train": ("train", [], "typical"),
+    "unreachable": ("unreachable", [], "typical"),
+    "preamble": ("preamble", [], "typical"),
+    "spread": ("spread", [], "fast"),
+    **{f"phase{phase}": ("phase", [f"+phase={phase}"], "typical") for phase in range(1, PHASES)},
+    **{f"fast_phase{phase}": ("phase", [f"+phase={phase}"], "fast") for phase in range(PHASES)},
+}
+CASES = list(CASE_RUNS)
+# Cases in flight at once; each is one thread
+CASE_WORKERS = 4
 RESULT_FIELDS = ("checks", "failures", "lanes", "unreachable_flagged")
 
 CHECK = re.compile(r"^check (?P<case>\w+) (?P<name>[\w.\[\]]+) (?P<verdict>pass|fail)(?: (?P<detail>.*))?$")
@@ -167,13 +180,16 @@ def build(folder):
     return binary
 
 
-def run_case(binary, folder, case, params):
+def run_case(binary, folder, case, tables):
+    """One case of CASE_RUNS, on the parameters file of its delay tables."""
     started = time.time()
+    kind, arguments, table_set = CASE_RUNS[case]
     log = folder / f"{case}.log"
     with log.open("w") as output:
         try:
             # The sample clock pauses while every lane is idle, which gives the same bits
-            run = subprocess.run([str(binary), f"+case={case}", f"+params={params}", "+pause_idle"], cwd=folder,
+            run = subprocess.run([str(binary), f"+case={kind}", f"+label={case}", *arguments,
+                                  f"+params={tables[table_set]}", "+pause_idle"], cwd=folder,
                                  stdout=output, stderr=subprocess.STDOUT, text=True, timeout=CASE_LIMIT_S)
         except subprocess.TimeoutExpired:
             raise SystemExit(f"logic: case {case} did not end; see {log}") from None

@@ -138,12 +138,12 @@ A start runs the steps below in this order, because the eye is closed until the 
      - 7
    * - 7
      - Fine strobe, duty trim and deskew
-     - PRBS7, 16 words, four sweeps of ``dqs_delay`` from 0 to 127
+     - PRBS7, 16 words, three sweeps of ``dqs_delay`` from 0 to 127
      - ``dqs_trim``, ``dqs_delay`` and ``deskew`` of every bit
-     - 528384
+     - 401408
      - 8
    * - 8
-     - Word alignment again
+     - Word alignment again, when a bit's strobe moved by more than half a UI
      - As step 6
      - As step 6, for the new strobe timing
      - 9216
@@ -210,7 +210,9 @@ The alignment is then checked on one PRBS7 read. The first aligned word of every
 Fine strobe, duty trim and deskew
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The step sweeps ``dqs_delay`` four times. In every sweep each phase of each bit keeps the passing window nearest its anchor, which is the coarse centre in the first sweep and the centre that the phase found in an earlier sweep after that. The first and third sweeps need windows that touch neither end of the sweep, because a centre needs both edges. The second and fourth sweeps only use the upper edges, which their probes move away from the upper end.
+A phase's checker passes once every UI of delay, so its windows repeat every UI. The step therefore works on a circle one UI round. It takes the delay of each code from the bit weights in registers 0x08 to 0x0E, where the delay of a code is the sum of the weights of its set bits, in units of UI/1024 (0.122 ps at 8 Gb/s). Load them from the characterised delay line and deskew of your corner before a start. The parameters step of the model builds its delay tables by the same superposition, and design review T5's row compares them with transistor runs. Training ends with cause 8 at once when the line's 127 codes add up to less than one UI, which includes weights left at zero.
+
+The step sweeps ``dqs_delay`` from 0 to 127 three times, with ``deskew`` at zero on every bit. Each phase of each bit marks the position of every passing code, modulo one UI, in 128 bins of eight units. Its window is the circle less the largest run of empty bins, and its centre is the middle of that window. A window is whole on the circle whenever the line spans at least one UI, even where an eye is cut by an end of the line and has no whole copy. A phase with no passing bin or no empty one ends training with cause 8.
 
 .. list-table::
    :header-rows: 1
@@ -221,20 +223,17 @@ The step sweeps ``dqs_delay`` four times. In every sweep each phase of each bit 
      - Result
    * - 1
      - ``dqs_trim`` 0, tap one at 0
-     - S0, the sum over bits of (low + high) of the even window less that of the odd window
+     - S0, the sum over bits of the odd centre's distance from the even centre
    * - 2
      - ``dqs_trim`` +16, tap one at 0
-     - S1 = S0 + 2 x the sum over bits of the change of (even high - odd high)
+     - S1, the same sum
    * - 3
      - ``dqs_trim`` t, taps on
-     - The centre of each bit, from both edges of both phases
-   * - 4
-     - As sweep 3 with ``deskew`` 8 on every bit
-     - D, the sum over bits of the fall of both upper edges, which calibrates the deskew against the delay line
+     - The even centre of each bit
 
-The first two sweeps run with tap one at zero, because tap one carries the errors of one phase into the other. With it on, both phases of a bit fail together at the edge of the earlier one, and the even and odd windows come out equal. The duty trim t is the code from -31 to 31 that minimises ``|16 S0 + t (S1 - S0)|``, the smallest magnitude winning a tie. ``dqs_delay`` is then set to the centre of the bit whose centre is lowest, and each bit's ``deskew`` is the code from 0 to 63 whose delay, scaled by D, best covers the distance of its centre from that lowest one. The deskew only adds delay, which is why the lowest centre sets the delay line. Word alignment runs again afterwards whatever the size of the move, which covers the rule of design review R3 for moves of more than half a UI.
+Only the even centre is reduced modulo one UI. The odd centre is taken as a circular difference from the even one, in (-UI/2, UI/2], and so is every distance between bits. The first two sweeps run with tap one at zero, because tap one carries the errors of one phase into the other. With it on, both phases of a bit fail together at the edge of the earlier one, and the even and odd windows come out equal. The duty trim t is the code from -31 to 31 that minimises ``|16 S0 + t (S1 - S0)|``, the smallest magnitude winning a tie.
 
-Every phase of every bit needs a whole window inside the delay line's range in sweeps 1 and 3. An eye cut by either end of the line ends training with cause 8, so a DQ-to-DQS phase that puts an eye of any bit across an end of the line does not train. On the stand-in of the sequencer testbench, eight phases one eighth of a UI apart (strobe insertion 237.5 ps plus k times 15.625 ps) trained at k = 0, 1 and 7 and ended with cause 8 at k = 2 to 6 (``vvp`` of ``tb_read_training`` with ``+insertion``, commit a0fa747). The stand-in's line spans 159 ps, 1.27 UI, and its bits spread over 42 ps of skew with 60 ps eyes, so for most phases some bit has no whole eye in the line. Design review R3 asks for every phase, so this stands as an open fault of the fine step. Using the deskew's own range to bring a cut eye inside the line, with the deskew calibration that sweep 4 already makes, is the fix that suggests itself and has not been tried.
+The bit after the largest gap between the even centres on the circle is the earliest, because the deskew can only add delay. ``dqs_delay`` is set to the code nearest the copy of its centre that lies closest to the coarse strobe inside the line. Every other bit gets the deskew code nearest its distance round the circle from the earliest bit, less the rounding of the line code. Training ends with cause 8 when the largest distance exceeds the deskew's range or a bit's rounding error exceeds the weight of the deskew's lowest bit. Word alignment runs again when the total delay of any bit, line and deskew together, has moved by more than half a UI from the coarse strobe, because the bits then arrive one word position apart. Otherwise training goes on to vertical centring.
 
 Vertical centring and final count
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -523,6 +522,16 @@ A second write port (``update_address``, ``update_data``, ``update_enable``) has
      - 31:0
      - read only
      - Reads issued since reset
+   * - 0x08 + k
+     - LINE_WEIGHTS
+     - 11:0, 27:16
+     - read, write
+     - Delay of ``dqs_delay`` bits 2k and 2k + 1 in UI/1024, for k from 0 to 3 (bit 6 alone in 0x0B)
+   * - 0x0C + k
+     - DESKEW_WEIGHTS
+     - 11:0, 27:16
+     - read, write
+     - Delay of ``deskew`` bits 2k and 2k + 1 in UI/1024, for k from 0 to 2
    * - 0x10 + 4n
      - LANE_TRIM
      - 7:0
@@ -601,7 +610,7 @@ Each module has a self-checking testbench in ``tests/rtl/``, compiled with ``ive
    * - Back-to-back reads
      - 24 reads 6 ns apart at offsets 0, 5 and 15. Every bit comes out and every data word stays aligned
    * - Registers
-     - 46 registers read zero after reset and read back after 20 rounds of random writes. Unlisted addresses read zero, the status and counters read their inputs, start, clear and read last one cycle, and the update port wins a collision
+     - 53 registers read zero after reset and read back after 20 rounds of random writes. Unlisted addresses read zero, the status and counters read their inputs, start, clear and read last one cycle, and the update port wins a collision
    * - Gate timer grid
      - Gate edges fall exactly on the programmed 1 ns steps for odd and even steps, read latencies of 1 to 255 cycles and reads of 1 to 255 words
    * - Gate placement (R8)

@@ -95,6 +95,8 @@ module byte_training #(
   logic [LANES-1:0][3:0]      slip;
   logic                       gate_idle;
   logic                       gate_full;
+  logic [6:0][11:0]           line_weights;
+  logic [5:0][11:0]           deskew_weights;
 
   register_block #(.LANES(LANES)) registers (
     .clk,
@@ -137,7 +139,9 @@ module byte_training #(
     .taps(register_taps),
     .deskew(register_deskew),
     .slip(register_slip),
-    .first_word
+    .first_word,
+    .line_weights,
+    .deskew_weights
   );
 
   read_training #(.LANES(LANES)) sequencer (
@@ -154,6 +158,8 @@ module byte_training #(
     .host_clear(clear),
     .read_latency,
     .first_word,
+    .line_weights,
+    .deskew_weights,
     .read_request,
     .read_pattern,
     .read_words,

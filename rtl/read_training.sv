@@ -15,7 +15,6 @@ module read_training
   parameter int ALIGN_TRIES = 3,
   parameter int FINE_STEP = 1,
   parameter int DUTY_PROBE = 16,
-  parameter int DESKEW_PROBE = 8,
   parameter int VERTICAL_STEP = 2,
   parameter int FINAL_WORDS = 64,
   parameter int FINAL_READS = 4,
@@ -26,7 +25,7 @@ module read_training
   parameter int TIMEOUT_COARSE = (128 / COARSE_STEP + 1) * READ_CYCLES,
   parameter int TIMEOUT_LMS = (LMS_READS + 1) * READ_CYCLES,
   parameter int TIMEOUT_ALIGN = 3 * ALIGN_TRIES * READ_CYCLES,
-  parameter int TIMEOUT_FINE = (4 * (128 / FINE_STEP) + 4) * READ_CYCLES,
+  parameter int TIMEOUT_FINE = (3 * (128 / FINE_STEP) + 4) * READ_CYCLES + 4096,
   parameter int TIMEOUT_VERTICAL = (2 * (256 / VERTICAL_STEP) + 2) * READ_CYCLES,
   parameter int TIMEOUT_FINAL = (FINAL_READS + 1) * READ_CYCLES
 ) (
@@ -45,6 +44,10 @@ module read_training
   input  logic                        host_clear,
   input  logic [7:0]                  read_latency,
   input  logic [LANES-1:0]            first_word,
+
+  // Delay of each code bit, in UI/1024
+  input  logic [6:0][11:0]            line_weights,
+  input  logic [5:0][11:0]            deskew_weights,
 
   // Bench DRAM and gate timer
   output logic                        read_request,
@@ -121,9 +124,14 @@ module read_training
     ALIGN_CHECK,
     FINE_NEXT,
     FINE_EVAL,
-    FINE_SWEEP_END,
+    FINE_SCAN,
+    FINE_CENTRES,
     FINE_DUTY,
+    FINE_EARLIEST,
+    FINE_TARGET,
+    FINE_LINE,
     FINE_DESKEW,
+    FINE_CHECK,
     VERTICAL_NEXT,
     VERTICAL_EVAL,
     VERTICAL_END,
@@ -181,19 +189,14 @@ module read_training
   logic [2:0]   tries;
   logic [LANES-1:0][4:0] first_position;
   logic signed [15:0] duty_sum [2];
-  logic [LANES-1:0][9:0] centre;
   logic signed [23:0] best_cost;
   logic signed [5:0]  best_trim;
-  logic [LANES-1:0][23:0] deskew_cost;
-  logic signed [15:0] deskew_sum;
   logic         failed;
   logic         tap1_off;
   logic [LANES-1:0][31:0] taps_image;
-  code_t        anchor_code;
+  logic [6:0]   anchor_code;
   code_t [LANES-1:0] anchor_even;
   code_t [LANES-1:0] anchor_odd;
-  code_t [LANES-1:0] high_even_held;
-  code_t [LANES-1:0] high_odd_held;
   logic         gate_found;
   logic         training;
   logic [15:0]  host_left;
@@ -343,8 +346,6 @@ module read_training
   logic                        tracker_first;
   logic                        tracker_last;
   logic                        prefer_complete;
-  logic [LANES-1:0]            window_found_even;
-  logic [LANES-1:0]            window_found_odd;
   logic [LANES-1:0]            window_complete_even;
   logic [LANES-1:0]            window_complete_odd;
   code_t [LANES-1:0]           window_low_even;
@@ -355,6 +356,8 @@ module read_training
   code_t                       byte_low;
   code_t                       byte_high;
 
+  // Vertical sweeps need whole windows only, so the lane trackers' found flags go unused
+  /* verilator lint_off PINCONNECTEMPTY */
   for (genvar lane = 0; lane < LANES; lane++) begin : windows
     window_tracker even_tracker (
       .clk,
@@ -368,7 +371,7 @@ module read_training
       .use_anchor(1'b1),
       .anchor(anchor_even[lane]),
       .prefer_complete,
-      .found(window_found_even[lane]),
+      .found(),
       .complete(window_complete_even[lane]),
       .low(window_low_even[lane]),
       .high(window_high_even[lane])
@@ -386,12 +389,14 @@ module read_training
       .use_anchor(1'b1),
       .anchor(anchor_odd[lane]),
       .prefer_complete,
-      .found(window_found_odd[lane]),
+      .found(),
       .complete(window_complete_odd[lane]),
       .low(window_low_odd[lane]),
       .high(window_high_odd[lane])
     );
   end
+
+  /* verilator lint_on PINCONNECTEMPTY */
 
   // Sweep ends as the trackers see them
   always_comb begin
@@ -400,10 +405,6 @@ module read_training
         tracker_first = code == '0;
         tracker_last = code + 9'(COARSE_STEP) > 9'sd127;
       end
-      FINE_EVAL: begin
-        tracker_first = code == '0;
-        tracker_last = code + 9'(FINE_STEP) > 9'sd127;
-      end
       default: begin
         tracker_first = code == -9'sd127;
         tracker_last = code + 9'(VERTICAL_STEP) > 9'sd127;
@@ -411,7 +412,7 @@ module read_training
     endcase
   end
 
-  assign tracker_sample = state == COARSE_EVAL || state == FINE_EVAL || state == VERTICAL_EVAL;
+  assign tracker_sample = state == COARSE_EVAL || state == VERTICAL_EVAL;
 
   // The coarse centre may come from a clipped window, since the fine sweeps find the edges again
   /* verilator lint_off PINCONNECTEMPTY */
@@ -433,6 +434,64 @@ module read_training
     .high(byte_high)
   );
   /* verilator lint_on PINCONNECTEMPTY */
+
+  // Fine centring on a circle one UI round
+  // Positions are in UI/1024, so a position modulo one UI is its low ten bits and each of the 128 bins is eight units.
+  localparam int UNITS = 1024;
+  localparam int BINS = 128;
+  localparam int TRACKERS = 2 * LANES;
+  localparam int LANE_BITS = LANES > 1 ? $clog2(LANES) : 1;
+
+  typedef logic [15:0] delay_t;
+  typedef logic [9:0]  phase_t;
+
+  logic [BINS-1:0]               folded [TRACKERS];
+  logic [8:0]                    scan;
+  logic [TRACKERS-1:0][8:0]      gap_run;
+  logic [TRACKERS-1:0][7:0]      gap_best;
+  logic [TRACKERS-1:0][6:0]      gap_end;
+  logic [TRACKERS-1:0]           bin_seen;
+  phase_t [LANES-1:0]            centre_even;
+  logic [LANE_BITS-1:0]          earliest;
+  phase_t                        best_spread;
+  logic signed [16:0]            target;
+  delay_t                        anchor_delay;
+  delay_t                        line_error;
+  logic [6:0]                    line_code;
+  logic [LANES-1:0][16:0]        deskew_error;
+  delay_t [LANES-1:0]            deskew_delay_held;
+
+  function automatic delay_t line_delay(input logic [6:0] value);
+    delay_t sum;
+    sum = '0;
+    for (int index = 0; index < 7; index++) if (value[index]) sum = sum + delay_t'(line_weights[index]);
+    return sum;
+  endfunction
+
+  function automatic delay_t deskew_delay(input logic [5:0] value);
+    delay_t sum;
+    sum = '0;
+    for (int index = 0; index < 6; index++) if (value[index]) sum = sum + delay_t'(deskew_weights[index]);
+    return sum;
+  endfunction
+
+  // Circular difference in (-UI/2, UI/2]
+  function automatic logic signed [10:0] circular(input phase_t to, input phase_t from);
+    phase_t wrapped;
+    wrapped = to - from;
+    return wrapped > phase_t'(UNITS / 2) ? 11'(wrapped) - 11'(UNITS) : 11'(wrapped);
+  endfunction
+
+  // Centre of the folded window, the bins outside the largest empty gap
+  function automatic phase_t folded_centre(input int tracker);
+    logic [7:0] width;
+    width = 8'(BINS) - gap_best[tracker];
+    return phase_t'(gap_end[tracker]) * 10'd8 + phase_t'(width) * 10'd4;
+  endfunction
+
+  function automatic logic [16:0] distance(input logic signed [17:0] value);
+    return 17'(value < 0 ? -value : value);
+  endfunction
 
   // Time-out of each step
   always_comb begin
@@ -536,18 +595,28 @@ module read_training
       first_position <= '0;
       duty_sum[0] <= '0;
       duty_sum[1] <= '0;
-      centre <= '0;
       best_cost <= '0;
       best_trim <= '0;
-      deskew_cost <= '0;
-      deskew_sum <= '0;
+      for (int tracker = 0; tracker < TRACKERS; tracker++) folded[tracker] <= '0;
+      scan <= '0;
+      gap_run <= '0;
+      gap_best <= '0;
+      gap_end <= '0;
+      bin_seen <= '0;
+      centre_even <= '0;
+      earliest <= '0;
+      best_spread <= '0;
+      target <= '0;
+      anchor_delay <= '0;
+      line_error <= '0;
+      line_code <= '0;
+      deskew_error <= '0;
+      deskew_delay_held <= '0;
       failed <= 1'b0;
       tap1_off <= 1'b0;
       anchor_code <= '0;
       anchor_even <= '0;
       anchor_odd <= '0;
-      high_even_held <= '0;
-      high_odd_held <= '0;
       prefer_complete <= 1'b1;
       gate_found <= 1'b0;
       training <= 1'b0;
@@ -851,9 +920,9 @@ module read_training
         // Centre of the widest clean window, or the code with the fewest errors
         // With no lock at any code the line is set to its middle, and the LMS starts on the decisions alone.
         COARSE_END: begin
-          if (byte_found) anchor_code <= centre_of(byte_low, byte_high);
-          else if (best_score >= 12'(256 * LANES)) anchor_code <= 9'sd64;
-          else anchor_code <= best_code;
+          if (byte_found) anchor_code <= 7'(centre_of(byte_low, byte_high));
+          else if (best_score >= 12'(256 * LANES)) anchor_code <= 7'd64;
+          else anchor_code <= 7'(best_code);
           if (byte_found) dqs_code <= 7'(centre_of(byte_low, byte_high));
           else if (best_score >= 12'(256 * LANES)) dqs_code <= 7'd64;
           else dqs_code <= 7'(best_code);
@@ -945,12 +1014,11 @@ module read_training
             enter(CAUSE_FINE);
             pass_index <= '0;
             dqs_trim_code <= '0;
-            anchor_even <= {LANES{anchor_code}};
-            anchor_odd <= {LANES{anchor_code}};
-            prefer_complete <= 1'b1;
             code <= '0;
-            tracker_clear <= 1'b1;
-            state <= FINE_NEXT;
+            for (int tracker = 0; tracker < TRACKERS; tracker++) folded[tracker] <= '0;
+            // Folding needs a line of at least one UI
+            if (line_delay(7'd127) < delay_t'(UNITS)) stop(CAUSE_FINE, 1'b0);
+            else state <= FINE_NEXT;
           end else begin
             enter(CAUSE_VERTICAL);
             anchor_even <= trim_even_code;
@@ -963,93 +1031,88 @@ module read_training
           end
         end
 
-        // Sweep the strobe at trim 0, at the duty probe, then at the found trim with and without the deskew probe
+        // Sweep the strobe at trim 0, at the duty probe, then at the found trim
         // The duty sweeps run without tap one, whose feedback would carry the errors of one phase into the other.
         FINE_NEXT: begin
           dqs_code <= 7'(code);
           tap1_off <= pass_index < 2'd2;
-          for (int lane = 0; lane < LANES; lane++) deskew_code[lane] <= pass_index == 2'd3 ? 6'(DESKEW_PROBE) : '0;
+          deskew_code <= '0;
           if (pass_index == 2'd1) dqs_trim_code <= 6'(DUTY_PROBE);
           if (pass_index == 2'd2) dqs_trim_code <= best_trim;
           issue(PATTERN_PRBS7, 8'(PRBS_WORDS), FINE_EVAL);
         end
 
+        // Fold every passing code onto the circle
         FINE_EVAL: begin
-          if (code + 9'(FINE_STEP) > 9'sd127) state <= FINE_SWEEP_END;
-          else begin
+          logic [6:0] slot;
+          slot = 7'(line_delay(7'(code)) >> 3);
+          for (int lane = 0; lane < LANES; lane++) begin
+            if (pass_even[lane]) folded[2 * lane][slot] <= 1'b1;
+            if (pass_odd[lane]) folded[2 * lane + 1][slot] <= 1'b1;
+          end
+          if (code + 9'(FINE_STEP) > 9'sd127) begin
+            scan <= '0;
+            gap_run <= '0;
+            gap_best <= '0;
+            gap_end <= '0;
+            bin_seen <= '0;
+            state <= FINE_SCAN;
+          end else begin
             code <= code + 9'(FINE_STEP);
             state <= FINE_NEXT;
           end
         end
 
-        // Centres need both edges of a window, while the probes only move the upper edges
-        FINE_SWEEP_END: begin
+        // Largest empty gap of each circle, over two turns so that a gap across bin 0 is seen whole
+        FINE_SCAN: begin
+          for (int tracker = 0; tracker < TRACKERS; tracker++) begin
+            if (!folded[tracker][scan[6:0]]) begin
+              if (gap_run[tracker] != '1) gap_run[tracker] <= gap_run[tracker] + 1'b1;
+            end else begin
+              bin_seen[tracker] <= 1'b1;
+              gap_run[tracker] <= '0;
+              if (gap_run[tracker] > 9'(gap_best[tracker])) begin
+                gap_best[tracker] <= 8'(gap_run[tracker]);
+                gap_end[tracker] <= scan[6:0];
+              end
+            end
+          end
+          if (scan == 9'(2 * BINS - 1)) state <= FINE_CENTRES;
+          else scan <= scan + 1'b1;
+        end
+
+        // A window needs a passing bin and a closed gap on its circle
+        FINE_CENTRES: begin
           logic signed [15:0] sum;
-          logic signed [15:0] moved;
-          logic               whole;
-          logic               seen;
+          logic whole;
           sum = '0;
-          moved = '0;
+          whole = 1'b1;
+          for (int tracker = 0; tracker < TRACKERS; tracker++)
+            if (!bin_seen[tracker] || gap_best[tracker] == '0) whole = 1'b0;
           for (int lane = 0; lane < LANES; lane++) begin
-            sum = sum + 16'(window_low_even[lane]) + 16'(window_high_even[lane])
-                - 16'(window_low_odd[lane]) - 16'(window_high_odd[lane]);
-            moved = moved + 16'(high_even_held[lane]) - 16'(window_high_even[lane])
-                  + 16'(high_odd_held[lane]) - 16'(window_high_odd[lane]);
+            sum = sum + 16'(circular(folded_centre(2 * lane + 1), folded_centre(2 * lane)));
+            centre_even[lane] <= folded_centre(2 * lane);
           end
-          whole = &{window_complete_even, window_complete_odd};
-          seen = &{window_found_even, window_found_odd};
+          for (int tracker = 0; tracker < TRACKERS; tracker++) folded[tracker] <= '0;
           code <= '0;
-          tracker_clear <= 1'b1;
-          high_even_held <= window_high_even;
-          high_odd_held <= window_high_odd;
-          for (int lane = 0; lane < LANES; lane++) begin
-            anchor_even[lane] <= centre_of(window_low_even[lane], window_high_even[lane]);
-            anchor_odd[lane] <= centre_of(window_low_odd[lane], window_high_odd[lane]);
+          count <= '0;
+          if (!whole) stop(CAUSE_FINE, 1'b0);
+          else begin
+            case (pass_index)
+              2'd0: begin
+                duty_sum[0] <= sum;
+                pass_index <= 2'd1;
+                state <= FINE_NEXT;
+              end
+              2'd1: begin
+                duty_sum[1] <= sum;
+                best_trim <= -6'sd31;
+                best_cost <= '1;
+                state <= FINE_DUTY;
+              end
+              default: state <= FINE_EARLIEST;
+            endcase
           end
-          case (pass_index)
-            2'd0: begin
-              duty_sum[0] <= sum;
-              prefer_complete <= 1'b0;
-              pass_index <= 2'd1;
-              state <= FINE_NEXT;
-              if (!whole) stop(CAUSE_FINE, 1'b0);
-            end
-            2'd1: begin
-              // The probe moves both edges alike, so the upper edges give the change of the even and odd difference
-              logic signed [15:0] shifted;
-              shifted = '0;
-              for (int lane = 0; lane < LANES; lane++)
-                shifted = shifted + 16'(window_high_even[lane]) - 16'(high_even_held[lane])
-                        - 16'(window_high_odd[lane]) + 16'(high_odd_held[lane]);
-              duty_sum[1] <= duty_sum[0] + (shifted <<< 1);
-              anchor_even <= anchor_even;
-              anchor_odd <= anchor_odd;
-              high_even_held <= high_even_held;
-              high_odd_held <= high_odd_held;
-              prefer_complete <= 1'b1;
-              best_trim <= -6'sd31;
-              best_cost <= '1;
-              count <= '0;
-              state <= FINE_DUTY;
-              if (!seen) stop(CAUSE_FINE, 1'b0);
-            end
-            2'd2: begin
-              for (int lane = 0; lane < LANES; lane++)
-                centre[lane] <= 10'(window_low_even[lane]) + 10'(window_high_even[lane])
-                              + 10'(window_low_odd[lane]) + 10'(window_high_odd[lane]);
-              prefer_complete <= 1'b0;
-              pass_index <= 2'd3;
-              state <= FINE_NEXT;
-              if (!whole) stop(CAUSE_FINE, 1'b0);
-            end
-            default: begin
-              deskew_sum <= moved <<< 1;
-              for (int lane = 0; lane < LANES; lane++) deskew_cost[lane] <= '1;
-              count <= '0;
-              if (!seen || moved <= 0) stop(CAUSE_FINE, 1'b0);
-              else state <= FINE_DESKEW;
-            end
-          endcase
         end
 
         // Duty trim where the even and odd centres meet, from the two sweeps
@@ -1069,26 +1132,104 @@ module read_training
           end else count <= count + 1'b1;
         end
 
-        // Deskew codes that bring every lane to the earliest centre
-        FINE_DESKEW: begin
-          logic [9:0] lowest;
-          lowest = '1;
-          for (int lane = 0; lane < LANES; lane++) if (centre[lane] < lowest) lowest = centre[lane];
+        // Earliest lane, the one after the largest gap between lanes
+        // Its spread, the largest distance round the circle to any other lane, is the least of all lanes.
+        FINE_EARLIEST: begin
+          phase_t spread;
+          spread = '0;
           for (int lane = 0; lane < LANES; lane++) begin
-            logic signed [23:0] cost;
-            cost = magnitude(24'(count) * 24'(deskew_sum) - 24'(DESKEW_PROBE * LANES) * 24'(centre[lane] - lowest));
-            if (count == '0 || cost < deskew_cost[lane]) begin
-              deskew_cost[lane] <= cost;
+            phase_t ahead;
+            ahead = centre_even[lane] - centre_even[count[LANE_BITS-1:0]];
+            if (ahead > spread) spread = ahead;
+          end
+          if (count == '0 || spread < best_spread) begin
+            best_spread <= spread;
+            earliest <= count[LANE_BITS-1:0];
+          end
+          if (count == 9'(LANES - 1)) state <= FINE_TARGET;
+          else count <= count + 1'b1;
+        end
+
+        // Copy of the earliest centre nearest the coarse strobe, inside the line
+        FINE_TARGET: begin
+          delay_t anchor;
+          logic signed [16:0] nearest_copy;
+          logic signed [16:0] line_end;
+          anchor = line_delay(anchor_code);
+          line_end = 17'(line_delay(7'd127));
+          nearest_copy = 17'(anchor) + 17'(circular(centre_even[earliest], phase_t'(anchor)));
+          if (nearest_copy < 0) nearest_copy = nearest_copy + 17'(UNITS);
+          else if (nearest_copy > line_end) nearest_copy = nearest_copy - 17'(UNITS);
+          anchor_delay <= anchor;
+          target <= nearest_copy;
+          count <= '0;
+          if (delay_t'(best_spread) > deskew_delay(6'd63) || nearest_copy < 0 || nearest_copy > line_end)
+            stop(CAUSE_FINE, 1'b0);
+          else state <= FINE_LINE;
+        end
+
+        // Line code nearest the target
+        FINE_LINE: begin
+          logic [16:0] error;
+          error = distance(18'(line_delay(7'(count))) - 18'(target));
+          if (count == '0 || error < 17'(line_error)) begin
+            line_error <= delay_t'(error);
+            line_code <= 7'(count);
+          end
+          if (count == 9'd127) begin
+            count <= '0;
+            state <= FINE_DESKEW;
+          end else count <= count + 1'b1;
+        end
+
+        // Deskew of every lane for its distance round the circle, less the line's rounding
+        FINE_DESKEW: begin
+          for (int lane = 0; lane < LANES; lane++) begin
+            phase_t ahead;
+            logic signed [17:0] wanted;
+            logic [16:0] error;
+            ahead = centre_even[lane] - centre_even[earliest];
+            wanted = 18'(target) + 18'(ahead) - 18'(line_delay(line_code));
+            error = distance(18'(deskew_delay(6'(count))) - wanted);
+            if (count == '0 || error < deskew_error[lane]) begin
+              deskew_error[lane] <= error;
               deskew_code[lane] <= 6'(count);
+              deskew_delay_held[lane] <= deskew_delay(6'(count));
             end
           end
-          if (count == 9'd63) begin
-            dqs_code <= 7'((lowest + 10'd2) >> 2);
+          if (count == 9'd63) state <= FINE_CHECK;
+          else count <= count + 1'b1;
+        end
+
+        // Fail on a rounding error above one deskew step, and align again after a move of more than half a UI
+        FINE_CHECK: begin
+          logic rounded;
+          logic moved;
+          rounded = 1'b1;
+          moved = 1'b0;
+          for (int lane = 0; lane < LANES; lane++) begin
+            if (deskew_error[lane] > 17'(deskew_weights[0])) rounded = 1'b0;
+            if (distance(18'(line_delay(line_code)) + 18'(deskew_delay_held[lane]) - 18'(anchor_delay))
+                > 17'(UNITS / 2))
+              moved = 1'b1;
+          end
+          dqs_code <= line_code;
+          if (!rounded) stop(CAUSE_FINE, 1'b0);
+          else if (moved) begin
             enter(CAUSE_ALIGN);
             tries <= '0;
             pass_index <= '0;
             state <= ALIGN_NEXT;
-          end else count <= count + 1'b1;
+          end else begin
+            enter(CAUSE_VERTICAL);
+            anchor_even <= trim_even_code;
+            anchor_odd <= trim_odd_code;
+            prefer_complete <= 1'b1;
+            pass_index <= '0;
+            code <= -9'sd127;
+            tracker_clear <= 1'b1;
+            state <= VERTICAL_NEXT;
+          end
         end
 
         // Vertical centring of each data slicer with its trim, even then odd

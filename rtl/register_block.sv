@@ -57,7 +57,11 @@ module register_block #(
   output logic [LANES-1:0][3:0][5:0]  taps,
   output logic [LANES-1:0][5:0]       deskew,
   output logic [LANES-1:0][3:0]       slip,
-  output logic [LANES-1:0]            first_word
+  output logic [LANES-1:0]            first_word,
+
+  // Delay of each code bit, in UI/1024
+  output logic [6:0][11:0]            line_weights,
+  output logic [5:0][11:0]            deskew_weights
 );
 
   localparam logic [7:0] CONTROL = 8'h00;
@@ -66,6 +70,8 @@ module register_block #(
   localparam logic [7:0] READ_TIMING = 8'h03;
   localparam logic [7:0] READ_COMMAND = 8'h04;
   localparam logic [7:0] READ_COUNT = 8'h05;
+  localparam logic [7:0] WEIGHTS_BASE = 8'h08;
+  localparam int WEIGHT_REGISTERS = 7;
   localparam logic [7:0] WORDS_BASE = 8'h30;
   localparam logic [7:0] LANE_BASE = 8'h10;
   localparam logic [7:0] LANE_END = LANE_BASE + 8'(4 * LANES);
@@ -83,6 +89,8 @@ module register_block #(
   localparam logic [31:0] LANE_TAPS_BITS = 32'h3F3F_3F3F;
   localparam logic [31:0] LANE_TIMING_BITS = 32'h0000_1F3F;
   localparam logic [31:0] READ_COMMAND_BITS = 32'hFFFF_03FF;
+  localparam logic [31:0] WEIGHT_BITS = 32'h0FFF_0FFF;
+  localparam logic [31:0] LAST_LINE_WEIGHT_BITS = 32'h0000_0FFF;
 
   localparam int LANE_BITS = LANES > 1 ? $clog2(LANES) : 1;
 
@@ -93,6 +101,7 @@ module register_block #(
   logic [LANES-1:0][31:0] lane_trim_register;
   logic [LANES-1:0][31:0] lane_taps_register;
   logic [LANES-1:0][31:0] lane_timing_register;
+  logic [WEIGHT_REGISTERS-1:0][31:0] weight_register;
 
   function automatic logic in_lanes(input logic [7:0] where);
     return where >= LANE_BASE && where < LANE_END;
@@ -100,6 +109,15 @@ module register_block #(
 
   function automatic logic [LANE_BITS-1:0] lane_of(input logic [7:0] where);
     return LANE_BITS'((where - LANE_BASE) >> 2);
+  endfunction
+
+  function automatic logic in_weights(input logic [7:0] where);
+    return where >= WEIGHTS_BASE && where < WEIGHTS_BASE + 8'(WEIGHT_REGISTERS);
+  endfunction
+
+  // Line bit 6 has the lower half of its register alone
+  function automatic logic [31:0] weight_bits(input logic [7:0] where);
+    return where == WEIGHTS_BASE + 8'd3 ? LAST_LINE_WEIGHT_BITS : WEIGHT_BITS;
   endfunction
 
   function automatic logic in_counters(input logic [7:0] where);
@@ -116,6 +134,7 @@ module register_block #(
     end else if (where == STROBE) strobe_register <= value & STROBE_BITS;
     else if (where == READ_TIMING) read_timing_register <= value & READ_TIMING_BITS;
     else if (where == READ_COMMAND) read_command_register <= value & READ_COMMAND_BITS;
+    else if (in_weights(where)) weight_register[3'(where - WEIGHTS_BASE)] <= value & weight_bits(where);
     else if (in_lanes(where)) begin
       case (where[1:0])
         LANE_TRIM: lane_trim_register[lane_of(where)] <= value & LANE_TRIM_BITS;
@@ -134,6 +153,7 @@ module register_block #(
     if (where == READ_TIMING) return read_timing_register;
     if (where == READ_COMMAND) return read_command_register;
     if (where == READ_COUNT) return reads_issued;
+    if (in_weights(where)) return weight_register[3'(where - WEIGHTS_BASE)];
     if (in_counters(where)) return checked_words[LANE_BITS'(where - WORDS_BASE)];
     if (!in_lanes(where)) return '0;
     case (where[1:0])
@@ -157,6 +177,7 @@ module register_block #(
       lane_trim_register <= '0;
       lane_taps_register <= '0;
       lane_timing_register <= '0;
+      weight_register <= '0;
       read_data <= '0;
     end else begin
       start <= 1'b0;
@@ -180,6 +201,14 @@ module register_block #(
   assign host_words = read_command_register[7:0];
   assign host_pattern = read_command_register[9:8];
   assign host_count = read_command_register[31:16];
+
+  for (genvar bit_index = 0; bit_index < 7; bit_index++) begin : line_weight_fields
+    assign line_weights[bit_index] = weight_register[bit_index / 2][16 * (bit_index % 2) +: 12];
+  end
+
+  for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : deskew_weight_fields
+    assign deskew_weights[bit_index] = weight_register[4 + bit_index / 2][16 * (bit_index % 2) +: 12];
+  end
 
   for (genvar lane = 0; lane < LANES; lane++) begin : lane_codes
     assign trim_even[lane] = lane_trim_register[lane][7:0];

@@ -226,7 +226,7 @@ def test_reset_sync(tmp_path):
 
 def test_register_block(tmp_path):
     output = simulate("register_block", tmp_path)
-    assert "20 rounds of writes to 46 registers read back" in output
+    assert "20 rounds of writes to 53 registers read back" in output
 
 
 def test_prbs_checker_restart_and_expected_word(tmp_path):
@@ -253,7 +253,8 @@ def test_window_tracker(tmp_path):
     simulate("window_tracker", tmp_path)
 
 
-# Cause codes: 0 done, 1 gate, 2 trim, 4 coarse strobe, 6 tap one saturated, 7 word alignment, 10 final count
+# Cause codes: 0 done, 1 gate, 2 trim, 4 coarse strobe, 6 tap one saturated, 7 word alignment, 8 fine strobe,
+# 10 final count
 TRAINING = {
     "good": ["+expect_cause=0"],
     "mirrored": ["+skew_order=-1", "+offset_sign=-1", "+latency_ps=11510", "+expect_cause=0"],
@@ -266,6 +267,8 @@ TRAINING = {
     "wrong_sequence": ["+wrong_seed=1", "+expect_cause=7"],
     "errors_in_final_count": ["+late_errors=1", "+expect_cause=10"],
     "override": ["+override=1", "+expect_cause=0"],
+    "spread_beyond_deskew": ["+deskew_step=0.6", "+skew_step=7", "+expect_cause=8"],
+    "no_delay_weights": ["+weight_scale=0", "+expect_cause=8"],
 }
 
 
@@ -285,10 +288,8 @@ def test_read_training_flags_a_later_main_cursor(tmp_path):
              "+cursor3=-10", "+cursor4=-5", "+expect_cause=6")
 
 
-# Listed miss: at these DQ-to-DQS phases an eye of some bit crosses an end of the delay line in the fine sweeps,
-# so training ends with cause 8 (design review R3 asks for every phase across one UI).
-@pytest.mark.xfail(strict=True, reason="an eye across an end of the delay line ends the fine step with cause 8")
-@pytest.mark.parametrize("phase", [2, 5])
+# Phases where an eye of some bit crosses an end of the delay line in the fine sweeps (design review R3, T1)
+@pytest.mark.parametrize("phase", [2, 4, 5, 6])
 def test_read_training_at_every_phase(phase, tmp_path):
     simulate("read_training", tmp_path, f"+case=phase_{phase}", f"+insertion={237.5 + phase * 125 / 8}",
              "+expect_cause=0")

@@ -17,6 +17,9 @@ module tb_logic;
   localparam int TRAINING_LIMIT = 400_000;
   localparam int CHECK_WORDS = 64;
   localparam int UNREACHABLE_LANE = 5;
+  localparam int PHASES = 8;
+  // Lane spread of the case beyond the deskew, as a share of the deskew's range
+  localparam real BEYOND_DESKEW = 1.2;
   localparam real UNREACHABLE_REACH = 12.0;
 
   // Registers
@@ -25,6 +28,7 @@ module tb_logic;
   localparam logic [7:0] READ_TIMING = 8'h03;
   localparam logic [7:0] READ_COMMAND = 8'h04;
   localparam logic [7:0] LANE_BASE = 8'h10;
+  localparam logic [7:0] WEIGHTS_BASE = 8'h08;
   localparam logic [31:0] START = 32'h1;
   localparam logic [31:0] CLEAR = 32'h2;
   localparam logic [31:0] READ_START = 32'h4;
@@ -83,6 +87,7 @@ module tb_logic;
   assign gate_en = gate_forced ? gate_force_level : logic_gate_en;
 
   string test_case;
+  string kind;
   string params_path;
   int checks;
   int failures;
@@ -234,6 +239,23 @@ module tb_logic;
     channel_reach[UNREACHABLE_LANE] = reach_of_unreachable;
   endtask
 
+  // Delay of each code bit in UI/1024, from the model's tables, which the parameters step builds by superposition
+  function automatic logic [11:0] weight(input real delay_ps);
+    return 12'($rtoi(delay_ps * 1024.0 / UI_PS + 0.5));
+  endfunction
+
+  task automatic write_weights();
+    logic [11:0] line [8];
+    logic [11:0] skew [6];
+    for (int index = 0; index < 7; index++) line[index] = weight(dqs_delay_table[1 << index] - dqs_delay_table[0]);
+    line[7] = '0;
+    for (int index = 0; index < 6; index++) skew[index] = weight(deskew_table[1 << index] - deskew_table[0]);
+    for (int pair = 0; pair < 4; pair++)
+      write_register(WEIGHTS_BASE + 8'(pair), {4'b0, line[2 * pair + 1], 4'b0, line[2 * pair]});
+    for (int pair = 0; pair < 3; pair++)
+      write_register(WEIGHTS_BASE + 8'(4 + pair), {4'b0, skew[2 * pair + 1], 4'b0, skew[2 * pair]});
+  endtask
+
   task automatic restart(input real latency, input real receiver_offset);
     reset = 1'b1;
     gate_forced = 1'b0;
@@ -245,6 +267,7 @@ module tb_logic;
     @(negedge clk);
     reset = 1'b0;
     write_register(READ_TIMING, 32'(READ_LATENCY));
+    write_weights();
   endtask
 
   // Run the whole training; return 1 when it ended in time
@@ -447,6 +470,38 @@ module tb_logic;
     $display("end %s lanes=0 unreachable_flagged=%0d", test_case, flagged);
   endtask
 
+  // One DQ-to-DQS phase of eight across one UI, the receiver offset's sign alternating from phase to phase
+  task automatic case_phase();
+    bit ended;
+    int phase;
+    real receiver_offset;
+    logic [LANES-1:0] good;
+    if (!$value$plusargs("phase=%d", phase) || phase < 0 || phase >= PHASES) $fatal(1, "tb_logic: no +phase from 0 to 7");
+    receiver_offset = phase % 2 == 0 ? 10.0 : -10.0;
+    set_lanes(1.0);
+    for (int lane = 0; lane < LANES; lane++) dq_skew_ps[lane] += phase * UI_PS / PHASES;
+    restart(LATENCY_PS, receiver_offset);
+    train(ended);
+    check("done", ended && done && !fail, $sformatf("phase %0d, receiver offset %.0f mV, cause %s", phase,
+                                                    receiver_offset, step_name(cause)));
+    prbs_reads(8, CHECK_WORDS, 1'b0, good);
+    check("prbs7", &good, $sformatf("lanes %b, %0d words each", good, 8 * CHECK_WORDS));
+    $display("end %s lanes=0 unreachable_flagged=0", test_case);
+  endtask
+
+  // A byte spread wider than the deskew's range
+  task automatic case_spread();
+    bit ended;
+    set_lanes(1.0);
+    for (int lane = 0; lane < LANES; lane++) dq_skew_ps[lane] = lane * BEYOND_DESKEW * deskew_table[63] / (LANES - 1);
+    restart(LATENCY_PS, 10.0);
+    train(ended);
+    check("fine_fails", ended && fail && cause == CAUSE_FINE,
+          $sformatf("lanes over %.1f ps against a deskew of %.1f ps, cause %s", BEYOND_DESKEW * deskew_table[63],
+                    deskew_table[63], step_name(cause)));
+    $display("end %s lanes=0 unreachable_flagged=0", test_case);
+  endtask
+
   // The other sign of the receiver offset: whole training, then the preamble sweep
   task automatic case_preamble();
     bit ended;
@@ -472,12 +527,16 @@ module tb_logic;
     traced = '0;
     collecting = 1'b0;
     set_lanes(1.0);
-    if (!$value$plusargs("case=%s", test_case)) $fatal(1, "tb_logic: no +case");
-    case (test_case)
+    if (!$value$plusargs("case=%s", kind)) $fatal(1, "tb_logic: no +case");
+    // A case run more than once is told apart by its label
+    if (!$value$plusargs("label=%s", test_case)) test_case = kind;
+    case (kind)
       "train": case_train();
       "unreachable": case_unreachable();
       "preamble": case_preamble();
-      default: $fatal(1, "tb_logic: unknown case %s", test_case);
+      "phase": case_phase();
+      "spread": case_spread();
+      default: $fatal(1, "tb_logic: unknown case %s", kind);
     endcase
     $display("tb_logic: case %s, %0d checks, %0d failed, %0d of %0d samples produced", test_case, checks, failures,
              samples_produced, sample_index);

@@ -20,6 +20,7 @@ module tb_read_training;
   int    late_errors = 0;
   int    override = 0;
   real   trim_shift = 0.0;
+  real   skew_step = 6.0;
   int    expect_cause = 0;
 
   // Stand-in slices, voltages in mV referred to DQ and times in ps
@@ -82,6 +83,18 @@ module tb_read_training;
   logic [LANES-1:0][31:0]     errors;
   logic [LANES-1:0][31:0]     checked_words;
 
+  // Bit weights of the stand-in's delays, in UI/1024
+  logic [6:0][11:0] line_weights;
+  logic [5:0][11:0] deskew_weights;
+  int weight_scale = 1;
+
+  always_comb begin
+    for (int index = 0; index < 7; index++)
+      line_weights[index] = 12'(int'(weight_scale * delay_step * (1 << index) * 1024.0 / UI + 0.5));
+    for (int index = 0; index < 6; index++)
+      deskew_weights[index] = 12'(int'(weight_scale * deskew_step * (1 << index) * 1024.0 / UI + 0.5));
+  end
+
   read_training #(
     .LANES(LANES),
     .GATE_STEPS(8),
@@ -109,6 +122,8 @@ module tb_read_training;
     .host_clear(1'b0),
     .read_latency(8'(READ_LATENCY)),
     .first_word('0),
+    .line_weights,
+    .deskew_weights,
     .read_request,
     .read_pattern,
     .read_words,
@@ -543,6 +558,9 @@ module tb_read_training;
     void'($value$plusargs("insertion=%f", insertion));
     void'($value$plusargs("trim_lsb=%f", trim_lsb));
     void'($value$plusargs("error_lsb=%f", error_lsb));
+    void'($value$plusargs("skew_step=%f", skew_step));
+    void'($value$plusargs("deskew_step=%f", deskew_step));
+    void'($value$plusargs("weight_scale=%d", weight_scale));
     for (int tap = 0; tap < 5; tap++) begin
       real value;
       if ($value$plusargs($sformatf("cursor%0d=%%f", tap), value)) cursor[tap] = value;
@@ -560,7 +578,7 @@ module tb_read_training;
       slicer_offset_even[lane] = offset_sign * (lane % 2 == 0 ? 10.0 : -10.0);
       slicer_offset_odd[lane] = offset_sign * (lane % 3 == 0 ? -10.0 : 10.0);
       error_offset[lane] = offset_sign * (lane < 4 ? 10.0 : -10.0);
-      dq_skew[lane] = skew_order * (6.0 * lane - 21.0);
+      dq_skew[lane] = skew_order * skew_step * (lane - 3.5);
     end
     summer_offset[3] += trim_shift;
     if (wrong_seed) prbs_state = 15'h0055;

@@ -47,6 +47,8 @@ module tb_register_block;
   logic [LANES-1:0][5:0]      deskew;
   logic [LANES-1:0][3:0]      slip;
   logic [LANES-1:0]           first_word;
+  logic [6:0][11:0]           line_weights;
+  logic [5:0][11:0]           deskew_weights;
 
   register_block #(.LANES(LANES)) dut (.*);
 
@@ -58,13 +60,13 @@ module tb_register_block;
     if (!reset) begin
       check((^{read_data, start, clear, read_start, select, code_override, gate_only, host_words, host_pattern, host_count,
                 dqs_delay, dqs_trim, read_latency, gate_open, gate_close, trim_even, trim_odd, error_threshold, taps,
-                deskew, slip, first_word}) !== 1'bx,
+                deskew, slip, first_word, line_weights, deskew_weights}) !== 1'bx,
             "output unknown after reset");
     end
   end
 
   // Register map: address, implemented bits, writable
-  localparam int REGISTERS = 6 + 5 * LANES;
+  localparam int REGISTERS = 13 + 5 * LANES;
 
   logic [7:0]  map_address [REGISTERS];
   logic [31:0] map_bits [REGISTERS];
@@ -114,6 +116,12 @@ module tb_register_block;
       check(deskew[lane] == model[base + 2][5:0] && slip[lane] == model[base + 2][11:8]
             && first_word[lane] == model[base + 2][12], $sformatf("lane %0d deskew, slip and first word", lane));
     end
+    for (int index = 0; index < 7; index++)
+      check(line_weights[index] == model[8'h08 + index / 2][16 * (index % 2) +: 12],
+            $sformatf("line weight of bit %0d", index));
+    for (int index = 0; index < 6; index++)
+      check(deskew_weights[index] == model[8'h0C + index / 2][16 * (index % 2) +: 12],
+            $sformatf("deskew weight of bit %0d", index));
   endtask
 
   initial begin
@@ -126,6 +134,7 @@ module tb_register_block;
     add(8'h03, 32'h00FF_FFFF, 1'b1);
     add(8'h04, 32'hFFFF_03FF, 1'b1);
     add(8'h05, 32'hFFFF_FFFF, 1'b0);
+    for (int where = 8'h08; where < 8'h0F; where++) add(8'(where), where == 8'h0B ? 32'h0000_0FFF : 32'h0FFF_0FFF, 1'b1);
     for (int lane = 0; lane < LANES; lane++) begin
       add(8'(8'h10 + 4 * lane), 32'h00FF_FFFF, 1'b1);
       add(8'(8'h11 + 4 * lane), 32'h3F3F_3F3F, 1'b1);
