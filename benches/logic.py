@@ -225,12 +225,13 @@ def reset_test(folder):
 def main():
     folder = environment()
     started = time.time()
-    params = run_parameters(folder / "params")
+    typical, fast = run_parameters(folder / "params")
+    tables = {"typical": typical, "fast": fast}
     binary = build(folder)
     # The cases are independent runs of one build
-    report(f"cases {', '.join(CASES)} side by side")
-    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
-        runs = {case: pool.submit(run_case, binary, folder, case, params) for case in CASES}
+    report(f"cases {', '.join(CASES)}, {CASE_WORKERS} at a time")
+    with ThreadPoolExecutor(max_workers=CASE_WORKERS) as pool:
+        runs = {case: pool.submit(run_case, binary, folder, case, tables) for case in CASES}
         results = {case: run.result() for case, run in runs.items()}
     unknown = reset_test(folder)
     figures = combine(results)
