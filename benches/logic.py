@@ -42,7 +42,8 @@ CHECK = re.compile(r"^check (?P<case>\w+) (?P<name>[\w.\[\]]+) (?P<verdict>pass|
 END = re.compile(r"^end (?P<case>\w+) lanes=(?P<lanes>\d+) unreachable_flagged=(?P<flagged>\d+)$")
 RESET = re.compile(r"^reset unknown_outputs=(?P<unknown>\d+) outputs=(?P<outputs>\d+)$")
 TRACE = re.compile(r"^trace (?P<case>\w+) (?P<lane>\d+) (?P<cycle>\d+) (?P<step>\w+) (?P<codes>-?\d+(?: -?\d+)*)$")
-TRACE_CODES = ("tap1", "tap2", "tap3", "tap4", "trim_even", "trim_odd", "error_threshold")
+TRACE_CODES = ("tap1", "tap2", "tap3", "tap4", "trim_even", "trim_odd", "error_threshold", "dqs_delay", "deskew",
+               "dqs_trim")
 
 
 def report(message):

@@ -97,24 +97,27 @@ def test_figures_without_a_case_fail():
 
 # Training trace
 
-TRACE_TEXT = """trace train 0 10 gate 0 0 0 0 0 0 0
-trace train 1 12 trim 0 0 0 0 5 -3 0
-trace train 0 40 lms 3 -1 0 2 9 8 -40
-trace unreachable 0 41 lms 31 0 0 0 0 0 0
+TRACE_TEXT = """trace train 0 10 gate 0 0 0 0 0 0 0 0 0 0
+trace train 1 12 trim 0 0 0 0 5 -3 0 0 0 0
+trace train 0 40 lms 3 -1 0 2 9 8 -40 64 0 0
+trace train 0 52 fine 3 -1 0 2 9 8 -40 17 5 -12
+trace unreachable 0 41 lms 31 0 0 0 0 0 0 0 0 0
 """
 
 
 def test_trace_keeps_one_lane_of_one_case_in_order():
     points = logic.parse_trace(TRACE_TEXT, "train", 0)
-    assert [(cycle, step) for cycle, step, _ in points] == [(10, "gate"), (40, "lms")]
+    assert [(cycle, step) for cycle, step, _ in points] == [(10, "gate"), (40, "lms"), (52, "fine")]
     assert points[1][2]["tap2"] == -1 and points[1][2]["error_threshold"] == -40
     assert points[1][2]["trim_even"] == 9 and points[1][2]["trim_odd"] == 8
+    assert points[2][2]["dqs_delay"] == 17 and points[2][2]["deskew"] == 5 and points[2][2]["dqs_trim"] == -12
     assert logic.parse_trace(TRACE_TEXT, "train", 1)[0][2]["trim_odd"] == -3
 
 
-@pytest.mark.parametrize("text", ["trace train 0 10 gate 0 0 0\n", "trace train 0 x gate 0 0 0 0 0 0 0\n",
-                                  "trace train 0 40 lms 0 0 0 0 0 0 0\ntrace train 0 39 lms 0 0 0 0 0 0 0\n",
-                                  "trace train 2 10 gate 0 0 0 0 0 0 0\n"])
+@pytest.mark.parametrize("text", ["trace train 0 10 gate 0 0 0\n", "trace train 0 10 gate 0 0 0 0 0 0 0\n",
+                                  "trace train 0 x gate 0 0 0 0 0 0 0 0 0 0\n",
+                                  "trace train 0 40 lms 0 0 0 0 0 0 0 0 0 0\ntrace train 0 39 lms 0 0 0 0 0 0 0 0 0 0\n",
+                                  "trace train 2 10 gate 0 0 0 0 0 0 0 0 0 0\n"])
 def test_bad_or_missing_trace_fails(text):
     with pytest.raises(ValueError):
         logic.parse_trace(text, "train", 0)

@@ -186,17 +186,26 @@ module tb_logic;
   endfunction
 
   // Trace of lane 0's codes at every change
-  logic [47:0] traced;
+  logic [66:0] traced;
   always @(posedge clk) if (!reset) begin
-    automatic logic [47:0] now = {taps[0], trim_even[0], trim_odd[0], error_threshold[0]};
+    automatic logic [66:0] now = {taps[0], trim_even[0], trim_odd[0], error_threshold[0], dqs_delay, deskew[0],
+                                  dqs_trim};
     if (now !== traced) begin
       traced = now;
-      $display("trace %s 0 %0d %s %0d %0d %0d %0d %0d %0d %0d", test_case, cycle,
+      $display("trace %s 0 %0d %s %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", test_case, cycle,
                step_name(dut.sequencer.step),
                signed_code(8'(taps[0][0]), 6), signed_code(8'(taps[0][1]), 6), signed_code(8'(taps[0][2]), 6),
                signed_code(8'(taps[0][3]), 6), signed_code(trim_even[0], 8), signed_code(trim_odd[0], 8),
-               signed_code(error_threshold[0], 8));
+               signed_code(error_threshold[0], 8), dqs_delay, deskew[0], signed_code(8'(dqs_trim), 6));
     end
+  end
+
+  // Eyes cut by an end of the delay line in the last fine sweep, where the taps are on
+  logic [LANES-1:0] cut_low;
+  logic [LANES-1:0] cut_high;
+  always @(posedge clk) if (!reset && dut.sequencer.state.name() == "FINE_EVAL" && dut.sequencer.pass_index == 2'd2) begin
+    if (dqs_delay == 7'd0) cut_low = dut.sequencer.pass_even;
+    if (dqs_delay == 7'd127) cut_high = dut.sequencer.pass_even;
   end
 
   // Order of the training steps
@@ -484,6 +493,7 @@ module tb_logic;
     train(ended);
     check("done", ended && done && !fail, $sformatf("phase %0d, receiver offset %.0f mV, cause %s", phase,
                                                     receiver_offset, step_name(cause)));
+    $display("cut %s low %b high %b", test_case, cut_low, cut_high);
     prbs_reads(8, CHECK_WORDS, 1'b0, good);
     check("prbs7", &good, $sformatf("lanes %b, %0d words each", good, 8 * CHECK_WORDS));
     $display("end %s lanes=0 unreachable_flagged=0", test_case);
@@ -525,6 +535,8 @@ module tb_logic;
     checks = 0;
     failures = 0;
     traced = '0;
+    cut_low = '0;
+    cut_high = '0;
     collecting = 1'b0;
     set_lanes(1.0);
     if (!$value$plusargs("case=%s", kind)) $fatal(1, "tb_logic: no +case");
