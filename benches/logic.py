@@ -22,11 +22,11 @@ BUILD_JOBS = 2
 BUILD_OPTIONS = ["-MAKEFLAGS", "OPT_FAST=-O1 OPT_GLOBAL=-O1", "--unroll-count", "4", "--x-initial", "fast"]
 # Each case has its own limit in clk cycles inside the testbench; this only stops a simulator that hangs.
 CASE_LIMIT_S = 1800
-CASES = ["train", "unreachable", "preamble"]
-RESULT_FIELDS = ("checks", "failures", "lanes", "unreachable_flagged")
+CASES = ["train", "unreachable", "preamble", "late_burst"]
+RESULT_FIELDS = ("checks", "failures", "lanes", "unreachable_flagged", "late_burst_flagged")
 
 CHECK = re.compile(r"^check (?P<case>\w+) (?P<name>[\w.\[\]]+) (?P<verdict>pass|fail)(?: (?P<detail>.*))?$")
-END = re.compile(r"^end (?P<case>\w+) lanes=(?P<lanes>\d+) unreachable_flagged=(?P<flagged>\d+)$")
+END = re.compile(r"^end (?P<case>\w+) lanes=(?P<lanes>\d+) flagged=(?P<flagged>[01])$")
 RESET = re.compile(r"^reset unknown_outputs=(?P<unknown>\d+) outputs=(?P<outputs>\d+)$")
 TRACE = re.compile(r"^trace (?P<case>\w+) (?P<lane>\d+) (?P<cycle>\d+) (?P<step>\w+) (?P<codes>-?\d+(?: -?\d+)*)$")
 TRACE_CODES = ("tap1", "tap2", "tap3", "tap4", "trim_even", "trim_odd", "error_threshold")
@@ -65,7 +65,7 @@ def sources(*folders):
 # Case output
 
 def parse_case(case, text):
-    """Checks, lanes and the unreachable flag that one case printed; a case that did not end fails here."""
+    """Checks, lanes and the flag of an expected failure that one case printed; a case that did not end fails here."""
     checks = []
     ended = None
     for line in text.splitlines():
@@ -80,7 +80,7 @@ def parse_case(case, text):
         if match:
             if match["case"] != case or ended is not None:
                 raise ValueError(f"unexpected end line in case {case}: {line}")
-            ended = {"lanes": int(match["lanes"]), "unreachable_flagged": int(match["flagged"])}
+            ended = {"lanes": int(match["lanes"]), "flagged": int(match["flagged"])}
         elif line.startswith(("check ", "end ")):
             raise ValueError(f"case {case} printed an unreadable line: {line}")
     if ended is None:
@@ -132,7 +132,8 @@ def combine(results):
     checks = sum(len(result["checks"]) for result in results.values())
     failures = sum(1 for result in results.values() for _, passed, _ in result["checks"] if not passed)
     return {"checks": checks, "failures": failures, "lanes": results["train"]["lanes"],
-            "unreachable_flagged": results["unreachable"]["unreachable_flagged"]}
+            "unreachable_flagged": results["unreachable"]["flagged"],
+            "late_burst_flagged": results["late_burst"]["flagged"]}
 
 
 # Runs

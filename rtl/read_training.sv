@@ -582,10 +582,11 @@ module read_training
       read_request <= 1'b0;
       update_enable <= 1'b0;
       monitor_clear <= 1'b0;
-      monitor_restart <= 1'b0;
       lms_load <= 1'b0;
       lms_update <= 1'b0;
+      // Restart the checkers on a host clear as well, or a lane that delivers no word stays locked from before
       clear_errors <= host_clear && !busy;
+      monitor_restart <= host_clear && !busy;
       tracker_clear <= 1'b0;
 
       // Step the reference generator
@@ -701,7 +702,8 @@ module read_training
             best_code <= code;
           end
           if ((gate_found && !whole) || code == code_t'(GATE_STEPS - 1)) begin
-            if (!seen || latest == '0) stop(CAUSE_GATE, 1'b0);
+            // A last step that still passes leaves the latest step beyond the sweep, so it fails too
+            if (!seen || latest == '0 || latest == code_t'(GATE_STEPS - 1)) stop(CAUSE_GATE, 1'b0);
             else begin
               // Open one step earlier, and close inside the static postamble
               open_code <= 8'(latest - 9'sd1);

@@ -1,11 +1,15 @@
 # Logic bench result reading
 
+import importlib.util
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
 import lms  # noqa: E402
@@ -15,7 +19,7 @@ def case_text(case, verdicts, lanes=8, flagged=0, end=True):
     lines = ["training lane 0 step gate", "trace train 0 lms 12 3 1 0 0 9 8 40"]
     lines += [f"check {case} item_{index} {verdict} detail {index}" for index, verdict in enumerate(verdicts)]
     if end:
-        lines.append(f"end {case} lanes={lanes} unreachable_flagged={flagged}")
+        lines.append(f"end {case} lanes={lanes} flagged={flagged}")
     return "\n".join(lines) + "\n"
 
 
@@ -49,8 +53,14 @@ def test_garbled_check_line_fails():
         logic.parse_case("train", text)
 
 
+def test_end_line_with_an_unreadable_flag_fails():
+    text = case_text("unreachable", ["pass"]).replace("flagged=0", "flagged=2")
+    with pytest.raises(ValueError, match="unreadable"):
+        logic.parse_case("unreachable", text)
+
+
 def test_second_end_line_fails():
-    text = case_text("train", ["pass"]) + "end train lanes=8 unreachable_flagged=0\n"
+    text = case_text("train", ["pass"]) + "end train lanes=8 flagged=0\n"
     with pytest.raises(ValueError, match="unexpected end"):
         logic.parse_case("train", text)
 
@@ -73,26 +83,74 @@ def test_reset_without_one_plausible_line_fails(text):
 
 # Figures
 
-def results(train_lanes=8, flagged=1, verdicts=("pass",)):
+def results(train_lanes=8, flags=None, verdicts=("pass",)):
+    flags = flags or {}
     parsed = {}
     for case in logic.CASES:
-        text = case_text(case, list(verdicts), lanes=train_lanes if case == "train" else 0,
-                         flagged=flagged if case == "unreachable" else 0)
+        text = case_text(case, list(verdicts), lanes=train_lanes if case == "train" else 0, flagged=flags.get(case, 0))
         parsed[case] = logic.parse_case(case, text)
     return parsed
 
 
-def test_figures_take_lanes_from_training_and_flag_from_unreachable():
-    figures = logic.combine(results(train_lanes=6, flagged=1, verdicts=("pass", "fail")))
+def test_figures_take_lanes_from_training_and_each_flag_from_its_case():
+    figures = logic.combine(results(train_lanes=6, flags={"unreachable": 1}, verdicts=("pass", "fail")))
     assert figures == {"checks": 2 * len(logic.CASES), "failures": len(logic.CASES), "lanes": 6,
-                       "unreachable_flagged": 1}
+                       "unreachable_flagged": 1, "late_burst_flagged": 0}
+    figures = logic.combine(results(flags={"late_burst": 1, "train": 1}))
+    assert figures["unreachable_flagged"] == 0 and figures["late_burst_flagged"] == 1
+    assert set(figures) == set(logic.RESULT_FIELDS)
 
 
-def test_figures_without_a_case_fail():
+@pytest.mark.parametrize("case", ["unreachable", "late_burst"])
+def test_figures_without_a_case_fail(case):
     parsed = results()
-    del parsed["unreachable"]
-    with pytest.raises(ValueError, match="unreachable"):
+    del parsed[case]
+    with pytest.raises(ValueError, match=case):
         logic.combine(parsed)
+
+
+# Planted missing read
+
+FAULT = ROOT / "tests" / "faults" / "dram_no_words.patch"
+TYPICAL_PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+HOST_READ_CHECKS = {f"lane{lane}_prbs7" for lane in range(logic.LANES)} | {"preamble0_plus_single",
+                                                                            "preamble0_plus_back_to_back"}
+TRAINING_CHECKS = {"ended", "done", "alignment_after_lms"}
+
+
+def test_host_reads_that_deliver_no_word_fail_the_logic_bench(tmp_path):
+    """The train case of the logic bench fails its host reads when the bench DRAM answers none of them.
+
+    The planted fault is applied to a copy, which is built as the bench builds it and run on the committed typical
+    parameters instead of block runs. The same case is not run without the fault here, because that would double a
+    cost of about four CPU minutes; the logic bench of sign-off runs it unpatched and must pass.
+    """
+    copy = tmp_path / "project"
+    for folder in ("rtl", "model", "benches/logic"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    shutil.copy(ROOT / "benches" / "logic.py", copy / "benches" / "logic.py")
+    tool = shutil.which("patch")
+    if tool is None:
+        pytest.fail("patch is not on PATH")
+    print(f"planted fault: applying {FAULT.name} to a copy in {copy}", flush=True)
+    applied = subprocess.run([tool, "-p1", "--batch", "--forward", "-d", str(copy), "-i", str(FAULT)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    # Load the copy's bench, whose sources are the patched ones
+    spec = importlib.util.spec_from_file_location("logic_with_fault", copy / "benches" / "logic.py")
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    assert patched.ROOT == copy.resolve()
+    run = tmp_path / "run"
+    run.mkdir()
+    binary = patched.build(run)
+    result = patched.run_case(binary, run, "train", TYPICAL_PARAMETERS)
+
+    failed = {name for name, passed, _ in result["checks"] if not passed}
+    print(f"planted fault: {len(failed)} of {len(result['checks'])} checks failed", flush=True)
+    assert HOST_READ_CHECKS <= failed, f"host reads that passed: {sorted(HOST_READ_CHECKS - failed)}"
+    assert not TRAINING_CHECKS & failed, f"the fault also upset training: {sorted(TRAINING_CHECKS & failed)}"
 
 
 # Training trace

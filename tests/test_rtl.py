@@ -255,12 +255,13 @@ def test_window_tracker(tmp_path):
 
 # Cause codes: 0 done, 1 gate, 2 trim, 4 coarse strobe, 6 tap one saturated, 7 word alignment, 10 final count
 TRAINING = {
-    "good": ["+expect_cause=0"],
+    "good": ["+host_reads=4", "+expect_cause=0"],
     "mirrored": ["+skew_order=-1", "+offset_sign=-1", "+latency_ps=11510", "+expect_cause=0"],
     "phase_1": ["+insertion=253.125", "+expect_cause=0"],
     "beyond_tap_one": ["+cursor0=110", "+cursor1=100", "+cursor2=-40", "+cursor3=-30", "+cursor4=-20",
                        "+trim_lsb=1.5", "+error_lsb=1.5", "+expect_cause=6"],
     "no_strobe": ["+latency_ps=40010", "+expect_cause=1"],
+    "beyond_gate_sweep": ["+latency_ps=16510", "+expect_cause=1"],
     "trim_out_of_range": ["+trim_shift=40", "+expect_cause=2"],
     "babbling_lane": ["+babble=1", "+expect_cause=4"],
     "wrong_sequence": ["+wrong_seed=1", "+expect_cause=7"],
@@ -269,12 +270,24 @@ TRAINING = {
 }
 
 
+# Bits of lane 0 at gate steps, of 96 for a whole burst: in mirrored the step after the latest misses exactly four
+# toggling edges and is not taken, and in beyond_gate_sweep the last step of the sweep still passes
+GATE_STEP_BITS = {"mirrored": {3: 96, 4: 92}, "beyond_gate_sweep": {6: 96, 7: 96}}
+
+
 @pytest.mark.parametrize("case", TRAINING)
 def test_read_training(case, tmp_path):
     output = simulate("read_training", tmp_path, f"+case={case}", *TRAINING[case])
     expected = int(TRAINING[case][-1].split("=")[1])
     assert re.search(rf"ended after \d+ cycles and \d+ reads: done {int(expected == 0)}, fail {int(expected != 0)}, "
                      rf"cause {expected}, ", output)
+    sweep = re.search(r"^gate sweep, bits of lane 0:((?: \d+:\d+)*)$", output, re.MULTILINE)
+    assert sweep, "the testbench printed no gate sweep"
+    bits = dict(tuple(map(int, item.split(":"))) for item in sweep.group(1).split())
+    for step, count in GATE_STEP_BITS.get(case, {}).items():
+        assert bits.get(step) == count, f"gate step {step} delivered {bits.get(step)} bits, not {count}"
+    if case == "good":
+        assert "host reads: 4 reads of 8 words, 28 words judged on lane 0 with 0 errors" in output
 
 
 # Listed miss: with a first post-cursor larger than the main cursor the checkers lock on the decisions one UI late,

@@ -16,8 +16,19 @@ module tb_logic;
   localparam real MISMATCH = 0.010;
   localparam int TRAINING_LIMIT = 400_000;
   localparam int CHECK_WORDS = 64;
-  localparam int UNREACHABLE_LANE = 5;
-  localparam real UNREACHABLE_REACH = 12.0;
+  // Weaken tap one 64 times, which puts the first post-cursor of every lane beyond its reach
+  // No channel_reach can, because the stretch keeps the long-run swing, so the stretched first post-cursor
+  // stays far below the reach of tap one at its full weight.
+  localparam real WEAK_TAP_ONE = 1.0 / 64.0;
+  // Steps 3 to 6 pass with the burst on time, so 27 ns later steps 30 to 33 would, the latest beyond the sweep
+  localparam real LATE_BURST_PS = 27000.0;
+  // The checker hunts on the first words after a clear and judges every word after them
+  localparam int LOCK_WORDS = 4;
+
+  // Gate sweep of the sequencer
+  localparam int GATE_STEPS = 32;
+  localparam int GATE_WORDS = 4;
+  localparam int GATE_BITS = 16 * (GATE_WORDS + 2);
 
   // Registers
   localparam logic [7:0] CONTROL = 8'h00;
@@ -25,6 +36,7 @@ module tb_logic;
   localparam logic [7:0] READ_TIMING = 8'h03;
   localparam logic [7:0] READ_COMMAND = 8'h04;
   localparam logic [7:0] LANE_BASE = 8'h10;
+  localparam logic [7:0] WORDS_BASE = 8'h30;
   localparam logic [31:0] START = 32'h1;
   localparam logic [31:0] CLEAR = 32'h2;
   localparam logic [31:0] READ_START = 32'h4;
@@ -201,6 +213,33 @@ module tb_logic;
       steps_seen.push_back(cause_t'(dut.sequencer.step));
   end
 
+  // Bits of every gate step, fewest and most over the lanes
+  int gate_fewest [GATE_STEPS];
+  int gate_most [GATE_STEPS];
+  int gate_swept;
+  always @(posedge clk) if (!reset && dut.sequencer.state == dut.sequencer.GATE_EVAL) begin
+    automatic int step = int'(dut.sequencer.code);
+    gate_fewest[step] = int'(dut.sequencer.bits[0]);
+    gate_most[step] = int'(dut.sequencer.bits[0]);
+    for (int lane = 1; lane < LANES; lane++) begin
+      if (int'(dut.sequencer.bits[lane]) < gate_fewest[step]) gate_fewest[step] = int'(dut.sequencer.bits[lane]);
+      if (int'(dut.sequencer.bits[lane]) > gate_most[step]) gate_most[step] = int'(dut.sequencer.bits[lane]);
+    end
+    if (step + 1 > gate_swept) gate_swept = step + 1;
+  end
+
+  // Print the steps of the last sweep, marking those that delivered the whole burst on every lane
+  task automatic print_gate_sweep(input string run);
+    string line;
+    line = "";
+    for (int step = 0; step < gate_swept; step++)
+      line = {line, $sformatf(" %0d:%0d", step, gate_fewest[step]),
+              gate_fewest[step] == gate_most[step] ? "" : $sformatf("-%0d", gate_most[step]),
+              gate_fewest[step] == GATE_BITS ? "*" : ""};
+    $display("gate sweep %s %s, bits of %0d:%s", test_case, run, GATE_BITS, line);
+    gate_swept = 0;
+  endtask
+
   // Host port
   task automatic write_register(input logic [7:0] where, input logic [31:0] value);
     @(negedge clk);
@@ -220,7 +259,7 @@ module tb_logic;
   endtask
 
   // Bench set-up
-  task automatic set_lanes(input real reach_of_unreachable);
+  task automatic set_lanes();
     for (int lane = 0; lane < LANES; lane++) begin
       summer_offset_even[lane] = MISMATCH;
       slicer_offset_even[lane] = MISMATCH;
@@ -231,7 +270,6 @@ module tb_logic;
       dq_skew_ps[lane] = 4.0 * lane;
       channel_reach[lane] = 1.0;
     end
-    channel_reach[UNREACHABLE_LANE] = reach_of_unreachable;
   endtask
 
   task automatic restart(input real latency, input real receiver_offset);
@@ -257,9 +295,10 @@ module tb_logic;
     ended = done || fail;
     $display("training %s: %s, cause %s, %0d cycles", test_case, done ? "done" : fail ? "fail" : "running",
              step_name(cause), cycle - started);
+    print_gate_sweep("training");
   endtask
 
-  // Host reads of PRBS7 through the checkers; per lane, whether it stayed locked with no error
+  // Host reads of PRBS7 through the checkers; per lane, whether it judged every word after its lock with no error
   // Back-to-back reads come from one command, which spaces them by their length; single reads wait for each other.
   task automatic wait_reads();
     logic [31:0] status;
@@ -274,6 +313,7 @@ module tb_logic;
   task automatic prbs_reads(input int reads, input int words, input bit back_to_back, output logic [LANES-1:0] good);
     logic [31:0] status;
     logic [31:0] count;
+    logic [31:0] judged;
     write_register(CONTROL, CLEAR);
     if (back_to_back) begin
       write_register(READ_COMMAND, {16'(reads), 6'b0, 2'(PATTERN_PRBS7), 8'(words)});
@@ -289,9 +329,11 @@ module tb_logic;
     read_register(STATUS, status);
     for (int lane = 0; lane < LANES; lane++) begin
       read_register(LANE_BASE + 8'(4 * lane + 3), count);
-      good[lane] = status[8 + lane] && count == 0;
-      $display("reads %s lane %0d: %0d %s reads of %0d words, locked %0d, %0d errors", test_case, lane, reads,
-               back_to_back ? "back-to-back" : "single", words, status[8 + lane], count);
+      read_register(WORDS_BASE + 8'(lane), judged);
+      good[lane] = status[8 + lane] && count == 0 && judged == 32'(reads * words - LOCK_WORDS);
+      $display("reads %s lane %0d: %0d %s reads of %0d words, locked %0d, %0d errors, %0d of %0d words judged",
+               test_case, lane, reads, back_to_back ? "back-to-back" : "single", words, status[8 + lane], count,
+               judged, reads * words - LOCK_WORDS);
     end
   endtask
 
@@ -306,6 +348,7 @@ module tb_logic;
     ended = done || fail;
     $display("gate %s: %s, cause %s, %0d cycles", test_case, done ? "done" : fail ? "fail" : "running",
              step_name(cause), cycle - started);
+    print_gate_sweep($sformatf("gate-only +%0.0f ps", latency_ps - LATENCY_PS));
   endtask
 
   // Preamble start in 0.25 ns steps on the trained codes, single and back-to-back reads at each
@@ -392,7 +435,7 @@ module tb_logic;
     int trained;
     int alignment_at;
     int lms_at;
-    set_lanes(1.0);
+    set_lanes();
     restart(LATENCY_PS, 10.0);
     train(ended);
     check("ended", ended, "training ends within its limit");
@@ -430,32 +473,66 @@ module tb_logic;
               $sformatf("lanes %b deliver all 16 bits", good));
       end
     end
-    $display("end %s lanes=%0d unreachable_flagged=0", test_case, trained);
+    $display("end %s lanes=%0d flagged=0", test_case, trained);
+  endtask
+
+  // Tap one of every lane as stored, sign and magnitude
+  task automatic print_tap_one();
+    logic [31:0] value;
+    string line;
+    line = "";
+    for (int lane = 0; lane < LANES; lane++) begin
+      read_register(LANE_BASE + 8'(4 * lane + 1), value);
+      line = {line, $sformatf(" %0d", signed_code(value[7:0], 6))};
+    end
+    $display("tap one %s:%s", test_case, line);
   endtask
 
   task automatic case_unreachable();
     bit ended;
     bit flagged;
-    real reach;
-    if (!$value$plusargs("reach=%f", reach)) reach = UNREACHABLE_REACH;
-    set_lanes(reach);
+    model_params::load();
+    model_params::tap1_lsb *= WEAK_TAP_ONE;
+    set_lanes();
     restart(LATENCY_PS, 10.0);
     train(ended);
-    flagged = ended && fail && !done;
+    print_tap_one();
+    flagged = ended && fail && !done && cause == CAUSE_TAP_SATURATED;
     check("ended", ended, "training ends within its limit");
-    check("flagged", flagged, $sformatf("cause %s", step_name(cause)));
-    $display("end %s lanes=0 unreachable_flagged=%0d", test_case, flagged);
+    check("flagged", flagged, $sformatf("tap one at %.3f mV a code, cause %s", 1000.0 * model_params::tap1_lsb,
+                                        step_name(cause)));
+    $display("end %s lanes=0 flagged=%0d", test_case, flagged);
+  endtask
+
+  // The burst beyond the gate sweep: its last step passes, and training must fail there
+  task automatic case_late_burst();
+    bit ended;
+    bit flagged;
+    bit last_passed;
+    set_lanes();
+    restart(LATENCY_PS + LATE_BURST_PS, 10.0);
+    train(ended);
+    last_passed = gate_fewest[GATE_STEPS - 1] == GATE_BITS && gate_most[GATE_STEPS - 1] == GATE_BITS;
+    flagged = ended && fail && !done && cause == CAUSE_GATE;
+    check("ended", ended, "training ends within its limit");
+    check("last_step_passes", last_passed, $sformatf("step %0d delivered %0d to %0d bits of %0d", GATE_STEPS - 1,
+                                                     gate_fewest[GATE_STEPS - 1], gate_most[GATE_STEPS - 1],
+                                                     GATE_BITS));
+    check("flagged", flagged, $sformatf("burst %0.1f ns late, cause %s", LATE_BURST_PS / 1000.0, step_name(cause)));
+    check("gate_step_only", steps_seen.size() == 1 && steps_seen[0] == CAUSE_GATE,
+          $sformatf("%0d steps ran", steps_seen.size()));
+    $display("end %s lanes=0 flagged=%0d", test_case, flagged && last_passed);
   endtask
 
   // The other sign of the receiver offset: whole training, then the preamble sweep
   task automatic case_preamble();
     bit ended;
-    set_lanes(1.0);
+    set_lanes();
     restart(LATENCY_PS, -10.0);
     train(ended);
     check("done", ended && done && !fail, $sformatf("receiver offset -10 mV, cause %s", step_name(cause)));
     preamble_sweep("minus");
-    $display("end %s lanes=0 unreachable_flagged=0", test_case);
+    $display("end %s lanes=0 flagged=0", test_case);
   endtask
 
   initial begin
@@ -471,12 +548,14 @@ module tb_logic;
     failures = 0;
     traced = '0;
     collecting = 1'b0;
-    set_lanes(1.0);
+    gate_swept = 0;
+    set_lanes();
     if (!$value$plusargs("case=%s", test_case)) $fatal(1, "tb_logic: no +case");
     case (test_case)
       "train": case_train();
       "unreachable": case_unreachable();
       "preamble": case_preamble();
+      "late_burst": case_late_burst();
       default: $fatal(1, "tb_logic: unknown case %s", test_case);
     endcase
     $display("tb_logic: case %s, %0d checks, %0d failed, %0d of %0d samples produced", test_case, checks, failures,

@@ -21,6 +21,7 @@ module tb_read_training;
   int    override = 0;
   real   trim_shift = 0.0;
   int    expect_cause = 0;
+  int    host_reads = 0;
 
   // Stand-in slices, voltages in mV referred to DQ and times in ps
   real cursor [5] = '{70.0, 35.0, -12.0, 8.0, -4.0};
@@ -52,12 +53,18 @@ module tb_read_training;
   logic                       gate_en;
   logic                       gate_idle;
   logic                       gate_full;
+  logic                       read_start = 1'b0;
+  logic                       host_clear = 1'b0;
+  logic [7:0]                 host_words = '0;
+  logic [15:0]                host_count = '0;
+  logic [LANES-1:0]           first_word = '0;
   logic [LANES-1:0]           word_valid = '0;
   logic [LANES-1:0][15:0]     word_data = '0;
   logic [LANES-1:0][15:0]     word_error = '0;
   logic [LANES-1:0][15:0]     word_error_mask = '0;
   logic [LANES-1:0][4:0]      word_bits = '0;
   logic                       drive;
+  logic                       drive_gate;
   logic [6:0]                 dqs_delay;
   logic [5:0]                 dqs_trim;
   logic [7:0]                 gate_open;
@@ -101,14 +108,14 @@ module tb_read_training;
     .start,
     .code_override,
     .gate_only(1'b0),
-    .read_start(1'b0),
-    .host_words(8'd0),
-    .host_pattern(2'd0),
-    .host_count(16'd0),
+    .read_start,
+    .host_words,
+    .host_pattern(2'(PATTERN_PRBS7)),
+    .host_count,
     .host_select(1'b0),
-    .host_clear(1'b0),
+    .host_clear,
     .read_latency(8'(READ_LATENCY)),
-    .first_word('0),
+    .first_word,
     .read_request,
     .read_pattern,
     .read_words,
@@ -120,7 +127,7 @@ module tb_read_training;
     .word_error_mask,
     .word_bits,
     .drive,
-    .drive_gate(),
+    .drive_gate,
     .dqs_delay,
     .dqs_trim,
     .gate_open,
@@ -341,8 +348,9 @@ module tb_read_training;
       end
 
       // The first two nibbles after reset are lost
+      // Once training has ended the gearboxes take their slips from the registers, as in the byte top.
       skip = first_read ? 8 : 0;
-      skip += slip[lane];
+      skip += drive_gate ? slip[lane] : stored[8'h12 + 4 * lane][11:8];
       for (int start_bit = skip; start_bit < decided_count; start_bit += 16) begin
         logic [15:0] data;
         logic [15:0] error;
@@ -401,6 +409,15 @@ module tb_read_training;
   end
 
   always @(posedge clk) if (babble && dut.step == CAUSE_COARSE) babble_now = 1;
+
+  // Bits of lane 0 at every gate step
+  int gate_bits [256];
+  int gate_swept = 0;
+
+  always @(posedge clk) if (dut.state == dut.GATE_EVAL) begin
+    gate_bits[dut.code[7:0]] = dut.bits[0];
+    gate_swept = int'(dut.code) + 1;
+  end
 
   // Expected codes
   function automatic int nearest(input real value);
@@ -527,6 +544,38 @@ module tb_read_training;
              signed_code(stored[8'h10][15:8], 8));
   endtask
 
+  // Clear the checkers, then read PRBS7 on the trained codes as the host does
+  task automatic host_check(input int reads, input int words);
+    int cycles;
+    for (int lane = 0; lane < LANES; lane++) first_word[lane] = stored[8'h12 + 4 * lane][12];
+    @(negedge clk) host_clear = 1'b1;
+    @(negedge clk) host_clear = 1'b0;
+    @(negedge clk);
+    check(locked == '0, $sformatf("a host clear restarts every checker, locked %b", locked));
+    for (int lane = 0; lane < LANES; lane++)
+      check(checked_words[lane] == 0 && errors[lane] == 0, $sformatf("lane %0d counters cleared", lane));
+
+    // Single reads, because the stand-in DRAM serves one read at a time
+    host_words = 8'(words);
+    host_count = 16'd1;
+    for (int read = 0; read < reads; read++) begin
+      @(negedge clk) read_start = 1'b1;
+      @(negedge clk) read_start = 1'b0;
+      cycles = 0;
+      while ((reading || !gate_idle || cycles < 40) && cycles < 100000) begin
+        @(posedge clk);
+        cycles++;
+      end
+    end
+    // The checker hunts on the first four words after the clear and judges every word after them
+    for (int lane = 0; lane < LANES; lane++)
+      check(locked[lane] && checked_words[lane] == reads * words - 4 && errors[lane] == 0,
+            $sformatf("lane %0d host reads: locked %0d, %0d words judged, %0d errors", lane, locked[lane],
+                      checked_words[lane], errors[lane]));
+    $display("host reads: %0d reads of %0d words, %0d words judged on lane 0 with %0d errors", reads, words,
+             checked_words[0], errors[0]);
+  endtask
+
   initial begin
     int cycles;
 
@@ -543,6 +592,7 @@ module tb_read_training;
     void'($value$plusargs("insertion=%f", insertion));
     void'($value$plusargs("trim_lsb=%f", trim_lsb));
     void'($value$plusargs("error_lsb=%f", error_lsb));
+    void'($value$plusargs("host_reads=%d", host_reads));
     for (int tap = 0; tap < 5; tap++) begin
       real value;
       if ($value$plusargs($sformatf("cursor%0d=%%f", tap), value)) cursor[tap] = value;
@@ -590,6 +640,14 @@ module tb_read_training;
         $display("step %0d from cycle %0d, %0d reads so far", dut.step, cycles, reads_issued);
     end
     check(!busy, "training ends");
+
+    // Print the bits of the gate sweep
+    begin
+      string line;
+      line = "";
+      for (int step = 0; step < gate_swept; step++) line = {line, $sformatf(" %0d:%0d", step, gate_bits[step])};
+      $display("gate sweep, bits of lane 0:%s", line);
+    end
     $display("ended after %0d cycles and %0d reads: done %0d, fail %0d, cause %0d, time-out %0d", cycles,
              reads_issued, done, fail, cause, timeout);
 
@@ -608,6 +666,7 @@ module tb_read_training;
         check(checked_words[lane] >= 56 && errors[lane] == 0,
               $sformatf("lane %0d final count: %0d words, %0d errors", lane, checked_words[lane], errors[lane]));
       $display("final count: %0d words checked on lane 0 with %0d errors", checked_words[0], errors[0]);
+      if (host_reads > 0) host_check(host_reads, 8);
     end
     finish_checks();
   end
