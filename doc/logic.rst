@@ -83,7 +83,9 @@ When ``code_override`` is set, a start ends at once with ``done`` and the sequen
 Host reads
 ~~~~~~~~~~
 
-Once training has ended you can run reads of your own. Write ``READ_COMMAND`` and then set ``read`` in ``CONTROL``. The sequencer issues ``count`` reads of ``words`` data words with the pattern that you chose, ``words`` + 5 cycles apart and never more than eight at a time inside the gate timer. The checkers take the aligned data words of every read (``slip`` and ``first_word`` of each bit) and run on across reads, because the bench DRAM continues its PRBS from read to read. Set ``select`` to the polynomial of the reads and pulse ``clear`` before the first one. ``LANE_ERRORS`` and ``LANE_WORDS`` then give the wrong bits and the checked words of each bit, and ``reading`` in ``STATUS`` is set until the last gate has closed.
+Once training has ended you can run reads of your own. Write ``READ_COMMAND`` and then set ``read`` in ``CONTROL``. The sequencer issues ``count`` reads of ``words`` data words with the pattern that you chose, ``words`` + 5 cycles apart and never more than eight at a time inside the gate timer. The checkers take the aligned data words of every read (``slip`` and ``first_word`` of each bit) and run on across reads, because the bench DRAM continues its PRBS from read to read. Set ``select`` to the polynomial of the reads and pulse ``clear`` before the first one. ``clear`` zeroes ``LANE_ERRORS`` and ``LANE_WORDS`` and restarts every checker, so that a checker can only be locked on words of your own reads. ``LANE_ERRORS`` and ``LANE_WORDS`` then give the wrong bits and the judged words of each bit, and ``reading`` in ``STATUS`` is set until the last gate has closed.
+
+A checker hunts on the first four words after the clear and judges every word after them. The first of those words is predicted from the last word that the checker took before the clear. When your reads continue the sequence of that word, as they do after training or after reads of the same pattern with no other read in between, R reads of N words give ``LANE_WORDS`` = RN - 4. When the prediction fails, the checker locks one word later and ``LANE_WORDS`` reads RN - 5. Count a bit as good only when it is locked, has no error and judged the words that your reads delivered. A bit that delivers no word stays unlocked with both counters at zero.
 
 Read training
 -------------
@@ -175,7 +177,9 @@ Gate
 
 The gate times are counted from the rising ``clk`` edge that requests the read plus ``read_latency`` cycles. The gate opens ``gate_open`` ns after that point and closes ``gate_close`` ns after the nominal end of the toggling strobe, which is 4 + 2N ns after that point for a read of N words. Set ``read_latency`` to at least 1.
 
-The sweep keeps ``gate_close`` three steps above ``gate_open``. A step passes when every bit delivers exactly 16(N + 2) bits, the toggling preamble, the data and the toggling postamble. The latest passing step opens the gate within 1 ns before the first strobe edge, so one step earlier opens it 1 to 2 ns before that edge, inside the 3 ns static preamble. The close then falls 1 to 2 ns after the last edge, inside the static postamble. A read therefore passes 16 + 8N rising strobe edges, a multiple of four, and the divider keeps its phase from read to read (design review R8). A sweep in which no step passes, or in which the first step already passes, fails with cause 1, because the gate cannot then open one step earlier. The warm-up read takes the first two nibbles that the gearboxes lose after reset.
+The sweep keeps ``gate_close`` three steps above ``gate_open``. A step passes when every bit delivers exactly 16(N + 2) bits, the toggling preamble, the data and the toggling postamble. The latest passing step opens the gate within 1 ns before the first strobe edge, so one step earlier opens it 1 to 2 ns before that edge, inside the 3 ns static preamble. The close then falls 1 to 2 ns after the last edge, inside the static postamble. A read therefore passes 16 + 8N rising strobe edges, a multiple of four, and the divider keeps its phase from read to read (design review R8). A sweep in which no step passes, or in which the first step already passes, fails with cause 1, because the gate cannot then open one step earlier. A sweep whose last step (31) still passes fails with cause 1 too, because the latest passing step may then lie beyond the sweep, and the step before the last could open the gate before the static preamble. A burst trains when its latest passing step is one of steps 1 to 30. The warm-up read takes the first two nibbles that the gearboxes lose after reset.
+
+A step that opens just after the first strobe edge and misses four toggling edges still delivers every data bit, and the divider keeps its phase, because two rising edges are missed. Such a step delivers 16(N + 2) - 4 bits and fails, so it is never taken as the latest step. The sequencer testbench's case ``mirrored`` has such a step (step 4 delivers 92 of 96 bits). So does the closed-loop testbench, when its preamble sweep moves the burst 0.5 ns later: steps 4 to 6 deliver 96 bits on every lane, step 7 delivers 92, and the gate-only run takes step 6 (cases ``train`` and ``preamble`` on the committed typical parameters, commit 97925cf).
 
 Level trim
 ~~~~~~~~~~
@@ -427,7 +431,7 @@ A second write port (``update_address``, ``update_data``, ``update_enable``) has
      -
      - 1
      - write 1
-     - ``clear`` of the error counters, a one-cycle pulse. Reads as zero
+     - ``clear``, a one-cycle pulse that zeroes the error and word counters and restarts every checker. Reads as zero
    * -
      -
      - 2
@@ -574,7 +578,7 @@ Bit n runs from 0 to 7, so the lane registers fill addresses 0x10 to 0x2F and 0x
 Verification
 ------------
 
-Each module has a self-checking testbench in ``tests/rtl/``, compiled with ``iverilog -g2012`` and run by ``tests/test_rtl.py``. A test fails on any mismatch, on any unknown or floating output after reset, on a compile error and on a missing tool. The same file lints every file in ``rtl/`` with Verilator and synthesises every module with Yosys (``read_slang``), failing on any latch. The figures of the gearbox, the PRBS generator and the first checker cases below come from ``make test`` at commit a002d13, with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69. The others come from ``python3 -m pytest tests/test_rtl.py`` on one core. At commit a0fa747 64 tests passed and the 3 expected failures failed, in 1157 s, 441 s of them in the synthesis of ``byte_training``. The sequencer figures were printed by ``vvp`` of ``tb_read_training`` with each case's arguments at commit e64472f, and those of the phases at commit a0fa747, which only adds the restoring of tap one after a failed step.
+Each module has a self-checking testbench in ``tests/rtl/``, compiled with ``iverilog -g2012`` and run by ``tests/test_rtl.py``. A test fails on any mismatch, on any unknown or floating output after reset, on a compile error and on a missing tool. The same file lints every file in ``rtl/`` with Verilator and synthesises every module with Yosys (``read_slang``), failing on any latch. The figures of the gearbox, the PRBS generator and the first checker cases below come from ``make test`` at commit a002d13, with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69. The others come from ``python3 -m pytest tests/test_rtl.py`` on one core. At commit a0fa747 64 tests passed and the 3 expected failures failed, in 1157 s, 441 s of them in the synthesis of ``byte_training``. The sequencer figures were printed by ``vvp`` of ``tb_read_training`` with each case's arguments at commit e64472f, and those of the phases at commit a0fa747, which only adds the restoring of tap one after a failed step. The host reads of case ``good``, the gate step of case ``mirrored`` and case ``beyond_gate_sweep`` were printed at commit 97925cf. With the sequencer of commit 9f873c4, which did not restart the checkers on ``clear``, the host reads of case ``good`` left every checker locked through the clear and judged all 32 words, and case ``beyond_gate_sweep`` took step 7 as the latest and ended with ``done``.
 
 .. list-table::
    :header-rows: 1
@@ -642,17 +646,20 @@ The sequencer testbench holds a word-level stand-in of eight slices and their ge
      - Change
      - Result
    * - good
-     - None
-     - Done after 39811 cycles and 827 reads. The gate opens at step 0 and closes at 3. Every level trim lies within 1 code and every error zero within 2 codes of its offsets. Bit 0 trains taps 12, -15, 9 and -5 (12, -15, 10 and -5 expected). ``dqs_trim`` is -15 against -14 expected, every sample lies within 3.5 ps of its eye centre and the even and odd samples of a bit lie 0.5 ps apart. The final count finds no error
+     - Four host reads of 8 words after training
+     - Done after 39811 cycles and 827 reads. The gate opens at step 0 and closes at 3. Every level trim lies within 1 code and every error zero within 2 codes of its offsets. Bit 0 trains taps 12, -15, 9 and -5 (12, -15, 10 and -5 expected). ``dqs_trim`` is -15 against -14 expected, every sample lies within 3.5 ps of its eye centre and the even and odd samples of a bit lie 0.5 ps apart. The final count finds no error. A host ``clear`` then leaves no checker locked and both counters of every bit at zero, and the four reads leave every checker locked with 28 words judged and no error
    * - mirrored
      - Skew and every offset negated, first edge at 11.51 ns
-     - Done after 41465 cycles. The gate opens at step 2 and closes at 5, with the same strobe figures
+     - Done after 41465 cycles. The gate opens at step 2 and closes at 5, with the same strobe figures. Step 4 opens 0.49 ns after the first edge and delivers 92 of 96 bits, so step 3 is the latest
    * - beyond_tap_one
      - Cursors 110, 100, -40, -30 and -20 mV, trim and error LSB 1.5 mV
      - Fail with cause 6 after 519 reads, tap one at 31. No checker locked in the coarse sweep, so the LMS ran on the decisions at code 64
    * - no_strobe
      - First edge at 40.01 ns, past the gate sweep
      - Fail with cause 1
+   * - beyond_gate_sweep
+     - First edge at 16.51 ns, so the latest passing step would be step 8, one past the sweep
+     - Fail with cause 1 after 9 reads. Steps 6 and 7 deliver the whole burst
    * - trim_out_of_range
      - 40 mV more on bit 3's summer
      - Fail with cause 2 at the first code
@@ -683,7 +690,7 @@ The simulations are zero-delay, so they show the protocol of the clock crossing 
 Closed-loop testbench
 ---------------------
 
-The command bench ``logic`` of ``signoff/readpath.toml`` (``benches/logic.py``, ``make logic``) makes the model's parameters from its own block runs at the typical corner (``readpath.params`` through the sign-off header and netlist of its run), builds ``benches/logic/tb_logic.sv`` with ``byte_training``, the bench DRAM and eight ``lane_model`` instances in Verilator, and runs three cases side by side. Every lane carries the specification's mismatch, +10 mV on the even path's summer, slicer and error-slicer pairs and -10 mV on the odd path's, and the lanes' DQ flight times are spread over 28 ps. The Icarus reset test of ``byte_training`` (``tests/rtl/tb_byte_training_reset.sv``) runs last.
+The command bench ``logic`` of ``signoff/readpath.toml`` (``benches/logic.py``, ``make logic``) makes the model's parameters from its own block runs at the typical corner (``readpath.params`` through the sign-off header and netlist of its run), builds ``benches/logic/tb_logic.sv`` with ``byte_training``, the bench DRAM and eight ``lane_model`` instances in Verilator, and runs four cases side by side. Every lane carries the specification's mismatch, +10 mV on the even path's summer, slicer and error-slicer pairs and -10 mV on the odd path's, and the lanes' DQ flight times are spread over 28 ps. The Icarus reset test of ``byte_training`` (``tests/rtl/tb_byte_training_reset.sv``) runs last.
 
 .. list-table::
    :header-rows: 1
@@ -692,17 +699,53 @@ The command bench ``logic`` of ``signoff/readpath.toml`` (``benches/logic.py``, 
    * - Case
      - Checks
    * - ``train``
-     - DQS receiver at +10 mV. A whole training ends in ``done`` within 400,000 cycles, word alignment comes after LMS (design review R3), and each lane carries 8 reads of 64 PRBS7 words with its checker locked and no error. The burst is then moved 0.25, 0.5 and 0.75 ns later and a ``gate_only`` start retrains the gate and the word boundary, and at each placement four single and four back-to-back reads of 4 PRBS7 words keep every checker locked with no error (R8). Last, an isolated read of one word of ones at each of the 16 slips, with the divider in each of its phases, must deliver all 16 ones on every lane (P1)
+     - DQS receiver at +10 mV. A whole training ends in ``done`` within 400,000 cycles, word alignment comes after LMS (design review R3), and after a ``clear`` each lane carries 8 reads of 64 PRBS7 words with its checker locked, no error and 508 words judged. The burst is then moved 0.25, 0.5 and 0.75 ns later and a ``gate_only`` start retrains the gate and the word boundary, and at each placement four single and four back-to-back reads of 4 PRBS7 words after a ``clear`` leave every checker locked with no error and 12 words judged (R8). Last, an isolated read of one word of ones at each of the 16 slips, with the divider in each of its phases, must deliver all 16 ones on every lane (P1)
    * - ``preamble``
      - DQS receiver at -10 mV: a whole training and the same preamble sweep
    * - ``unreachable``
-     - Lane 5 with its post-cursors scaled 12 times against its main cursor (``channel_reach``). Training must end in ``fail`` within its time-outs
+     - Tap one of every lane at a 64th of its weight, so that the first post-cursor of every lane lies beyond its reach. Training must end in ``fail`` with cause 6 within its time-outs
+   * - ``late_burst``
+     - The burst 27 ns later than in the other cases, so that steps 30 and 31 pass and the latest passing step would lie beyond the sweep. The last step must deliver the whole burst on every lane, and training must end in ``fail`` with cause 1 in the gate step (design review T4)
    * - reset
      - No output of ``byte_training`` is unknown or floating after reset in Icarus
 
-The bench prints ``checks`` and ``failures`` over every case, ``lanes`` (the lanes of case ``train`` that trained and carried PRBS7), ``unreachable_flagged`` and ``reset_unknown_outputs`` (the most output bits that were unknown at one clock edge after reset). A case that crashes, stops on a model assertion or ends without its last line stops the bench with an error. The testbench also traces lane 0's codes at every change, which ``plots/training_trace.py`` draws. ``plots/training_trace.png`` was drawn from ``signoff sim signoff/readpath.toml logic`` on commit 1ef1885, which printed ``checks`` 68, ``failures`` 0, ``lanes`` 8, ``unreachable_flagged`` 1 and ``reset_unknown_outputs`` 0 in 422 s. Training took 63,464 cycles of ``clk`` (127 us), and the trims came out at -6 and +7 codes on lane 0 against the mismatch of the two paths.
+The bench prints ``checks`` and ``failures`` over every case, ``lanes`` (the lanes of case ``train`` that trained and carried PRBS7), ``unreachable_flagged`` and ``late_burst_flagged`` (1 when its case ended with its cause, and for ``late_burst`` after a passing last step) and ``reset_unknown_outputs`` (the most output bits that were unknown at one clock edge after reset). A host read counts a lane as good only when the lane is locked, has no error and judged every word after the four that its checker locks on, so a read that delivers no word fails (design review T3). A case that crashes, stops on a model assertion or ends without its last line stops the bench with an error. The testbench also traces lane 0's codes at every change, which ``plots/training_trace.py`` draws, and prints the bits that each step of every gate sweep delivered, fewest and most over the lanes. ``plots/training_trace.png`` was drawn from ``signoff sim signoff/readpath.toml logic`` on commit 1ef1885, which printed ``checks`` 68, ``failures`` 0, ``lanes`` 8, ``unreachable_flagged`` 1 and ``reset_unknown_outputs`` 0 in 422 s. Training took 63,464 cycles of ``clk`` (127 us), and the trims came out at -6 and +7 codes on lane 0 against the mismatch of the two paths.
 
-In the runs named below case ``unreachable`` ended with ``fail`` and cause 7 (word alignment) after 24,821 cycles, with tap one of lane 5 inside its range.
+Unreachable channel
+~~~~~~~~~~~~~~~~~~~
+
+No value of the model's ``channel_reach`` (1 to 16) drives tap one to full scale, so case ``unreachable`` weakens tap one instead. ``channel_reach`` multiplies the pulse response from half a UI after its peak and then scales the whole response back to its long-run swing. With the committed typical parameters tap one's 31 codes of 6.8 mV cancel a first post-cursor of 2 x 31 x 6.8 mV / 2.055 = 205 mV at the pad, while the main cursor is 131 mV and the swing 227 mV. A first post-cursor beyond that reach would be larger than the main cursor, and the sequencer would train on it one UI late (see LMS). The summer also compresses before the taps add, which leaves tap one even less to do. The stretch moreover raises the pulse from half a UI after its peak, so from a reach of 2 its largest sample lies 0.53 UI after the old peak, where the coarse step centres the strobe.
+
+Runs of case ``unreachable`` with lane 5 stretched, on the committed typical parameters and the testbench of this change before tap one was weakened, gave the results below. The whole run of commit 0886a31 (parameters from its block runs, lane 5 at reach 12) ended with cause 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Reach of lane 5
+     - Tap one, lane 5 and the others
+     - Result
+   * - 2
+     - 8, and 4 to 6
+     - ``done``
+   * - 4
+     - 10, and 4 to 6
+     - Fail with cause 8
+   * - 12
+     - 6, and 4 to 6
+     - Fail with cause 8
+   * - 16
+     - 6, and 4 to 6
+     - Fail with cause 8
+
+At full weight tap one trains to 4 to 6 codes with the committed typical parameters and to 1 or 2 codes with those of the block runs of commit 0886a31, where the summer's gain of 4.0 compresses more. At a 64th of its weight the same first post-cursor needs 64 codes or more, and every lane's tap one ends at 31. The step that flags saturation is unchanged. On commit 97925cf case ``unreachable`` ended with cause 6 after 25,434 cycles on the committed typical parameters and after 24,521 cycles on those of the block runs of commit 0886a31, and case ``late_burst`` with cause 1 after 1,473 cycles on both, steps 30 and 31 passing.
+
+Planted missing read
+~~~~~~~~~~~~~~~~~~~~
+
+The planted fault ``dram_no_words`` (``tests/faults/dram_no_words.patch``) makes the bench DRAM answer no host read. It tells a host read from a training read by its pattern and length, steps its patterns as if it had sent the read and drives neither strobe nor data, so a host read delivers no word while every training read is served as before. ``tests/test_logic.py`` applies it to a copy of the project, builds the copy's testbench as the bench does and runs case ``train`` on the committed typical parameters. The test requires the host reads of every lane to fail and the training to pass. It does not run the case without the fault, which would double its cost, because the logic bench of sign-off runs that case and must pass.
+
+On commit 97925cf the test took 203 s of wall time (48 s of them in the build), and case ``train`` failed 48 of its 54 checks: the 8 lanes' PRBS7 reads, the 8 preamble-sweep reads and the 32 isolated reads. Training, alignment after LMS and the three gate-only runs passed. The testbench and sequencer of commit 9f873c4 with the same fault failed only the 32 isolated reads: every lane stayed locked from the final count with no error, so all 22 other checks passed without a single word delivered.
 
 Run time
 ~~~~~~~~
@@ -753,6 +796,31 @@ The table gives the CPU time of runs of ``/usr/bin/time -v signoff sim signoff/r
      - 7.1 min
 
 The plan's ceiling for the logic bench is 10 CPU minutes, parameter runs included. The second run met it and the third, on the same code under a little more load, did not. The same work took up to 46 % more CPU time from one run to the next, so a figure from a shared machine is a range rather than a single number. The block runs belong to ``readpath.params`` and were not changed here. Against the first run the cases take a fifth to a quarter of their former CPU time and the bench as a whole a third to two fifths.
+
+The cases of commit 97925cf were also run one at a time outside sign-off, on the committed typical parameters, against those of commit 9f873c4. The CPU seconds are Verilator's own count, on the same shared machine. Both commits computed the same 11.6 million samples in case ``train``, so its difference lies in the machine's spread. Case ``unreachable`` now ends after the LMS step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Part
+     - Commit 9f873c4
+     - Commit 97925cf
+   * - Build, 2 jobs
+     - 80 s
+     - 93 s
+   * - Case ``train``
+     - 136.7 s
+     - 158.0 s
+   * - Case ``preamble``
+     - 151.0 s
+     - 153.2 s
+   * - Case ``unreachable``
+     - 64.4 s (cause 8)
+     - 49.4 s (cause 6)
+   * - Case ``late_burst``
+     - not a case
+     - 0.9 s (cause 1)
 
 One-lane LMS bench
 ------------------

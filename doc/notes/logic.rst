@@ -10,3 +10,5 @@ The logic bench's testbench appended every bit that each gearbox delivered to a 
 
 The first one-lane LMS bench trained a second channel with ``channel_reach`` at 2. The reach scales every sample of the pulse that lies more than half a UI after its peak, and on the typical tables that includes the tail of the main cursor, so the pulse's peak moved 17 samples later and a pre-cursor of 55 mV appeared. The ones at the error slicer then fell into two groups, the sign-sign LMS settled with tap one at 14 against 4.5 from the pulse response, and the threshold at 10 against 19. The reach is meant for channels beyond the taps' reach, so the bench takes its second channel from the measured one with a reflected copy of the pulse instead.
 
+
+The logic bench's host reads counted a lane as good when its checker was locked with no error, and a host ``clear`` only zeroed the counters. A checker locked in the final count therefore stayed locked through reads that delivered nothing, and with the planted fault ``dram_no_words`` the testbench of commit 9f873c4 passed every host-read check. A ``clear`` now restarts the checkers, and a host read must also show its judged words (Training logic, section Closed-loop testbench). The same bench's case ``unreachable`` accepted any cause. It stretched lane 5 to ``channel_reach`` 12 and ended with cause 7 in the whole run of commit 0886a31 and with cause 8 on the committed typical parameters, where lane 5's tap one trained to 6 codes, because in this model no reach puts the first post-cursor beyond tap one's full scale. The case now weakens tap one and requires cause 6.
