@@ -16,11 +16,22 @@ module tb_logic;
   localparam real MISMATCH = 0.010;
   localparam int TRAINING_LIMIT = 400_000;
   localparam int CHECK_WORDS = 64;
-  localparam int UNREACHABLE_LANE = 5;
   localparam int PHASES = 8;
   // Lane spread of the case beyond the deskew, as a share of the deskew's range
   localparam real BEYOND_DESKEW = 1.2;
-  localparam real UNREACHABLE_REACH = 12.0;
+  // Weaken tap one 64 times, which puts the first post-cursor of every lane beyond its reach
+  // No channel_reach can, because the stretch keeps the long-run swing, so the stretched first post-cursor
+  // stays far below the reach of tap one at its full weight.
+  localparam real WEAK_TAP_ONE = 1.0 / 64.0;
+  // Steps 3 to 6 pass with the burst on time, so 27 ns later steps 30 to 33 would, the latest beyond the sweep
+  localparam real LATE_BURST_PS = 27000.0;
+  // The checker hunts on the first words after a clear and judges every word after them
+  localparam int LOCK_WORDS = 4;
+
+  // Gate sweep of the sequencer
+  localparam int GATE_STEPS = 32;
+  localparam int GATE_WORDS = 4;
+  localparam int GATE_BITS = 16 * (GATE_WORDS + 2);
 
   // Registers
   localparam logic [7:0] CONTROL = 8'h00;
@@ -29,6 +40,7 @@ module tb_logic;
   localparam logic [7:0] READ_COMMAND = 8'h04;
   localparam logic [7:0] LANE_BASE = 8'h10;
   localparam logic [7:0] WEIGHTS_BASE = 8'h08;
+  localparam logic [7:0] WORDS_BASE = 8'h30;
   localparam logic [31:0] START = 32'h1;
   localparam logic [31:0] CLEAR = 32'h2;
   localparam logic [31:0] READ_START = 32'h4;
@@ -215,6 +227,33 @@ module tb_logic;
       steps_seen.push_back(cause_t'(dut.sequencer.step));
   end
 
+  // Bits of every gate step, fewest and most over the lanes
+  int gate_fewest [GATE_STEPS];
+  int gate_most [GATE_STEPS];
+  int gate_swept;
+  always @(posedge clk) if (!reset && dut.sequencer.state == dut.sequencer.GATE_EVAL) begin
+    automatic int step = int'(dut.sequencer.code);
+    gate_fewest[step] = int'(dut.sequencer.bits[0]);
+    gate_most[step] = int'(dut.sequencer.bits[0]);
+    for (int lane = 1; lane < LANES; lane++) begin
+      if (int'(dut.sequencer.bits[lane]) < gate_fewest[step]) gate_fewest[step] = int'(dut.sequencer.bits[lane]);
+      if (int'(dut.sequencer.bits[lane]) > gate_most[step]) gate_most[step] = int'(dut.sequencer.bits[lane]);
+    end
+    if (step + 1 > gate_swept) gate_swept = step + 1;
+  end
+
+  // Print the steps of the last sweep, marking those that delivered the whole burst on every lane
+  task automatic print_gate_sweep(input string run);
+    string line;
+    line = "";
+    for (int step = 0; step < gate_swept; step++)
+      line = {line, $sformatf(" %0d:%0d", step, gate_fewest[step]),
+              gate_fewest[step] == gate_most[step] ? "" : $sformatf("-%0d", gate_most[step]),
+              gate_fewest[step] == GATE_BITS ? "*" : ""};
+    $display("gate sweep %s %s, bits of %0d:%s", test_case, run, GATE_BITS, line);
+    gate_swept = 0;
+  endtask
+
   // Host port
   task automatic write_register(input logic [7:0] where, input logic [31:0] value);
     @(negedge clk);
@@ -234,7 +273,7 @@ module tb_logic;
   endtask
 
   // Bench set-up
-  task automatic set_lanes(input real reach_of_unreachable);
+  task automatic set_lanes();
     for (int lane = 0; lane < LANES; lane++) begin
       summer_offset_even[lane] = MISMATCH;
       slicer_offset_even[lane] = MISMATCH;
@@ -245,7 +284,6 @@ module tb_logic;
       dq_skew_ps[lane] = 4.0 * lane;
       channel_reach[lane] = 1.0;
     end
-    channel_reach[UNREACHABLE_LANE] = reach_of_unreachable;
   endtask
 
   // Delay of each code bit in UI/1024, from the model's tables, which the parameters step builds by superposition
@@ -289,9 +327,10 @@ module tb_logic;
     ended = done || fail;
     $display("training %s: %s, cause %s, %0d cycles", test_case, done ? "done" : fail ? "fail" : "running",
              step_name(cause), cycle - started);
+    print_gate_sweep("training");
   endtask
 
-  // Host reads of PRBS7 through the checkers; per lane, whether it stayed locked with no error
+  // Host reads of PRBS7 through the checkers; per lane, whether it judged every word after its lock with no error
   // Back-to-back reads come from one command, which spaces them by their length; single reads wait for each other.
   task automatic wait_reads();
     logic [31:0] status;
@@ -306,6 +345,7 @@ module tb_logic;
   task automatic prbs_reads(input int reads, input int words, input bit back_to_back, output logic [LANES-1:0] good);
     logic [31:0] status;
     logic [31:0] count;
+    logic [31:0] judged;
     write_register(CONTROL, CLEAR);
     if (back_to_back) begin
       write_register(READ_COMMAND, {16'(reads), 6'b0, 2'(PATTERN_PRBS7), 8'(words)});
@@ -321,9 +361,11 @@ module tb_logic;
     read_register(STATUS, status);
     for (int lane = 0; lane < LANES; lane++) begin
       read_register(LANE_BASE + 8'(4 * lane + 3), count);
-      good[lane] = status[8 + lane] && count == 0;
-      $display("reads %s lane %0d: %0d %s reads of %0d words, locked %0d, %0d errors", test_case, lane, reads,
-               back_to_back ? "back-to-back" : "single", words, status[8 + lane], count);
+      read_register(WORDS_BASE + 8'(lane), judged);
+      good[lane] = status[8 + lane] && count == 0 && judged == 32'(reads * words - LOCK_WORDS);
+      $display("reads %s lane %0d: %0d %s reads of %0d words, locked %0d, %0d errors, %0d of %0d words judged",
+               test_case, lane, reads, back_to_back ? "back-to-back" : "single", words, status[8 + lane], count,
+               judged, reads * words - LOCK_WORDS);
     end
   endtask
 
@@ -338,6 +380,7 @@ module tb_logic;
     ended = done || fail;
     $display("gate %s: %s, cause %s, %0d cycles", test_case, done ? "done" : fail ? "fail" : "running",
              step_name(cause), cycle - started);
+    print_gate_sweep($sformatf("gate-only +%0.0f ps", latency_ps - LATENCY_PS));
   endtask
 
   // Preamble start in 0.25 ns steps on the trained codes, single and back-to-back reads at each
@@ -424,7 +467,7 @@ module tb_logic;
     int trained;
     int alignment_at;
     int lms_at;
-    set_lanes(1.0);
+    set_lanes();
     restart(LATENCY_PS, 10.0);
     train(ended);
     check("ended", ended, "training ends within its limit");
@@ -462,21 +505,55 @@ module tb_logic;
               $sformatf("lanes %b deliver all 16 bits", good));
       end
     end
-    $display("end %s lanes=%0d unreachable_flagged=0", test_case, trained);
+    $display("end %s lanes=%0d flagged=0", test_case, trained);
+  endtask
+
+  // Tap one of every lane as stored, sign and magnitude
+  task automatic print_tap_one();
+    logic [31:0] value;
+    string line;
+    line = "";
+    for (int lane = 0; lane < LANES; lane++) begin
+      read_register(LANE_BASE + 8'(4 * lane + 1), value);
+      line = {line, $sformatf(" %0d", signed_code(value[7:0], 6))};
+    end
+    $display("tap one %s:%s", test_case, line);
   endtask
 
   task automatic case_unreachable();
     bit ended;
     bit flagged;
-    real reach;
-    if (!$value$plusargs("reach=%f", reach)) reach = UNREACHABLE_REACH;
-    set_lanes(reach);
+    model_params::load();
+    model_params::tap1_lsb *= WEAK_TAP_ONE;
+    set_lanes();
     restart(LATENCY_PS, 10.0);
     train(ended);
-    flagged = ended && fail && !done;
+    print_tap_one();
+    flagged = ended && fail && !done && cause == CAUSE_TAP_SATURATED;
     check("ended", ended, "training ends within its limit");
-    check("flagged", flagged, $sformatf("cause %s", step_name(cause)));
-    $display("end %s lanes=0 unreachable_flagged=%0d", test_case, flagged);
+    check("flagged", flagged, $sformatf("tap one at %.3f mV a code, cause %s", 1000.0 * model_params::tap1_lsb,
+                                        step_name(cause)));
+    $display("end %s lanes=0 flagged=%0d", test_case, flagged);
+  endtask
+
+  // The burst beyond the gate sweep: its last step passes, and training must fail there
+  task automatic case_late_burst();
+    bit ended;
+    bit flagged;
+    bit last_passed;
+    set_lanes();
+    restart(LATENCY_PS + LATE_BURST_PS, 10.0);
+    train(ended);
+    last_passed = gate_fewest[GATE_STEPS - 1] == GATE_BITS && gate_most[GATE_STEPS - 1] == GATE_BITS;
+    flagged = ended && fail && !done && cause == CAUSE_GATE;
+    check("ended", ended, "training ends within its limit");
+    check("last_step_passes", last_passed, $sformatf("step %0d delivered %0d to %0d bits of %0d", GATE_STEPS - 1,
+                                                     gate_fewest[GATE_STEPS - 1], gate_most[GATE_STEPS - 1],
+                                                     GATE_BITS));
+    check("flagged", flagged, $sformatf("burst %0.1f ns late, cause %s", LATE_BURST_PS / 1000.0, step_name(cause)));
+    check("gate_step_only", steps_seen.size() == 1 && steps_seen[0] == CAUSE_GATE,
+          $sformatf("%0d steps ran", steps_seen.size()));
+    $display("end %s lanes=0 flagged=%0d", test_case, flagged && last_passed);
   endtask
 
   // One DQ-to-DQS phase of eight across one UI, the receiver offset's sign alternating from phase to phase
@@ -487,7 +564,7 @@ module tb_logic;
     logic [LANES-1:0] good;
     if (!$value$plusargs("phase=%d", phase) || phase < 0 || phase >= PHASES) $fatal(1, "tb_logic: no +phase from 0 to 7");
     receiver_offset = phase % 2 == 0 ? 10.0 : -10.0;
-    set_lanes(1.0);
+    set_lanes();
     for (int lane = 0; lane < LANES; lane++) dq_skew_ps[lane] += phase * UI_PS / PHASES;
     restart(LATENCY_PS, receiver_offset);
     train(ended);
@@ -496,31 +573,31 @@ module tb_logic;
     $display("cut %s low %b high %b", test_case, cut_low, cut_high);
     prbs_reads(8, CHECK_WORDS, 1'b0, good);
     check("prbs7", &good, $sformatf("lanes %b, %0d words each", good, 8 * CHECK_WORDS));
-    $display("end %s lanes=0 unreachable_flagged=0", test_case);
+    $display("end %s lanes=0 flagged=0", test_case);
   endtask
 
   // A byte spread wider than the deskew's range
   task automatic case_spread();
     bit ended;
-    set_lanes(1.0);
+    set_lanes();
     for (int lane = 0; lane < LANES; lane++) dq_skew_ps[lane] = lane * BEYOND_DESKEW * deskew_table[63] / (LANES - 1);
     restart(LATENCY_PS, 10.0);
     train(ended);
     check("fine_fails", ended && fail && cause == CAUSE_FINE,
           $sformatf("lanes over %.1f ps against a deskew of %.1f ps, cause %s", BEYOND_DESKEW * deskew_table[63],
                     deskew_table[63], step_name(cause)));
-    $display("end %s lanes=0 unreachable_flagged=0", test_case);
+    $display("end %s lanes=0 flagged=0", test_case);
   endtask
 
   // The other sign of the receiver offset: whole training, then the preamble sweep
   task automatic case_preamble();
     bit ended;
-    set_lanes(1.0);
+    set_lanes();
     restart(LATENCY_PS, -10.0);
     train(ended);
     check("done", ended && done && !fail, $sformatf("receiver offset -10 mV, cause %s", step_name(cause)));
     preamble_sweep("minus");
-    $display("end %s lanes=0 unreachable_flagged=0", test_case);
+    $display("end %s lanes=0 flagged=0", test_case);
   endtask
 
   initial begin
@@ -538,7 +615,8 @@ module tb_logic;
     cut_low = '0;
     cut_high = '0;
     collecting = 1'b0;
-    set_lanes(1.0);
+    gate_swept = 0;
+    set_lanes();
     if (!$value$plusargs("case=%s", kind)) $fatal(1, "tb_logic: no +case");
     // A case run more than once is told apart by its label
     if (!$value$plusargs("label=%s", test_case)) test_case = kind;
@@ -546,6 +624,7 @@ module tb_logic;
       "train": case_train();
       "unreachable": case_unreachable();
       "preamble": case_preamble();
+      "late_burst": case_late_burst();
       "phase": case_phase();
       "spread": case_spread();
       default: $fatal(1, "tb_logic: unknown case %s", kind);
