@@ -13,7 +13,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from readpath.params import ParameterError, RunError, corner_tables, replace_tables  # noqa: E402
+
 TESTBENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
+# The corner whose delay line and deskew span the least
+FAST_CORNER = "ff"
 RESET_TESTBENCH = ROOT / "tests" / "rtl" / "tb_byte_training_reset.sv"
 LANES = 8
 BUILD_JOBS = 2
@@ -138,19 +142,37 @@ def combine(results):
 # Runs
 
 def run_parameters(folder):
-    """The model's parameters from block runs at this corner, in a folder of their own."""
+    """The model's parameters from block runs at this corner, in a folder of their own, and a copy with the
+    delay tables of the fast corner, from a cells run of its own."""
     folder.mkdir(parents=True, exist_ok=True)
-    report("block runs for the model's parameters")
+    # Leave the delay table check to the params bench, which signs it off at every corner
+    report("block runs for the model's parameters, without the delay table check")
     environ = dict(os.environ, SIGNOFF_DIR=str(folder))
     with (folder / "params.log").open("w") as log:
-        run = subprocess.run([sys.executable, "-m", "readpath.params"], cwd=ROOT, env=environ, stdout=log,
-                             stderr=subprocess.STDOUT, text=True)
+        run = subprocess.run([sys.executable, "-m", "readpath.params", "--no-table-check"], cwd=ROOT, env=environ,
+                             stdout=log, stderr=subprocess.STDOUT, text=True)
     text = (folder / "params.log").read_text()
     print(text, end="", flush=True)
     path = folder / "model_params.txt"
     if run.returncode != 0 or not path.exists():
         raise SystemExit(f"logic: the parameter runs failed (exit {run.returncode}); see {folder / 'params.log'}")
-    return path
+
+    # Fast corner's tables
+    report(f"delay tables of corner {FAST_CORNER} for a copy of the parameters")
+    seed = os.environ.get("SIGNOFF_SEED")
+    if not seed:
+        raise SystemExit("logic: SIGNOFF_SEED is not set; run this bench through signoff")
+    fast = folder / f"model_params_{FAST_CORNER}_tables.txt"
+    try:
+        line, deskew = corner_tables(FAST_CORNER, Path(os.environ["SIGNOFF_NETLIST"]), folder / f"{FAST_CORNER}_tables",
+                                     seed)
+        replace_tables(path, fast, line, deskew, f"Delay tables of corner {FAST_CORNER}, from the cells run in "
+                                                 f"{folder / f'{FAST_CORNER}_tables'}")
+    except (ParameterError, RunError) as error:
+        raise SystemExit(f"logic: no delay tables of corner {FAST_CORNER}, because {error}") from None
+    report(f"corner {FAST_CORNER}: dqs_delay_table spans {line[-1] - line[0]:.2f} ps, deskew_table "
+           f"{deskew[-1] - deskew[0]:.2f} ps; wrote {fast}")
+    return path, fast
 
 
 def build(folder):
@@ -209,7 +231,7 @@ def reset_test(folder):
 def main():
     folder = environment()
     started = time.time()
-    params = run_parameters(folder / "params")
+    params, _ = run_parameters(folder / "params")
     binary = build(folder)
     # The cases are independent runs of one build
     report(f"cases {', '.join(CASES)} side by side")

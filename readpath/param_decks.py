@@ -1,5 +1,7 @@
 # Block decks for the model parameters
 
+import re
+
 import numpy as np
 
 from readpath import slice
@@ -621,3 +623,145 @@ def cells_deck(header, netlist):
 
 def window_starts():
     return CELL_START + CELL_WINDOW * np.arange(len(CELL_WINDOWS))
+
+
+# Delay table check
+
+TABLE_BENCHES = {"dqs_delay_table": "benches/dqsdelay.sp", "deskew_table": "benches/deskew.sp"}
+# Every carry of the binary pair, and each coarse step with the pair empty and full
+TABLE_CODES = {"dqs_delay_table": (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 96, 127),
+               "deskew_table": (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63)}
+# Periods without pulses after each group of codes that share their coarse bits, as in the benches
+TABLE_GAP = 4
+TABLE_KEY = "table:"
+
+
+def table_schedule(codes, count):
+    """Codes in rising order, the period slot of each and the slot at which its coarse group ends.
+
+    Codes that share bits 5 and up take one slot each in a row, and the gap after each group lets
+    the block drain before the coarse bits change.
+    """
+    codes = sorted({int(code) for code in codes})
+    if not codes or codes[0] != 0:
+        raise ValueError("the table check needs code 0, which every delay is taken against")
+    if codes[-1] >= count:
+        raise ValueError(f"code {codes[-1]} lies beyond the {count} codes of the bench")
+    slots, ends = [], []
+    slot = 0
+    for group in sorted({code >> 5 for code in codes}):
+        members = [code for code in codes if code >> 5 == group]
+        slots += [slot + index for index in range(len(members))]
+        slot += len(members) + TABLE_GAP
+        ends += [slot] * len(members)
+    return codes, slots, ends
+
+
+def one_match(pattern, text, bench, what):
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"{bench} has {len(found)} {what}, not one")
+    return found[0]
+
+
+def table_bench(bench):
+    """Title, circuit and control block of a table bench, and what its control block measures."""
+    text = (slice.ROOT / bench).read_text()
+    circuit, marker, rest = text.partition("\n.control\n")
+    control, ending_marker, _ = rest.partition("\n.endc\n")
+    if not marker or not ending_marker:
+        raise ValueError(f"{bench} has no control block")
+    title, _, circuit = circuit.partition("\n")
+    count = int(one_match(r"^let codes = (\d+)$", control, bench, "code counts"))
+    if count < 2 or count & (count - 1):
+        raise ValueError(f"{bench} runs {count} codes, not a power of two")
+    measures = re.findall(r"^ *(meas tran (\w+) .* > /dev/null)$", control, re.M)
+    names = [name for _, name in measures]
+    drains = [name for name in names if name.endswith("_clear") and name != "pair_clear"]
+    if sorted(names) != sorted(["one", "two", "pair_clear"] + drains) or len(drains) != 1:
+        raise ValueError(f"{bench} measures {', '.join(names)}, not one, two, pair_clear and one drain")
+    return {"title": title, "circuit": circuit, "count": count,
+            "pulses": int(one_match(r"^ *let pulse = (\d*)\*?code \+ 1$", control, bench, "pulse counts") or 1),
+            "save": one_match(r"^(save .*)$", control, bench, "save lines"),
+            "tran": one_match(r"^(tran \S+ \$&stop 0 \S+)$", control, bench, "transients"),
+            "output": one_match(r"^let above = v\((\S+)\) gt half$", control, bench, "edge counts"),
+            "measures": [line for line, _ in measures], "drain": drains[0]}
+
+
+def slot_time(slot, offset):
+    return f"{{{slot}*period{offset:+d}p}}"
+
+
+def wrapped(name, nodes, points):
+    """A PWL source with a few points a line."""
+    chunks = [" ".join(points[index:index + 6]) for index in range(0, len(points), 6)]
+    lines = [f"{name} {nodes} pwl({chunks[0]}"] + [f"+ {chunk}" for chunk in chunks[1:]]
+    return lines[:-1] + [lines[-1] + ")"]
+
+
+def table_sources(codes, slots, ends, bits):
+    """Code nets that take each code at the start of its slot with 20 ps edges, and the gap of the train."""
+    lines = ["* Code schedule, one slot a code"]
+    for bit in range(bits):
+        levels = [(code >> bit) & 1 for code in codes]
+        points = [f"0 {'{vdd}' if levels[0] else 0}"]
+        for index in range(1, len(codes)):
+            if levels[index] != levels[index - 1]:
+                before, after = ("{vdd}", "0") if levels[index - 1] else ("0", "{vdd}")
+                points += [f"{slot_time(slots[index], -10)} {before}", f"{slot_time(slots[index], 10)} {after}"]
+        lines += wrapped(f"Vc{bit}", f"code_{bit} 0", points)
+    # Without pulses from 10 ps after the last slot of a group to 10 ps before the first of the next
+    points = ["0 1"]
+    for end in sorted(set(ends)):
+        start = end - TABLE_GAP
+        points += [f"{slot_time(start, 10)} 1", f"{slot_time(start, 11)} 0",
+                   f"{slot_time(end, -11)} 0", f"{slot_time(end, -10)} 1"]
+    return lines, wrapped("Vgap", "gap 0", points)
+
+
+def table_deck(header, netlist, bench, codes):
+    """A table bench of the project run at the given codes only, one pulse slot a code.
+
+    The circuit, the strobe train, the transient and the measures are the bench's own. Only the
+    code counter, the gaps of the train and the length of the run follow the codes.
+    """
+    parts = table_bench(bench)
+    codes, slots, ends = table_schedule(codes, parts["count"])
+    counter, gap = table_sources(codes, slots, ends, parts["count"].bit_length() - 1)
+    paragraphs = parts["circuit"].replace(".include spice/", f".include {slice.ROOT}/spice/").split("\n\n")
+    counters = [index for index, paragraph in enumerate(paragraphs) if re.search(r"(?m)^Vc0 ", paragraph)]
+    gaps = [index for index, paragraph in enumerate(paragraphs) if re.search(r"(?m)^Vgap ", paragraph)]
+    if len(counters) != 1 or len(gaps) != 1 or counters == gaps:
+        raise ValueError(f"{bench} no longer has one paragraph with the code counter and another with Vgap")
+    paragraphs[counters[0]] = "\n".join(counter)
+    paragraphs[gaps[0]] = "\n".join(sum((gap if line.startswith("Vgap ") else [line]
+                                         for line in paragraphs[gaps[0]].splitlines()), []))
+
+    drain = parts["drain"]
+    control = [".control", parts["save"], f"let stop = {ends[-1]}*period", parts["tran"],
+               "let finish = time[length(time) - 1]", "let half = high/2",
+               "compose table_codes values " + " ".join(map(str, codes)),
+               "compose table_slots values " + " ".join(map(str, slots)),
+               "compose table_ends values " + " ".join(map(str, ends)),
+               "let count = length(table_codes)", "let index = 0",
+               "if finish < stop*0.9999", f'  echo "{TABLE_KEY} transient stopped at $&finish s"', "  let index = count",
+               "end",
+               "while index < count",
+               "  let code = table_codes[index]", f"  let pulse = {parts['pulses']}*index + 1",
+               "  let next = (table_slots[index] + 1)*period", "  let drained = table_ends[index]*period",
+               "  let one = -1", "  let two = -1", "  let pair_clear = -1", f"  let {drain} = -1"]
+    control += [f"  {line}" for line in parts["measures"]]
+    # Each pulse must have left the first pair before the next code, and the block before the next group.
+    control += [f"  if one > 0 and two > 0 and pair_clear > 0 and pair_clear < next - 10e-12 and {drain} > 0 "
+                f"and {drain} < drained",
+                "    let shown = one*1e12", "    let shown_fall = two*1e12",
+                f'    echo "{TABLE_KEY} code $&code delay $&shown ps rising, $&shown_fall ps falling"',
+                "  else", f'    echo "{TABLE_KEY} code $&code failed"', "  end",
+                "  let index = index + 1",
+                "end",
+                f"let above = v({parts['output']}) gt half", "let points = length(above)",
+                "let falls = mean((above[0,points - 2] - above[1,points - 1]) gt 0.5)*(points - 1)",
+                f'echo "{TABLE_KEY} falling edges $&falls"', f"echo {slice.DONE}", ".endc", ".end"]
+    title = f"* Delay table check on {bench}, {len(codes)} codes"
+    body = "\n\n".join(paragraphs).rstrip("\n")
+    return "\n".join([title, f".include {header}", f".include {netlist}", body, ""] + control) + "\n"

@@ -1,9 +1,11 @@
 # Model parameters from block runs
 
+import argparse
 import os
 import re
 import subprocess
 import time as clock
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,7 +18,7 @@ SAMPLES_PER_UI = 32
 STEP_SAMPLES = 24 * SAMPLES_PER_UI
 SAMPLE = UI / SAMPLES_PER_UI
 WORKERS = 3
-FULL_TABLE_ERROR = 0.5
+LIMITS = slice.ROOT / "signoff" / "readpath.limits.toml"
 
 # Name, table length (None for a scalar) and the physical range that a measured value must lie in
 PARAMETERS = [
@@ -672,59 +674,111 @@ def measure(folder, texts, vdd):
     return values, details
 
 
-# Full tables
+# Delay table check
 
-FULL_BENCHES = {"dqs_delay_table": ("benches/dqsdelay.sp", 16, 128), "deskew_table": ("benches/deskew.sp", 8, 64)}
-
-
-def full_deck(header, netlist, bench, every):
-    """A block bench of the project that prints its delay at every code rather than every few."""
-    lines = (slice.ROOT / bench).read_text().splitlines()
-    body = "\n".join(lines[1:]).replace(".include spice/", f".include {slice.ROOT}/spice/")
-    if f"if code % {every} = 0" not in body:
-        raise ParameterError(f"{bench} no longer prints its delays every {every} codes")
-    body = body.replace(f"if code % {every} = 0", "if code % 1 = 0")
-    # Mark the end of the control block, which the run check looks for.
-    ending = body.rfind(".endc")
-    if ending < 0:
-        raise ParameterError(f"{bench} has no control block")
-    body = body[:ending] + f"echo {slice.DONE}\n" + body[ending:]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body]) + "\n"
+TABLE_LINE = re.compile(r"^code (\d+) delay (\S+) ps rising, (\S+) ps falling$")
 
 
-def full_table(text, count):
-    """Mean of the rising and falling delays over code 0, from 'code N delay R ps rising, F ps falling' lines."""
-    found = {}
-    for match in re.finditer(r"code (\d+) delay (\S+) ps rising, (\S+) ps falling", text):
-        found[int(match.group(1))] = (float(match.group(2)) + float(match.group(3))) / 2
-    if sorted(found) != list(range(count)):
-        raise ParameterError(f"the full run printed {len(found)} of {count} codes")
-    table = np.array([found[code] for code in range(count)])
-    return table - table[0]
+def check_run(table):
+    return f"{table}_check"
 
 
-def check_tables(header, netlist, folder, vdd, values):
-    """Run the delay line and deskew benches at every code and compare the tables with the structural ones."""
-    jobs = [(name, full_deck(header, netlist, bench, every), folder) for name, (bench, every, _) in FULL_BENCHES.items()]
-    report("full tables: the dqsdelay and deskew benches at every code")
-    results = run_all(jobs)
-    worst = {}
-    for name, (_, _, count) in FULL_BENCHES.items():
-        error = values[name] - full_table(results[name][0], count)
-        code = int(np.argmax(np.abs(error)))
-        worst[name] = abs(error[code])
-        report(f"{name}: largest error {error[code]:+.3f} ps at code {code} of {count}")
-        print(f"{name}_full_error_ps = {worst[name]:.3f}")
-    return worst
+def table_delays(text, codes, pulses):
+    """Mean of the rising and falling delays in ps at every code of a table check run, from its log.
+
+    Every code must be printed once with its delays, and the block's output must have fallen
+    pulses times for each code and at no other time.
+    """
+    found, edges = {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith(decks.TABLE_KEY):
+            continue
+        body = line.removeprefix(decks.TABLE_KEY).strip()
+        match = TABLE_LINE.match(body)
+        try:
+            if match:
+                code = int(match.group(1))
+                if code in found:
+                    raise ParameterError(f"code {code} printed twice")
+                rise, fall = float(match.group(2)), float(match.group(3))
+                if not (np.isfinite(rise) and np.isfinite(fall) and rise > 0 and fall > 0):
+                    raise ParameterError(f"code {code} has no delay: {body!r}")
+                found[code] = (rise + fall) / 2
+            elif body.startswith("falling edges "):
+                edges.append(float(body.removeprefix("falling edges ")))
+            elif body.startswith("transient stopped"):
+                raise ParameterError(f"the {body}")
+            elif re.fullmatch(r"code \d+ failed", body):
+                raise ParameterError(f"{body}: a pulse is missing or did not clear the block in its slot")
+            else:
+                raise ParameterError(f"cannot read the line {line!r}")
+        except ValueError:
+            raise ParameterError(f"cannot read the line {line!r}") from None
+    missing = sorted(set(codes) - set(found))
+    if missing:
+        raise ParameterError("no delay at code " + ", ".join(map(str, missing)))
+    unknown = sorted(set(found) - set(codes))
+    if unknown:
+        raise ParameterError("delays at codes outside the run: " + ", ".join(map(str, unknown)))
+    if len(edges) != 1 or abs(edges[0] - pulses * len(codes)) > 0.5:
+        fell = f"{edges[0]:g}" if len(edges) == 1 else "an unknown number of"
+        raise ParameterError(f"the output fell {fell} times for {pulses * len(codes)} pulses")
+    return found
 
 
-def build(header, netlist, folder, vdd, corner):
+def table_error(table, delays):
+    """Structural table minus the transistor run over code 0 at every code run, and the code where that
+    difference is largest, as (code, difference) in ps."""
+    if 0 not in delays:
+        raise ParameterError("the check has no delay at code 0")
+    codes = sorted(delays)
+    table = np.asarray(table, float)
+    if codes[0] < 0 or codes[-1] >= table.size:
+        raise ParameterError(f"codes {codes[0]} to {codes[-1]} do not fit a table of {table.size}")
+    measured = np.array([delays[code] for code in codes]) - delays[0]
+    error = table[codes] - measured
+    worst = int(np.argmax(np.abs(error)))
+    return codes[worst], float(error[worst])
+
+
+def table_jobs(header, netlist, folder, codes):
+    """The check runs of the tables in codes ({table: codes})."""
+    try:
+        return [(check_run(table), decks.table_deck(header, netlist, decks.TABLE_BENCHES[table], table_codes), folder)
+                for table, table_codes in codes.items()]
+    except (ValueError, OSError) as error:
+        raise ParameterError(f"no table check deck: {error}") from None
+
+
+def check_tables(texts, values, codes):
+    """For each table in codes, the code of its largest difference from its check run, the difference in ps
+    and the number of codes run."""
+    results = {}
+    for table, table_codes in codes.items():
+        def check(table=table, table_codes=table_codes):
+            bench = decks.table_bench(decks.TABLE_BENCHES[table])
+            schedule, _, _ = decks.table_schedule(table_codes, bench["count"])
+            delays = table_delays(texts[check_run(table)], schedule, bench["pulses"])
+            return (*table_error(values[table], delays), len(schedule))
+
+        results[table] = naming([table], check)
+    return results
+
+
+def build(header, netlist, folder, vdd, corner, table_codes=None):
     """Run every block deck in folder, write folder/model_params.txt and return the parameters, the
-    file's path and the CPU seconds of ngspice. Raises ParameterError or RunError naming what failed."""
+    file's path, the CPU seconds of ngspice and the table check. Raises ParameterError or RunError
+    naming what failed.
+
+    table_codes ({table: codes}) runs the table benches at those codes beside the block runs, and the
+    check is what check_tables returns. Without it the check is None.
+    """
     started = clock.time()
     report(f"corner {corner}, runs in {folder}")
-    jobs = jobs_for(header, netlist, folder, vdd)
-    report(f"{len(jobs)} block runs, {WORKERS} at a time: " + ", ".join(name for name, _, _ in jobs))
+    checks = table_jobs(header, netlist, folder, table_codes) if table_codes else []
+    jobs = checks + jobs_for(header, netlist, folder, vdd)
+    report(f"{len(jobs)} runs, {WORKERS} at a time: " + ", ".join(name for name, _, _ in jobs))
     results = run_all(jobs)
     texts = {name: text for name, (text, _) in results.items()}
     cpu = sum(seconds for _, seconds in results.values())
@@ -742,30 +796,99 @@ def build(header, netlist, folder, vdd, corner):
            f"{decks.RX_TRIM_CODES[1]}: {details['trimmed_duty'][1] * 1e12:.2f} ps; with +-{decks.RX_OFFSET * 1e3:g} mV: "
            + ", ".join(f"{value * 1e12:.2f}" for value in details["offset_duty"]) + " ps")
     report(f"wrote {path}, {cpu:.1f} s CPU in ngspice, {clock.time() - started:.1f} s wall")
-    return values, path, cpu
+    if not table_codes:
+        return values, path, cpu, None
+    report("table check runs " + ", ".join(f"{name} {results[name][1]:.1f} s" for name, _, _ in checks) + " CPU")
+    return values, path, cpu, check_tables(texts, values, table_codes)
 
 
-def main():
-    header, netlist, folder, vdd, corner = environment()
+# Tables of another corner
+
+def corner_header(corner, path, seed, limits=LIMITS):
+    """Write the ngspice header of a corner of the limits file, line for line as signoff writes it, and
+    return the corner's vdd."""
+    with open(limits, "rb") as handle:
+        corners = [entry for entry in tomllib.load(handle).get("corner", []) if entry.get("name") == corner]
+    if len(corners) != 1:
+        raise ParameterError(f"{limits} has {len(corners)} corners named {corner!r}, not one")
+    entry = corners[0]
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ParameterError("PDK_ROOT is not set, so the models of the corner cannot be found")
     try:
-        values, _, cpu = build(header, netlist, folder, vdd, corner)
+        model = Path(root) / "asap7" / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
+        lines = [f"* {corner}", f".include {model}", f".option seed={seed} ", f".temp {entry['temp']}",
+                 f".param vdd={entry['vdd']}"] + [f".param {name}={value}" for name, value in entry["params"].items()]
+        vdd = float(entry["vdd"])
+    except (KeyError, AttributeError, TypeError, ValueError) as error:
+        raise ParameterError(f"corner {corner} of {limits} cannot be read ({error!r})") from None
+    if not model.is_file():
+        raise ParameterError(f"no model file {model} for corner {corner}")
+    path.write_text("\n".join(lines) + "\n")
+    return vdd
+
+
+def corner_tables(corner, netlist, folder, seed):
+    """Both delay tables in ps at a corner of the limits file, from the cells run alone in folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    vdd = corner_header(corner, header, seed)
+    report(f"cells run at corner {corner} in {folder}")
+    results = run_all([("cells", decks.cells_deck(header, netlist), folder)])
+    line, deskew, _, _, _ = naming(RUN_PARAMETERS["cells"],
+                                   lambda: delay_tables(waves.load_wrdata(folder / "cells" / "cells.txt"), vdd))
+    report(f"corner {corner}: dqs_delay_table to {line[-1]:.3f} ps, deskew_table to {deskew[-1]:.3f} ps, "
+           f"{results['cells'][1]:.1f} s CPU")
+    return check_value("dqs_delay_table", line), check_value("deskew_table", deskew)
+
+
+def replace_tables(source, target, line, deskew, note):
+    """Copy a parameter file with both delay tables replaced and note added to its comment."""
+    text = Path(source).read_text()
+    values = parse_params(text)
+    values["dqs_delay_table"], values["deskew_table"] = line, deskew
+    comment = [entry.removeprefix("#").removeprefix(" ") for entry in text.splitlines() if entry.startswith("#")]
+    target = Path(target)
+    target.write_text(format_params(values, "\n".join(comment + [note])))
+    parse_params(target.read_text())
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m readpath.params")
+    parser.add_argument("--no-table-check", action="store_true",
+                        help="leave out the runs of the delay line and deskew benches that check both tables")
+    arguments = parser.parse_args(argv)
+    header, netlist, folder, vdd, corner = environment()
+
+    # Check runs
+    if arguments.no_table_check:
+        codes = None
+        report("delay table check left out (--no-table-check)")
+    elif os.environ.get("PARAMS_FULL_TABLES"):
+        codes = {table: range(LENGTHS[table]) for table in decks.TABLE_BENCHES}
+        report("delay table check at every code (PARAMS_FULL_TABLES)")
+    else:
+        codes = decks.TABLE_CODES
+        report("delay table check at codes " + "; ".join(
+            f"{table} {', '.join(map(str, table_codes))}" for table, table_codes in codes.items()))
+
+    try:
+        values, _, cpu, check = build(header, netlist, folder, vdd, corner, codes)
     except RunError as error:
-        raise SystemExit(f"params: {', '.join(RUN_PARAMETERS.get(error.name, []))} not measured, "
-                         f"because {error}") from None
+        if error.name in RUN_PARAMETERS:
+            raise SystemExit(f"params: {', '.join(RUN_PARAMETERS[error.name])} not measured, because {error}") from None
+        raise SystemExit(f"params: the delay tables not checked, because {error}") from None
     except ParameterError as error:
         raise SystemExit(f"params: {error}") from None
     for name, _, _ in PARAMETERS:
         print("\n".join(summary(name, values[name])))
     print(f"cpu_seconds = {cpu:.1f}")
-
-    # The full tables run only on request, because they take several CPU minutes.
-    if os.environ.get("PARAMS_FULL_TABLES"):
-        try:
-            worst = check_tables(header, netlist, folder / "full", vdd, values)
-        except (RunError, ParameterError) as error:
-            raise SystemExit(f"params: dqs_delay_table, deskew_table not checked, because {error}") from None
-        if max(worst.values()) >= FULL_TABLE_ERROR:
-            raise SystemExit(f"params: a structural table is {max(worst.values()):.3f} ps off the full run")
+    if check:
+        for table, (code, error, count) in check.items():
+            report(f"{table}: structural table {error:+.3f} ps from the transistor run at code {code}, "
+                   f"its largest difference over {count} codes")
+        print(f"delay_table_error_ps = {max(abs(error) for _, error, _ in check.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -368,25 +368,6 @@ def test_cell_delays_refuse_a_window_without_its_edge():
         params.cell_delays(columns, VDD)
 
 
-def test_full_table_reads_every_code_over_code_zero():
-    text = "".join(f"dqsdelay: code {code} delay {280 + 1.3 * code} ps rising, {281 + 1.3 * code} ps falling\n"
-                    for code in range(128))
-    table = params.full_table(text, 128)
-    assert table[0] == 0 and table[127] == pytest.approx(1.3 * 127)
-    with pytest.raises(ParameterError, match="127 of 128"):
-        params.full_table(text.replace("code 5 delay", "code 5 failed"), 128)
-
-
-def test_full_deck_prints_every_code(tmp_path):
-    deck = params.full_deck(tmp_path / "header.sp", tmp_path / "cells.sp", "benches/dqsdelay.sp", 16)
-    assert deck.startswith("* DQS delay line over every code\n.include ")
-    assert "if code % 1 = 0" in deck and "code % 16" not in deck
-    assert f".include {params.slice.ROOT}/spice/dqs_delay.sp" in deck
-    assert deck.index(params.slice.DONE) < deck.rindex(".endc")
-    with pytest.raises(ParameterError, match="every 8 codes"):
-        params.full_deck(tmp_path / "header.sp", tmp_path / "cells.sp", "benches/dqsdelay.sp", 8)
-
-
 def test_measure_names_the_parameters_of_a_missing_waveform(tmp_path):
     with pytest.raises(ParameterError, match="level_low.*no waveform file"):
         params.measure(tmp_path, {}, VDD)
