@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from readpath.params import ParameterError, RunError, corner_tables, replace_tables  # noqa: E402
+from readpath.params import ParameterError, RunError, corner_tables, header_seed, replace_tables  # noqa: E402
 
 TESTBENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
 # The corner whose delay line and deskew span the least
@@ -159,16 +159,14 @@ def run_parameters(folder):
 
     # Fast corner's tables
     report(f"delay tables of corner {FAST_CORNER} for a copy of the parameters")
-    seed = os.environ.get("SIGNOFF_SEED")
-    if not seed:
-        raise SystemExit("logic: SIGNOFF_SEED is not set; run this bench through signoff")
     fast = folder / f"model_params_{FAST_CORNER}_tables.txt"
     try:
+        seed = header_seed(os.environ["SIGNOFF_HEADER"])
         line, deskew = corner_tables(FAST_CORNER, Path(os.environ["SIGNOFF_NETLIST"]), folder / f"{FAST_CORNER}_tables",
                                      seed)
         replace_tables(path, fast, line, deskew, f"Delay tables of corner {FAST_CORNER}, from the cells run in "
                                                  f"{folder / f'{FAST_CORNER}_tables'}")
-    except (ParameterError, RunError) as error:
+    except (ParameterError, RunError, OSError) as error:
         raise SystemExit(f"logic: no delay tables of corner {FAST_CORNER}, because {error}") from None
     report(f"corner {FAST_CORNER}: dqs_delay_table spans {line[-1] - line[0]:.2f} ps, deskew_table "
            f"{deskew[-1] - deskew[0]:.2f} ps; wrote {fast}")

@@ -828,6 +828,14 @@ def corner_header(corner, path, seed, limits=LIMITS):
     return vdd
 
 
+def header_seed(path):
+    """Seed of a header that signoff wrote, from its '.option seed=N' line."""
+    seeds = re.findall(r"(?m)^\.option seed=(\d+) *$", Path(path).read_text())
+    if len(seeds) != 1:
+        raise ParameterError(f"{path} has {len(seeds)} seed lines, not one")
+    return int(seeds[0])
+
+
 def corner_tables(corner, netlist, folder, seed):
     """Both delay tables in ps at a corner of the limits file, from the cells run alone in folder."""
     folder.mkdir(parents=True, exist_ok=True)

@@ -215,6 +215,17 @@ def test_header_fails_for_an_unknown_corner_or_a_missing_model(tmp_path, monkeyp
     assert not (tmp_path / "header.spice").exists()
 
 
+def test_seed_from_the_header_of_the_run(tmp_path, monkeypatch):
+    path = tmp_path / "header.spice"
+    path.write_text(FF_HEADER.format(root="/kit").replace("seed=1", "seed=7"))
+    assert params.header_seed(path) == 7
+    path.write_text(FF_HEADER.format(root="/kit").replace(".option seed=1 \n", ""))
+    with pytest.raises(ParameterError, match="0 seed lines"):
+        params.header_seed(path)
+    with pytest.raises(FileNotFoundError):
+        params.header_seed(tmp_path / "none.spice")
+
+
 def test_corner_tables_fail_with_a_failed_run(tmp_path, monkeypatch):
     fake_kit(tmp_path, monkeypatch)
 
