@@ -12,10 +12,11 @@ Running it
 ----------
 
 The script is the command bench ``params`` of ``signoff/readpath.toml``, with every leaf block of
-the slice in its ``cell`` list and no row of its own, so ``signoff run`` skips it. The model, lane
-and logic benches can import ``readpath.params`` and call ``build(header, netlist, folder, vdd,
-corner)``, which returns the parameters and the path of the file it wrote, or ``parse_params`` on a
-file.
+the slice in its ``cell`` list. Its row ``delay_table_error`` judges the delay table check (see
+Delay tables). The model, lane and logic benches can import ``readpath.params`` and call
+``build(header, netlist, folder, vdd, corner)``, which returns the parameters, the path of the file
+it wrote, the CPU seconds and, when ``table_codes`` is given, the table check, or ``parse_params``
+on a file. ``--no-table-check`` leaves the check out, which the logic bench does.
 
 .. code-block:: text
 
@@ -177,9 +178,44 @@ code at 0, 1, 2, 4, 8, 16 and 31 and the coarse load off, and then the coarse lo
 of each binary bit and the step of a coarse pair come from these windows, and every code is their
 sum. The window at code 31 is a check of that sum and is printed.
 
-``make params-tables`` runs the script and then the ``dqsdelay`` and ``deskew`` benches with a
-line printed at every code, and stops when a structural table is 0.5 ps or more from them. Those
-two runs take several CPU minutes, so they are not part of ``params``.
+Every run of ``params`` checks both tables against the circuits of the ``dqsdelay`` and ``deskew``
+benches, in the runs ``dqs_delay_table_check`` and ``deskew_table_check`` beside the block runs.
+Each deck is the bench file with its own loads, strobe train, step ceiling and measures, but with a
+code counter that gives a pulse only to the checked codes, and with the train's gaps moved to match.
+The line runs at codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 96, 120, 124 and
+127, and the deskew at those up to 63 and at 56 and 60. These are every carry and the codes where a
+run at every code found the largest errors. At each code the script subtracts the mean of the
+rising and falling delay over code 0 from the structural table. It prints the largest difference of
+each table with its code, and the larger of the two in absolute value as ``delay_table_error_ps``,
+which the row ``delay_table_error`` holds to 1 ps at every corner. ``make params-tables`` sets
+``PARAMS_FULL_TABLES=1``, which runs the check at every code instead.
+
+===========================  ==============  ==============  ==============
+Check                        tt              ss              ff
+===========================  ==============  ==============  ==============
+Line, largest difference     -0.458 ps, 120  -0.937 ps, 120  +0.341 ps, 47
+Deskew, largest difference   -0.350 ps, 60   -0.565 ps, 60   -0.247 ps, 56
+``delay_table_error_ps``     0.458           0.937           0.341
+Line check run, CPU s        118.8           103.8           119.6
+Deskew check run, CPU s      274.0           249.8           266.5
+ngspice CPU of the bench, s  636.1           577.2           615.9
+Wall time of the bench, s    278             254             271
+===========================  ==============  ==============  ==============
+
+The figures are from ``signoff sim signoff/readpath.toml params --corner C`` on commit 4e29361,
+one corner at a time, and ``benches/oplog.py`` found no stepping in any log. At every code that both
+print, the check runs gave the delays of the ``dqsdelay`` and ``deskew`` runs in the whole run of
+commit 0886a31 to 0.007 ps. At tt and ss the tables fall short by more with each coarse pair (at ss
+the line is 0.28 ps short at code 32, 0.53 ps at 64 and 0.82 ps at 96). At ff the line's differences
+are positive at every code, from 0.03 to 0.34 ps. The check adds about 6 CPU minutes a corner. On
+commit 9f873c4, without it, the same command at tt took 245.8 CPU seconds of ngspice and 85 s of
+wall time.
+
+For the logic bench, ``corner_tables`` writes the header of a corner of
+``signoff/readpath.limits.toml`` as ``signoff`` writes it and runs the ``cells`` deck alone with it,
+and ``replace_tables`` copies a parameter file with both tables replaced. Its parameter step, run at
+tt through a scratch configuration on commit 759ba9e, wrote ``model_params_ff_tables.txt`` with
+tables spanning 164.67 and 81.76 ps, as in the ff run of ``params``.
 
 ``PARAMS_FULL_TABLES=1 signoff sim signoff/readpath.toml params --corner tt --out
 build/params_tables_tt``, which is what ``make params-tables`` runs, on commit 854e2b4 left the
