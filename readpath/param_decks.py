@@ -628,8 +628,8 @@ def window_starts():
 # Delay table check
 
 TABLE_BENCHES = {"dqs_delay_table": "benches/dqsdelay.sp", "deskew_table": "benches/deskew.sp"}
-# Every carry of the binary pair, each coarse step with the pair empty and full, and the top codes
-# with bits 0 and 1 clear, where a run at every code found the largest errors
+# Every carry of the binary pair, each coarse step with the pair empty and full, and codes near the
+# top with their lowest bits clear, where a run at every code found the largest errors
 TABLE_CODES = {"dqs_delay_table": (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 63, 64, 95, 96, 120, 124, 127),
                "deskew_table": (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 56, 60, 63)}
 # Periods without pulses after each group of codes that share their coarse bits, as in the benches
