@@ -34,7 +34,7 @@ CASE_RUNS = {
     "unreachable": ("unreachable", [], "typical"),
     "preamble": ("preamble", [], "typical"),
     "late_burst": ("late_burst", [], "typical"),
-    "spread": ("spread", [], "fast"),
+    "spread": ("spread", [], "typical"),
     **{f"phase{phase}": ("phase", [f"+phase={phase}"], "typical") for phase in range(1, PHASES)},
     **{f"fast_phase{phase}": ("phase", [f"+phase={phase}"], "fast") for phase in range(PHASES)},
 }

@@ -18,7 +18,10 @@ module tb_logic;
   localparam int CHECK_WORDS = 64;
   localparam int PHASES = 8;
   // Lane spread of the case beyond the deskew, as a share of the deskew's range
+  // The deskew is shortened for this case, because a spread beyond its full range of about 80 ps leaves no strobe
+  // code at which every lane decodes, and training then fails word alignment before the fine step.
   localparam real BEYOND_DESKEW = 1.2;
+  localparam real SHORT_DESKEW = 0.4;
   // Weaken tap one 64 times, which puts the first post-cursor of every lane beyond its reach
   // No channel_reach can, because the stretch keeps the long-run swing, so the stretched first post-cursor
   // stays far below the reach of tap one at its full weight.
@@ -579,6 +582,8 @@ module tb_logic;
   // A byte spread wider than the deskew's range
   task automatic case_spread();
     bit ended;
+    model_params::load();
+    for (int code = 0; code < 64; code++) model_params::deskew_table[code] *= SHORT_DESKEW;
     set_lanes();
     for (int lane = 0; lane < LANES; lane++) dq_skew_ps[lane] = lane * BEYOND_DESKEW * deskew_table[63] / (LANES - 1);
     restart(LATENCY_PS, 10.0);
