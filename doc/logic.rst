@@ -715,6 +715,12 @@ The command bench ``logic`` of ``signoff/readpath.toml`` (``benches/logic.py``, 
      - Tap one of every lane at a 64th of its weight, so that the first post-cursor of every lane lies beyond its reach. Training must end in ``fail`` with cause 6 within its time-outs
    * - ``late_burst``
      - The burst 27 ns later than in the other cases, so that steps 30 and 31 pass and the latest passing step would lie beyond the sweep. The last step must deliver the whole burst on every lane, and training must end in ``fail`` with cause 1 in the gate step (design review T4)
+   * - ``phase1`` to ``phase7``
+     - The DQ flight times of every lane moved later by k/8 of a UI, the DQS receiver at +10 mV for even k and -10 mV for odd k. A whole training ends in ``done``, and after a ``clear`` every lane carries 8 reads of 64 PRBS7 words as in ``train``, which is phase 0 (design review R3, T1, D4). The case prints which lanes' eyes reached code 0 or code 127 of the delay line in the last fine sweep
+   * - ``fast_phase0`` to ``fast_phase7``
+     - The same at the eight phases on the delay tables of the fast corner, whose line and deskew span the least (D3). The bench makes them from its own ``cells`` block run with a header for corner ff of ``signoff/readpath.limits.toml``
+   * - ``spread``
+     - The model's deskew shortened to 40 % of its typical table and the lanes spread over 1.2 times that range. Training must end in ``fail`` with cause 8 (T2). A spread beyond the full deskew, about 85 ps, leaves no strobe code at which every lane decodes, so training would fail at word alignment before the fine step could see it
    * - reset
      - No output of ``byte_training`` is unknown or floating after reset in Icarus
 
