@@ -26,7 +26,7 @@ The plan of the read-path slice was reviewed before design work by reviewers who
      - Word alignment before the eye is open times out or lands a bit off, so LMS correlates at the wrong lag.
      - blocker
      - Training order: gate, trim, coarse strobe, LMS, alignment, fine centring, vertical centring, final count.
-     - Bench ``logic`` (``benches/logic.py``): eight lanes of the model around ``byte_training`` on parameters from its own block runs at tt, with +10 mV on the even path's pairs and -10 mV on the odd path's. The sequence of steps that the sequencer entered has word alignment after LMS (check ``alignment_after_lms``), and every lane then carries 8 reads of 64 PRBS7 words with its checker locked and no error. The eight DQ-to-DQS phases across one UI are run only on the word-level stand-in of ``tests/rtl/tb_read_training.sv``, where the fine step trains at 3 of them (pending ``fine_centring_phase``).
+     - Bench ``logic`` (``benches/logic.py``): eight lanes of the model around ``byte_training`` on parameters from its own block runs at tt, with +10 mV on the even path's pairs and -10 mV on the odd path's. The sequence of steps that the sequencer entered has word alignment after LMS (check ``alignment_after_lms``), and every lane then carries 8 reads of 64 PRBS7 words with its checker locked and no error. The same bench trains at the eight DQ-to-DQS phases across one UI on the typical tables and again on those of the fast corner, the DQS receiver's offset alternating in sign, and every phase ends in ``done`` and carries its reads (T1, D3). R3's offset sign pairs are the bench's fixed mismatch with both receiver signs, and its ss and ff parameters are the model issue's.
    * - R4
      - A trim of only 46 mV cannot reach the long-run levels, so vertical centring finds no edge.
      - major
@@ -256,6 +256,31 @@ The slice was read block by block and bench by bench at commit 2d4aa43, after it
      - Severity
      - Fix
      - Test or run
+   * - T1
+     - Fine centring trained at 3 of 8 DQ-to-DQS phases on the sequencer's stand-in. It needed a window touching neither end of the line at every phase of every bit, and its window tracker preferred a whole window from any UI, so a bit's even and odd windows could come one UI apart.
+     - blocker
+     - Fine centring on a circle one UI round (step 6). Every passing code of the three sweeps is folded, in UI/1024 from bit weights that the host loads into registers 0x08 to 0x0E, into 128 bins per phase and bit, and the window is the circle less its largest empty gap (``doc/logic.rst``, Fine strobe).
+     - Bench ``logic`` on commit c59e6ec (``signoff sim``): the eight phases across one UI on the typical tables (``train`` and ``phase1`` to ``phase7``) all ended in ``done`` and carried 8 reads of 64 PRBS7 words on every lane, and in 14 of them the last fine sweep passed at code 0 or code 127 for some lane. Stand-in ``tests/rtl/tb_read_training.sv``: phases 2, 4, 5 and 6, which ended with cause 8 before, now pass as tests.
+   * - T2
+     - A deskew beyond its range was accepted, its best code saturating at 63.
+     - major
+     - Cause 8 when the largest distance round the circle exceeds the deskew's range or a bit's rounding error exceeds its lowest bit's weight.
+     - Case ``spread`` of bench ``logic`` (deskew shortened to 40 % of its table, lanes over 41.1 ps against 34.3 ps) ended with cause 8 on commit c59e6ec. Stand-in cases ``spread_beyond_deskew`` and ``no_delay_weights`` end with cause 8.
+   * - T3
+     - Logic bench checks passed with no data. A host read counted a lane good when locked with no error, a host ``clear`` did not restart the checker, and the unreachable case accepted any fail cause.
+     - major
+     - A host read counts a lane good only with every word after the four that the checker locks on judged. ``clear`` restarts every checker. The unreachable case requires cause 6, on a tap one weakened 64 times, because no ``channel_reach`` of the model drives tap one to full scale (logic notes, Unreachable channel).
+     - Planted fault ``tests/faults/dram_no_words.patch`` (the bench DRAM answers no host read), applied to a copy by ``tests/test_logic.py``: case ``train`` failed 48 of 54 checks on commit 97925cf, where the testbench before this change failed only the 32 isolated reads. Case ``unreachable`` ended with cause 6 on commit c59e6ec. The stand-in's ``good`` case now clears and reads the checkers.
+   * - T4
+     - The gate sweep took a last step that still passed as the latest, so the gate could open before the static preamble.
+     - minor
+     - A sweep whose last step passes fails with cause 1.
+     - Case ``late_burst`` of bench ``logic`` (burst 27 ns late, steps 30 and 31 pass) ended with cause 1 in the gate step on commit c59e6ec, row ``logic_late_burst_flagged``. Stand-in case ``beyond_gate_sweep``.
+   * - T5
+     - The delay tables that fine centring rests on were compared with transistor runs only in a manual target.
+     - minor
+     - The parameters step runs the line and deskew benches at every bit's carry code and the codes of their largest errors, and prints the largest difference from the structural tables.
+     - Row ``delay_table_error`` (at most 1 ps): 0.458, 0.937 and 0.341 ps at tt, ss and ff (``signoff sim`` of bench ``params``, commit 4e29361). The structural line comes out short by about 0.3 ps for each coarse pair at ss (parameter notes).
    * - T6
      - ``vbp_sum`` is a 1-fin diode at 2.5 µA driving 204 fins of gate. A DQ step kicks it by 14 to 16 mV through the tails' drains and moves summer E's tail by up to 29 % for about a nanosecond, which the one-pole model cannot follow, and no block testbench stepped DQ.
      - major
@@ -276,8 +301,24 @@ The slice was read block by block and bench by bench at commit 2d4aa43, after it
      - blocker
      - Every cell carries start-state nodesets, with subcircuit parameters for the levels, codes and latch states at time zero that each deck sets (operating-point notes). The delay line and deskew benches time every code in one transient. No deck or lane run uses a shunt on every node.
      - ``benches/oplog.py`` reads every log of a sign-off run, and ``.ci/run`` fails on any log with gmin or source stepping. In the whole run of commit eb3142f 34 of 153 logs still showed notes, in analyses after an ``alter`` of a code, level or sign. Those decks and generators now set each such setting as a deck parameter that also sets the cells' start parameters, and change it with ``alterparam`` and ``reset``. The offset bench starts its summer outputs and DAC steering nodes at the high level of DQ (operating-point and offset notes). In the whole run of commit 0886a31 none of the 144 logs of the spec check showed gmin stepping, source stepping or a singular matrix, and against the run of commit eb3142f the README's results table, at four digits, changed only in ``tap1_range_negative`` at ss (105 to 105.1 mV), ``summer_gain`` at ff (2.237 to 2.239) and ``tap1_dac_toggle`` at ff (0.3373 to 0.3372 %).
+   * - D3
+     - Line and deskew span about 1.3 UI at the fast corner, so an eye cut by an end of the line may have no whole copy, and both cut copies give centres 5 to 9 ps off.
+     - major
+     - Every passing code of both copies is folded onto the circle and the centre is taken of the folded window.
+     - Cases ``fast_phase0`` to ``fast_phase7`` of bench ``logic`` on the tables of the fast corner (line 164.67 ps, deskew 81.76 ps from the bench's own ff block run) all ended in ``done`` with their reads on commit c59e6ec. The spans are larger than the review's estimate of 125 and 40 ps.
+   * - D4
+     - Reducing each centre modulo one UI splits a bit's even and odd centres that straddle the wrap, and the duty trim runs to its end.
+     - major
+     - Only the even centre is reduced. The odd centre and every distance between bits are circular differences in (-UI/2, UI/2]. Word alignment runs again when a bit's total delay moved by more than half a UI.
+     - The same phase cases. The stand-in's phase 4 moves the line by more than half a UI and runs word alignment again, and the others go straight to vertical centring.
    * - D5
      - The first ceilings summed to about 230 CPU minutes before the model bench and the faults, and the pair with the error slicer needs 32 probes a case.
      - major
      - Ceilings summing to about 190 CPU minutes, and the logic fault on a one-lane LMS bench (``benches/lms.py``, rows ``lms_failures`` and ``lms_checks``), so that the fault phase no longer reruns the eight-lane logic bench. The offset bench's rewrite as DC probes belongs to its own change.
      - Whole run of commit eb3142f: the fault ``lms_lag`` was caught by ``lms_failures`` (fault check passed, 54 s, 0.4 CPU minutes for ``lms_lag`` against about 19 when it reran the eight-lane bench). The CPU table is in the README.
+
+   * - D6
+     - A gate step that drops exactly four toggling preamble edges still delivers whole data, so it could be taken as the latest step.
+     - minor
+     - A step passes only with 16(N + 2) bits on every lane, every preamble cycle included. This held already.
+     - Bench ``logic`` preamble sweep: with the burst 0.5 ns late, step 7 delivered 92 bits on every lane and the gate-only run took step 6 (commit 97925cf). Stand-in ``mirrored``: step 4 delivers 92 of 96 bits and step 3 is taken.
