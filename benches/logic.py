@@ -17,9 +17,10 @@ TESTBENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
 RESET_TESTBENCH = ROOT / "tests" / "rtl" / "tb_byte_training_reset.sv"
 LANES = 8
 BUILD_JOBS = 2
-# -O1 runs the model about 15 % faster than Verilator's default -Os. Loops of more than four passes stay loops,
-# which shrinks the lane monitors' code by a third and the build with it. Variables start at zero either way.
-BUILD_OPTIONS = ["-MAKEFLAGS", "OPT_FAST=-O1 OPT_GLOBAL=-O1", "--unroll-count", "4", "--x-initial", "fast"]
+# -O2 runs the model about a quarter faster than -O1, since its sample loops sit in small class methods that -O2
+# inlines and keeps in registers. Loops of more than four passes stay loops, which shrinks the lane monitors' code
+# by a third and the build with it. Variables start at zero either way.
+BUILD_OPTIONS = ["-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2", "--unroll-count", "4", "--x-initial", "fast"]
 # Each case has its own limit in clk cycles inside the testbench; this only stops a simulator that hangs.
 CASE_LIMIT_S = 1800
 CASES = ["train", "unreachable", "preamble"]

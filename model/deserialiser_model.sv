@@ -24,20 +24,30 @@ module deserialiser_model (
   logic error_1;
   logic error_2;
   logic divided;
+  logic ck_e_last;
+  logic ck_o_last;
 
   initial begin
     load();
     {even_1, even_2, even_3, odd_1, odd_2, odd_3, error_1, error_2, divided} = '0;
+    {ck_e_last, ck_o_last} = '0;
     nibble = '0;
     error = '0;
   end
 
-  always @(ck_e or ck_o)
+  // Flops on both clocks
+  // Every flop takes its input at the edge and shows it one clock-to-q delay later. One process
+  // watches both clocks, because the two are each other's complement in the slice.
+  always @(posedge ck_e or negedge ck_e or posedge ck_o or negedge ck_o) begin
     if ($realtime > 0.0 && $isunknown({ck_e, ck_o})) $fatal(1, "%m: a clock is unknown at %t", $realtime);
+    if (ck_o && !ck_o_last) take_odd();
+    if (ck_e && !ck_e_last) take_even();
+    ck_e_last = ck_e;
+    ck_o_last = ck_o;
+  end
 
   // Flops on the odd clock
-  // Every flop takes its input at the edge and shows it one clock-to-q delay later.
-  always @(posedge ck_o) begin
+  task automatic take_odd();
     automatic logic [3:0] taken = {latch_even, even_1, odd_1, latch_error};
     automatic logic       held_error = error_1;
     if ($isunknown({latch_even, latch_error})) $fatal(1, "%m: a latch output is unknown at %t", $realtime);
@@ -48,32 +58,27 @@ module deserialiser_model (
         error_2 = held_error;
       end
     join_none
-  end
+  endtask
 
   // Flops and divider on the even clock
-  always @(posedge ck_e) begin
+  // The divider's true output clocks the nibble flops, so the nibble changes as nib_clk falls.
+  task automatic take_even();
     automatic logic [3:0] taken = {latch_odd, odd_1, even_1, !divided};
     if ($isunknown(latch_odd)) $fatal(1, "%m: a latch output is unknown at %t", $realtime);
     fork
       begin
+        automatic logic [5:0] word;
         #(flop_delay_ps);
         {odd_1, odd_2, even_3, divided} = taken;
+        if (divided) begin
+          word = {error_1, error_2, latch_odd, even_1, odd_3, even_2};
+          #(flop_delay_ps);
+          {error, nibble} = word;
+        end
       end
     join_none
-  end
+  endtask
 
-  // Nibble register on the divided clock
-  // The divider's true output clocks the nibble flops, so the nibble changes as nib_clk falls.
   assign nib_clk = !divided;
-
-  always @(posedge divided) begin
-    automatic logic [5:0] taken = {error_1, error_2, latch_odd, even_1, odd_3, even_2};
-    fork
-      begin
-        #(flop_delay_ps);
-        {error, nibble} = taken;
-      end
-    join_none
-  end
 
 endmodule

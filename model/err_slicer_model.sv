@@ -2,7 +2,10 @@
 
 `timescale 1ps/1fs
 
-module err_slicer_model (
+module err_slicer_model #(
+  // An error slicer inside a lane is stepped by the sample clock rather than by its own tick
+  parameter bit LINKED = 1'b0
+) (
   input  logic       tick,
   input  logic       clk,
   input  real        inp,
@@ -27,13 +30,14 @@ module err_slicer_model (
   end
 
   // Check the code and the offset at each firing edge, where they are used
-  always @(posedge clk) begin
+  // Both edges wake this check, since the slicer and the flops are woken by both anyway
+  always @(posedge clk or negedge clk) if (clk) begin
     if ($isunknown(threshold)) $fatal(1, "%m: threshold code is unknown at %t", $realtime);
     if (offset > 0.2 || offset < -0.2) $fatal(1, "%m: error slicer offset %f V is outside +-0.2 V", offset);
   end
 
   // The core takes the threshold as an offset, so its own range check covers the whole code range.
-  slicer_model #(.OFFSET_LIMIT(1.0)) core (
+  slicer_model #(.OFFSET_LIMIT(1.0), .LINKED(LINKED)) core (
     .tick(tick),
     .clk(clk),
     .inp(inp),

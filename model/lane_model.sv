@@ -2,6 +2,79 @@
 
 `timescale 1ps/1fs
 
+package lane_core;
+
+  import model_params::*;
+
+  // Every block of the slice that the sample clock steps, in the order the signal passes them
+  class lane extends sampled_block;
+
+    channel_core::channel channel;
+    summer_core::summer summer_even;
+    summer_core::summer summer_odd;
+    slicer_core::slicer slicer_even;
+    slicer_core::slicer slicer_odd;
+    slicer_core::slicer slicer_error;
+
+    // Samples on their way from block to block, and the summer outputs of the last sample stepped
+    real pads [RUN];
+    real even_p [RUN];
+    real even_n [RUN];
+    real odd_p [RUN];
+    real odd_n [RUN];
+    real even_p_last;
+    real even_n_last;
+    real odd_p_last;
+    real odd_n_last;
+
+    function new(real common_mode);
+      even_p_last = common_mode;
+      even_n_last = common_mode;
+      odd_p_last = common_mode;
+      odd_n_last = common_mode;
+    endfunction
+
+    // The rising edge brings a pad sample, and the summer outputs of the sample before to the slicers
+    virtual function void rise(longint index);
+      channel.produce(index, index, pads);
+      slicer_even.keep(index, index, even_p_last, even_n_last, even_p, even_n);
+      slicer_odd.keep(index, index, odd_p_last, odd_n_last, odd_p, odd_n);
+      slicer_error.keep(index, index, even_p_last, even_n_last, even_p, even_n);
+    endfunction
+
+    // The falling edge steps both summers on the pad sample
+    virtual function void fall(longint index);
+      summer_even.respond(index, index, pads, even_p, even_n);
+      summer_odd.respond(index, index, pads, odd_p, odd_n);
+      even_p_last = even_p[0];
+      even_n_last = even_n[0];
+      odd_p_last = odd_p[0];
+      odd_n_last = odd_n[0];
+    endfunction
+
+    // A run of whole samples passes from block to block in arrays, each block stepping through all of
+    // them in turn, because every call through a class handle costs the simulator more than a sample.
+    virtual function void run(longint first, longint last);
+      longint stop;
+      for (longint start = first; start <= last; start += longint'(RUN)) begin
+        stop = start + longint'(RUN) - 1 < last ? start + longint'(RUN) - 1 : last;
+        channel.produce(start, stop, pads);
+        summer_even.respond(start, stop, pads, even_p, even_n);
+        summer_odd.respond(start, stop, pads, odd_p, odd_n);
+        slicer_even.keep(start, stop, even_p_last, even_n_last, even_p, even_n);
+        slicer_odd.keep(start, stop, odd_p_last, odd_n_last, odd_p, odd_n);
+        slicer_error.keep(start, stop, even_p_last, even_n_last, even_p, even_n);
+        even_p_last = even_p[int'(stop - start)];
+        even_n_last = even_n[int'(stop - start)];
+        odd_p_last = odd_p[int'(stop - start)];
+        odd_n_last = odd_n[int'(stop - start)];
+      end
+    endfunction
+
+  endclass
+
+endpackage
+
 module lane_model (
   input  logic            sample_clk,
 
@@ -46,8 +119,11 @@ module lane_model (
 );
 
   import model_params::load;
+  import model_params::register;
+  import model_params::summer_cm;
   import model_params::vref;
 
+  lane_core::lane blocks;
   real reference;
   real even_p;
   real even_n;
@@ -63,9 +139,20 @@ module lane_model (
   logic odd_2;
   logic odd_3;
 
+  // The blocks of the slice are stepped by the sample clock through the lane
+  // The lane waits for the zero delay, by which every block has been made.
   initial begin
     load();
     reference = vref;
+    #0;
+    blocks = new(summer_cm);
+    blocks.channel = channel.block;
+    blocks.summer_even = summer_even.block;
+    blocks.summer_odd = summer_odd.block;
+    blocks.slicer_even = slicer_even.block;
+    blocks.slicer_odd = slicer_odd.block;
+    blocks.slicer_error = error_slicer.core.block;
+    register(blocks);
   end
 
   // Strobe path of this bit
@@ -82,8 +169,8 @@ module lane_model (
   );
 
   // Channel to the DQ pad
-  channel_model channel (
-    .tick(sample_clk),
+  channel_model #(.LINKED(1'b1)) channel (
+    .tick(1'b0),
     .dq(dq),
     .aggressor(aggressor),
     .skew_ps(dq_skew_ps),
@@ -92,8 +179,8 @@ module lane_model (
   );
 
   // Even summer, tap one from the odd latch
-  summer_model summer_even (
-    .tick(sample_clk),
+  summer_model #(.LINKED(1'b1)) summer_even (
+    .tick(1'b0),
     .dq(pad),
     .vref(reference),
     .offset(summer_offset_even),
@@ -105,8 +192,8 @@ module lane_model (
   );
 
   // Odd summer, tap one from the even latch
-  summer_model summer_odd (
-    .tick(sample_clk),
+  summer_model #(.LINKED(1'b1)) summer_odd (
+    .tick(1'b0),
     .dq(pad),
     .vref(reference),
     .offset(summer_offset_odd),
@@ -118,8 +205,8 @@ module lane_model (
   );
 
   // Slicers and latches
-  slicer_model slicer_even (
-    .tick(sample_clk),
+  slicer_model #(.LINKED(1'b1)) slicer_even (
+    .tick(1'b0),
     .clk(ck_e),
     .inp(even_p),
     .inn(even_n),
@@ -128,8 +215,8 @@ module lane_model (
     .sampled(sampled_even)
   );
 
-  slicer_model slicer_odd (
-    .tick(sample_clk),
+  slicer_model #(.LINKED(1'b1)) slicer_odd (
+    .tick(1'b0),
     .clk(ck_o),
     .inp(odd_p),
     .inn(odd_n),
@@ -139,8 +226,8 @@ module lane_model (
   );
 
   // Error slicer on the even summer
-  err_slicer_model error_slicer (
-    .tick(sample_clk),
+  err_slicer_model #(.LINKED(1'b1)) error_slicer (
+    .tick(1'b0),
     .clk(ck_e),
     .inp(even_p),
     .inn(even_n),

@@ -52,6 +52,8 @@ package model_params;
   longint busy_until;
   longint resumed_at = -1;
   longint wakes;
+  longint wakes_at_pause;
+  longint woken_fs;
 
   // First sample at or after a time, the first one that a paused clock will still produce
   function automatic longint sample_at_or_after(real time_ps);
@@ -64,7 +66,155 @@ package model_params;
 
   function automatic void wake(real time_ps);
     need_samples(sample_at_or_after(time_ps) + 1);
+    if (paused && wakes == wakes_at_pause) woken_fs = longint'(time_ps * 1000.0);
     wakes++;
+  endfunction
+
+  // Blocks stepped by the sample clock
+  // The rising edge of a sample comes first for every block, then the falling edge. A block
+  // registers once and is stepped at every sample the clock produces. Blocks that share nothing
+  // within a sample may also be stepped through a run of whole samples one block at a time.
+  virtual class sampled_block;
+    pure virtual function void rise(longint index);
+    pure virtual function void fall(longint index);
+
+    virtual function void run(longint first, longint last);
+      for (longint index = first; index <= last; index++) begin
+        rise(index);
+        fall(index);
+      end
+    endfunction
+  endclass
+
+  sampled_block blocks [$];
+
+  // Longest run of samples that a lane passes from block to block in one go
+  localparam int RUN = 64;
+
+  function automatic void register(sampled_block block);
+    blocks.push_back(block);
+  endfunction
+
+  // Edges of the sample clock
+  // The clock keeps the instant of its next edge in femtoseconds and steps the blocks up to the
+  // present whenever one of them is about to be used, rather than waking the simulator twice a
+  // sample. The instants are rounded exactly as a clock that waits for each edge would round its
+  // delays, so every sample sees the same edges, codes and decisions either way.
+  bit clock_started;
+  longint clock_edge_fs;
+  bit clock_rises;
+  longint clock_sample;
+  // Blocks that run on the tick itself, outside a lane, need every edge of it
+  int tick_users;
+
+  function automatic longint now_fs();
+    real now_ps;
+    now_ps = $realtime;
+    return longint'(now_ps * 1000.0);
+  endfunction
+
+  // Delay in femtoseconds from one instant to a time in picoseconds, rounded as the simulator rounds #delays
+  function automatic longint delay_fs(real time_ps, longint from_fs);
+    return longint'(1000.0 * (time_ps - real'(from_fs) / 1000.0));
+  endfunction
+
+  function automatic void start_clock();
+    clock_started = 1'b1;
+    clock_sample = 1;
+    clock_rises = 1'b1;
+    clock_edge_fs = delay_fs(clock_sample * SAMPLE_PS, 0);
+  endfunction
+
+  // Resume at the first sample at or after the first wake
+  function automatic void resume();
+    real woken_ps;
+    woken_ps = real'(woken_fs) / 1000.0;
+    paused = 1'b0;
+    clock_sample = sample_at_or_after(woken_ps);
+    resumed_at = clock_sample;
+    clock_rises = 1'b1;
+    clock_edge_fs = woken_fs;
+    if (clock_sample * SAMPLE_PS > woken_ps) clock_edge_fs += delay_fs(clock_sample * SAMPLE_PS, woken_fs);
+  endfunction
+
+  // Step every block through the clock edges up to the present
+  // A wake resumes the clock once the time step of the wake is over, as a paused clock that
+  // waits for it would, so the blocks woken together in one step all still see it paused.
+  function automatic void advance();
+    longint now;
+    longint first;
+    longint fall_fs;
+    if (!clock_started) return;
+    now = now_fs();
+    if (paused && wakes != wakes_at_pause && now > woken_fs) resume();
+    while (!paused && clock_edge_fs <= now) begin
+      // Whole samples that no pause can cut short, one block at a time, since the lanes share nothing
+      if (clock_rises) begin
+        first = clock_sample;
+        while (clock_edge_fs <= now && (!pause_enabled || busy_until >= clock_sample)) begin
+          fall_fs = clock_edge_fs + delay_fs(clock_sample * SAMPLE_PS + SAMPLE_PS / 2.0, clock_edge_fs);
+          if (fall_fs > now) break;
+          clock_sample++;
+          clock_edge_fs = fall_fs + delay_fs(clock_sample * SAMPLE_PS, fall_fs);
+        end
+        if (clock_sample > first) begin
+          foreach (blocks[block]) blocks[block].run(first, clock_sample - 1);
+          sample_index = clock_sample - 1;
+          samples_produced += clock_sample - first;
+          continue;
+        end
+      end
+
+      // One edge at a time otherwise
+      if (clock_rises) begin
+        // Pause while no block needs this sample
+        if (pause_enabled && busy_until < clock_sample) begin
+          paused = 1'b1;
+          wakes_at_pause = wakes;
+          break;
+        end
+        sample_index = clock_sample;
+        samples_produced++;
+        foreach (blocks[block]) blocks[block].rise(clock_sample);
+        clock_edge_fs += delay_fs(clock_sample * SAMPLE_PS + SAMPLE_PS / 2.0, clock_edge_fs);
+        clock_rises = 1'b0;
+      end else begin
+        foreach (blocks[block]) blocks[block].fall(clock_sample);
+        clock_sample++;
+        clock_edge_fs += delay_fs(clock_sample * SAMPLE_PS, clock_edge_fs);
+        clock_rises = 1'b1;
+      end
+    end
+  endfunction
+
+  // Instant of the rising edge of a coming sample, in femtoseconds, for a clock that does not pause before it
+  function automatic longint rise_fs(longint index);
+    longint at_fs;
+    longint at_index;
+    bit rises;
+    real woken_ps;
+    at_fs = clock_edge_fs;
+    at_index = clock_sample;
+    rises = clock_rises;
+    if (paused) begin
+      woken_ps = real'(woken_fs) / 1000.0;
+      at_index = sample_at_or_after(woken_ps);
+      rises = 1'b1;
+      at_fs = woken_fs;
+      if (at_index * SAMPLE_PS > woken_ps) at_fs += delay_fs(at_index * SAMPLE_PS, woken_fs);
+    end
+    while (!(rises && at_index == index)) begin
+      if (at_index > index) $fatal(1, "sample clock: sample %0d lies in the past", index);
+      if (rises) begin
+        at_fs += delay_fs(at_index * SAMPLE_PS + SAMPLE_PS / 2.0, at_fs);
+        rises = 1'b0;
+      end else begin
+        at_index++;
+        at_fs += delay_fs(at_index * SAMPLE_PS, at_fs);
+        rises = 1'b1;
+      end
+    end
+    return at_fs;
   endfunction
 
   // A block may skip from its last sample to the first one after a pause, but never otherwise

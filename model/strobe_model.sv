@@ -16,25 +16,63 @@ module strobe_model (
 
   import model_params::*;
 
-  logic crossing;
   logic crossing_next;
-  logic hold;
   logic gated;
-  logic inserted;
-  logic delayed;
   real crossing_due;
   real inserted_due;
+  real delayed_due;
+  real deskewed_due;
 
   initial begin
     load();
-    crossing = 1'b0;
     crossing_next = 1'b0;
-    hold = 1'b0;
     gated = 1'b0;
-    inserted = 1'b0;
+    ck_e = 1'b0;
     crossing_due = 0.0;
     inserted_due = 0.0;
+    delayed_due = 0.0;
+    deskewed_due = 0.0;
   end
+
+  // Follow one pad crossing through the gate, the insertion delay, the delay line and the deskew
+  // Each stage takes its codes as the edge reaches it, and never passes an edge ahead of the one
+  // before it. One process carries the edge through every stage, because a fork and a signal for
+  // each stage cost the simulator more than the stages themselves.
+  task automatic pass_edge(logic level);
+    real duty;
+    real due;
+    if ($isunknown(gate_en)) $fatal(1, "%m: gate_en is unknown at %t", $realtime);
+
+    // Gate, a latch that is transparent while the crossing is low, so a pulse is passed whole or not at all
+    // A rising crossing takes the enable the latch held just before it.
+    if (level && !gate_en || level == gated) return;
+    gated = level;
+
+    // Insertion delay, the falling edge moved by the duty error as well
+    if ($isunknown(dqs_trim)) $fatal(1, "%m: dqs_trim is unknown at %t", $realtime);
+    if (is_nan(offset_mv) || offset_mv > 50.0 || offset_mv < -50.0)
+      $fatal(1, "%m: dqs_offset_mv %f is outside +-50 mV", offset_mv);
+    duty = strobe_duty_ps + dqs_trim_ps * sign_magnitude({2'b00, dqs_trim}, 6) + dqs_offset_ps * offset_mv;
+    due = $realtime + strobe_insertion_ps + (level ? 0.0 : duty);
+    if (due < inserted_due) due = inserted_due;
+    inserted_due = due;
+    #(due - $realtime);
+
+    // Delay line of the byte
+    if ($isunknown(dqs_delay)) $fatal(1, "%m: dqs_delay is unknown at %t", $realtime);
+    due = $realtime + dqs_delay_table[int'(dqs_delay)];
+    if (due < delayed_due) due = delayed_due;
+    delayed_due = due;
+    #(due - $realtime);
+
+    // Deskew of this bit
+    if ($isunknown(deskew)) $fatal(1, "%m: deskew is unknown at %t", $realtime);
+    due = $realtime + deskew_table[int'(deskew)];
+    if (due < deskewed_due) due = deskewed_due;
+    deskewed_due = due;
+    #(due - $realtime);
+    ck_e = level;
+  endtask
 
   // Cross zero at the pads after the channel
   // A released strobe (both legs low) reads as low, like the static postamble before it.
@@ -54,55 +92,18 @@ module strobe_model (
       fork
         begin
           #(due - $realtime);
-          crossing = level;
+          pass_edge(level);
         end
       join_none
     end
   end
 
-  // Gate at the pad crossings
-  // The enable latch is transparent while the strobe is low, so a pulse is passed whole or not at all.
-  always @(crossing or gate_en) begin
+  always @(gate_en)
     if ($realtime > 0.0 && $isunknown(gate_en)) $fatal(1, "%m: gate_en is unknown at %t", $realtime);
-    if (!crossing) hold = gate_en;
-    gated = crossing && hold;
-  end
 
-  // Delay both edges by the insertion delay, the falling one by the duty error as well
-  always @(posedge gated or negedge gated) begin
-    automatic logic level = gated;
-    automatic real duty;
-    automatic real due;
-    if ($isunknown(dqs_trim)) $fatal(1, "%m: dqs_trim is unknown at %t", $realtime);
-    if (is_nan(offset_mv) || offset_mv > 50.0 || offset_mv < -50.0)
-      $fatal(1, "%m: dqs_offset_mv %f is outside +-50 mV", offset_mv);
-    duty = strobe_duty_ps + dqs_trim_ps * sign_magnitude({2'b00, dqs_trim}, 6) + dqs_offset_ps * offset_mv;
-    due = $realtime + strobe_insertion_ps + (level ? 0.0 : duty);
-    if (due < inserted_due) due = inserted_due;
-    inserted_due = due;
-    fork
-      begin
-        #(due - $realtime);
-        inserted = level;
-      end
-    join_none
-  end
-
-  always @(dqs_trim)
-    if ($realtime > 0.0 && $isunknown(dqs_trim)) $fatal(1, "%m: dqs_trim is unknown at %t", $realtime);
-
-  // Delay line of the byte, then deskew of this bit
-  delay_model #(.TABLE("dqs_delay"), .WIDTH(7)) line (
-    .in(inserted),
-    .code(dqs_delay),
-    .out(delayed)
-  );
-
-  delay_model #(.TABLE("deskew"), .WIDTH(6)) bit_deskew (
-    .in(delayed),
-    .code(deskew),
-    .out(ck_e)
-  );
+  always @(dqs_trim or dqs_delay or deskew)
+    if ($realtime > 0.0 && $isunknown({dqs_trim, dqs_delay, deskew}))
+      $fatal(1, "%m: a strobe code is unknown at %t", $realtime);
 
   // Clock generator
   assign ck_o = !ck_e;
