@@ -183,19 +183,33 @@ module channel_model #(
   import model_params::*;
 
   channel_core::channel block;
+  // Rising step response at the reach last built, for testbenches that work out codes from it
+  real rise [RESPONSE_SAMPLES];
   logic dq_last;
   logic aggressor_last;
 
-  initial begin
+  function automatic void make(string path);
     load();
-    block = new($sformatf("%m"));
+    block = new(path);
     block.skew_ps = skew_ps;
     block.reach = reach;
+  endfunction
+
+  initial begin
+    if (block == null) make($sformatf("%m"));
     dq_last = 1'b0;
     aggressor_last = 1'b0;
     pad = block.pad;
     if (!LINKED) tick_users++;
   end
+
+  // Build the tables for a reach
+  // A testbench may call this before the channel's own initial block has run.
+  function automatic void build(real factor);
+    if (block == null) make($sformatf("%m"));
+    block.build(factor);
+    rise = block.rise_step;
+  endfunction
 
   // Take the settings once the samples before them are in
   // The bits are watched, because a NaN never equals itself and would wake this process forever.
