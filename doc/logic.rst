@@ -724,7 +724,7 @@ The command bench ``logic`` of ``signoff/readpath.toml`` (``benches/logic.py``, 
    * - reset
      - No output of ``byte_training`` is unknown or floating after reset in Icarus
 
-The bench prints ``checks`` and ``failures`` over every case, ``lanes`` (the lanes of case ``train`` that trained and carried PRBS7), ``unreachable_flagged`` and ``late_burst_flagged`` (1 when its case ended with its cause, and for ``late_burst`` after a passing last step) and ``reset_unknown_outputs`` (the most output bits that were unknown at one clock edge after reset). A host read counts a lane as good only when the lane is locked, has no error and judged every word after the four that its checker locks on, so a read that delivers no word fails (design review T3). A case that crashes, stops on a model assertion or ends without its last line stops the bench with an error. The testbench also traces lane 0's codes at every change, which ``plots/training_trace.py`` draws, and prints the bits that each step of every gate sweep delivered, fewest and most over the lanes. ``plots/training_trace.png`` was drawn from ``signoff sim signoff/readpath.toml logic`` on commit 1ef1885, which printed ``checks`` 68, ``failures`` 0, ``lanes`` 8, ``unreachable_flagged`` 1 and ``reset_unknown_outputs`` 0 in 422 s. Training took 63,464 cycles of ``clk`` (127 us), and the trims came out at -6 and +7 codes on lane 0 against the mismatch of the two paths.
+The bench prints ``checks`` and ``failures`` over every case, ``lanes`` (the lanes of case ``train`` that trained and carried PRBS7), ``unreachable_flagged`` and ``late_burst_flagged`` (1 when its case ended with its cause, and for ``late_burst`` after a passing last step) and ``reset_unknown_outputs`` (the most output bits that were unknown at one clock edge after reset). A host read counts a lane as good only when the lane is locked, has no error and judged every word after the four that its checker locks on, so a read that delivers no word fails (design review T3). A case that crashes, stops on a model assertion or ends without its last line stops the bench with an error. The testbench also traces lane 0's codes at every change, which ``plots/training_trace.py`` draws, and prints the bits that each step of every gate sweep delivered, fewest and most over the lanes. ``plots/training_trace.png`` was drawn for lane 0 of case ``phase3`` from ``signoff sim signoff/readpath.toml logic`` on commit c59e6ec, which printed ``checks`` 103, ``failures`` 0, ``lanes`` 8, ``unreachable_flagged`` 1, ``late_burst_flagged`` 1 and ``reset_unknown_outputs`` 0 in 810 s. At that phase the eye of lane 0 passed at code 0 of the line in the last fine sweep, so its window on the circle joins the codes from both ends of the line. Training took 57,541 cycles of ``clk`` (115 us), and the fine step set ``dqs_delay`` 8, ``dqs_trim`` -14 and lane 0's ``deskew`` 0 after sweeping the line three times.
 
 Unreachable channel
 ~~~~~~~~~~~~~~~~~~~

@@ -147,7 +147,7 @@ Two commands do everything on a fresh machine. Each make target first builds its
 | `make crossed` | Runs each block's shortest bench at the crossed corners of `benches/crossed.toml` (outside CI) |
 | `make bench BENCH=tap1 CORNER=ss` | Runs one block bench at one corner. `BENCH=trimdc` runs the summer's transfer at the long-run levels, which no row uses, so `signoff run` skips it |
 | `make bench BENCH=params CORNER=tt` | Runs the block decks of the real-number model at one corner and writes its `model_params.txt` into the bench's run folder, then runs the delay line and deskew at every bit's carry code against the structural delay tables (row `delay_table_error`, `doc/notes/parameters.rst`) |
-| `make logic` | Runs the logic bench: the model's parameters from block runs at the typical corner, then eight lanes of the model trained by the training logic in Verilator, and the reset test in Icarus (`doc/logic.rst`). `python3 plots/training_trace.py RUN_FOLDER` draws lane 0's codes from its run |
+| `make logic` | Runs the logic bench: the model's parameters from block runs at the typical corner and the delay tables of the fast corner, then eight lanes of the model trained by the training logic in Verilator at eight DQ-to-DQS phases on both sets of tables, with its failure cases, and the reset test in Icarus (`doc/logic.rst`). `python3 plots/training_trace.py RUN_FOLDER CASE` draws lane 0's codes from one case of its run |
 | `make params-tables` | The same, with the table check at every code of the line and the deskew rather than the carry codes (several CPU minutes) |
 | `make plots` | Runs the lane at the typical corner and redraws `plots/lane_eyes_tt.png` |
 | `make signoff` | Runs `signoff run signoff/readpath.toml`, every bench at every corner |
