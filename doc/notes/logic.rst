@@ -16,4 +16,4 @@ The fine step of commit 9f873c4 kept, for each phase of each bit, the passing wi
 
 The first version of the folded step failed the stand-in's phases 4, 5 and 6 with cause 8. It took each bit's distance round the circle from the earliest bit as ``18'(centre - earliest)``, and the size cast widened both ten-bit centres before the subtraction, so a distance across the wrap came out near -1000 units instead of near +24, and the deskew search failed its rounding check. The distance is now taken into a ten-bit variable first, which wraps it, and the same was done for the spread of each candidate earliest bit.
 
-The first case for a byte spread beyond the deskew (T2) spread the lanes over 1.2 times the deskew's full range, about 100 ps. On the stand-in it ended with cause 7, because no strobe code let every bit decode the alignment read, so the fine step never saw the spread. The case now shortens the deskew, on the stand-in through its step and on the model through its table, to 0.6 ps and 40 % a code, and spreads the lanes over 1.2 times that range, about 41 ps, which every bit decodes at the coarse strobe.
+The first case for a byte spread beyond the deskew (T2) spread the lanes over 1.2 times the deskew's full range, about 100 ps. On the stand-in it ended with cause 7, because no strobe code let every bit decode the alignment read, so the fine step never saw the spread. The case now shortens the deskew, on the stand-in to 0.6 ps a code and on the model to 40 % of its table, and spreads the lanes over 1.2 times that range, about 41 ps, which every bit decodes at the coarse strobe.
