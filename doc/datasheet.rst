@@ -75,13 +75,14 @@ Step    Name                                Result                              
 4       Coarse strobe                       ``dqs_delay`` at the centre of the clean window              4
 5       Sign-sign LMS                       Taps one to four and ``error_threshold``                     5, 6
 6       Word alignment                      ``slip`` and ``first_word`` of every bit                     7
-7       Fine strobe, duty trim, deskew      ``dqs_trim``, ``dqs_delay``, ``deskew``                      8
-8       Word alignment again                As step 6                                                    7
+7       Fine strobe, duty trim, deskew      ``dqs_trim``, ``dqs_delay``, ``deskew`` from the windows     8
+                                            folded onto a circle one UI round
+8       Word alignment again                As step 6, when a bit's strobe moved by over half a UI       7
 9       Vertical centring                   ``trim_even``, ``trim_odd`` at each slicer's eye centre      9
 10      Final count                         Every checker locked with no error                           10
 ======  ==================================  ===========================================================  =====
 
-Cause 6 is tap one at full scale on any bit. With ``gate_only`` set, a start runs steps 1 and 6 alone on the codes in the registers, for a read latency that has moved.
+Cause 6 is tap one at full scale on any bit. Step 7 takes the delay of each code from the bit weights in registers 0x08 to 0x0E, so load them with the characterised line and deskew of your corner before a start. It trains at every DQ-to-DQS phase, including those where an eye crosses an end of the delay line, and ends with cause 8 when the bits spread wider than the deskew's range. With ``gate_only`` set, a start runs steps 1 and 6 alone on the codes in the registers, for a read latency that has moved.
 
 =======  ==============  =========================================================================
 Address  Register        Fields
@@ -94,6 +95,8 @@ Address  Register        Fields
 0x03     READ_TIMING     ``read_latency`` (7:0), gate open step (15:8), gate close step (23:16)
 0x04     READ_COMMAND    words (7:0), pattern (9:8), count (31:16)
 0x05     READ_COUNT      reads issued
+0x08+k   LINE_WEIGHTS    delay of ``dqs_delay`` bits 2k (11:0) and 2k + 1 (27:16) in UI/1024, k from 0 to 3
+0x0C+k   DESKEW_WEIGHTS  delay of ``deskew`` bits 2k (11:0) and 2k + 1 (27:16) in UI/1024, k from 0 to 2
 0x10+4n  LANE_TRIM       ``trim_even`` (7:0), ``trim_odd`` (15:8), ``error_threshold`` (23:16) of bit n
 0x11+4n  LANE_TAPS       taps one to four (5:0, 13:8, 21:16, 29:24) of bit n
 0x12+4n  LANE_TIMING     ``deskew`` (5:0), ``slip`` (11:8), ``first_word`` (12) of bit n
