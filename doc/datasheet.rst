@@ -109,7 +109,7 @@ Performance
 
 The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice, except the logic rows, which come from the logic bench on the real-number model. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason.
 
-The figures are from the whole run that ``bash .ci/run`` made on a fresh clone of main at commit eb3142f on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 52.6 minutes of sign-off and 61 minutes of ``.ci/run`` on 8 cores, after 405 tests passed and 7 listed misses failed as expected). The planted faults ``tap_sign_copy`` and ``lms_lag`` were caught by ``tap1_range_negative`` and ``lms_failures``. The offset bench gave ``residual_mv`` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure.
+The figures are from the whole run that ``bash .ci/run`` made on a fresh clone of main at commit 0780e54 on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 55.6 minutes of sign-off and 67 minutes of ``.ci/run`` on 8 cores, after 444 tests passed and 5 listed misses failed as expected). The planted faults ``tap_sign_copy`` and ``lms_lag`` were caught by ``tap1_range_negative`` and ``lms_failures``. The offset bench gave ``residual_mv`` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure.
 
 .. results begin
 
@@ -244,7 +244,7 @@ The figures are from the whole run that ``bash .ci/run`` made on a fresh clone o
      - met on the RTL and model
    * - logic_checks
      - ≥ 1 checks
-     - 68
+     - 103
      -
      -
      - met on the RTL and model
@@ -302,6 +302,12 @@ The figures are from the whole run that ``bash .ci/run`` made on a fresh clone o
      -
      -
      - not measured
+   * - logic_late_burst_flagged
+     - ≥ 1
+     - 1
+     -
+     -
+     - met on the RTL and model
    * - nibble_setup
      - ≥ 100 ps
      - 240.2
@@ -313,6 +319,12 @@ The figures are from the whole run that ``bash .ci/run`` made on a fresh clone o
      - 258.1
      - 260.6
      - 257
+     - met on the schematic
+   * - delay_table_error
+     - ≤ 1 ps
+     - 0.458
+     - 0.937
+     - 0.341
      - met on the schematic
    * - summer_common_mode
      - ≤ 30 mV

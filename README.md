@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole lane (
 
 Every figure below is from the transistor schematics in ngspice, except the logic rows (`logic_*`, `lms_*`), which come from benches of the training logic closed around the real-number model: eight lanes on parameters from transistor block runs at tt, and one lane on the committed typical test parameters (sign-off's own table calls every row schematic). No layout exists. The table is written by `doc/results.py` from the whole sign-off run named below, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
 
-The figures are from the whole run that `bash .ci/run` made on a fresh clone of main at commit 0886a31 on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true: 416 tests passed and 7 listed misses failed as expected in 9.2 minutes, then `signoff run signoff/readpath.toml` ended SIGNOFF OPEN, exit 0, in 54.5 minutes (spec check 3219 s, faults 50 s), 65 minutes of `.ci/run` in all on 8 cores. The planted faults `tap_sign_copy` and `lms_lag` were caught by `tap1_range_negative` and `lms_failures`. `benches/oplog.py` read the 144 logs of the run and found no gmin stepping, source stepping or singular matrix in any. The offset bench gave `residual_mv` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure (see `signoff/pending`). The commits after it change documents and the reasons in `signoff/pending` only.
+The figures are from the whole run that `bash .ci/run` made on a fresh clone of main at commit 0780e54 on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true: 444 tests passed and 5 listed misses failed as expected in 9.7 minutes, then `signoff run signoff/readpath.toml` ended SIGNOFF OPEN, exit 0, in 55.6 minutes (spec check 3283 s, faults 50 s), 67 minutes of `.ci/run` in all on 8 cores. The planted faults `tap_sign_copy` and `lms_lag` were caught by `tap1_range_negative` and `lms_failures`. `benches/oplog.py` read the 207 logs of the run and found no gmin stepping, source stepping or singular matrix in any. The offset bench gave `residual_mv` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure (see `signoff/pending`). The logic bench trained the byte at eight DQ-to-DQS phases on the typical and on the fast corner's delay tables, and every phase ended in done and carried its reads. The commits after it change documents and the reasons in `signoff/pending` only.
 
 <!-- results begin -->
 
@@ -44,7 +44,7 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 | deskew_step | ≤ 4 ps |  | 1.645 |  | met on the schematic |
 | deskew_range | ≥ 40 ps |  |  | 81.97 | met on the schematic |
 | logic_failures | ≤ 0 checks | 0 |  |  | met on the RTL and model |
-| logic_checks | ≥ 1 checks | 68 |  |  | met on the RTL and model |
+| logic_checks | ≥ 1 checks | 103 |  |  | met on the RTL and model |
 | logic_lanes | ≥ 8 DQ bits | 8 |  |  | met on the RTL and model |
 | logic_unreachable_flagged | ≥ 1 | 1 |  |  | met on the RTL and model |
 | logic_reset_unknowns | ≤ 0 outputs | 0 |  |  | met on the RTL and model |
@@ -54,8 +54,10 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 | flow_setup_slack_fast | ≥ 0 ns |  |  |  | not measured |
 | flow_hold_slack_fast | ≥ 0 ns |  |  |  | not measured |
 | flow_derate | ≥ 5 % |  |  |  | not measured |
+| logic_late_burst_flagged | ≥ 1 | 1 |  |  | met on the RTL and model |
 | nibble_setup | ≥ 100 ps | 240.2 | 238 | 241.4 | met on the schematic |
 | nibble_hold | ≥ 100 ps | 258.1 | 260.6 | 257 | met on the schematic |
+| delay_table_error | ≤ 1 ps | 0.458 | 0.937 | 0.341 | met on the schematic |
 | summer_common_mode | ≤ 30 mV | 22.63 | 26.54 | 22.18 | met on the schematic |
 | summer_gain | ≥ 2 | 2.055 | 1.332 | 2.239 | missed on the schematic |
 | summer_time_constant | ≤ 11 ps |  | 10.61 |  | met on the schematic |
@@ -102,31 +104,32 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 
 ## Run time
 
-The CPU time of every bench in that run, from the table that `.ci/run` prints after sign-off (`readpath/cputime.py`, which samples every process working under the run folder once a second, so a process shorter than a second is missed). The wall time is from the first to the last sighting of a bench's processes at its longest corner. The table is written by `python3 -m readpath.cputime readme build/cputime_readpath.json signoff/readpath.toml README.md` from the CPU table that the run left. The ceilings are the plan's, summed over the three corners. Every block deck together took 152.2 CPU minutes against 50. The delay, deskew and strobe decks, unchanged since the run of commit eb3142f, took 11 to 31 % more CPU than in it, with one other ngspice run beside CI on the machine for most of this run. The benches over their ceilings stand in `signoff/pending`.
+The CPU time of every bench in that run, from the table that `.ci/run` prints after sign-off (`readpath/cputime.py`, which samples every process working under the run folder once a second, so a process shorter than a second is missed). The wall time is from the first to the last sighting of a bench's processes at its longest corner. The table is written by `python3 -m readpath.cputime readme build/cputime_readpath.json signoff/readpath.toml README.md` from the CPU table that the run left. The ceilings are the plan's, summed over the three corners. Every block deck together took 152.2 CPU minutes against 50. The params bench, which the plan gives no ceiling of its own, now runs at every corner for the delay-table row, and the logic bench trains the byte 19 times. The benches over their ceilings stand in `signoff/pending`.
 
 <!-- run time begin -->
 | Bench | tt | ss | ff | CPU min, all corners | Longest corner, wall min | Time limit, min | Ceiling, CPU min |
 |---|---|---|---|---|---|---|---|
-| offset | 47.0 | 55.5 | 48.8 | 151.3 | 45.4 | 90 | 15 |
-| lane | 19.1 | 19.0 | 25.9 | 63.9 | 32.0 | 70 | 45 |
-| deskew | 14.3 | 12.9 | 14.1 | 41.3 | 21.8 | 60 | 50 with every block deck |
-| dqsstart | 12.4 | 11.7 | 12.3 | 36.4 | 13.8 | 60 | 50 with every block deck |
-| dqsdelay | 9.2 | 8.2 | 9.9 | 27.4 | 15.3 | 60 | 50 with every block deck |
-| summer | 2.8 | 3.3 | 3.2 | 9.3 | 4.6 | 40 | 50 with every block deck |
-| logic | 9.2 |  |  | 9.2 | 6.3 | 60 | 10 |
-| rxtrim | 2.0 | 2.2 | 2.5 | 6.7 | 2.5 | 40 | 50 with every block deck |
-| slicer | 2.1 | 2.1 | 2.3 | 6.5 | 3.2 | 30 | 50 with every block deck |
-| loop |  | 5.9 |  | 5.9 | 7.2 | 60 | 50 with every block deck |
-| gaterelease | 1.5 | 1.5 | 1.6 | 4.6 | 1.6 | 40 | 50 with every block deck |
-| trimstep | 1.4 | 1.4 | 1.3 | 4.1 | 1.4 | 40 | 50 with every block deck |
-| flop | 1.2 | 1.1 | 1.1 | 3.4 | 1.8 | 30 | 50 with every block deck |
-| tap1 | 0.9 | 1.0 | 0.9 | 2.9 | 1.3 | 30 | 50 with every block deck |
-| clkskew | 0.7 | 0.7 | 0.7 | 2.2 | 0.9 | 30 | 50 with every block deck |
-| tapflop | 0.5 | 0.5 | 0.5 | 1.5 | 0.8 | 30 | 50 with every block deck |
-| lms | 0.5 |  |  | 0.5 | 0.4 | 10 | 1 to 2 |
+| offset | 44.3 | 51.6 | 46.7 | 142.6 | 42.7 | 90 | 15 |
+| lane | 17.0 | 16.9 | 24.3 | 58.2 | 29.2 | 70 | 45 |
+| deskew | 14.5 | 12.7 | 14.1 | 41.4 | 24.9 | 60 | 50 with every block deck |
+| dqsstart | 12.5 | 12.0 | 13.1 | 37.6 | 13.2 | 60 | 50 with every block deck |
+| params | 9.7 | 9.3 | 10.0 | 29.1 | 8.8 | 30 |  |
+| logic | 28.6 |  |  | 28.6 | 18.0 | 60 | 10 |
+| dqsdelay | 9.1 | 8.1 | 8.1 | 25.2 | 10.7 | 60 | 50 with every block deck |
+| summer | 3.3 | 3.0 | 3.3 | 9.6 | 6.6 | 40 | 50 with every block deck |
+| rxtrim | 2.2 | 2.4 | 3.0 | 7.7 | 3.1 | 40 | 50 with every block deck |
+| slicer | 2.1 | 2.0 | 2.2 | 6.4 | 2.6 | 30 | 50 with every block deck |
+| gaterelease | 1.8 | 1.6 | 1.7 | 5.0 | 1.8 | 40 | 50 with every block deck |
+| trimstep | 1.6 | 1.7 | 1.6 | 4.9 | 1.7 | 40 | 50 with every block deck |
+| loop |  | 4.8 |  | 4.8 | 4.8 | 60 | 50 with every block deck |
+| flop | 1.1 | 1.0 | 1.1 | 3.2 | 1.3 | 30 | 50 with every block deck |
+| tap1 | 0.9 | 0.8 | 0.9 | 2.7 | 1.3 | 30 | 50 with every block deck |
+| clkskew | 0.8 | 0.7 | 0.8 | 2.2 | 0.8 | 30 | 50 with every block deck |
+| tapflop | 0.5 | 0.5 | 0.5 | 1.5 | 0.6 | 30 | 50 with every block deck |
+| lms | 0.6 |  |  | 0.6 | 0.4 | 10 | 1 to 2 |
 | latch |  | 0.0 |  | 0.0 | 0.0 | 30 | 50 with every block deck |
-| every bench | | | | 376.9 | | | |
-| other work (faults/lms_lag, faults/tap_sign_copy) | | | | 1.3 | | | |
+| every bench | | | | 411.3 | | | |
+| other work (faults/lms_lag, faults/tap_sign_copy) | | | | 1.4 | | | |
 <!-- run time end -->
 
 A row that is missed, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
