@@ -260,7 +260,7 @@ The slice was read block by block and bench by bench at commit 2d4aa43, after it
      - Fine centring trained at 3 of 8 DQ-to-DQS phases on the sequencer's stand-in. It needed a window touching neither end of the line at every phase of every bit, and its window tracker preferred a whole window from any UI, so a bit's even and odd windows could come one UI apart.
      - blocker
      - Fine centring on a circle one UI round (step 6). Every passing code of the three sweeps is folded, in UI/1024 from bit weights that the host loads into registers 0x08 to 0x0E, into 128 bins per phase and bit, and the window is the circle less its largest empty gap (``doc/logic.rst``, Fine strobe).
-     - Bench ``logic`` on commit c59e6ec (``signoff sim``): the eight phases across one UI on the typical tables (``train`` and ``phase1`` to ``phase7``) all ended in ``done`` and carried 8 reads of 64 PRBS7 words on every lane, and in 14 of them the last fine sweep passed at code 0 or code 127 for some lane. Stand-in ``tests/rtl/tb_read_training.sv``: phases 2, 4, 5 and 6, which ended with cause 8 before, now pass as tests.
+     - Bench ``logic`` on commit c59e6ec (``signoff sim``) and in the whole run of commit 0780e54: the eight phases across one UI on the typical tables (``train`` and ``phase1`` to ``phase7``) all ended in ``done`` and carried 8 reads of 64 PRBS7 words on every lane, and in 14 of them the last fine sweep passed at code 0 or code 127 for some lane. Stand-in ``tests/rtl/tb_read_training.sv``: phases 2, 4, 5 and 6, which ended with cause 8 before, now pass as tests.
    * - T2
      - A deskew beyond its range was accepted, its best code saturating at 63.
      - major
@@ -295,7 +295,7 @@ The slice was read block by block and bench by bench at commit 2d4aa43, after it
      - CI took 52 minutes and about 350 CPU minutes against the 30-minute aim, and a second whole run on another machine took 81 minutes of sign-off, close to CI's hard limit of 120 with the model bench and the flow still to come. The offset bench alone took 3012 and 3364 CPU seconds at tt and ss.
      - major
      - Ceilings for every bench (plan, Budgets), each bench's time limit at least twice its wall time in a whole run, and a CPU table by bench and corner that ``.ci/run`` prints after sign-off (``readpath/cputime.py``). The lane steps the strobe delay through its codes in one run and carries 112 bits in one read beside the single burst. The logic bench's model pauses its sample clock while every lane is idle. The strobe, loop and flop decks end their runs sooner at a 2 ps ceiling, and the receiver trim search takes fewer tries.
-     - Whole run of commit 0886a31 (CPU table in the README): 65 minutes of .ci/run and 378 CPU minutes; offset bench 151.3, lane 63.9 (19.1, 19.0 and 25.9 a corner against 15), every block deck together 152.2 against 50, logic bench 9.2 against 10, the LMS bench 0.5. Pending (``ci_runtime``, ``lane_runtime``, ``block_decks_runtime``, ``offset_runtime``).
+     - Whole run of commit 0780e54 (CPU table in the README): 67 minutes of .ci/run and 412.7 CPU minutes; offset bench 142.6, lane 58.2 (17.0, 16.9 and 24.3 a corner against 15), every block deck together 152.2 against 50, logic bench 28.6 against 10 with 19 trainings of the byte (9.2 with three in the run of commit 0886a31), params bench 29.1, the LMS bench 0.6. Pending (``ci_runtime``, ``lane_runtime``, ``block_decks_runtime``, ``offset_runtime``, ``logic_runtime``).
    * - T10
      - The ``dqsdelay`` bench ran an operating point for each of its 128 codes, every one through dynamic gmin stepping, and at ff ran past its 20-minute limit in a loaded whole run, which left three rows with no value.
      - blocker
