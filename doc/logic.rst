@@ -765,7 +765,9 @@ On commit 97925cf the test took 203 s of wall time (48 s of them in the build), 
 Run time
 ~~~~~~~~
 
-The cases run with ``+pause_idle``, so the model's sample clock stops while every lane stands still (model guide, section Time base). No sample is computed between reads or through the static preamble and postamble, and through the toggling preamble only the two samples that each slicer edge needs are. The case logs, traces and figures are the same as with a clock that never stops. Case ``train`` computed 11.6 million of its 35.8 million sample instants, case ``preamble`` 11.3 of 33.8 million and case ``unreachable`` 4.0 of 12.7 million. The testbench is built at ``-O1`` with ``--unroll-count 4`` and ``--x-initial fast`` (variables start at zero, as Verilator's default gave), and the string of delivered bits that the isolated reads use is filled only during those reads (see the logic notes).
+The cases run with ``+pause_idle``, so the model's sample clock stops while every lane stands still (model guide, section Time base). No sample is computed between reads or through the static preamble and postamble, and through the toggling preamble only the two samples that each slicer edge needs are. The case logs, traces and figures are the same as with a clock that never stops. Case ``train`` computed 11.6 million of its 35.8 million sample instants, case ``preamble`` 11.3 of 33.8 million and case ``unreachable`` 4.0 of 12.7 million. The testbench is built at ``-O2`` (``-O1`` before commit 132f4aa, which also steps the lanes in runs of samples, model notes) with ``--unroll-count 4`` and ``--x-initial fast`` (variables start at zero, as Verilator's default gave), and the string of delivered bits that the isolated reads use is filled only during those reads (see the logic notes).
+
+In the whole run of commit 0780e54 the bench, with its 20 cases four at a time beside every other bench, took 28.6 CPU minutes and 18.0 minutes of wall time against its ceiling of 10 CPU minutes (pending ``logic_runtime``). The table below is of the bench before the phase cases.
 
 The table gives the CPU time of runs of ``/usr/bin/time -v signoff sim signoff/readpath.toml logic``, each held to two cores with ``taskset`` on a machine shared with other work, whose load average is given. The first run is of commit 2d4aa43, the second of commit 5842b7d and the third of commit f39cb9c, which changes only documents. All three printed the same figures and parameters, and every line of the three case logs other than the simulators' timing lines is the same in all three.
 
