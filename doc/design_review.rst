@@ -260,7 +260,7 @@ The slice was read block by block and bench by bench at commit 2d4aa43, after it
      - Fine centring trained at 3 of 8 DQ-to-DQS phases on the sequencer's stand-in. It needed a window touching neither end of the line at every phase of every bit, and its window tracker preferred a whole window from any UI, so a bit's even and odd windows could come one UI apart.
      - blocker
      - Fine centring on a circle one UI round (step 6). Every passing code of the three sweeps is folded, in UI/1024 from bit weights that the host loads into registers 0x08 to 0x0E, into 128 bins per phase and bit, and the window is the circle less its largest empty gap (``doc/logic.rst``, Fine strobe).
-     - Bench ``logic`` on commit c59e6ec (``signoff sim``) and in the whole run of commit 0780e54: the eight phases across one UI on the typical tables (``train`` and ``phase1`` to ``phase7``) all ended in ``done`` and carried 8 reads of 64 PRBS7 words on every lane, and in 14 of them the last fine sweep passed at code 0 or code 127 for some lane. Stand-in ``tests/rtl/tb_read_training.sv``: phases 2, 4, 5 and 6, which ended with cause 8 before, now pass as tests.
+     - Bench ``logic`` on commit c59e6ec (``signoff sim``) and in the whole run of commit 0780e54: the eight phases across one UI on the typical tables (``train`` and ``phase1`` to ``phase7``) all ended in ``done`` and carried 8 reads of 64 PRBS7 words on every lane, and in every one of the 15 phase cases that print it the last fine sweep passed at code 0 or code 127 for some lane. Stand-in ``tests/rtl/tb_read_training.sv``: phases 2, 4, 5 and 6, which ended with cause 8 before, now pass as tests.
    * - T2
      - A deskew beyond its range was accepted, its best code saturating at 63.
      - major
