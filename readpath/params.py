@@ -766,6 +766,13 @@ def check_tables(texts, values, codes):
     return results
 
 
+def largest_error(check):
+    """Largest magnitude of the differences of every table in a check_tables result."""
+    if not check:
+        raise ParameterError("the table check holds no table")
+    return max(abs(error) for _, error, _ in check.values())
+
+
 def build(header, netlist, folder, vdd, corner, table_codes=None):
     """Run every block deck in folder, write folder/model_params.txt and return the parameters, the
     file's path, the CPU seconds of ngspice and the table check. Raises ParameterError or RunError
@@ -896,7 +903,7 @@ def main(argv=None):
         for table, (code, error, count) in check.items():
             report(f"{table}: structural table {error:+.3f} ps from the transistor run at code {code}, "
                    f"its largest difference over {count} codes")
-        print(f"delay_table_error_ps = {max(abs(error) for _, error, _ in check.values()):.3f}")
+        print(f"delay_table_error_ps = {largest_error(check):.3f}")
 
 
 if __name__ == "__main__":

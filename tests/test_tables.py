@@ -167,6 +167,22 @@ def test_error_is_found_at_the_carry_that_is_off_with_its_sign():
     assert params.table_error(table, same)[1] == pytest.approx(0, abs=1e-9)
 
 
+def test_error_picks_the_larger_difference_in_either_order_of_codes():
+    table = params.structural_table(np.array([1.38, 2.73, 5.44, 10.85, 21.66]), 43.27, 7, (1, 2))
+    codes = decks.TABLE_CODES["dqs_delay_table"]
+    low_larger = {code: 100.0 + table[code] + {8: 0.9, 96: -0.4}.get(code, 0.0) for code in codes}
+    high_larger = {code: 100.0 + table[code] + {8: 0.4, 96: -0.9}.get(code, 0.0) for code in codes}
+    assert params.table_error(table, low_larger) == (8, pytest.approx(-0.9, abs=1e-9))
+    assert params.table_error(table, high_larger) == (96, pytest.approx(0.9, abs=1e-9))
+
+
+def test_largest_error_over_both_tables_in_either_order():
+    assert params.largest_error({"dqs_delay_table": (120, -0.94, 20), "deskew_table": (60, 0.57, 16)}) == 0.94
+    assert params.largest_error({"dqs_delay_table": (47, 0.34, 20), "deskew_table": (56, -0.65, 16)}) == 0.65
+    with pytest.raises(ParameterError):
+        params.largest_error({})
+
+
 def test_error_needs_code_zero_and_codes_in_the_table():
     table = np.arange(64.0)
     with pytest.raises(ParameterError, match="code 0"):
