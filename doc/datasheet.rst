@@ -82,7 +82,7 @@ Step    Name                                Result                              
 10      Final count                         Every checker locked with no error                           10
 ======  ==================================  ===========================================================  =====
 
-Cause 6 is tap one at full scale on any bit. Step 7 takes the delay of each code from the bit weights in registers 0x08 to 0x0E, so load them with the characterised line and deskew of your corner before a start. It trains at every DQ-to-DQS phase, including those where an eye crosses an end of the delay line, and ends with cause 8 when the bits spread wider than the deskew's range. With ``gate_only`` set, a start runs steps 1 and 6 alone on the codes in the registers, for a read latency that has moved.
+Cause 6 is tap one at full scale on any bit. Step 7 takes the delay of each code from the bit weights in registers 0x08 to 0x0E, so load them with the characterised line and deskew of your corner before a start. It trains at every DQ-to-DQS phase, including those where an eye crosses an end of the delay line, and ends with cause 8 when the bits spread wider than the deskew's range. With ``gate_only`` set, a start runs steps 1 and 6 alone on the codes in the registers, for a read latency that has moved. The strobe path's delay follows temperature and supply, and nothing tracks it, so the codes of a training hold only near the temperature and supply at which it ran. Start a full training again after either has moved. A gate-only start does not recentre the strobe.
 
 =======  ==============  =========================================================================
 Address  Register        Fields
@@ -107,7 +107,7 @@ Address  Register        Fields
 Performance
 -----------
 
-The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice, except the logic rows, which come from the logic bench on the real-number model. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason.
+The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice, except the logic rows, which come from the logic bench on the real-number model. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason. The error_threshold rows come from the slicer bench, whose error slicers share one clock buffer. The threshold at a code depends on the clock edge, so these are not the slice's thresholds.
 
 The figures are from the whole run that ``bash .ci/run`` made on a fresh clone of main at commit 0780e54 on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 55.6 minutes of sign-off and 67 minutes of ``.ci/run`` on 8 cores, after 444 tests passed and 5 listed misses failed as expected). The planted faults ``tap_sign_copy`` and ``lms_lag`` were caught by ``tap1_range_negative`` and ``lms_failures``. The offset bench gave ``residual_mv`` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure.
 

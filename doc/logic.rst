@@ -17,7 +17,7 @@ Byte top
 
 ``byte_training`` connects the slice of eight DQ bits, the bench DRAM and a host. The host programs the read latency and starts training through the register block. While the sequencer trains, the slice takes every code from the sequencer. When training ends, with done or with fail, the sequencer writes every code into the registers through the update port and then drops ``busy``, so the slice sees no change of code at the hand-over. From then on the slice takes its codes from the registers, where you can read them and change them.
 
-When ``code_override`` is set, a start ends at once with ``done`` and the sequencer issues no read, so the codes that you wrote stay in force. Use it to load the codes of an earlier training. When ``gate_only`` is set, a start runs the gate step and then word alignment, with the slice on the codes in the registers, and stores the new gate, slip and first word with the codes of the last training. Use it when the read latency of the DRAM has moved, for example with temperature, since a moved burst also moves the word boundary. The gearboxes' slips are held at zero during its gate step, because that step counts whole bursts from their first bit. A gate-only run that fails leaves every register as it was.
+When ``code_override`` is set, a start ends at once with ``done`` and the sequencer issues no read, so the codes that you wrote stay in force. Use it to load the codes of an earlier training. When ``gate_only`` is set, a start runs the gate step and then word alignment, with the slice on the codes in the registers, and stores the new gate, slip and first word with the codes of the last training. Use it when the read latency of the DRAM has moved, since a moved burst also moves the word boundary. The strobe path's delay follows temperature and supply, and nothing tracks it, so the codes of a training hold only near the temperature and supply at which it ran. Start a full training again after either has moved. A gate-only start does not recentre the strobe. The gearboxes' slips are held at zero during its gate step, because that step counts whole bursts from their first bit. A gate-only run that fails leaves every register as it was.
 
 .. list-table::
    :header-rows: 1

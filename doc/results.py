@@ -2,6 +2,8 @@
 # Results table from a sign-off run
 
 import csv
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -79,24 +81,79 @@ def source_of(row, text):
     return text
 
 
-def cells_of(rows, values, status):
-    """Name, limit, the figure at each corner and the status of every row."""
+def logged_figures(folder, row):
+    """Figure of a row at each corner where its command's run printed it, from that run's command.log.
+
+    Sign-off leaves a row out of values.csv when any corner gave no value, and calls it not measured.
+    The runs that did print the figure still show whether the row is missed. A corner whose folder has
+    no command.log, or whose log has no line for the figure, has no figure; a line that names the figure
+    with no number after it, or a second line for it, fails.
+    """
+    bench, _, name = row.get("figure", "").partition(".")
+    figures = {}
+    if not bench or not name or not (Path(folder) / bench).is_dir():
+        return figures
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=(.*)$")
+    for corner in row.get("corners", CORNERS):
+        log = Path(folder) / bench / corner / "command.log"
+        if not log.is_file():
+            continue
+        found = [match.group(1).strip() for match in map(pattern.match, log.read_text().splitlines()) if match]
+        if len(found) > 1:
+            raise ValueError(f"{log} prints {name} {len(found)} times")
+        if found:
+            try:
+                figures[corner] = float(found[0])
+            except ValueError:
+                figures[corner] = math.nan
+            if not math.isfinite(figures[corner]):
+                raise ValueError(f"{log}: {name} = {found[0]!r} is not a number")
+    return figures
+
+
+def outside(row, figure):
+    return ("max" in row and figure > row["max"]) or ("min" in row and figure < row["min"])
+
+
+def partial_status(row, figures):
+    """Status of a row that sign-off did not measure, from the figures of the runs that printed it."""
+    corners = [corner for corner in row.get("corners", CORNERS) if corner in figures]
+    silent = [corner for corner in row.get("corners", CORNERS) if corner not in figures]
+    if not silent:
+        raise ValueError(f"sign-off took no value of {row['name']}, but every run printed one")
+    missed = [corner for corner in corners if outside(row, figures[corner])]
+    gap = f"the {' and '.join(silent)} run{'s' if len(silent) > 1 else ''} gave no figure"
+    if missed:
+        return f"missed on the schematic at {' and '.join(missed)}; {gap}"
+    return f"not measured: {gap}; met on the schematic at {' and '.join(corners)}"
+
+
+def cells_of(rows, values, status, folder=None):
+    """Name, limit, the figure at each corner and the status of every row.
+
+    With the run's folder, a row that sign-off did not measure takes the figures that its runs printed.
+    """
     status = {about: list(texts) for about, texts in status.items()}
     for row in rows:
         figures = values.get(row["name"], {})
+        text = (status.get(row.get("about", "")) or ["not run"]).pop(0)
+        if folder is not None and not figures and text.startswith("not measured"):
+            figures = logged_figures(folder, row)
+            if figures:
+                text = partial_status(row, figures)
         yield ([row["name"], limit_text(row)] + [f"{figures[corner]:.4g}" if corner in figures else "" for corner in CORNERS]
-               + [source_of(row, (status.get(row.get("about", "")) or ["not run"]).pop(0))])
+               + [source_of(row, text)])
 
 
-def table(rows, values, status):
+def table(rows, values, status, folder=None):
     lines = ["| Row | Limit | tt | ss | ff | Status |", "|---|---|---|---|---|---|"]
-    lines += ["| " + " | ".join(cells) + " |" for cells in cells_of(rows, values, status)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in cells_of(rows, values, status, folder)]
     return "\n".join(lines)
 
 
-def rst_table(rows, values, status):
+def rst_table(rows, values, status, folder=None):
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [["Row", "Limit", "tt", "ss", "ff", "Status"]] + list(cells_of(rows, values, status)):
+    for cells in [["Row", "Limit", "tt", "ss", "ff", "Status"]] + list(cells_of(rows, values, status, folder)):
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
     return "\n".join(lines)
@@ -120,8 +177,8 @@ def main():
     print(f"results: reading {folder}", flush=True)
     rows = rows_of(ROOT / "signoff/readpath.toml")
     values, status = read_values(folder / "values.csv"), read_status(folder / "table.md")
-    replace_between(sys.argv[2], MARKDOWN_MARKERS, table(rows, values, status))
-    replace_between(sys.argv[3], RST_MARKERS, rst_table(rows, values, status))
+    replace_between(sys.argv[2], MARKDOWN_MARKERS, table(rows, values, status, folder))
+    replace_between(sys.argv[3], RST_MARKERS, rst_table(rows, values, status, folder))
 
 
 if __name__ == "__main__":

@@ -88,3 +88,65 @@ def test_model_bench_rows_name_the_model():
     assert results.source_of(logic, "not measured") == "not measured"
     assert results.source_of(lane, "met on the schematic") == "met on the schematic"
     assert results.source_of({}, "met on the schematic") == "met on the schematic"
+
+
+# Rows that sign-off did not measure because a corner gave no value
+
+OFFSET = {"name": "offset_residual", "figure": "offset.residual_mv", "max": 4, "unit": "mV",
+          "about": "slicer residual offset"}
+NOT_MEASURED = {"slicer residual offset": ["not measured"]}
+
+
+def run_folder(tmp_path, logs):
+    for corner, text in logs.items():
+        (tmp_path / "offset" / corner).mkdir(parents=True)
+        (tmp_path / "offset" / corner / "command.log").write_text(text)
+    return tmp_path
+
+
+def test_logged_figures_show_a_row_missed_where_a_corner_stopped(tmp_path):
+    folder = run_folder(tmp_path, {"tt": "offset: corner tt\nresidual_mv = 8.000\nresidual_even_mv = 3.1\n",
+                                   "ss": "residual_mv = 19.600\n", "ff": "offset: trim out of range\n"})
+    assert results.logged_figures(folder, OFFSET) == {"tt": 8.0, "ss": 19.6}
+    line = results.table([OFFSET], {}, NOT_MEASURED, folder).splitlines()[2]
+    assert line == "| offset_residual | ≤ 4 mV | 8 | 19.6 |  | missed on the schematic at tt and ss; the ff run gave no figure |"
+    # Without the run's folder the row stays as sign-off wrote it
+    assert results.table([OFFSET], {}, NOT_MEASURED).splitlines()[2].endswith("|  |  |  | not measured |")
+
+
+def test_only_corners_outside_the_limit_are_missed(tmp_path):
+    folder = run_folder(tmp_path, {"tt": "residual_mv = 3.9\n", "ss": "residual_mv = 4.1\n", "ff": ""})
+    assert results.partial_status(OFFSET, results.logged_figures(folder, OFFSET)) == \
+        "missed on the schematic at ss; the ff run gave no figure"
+    low = {"name": "range", "figure": "offset.range_mv", "min": 130, "about": "range"}
+    assert results.partial_status(low, {"tt": 129.0, "ff": 131.0}) == \
+        "missed on the schematic at tt; the ss run gave no figure"
+    assert results.partial_status(low, {"tt": 131.0, "ff": 129.0}) == \
+        "missed on the schematic at ff; the ss run gave no figure"
+    assert results.partial_status(OFFSET, {"tt": 3.0}) == \
+        "not measured: the ss and ff runs gave no figure; met on the schematic at tt"
+
+
+def test_a_row_whose_bench_did_not_run_stays_not_measured(tmp_path):
+    assert results.logged_figures(tmp_path, OFFSET) == {}
+    folder = run_folder(tmp_path, {"tt": "cases = 12\n"})
+    assert results.table([OFFSET], {}, NOT_MEASURED, folder).splitlines()[2].endswith("| not measured |")
+    assert results.logged_figures(folder, {"name": "x", "about": "x"}) == {}
+
+
+def test_garbled_or_doubled_logged_figures_fail(tmp_path):
+    folder = run_folder(tmp_path, {"tt": "residual_mv = nan mV\n", "ss": "residual_mv = 1\nresidual_mv = 9\n"})
+    with pytest.raises(ValueError, match="not a number"):
+        results.logged_figures(folder, OFFSET)
+    for garbled in ("residual_mv =\n", "residual_mv = nan\n"):
+        (folder / "offset/tt/command.log").write_text(garbled)
+        with pytest.raises(ValueError, match="not a number"):
+            results.logged_figures(folder, OFFSET)
+    (folder / "offset/tt/command.log").write_text("residual_mv = 2\n")
+    with pytest.raises(ValueError, match="2 times"):
+        results.logged_figures(folder, OFFSET)
+
+
+def test_every_run_printing_a_figure_sign_off_did_not_take_fails():
+    with pytest.raises(ValueError, match="every run printed one"):
+        results.partial_status(OFFSET, {"tt": 8.0, "ss": 9.0, "ff": 10.0})
