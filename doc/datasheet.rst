@@ -107,9 +107,9 @@ Address  Register        Fields
 Performance
 -----------
 
-The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice, except the logic rows, which come from the logic bench on the real-number model. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason. The error_threshold rows come from the slicer bench, whose error slicers share one clock buffer. The threshold at a code depends on the clock edge, so these are not the slice's thresholds.
+The table holds every row of the sign-off configuration at the corners at which the whole run named here judged it. It is written by ``doc/results.py`` from that run. Sign-off judges no corner of a row when one of its corners gives no value; such a row shows the figures that its other runs printed, read from their logs, and names the corners that gave none. The locked rows of the specification come first, then the slice's own block and bench rows. Every figure is from the transistor schematics in ngspice, except the logic rows, which come from the logic bench on the real-number model. A missed row, and every part that is not built yet, stands in ``signoff/pending`` with its reason. The error_threshold rows come from the slicer bench, whose error slicers share one clock buffer. The threshold at a code depends on the clock edge, so these are not the slice's thresholds.
 
-The figures are from the whole run that ``bash .ci/run`` made on a fresh clone of main at commit 0780e54 on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 55.6 minutes of sign-off and 67 minutes of ``.ci/run`` on 8 cores, after 444 tests passed and 5 listed misses failed as expected). The planted faults ``tap_sign_copy`` and ``lms_lag`` were caught by ``tap1_range_negative`` and ``lms_failures``. The offset bench gave ``residual_mv`` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure.
+The figures are from the whole run that ``bash .ci/run`` made on a fresh clone of main at commit eb24a10 on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true (``signoff run signoff/readpath.toml``, verdict SIGNOFF OPEN, exit 0, 22.5 minutes of sign-off and 27 minutes of ``.ci/run`` on 8 cores, after 451 tests passed and 5 listed misses failed as expected). The planted faults ``tap_sign_copy`` and ``lms_lag`` were caught by ``tap1_range_negative`` and ``lms_failures``. The offset bench printed ``residual_mv`` 7.998 mV at tt and 19.552 mV at ss and stopped at ff with the trim out of range, so ``offset_residual`` is missed at tt and ss and has no figure at ff.
 
 .. results begin
 
@@ -196,10 +196,10 @@ The figures are from the whole run that ``bash .ci/run`` made on a fresh clone o
      - not measured (stretch)
    * - offset_residual
      - ≤ 4 mV
+     - 7.998
+     - 19.55
      -
-     -
-     -
-     - not measured
+     - missed on the schematic at tt and ss; the ff run gave no figure
    * - tap1_range_positive
      - ≥ 90 mV
      -

@@ -16,9 +16,9 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and the whole lane (
 
 ## Results
 
-Every figure below is from the transistor schematics in ngspice, except the logic rows (`logic_*`, `lms_*`), which come from benches of the training logic closed around the real-number model: eight lanes on parameters from transistor block runs at tt, and one lane on the committed typical test parameters (sign-off's own table calls every row schematic). No layout exists. The table is written by `doc/results.py` from the whole sign-off run named below, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. The lane's codes come from its own block runs, not from the training logic.
+Every figure below is from the transistor schematics in ngspice, except the logic rows (`logic_*`, `lms_*`), which come from benches of the training logic closed around the real-number model: eight lanes on parameters from transistor block runs at tt, and one lane on the committed typical test parameters (sign-off's own table calls every row schematic). No layout exists. The table is written by `doc/results.py` from the whole sign-off run named below, and holds every row of `signoff/readpath.toml` at the corners at which that run judged it. Sign-off judges no corner of a row when one of its corners gives no value; such a row shows the figures that its other runs printed, read from their logs, and names the corners that gave none. The lane's codes come from its own block runs, not from the training logic.
 
-The figures are from the whole run that `bash .ci/run` made on a fresh clone of main at commit 0780e54 on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true: 444 tests passed and 5 listed misses failed as expected in 9.7 minutes, then `signoff run signoff/readpath.toml` ended SIGNOFF OPEN, exit 0, in 55.6 minutes (spec check 3283 s, faults 50 s), 67 minutes of `.ci/run` in all on 8 cores. The planted faults `tap_sign_copy` and `lms_lag` were caught by `tap1_range_negative` and `lms_failures`. `benches/oplog.py` read the 207 logs of the run and found no gmin stepping, source stepping or singular matrix in any. The offset bench gave `residual_mv` 8.0 mV at tt and 19.6 mV at ss and exited with an error at ff, so its row shows no figure (see `signoff/pending`). The logic bench trained the byte at eight DQ-to-DQS phases on the typical and on the fast corner's delay tables, and every phase ended in done and carried its reads. The commits after it change documents and the reasons in `signoff/pending` only.
+The figures are from the whole run that `bash .ci/run` made on a fresh clone of main at commit eb24a10 on 2026-12-21, with a read-only copy of the shared folder beside it, HOME unset and CI=true: 451 tests passed and 5 listed misses failed as expected in 3.9 minutes, then `signoff run signoff/readpath.toml` ended SIGNOFF OPEN, exit 0, in 22.5 minutes (spec check 1326 s, faults 22 s), 27 minutes of `.ci/run` in all on 8 cores. The planted faults `tap_sign_copy` and `lms_lag` were caught by `tap1_range_negative` and `lms_failures`. `benches/oplog.py` read the 207 logs of the run and found no gmin stepping, source stepping or singular matrix in any. The offset bench printed `residual_mv` 7.998 mV at tt and 19.552 mV at ss and stopped at ff with the trim out of range (no step within codes -127 to 127), so sign-off took no value of `offset_residual` and the table shows it missed at tt and ss (see `signoff/pending`). The logic bench trained the byte at eight DQ-to-DQS phases on the typical and on the fast corner's delay tables, and every case passed every check. The commits after it change documents and the reasons in `signoff/pending` only.
 
 <!-- results begin -->
 
@@ -36,7 +36,7 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 | model_prbs15_errors | ≤ 0 bits |  |  |  | not measured |
 | model_prbs15_bits | ≥ 32767 bits |  |  |  | not measured |
 | timing_margin_stretch | ≥ 0.25 UI (stretch) |  |  |  | not measured (stretch) |
-| offset_residual | ≤ 4 mV |  |  |  | not measured |
+| offset_residual | ≤ 4 mV | 7.998 | 19.55 |  | missed on the schematic at tt and ss; the ff run gave no figure |
 | tap1_range_positive | ≥ 90 mV |  | 105.1 |  | met on the schematic |
 | tap1_range_negative | ≥ 90 mV |  | 105.1 |  | met on the schematic |
 | tap1_settle | ≤ 125 ps |  | 63.47 |  | met on the schematic |
@@ -104,32 +104,32 @@ The figures are from the whole run that `bash .ci/run` made on a fresh clone of 
 
 ## Run time
 
-The CPU time of every bench in that run, from the table that `.ci/run` prints after sign-off (`readpath/cputime.py`, which samples every process working under the run folder once a second, so a process shorter than a second is missed). The wall time is from the first to the last sighting of a bench's processes at its longest corner. The table is written by `python3 -m readpath.cputime readme build/cputime_readpath.json signoff/readpath.toml README.md` from the CPU table that the run left. The ceilings are the plan's, summed over the three corners. Every block deck together took 152.2 CPU minutes against 50. The params bench, which the plan gives no ceiling of its own, now runs at every corner for the delay-table row, and the logic bench trains the byte 19 times. The benches over their ceilings stand in `signoff/pending`.
+The CPU time of every bench in that run, from the table that `.ci/run` prints after sign-off (`readpath/cputime.py`, which samples every process working under the run folder once a second, so a process shorter than a second is missed). The wall time is from the first to the last sighting of a bench's processes at its longest corner. The table is written by `python3 -m readpath.cputime readme build/cputime_readpath.json signoff/readpath.toml README.md` from the CPU table that the run left. The ceilings are the plan's, summed over the three corners. Every block deck together took 56.2 CPU minutes against 50. The same benches took 2.1 to 3.0 times as much CPU time each, 2.5 times in all, in the whole run of commit 0780e54 (412.7 CPU minutes, 67 minutes of `.ci/run`), with no change to what any bench simulates between the two runs, so these figures follow the machine that CI runs on and its load. The params bench, which the plan gives no ceiling of its own, now runs at every corner for the delay-table row, and the logic bench trains the byte 19 times. The benches over their ceilings stand in `signoff/pending`, and so does the lane, which is within its ceiling in this run but was not in that of commit 0780e54.
 
 <!-- run time begin -->
 | Bench | tt | ss | ff | CPU min, all corners | Longest corner, wall min | Time limit, min | Ceiling, CPU min |
 |---|---|---|---|---|---|---|---|
-| offset | 44.3 | 51.6 | 46.7 | 142.6 | 42.7 | 90 | 15 |
-| lane | 17.0 | 16.9 | 24.3 | 58.2 | 29.2 | 70 | 45 |
-| deskew | 14.5 | 12.7 | 14.1 | 41.4 | 24.9 | 60 | 50 with every block deck |
-| dqsstart | 12.5 | 12.0 | 13.1 | 37.6 | 13.2 | 60 | 50 with every block deck |
-| params | 9.7 | 9.3 | 10.0 | 29.1 | 8.8 | 30 |  |
-| logic | 28.6 |  |  | 28.6 | 18.0 | 60 | 10 |
-| dqsdelay | 9.1 | 8.1 | 8.1 | 25.2 | 10.7 | 60 | 50 with every block deck |
-| summer | 3.3 | 3.0 | 3.3 | 9.6 | 6.6 | 40 | 50 with every block deck |
-| rxtrim | 2.2 | 2.4 | 3.0 | 7.7 | 3.1 | 40 | 50 with every block deck |
-| slicer | 2.1 | 2.0 | 2.2 | 6.4 | 2.6 | 30 | 50 with every block deck |
-| gaterelease | 1.8 | 1.6 | 1.7 | 5.0 | 1.8 | 40 | 50 with every block deck |
-| trimstep | 1.6 | 1.7 | 1.6 | 4.9 | 1.7 | 40 | 50 with every block deck |
-| loop |  | 4.8 |  | 4.8 | 4.8 | 60 | 50 with every block deck |
-| flop | 1.1 | 1.0 | 1.1 | 3.2 | 1.3 | 30 | 50 with every block deck |
-| tap1 | 0.9 | 0.8 | 0.9 | 2.7 | 1.3 | 30 | 50 with every block deck |
-| clkskew | 0.8 | 0.7 | 0.8 | 2.2 | 0.8 | 30 | 50 with every block deck |
-| tapflop | 0.5 | 0.5 | 0.5 | 1.5 | 0.6 | 30 | 50 with every block deck |
-| lms | 0.6 |  |  | 0.6 | 0.4 | 10 | 1 to 2 |
+| offset | 18.8 | 21.5 | 19.4 | 59.8 | 17.5 | 90 | 15 |
+| lane | 7.9 | 8.0 | 11.3 | 27.2 | 13.8 | 70 | 45 |
+| deskew | 4.9 | 5.5 | 6.2 | 16.6 | 11.0 | 60 | 50 with every block deck |
+| dqsstart | 4.5 | 4.2 | 4.7 | 13.4 | 4.7 | 60 | 50 with every block deck |
+| params | 4.3 | 4.0 | 4.0 | 12.2 | 3.8 | 30 |  |
+| logic | 11.6 |  |  | 11.6 | 7.4 | 60 | 10 |
+| dqsdelay | 3.0 | 2.8 | 3.2 | 9.0 | 4.0 | 60 | 50 with every block deck |
+| summer | 1.2 | 1.1 | 1.1 | 3.5 | 2.4 | 40 | 50 with every block deck |
+| rxtrim | 0.8 | 0.9 | 1.0 | 2.7 | 1.0 | 40 | 50 with every block deck |
+| slicer | 0.9 | 0.8 | 0.9 | 2.6 | 0.9 | 30 | 50 with every block deck |
+| loop |  | 2.0 |  | 2.0 | 2.0 | 60 | 50 with every block deck |
+| gaterelease | 0.6 | 0.5 | 0.5 | 1.6 | 0.5 | 40 | 50 with every block deck |
+| trimstep | 0.5 | 0.5 | 0.5 | 1.6 | 0.5 | 40 | 50 with every block deck |
+| flop | 0.4 | 0.4 | 0.4 | 1.1 | 0.4 | 30 | 50 with every block deck |
+| tap1 | 0.3 | 0.3 | 0.3 | 0.9 | 0.4 | 30 | 50 with every block deck |
+| clkskew | 0.2 | 0.2 | 0.3 | 0.7 | 0.3 | 30 | 50 with every block deck |
+| tapflop | 0.2 | 0.2 | 0.2 | 0.5 | 0.2 | 30 | 50 with every block deck |
+| lms | 0.2 |  |  | 0.2 | 0.2 | 10 | 1 to 2 |
 | latch |  | 0.0 |  | 0.0 | 0.0 | 30 | 50 with every block deck |
-| every bench | | | | 411.3 | | | |
-| other work (faults/lms_lag, faults/tap_sign_copy) | | | | 1.4 | | | |
+| every bench | | | | 167.2 | | | |
+| other work (faults/lms_lag, faults/tap_sign_copy) | | | | 0.6 | | | |
 <!-- run time end -->
 
 A row that is missed, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
