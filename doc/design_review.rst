@@ -322,6 +322,7 @@ The slice was read block by block and bench by bench at commit 2d4aa43, after it
      - minor
      - A step passes only with 16(N + 2) bits on every lane, every preamble cycle included. This held already.
      - Bench ``logic`` preamble sweep: with the burst 0.5 ns late, step 7 delivered 92 bits on every lane and the gate-only run took step 6 (commit 97925cf). Stand-in ``mirrored``: step 4 delivers 92 of 96 bits and step 3 is taken.
+
 Review of the documents
 -----------------------
 

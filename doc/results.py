@@ -117,8 +117,9 @@ def outside(row, figure):
 
 def partial_status(row, figures):
     """Status of a row that sign-off did not measure, from the figures of the runs that printed it."""
-    corners = [corner for corner in row.get("corners", CORNERS) if corner in figures]
-    silent = [corner for corner in row.get("corners", CORNERS) if corner not in figures]
+    judged = row.get("corners", CORNERS)
+    corners = [corner for corner in judged if corner in figures]
+    silent = [corner for corner in judged if corner not in figures]
     if not silent:
         raise ValueError(f"sign-off took no value of {row['name']}, but every run printed one")
     missed = [corner for corner in corners if outside(row, figures[corner])]

@@ -118,6 +118,8 @@ def test_only_corners_outside_the_limit_are_missed(tmp_path):
     folder = run_folder(tmp_path, {"tt": "residual_mv = 3.9\n", "ss": "residual_mv = 4.1\n", "ff": ""})
     assert results.partial_status(OFFSET, results.logged_figures(folder, OFFSET)) == \
         "missed on the schematic at ss; the ff run gave no figure"
+    assert results.partial_status(OFFSET, {"tt": 4.1, "ss": 3.9}) == \
+        "missed on the schematic at tt; the ff run gave no figure"
     low = {"name": "range", "figure": "offset.range_mv", "min": 130, "about": "range"}
     assert results.partial_status(low, {"tt": 129.0, "ff": 131.0}) == \
         "missed on the schematic at tt; the ss run gave no figure"
